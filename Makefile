@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# Makefile   Rumflo builds, benches, tests and sign-off
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt
+
+export TMPDIR := /tmp
+
+.PHONY: all test check pytest rtl signoff loop loop-behavioural bench lock clean
+
+all: check
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: check signoff
+
+check: pytest rtl
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+rtl:
+	$(MAKE) -C tests/rtl
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+
+lock:
+	$(SIGNOFF) lock
+
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config; \
+	done
+
+# ----------------------------------------------------------------------------
+# Benches while designing
+# ----------------------------------------------------------------------------
+
+loop:
+	$(SIGNOFF) sim signoff/rumflo.toml loop --corner $(CORNER)
+
+loop-behavioural:
+	$(PYTHON) benches/loop_behavioural.py --corner $(CORNER)
+
+bench:
+	$(SIGNOFF) sim signoff/rumflo.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------------------
+# ngspice.py   run one ngspice deck in a sign-off run folder
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+KIT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {kit}/libs.tech/ngspice/osdi/mosvar.osdi
+osdi {kit}/libs.tech/ngspice/osdi/psp103.osdi
+osdi {kit}/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi {kit}/libs.tech/ngspice/osdi/r3_cmc.osdi
+"""
+
+
+# ----------------------------------------------------------------------------
+# Corner and run folder
+# ----------------------------------------------------------------------------
+
+class Corner:
+    """The sign-off corner of this run, read from its environment."""
+
+    def __init__(self):
+        env = os.environ
+        missing = [k for k in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+                               "SIGNOFF_TEMP") if not env.get(k)]
+        if missing:
+            sys.exit("bench: not run by signoff, missing " + " ".join(missing))
+        self.name   = env["SIGNOFF_CORNER"]
+        self.vdd    = float(env["SIGNOFF_VDD"])
+        self.temp   = float(env["SIGNOFF_TEMP"])
+        self.seed   = env.get("SIGNOFF_SEED", "")
+        self.folder = Path(env["SIGNOFF_DIR"])
+        self.header  = Path(env.get("SIGNOFF_HEADER", self.folder / "header.spice"))
+        self.netlist = Path(env.get("SIGNOFF_NETLIST", self.folder / "cells.spice"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                sys.exit(f"bench: {path} is missing")
+        (self.folder / ".spiceinit").write_text(SPICEINIT.format(kit=KIT))
+
+    def preamble(self):
+        """Deck lines that load the corner's models and the listed cells."""
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+# ----------------------------------------------------------------------------
+# Run a deck
+# ----------------------------------------------------------------------------
+
+def run(deck_text, name, folder, timeout=None):
+    """Write DECK as NAME.sp in FOLDER, run ngspice in batch mode, return its log.
+
+    Any ngspice error, a non-zero exit or a failed measurement stops the bench,
+    because a stale or missing value must never reach a figure.
+    """
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log  = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                                stdout=out, stderr=subprocess.STDOUT,
+                                timeout=timeout)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal"))
+           or "failed" in line.lower() and "meas" in line.lower()]
+    if result.returncode != 0 or bad:
+        sys.exit(f"bench: ngspice failed on {deck} (exit {result.returncode}): "
+                 + "; ".join(bad[:3]))
+    return text

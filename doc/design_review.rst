@@ -1,0 +1,186 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   findings of the plan reviews and their fixes
+.. ----------------------------------------------------------------------------
+
+=====================
+Rumflo design review
+=====================
+
+1. Scope
+========
+
+The plan was reviewed twice before design work, by reading and hand
+arithmetic, against the specification and the locked limits. The reviewers
+worked concrete cases through the plan and reported only faults that they
+could show with a failing case. No simulation was part of either review.
+Each fault was then fixed in the plan, and the fix is carried into the
+circuits, the logic and the benches listed below.
+
+Severity is high where the fault stops the loop from locking or holding lock
+in normal use, and medium where it costs a limit or hides a fault from a bench.
+
+2. First review
+===============
+
+The following table lists the findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Three sign-only band-search steps can keep a band that cannot reach
+       N times the reference (tt, N = 5 ends in band 2, fine code railed).
+     - High
+     - A fourth step measures the neighbouring band and keeps the one whose
+       ratio is nearer N.
+     - Logic bench band-gap scenario and lock_time. Not built yet (band
+       search comes with the next logic work).
+   * - R2
+     - A fine line of 458 to 900 ps cannot be built over the RC spread of
+       rsil and cap_cmim (2.67 to 1), and a 3% droop threshold is only two
+       codes at ss.
+     - High
+     - The 900 ps ceiling is dropped, the line spans 458 ps at ff and about
+       1.25 ns at ss, and the threshold is 5% of N.
+     - fine_span on the fine_line bench at every corner. The 5% threshold
+       is in the PI filter and its Icarus bench.
+   * - R3
+     - A LUT calibrated before band search is scaled to the wrong coarse step.
+     - Medium
+     - Calibrate after lock at the requested N and band, again on every
+       write of N.
+     - Logic bench calibration scenarios. Not built yet.
+   * - R4
+     - A 3 to 1 tuning range leaves no room for wire loads, so ss tops out
+       near 0.5 GHz.
+     - High
+     - Plan 0.28 to 0.94 GHz at tt on the wire-loaded schematic, with wire
+       loads on the ring before the band weights are fixed.
+     - range_low and range_high on the dco bench at every corner.
+   * - R5
+     - Equal capacitance steps make the slow bands narrowest, and Kdco
+       spreads 4 to 1 over corners and N.
+     - Medium
+     - Band step at most 0.85 of the fine span at every pair, sized at the
+       slow pairs, and Ki set from the measured Kdco.
+     - band_overlap on the dco bench. The loop bench sets Ki from its own
+       tuning table. The gain measurement in logic is not built yet.
+   * - R6
+     - Coarse code, stop edge and count taken by three separate decisions
+       disagree near a boundary by a coarse step or a whole cycle.
+     - High
+     - The six arbiters are the only decision. They name the stop edge, and
+       the counter's capture strobe comes from the same decisions.
+     - The fine_line bench steps the reference over a whole ring cycle and
+       prints the largest jump of the decoded phase, and the loop bench.
+   * - R7
+     - TDC outputs are not held across the controller's sampling edge.
+     - High
+     - p, q and t are held until the next measurement and read on the
+       falling edge of ref_ck.
+     - The loop bench, whose controller reads on the falling edge. The flow's
+       hold rows are not built yet.
+   * - R8
+     - Holdover starts one reference edge late and always resumes at
+       acquisition.
+     - High
+     - The loss flag has an asynchronous set, and band search restarts
+       unless the loss came in acquisition, lock or frozen.
+     - Logic bench loss-of-reference scenarios. Not built yet.
+   * - R9
+     - At N = 4 the watchdog clock is locked to the reference, so sampling a
+       reference toggle reads a constant.
+     - Medium
+     - The watchdog samples a Gray count of reference edges.
+     - Logic bench at N = 4. Not built yet.
+   * - R10
+     - The planted logic fault (compare without absolute value) is never
+       exercised by a droop, whose error is always positive.
+     - Medium
+     - A supply step up must freeze too.
+     - The PI filter's Icarus bench steps the error both ways. The fault
+       entry is not built yet.
+   * - R11
+     - An 8 LSB step at ss is set by quantisation, so model and transistors
+       cannot be compared on it.
+     - Medium
+     - A 32 LSB step towards the band's middle, settling into two codes,
+       over 2 us.
+     - The loop bench starts 32 LSB off. model_agreement needs the model,
+       which is not built yet.
+   * - Band tracking
+     - The fourth search step leaves only about 3 LSB of headroom, about
+       10 C of drift.
+     - Medium
+     - In lock, a fine code within 4 LSB of an end for 16 cycles steps the
+       band and shifts the code by the measured band step.
+     - Logic bench temperature-ramp scenario. Not built yet.
+
+3. Second review
+================
+
+A second reading of the plan found six more cases. Each is listed with what
+the design now does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A lasting supply step of 9.5% freezes the filter for good, with the
+       ring 7% off and the lock flag still high.
+     - High
+     - A freeze lasts at most 64 reference cycles, then the lock flag clears
+       and the loop returns to acquisition.
+     - The PI filter's Icarus bench, with a step that never returns in each
+       direction.
+   * - S2
+     - The watchdog, clocked by the counter's captured top bit, stops with
+       the reference and never flags the loss.
+     - High
+     - edge_counter has a buffered free-running divide-by-16 output, div16,
+       for the watchdog.
+     - The counter bench checks that div16 toggles with ref_s stopped. The
+       watchdog itself is not built yet.
+   * - S3
+     - A 6% droop stays under the 5% threshold, is integrated, and its
+       recovery shortens periods to about 96.7%.
+     - High
+     - The filter also freezes when the mean error over four cycles exceeds
+       1.5% of N, restoring the code from before those cycles.
+     - The PI filter's Icarus bench. The model's droop-depth sweep is not
+       built yet.
+   * - S4
+     - Acquisition cannot leave its band, so a relock after a supply change
+       in holdover, or a write of N, can hang.
+     - High
+     - Restart at band search on a write of N, or when the fine code stays
+       at an end for 16 cycles in acquisition.
+     - Not built yet, because band search comes with the next logic work.
+   * - S5
+     - Stopping the ring while selecting bypass leaves the output with no
+       clock, and power-up can leave the DCO side enabled with the ring off.
+     - High
+     - clk_mux has an asynchronous reset that turns both sides off and
+       exports the DCO side's state (dco_on).
+     - The mux bench's reset case. The controller's use of dco_on is not
+       built yet.
+   * - S6
+     - The fine term was added to the phase although the line measures the
+       time left to the next edge, so within a step a fast ring reads slow.
+     - High
+     - coarse counts the edges passed since n0 rose, and the phase is
+       count + (coarse + 1 - LUT(fine))/6.
+     - The decoder's Icarus bench and the fine_line bench, which checks
+       that the decoded phase rises steadily over a whole ring cycle.
