@@ -1,0 +1,287 @@
+# ----------------------------------------------------------------------------
+# tuning.py   DCO tuning table at a corner, and its lookups
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+
+from benches.lib import ngspice, wave
+
+STDCELLS = ngspice.KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+FINE_MAX      = 63
+BANDS         = 8
+CYCLES        = 8      # measured periods a code
+SETTLE_CYCLES = 1      # periods dropped after enable
+SETTLE_PPM    = 2000   # largest spread of the measured periods
+START_NS      = 0.4    # enable edge, source side
+RELEASE_NS    = 1.5    # the ring's own enable delay at tt, with margin
+STEPS         = 50     # time steps a ring period
+SPEED = {"ss": 1.5, "ff": 0.75}  # period against tt, for sizing runs only
+
+
+class TuningError(ValueError):
+    """A tuning table that cannot give the asked figure."""
+
+
+class ShortRun(TuningError):
+    """A run that ended before enough ring edges were recorded."""
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def estimate_period(corner, vdd, band, fine):
+    """A guess of the period in seconds, used only to size the run."""
+    typical = (1.03 + 0.33 * (7 - band) + 0.42 * (FINE_MAX - fine) / FINE_MAX) * 1e-9
+    return typical * SPEED.get(corner.name, 1.0) * (corner.vdd / vdd) ** 2
+
+
+def stop_time(corner, period, attempt):
+    """Enable and release, one start-up cycle, settling and measured cycles."""
+    release = (START_NS + RELEASE_NS * SPEED.get(corner.name, 1.0)) * 1e-9
+    cycles = 1 + SETTLE_CYCLES + CYCLES
+    return release + 1.1 * cycles * period * 2 ** attempt
+
+
+def _deck(corner, codes, name, vdd, attempt):
+    netlist = Path(corner.netlist).read_text(errors="replace").lower()
+    cells = "" if ".subckt sg13g2_buf_1 " in netlist else f".include {STDCELLS}\n"
+    lines = [f"* {name}   DCO tuning table",
+             corner.preamble() + cells,
+             ".param " + " ".join(f"b{k}=1" for k in range(3)) + " "
+             + " ".join(f"f{k}=1" for k in range(6)),
+             "",
+             "* supply and enable",
+             f"vdd   vdd     0  {vdd}",
+             f"ven   en_src  0  pwl(0 0 {START_NS}n 0 {START_NS + 0.05}n {vdd})",
+             "xen   en  en_src  vdd  0  sg13g2_buf_1",
+             "",
+             "* code inputs through kit buffers"]
+    for k in range(3):
+        lines.append(f"vb{k}   band{k}_src  0  {{{vdd}*b{k}}}")
+        lines.append(f"xb{k}   band{k}  band{k}_src  vdd  0  sg13g2_buf_1")
+    for k in range(6):
+        lines.append(f"vf{k}   fine{k}_src  0  {{{vdd}*f{k}}}")
+        lines.append(f"xf{k}   fine{k}  fine{k}_src  vdd  0  sg13g2_buf_1")
+    lines += ["",
+              "* oscillator loaded by the clock mux input",
+              "xdco  en band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 n0 n1 n2 "
+              "ck_dco vdd 0 dco",
+              "xmux  ck_dco_bar  ck_dco  vdd  0  sg13g2_inv_1",
+              "",
+              "* A high shunt on every node makes this deck run 1.5 times faster,",
+              "* with frequencies equal to a part in 1e8.",
+              ".option method=trap rshunt=1e12",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames"]
+    for index, (band, fine) in enumerate(codes):
+        for k in range(3):
+            lines.append(f"alterparam b{k}={(band >> k) & 1}")
+        for k in range(6):
+            lines.append(f"alterparam f{k}={(fine >> k) & 1}")
+        period = estimate_period(corner, vdd, band, fine)
+        step = period / STEPS
+        stop = stop_time(corner, period, attempt)
+        lines += ["reset",
+                  f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                  f"wrdata {name}_{index}.dat v(n0) v(n1) v(n2)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def steady_frequency(edges, cycles=CYCLES, settle=SETTLE_CYCLES):
+    """Frequency over the last CYCLES periods of EDGES, after SETTLE periods.
+
+    Fails when too few edges were recorded or the periods still drift.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < settle + cycles + 1:
+        raise ShortRun(f"{len(edges)} edges, {settle + cycles + 1} needed")
+    window = wave.periods(edges[-(cycles + 1):])
+    if np.any(window <= 0):
+        raise TuningError("edges are not increasing")
+    spread = (window.max() - window.min()) / window.mean() * 1e6
+    if spread > SETTLE_PPM:
+        raise TuningError(f"periods spread {spread:.0f} ppm, not settled")
+    return cycles / (edges[-1] - edges[-(cycles + 1)])
+
+
+def step_error(time, n0, n1, n2, level, cycles=CYCLES):
+    """Largest deviation of a ring edge spacing from T/6, as a fraction.
+
+    Edge order within a cycle is e0 n0 rise, e1 n1 fall, e2 n2 rise, e3 n0
+    fall, e4 n1 rise, e5 n2 fall.
+    """
+    order = [(n0, "rise"), (n1, "fall"), (n2, "rise"),
+             (n0, "fall"), (n1, "rise"), (n2, "fall")]
+    start = wave.crossings(time, n0, level, "rise")
+    if len(start) < cycles + 1:
+        raise TuningError("too few n0 edges for the edge spacing")
+    start = start[-(cycles + 1):]
+    streams = [wave.crossings(time, value, level, edge) for value, edge in order]
+    worst = 0.0
+    for begin, end in zip(start[:-1], start[1:]):
+        sixth = (end - begin) / 6
+        times = [begin]
+        for stream in streams[1:]:
+            later = stream[stream > begin]
+            if len(later) == 0 or later[0] >= end:
+                raise TuningError("ring edges are out of order")
+            times.append(later[0])
+        times.append(end)
+        if np.any(np.diff(times) <= 0):
+            raise TuningError("ring edges are out of order")
+        worst = max(worst, np.max(np.abs(np.diff(times) / sixth - 1)))
+    return float(worst)
+
+
+def measure_edges(corner, codes, folder, vdd=None, name="tuning"):
+    """Frequency and worst edge-step error of each (band, fine) code.
+
+    All codes run in one ngspice process. Returns {(band, fine): (hz, error)}.
+    """
+    codes = [(int(band), int(fine)) for band, fine in codes]
+    for band, fine in codes:
+        if not (0 <= band < BANDS and 0 <= fine <= FINE_MAX):
+            raise TuningError(f"code ({band}, {fine}) is out of range")
+    vdd = corner.vdd if vdd is None else vdd
+    folder = Path(folder)
+
+    # A code slower than its estimate is run once more with twice the time.
+    result, short = {}, codes
+    for attempt in range(2):
+        deck = f"{name}_{attempt}" if attempt else name
+        ngspice.run(_deck(corner, short, deck, vdd, attempt), deck, folder)
+        retry = []
+        for index, code in enumerate(short):
+            try:
+                result[code] = read_code(folder / f"{deck}_{index}.dat", vdd)
+            except ShortRun as problem:
+                if attempt:
+                    raise TuningError(f"code {code}: {problem}") from None
+                retry.append(code)
+            except TuningError as problem:
+                raise TuningError(f"code {code} does not oscillate cleanly: "
+                                  f"{problem}") from None
+        if not retry:
+            return {code: result[code] for code in codes}
+        short = retry
+    raise TuningError("codes left unmeasured")
+
+
+def read_code(path, vdd):
+    """Frequency and worst edge-step error from one code's waveform file."""
+    try:
+        waves = wave.load(path)
+        time = waves["time"]
+        n0, n1, n2 = waves["v(n0)"], waves["v(n1)"], waves["v(n2)"]
+        edges = wave.crossings(time, n0, vdd / 2, "rise")
+        return steady_frequency(edges), step_error(time, n0, n1, n2, vdd / 2)
+    except (OSError, KeyError, wave.WaveError) as error:
+        raise TuningError(f"{path}: {error}") from None
+
+
+def measure(corner, codes, folder, vdd=None, name="tuning"):
+    """Frequency in Hz of each (band, fine) code at CORNER, as a dict."""
+    edges = measure_edges(corner, codes, folder, vdd, name)
+    return {code: hz for code, (hz, _) in edges.items()}
+
+
+# ----------------------------------------------------------------------------
+# Table lookups
+# ----------------------------------------------------------------------------
+
+def band_row(table, band):
+    """Fine codes and frequencies of one band, sorted by code."""
+    row = sorted((fine, hz) for (b, fine), hz in table.items() if b == band)
+    if len(row) < 2:
+        raise TuningError(f"band {band} has fewer than two fine codes")
+    fines = np.array([fine for fine, _ in row], dtype=float)
+    freqs = np.array([hz for _, hz in row], dtype=float)
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise TuningError(f"band {band} holds a frequency that is not positive")
+    return fines, freqs
+
+
+def band_ends(table, band):
+    """Slow end (fine 0) and fast end (fine 63) of one band, in Hz."""
+    fines, freqs = band_row(table, band)
+    if fines[0] != 0 or fines[-1] != FINE_MAX:
+        raise TuningError(f"band {band} lacks fine code 0 or {FINE_MAX}")
+    return freqs[0], freqs[-1]
+
+
+def fine_step_hz(table, band):
+    """Mean frequency step of one fine LSB in BAND."""
+    fines, freqs = band_row(table, band)
+    return (freqs[-1] - freqs[0]) / (fines[-1] - fines[0])
+
+
+def overlap_pct(table):
+    """Smallest overlap of adjacent bands, in % of the narrower fine span.
+
+    The overlap of bands b and b+1 is band b's fast end minus band b+1's slow
+    end. It is negative where band b+1 starts above band b's fast end.
+    """
+    worst = None
+    for band in range(BANDS - 1):
+        slow_low, fast_low = band_ends(table, band)
+        slow_high, fast_high = band_ends(table, band + 1)
+        spans = (fast_low - slow_low, fast_high - slow_high)
+        if min(spans) <= 0:
+            raise TuningError(f"fine code does not raise band {band} or {band + 1}")
+        share = (fast_low - slow_high) / min(spans) * 100
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
+def band_span_min_pct(table):
+    """Narrowest band, fast end over slow end, in % above the slow end."""
+    spans = []
+    for band in range(BANDS):
+        slow, fast = band_ends(table, band)
+        spans.append((fast / slow - 1) * 100)
+    return min(spans)
+
+
+def fine_lsb_pct(table, band=3, middle=32):
+    """Mean fine step of BAND as a share of its frequency at code MIDDLE, in %."""
+    fines, freqs = band_row(table, band)
+    if middle not in fines:
+        raise TuningError(f"band {band} lacks fine code {middle}")
+    return fine_step_hz(table, band) / freqs[list(fines).index(middle)] * 100
+
+
+def codes_for(table, f_target):
+    """The (band, fine) nearest F_TARGET, in the band that puts fine nearest mid.
+
+    Fine codes between measured ones are interpolated within their band.
+    """
+    if not table:
+        raise TuningError("empty tuning table")
+    middle = FINE_MAX / 2
+    inside, outside = [], []
+    for band in sorted({b for b, _ in table}):
+        fines, freqs = band_row(table, band)
+        if np.any(np.diff(freqs) <= 0):
+            raise TuningError(f"band {band} is not monotonic in fine code")
+        if freqs[0] <= f_target <= freqs[-1]:
+            fine = int(round(np.interp(f_target, freqs, fines)))
+            inside.append((abs(fine - middle), band, fine))
+        else:
+            end = 0 if f_target < freqs[0] else -1
+            outside.append((abs(freqs[end] - f_target), band, int(fines[end])))
+    if inside:
+        _, band, fine = min(inside)
+    else:
+        _, band, fine = min(outside)
+    return band, fine
