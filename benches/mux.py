@@ -1,0 +1,278 @@
+# ----------------------------------------------------------------------------
+# mux.py   clock mux pulse widths over 32 switches, and reset
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.lib.ngspice import KIT, Corner, run  # noqa: E402
+from benches.lib.wave import WaveError, crossings, load, pulses  # noqa: E402
+
+KIT_CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+DCO_PERIOD   = 1 / 0.6e9      # ring clock, the faster one
+BYP_PERIOD   = 1 / 0.41e9     # bypass clock
+SOURCE_EDGE  = 60e-12         # source edges before the kit inverters
+BINS         = 16             # relative phases each way
+GAP          = 12e-9          # least time between select toggles
+RELEASE      = 4e-9           # reset released
+FIRST        = 14e-9          # first select toggle
+RESET_HOLD   = 12e-9          # reset case after the last switch
+RUNT_LOW     = 0.2            # runt levels, shares of vdd
+RUNT_HIGH    = 0.8
+LANE         = ("0.5p", 50, "0.5p")
+
+
+# ----------------------------------------------------------------------------
+# Select schedule
+# ----------------------------------------------------------------------------
+# A switch turns the old side off one old period after the first falling edge
+# that samples the new select, and the new side then starts from that moment.
+# Its relative phase is the new clock's phase, from its falling edge, at the
+# old side's turn-off. Each toggle sits a quarter period after a rising edge of
+# the old clock, so the phase is known from the stimulus alone.
+
+def source_falls(period, stop):
+    """Falling edges of a source clock that rises at zero, 50 % duty cycle."""
+    return period * (np.arange(int(stop / period) + 2) + 0.5)
+
+
+def phase_after(instant, falls, period):
+    """Phase in cycles of a clock at INSTANT, from its last falling edge."""
+    falls = np.asarray(falls, dtype=float)
+    before = falls[falls <= instant]
+    if not len(before):
+        raise WaveError("no falling edge before the instant")
+    return float(np.mod((instant - before[-1]) / period, 1.0))
+
+
+def turn_off(toggle, old_falls):
+    """The old side's turn-off, its second falling edge after the toggle."""
+    old_falls = np.asarray(old_falls, dtype=float)
+    later = old_falls[old_falls > toggle]
+    if len(later) < 2:
+        raise WaveError("fewer than two old-clock edges after the toggle")
+    return float(later[1])
+
+
+def schedule(bins=BINS, gap=GAP, first=FIRST):
+    """Toggle times, each a (time, new select, phase) with 2 * BINS entries.
+
+    Switches alternate DCO to bypass and back. Each takes the first old-clock
+    cycle after GAP whose phase lies within a quarter bin of a bin centre not
+    yet covered in its direction.
+    """
+    horizon = first + 2 * bins * (gap + 60 * BYP_PERIOD)
+    periods = {0: DCO_PERIOD, 1: BYP_PERIOD}
+    falls = {side: source_falls(period, horizon) for side, period in periods.items()}
+    covered = {0: set(), 1: set()}
+    toggles, earliest = [], first
+    for index in range(2 * bins):
+        new = (index + 1) % 2
+        old = 1 - new
+        cycle = int(np.ceil((earliest - periods[old] / 4) / periods[old]))
+        while True:
+            toggle = (cycle + 0.25) * periods[old]
+            if toggle > horizon:
+                raise WaveError("no free phase bin within the schedule horizon")
+            phase = phase_after(turn_off(toggle, falls[old]), falls[new], periods[new])
+            slot = int(phase * bins)
+            centre = (slot + 0.5) / bins
+            if slot not in covered[new] and abs(phase - centre) <= 0.25 / bins:
+                break
+            cycle += 1
+        covered[new].add(slot)
+        toggles.append((toggle, new, phase))
+        earliest = toggle + gap
+    return toggles
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def switch_phase(time, ck_old, ck_new, level, toggle, new_period):
+    """Phase of the simulated new clock at the old side's turn-off."""
+    old_falls = crossings(time, ck_old, level, "fall")
+    new_falls = crossings(time, ck_new, level, "fall")
+    return phase_after(turn_off(toggle, old_falls), new_falls, new_period)
+
+
+def coverage(phases, bins=BINS):
+    """Distinct phase bins among PHASES, which must all differ."""
+    slots = [int(np.mod(phase, 1.0) * bins) for phase in phases]
+    if len(set(slots)) != len(slots):
+        raise WaveError(f"two switches share a phase bin: {sorted(slots)}")
+    return len(slots)
+
+
+def intervals(time, value, level, high):
+    """Whole high (or low) intervals of VALUE about LEVEL, as (start, stop)."""
+    first, second = ("rise", "fall") if high else ("fall", "rise")
+    starts = crossings(time, value, level, first)
+    stops  = crossings(time, value, level, second)
+    spans = []
+    for start in starts:
+        later = stops[stops > start]
+        if len(later):
+            spans.append((start, later[0]))
+    return spans
+
+
+def runts(time, value, vdd, low=RUNT_LOW, high=RUNT_HIGH):
+    """Pulses that pass one outer level but never reach the middle of the swing."""
+    middle_rises = crossings(time, value, vdd / 2, "rise")
+    middle_falls = crossings(time, value, vdd / 2, "fall")
+    count = 0
+    for start, stop in intervals(time, value, low * vdd, high=True):
+        count += not np.any((middle_rises >= start) & (middle_rises <= stop))
+    for start, stop in intervals(time, value, high * vdd, high=False):
+        count += not np.any((middle_falls >= start) & (middle_falls <= stop))
+    return count
+
+
+def shortest_pulse(time, value, vdd, start, stop):
+    """Shortest high or low pulse at half VDD inside [START, STOP].
+
+    A runt counts as a pulse of zero width, because it never reaches the
+    middle of the swing and so has no width there.
+    """
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise WaveError("no samples inside the window")
+    time, value = time[inside], value[inside]
+    if runts(time, value, vdd):
+        return 0.0
+    high, low = pulses(time, value, vdd / 2)
+    if not len(high) or not len(low):
+        raise WaveError("no whole high and low pulse inside the window")
+    return float(min(high.min(), low.min()))
+
+
+def stays_low(time, value, vdd, start, share=0.1):
+    """1 when VALUE stays below SHARE of VDD from START to the end."""
+    after = time >= start
+    if not np.any(after) or time[-1] - start <= 0:
+        raise WaveError("the window after reset is empty")
+    return int(np.max(value[after]) < share * vdd)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def logic_source(name, vdd, events, start_level):
+    """PWL source for a logic input, 50 ps edges, from (time, level) events."""
+    points = [(0.0, start_level * vdd)]
+    level = start_level
+    for instant, new in events:
+        points.append((instant, level * vdd))
+        points.append((instant + 50e-12, new * vdd))
+        level = new
+    text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    return f"v{name} {name}_src 0 pwl({text})"
+
+
+def clock_source(name, vdd, period):
+    high = period / 2 - SOURCE_EDGE
+    return (f"v{name} {name}_src 0 pulse(0 {vdd} 0 {SOURCE_EDGE} "
+            f"{SOURCE_EDGE} {high:.6e} {period:.6e})")
+
+
+def kit_cells(corner, needed=("sg13g2_inv_1", "sg13g2_inv_4")):
+    """Include line for the kit cells, unless the cell netlist has all NEEDED."""
+    netlist = corner.netlist.read_text(errors="replace").lower()
+    missing = [cell for cell in needed if f".subckt {cell} " not in netlist]
+    return f".include {KIT_CELLS}" if missing else ""
+
+
+def deck(corner, toggles, stop, reset_at):
+    vdd = corner.vdd
+    select = [(t, s) for t, s, _ in toggles]
+    reset = [(RELEASE, 1), (reset_at, 0)]
+    return f"""* clk_mux switching at 16 relative phases each way
+{corner.preamble()}
+{kit_cells(corner)}
+.option method=trap
+
+vsup   vdd  0  {vdd}
+
+* Sources through kit inverters, inverted twice
+{clock_source("dco", vdd, DCO_PERIOD)}
+{clock_source("byp", vdd, BYP_PERIOD)}
+{logic_source("sel", vdd, select, 0)}
+{logic_source("rst", vdd, reset, 0)}
+xdco1  dco_b   dco_src  vdd 0  sg13g2_inv_1
+xdco2  ck_dco  dco_b    vdd 0  sg13g2_inv_4
+xbyp1  byp_b   byp_src  vdd 0  sg13g2_inv_1
+xbyp2  ck_byp  byp_b    vdd 0  sg13g2_inv_4
+xsel1  sel_b   sel_src  vdd 0  sg13g2_inv_1
+xsel2  sel     sel_b    vdd 0  sg13g2_inv_1
+xrst1  rst_b   rst_src  vdd 0  sg13g2_inv_1
+xrst2  rst_n   rst_b    vdd 0  sg13g2_inv_1
+
+* Mux, driver and lane
+xmux   ck_dco ck_byp sel rst_n ck_out dco_on vdd 0  clk_mux
+cwdco  ck_dco  0  12f   $ wire estimate, ring to mux
+cwout  ck_out  0  8f    $ wire estimate, mux to driver
+xdrv   ck_out lane vdd 0                        lane_drv
+clane1 lane  0    {LANE[0]}
+rlane  lane  far  {LANE[1]}
+clane2 far   0    {LANE[2]}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {stop:.6e} 0 {DCO_PERIOD / 50:.4e}
+wrdata mux.txt v(ck_out) v(ck_dco) v(ck_byp) v(sel) v(dco_on)
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    corner = Corner()
+    vdd = corner.vdd
+
+    try:
+        toggles = schedule()
+    except WaveError as error:
+        sys.exit(f"mux: {error}")
+    reset_at = toggles[-1][0] + GAP
+    stop = reset_at + RESET_HOLD
+    run(deck(corner, toggles, stop, reset_at), "mux", corner.folder)
+
+    try:
+        waves = load(corner.folder / "mux.txt")
+        time = waves["time"]
+        clocks = {0: (waves["v(ck_dco)"], DCO_PERIOD), 1: (waves["v(ck_byp)"], BYP_PERIOD)}
+        phases = {0: [], 1: []}
+        for toggle, select, _ in toggles:
+            ck_new, new_period = clocks[select]
+            ck_old = clocks[1 - select][0]
+            phases[select].append(switch_phase(time, ck_old, ck_new, vdd / 2,
+                                               toggle, new_period))
+        covered = coverage(phases[0]) + coverage(phases[1])
+        if covered != 2 * BINS:
+            raise WaveError(f"{covered} switches instead of {2 * BINS}")
+        shortest = shortest_pulse(time, waves["v(ck_out)"], vdd, RELEASE, reset_at)
+        reset_ok = (stays_low(time, waves["v(ck_out)"], vdd, reset_at + 1e-9)
+                    & stays_low(time, waves["v(dco_on)"], vdd, reset_at + 1e-9))
+    except (WaveError, KeyError) as error:
+        sys.exit(f"mux: {error}")
+
+    print(f"min_pulse_pct = {shortest / DCO_PERIOD * 100:.2f}")
+    print(f"reset_ok = {reset_ok}")
+
+
+if __name__ == "__main__":
+    main()

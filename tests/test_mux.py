@@ -1,0 +1,133 @@
+# ----------------------------------------------------------------------------
+# test_mux.py   known answers for the clock mux bench measurements
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import mux  # noqa: E402
+from benches.lib.wave import WaveError  # noqa: E402
+
+VDD  = 1.2
+EDGE = 20e-12
+
+
+def wave(levels, stop, step=1e-12):
+    """Trapezoid through (time, level) corners, levels in shares of VDD."""
+    time = np.arange(0.0, stop, step)
+    points = [(0.0, levels[0][1])]
+    for instant, level in levels:
+        points += [(instant, points[-1][1]), (instant + EDGE, level)]
+    at, value = zip(*points)
+    return time, np.interp(time, at, value) * VDD
+
+
+def clock_corners(period, start, stop, high=None):
+    high = period / 2 if high is None else high
+    corners = []
+    for begin in np.arange(start, stop - period, period):
+        corners += [(begin, 1.0), (begin + high, 0.0)]
+    return corners
+
+
+# ----------------------------------------------------------------------------
+# Shortest pulse
+# ----------------------------------------------------------------------------
+
+def test_clean_clock_gives_its_half_period():
+    time, value = wave([(0.0, 0.0)] + clock_corners(1.6e-9, 1e-9, 20e-9), 20e-9)
+    assert mux.shortest_pulse(time, value, VDD, 0, 20e-9) == pytest.approx(0.8e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("high, low", [(0.3e-9, 0.4e-9), (0.4e-9, 0.3e-9)])
+@pytest.mark.parametrize("short_high_first", [True, False])
+def test_shortest_of_a_cut_high_and_a_cut_low(short_high_first, high, low):
+    period = 1.6e-9
+    corners = [(0.0, 0.0)] + clock_corners(period, 1e-9, 9e-9)
+    high_cut = [(10e-9, 1.0), (10e-9 + high, 0.0)]
+    low_cut  = [(10e-9, 1.0), (10.8e-9, 0.0), (10.8e-9 + low, 1.0), (12e-9, 0.0)]
+    first, second = (high_cut, low_cut) if short_high_first else (low_cut, high_cut)
+    shift = 4e-9
+    corners += first + [(t + shift, level) for t, level in second]
+    corners += [(t + 2 * shift, level) for t, level in clock_corners(period, 10e-9, 20e-9)]
+    time, value = wave(corners, 32e-9)
+    assert mux.shortest_pulse(time, value, VDD, 0, 32e-9) == pytest.approx(0.3e-9, abs=2e-12)
+    assert mux.runts(time, value, VDD) == 0
+
+
+def test_runt_counts_as_zero_width():
+    corners = [(0.0, 0.0)] + clock_corners(1.6e-9, 1e-9, 9e-9)
+    corners += [(9e-9, 0.4), (9.5e-9, 0.0)]
+    corners += [(t, level) for t, level in clock_corners(1.6e-9, 11e-9, 20e-9)]
+    time, value = wave(corners, 20e-9)
+    assert mux.runts(time, value, VDD) == 1
+    assert mux.shortest_pulse(time, value, VDD, 0, 20e-9) == 0.0
+
+
+def test_window_leaves_out_pulses_after_reset():
+    corners = [(0.0, 0.0)] + clock_corners(1.6e-9, 1e-9, 12e-9) + [(12e-9, 1.0), (12.1e-9, 0.0)]
+    time, value = wave(corners, 16e-9)
+    assert mux.shortest_pulse(time, value, VDD, 0, 11.9e-9) == pytest.approx(0.8e-9, abs=2e-12)
+    assert mux.shortest_pulse(time, value, VDD, 0, 16e-9) == pytest.approx(0.1e-9, abs=2e-12)
+
+
+def test_flat_output_fails():
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(WaveError):
+        mux.shortest_pulse(time, np.zeros_like(time), VDD, 0, 10e-9)
+
+
+# ----------------------------------------------------------------------------
+# Relative phase and schedule
+# ----------------------------------------------------------------------------
+
+def test_turn_off_is_the_second_falling_edge_after_the_toggle():
+    falls = np.array([1.0, 2.0, 3.0, 4.0])
+    assert mux.turn_off(1.5, falls) == 3.0
+    with pytest.raises(WaveError):
+        mux.turn_off(3.5, falls)
+
+
+def test_phase_counts_from_the_last_falling_edge():
+    falls = np.array([0.0, 2.0, 4.0])
+    assert mux.phase_after(2.5, falls, 2.0) == pytest.approx(0.25)
+    assert mux.phase_after(3.5, falls, 2.0) == pytest.approx(0.75)
+    with pytest.raises(WaveError):
+        mux.phase_after(-1.0, falls, 2.0)
+
+
+def test_coverage_rejects_a_shared_bin():
+    assert mux.coverage([(k + 0.5) / 16 for k in range(16)]) == 16
+    with pytest.raises(WaveError):
+        mux.coverage([0.01, 0.05] + [(k + 0.5) / 16 for k in range(2, 16)])
+
+
+def test_schedule_covers_every_bin_both_ways():
+    toggles = mux.schedule()
+    assert len(toggles) == 2 * mux.BINS
+    assert [select for _, select, _ in toggles[:4]] == [1, 0, 1, 0]
+    times = np.array([instant for instant, _, _ in toggles])
+    assert np.all(np.diff(times) >= mux.GAP)
+    for select in (0, 1):
+        phases = [phase for _, s, phase in toggles if s == select]
+        assert mux.coverage(phases) == mux.BINS
+
+
+# ----------------------------------------------------------------------------
+# Reset
+# ----------------------------------------------------------------------------
+
+def test_reset_check_sees_a_late_pulse():
+    corners = [(0.0, 0.0)] + clock_corners(1.6e-9, 1e-9, 6e-9)
+    time, value = wave(corners, 12e-9)
+    assert mux.stays_low(time, value, VDD, 7e-9) == 1
+    time, value = wave(corners + [(10e-9, 1.0), (10.5e-9, 0.0)], 12e-9)
+    assert mux.stays_low(time, value, VDD, 7e-9) == 0
+    with pytest.raises(WaveError):
+        mux.stays_low(time, value, VDD, 13e-9)
