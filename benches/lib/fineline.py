@@ -1,0 +1,317 @@
+# ----------------------------------------------------------------------------
+# fineline.py   fine line tap thresholds and ideal LUT
+# ----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .ngspice import KIT, run
+
+TAPS     = 8
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+# ----------------------------------------------------------------------------
+# Sweep settings
+# ----------------------------------------------------------------------------
+# Residues are the delay of the stop source after the start source. The
+# threshold itself is read from the measured edges at the line's ports.
+
+START      = 0.1e-9     # start source edge
+EDGE       = 30e-12     # source rise and fall time
+LOWEST     = -100e-12   # residue range searched
+HIGHEST    = 2.0e-9
+BISECTIONS = 12         # per tap, 2.1 ns down to 0.5 ps
+RESOLUTION = 1e-12      # a tap's search ends at this bracket
+READ_AFTER = 1.2e-9     # outputs read this long after the later input
+MAX_STEP   = 20e-12     # within 1.6 ps of 5 ps steps, at a third of the time
+NOISE      = 2e-12      # order reversals this small are numerical
+PERIOD     = 10e-9      # reference period of the hold check
+HOLD_CODES = (6, 2)     # codes of the hold check's two measurements
+
+
+class FineLineError(RuntimeError):
+    """The line gave no usable thermometer code."""
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def _run_lines():
+    """Control lines that run one measurement at residue r and record its code."""
+    bits = " ".join(f"$&b{k}" for k in range(TAPS))
+    lines = [
+        "let td = start + r",
+        "alter @vstop_source[pulse] = [ 0 $&vhigh $&td $&edge $&edge 5n 10n ]",
+        "let tend = start + read",
+        "if r gt 0",
+        "  let tend = tend + r",
+        "end",
+        "tran 1p $&tend 0 $&maxstep",
+        "meas tran t_start when v(start)=$&vmid rise=1",
+        "meas tran t_stop when v(stop)=$&vmid rise=1",
+        "let last = length(time) - 1",
+    ]
+    lines += [f"let b{k} = v(t{k})[last] gt vmid" for k in range(TAPS)]
+    lines += [f"set b{k}s = \"$&b{k}\"" for k in range(TAPS)]
+    lines += [
+        "let measured = t_stop - t_start",
+        f"echo fl_run $&r $&measured {bits}",
+        "destroy all",
+        "let bits = vector(8) * 0",
+    ]
+    lines += [f"let bits[{k}] = $b{k}s" for k in range(TAPS)]
+    return lines
+
+
+def _hold_lines():
+    """Control lines of two measurements a period apart, read three times.
+
+    The first reads code 6 and must still read it just before the second
+    start, after start and stop have fallen. The second reads code 2.
+    """
+    high, low = HOLD_CODES
+    lines = [
+        f"let r1 = (hi[{high - 1}] + lo[{high}]) / 2",
+        f"let r2 = (hi[{low - 1}] + lo[{low}]) / 2",
+        "let td = start + r1",
+        f"let period = {PERIOD} - r1 + r2",
+        "alter @vstop_source[pulse] = [ 0 $&vhigh $&td $&edge $&edge 5n $&period ]",
+        "let first = start + read",
+        "if r1 gt 0",
+        "  let first = first + r1",
+        "end",
+        f"let held = start + {PERIOD} - 0.2n",
+        f"let second = start + {PERIOD} + read",
+        "if r2 gt 0",
+        "  let second = second + r2",
+        "end",
+        "let tend = second + 50p",
+        "tran 1p $&tend 0 $&maxstep",
+    ]
+    words = []
+    for name in ("first", "held", "second"):
+        for k in range(TAPS):
+            lines.append(f"meas tran {name}{k} find v(t{k}) at=$&{name}")
+            lines.append(f"let {name}{k} = {name}{k} gt vmid")
+            words.append(f"$&{name}{k}")
+    lines.append("echo fl_hold " + " ".join(words))
+    return lines
+
+
+def _deck(corner, netlist_text):
+    """The thresholds deck: one ngspice process, a bisection for each tap."""
+    vdd = corner.vdd
+    cells = ""
+    if not re.search(r"(?im)^\.subckt\s+sg13g2_inv_1\s", netlist_text):
+        cells = f".include {STDCELLS}\n"
+    loads = "\n".join(f"Xload{k}  load{k}  t{k}  vdd  vss  sg13g2_inv_1"
+                      for k in range(TAPS))
+    outputs = " ".join(f"t{k}" for k in range(TAPS))
+    measure = "\n".join("    " + line for line in _run_lines())
+    hold = "\n".join(_hold_lines())
+
+    return f"""* fine_line tap thresholds
+{corner.preamble()}{cells}
+* ----------------------------------------------------------------------------
+* Supplies and sources
+* ----------------------------------------------------------------------------
+
+Vdd           vdd           0  {vdd}
+Vss           vss           0  0
+Vstart_source start_source  0  pulse(0 {vdd} {START} {EDGE} {EDGE} 5n {PERIOD})
+Vstop_source  stop_source   0  pulse(0 {vdd} {START} {EDGE} {EDGE} 5n {PERIOD})
+
+* two kit inverters on each input, the same on both
+Xstart1  start_mid  start_source  vdd  vss  sg13g2_inv_1
+Xstart2  start      start_mid     vdd  vss  sg13g2_inv_4
+Xstop1   stop_mid   stop_source   vdd  vss  sg13g2_inv_1
+Xstop2   stop       stop_mid      vdd  vss  sg13g2_inv_4
+
+Xline    start stop {outputs} vdd vss fine_line
+
+* controller inputs as the next stage
+{loads}
+
+.option method=trap
+.option noinit
+
+.control
+set num_threads=1
+let vhigh   = {vdd}
+let vmid    = {vdd / 2}
+let start   = {START}
+let edge    = {EDGE}
+let read    = {READ_AFTER}
+let maxstep = {MAX_STEP}
+
+* ----------------------------------------------------------------------------
+* Bisection of each tap
+* ----------------------------------------------------------------------------
+* Every run narrows the brackets of all eight taps, so later taps start
+* from a bracket the earlier searches have already cut.
+
+let lo = vector(8) * 0 + {LOWEST}
+let hi = vector(8) * 0 + {HIGHEST}
+let k = 0
+while k lt 8
+  let i = 0
+  while i lt {BISECTIONS}
+    if hi[k] - lo[k] lt {RESOLUTION}
+      break
+    end
+    let r = (lo[k] + hi[k]) / 2
+{measure}
+    let m = 0
+    while m lt 8
+      if bits[m] gt 0.5
+        if r lt hi[m]
+          let hi[m] = r
+        end
+      else
+        if r gt lo[m]
+          let lo[m] = r
+        end
+      end
+      let m = m + 1
+    end
+    let i = i + 1
+  end
+  let k = k + 1
+end
+
+* ----------------------------------------------------------------------------
+* Hold check
+* ----------------------------------------------------------------------------
+
+{hold}
+echo fl_done
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Thresholds from the record
+# ----------------------------------------------------------------------------
+
+def parse_runs(log_text):
+    """Measured residues and codes of every run, as an array and a 0/1 matrix."""
+    rows = []
+    for line in log_text.splitlines():
+        if not line.startswith("fl_run"):
+            continue
+        fields = line.split()
+        if len(fields) != 3 + TAPS:
+            raise FineLineError(f"garbled run record: {line!r}")
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise FineLineError(f"garbled run record: {line!r}") from None
+        rows.append(values)
+    if "fl_done" not in log_text:
+        raise FineLineError("the threshold sweep did not finish")
+    if not rows:
+        raise FineLineError("the threshold sweep recorded no runs")
+    table = np.array(rows)
+    return table[:, 1], table[:, 2:].round().astype(int)
+
+
+def thresholds_from_runs(residues, codes):
+    """The residue at which each tap flips, from every run's residue and code.
+
+    A tap's threshold is the midpoint of its highest residue read as zero and
+    its lowest read as one. Every code must be a thermometer, and every tap
+    must be zero below and one above its threshold, but for reversals within
+    NOISE that the simulator's time steps make near a threshold.
+    """
+    residues = np.asarray(residues, dtype=float)
+    codes = np.asarray(codes, dtype=int)
+    if codes.ndim != 2 or codes.shape[1] != TAPS or len(residues) != len(codes):
+        raise FineLineError("runs and codes do not match")
+    if not np.all(np.isfinite(residues)):
+        raise FineLineError("a residue is not a number")
+    if np.any((codes != 0) & (codes != 1)):
+        raise FineLineError("a tap output is neither low nor high")
+    for residue, code in zip(residues, codes):
+        ones = int(code.sum())
+        if np.any(code != (np.arange(TAPS) < ones)):
+            raise FineLineError(f"code {''.join(map(str, code))} at "
+                                f"{residue * 1e12:.1f} ps is not a thermometer")
+    result = []
+    for k in range(TAPS):
+        zeros = residues[codes[:, k] == 0]
+        ones = residues[codes[:, k] == 1]
+        if len(zeros) == 0 or len(ones) == 0:
+            raise FineLineError(f"tap {k} never flips")
+        if zeros.max() - ones.min() > NOISE:
+            raise FineLineError(f"tap {k} reads one at {ones.min() * 1e12:.1f} ps "
+                                f"but zero at {zeros.max() * 1e12:.1f} ps")
+        result.append(0.5 * (zeros.max() + ones.min()))
+    result = np.array(result)
+    if np.any(np.diff(result) <= 0):
+        raise FineLineError("thresholds are not increasing")
+    return result
+
+
+def check_hold(log_text):
+    """Raise unless the hold check read its two codes and held the first."""
+    records = [line.split()[1:] for line in log_text.splitlines()
+               if line.startswith("fl_hold")]
+    if len(records) != 1 or len(records[0]) != 3 * TAPS:
+        raise FineLineError("the hold check left no complete record")
+    try:
+        values = np.array([float(word) for word in records[0]])
+    except ValueError:
+        raise FineLineError("garbled hold record") from None
+    first, held, second = values.reshape(3, TAPS).round().astype(int)
+    high, low = HOLD_CODES
+    for name, code, ones in (("first", first, high), ("second", second, low)):
+        if np.any(code != (np.arange(TAPS) < ones)):
+            raise FineLineError(f"the hold check's {name} measurement read "
+                                f"{''.join(map(str, code))}, not code {ones}")
+    if np.any(held != first):
+        raise FineLineError("the code was not held until the next measurement")
+
+
+# ----------------------------------------------------------------------------
+# Public helpers
+# ----------------------------------------------------------------------------
+
+def thresholds(corner, folder, name="fine_line_thresholds"):
+    """Residues in seconds at which t0 to t7 flip, from one ngspice run."""
+    folder = Path(folder)
+    netlist_text = Path(corner.netlist).read_text(errors="replace")
+    log = run(_deck(corner, netlist_text), name, folder)
+    residues, codes = parse_runs(log)
+    levels = thresholds_from_runs(residues, codes)
+    check_hold(log)
+    return levels
+
+
+def span_ps(levels):
+    """First to last tap decision, in picoseconds."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (TAPS,) or np.any(np.diff(levels) <= 0):
+        raise FineLineError("need eight increasing thresholds")
+    return (levels[-1] - levels[0]) * 1e12
+
+
+def ideal_lut(levels, coarse_step_s, bits=8):
+    """Midpoint residue of each code 0 to 8, as a fraction of the coarse step.
+
+    Code 0 takes the midpoint of zero and the first threshold, and code 8 the
+    last threshold plus half a tap spacing. Entries are scaled by 2**bits and
+    rounded.
+    """
+    levels = np.asarray(levels, dtype=float)
+    span_ps(levels)
+    if not coarse_step_s > 0:
+        raise FineLineError("coarse step must be positive")
+    spacing = (levels[-1] - levels[0]) / (TAPS - 1)
+    middles = np.concatenate(([0.5 * levels[0]],
+                              0.5 * (levels[:-1] + levels[1:]),
+                              [levels[-1] + 0.5 * spacing]))
+    return [int(round(value)) for value in middles / coarse_step_s * 2 ** bits]

@@ -1,0 +1,147 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst   design failures met and how each was fixed
+.. ----------------------------------------------------------------------------
+
+=======================
+Rumflo design failures
+=======================
+
+1. Scope
+========
+
+Each note below records a design that did not work when simulated, what
+caused it, and the fix now in the design. Figures are from schematic
+simulations at the corner named in the note.
+
+2. Oscillator
+=============
+
+2.1 MOS capacitor with its gate on the ring node
+------------------------------------------------
+
+The first capacitor unit had its gate on the ring node and its source and
+drain on the code line. It gave only 2.9 to 1 between on and off, because
+the depletion charge under the gate keeps about a third of the capacitance
+when the unit is off, and 3.4 to 1 of range would have cost far too much
+power. The unit now has source and drain on the ring node and its gate on
+the code line, which gives about 6 to 1 at 1 um length.
+
+2.2 Enable inverter with its ports exchanged
+--------------------------------------------
+
+Stage 1's enable floated in the first netlist, so the three nodes ran with
+unequal waveforms and the edge spacing was 16% off. The port order of the
+enable inverter was corrected.
+
+2.3 Equal NMOS and PMOS capacitor widths
+----------------------------------------
+
+Equal widths left the falling-output steps 4.5% long in the slow bands at
+ss, and the fast end 3% short at tt. The NMOS half of each unit is now about
+1.3 times as wide as the PMOS half, and the stage PMOS went from 24 to 28 um.
+The worst step is 2.7% of T/6 at ss.
+
+2.4 Band overlap lost over corners
+----------------------------------
+
+With the first band weights the overlap fell from 17.5% at tt to 13.5% at
+ss, because minimum-width fine units move differently from the wide band
+units over corners, and the ff low end had only 3% margin. The fine units
+were lengthened and widened and the band unit enlarged by 10%, which gives
+20 to 26% of overlap and a low end of 0.344 GHz at ff.
+
+2.5 Runt pulse at start-up
+--------------------------
+
+Stage 1 was released two gate delays after the others, so in the slow bands
+n2 swung through mid-rail and back before the ring ran, which is a runt on a
+TDC input. Stage 1's enable now comes through a long-channel delay of 1 to
+2 ns, so stages 2 and 3 settle first and the ring starts from one edge.
+
+2.6 Tuning bench run time
+-------------------------
+
+The first tuning bench took 4.5 minutes a corner with 21 cycles a code. It
+now estimates the period for the corner, records 11 cycles a code with one
+retry, and sets rshunt to 1e12 ohm, which alone runs about 1.5 times faster
+and moves frequencies by under a part in 1e8.
+
+3. Receiver and output path
+===========================
+
+3.1 Edge rate read as a glitch
+------------------------------
+
+The mux bench first measured pulse widths at 20, 50 and 80% of vdd to catch
+runts. With finite edges a normal low pulse read 46.6% at the 20% level, so
+the figure followed the edge rate rather than glitches. Widths are now taken
+at vdd/2, and a runt that crosses 20% or 80% but never the middle counts as
+a pulse of zero width.
+
+3.2 Kit cells missing at other corners
+--------------------------------------
+
+The mux bench included the kit cell netlist only when sg13g2_inv_1 was
+missing from the sign-off netlist. The sign-off netlist carries only the
+cells that a schematic uses, so sg13g2_inv_4 was absent and ngspice stopped.
+Both output benches now include the kit file unless every cell they
+instantiate is already defined.
+
+3.3 Switch phases off by the inverter delay
+-------------------------------------------
+
+The first schedule timed each select toggle from the ideal source edges,
+but the kit inverters shift the clocks by about 30 ps, more than a quarter
+of a phase bin at 0.6 GHz. The turn-off instant is now taken from the
+simulated clock's own second falling edge after the toggle.
+
+3.4 Slow reference receiver
+---------------------------
+
+The first receiver had 2 and 4 um input stacks and a delay of 335 ps,
+because its Schmitt node followed the slow pad edge. The stacks were doubled
+and the feedback pair scaled to keep 121 mV of hysteresis, which brought the
+delay to 299 ps at tt.
+
+4. Loop logic
+=============
+
+4.1 Two Icarus instances in one deck
+------------------------------------
+
+A second Icarus d_cosim instance in the behavioural loop aborted with a VPI
+assertion, because the Icarus runtime keeps global state and cannot run two
+simulations in one process. The behavioural ring model is built with
+Verilator instead.
+
+4.2 Icarus and Verilator instances with the same irreversible setting
+---------------------------------------------------------------------
+
+ngspice crashed while both d_cosim instances used the default
+irreversible = 1. Each instance now has its own value (controller 1, ring
+model 2).
+
+4.3 Filter arithmetic in one cycle
+----------------------------------
+
+An estimate on the slow Liberty corner (Yosys, ABC and OpenSTA, no wires and
+no derate) gave -0.86 ns for the filter with its products, window sums and
+clamp in one cycle. The products and sums now come from the error one stage
+early, and the code is formed before the clamp. The decode path from the
+falling-edge capture then failed by 1.08 ns, so a rising-edge copy of the
+captured codes was added, at one cycle of latency. The estimate is now
++1.38 ns. It is an estimate only, and the flow has not been run.
+
+4.4 Ring model output delay under the time step
+-----------------------------------------------
+
+With a 1 ps d_cosim output delay, below the 40 ps time step, the ring
+model's edges moved by up to 21 ps. The delay is now 100 ps, above the
+largest step.
+
+4.5 Reset held from time zero
+-----------------------------
+
+With rst_n low from time zero, Icarus saw no falling edge, and all twelve
+outputs read unknown until the first clock. The reset bench now drives reset
+from high to low after 1 ns, as a pad would.

@@ -1,0 +1,85 @@
+# Rumflo
+
+Rumflo is a forwarded-clock generator for the transmit side of a die-to-die
+link on IHP SG13G2 at 1.2 V. A three-stage ring oscillator runs directly on
+the shared digital supply, so a supply droop stretches the forwarded clock
+together with the data path that it times. A frequency-locked loop at the
+100 MHz reference rate sets the ring to N times the reference (N = 4, 5 or 6,
+0.4 to 0.6 GHz). A coarse-fine time-to-digital converter is both the loop's
+frequency detector and a built-in frequency-error monitor.
+
+The technique that sets the design apart is droop-aware locking. The loop
+measures the ring's frequency once per reference cycle, and an error beyond
+the droop threshold freezes the PI filter with the code that it held before
+the droop. The ring therefore stretches freely during a droop and returns to
+its locked period afterwards, because the loop never integrates the droop.
+
+## 1. Block diagram
+
+The analog blocks are transistor-level SPICE on kit devices. The controller
+is synthesisable SystemVerilog clocked by the received reference.
+
+```
+ ref_in ─► ref_rx ─► ref_ck ───────────────┬──────────────┬──────────────┐
+                                           │              │              │
+                      ┌── band[2:0] ◄──┐   ▼              ▼              ▼
+ vdd (shared) ─► dco ─┤   fine[5:0] ◄──┤ tdc_coarse ─► residue_gen ─► fine_line
+                      │                │  p[5:0]      start/stop      t[7:0]
+                      ├─ n0 n1 n2 ─────┼──► edge_counter ─► q[3:0]      │
+                      │                │                                │
+                      │                └──── rumflo_ctrl (logic) ◄──────┘
+                      │                      decoder, PI filter with droop
+                      │                      freeze, lock detector, sequencer
+                      └─ ck_dco ─► clk_mux ◄─ ck_byp, sel, rst_n
+                                     └─► lane_drv ─► lane load
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Set-up
+
+The closed loop at the typical corner, with every analog block as
+transistors and the controller in co-simulation, is the main job.
+
+```
+make loop
+```
+
+The project's own tests, then sign-off on every configuration in signoff/,
+are run by the test command. CI runs the same command through .ci/run.
+
+```
+make test
+```
+
+## 4. Tools
+
+The project needs the following tools, which the machine image provides.
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
+| ngspice 45 with d_cosim | every bench, and the controller in co-simulation |
+| Icarus Verilog 13 | the logic benches and the controller in d_cosim |
+| Verilator 5 | the behavioural ring model of the fallback loop |
+| IHP SG13G2 kit under $PDK_ROOT | device models and standard cells |
+| Python 3 with NumPy, SciPy, Matplotlib and pytest | bench scripts, measurements and tests |
+
+`signoff run signoff/rumflo.toml` ends with SIGNOFF OPEN while items of the
+specification are still open. The open items are listed, each with its
+reason, in signoff/pending, which CI prints.
+
+## 5. Layout of the repository
+
+The folders are listed in the following table.
+
+| Folder | Content |
+|---|---|
+| circuits/ | one hand-written subcircuit a block, and the analog top |
+| rtl/ | the loop controller |
+| benches/ | the ngspice benches that sign-off runs, and their helpers |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| tests/ | tests of the measurements and the logic, with their cases |
+| doc/ | the datasheet, the design review and the design failures |
