@@ -145,3 +145,43 @@ largest step.
 With rst_n low from time zero, Icarus saw no falling edge, and all twelve
 outputs read unknown until the first clock. The reset bench now drives reset
 from high to low after 1 ns, as a pad would.
+
+5. Fine line
+============
+
+5.1 Strobe pulse too short at ss
+--------------------------------
+
+With the pulse-width inverters at 0.3 um length, the strobe at ss peaked at
+0.8 V, the latch was left half written, and tap 0 read 1 below its
+threshold. The inverters now have 0.5 um length, which gives a strobe of
+313 to 621 ps over the corners.
+
+5.2 Taper from a hand estimate
+------------------------------
+
+Segment lengths from an Elmore estimate gave tap steps of 116 to 205 ps and
+a span of 1224 ps at tt, because the early taps cross before the downstream
+capacitors charge. The lengths were fitted again from simulated tap arrival
+times, which gives steps of 113 to 118 ps.
+
+5.3 Runs started without an operating point
+-------------------------------------------
+
+Runs started with uic left up to 34 mV on the line from the start-up
+transient, so taps arrived up to 11 ps early and the span read 11 ps short.
+Every run now starts from its operating point.
+
+5.4 Far end not discharged
+--------------------------
+
+Tap 7 still held 29 mV at the next start at ss, which shifts the last tap by
+about 6 ps in repeated operation. An NMOS on tap 7, gated by the inverted
+start, now empties the far end to under 0.1 mV.
+
+5.5 Comparison read as a redirection
+------------------------------------
+
+In the threshold search, the ngspice line `let b = v(t0) > vmid` wrote a
+file named vmid instead of comparing, and the result was right only by
+rounding. The search uses gt and lt throughout.

@@ -1,0 +1,261 @@
+# ----------------------------------------------------------------------------
+# test_loop.py   known answers for the closed-loop measurements
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import loop  # noqa: E402
+from benches.lib.wave import WaveError  # noqa: E402
+
+REF = 100e6
+
+
+def ring_edges(frequencies, durations):
+    """Rising edges of a ring that runs at each frequency for each duration."""
+    edges, now = [0.0], 0.0
+    for frequency, duration in zip(frequencies, durations):
+        stop = now + duration
+        while edges[-1] + 1 / frequency <= stop + 1e-18:
+            edges.append(edges[-1] + 1 / frequency)
+        now = stop
+    return np.array(edges)
+
+
+# ----------------------------------------------------------------------------
+# Settled error
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ppm", [700.0, -700.0])
+def test_settled_error_is_absolute(ppm):
+    ring = ring_edges([5 * REF * (1 + ppm * 1e-6)], [1.2e-6])
+    ref = np.arange(3, 120) * 1e-8 + 0.3e-9
+    assert loop.settled_error_ppm(ring, ref, 5) == pytest.approx(700.0, abs=0.5)
+
+
+def test_settled_error_uses_the_last_32_cycles():
+    # Ring 2 % slow for 0.5 us, then exactly five times the reference
+    ring = ring_edges([5 * REF * 0.98, 5 * REF], [0.5e-6, 0.7e-6])
+    ref = np.arange(1, 120) * 1e-8
+    assert loop.settled_error_ppm(ring, ref, 5) == pytest.approx(0.0, abs=1.0)
+    assert loop.settled_error_ppm(ring, ref, 5, cycles=80) > 1000.0
+
+
+def test_settled_error_ratio_and_reference_period():
+    ring = ring_edges([6 * REF], [1.0e-6])
+    ref = np.arange(1, 90) * 1e-8
+    assert loop.settled_error_ppm(ring, ref, 6) == pytest.approx(0.0, abs=1.0)
+    assert loop.settled_error_ppm(ring, ref, 5) == pytest.approx(2e5, rel=1e-4)
+    slow_ref = np.arange(1, 90) * 1.001e-8
+    assert loop.settled_error_ppm(ring, slow_ref, 6) == pytest.approx(1000.0, abs=1.0)
+
+
+def test_settled_error_drops_reference_edges_past_the_ring():
+    ring = ring_edges([5 * REF], [0.5e-6])
+    ref = np.arange(1, 60) * 1e-8 + 0.5e-9
+    assert loop.settled_error_ppm(ring, ref, 5) == pytest.approx(0.0, abs=1.0)
+
+
+@pytest.mark.parametrize("ring, ref", [
+    (ring_edges([5 * REF], [0.2e-6]), np.arange(1, 60) * 1e-8),
+    (np.array([1e-9]), np.arange(1, 60) * 1e-8),
+    (ring_edges([5 * REF], [1e-6]), np.array([])),
+])
+def test_settled_error_refuses_short_records(ring, ref):
+    with pytest.raises(WaveError):
+        loop.settled_error_ppm(ring, ref, 5)
+
+
+# ----------------------------------------------------------------------------
+# Lock flag
+# ----------------------------------------------------------------------------
+
+def flag(levels, step=10e-9):
+    """Flag that holds each level for one step, with 0.1 ns edges."""
+    time, value = [], []
+    for index, level in enumerate(levels):
+        time += [index * step + 0.1e-9, (index + 1) * step]
+        value += [level, level]
+    return np.array(time), np.array(value, dtype=float)
+
+
+@pytest.mark.parametrize("levels, held", [
+    ([0, 0, 1.2, 1.2, 1.2], 1),
+    ([0, 0, 0, 0, 0], 0),
+    ([0, 1.2, 0, 1.2, 1.2], 0),
+    ([0, 1.2, 1.2, 1.2, 0], 0),
+    ([1.2, 1.2, 1.2, 1.2, 1.2], 0),
+    ([0, 0.5, 0.5, 0.5, 0.5], 0),
+])
+def test_lock_flag_held(levels, held):
+    time, value = flag(levels)
+    assert loop.lock_flag_held(time, value, 0.6) == held
+
+
+def test_lock_flag_refuses_garbled_input():
+    time, value = flag([0, 1.2, 1.2])
+    with pytest.raises(WaveError):
+        loop.lock_flag_held(time[:-1], value, 0.6)
+    value[2] = np.nan
+    with pytest.raises(WaveError):
+        loop.lock_flag_held(time, value, 0.6)
+
+
+# ----------------------------------------------------------------------------
+# Code samples and settling
+# ----------------------------------------------------------------------------
+
+def test_sample_code_bit_order():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    bit0 = np.array([1.2, 1.2, 0.0, 0.0])
+    bit1 = np.array([0.0, 0.0, 1.2, 1.2])
+    bit2 = np.array([0.0, 1.2, 1.2, 1.2])
+    codes = loop.sample_code(time, [bit0, bit1, bit2], 0.6, [0.0, 2.5])
+    assert list(codes) == [1, 6]
+    with pytest.raises(WaveError):
+        loop.sample_code(time, [bit0[:-1]], 0.6, [0.0])
+
+
+def test_settle_time_of_a_decay():
+    # Code falls from 40 to 8 with a time constant of 16 samples
+    instants = np.arange(200) * 10e-9
+    codes = np.round(8 + 32 * np.exp(-np.arange(200) / 16.0))
+    last_outside = np.nonzero(np.abs(codes - 8) > 2)[0][-1]
+    assert last_outside == 40
+    assert loop.settle_time(instants, codes) == pytest.approx(410e-9)
+    assert loop.settle_time(instants, codes, tolerance=1) > 410e-9
+
+
+def test_settle_time_rising_and_falling_steps_agree():
+    instants = np.arange(100) * 10e-9
+    up = np.where(np.arange(100) < 30, 10, 42)
+    down = np.where(np.arange(100) < 30, 74, 42)
+    assert loop.settle_time(instants, up) == pytest.approx(300e-9)
+    assert loop.settle_time(instants, down) == pytest.approx(300e-9)
+
+
+def test_settle_time_dither_inside_band():
+    instants = np.arange(100) * 10e-9
+    codes = 20 + (np.arange(100) % 2)
+    assert loop.settle_time(instants, codes) == 0.0
+
+
+def test_settle_time_refuses_unsettled_or_short():
+    instants = np.arange(100) * 10e-9
+    codes = np.full(100, 20)
+    codes[-1] = 30
+    with pytest.raises(WaveError):
+        loop.settle_time(instants, codes)
+    with pytest.raises(WaveError):
+        loop.settle_time(instants[:10], codes[:10])
+    with pytest.raises(WaveError):
+        loop.settle_time(instants, codes[:50])
+
+
+# ----------------------------------------------------------------------------
+# Loop settings
+# ----------------------------------------------------------------------------
+
+def band_table(band=4, slope_hz=1.5e6, middle_hz=0.5e9, codes=(0, 32, 63)):
+    return {(band, fine): middle_hz + (fine - 32) * slope_hz for fine in codes}
+
+
+def test_locked_code_interpolates_within_the_band():
+    table = band_table()
+    table.update({(5, fine): 0.6e9 + fine * 1e6 for fine in (0, 63)})
+    code, step = loop.locked_code(table, 4, 0.5e9 + 12 * 1.5e6)
+    assert code == pytest.approx(44.0)
+    assert step == pytest.approx(1.5e6)
+
+
+def test_locked_code_uses_the_local_slope():
+    table = {(2, 0): 0.40e9, (2, 40): 0.48e9, (2, 44): 0.488e9, (2, 63): 0.50e9}
+    code, step = loop.locked_code(table, 2, 0.484e9)
+    assert code == pytest.approx(42.0)
+    assert step == pytest.approx(2e6)
+    code, step = loop.locked_code(table, 2, 0.42e9)
+    assert code == pytest.approx(10.0)
+    assert step == pytest.approx(2e6)
+
+
+@pytest.mark.parametrize("target", [0.45e9, 0.56e9])
+def test_locked_code_refuses_a_target_outside_the_band(target):
+    with pytest.raises(WaveError):
+        loop.locked_code(band_table(), 4, target)
+
+
+def test_locked_code_refuses_a_falling_band():
+    with pytest.raises(WaveError):
+        loop.locked_code(band_table(slope_hz=-1e6), 4, 0.5e9)
+
+
+@pytest.mark.parametrize("locked, preset", [(43.86, 12), (20.4, 52), (31.4, 63), (32.0, 0)])
+def test_preset_code_steps_towards_the_middle(locked, preset):
+    assert loop.preset_code(locked) == preset
+
+
+def test_integral_gain():
+    # g (1 + Kp K) / K with K = 0.0143 and Kp = 2
+    assert loop.integral_gain(0.0143, 2.0) == pytest.approx(0.063 * 1.0286 / 0.0143)
+    assert loop.integral_gain(0.0143, 0.0) == pytest.approx(4.4056, rel=1e-4)
+    with pytest.raises(WaveError):
+        loop.integral_gain(-0.01, 2.0)
+
+
+# ----------------------------------------------------------------------------
+# Figures of a whole record
+# ----------------------------------------------------------------------------
+
+def record(lock_fall=None):
+    """A 1.2 us loop record on a 20 ps grid with known figures.
+
+    The ring runs 1 % slow until 300 ns and at exactly five times the
+    reference after it, the fine code steps from 12 to 44 at 300 ns, band 4 is
+    held, and the lock flag rises at 800 ns.
+    """
+    time = np.arange(0.0, 1.2e-6, 20e-12)
+    ring_hz = np.where(time < 300e-9, 0.99, 1.0) * 5 * REF
+    phase = np.concatenate([[0.0], np.cumsum(ring_hz[1:] * np.diff(time))])
+    high = lambda on: np.where(on, 1.2, 0.0)  # noqa: E731
+    waves = {
+        "time":        time,
+        "v(ref_ck)":   0.6 * (1 + np.sin(2 * np.pi * REF * (time - 3e-9))),
+        "v(xcore.n0)": 0.6 * (1 + np.sin(2 * np.pi * phase)),
+        "v(lock)":     high((time > 800e-9) & (time < (lock_fall or 1.0))),
+    }
+    code = np.where(time < 300e-9, 12, 44)
+    for bit in range(6):
+        waves[f"v(fine_in{bit})"] = high(code >> bit & 1)
+    for bit in range(3):
+        waves[f"v(band_in{bit})"] = high(np.full(time.shape, 4 >> bit & 1))
+    return waves
+
+
+def test_figures_of_a_known_record():
+    found = loop.figures(record(), 0.6)
+    assert found["settled_error_ppm"] == pytest.approx(0.0, abs=5.0)
+    assert found["lock_flag_held"] == 1
+    assert found["settle_ns"] == pytest.approx(305.5, abs=0.01)
+    assert found["final_fine"] == 44
+    assert found["bands"] == [4]
+
+
+def test_figures_see_a_lock_flag_that_falls():
+    assert loop.figures(record(lock_fall=1.0e-6), 0.6)["lock_flag_held"] == 0
+
+
+def test_figures_refuse_a_missing_or_garbled_record():
+    waves = record()
+    del waves["v(lock)"]
+    with pytest.raises(KeyError):
+        loop.figures(waves, 0.6)
+    waves = record()
+    waves["v(xcore.n0)"][1000] = np.nan
+    with pytest.raises(WaveError):
+        loop.figures(waves, 0.6)
