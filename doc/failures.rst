@@ -185,3 +185,64 @@ start, now empties the far end to under 0.1 mV.
 In the threshold search, the ngspice line `let b = v(t0) > vmid` wrote a
 file named vmid instead of comparing, and the result was right only by
 rounding. The search uses gt and lt throughout.
+
+6. Coarse TDC, residue generator and counter
+============================================
+
+6.1 Residue clamped near a coarse boundary
+------------------------------------------
+
+The first delay lines in residue_gen, about 220 ps, were shorter than the
+270 to 330 ps that next takes to settle after ref_ck at tt. Near every coarse
+boundary the stop edge waited for next, so residues of 0 to 75 ps read as 75
+to 80 ps. The lines now use long-channel stages of about 540 ps from node to
+level.
+
+6.2 Rising and falling ring edges skewed
+----------------------------------------
+
+Delaying each node before splitting it into true and complement sent rising
+and falling ring edges through stages with unequal rise and fall times, 217
+against 129 ps. Each node is now split first, and identical lines that all
+carry a rising event follow. The skew is 3 ps or less at tt and ss.
+
+6.3 Complement stage too fast
+-----------------------------
+
+A minimum-length single stage made the complement 20 to 45 ps early against
+the two-stage true output on slow ring edges. A weak stage of 0.2 um length,
+chosen by a sweep of node slew, matches within 4 ps.
+
+6.4 Decision after the zero of the residue
+------------------------------------------
+
+With a fast reference buffer the arbiters decided 50 to 60 ps after the point
+of zero residue, so the last readings before a boundary were negative and
+read as code 0. The reference input stage of tdc_coarse is undersized on
+purpose, which moves the decision ahead. Residues now start at 22 to 66 ps.
+
+6.5 Counter captured too early
+------------------------------
+
+With ref_s half a cycle after an n0 rise, the 0.65 to 0.7 ns ripple of the
+counter had not settled at 0.94 GHz, which gave one count error at tt. A
+long-channel stage on the capture clock moves the capture into the middle of
+the stable window.
+
+6.6 Operating point of the TDC deck
+-----------------------------------
+
+After a sizing change the DC operating point of the fine_line bench failed
+at tt, with gmin and source stepping both failing, because the deck holds
+many latches and keepers. The bench starts from zero volts with uic and does
+not read the first two reference cycles.
+
+6.7 False failure of the phase check
+------------------------------------
+
+A strict test that the decoded phase never falls tripped on a 5 ps fall
+across one coarse boundary, because with 112 ps taps and 41.5 ps sweep steps
+the two sides of a boundary round through different taps. A fall of up to
+one fine code is now allowed across a coarse boundary only. Any fall within
+a coarse step still fails, which is the check that the fine term is
+subtracted.
