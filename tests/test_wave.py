@@ -127,8 +127,6 @@ def test_pulses_keep_high_and_low_apart():
     assert low == pytest.approx(np.full(4, 0.6e-9), abs=1e-14)
 
 
-@pytest.mark.xfail(strict=True, reason="pulses returns two empty arrays for a "
-                   "signal that never crosses the level")
 def test_pulses_refuse_a_flat_signal():
     time = np.linspace(0.0, 1e-9, 11)
     with pytest.raises(wave.WaveError):

@@ -76,6 +76,8 @@ def pulses(time, value, level):
     """
     rises = crossings(time, value, level, "rise")
     falls = crossings(time, value, level, "fall")
+    if len(rises) + len(falls) == 0:
+        raise WaveError("the signal never crosses the level")
     events = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
     high, low = [], []
     for (start, kind), (stop, _) in zip(events, events[1:]):
