@@ -175,12 +175,87 @@ asynchronous reset turns both sides off.
 The benches are listed in the following table. Each runs under sign-off at
 the typical, slow and fast corners of the specification.
 
-RESULTS_BENCHES
+======================= ================================================== ===========
+Bench                   What it runs                                       CPU at tt
+======================= ================================================== ===========
+ref_rx                  receiver from a pad-like source, ramps for the     6 s
+                        thresholds
+dco                     ring with its loads, 8 bands at 5 fine codes, and  136 s
+                        a second run at 90% supply
+counter                 counter at 0.28 and 0.94 GHz, captures, and 40     54 s
+                        cycles with ref_s stopped
+fine_line               tdc_coarse, residue_gen, fine_line and the         703 s
+                        counter, the reference stepped over a whole ring
+                        cycle in 48 steps
+mux                     clk_mux and lane_drv, 16 select phases each way    134 to 180 s
+dco_driver              ring, mux and driver into the lane load, codes     79 to 87 s
+                        near 0.6 GHz, 10% supply step with 1 ns edges
+power                   every analog block at 0.6 GHz, codes held          about 5 min
+loop                    the analog top on transistors with the controller  2932 s
+                        in d_cosim, 2 us from a start 32 LSB off
+reset                   the controller in Icarus after reset               1 s
+======================= ================================================== ===========
+
+The loop bench first measures its own DCO table near N = 5 and the fine
+line's tap thresholds at the corner. It then presets the band and a fine code
+32 LSB from the locked code towards the band's middle, sets Ki from the
+measured oscillator gain with Kp = 2 LSB per cycle, builds the ideal LUT from
+the thresholds, and runs 2 us at 50 steps a ring cycle. The settled error is
+the mean frequency over the last 32 reference cycles from the ring's own
+edges.
+
+The transistor loop takes more than the 30 minutes a corner that the
+specification allows for a single run. The fallback that the specification
+names is planned as two runs at each corner: the settling run on the
+behavioural ring and TDC fitted to that corner's block benches (the make
+target loop-behavioural, which runs the same controller in d_cosim), and ten
+reference cycles on transistors alone, started in lock, which must show the
+right count and a correction of the right sign. The fallback is not built
+into sign-off yet. The single whole-transistor run stays the figure until it
+is.
 
 7. Results
 ==========
 
-RESULTS_FIGURES
+The following table gives the first-cut figures. Each comes from a schematic
+simulation with estimated wire loads, made by
+``signoff sim signoff/rumflo.toml BENCH --corner CORNER --samples 0`` on the
+committed circuits. No figure comes from an extracted layout, because
+nothing is drawn yet.
+
+=========================== ============== ======= ======= ======= ============
+Figure                      Limit          tt      ss      ff      Bench
+=========================== ============== ======= ======= ======= ============
+lowest frequency (GHz)      at most 0.4    0.264   0.187   0.344   dco
+highest frequency (GHz)     at least 0.6   0.968   0.655   1.349   dco
+band overlap (%)            at least 10    23.3    20.1    26.4    dco
+fine step (% of frequency)  budget 0.35    0.263   0.248   0.281   dco
+supply sensitivity (%/%)    budget 0.8     1.90    1.97    1.72    dco
+droop stretch (%)           at least 5     21.2    22.6    17.2    dco_driver
+duty cycle at the lane (%)  47 to 53       50.1    51.2    50.0    dco_driver
+shortest mux pulse (%)      at least 40    49.6    49.7    49.9    mux
+fine-line span (ps)         at least 458   808     1286    515     fine_line
+largest phase step error    project row    0.22    0.42    0.13    fine_line
+(coarse steps)
+counter capture errors      project row    0       0       0       counter
+receiver delay (ps)         none           299     375     235     ref_rx
+receiver hysteresis (mV)    at least 60    121     117     108     ref_rx
+analog power at 0.6 GHz     at most 6      2.31                    power
+(mW)
+settled error (ppm)         at most 1000   266                     loop
+lock flag held              1              1                       loop
+settling time (ns)          none           466                     loop
+unknown outputs after       0              0                       reset
+reset
+=========================== ============== ======= ======= ======= ============
+
+The DCO draws 1.56 mW at 0.605 GHz at tt in a separate deck, against its
+1.5 mW share of the plan. The behavioural loop, with a tuning table and tap
+thresholds made up for the logic's tests rather than fitted to a corner,
+settles to 88 ppm with the lock flag held (model run, loop-behavioural at tt).
+
+The DCO tuning curves at tt, from the dco bench's table, are shown in
+doc/plots/dco_tuning_tt.png.
 
 8. Open items
 =============

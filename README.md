@@ -36,7 +36,31 @@ is synthesisable SystemVerilog clocked by the received reference.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below are from schematic simulations with estimated wire loads,
+each made by `signoff sim signoff/rumflo.toml BENCH --corner CORNER --samples 0`
+on the committed circuits. Nothing is drawn yet, so no figure is from an
+extracted layout. CI's `signoff run` repeats every bench at every corner and
+prints its own figures.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| range_low (GHz) | at most 0.4 | 0.264 | 0.187 | 0.344 | dco |
+| range_high (GHz) | at least 0.6 | 0.968 | 0.655 | 1.349 | dco |
+| band_overlap (%) | at least 10 | 23.3 | 20.1 | 26.4 | dco |
+| droop_stretch (%) | at least 5 | 21.2 | 22.6 | 17.2 | dco_driver |
+| duty_cycle (%, stretch) | 47 to 53 | 50.1 | 51.2 | 50.0 | dco_driver |
+| mux_pulse (%) | at least 40 | 49.6 | 49.7 | 49.9 | mux |
+| fine_span (ps) | at least 458 | 808 | 1286 | 515 | fine_line |
+| power (mW) | at most 6 | 2.31 | | | power |
+| lock_typical (ppm) | at most 1000 | 266 | | | loop |
+| lock_flag | 1 | 1 | | | loop |
+| logic_reset | 0 unknown outputs | 0 | | | reset (Icarus) |
+
+The transistor closed loop at tt locked from a start 32 LSB off, with the lock
+flag up at 664 ns and held to the end of the 2 us run. The run took 2746 s of
+CPU, plus 186 s to measure its own DCO table and fine-line thresholds, which
+is over the 30 minutes a corner that the specification allows for a single
+run. Rows not met or not built yet are listed in signoff/pending.
 
 ## 3. Set-up
 
