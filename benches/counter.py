@@ -9,10 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.lib.ngspice import KIT, Corner, run  # noqa: E402
+from benches.lib.ngspice import Corner, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, load  # noqa: E402
 
-STDCELLS  = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 CLOCKS_HZ = (0.28e9, 0.94e9)   # ends of the ring's range at the typical corner
 GAPS      = (9, 3, 14, 1, 6, 11, 15, 5, 2, 13)   # clock cycles between captures
 START     = 8                  # clock cycles before the first capture
@@ -54,7 +53,7 @@ def deck(corner, frequency, name):
     stop = (cycles + 1) * period
     vdd = corner.vdd
     return f"""* edge_counter at {frequency / 1e9:.2f} GHz
-{corner.preamble()}.include {STDCELLS}
+{corner.preamble()}
 
 * ----------------------------------------------------------------------------
 * Clock and capture sources

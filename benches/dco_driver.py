@@ -10,10 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.lib import tuning  # noqa: E402
-from benches.lib.ngspice import KIT, Corner, run  # noqa: E402
+from benches.lib.ngspice import Corner, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, load  # noqa: E402
 
-KIT_CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 TARGET       = 0.6e9          # preset frequency
 REFINE       = 6              # fine codes either side in the second search
@@ -100,11 +99,6 @@ def supply(vdd):
     return f"pwl(0 {vdd} {STEP_AT:.4e} {vdd} {STEP_AT + STEP_EDGE:.4e} {low:.6g})"
 
 
-def kit_cells(corner, needed=("sg13g2_buf_1", "sg13g2_tiehi", "sg13g2_tielo")):
-    """Include line for the kit cells, unless the cell netlist has all NEEDED."""
-    netlist = corner.netlist.read_text(errors="replace").lower()
-    missing = [cell for cell in needed if f".subckt {cell} " not in netlist]
-    return f".include {KIT_CELLS}" if missing else ""
 
 
 def deck(corner, band, fine):
@@ -122,7 +116,6 @@ def deck(corner, band, fine):
     ties = "\n".join(ties)
     return f"""* ring, mux and lane driver through a {DROOP * 100:.0f} % supply step
 {corner.preamble()}
-{kit_cells(corner)}
 .option method=trap
 
 * Shared rail, stepped on both pins

@@ -2,7 +2,6 @@
 # fine_line.py   coarse-fine TDC phase sweep over one ring cycle
 # ----------------------------------------------------------------------------
 
-import re
 import sys
 from pathlib import Path
 
@@ -11,11 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.lib import fineline  # noqa: E402
-from benches.lib.ngspice import KIT, ROOT, Corner, run  # noqa: E402
+from benches.lib.ngspice import Corner, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, load  # noqa: E402
 
-STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-COUNTER  = ROOT / "circuits" / "edge_counter.spice"
 
 REF_HZ    = 100e6
 RATIO     = 5                  # whole ring cycles per reference cycle
@@ -57,18 +54,13 @@ def deck(corner, netlist_text, name):
     period = 1 / RING_HZ
     ref_period = 1 / REF_HZ
     stop = REF_FIRST + (SETTLE + STEPS) * ref_period + ref_period / 2 + 2 * READ
-    extra = ""
-    if not re.search(r"(?im)^\.subckt\s+sg13g2_inv_1\s", netlist_text):
-        extra += f".include {STDCELLS}\n"
-    if not re.search(r"(?im)^\.subckt\s+edge_counter\s", netlist_text):
-        extra += f".include {COUNTER}\n"
     outputs = ["ref_ck", "n0", "n1", "n2", "start", "stop", "ref_s"]
     outputs += [f"p{k}" for k in range(6)] + [f"q{k}" for k in range(4)]
     outputs += [f"t{k}" for k in range(8)]
     loads = "\n".join(f"Xl{net:<6} l{net}  {net}  vdd  vss  sg13g2_inv_1"
                       for net in outputs[7:])
     return f"""* coarse-fine TDC phase sweep
-{corner.preamble()}{extra}
+{corner.preamble()}
 * ----------------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------------

@@ -9,10 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.lib.ngspice import KIT, Corner, run  # noqa: E402
+from benches.lib.ngspice import Corner, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, load, pulses  # noqa: E402
 
-KIT_CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 DCO_PERIOD   = 1 / 0.6e9      # ring clock, the faster one
 BYP_PERIOD   = 1 / 0.41e9     # bypass clock
@@ -183,11 +182,6 @@ def clock_source(name, vdd, period):
             f"{SOURCE_EDGE} {high:.6e} {period:.6e})")
 
 
-def kit_cells(corner, needed=("sg13g2_inv_1", "sg13g2_inv_4")):
-    """Include line for the kit cells, unless the cell netlist has all NEEDED."""
-    netlist = corner.netlist.read_text(errors="replace").lower()
-    missing = [cell for cell in needed if f".subckt {cell} " not in netlist]
-    return f".include {KIT_CELLS}" if missing else ""
 
 
 def deck(corner, toggles, stop, reset_at):
@@ -196,7 +190,6 @@ def deck(corner, toggles, stop, reset_at):
     reset = [(RELEASE, 1), (reset_at, 0)]
     return f"""* clk_mux switching at 16 relative phases each way
 {corner.preamble()}
-{kit_cells(corner)}
 .option method=trap
 
 vsup   vdd  0  {vdd}

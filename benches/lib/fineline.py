@@ -2,15 +2,13 @@
 # fineline.py   fine line tap thresholds and ideal LUT
 # ----------------------------------------------------------------------------
 
-import re
 from pathlib import Path
 
 import numpy as np
 
-from .ngspice import KIT, run
+from .ngspice import run
 
 TAPS     = 8
-STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 # ----------------------------------------------------------------------------
 # Sweep settings
@@ -104,9 +102,6 @@ def _hold_lines():
 def _deck(corner, netlist_text):
     """The thresholds deck: one ngspice process, a bisection for each tap."""
     vdd = corner.vdd
-    cells = ""
-    if not re.search(r"(?im)^\.subckt\s+sg13g2_inv_1\s", netlist_text):
-        cells = f".include {STDCELLS}\n"
     loads = "\n".join(f"Xload{k}  load{k}  t{k}  vdd  vss  sg13g2_inv_1"
                       for k in range(TAPS))
     outputs = " ".join(f"t{k}" for k in range(TAPS))
@@ -114,7 +109,7 @@ def _deck(corner, netlist_text):
     hold = "\n".join(_hold_lines())
 
     return f"""* fine_line tap thresholds
-{corner.preamble()}{cells}
+{corner.preamble()}
 * ----------------------------------------------------------------------------
 * Supplies and sources
 * ----------------------------------------------------------------------------

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 KIT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -47,8 +48,14 @@ class Corner:
         (self.folder / ".spiceinit").write_text(SPICEINIT.format(kit=KIT))
 
     def preamble(self):
-        """Deck lines that load the corner's models and the listed cells."""
-        return f".include {self.header}\n.include {self.netlist}\n"
+        """Deck lines that load the corner's models, the listed cells and the kit cells.
+
+        The sign-off netlist carries only the kit cells that a listed block
+        uses, so the kit's whole cell netlist follows it. ngspice keeps the
+        first of two equal definitions and warns about the second.
+        """
+        return (f".include {self.header}\n.include {self.netlist}\n"
+                f".include {STDCELLS}\n")
 
 
 # ----------------------------------------------------------------------------

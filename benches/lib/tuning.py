@@ -8,7 +8,6 @@ import numpy as np
 
 from benches.lib import ngspice, wave
 
-STDCELLS = ngspice.KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 FINE_MAX      = 63
 BANDS         = 8
@@ -47,10 +46,8 @@ def stop_time(corner, period, attempt):
 
 
 def _deck(corner, codes, name, vdd, attempt):
-    netlist = Path(corner.netlist).read_text(errors="replace").lower()
-    cells = "" if ".subckt sg13g2_buf_1 " in netlist else f".include {STDCELLS}\n"
     lines = [f"* {name}   DCO tuning table",
-             corner.preamble() + cells,
+             corner.preamble(),
              ".param " + " ".join(f"b{k}=1" for k in range(3)) + " "
              + " ".join(f"f{k}=1" for k in range(6)),
              "",
