@@ -91,8 +91,9 @@ The project needs the following tools, which the machine image provides.
 | IHP SG13G2 kit under $PDK_ROOT | device models and standard cells |
 | Python 3 with NumPy, SciPy, Matplotlib and pytest | bench scripts, measurements and tests |
 
-`signoff run signoff/rumflo.toml` ends with SIGNOFF OPEN while items of the
-specification are still open. The open items are listed, each with its
+signoff is the project's sign-off. Its last line gives the verdict, and only
+SIGNOFF PASS is signed off. `signoff run signoff/rumflo.toml` ends with
+SIGNOFF OPEN while items of the specification are still open. The open items are listed, each with its
 reason, in signoff/pending, which CI prints.
 
 ## 5. Layout of the repository
