@@ -36,6 +36,11 @@ STEPS          = 50        # time steps a ring cycle
 SAMPLE_AFTER   = 2.5e-9    # code sample after each reference rise
 RESET_TIME     = 30e-9     # reset held across three reference edges
 
+# At the slow corner the line spans almost four coarse steps, so the entries
+# of codes that a residue of one coarse step never reaches overflow the
+# controller's 10-bit LUT field. They are clamped.
+LUT_MAX        = 1023
+
 OUTPUTS = ("p0 p1 p2 p3 p4 p5 q0 q1 q2 q3 "
            "t0 t1 t2 t3 t4 t5 t6 t7 ref_ck div16 dco_on").split()
 
@@ -309,7 +314,7 @@ def main():
         preset = preset_code(locked)
 
         levels = fineline.thresholds(with_kit_cells(corner), folder, name="loop_fine_line")
-        lut = fineline.ideal_lut(levels, 1 / target_hz / 6)
+        lut = [min(entry, LUT_MAX) for entry in fineline.ideal_lut(levels, 1 / target_hz / 6)]
     except (tuning.TuningError, fineline.FineLineError, WaveError) as error:
         sys.exit(f"loop: {error}")
     kdco_tref = step_hz * REF_PERIOD
@@ -324,6 +329,7 @@ def main():
               f"lut             {' '.join(map(str, lut))}",
               f"thresholds ps   {' '.join(f'{level * 1e12:.1f}' for level in levels)}",
               f"setup cpu s     {child_cpu_s() - start_cpu:.1f}"]
+    (folder / "loop_setup.txt").write_text("\n".join(notes) + "\n")
 
     # closed loop
     try:
