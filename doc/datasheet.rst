@@ -242,12 +242,15 @@ receiver delay (ps)         none           299     375     235     ref_rx
 receiver hysteresis (mV)    at least 60    121     117     108     ref_rx
 analog power at 0.6 GHz     at most 6      2.31                    power
 (mW)
-settled error (ppm)         at most 1000   266                     loop
-lock flag held              1              1                       loop
-settling time (ns)          none           466                     loop
+settled error (ppm)         at most 1000   266     202     open    loop
+lock flag held              1              1       1       open    loop
+settling time (ns)          none           466     476             loop
 unknown outputs after       0              0                       reset
 reset
 =========================== ============== ======= ======= ======= ============
+
+At ff the DC operating point of the whole loop deck does not converge, so
+the loop bench stops before its transient, and the row stays open.
 
 The DCO draws 1.56 mW at 0.605 GHz at tt in a separate deck, against its
 1.5 mW share of the plan. The behavioural loop, with a tuning table and tap

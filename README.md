@@ -53,14 +53,17 @@ prints its own figures.
 | fine_span (ps) | at least 458 | 808 | 1286 | 515 | fine_line |
 | power (mW) | at most 6 | 2.31 | | | power |
 | lock_typical (ppm) | at most 1000 | 266 | | | loop |
-| lock_flag | 1 | 1 | | | loop |
+| lock_corners (ppm) | at most 1000 | 266 | 202 | open | loop |
+| lock_flag | 1 | 1 | 1 | open | loop |
 | logic_reset | 0 unknown outputs | 0 | | | reset (Icarus) |
 
 The transistor closed loop at tt locked from a start 32 LSB off, with the lock
 flag up at 664 ns and held to the end of the 2 us run. The run took 2746 s of
 CPU, plus 186 s to measure its own DCO table and fine-line thresholds, which
 is over the 30 minutes a corner that the specification allows for a single
-run. Rows not met or not built yet are listed in signoff/pending.
+run. At ss the loop settled to 202 ppm with the flag held (2677 s of CPU). At
+ff the DC operating point of the whole deck does not converge, so the bench
+stops before its transient. Rows not met or not built yet are listed in signoff/pending.
 
 ## 3. Set-up
 
