@@ -246,3 +246,23 @@ the two sides of a boundary round through different taps. A fall of up to
 one fine code is now allowed across a coarse boundary only. Any fall within
 a coarse step still fails, which is the check that the fine term is
 subtracted.
+
+7. Closed loop
+==============
+
+7.1 LUT entries beyond the controller's field at ss
+---------------------------------------------------
+
+At ss the fine line spans almost four coarse steps, so the ideal entries of
+the highest codes came to 1067, beyond the controller's 10-bit LUT field,
+and the loop bench stopped. A residue of one coarse step never reaches those
+codes, so their entries are clamped to 1023. The loop then locked at ss.
+
+7.2 Operating point of the whole loop deck at ff
+------------------------------------------------
+
+At ff the DC operating point of the whole transistor deck does not
+converge, and gmin and source stepping both fail, so the loop bench stops
+before its transient. A run outside sign-off that starts from zero volts
+(uic) locked at ff with the flag held. That start is not yet in the bench,
+because it has not been run at tt and ss, and the row stays open.
