@@ -2,7 +2,6 @@
 # loop.py   closed transistor loop with the controller in d_cosim
 # ----------------------------------------------------------------------------
 
-import copy
 import resource
 import sys
 from pathlib import Path
@@ -13,10 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.cosim.build import BuildError, build  # noqa: E402
 from benches.lib import fineline, tuning  # noqa: E402
-from benches.lib.ngspice import KIT, ROOT, Corner, run  # noqa: E402
+from benches.lib.ngspice import ROOT, Corner, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, frequency_error_ppm, load  # noqa: E402
-
-STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 REF_PERIOD = 10e-9      # 100 MHz reference
 REF_EDGE   = 0.5e-9     # pad edge, 0 to 100 %
@@ -35,6 +32,7 @@ RUN_TIME       = 2e-6
 STEPS          = 50        # time steps a ring cycle
 SAMPLE_AFTER   = 2.5e-9    # code sample after each reference rise
 RESET_TIME     = 30e-9     # reset held across three reference edges
+RAMP_TIME      = 5e-9      # supply rise at power-up
 
 # At the slow corner the line spans almost four coarse steps, so the entries
 # of codes that a residue of one coarse step never reaches overflow the
@@ -46,48 +44,26 @@ OUTPUTS = ("p0 p1 p2 p3 p4 p5 q0 q1 q2 q3 "
 
 
 # ----------------------------------------------------------------------------
-# Tuning
-# ----------------------------------------------------------------------------
-
-def scan_codes():
-    """Both ends and the middle of every band."""
-    return [(band, fine) for band in range(8) for fine in (0, 32, 63)]
-
-
-# ----------------------------------------------------------------------------
 # Shared deck parts
 # ----------------------------------------------------------------------------
 
 def includes(corner):
-    """Corner models, listed cells, kit cells when not listed, and the top."""
-    lines = corner.preamble()
-    if ".subckt sg13g2_buf_1 " not in corner.netlist.read_text().lower():
-        lines += f".include {STDCELLS}\n"
-    return lines + f".include {ROOT / 'circuits' / 'rumflo_core.spice'}\n"
+    """Corner models, listed cells, kit cells and the analog top."""
+    return corner.preamble() + f".include {ROOT / 'circuits' / 'rumflo_core.spice'}\n"
 
 
-def with_kit_cells(corner):
-    """A copy of CORNER whose netlist holds every kit standard cell.
+def top(corner, ramp=None):
+    """Supplies, pad reference, the analog top, its output and lane loads.
 
-    Sign-off lists only the kit cells that the blocks use, and fineline adds
-    the kit library only when sg13g2_inv_1 is missing, so its inverters of
-    other sizes would be undefined here. Duplicate kit definitions are equal.
+    With RAMP the supplies rise from zero over that time.
     """
-    merged = corner.folder / "loop_cells.spice"
-    merged.write_text(corner.netlist.read_text() + "\n" + STDCELLS.read_text())
-    complete = copy.copy(corner)
-    complete.netlist = merged
-    return complete
-
-
-def top(corner):
-    """Supplies, pad reference, the analog top, its output and lane loads."""
+    supply = corner.vdd if ramp is None else f"pwl(0 0 {ramp} {corner.vdd})"
     high = REF_PERIOD / 2 - REF_EDGE
     loads = "\n".join(f"cpin_{net:<6} {net:<6} 0 {PIN_C}" for net in OUTPUTS)
     return f"""
 * supplies
-vdd      vdd      0  {corner.vdd}
-vddl     vddl     0  {corner.vdd}
+vdd      vdd      0  {supply}
+vddl     vddl     0  {supply}
 
 * reference pad
 vref     ref_src  0  pulse(0 {corner.vdd} {REF_DELAY} {REF_EDGE} {REF_EDGE} {high} {REF_PERIOD})
@@ -204,8 +180,13 @@ def child_cpu_s():
 
 
 # ----------------------------------------------------------------------------
-# Loop settings
+# Codes and gains
 # ----------------------------------------------------------------------------
+
+def scan_codes():
+    """Both ends and the middle of every band."""
+    return [(band, fine) for band in range(8) for fine in (0, 32, 63)]
+
 
 def locked_code(table, band, target_hz):
     """Fine code of BAND that gives TARGET_HZ, and the fine step there in Hz.
@@ -268,7 +249,7 @@ def loop_deck(corner, controller, step, stop):
     return f"""* Rumflo closed loop, analog top on transistors, controller in d_cosim
 {includes(corner)}{controller}
 .option method=trap
-{top(corner)}
+{top(corner, RAMP_TIME)}
 * controller
 xctrl    ref_ck rst_n p0 p1 p2 p3 p4 p5 q0 q1 q2 q3
 +        t0 t1 t2 t3 t4 t5 t6 t7
@@ -290,7 +271,9 @@ set wr_vecnames
 * the step, so restore the analog default rather than pay a third more CPU.
 set xtrtol=7
 save {vectors}
-tran {step:.4g} {stop:.4g} 0 {step:.4g}
+* The run starts from a supply ramp, not an operating point, because the
+* operating point of the whole top does not converge at the fast corner.
+tran {step:.4g} {stop:.4g} 0 {step:.4g} uic
 wrdata loop.txt {vectors}
 .endc
 .end
@@ -313,7 +296,7 @@ def main():
         table, band, locked, step_hz = tune(corner, target_hz, "loop")
         preset = preset_code(locked)
 
-        levels = fineline.thresholds(with_kit_cells(corner), folder, name="loop_fine_line")
+        levels = fineline.thresholds(corner, folder, name="loop_fine_line")
         lut = [min(entry, LUT_MAX) for entry in fineline.ideal_lut(levels, 1 / target_hz / 6)]
     except (tuning.TuningError, fineline.FineLineError, WaveError) as error:
         sys.exit(f"loop: {error}")

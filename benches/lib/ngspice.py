@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -84,3 +85,14 @@ def run(deck_text, name, folder, timeout=None):
         sys.exit(f"bench: ngspice failed on {deck} (exit {result.returncode}): "
                  + "; ".join(bad[:3]))
     return text
+
+
+# ----------------------------------------------------------------------------
+# CPU time
+# ----------------------------------------------------------------------------
+
+def cpu_s():
+    """CPU seconds of this bench so far, its own and its finished children's."""
+    own      = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
