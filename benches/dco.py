@@ -53,6 +53,7 @@ def main():
             out.write(f"{band}  {fine:2d}  {hz / 1e9:.5f}  {edges[(band, fine)][1] * 100:.2f}\n")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    print(f"cpu_s = {ngspice.cpu_s():.1f}")
 
 
 if __name__ == "__main__":

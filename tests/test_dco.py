@@ -218,3 +218,57 @@ def test_supply_sensitivity_sign_follows_the_period():
 def test_supply_sensitivity_rejects_no_drop():
     with pytest.raises(ValueError):
         dco.supply_sensitivity(500e6, 400e6, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Ring loads
+# ----------------------------------------------------------------------------
+
+def devices(text, names):
+    """Model, w and l of the named devices in TEXT, by instance name."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0].lower() in names:
+            sizes = dict(field.lower().split("=") for field in fields[6:] if "=" in field)
+            found[fields[0].lower()] = (fields[5], sizes.get("w"), sizes.get("l"))
+    return found
+
+
+def subcircuit(path, name):
+    text = path.read_text()
+    start = text.index(f".subckt {name} ")
+    return text[start:text.index(".ends", start)]
+
+
+def test_ring_loads_copy_the_counter_input_stage():
+    counter = devices(subcircuit(ROOT / "circuits" / "edge_counter.spice", "edge_counter"),
+                      {"xpk1", "xnk1", "xpk2", "xnk2"})
+    copies = devices(subcircuit(ROOT / "circuits" / "tdc_coarse.spice", "tdc_coarse"),
+                     {"xpc1", "xnc1", "xpc2", "xnc2"})
+    placed = devices(tuning.ring_loads(), set(counter) | set(copies))
+    assert len(counter) == 4 and len(copies) == 4
+    assert placed == {**counter, **copies}
+
+
+def test_ring_loads_reach_every_node_equally():
+    lines = [line.split("$")[0].split() for line in tuning.ring_loads().splitlines()
+             if line.startswith("x")]
+    on_node = {}
+    for node in ("n0", "n1", "n2"):
+        splits = [fields[-1] for fields in lines
+                  if fields[-1].endswith("split") and fields[1] == node]
+        gates = [fields[5] for fields in lines
+                 if not fields[-1].endswith("split") and fields[2] == node]
+        on_node[node] = sorted(splits + gates)
+    expected = ["residue_gen_split", "sg13_lv_nmos", "sg13_lv_pmos", "tdc_coarse_split"]
+    assert on_node == {"n0": expected, "n1": expected, "n2": expected}
+
+
+def test_ring_load_cells_are_listed_for_the_dco_bench():
+    config = (ROOT / "signoff" / "rumflo.toml").read_text()
+    for bench in ("dco", "dco_driver"):
+        start = config.index(f'name    = "{bench}"\n')
+        cells = config[start:config.index("\n\n", start)]
+        for cell in tuning.LOAD_CELLS:
+            assert f'"{cell}"' in cells, (bench, cell)

@@ -45,6 +45,39 @@ def stop_time(corner, period, attempt):
     return release + 1.1 * cycles * period * 2 ** attempt
 
 
+# Cells whose input stages ring_loads() places, for the benches' cell lists
+LOAD_CELLS = ("edge_counter", "tdc_coarse", "residue_gen")
+
+
+def ring_loads():
+    """Deck lines that load n0, n1 and n2 with their next stages' inputs.
+
+    Each node gets the splitters of tdc_coarse and residue_gen, from their
+    own subcircuits, and one counter clock input. n0 carries the counter's
+    input stage with its second stage, and n1 and n2 the copies that
+    tdc_coarse places there. Only the stages that touch a ring node are
+    placed, because the whole TDC and counter cost six times the CPU for
+    0.02% of frequency. The device sizes are the counter's own and are
+    compared with edge_counter.spice by the tests.
+    """
+    return """* next stages' inputs on the ring nodes, as in the analog top
+xts0   n0  tlvl0  tlvl3  vdd 0  tdc_coarse_split
+xts1   n1  tlvl4  tlvl1  vdd 0  tdc_coarse_split
+xts2   n2  tlvl2  tlvl5  vdd 0  tdc_coarse_split
+xrs0   n0  ra0    ra3    vdd 0  residue_gen_split
+xrs1   n1  ra4    ra1    vdd 0  residue_gen_split
+xrs2   n2  ra2    ra5    vdd 0  residue_gen_split
+xpk1   ckb  n0   vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u  $ counter clock input
+xnk1   ckb  n0   0    0    sg13_lv_nmos  w=0.5u  l=0.13u  $ counter clock input
+xpk2   ckc  ckb  vdd  vdd  sg13_lv_pmos  w=2.0u  l=0.13u  $ counter clock second stage
+xnk2   ckc  ckb  0    0    sg13_lv_nmos  w=1.0u  l=0.13u  $ counter clock second stage
+xpc1   cd1  n1   vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u  $ copy of counter input
+xnc1   cd1  n1   0    0    sg13_lv_nmos  w=0.5u  l=0.13u  $ copy of counter input
+xpc2   cd2  n2   vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u  $ copy of counter input
+xnc2   cd2  n2   0    0    sg13_lv_nmos  w=0.5u  l=0.13u  $ copy of counter input
+"""
+
+
 def _deck(corner, codes, name, vdd, attempt):
     lines = [f"* {name}   DCO tuning table",
              corner.preamble(),
@@ -69,6 +102,7 @@ def _deck(corner, codes, name, vdd, attempt):
               "ck_dco vdd 0 dco",
               "xmux  ck_dco_bar  ck_dco  vdd  0  sg13g2_inv_1",
               "",
+              ring_loads(),
               "* A high shunt on every node makes this deck run 1.5 times faster,",
               "* with frequencies equal to a part in 1e8.",
               ".option method=trap rshunt=1e12",
