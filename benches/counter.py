@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.lib.ngspice import Corner, run  # noqa: E402
+from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, load  # noqa: E402
 
 CLOCKS_HZ = (0.28e9, 0.94e9)   # ends of the ring's range at the typical corner
@@ -240,6 +240,7 @@ def main():
     print(f"ripple_ps = {max(ripple):.1f}")
     print(f"setup_ps = {min(setup for setup, _ in window):.1f}")
     print(f"hold_ps = {min(hold for _, hold in window):.1f}")
+    print(f"cpu_s = {cpu_s():.1f}")
 
 
 if __name__ == "__main__":

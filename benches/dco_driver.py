@@ -10,7 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.lib import tuning  # noqa: E402
-from benches.lib.ngspice import Corner, run  # noqa: E402
+from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
+from benches.lib.output_path import output_path  # noqa: E402
 from benches.lib.wave import WaveError, crossings, load  # noqa: E402
 
 
@@ -24,7 +25,6 @@ AFTER        = 12e-9          # run after the step begins
 BEFORE       = 12             # periods averaged before the step
 STRETCH_OVER = 3              # periods judged after the step
 DUTY_CYCLES  = 10
-LANE         = ("0.5p", 50, "0.5p")
 
 
 # ----------------------------------------------------------------------------
@@ -99,8 +99,6 @@ def supply(vdd):
     return f"pwl(0 {vdd} {STEP_AT:.4e} {vdd} {STEP_AT + STEP_EDGE:.4e} {low:.6g})"
 
 
-
-
 def deck(corner, band, fine):
     vdd = corner.vdd
     rail = supply(vdd)
@@ -134,17 +132,12 @@ xrst   rst_n  ctl_src  vdd 0  sg13g2_buf_1
 xsel   sel     vdd 0  sg13g2_tielo
 xbyp   ck_byp  vdd 0  sg13g2_tielo
 
-* Ring, mux, driver and lane
+* Ring
 xdco   en band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5
 +      n0 n1 n2 ck_dco vdd 0  dco
-xmux   ck_dco ck_byp sel rst_n ck_out dco_on vdd 0  clk_mux
-cwdco  ck_dco  0  12f   $ wire estimate, ring to mux
-cwout  ck_out  0  8f    $ wire estimate, mux to driver
-xdrv   ck_out lane vddl 0  lane_drv
-clane1 lane  0    {LANE[0]}
-rlane  lane  far  {LANE[1]}
-clane2 far   0    {LANE[2]}
 
+{tuning.ring_loads()}
+{output_path("vddl")}
 .control
 set num_threads=1
 set wr_singlescale
@@ -187,6 +180,7 @@ def main():
     print(f"freq_ghz = {frequency / 1e9:.4f}")
     print(f"stretch_pct = {growth * 100:.2f}")
     print(f"duty_pct = {share * 100:.2f}")
+    print(f"cpu_s = {cpu_s():.1f}")
 
 
 if __name__ == "__main__":

@@ -9,8 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.lib.ngspice import Corner, run  # noqa: E402
-from benches.lib.wave import WaveError, crossings, load, pulses  # noqa: E402
+from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
+from benches.lib.output_path import output_path  # noqa: E402
+from benches.lib.wave import WaveError, crossings, first_after, load, pulses  # noqa: E402
 
 
 DCO_PERIOD   = 1 / 0.6e9      # ring clock, the faster one
@@ -23,7 +24,6 @@ FIRST        = 14e-9          # first select toggle
 RESET_HOLD   = 12e-9          # reset case after the last switch
 RUNT_LOW     = 0.2            # runt levels, shares of vdd
 RUNT_HIGH    = 0.8
-LANE         = ("0.5p", 50, "0.5p")
 
 
 # ----------------------------------------------------------------------------
@@ -112,14 +112,9 @@ def coverage(phases, bins=BINS):
 def intervals(time, value, level, high):
     """Whole high (or low) intervals of VALUE about LEVEL, as (start, stop)."""
     first, second = ("rise", "fall") if high else ("fall", "rise")
-    starts = crossings(time, value, level, first)
-    stops  = crossings(time, value, level, second)
-    spans = []
-    for start in starts:
-        later = stops[stops > start]
-        if len(later):
-            spans.append((start, later[0]))
-    return spans
+    starts, stops = first_after(crossings(time, value, level, first),
+                                crossings(time, value, level, second))
+    return list(zip(starts, stops))
 
 
 def runts(time, value, vdd, low=RUNT_LOW, high=RUNT_HIGH):
@@ -182,8 +177,6 @@ def clock_source(name, vdd, period):
             f"{SOURCE_EDGE} {high:.6e} {period:.6e})")
 
 
-
-
 def deck(corner, toggles, stop, reset_at):
     vdd = corner.vdd
     select = [(t, s) for t, s, _ in toggles]
@@ -208,15 +201,7 @@ xsel2  sel     sel_b    vdd 0  sg13g2_inv_1
 xrst1  rst_b   rst_src  vdd 0  sg13g2_inv_1
 xrst2  rst_n   rst_b    vdd 0  sg13g2_inv_1
 
-* Mux, driver and lane
-xmux   ck_dco ck_byp sel rst_n ck_out dco_on vdd 0  clk_mux
-cwdco  ck_dco  0  12f   $ wire estimate, ring to mux
-cwout  ck_out  0  8f    $ wire estimate, mux to driver
-xdrv   ck_out lane vdd 0                        lane_drv
-clane1 lane  0    {LANE[0]}
-rlane  lane  far  {LANE[1]}
-clane2 far   0    {LANE[2]}
-
+{output_path("vdd")}
 .control
 set num_threads=1
 set wr_singlescale
@@ -265,6 +250,7 @@ def main():
 
     print(f"min_pulse_pct = {shortest / DCO_PERIOD * 100:.2f}")
     print(f"reset_ok = {reset_ok}")
+    print(f"cpu_s = {cpu_s():.1f}")
 
 
 if __name__ == "__main__":

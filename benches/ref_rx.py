@@ -9,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.lib.ngspice import Corner, run  # noqa: E402
-from benches.lib.wave import WaveError, crossings, load  # noqa: E402
+from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
+from benches.lib.wave import WaveError, crossings, first_after, load  # noqa: E402
 
 PERIOD    = 10e-9       # 100 MHz reference
 EDGE      = 0.8e-9      # pad edge, 0 to 100 %
@@ -77,16 +77,11 @@ wrdata ramp.txt v(ref_in) v(ref_ck)
 
 def edge_delays(time, source, output, level, edge):
     """Delay from each SOURCE edge to the next OUTPUT edge of the same sense."""
-    starts = crossings(time, source, level, edge)
-    ends   = crossings(time, output, level, edge)
-    delays = []
-    for start in starts:
-        later = ends[ends > start]
-        if len(later):
-            delays.append(later[0] - start)
-    if len(delays) < 2:
+    starts, ends = first_after(crossings(time, source, level, edge),
+                               crossings(time, output, level, edge))
+    if len(starts) < 2:
         raise WaveError(f"fewer than two {edge} edges pass the receiver")
-    return np.array(delays[1:])
+    return (ends - starts)[1:]
 
 
 def delay(time, source, output, level):
@@ -145,6 +140,7 @@ def main():
     print(f"delay_ps = {delay_s * 1e12:.2f}")
     print(f"hysteresis_mv = {(upper - lower) * 1e3:.1f}")
     print(f"duty_pct = {duty_ratio * 100:.2f}")
+    print(f"cpu_s = {cpu_s():.1f}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@
 # test_wave.py   known answers for the shared waveform measurements
 # ----------------------------------------------------------------------------
 
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -110,6 +112,39 @@ def test_crossings_refuse_bad_input(time, value, edge):
         wave.crossings(time, value, 0.5, edge)
 
 
+def test_first_after_pairs_each_start_with_the_next_event():
+    starts, events = wave.first_after([1.0, 4.0, 6.0], [0.5, 2.5, 4.0, 4.7, 9.0])
+    assert starts == pytest.approx([1.0, 4.0, 6.0])
+    assert events == pytest.approx([2.5, 4.7, 9.0])
+
+
+def test_first_after_drops_a_start_with_no_later_event():
+    starts, events = wave.first_after([1.0, 3.0, 5.0], [2.0, 4.0])
+    assert starts == pytest.approx([1.0, 3.0])
+    assert events == pytest.approx([2.0, 4.0])
+
+
+def test_first_after_keeps_the_direction_of_time():
+    # A rising output 30 and 70 ps after its inputs, never the edge before
+    source = np.array([1e-9, 3e-9, 5e-9])
+    output = source + np.array([30e-12, 70e-12, 30e-12])
+    starts, ends = wave.first_after(source, output)
+    assert ends - starts == pytest.approx([30e-12, 70e-12, 30e-12], abs=1e-18)
+    starts, ends = wave.first_after(output, source)
+    assert ends - starts == pytest.approx([2e-9 - 30e-12, 2e-9 - 70e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize("starts, events", [
+    ([1.0, 2.0], [3.0, np.nan]),
+    ([1.0, np.inf], [3.0, 4.0]),
+    ([1.0, 2.0], [4.0, 3.0]),
+    ([[1.0, 2.0]], [3.0, 4.0]),
+])
+def test_first_after_refuses_bad_input(starts, events):
+    with pytest.raises(wave.WaveError):
+        wave.first_after(starts, events)
+
+
 def test_periods():
     assert wave.periods([1.0, 3.0, 6.0]) == pytest.approx([2.0, 3.0])
     with pytest.raises(wave.WaveError):
@@ -169,3 +204,50 @@ def test_frequency_error_sign_and_size():
 def test_frequency_error_refuses_bad_window(edges, start, stop, target):
     with pytest.raises(wave.WaveError):
         wave.frequency_error_ppm(edges, start, stop, target)
+
+
+# ----------------------------------------------------------------------------
+# One copy of the library
+# ----------------------------------------------------------------------------
+# A bench that put benches/ itself on the path and imported lib.wave would
+# load a second wave module, whose WaveError the other helpers do not catch.
+
+LOCAL_IMPORT = re.compile(r"^[ \t]*(?:from|import)[ \t]+(?:lib|cosim)\b.*$", re.MULTILINE)
+
+
+def local_imports(text):
+    return [match.group(0).strip() for match in LOCAL_IMPORT.finditer(text)]
+
+
+def test_local_import_pattern_sees_both_forms():
+    text = "from lib.wave import load\nimport lib\nfrom benches.lib import wave\n"
+    assert local_imports(text) == ["from lib.wave import load", "import lib"]
+    assert local_imports("from library import x\n") == []
+
+
+def test_every_bench_and_test_imports_the_library_as_benches_lib():
+    files = sorted((ROOT / "benches").rglob("*.py")) + sorted((ROOT / "tests").glob("*.py"))
+    assert files
+    found = {str(path.relative_to(ROOT)): local_imports(path.read_text())
+             for path in files}
+    assert {path: lines for path, lines in found.items() if lines} == {}
+
+
+WAVE_COPIES = """
+import importlib, sys
+sys.path.insert(0, sys.argv[1])
+for name in sys.argv[2:]:
+    importlib.import_module("benches." + name)
+copies = sorted(name for name, module in list(sys.modules.items())
+                if getattr(getattr(module, "WaveError", None), "__module__", "") == name)
+print(" ".join(copies))
+"""
+
+
+def test_importing_every_bench_loads_one_wave_module():
+    benches = sorted(path.stem for path in (ROOT / "benches").glob("*.py"))
+    assert "dco" in benches and "mux" in benches
+    result = subprocess.run([sys.executable, "-c", WAVE_COPIES, str(ROOT), *benches],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["benches.lib.wave"]

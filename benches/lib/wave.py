@@ -62,6 +62,25 @@ def crossings(time, value, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def first_after(starts, events):
+    """Each of STARTS paired with the first of EVENTS strictly later.
+
+    Returns two arrays of equal length, the starts and their events. A start
+    with no later event is dropped, because its pair runs past the record.
+    """
+    starts = np.asarray(starts, dtype=float)
+    events = np.asarray(events, dtype=float)
+    if starts.ndim != 1 or events.ndim != 1:
+        raise WaveError("starts and events must be lists of instants")
+    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(events))):
+        raise WaveError("instants hold entries that are not numbers")
+    if np.any(np.diff(events) < 0):
+        raise WaveError("events are not in time order")
+    index = np.searchsorted(events, starts, side="right")
+    keep = index < len(events)
+    return starts[keep], events[index[keep]]
+
+
 def periods(edges):
     edges = np.asarray(edges, dtype=float)
     if len(edges) < 2:
