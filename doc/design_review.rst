@@ -184,3 +184,39 @@ the design now does about it.
        count + (coarse + 1 - LUT(fine))/6.
      - The decoder's Icarus bench and the fine_line bench, which checks
        that the decoded phase rises steadily over a whole ring cycle.
+
+4. Review of the first loop
+===========================
+
+The first loop, with every analog block on transistors, was read together
+with its benches and CI run. The following table lists the findings that
+concern the block benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L4
+     - The DCO carried 5 fF a node for the TDC, counter and residue inputs,
+       so the ring in the analog top ran 1.1% (tt) to 3% (ss) slower than
+       the tuning table, and range_high at ss read high.
+     - Medium
+     - The tuning deck places the input stages of tdc_coarse, residue_gen
+       and edge_counter on every ring node as the top connects them, and
+       the DCO keeps only its wire estimate.
+     - range_low, range_high and band_overlap on the dco bench at every
+       corner. The table agrees with the ring in the top within 0.1% at
+       tt, ss and ff.
+   * - L7
+     - Deck parts and measurements that two benches share were written
+       twice, and one bench imported the library by a second path.
+     - Low
+     - Shared deck lines live in benches/lib, each helper is named for
+       what it holds or measures, and every bench imports benches.lib.
+     - The tests of wave.first_after and output_path, and a test that
+       imports every bench and finds one wave module.

@@ -66,6 +66,20 @@ now estimates the period for the corner, records 11 cycles a code with one
 retry, and sets rshunt to 1e12 ohm, which alone runs about 1.5 times faster
 and moves frequencies by under a part in 1e8.
 
+2.7 Tuning table loaded by an estimate
+--------------------------------------
+
+The DCO carried 5 fF on each node for the inputs of the coarse TDC, the
+residue generator and the counter, while the analog top places the real
+input stages there. The ring in the top therefore ran 1.1% (tt) to 3% (ss)
+slower than the tuning table, and closed loops at tt settled 6.5 to 6.7 LSB
+away from the code that the table gave. The real stages act as about 16 fF
+a node at tt. The tuning deck now places the splitters of tdc_coarse and
+residue_gen and the counter's clock input on every node, and the DCO keeps
+only its wire estimate. The whole TDC and counter on the ring agreed with
+the top within 0.02% but cost six times the CPU a code, so only the stages
+that touch a ring node are placed.
+
 3. Receiver and output path
 ===========================
 

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import mux  # noqa: E402
+from benches.lib.output_path import output_path  # noqa: E402
 from benches.lib.wave import WaveError  # noqa: E402
 
 VDD  = 1.2
@@ -131,3 +132,16 @@ def test_reset_check_sees_a_late_pulse():
     assert mux.stays_low(time, value, VDD, 7e-9) == 0
     with pytest.raises(WaveError):
         mux.stays_low(time, value, VDD, 13e-9)
+
+
+# ----------------------------------------------------------------------------
+# Output path deck lines
+# ----------------------------------------------------------------------------
+
+def test_output_path_puts_the_driver_on_its_own_supply():
+    lines = {line.split()[0]: line.split() for line in output_path("vddl").splitlines()
+             if line and not line.startswith("*")}
+    assert lines["xdrv"][:5] == ["xdrv", "ck_out", "lane", "vddl", "0"]
+    assert lines["xmux"][5:9] == ["ck_out", "dco_on", "vdd", "0"]
+    assert lines["rlane"][1:4] == ["lane", "far", "50"]
+    assert lines["clane2"][1:4] == ["far", "0", "0.5p"]
