@@ -56,9 +56,9 @@ def ring_loads():
     own subcircuits, and one counter clock input. n0 carries the counter's
     input stage with its second stage, and n1 and n2 the copies that
     tdc_coarse places there. Only the stages that touch a ring node are
-    placed, because the whole TDC and counter cost six times the CPU for
-    0.02% of frequency. The device sizes are the counter's own and are
-    compared with edge_counter.spice by the tests.
+    placed, because the whole TDC and counter cost about six times the CPU
+    and move the frequency by under 0.05%. The inverters copy edge_counter and tdc_coarse,
+    and the tests compare their sizes with those circuits.
     """
     return """* next stages' inputs on the ring nodes, as in the analog top
 xts0   n0  tlvl0  tlvl3  vdd 0  tdc_coarse_split
