@@ -13,7 +13,7 @@ RTL  = ROOT / "rtl"
 TOP  = "rumflo_ctrl"
 
 # Input values held through reset; every other input is held at zero.
-HELD = {"n_div": 5}
+HELD = {}
 
 PORT = re.compile(r"^\s*(input|output)\s+logic\s*(\[(\d+):0\])?\s*(\w+)\s*,?\s*$")
 

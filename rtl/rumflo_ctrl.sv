@@ -12,25 +12,24 @@
 module rumflo_ctrl #(
     parameter int START_CYCLES = 8
 ) (
-    input  logic       ref_ck,
-    input  logic       rst_n,
-    input  logic       enable,
-    input  logic [2:0] n_div,
-    input  logic [2:0] preset_band,
-    input  logic [5:0] preset_fine,
-    input  logic [9:0] gain_ki,
-    input  logic [9:0] gain_kp,
-    input  logic [5:0] p,
-    input  logic [3:0] q,
-    input  logic [7:0] t,
-    input  logic       lut_we,
-    input  logic [3:0] lut_addr,
-    input  logic [9:0] lut_data,
-    output logic       dco_en,
-    output logic [2:0] band,
-    output logic [5:0] fine,
-    output logic       lock,
-    output logic       frozen
+    input  logic        ref_ck,
+    input  logic        rst_n,
+    input  logic        div16,
+    input  logic        dco_on,
+    input  logic [5:0]  p,
+    input  logic [3:0]  q,
+    input  logic [7:0]  t,
+    input  logic [7:0]  bus_addr,
+    input  logic        bus_write,
+    input  logic [15:0] bus_wdata,
+    output logic [15:0] bus_rdata,
+    output logic        dco_en,
+    output logic [2:0]  band,
+    output logic [5:0]  fine,
+    output logic        bypass,
+    output logic        lock,
+    output logic        frozen,
+    output logic        ref_lost
 );
 
     logic rst_sync_n;
@@ -40,6 +39,75 @@ module rumflo_ctrl #(
         .rst_n      (rst_n),
         .rst_sync_n (rst_sync_n)
     );
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+
+    logic        enable;
+    logic [2:0]  n_div;
+    logic        use_presets;
+    logic        gain_override;
+    logic        lut_override;
+    logic        cal_start;
+    logic        monitor_clear;
+    logic        n_written;
+    logic [2:0]  preset_band;
+    logic [5:0]  preset_fine;
+    logic [9:0]  gain_ki;
+    logic [9:0]  gain_kp;
+    logic        lut_we;
+    logic [3:0]  lut_addr;
+    logic [9:0]  lut_data;
+    logic [89:0] lut;
+    logic [3:0]  state;
+
+    register_block register_block (
+        .clk              (ref_ck),
+        .rst_n            (rst_sync_n),
+        .bus_addr         (bus_addr),
+        .bus_write        (bus_write),
+        .bus_wdata        (bus_wdata),
+        .bus_rdata        (bus_rdata),
+        .enable           (enable),
+        .n_div            (n_div),
+        .bypass           (bypass),
+        .use_presets      (use_presets),
+        .gain_override    (gain_override),
+        .lut_override     (lut_override),
+        .cal_start        (cal_start),
+        .monitor_clear    (monitor_clear),
+        .n_written        (n_written),
+        .preset_band      (preset_band),
+        .preset_fine      (preset_fine),
+        .gain_load        (1'b0),
+        .gain_ki_measured (10'd0),
+        .gain_kp_measured (10'd0),
+        .gain_ki          (gain_ki),
+        .gain_kp          (gain_kp),
+        .lut_write        (lut_we),
+        .lut_address      (lut_addr),
+        .lut_data         (lut_data),
+        .lut              (lut),
+        .state            (state),
+        .lock             (lock),
+        .frozen           (frozen),
+        .ref_lost         (ref_lost),
+        .cal_done         (1'b0),
+        .cal_fail         (1'b0),
+        .droop_cycle      (1'b0),
+        .droop_fast       (1'b0),
+        .droop_mean       (1'b0),
+        .holdover         (1'b0),
+        .band             (band),
+        .fine             (fine),
+        .kdco             (16'd0),
+        .band_step        (16'd0),
+        .monitor_min      (16'd0),
+        .monitor_max      (16'd0)
+    );
+
+    assign ref_lost = 1'b0;
 
     // ------------------------------------------------------------------------
     // TDC capture
@@ -80,7 +148,6 @@ module rumflo_ctrl #(
     // Phase and frequency error
     // ------------------------------------------------------------------------
 
-    logic [89:0]        lut;
     logic [14:0]        phase;
     logic signed [15:0] error_next;
     logic signed [15:0] error;
@@ -140,6 +207,7 @@ module rumflo_ctrl #(
         .dco_en       (dco_en),
         .band         (band),
         .lock         (lock),
+        .state_code   (state),
         .acquiring    (acquiring),
         .locked       (locked),
         .load         (load),

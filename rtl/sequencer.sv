@@ -16,6 +16,7 @@ module sequencer #(
     output logic       dco_en,
     output logic [2:0] band,
     output logic       lock,
+    output logic [3:0] state_code,
     output logic       acquiring,
     output logic       locked,
     output logic       load,
@@ -90,6 +91,7 @@ module sequencer #(
     // Controls
     // ------------------------------------------------------------------------
 
+    assign state_code   = 4'(state);
     assign acquiring    = state == ACQUIRE;
     assign locked       = state == LOCK;
     assign load         = state == IDLE || state == START;

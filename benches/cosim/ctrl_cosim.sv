@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// ctrl_cosim.sv   rumflo_ctrl with fixed settings for d_cosim
+// ctrl_cosim.sv   rumflo_ctrl started through its registers for d_cosim
 // ----------------------------------------------------------------------------
 // d_cosim maps the ports of the only top module in declaration order, inputs
 // first, so every port is a single bit and the order matches ctrl_cosim.spice.
@@ -20,40 +20,60 @@ module ctrl_cosim #(
     input  logic p0, p1, p2, p3, p4, p5,
     input  logic q0, q1, q2, q3,
     input  logic t0, t1, t2, t3, t4, t5, t6, t7,
+    input  logic div16,
+    input  logic dco_on,
     output logic band0, band1, band2,
     output logic fine0, fine1, fine2, fine3, fine4, fine5,
     output logic dco_en,
     output logic lock,
-    output logic frozen
+    output logic frozen,
+    output logic bypass,
+    output logic ref_lost
 );
 
     // ------------------------------------------------------------------------
-    // LUT load and enable
+    // Register writes
     // ------------------------------------------------------------------------
     // The controller holds its own reset for two edges after rst_n rises, so
-    // the writes start on edge 4 and the enable follows on edge 14.
+    // the writes start on edge 4: preset, ki, kp, the nine LUT entries, and
+    // control last, which starts the loop from the presets with the written
+    // gains and LUT.
 
     localparam int WRITE_FIRST = 4;
-    localparam int ENABLE_EDGE = 14;
+    localparam int WRITES      = 13;
 
-    logic [3:0] edge_count;
-    logic       enable;
-    logic       lut_we;
-    logic [3:0] lut_addr;
+    localparam logic [15:0] CONTROL = 16'h00e1 | 16'(N_DIV << 1);
+
+    logic [4:0]  edge_count;
+    logic [4:0]  step;
+    logic        bus_write;
+    logic [7:0]  bus_addr;
+    logic [15:0] bus_wdata;
+    logic [15:0] bus_rdata;
 
     always_ff @(posedge ref_ck or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             edge_count <= '0;
-            enable     <= 1'b0;
-        end else if (!enable) begin
-            edge_count <= edge_count + 4'd1;
-            enable     <= edge_count == 4'(ENABLE_EDGE - 1);
-        end
+        else if (edge_count != 5'(WRITE_FIRST + WRITES))
+            edge_count <= edge_count + 5'd1;
     end
 
-    assign lut_we   = !enable && edge_count >= 4'(WRITE_FIRST)
-                   && edge_count < 4'(WRITE_FIRST + 9);
-    assign lut_addr = edge_count - 4'(WRITE_FIRST);
+    assign step      = edge_count - 5'(WRITE_FIRST);
+    assign bus_write = edge_count >= 5'(WRITE_FIRST)
+                    && edge_count < 5'(WRITE_FIRST + WRITES);
+
+    always_comb begin
+        bus_addr  = 8'h00;
+        bus_wdata = CONTROL;
+        case (step)
+            5'd0:    begin bus_addr = 8'h03; bus_wdata = 16'({PRESET_BAND[2:0], 2'b0, PRESET_FINE[5:0]}); end
+            5'd1:    begin bus_addr = 8'h04; bus_wdata = 16'(GAIN_KI); end
+            5'd2:    begin bus_addr = 8'h05; bus_wdata = 16'(GAIN_KP); end
+            5'd12:   begin bus_addr = 8'h00; bus_wdata = CONTROL; end
+            default: begin bus_addr = 8'h10 + 8'(step - 5'd3);
+                           bus_wdata = 16'(LUT[10 * (step - 5'd3) +: 10]); end
+        endcase
+    end
 
     // ------------------------------------------------------------------------
     // Controller
@@ -63,25 +83,24 @@ module ctrl_cosim #(
     logic [5:0] fine;
 
     rumflo_ctrl rumflo_ctrl (
-        .ref_ck      (ref_ck),
-        .rst_n       (rst_n),
-        .enable      (enable),
-        .n_div       (3'(N_DIV)),
-        .preset_band (3'(PRESET_BAND)),
-        .preset_fine (6'(PRESET_FINE)),
-        .gain_ki     (10'(GAIN_KI)),
-        .gain_kp     (10'(GAIN_KP)),
-        .p           ({p5, p4, p3, p2, p1, p0}),
-        .q           ({q3, q2, q1, q0}),
-        .t           ({t7, t6, t5, t4, t3, t2, t1, t0}),
-        .lut_we      (lut_we),
-        .lut_addr    (lut_addr),
-        .lut_data    (lut_we ? LUT[10 * lut_addr +: 10] : 10'd0),
-        .dco_en      (dco_en),
-        .band        (band),
-        .fine        (fine),
-        .lock        (lock),
-        .frozen      (frozen)
+        .ref_ck    (ref_ck),
+        .rst_n     (rst_n),
+        .div16     (div16),
+        .dco_on    (dco_on),
+        .p         ({p5, p4, p3, p2, p1, p0}),
+        .q         ({q3, q2, q1, q0}),
+        .t         ({t7, t6, t5, t4, t3, t2, t1, t0}),
+        .bus_addr  (bus_addr),
+        .bus_write (bus_write),
+        .bus_wdata (bus_wdata),
+        .bus_rdata (bus_rdata),
+        .dco_en    (dco_en),
+        .band      (band),
+        .fine      (fine),
+        .bypass    (bypass),
+        .lock      (lock),
+        .frozen    (frozen),
+        .ref_lost  (ref_lost)
     );
 
     assign {band2, band1, band0}                      = band;

@@ -6,7 +6,8 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 BUILD    := ../../build/rtl
 RTL      := $(wildcard ../../rtl/*.sv)
-BENCHES  := decoder filter
+BENCHES  := decoder filter cosim
+WRAPPER  := ../../benches/cosim/ctrl_cosim.sv
 
 .PHONY: all $(BENCHES)
 
@@ -17,6 +18,9 @@ $(BENCHES): %: $(BUILD)/%.vvp
 
 $(BUILD)/%.vvp: %_tb.sv $(RTL) | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $< $(RTL)
+
+$(BUILD)/cosim.vvp: cosim_tb.sv $(WRAPPER) $(RTL) | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -o $@ $< $(WRAPPER) $(RTL)
 
 $(BUILD):
 	mkdir -p $@

@@ -39,44 +39,61 @@ module filter_tb;
     // Clock and device
     // ------------------------------------------------------------------------
 
-    logic       ref_ck = 1'b0;
-    logic       rst_n  = 1'b0;
-    logic       enable = 1'b0;
-    logic [5:0] p      = 6'b110001;
-    logic [3:0] q      = '0;
-    logic [7:0] t      = '0;
-    logic       lut_we = 1'b0;
-    logic [3:0] lut_addr = '0;
-    logic [9:0] lut_data = '0;
-    logic       dco_en;
-    logic [2:0] band;
-    logic [5:0] fine;
-    logic       lock;
-    logic       frozen;
+    logic        ref_ck    = 1'b0;
+    logic        rst_n     = 1'b0;
+    logic [5:0]  p         = 6'b110001;
+    logic [3:0]  q         = '0;
+    logic [7:0]  t         = '0;
+    logic [7:0]  bus_addr  = '0;
+    logic        bus_write = 1'b0;
+    logic [15:0] bus_wdata = '0;
+    logic [15:0] bus_rdata;
+    logic        dco_en;
+    logic [2:0]  band;
+    logic [5:0]  fine;
+    logic        bypass;
+    logic        lock;
+    logic        frozen;
+    logic        ref_lost;
+
+    // control with use_presets, gain_override and lut_override
+    localparam logic [15:0] RUN  = 16'h00e0 | 16'(N << 1) | 16'd1;
+    localparam logic [15:0] STOP = 16'h00e0 | 16'(N << 1);
 
     always #5 ref_ck = ~ref_ck;
 
     rumflo_ctrl dut (
-        .ref_ck      (ref_ck),
-        .rst_n       (rst_n),
-        .enable      (enable),
-        .n_div       (3'(N)),
-        .preset_band (3'd3),
-        .preset_fine (6'(PRESET)),
-        .gain_ki     (10'(KI)),
-        .gain_kp     (10'(KP)),
-        .p           (p),
-        .q           (q),
-        .t           (t),
-        .lut_we      (lut_we),
-        .lut_addr    (lut_addr),
-        .lut_data    (lut_data),
-        .dco_en      (dco_en),
-        .band        (band),
-        .fine        (fine),
-        .lock        (lock),
-        .frozen      (frozen)
+        .ref_ck    (ref_ck),
+        .rst_n     (rst_n),
+        .div16     (1'b0),
+        .dco_on    (1'b0),
+        .p         (p),
+        .q         (q),
+        .t         (t),
+        .bus_addr  (bus_addr),
+        .bus_write (bus_write),
+        .bus_wdata (bus_wdata),
+        .bus_rdata (bus_rdata),
+        .dco_en    (dco_en),
+        .band      (band),
+        .fine      (fine),
+        .bypass    (bypass),
+        .lock      (lock),
+        .frozen    (frozen),
+        .ref_lost  (ref_lost)
     );
+
+    // A write set up after one edge is taken on the next, and the strobe
+    // drops just after it.
+    task automatic bus(input int address, input int data);
+        bus_addr  = 8'(address);
+        bus_wdata = 16'(data);
+        bus_write = 1'b1;
+    endtask
+
+    always @(posedge ref_ck)
+        if (bus_write)
+            #1 bus_write = 1'b0;
 
     // ------------------------------------------------------------------------
     // Measurement source
@@ -305,23 +322,21 @@ module filter_tb;
     initial begin
         for (int c = 0; c < LOG; c++) error_shown[c] = 0;
 
-        // reset and a LUT of 32 m through the write port
+        // reset, then the presets, the gains and a LUT of 32 m through the bus
         repeat (3) @(posedge ref_ck);
         #1 rst_n = 1'b1;
         repeat (3) @(posedge ref_ck);
-        for (int m = 0; m < 9; m++) begin
-            #1;
-            lut_we   = 1'b1;
-            lut_addr = 4'(m);
-            lut_data = 10'(GRAIN * m);
-            @(posedge ref_ck);
-        end
-        #1 lut_we = 1'b0;
+        #2 bus(8'h03, 16'h0300 | PRESET);
+        @(posedge ref_ck) #2 bus(8'h04, KI);
+        @(posedge ref_ck) #2 bus(8'h05, KP);
+        for (int m = 0; m < 9; m++)
+            @(posedge ref_ck) #2 bus(8'h10 + m, GRAIN * m);
+        @(posedge ref_ck) #2 bus(8'h00, STOP);
         settle(2);
         compare = 1;
-        enable_edge = cycle + 1;
-        enable = 1'b1;
-        settle(5);
+        enable_edge = cycle + 2;
+        bus(8'h00, RUN);
+        settle(6);
         check("dco_en after start", dco_en, 1);
         check("band is the preset", band, 3);
 
@@ -475,8 +490,8 @@ module filter_tb;
 
         // disable returns every output to its idle value
         compare = 0;
-        enable = 1'b0;
-        repeat (2) @(posedge ref_ck);
+        bus(8'h00, STOP);
+        repeat (3) @(posedge ref_ck);
         #3;
         check("disabled dco_en", dco_en, 0);
         check("disabled lock", lock, 0);
@@ -487,15 +502,15 @@ module filter_tb;
         // so 608 in the first locks on the 16th and 640 on the 17th
         for (int trial = 0; trial < 2; trial++) begin
             settle(4);
-            enable_edge = cycle + 1;
-            enable = 1'b1;
+            enable_edge = cycle + 2;
+            bus(8'h00, RUN);
             compare = 1;
-            settle(5);
+            settle(6);
             next(trial == 0 ? 608 : 640);
             settle(24);
             check("lock edge", first_lock(enable_edge), enable_edge + 24 + trial);
             compare = 0;
-            enable = 1'b0;
+            bus(8'h00, STOP);
         end
 
         $display("%0d passed, %0d failed", passed, failed);

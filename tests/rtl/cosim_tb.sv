@@ -1,0 +1,102 @@
+// ----------------------------------------------------------------------------
+// cosim_tb.sv   register writes of the d_cosim wrapper
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module cosim_tb;
+
+    int passed = 0;
+    int failed = 0;
+
+    task automatic check(input string what, input int got, input int want);
+        if (got === want) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s: got %0d, want %0d", what, got, want);
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Wrapper with settings unlike the reset values
+    // ------------------------------------------------------------------------
+
+    localparam logic [89:0] LUT = {10'd300, 10'd270, 10'd230, 10'd190, 10'd150,
+                                   10'd110, 10'd70, 10'd30, 10'd5};
+
+    logic ref_ck = 1'b0;
+    logic rst_n  = 1'b0;
+    logic band0, band1, band2;
+    logic fine0, fine1, fine2, fine3, fine4, fine5;
+    logic dco_en, lock, frozen, bypass, ref_lost;
+
+    always #5 ref_ck = ~ref_ck;
+
+    ctrl_cosim #(
+        .PRESET_BAND (6),
+        .PRESET_FINE (41),
+        .N_DIV       (4),
+        .GAIN_KI     (201),
+        .GAIN_KP     (77),
+        .LUT         (LUT)
+    ) dut (
+        .ref_ck (ref_ck), .rst_n (rst_n),
+        .p0 (1'b1), .p1 (1'b0), .p2 (1'b0), .p3 (1'b0), .p4 (1'b1), .p5 (1'b1),
+        .q0 (1'b0), .q1 (1'b0), .q2 (1'b0), .q3 (1'b0),
+        .t0 (1'b0), .t1 (1'b0), .t2 (1'b0), .t3 (1'b0),
+        .t4 (1'b0), .t5 (1'b0), .t6 (1'b0), .t7 (1'b0),
+        .div16 (1'b0), .dco_on (1'b0),
+        .band0 (band0), .band1 (band1), .band2 (band2),
+        .fine0 (fine0), .fine1 (fine1), .fine2 (fine2),
+        .fine3 (fine3), .fine4 (fine4), .fine5 (fine5),
+        .dco_en (dco_en), .lock (lock), .frozen (frozen),
+        .bypass (bypass), .ref_lost (ref_lost)
+    );
+
+    // ------------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------------
+
+    int first_on;
+    int band_on;
+    int fine_on;
+
+    initial begin
+        #12 rst_n = 1'b1;
+        first_on = -1;
+        for (int edge_number = 1; edge_number <= 30; edge_number++) begin
+            @(posedge ref_ck);
+            #1;
+            if (dco_en === 1'b1 && first_on < 0) begin
+                first_on = edge_number;
+                band_on  = {band2, band1, band0};
+                fine_on  = {fine5, fine4, fine3, fine2, fine1, fine0};
+            end
+        end
+
+        check("enable",        dut.rumflo_ctrl.register_block.enable, 1);
+        check("N",             dut.rumflo_ctrl.register_block.n_div, 4);
+        check("use_presets",   dut.rumflo_ctrl.register_block.use_presets, 1);
+        check("gain_override", dut.rumflo_ctrl.register_block.gain_override, 1);
+        check("lut_override",  dut.rumflo_ctrl.register_block.lut_override, 1);
+        check("bypass",        bypass, 0);
+        check("ki",            dut.rumflo_ctrl.register_block.gain_ki, 201);
+        check("kp",            dut.rumflo_ctrl.register_block.gain_kp, 77);
+        check("preset band",   dut.rumflo_ctrl.register_block.preset_band, 6);
+        check("preset fine",   dut.rumflo_ctrl.register_block.preset_fine, 41);
+        for (int m = 0; m < 9; m++)
+            check($sformatf("LUT entry %0d", m), dut.rumflo_ctrl.lut[10 * m +: 10],
+                  LUT[10 * m +: 10]);
+        check("band from the preset", band_on, 6);
+        check("fine from the preset", fine_on, 41);
+        check("dco_en on edge 18", first_on, 18);
+        check("ref_lost", ref_lost, 0);
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1, "cosim_tb failed");
+        $finish;
+    end
+
+endmodule

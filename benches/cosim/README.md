@@ -1,6 +1,6 @@
 # Controller in d_cosim
 
-The loop controller (rtl/rumflo_ctrl.sv) runs inside ngspice as an Icarus Verilog simulation in the d_cosim code model. `ctrl_cosim.sv` wraps it with its presets, divide ratio, gains and LUT fixed at compile time, and `ctrl_cosim.spice` gives it analog ports.
+The loop controller (rtl/rumflo_ctrl.sv) runs inside ngspice as an Icarus Verilog simulation in the d_cosim code model. `ctrl_cosim.sv` wraps it with its presets, divide ratio, gains and LUT fixed at compile time and writes them into the controller's registers after reset, and `ctrl_cosim.spice` gives it analog ports.
 
 ## 1. Building
 
@@ -36,11 +36,15 @@ The subcircuit `ctrl_cosim` has the ports below, in this order. Inputs pass thro
 | p0 .. p5          | in        | arbiter decisions of tdc_coarse                       |
 | q0 .. q3          | in        | edge_counter capture                                  |
 | t0 .. t7          | in        | fine_line thermometer                                 |
+| div16             | in        | ring divided by 16, the reference watchdog's clock    |
+| dco_on            | in        | clk_mux reports its DCO side on                       |
 | band0 .. band2    | out       | band code                                             |
 | fine0 .. fine5    | out       | fine code                                             |
 | dco_en            | out       | ring enable                                           |
 | lock              | out       | lock flag                                             |
 | frozen            | out       | filter frozen by a droop                              |
+| bypass            | out       | clk_mux select, 1 selects the bypass clock            |
+| ref_lost          | out       | reference lost, holdover                              |
 | vdd, vss          | supply    | vss is the input reference, vdd is not used           |
 
 The instance parameters are given in the next table.
@@ -53,13 +57,13 @@ The instance parameters are given in the next table.
 
 ```
 xctrl ref_ck rst_n p0 p1 p2 p3 p4 p5 q0 q1 q2 q3 t0 t1 t2 t3 t4 t5 t6 t7
-+     band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 dco_en lock frozen
-+     vdd 0 ctrl_cosim vsupply=1.2
++     div16 dco_on band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5
++     dco_en lock frozen bypass ref_lost vdd 0 ctrl_cosim vsupply=1.2
 ```
 
 ## 3. Sequence
 
-After rst_n rises the wrapper writes the nine LUT entries through the controller's write port on reference edges 5 to 13 and raises the controller's enable on edge 14. dco_en follows on edge 15, about 145 ns after rst_n, and acquisition starts from the preset codes eight edges later. The controller reads p, q and t on the falling edge of ref_ck, and a measurement reaches the fine code on the fourth rising edge after it was taken.
+After rst_n rises the wrapper writes the controller's registers on reference edges 5 to 17, one a cycle: preset, ki, kp, the nine LUT entries, and last control with enable, N, use_presets, gain_override and lut_override set. dco_en follows on edge 18, about 175 ns after rst_n, and acquisition starts from the preset codes eight edges later. tests/rtl/cosim_tb.sv checks these writes and the edge of dco_en. The controller reads p, q and t on the falling edge of ref_ck, and a measurement reaches the fine code on the fourth rising edge after it was taken.
 
 ## 4. Behavioural ring
 
