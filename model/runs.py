@@ -1,0 +1,182 @@
+# ----------------------------------------------------------------------------
+# runs.py   model jobs run inside the cocotb process
+# ----------------------------------------------------------------------------
+# Each job takes the controller as DUT and plain arguments, and returns what
+# JSON can hold. Times are in seconds.
+
+from model import figures
+from model.harness import (CODES, KI, KP, LUT, STATUS, CAL_DONE, CAL_FAIL,
+                           Harness, T_REF)
+from model.plant import Parameters, Plant, droop, piecewise
+
+LOCK_LIMIT   = 600     # reference cycles from enable to the lock flag
+CAL_LIMIT    = 6000    # reference cycles from lock to the end of calibration
+SETTLE       = 48      # cycles in lock before a disturbance
+WINDOW       = 32      # cycles that set the locked period
+DROOP_AFTER  = 64      # cycles run after a droop ends
+DITHER       = 256     # cycles of code activity in lock
+LUT_ENTRIES  = 9
+
+
+def _plant(parameters, start_phase=0.0):
+    return Plant(Parameters(parameters), start_phase=start_phase)
+
+
+async def _lock(harness, limit=LOCK_LIMIT):
+    record = await harness.run(limit, until=lambda record: record["lock"] == 1)
+    if record is None or record["lock"] != 1:
+        raise figures.FigureError(f"no lock within {limit} reference cycles")
+    return record
+
+
+# ----------------------------------------------------------------------------
+# Enable to lock
+# ----------------------------------------------------------------------------
+
+async def lock_times(dut, parameters, n_values, phases):
+    """Enable-to-lock time for each N and starting ring phase.
+
+    The loop starts from reset with no preset or override, so band search
+    and gain measurement are inside the time. Calibration follows lock and
+    is outside it. A run that never locks gives None.
+    """
+    result = []
+    for n in n_values:
+        for phase in phases:
+            harness = Harness(dut, _plant(parameters, phase))
+            await harness.reset()
+            await harness.start(n)
+            enable = harness.edge
+            record = await harness.run(LOCK_LIMIT, until=lambda r: r["lock"] == 1)
+            time = record["time"] - enable if record["lock"] == 1 else None
+            result.append({"n": n, "phase": phase, "lock_time": time,
+                           "band": harness.plant.band, "fine": harness.plant.fine})
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Lock, calibration and the controller's own settings
+# ----------------------------------------------------------------------------
+
+async def acquire(dut, parameters, n, phase=0.0):
+    """Start at N, lock, calibrate, and read back codes, gains and LUT.
+
+    Then the code activity is recorded over DITHER cycles in lock.
+    """
+    harness = Harness(dut, _plant(parameters, phase))
+    await harness.reset()
+    await harness.start(n)
+    enable = harness.edge
+    await _lock(harness)
+    locked = harness.edge
+    status = 0
+    for _ in range(CAL_LIMIT):
+        await harness.step()
+        status = await harness.read(STATUS)
+        if status & (CAL_DONE | CAL_FAIL):
+            break
+    await _lock(harness)
+    await harness.run(SETTLE)
+
+    start = harness.edge
+    codes = []
+    for _ in range(DITHER):
+        record = await harness.step()
+        codes.append(record["fine"])
+    rises = [time for time in harness.plant.rises if time >= start]
+    spread, changes, jitter = figures.dither(codes, rises)
+
+    codes_register = await harness.read(CODES)
+    return {
+        "n": n, "lock_time": locked - enable, "status": status,
+        "cal_done": bool(status & CAL_DONE), "cal_fail": bool(status & CAL_FAIL),
+        "band": codes_register >> 8 & 7, "fine": codes_register & 63,
+        "ki": await harness.read(KI), "kp": await harness.read(KP),
+        "lut": [await harness.read(LUT + index) for index in range(LUT_ENTRIES)],
+        "dither_lsb": spread, "code_changes": changes, "dither_jitter_s": jitter,
+        "locked_period_s": figures.locked_period(rises, start, harness.edge),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Droop
+# ----------------------------------------------------------------------------
+
+async def droops(dut, parameters, n, settings, cases):
+    """Shortest period through each droop of CASES, in % of the locked period.
+
+    SETTINGS are the codes, gains and LUT that acquire() read back; each run
+    starts from them with every override set. A case is (depth, onset),
+    onset being the droop's start after a reference edge.
+    """
+    result = []
+    for depth, onset in cases:
+        plant = _plant(parameters, 0.37)
+        harness = Harness(dut, plant)
+        await harness.reset()
+        await harness.start(n, preset=(settings["band"], settings["fine"]),
+                            ki=settings["ki"], kp=settings["kp"], lut=settings["lut"])
+        await _lock(harness)
+        await harness.run(SETTLE)
+        begin = harness.edge - WINDOW * T_REF
+        start = harness.edge + onset
+        plant.supply = droop(plant.parameters.vdd, start, depth)
+        frozen = 0
+        for _ in range(int(200e-9 / T_REF) + 1 + DROOP_AFTER):
+            record = await harness.step()
+            frozen = max(frozen, record["frozen"])
+        locked = figures.locked_period(plant.rises, begin, start)
+        share = figures.shortest_share(plant.rises, locked, start)
+        result.append({"depth": depth, "onset": onset, "min_period_pct": share,
+                       "frozen": frozen, "lock_after": record["lock"]})
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Fine-code trajectories
+# ----------------------------------------------------------------------------
+
+async def trajectory(dut, parameters, n, preset, ki, kp, lut, start_phase, cycles,
+                     drift_step=0.0, step_after=0):
+    """Fine code at each reference cycle after enable, from presets.
+
+    A drift step of DRIFT_STEP (a fraction of frequency) can be applied
+    STEP_AFTER cycles after enable.
+    """
+    plant = _plant(parameters, start_phase)
+    harness = Harness(dut, plant)
+    await harness.reset()
+    await harness.start(n, preset=tuple(preset), ki=ki, kp=kp, lut=lut)
+    enable = harness.edge
+    if drift_step:
+        plant.drift = piecewise([(0.0, 0.0), (enable + step_after * T_REF, 0.0),
+                                 (enable + step_after * T_REF + 1e-12, drift_step)])
+    codes, locks, frozen = [], [], []
+    for _ in range(cycles):
+        record = await harness.step()
+        codes.append(record["fine"])
+        locks.append(record["lock"])
+        frozen.append(record["frozen"])
+    return {"enable": enable, "fine": codes, "lock": locks, "frozen": frozen,
+            "band": plant.band}
+
+
+# ----------------------------------------------------------------------------
+# LUT calibration on given tap times
+# ----------------------------------------------------------------------------
+
+async def calibration(dut, parameters, n, preset, ki, kp):
+    """Run the controller's own calibration and read the LUT back."""
+    harness = Harness(dut, _plant(parameters, 0.21))
+    await harness.reset()
+    await harness.start(n, preset=tuple(preset), ki=ki, kp=kp)
+    await _lock(harness)
+    status = 0
+    for _ in range(CAL_LIMIT):
+        await harness.step()
+        status = await harness.read(STATUS)
+        if status & (CAL_DONE | CAL_FAIL):
+            break
+    return {"status": status, "cal_done": bool(status & CAL_DONE),
+            "cal_fail": bool(status & CAL_FAIL),
+            "lut": [await harness.read(LUT + index) for index in range(LUT_ENTRIES)]}
