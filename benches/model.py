@@ -9,15 +9,99 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.lib import ngspice  # noqa: E402
-from model import measure  # noqa: E402
+from model import closed_form, figures, measure, runner  # noqa: E402
+from model.harness import T_REF  # noqa: E402
 
+N_VALUES     = (4, 5, 6)
+PHASES       = tuple(index / 8 for index in range(8))
+ONSETS       = tuple(index * T_REF / 8 for index in range(8))
+DEPTHS       = tuple(depth / 100 for depth in range(1, 11))
+DEPTH_ONSETS = (0.0, T_REF / 2)
+LOCK_LIMIT_US = 6.0
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def lock_figure(runs):
+    """Worst enable-to-lock time in us; a run that never locked counts as
+    the run's length, which the figure then states as a lower bound."""
+    times = {f"N={run['n']} phase={run['phase']:.3f}":
+             (run["lock_time"] * 1e6 if run["lock_time"] is not None else LOCK_LIMIT_US)
+             for run in runs}
+    missed = [run for run in runs if run["lock_time"] is None]
+    for run in missed:
+        print(f"model: no lock within {LOCK_LIMIT_US} us at N = {run['n']}, "
+              f"phase {run['phase']:.3f}, codes ({run['band']}, {run['fine']})",
+              file=sys.stderr)
+    return figures.worst(times, key=max)
+
+
+def droop_figures(runs):
+    """Worst shortest period at the deepest droop, and over every depth."""
+    deepest = max(run["depth"] for run in runs)
+    full = {f"N={run['n']} onset={run['onset'] * 1e9:.2f} ns": run["min_period_pct"]
+            for run in runs if run["depth"] == deepest}
+    every = {f"N={run['n']} depth={run['depth'] * 100:.0f}% "
+             f"onset={run['onset'] * 1e9:.2f} ns": run["min_period_pct"] for run in runs}
+    return figures.worst(full), figures.worst(every)
+
+
+def loop_figures(parameters, settings):
+    """Bandwidth and peaking from the locked code's Kdco and the read-back gains."""
+    kdco = parameters.kdco_hz(settings["band"], settings["fine"])
+    k = closed_form.k_from_kdco(kdco)
+    ki = settings["ki"] * closed_form.GAIN_UNIT
+    kp = settings["kp"] * closed_form.GAIN_UNIT
+    return closed_form.bandwidth(k, ki, kp, closed_form.PIPELINE)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
 
 def main():
     corner = ngspice.Corner()
     parameters = measure.measure(corner, corner.folder)
     measure.write(parameters, corner.folder / "plant.json")
+
+    result = runner.simulate("model.runs:bench", {
+        "parameters": parameters.as_dict(), "n_values": list(N_VALUES),
+        "phases": list(PHASES), "onsets": list(ONSETS), "depths": list(DEPTHS),
+        "depth_onsets": list(DEPTH_ONSETS)}, corner.folder / "model", "bench")
+
+    lock_case, lock_us = lock_figure(result["lock"])
+    print(f"model: worst lock at {lock_case}", file=sys.stderr)
+    print(f"lock_time_us = {lock_us:.4f}")
+
+    # Droops and loop figures start from the controller's own lock.
+    unlocked = [settings["n"] for settings in result["acquire"] if not settings["locked"]]
+    if unlocked:
+        print(f"cpu_s = {ngspice.cpu_s():.1f}")
+        sys.exit(f"model: no lock from reset at N = {unlocked}, so no droop, "
+                 "bandwidth or dither figure can be measured")
+
+    (droop_case, droop_pct), (depth_case, depth_pct) = droop_figures(result["droop"])
+    print(f"model: worst droop at {droop_case}, worst depth case {depth_case}",
+          file=sys.stderr)
+    print(f"min_period_pct = {droop_pct:.4f}")
+    print(f"min_period_depths_pct = {depth_pct:.4f}")
+
+    for settings in result["acquire"]:
+        n = settings["n"]
+        hz, peaking = loop_figures(parameters, settings)
+        print(f"bandwidth_mhz_n{n} = {hz / 1e6:.4f}")
+        print(f"peaking_db_n{n} = {peaking:.4f}")
+    dither = max(settings["dither_lsb"] for settings in result["acquire"])
+    jitter = max(settings["dither_jitter_s"] for settings in result["acquire"])
+    print(f"dither_lsb = {dither}")
+    print(f"dither_jitter_ps = {jitter * 1e12:.4f}")
     print(f"cpu_s = {ngspice.cpu_s():.1f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (ValueError, RuntimeError, OSError) as error:
+        sys.exit(f"model: {error}")

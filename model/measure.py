@@ -11,7 +11,7 @@ from benches.lib import fineline, tuning, wave
 from model.plant import BANDS, FINE_BITS, FINE_MAX, Parameters
 
 REFERENCE_BAND = 4
-SUPPLY_SHARES  = (0.88, 0.94, 1.06, 1.10)   # beyond a 10% droop and a 10% step up
+SUPPLY_SHARES  = (0.88, 1.10)   # beyond a 10% droop and a 10% step up
 SUPPLY_FINE    = 32
 
 

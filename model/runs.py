@@ -67,7 +67,10 @@ async def acquire(dut, parameters, n, phase=0.0):
     await harness.reset()
     await harness.start(n)
     enable = harness.edge
-    await _lock(harness)
+    record = await harness.run(LOCK_LIMIT, until=lambda r: r["lock"] == 1)
+    if record["lock"] != 1:
+        return {"n": n, "locked": False, "band": harness.plant.band,
+                "fine": harness.plant.fine}
     locked = harness.edge
     status = 0
     for _ in range(CAL_LIMIT):
@@ -88,7 +91,7 @@ async def acquire(dut, parameters, n, phase=0.0):
 
     codes_register = await harness.read(CODES)
     return {
-        "n": n, "lock_time": locked - enable, "status": status,
+        "n": n, "locked": True, "lock_time": locked - enable, "status": status,
         "cal_done": bool(status & CAL_DONE), "cal_fail": bool(status & CAL_FAIL),
         "band": codes_register >> 8 & 7, "fine": codes_register & 63,
         "ki": await harness.read(KI), "kp": await harness.read(KP),
@@ -180,3 +183,29 @@ async def calibration(dut, parameters, n, preset, ki, kp):
     return {"status": status, "cal_done": bool(status & CAL_DONE),
             "cal_fail": bool(status & CAL_FAIL),
             "lut": [await harness.read(LUT + index) for index in range(LUT_ENTRIES)]}
+
+
+# ----------------------------------------------------------------------------
+# Model bench
+# ----------------------------------------------------------------------------
+
+async def bench(dut, parameters, n_values, phases, onsets, depths, depth_onsets):
+    """Every run of the model bench in one simulation.
+
+    Lock time from reset at each N and starting phase, then at each N a lock
+    with calibration that gives the controller's own settings and the code
+    activity, then droops of every depth from those settings.
+    """
+    result = {"lock": await lock_times(dut, parameters, n_values, phases),
+              "acquire": [], "droop": []}
+    for n in n_values:
+        settings = await acquire(dut, parameters, n)
+        result["acquire"].append(settings)
+        if not settings["locked"]:
+            continue
+        cases = [(max(depths), onset) for onset in onsets]
+        cases += [(depth, onset) for depth in depths if depth != max(depths)
+                  for onset in depth_onsets]
+        for case in await droops(dut, parameters, n, settings, cases):
+            result["droop"].append({"n": n, **case})
+    return result

@@ -1,0 +1,97 @@
+# Loop model
+
+The model runs the controller's own RTL (rtl/, top rumflo_ctrl) in Icarus
+through cocotb, around a plant that steps the ring's phase between reference
+edges. No Python copy of the controller exists. The plant's parameters come
+from block simulations at a corner (model/measure.py), and the linear loop in
+closed form (model/closed_form.py) gives bandwidth and peaking.
+
+## 1. Files
+
+The package holds the following modules.
+
+| Module | Content |
+|---|---|
+| plant.py | Parameters (measured tuning, supply ratio, edge phases, tap times), Plant, supply and drift waveforms |
+| harness.py | Harness, which drives rumflo_ctrl with a Plant one reference cycle at a time, and the register map |
+| runner.py | simulate(), which builds rtl/ in Icarus and runs one async job in the cocotb process |
+| entry.py | the single cocotb test that simulate() runs |
+| runs.py | the jobs of the model bench, the loop bench and the fine-line bench |
+| closed_form.py | the z-domain loop, bandwidth, peaking and step response |
+| figures.py | lock time, shortest period and code dither from runs |
+| measure.py | plant parameters from the DCO and fine-line decks at a corner |
+| plants.py | copies a bench's plant into tests/cases (make plants) |
+
+## 2. Plant
+
+A plant is built from Parameters, loaded from a JSON file such as
+tests/cases/plant_tt.json (written by `make plants`, never by hand).
+
+```python
+from model.plant import Parameters, Plant, droop, piecewise, constant
+plant = Plant(Parameters.load("tests/cases/plant_tt.json"), start_phase=0.3)
+plant.supply = droop(plant.parameters.vdd, start=2e-6, depth=0.10)
+plant.drift = piecewise([(0, 0.0), (20e-6, 0.02)])   # +2% frequency ramp
+```
+
+supply and drift take an array of times in seconds and return volts and a
+fractional frequency offset. They can be replaced at any time. The ring's
+frequency is 1 / period(band, fine) times the supply ratio times (1 + drift).
+
+The plant's state is read directly: plant.band, plant.fine, plant.enabled,
+plant.dco_on, plant.phase (ring cycles), plant.rises (n0 rise times).
+plant.periods(since) gives the ring periods from a time on. Parameters
+give period(band, fine), kdco_hz(band, fine) and supply_gain(vdd) for a
+scenario's own expected values.
+
+## 3. Harness
+
+A scenario is an async function that takes the controller (dut) and builds a
+Harness around a Plant.
+
+```python
+from model.harness import Harness, CONTROL, STATUS, control_word
+harness = Harness(dut, plant)
+await harness.reset()                     # 4 cycles in reset, 4 released
+await harness.start(5)                    # control = enable, N = 5
+record = await harness.run(600, until=lambda r: r["lock"] == 1)
+status = await harness.read(STATUS)
+await harness.write(CONTROL, control_word(6))
+await harness.run(40, reference=False)    # reference stopped, ring runs on
+```
+
+Each step() is one reference period from the next rising edge. The plant is
+stepped to the edge, which the TDC measures; p, q and t and the controller's
+new codes take effect 1 ns later; the controller reads p, q and t on the
+falling edge; div16 toggles at the ring's own times, also while the
+reference is stopped. step() returns a record (time, band, fine, dco_en,
+dco_on, lock, frozen, ref_lost, reference), also kept in harness.records.
+Harness.value(name) reads any output and raises UnknownValue on X or Z.
+
+write(address, data) drives the strobe on this cycle's falling edge, so it
+lands on the rising edge that opens the next step. read(address) returns
+bus_rdata at once. start(n, preset=(band, fine), ki=, kp=, lut=[9 entries])
+writes the given registers and sets use_presets, gain_override and
+lut_override for those that are given.
+
+## 4. Running a job
+
+simulate() builds rtl/ once in FOLDER/icarus and runs the job in one vvp
+process, so a bench puts all its runs in one job.
+
+```python
+from model import runner
+result = runner.simulate("my_package.my_module:my_job", {"cycles": 100}, folder)
+```
+
+The job is called as `await my_job(dut, cycles=100)` and must return what
+JSON can hold. A job that raises leaves no result, and simulate() raises
+RunError naming the log. The cocotb module is model.entry; keep job modules
+out of the names that `pytest tests` collects.
+
+## 5. Functions for other benches
+
+model.loop.fine_codes() runs the N = 5 start of the transistor loop (preset
+codes, gains, LUT and starting phase) and returns the fine code at every
+reference cycle. model.loop.calibrated_lut() runs the controller's own
+code-density calibration on given tap times and returns the LUT read back.
