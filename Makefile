@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all test check pytest rtl signoff loop loop-behavioural bench lock clean
+.PHONY: all test check pytest rtl signoff loop model plants bench lock clean
 
 all: check
 
@@ -47,8 +47,16 @@ signoff:
 loop:
 	$(SIGNOFF) sim signoff/rumflo.toml loop --corner $(CORNER)
 
-loop-behavioural:
-	$(PYTHON) benches/loop_behavioural.py --corner $(CORNER)
+model:
+	$(SIGNOFF) sim signoff/rumflo.toml model --corner $(CORNER)
+
+# The logic bench's plants come from the model bench's block runs.
+plants:
+	@set -e; for corner in tt ss ff; do \
+	    $(SIGNOFF) sim signoff/rumflo.toml model --corner $$corner; \
+	    $(PYTHON) model/plants.py build/signoff/rumflo.sim.model/spec/model/$$corner/plant.json \
+	        tests/cases/plant_$$corner.json; \
+	done
 
 bench:
 	$(SIGNOFF) sim signoff/rumflo.toml $(BENCH) --corner $(CORNER)
