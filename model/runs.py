@@ -209,3 +209,8 @@ async def bench(dut, parameters, n_values, phases, onsets, depths, depth_onsets)
         for case in await droops(dut, parameters, n, settings, cases):
             result["droop"].append({"n": n, **case})
     return result
+
+
+async def trajectories(dut, start_phases, **arguments):
+    """trajectory() once for each starting phase."""
+    return [await trajectory(dut, start_phase=phase, **arguments) for phase in start_phases]
