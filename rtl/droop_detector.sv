@@ -8,13 +8,16 @@ module droop_detector (
     input  logic               clk,
     input  logic               rst_n,
     input  logic               active,
+    input  logic               ignore,
     input  logic [2:0]         n_div,
     input  logic signed [15:0] error,
     input  logic signed [17:0] sum4,
     output logic               frozen,
     output logic               hold,
     output logic               restore,
-    output logic               timeout
+    output logic               timeout,
+    output logic               cycle_acted,
+    output logic               mean_acted
 );
 
     localparam int QUIET_CYCLES  = 4;
@@ -26,7 +29,8 @@ module droop_detector (
     // Per cycle the limit is 5 % of N, |e| > 76.8 N, tested as 5 |e| > 384 N.
     // Over four cycles the mean limit is 1.5 % of N, |sum4| > 92.16 N, tested
     // as 25 |sum4| > 2304 N. Both compare magnitudes, so a supply step up
-    // freezes as a droop does.
+    // freezes as a droop does. While ignore is high, after a band tracking
+    // step, neither rule acts on the step that the loop made itself.
 
     logic [15:0] error_size;
     logic [17:0] sum4_size;
@@ -36,8 +40,8 @@ module droop_detector (
 
     assign error_size = error < 0 ? 16'(-error) : 16'(error);
     assign sum4_size  = sum4 < 0 ? 18'(-sum4) : 18'(sum4);
-    assign droop      = 19'(error_size) * 19'd5 > 19'(n_div) * 19'd384;
-    assign drift      = 23'(sum4_size) * 23'd25 > 23'(n_div) * 23'd2304;
+    assign droop      = !ignore && 19'(error_size) * 19'd5 > 19'(n_div) * 19'd384;
+    assign drift      = !ignore && 23'(sum4_size) * 23'd25 > 23'(n_div) * 23'd2304;
     assign quiet      = !droop && !drift;
 
     // ------------------------------------------------------------------------
@@ -57,6 +61,8 @@ module droop_detector (
                       && freeze_count == 6'(FREEZE_CYCLES - 1);
     assign hold        = active && (frozen || droop || drift);
     assign restore     = active && drift;
+    assign cycle_acted = active && droop;
+    assign mean_acted  = active && drift;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -3,9 +3,10 @@
 // ----------------------------------------------------------------------------
 // p, q and t are captured on the falling edge of ref_ck, half a cycle after
 // the measurement, because the TDC changes them just after the rising edge.
-// They are copied on the next rising edge, so that the decoder has a whole
-// cycle. A measurement reaches the fine code four rising edges after it is
-// taken.
+// The decoder has the half cycle up to the next rising edge, where the phase
+// is registered. The error and the filter's products are registered on the
+// edge after, and the codes on the third rising edge after the measurement
+// (L = 3). The reference watchdog is the only logic clocked by div16.
 
 `timescale 1ns / 1ps
 
@@ -32,6 +33,8 @@ module rumflo_ctrl #(
     output logic        ref_lost
 );
 
+    localparam int LATENCY = 3;
+
     logic rst_sync_n;
 
     reset_sync reset_sync (
@@ -44,23 +47,36 @@ module rumflo_ctrl #(
     // Registers
     // ------------------------------------------------------------------------
 
-    logic        enable;
-    logic [2:0]  n_div;
-    logic        use_presets;
-    logic        gain_override;
-    logic        lut_override;
-    logic        cal_start;
-    logic        monitor_clear;
-    logic        n_written;
-    logic [2:0]  preset_band;
-    logic [5:0]  preset_fine;
-    logic [9:0]  gain_ki;
-    logic [9:0]  gain_kp;
-    logic        lut_we;
-    logic [3:0]  lut_addr;
-    logic [9:0]  lut_data;
-    logic [89:0] lut;
-    logic [3:0]  state;
+    logic               enable;
+    logic [2:0]         n_div;
+    logic               use_presets;
+    logic               gain_override;
+    logic               lut_override;
+    logic               cal_request;
+    logic               monitor_clear;
+    logic               n_written;
+    logic [2:0]         preset_band;
+    logic [5:0]         preset_fine;
+    logic               gain_load;
+    logic [9:0]         gain_ki_measured;
+    logic [9:0]         gain_kp_measured;
+    logic [9:0]         gain_ki;
+    logic [9:0]         gain_kp;
+    logic               bus_lut_write;
+    logic [3:0]         bus_lut_address;
+    logic [9:0]         bus_lut_data;
+    logic [89:0]        lut;
+    logic [3:0]         state;
+    logic               cal_done;
+    logic               cal_fail;
+    logic               droop_cycle;
+    logic               droop_fast;
+    logic               droop_mean;
+    logic               holdover;
+    logic [15:0]        kdco;
+    logic signed [15:0] band_step;
+    logic signed [15:0] monitor_min;
+    logic signed [15:0] monitor_max;
 
     register_block register_block (
         .clk              (ref_ck),
@@ -75,39 +91,64 @@ module rumflo_ctrl #(
         .use_presets      (use_presets),
         .gain_override    (gain_override),
         .lut_override     (lut_override),
-        .cal_start        (cal_start),
+        .cal_start        (cal_request),
         .monitor_clear    (monitor_clear),
         .n_written        (n_written),
         .preset_band      (preset_band),
         .preset_fine      (preset_fine),
-        .gain_load        (1'b0),
-        .gain_ki_measured (10'd0),
-        .gain_kp_measured (10'd0),
+        .gain_load        (gain_load),
+        .gain_ki_measured (gain_ki_measured),
+        .gain_kp_measured (gain_kp_measured),
         .gain_ki          (gain_ki),
         .gain_kp          (gain_kp),
-        .lut_write        (lut_we),
-        .lut_address      (lut_addr),
-        .lut_data         (lut_data),
+        .lut_write        (bus_lut_write),
+        .lut_address      (bus_lut_address),
+        .lut_data         (bus_lut_data),
         .lut              (lut),
         .state            (state),
         .lock             (lock),
         .frozen           (frozen),
         .ref_lost         (ref_lost),
-        .cal_done         (1'b0),
-        .cal_fail         (1'b0),
-        .droop_cycle      (1'b0),
-        .droop_fast       (1'b0),
-        .droop_mean       (1'b0),
-        .holdover         (1'b0),
+        .cal_done         (cal_done),
+        .cal_fail         (cal_fail),
+        .droop_cycle      (droop_cycle),
+        .droop_fast       (droop_fast),
+        .droop_mean       (droop_mean),
+        .holdover         (holdover),
         .band             (band),
         .fine             (fine),
-        .kdco             (16'd0),
-        .band_step        (16'd0),
-        .monitor_min      (16'd0),
-        .monitor_max      (16'd0)
+        .kdco             (kdco),
+        .band_step        (band_step),
+        .monitor_min      (monitor_min),
+        .monitor_max      (monitor_max)
     );
 
-    assign ref_lost = 1'b0;
+    // ------------------------------------------------------------------------
+    // Reference watchdog and mux state
+    // ------------------------------------------------------------------------
+    // dco_on comes from the output mux's own clock domains and passes two
+    // flip-flops.
+
+    logic dco_on_stage;
+    logic dco_on_sync;
+
+    always_ff @(posedge ref_ck or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            dco_on_stage <= 1'b0;
+            dco_on_sync  <= 1'b0;
+        end else begin
+            dco_on_stage <= dco_on;
+            dco_on_sync  <= dco_on_stage;
+        end
+    end
+
+    reference_watchdog reference_watchdog (
+        .ref_ck   (ref_ck),
+        .rst_n    (rst_sync_n),
+        .div16    (div16),
+        .ring_on  (dco_en),
+        .ref_lost (ref_lost)
+    );
 
     // ------------------------------------------------------------------------
     // TDC capture
@@ -116,9 +157,6 @@ module rumflo_ctrl #(
     logic [5:0] p_held;
     logic [3:0] q_held;
     logic [7:0] t_held;
-    logic [5:0] p_ready;
-    logic [3:0] q_ready;
-    logic [7:0] t_ready;
 
     always_ff @(negedge ref_ck or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
@@ -132,22 +170,13 @@ module rumflo_ctrl #(
         end
     end
 
-    always_ff @(posedge ref_ck or negedge rst_sync_n) begin
-        if (!rst_sync_n) begin
-            p_ready <= 6'b110001;
-            q_ready <= '0;
-            t_ready <= '0;
-        end else begin
-            p_ready <= p_held;
-            q_ready <= q_held;
-            t_ready <= t_held;
-        end
-    end
-
     // ------------------------------------------------------------------------
     // Phase and frequency error
     // ------------------------------------------------------------------------
 
+    logic               cal_lut_write;
+    logic [3:0]         cal_lut_address;
+    logic [9:0]         cal_lut_data;
     logic [14:0]        phase;
     logic signed [15:0] error_next;
     logic signed [15:0] error;
@@ -157,16 +186,16 @@ module rumflo_ctrl #(
     fine_lut fine_lut (
         .clk     (ref_ck),
         .rst_n   (rst_sync_n),
-        .write   (lut_we),
-        .address (lut_addr),
-        .data    (lut_data),
+        .write   (cal_lut_write || bus_lut_write),
+        .address (cal_lut_write ? cal_lut_address : bus_lut_address),
+        .data    (cal_lut_write ? cal_lut_data : bus_lut_data),
         .entries (lut)
     );
 
     phase_decoder phase_decoder (
-        .p     (p_ready),
-        .q     (q_ready),
-        .t     (t_ready),
+        .p     (p_held),
+        .q     (q_held),
+        .t     (t_held),
         .lut   (lut),
         .phase (phase)
     );
@@ -183,12 +212,22 @@ module rumflo_ctrl #(
     );
 
     // ------------------------------------------------------------------------
-    // Sequencer, lock and droop detection
+    // Sequencer
     // ------------------------------------------------------------------------
 
+    logic preset_load;
+    logic acquire_load;
+    logic search_start;
+    logic search_done;
+    logic gain_start;
+    logic gain_done;
+    logic cal_begin;
+    logic cal_finished;
+    logic searching;
+    logic measuring;
+    logic calibrating;
     logic acquiring;
     logic locked;
-    logic load;
     logic window_clear;
     logic settled;
     logic hold;
@@ -201,18 +240,111 @@ module rumflo_ctrl #(
         .clk          (ref_ck),
         .rst_n        (rst_sync_n),
         .enable       (enable),
-        .preset_band  (preset_band),
+        .use_presets  (use_presets),
+        .lut_override (lut_override),
+        .n_written    (n_written),
+        .cal_request  (cal_request),
+        .dco_on       (dco_on_sync),
+        .ref_lost     (ref_lost),
+        .fine         (fine),
+        .frozen       (frozen),
         .settled      (settled),
         .timeout      (timeout),
-        .dco_en       (dco_en),
-        .band         (band),
-        .lock         (lock),
+        .search_done  (search_done),
+        .gain_done    (gain_done),
+        .cal_finished (cal_finished),
         .state_code   (state),
+        .dco_en       (dco_en),
+        .lock         (lock),
+        .holdover     (holdover),
+        .preset_load  (preset_load),
+        .acquire_load (acquire_load),
+        .search_start (search_start),
+        .gain_start   (gain_start),
+        .cal_begin    (cal_begin),
+        .searching    (searching),
+        .measuring    (measuring),
+        .calibrating  (calibrating),
         .acquiring    (acquiring),
         .locked       (locked),
-        .load         (load),
         .window_clear (window_clear)
     );
+
+    // ------------------------------------------------------------------------
+    // Band search, gain measurement and calibration
+    // ------------------------------------------------------------------------
+
+    logic       search_load;
+    logic [2:0] search_band;
+    logic [2:0] search_result;
+    logic       gain_load_codes;
+    logic [5:0] gain_fine;
+    logic       cal_load;
+    logic [2:0] cal_band;
+    logic [5:0] cal_fine;
+
+    band_search #(
+        .LATENCY (LATENCY)
+    ) band_search (
+        .clk        (ref_ck),
+        .rst_n      (rst_sync_n),
+        .start      (search_start),
+        .active     (searching),
+        .error_next (error_next),
+        .load       (search_load),
+        .load_band  (search_band),
+        .done       (search_done),
+        .result     (search_result)
+    );
+
+    gain_measurement #(
+        .LATENCY (LATENCY)
+    ) gain_measurement (
+        .clk        (ref_ck),
+        .rst_n      (rst_sync_n),
+        .start      (gain_start),
+        .active     (measuring),
+        .error_next (error_next),
+        .load       (gain_load_codes),
+        .load_fine  (gain_fine),
+        .done       (gain_done),
+        .gain_load  (gain_load),
+        .gain_ki    (gain_ki_measured),
+        .gain_kp    (gain_kp_measured),
+        .kdco       (kdco)
+    );
+
+    lut_calibration #(
+        .LATENCY (LATENCY)
+    ) lut_calibration (
+        .clk         (ref_ck),
+        .rst_n       (rst_sync_n),
+        .start       (cal_begin),
+        .active      (calibrating),
+        .band        (band),
+        .fine        (fine),
+        .error_next  (error_next),
+        .p_sample    (p_held),
+        .t_sample    (t_held),
+        .load        (cal_load),
+        .load_band   (cal_band),
+        .load_fine   (cal_fine),
+        .lut_write   (cal_lut_write),
+        .lut_address (cal_lut_address),
+        .lut_data    (cal_lut_data),
+        .done        (cal_finished),
+        .cal_done    (cal_done),
+        .cal_fail    (cal_fail),
+        .band_step   (band_step)
+    );
+
+    // ------------------------------------------------------------------------
+    // Lock, droop detection and monitor
+    // ------------------------------------------------------------------------
+
+    logic cycle_acted;
+    logic mean_acted;
+    logic ignore;
 
     lock_detector lock_detector (
         .clk     (ref_ck),
@@ -225,21 +357,97 @@ module rumflo_ctrl #(
     );
 
     droop_detector droop_detector (
+        .clk         (ref_ck),
+        .rst_n       (rst_sync_n),
+        .active      (locked),
+        .ignore      (ignore),
+        .n_div       (n_div),
+        .error       (error),
+        .sum4        (sum4),
+        .frozen      (frozen),
+        .hold        (hold),
+        .restore     (restore),
+        .timeout     (timeout),
+        .cycle_acted (cycle_acted),
+        .mean_acted  (mean_acted)
+    );
+
+    // Sticky rule flags, cleared with the monitor
+    always_ff @(posedge ref_ck or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            droop_cycle <= 1'b0;
+            droop_fast  <= 1'b0;
+            droop_mean  <= 1'b0;
+        end else if (monitor_clear) begin
+            droop_cycle <= 1'b0;
+            droop_fast  <= 1'b0;
+            droop_mean  <= 1'b0;
+        end else begin
+            if (cycle_acted) begin
+                droop_cycle <= 1'b1;
+                droop_fast  <= error < 0;
+            end
+            if (mean_acted)
+                droop_mean <= 1'b1;
+        end
+    end
+
+    monitor monitor (
         .clk     (ref_ck),
         .rst_n   (rst_sync_n),
+        .clear   (monitor_clear),
         .active  (locked),
-        .n_div   (n_div),
         .error   (error),
-        .sum4    (sum4),
-        .frozen  (frozen),
-        .hold    (hold),
-        .restore (restore),
-        .timeout (timeout)
+        .minimum (monitor_min),
+        .maximum (monitor_max)
     );
 
     // ------------------------------------------------------------------------
-    // Loop filter
+    // Loop filter and band tracking
     // ------------------------------------------------------------------------
+    // Only one of the loads can be asked for in a cycle, because each comes
+    // from its own state.
+
+    logic       track_up;
+    logic       track_down;
+    logic       load;
+    logic [2:0] load_band;
+    logic [5:0] load_fine;
+
+    band_tracker #(
+        .LATENCY (LATENCY)
+    ) band_tracker (
+        .clk        (ref_ck),
+        .rst_n      (rst_sync_n),
+        .active     (locked),
+        .frozen     (frozen),
+        .band       (band),
+        .fine       (fine),
+        .band_step  (band_step),
+        .track_up   (track_up),
+        .track_down (track_down),
+        .ignore     (ignore)
+    );
+
+    always_comb begin
+        load      = 1'b1;
+        load_band = band;
+        load_fine = 6'd32;
+        if (preset_load) begin
+            load_band = use_presets ? preset_band : 3'd4;
+            load_fine = use_presets ? preset_fine : 6'd32;
+        end else if (search_load) begin
+            load_band = search_band;
+        end else if (gain_load_codes) begin
+            load_band = search_result;
+            load_fine = gain_fine;
+        end else if (cal_load) begin
+            load_band = cal_band;
+            load_fine = cal_fine;
+        end else if (!acquire_load) begin
+            load = 1'b0;
+        end
+    end
 
     loop_filter loop_filter (
         .clk        (ref_ck),
@@ -247,10 +455,15 @@ module rumflo_ctrl #(
         .load       (load),
         .run        (acquiring || (locked && !hold)),
         .restore    (restore),
-        .preset     (preset_fine),
+        .track_up   (track_up),
+        .track_down (track_down),
+        .load_band  (load_band),
+        .load_fine  (load_fine),
+        .band_step  (band_step),
         .error_next (error_next),
         .gain_ki    (gain_ki),
         .gain_kp    (gain_kp),
+        .band       (band),
         .fine       (fine)
     );
 

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// sequencer.sv   start, acquisition and lock of the loop
+// sequencer.sv   states of the loop from start to lock and holdover
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -10,60 +10,176 @@ module sequencer #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
-    input  logic [2:0] preset_band,
+    input  logic       use_presets,
+    input  logic       lut_override,
+    input  logic       n_written,
+    input  logic       cal_request,
+    input  logic       dco_on,
+    input  logic       ref_lost,
+    input  logic [5:0] fine,
+    input  logic       frozen,
     input  logic       settled,
     input  logic       timeout,
-    output logic       dco_en,
-    output logic [2:0] band,
-    output logic       lock,
+    input  logic       search_done,
+    input  logic       gain_done,
+    input  logic       cal_finished,
     output logic [3:0] state_code,
+    output logic       dco_en,
+    output logic       lock,
+    output logic       holdover,
+    output logic       preset_load,
+    output logic       acquire_load,
+    output logic       search_start,
+    output logic       gain_start,
+    output logic       cal_begin,
+    output logic       searching,
+    output logic       measuring,
+    output logic       calibrating,
     output logic       acquiring,
     output logic       locked,
-    output logic       load,
     output logic       window_clear
 );
 
-    typedef enum logic [1:0] {
-        IDLE    = 2'd0,
-        START   = 2'd1,
-        ACQUIRE = 2'd2,
-        LOCK    = 2'd3
+    typedef enum logic [3:0] {
+        IDLE      = 4'd0,
+        START     = 4'd1,
+        SEARCH    = 4'd2,
+        GAIN      = 4'd3,
+        ACQUIRE   = 4'd4,
+        LOCK      = 4'd5,
+        CALIBRATE = 4'd6,
+        HOLDOVER  = 4'd7
     } state_t;
 
+    localparam int RAIL_CYCLES   = 16;
+    localparam int RESUME_CYCLES = 16;
+
     state_t     state;
+    state_t     next;
     logic [3:0] start_count;
+    logic [3:0] rail_count;
+    logic [3:0] resume_count;
+    logic       resume;
+    logic       resume_next;
+    logic       cal_pending;
+    logic       railed;
+    logic       restart;
 
     // ------------------------------------------------------------------------
-    // State
+    // Next state
     // ------------------------------------------------------------------------
     // START lasts long enough for the ring to run and for two phases measured
-    // on the running ring to reach the frequency detector.
+    // on the running ring to reach the frequency detector. A restart after a
+    // write of N, a fine code held at an end in acquisition, or a holdover
+    // that began outside acquisition and lock goes back to band search, or
+    // to the presets when they are in use.
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state       <= IDLE;
-            start_count <= '0;
-        end else if (!enable) begin
-            state       <= IDLE;
-            start_count <= '0;
+    assign railed  = (fine == 6'd0 || fine == 6'd63)
+                  && rail_count == 4'(RAIL_CYCLES - 1) && !use_presets;
+    assign restart = n_written && state != IDLE && state != HOLDOVER;
+
+    always_comb begin
+        next         = state;
+        resume_next  = resume;
+        search_start = 1'b0;
+        gain_start   = 1'b0;
+        cal_begin    = 1'b0;
+        if (!enable) begin
+            next = IDLE;
+        end else if (ref_lost && state != IDLE && state != HOLDOVER) begin
+            next        = HOLDOVER;
+            resume_next = (state == ACQUIRE || state == LOCK) && !n_written;
+        end else if (restart) begin
+            next         = SEARCH;
+            resume_next  = 1'b0;
+            if (use_presets)
+                next = START;
+            search_start = !use_presets;
         end else begin
             case (state)
                 IDLE: begin
-                    state       <= START;
-                    start_count <= '0;
+                    next        = START;
+                    resume_next = 1'b0;
                 end
-                START: begin
-                    start_count <= start_count + 4'd1;
-                    if (start_count == 4'(START_CYCLES - 1))
-                        state <= ACQUIRE;
-                end
+                START:
+                    if (start_count == 4'(START_CYCLES - 1)) begin
+                        next         = SEARCH;
+                        search_start = !use_presets;
+                        if (use_presets)
+                            next = ACQUIRE;
+                    end
+                SEARCH:
+                    if (search_done) begin
+                        next       = GAIN;
+                        gain_start = 1'b1;
+                    end
+                GAIN:
+                    if (gain_done)
+                        next = ACQUIRE;
                 ACQUIRE:
-                    if (settled)
-                        state <= LOCK;
+                    if (railed) begin
+                        next         = SEARCH;
+                        search_start = 1'b1;
+                    end else if (settled) begin
+                        next = LOCK;
+                    end
                 LOCK:
-                    if (timeout)
-                        state <= ACQUIRE;
+                    if (timeout) begin
+                        next = ACQUIRE;
+                    end else if (cal_pending && !frozen) begin
+                        next      = CALIBRATE;
+                        cal_begin = 1'b1;
+                    end
+                CALIBRATE:
+                    if (cal_finished)
+                        next = ACQUIRE;
+                HOLDOVER:
+                    if (n_written)
+                        resume_next = 1'b0;
+                    else if (!ref_lost && resume_count == 4'(RESUME_CYCLES - 1)) begin
+                        if (resume)
+                            next = ACQUIRE;
+                        else if (use_presets)
+                            next = START;
+                        else begin
+                            next         = SEARCH;
+                            search_start = 1'b1;
+                        end
+                    end
+                default:
+                    next = IDLE;
             endcase
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // State and counters
+    // ------------------------------------------------------------------------
+    // A calibration is owed after every enable and write of N unless the LUT
+    // is overridden, and after every cal_start. It runs at the next lock.
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            resume       <= 1'b0;
+            start_count  <= '0;
+            rail_count   <= '0;
+            resume_count <= '0;
+            cal_pending  <= 1'b0;
+        end else begin
+            state  <= next;
+            resume <= resume_next;
+            start_count  <= state == START ? start_count + 4'd1 : '0;
+            rail_count   <= state == ACQUIRE && (fine == 6'd0 || fine == 6'd63)
+                            && rail_count != 4'(RAIL_CYCLES - 1)
+                          ? rail_count + 4'd1 : '0;
+            resume_count <= state == HOLDOVER && !ref_lost ? resume_count + 4'd1 : '0;
+            if (state == IDLE || n_written)
+                cal_pending <= !lut_override;
+            if (cal_begin)
+                cal_pending <= 1'b0;
+            if (cal_request)
+                cal_pending <= 1'b1;
         end
     end
 
@@ -71,19 +187,17 @@ module sequencer #(
     // Outputs to the analog blocks
     // ------------------------------------------------------------------------
     // dco_en and lock come straight from flip-flops, so that a state change
-    // can never glitch the ring's enable.
+    // can never glitch the ring's enable. The ring stays enabled while the
+    // output mux reports its DCO side on, so that a stopped ring can never
+    // hold the output dead.
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             dco_en <= 1'b0;
             lock   <= 1'b0;
-            band   <= '0;
         end else begin
-            dco_en <= enable;
-            lock   <= enable && (state == LOCK ? !timeout
-                                               : state == ACQUIRE && settled);
-            if (state == IDLE || state == START)
-                band <= preset_band;
+            dco_en <= enable || dco_on;
+            lock   <= next == LOCK;
         end
     end
 
@@ -92,9 +206,14 @@ module sequencer #(
     // ------------------------------------------------------------------------
 
     assign state_code   = 4'(state);
+    assign holdover     = state == HOLDOVER;
+    assign preset_load  = state == IDLE || state == START;
+    assign acquire_load = state == GAIN && gain_done;
+    assign searching    = state == SEARCH;
+    assign measuring    = state == GAIN;
+    assign calibrating  = state == CALIBRATE;
     assign acquiring    = state == ACQUIRE;
     assign locked       = state == LOCK;
-    assign load         = state == IDLE || state == START;
     assign window_clear = state != ACQUIRE;
 
 endmodule
