@@ -7,7 +7,7 @@ from scipy import signal
 
 T_REF      = 10e-9      # reference period
 GAIN_UNIT  = 3 / 128    # fine LSB per cycle of error, one gain register step
-PIPELINE   = 4          # L, cycles from a measurement to its code, less one
+PIPELINE   = 3          # L, the controller's rising edges from a measurement to its code
 POINTS     = 4096
 
 
