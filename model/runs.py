@@ -14,7 +14,7 @@ CAL_LIMIT    = 6000    # reference cycles from lock to the end of calibration
 SETTLE       = 48      # cycles in lock before a disturbance
 WINDOW       = 32      # cycles that set the locked period
 DROOP_AFTER  = 64      # cycles run after a droop ends
-DITHER       = 256     # cycles of code activity in lock
+DITHER       = 512     # cycles of code activity in lock
 LUT_ENTRIES  = 9
 
 
