@@ -30,6 +30,10 @@ def lock_figure(runs):
     times = {f"N={run['n']} phase={run['phase']:.3f}":
              (run["lock_time"] * 1e6 if run["lock_time"] is not None else LOCK_LIMIT_US)
              for run in runs}
+    for n in sorted({run["n"] for run in runs}):
+        row = [f"{run['lock_time'] * 1e6:.2f}" if run["lock_time"] is not None else "none"
+               for run in runs if run["n"] == n]
+        print(f"model: lock times at N = {n} in us: {' '.join(row)}", file=sys.stderr)
     missed = [run for run in runs if run["lock_time"] is None]
     for run in missed:
         print(f"model: no lock within {LOCK_LIMIT_US} us at N = {run['n']}, "
@@ -91,6 +95,11 @@ def main():
     for settings in result["acquire"]:
         n = settings["n"]
         hz, peaking = loop_figures(parameters, settings)
+        print(f"model: N = {n} locked in {settings['lock_time'] * 1e6:.2f} us at "
+              f"({settings['band']}, {settings['fine']}), ki {settings['ki']}, "
+              f"kp {settings['kp']}, status 0x{settings['status']:04x}, "
+              f"LUT {settings['lut']}, code spread {settings['dither_lsb']} LSB "
+              f"with {settings['code_changes']} changes", file=sys.stderr)
         print(f"bandwidth_mhz_n{n} = {hz / 1e6:.4f}")
         print(f"peaking_db_n{n} = {peaking:.4f}")
     dither = max(settings["dither_lsb"] for settings in result["acquire"])

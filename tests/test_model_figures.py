@@ -2,10 +2,16 @@
 # test_model_figures.py   closed-form loop and run figures
 # ----------------------------------------------------------------------------
 
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from model import closed_form, figures
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import closed_form, figures  # noqa: E402
 
 
 # ----------------------------------------------------------------------------

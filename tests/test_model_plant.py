@@ -3,11 +3,16 @@
 # ----------------------------------------------------------------------------
 
 import json
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model.plant import Parameters, Plant, PlantError, droop, piecewise
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.plant import Parameters, Plant, PlantError, droop, piecewise  # noqa: E402
 
 PERIOD = 2e-9
 

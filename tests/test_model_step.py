@@ -4,11 +4,17 @@
 # A fine-grained plant keeps the code's quantisation small against a step of
 # about 19 LSB, so the pipeline delay of the closed form shows in the fit.
 
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from model import closed_form, runner
-from model.plant import Parameters
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import closed_form, runner  # noqa: E402
+from model.plant import Parameters  # noqa: E402
 
 N       = 5
 KI      = 830      # 19.5 LSB a cycle
