@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.lib import fineline  # noqa: E402
+from benches.lib import tap_times  # noqa: E402
 from benches.lib.ngspice import Corner, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, load  # noqa: E402
 
@@ -243,10 +243,10 @@ def main():
     netlist_text = Path(corner.netlist).read_text(errors="replace")
 
     try:
-        levels = fineline.thresholds(corner, corner.folder)
-        span = fineline.span_ps(levels)
-        lut = fineline.ideal_lut(levels, period / 6, bits=LUT_BITS)
-    except fineline.FineLineError as error:
+        levels = tap_times.thresholds(corner, corner.folder)
+        span = tap_times.span_ps(levels)
+        lut = tap_times.ideal_lut(levels, period / 6, bits=LUT_BITS)
+    except tap_times.FineLineError as error:
         sys.exit(f"fine_line: thresholds: {error}")
 
     name = "tdc_sweep"

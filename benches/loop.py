@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.cosim.build import BuildError, build  # noqa: E402
-from benches.lib import fineline, tuning  # noqa: E402
+from benches.lib import tap_times as fineline, tuning  # noqa: E402
 from benches.lib.ngspice import ROOT, Corner, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, frequency_error_ppm, load  # noqa: E402
 

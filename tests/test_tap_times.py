@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_fineline.py   fine line threshold, span and LUT helpers
+# test_tap_times.py   fine line tap times, span and LUT helpers
 # ----------------------------------------------------------------------------
 
 import sys
@@ -11,8 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.lib import fineline                              # noqa: E402
-from benches.lib.fineline import FineLineError                # noqa: E402
+from benches.lib import tap_times                             # noqa: E402
+from benches.lib.tap_times import FineLineError               # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PS    = 1e-12
@@ -34,21 +34,21 @@ def sweep(levels, residues):
 
 def test_thresholds_of_a_fine_sweep():
     residues, codes = sweep(LEVELS, np.arange(-50, 800, 1.0) * PS)
-    found = fineline.thresholds_from_runs(residues, codes)
+    found = tap_times.thresholds_from_runs(residues, codes)
     assert np.allclose(found, LEVELS, atol=0.6 * PS)
 
 
 def test_run_order_does_not_matter():
     residues, codes = sweep(LEVELS, np.arange(-50, 800, 1.0) * PS)
-    forward = fineline.thresholds_from_runs(residues, codes)
-    backward = fineline.thresholds_from_runs(residues[::-1], codes[::-1])
+    forward = tap_times.thresholds_from_runs(residues, codes)
+    backward = tap_times.thresholds_from_runs(residues[::-1], codes[::-1])
     assert np.array_equal(forward, backward)
 
 
 def test_threshold_is_midpoint_of_last_zero_and_first_one():
     residues, codes = sweep(LEVELS, [0, 10 * PS, 14 * PS, 900 * PS] +
                             list(np.arange(20, 800, 3) * PS))
-    found = fineline.thresholds_from_runs(residues, codes)
+    found = tap_times.thresholds_from_runs(residues, codes)
     assert found[0] == pytest.approx(12 * PS, abs=1e-15)
 
 
@@ -56,19 +56,19 @@ def test_code_that_is_not_a_thermometer_fails():
     residues, codes = sweep(LEVELS, np.arange(-50, 800, 5.0) * PS)
     codes[40] = [1, 0, 1, 0, 0, 0, 0, 0]
     with pytest.raises(FineLineError, match="thermometer"):
-        fineline.thresholds_from_runs(residues, codes)
+        tap_times.thresholds_from_runs(residues, codes)
 
 
 def test_reversed_thermometer_fails():
     residues, codes = sweep(LEVELS, np.arange(-50, 800, 5.0) * PS)
     with pytest.raises(FineLineError, match="thermometer"):
-        fineline.thresholds_from_runs(residues, codes[:, ::-1])
+        tap_times.thresholds_from_runs(residues, codes[:, ::-1])
 
 
 def test_tap_that_never_flips_fails():
     residues, codes = sweep(LEVELS, np.arange(-50, 650, 5.0) * PS)
     with pytest.raises(FineLineError, match="tap 7 never flips"):
-        fineline.thresholds_from_runs(residues, codes)
+        tap_times.thresholds_from_runs(residues, codes)
 
 
 def test_late_zero_beyond_noise_fails():
@@ -76,14 +76,14 @@ def test_late_zero_beyond_noise_fails():
     residues = np.append(residues, 250 * PS)
     codes = np.vstack([codes, [1, 1, 0, 0, 0, 0, 0, 0]])
     with pytest.raises(FineLineError, match="tap 2 reads one"):
-        fineline.thresholds_from_runs(residues, codes)
+        tap_times.thresholds_from_runs(residues, codes)
 
 
 def test_reversal_within_noise_is_averaged():
     residues, codes = sweep(LEVELS, np.arange(-50, 800, 5.0) * PS)
     residues = np.append(residues, [12.3 * PS, 13.0 * PS])
     codes = np.vstack([codes, [1, 0, 0, 0, 0, 0, 0, 0], [0] * 8])
-    found = fineline.thresholds_from_runs(residues, codes)
+    found = tap_times.thresholds_from_runs(residues, codes)
     assert found[0] == pytest.approx(12.65 * PS, abs=1e-15)
     assert found[1] == pytest.approx(97.5 * PS, abs=1e-15)
 
@@ -92,14 +92,14 @@ def test_residue_that_is_not_a_number_fails():
     residues, codes = sweep(LEVELS, np.arange(-50, 800, 5.0) * PS)
     residues[7] = np.nan
     with pytest.raises(FineLineError, match="not a number"):
-        fineline.thresholds_from_runs(residues, codes)
+        tap_times.thresholds_from_runs(residues, codes)
 
 
 def test_levels_that_are_not_levels_fail():
     residues, codes = sweep(LEVELS, np.arange(-50, 800, 5.0) * PS)
     codes[3, 0] = 2
     with pytest.raises(FineLineError, match="neither"):
-        fineline.thresholds_from_runs(residues, codes)
+        tap_times.thresholds_from_runs(residues, codes)
 
 
 # ----------------------------------------------------------------------------
@@ -107,38 +107,38 @@ def test_levels_that_are_not_levels_fail():
 # ----------------------------------------------------------------------------
 
 def test_record_of_a_run_gives_its_thresholds():
-    residues, codes = fineline.parse_runs((CASES / "fineline_runs.log").read_text())
+    residues, codes = tap_times.parse_runs((CASES / "tap_times_runs.log").read_text())
     assert len(residues) == 9
     assert residues[2] == pytest.approx(200.92 * PS)
-    found = fineline.thresholds_from_runs(residues, codes)
+    found = tap_times.thresholds_from_runs(residues, codes)
     expected = np.array([80, 160.5, 240.5, 320, 400, 480, 560, 640]) * PS - 0.08 * PS
     assert np.allclose(found, expected, atol=0.1 * PS)
 
 
 def test_record_with_a_garbled_line_fails():
-    text = (CASES / "fineline_runs.log").read_text()
+    text = (CASES / "tap_times_runs.log").read_text()
     with pytest.raises(FineLineError, match="garbled"):
-        fineline.parse_runs(text.replace("1.1992e-10 1", "1.1992e-10 high"))
+        tap_times.parse_runs(text.replace("1.1992e-10 1", "1.1992e-10 high"))
 
 
 def test_record_with_a_short_line_fails():
-    text = (CASES / "fineline_runs.log").read_text()
+    text = (CASES / "tap_times_runs.log").read_text()
     lines = text.splitlines()
     index = next(i for i, line in enumerate(lines) if line.startswith("fl_run"))
     lines[index] = " ".join(lines[index].split()[:-1])
     with pytest.raises(FineLineError, match="garbled"):
-        fineline.parse_runs("\n".join(lines))
+        tap_times.parse_runs("\n".join(lines))
 
 
 def test_unfinished_record_fails():
-    text = (CASES / "fineline_runs.log").read_text()
+    text = (CASES / "tap_times_runs.log").read_text()
     with pytest.raises(FineLineError, match="did not finish"):
-        fineline.parse_runs(text.replace("fl_done", ""))
+        tap_times.parse_runs(text.replace("fl_done", ""))
 
 
 def test_empty_record_fails():
     with pytest.raises(FineLineError):
-        fineline.parse_runs("fl_done\n")
+        tap_times.parse_runs("fl_done\n")
 
 
 # ----------------------------------------------------------------------------
@@ -149,32 +149,32 @@ HOLD = "fl_hold 1 1 1 1 1 1 0 0 1 1 1 1 1 1 0 0 1 1 0 0 0 0 0 0"
 
 
 def test_hold_record_of_a_run_passes():
-    fineline.check_hold((CASES / "fineline_runs.log").read_text())
+    tap_times.check_hold((CASES / "tap_times_runs.log").read_text())
 
 
 def test_code_lost_before_next_measurement_fails():
     text = HOLD.replace("0 0 1 1 1 1 1 1 0 0 1 1 0", "0 0 1 1 1 1 1 0 0 0 1 1 0")
     with pytest.raises(FineLineError, match="not held"):
-        fineline.check_hold(text)
+        tap_times.check_hold(text)
 
 
 def test_second_measurement_that_did_not_update_fails():
     text = HOLD[:-len("1 1 0 0 0 0 0 0")] + "1 1 1 1 1 1 0 0"
     with pytest.raises(FineLineError, match="second"):
-        fineline.check_hold(text)
+        tap_times.check_hold(text)
 
 
 def test_first_measurement_with_wrong_code_fails():
     text = HOLD.replace("fl_hold 1 1 1 1 1 1 0 0", "fl_hold 1 1 1 1 1 0 0 0", 1)
     with pytest.raises(FineLineError, match="first"):
-        fineline.check_hold(text)
+        tap_times.check_hold(text)
 
 
 def test_missing_or_short_hold_record_fails():
     with pytest.raises(FineLineError, match="no complete record"):
-        fineline.check_hold("fl_done\n")
+        tap_times.check_hold("fl_done\n")
     with pytest.raises(FineLineError, match="no complete record"):
-        fineline.check_hold(HOLD[:-2])
+        tap_times.check_hold(HOLD[:-2])
 
 
 # ----------------------------------------------------------------------------
@@ -182,25 +182,25 @@ def test_missing_or_short_hold_record_fails():
 # ----------------------------------------------------------------------------
 
 def test_span_in_picoseconds():
-    assert fineline.span_ps(LEVELS) == pytest.approx(688.0)
+    assert tap_times.span_ps(LEVELS) == pytest.approx(688.0)
 
 
 def test_span_of_unordered_levels_fails():
     with pytest.raises(FineLineError):
-        fineline.span_ps(LEVELS[::-1])
+        tap_times.span_ps(LEVELS[::-1])
     with pytest.raises(FineLineError):
-        fineline.span_ps(LEVELS[:7])
+        tap_times.span_ps(LEVELS[:7])
 
 
 def test_ideal_lut_of_even_taps():
     levels = np.arange(20, 800, 100) * PS
-    lut = fineline.ideal_lut(levels, 400 * PS)
+    lut = tap_times.ideal_lut(levels, 400 * PS)
     # midpoints 10, 70, 170 ... 670 and 770 ps of a 400 ps step, times 256
     assert lut == [6, 45, 109, 173, 237, 301, 365, 429, 493]
 
 
 def test_ideal_lut_follows_uneven_taps_and_bits():
-    lut = fineline.ideal_lut(LEVELS, 278 * PS, bits=6)
+    lut = tap_times.ideal_lut(LEVELS, 278 * PS, bits=6)
     middles = np.array([6, 53.5, 142.5, 245.5, 350.5, 444, 539, 645, 700 + 688 / 14])
     assert lut == [int(round(m / 278 * 64)) for m in middles]
     assert lut[0] < lut[1] < lut[-1]
@@ -208,8 +208,8 @@ def test_ideal_lut_follows_uneven_taps_and_bits():
 
 def test_ideal_lut_rejects_bad_input():
     with pytest.raises(FineLineError):
-        fineline.ideal_lut(LEVELS, 0.0)
+        tap_times.ideal_lut(LEVELS, 0.0)
     with pytest.raises(FineLineError):
-        fineline.ideal_lut(LEVELS, -278 * PS)
+        tap_times.ideal_lut(LEVELS, -278 * PS)
     with pytest.raises(FineLineError):
-        fineline.ideal_lut(LEVELS[::-1], 278 * PS)
+        tap_times.ideal_lut(LEVELS[::-1], 278 * PS)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# fineline.py   fine line tap thresholds and ideal LUT
+# tap_times.py   fine line tap times, span and ideal LUT
 # ----------------------------------------------------------------------------
 
 from pathlib import Path
