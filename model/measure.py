@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.lib import fineline, tuning, wave
+from benches.lib import tap_times, tuning, wave
 from model.plant import BANDS, FINE_BITS, FINE_MAX, Parameters
 
 REFERENCE_BAND = 4
@@ -107,7 +107,7 @@ def measure(corner, folder):
     """Plant parameters at CORNER from the DCO and fine-line decks."""
     values = {"corner": corner.name, "vdd": corner.vdd}
     values.update(measure_ring(corner, folder))
-    values["tap_s"] = [float(level) for level in fineline.thresholds(corner, folder,
+    values["tap_s"] = [float(level) for level in tap_times.thresholds(corner, folder,
                                                                      "model_taps")]
     values["source"] = (f"block runs at {corner.name} ({corner.vdd} V, {corner.temp} C) "
                         "of the DCO tuning deck and the fine-line threshold deck")
