@@ -80,11 +80,13 @@ def main():
     print(f"lock_time_us = {lock_us:.4f}")
 
     # Droops and loop figures start from the controller's own lock.
-    unlocked = [settings["n"] for settings in result["acquire"] if not settings["locked"]]
+    unlocked = [f"N = {settings['n']}: {settings['reason']} at "
+                f"({settings['band']}, {settings['fine']})"
+                for settings in result["acquire"] if not settings["locked"]]
     if unlocked:
         print(f"cpu_s = {ngspice.cpu_s():.1f}")
-        sys.exit(f"model: no lock from reset at N = {unlocked}, so no droop, "
-                 "bandwidth or dither figure can be measured")
+        sys.exit("model: " + "; ".join(unlocked) + ", so no droop, bandwidth "
+                 "or dither figure can be measured")
 
     (droop_case, droop_pct), (depth_case, depth_pct) = droop_figures(result["droop"])
     print(f"model: worst droop at {droop_case}, worst depth case {depth_case}",

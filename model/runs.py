@@ -29,6 +29,17 @@ async def _lock(harness, limit=LOCK_LIMIT):
     return record
 
 
+async def _quiet(harness, cycles=SETTLE, limit=LOCK_LIMIT + 2 * SETTLE):
+    """Run until CYCLES records in a row have the lock flag up and no freeze."""
+    run = 0
+    for _ in range(limit):
+        record = await harness.step()
+        run = run + 1 if record["lock"] == 1 and record["frozen"] == 0 else 0
+        if run >= cycles:
+            return
+    raise figures.FigureError(f"no quiet lock of {cycles} cycles within {limit}")
+
+
 # ----------------------------------------------------------------------------
 # Enable to lock
 # ----------------------------------------------------------------------------
@@ -69,8 +80,8 @@ async def acquire(dut, parameters, n, phase=0.0):
     enable = harness.edge
     record = await harness.run(LOCK_LIMIT, until=lambda r: r["lock"] == 1)
     if record["lock"] != 1:
-        return {"n": n, "locked": False, "band": harness.plant.band,
-                "fine": harness.plant.fine}
+        return {"n": n, "locked": False, "reason": "no lock from reset",
+                "band": harness.plant.band, "fine": harness.plant.fine}
     locked = harness.edge
     status = 0
     for _ in range(CAL_LIMIT):
@@ -78,8 +89,11 @@ async def acquire(dut, parameters, n, phase=0.0):
         status = await harness.read(STATUS)
         if status & (CAL_DONE | CAL_FAIL):
             break
-    await _lock(harness)
-    await harness.run(SETTLE)
+    try:
+        await _quiet(harness)
+    except figures.FigureError as error:
+        return {"n": n, "locked": False, "reason": str(error),
+                "band": harness.plant.band, "fine": harness.plant.fine}
 
     start = harness.edge
     codes = []
@@ -119,8 +133,7 @@ async def droops(dut, parameters, n, settings, cases):
         await harness.reset()
         await harness.start(n, preset=(settings["band"], settings["fine"]),
                             ki=settings["ki"], kp=settings["kp"], lut=settings["lut"])
-        await _lock(harness)
-        await harness.run(SETTLE)
+        await _quiet(harness)
         begin = harness.edge - WINDOW * T_REF
         start = harness.edge + onset
         plant.supply = droop(plant.parameters.vdd, start, depth)
