@@ -1,0 +1,96 @@
+// ----------------------------------------------------------------------------
+// ring_plant.sv   behavioural ring, counter and TDC for the logic benches
+// ----------------------------------------------------------------------------
+// The ring's frequency is f0(band) (1 + step * fine) times the supply factor,
+// and its phase advances in 50 ps steps while it is enabled. At each rising
+// reference edge the TDC codes follow the conventions of the analog blocks:
+// the coarse code c counts the ring edges passed since n0 rose, the residue
+// r = c + 1 - 6 frac(phase) is the time to the next edge in coarse steps,
+// and the fine line passes tap k when r exceeds its threshold. div16 is n0
+// divided by 16 and stops with the ring.
+
+`timescale 1ns / 1ps
+
+module ring_plant (
+    input  logic       ref_ck,
+    input  logic       dco_en,
+    input  logic [2:0] band,
+    input  logic [5:0] fine,
+    output logic [5:0] p,
+    output logic [3:0] q,
+    output logic [7:0] t,
+    output logic       div16
+);
+
+    localparam realtime TICK = 0.05;
+
+    real f0 [8];                // GHz at fine code 0
+    real step       = 0.0035;   // relative frequency step per fine LSB
+    real supply     = 1.0;      // frequency factor of the supply
+    real tap [8];               // tap thresholds in coarse steps
+    real phase      = 0.37;     // ring cycles
+    bit  stuck_fine = 0;        // fine line stuck at code 0
+    bit  bubble     = 0;        // thermometer with a bubble on every sample
+    realtime last_tick = 0;
+
+    initial begin
+        for (int b = 0; b < 8; b++)
+            f0[b] = 0.28 * (1.18 ** b);
+        for (int k = 0; k < 8; k++)
+            tap[k] = 0.25 * (k + 1);
+        p     = 6'b110001;
+        q     = '0;
+        t     = '0;
+        div16 = 1'b0;
+    end
+
+    function automatic real frequency();
+        return f0[band] * (1.0 + step * fine) * supply;
+    endfunction
+
+    // Phase at the present time, whether or not this time's tick has run
+    function automatic real phase_now();
+        return dco_en === 1'b1 ? phase + frequency() * ($realtime - last_tick) : phase;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Ring phase and div16
+    // ------------------------------------------------------------------------
+
+    always begin
+        #(TICK);
+        if (dco_en === 1'b1)
+            phase += frequency() * TICK;
+        last_tick = $realtime;
+        div16 = int'($floor(phase / 8.0)) % 2 == 1;
+    end
+
+    // ------------------------------------------------------------------------
+    // TDC at the reference edge
+    // ------------------------------------------------------------------------
+
+    always @(posedge ref_ck) begin
+        real    now, fraction, residue;
+        int     whole, coarse, taps;
+        now      = phase_now();
+        fraction = now - $floor(now);
+        whole    = int'($floor(now)) % 16;
+        coarse   = int'($floor(6.0 * fraction));
+        if (coarse > 5)
+            coarse = 5;
+        residue = coarse + 1 - 6.0 * fraction;
+        taps    = 0;
+        for (int k = 0; k < 8; k++)
+            if (residue > tap[k])
+                taps++;
+        #1;
+        p = '0;
+        for (int i = 0; i < 3; i++)
+            p[(coarse - i + 6) % 6] = 1'b1;
+        q = 4'((whole + (coarse >= 3 ? 1 : 0)) % 16);
+        t = stuck_fine ? 8'h00 : 8'((1 << taps) - 1);
+        if (bubble)
+            t = 8'b0000_0101;
+    end
+
+endmodule
