@@ -78,19 +78,24 @@ module reference_watchdog (
     // Flag into the reference domain
     // ------------------------------------------------------------------------
 
-    logic lost_stage;
+    // The two flip-flops have the loss as their only asynchronous control,
+    // and reset reaches the output through a gate instead, because a cell
+    // with both an asynchronous set and reset is not used. They settle to
+    // zero on the reference edges in reset.
 
-    always_ff @(posedge ref_ck or negedge rst_n or posedge loss) begin
-        if (!rst_n) begin
-            lost_stage <= 1'b0;
-            ref_lost   <= 1'b0;
-        end else if (loss) begin
+    logic lost_stage;
+    logic lost_flag;
+
+    always_ff @(posedge ref_ck or posedge loss) begin
+        if (loss) begin
             lost_stage <= 1'b1;
-            ref_lost   <= 1'b1;
+            lost_flag  <= 1'b1;
         end else begin
             lost_stage <= 1'b0;
-            ref_lost   <= lost_stage;
+            lost_flag  <= lost_stage;
         end
     end
+
+    assign ref_lost = lost_flag && rst_n;
 
 endmodule
