@@ -23,7 +23,7 @@ during the droop and returns to its locked period afterwards.
 
 This datasheet describes the first cut. Every analog block is a schematic on
 kit devices with estimated wire loads. Nothing is drawn yet. Each figure in
-section 7 names the run that made it.
+section 8 names the run that made it.
 
 2. Ports
 ========
@@ -53,28 +53,29 @@ vss                 supply    ground
 =================== ========= ===============================================
 
 The controller, rumflo_ctrl, runs on ref_ck. Its ports are given in the next
-table. The gain and preset inputs stand in for the gain measurement, band
-search and register block of the full controller.
+table. Its registers are described in section 5.
 
 =================== ========= ===============================================
 Port                Direction Function
 =================== ========= ===============================================
-ref_ck              in        clock
+ref_ck              in        received reference, the controller's clock
 rst_n               in        asynchronous reset, active low
-enable              in        starts the loop
-n_div[2:0]          in        divide ratio N, 4 to 6
-preset_band[2:0]    in        band for acquisition
-preset_fine[5:0]    in        fine code at the start of acquisition
-gain_ki[9:0]        in        integral gain, 3/128 LSB per cycle of error
-gain_kp[9:0]        in        proportional gain, same unit
-p, q, t             in        TDC outputs, read on the falling edge of ref_ck
-lut_we, lut_addr,   in        write port of the fine-code table
-lut_data[9:0]
+div16               in        ring divided by 16, the watchdog's clock
+dco_on              in        DCO side of the output mux enabled
+p[5:0]              in        coarse decisions, read on the falling edge
+q[3:0]              in        captured count, read on the falling edge
+t[7:0]              in        fine-line thermometer, read on the falling edge
+bus_addr[7:0]       in        register address
+bus_write           in        write strobe, one ref_ck cycle
+bus_wdata[15:0]     in        write data
+bus_rdata[15:0]     out       read data of bus_addr, combinational
 dco_en              out       ring enable
 band[2:0]           out       band code
 fine[5:0]           out       fine code
+bypass              out       output mux select, 1 selects the bypass clock
 lock                out       lock flag
 frozen              out       loop filter frozen by a droop
+ref_lost            out       reference lost, holdover
 =================== ========= ===============================================
 
 3. Blocks
@@ -123,11 +124,12 @@ M = Phi[k] - Phi[k-1] modulo 16, and the error is e = N - M.
 ----------
 
 The integrator adds Ki times e every reference cycle, and the fine code is
-the integrator plus Kp times e, rounded and clamped to 0 to 63. The loop gain
-per cycle for a 1 MHz bandwidth is 2 pi times 1 MHz over 100 MHz, 0.063, so
-Ki is set from the measured oscillator gain Kdco times Tref as
-Ki = 0.063 (1 + Kp Kdco Tref) / (Kdco Tref). A measurement reaches the fine
-code four rising edges of ref_ck after it is taken.
+the integrator plus Kp times e, rounded and clamped to 0 to 63. A measurement
+reaches the codes on the third rising edge of ref_ck after it is taken
+(L = 3), so the open loop is Kdco Tref z^-(L+1) (Kp + Ki / (1 - z^-1)).
+With Kp = Ki / 2 its closed-loop bandwidth is 1 MHz when Kdco Tref Ki is
+0.05206. The controller measures Kdco after band search and sets both gains
+from it (section 5.3).
 
 The fixed-point formats are listed in the following table.
 
@@ -157,19 +159,208 @@ freezes as a droop does.
 The lock flag rises when the mean error over 16 cycles is below 0.5% of N. A
 freeze keeps the flag.
 
-5. Operation
-============
+5. Controller
+=============
 
-After reset the sequencer waits for enable, raises dco_en for eight cycles
-of start-up, and then acquires from the preset band and fine code. The loop
-enters lock when the lock detector settles.
+5.1 Sequence
+------------
 
-The output mux switches between the ring and the bypass clock without a
-short pulse. Each side turns off only while its own clock runs, so the ring
-must keep running until dco_on falls after a switch to bypass. The mux's
-asynchronous reset turns both sides off.
+After reset the controller waits for the enable bit of the control register.
+It raises dco_en, waits eight cycles for the ring to start, searches the
+band, measures the oscillator gain and acquires from the middle of the fine
+range. The loop enters lock when the lock detector settles. After the first
+lock, and after every write of N, the fine line's LUT is calibrated with the
+loop open, and the loop then acquires again. With use_presets set, the
+controller skips band search and gain measurement and acquires from the
+preset band and fine code with the gains in the ki and kp registers, which
+is how the closed transistor loop starts. The states are listed in the
+following table, with the code that the status register reads.
 
-6. Verification
+===== =========== ============================================================
+Code  State       Action
+===== =========== ============================================================
+0     idle        ring enable follows dco_on only, codes at the start values
+1     start       ring enabled, codes held for 8 cycles
+2     search      band search, four steps of 6 cycles at fine code 32
+3     gain        fine code 16 and 48 for 10 cycles each, then the gains
+4     acquire     PI filter running, lock detector counting
+5     lock        PI filter with droop freeze, band tracking, monitor
+6     calibrate   loop open for the LUT and the band step, about 1140 cycles
+7     holdover    reference lost, codes held
+===== =========== ============================================================
+
+A write of N restarts band search from any state but idle. A fine code held
+at 0 or 63 for 16 cycles in acquisition also restarts it. A freeze that
+lasts 64 cycles returns the loop from lock to acquisition. The lock flag is
+low in every state but lock, so it falls during calibration and holdover.
+
+5.2 Band search
+---------------
+
+Band search is binary over the three band bits at fine code 32. Each step
+loads its band, waits for the pipeline, and sums the errors of four cycles.
+A step that reads the ring slow keeps its bit. The band of the third step
+and its neighbour on the other side of the target then both have an error
+sum, and a fourth step keeps the one nearer N. The target then lies within
+0.45 of a fine span of the kept band's middle code.
+
+5.3 Gain measurement
+--------------------
+
+The fine code is held at 16 and then at 48 in the searched band, and the
+errors of eight cycles are summed at each. Their difference D, in 1/1536
+cycle, is the change of M for 32 LSB over eight cycles. The gains follow
+from D by a division, as in the following table.
+
+=============== ============================================= =================
+Quantity        Value                                         Unit
+=============== ============================================= =================
+Kdco Tref       D / 393216                                    cycle per LSB
+kdco register   D / 96                                        1/4096 cycle/LSB
+ki register     floor(873420 / D), clamped to 1 to 1023       3/128 LSB/cycle
+kp register     floor((ki + 1) / 2)                           3/128 LSB/cycle
+=============== ============================================= =================
+
+The constant 873420 is 0.05206 times 2^24, so Ki runs from about 2 LSB per
+cycle (Kdco Tref 0.026) to 8.7 (0.006). With gain_override set the
+measurement still fills kdco but leaves the written gains. A D that is not
+positive leaves the gains as they were.
+
+5.4 Calibration
+---------------
+
+The loop is opened with the fine code held 2 LSB off the acquired code, so
+the residue sweeps the coarse step evenly. A sample counts when p is one run
+of three ones and t is a thermometer code. Over 1024 samples, entry m of the
+LUT becomes the middle of bin m, (2 H + h) / 8 in 1/256 of a coarse step,
+where h is the hits of code m and H the hits below it. The calibration fails
+and keeps the LUT in use (the reset values, 80 m + 40, if none was written)
+when a code between the lowest and highest code hit gets no hits, when fewer
+than two codes are hit, or when 1024 samples do not come within 4096 cycles.
+cal_done is set when a calibration ends, and cal_fail with it when it
+failed. A write of cal_start calibrates at the next lock even with
+lut_override set.
+
+After a calibration that passed, the band step is measured on the new LUT,
+with 32 cycles at each of band B at fine codes 16 and 48, and the next band
+up (down from band 7) at 16. With S the error sums, the band step is
+512 (S(B, 16) - S(B + 1, 16)) / (S(B, 16) - S(B, 48)) in 1/16 LSB.
+
+5.5 Band tracking
+-----------------
+
+In lock, when the fine code stays within 4 LSB of an end for 16 cycles
+without a freeze, the band steps towards the drift and the integrator moves
+by the band step in the same cycle. The droop rules then ignore the loop's
+own step for 2 (L + 1) cycles, until its first error has reached the filter
+and been answered. Tracking waits for a measured band step. The filter keeps
+the band with the fine code in its history, so a freeze's restore returns
+both together.
+
+5.6 Reference watchdog and holdover
+-----------------------------------
+
+A 4-bit Gray count of reference edges is sampled on div16 through two
+flip-flops. Between two samples it moves by 1 to 8 over the ring's whole
+range, so two equal samples in a row flag a loss, and at N = 4 the count
+moves by exactly 4. The loss sets ref_lost asynchronously, so the first
+reference edge after a gap is already in holdover and its sample never
+reaches the filter. The codes are held. Once the reference has toggled for
+16 cycles, the loop resumes at acquisition from the held codes if the loss
+came in acquisition or lock (frozen included), and otherwise restarts band
+search, or starts from the presets when use_presets is set. The div16 side
+is cleared while the ring is disabled, because div16 stops with the ring and
+a sample from before a bypass could equal the first one after it.
+
+5.7 Output mux and monitor
+--------------------------
+
+dco_en stays high while dco_on is high, so the ring keeps running until the
+output mux has turned its DCO side off, and a stopped ring can never hold
+the output dead. Clearing enable therefore stops the ring only once bypass
+is selected. The output mux switches between the ring and the bypass clock
+without a short pulse, and its asynchronous reset turns both sides off.
+
+The monitor keeps the smallest and largest per-cycle error in lock, frozen
+cycles included, since the last monitor_clear. Both read zero until the
+first error after a clear. The same clear resets the droop rule flags of the
+status register.
+
+5.8 Registers
+-------------
+
+The registers are written synchronously on ref_ck and read combinationally.
+The register map is given in the following table.
+
+======= =========== ====== ===================================================
+Address Name        Access Bits
+======= =========== ====== ===================================================
+0x00    control     RW     [0] enable, [3:1] N (4, 5 or 6, others ignored),
+                           [4] bypass, [5] use_presets, [6] gain_override,
+                           [7] lut_override, [8] cal_start, [9] monitor_clear
+                           (both strobes read 0)
+0x01    status      RO     [0] lock, [1] frozen, [2] ref_lost, [3] cal_done,
+                           [4] cal_fail, [5] droop_cycle, [6] droop_fast,
+                           [7] droop_mean, [8] holdover, [15:12] state
+0x02    codes       RO     [5:0] fine, [10:8] band
+0x03    preset      RW     [5:0] preset fine, [10:8] preset band
+0x04    ki          RW     [9:0] integral gain in use, 3/128 LSB per cycle
+0x05    kp          RW     [9:0] proportional gain in use, same unit
+0x06    kdco        RO     measured fine step, 1/4096 cycle per LSB
+0x07    band_step   RO     measured band step, signed, 1/16 LSB
+0x08    monitor_min RO     smallest per-cycle error, signed, 1/1536 cycle
+0x09    monitor_max RO     largest per-cycle error, signed, 1/1536 cycle
+0x10+m  lut m       RW     [9:0] LUT entry m (m from 0 to 8) in 1/256 of a
+                           coarse step, the entry in use
+======= =========== ====== ===================================================
+
+droop_cycle and droop_mean are set whenever the per-cycle or the four-cycle
+rule acts in lock, and droop_fast holds the sign of the last error that
+tripped the per-cycle rule, 1 when the ring ran fast as after a supply step
+up. All three stay set until a monitor_clear. The reset values are N = 5,
+preset band 4 and fine code 32, ki 128 and kp 64, and the LUT's 80 m + 40.
+
+5.9 Clock domains
+-----------------
+
+Everything runs on ref_ck except the watchdog's samples, which run on div16.
+Three signals cross: the Gray count into the div16 domain, the loss flag
+into ref_ck's as an asynchronous set, and the ring enable as the div16
+side's asynchronous clear, which is released while div16 is still stopped.
+dco_on passes two ref_ck flip-flops. p, q and t are captured on the falling
+edge of ref_ck, and the decoder has the half cycle to the next rising edge.
+
+5.10 Logic benches
+------------------
+
+Each part of the controller is exercised by a self-checking Icarus bench in
+tests/rtl, run by its Makefile. The benches are listed in the following
+table with the checks that passed in their last run.
+
+=========== ===================================================== ==========
+Bench       What it runs                                          Checks
+=========== ===================================================== ==========
+decoder     phase decoding, LUT writes and the error's wrap       41
+filter      PI filter, droop freeze and lock from the presets,    7617
+            against a golden model every cycle
+cosim       register writes of the d_cosim wrapper and the edge   23
+            of dco_en
+loop        the whole controller from its reset registers around  99
+            a behavioural ring: band search at N = 4, 5 and 6,
+            gains, calibration and band step, a write of N, loss
+            of the reference in lock and in band search, a 1.6 us
+            bypass, both droop rules with their status bits, the
+            monitor, band tracking both ways, a railed fine code
+            that restarts band search, two calibrations that
+            cannot succeed, and the preset start
+=========== ===================================================== ==========
+
+In the loop bench, whose ring covers 0.28 to 1.09 GHz in eight bands of 18%
+with a fine step of 0.35%, the controller reaches lock 94 reference cycles
+after enable at N = 5, and the calibrated LUT entries lie within 3/256 of a
+coarse step of the middles of the plant's bins.
+
+7. Verification
 ===============
 
 The benches are listed in the following table. Each runs under sign-off at
@@ -214,7 +405,7 @@ right count and a correction of the right sign. The fallback is not built
 into sign-off yet. The single whole-transistor run stays the figure until it
 is.
 
-7. Results
+8. Results
 ==========
 
 The following table gives the first-cut figures. Each comes from a schematic
@@ -260,7 +451,7 @@ settles to 88 ppm with the lock flag held (model run, loop-behavioural at tt).
 The DCO tuning curves at tt, from the dco bench's table, are shown in
 doc/plots/dco_tuning_tt.png.
 
-8. Open items
+9. Open items
 =============
 
 Every row, bench, cell and fault of the specification that is not built or

@@ -184,3 +184,68 @@ the design now does about it.
        count + (coarse + 1 - LUT(fine))/6.
      - The decoder's Icarus bench and the fine_line bench, which checks
        that the decoded phase rises steadily over a whole ring cycle.
+
+4. Review of the first loop
+===========================
+
+The first loop and the changed plan were read again for faults between the
+parts. The rows below are the controller's, with what the design now does
+and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L5
+     - The transistor loop takes its band, Ki and LUT from the bench, so
+       band search, gain measurement and calibration never act in it.
+     - Medium
+     - The register block carries preset codes and gain and LUT overrides,
+       the transistor loop starts through them, and the full path runs on
+       the RTL in the logic benches.
+     - The wrapper bench (cosim_tb) checks the register writes. The loop
+       bench (loop_tb) runs band search, gain measurement and calibration
+       from the reset registers, and the preset start with overrides.
+   * - R12
+     - A band step estimated from the gain measurement's few samples is up
+       to 10 LSB wrong, trips the four-cycle freeze and rails the code.
+     - High
+     - The band step is measured after calibration with 32 cycles at each
+       of three settings, the droop rules ignore the loop's own step for
+       2 (L + 1) cycles, and the filter restores band and fine code
+       together.
+     - loop_tb's band step (868 against 869 in 1/16 LSB) and its slow ramp
+       of 12% each way, which steps the band up and back down with lock
+       held and no freeze.
+   * - R13
+     - With the per-cycle compare's absolute value removed, the four-cycle
+       rule still freezes a step up, so a scenario that only asks whether
+       the loop froze passes.
+     - High
+     - The status register reports the per-cycle rule (droop_cycle) and
+       the sign of its error (droop_fast) apart from the four-cycle rule
+       (droop_mean).
+     - loop_tb reads droop_cycle and droop_fast after a 6% step up and back
+       down, and droop_mean alone after a 3% droop. The planted fault's
+       entry is not written here.
+   * - R14
+     - The pipeline's delay is missing from the loop gain, so the first
+       cut's Ki gives 1.48 MHz.
+     - Medium
+     - The decoder works from the falling-edge capture, so L is 3. Ki is
+       floor(873420 / D) from the measured D, which gives 1 MHz on the
+       open loop with z^-(L+1) and Kp = Ki / 2.
+     - loop_tb checks ki against the plant's own gain within 4%. The
+       bandwidth itself is the model's figure.
+   * - R15
+     - A restart after a bypass of a multiple of 160 ns reads the Gray
+       count stored before it and flags a loss.
+     - Medium
+     - The watchdog's div16 side is cleared while the ring is disabled.
+     - loop_tb's 1.6 us bypass with the ring stopped, and 400 cycles in lock
+       at N = 4, with no holdover.

@@ -266,3 +266,17 @@ converge, and gmin and source stepping both fail, so the loop bench stops
 before its transient. A run outside sign-off that starts from zero volts
 (uic) locked at ff with the flag held. That start is not yet in the bench,
 because it has not been run at tt and ss, and the row stays open.
+
+8. Controller
+=============
+
+8.1 Loss flag with two asynchronous controls
+--------------------------------------------
+
+The first reference-loss flag had an asynchronous reset and an asynchronous
+set from the watchdog on the same flip-flops. It simulated correctly in
+Icarus, but Yosys with read_slang refused to elaborate it, so the
+controller could not be synthesised. The loss is now the flip-flops' only
+asynchronous control, reset reaches ref_lost through a gate, and the
+flip-flops settle to zero on the reference edges in reset. The reset test
+still reads no unknown output.

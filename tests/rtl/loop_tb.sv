@@ -511,6 +511,25 @@ module loop_tb;
         check("no valid sample fails calibration", (value & 16'h18) == 16'h18, $sformatf(": %0h", value));
         plant.bubble = 0;
 
+        // ---- a lasting 12 % step up that the band cannot carry: after the
+        // freeze the fine code rails in acquisition and band search restarts
+        wait_state(LOCK, 400, waited);
+        cycles(20);
+        from = cycle;
+        plant.supply = 1.12;
+        wait_state(ACQUIRE, 80, waited);
+        check("12 % step reacquires after the freeze", waited >= 0);
+        wait_state(SEARCH, 100, waited);
+        check("a railed fine code restarts band search", waited >= 0);
+        wait_state(LOCK, 400, waited);
+        check("lock in the next band down", waited >= 0 && band == 2, $sformatf(": band %0d", band));
+        cycles(100);
+        check_range("frequency offset after the restarted search", offset(5), -0.001, 0.001);
+        plant.supply = 1.0;
+        wait_state(ACQUIRE, 80, waited);
+        wait_state(LOCK, 600, waited);
+        check("lock after the step back", waited >= 0);
+
         // ---- presets with written gains: the closed transistor loop's start
         write(CONTROL, control(5, 0));
         write(PRESET, 16'h0310);
