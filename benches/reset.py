@@ -97,17 +97,21 @@ def testbench(port_list):
 # Run
 # ----------------------------------------------------------------------------
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "reset"))
+class ResetError(RuntimeError):
+    """A reset test that could not compile, run or report."""
+
+
+def unknown_bits(sources, top, folder):
+    """Output bits of the top in TOP that are x or z at any look after reset."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    sources = sorted(RTL.glob("*.sv"))
-    top = RTL / f"{TOP}.sv"
+    top = Path(top)
     if not top.is_file():
-        sys.exit(f"reset: {top} is missing")
+        raise ResetError(f"{top} is missing")
     try:
         bench = testbench(ports(top.read_text()))
     except ValueError as error:
-        sys.exit(f"reset: {error}")
+        raise ResetError(str(error)) from error
     (folder / "reset_tb.sv").write_text(bench)
 
     log = folder / "reset.log"
@@ -117,19 +121,28 @@ def main():
              str(folder / "reset_tb.sv")] + [str(path) for path in sources],
             stdout=out, stderr=subprocess.STDOUT)
         if compiled.returncode != 0:
-            sys.exit(f"reset: compilation failed, see {log}")
+            raise ResetError(f"compilation failed, see {log}")
         simulated = subprocess.run(["vvp", "-n", str(folder / "reset_tb.vvp")],
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                    text=True)
         out.write(simulated.stdout)
     if simulated.returncode != 0:
-        sys.exit(f"reset: simulation failed, see {log}")
+        raise ResetError(f"simulation failed, see {log}")
 
     counted = re.search(r"^unknown bits (\d+)$", simulated.stdout, re.M)
     total = re.search(r"^output bits (\d+)$", simulated.stdout, re.M)
     if not counted or not total or int(total.group(1)) == 0:
-        sys.exit(f"reset: no count in {log}")
-    print(f"unknown_outputs = {counted.group(1)}")
+        raise ResetError(f"no count in {log}")
+    return int(counted.group(1))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "reset"))
+    try:
+        count = unknown_bits(sorted(RTL.glob("*.sv")), RTL / f"{TOP}.sv", folder)
+    except ResetError as error:
+        sys.exit(f"reset: {error}")
+    print(f"unknown_outputs = {count}")
 
 
 if __name__ == "__main__":
