@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL  = ROOT / "rtl"
 TOP  = "rumflo_ctrl"
 
-# Input values held through reset; every other input is held at zero.
+# Inputs held at other values than zero through reset, none for this top.
 HELD = {}
 
 PORT = re.compile(r"^\s*(input|output)\s+logic\s*(\[(\d+):0\])?\s*(\w+)\s*,?\s*$")

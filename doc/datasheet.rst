@@ -242,9 +242,15 @@ failed. A write of cal_start calibrates at the next lock even with
 lut_override set.
 
 After a calibration that passed, the band step is measured on the new LUT,
-with 32 cycles at each of band B at fine codes 16 and 48, and the next band
-up (down from band 7) at 16. With S the error sums, the band step is
-512 (S(B, 16) - S(B + 1, 16)) / (S(B, 16) - S(B, 48)) in 1/16 LSB.
+with 32 cycles at each of three settings: the upper band of a pair at fine
+code 8, and the lower band at 48 and at 63. The pair is the acquired band and
+the next one up, or bands 6 and 7 from band 7. The code x of the lower band
+that runs as fast as code 8 of the upper one is interpolated between 48 and
+63, and the band step is 16 (x - 8) in 1/16 LSB. With S the error sums this
+is 640 + 240 (S(lo, 48) - S(hi, 8)) / (S(lo, 48) - S(lo, 63)). The step is
+measured where band tracking lands, because a slope taken across the band
+and extrapolated over a whole band step reads several LSB high on the curved
+tuning of a capacitor bank.
 
 5.5 Band tracking
 -----------------

@@ -280,3 +280,16 @@ controller could not be synthesised. The loss is now the flip-flops' only
 asynchronous control, reset reaches ref_lost through a gate, and the
 flip-flops settle to zero on the reference edges in reset. The reset test
 still reads no unknown output.
+
+8.2 Band step extrapolated across the band
+------------------------------------------
+
+The first band step measurement took the slope of band B between fine codes
+16 and 48 and divided the change of M from band B to B + 1 at code 16 by it.
+On the model's plant at tt the tuning curves of a capacitor bank made that
+read 53.2 LSB where the step that tracking needs is 49.6. In the logic
+bench's temperature ramp the first tracking step then landed 3.6 LSB off,
+the four-cycle rule froze for 64 cycles and the lock flag fell for 106
+cycles. The step is now measured at the upper band's code 8 against the
+lower band's codes 48 and 63, where tracking lands, and reads 49.3 LSB. The
+same ramp then holds lock through two band steps.

@@ -13,11 +13,16 @@
 // lowest and highest code hit gets no hits, when fewer than two codes are
 // hit, or when 1024 valid samples do not come within 4096 cycles.
 //
-// On the calibrated TDC the band step is then measured with at least 32
-// cycles at each of three settings: band B at fine codes 16 and 48, and the
-// next band up (down from band 7) at 16. With S the error sums,
+// On the calibrated TDC the band step is then measured with 32 cycles at
+// each of three settings: the upper band of the pair at fine code 8, and the
+// lower band at 48 and at 63. The pair is B and B + 1, or 6 and 7 from band
+// 7. The code x of the lower band that runs as fast as code 8 of the upper
+// band is interpolated between 48 and 63, so the step is measured where
+// tracking lands rather than extrapolated across the band, which the curved
+// tuning of a capacitor bank would bias by several LSB. With S the error
+// sums,
 //
-//     band_step = 512 (S(B,16) - S(B+1,16)) / (S(B,16) - S(B,48))
+//     band_step = 16 (x - 8) = 640 + 240 (S(lo,48) - S(hi,8)) / (S(lo,48) - S(lo,63))
 //
 // in 1/16 LSB, the fine codes by which one band up is faster.
 
@@ -74,8 +79,8 @@ module lut_calibration #(
     logic [5:0]  taken;
 
     logic signed [20:0] sum;
-    logic signed [20:0] sum_low;
-    logic signed [20:0] sum_high;
+    logic signed [20:0] sum_upper;
+    logic signed [20:0] sum_lower;
 
     // ------------------------------------------------------------------------
     // Sample decoding
@@ -128,8 +133,8 @@ module lut_calibration #(
     logic               sample;
     logic               last;
     logic signed [20:0] total;
-    logic [2:0]         other_band;
-    logic               up;
+    logic [2:0]         low_band;
+    logic [2:0]         high_band;
     logic signed [21:0] fine_sum;
     logic signed [21:0] band_sum;
     logic [21:0]        band_size;
@@ -137,20 +142,20 @@ module lut_calibration #(
     logic               divide_done;
     logic [11:0]        quotient;
     logic [21:0]        denominator;
-    logic [30:0]        numerator;
+    logic [29:0]        numerator;
     logic               negative;
 
     assign sample     = active && phase == SETTING && dwell >= 3'(LATENCY - 1);
     assign last       = sample && taken == 6'(STEP_SAMPLES - 1);
     assign total      = sum + 21'(error_next);
-    assign up         = held_band != 3'd7;
-    assign other_band = up ? held_band + 3'd1 : held_band - 3'd1;
-    assign fine_sum   = 22'(sum_low) - 22'(sum_high);
-    assign band_sum   = up ? 22'(sum_low) - 22'(total) : 22'(total) - 22'(sum_low);
+    assign low_band   = held_band == 3'd7 ? 3'd6 : held_band;
+    assign high_band  = low_band + 3'd1;
+    assign fine_sum   = 22'(sum_lower) - 22'(total);
+    assign band_sum   = 22'(sum_lower) - 22'(sum_upper);
     assign band_size  = band_sum < 0 ? 22'(-band_sum) : 22'(band_sum);
 
     divider #(
-        .NUMERATOR_BITS   (31),
+        .NUMERATOR_BITS   (30),
         .DENOMINATOR_BITS (22),
         .QUOTIENT_BITS    (12)
     ) divider (
@@ -183,14 +188,16 @@ module lut_calibration #(
             load_fine = fine >= 6'd62 ? fine - 6'd2 : fine + 6'd2;
         end else if (active && write_done) begin
             load      = 1'b1;
-            load_fine = 6'd16;
+            load_band = high_band;
+            load_fine = 6'd8;
         end else if (active && last && setting == 2'd0) begin
             load      = 1'b1;
+            load_band = low_band;
             load_fine = 6'd48;
         end else if (active && last && setting == 2'd1) begin
             load      = 1'b1;
-            load_band = other_band;
-            load_fine = 6'd16;
+            load_band = low_band;
+            load_fine = 6'd63;
         end else if (active && phase == FINISH) begin
             load      = 1'b1;
         end
@@ -217,8 +224,8 @@ module lut_calibration #(
             setting      <= '0;
             taken        <= '0;
             sum          <= '0;
-            sum_low      <= '0;
-            sum_high     <= '0;
+            sum_upper      <= '0;
+            sum_lower     <= '0;
             numerator    <= '0;
             denominator  <= '0;
             negative     <= 1'b0;
@@ -291,13 +298,13 @@ module lut_calibration #(
                                 taken   <= '0;
                                 sum     <= '0;
                                 if (setting == 2'd0)
-                                    sum_low <= total;
+                                    sum_upper <= total;
                                 if (setting == 2'd1)
-                                    sum_high <= total;
+                                    sum_lower <= total;
                                 if (setting == 2'd2) begin
                                     if (fine_sum > 0) begin
                                         phase        <= DIVIDE;
-                                        numerator    <= {band_size, 9'b0};
+                                        numerator    <= 30'(band_size) * 30'd240;
                                         denominator  <= 22'(fine_sum);
                                         negative     <= band_sum < 0;
                                         divide_start <= 1'b1;
@@ -310,7 +317,8 @@ module lut_calibration #(
                     DIVIDE:
                         if (divide_done) begin
                             phase     <= FINISH;
-                            band_step <= negative ? -16'(quotient) : 16'(quotient);
+                            band_step <= negative ? 16'sd640 - 16'(quotient)
+                                                  : 16'sd640 + 16'(quotient);
                         end
                     FINISH: begin
                         done     <= 1'b1;

@@ -205,11 +205,12 @@ module loop_tb;
         return int'($floor(873420.0 / d));
     endfunction
 
+    // Code of band b as fast as code 8 of band b + 1, less 8, in 1/16 LSB
     function automatic real expected_band_step(input int b);
         real high, x;
-        high = plant.f0[b + 1] * (1.0 + plant.step * 16.0);
-        x = (high / plant.f0[b] - 1.0) / plant.step - 16.0;
-        return 16.0 * x;
+        high = plant.f0[b + 1] * (1.0 + plant.step * 8.0);
+        x = (high / plant.f0[b] - 1.0) / plant.step;
+        return 16.0 * (x - 8.0);
     endfunction
 
     function automatic real expected_entry(input int m);
