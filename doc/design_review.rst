@@ -211,6 +211,18 @@ and the run that covers each.
      - The wrapper bench (cosim_tb) checks the register writes. The loop
        bench (loop_tb) runs band search, gain measurement and calibration
        from the reset registers, and the preset start with overrides.
+   * - L6
+     - The locked code moves between two values in a limit cycle, so the
+       ring's period steps by one fine LSB (4.4 ps at 0.6 GHz) in a run
+       with no device noise, as large as the random jitter limit, and no
+       figure reports it.
+     - Medium
+     - The model bench records the fine code over 512 reference cycles
+       of quiet lock at each N and prints its spread and the rms period
+       deviation that it causes, apart from the random jitter estimate.
+     - Rows model_dither (at most 1 LSB) and the printed dither_jitter_ps.
+       The spread was 1 LSB at every corner and N, with 3.2 ps rms at tt,
+       3.3 ps at ss and 2.4 ps at ff (worst N).
    * - R12
      - A band step estimated from the gain measurement's few samples is up
        to 10 LSB wrong, trips the four-cycle freeze and rails the code.
@@ -241,7 +253,13 @@ and the run that covers each.
        floor(873420 / D) from the measured D, which gives 1 MHz on the
        open loop with z^-(L+1) and Kp = Ki / 2.
      - loop_tb checks ki against the plant's own gain within 4%. The
-       bandwidth itself is the model's figure.
+       model bench prints the bandwidth and peaking at each N from the
+       Kdco of the locked code and the gains that the controller reads
+       back, held to 0.7 to 1.4 MHz by rows model_bandwidth_n4 to n6. It
+       read 0.88 to 1.11 MHz at tt, 0.80 to 1.30 MHz at ss and 0.94 to
+       1.09 MHz at ff, with no peaking. The model's step-response test
+       fits the closed form to the controller's own step response, and
+       L = 3 fits best.
    * - R15
      - A restart after a bypass of a multiple of 160 ns reads the Gray
        count stored before it and flags a loss.

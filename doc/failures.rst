@@ -293,3 +293,27 @@ the four-cycle rule froze for 64 cycles and the lock flag fell for 106
 cycles. The step is now measured at the upper band's code 8 against the
 lower band's codes 48 and 63, where tracking lands, and reads 49.3 LSB. The
 same ramp then holds lock through two band steps.
+
+9. Loop model
+=============
+
+9.1 Closed form with the first cut's pipeline
+---------------------------------------------
+
+The closed form first carried the first cut's pipeline of four edges. When
+the controller moved its decoder to the falling-edge capture and the
+pipeline to three edges, the model's step-response test failed, because a
+delay of three fitted the controller's step response best. The closed form
+now takes L = 3, and the test keeps the two in step.
+
+9.2 Code activity read through a freeze
+---------------------------------------
+
+The first code-dither record started 48 cycles after the lock flag rose.
+At ss with N = 6 the loop came back from calibration with a kick of 9 LSB,
+the four-cycle rule froze with the lock flag held, and the record took in
+the freeze and the reacquisition, a spread of 4 LSB and 8.8 ps rms. The
+record now starts after 48 cycles in a row with lock up and no freeze, and
+reads 1 LSB and 4.3 ps rms in the same case. The kick itself comes from the
+controller, whose first errors after the codes are restored still carry
+the band-step measurement.
