@@ -79,14 +79,17 @@ def main():
     print(f"model: worst lock at {lock_case}", file=sys.stderr)
     print(f"lock_time_us = {lock_us:.4f}")
 
-    # Droops and loop figures start from the controller's own lock.
+    # Droops and loop figures start from the controller's own lock. A loop
+    # that never locks is a result, not a failed simulation, so the bench
+    # leaves those figures out, which fails their rows, and exits normally.
     unlocked = [f"N = {settings['n']}: {settings['reason']} at "
                 f"({settings['band']}, {settings['fine']})"
                 for settings in result["acquire"] if not settings["locked"]]
     if unlocked:
+        print("model: " + "; ".join(unlocked) + ", so no droop, bandwidth "
+              "or dither figure is printed", file=sys.stderr)
         print(f"cpu_s = {ngspice.cpu_s():.1f}")
-        sys.exit("model: " + "; ".join(unlocked) + ", so no droop, bandwidth "
-                 "or dither figure can be measured")
+        return
 
     (droop_case, droop_pct), (depth_case, depth_pct) = droop_figures(result["droop"])
     print(f"model: worst droop at {droop_case}, worst depth case {depth_case}",
