@@ -4,14 +4,15 @@
 // Three binary steps at mid fine code keep a band bit when the ring reads
 // slow (positive error sum). The third step's band and its neighbour on the
 // other side of the target then both have an error sum, and the fourth step
-// keeps the one nearer N. Each step loads its band on one edge and sums
-// error_next on the four edges that follow the pipeline's delay, so a step
-// lasts six reference cycles.
+// keeps the one nearer N. Each step asks for its band on one edge, which the
+// filter loads on the next, and the first whole cycle at the new band reaches
+// error_next L edges after that. A step of six reference cycles therefore
+// sums the errors of 6 - L cycles.
 
 `timescale 1ns / 1ps
 
 module band_search #(
-    parameter int LATENCY = 3
+    parameter int LATENCY = 4
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -24,7 +25,8 @@ module band_search #(
     output logic [2:0]         result
 );
 
-    localparam int SAMPLES = 4;
+    localparam int STEP_CYCLES = 6;
+    localparam int SAMPLES     = STEP_CYCLES - LATENCY;
 
     logic [1:0]         step;
     logic [2:0]         trial;
@@ -32,7 +34,9 @@ module band_search #(
     logic [2:0]         taken;
     logic signed [17:0] sum;
     logic [2:0]         measured;
-    logic [17:0]        measured_size;
+    logic signed [17:0] measured_sum;
+    logic signed [17:0] final_sum;
+    logic               comparing;
 
     // ------------------------------------------------------------------------
     // Decision of the current step
@@ -41,39 +45,45 @@ module band_search #(
     logic               sample;
     logic               decide;
     logic signed [17:0] total;
-    logic [17:0]        total_size;
     logic               slow;
     logic [2:0]         bit_mask;
     logic [2:0]         kept;
     logic [2:0]         next_trial;
     logic               finish;
-    logic [2:0]         finish_band;
 
-    assign sample     = active && dwell >= 3'(LATENCY - 1);
+    assign sample     = active && dwell >= 3'(LATENCY);
     assign decide     = sample && taken == 3'(SAMPLES - 1);
     assign total      = sum + 18'(error_next);
-    assign total_size = total < 0 ? 18'(-total) : 18'(total);
     assign slow       = total > 0;
     assign bit_mask   = 3'b100 >> step;
     assign kept       = slow ? trial : trial & ~bit_mask;
 
     always_comb begin
-        next_trial  = kept | (bit_mask >> 1);
-        finish      = 1'b0;
-        finish_band = kept;
+        next_trial = kept | (bit_mask >> 1);
+        finish     = 1'b0;
         case (step)
             2'd2: begin
                 next_trial = slow ? trial + 3'd1 : trial - 3'd1;
                 if (slow && trial == 3'd7)
                     finish = 1'b1;
             end
-            2'd3: begin
-                finish      = 1'b1;
-                finish_band = total_size < measured_size ? trial : measured;
-            end
+            2'd3:
+                finish = 1'b1;
             default: ;
         endcase
     end
+
+    // ------------------------------------------------------------------------
+    // Neighbour comparison
+    // ------------------------------------------------------------------------
+    // The fourth step's sum is compared with the third's on the edge after
+    // it, to keep the magnitudes off the path from error_next.
+
+    logic [17:0] measured_size;
+    logic [17:0] final_size;
+
+    assign measured_size = measured_sum < 0 ? 18'(-measured_sum) : 18'(measured_sum);
+    assign final_size    = final_sum < 0 ? 18'(-final_sum) : 18'(final_sum);
 
     // ------------------------------------------------------------------------
     // Steps
@@ -90,11 +100,14 @@ module band_search #(
             taken         <= '0;
             sum           <= '0;
             measured      <= '0;
-            measured_size <= '0;
+            measured_sum  <= '0;
+            final_sum     <= '0;
+            comparing     <= 1'b0;
             done          <= 1'b0;
             result        <= 3'd4;
         end else begin
-            done <= 1'b0;
+            done      <= 1'b0;
+            comparing <= 1'b0;
             if (start) begin
                 step  <= '0;
                 trial <= 3'd4;
@@ -108,14 +121,21 @@ module band_search #(
                     sum   <= total;
                     taken <= taken + 3'd1;
                 end
+                if (comparing) begin
+                    done   <= 1'b1;
+                    result <= final_size < measured_size ? trial : measured;
+                end
                 if (decide) begin
                     if (step == 2'd2) begin
-                        measured      <= trial;
-                        measured_size <= total_size;
+                        measured     <= trial;
+                        measured_sum <= total;
                     end
-                    if (finish) begin
+                    if (finish && step == 2'd3) begin
+                        final_sum <= total;
+                        comparing <= 1'b1;
+                    end else if (finish) begin
                         done   <= 1'b1;
-                        result <= finish_band;
+                        result <= kept;
                     end else begin
                         step  <= step + 2'd1;
                         trial <= next_trial;

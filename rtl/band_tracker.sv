@@ -11,7 +11,7 @@
 `timescale 1ns / 1ps
 
 module band_tracker #(
-    parameter int LATENCY = 3
+    parameter int LATENCY = 4
 ) (
     input  logic               clk,
     input  logic               rst_n,

@@ -4,7 +4,8 @@
 // The error is N - M in units of 1/1536 cycle, where M is the phase advance
 // over one reference cycle modulo 16 cycles. It lags the measurement by two
 // reference cycles. error_next is the same error one cycle early, from which
-// the loop filter takes its products.
+// the loop filter takes its products. N is taken on the edge that registers
+// the older phase.
 
 `timescale 1ns / 1ps
 
@@ -26,16 +27,20 @@ module frequency_detector (
     // ------------------------------------------------------------------------
     // Phase advance
     // ------------------------------------------------------------------------
+    // N - M is N + phase_last - phase_now, less a wrap when the phase has
+    // passed 16 cycles. Both bases are registered with the older phase, so
+    // the path to the filter's multipliers holds two subtractions side by
+    // side and a select, rather than a chain of three adders.
 
     logic [14:0]        phase_now;
     logic [14:0]        phase_last;
-    logic signed [15:0] advance_raw;
-    logic [14:0]        advance;
+    logic signed [17:0] base;
+    logic signed [17:0] base_wrapped;
+    logic signed [17:0] base_next;
 
-    assign advance_raw = 16'(phase_now) - 16'(phase_last);
-    assign advance     = advance_raw < 0 ? 15'(advance_raw + 16'(WRAP))
-                                         : 15'(advance_raw);
-    assign error_next  = 16'(n_div) * 16'(CYCLE) - 16'(advance);
+    assign base_next  = 18'(n_div) * 18'(CYCLE) + 18'(phase_now);
+    assign error_next = phase_now < phase_last ? 16'(base_wrapped - 18'(phase_now))
+                                               : 16'(base - 18'(phase_now));
 
     // ------------------------------------------------------------------------
     // Window sums
@@ -64,15 +69,19 @@ module frequency_detector (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase_now  <= '0;
-            phase_last <= '0;
+            phase_now    <= '0;
+            phase_last   <= '0;
+            base         <= '0;
+            base_wrapped <= '0;
             sum4       <= '0;
             sum16      <= '0;
             for (int i = 0; i < DEPTH; i++)
                 history[i] <= '0;
         end else begin
-            phase_now  <= phase;
-            phase_last <= phase_now;
+            phase_now    <= phase;
+            phase_last   <= phase_now;
+            base         <= base_next;
+            base_wrapped <= base_next - 18'(WRAP);
             sum4       <= sum4_next;
             sum16      <= sum16_next;
             history[0] <= error_next;

@@ -8,20 +8,20 @@
 //     Kdco Tref = D / (1536 * 8 * 32) cycles per LSB
 //     kdco      = D / 96 in 1/4096 cycle per LSB
 //
-// The loop is Kdco Tref z^-(L+1) (Kp + Ki / (1 - z^-1)) with L = 3 and
-// Kp = Ki / 2. Its closed-loop bandwidth is 1 MHz at Kdco Tref Ki = 0.05206,
+// The loop is Kdco Tref z^-(L+1) (Kp + Ki / (1 - z^-1)) with L = 4 and
+// Kp = Ki / 2. Its closed-loop bandwidth is 1 MHz at Kdco Tref Ki = 0.049036,
 // so in the gain registers' unit of 3/128 LSB per cycle of error
 //
-//     ki = floor(873420 / D), clamped to 1 to 1023
+//     ki = floor(822696 / D), clamped to 1 to 1023
 //     kp = (ki + 1) / 2, rounded down
 //
-// where 873420 is 0.05206 * 2^24. A D that is not positive leaves the gains
+// where 822696 is 0.049036 * 2^24. A D that is not positive leaves the gains
 // as they were.
 
 `timescale 1ns / 1ps
 
 module gain_measurement #(
-    parameter int LATENCY = 3
+    parameter int LATENCY = 4
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -38,15 +38,16 @@ module gain_measurement #(
 );
 
     localparam int SAMPLES   = 8;
-    localparam int NUMERATOR = 873420;
+    localparam int NUMERATOR = 822696;
     localparam int LOW_CODE  = 16;
     localparam int HIGH_CODE = 48;
 
-    typedef enum logic [1:0] {
-        LOW    = 2'd0,
-        HIGH   = 2'd1,
-        DIVIDE = 2'd2,
-        FINISH = 2'd3
+    typedef enum logic [2:0] {
+        LOW    = 3'd0,
+        HIGH   = 3'd1,
+        SCALE  = 3'd2,
+        DIVIDE = 3'd3,
+        FINISH = 3'd4
     } phase_t;
 
     phase_t             phase;
@@ -54,16 +55,17 @@ module gain_measurement #(
     logic [3:0]         taken;
     logic signed [18:0] sum;
     logic signed [18:0] sum_low;
+    logic signed [18:0] sum_high;
     logic signed [19:0] difference;
     logic               sample;
     logic               last;
     logic signed [18:0] total;
 
     assign sample     = active && (phase == LOW || phase == HIGH)
-                     && dwell >= 3'(LATENCY - 1);
+                     && dwell >= 3'(LATENCY);
     assign last       = sample && taken == 4'(SAMPLES - 1);
     assign total      = sum + 19'(error_next);
-    assign difference = 20'(sum_low) - 20'(total);
+    assign difference = 20'(sum_low) - 20'(sum_high);
 
     // ------------------------------------------------------------------------
     // Code requests
@@ -106,6 +108,7 @@ module gain_measurement #(
             taken        <= '0;
             sum          <= '0;
             sum_low      <= '0;
+            sum_high     <= '0;
             denominator  <= '0;
             divide_start <= 1'b0;
             done         <= 1'b0;
@@ -137,6 +140,10 @@ module gain_measurement #(
                     sum     <= '0;
                 end
                 if (last && phase == HIGH) begin
+                    phase    <= SCALE;
+                    sum_high <= total;
+                end
+                if (phase == SCALE) begin
                     kdco <= 16'((36'(difference) * 36'sd683) >>> 16);
                     if (difference > 0) begin
                         phase        <= DIVIDE;

@@ -29,7 +29,7 @@
 `timescale 1ns / 1ps
 
 module lut_calibration #(
-    parameter int LATENCY = 3
+    parameter int LATENCY = 4
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -62,8 +62,10 @@ module lut_calibration #(
         CHECK   = 3'd1,
         WRITE   = 3'd2,
         SETTING = 3'd3,
-        DIVIDE  = 3'd4,
-        FINISH  = 3'd5
+        SCALE   = 3'd4,
+        PREPARE = 3'd5,
+        DIVIDE  = 3'd6,
+        FINISH  = 3'd7
     } phase_t;
 
     phase_t      phase;
@@ -81,6 +83,7 @@ module lut_calibration #(
     logic signed [20:0] sum;
     logic signed [20:0] sum_upper;
     logic signed [20:0] sum_lower;
+    logic signed [20:0] sum_top;
 
     // ------------------------------------------------------------------------
     // Sample decoding
@@ -143,14 +146,15 @@ module lut_calibration #(
     logic [11:0]        quotient;
     logic [21:0]        denominator;
     logic [29:0]        numerator;
+    logic [21:0]        band_size_held;
     logic               negative;
 
-    assign sample     = active && phase == SETTING && dwell >= 3'(LATENCY - 1);
+    assign sample     = active && phase == SETTING && dwell >= 3'(LATENCY);
     assign last       = sample && taken == 6'(STEP_SAMPLES - 1);
     assign total      = sum + 21'(error_next);
     assign low_band   = held_band == 3'd7 ? 3'd6 : held_band;
     assign high_band  = low_band + 3'd1;
-    assign fine_sum   = 22'(sum_lower) - 22'(total);
+    assign fine_sum   = 22'(sum_lower) - 22'(sum_top);
     assign band_sum   = 22'(sum_lower) - 22'(sum_upper);
     assign band_size  = band_sum < 0 ? 22'(-band_sum) : 22'(band_sum);
 
@@ -226,7 +230,9 @@ module lut_calibration #(
             sum          <= '0;
             sum_upper      <= '0;
             sum_lower     <= '0;
+            sum_top       <= '0;
             numerator    <= '0;
+            band_size_held <= '0;
             denominator  <= '0;
             negative     <= 1'b0;
             divide_start <= 1'b0;
@@ -255,7 +261,7 @@ module lut_calibration #(
                     dwell <= dwell + 3'd1;
                 case (phase)
                     COLLECT:
-                        if (dwell >= 3'(LATENCY - 1)) begin
+                        if (dwell >= 3'(LATENCY)) begin
                             timer <= timer + 12'd1;
                             if (valid) begin
                                 hits[code] <= hits[code] + 11'd1;
@@ -302,18 +308,24 @@ module lut_calibration #(
                                 if (setting == 2'd1)
                                     sum_lower <= total;
                                 if (setting == 2'd2) begin
-                                    if (fine_sum > 0) begin
-                                        phase        <= DIVIDE;
-                                        numerator    <= 30'(band_size) * 30'd240;
-                                        denominator  <= 22'(fine_sum);
-                                        negative     <= band_sum < 0;
-                                        divide_start <= 1'b1;
-                                    end else begin
-                                        phase <= FINISH;
-                                    end
+                                    phase   <= SCALE;
+                                    sum_top <= total;
                                 end
                             end
                         end
+                    SCALE: begin
+                        band_size_held <= band_size;
+                        denominator    <= 22'(fine_sum);
+                        negative       <= band_sum < 0;
+                        phase          <= FINISH;
+                        if (fine_sum > 0)
+                            phase <= PREPARE;
+                    end
+                    PREPARE: begin
+                        phase        <= DIVIDE;
+                        numerator    <= 30'(band_size_held) * 30'd240;
+                        divide_start <= 1'b1;
+                    end
                     DIVIDE:
                         if (divide_done) begin
                             phase     <= FINISH;

@@ -3,10 +3,12 @@
 // ----------------------------------------------------------------------------
 // p, q and t are captured on the falling edge of ref_ck, half a cycle after
 // the measurement, because the TDC changes them just after the rising edge.
-// The decoder has the half cycle up to the next rising edge, where the phase
-// is registered. The error and the filter's products are registered on the
-// edge after, and the codes on the third rising edge after the measurement
-// (L = 3). The reference watchdog is the only logic clocked by div16.
+// They are copied on the next rising edge, so that the decoder has a whole
+// cycle. The phase, the filter's products and the codes follow on the three
+// rising edges after that, so a measurement reaches the codes on the fourth
+// rising edge after it is taken (L = 4). A decoder in the half cycle after
+// the falling edge (L = 3) missed the slow corner by 1.35 ns in a trial
+// synthesis. The reference watchdog is the only logic clocked by div16.
 
 `timescale 1ns / 1ps
 
@@ -33,7 +35,7 @@ module rumflo_ctrl #(
     output logic        ref_lost
 );
 
-    localparam int LATENCY = 3;
+    localparam int LATENCY = 4;
 
     logic rst_sync_n;
 
@@ -157,6 +159,9 @@ module rumflo_ctrl #(
     logic [5:0] p_held;
     logic [3:0] q_held;
     logic [7:0] t_held;
+    logic [5:0] p_ready;
+    logic [3:0] q_ready;
+    logic [7:0] t_ready;
 
     always_ff @(negedge ref_ck or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
@@ -167,6 +172,18 @@ module rumflo_ctrl #(
             p_held <= p;
             q_held <= q;
             t_held <= t;
+        end
+    end
+
+    always_ff @(posedge ref_ck or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            p_ready <= 6'b110001;
+            q_ready <= '0;
+            t_ready <= '0;
+        end else begin
+            p_ready <= p_held;
+            q_ready <= q_held;
+            t_ready <= t_held;
         end
     end
 
@@ -193,9 +210,9 @@ module rumflo_ctrl #(
     );
 
     phase_decoder phase_decoder (
-        .p     (p_held),
-        .q     (q_held),
-        .t     (t_held),
+        .p     (p_ready),
+        .q     (q_ready),
+        .t     (t_ready),
         .lut   (lut),
         .phase (phase)
     );
@@ -324,8 +341,8 @@ module rumflo_ctrl #(
         .band        (band),
         .fine        (fine),
         .error_next  (error_next),
-        .p_sample    (p_held),
-        .t_sample    (t_held),
+        .p_sample    (p_ready),
+        .t_sample    (t_ready),
         .load        (cal_load),
         .load_band   (cal_band),
         .load_fine   (cal_fine),
@@ -345,12 +362,13 @@ module rumflo_ctrl #(
     logic cycle_acted;
     logic mean_acted;
     logic ignore;
+    logic fresh;
 
     lock_detector lock_detector (
         .clk     (ref_ck),
         .rst_n   (rst_sync_n),
-        .clear   (window_clear),
-        .count   (acquiring),
+        .clear   (window_clear || !fresh),
+        .count   (acquiring && fresh),
         .n_div   (n_div),
         .sum16   (sum16),
         .settled (settled)
@@ -405,14 +423,17 @@ module rumflo_ctrl #(
     // ------------------------------------------------------------------------
     // Loop filter and band tracking
     // ------------------------------------------------------------------------
-    // Only one of the loads can be asked for in a cycle, because each comes
-    // from its own state.
-
     logic       track_up;
     logic       track_down;
     logic       load;
     logic [2:0] load_band;
     logic [5:0] load_fine;
+    logic       load_request;
+    logic [2:0] load_band_request;
+    logic [5:0] load_fine_request;
+    logic       filter_load;
+    logic [2:0] filter_load_band;
+    logic [5:0] filter_load_fine;
 
     band_tracker #(
         .LATENCY (LATENCY)
@@ -429,14 +450,17 @@ module rumflo_ctrl #(
         .ignore     (ignore)
     );
 
+    // Only one of the loads can be asked for in a cycle, because each comes
+    // from its own state. A request of band search, gain measurement or
+    // calibration is registered before it reaches the filter, to keep their
+    // decisions on error_next off the path to the codes, so the codes change
+    // on the edge after the request. The presets load directly.
+
     always_comb begin
         load      = 1'b1;
         load_band = band;
         load_fine = 6'd32;
-        if (preset_load) begin
-            load_band = use_presets ? preset_band : 3'd4;
-            load_fine = use_presets ? preset_fine : 6'd32;
-        end else if (search_load) begin
+        if (search_load) begin
             load_band = search_band;
         end else if (gain_load_codes) begin
             load_band = search_result;
@@ -449,16 +473,53 @@ module rumflo_ctrl #(
         end
     end
 
+    always_ff @(posedge ref_ck or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            load_request      <= 1'b0;
+            load_band_request <= 3'd4;
+            load_fine_request <= 6'd32;
+        end else begin
+            load_request      <= load && !preset_load;
+            load_band_request <= load_band;
+            load_fine_request <= load_fine;
+        end
+    end
+
+    assign filter_load      = preset_load || load_request;
+    assign filter_load_band = preset_load ? (use_presets ? preset_band : 3'd4)
+                                          : load_band_request;
+    assign filter_load_fine = preset_load ? (use_presets ? preset_fine : 6'd32)
+                                          : load_fine_request;
+
+    // Errors of the old codes
+    // After a load by band search, gain measurement or calibration, the
+    // errors of the old codes take L edges to leave the pipeline, so
+    // acquisition neither integrates them nor counts them towards lock. The
+    // presets need no wait, because they are held through the whole start.
+
+    logic [2:0] since_load;
+
+    always_ff @(posedge ref_ck or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            since_load <= 3'd7;
+        else if (load_request)
+            since_load <= '0;
+        else if (since_load != 3'd7)
+            since_load <= since_load + 3'd1;
+    end
+
+    assign fresh = since_load >= 3'(LATENCY);
+
     loop_filter loop_filter (
         .clk        (ref_ck),
         .rst_n      (rst_sync_n),
-        .load       (load),
-        .run        (acquiring || (locked && !hold)),
+        .load       (filter_load),
+        .run        ((acquiring && fresh) || (locked && !hold)),
         .restore    (restore),
         .track_up   (track_up),
         .track_down (track_down),
-        .load_band  (load_band),
-        .load_fine  (load_fine),
+        .load_band  (filter_load_band),
+        .load_fine  (filter_load_fine),
         .band_step  (band_step),
         .error_next (error_next),
         .gain_ki    (gain_ki),

@@ -173,16 +173,18 @@ module decoder_tb;
         check("error slow", error, 7680 - 4320);
         step(5000);
         check("error across the wrap", error, 7680 - 6576);
+        // N = 4 from here: the error takes N on the edge that registers the
+        // older of its two phases, so the next error still has N = 5
+        n_div = 3'd4;
         step(5000);
         check("error ring stopped", error, 7680);
         check("sum of four", sum4, 7680 + 1104 + 3360 - 2320);
         check("sum of sixteen", sum16, 7680 + 1104 + 3360 - 2320 + 0 + 6680 + 10 * 7680);
 
-        // N = 4 and 6 scale the error
-        n_div = 3'd4;
+        // N = 4 and 6 scale the error, with N = 6 set for the second
+        n_div = 3'd6;
         step(11144);
         check("N = 4", error, 6144);
-        n_div = 3'd6;
         step(20360);
         check("N = 6", error, 9216 - 6144);
 

@@ -149,7 +149,7 @@ module filter_tb;
     // ------------------------------------------------------------------------
     // Golden model
     // ------------------------------------------------------------------------
-    // It takes the error shown three edges earlier, which is the one the
+    // It takes the error shown four edges earlier, which is the one the
     // controller integrates on this edge.
 
     localparam int LOADING = 0, ACQUIRING = 1, LOCKED = 2;
@@ -269,7 +269,7 @@ module filter_tb;
         cycle++;
         #2;
         if (compare) begin
-            golden(error_shown[cycle - 3]);
+            golden(error_shown[cycle - 4]);
             check("fine",     fine,   g_fine);
             check("integral", dut.loop_filter.integral, int'(g_integral * 65536.0));
             check("oldest integral", dut.loop_filter.integral_past[2],
@@ -292,7 +292,7 @@ module filter_tb;
 
     // The edge on which the next measurement shown is integrated.
     function automatic int due();
-        return cycle + 4;
+        return cycle + 5;
     endfunction
 
     task automatic settle(input int cycles);
@@ -336,7 +336,7 @@ module filter_tb;
         compare = 1;
         enable_edge = cycle + 2;
         bus(8'h00, RUN);
-        settle(7);
+        settle(6);
         check("dco_en after start", dco_en, 1);
         check("band is the preset", band, 3);
 
@@ -421,7 +421,7 @@ module filter_tb;
         closed = 0;
         while ($floor(g_integral + 0.515625 + 0.5) == $floor(g_integral + 0.5)) begin
             next(384);
-            settle(7);
+            settle(6);
         end
         held_code = fine_log[cycle];
         start = due();
@@ -471,7 +471,7 @@ module filter_tb;
         settle(4);
         start = due();
         next(384);
-        settle(7);
+        settle(6);
         check("384 does not freeze", frozen_log[start], 0);
         start = due();
         next(416);
@@ -480,7 +480,7 @@ module filter_tb;
         check("416 released", frozen, 0);
         start = due();
         next(224);  next(224);
-        settle(7);
+        settle(6);
         check("sum 448 does not freeze", frozen_log[start + 1], 0);
         start = due();
         next(224);  next(256);
@@ -505,7 +505,7 @@ module filter_tb;
             enable_edge = cycle + 2;
             bus(8'h00, RUN);
             compare = 1;
-            settle(7);
+            settle(6);
             next(trial == 0 ? 608 : 640);
             settle(24);
             check("lock edge", first_lock(enable_edge), enable_edge + 24 + trial);
