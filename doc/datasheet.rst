@@ -125,10 +125,10 @@ M = Phi[k] - Phi[k-1] modulo 16, and the error is e = N - M.
 
 The integrator adds Ki times e every reference cycle, and the fine code is
 the integrator plus Kp times e, rounded and clamped to 0 to 63. A measurement
-reaches the codes on the third rising edge of ref_ck after it is taken
-(L = 3), so the open loop is Kdco Tref z^-(L+1) (Kp + Ki / (1 - z^-1)).
+reaches the codes on the fourth rising edge of ref_ck after it is taken
+(L = 4), so the open loop is Kdco Tref z^-(L+1) (Kp + Ki / (1 - z^-1)).
 With Kp = Ki / 2 its closed-loop bandwidth is 1 MHz when Kdco Tref Ki is
-0.05206. The controller measures Kdco after band search and sets both gains
+0.049036. The controller measures Kdco after band search and sets both gains
 from it (section 5.3).
 
 The fixed-point formats are listed in the following table.
@@ -182,10 +182,10 @@ Code  State       Action
 0     idle        ring enable follows dco_on only, codes at the start values
 1     start       ring enabled, codes held for 8 cycles
 2     search      band search, four steps of 6 cycles at fine code 32
-3     gain        fine code 16 and 48 for 10 cycles each, then the gains
+3     gain        fine code 16 and 48 for 12 cycles each, then the gains
 4     acquire     PI filter running, lock detector counting
 5     lock        PI filter with droop freeze, band tracking, monitor
-6     calibrate   loop open for the LUT and the band step, about 1140 cycles
+6     calibrate   loop open for the LUT and the band step, about 1170 cycles
 7     holdover    reference lost, codes held
 ===== =========== ============================================================
 
@@ -194,15 +194,22 @@ at 0 or 63 for 16 cycles in acquisition also restarts it. A freeze that
 lasts 64 cycles returns the loop from lock to acquisition. The lock flag is
 low in every state but lock, so it falls during calibration and holdover.
 
+Band search, gain measurement and calibration ask for their codes one cycle
+before the filter loads them, and each waits L cycles after the load before
+it takes an error. Acquisition after such a load likewise neither integrates
+nor counts towards lock for L cycles, so the errors of the old codes never
+reach the filter.
+
 5.2 Band search
 ---------------
 
 Band search is binary over the three band bits at fine code 32. Each step
-loads its band, waits for the pipeline, and sums the errors of four cycles.
-A step that reads the ring slow keeps its bit. The band of the third step
+of six cycles loads its band, waits for the pipeline, and sums the errors of
+the last two cycles (6 - L). A step that reads the ring slow keeps its bit. The band of the third step
 and its neighbour on the other side of the target then both have an error
-sum, and a fourth step keeps the one nearer N. The target then lies within
-0.45 of a fine span of the kept band's middle code.
+sum, and a fourth step keeps the one nearer N, compared on the cycle after
+it. The target then lies within 0.45 of a fine span of the kept band's
+middle code.
 
 5.3 Gain measurement
 --------------------
@@ -217,12 +224,12 @@ Quantity        Value                                         Unit
 =============== ============================================= =================
 Kdco Tref       D / 393216                                    cycle per LSB
 kdco register   D / 96                                        1/4096 cycle/LSB
-ki register     floor(873420 / D), clamped to 1 to 1023       3/128 LSB/cycle
+ki register     floor(822696 / D), clamped to 1 to 1023       3/128 LSB/cycle
 kp register     floor((ki + 1) / 2)                           3/128 LSB/cycle
 =============== ============================================= =================
 
-The constant 873420 is 0.05206 times 2^24, so Ki runs from about 2 LSB per
-cycle (Kdco Tref 0.026) to 8.7 (0.006). With gain_override set the
+The constant 822696 is 0.049036 times 2^24, so Ki runs from about 1.9 LSB
+per cycle (Kdco Tref 0.026) to 8.2 (0.006). With gain_override set the
 measurement still fills kdco but leaves the written gains. A D that is not
 positive leaves the gains as they were.
 
@@ -334,7 +341,9 @@ Three signals cross: the Gray count into the div16 domain, the loss flag
 into ref_ck's as an asynchronous set, and the ring enable as the div16
 side's asynchronous clear, which is released while div16 is still stopped.
 dco_on passes two ref_ck flip-flops. p, q and t are captured on the falling
-edge of ref_ck, and the decoder has the half cycle to the next rising edge.
+edge of ref_ck and copied on the next rising edge, so the decoder has a
+whole cycle. A decoder in the half cycle after the falling edge, which would
+make L = 3, missed the slow corner by 1.35 ns in a trial synthesis.
 
 5.10 Logic benches
 ------------------
@@ -347,11 +356,11 @@ table with the checks that passed in their last run.
 Bench       What it runs                                          Checks
 =========== ===================================================== ==========
 decoder     phase decoding, LUT writes and the error's wrap       41
-filter      PI filter, droop freeze and lock from the presets,    7617
+filter      PI filter, droop freeze and lock from the presets,    7573
             against a golden model every cycle
 cosim       register writes of the d_cosim wrapper and the edge   23
             of dco_en
-loop        the whole controller from its reset registers around  99
+loop        the whole controller from its reset registers around  98
             a behavioural ring: band search at N = 4, 5 and 6,
             gains, calibration and band step, a write of N, loss
             of the reference in lock and in band search, a 1.6 us
@@ -362,7 +371,7 @@ loop        the whole controller from its reset registers around  99
 =========== ===================================================== ==========
 
 In the loop bench, whose ring covers 0.28 to 1.09 GHz in eight bands of 18%
-with a fine step of 0.35%, the controller reaches lock 94 reference cycles
+with a fine step of 0.35%, the controller reaches lock 117 reference cycles
 after enable at N = 5, and the calibrated LUT entries lie within 3/256 of a
 coarse step of the middles of the plant's bins.
 

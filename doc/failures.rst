@@ -293,3 +293,27 @@ the four-cycle rule froze for 64 cycles and the lock flag fell for 106
 cycles. The step is now measured at the upper band's code 8 against the
 lower band's codes 48 and 63, where tracking lands, and reads 49.3 LSB. The
 same ramp then holds lock through two band steps.
+
+8.3 Decoder in half a cycle
+---------------------------
+
+To shorten the pipeline from four edges to three, the decoder was first fed
+from the falling-edge capture, leaving it the half cycle to the next rising
+edge. A trial synthesis with Yosys and ABC on the slow Liberty, with
+OpenROAD's repair and no wire loads, put that path 1.35 ns over its 5 ns.
+The codes are copied on the rising edge again, as in the first cut, and L
+is 4. The same trial found the filter's multipliers 0.11 ns from their limit
+behind a chain of three adders in the frequency detector, so the detector
+now registers N plus the older phase, with and without the wrap, and the
+worst slack became 1.10 ns.
+
+8.4 Errors of the old codes after calibration
+---------------------------------------------
+
+In the first whole-controller bench at N = 6, acquisition after calibration
+integrated four errors left in the pipeline from the band step settings,
+where the ring ran 10% fast. The code fell by 7 LSB, and those errors and
+the recovery cancelled in the 16-cycle sum, so lock was flagged with the ring
+1.6% slow. The four-cycle rule then froze the loop for 64 cycles. Acquisition
+now neither integrates nor counts towards lock for L cycles after a load by
+band search, gain measurement or calibration.
