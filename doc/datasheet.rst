@@ -265,8 +265,8 @@ tuning of a capacitor bank.
 In lock, when the fine code stays within 4 LSB of an end for 16 cycles
 without a freeze, the band steps towards the drift and the integrator moves
 by the band step in the same cycle. The droop rules then ignore the loop's
-own step for 2 (L + 1) cycles, until its first error has reached the filter
-and been answered. Tracking waits for a measured band step. The filter keeps
+own step for L + 1 cycles, up to and including the error of the cycle in
+which the codes switched. Tracking waits for a measured band step. The filter keeps
 the band with the fine code in its history, so a freeze's restore returns
 both together.
 

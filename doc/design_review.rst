@@ -217,7 +217,7 @@ and the run that covers each.
      - High
      - The band step is measured after calibration with 32 cycles at each
        of three settings near where tracking lands, the droop rules ignore
-       the loop's own step for 2 (L + 1) cycles, and the filter restores
+       the loop's own step for L + 1 cycles, and the filter restores
        band and fine code together.
      - loop_tb's band step (845 against 846 in 1/16 LSB) and its slow ramp
        of 12% each way, which steps the band up and back down with lock

@@ -4,9 +4,8 @@
 // A fine code within 4 LSB of either end for 16 cycles in lock, not frozen,
 // steps the band towards the drift, and the loop filter shifts the fine code
 // by the measured band step in the same cycle. The droop rules then ignore
-// the loop's own step until its error has been answered: the step's first
-// error reaches them L + 1 edges after the step, and the loop's answer to it
-// another L + 1 edges later.
+// the loop's own step for L + 1 cycles, up to and including the error of the
+// cycle in which the codes switched.
 
 `timescale 1ns / 1ps
 
@@ -27,7 +26,7 @@ module band_tracker #(
 
     localparam int CYCLES = 16;
     localparam int MARGIN = 4;
-    localparam int IGNORE = 2 * (LATENCY + 1);
+    localparam int IGNORE = LATENCY + 1;
 
     logic [3:0] low_count;
     logic [3:0] high_count;
