@@ -360,14 +360,14 @@ filter      PI filter, droop freeze and lock from the presets,    7573
             against a golden model every cycle
 cosim       register writes of the d_cosim wrapper and the edge   23
             of dco_en
-loop        the whole controller from its reset registers around  98
+loop        the whole controller from its reset registers around  112
             a behavioural ring: band search at N = 4, 5 and 6,
             gains, calibration and band step, a write of N, loss
             of the reference in lock and in band search, a 1.6 us
             bypass, both droop rules with their status bits, the
             monitor, band tracking both ways, a railed fine code
-            that restarts band search, two calibrations that
-            cannot succeed, and the preset start
+            that restarts band search, three calibrations that
+            cannot succeed, gain_override, and the preset start
 =========== ===================================================== ==========
 
 In the loop bench, whose ring covers 0.28 to 1.09 GHz in eight bands of 18%

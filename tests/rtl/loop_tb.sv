@@ -502,6 +502,22 @@ module loop_tb;
         plant.stuck_fine = 0;
         wait_state(LOCK, 400, waited);
 
+        // ---- calibration that cannot succeed: code 1 can never be hit,
+        // because taps 1 and 2 switch at the same residue
+        plant.tap[1] = plant.tap[0];
+        write(CONTROL, control(5, ENABLE | LUT_OVERRIDE | CAL_START));
+        wait_state(CALIBRATE, 400, waited);
+        wait_state(ACQUIRE, 4200, waited);
+        read_reg(STATUS, value);
+        check("a code with no hits inside the span fails calibration", (value & 16'h18) == 16'h18,
+              $sformatf(": %0h", value));
+        for (int m = 0; m < 9; m++) begin
+            read_reg(LUT0 + m, value);
+            check($sformatf("calibration with a hole keeps LUT entry %0d", m), value == lut_before[m]);
+        end
+        plant.tap[1] = 0.45;
+        wait_state(LOCK, 400, waited);
+
         // ---- calibration that cannot succeed: no valid sample
         plant.bubble = 1;
         from = cycle;
@@ -533,6 +549,22 @@ module loop_tb;
         wait_state(ACQUIRE, 80, waited);
         wait_state(LOCK, 600, waited);
         check("lock after the step back", waited >= 0);
+
+        // ---- gain_override keeps the written gains through a measurement
+        write(CONTROL, control(5, 0));
+        write(KI, 100);
+        write(KP, 50);
+        write(CONTROL, control(5, ENABLE | GAIN_OVERRIDE | LUT_OVERRIDE));
+        wait_state(ACQUIRE, 200, waited);
+        read_reg(KI, value);
+        check("gain_override keeps ki", value == 100, $sformatf(": %0d", value));
+        read_reg(KP, value);
+        check("gain_override keeps kp", value == 50, $sformatf(": %0d", value));
+        read_reg(KDCO, value);
+        check_range("gain_override still measures kdco", value, 0.96 * 0.46 * 0.035 * 4096,
+                    1.04 * 0.46 * 0.035 * 4096);
+        wait_state(LOCK, 400, waited);
+        check("lock with the written gains", waited >= 0);
 
         // ---- presets with written gains: the closed transistor loop's start
         write(CONTROL, control(5, 0));
