@@ -166,7 +166,7 @@ freeze keeps the flag.
 ------------
 
 After reset the controller waits for the enable bit of the control register.
-It raises dco_en, waits eight cycles for the ring to start, searches the
+It raises dco_en, waits six cycles for the ring to start, searches the
 band, measures the oscillator gain and acquires from the middle of the fine
 range. The loop enters lock when the lock detector settles. After the first
 lock, and after every write of N, the fine line's LUT is calibrated with the
@@ -180,7 +180,7 @@ following table, with the code that the status register reads.
 Code  State       Action
 ===== =========== ============================================================
 0     idle        ring enable follows dco_on only, codes at the start values
-1     start       ring enabled, codes held for 8 cycles
+1     start       ring enabled, codes held for 6 cycles
 2     search      band search, four steps of 6 cycles at fine code 32
 3     gain        fine code 16 and 48 for 12 cycles each, then the gains
 4     acquire     PI filter running, lock detector counting

@@ -13,7 +13,7 @@
 `timescale 1ns / 1ps
 
 module rumflo_ctrl #(
-    parameter int START_CYCLES = 8
+    parameter int START_CYCLES = 6
 ) (
     input  logic        ref_ck,
     input  logic        rst_n,

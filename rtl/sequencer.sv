@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int START_CYCLES = 8
+    parameter int START_CYCLES = 6
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -69,7 +69,10 @@ module sequencer #(
     // Next state
     // ------------------------------------------------------------------------
     // START lasts long enough for the ring to run and for two phases measured
-    // on the running ring to reach the frequency detector. A restart after a
+    // on the running ring to reach the filter's first integration: the ring
+    // runs about 2 ns after dco_en, and the first integration in acquisition
+    // takes the phases measured five and four edges before it, the first of
+    // which comes two edges after dco_en rises with six start cycles. A restart after a
     // write of N, a fine code held at an end in acquisition, or a holdover
     // that began outside acquisition and lock goes back to band search, or
     // to the presets when they are in use.

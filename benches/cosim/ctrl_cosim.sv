@@ -35,11 +35,11 @@ module ctrl_cosim #(
     // Register writes
     // ------------------------------------------------------------------------
     // The controller holds its own reset for two edges after rst_n rises, so
-    // the writes start on edge 4: preset, ki, kp, the nine LUT entries, and
-    // control last, which starts the loop from the presets with the written
-    // gains and LUT.
+    // the writes are taken from edge 3 on: preset, ki, kp, the nine LUT
+    // entries, and control last, which starts the loop from the presets with
+    // the written gains and LUT.
 
-    localparam int WRITE_FIRST = 4;
+    localparam int WRITE_FIRST = 2;
     localparam int WRITES      = 13;
 
     localparam logic [15:0] CONTROL = 16'h00e1 | 16'(N_DIV << 1);

@@ -90,7 +90,7 @@ module cosim_tb;
                   LUT[10 * m +: 10]);
         check("band from the preset", band_on, 6);
         check("fine from the preset", fine_on, 41);
-        check("dco_en on edge 18", first_on, 18);
+        check("dco_en on edge 16", first_on, 16);
         check("ref_lost", ref_lost, 0);
 
         $display("%0d passed, %0d failed", passed, failed);

@@ -21,6 +21,7 @@ module filter_tb;
     localparam real STEP    = 0.0035;   // ring frequency step per fine LSB
     localparam int  CENTRE  = 16;       // fine code locked at supply factor 1
     localparam int  LOG     = 4096;
+    localparam int  START   = 6;        // start cycles of the sequencer
 
     int passed = 0;
     int failed = 0;
@@ -215,7 +216,7 @@ module filter_tb;
         drift = 200 * (sum4 < 0 ? -sum4 : sum4) > 3 * 4 * N * CYCLE;
         quiet = !droop && !drift;
 
-        if (cycle <= enable_edge + 8) begin
+        if (cycle <= enable_edge + START) begin
             g_mode     = LOADING;
             g_frozen   = 0;
             g_quiet    = 0;
@@ -226,7 +227,7 @@ module filter_tb;
                 g_integral_past[i] = PRESET;
                 g_fine_past[i]     = PRESET;
             end
-            if (cycle == enable_edge + 8) begin
+            if (cycle == enable_edge + START) begin
                 g_mode = ACQUIRING;
                 g_seen = 0;
             end
@@ -336,14 +337,14 @@ module filter_tb;
         compare = 1;
         enable_edge = cycle + 2;
         bus(8'h00, RUN);
-        settle(6);
+        settle(START - 2);
         check("dco_en after start", dco_en, 1);
         check("band is the preset", band, 3);
 
         // rounding from preset 20: I = 20.5, 20.5, 20, 19.97, 18.97, 19.97,
         // the first error taken on the first edge of acquisition
         start = due();
-        check("first integration on the ninth edge", start, enable_edge + 9);
+        check("first integration after the start", start, enable_edge + START + 1);
         next(512);  next(0);  next(-512);
         next(-32);  next(-1024);  next(1024);
         settle(4);
@@ -505,10 +506,10 @@ module filter_tb;
             enable_edge = cycle + 2;
             bus(8'h00, RUN);
             compare = 1;
-            settle(6);
+            settle(START - 2);
             next(trial == 0 ? 608 : 640);
             settle(24);
-            check("lock edge", first_lock(enable_edge), enable_edge + 24 + trial);
+            check("lock edge", first_lock(enable_edge), enable_edge + START + 16 + trial);
             compare = 0;
             bus(8'h00, STOP);
         end

@@ -63,7 +63,7 @@ xctrl ref_ck rst_n p0 p1 p2 p3 p4 p5 q0 q1 q2 q3 t0 t1 t2 t3 t4 t5 t6 t7
 
 ## 3. Sequence
 
-After rst_n rises the wrapper writes the controller's registers on reference edges 5 to 17, one a cycle: preset, ki, kp, the nine LUT entries, and last control with enable, N, use_presets, gain_override and lut_override set. dco_en follows on edge 18, about 175 ns after rst_n, and acquisition starts from the preset codes eight edges later. tests/rtl/cosim_tb.sv checks these writes and the edge of dco_en. The controller reads p, q and t on the falling edge of ref_ck, and a measurement reaches the codes on the fourth rising edge after it was taken.
+After rst_n rises the controller holds its own reset for two edges, and the wrapper writes the controller's registers on reference edges 3 to 15, one a cycle: preset, ki, kp, the nine LUT entries, and last control with enable, N, use_presets, gain_override and lut_override set. dco_en follows on edge 16, about 155 ns after rst_n, and acquisition starts from the preset codes six edges later. tests/rtl/cosim_tb.sv checks these writes and the edge of dco_en. The controller reads p, q and t on the falling edge of ref_ck, and a measurement reaches the codes on the fourth rising edge after it was taken.
 
 ## 4. Behavioural ring
 
