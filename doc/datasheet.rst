@@ -356,7 +356,7 @@ table with the checks that passed in their last run.
 Bench       What it runs                                          Checks
 =========== ===================================================== ==========
 decoder     phase decoding, LUT writes and the error's wrap       41
-filter      PI filter, droop freeze and lock from the presets,    7573
+filter      PI filter, droop freeze and lock from the presets,    7537
             against a golden model every cycle
 cosim       register writes of the d_cosim wrapper and the edge   23
             of dco_en
@@ -371,7 +371,7 @@ loop        the whole controller from its reset registers around  112
 =========== ===================================================== ==========
 
 In the loop bench, whose ring covers 0.28 to 1.09 GHz in eight bands of 18%
-with a fine step of 0.35%, the controller reaches lock 117 reference cycles
+with a fine step of 0.35%, the controller reaches lock 113 reference cycles
 after enable at N = 5, and the calibrated LUT entries lie within 3/256 of a
 coarse step of the middles of the plant's bins.
 
