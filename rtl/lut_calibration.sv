@@ -177,10 +177,8 @@ module lut_calibration #(
     // ------------------------------------------------------------------------
 
     logic write_done;
-    logic check_pass;
 
     assign write_done = phase == WRITE && entry == 4'(CODES - 1);
-    assign check_pass = phase == CHECK && !failed;
 
     always_comb begin
         load      = 1'b0;
