@@ -65,13 +65,9 @@ xctrl ref_ck rst_n p0 p1 p2 p3 p4 p5 q0 q1 q2 q3 t0 t1 t2 t3 t4 t5 t6 t7
 
 After rst_n rises the controller holds its own reset for two edges, and the wrapper writes the controller's registers on reference edges 3 to 15, one a cycle: preset, ki, kp, the nine LUT entries, and last control with enable, N, use_presets, gain_override and lut_override set. dco_en follows on edge 16, about 155 ns after rst_n, and acquisition starts from the preset codes six edges later. tests/rtl/cosim_tb.sv checks these writes and the edge of dco_en. The controller reads p, q and t on the falling edge of ref_ck, and a measurement reaches the codes on the fourth rising edge after it was taken.
 
-## 4. Behavioural ring
+## 4. Notes
 
-`ring_model.v` is a behavioural ring, edge counter and TDC for closing the loop without transistors (benches/loop_behavioural.py). It is built with Verilator by ngspice's vlnggen script, takes its tuning table and tap delays from a `ring_model_table.vh` that the bench writes, and follows the TDC conventions of the analog blocks, so the controller cannot tell it from them.
-
-## 5. Notes
-
-Only one Icarus simulation can live in one ngspice run, because libvvp holds global state. A second digital model in the same deck must be a Verilator library, and each d_cosim instance needs its own `irreversible` value. The controller's model uses 1 and the behavioural ring 2.
+Only one Icarus simulation can live in one ngspice run, because libvvp holds global state. A second digital model in the same deck must be a Verilator library, and each d_cosim instance needs its own `irreversible` value. The controller's model uses 1.
 
 ngspice lowers the case of paths in `sim_args`, so the subcircuit loads `ctrl_cosim.vvp` by a relative path and the deck must run in the build folder.
 
