@@ -222,7 +222,8 @@ and the run that covers each.
        deviation that it causes, apart from the random jitter estimate.
      - Rows model_dither (at most 1 LSB) and the printed dither_jitter_ps.
        The spread was 1 LSB at every corner and N, with 3.2 ps rms at tt,
-       3.3 ps at ss and 2.4 ps at ff (worst N).
+       3.3 ps at ss and 2.4 ps at ff (worst N), so the dither alone takes
+       most of the 4 ps random jitter limit if the two add.
    * - R12
      - A band step estimated from the gain measurement's few samples is up
        to 10 LSB wrong, trips the four-cycle freeze and rails the code.
@@ -257,10 +258,10 @@ and the run that covers each.
        model bench prints the bandwidth and peaking at each N from the
        Kdco of the locked code and the gains that the controller reads
        back, held to 0.7 to 1.4 MHz by rows model_bandwidth_n4 to n6. It
-       read 0.88 to 1.11 MHz at tt, 0.80 to 1.30 MHz at ss and 0.94 to
-       1.09 MHz at ff, with no peaking. The model's step-response test
+       read 0.90 to 1.16 MHz at tt, 0.79 to 1.37 MHz at ss and 0.92 to
+       1.10 MHz at ff, with no peaking. The model's step-response test
        fits the closed form to the controller's own step response, and
-       L = 3 fits best.
+       L = 4 fits best.
    * - R15
      - A restart after a bypass of a multiple of 160 ns reads the Gray
        count stored before it and flags a loss.
