@@ -34,6 +34,11 @@ plant.supply = droop(plant.parameters.vdd, start=2e-6, depth=0.10)
 plant.drift = piecewise([(0, 0.0), (20e-6, 0.02)])   # +2% frequency ramp
 ```
 
+The measurement takes fine code 0 of every band, each fine bit alone in
+band 4, and the supply ratio at 0.88 and 1.10 of the corner's supply; the
+fine span of every band (period63) is band 4's sum of bit steps, because
+the fine capacitors load the same stages in every band.
+
 supply and drift take an array of times in seconds and return volts and a
 fractional frequency offset. They can be replaced at any time. The ring's
 frequency is 1 / period(band, fine) times the supply ratio times (1 + drift).
@@ -89,7 +94,18 @@ JSON can hold. A job that raises leaves no result, and simulate() raises
 RunError naming the log. The cocotb module is model.entry; keep job modules
 out of the names that `pytest tests` collects.
 
-## 5. Functions for other benches
+## 5. Model bench
+
+benches/model.py measures the blocks at its corner (about 170 to 200 CPU
+seconds), writes plant.json to its run folder and runs one job: lock time
+from reset at N = 4, 5 and 6 and eight starting phases; at each N a lock
+with calibration that gives the controller's own band, fine code, gains
+and LUT and 512 cycles of code activity; then 10% droops at eight onsets
+and droops of 1 to 9% at two onsets, each started from those settings with
+every override set. Bandwidth and peaking come from the closed form with
+the Kdco of the locked code and the read-back gains.
+
+## 6. Functions for other benches
 
 model.loop.fine_codes() runs the N = 5 start of the transistor loop (preset
 codes, gains, LUT and starting phase) and returns the fine code at every
