@@ -189,8 +189,9 @@ the design now does about it.
 ===========================
 
 The first loop, with every analog block on transistors, was read together
-with its benches and CI run. The following table lists the findings that
-concern the block benches.
+with its benches and CI run, and the changed plan was read again for faults
+between the parts. The following table lists the findings, with what the
+design now does and the run that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +213,29 @@ concern the block benches.
      - range_low, range_high and band_overlap on the dco bench at every
        corner. The table agrees with the ring in the top within 0.1% at
        tt, ss and ff.
+   * - L5
+     - The transistor loop takes its band, Ki and LUT from the bench, so
+       band search, gain measurement and calibration never act in it.
+     - Medium
+     - The register block carries preset codes and gain and LUT overrides,
+       the transistor loop starts through them, and the full path runs on
+       the RTL in the logic benches.
+     - The wrapper bench (cosim_tb) checks the register writes. The loop
+       bench (loop_tb) runs band search, gain measurement and calibration
+       from the reset registers, and the preset start with overrides.
+   * - L6
+     - The locked code moves between two values in a limit cycle, so the
+       ring's period steps by one fine LSB (4.4 ps at 0.6 GHz) in a run
+       with no device noise, as large as the random jitter limit, and no
+       figure reports it.
+     - Medium
+     - The model bench records the fine code over 512 reference cycles
+       of quiet lock at each N and prints its spread and the rms period
+       deviation that it causes, apart from the random jitter estimate.
+     - Rows model_dither (at most 1 LSB) and the printed dither_jitter_ps.
+       The spread was 1 LSB at every corner and N, with 3.2 ps rms at tt,
+       3.3 ps at ss and 2.4 ps at ff (worst N), so the dither alone takes
+       most of the 4 ps random jitter limit if the two add.
    * - L7
      - Deck parts and measurements that two benches share were written
        twice, and one bench imported the library by a second path.
@@ -220,3 +244,48 @@ concern the block benches.
        what it holds or measures, and every bench imports benches.lib.
      - The tests of wave.first_after and output_path, and a test that
        imports every bench and finds one wave module.
+   * - R12
+     - A band step estimated from the gain measurement's few samples is up
+       to 10 LSB wrong, trips the four-cycle freeze and rails the code.
+     - High
+     - The band step is measured after calibration with 32 cycles at each
+       of three settings near where tracking lands, the droop rules ignore
+       the loop's own step for L + 1 cycles, and the filter restores
+       band and fine code together.
+     - loop_tb's band step (845 against 846 in 1/16 LSB) and its slow ramp
+       of 12% each way, which steps the band up and back down with lock
+       held and no freeze.
+   * - R13
+     - With the per-cycle compare's absolute value removed, the four-cycle
+       rule still freezes a step up, so a scenario that only asks whether
+       the loop froze passes.
+     - High
+     - The status register reports the per-cycle rule (droop_cycle) and
+       the sign of its error (droop_fast) apart from the four-cycle rule
+       (droop_mean).
+     - loop_tb reads droop_cycle and droop_fast after a 6% step up and back
+       down, and droop_mean alone after a 3% droop. The planted fault's
+       entry is not written here.
+   * - R14
+     - The pipeline's delay is missing from the loop gain, so the first
+       cut's Ki gives 1.48 MHz.
+     - Medium
+     - Ki is floor(822696 / D) from the measured D, which gives 1 MHz on
+       the open loop with z^-(L+1), L = 4 and Kp = Ki / 2. L stays 4,
+       because a decoder in the half cycle after the falling edge (L = 3)
+       missed the slow corner by 1.35 ns in a trial synthesis.
+     - loop_tb checks ki against the plant's own gain within 4%. The
+       model bench prints the bandwidth and peaking at each N from the
+       Kdco of the locked code and the gains that the controller reads
+       back, held to 0.7 to 1.4 MHz by rows model_bandwidth_n4 to n6. It
+       read 0.90 to 1.16 MHz at tt, 0.79 to 1.37 MHz at ss and 0.92 to
+       1.10 MHz at ff, with no peaking. The model's step-response test
+       fits the closed form to the controller's own step response, and
+       L = 4 fits best.
+   * - R15
+     - A restart after a bypass of a multiple of 160 ns reads the Gray
+       count stored before it and flags a loss.
+     - Medium
+     - The watchdog's div16 side is cleared while the ring is disabled.
+     - loop_tb's 1.6 us bypass with the ring stopped, and 400 cycles in lock
+       at N = 4, with no holdover.

@@ -4,34 +4,38 @@
 // p, q and t are captured on the falling edge of ref_ck, half a cycle after
 // the measurement, because the TDC changes them just after the rising edge.
 // They are copied on the next rising edge, so that the decoder has a whole
-// cycle. A measurement reaches the fine code four rising edges after it is
-// taken.
+// cycle. The phase, the filter's products and the codes follow on the three
+// rising edges after that, so a measurement reaches the codes on the fourth
+// rising edge after it is taken (L = 4). A decoder in the half cycle after
+// the falling edge (L = 3) missed the slow corner by 1.35 ns in a trial
+// synthesis. The reference watchdog is the only logic clocked by div16.
 
 `timescale 1ns / 1ps
 
 module rumflo_ctrl #(
-    parameter int START_CYCLES = 8
+    parameter int START_CYCLES = 6
 ) (
-    input  logic       ref_ck,
-    input  logic       rst_n,
-    input  logic       enable,
-    input  logic [2:0] n_div,
-    input  logic [2:0] preset_band,
-    input  logic [5:0] preset_fine,
-    input  logic [9:0] gain_ki,
-    input  logic [9:0] gain_kp,
-    input  logic [5:0] p,
-    input  logic [3:0] q,
-    input  logic [7:0] t,
-    input  logic       lut_we,
-    input  logic [3:0] lut_addr,
-    input  logic [9:0] lut_data,
-    output logic       dco_en,
-    output logic [2:0] band,
-    output logic [5:0] fine,
-    output logic       lock,
-    output logic       frozen
+    input  logic        ref_ck,
+    input  logic        rst_n,
+    input  logic        div16,
+    input  logic        dco_on,
+    input  logic [5:0]  p,
+    input  logic [3:0]  q,
+    input  logic [7:0]  t,
+    input  logic [7:0]  bus_addr,
+    input  logic        bus_write,
+    input  logic [15:0] bus_wdata,
+    output logic [15:0] bus_rdata,
+    output logic        dco_en,
+    output logic [2:0]  band,
+    output logic [5:0]  fine,
+    output logic        bypass,
+    output logic        lock,
+    output logic        frozen,
+    output logic        ref_lost
 );
+
+    localparam int LATENCY = 4;
 
     logic rst_sync_n;
 
@@ -39,6 +43,113 @@ module rumflo_ctrl #(
         .clk        (ref_ck),
         .rst_n      (rst_n),
         .rst_sync_n (rst_sync_n)
+    );
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+
+    logic               enable;
+    logic [2:0]         n_div;
+    logic               use_presets;
+    logic               gain_override;
+    logic               lut_override;
+    logic               cal_request;
+    logic               monitor_clear;
+    logic               n_written;
+    logic [2:0]         preset_band;
+    logic [5:0]         preset_fine;
+    logic               gain_load;
+    logic [9:0]         gain_ki_measured;
+    logic [9:0]         gain_kp_measured;
+    logic [9:0]         gain_ki;
+    logic [9:0]         gain_kp;
+    logic               bus_lut_write;
+    logic [3:0]         bus_lut_address;
+    logic [9:0]         bus_lut_data;
+    logic [89:0]        lut;
+    logic [3:0]         state;
+    logic               cal_done;
+    logic               cal_fail;
+    logic               droop_cycle;
+    logic               droop_fast;
+    logic               droop_mean;
+    logic               holdover;
+    logic [15:0]        kdco;
+    logic signed [15:0] band_step;
+    logic signed [15:0] monitor_min;
+    logic signed [15:0] monitor_max;
+
+    register_block register_block (
+        .clk              (ref_ck),
+        .rst_n            (rst_sync_n),
+        .bus_addr         (bus_addr),
+        .bus_write        (bus_write),
+        .bus_wdata        (bus_wdata),
+        .bus_rdata        (bus_rdata),
+        .enable           (enable),
+        .n_div            (n_div),
+        .bypass           (bypass),
+        .use_presets      (use_presets),
+        .gain_override    (gain_override),
+        .lut_override     (lut_override),
+        .cal_start        (cal_request),
+        .monitor_clear    (monitor_clear),
+        .n_written        (n_written),
+        .preset_band      (preset_band),
+        .preset_fine      (preset_fine),
+        .gain_load        (gain_load),
+        .gain_ki_measured (gain_ki_measured),
+        .gain_kp_measured (gain_kp_measured),
+        .gain_ki          (gain_ki),
+        .gain_kp          (gain_kp),
+        .lut_write        (bus_lut_write),
+        .lut_address      (bus_lut_address),
+        .lut_data         (bus_lut_data),
+        .lut              (lut),
+        .state            (state),
+        .lock             (lock),
+        .frozen           (frozen),
+        .ref_lost         (ref_lost),
+        .cal_done         (cal_done),
+        .cal_fail         (cal_fail),
+        .droop_cycle      (droop_cycle),
+        .droop_fast       (droop_fast),
+        .droop_mean       (droop_mean),
+        .holdover         (holdover),
+        .band             (band),
+        .fine             (fine),
+        .kdco             (kdco),
+        .band_step        (band_step),
+        .monitor_min      (monitor_min),
+        .monitor_max      (monitor_max)
+    );
+
+    // ------------------------------------------------------------------------
+    // Reference watchdog and mux state
+    // ------------------------------------------------------------------------
+    // dco_on comes from the output mux's own clock domains and passes two
+    // flip-flops.
+
+    logic dco_on_stage;
+    logic dco_on_sync;
+
+    always_ff @(posedge ref_ck or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            dco_on_stage <= 1'b0;
+            dco_on_sync  <= 1'b0;
+        end else begin
+            dco_on_stage <= dco_on;
+            dco_on_sync  <= dco_on_stage;
+        end
+    end
+
+    reference_watchdog reference_watchdog (
+        .ref_ck   (ref_ck),
+        .rst_n    (rst_sync_n),
+        .div16    (div16),
+        .ring_on  (dco_en),
+        .ref_lost (ref_lost)
     );
 
     // ------------------------------------------------------------------------
@@ -80,7 +191,9 @@ module rumflo_ctrl #(
     // Phase and frequency error
     // ------------------------------------------------------------------------
 
-    logic [89:0]        lut;
+    logic               cal_lut_write;
+    logic [3:0]         cal_lut_address;
+    logic [9:0]         cal_lut_data;
     logic [14:0]        phase;
     logic signed [15:0] error_next;
     logic signed [15:0] error;
@@ -90,9 +203,9 @@ module rumflo_ctrl #(
     fine_lut fine_lut (
         .clk     (ref_ck),
         .rst_n   (rst_sync_n),
-        .write   (lut_we),
-        .address (lut_addr),
-        .data    (lut_data),
+        .write   (cal_lut_write || bus_lut_write),
+        .address (cal_lut_write ? cal_lut_address : bus_lut_address),
+        .data    (cal_lut_write ? cal_lut_data : bus_lut_data),
         .entries (lut)
     );
 
@@ -116,12 +229,22 @@ module rumflo_ctrl #(
     );
 
     // ------------------------------------------------------------------------
-    // Sequencer, lock and droop detection
+    // Sequencer
     // ------------------------------------------------------------------------
 
+    logic preset_load;
+    logic acquire_load;
+    logic search_start;
+    logic search_done;
+    logic gain_start;
+    logic gain_done;
+    logic cal_begin;
+    logic cal_finished;
+    logic searching;
+    logic measuring;
+    logic calibrating;
     logic acquiring;
     logic locked;
-    logic load;
     logic window_clear;
     logic settled;
     logic hold;
@@ -134,55 +257,274 @@ module rumflo_ctrl #(
         .clk          (ref_ck),
         .rst_n        (rst_sync_n),
         .enable       (enable),
-        .preset_band  (preset_band),
+        .use_presets  (use_presets),
+        .lut_override (lut_override),
+        .n_written    (n_written),
+        .cal_request  (cal_request),
+        .dco_on       (dco_on_sync),
+        .ref_lost     (ref_lost),
+        .fine         (fine),
+        .frozen       (frozen),
         .settled      (settled),
         .timeout      (timeout),
+        .search_done  (search_done),
+        .gain_done    (gain_done),
+        .cal_finished (cal_finished),
+        .state_code   (state),
         .dco_en       (dco_en),
-        .band         (band),
         .lock         (lock),
+        .holdover     (holdover),
+        .preset_load  (preset_load),
+        .acquire_load (acquire_load),
+        .search_start (search_start),
+        .gain_start   (gain_start),
+        .cal_begin    (cal_begin),
+        .searching    (searching),
+        .measuring    (measuring),
+        .calibrating  (calibrating),
         .acquiring    (acquiring),
         .locked       (locked),
-        .load         (load),
         .window_clear (window_clear)
     );
+
+    // ------------------------------------------------------------------------
+    // Band search, gain measurement and calibration
+    // ------------------------------------------------------------------------
+
+    logic       search_load;
+    logic [2:0] search_band;
+    logic [2:0] search_result;
+    logic       gain_load_codes;
+    logic [5:0] gain_fine;
+    logic       cal_load;
+    logic [2:0] cal_band;
+    logic [5:0] cal_fine;
+
+    band_search #(
+        .LATENCY (LATENCY)
+    ) band_search (
+        .clk        (ref_ck),
+        .rst_n      (rst_sync_n),
+        .start      (search_start),
+        .active     (searching),
+        .error_next (error_next),
+        .load       (search_load),
+        .load_band  (search_band),
+        .done       (search_done),
+        .result     (search_result)
+    );
+
+    gain_measurement #(
+        .LATENCY (LATENCY)
+    ) gain_measurement (
+        .clk        (ref_ck),
+        .rst_n      (rst_sync_n),
+        .start      (gain_start),
+        .active     (measuring),
+        .error_next (error_next),
+        .load       (gain_load_codes),
+        .load_fine  (gain_fine),
+        .done       (gain_done),
+        .gain_load  (gain_load),
+        .gain_ki    (gain_ki_measured),
+        .gain_kp    (gain_kp_measured),
+        .kdco       (kdco)
+    );
+
+    lut_calibration #(
+        .LATENCY (LATENCY)
+    ) lut_calibration (
+        .clk         (ref_ck),
+        .rst_n       (rst_sync_n),
+        .start       (cal_begin),
+        .active      (calibrating),
+        .band        (band),
+        .fine        (fine),
+        .error_next  (error_next),
+        .p_sample    (p_ready),
+        .t_sample    (t_ready),
+        .load        (cal_load),
+        .load_band   (cal_band),
+        .load_fine   (cal_fine),
+        .lut_write   (cal_lut_write),
+        .lut_address (cal_lut_address),
+        .lut_data    (cal_lut_data),
+        .done        (cal_finished),
+        .cal_done    (cal_done),
+        .cal_fail    (cal_fail),
+        .band_step   (band_step)
+    );
+
+    // ------------------------------------------------------------------------
+    // Lock, droop detection and monitor
+    // ------------------------------------------------------------------------
+
+    logic cycle_acted;
+    logic mean_acted;
+    logic ignore;
+    logic fresh;
 
     lock_detector lock_detector (
         .clk     (ref_ck),
         .rst_n   (rst_sync_n),
-        .clear   (window_clear),
-        .count   (acquiring),
+        .clear   (window_clear || !fresh),
+        .count   (acquiring && fresh),
         .n_div   (n_div),
         .sum16   (sum16),
         .settled (settled)
     );
 
     droop_detector droop_detector (
+        .clk         (ref_ck),
+        .rst_n       (rst_sync_n),
+        .active      (locked),
+        .ignore      (ignore),
+        .n_div       (n_div),
+        .error       (error),
+        .sum4        (sum4),
+        .frozen      (frozen),
+        .hold        (hold),
+        .restore     (restore),
+        .timeout     (timeout),
+        .cycle_acted (cycle_acted),
+        .mean_acted  (mean_acted)
+    );
+
+    // Sticky rule flags, cleared with the monitor
+    always_ff @(posedge ref_ck or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            droop_cycle <= 1'b0;
+            droop_fast  <= 1'b0;
+            droop_mean  <= 1'b0;
+        end else if (monitor_clear) begin
+            droop_cycle <= 1'b0;
+            droop_fast  <= 1'b0;
+            droop_mean  <= 1'b0;
+        end else begin
+            if (cycle_acted) begin
+                droop_cycle <= 1'b1;
+                droop_fast  <= error < 0;
+            end
+            if (mean_acted)
+                droop_mean <= 1'b1;
+        end
+    end
+
+    monitor monitor (
         .clk     (ref_ck),
         .rst_n   (rst_sync_n),
+        .clear   (monitor_clear),
         .active  (locked),
-        .n_div   (n_div),
         .error   (error),
-        .sum4    (sum4),
-        .frozen  (frozen),
-        .hold    (hold),
-        .restore (restore),
-        .timeout (timeout)
+        .minimum (monitor_min),
+        .maximum (monitor_max)
     );
 
     // ------------------------------------------------------------------------
-    // Loop filter
+    // Loop filter and band tracking
     // ------------------------------------------------------------------------
+    logic       track_up;
+    logic       track_down;
+    logic       load;
+    logic [2:0] load_band;
+    logic [5:0] load_fine;
+    logic       load_request;
+    logic [2:0] load_band_request;
+    logic [5:0] load_fine_request;
+    logic       filter_load;
+    logic [2:0] filter_load_band;
+    logic [5:0] filter_load_fine;
+
+    band_tracker #(
+        .LATENCY (LATENCY)
+    ) band_tracker (
+        .clk        (ref_ck),
+        .rst_n      (rst_sync_n),
+        .active     (locked),
+        .frozen     (frozen),
+        .band       (band),
+        .fine       (fine),
+        .band_step  (band_step),
+        .track_up   (track_up),
+        .track_down (track_down),
+        .ignore     (ignore)
+    );
+
+    // Only one of the loads can be asked for in a cycle, because each comes
+    // from its own state. A request of band search, gain measurement or
+    // calibration is registered before it reaches the filter, to keep their
+    // decisions on error_next off the path to the codes, so the codes change
+    // on the edge after the request. The presets load directly.
+
+    always_comb begin
+        load      = 1'b1;
+        load_band = band;
+        load_fine = 6'd32;
+        if (search_load) begin
+            load_band = search_band;
+        end else if (gain_load_codes) begin
+            load_band = search_result;
+            load_fine = gain_fine;
+        end else if (cal_load) begin
+            load_band = cal_band;
+            load_fine = cal_fine;
+        end else if (!acquire_load) begin
+            load = 1'b0;
+        end
+    end
+
+    always_ff @(posedge ref_ck or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            load_request      <= 1'b0;
+            load_band_request <= 3'd4;
+            load_fine_request <= 6'd32;
+        end else begin
+            load_request      <= load && !preset_load;
+            load_band_request <= load_band;
+            load_fine_request <= load_fine;
+        end
+    end
+
+    assign filter_load      = preset_load || load_request;
+    assign filter_load_band = preset_load ? (use_presets ? preset_band : 3'd4)
+                                          : load_band_request;
+    assign filter_load_fine = preset_load ? (use_presets ? preset_fine : 6'd32)
+                                          : load_fine_request;
+
+    // Errors of the old codes
+    // After a load by band search, gain measurement or calibration, the
+    // errors of the old codes take L edges to leave the pipeline, so
+    // acquisition neither integrates them nor counts them towards lock. The
+    // presets need no wait, because they are held through the whole start.
+
+    logic [2:0] since_load;
+
+    always_ff @(posedge ref_ck or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            since_load <= 3'd7;
+        else if (load_request)
+            since_load <= '0;
+        else if (since_load != 3'd7)
+            since_load <= since_load + 3'd1;
+    end
+
+    assign fresh = since_load >= 3'(LATENCY);
 
     loop_filter loop_filter (
         .clk        (ref_ck),
         .rst_n      (rst_sync_n),
-        .load       (load),
-        .run        (acquiring || (locked && !hold)),
+        .load       (filter_load),
+        .run        ((acquiring && fresh) || (locked && !hold)),
         .restore    (restore),
-        .preset     (preset_fine),
+        .track_up   (track_up),
+        .track_down (track_down),
+        .load_band  (filter_load_band),
+        .load_fine  (filter_load_fine),
+        .band_step  (band_step),
         .error_next (error_next),
         .gain_ki    (gain_ki),
         .gain_kp    (gain_kp),
+        .band       (band),
         .fine       (fine)
     );
 
