@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# fine_line.py   coarse-fine TDC phase sweep over one ring cycle
+# fine_line.py   fine line taps, trimmed INL and TDC phase sweep
 # ----------------------------------------------------------------------------
 
 import sys
@@ -10,21 +10,27 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.lib import tap_times  # noqa: E402
-from benches.lib.ngspice import Corner, run  # noqa: E402
+from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, load  # noqa: E402
+from model.loop import calibrated_lut  # noqa: E402
+from model.runner import RunError  # noqa: E402
 
 
 REF_HZ    = 100e6
-RATIO     = 5                  # whole ring cycles per reference cycle
-STEPS     = 48                 # reference phases over one ring cycle
-SETTLE    = 2                  # reference cycles before the first read
-RING_HZ   = (RATIO + 1 / STEPS) * REF_HZ
+RATIO     = 4                  # whole ring cycles per reference cycle
+SLIDE     = 7 / 72             # ring cycles the reference slides a read
+STEPS     = 12                 # steps between reads, over 1.17 ring cycles
+SETTLE    = 1                  # reference cycles before the first read
+RING_HZ   = (RATIO + SLIDE) * REF_HZ
 EDGE      = 60e-12             # source edges, before the kit inverters
 NODE_C    = "40f"              # ring node capacitance besides the TDC
 REF_C     = "25f"              # wire estimate, receiver to TDC
 READ      = 0.2e-9             # read guard around the reference fall
 REF_FIRST = 3e-9               # first reference rise
 LUT_BITS  = 8
+DIVIDERS  = (4, 5, 6)          # coarse steps of 417, 333 and 278 ps
+CAL_DONE  = 1 << 3             # status register bits
+CAL_FAIL  = 1 << 4
 BITS_C    = "5f"               # wire estimate, TDC outputs to controller
 
 
@@ -233,6 +239,22 @@ def residues_ps(waves, level):
 
 
 # ----------------------------------------------------------------------------
+# Trim
+# ----------------------------------------------------------------------------
+
+def trimmed_lut(levels, coarse_step_s, folder, n=None):
+    """LUT that the controller's own calibration reads back for these taps."""
+    try:
+        lut, status = calibrated_lut(levels, coarse_step_s, folder, n=n)
+    except (RunError, ValueError) as error:
+        raise tap_times.FineLineError(f"calibration: {error}") from None
+    if status & CAL_FAIL or not status & CAL_DONE:
+        raise tap_times.FineLineError(f"calibration at {coarse_step_s * 1e12:.0f} ps "
+                                      f"ended with status 0x{status:04x}")
+    return lut
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -242,28 +264,48 @@ def main():
     period = 1 / RING_HZ
     netlist_text = Path(corner.netlist).read_text(errors="replace")
 
+    # tap times and trimmed INL at N = 4, 5 and 6
     try:
         levels = tap_times.thresholds(corner, corner.folder)
         span = tap_times.span_ps(levels)
-        lut = tap_times.ideal_lut(levels, period / 6, bits=LUT_BITS)
+        worst = {}
+        for n in DIVIDERS:
+            step = 1 / (n * REF_HZ) / 6
+            lut = trimmed_lut(levels, step, corner.folder / f"trim_n{n}", n)
+            worst[n], _ = tap_times.inl(levels, lut, step, bits=LUT_BITS)
     except tap_times.FineLineError as error:
-        sys.exit(f"fine_line: thresholds: {error}")
+        sys.exit(f"fine_line: {error}")
 
+    for k, value in enumerate(levels):
+        print(f"tap{k}_ps = {value * 1e12:.1f}")
+    print(f"span_ps = {span:.1f}")
+    for n in DIVIDERS:
+        print(f"inl_lsb_n{n} = {worst[n]:.3f}")
+    print(f"inl_lsb = {max(worst.values()):.3f}")
+
+    # A mismatch sample is judged on its INL alone, so it skips the sweep.
+    if corner.seed:
+        print(f"cpu_s = {cpu_s():.1f}")
+        return
+
+    # phase sweep, decoded with the trimmed LUT of its own coarse step
     name = "tdc_sweep"
+    try:
+        lut = trimmed_lut(levels, period / 6, corner.folder / "trim_sweep")
+    except tap_times.FineLineError as error:
+        sys.exit(f"fine_line: {error}")
     run(deck(corner, netlist_text, name), name, corner.folder)
     try:
         waves = load(corner.folder / f"{name}.txt")
         phis, codes, coarse, bad, hold = sweep(waves, level, lut)
-        ideal = RATIO + 1 / STEPS
-        errors = phase_steps(phis, ideal)
+        errors = phase_steps(phis, RATIO + SLIDE)
         lsb = np.max(np.diff(levels)) / period
-        jump, monotonic = jump_and_monotonic(errors, 1 / STEPS,
+        jump, monotonic = jump_and_monotonic(errors, SLIDE,
                                              coarse[1:] != coarse[:-1], lsb)
         residues = residues_ps(waves, level)
     except WaveError as error:
         sys.exit(f"fine_line: sweep: {error}")
 
-    print(f"span_ps = {span:.1f}")
     print(f"phi_jump_max = {jump:.3f}")
     print(f"phi_monotonic = {monotonic}")
     print(f"coarse_step_ps = {period / 6 * 1e12:.1f}")
@@ -272,6 +314,7 @@ def main():
     print(f"hold_errors = {hold}")
     print(f"residue_min_ps = {residues.min():.1f}")
     print(f"residue_max_ps = {residues.max():.1f}")
+    print(f"cpu_s = {cpu_s():.1f}")
 
 
 if __name__ == "__main__":

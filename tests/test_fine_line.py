@@ -199,3 +199,69 @@ def test_residue_is_stop_minus_start():
     waves["v(stop)"] = edges(time, [2.3e-9, 22.4e-9])
     with pytest.raises(WaveError):
         fine_line.residues_ps(waves, 0.6)
+
+
+# ----------------------------------------------------------------------------
+# The bench's own slide
+# ----------------------------------------------------------------------------
+
+def bench_phases(start=0.01, late_boundary=None):
+    """Phi of an ideal TDC read at the bench's reference phases.
+
+    The taps and LUT are scaled to the bench's ring, whose coarse step is
+    about 407 ps. A LATE_BOUNDARY in seconds keeps the old coarse code
+    while the stop edge has moved on.
+    """
+    step = 1 / fine_line.RING_HZ / 6
+    taps = TAPS * step / STEP
+    phis = []
+    for read in range(fine_line.STEPS + 1):
+        x = start + read * (fine_line.RATIO + fine_line.SLIDE)
+        fraction = (x - np.floor(x)) * 6
+        residue = (np.floor(fraction) + 1 - fraction) * step
+        if late_boundary is not None:
+            x = x - late_boundary / (6 * step)
+        c = int(np.floor((x - np.floor(x)) * 6)) % 6
+        rises = int(np.floor(x)) + 1
+        q = (rises + 3 + (1 if c >= 3 else 0)) % 16
+        ones = int(np.sum(taps < residue))
+        phis.append(fine_line.phase(q, c, ones, LUT))
+    return np.array(phis)
+
+
+def test_bench_slide_visits_every_offset_from_a_boundary():
+    offsets = {round((read * fine_line.SLIDE * 72) % 12) for read in range(fine_line.STEPS)}
+    assert offsets == set(range(12))
+
+
+def test_ideal_tdc_at_the_bench_slide_is_monotonic_with_small_jumps():
+    for start in (0.0, 0.004, 0.01, 0.013):
+        errors = fine_line.phase_steps(bench_phases(start), fine_line.RATIO + fine_line.SLIDE)
+        jump, monotonic = fine_line.jump_and_monotonic(errors, fine_line.SLIDE)
+        assert monotonic == 1
+        assert jump < 0.5
+
+
+def test_bench_slide_catches_a_late_coarse_boundary_at_any_start():
+    # the disagreement window is 40 ps, the reads land every 34 ps after a boundary
+    for start in np.arange(0, 1 / 72, 1 / 720):
+        errors = fine_line.phase_steps(bench_phases(start, late_boundary=40e-12),
+                                       fine_line.RATIO + fine_line.SLIDE)
+        jump, _ = fine_line.jump_and_monotonic(errors, fine_line.SLIDE)
+        assert jump > 0.75
+
+
+# ----------------------------------------------------------------------------
+# Trim status
+# ----------------------------------------------------------------------------
+
+def test_trim_refuses_a_failed_or_unfinished_calibration(monkeypatch, tmp_path):
+    lut = [1, 39, 111, 182, 238, 256, 256, 256, 256]
+    monkeypatch.setattr(fine_line, "calibrated_lut",
+                        lambda *args, **kwargs: (lut, fine_line.CAL_DONE))
+    assert fine_line.trimmed_lut(TAPS, STEP, tmp_path) == lut
+    for status in (0, fine_line.CAL_FAIL, fine_line.CAL_FAIL | fine_line.CAL_DONE):
+        monkeypatch.setattr(fine_line, "calibrated_lut",
+                            lambda *args, status=status, **kwargs: (lut, status))
+        with pytest.raises(fine_line.tap_times.FineLineError, match="status"):
+            fine_line.trimmed_lut(TAPS, STEP, tmp_path)

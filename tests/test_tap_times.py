@@ -213,3 +213,69 @@ def test_ideal_lut_rejects_bad_input():
         tap_times.ideal_lut(LEVELS, -278 * PS)
     with pytest.raises(FineLineError):
         tap_times.ideal_lut(LEVELS[::-1], 278 * PS)
+
+
+# ----------------------------------------------------------------------------
+# INL after trim
+# ----------------------------------------------------------------------------
+
+EVEN = np.arange(50, 800, 100) * PS          # taps 100 ps apart from 50 ps
+STEP = 400 * PS
+# bin centres within the 400 ps step: 25, 100, 200, 300 and 375 ps
+CENTRES = np.array([25, 100, 200, 300, 375, 400, 400, 400, 400]) * PS
+
+
+def centred_lut(shift_lsb=None):
+    lut = CENTRES / STEP * 256
+    for code, shift in (shift_lsb or {}).items():
+        lut[code] += shift * 100 * PS / STEP * 256
+    return [int(round(entry)) for entry in lut]
+
+
+def test_lut_at_bin_centres_has_no_inl():
+    worst, errors = tap_times.inl(EVEN, centred_lut(), STEP)
+    assert sorted(errors) == [0, 1, 2, 3, 4]
+    assert worst < 0.01
+
+
+def test_shifted_entry_reads_its_shift_with_sign():
+    worst, errors = tap_times.inl(EVEN, centred_lut({2: 0.5}), STEP)
+    assert worst == pytest.approx(0.5, abs=0.01)
+    assert errors[2] == pytest.approx(0.5, abs=0.01)
+    worst, errors = tap_times.inl(EVEN, centred_lut({2: -0.5}), STEP)
+    assert errors[2] == pytest.approx(-0.5, abs=0.01)
+
+
+def test_halved_lut_is_far_off():
+    lut = [entry // 2 for entry in centred_lut()]
+    worst, errors = tap_times.inl(EVEN, lut, STEP)
+    assert worst == pytest.approx(1.875, abs=0.02)     # code 4, 375 ps read as 187.5
+
+
+def test_worst_is_the_largest_magnitude_in_either_order():
+    worst, _ = tap_times.inl(EVEN, centred_lut({1: -0.3, 3: 0.6}), STEP)
+    assert worst == pytest.approx(0.6, abs=0.01)
+    worst, _ = tap_times.inl(EVEN, centred_lut({1: -0.6, 3: 0.3}), STEP)
+    assert worst == pytest.approx(0.6, abs=0.01)
+
+
+def test_uneven_taps_use_their_own_bins():
+    # LEVELS bins in a 278 ps step: 0-12, 12-95, 95-190, 190-278
+    centres = np.array([6, 53.5, 142.5, 234]) * PS
+    lut = [int(round(c / (278 * PS) * 256)) for c in centres] + [256] * 5
+    worst, errors = tap_times.inl(LEVELS, lut, 278 * PS)
+    assert sorted(errors) == [0, 1, 2, 3]
+    assert worst < 0.02
+    worst, _ = tap_times.inl(LEVELS, lut, 278 * PS / 2)
+    assert worst > 0.3
+
+
+def test_inl_rejects_bad_input():
+    with pytest.raises(FineLineError):
+        tap_times.inl(EVEN, centred_lut()[:8], STEP)
+    with pytest.raises(FineLineError):
+        tap_times.inl(EVEN, centred_lut()[:8] + [np.nan], STEP)
+    with pytest.raises(FineLineError):
+        tap_times.inl(EVEN[::-1], centred_lut(), STEP)
+    with pytest.raises(FineLineError):
+        tap_times.inl(EVEN, centred_lut(), 0.0)

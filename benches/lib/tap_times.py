@@ -310,3 +310,39 @@ def ideal_lut(levels, coarse_step_s, bits=8):
                               0.5 * (levels[:-1] + levels[1:]),
                               [levels[-1] + 0.5 * spacing]))
     return [int(round(value)) for value in middles / coarse_step_s * 2 ** bits]
+
+
+# ----------------------------------------------------------------------------
+# Integral nonlinearity after trim
+# ----------------------------------------------------------------------------
+
+def code_of(levels, residues):
+    """Thermometer code, the number of taps below each residue."""
+    levels = np.asarray(levels, dtype=float)
+    return np.sum(np.asarray(residues, dtype=float)[:, None] > levels[None, :], axis=1)
+
+
+def inl(levels, lut, coarse_step_s, bits=8, intervals=1000):
+    """INL of every code hit within one coarse step, in LSB, and the worst.
+
+    INTERVALS residues evenly spread over the coarse step, each in the
+    middle of its own slot, are coded by the tap times. A code's INL is its
+    LUT entry less the mean residue that reads it, over the mean tap spacing.
+    Returns the worst magnitude and a dict of code to INL.
+    """
+    levels = np.asarray(levels, dtype=float)
+    span_ps(levels)
+    lut = np.asarray(lut, dtype=float)
+    if lut.shape != (TAPS + 1,) or not np.all(np.isfinite(lut)):
+        raise FineLineError("the LUT needs nine entries")
+    if not coarse_step_s > 0 or intervals < 2:
+        raise FineLineError("coarse step and interval count must be positive")
+    residues = (np.arange(intervals) + 0.5) / intervals * coarse_step_s
+    codes = code_of(levels, residues)
+    lsb = (levels[-1] - levels[0]) / (TAPS - 1)
+    errors = {}
+    for code in np.unique(codes):
+        centre = residues[codes == code].mean()
+        errors[int(code)] = (lut[code] / 2 ** bits * coarse_step_s - centre) / lsb
+    worst = max(abs(value) for value in errors.values())
+    return worst, errors
