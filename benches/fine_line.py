@@ -20,7 +20,7 @@ REF_HZ    = 100e6
 RATIO     = 4                  # whole ring cycles per reference cycle
 SLIDE     = 7 / 72             # ring cycles the reference slides a read
 STEPS     = 12                 # steps between reads, over 1.17 ring cycles
-SETTLE    = 1                  # reference cycles before the first read
+SETTLE    = 0                  # reference edges not read
 RING_HZ   = (RATIO + SLIDE) * REF_HZ
 EDGE      = 60e-12             # source edges, before the kit inverters
 NODE_C    = "40f"              # ring node capacitance besides the TDC
@@ -96,8 +96,8 @@ Cldiv   div16  0  {BITS_C}
 .option method=trap
 
 * The operating point does not converge with every latch of the three blocks
-* in one deck, so the run starts from zero volts and the first SETTLE
-* reference cycles are not read.
+* in one deck, so the run starts from zero volts. The ring starts at 1 ns and
+* the first reference edge at 3 ns, by which time the latches have settled.
 .control
 set num_threads=1
 set wr_singlescale
@@ -264,27 +264,32 @@ def main():
     period = 1 / RING_HZ
     netlist_text = Path(corner.netlist).read_text(errors="replace")
 
-    # tap times and trimmed INL at N = 4, 5 and 6
+    # A mismatch sample is judged on its INL alone, so it measures every tap
+    # to full resolution and skips the sweep. A corner run needs the taps
+    # only for the span and to decode the sweep.
+    sample = bool(corner.seed)
     try:
-        levels = tap_times.thresholds(corner, corner.folder)
+        levels = tap_times.thresholds(corner, corner.folder, rough=not sample)
         span = tap_times.span_ps(levels)
-        worst = {}
-        for n in DIVIDERS:
-            step = 1 / (n * REF_HZ) / 6
-            lut = trimmed_lut(levels, step, corner.folder / f"trim_n{n}", n)
-            worst[n], _ = tap_times.inl(levels, lut, step, bits=LUT_BITS)
     except tap_times.FineLineError as error:
         sys.exit(f"fine_line: {error}")
-
     for k, value in enumerate(levels):
         print(f"tap{k}_ps = {value * 1e12:.1f}")
     print(f"span_ps = {span:.1f}")
-    for n in DIVIDERS:
-        print(f"inl_lsb_n{n} = {worst[n]:.3f}")
-    print(f"inl_lsb = {max(worst.values()):.3f}")
 
-    # A mismatch sample is judged on its INL alone, so it skips the sweep.
-    if corner.seed:
+    # trimmed INL at N = 4, 5 and 6
+    if sample:
+        worst = {}
+        try:
+            for n in DIVIDERS:
+                step = 1 / (n * REF_HZ) / 6
+                lut = trimmed_lut(levels, step, corner.folder / f"trim_n{n}", n)
+                worst[n], _ = tap_times.inl(levels, lut, step, bits=LUT_BITS)
+        except tap_times.FineLineError as error:
+            sys.exit(f"fine_line: {error}")
+        for n in DIVIDERS:
+            print(f"inl_lsb_n{n} = {worst[n]:.3f}")
+        print(f"inl_lsb = {max(worst.values()):.3f}")
         print(f"cpu_s = {cpu_s():.1f}")
         return
 

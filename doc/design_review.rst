@@ -184,3 +184,34 @@ the design now does about it.
        count + (coarse + 1 - LUT(fine))/6.
      - The decoder's Icarus bench and the fine_line bench, which checks
        that the decoded phase rises steadily over a whole ring cycle.
+
+4. Review of the first loop
+===========================
+
+The first loop and the changed plan were read again for faults between the
+parts. The row below is the fine line's part of the finding on CI time, with
+what the bench now does and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1 (fine line)
+     - The fine_line bench took 16 to 22 CPU-minutes for each of its eleven
+       runs (three corners and eight mismatch samples at ss), about 209 of
+       CI's 390 CPU-minutes. It stepped the reference over a whole ring
+       cycle in 48 reference cycles of the whole TDC, and the samples
+       printed no INL.
+     - High
+     - The reference slides 7/72 of a ring cycle at each of 13 reads in
+       one transient, so the reads fall at twelve offsets 34 ps apart from
+       the coarse boundaries. A corner run finds the inner taps to 12 ps
+       only. A mismatch sample measures its tap times on the line alone,
+       runs the controller's own calibration on them through the model's
+       harness at N = 4, 5 and 6, and skips the sweep.
+     - cpu_s of the fine_line bench at every corner and sample.

@@ -21,8 +21,9 @@ EDGE       = 30e-12     # source rise and fall time
 LOWEST     = -100e-12   # residue range searched
 HIGHEST    = 2.0e-9
 BISECTIONS = 12         # per tap, 2.1 ns down to 0.5 ps
-RESOLUTION = 1e-12      # a tap's search ends at this bracket
-READ_AFTER = 1.2e-9     # outputs read this long after the later input
+RESOLUTION = 2e-12      # a tap's search ends at this bracket
+ROUGH      = 12e-12     # bracket of the inner taps where only the span counts
+READ_AFTER = 1.0e-9     # latches settle 0.86 ns after the later input at ss
 MAX_STEP   = 20e-12     # within 1.6 ps of 5 ps steps, at a third of the time
 NOISE      = 2e-12      # order reversals this small are numerical
 PERIOD     = 10e-9      # reference period of the hold check
@@ -99,8 +100,13 @@ def _hold_lines():
     return lines
 
 
-def _deck(corner, netlist_text):
-    """The thresholds deck: one ngspice process, a bisection for each tap."""
+def _deck(corner, netlist_text, rough=False):
+    """The thresholds deck: one ngspice process, a bisection for each tap.
+
+    With ROUGH, taps 1 to 6 stop at a wider bracket, since the span needs
+    only the first and the last tap to full resolution.
+    """
+    inner = ROUGH if rough else RESOLUTION
     vdd = corner.vdd
     loads = "\n".join(f"Xload{k}  load{k}  t{k}  vdd  vss  sg13g2_inv_1"
                       for k in range(TAPS))
@@ -150,11 +156,14 @@ let maxstep = {MAX_STEP}
 
 let lo = vector(8) * 0 + {LOWEST}
 let hi = vector(8) * 0 + {HIGHEST}
+let res = vector(8) * 0 + {inner}
+let res[0] = {RESOLUTION}
+let res[7] = {RESOLUTION}
 let k = 0
 while k lt 8
   let i = 0
   while i lt {BISECTIONS}
-    if hi[k] - lo[k] lt {RESOLUTION}
+    if hi[k] - lo[k] lt res[k]
       break
     end
     let r = (lo[k] + hi[k]) / 2
@@ -275,11 +284,14 @@ def check_hold(log_text):
 # Public helpers
 # ----------------------------------------------------------------------------
 
-def thresholds(corner, folder, name="fine_line_thresholds"):
-    """Residues in seconds at which t0 to t7 flip, from one ngspice run."""
+def thresholds(corner, folder, name="fine_line_thresholds", rough=False):
+    """Residues in seconds at which t0 to t7 flip, from one ngspice run.
+
+    With ROUGH, taps 1 to 6 are known to ROUGH only.
+    """
     folder = Path(folder)
     netlist_text = Path(corner.netlist).read_text(errors="replace")
-    log = run(_deck(corner, netlist_text), name, folder)
+    log = run(_deck(corner, netlist_text, rough), name, folder)
     residues, codes = parse_runs(log)
     levels = thresholds_from_runs(residues, codes)
     check_hold(log)
