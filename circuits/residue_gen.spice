@@ -74,16 +74,24 @@ XNsk  stop_n  stop   vss    vss  sg13_lv_nmos w=0.15u l=0.5u   $ weak keeper
 * Start
 * ----------------------------------------------------------------------------
 * The same node with the delayed reference in one stack and the other five
-* stacks idle, so start leaves exactly as a stop edge would.
+* stacks idle, so start leaves exactly as a stop edge would. Of the five
+* stacks that stop does not select, three have their level high, so their
+* middle nodes load stop_n. Three idle stacks here have their upper gate on
+* to load start_n alike.
 
 XPtr  start_n rst    vdd    vdd  sg13_lv_pmos w=0.4u  l=0.13u  $ reset, as stop
 XNu0  start_n refd   u0     vss  sg13_lv_nmos w=0.6u  l=0.13u  $ edge stack
 XNv0  u0      vdd    vss    vss  sg13_lv_nmos w=0.6u  l=0.13u  $ select, always on
-XNu1  start_n vss    vss    vss  sg13_lv_nmos w=0.6u  l=0.13u  $ idle stack
-XNu2  start_n vss    vss    vss  sg13_lv_nmos w=0.6u  l=0.13u  $ idle stack
-XNu3  start_n vss    vss    vss  sg13_lv_nmos w=0.6u  l=0.13u  $ idle stack
-XNu4  start_n vss    vss    vss  sg13_lv_nmos w=0.6u  l=0.13u  $ idle stack
-XNu5  start_n vss    vss    vss  sg13_lv_nmos w=0.6u  l=0.13u  $ idle stack
+XNu1  start_n vdd    u1     vss  sg13_lv_nmos w=0.6u  l=0.13u  $ idle stack, level high
+XNu2  start_n vdd    u2     vss  sg13_lv_nmos w=0.6u  l=0.13u  $ idle stack, level high
+XNu3  start_n vdd    u3     vss  sg13_lv_nmos w=0.6u  l=0.13u  $ idle stack, level high
+XNu4  start_n vss    u4     vss  sg13_lv_nmos w=0.6u  l=0.13u  $ idle stack, level low
+XNu5  start_n vss    u5     vss  sg13_lv_nmos w=0.6u  l=0.13u  $ idle stack, level low
+XNv1  u1      vss    vss    vss  sg13_lv_nmos w=0.6u  l=0.13u  $ idle select, off
+XNv2  u2      vss    vss    vss  sg13_lv_nmos w=0.6u  l=0.13u  $ idle select, off
+XNv3  u3      vss    vss    vss  sg13_lv_nmos w=0.6u  l=0.13u  $ idle select, off
+XNv4  u4      vss    vss    vss  sg13_lv_nmos w=0.6u  l=0.13u  $ idle select, off
+XNv5  u5      vss    vss    vss  sg13_lv_nmos w=0.6u  l=0.13u  $ idle select, off
 XPto  start   start_n vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u  $ fine line input and wire
 XNto  start   start_n vss   vss  sg13_lv_nmos w=1.0u  l=0.13u  $ fine line input and wire
 XPtk  start_n start  vdd    vdd  sg13_lv_pmos w=0.15u l=0.5u   $ weak keeper

@@ -186,6 +186,16 @@ In the threshold search, the ngspice line `let b = v(t0) > vmid` wrote a
 file named vmid instead of comparing, and the result was right only by
 rounding. The search uses gt and lt throughout.
 
+5.6 Tap search in one long transient
+------------------------------------
+
+A tap search with all its measurements in one transient, one every 10 ns,
+took 146 s of CPU at tt against about 65 s for one short transient a
+measurement, because the idle time between measurements runs at the 20 ps
+step limit. With a 100 ps limit it took 95 s, but taps moved by up to 10 ps.
+The search keeps one short transient a measurement, each from its own
+operating point.
+
 6. Coarse TDC, residue generator and counter
 ============================================
 
@@ -246,6 +256,27 @@ the two sides of a boundary round through different taps. A fall of up to
 one fine code is now allowed across a coarse boundary only. Any fall within
 a coarse step still fails, which is the check that the fine term is
 subtracted.
+
+6.8 Phase sweep over its CPU share
+----------------------------------
+
+Stepping the reference over a whole ring cycle in 48 reference cycles of the
+whole TDC took 808 s of CPU at tt, and 16 to 22 minutes a run in CI, against
+5 minutes a corner. The reference now slides 7/72 of a ring cycle at each of
+13 reads of one transient, from the first reference edge, so the reads fall
+at twelve offsets 34 ps apart from the coarse boundaries. The bench takes 228
+to 233 s at ss and ff.
+
+6.9 Start edge faster than stop
+-------------------------------
+
+At tt the start edge out of residue_gen rose in 43.6 ps (20 to 80%) against
+57.2 ps for stop, so in the loop the taps decided up to about 10 ps away from
+the thresholds measured on the line alone. Three of the five stacks that
+stop does not select have their level high, so their middle nodes load
+stop_n, while the idle devices on start_n were single transistors. start_n
+now carries five idle stacks, three with the upper gate on, and start rises
+in 55.1 ps against 57.2 ps for stop.
 
 7. Closed loop
 ==============
