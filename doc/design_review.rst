@@ -210,7 +210,7 @@ what the bench now does and the run that covers it.
      - High
      - The reference slides 7/72 of a ring cycle at each of 13 reads in
        one transient, so the reads fall at twelve offsets 34 ps apart from
-       the coarse boundaries. A corner run finds the inner taps to 12 ps
+       the coarse boundaries. A corner run finds the inner taps to 30 ps
        only. A mismatch sample measures its tap times on the line alone,
        runs the controller's own calibration on them through the model's
        harness at N = 4, 5 and 6, and skips the sweep.

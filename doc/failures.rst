@@ -196,6 +196,15 @@ step limit. With a 100 ps limit it took 95 s, but taps moved by up to 10 ps.
 The search keeps one short transient a measurement, each from its own
 operating point.
 
+5.7 Tap outputs read before the latch wrote them
+------------------------------------------------
+
+To save CPU time the tap search read the outputs 1.0 ns after the later
+input, against 0.86 ns of latch delay at ss. Two of the eight mismatch
+samples at ss then read code 00100000 near tap 0's threshold, because their
+latches wrote up to 1.1 ns after stop and every output starts high from
+the operating point. The search reads 1.4 ns after the later input.
+
 6. Coarse TDC, residue generator and counter
 ============================================
 
