@@ -273,8 +273,9 @@ Stepping the reference over a whole ring cycle in 48 reference cycles of the
 whole TDC took 808 s of CPU at tt, and 16 to 22 minutes a run in CI, against
 5 minutes a corner. The reference now slides 7/72 of a ring cycle at each of
 13 reads of one transient, from the first reference edge, so the reads fall
-at twelve offsets 34 ps apart from the coarse boundaries. The bench takes 228
-to 233 s at ss and ff.
+at twelve offsets 34 ps apart from the coarse boundaries. A corner run now
+takes 235 to 257 s, and a mismatch sample, which skips the sweep, 107 to
+127 s.
 
 6.9 Start edge faster than stop
 -------------------------------
