@@ -307,3 +307,78 @@ converge, and gmin and source stepping both fail, so the loop bench stops
 before its transient. A run outside sign-off that starts from zero volts
 (uic) locked at ff with the flag held. That start is not yet in the bench,
 because it has not been run at tt and ss, and the row stays open.
+
+8. Controller
+=============
+
+8.1 Loss flag with two asynchronous controls
+--------------------------------------------
+
+The first reference-loss flag had an asynchronous reset and an asynchronous
+set from the watchdog on the same flip-flops. It simulated correctly in
+Icarus, but Yosys with read_slang refused to elaborate it, so the
+controller could not be synthesised. The loss is now the flip-flops' only
+asynchronous control, reset reaches ref_lost through a gate, and the
+flip-flops settle to zero on the reference edges in reset. The reset test
+still reads no unknown output.
+
+8.2 Band step extrapolated across the band
+------------------------------------------
+
+The first band step measurement took the slope of band B between fine codes
+16 and 48 and divided the change of M from band B to B + 1 at code 16 by it.
+On the model's plant at tt the tuning curves of a capacitor bank made that
+read 53.2 LSB where the step that tracking needs is 49.6. In the logic
+bench's temperature ramp the first tracking step then landed 3.6 LSB off,
+the four-cycle rule froze for 64 cycles and the lock flag fell for 106
+cycles. The step is now measured at the upper band's code 8 against the
+lower band's codes 48 and 63, where tracking lands, and reads 49.3 LSB. The
+same ramp then holds lock through two band steps.
+
+8.3 Decoder in half a cycle
+---------------------------
+
+To shorten the pipeline from four edges to three, the decoder was first fed
+from the falling-edge capture, leaving it the half cycle to the next rising
+edge. A trial synthesis with Yosys and ABC on the slow Liberty, with
+OpenROAD's repair and no wire loads, put that path 1.35 ns over its 5 ns.
+The codes are copied on the rising edge again, as in the first cut, and L
+is 4. The same trial found the filter's multipliers 0.11 ns from their limit
+behind a chain of three adders in the frequency detector, so the detector
+now registers N plus the older phase, with and without the wrap, and the
+worst slack became 1.10 ns.
+
+8.4 Errors of the old codes after calibration
+---------------------------------------------
+
+In the first whole-controller bench at N = 6, acquisition after calibration
+integrated four errors left in the pipeline from the band step settings,
+where the ring ran 10% fast. The code fell by 7 LSB, and those errors and
+the recovery cancelled in the 16-cycle sum, so lock was flagged with the ring
+1.6% slow. The four-cycle rule then froze the loop for 64 cycles. Acquisition
+now neither integrates nor counts towards lock for L cycles after a load by
+band search, gain measurement or calibration.
+
+9. Loop model
+=============
+
+9.1 Closed form with the first cut's pipeline
+---------------------------------------------
+
+The closed form first carried the first cut's pipeline of four edges. When
+the controller moved its decoder to the falling-edge capture and the
+pipeline to three edges, the model's step-response test failed, because a
+delay of three fitted the controller's step response best. The closed form
+took L = 3 until the decoder went back to a whole cycle (section 8.3), and
+now takes L = 4 again. The test keeps the two in step.
+
+9.2 Code activity read through a freeze
+---------------------------------------
+
+The first code-dither record started 48 cycles after the lock flag rose.
+At ss with N = 6 the loop came back from calibration with a kick of 9 LSB,
+the four-cycle rule froze with the lock flag held, and the record took in
+the freeze and the reacquisition, a spread of 4 LSB and 8.8 ps rms. The
+record now starts after 48 cycles in a row with lock up and no freeze, and
+reads 1 LSB and 4.3 ps rms in the same case. The kick itself came from the
+controller (section 8.4).
