@@ -18,8 +18,8 @@ from model.runner import RunError  # noqa: E402
 
 REF_HZ    = 100e6
 RATIO     = 4                  # whole ring cycles per reference cycle
-SLIDE     = 7 / 72             # ring cycles the reference slides a read
-STEPS     = 12                 # steps between reads, over 1.17 ring cycles
+SLIDE     = 7 / 60             # ring cycles the reference slides a read
+STEPS     = 10                 # steps between reads, over 1.17 ring cycles
 SETTLE    = 0                  # reference edges not read
 RING_HZ   = (RATIO + SLIDE) * REF_HZ
 EDGE      = 60e-12             # source edges, before the kit inverters

@@ -207,8 +207,8 @@ parts. Each row gives what the design now does and the run that covers it.
        cycle in 48 reference cycles of the whole TDC, and the samples
        printed no INL.
      - High
-     - The reference slides 7/72 of a ring cycle at each of 13 reads in
-       one transient, so the reads fall at twelve offsets 34 ps apart from
+     - The reference slides 7/60 of a ring cycle at each of 11 reads in
+       one transient, so the reads fall at ten offsets 40.5 ps apart from
        the coarse boundaries. A corner run finds the inner taps to 30 ps
        only. A mismatch sample measures its tap times on the line alone,
        runs the controller's own calibration on them through the model's

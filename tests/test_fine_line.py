@@ -209,7 +209,7 @@ def bench_phases(start=0.01, late_boundary=None):
     """Phi of an ideal TDC read at the bench's reference phases.
 
     The taps and LUT are scaled to the bench's ring, whose coarse step is
-    about 407 ps. A LATE_BOUNDARY in seconds keeps the old coarse code
+    about 405 ps. A LATE_BOUNDARY in seconds keeps the old coarse code
     while the stop edge has moved on.
     """
     step = 1 / fine_line.RING_HZ / 6
@@ -230,8 +230,8 @@ def bench_phases(start=0.01, late_boundary=None):
 
 
 def test_bench_slide_visits_every_offset_from_a_boundary():
-    offsets = {round((read * fine_line.SLIDE * 72) % 12) for read in range(fine_line.STEPS)}
-    assert offsets == set(range(12))
+    offsets = {round((read * fine_line.SLIDE * 60) % 10) for read in range(fine_line.STEPS)}
+    assert offsets == set(range(10))
 
 
 def test_ideal_tdc_at_the_bench_slide_is_monotonic_with_small_jumps():
@@ -243,8 +243,8 @@ def test_ideal_tdc_at_the_bench_slide_is_monotonic_with_small_jumps():
 
 
 def test_bench_slide_catches_a_late_coarse_boundary_at_any_start():
-    # the disagreement window is 40 ps, the reads land every 34 ps after a boundary
-    for start in np.arange(0, 1 / 72, 1 / 720):
+    # the disagreement window is 40 ps, the reads land every 40.5 ps after a boundary
+    for start in np.arange(0, 1 / 60, 1 / 600):
         errors = fine_line.phase_steps(bench_phases(start, late_boundary=40e-12),
                                        fine_line.RATIO + fine_line.SLIDE)
         jump, _ = fine_line.jump_and_monotonic(errors, fine_line.SLIDE)
