@@ -20,7 +20,7 @@ REF_HZ    = 100e6
 RATIO     = 4                  # whole ring cycles per reference cycle
 SLIDE     = 7 / 60             # ring cycles the reference slides a read
 STEPS     = 10                 # steps between reads, over 1.17 ring cycles
-SETTLE    = 0                  # reference edges not read
+SETTLE    = 1                  # reference edges not read
 RING_HZ   = (RATIO + SLIDE) * REF_HZ
 EDGE      = 60e-12             # source edges, before the kit inverters
 NODE_C    = "40f"              # ring node capacitance besides the TDC
@@ -96,8 +96,9 @@ Cldiv   div16  0  {BITS_C}
 .option method=trap
 
 * The operating point does not converge with every latch of the three blocks
-* in one deck, so the run starts from zero volts. The ring starts at 1 ns and
-* the first reference edge at 3 ns, by which time the latches have settled.
+* in one deck, so the run starts from zero volts and the first SETTLE
+* reference edges are not read, because the counter's dynamic stages can
+* still hold their start-up state at the first one.
 .control
 set num_threads=1
 set wr_singlescale

@@ -289,6 +289,15 @@ stop_n, while the idle devices on start_n were single transistors. start_n
 now carries five idle stacks, three with the upper gate on, and start rises
 in 55.1 ps against 57.2 ps for stop.
 
+6.10 Counter read at the first reference edge
+---------------------------------------------
+
+To save a reference cycle, the phase sweep read the first reference edge
+after its start from zero volts. At tt and ss the reads held, but at ff with
+the 7/60 slide the first captured count was 8 cycles off, and the first
+phase step read 47.9 coarse steps, because the counter's dynamic stages had
+not left their start-up state. The first reference edge is not read again.
+
 7. Closed loop
 ==============
 
