@@ -274,9 +274,9 @@ whole TDC took 808 s of CPU at tt, and 16 to 22 minutes a run in CI, against
 5 minutes a corner. With 13 reads, the reference sliding 7/72 of a ring
 cycle at each, a corner run still took 235 to 268 s on a loaded machine. The
 reference now slides 7/60 of a ring cycle at each of 11 reads of one
-transient, from the first reference edge, so the reads fall at ten offsets
-40.5 ps apart from the coarse boundaries. A mismatch sample, which skips the
-sweep, takes 108 to 128 s.
+transient, after one reference edge that is not read, so the reads fall at
+ten offsets 40.5 ps apart from the coarse boundaries. A corner run takes 175
+to 207 s, and a mismatch sample, which skips the sweep, 108 to 128 s.
 
 6.9 Start edge faster than stop
 -------------------------------
