@@ -202,6 +202,20 @@ design now does and the run that covers each.
      - Severity
      - Fix
      - Covered by
+   * - L1 (fine line)
+     - The fine_line bench took 16 to 22 CPU-minutes for each of its eleven
+       runs (three corners and eight mismatch samples at ss), about 209 of
+       CI's 390 CPU-minutes. It stepped the reference over a whole ring
+       cycle in 48 reference cycles of the whole TDC, and the samples
+       printed no INL.
+     - High
+     - The reference slides 7/60 of a ring cycle at each of 11 reads in
+       one transient, so the reads fall at ten offsets 40.5 ps apart from
+       the coarse boundaries. A corner run finds the inner taps to 30 ps
+       only. A mismatch sample measures its tap times on the line alone,
+       runs the controller's own calibration on them through the model's
+       harness at N = 4, 5 and 6, and skips the sweep.
+     - cpu_s of the fine_line bench at every corner and sample.
    * - L4
      - The DCO carried 5 fF a node for the TDC, counter and residue inputs,
        so the ring in the analog top ran 1.1% (tt) to 3% (ss) slower than

@@ -200,6 +200,25 @@ In the threshold search, the ngspice line `let b = v(t0) > vmid` wrote a
 file named vmid instead of comparing, and the result was right only by
 rounding. The search uses gt and lt throughout.
 
+5.6 Tap search in one long transient
+------------------------------------
+
+A tap search with all its measurements in one transient, one every 10 ns,
+took 146 s of CPU at tt against about 65 s for one short transient a
+measurement, because the idle time between measurements runs at the 20 ps
+step limit. With a 100 ps limit it took 95 s, but taps moved by up to 10 ps.
+The search keeps one short transient a measurement, each from its own
+operating point.
+
+5.7 Tap outputs read before the latch wrote them
+------------------------------------------------
+
+To save CPU time the tap search read the outputs 1.0 ns after the later
+input, against 0.86 ns of latch delay at ss. Two of the eight mismatch
+samples at ss then read code 00100000 near tap 0's threshold, because their
+latches wrote up to 1.1 ns after stop and every output starts high from
+the operating point. The search reads 1.4 ns after the later input.
+
 6. Coarse TDC, residue generator and counter
 ============================================
 
@@ -260,6 +279,38 @@ the two sides of a boundary round through different taps. A fall of up to
 one fine code is now allowed across a coarse boundary only. Any fall within
 a coarse step still fails, which is the check that the fine term is
 subtracted.
+
+6.8 Phase sweep over its CPU share
+----------------------------------
+
+Stepping the reference over a whole ring cycle in 48 reference cycles of the
+whole TDC took 808 s of CPU at tt, and 16 to 22 minutes a run in CI, against
+5 minutes a corner. With 13 reads, the reference sliding 7/72 of a ring
+cycle at each, a corner run still took 235 to 268 s on a loaded machine. The
+reference now slides 7/60 of a ring cycle at each of 11 reads of one
+transient, after one reference edge that is not read, so the reads fall at
+ten offsets 40.5 ps apart from the coarse boundaries. A corner run takes 175
+to 207 s, and a mismatch sample, which skips the sweep, 108 to 128 s.
+
+6.9 Start edge faster than stop
+-------------------------------
+
+At tt the start edge out of residue_gen rose in 43.6 ps (20 to 80%) against
+57.2 ps for stop, so in the loop the taps decided up to about 10 ps away from
+the thresholds measured on the line alone. Three of the five stacks that
+stop does not select have their level high, so their middle nodes load
+stop_n, while the idle devices on start_n were single transistors. start_n
+now carries five idle stacks, three with the upper gate on, and start rises
+in 55.1 ps against 57.2 ps for stop.
+
+6.10 Counter read at the first reference edge
+---------------------------------------------
+
+To save a reference cycle, the phase sweep read the first reference edge
+after its start from zero volts. At tt and ss the reads held, but at ff with
+the 7/60 slide the first captured count was 8 cycles off, and the first
+phase step read 47.9 coarse steps, because the counter's dynamic stages had
+not left their start-up state. The first reference edge is not read again.
 
 7. Closed loop
 ==============
