@@ -215,23 +215,31 @@ middle code.
 --------------------
 
 The fine code is held at 16 and then at 48 in the searched band, and the
-errors of eight cycles are summed at each. Their difference D, in 1/1536
-cycle, is the change of M for 32 LSB over eight cycles. The gains follow
-from D by a division, as in the following table.
+errors of eight cycles are summed at each (S16 and S48, in 1/1536 cycle).
+A = 8 N 1536 - S16 and B = 8 N 1536 - S48 are the sums of M over the same
+cycles, and D = B - A is the change of M for 32 LSB over eight cycles. The
+ring's period is close to linear in the fine code, so its frequency gain
+grows with the square of the frequency, and at the lock point, where M = N,
+it is the secant gain times N^2 / (M16 M48). The gains are set for that
+point, as in the following table.
 
 =============== ============================================= =================
 Quantity        Value                                         Unit
 =============== ============================================= =================
-Kdco Tref       D / 393216                                    cycle per LSB
-kdco register   D / 96                                        1/4096 cycle/LSB
-ki register     floor(822696 / D), clamped to 1 to 1023       3/128 LSB/cycle
+Kdco Tref       D / 393216, the secant from 16 to 48          cycle per LSB
+kdco register   D / 96, the same secant                       1/4096 cycle/LSB
+U               floor(A B / 2^20)
+ki register     floor(5713 U / (N^2 D)), clamped to 1 to 1023 3/128 LSB/cycle
 kp register     floor((ki + 1) / 2)                           3/128 LSB/cycle
 =============== ============================================= =================
 
-The constant 822696 is 0.049036 times 2^24, so Ki runs from about 1.9 LSB
-per cycle (Kdco Tref 0.026) to 8.2 (0.006). With gain_override set the
-measurement still fills kdco but leaves the written gains. A D that is not
-positive leaves the gains as they were.
+The constant 5713 is 0.049036 times 2^24 over 144, so Kdco Tref Ki at the
+lock point is 0.049036 and the bandwidth 1 MHz. Ki runs from about 1.9 LSB
+per cycle (Kdco Tref 0.026) to 8.2 (0.006). On the model's plants at tt, ss
+and ff, taking the gain at the locked code, this puts the bandwidth at 0.97
+to 1.01 MHz for N = 4 to 6, where the secant alone gave 0.81 to 1.29 MHz.
+With gain_override set the measurement still fills kdco but leaves the
+written gains. A D that is not positive leaves the gains as they were.
 
 5.4 Calibration
 ---------------
@@ -371,9 +379,10 @@ loop        the whole controller from its reset registers around  112
 =========== ===================================================== ==========
 
 In the loop bench, whose ring covers 0.28 to 1.09 GHz in eight bands of 18%
-with a fine step of 0.35%, the controller reaches lock 113 reference cycles
-after enable at N = 5, and the calibrated LUT entries lie within 3/256 of a
-coarse step of the middles of the plant's bins.
+with a period linear in the fine code, the controller reaches lock 105
+reference cycles after enable at N = 5, sets ki within 1% of the value for
+1 MHz at the lock point, and calibrates LUT entries within 3/256 of a coarse
+step of the middles of the plant's bins.
 
 7. Verification
 ===============

@@ -237,9 +237,9 @@ and the run that covers each.
      - The pipeline's delay is missing from the loop gain, so the first
        cut's Ki gives 1.48 MHz.
      - Medium
-     - Ki is floor(822696 / D) from the measured D, which gives 1 MHz on
-       the open loop with z^-(L+1), L = 4 and Kp = Ki / 2. L stays 4,
-       because a decoder in the half cycle after the falling edge (L = 3)
+     - Ki is set from the measured gain, taken at the lock point, for
+       1 MHz on the open loop with z^-(L+1), L = 4 and Kp = Ki / 2. L stays
+       4, because a decoder in the half cycle after the falling edge (L = 3)
        missed the slow corner by 1.35 ns in a trial synthesis.
      - loop_tb checks ki against the plant's own gain within 4%. The
        bandwidth itself is the model's figure.

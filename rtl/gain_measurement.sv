@@ -2,21 +2,29 @@
 // gain_measurement.sv   oscillator gain and loop gains after band search
 // ----------------------------------------------------------------------------
 // The fine code is held at 16 and then at 48 in the searched band, and the
-// errors of eight whole cycles are summed at each. Their difference D is the
-// change of M for 32 LSB over eight cycles in 1/1536 cycle, so
+// errors of eight whole cycles are summed at each (S16 and S48, in 1/1536
+// cycle). A = 8 N 1536 - S16 and B = 8 N 1536 - S48 are the sums of M over
+// the same cycles, and D = B - A is the change of M for 32 LSB over eight
+// cycles, so the secant gain is
 //
-//     Kdco Tref = D / (1536 * 8 * 32) cycles per LSB
+//     Kdco Tref = D / 393216 cycles per LSB
 //     kdco      = D / 96 in 1/4096 cycle per LSB
+//
+// The ring's period is close to linear in the fine code, so its frequency
+// gain grows with the square of the frequency, and at the lock point, where
+// M = N, the gain is the secant's times N^2 / (M16 M48). Left out, that
+// factor moves the bandwidth by up to 20% across a band.
 //
 // The loop is Kdco Tref z^-(L+1) (Kp + Ki / (1 - z^-1)) with L = 4 and
 // Kp = Ki / 2. Its closed-loop bandwidth is 1 MHz at Kdco Tref Ki = 0.049036,
 // so in the gain registers' unit of 3/128 LSB per cycle of error
 //
-//     ki = floor(822696 / D), clamped to 1 to 1023
-//     kp = (ki + 1) / 2, rounded down
+//     U  = floor(A B / 2^20)
+//     ki = floor(5713 U / (N^2 D)), clamped to 1 to 1023
+//     kp = floor((ki + 1) / 2)
 //
-// where 822696 is 0.049036 * 2^24. A D that is not positive leaves the gains
-// as they were.
+// where 5713 is 0.049036 * 2^24 / 144. A D that is not positive leaves the
+// gains as they were.
 
 `timescale 1ns / 1ps
 
@@ -27,6 +35,7 @@ module gain_measurement #(
     input  logic               rst_n,
     input  logic               start,
     input  logic               active,
+    input  logic [2:0]         n_div,
     input  logic signed [15:0] error_next,
     output logic               load,
     output logic [5:0]         load_fine,
@@ -38,16 +47,19 @@ module gain_measurement #(
 );
 
     localparam int SAMPLES   = 8;
-    localparam int NUMERATOR = 822696;
+    localparam int CYCLE     = 1536;
+    localparam int SCALE_KI  = 5713;
     localparam int LOW_CODE  = 16;
     localparam int HIGH_CODE = 48;
 
     typedef enum logic [2:0] {
-        LOW    = 3'd0,
-        HIGH   = 3'd1,
-        SCALE  = 3'd2,
-        DIVIDE = 3'd3,
-        FINISH = 3'd4
+        LOW     = 3'd0,
+        HIGH    = 3'd1,
+        SCALE   = 3'd2,
+        PRODUCT = 3'd3,
+        PREPARE = 3'd4,
+        DIVIDE  = 3'd5,
+        FINISH  = 3'd6
     } phase_t;
 
     phase_t             phase;
@@ -56,16 +68,14 @@ module gain_measurement #(
     logic signed [18:0] sum;
     logic signed [18:0] sum_low;
     logic signed [18:0] sum_high;
-    logic signed [19:0] difference;
     logic               sample;
     logic               last;
     logic signed [18:0] total;
 
-    assign sample     = active && (phase == LOW || phase == HIGH)
-                     && dwell >= 3'(LATENCY);
-    assign last       = sample && taken == 4'(SAMPLES - 1);
-    assign total      = sum + 19'(error_next);
-    assign difference = 20'(sum_low) - 20'(sum_high);
+    assign sample = active && (phase == LOW || phase == HIGH)
+                 && dwell >= 3'(LATENCY);
+    assign last   = sample && taken == 4'(SAMPLES - 1);
+    assign total  = sum + 19'(error_next);
 
     // ------------------------------------------------------------------------
     // Code requests
@@ -75,23 +85,45 @@ module gain_measurement #(
     assign load_fine = start ? 6'(LOW_CODE) : 6'(HIGH_CODE);
 
     // ------------------------------------------------------------------------
+    // Sums of M and their product
+    // ------------------------------------------------------------------------
+
+    logic signed [19:0] base;
+    logic signed [19:0] ratio_low_next;
+    logic signed [19:0] ratio_high_next;
+    logic signed [19:0] difference_next;
+    logic [17:0]        ratio_low;
+    logic [17:0]        ratio_high;
+    logic signed [19:0] difference;
+    logic [15:0]        product;
+
+    assign base            = 20'(n_div) * 20'(SAMPLES * CYCLE);
+    assign ratio_low_next  = base - 20'(sum_low);
+    assign ratio_high_next = base - 20'(sum_high);
+    assign difference_next = 20'(sum_low) - 20'(sum_high);
+
+    // ------------------------------------------------------------------------
     // Division
     // ------------------------------------------------------------------------
 
     logic        divide_start;
     logic        divide_done;
     logic [9:0]  quotient;
-    logic [19:0] denominator;
+    logic [28:0] numerator;
+    logic [25:0] denominator;
+    logic [5:0]  n_squared;
+
+    assign n_squared = 6'(n_div) * 6'(n_div);
 
     divider #(
-        .NUMERATOR_BITS   (20),
-        .DENOMINATOR_BITS (20),
+        .NUMERATOR_BITS   (29),
+        .DENOMINATOR_BITS (26),
         .QUOTIENT_BITS    (10)
     ) divider (
         .clk         (clk),
         .rst_n       (rst_n),
         .start       (divide_start),
-        .numerator   (20'(NUMERATOR)),
+        .numerator   (numerator),
         .denominator (denominator),
         .done        (divide_done),
         .quotient    (quotient)
@@ -100,6 +132,8 @@ module gain_measurement #(
     // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
+    // Each arithmetic step has a cycle of its own, to keep the multipliers
+    // apart.
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -109,6 +143,11 @@ module gain_measurement #(
             sum          <= '0;
             sum_low      <= '0;
             sum_high     <= '0;
+            ratio_low    <= '0;
+            ratio_high   <= '0;
+            difference   <= '0;
+            product      <= '0;
+            numerator    <= '0;
             denominator  <= '0;
             divide_start <= 1'b0;
             done         <= 1'b0;
@@ -132,35 +171,53 @@ module gain_measurement #(
                     sum   <= total;
                     taken <= taken + 4'd1;
                 end
-                if (last && phase == LOW) begin
-                    phase   <= HIGH;
-                    sum_low <= total;
-                    dwell   <= '0;
-                    taken   <= '0;
-                    sum     <= '0;
-                end
-                if (last && phase == HIGH) begin
-                    phase    <= SCALE;
-                    sum_high <= total;
-                end
-                if (phase == SCALE) begin
-                    kdco <= 16'((36'(difference) * 36'sd683) >>> 16);
-                    if (difference > 0) begin
-                        phase        <= DIVIDE;
-                        denominator  <= 20'(difference);
-                        divide_start <= 1'b1;
-                    end else begin
-                        phase <= FINISH;
-                        done  <= 1'b1;
+                case (phase)
+                    LOW:
+                        if (last) begin
+                            phase   <= HIGH;
+                            sum_low <= total;
+                            dwell   <= '0;
+                            taken   <= '0;
+                            sum     <= '0;
+                        end
+                    HIGH:
+                        if (last) begin
+                            phase    <= SCALE;
+                            sum_high <= total;
+                        end
+                    SCALE: begin
+                        ratio_low  <= ratio_low_next < 0 ? '0 : 18'(ratio_low_next);
+                        ratio_high <= ratio_high_next < 0 ? '0 : 18'(ratio_high_next);
+                        difference <= difference_next;
+                        kdco       <= 16'((36'(difference_next) * 36'sd683) >>> 16);
+                        phase      <= FINISH;
+                        done       <= 1'b1;
+                        if (difference_next > 0) begin
+                            phase <= PRODUCT;
+                            done  <= 1'b0;
+                        end
                     end
-                end
-                if (phase == DIVIDE && divide_done) begin
-                    phase     <= FINISH;
-                    done      <= 1'b1;
-                    gain_load <= 1'b1;
-                    gain_ki   <= quotient == '0 ? 10'd1 : quotient;
-                    gain_kp   <= quotient == '0 ? 10'd1 : 10'((11'(quotient) + 11'd1) >> 1);
-                end
+                    PRODUCT: begin
+                        product <= 16'((36'(ratio_low) * 36'(ratio_high)) >> 20);
+                        phase   <= PREPARE;
+                    end
+                    PREPARE: begin
+                        numerator    <= 29'(product) * 29'(SCALE_KI);
+                        denominator  <= 26'(difference) * 26'(n_squared);
+                        divide_start <= 1'b1;
+                        phase        <= DIVIDE;
+                    end
+                    DIVIDE:
+                        if (divide_done) begin
+                            phase     <= FINISH;
+                            done      <= 1'b1;
+                            gain_load <= 1'b1;
+                            gain_ki   <= quotient == '0 ? 10'd1 : quotient;
+                            gain_kp   <= quotient == '0 ? 10'd1
+                                                        : 10'((11'(quotient) + 11'd1) >> 1);
+                        end
+                    default: ;
+                endcase
             end
         end
     end

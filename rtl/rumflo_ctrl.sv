@@ -321,6 +321,7 @@ module rumflo_ctrl #(
         .rst_n      (rst_sync_n),
         .start      (gain_start),
         .active     (measuring),
+        .n_div      (n_div),
         .error_next (error_next),
         .load       (gain_load_codes),
         .load_fine  (gain_fine),

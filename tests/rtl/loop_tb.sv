@@ -198,19 +198,33 @@ module loop_tb;
 
     localparam int LATENCY = 3;
 
-    function automatic int expected_ki(input int b);
-        real k, d;
-        k = plant.f0[b] * plant.step * 10.0;
-        d = k * 32.0 * 8.0 * 1536.0;
-        return int'($floor(822696.0 / d));
+    // Code of band b at which the ring runs at n times the reference
+    function automatic real lock_code(input int b, input int n);
+        real low, high;
+        low  = 1.0 / plant.f0[b];
+        high = 1.0 / (plant.f0[b] * (1.0 + 63.0 * plant.step));
+        return (low - 1.0 / (0.1 * n)) / (low - high) * 63.0;
+    endfunction
+
+    // Ki for 1 MHz from the gain at the lock point, in 3/128 LSB per cycle
+    function automatic real expected_ki(input int b, input int n);
+        real k;
+        k = (plant.tuned(b, lock_code(b, n) + 0.5) - plant.tuned(b, lock_code(b, n) - 0.5)) * 10.0;
+        return 0.049036 / k * 128.0 / 3.0;
+    endfunction
+
+    // Secant gain from 16 to 48 in 1/4096 cycle per LSB
+    function automatic real expected_kdco(input int b);
+        return (plant.tuned(b, 48) - plant.tuned(b, 16)) / 32.0 * 10.0 * 4096.0;
     endfunction
 
     // Code of band b as fast as code 8 of band b + 1, less 8, in 1/16 LSB
     function automatic real expected_band_step(input int b);
-        real high, x;
-        high = plant.f0[b + 1] * (1.0 + plant.step * 8.0);
-        x = (high / plant.f0[b] - 1.0) / plant.step;
-        return 16.0 * (x - 8.0);
+        real low, high, target;
+        low    = 1.0 / plant.f0[b];
+        high   = 1.0 / (plant.f0[b] * (1.0 + 63.0 * plant.step));
+        target = 1.0 / plant.tuned(b + 1, 8);
+        return 16.0 * ((low - target) / (low - high) * 63.0 - 8.0);
     endfunction
 
     function automatic real expected_entry(input int m);
@@ -274,12 +288,13 @@ module loop_tb;
               $sformatf(": %0d cycles", lock_edge - enable_edge));
         $display("enable to lock at N = 5: %0d cycles", lock_edge - enable_edge);
         read_reg(KI, value);
-        check_range("ki from the measured gain", value, 0.96 * expected_ki(3), 1.04 * expected_ki(3));
-        $display("ki %0d, expected %0d", value, expected_ki(3));
+        check_range("ki from the gain at the lock point", value, 0.96 * expected_ki(3, 5),
+                    1.04 * expected_ki(3, 5));
+        $display("ki %0d, expected %0.1f", value, expected_ki(3, 5));
         read_reg(KP, held_fine);
         check("kp is half of ki", held_fine == (value + 1) / 2, $sformatf(": %0d", held_fine));
         read_reg(KDCO, value);
-        check_range("kdco in 1/4096 cycle", value, 0.96 * 0.46 * 0.035 * 4096, 1.04 * 0.46 * 0.035 * 4096);
+        check_range("kdco in 1/4096 cycle", value, 0.96 * expected_kdco(3), 1.04 * expected_kdco(3));
 
         wait_state(CALIBRATE, 20, waited);
         check("calibration follows the first lock", waited >= 0);
@@ -561,8 +576,8 @@ module loop_tb;
         read_reg(KP, value);
         check("gain_override keeps kp", value == 50, $sformatf(": %0d", value));
         read_reg(KDCO, value);
-        check_range("gain_override still measures kdco", value, 0.96 * 0.46 * 0.035 * 4096,
-                    1.04 * 0.46 * 0.035 * 4096);
+        check_range("gain_override still measures kdco", value, 0.96 * expected_kdco(3),
+                    1.04 * expected_kdco(3));
         wait_state(LOCK, 400, waited);
         check("lock with the written gains", waited >= 0);
 

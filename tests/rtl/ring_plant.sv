@@ -1,8 +1,10 @@
 // ----------------------------------------------------------------------------
 // ring_plant.sv   behavioural ring, counter and TDC for the logic benches
 // ----------------------------------------------------------------------------
-// The ring's frequency is f0(band) (1 + step * fine) times the supply factor,
-// and its phase advances in 50 ps steps while it is enabled. At each rising
+// The ring's period falls linearly with the fine code, as a capacitor bank's
+// does, from 1 / f0(band) at code 0 to 1 / (f0(band) (1 + 63 step)) at code
+// 63, and the frequency is scaled by the supply factor. The phase advances
+// in 50 ps steps while the ring is enabled. At each rising
 // reference edge the TDC codes follow the conventions of the analog blocks:
 // the coarse code c counts the ring edges passed since n0 rose, the residue
 // r = c + 1 - 6 frac(phase) is the time to the next edge in coarse steps,
@@ -25,7 +27,7 @@ module ring_plant (
     localparam realtime TICK = 0.05;
 
     real f0 [8];                // GHz at fine code 0
-    real step       = 0.0035;   // relative frequency step per fine LSB
+    real step       = 0.0035;   // frequency step per fine LSB over the band, relative
     real supply     = 1.0;      // frequency factor of the supply
     real tap [8];               // tap thresholds in coarse steps
     real phase      = 0.37;     // ring cycles
@@ -44,8 +46,15 @@ module ring_plant (
         div16 = 1'b0;
     end
 
+    function automatic real tuned(input int b, input real code);
+        real low, high;
+        low  = 1.0 / f0[b];
+        high = 1.0 / (f0[b] * (1.0 + 63.0 * step));
+        return 1.0 / (low - (low - high) * code / 63.0);
+    endfunction
+
     function automatic real frequency();
-        return f0[band] * (1.0 + step * fine) * supply;
+        return tuned(band, fine) * supply;
     endfunction
 
     // Phase at the present time, whether or not this time's tick has run
