@@ -291,7 +291,10 @@ reaches the filter. The codes are held. Once the reference has toggled for
 came in acquisition or lock (frozen included), and otherwise restarts band
 search, or starts from the presets when use_presets is set. The div16 side
 is cleared while the ring is disabled, because div16 stops with the ring and
-a sample from before a bypass could equal the first one after it.
+a sample from before a bypass could equal the first one after it. After the
+clear it discards its first eight samples, because the counter's dynamic
+stages can pulse div16 falsely while they settle after the ring starts, so
+a loss is flagged from about eleven div16 periods after the ring starts.
 
 5.7 Output mux and monitor
 --------------------------
@@ -347,7 +350,7 @@ preset band 4 and fine code 32, ki 128 and kp 64, and the LUT's 80 m + 40.
 Everything runs on ref_ck except the watchdog's samples, which run on div16.
 Three signals cross: the Gray count into the div16 domain, the loss flag
 into ref_ck's as an asynchronous set, and the ring enable as the div16
-side's asynchronous clear, which is released while div16 is still stopped.
+side's asynchronous clear, released through two div16 flip-flops.
 dco_on passes two ref_ck flip-flops. p, q and t are captured on the falling
 edge of ref_ck and copied on the next rising edge, so the decoder has a
 whole cycle. A decoder in the half cycle after the falling edge, which would
@@ -368,14 +371,15 @@ filter      PI filter, droop freeze and lock from the presets,    7537
             against a golden model every cycle
 cosim       register writes of the d_cosim wrapper and the edge   23
             of dco_en
-loop        the whole controller from its reset registers around  112
+loop        the whole controller from its reset registers around  113
             a behavioural ring: band search at N = 4, 5 and 6,
             gains, calibration and band step, a write of N, loss
             of the reference in lock and in band search, a 1.6 us
             bypass, both droop rules with their status bits, the
             monitor, band tracking both ways, a railed fine code
             that restarts band search, three calibrations that
-            cannot succeed, gain_override, and the preset start
+            cannot succeed, gain_override, and the preset start,
+            with four false div16 pulses at every ring start
 =========== ===================================================== ==========
 
 In the loop bench, whose ring covers 0.28 to 1.09 GHz in eight bands of 18%

@@ -247,6 +247,7 @@ and the run that covers each.
      - A restart after a bypass of a multiple of 160 ns reads the Gray
        count stored before it and flags a loss.
      - Medium
-     - The watchdog's div16 side is cleared while the ring is disabled.
+     - The watchdog's div16 side is cleared while the ring is disabled,
+       and discards its first eight samples after the ring starts.
      - loop_tb's 1.6 us bypass with the ring stopped, and 400 cycles in lock
        at N = 4, with no holdover.

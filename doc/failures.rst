@@ -317,3 +317,16 @@ the recovery cancelled in the 16-cycle sum, so lock was flagged with the ring
 1.6% slow. The four-cycle rule then froze the loop for 64 cycles. Acquisition
 now neither integrates nor counts towards lock for L cycles after a load by
 band search, gain measurement or calibration.
+
+8.5 False reference loss as the ring starts
+-------------------------------------------
+
+In the closed transistor loop at tt the controller flagged ref_lost 48 ns
+after the ring started, with the reference running, and held the codes for
+34 cycles. The watchdog compared its fourth div16 sample, but four div16
+edges cannot come that soon from a ring at 0.56 GHz, so the counter's
+dynamic TSPC stages, which sat unclocked while the ring was stopped, must
+have pulsed div16 while they settled. The watchdog now discards its first
+eight samples after the ring starts and releases its clear through two
+div16 flip-flops. loop_tb gives its ring four false div16 pulses at every
+start, which set ref_lost before the change and no longer do.

@@ -10,9 +10,11 @@
 //
 // div16 stops with the ring, so the div16 side is held cleared while the ring
 // is disabled, and a restart never compares with a sample from before it.
-// The crossings are the Gray count into the div16 domain, the loss flag into
-// the reference domain, and the ring enable as the div16 side's clear, which
-// is released while div16 is still stopped.
+// The counter's dynamic stages can pulse div16 falsely while they settle
+// after the ring starts, so the first eight samples after the clear are
+// never compared. The crossings are the Gray count into the div16 domain,
+// the loss flag into the reference domain, and the ring enable as the div16
+// side's clear, released through two div16 flip-flops.
 
 `timescale 1ns / 1ps
 
@@ -48,17 +50,31 @@ module reference_watchdog (
     // Samples on div16
     // ------------------------------------------------------------------------
 
+    localparam int SETTLE = 8;
+    localparam int FILLED = SETTLE + 3;
+
     logic       clear_n;
+    logic [1:0] release_stage;
+    logic       watch_n;
     logic [3:0] stage;
     logic [3:0] sample;
     logic [3:0] previous;
-    logic [1:0] filled;
+    logic [3:0] filled;
     logic       loss;
 
     assign clear_n = rst_n && ring_on;
 
     always_ff @(posedge div16 or negedge clear_n) begin
-        if (!clear_n) begin
+        if (!clear_n)
+            release_stage <= '0;
+        else
+            release_stage <= {release_stage[0], 1'b1};
+    end
+
+    assign watch_n = release_stage[1];
+
+    always_ff @(posedge div16 or negedge watch_n) begin
+        if (!watch_n) begin
             stage    <= '0;
             sample   <= '0;
             previous <= '0;
@@ -68,9 +84,9 @@ module reference_watchdog (
             stage    <= gray;
             sample   <= stage;
             previous <= sample;
-            if (filled != 2'd3)
-                filled <= filled + 2'd1;
-            loss <= filled == 2'd3 && sample == previous;
+            if (filled != 4'(FILLED))
+                filled <= filled + 4'd1;
+            loss <= filled == 4'(FILLED) && sample == previous;
         end
     end
 

@@ -249,6 +249,7 @@ module loop_tb;
     initial begin
         for (int k = 0; k < 8; k++)
             plant.tap[k] = 0.2 + 0.25 * k;
+        plant.glitches = 4;
 
         repeat (3) @(posedge ref_ck);
         #1 rst_n = 1'b1;
@@ -284,6 +285,7 @@ module loop_tb;
               $sformatf(": %0d", first_state(GAIN, enable_edge) - first_state(SEARCH, enable_edge)));
         wait_state(LOCK, 400, waited);
         lock_edge = first_state(LOCK, enable_edge);
+        check("no false loss as the ring starts with div16 pulsing", never(HOLDOVER, enable_edge));
         check("lock within 3 us of enable", lock_edge > 0 && lock_edge - enable_edge <= 300,
               $sformatf(": %0d cycles", lock_edge - enable_edge));
         $display("enable to lock at N = 5: %0d cycles", lock_edge - enable_edge);

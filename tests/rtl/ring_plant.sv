@@ -31,6 +31,8 @@ module ring_plant (
     real supply     = 1.0;      // frequency factor of the supply
     real tap [8];               // tap thresholds in coarse steps
     real phase      = 0.37;     // ring cycles
+    int  glitches   = 0;        // false div16 pulses as the ring starts
+    bit  glitch     = 0;
     bit  stuck_fine = 0;        // fine line stuck at code 0
     bit  bubble     = 0;        // thermometer with a bubble on every sample
     realtime last_tick = 0;
@@ -71,8 +73,16 @@ module ring_plant (
         if (dco_en === 1'b1)
             phase += frequency() * TICK;
         last_tick = $realtime;
-        div16 = int'($floor(phase / 8.0)) % 2 == 1;
+        div16 = (int'($floor(phase / 8.0)) % 2 == 1) ^ glitch;
     end
+
+    // The counter's dynamic stages can pulse div16 while they settle after
+    // the ring starts.
+    always @(posedge dco_en)
+        for (int k = 0; k < glitches; k++) begin
+            #2 glitch = 1;
+            #1 glitch = 0;
+        end
 
     // ------------------------------------------------------------------------
     // TDC at the reference edge
