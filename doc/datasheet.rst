@@ -215,23 +215,31 @@ middle code.
 --------------------
 
 The fine code is held at 16 and then at 48 in the searched band, and the
-errors of eight cycles are summed at each. Their difference D, in 1/1536
-cycle, is the change of M for 32 LSB over eight cycles. The gains follow
-from D by a division, as in the following table.
+errors of eight cycles are summed at each (S16 and S48, in 1/1536 cycle).
+A = 8 N 1536 - S16 and B = 8 N 1536 - S48 are the sums of M over the same
+cycles, and D = B - A is the change of M for 32 LSB over eight cycles. The
+ring's period is close to linear in the fine code, so its frequency gain
+grows with the square of the frequency, and at the lock point, where M = N,
+it is the secant gain times N^2 / (M16 M48). The gains are set for that
+point, as in the following table.
 
 =============== ============================================= =================
 Quantity        Value                                         Unit
 =============== ============================================= =================
-Kdco Tref       D / 393216                                    cycle per LSB
-kdco register   D / 96                                        1/4096 cycle/LSB
-ki register     floor(822696 / D), clamped to 1 to 1023       3/128 LSB/cycle
+Kdco Tref       D / 393216, the secant from 16 to 48          cycle per LSB
+kdco register   D / 96, the same secant                       1/4096 cycle/LSB
+U               floor(A B / 2^20)
+ki register     floor(5713 U / (N^2 D)), clamped to 1 to 1023 3/128 LSB/cycle
 kp register     floor((ki + 1) / 2)                           3/128 LSB/cycle
 =============== ============================================= =================
 
-The constant 822696 is 0.049036 times 2^24, so Ki runs from about 1.9 LSB
-per cycle (Kdco Tref 0.026) to 8.2 (0.006). With gain_override set the
-measurement still fills kdco but leaves the written gains. A D that is not
-positive leaves the gains as they were.
+The constant 5713 is 0.049036 times 2^24 over 144, so Kdco Tref Ki at the
+lock point is 0.049036 and the bandwidth 1 MHz. Ki runs from about 1.9 LSB
+per cycle (Kdco Tref 0.026) to 8.2 (0.006). On the model's plants at tt, ss
+and ff, taking the gain at the locked code, this puts the bandwidth at 0.97
+to 1.01 MHz for N = 4 to 6, where the secant alone gave 0.81 to 1.29 MHz.
+With gain_override set the measurement still fills kdco but leaves the
+written gains. A D that is not positive leaves the gains as they were.
 
 5.4 Calibration
 ---------------
@@ -283,7 +291,10 @@ reaches the filter. The codes are held. Once the reference has toggled for
 came in acquisition or lock (frozen included), and otherwise restarts band
 search, or starts from the presets when use_presets is set. The div16 side
 is cleared while the ring is disabled, because div16 stops with the ring and
-a sample from before a bypass could equal the first one after it.
+a sample from before a bypass could equal the first one after it. After the
+clear it discards its first eight samples, because the counter's dynamic
+stages can pulse div16 falsely while they settle after the ring starts, so
+a loss is flagged from about eleven div16 periods after the ring starts.
 
 5.7 Output mux and monitor
 --------------------------
@@ -339,7 +350,7 @@ preset band 4 and fine code 32, ki 128 and kp 64, and the LUT's 80 m + 40.
 Everything runs on ref_ck except the watchdog's samples, which run on div16.
 Three signals cross: the Gray count into the div16 domain, the loss flag
 into ref_ck's as an asynchronous set, and the ring enable as the div16
-side's asynchronous clear, which is released while div16 is still stopped.
+side's asynchronous clear, released through two div16 flip-flops.
 dco_on passes two ref_ck flip-flops. p, q and t are captured on the falling
 edge of ref_ck and copied on the next rising edge, so the decoder has a
 whole cycle. A decoder in the half cycle after the falling edge, which would
@@ -360,20 +371,22 @@ filter      PI filter, droop freeze and lock from the presets,    7537
             against a golden model every cycle
 cosim       register writes of the d_cosim wrapper and the edge   23
             of dco_en
-loop        the whole controller from its reset registers around  112
+loop        the whole controller from its reset registers around  113
             a behavioural ring: band search at N = 4, 5 and 6,
             gains, calibration and band step, a write of N, loss
             of the reference in lock and in band search, a 1.6 us
             bypass, both droop rules with their status bits, the
             monitor, band tracking both ways, a railed fine code
             that restarts band search, three calibrations that
-            cannot succeed, gain_override, and the preset start
+            cannot succeed, gain_override, and the preset start,
+            with four false div16 pulses at every ring start
 =========== ===================================================== ==========
 
 In the loop bench, whose ring covers 0.28 to 1.09 GHz in eight bands of 18%
-with a fine step of 0.35%, the controller reaches lock 113 reference cycles
-after enable at N = 5, and the calibrated LUT entries lie within 3/256 of a
-coarse step of the middles of the plant's bins.
+with a period linear in the fine code, the controller reaches lock 105
+reference cycles after enable at N = 5, sets ki within 1% of the value for
+1 MHz at the lock point, and calibrates LUT entries within 3/256 of a coarse
+step of the middles of the plant's bins.
 
 7. Verification
 ===============
