@@ -383,6 +383,21 @@ the recovery cancelled in the 16-cycle sum, so lock was flagged with the ring
 now neither integrates nor counts towards lock for L cycles after a load by
 band search, gain measurement or calibration.
 
+8.5 False reference loss as the ring starts
+-------------------------------------------
+
+In the closed transistor loop at tt the controller flagged ref_lost 48 ns
+after the ring started, with the reference running, and held the codes for
+34 cycles. The watchdog compared its fourth div16 sample, but four div16
+edges cannot come that soon from a ring at 0.56 GHz, so the counter's
+dynamic TSPC stages, which sat unclocked while the ring was stopped, must
+have pulsed div16 while they settled. The watchdog now discards its first
+eight samples after the ring starts and releases its clear through two
+div16 flip-flops. loop_tb gives its ring four false div16 pulses at every
+start, which set ref_lost before the change and no longer do.
+
+9. Loop model
+=============
 
 9.1 Closed form with the first cut's pipeline
 ---------------------------------------------
@@ -404,19 +419,3 @@ the freeze and the reacquisition, a spread of 4 LSB and 8.8 ps rms. The
 record now starts after 48 cycles in a row with lock up and no freeze, and
 reads 1 LSB and 4.3 ps rms in the same case. The kick itself came from the
 controller (section 8.4).
-=======
-8.5 False reference loss as the ring starts
--------------------------------------------
-
-In the closed transistor loop at tt the controller flagged ref_lost 48 ns
-after the ring started, with the reference running, and held the codes for
-34 cycles. The watchdog compared its fourth div16 sample, but four div16
-edges cannot come that soon from a ring at 0.56 GHz, so the counter's
-dynamic TSPC stages, which sat unclocked while the ring was stopped, must
-have pulsed div16 while they settled. The watchdog now discards its first
-eight samples after the ring starts and releases its clear through two
-div16 flip-flops. loop_tb gives its ring four false div16 pulses at every
-start, which set ref_lost before the change and no longer do.
-
-9. Loop model
-======
