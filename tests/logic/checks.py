@@ -1,0 +1,225 @@
+# ----------------------------------------------------------------------------
+# checks.py   measurements behind the logic bench's verdicts
+# ----------------------------------------------------------------------------
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+UNITS_PER_CYCLE = 1536      # decoder phase and error unit, 1/1536 ring cycle
+UNITS_PER_STEP  = 256       # LUT unit, 1/256 of a coarse step
+CODES           = 9         # thermometer codes 0 to 8
+
+
+class CheckError(ValueError):
+    """An input that a measurement cannot use."""
+
+
+# ----------------------------------------------------------------------------
+# Flags
+# ----------------------------------------------------------------------------
+
+def flags(samples):
+    """SAMPLES as an integer array of 0 and 1, refusing anything else."""
+    values = np.asarray(list(samples))
+    if values.size == 0:
+        raise CheckError("no samples")
+    if not np.isin(values, (0, 1)).all():
+        raise CheckError("a flag sample is neither 0 nor 1")
+    return values.astype(int)
+
+
+def first_rise(samples, hold=1):
+    """First index from which the flag stays 1 for HOLD samples, or None."""
+    values = flags(samples)
+    run = 0
+    for index, value in enumerate(values):
+        run = run + 1 if value else 0
+        if run == hold:
+            return index - hold + 1
+    return None
+
+
+def longest_run(samples):
+    """Length of the longest run of 1 in the flag."""
+    longest = run = 0
+    for value in flags(samples):
+        run = run + 1 if value else 0
+        longest = max(longest, run)
+    return longest
+
+
+def edges(samples):
+    """Indices at which the flag rises from 0 to 1."""
+    values = flags(samples)
+    return [int(i) for i in np.flatnonzero(np.diff(values) == 1) + 1]
+
+
+# ----------------------------------------------------------------------------
+# Ring phase and frequency
+# ----------------------------------------------------------------------------
+
+def phases(values):
+    """Unwrapped ring phases in cycles at successive reference edges."""
+    phase = np.asarray(list(values), dtype=float)
+    if phase.size < 2:
+        raise CheckError("fewer than two phase samples")
+    if not np.isfinite(phase).all():
+        raise CheckError("a phase sample is not finite")
+    if (np.diff(phase) < 0).any():
+        raise CheckError("the ring phase runs backwards")
+    return phase
+
+
+def per_cycle_error(values, n_div):
+    """The plant's own error N - M at each reference cycle, in decoder units."""
+    return (n_div - np.diff(phases(values))) * UNITS_PER_CYCLE
+
+
+def frequency_error_ppm(values, n_div):
+    """Mean ring frequency against N times the reference, in ppm, signed."""
+    phase = phases(values)
+    mean = (phase[-1] - phase[0]) / (phase.size - 1)
+    return (mean / n_div - 1.0) * 1e6
+
+
+# ----------------------------------------------------------------------------
+# Fine line
+# ----------------------------------------------------------------------------
+# Thermometer code m means that the residue lies between tap m and tap m + 1
+# (tap 0 at no delay). The LUT gives each code the midpoint of its interval
+# as a share of the coarse step, so only codes whose interval starts inside
+# the step have an entry to check.
+
+def tap_times(taps, step):
+    """The eight tap times as an array, checked against the coarse step."""
+    times = np.asarray(list(taps), dtype=float)
+    if times.size != CODES - 1:
+        raise CheckError(f"{times.size} tap times, expected {CODES - 1}")
+    if not np.isfinite(times).all() or not math.isfinite(step) or step <= 0:
+        raise CheckError("a tap time or the coarse step is not a positive number")
+    if times[0] <= 0 or (np.diff(times) <= 0).any():
+        raise CheckError("tap times do not rise from zero")
+    return times
+
+
+def expected_lut(taps, step):
+    """Code-density LUT entries of the codes inside the coarse step, by code."""
+    times = tap_times(taps, step)
+    bounds = np.concatenate(([0.0], times, [np.inf]))
+    entries = {}
+    for code in range(CODES):
+        low, high = bounds[code], min(bounds[code + 1], step)
+        if low < step:
+            entries[code] = UNITS_PER_STEP * (low + high) / 2 / step
+    return entries
+
+
+def code_width(taps, step):
+    """The narrowest tap interval that starts inside the coarse step, in LUT units."""
+    times = tap_times(taps, step)
+    bounds = np.concatenate(([0.0], times))
+    widths = [min(bounds[k + 1], step) - bounds[k]
+              for k in range(CODES - 1) if bounds[k] < step]
+    return UNITS_PER_STEP * min(widths) / step
+
+
+def lut_misfit(readback, taps, step):
+    """(worst distance, code) of the read-back LUT from the expected entries."""
+    expected = expected_lut(taps, step)
+    entries = list(readback)
+    if len(entries) != CODES:
+        raise CheckError(f"{len(entries)} LUT entries, expected {CODES}")
+    worst, code = -1.0, None
+    for index, value in expected.items():
+        distance = abs(entries[index] - value)
+        if distance > worst:
+            worst, code = distance, index
+    return worst, code
+
+
+# ----------------------------------------------------------------------------
+# Registers and monitor
+# ----------------------------------------------------------------------------
+
+def signed16(word):
+    """A 16-bit register word as a signed number."""
+    if not 0 <= word < 1 << 16:
+        raise CheckError(f"register word {word} is not 16 bits")
+    return word - (1 << 16) if word & 0x8000 else word
+
+
+def monitor_misfit(low, high, errors):
+    """Largest distance of the monitor's minimum and maximum from the plant's."""
+    values = np.asarray(list(errors), dtype=float)
+    if values.size == 0:
+        raise CheckError("no plant errors")
+    if low > high:
+        raise CheckError("the monitor's minimum is above its maximum")
+    return max(abs(low - values.min()), abs(high - values.max()))
+
+
+# ----------------------------------------------------------------------------
+# Verdicts
+# ----------------------------------------------------------------------------
+
+class Verdict:
+    """One scenario's pass condition, the figures it checked and the result.
+
+    The figure printed for a scenario is its first failed check, or its
+    first check where all passed.
+    """
+
+    def __init__(self, name, condition):
+        self.name      = name
+        self.condition = condition
+        self.checks    = []
+        self.failures  = []
+
+    def check(self, figure, value, passed, limit=""):
+        self.checks.append((figure, value, bool(passed), limit))
+        return bool(passed)
+
+    def fail(self, reason):
+        self.failures.append(reason)
+
+    @property
+    def passed(self):
+        return (bool(self.checks) and not self.failures
+                and all(ok for _, _, ok, _ in self.checks))
+
+    def record(self):
+        shown = next((c for c in self.checks if not c[2]),
+                     self.checks[0] if self.checks else (None, None, False, ""))
+        figure, value, _, limit = shown
+        return {"name": self.name, "condition": self.condition,
+                "figure": figure, "value": value, "limit": limit,
+                "passed": self.passed, "failures": self.failures}
+
+    def write(self, path):
+        with open(path, "a") as out:
+            out.write(json.dumps(self.record(), default=float) + "\n")
+
+
+def read_verdicts(path):
+    """Verdict records of a results file by scenario name."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            record = json.loads(line)
+            name, passed = record["name"], record["passed"]
+        except (ValueError, KeyError, TypeError):
+            raise CheckError(f"{path} line {number} is not a verdict")
+        if not isinstance(passed, bool) or not isinstance(name, str):
+            raise CheckError(f"{path} line {number} is not a verdict")
+        if name in found:
+            raise CheckError(f"{path} holds two verdicts for {name}")
+        found[name] = record
+    return found

@@ -1,0 +1,503 @@
+# ----------------------------------------------------------------------------
+# scenarios.py   logic bench scenarios, cocotb tests around the plant
+# ----------------------------------------------------------------------------
+
+import math
+import os
+
+import cocotb
+import numpy as np
+
+import checks
+import rig as bench
+from catalogue import SCENARIOS
+from checks import Verdict
+from rig import Rig, Stop, Unknown
+
+CATALOGUE = {name: (corner, condition) for name, corner, condition in SCENARIOS}
+
+LOCK_LIMIT  = 300       # reference cycles, 3 us of the specification
+PPM_LIMIT   = 1000
+FREEZE_MAX  = 64
+FINE_SPAN   = 64
+DROOP_WIDTH = 200e-9
+EDGE        = 1e-9
+
+
+# ----------------------------------------------------------------------------
+# Scenario frame
+# ----------------------------------------------------------------------------
+
+async def play(dut, name, body):
+    """Run BODY on a fresh rig and write its verdict, whatever happens."""
+    corner, condition = CATALOGUE[name]
+    verdict = Verdict(name, condition)
+    try:
+        rig = await bench.open_rig(dut, corner)
+        await body(rig, verdict)
+    except Stop:
+        pass
+    except Unknown as error:
+        verdict.fail(f"unknown output: {error}")
+    except Exception as error:  # a scenario that breaks is a failure, never a skip
+        verdict.fail(f"{type(error).__name__}: {error}")
+    verdict.write(os.environ["LOGIC_VERDICTS"])
+    assert verdict.passed, f"{name} failed"
+
+
+def need(verdict, figure, value, passed, limit=""):
+    """A check that later steps depend on: stop the scenario when it fails."""
+    if not verdict.check(figure, value, passed, limit):
+        raise Stop()
+
+
+async def acquire(rig, verdict, n_div, flags, limit=LOCK_LIMIT):
+    """Enable at N and wait for the lock flag; returns the cycles taken."""
+    await rig.enable(n_div, flags)
+    count = await rig.until(lambda r: r.last("lock") == 1, limit)
+    need(verdict, "lock_cycles", count if count is not None else f"none in {limit}",
+         count is not None, f"at most {limit}")
+    return count
+
+
+async def acquire_trimmed(rig, verdict, n_div, flags=0):
+    """Lock with the LUT written from the plant's own tap times."""
+    entries = checks.expected_lut(rig.tap_times(), 1 / (6 * n_div * 1e8))
+    for code in range(checks.CODES):
+        value = entries.get(code, checks.UNITS_PER_STEP * 4 - 1)
+        await rig.write(bench.LUT + code, min(int(round(value)), 1023))
+    return await acquire(rig, verdict, n_div, bench.LUT_OVERRIDE | flags)
+
+
+def check_ppm(rig, verdict, cycles=32):
+    ppm = rig.error_ppm(cycles)
+    verdict.check("error_ppm", round(ppm, 1), abs(ppm) <= PPM_LIMIT,
+                  f"within {PPM_LIMIT}")
+
+
+async def clear_status(rig, verdict):
+    """Clear the monitor and the droop bits, and check that they read clear."""
+    await rig.pulse(bench.MONITOR_CLEAR)
+    await rig.run(1)
+    status = await rig.status()
+    need(verdict, "droop_bits_after_clear",
+         status & (bench.DROOP_CYCLE | bench.DROOP_MEAN), 
+         not status & (bench.DROOP_CYCLE | bench.DROOP_MEAN), "0")
+
+
+# ----------------------------------------------------------------------------
+# Supply and drift shapes
+# ----------------------------------------------------------------------------
+
+def trapezoid(nominal, depth, start, width, edge=EDGE):
+    """Supply NOMINAL moved by DEPTH (a share) from START for WIDTH, edges EDGE."""
+    def supply(time):
+        x = time - start
+        if x <= 0 or x >= width + 2 * edge:
+            return nominal
+        share = min(x / edge, 1.0, (width + 2 * edge - x) / edge)
+        return nominal * (1 + depth * share)
+    return supply
+
+
+def step(nominal, depth, start, edge=EDGE):
+    def supply(time):
+        x = time - start
+        return nominal * (1 + depth * min(max(x / edge, 0.0), 1.0))
+    return supply
+
+
+def ramp(peak, rate, start):
+    """Up to +PEAK, down to -PEAK and back, at RATE a second, from START."""
+    rise = peak / rate
+
+    def value(time):
+        x = time - start
+        if x <= 0 or x >= 4 * rise:
+            return 0.0
+        if x < rise:
+            return rate * x
+        if x < 3 * rise:
+            return peak - rate * (x - rise)
+        return -peak + rate * (x - 3 * rise)
+    return value, int(math.ceil(4 * rise / bench.REFERENCE))
+
+
+def depth_for_error(parameters, nominal, share):
+    """Supply drop that slows the ring by SHARE, by bisection on the plant."""
+    base = parameters.supply_gain(nominal)
+    low, high = 0.0, 0.3
+    for _ in range(60):
+        middle = (low + high) / 2
+        slowed = 1 - parameters.supply_gain(nominal * (1 - middle)) / base
+        low, high = (middle, high) if slowed < share else (low, middle)
+    return -(low + high) / 2
+
+
+# ----------------------------------------------------------------------------
+# Band search to lock
+# ----------------------------------------------------------------------------
+
+async def lock_at(rig, verdict, n_div):
+    await acquire(rig, verdict, n_div, bench.LUT_OVERRIDE)
+    await rig.run(64)
+    verdict.check("lock_dropped_cycles", 64 - sum(rig.window("lock", 64)),
+                  min(rig.window("lock", 64)) == 1, "0")
+    check_ppm(rig, verdict)
+
+
+@cocotb.test()
+async def lock_n4_ff(dut):
+    await play(dut, "lock_n4_ff", lambda r, v: lock_at(r, v, 4))
+
+
+@cocotb.test()
+async def lock_n5_tt(dut):
+    await play(dut, "lock_n5_tt", lambda r, v: lock_at(r, v, 5))
+
+
+@cocotb.test()
+async def lock_n6_ss(dut):
+    await play(dut, "lock_n6_ss", lambda r, v: lock_at(r, v, 6))
+
+
+@cocotb.test()
+async def band_between(dut):
+    async def body(rig, verdict):
+        n_div = 5
+        target = n_div * 1e8
+        middles = [rig.mid_frequency(band) for band in range(8)]
+        pairs = [((a + b) / 2, band) for band, (a, b)
+                 in enumerate(zip(middles[:-1], middles[1:]))]
+        centre, low = min(pairs, key=lambda pair: abs(pair[0] / target - 1))
+        offset = target / centre - 1
+        rig.plant.drift = lambda time: offset
+        await acquire(rig, verdict, n_div, bench.LUT_OVERRIDE)
+        await rig.run(16)
+        band, fine = rig.last("band"), rig.last("fine")
+        verdict.check("fine_from_mid", abs(fine - 32), abs(fine - 32) <= 0.45 * FINE_SPAN,
+                      f"at most {0.45 * FINE_SPAN:.1f}")
+        verdict.check("band", band, band in (low, low + 1), f"{low} or {low + 1}")
+    await play(dut, "band_between", body)
+
+
+# ----------------------------------------------------------------------------
+# Droop and supply steps
+# ----------------------------------------------------------------------------
+
+async def droop_in_lock(rig, verdict, n_div, depth):
+    """Lock, clear, and apply a droop; returns (band, fine) before it."""
+    await acquire_trimmed(rig, verdict, n_div)
+    await rig.run(32)
+    await clear_status(rig, verdict)
+    before = rig.last("band"), rig.last("fine")
+    nominal = rig.plant.parameters.vdd
+    rig.plant.supply = trapezoid(nominal, depth, rig.plant.time + 3.3e-9, DROOP_WIDTH)
+    return before
+
+
+def check_return(rig, verdict, before):
+    band, fine = rig.last("band"), rig.last("fine")
+    verdict.check("band_moved", abs(band - before[0]), band == before[0], "0")
+    verdict.check("fine_moved", abs(fine - before[1]), abs(fine - before[1]) <= 1,
+                  "at most 1")
+
+
+@cocotb.test()
+async def droop(dut):
+    async def body(rig, verdict):
+        before = await droop_in_lock(rig, verdict, 6, -0.10)
+        start = rig.cycle
+        await rig.run(62)
+        status = await rig.status()
+        verdict.check("droop_cycle", int(bool(status & bench.DROOP_CYCLE)),
+                      status & bench.DROOP_CYCLE, "1")
+        verdict.check("droop_fast", int(bool(status & bench.DROOP_FAST)),
+                      not status & bench.DROOP_FAST, "0")
+        verdict.check("lock_dropped_cycles", rig.trace["lock"][start:].count(0),
+                      0 not in rig.trace["lock"][start:], "0")
+        check_return(rig, verdict, before)
+    await play(dut, "droop", body)
+
+
+@cocotb.test()
+async def droop_under(dut):
+    async def body(rig, verdict):
+        n_div = 6
+        threshold = 0.05 * n_div * checks.UNITS_PER_CYCLE
+        step_s = 1 / (6 * n_div * 1e8)
+        code = checks.code_width(rig.tap_times(), step_s)
+        share = (threshold - 1.5 * code) / (n_div * checks.UNITS_PER_CYCLE)
+        depth = depth_for_error(rig.plant.parameters, rig.plant.parameters.vdd, share)
+        before = await droop_in_lock(rig, verdict, n_div, depth)
+        start = rig.cycle
+        await rig.run(62)
+        errors = checks.per_cycle_error(rig.phase[start - 1:], n_div)
+        need(verdict, "plant_error_share_of_threshold", round(errors.max() / threshold, 3),
+             errors.max() < threshold - code, "under the threshold by one code")
+        status = await rig.status()
+        verdict.check("droop_cycle", int(bool(status & bench.DROOP_CYCLE)),
+                      not status & bench.DROOP_CYCLE, "0")
+        verdict.check("droop_mean", int(bool(status & bench.DROOP_MEAN)),
+                      status & bench.DROOP_MEAN, "1")
+        verdict.check("lock_dropped_cycles", rig.trace["lock"][start:].count(0),
+                      0 not in rig.trace["lock"][start:], "0")
+        check_return(rig, verdict, before)
+    await play(dut, "droop_under", body)
+
+
+@cocotb.test()
+async def step_up(dut):
+    async def body(rig, verdict):
+        await acquire_trimmed(rig, verdict, 6)
+        await rig.run(32)
+        await clear_status(rig, verdict)
+        nominal = rig.plant.parameters.vdd
+        rig.plant.supply = step(nominal, 0.10, rig.plant.time + 3.3e-9)
+        await rig.run(8)
+        status = await rig.status()
+        verdict.check("droop_cycle", int(bool(status & bench.DROOP_CYCLE)),
+                      status & bench.DROOP_CYCLE, "1")
+        verdict.check("droop_fast", int(bool(status & bench.DROOP_FAST)),
+                      status & bench.DROOP_FAST, "1")
+    await play(dut, "step_up", body)
+
+
+@cocotb.test()
+async def step_down(dut):
+    async def body(rig, verdict):
+        await acquire_trimmed(rig, verdict, 5)
+        await rig.run(32)
+        nominal = rig.plant.parameters.vdd
+        rig.plant.supply = step(nominal, -0.05, rig.plant.time + 3.3e-9)
+        start = rig.cycle
+        await rig.run(80)
+        frozen = checks.longest_run(rig.trace["frozen"][start:])
+        verdict.check("longest_freeze", frozen, 0 < frozen <= FREEZE_MAX,
+                      f"1 to {FREEZE_MAX}")
+        count = await rig.until(lambda r: r.last("lock") == 1
+                                and 0 in r.trace["lock"][start:], 400 - 80)
+        need(verdict, "relock_cycles", 80 + count if count else "none in 400",
+             count is not None, "at most 400")
+        await rig.run(48)
+        check_ppm(rig, verdict)
+    await play(dut, "step_down", body)
+
+
+@cocotb.test()
+async def ripple(dut):
+    async def body(rig, verdict):
+        await acquire_trimmed(rig, verdict, 5)
+        await rig.run(32)
+        nominal = rig.plant.parameters.vdd
+        start_time = rig.plant.time
+        rig.plant.supply = lambda time: nominal * (
+            1 + 0.02 * math.sin(2 * math.pi * 1e6 * (time - start_time)))
+        start = rig.cycle
+        await rig.run(400)
+        verdict.check("lock_dropped_cycles", rig.trace["lock"][start:].count(0),
+                      0 not in rig.trace["lock"][start:], "0")
+        frozen = checks.longest_run(rig.trace["frozen"][start:])
+        verdict.check("longest_freeze", frozen, frozen < FREEZE_MAX,
+                      f"under {FREEZE_MAX}")
+    await play(dut, "ripple", body)
+
+
+# ----------------------------------------------------------------------------
+# Band tracking
+# ----------------------------------------------------------------------------
+
+async def track(rig, verdict, peak, rate, on_supply):
+    await acquire_trimmed(rig, verdict, 5)
+    await rig.run(32)
+    nominal = rig.plant.parameters.vdd
+    shape, cycles = ramp(peak, rate, rig.plant.time + 0.2e-6)
+    if on_supply:
+        rig.plant.supply = lambda time: nominal * (1 + shape(time))
+    else:
+        rig.plant.drift = shape
+    start = rig.cycle
+    await rig.run(cycles + 80)
+    verdict.check("lock_dropped_cycles", rig.trace["lock"][start:].count(0),
+                  0 not in rig.trace["lock"][start:], "0")
+    bands = rig.trace["band"][start:]
+    changes = int(np.count_nonzero(np.diff(bands)))
+    verdict.check("band_steps", changes, changes >= 1, "at least 1")
+    check_ppm(rig, verdict)
+
+
+@cocotb.test()
+async def supply_ramp(dut):
+    async def body(rig, verdict):
+        await track(rig, verdict, 0.05, 0.01 / 1e-6, True)
+    await play(dut, "supply_ramp", body)
+
+
+@cocotb.test()
+async def temperature_ramp(dut):
+    async def body(rig, verdict):
+        await track(rig, verdict, 0.10, 0.02 / 1e-6, False)
+    await play(dut, "temperature_ramp", body)
+
+
+# ----------------------------------------------------------------------------
+# A write of N
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def write_n(dut):
+    async def body(rig, verdict):
+        await acquire(rig, verdict, 5, bench.LUT_OVERRIDE)
+        await rig.run(32)
+        await rig.set_n(4)
+        start = rig.cycle
+        count = await rig.until(lambda r: r.last("lock") == 1
+                                and 0 in r.trace["lock"][start:], LOCK_LIMIT)
+        need(verdict, "relock_cycles", count if count else f"none in {LOCK_LIMIT}",
+             count is not None, f"at most {LOCK_LIMIT}")
+        await rig.run(64)
+        check_ppm(rig, verdict)
+    await play(dut, "write_n", body)
+
+
+# ----------------------------------------------------------------------------
+# Loss of reference
+# ----------------------------------------------------------------------------
+
+async def lose_reference(rig, verdict, limit):
+    """A 1 us gap, then ref_lost clear and lock again within LIMIT cycles."""
+    held = rig.last("band"), rig.last("fine")
+    await rig.gap(1e-6)
+    verdict.check("ref_lost_in_gap", rig.last("ref_lost"), rig.last("ref_lost") == 1, "1")
+    verdict.check("codes_moved_in_gap", int((rig.last("band"), rig.last("fine")) != held),
+                  (rig.last("band"), rig.last("fine")) == held, "0")
+    start = rig.cycle
+    count = await rig.until(lambda r: r.last("ref_lost") == 0 and r.last("lock") == 1, limit)
+    need(verdict, "relock_cycles", count if count else f"none in {limit}",
+         count is not None, f"at most {limit}")
+    return start, held
+
+
+@cocotb.test()
+async def ref_lost_lock(dut):
+    async def body(rig, verdict):
+        await acquire(rig, verdict, 5, bench.LUT_OVERRIDE)
+        await rig.run(32)
+        start, held = await lose_reference(rig, verdict, LOCK_LIMIT)
+        verdict.check("band_changed", int(rig.last("band") != held[0]),
+                      rig.last("band") == held[0], "0")
+        check_ppm(rig, verdict, 16)
+    await play(dut, "ref_lost_lock", body)
+
+
+@cocotb.test()
+async def ref_lost_search(dut):
+    async def body(rig, verdict):
+        await rig.enable(5, bench.LUT_OVERRIDE)
+        await rig.run(10)
+        need(verdict, "lock_before_gap", rig.last("lock"), rig.last("lock") == 0, "0")
+        await lose_reference(rig, verdict, 400)
+    await play(dut, "ref_lost_search", body)
+
+
+# ----------------------------------------------------------------------------
+# Calibration
+# ----------------------------------------------------------------------------
+
+async def await_calibration(rig, verdict, limit):
+    """Poll the status every 16 cycles until cal_done or cal_fail."""
+    for polled in range(0, limit, 16):
+        status = await rig.status()
+        if status & (bench.CAL_DONE | bench.CAL_FAIL):
+            return status, polled
+        await rig.run(16)
+    need(verdict, "calibration_cycles", f"none in {limit}", False, f"at most {limit}")
+
+
+@cocotb.test()
+async def calibration(dut):
+    async def body(rig, verdict):
+        n_div = 4
+        await acquire(rig, verdict, n_div, 0)
+        status, cycles = await await_calibration(rig, verdict, 4400)
+        verdict.check("cal_fail", int(bool(status & bench.CAL_FAIL)),
+                      not status & bench.CAL_FAIL, "0")
+        readback = await rig.lut()
+        step_s = 1 / (6 * n_div * 1e8)
+        worst, code = checks.lut_misfit(readback, rig.tap_times(), step_s)
+        width = checks.code_width(rig.tap_times(), step_s)
+        verdict.check("lut_misfit_codes", round(worst / width, 3), worst <= width,
+                      f"at most 1 (code {code})")
+        count = await rig.until(lambda r: r.last("lock") == 1, LOCK_LIMIT)
+        verdict.check("relock_cycles", count if count else f"none in {LOCK_LIMIT}",
+                      count is not None, f"at most {LOCK_LIMIT}")
+    await play(dut, "calibration", body)
+
+
+@cocotb.test()
+async def calibration_fail(dut):
+    async def body(rig, verdict):
+        n_div = 5
+        before = await rig.lut()
+        taps = rig.plant.parameters.tap_s
+        rig.plant.parameters.tap_s = taps - taps[0] + 2 / (6 * n_div * 1e8)
+        await acquire(rig, verdict, n_div, 0)
+        status, cycles = await await_calibration(rig, verdict, 4400)
+        verdict.check("cal_fail", int(bool(status & bench.CAL_FAIL)),
+                      status & bench.CAL_FAIL, "1")
+        after = await rig.lut()
+        changed = sum(a != b for a, b in zip(before, after))
+        verdict.check("lut_entries_changed", changed, changed == 0, "0")
+        count = await rig.until(lambda r: r.last("lock") == 1, LOCK_LIMIT)
+        verdict.check("relock_cycles", count if count else f"none in {LOCK_LIMIT}",
+                      count is not None, f"at most {LOCK_LIMIT}")
+    await play(dut, "calibration_fail", body)
+
+
+# ----------------------------------------------------------------------------
+# Bypass
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def bypass(dut):
+    async def body(rig, verdict):
+        await acquire(rig, verdict, 5, bench.LUT_OVERRIDE)
+        await rig.run(32)
+        start = rig.cycle
+        await rig.set_bypass(True)
+        await rig.run(160)
+        stopped = rig.trace["dco_en"][start:]
+        mux = rig.trace["dco_on"][start:]
+        early = [k for k in range(1, len(stopped)) if stopped[k] == 0 and mux[k - 1] == 1]
+        verdict.check("stopped_before_dco_on_fell", len(early), not early, "0")
+        verdict.check("dco_en_in_bypass", rig.last("dco_en"), rig.last("dco_en") == 0, "0")
+        await rig.set_bypass(False)
+        count = await rig.until(lambda r: r.last("lock") == 1, LOCK_LIMIT)
+        verdict.check("relock_cycles", count if count else f"none in {LOCK_LIMIT}",
+                      count is not None, f"at most {LOCK_LIMIT}")
+        await rig.run(32)
+        lost = rig.trace["ref_lost"][start:].count(1)
+        verdict.check("ref_lost_cycles", lost, lost == 0, "0")
+    await play(dut, "bypass", body)
+
+
+# ----------------------------------------------------------------------------
+# Monitor
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def monitor(dut):
+    async def body(rig, verdict):
+        n_div = 6
+        await droop_in_lock(rig, verdict, n_div, -0.10)
+        start = rig.cycle
+        await rig.run(62)
+        low, high = await rig.monitor()
+        errors = checks.per_cycle_error(rig.phase[start - 1:], n_div)
+        width = checks.code_width(rig.tap_times(), 1 / (6 * n_div * 1e8))
+        misfit = checks.monitor_misfit(low, high, errors)
+        verdict.check("monitor_misfit_codes", round(misfit / width, 3), misfit <= width,
+                      "at most 1")
+        verdict.check("monitor_max", high, high > 0.05 * n_div * checks.UNITS_PER_CYCLE,
+                      "above the per-cycle threshold")
+    await play(dut, "monitor", body)
