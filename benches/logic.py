@@ -21,18 +21,13 @@ TOP = "rumflo_ctrl"
 # Build and run
 # ----------------------------------------------------------------------------
 
-def runner():
-    from cocotb_tools.runner import get_runner
-    return get_runner("icarus")
-
-
-def build(folder):
+def build(runner, folder):
     """Compile the controller once for every scenario; False on failure."""
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not (ROOT / "rtl" / f"{TOP}.sv").is_file():
         return False
     try:
-        runner().build(sources=sources, hdl_toplevel=TOP,
+        runner.build(sources=sources, hdl_toplevel=TOP,
                        build_dir=folder / "sim", build_args=["-g2012"],
                        timescale=("1ns", "1ps"), always=True,
                        log_file=folder / "build.log")
@@ -43,7 +38,7 @@ def build(folder):
     return True
 
 
-def run(folder, name, verdicts):
+def run(runner, folder, name, verdicts):
     """Run one scenario in its own simulation; False when the simulator failed."""
     work = folder / name
     work.mkdir(exist_ok=True)
@@ -51,7 +46,7 @@ def run(folder, name, verdicts):
                    "PYTHONPATH": os.pathsep.join([str(SCENARIO), str(ROOT)]
                                                  + [os.environ.get("PYTHONPATH", "")])}
     try:
-        runner().test(test_module="scenarios", hdl_toplevel=TOP, testcase=name,
+        runner.test(test_module="scenarios", hdl_toplevel=TOP, test_filter=rf"\.{name}$",
                       build_dir=folder / "sim", test_dir=work,
                       results_xml=str(work / "results.xml"), seed=1,
                       extra_env=environment, log_file=work / "run.log")
@@ -102,10 +97,13 @@ def main():
     verdicts = folder / "verdicts.jsonl"
     verdicts.write_text("")
 
-    if not build(folder):
+    from cocotb_tools.runner import get_runner
+    runner = get_runner("icarus")
+    if not build(runner, folder):
         sys.exit("logic: the controller does not compile")
 
-    crashed = [name for name, _, _ in SCENARIOS if not run(folder, name, verdicts)]
+    crashed = [name for name, _, _ in SCENARIOS
+               if not run(runner, folder, name, verdicts)]
     try:
         found = read_verdicts(verdicts)
     except CheckError as error:

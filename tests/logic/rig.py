@@ -2,14 +2,18 @@
 # rig.py   scenario rig on the model's cocotb harness
 # ----------------------------------------------------------------------------
 
+import os
 from pathlib import Path
 
 import numpy as np
 
 from checks import CheckError, signed16
+from model.harness import Harness, UnknownValue
+from model.plant import Parameters, Plant
 
 ROOT  = Path(__file__).resolve().parents[2]
-PLANT = ROOT / "tests" / "cases"
+PLANT = Path(os.environ.get("LOGIC_PLANT_DIR", ROOT / "tests" / "cases"))
+START_PHASE = 0.37      # ring phase at reset, in cycles
 
 # ----------------------------------------------------------------------------
 # Register map
@@ -50,8 +54,7 @@ INPUTS  = ("dco_on",)
 REFERENCE = 10e-9
 
 
-class Unknown(Exception):
-    """A controller output that is x or z."""
+Unknown = UnknownValue
 
 
 class Stop(Exception):
@@ -91,20 +94,16 @@ class Rig:
     # ------------------------------------------------------------------------
 
     def sample(self):
-        dut = self.harness.dut
         for name in OUTPUTS:
-            value = getattr(dut, name).value
-            if not value.is_resolvable:
-                raise Unknown(f"{name} = {value} at cycle {self.cycle}")
-            self.trace[name].append(int(value))
+            self.trace[name].append(self.harness.value(name))
         for name in INPUTS:
-            self.trace[name].append(int(getattr(dut, name).value))
+            self.trace[name].append(int(getattr(self.harness.dut, name).value))
         self.phase.append(self.plant.phase)
         self.time.append(self.plant.time)
 
-    async def run(self, cycles):
+    async def run(self, cycles, reference=True):
         for _ in range(cycles):
-            await self.harness.cycles(1)
+            await self.harness.step(reference)
             self.sample()
 
     async def until(self, test, limit):
@@ -117,8 +116,7 @@ class Rig:
 
     async def gap(self, seconds):
         """Stop the reference for SECONDS while the ring runs on."""
-        await self.harness.stop_reference(seconds)
-        self.sample()
+        await self.run(int(round(seconds / REFERENCE)), reference=False)
 
     def last(self, name):
         return self.trace[name][-1]
@@ -135,10 +133,7 @@ class Rig:
         self.sample()
 
     async def read(self, address):
-        word = await self.harness.read(address)
-        if word is None:
-            raise Unknown(f"register 0x{address:02x} reads x or z")
-        return int(word)
+        return await self.harness.read(address)
 
     async def status(self):
         return await self.read(STATUS)
@@ -187,8 +182,11 @@ class Rig:
         return 1 / self.plant.parameters.period(band, 32)
 
 
-def nearest(values, target):
-    values = np.asarray(values, dtype=float)
-    if values.size == 0:
-        raise CheckError("no values")
-    return int(np.argmin(np.abs(values - target)))
+async def open_rig(dut, corner):
+    """A reset controller around the committed plant of CORNER."""
+    parameters = Parameters.load(PLANT / f"plant_{corner}.json")
+    harness = Harness(dut, Plant(parameters, start_phase=START_PHASE))
+    await harness.reset()
+    rig = Rig(harness, corner)
+    rig.sample()
+    return rig

@@ -4,6 +4,9 @@
 
 import math
 import os
+import traceback
+
+from pathlib import Path
 
 import cocotb
 import numpy as np
@@ -12,7 +15,8 @@ import checks
 import rig as bench
 from catalogue import SCENARIOS
 from checks import Verdict
-from rig import Rig, Stop, Unknown
+from model.plant import constant, droop as droop_shape, piecewise
+from rig import Stop, Unknown
 
 CATALOGUE = {name: (corner, condition) for name, corner, condition in SCENARIOS}
 
@@ -40,7 +44,9 @@ async def play(dut, name, body):
     except Unknown as error:
         verdict.fail(f"unknown output: {error}")
     except Exception as error:  # a scenario that breaks is a failure, never a skip
-        verdict.fail(f"{type(error).__name__}: {error}")
+        frame = traceback.extract_tb(error.__traceback__)[-1]
+        verdict.fail(f"{type(error).__name__} at {Path(frame.filename).name}:"
+                     f"{frame.lineno}: {error}")
     verdict.write(os.environ["LOGIC_VERDICTS"])
     assert verdict.passed, f"{name} failed"
 
@@ -89,49 +95,28 @@ async def clear_status(rig, verdict):
 # Supply and drift shapes
 # ----------------------------------------------------------------------------
 
-def trapezoid(nominal, depth, start, width, edge=EDGE):
-    """Supply NOMINAL moved by DEPTH (a share) from START for WIDTH, edges EDGE."""
-    def supply(time):
-        x = time - start
-        if x <= 0 or x >= width + 2 * edge:
-            return nominal
-        share = min(x / edge, 1.0, (width + 2 * edge - x) / edge)
-        return nominal * (1 + depth * share)
-    return supply
-
-
 def step(nominal, depth, start, edge=EDGE):
-    def supply(time):
-        x = time - start
-        return nominal * (1 + depth * min(max(x / edge, 0.0), 1.0))
-    return supply
+    """A lasting supply step by DEPTH (a share, up when positive)."""
+    return piecewise([(start, nominal), (start + edge, nominal * (1 + depth))])
 
 
 def ramp(peak, rate, start):
     """Up to +PEAK, down to -PEAK and back, at RATE a second, from START."""
     rise = peak / rate
-
-    def value(time):
-        x = time - start
-        if x <= 0 or x >= 4 * rise:
-            return 0.0
-        if x < rise:
-            return rate * x
-        if x < 3 * rise:
-            return peak - rate * (x - rise)
-        return -peak + rate * (x - 3 * rise)
-    return value, int(math.ceil(4 * rise / bench.REFERENCE))
+    shape = piecewise([(start, 0.0), (start + rise, peak),
+                       (start + 3 * rise, -peak), (start + 4 * rise, 0.0)])
+    return shape, int(math.ceil(4 * rise / bench.REFERENCE))
 
 
 def depth_for_error(parameters, nominal, share):
-    """Supply drop that slows the ring by SHARE, by bisection on the plant."""
+    """Supply drop (a share) that slows the ring by SHARE, by bisection."""
     base = parameters.supply_gain(nominal)
     low, high = 0.0, 0.3
     for _ in range(60):
         middle = (low + high) / 2
         slowed = 1 - parameters.supply_gain(nominal * (1 - middle)) / base
         low, high = (middle, high) if slowed < share else (low, middle)
-    return -(low + high) / 2
+    return (low + high) / 2
 
 
 # ----------------------------------------------------------------------------
@@ -171,7 +156,7 @@ async def band_between(dut):
                  in enumerate(zip(middles[:-1], middles[1:]))]
         centre, low = min(pairs, key=lambda pair: abs(pair[0] / target - 1))
         offset = target / centre - 1
-        rig.plant.drift = lambda time: offset
+        rig.plant.drift = constant(offset)
         await acquire(rig, verdict, n_div, bench.LUT_OVERRIDE)
         await rig.run(16)
         band, fine = rig.last("band"), rig.last("fine")
@@ -192,7 +177,7 @@ async def droop_in_lock(rig, verdict, n_div, depth):
     await clear_status(rig, verdict)
     before = rig.last("band"), rig.last("fine")
     nominal = rig.plant.parameters.vdd
-    rig.plant.supply = trapezoid(nominal, depth, rig.plant.time + 3.3e-9, DROOP_WIDTH)
+    rig.plant.supply = droop_shape(nominal, rig.plant.time + 3.3e-9, depth, DROOP_WIDTH)
     return before
 
 
@@ -206,7 +191,7 @@ def check_return(rig, verdict, before):
 @cocotb.test()
 async def droop(dut):
     async def body(rig, verdict):
-        before = await droop_in_lock(rig, verdict, 6, -0.10)
+        before = await droop_in_lock(rig, verdict, 6, 0.10)
         start = rig.cycle
         await rig.run(62)
         status = await rig.status()
@@ -292,7 +277,7 @@ async def ripple(dut):
         nominal = rig.plant.parameters.vdd
         start_time = rig.plant.time
         rig.plant.supply = lambda time: nominal * (
-            1 + 0.02 * math.sin(2 * math.pi * 1e6 * (time - start_time)))
+            1 + 0.02 * np.sin(2 * np.pi * 1e6 * (np.asarray(time) - start_time)))
         start = rig.cycle
         await rig.run(400)
         verdict.check("lock_dropped_cycles", rig.trace["lock"][start:].count(0),
@@ -489,7 +474,7 @@ async def bypass(dut):
 async def monitor(dut):
     async def body(rig, verdict):
         n_div = 6
-        await droop_in_lock(rig, verdict, n_div, -0.10)
+        await droop_in_lock(rig, verdict, n_div, 0.10)
         start = rig.cycle
         await rig.run(62)
         low, high = await rig.monitor()
