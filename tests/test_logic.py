@@ -174,3 +174,31 @@ def test_tally_counts_a_missing_verdict_as_a_failure_not_a_run():
     assert lines[0].startswith("# a: pass")
     assert lines[1].startswith("# b: FAIL")
     assert "no verdict" in lines[2]
+
+
+# ----------------------------------------------------------------------------
+# Disturbances
+# ----------------------------------------------------------------------------
+
+def test_step_moves_the_supply_by_its_share():
+    supply = checks.step(1.2, -0.05, 100e-9)
+    assert supply(np.array([99e-9, 100.5e-9, 300e-9])) == pytest.approx([1.2, 1.17, 1.14])
+    assert checks.step(1.2, 0.10, 0.0)(np.array([5e-9])) == pytest.approx([1.32])
+
+
+def test_ramp_shape_and_length():
+    shape, cycles = checks.ramp(0.05, 0.01 / 1e-6, 1e-6)
+    times = np.array([0.5e-6, 3.5e-6, 6e-6, 11e-6, 16e-6, 22e-6])
+    assert shape(times) == pytest.approx([0.0, 0.025, 0.05, 0.0, -0.05, 0.0])
+    assert cycles == 2000
+
+
+def test_depth_for_error_on_a_linear_gain():
+    def gain(vdd):
+        return 1 - 1.9 * (1 - vdd / 1.2)
+    assert checks.depth_for_error(gain, 1.2, 0.038) == pytest.approx(0.02, rel=1e-6)
+    assert checks.depth_for_error(lambda v: 2 * gain(v), 1.2, 0.019) == pytest.approx(0.01, rel=1e-6)
+    with pytest.raises(CheckError):
+        checks.depth_for_error(gain, 1.2, 0.9)
+    with pytest.raises(CheckError):
+        checks.depth_for_error(gain, 1.2, -0.01)

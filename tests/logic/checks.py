@@ -8,9 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
+from model.plant import piecewise
+
 UNITS_PER_CYCLE = 1536      # decoder phase and error unit, 1/1536 ring cycle
 UNITS_PER_STEP  = 256       # LUT unit, 1/256 of a coarse step
 CODES           = 9         # thermometer codes 0 to 8
+REFERENCE       = 10e-9     # reference period
+EDGE            = 1e-9      # supply edge
 
 
 class CheckError(ValueError):
@@ -159,6 +163,41 @@ def monitor_misfit(low, high, errors):
     if low > high:
         raise CheckError("the monitor's minimum is above its maximum")
     return max(abs(low - values.min()), abs(high - values.max()))
+
+
+# ----------------------------------------------------------------------------
+# Disturbances
+# ----------------------------------------------------------------------------
+# Supply and drift waveforms take an array of times in seconds, as the
+# model's plant calls them.
+
+def step(nominal, depth, start, edge=EDGE):
+    """A lasting supply step by DEPTH (a share, up when positive)."""
+    return piecewise([(start, nominal), (start + edge, nominal * (1 + depth))])
+
+
+def ramp(peak, rate, start):
+    """Up to +PEAK, down to -PEAK and back, at RATE a second, from START."""
+    rise = peak / rate
+    shape = piecewise([(start, 0.0), (start + rise, peak),
+                       (start + 3 * rise, -peak), (start + 4 * rise, 0.0)])
+    return shape, int(math.ceil(4 * rise / REFERENCE - 1e-6))
+
+
+def depth_for_error(gain, nominal, share, deepest=0.3):
+    """Supply drop (a share) that slows the ring by SHARE, by bisection.
+
+    GAIN(vdd) is the ring's frequency against supply, relative to any base.
+    """
+    base = gain(nominal)
+    if not 0 < share < 1 - gain(nominal * (1 - deepest)) / base:
+        raise CheckError(f"no supply drop up to {deepest:.0%} slows the ring by {share:.1%}")
+    low, high = 0.0, deepest
+    for _ in range(60):
+        middle = (low + high) / 2
+        slowed = 1 - gain(nominal * (1 - middle)) / base
+        low, high = (middle, high) if slowed < share else (low, middle)
+    return (low + high) / 2
 
 
 # ----------------------------------------------------------------------------

@@ -14,8 +14,8 @@ import numpy as np
 import checks
 import rig as bench
 from catalogue import SCENARIOS
-from checks import Verdict
-from model.plant import constant, droop as droop_shape, piecewise
+from checks import Verdict, depth_for_error, ramp, step
+from model.plant import constant, droop as droop_shape
 from rig import Stop, Unknown
 
 CATALOGUE = {name: (corner, condition) for name, corner, condition in SCENARIOS}
@@ -25,7 +25,6 @@ PPM_LIMIT   = 1000
 FREEZE_MAX  = 64
 FINE_SPAN   = 64
 DROOP_WIDTH = 200e-9
-EDGE        = 1e-9
 
 
 # ----------------------------------------------------------------------------
@@ -94,30 +93,6 @@ async def clear_status(rig, verdict):
 # ----------------------------------------------------------------------------
 # Supply and drift shapes
 # ----------------------------------------------------------------------------
-
-def step(nominal, depth, start, edge=EDGE):
-    """A lasting supply step by DEPTH (a share, up when positive)."""
-    return piecewise([(start, nominal), (start + edge, nominal * (1 + depth))])
-
-
-def ramp(peak, rate, start):
-    """Up to +PEAK, down to -PEAK and back, at RATE a second, from START."""
-    rise = peak / rate
-    shape = piecewise([(start, 0.0), (start + rise, peak),
-                       (start + 3 * rise, -peak), (start + 4 * rise, 0.0)])
-    return shape, int(math.ceil(4 * rise / bench.REFERENCE))
-
-
-def depth_for_error(parameters, nominal, share):
-    """Supply drop (a share) that slows the ring by SHARE, by bisection."""
-    base = parameters.supply_gain(nominal)
-    low, high = 0.0, 0.3
-    for _ in range(60):
-        middle = (low + high) / 2
-        slowed = 1 - parameters.supply_gain(nominal * (1 - middle)) / base
-        low, high = (middle, high) if slowed < share else (low, middle)
-    return (low + high) / 2
-
 
 # ----------------------------------------------------------------------------
 # Band search to lock
@@ -213,7 +188,8 @@ async def droop_under(dut):
         step_s = 1 / (6 * n_div * 1e8)
         code = checks.code_width(rig.tap_times(), step_s)
         share = (threshold - 1.5 * code) / (n_div * checks.UNITS_PER_CYCLE)
-        depth = depth_for_error(rig.plant.parameters, rig.plant.parameters.vdd, share)
+        depth = depth_for_error(rig.plant.parameters.supply_gain,
+                                rig.plant.parameters.vdd, share)
         before = await droop_in_lock(rig, verdict, n_div, depth)
         start = rig.cycle
         await rig.run(62)
