@@ -61,15 +61,18 @@ def run(runner, folder, name, verdicts):
 # ----------------------------------------------------------------------------
 
 def line(name, record):
-    """One printed line: scenario, verdict, and the figure it checked."""
+    """One printed line: scenario, verdict, and each figure it checked."""
     if record is None:
         return f"# {name}: FAIL, no verdict (the simulation stopped before it)"
     verdict = "pass" if record["passed"] else "FAIL"
-    text = f"# {name}: {verdict}, {record.get('figure')} {record.get('value')}"
-    if record.get("limit"):
-        text += f" against {record['limit']}"
-    if record.get("failures"):
-        text += "; " + "; ".join(record["failures"])
+    shown = []
+    for figure, value, passed, limit in record.get("checks") or []:
+        mark = "" if passed else " FAILED"
+        shown.append(f"{figure} {value} ({limit}){mark}" if limit
+                     else f"{figure} {value}{mark}")
+    text = f"# {name}: {verdict}, " + (", ".join(shown) or "no figure checked")
+    for extra in (record.get("failures") or []) + (record.get("notes") or []):
+        text += "; " + extra
     return text
 
 

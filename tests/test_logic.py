@@ -78,8 +78,8 @@ def test_expected_lut_is_the_interval_midpoint():
 def test_expected_lut_cuts_the_last_interval_at_the_step():
     entries = checks.expected_lut(TAPS, 225.0)
     assert entries[4] == pytest.approx(256 * 212.5 / 225)
-    assert checks.code_width(TAPS, 225.0) == pytest.approx(256 * 25 / 225)
-    assert checks.code_width(TAPS, 250.0) == pytest.approx(51.2)
+    assert checks.fine_lsb(TAPS, 250.0) == pytest.approx(51.2)
+    assert checks.fine_lsb([5.0] + TAPS[1:], 250.0) == pytest.approx(256 * 395 / 7 / 250)
 
 
 def test_lut_misfit_finds_the_worst_code_in_both_orders():
@@ -167,12 +167,13 @@ def test_read_verdicts_refuses_missing_garbled_and_doubled(tmp_path):
 
 
 def test_tally_counts_a_missing_verdict_as_a_failure_not_a_run():
-    found = {"a": {"name": "a", "passed": True, "figure": "f", "value": 1},
-             "b": {"name": "b", "passed": False, "figure": "g", "value": 2}}
+    found = {"a": {"name": "a", "passed": True, "checks": [["f", 1, True, "at most 2"]]},
+             "b": {"name": "b", "passed": False, "checks": [["f", 1, True, ""],
+                                                             ["g", 3, False, "at most 2"]]}}
     failures, run_count, lines = logic.tally(["a", "b", "c"], found)
     assert (failures, run_count) == (2, 2)
-    assert lines[0].startswith("# a: pass")
-    assert lines[1].startswith("# b: FAIL")
+    assert lines[0] == "# a: pass, f 1 (at most 2)"
+    assert lines[1] == "# b: FAIL, f 1, g 3 (at most 2) FAILED"
     assert "no verdict" in lines[2]
 
 

@@ -121,13 +121,10 @@ def expected_lut(taps, step):
     return entries
 
 
-def code_width(taps, step):
-    """The narrowest tap interval that starts inside the coarse step, in LUT units."""
+def fine_lsb(taps, step):
+    """One fine-line code, the mean tap interval, in LUT units at the coarse STEP."""
     times = tap_times(taps, step)
-    bounds = np.concatenate(([0.0], times))
-    widths = [min(bounds[k + 1], step) - bounds[k]
-              for k in range(CODES - 1) if bounds[k] < step]
-    return UNITS_PER_STEP * min(widths) / step
+    return UNITS_PER_STEP * (times[-1] - times[0]) / (CODES - 2) / step
 
 
 def lut_misfit(readback, taps, step):
@@ -207,8 +204,8 @@ def depth_for_error(gain, nominal, share, deepest=0.3):
 class Verdict:
     """One scenario's pass condition, the figures it checked and the result.
 
-    The figure printed for a scenario is its first failed check, or its
-    first check where all passed.
+    The record's own figure is the first failed check, or the first check
+    where all passed.
     """
 
     def __init__(self, name, condition):
@@ -216,10 +213,14 @@ class Verdict:
         self.condition = condition
         self.checks    = []
         self.failures  = []
+        self.notes     = []
 
     def check(self, figure, value, passed, limit=""):
         self.checks.append((figure, value, bool(passed), limit))
         return bool(passed)
+
+    def note(self, text):
+        self.notes.append(text)
 
     def fail(self, reason):
         self.failures.append(reason)
@@ -235,7 +236,9 @@ class Verdict:
         figure, value, _, limit = shown
         return {"name": self.name, "condition": self.condition,
                 "figure": figure, "value": value, "limit": limit,
-                "passed": self.passed, "failures": self.failures}
+                "checks": [list(c) for c in self.checks],
+                "passed": self.passed, "failures": self.failures,
+                "notes": self.notes}
 
     def write(self, path):
         with open(path, "a") as out:

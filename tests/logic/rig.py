@@ -2,6 +2,7 @@
 # rig.py   scenario rig on the model's cocotb harness
 # ----------------------------------------------------------------------------
 
+import json
 import os
 from pathlib import Path
 
@@ -117,6 +118,11 @@ class Rig:
     async def gap(self, seconds):
         """Stop the reference for SECONDS while the ring runs on."""
         await self.run(int(round(seconds / REFERENCE)), reference=False)
+
+    def dump(self, path):
+        """Write the cycle record to PATH, for reading after a failure."""
+        record = dict(self.trace, phase=self.phase, time=self.time)
+        Path(path).write_text(json.dumps(record))
 
     def last(self, name):
         return self.trace[name][-1]

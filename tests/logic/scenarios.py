@@ -21,6 +21,7 @@ from rig import Stop, Unknown
 CATALOGUE = {name: (corner, condition) for name, corner, condition in SCENARIOS}
 
 LOCK_LIMIT  = 300       # reference cycles, 3 us of the specification
+CAL_LIMIT   = 4400      # 4096 cycles of sampling and the reacquisition
 PPM_LIMIT   = 1000
 FREEZE_MAX  = 64
 FINE_SPAN   = 64
@@ -35,6 +36,7 @@ async def play(dut, name, body):
     """Run BODY on a fresh rig and write its verdict, whatever happens."""
     corner, condition = CATALOGUE[name]
     verdict = Verdict(name, condition)
+    rig = None
     try:
         rig = await bench.open_rig(dut, corner)
         await body(rig, verdict)
@@ -46,6 +48,8 @@ async def play(dut, name, body):
         frame = traceback.extract_tb(error.__traceback__)[-1]
         verdict.fail(f"{type(error).__name__} at {Path(frame.filename).name}:"
                      f"{frame.lineno}: {error}")
+    if rig is not None:
+        rig.dump("trace.json")
     verdict.write(os.environ["LOGIC_VERDICTS"])
     assert verdict.passed, f"{name} failed"
 
@@ -186,7 +190,7 @@ async def droop_under(dut):
         n_div = 6
         threshold = 0.05 * n_div * checks.UNITS_PER_CYCLE
         step_s = 1 / (6 * n_div * 1e8)
-        code = checks.code_width(rig.tap_times(), step_s)
+        code = checks.fine_lsb(rig.tap_times(), step_s)
         share = (threshold - 1.5 * code) / (n_div * checks.UNITS_PER_CYCLE)
         depth = depth_for_error(rig.plant.parameters.supply_gain,
                                 rig.plant.parameters.vdd, share)
@@ -268,9 +272,21 @@ async def ripple(dut):
 # Band tracking
 # ----------------------------------------------------------------------------
 
+async def acquire_calibrated(rig, verdict, n_div):
+    """Lock, let calibration measure the LUT and the band step, lock again."""
+    await acquire(rig, verdict, n_div, 0)
+    status, cycles = await await_calibration(rig, verdict, CAL_LIMIT)
+    need(verdict, "cal_fail", int(bool(status & bench.CAL_FAIL)),
+         not status & bench.CAL_FAIL, "0")
+    count = await rig.until(lambda r: r.last("lock") == 1, LOCK_LIMIT)
+    need(verdict, "relock_cycles", count if count else f"none in {LOCK_LIMIT}",
+         count is not None, f"at most {LOCK_LIMIT}")
+
+
 async def track(rig, verdict, peak, rate, on_supply):
-    await acquire_trimmed(rig, verdict, 5)
+    await acquire_calibrated(rig, verdict, 5)
     await rig.run(32)
+    verdict.note(f"band step {checks.signed16(await rig.read(bench.BAND_STEP)) / 16:.1f} LSB")
     nominal = rig.plant.parameters.vdd
     shape, cycles = ramp(peak, rate, rig.plant.time + 0.2e-6)
     if on_supply:
@@ -370,6 +386,7 @@ async def await_calibration(rig, verdict, limit):
     for polled in range(0, limit, 16):
         status = await rig.status()
         if status & (bench.CAL_DONE | bench.CAL_FAIL):
+            verdict.check("calibration_cycles", polled, True, f"at most {limit}")
             return status, polled
         await rig.run(16)
     need(verdict, "calibration_cycles", f"none in {limit}", False, f"at most {limit}")
@@ -380,13 +397,13 @@ async def calibration(dut):
     async def body(rig, verdict):
         n_div = 4
         await acquire(rig, verdict, n_div, 0)
-        status, cycles = await await_calibration(rig, verdict, 4400)
+        status, cycles = await await_calibration(rig, verdict, CAL_LIMIT)
         verdict.check("cal_fail", int(bool(status & bench.CAL_FAIL)),
                       not status & bench.CAL_FAIL, "0")
         readback = await rig.lut()
         step_s = 1 / (6 * n_div * 1e8)
         worst, code = checks.lut_misfit(readback, rig.tap_times(), step_s)
-        width = checks.code_width(rig.tap_times(), step_s)
+        width = checks.fine_lsb(rig.tap_times(), step_s)
         verdict.check("lut_misfit_codes", round(worst / width, 3), worst <= width,
                       f"at most 1 (code {code})")
         count = await rig.until(lambda r: r.last("lock") == 1, LOCK_LIMIT)
@@ -403,7 +420,7 @@ async def calibration_fail(dut):
         taps = rig.plant.parameters.tap_s
         rig.plant.parameters.tap_s = taps - taps[0] + 2 / (6 * n_div * 1e8)
         await acquire(rig, verdict, n_div, 0)
-        status, cycles = await await_calibration(rig, verdict, 4400)
+        status, cycles = await await_calibration(rig, verdict, CAL_LIMIT)
         verdict.check("cal_fail", int(bool(status & bench.CAL_FAIL)),
                       status & bench.CAL_FAIL, "1")
         after = await rig.lut()
@@ -425,14 +442,14 @@ async def bypass(dut):
         await acquire(rig, verdict, 5, bench.LUT_OVERRIDE)
         await rig.run(32)
         start = rig.cycle
-        await rig.set_bypass(True)
-        await rig.run(160)
-        stopped = rig.trace["dco_en"][start:]
+        await rig.write(bench.CONTROL, (rig.control | bench.BYPASS) & ~bench.ENABLE)
+        await rig.run(159)
+        running = rig.trace["dco_en"][start:]
         mux = rig.trace["dco_on"][start:]
-        early = [k for k in range(1, len(stopped)) if stopped[k] == 0 and mux[k - 1] == 1]
-        verdict.check("stopped_before_dco_on_fell", len(early), not early, "0")
+        early = [k for k in range(1, len(running)) if running[k] == 0 and mux[k - 1] == 1]
+        verdict.check("ring_stopped_before_dco_on_fell", len(early), not early, "0")
         verdict.check("dco_en_in_bypass", rig.last("dco_en"), rig.last("dco_en") == 0, "0")
-        await rig.set_bypass(False)
+        await rig.write(bench.CONTROL, rig.control & ~bench.BYPASS)
         count = await rig.until(lambda r: r.last("lock") == 1, LOCK_LIMIT)
         verdict.check("relock_cycles", count if count else f"none in {LOCK_LIMIT}",
                       count is not None, f"at most {LOCK_LIMIT}")
@@ -455,8 +472,10 @@ async def monitor(dut):
         await rig.run(62)
         low, high = await rig.monitor()
         errors = checks.per_cycle_error(rig.phase[start - 1:], n_div)
-        width = checks.code_width(rig.tap_times(), 1 / (6 * n_div * 1e8))
+        width = checks.fine_lsb(rig.tap_times(), 1 / (6 * n_div * 1e8))
         misfit = checks.monitor_misfit(low, high, errors)
+        verdict.note(f"monitor {low} to {high}, plant {errors.min():.1f} to "
+                     f"{errors.max():.1f}, one code {width:.1f}")
         verdict.check("monitor_misfit_codes", round(misfit / width, 3), misfit <= width,
                       "at most 1")
         verdict.check("monitor_max", high, high > 0.05 * n_div * checks.UNITS_PER_CYCLE,
