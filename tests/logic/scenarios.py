@@ -22,6 +22,11 @@ CATALOGUE = {name: (corner, condition) for name, corner, condition in SCENARIOS}
 
 LOCK_LIMIT  = 300       # reference cycles, 3 us of the specification
 CAL_LIMIT   = 4400      # 4096 cycles of sampling and the reacquisition
+
+# Bypass lengths of 1.50 to 1.65 us meet every phase of the watchdog's 4-bit
+# reference count, so one of them restarts the ring on the count it stopped on.
+BYPASS_CYCLES = range(150, 166)
+BYPASS_AFTER  = 16
 PPM_LIMIT   = 1000
 FREEZE_MAX  = 64
 FINE_SPAN   = 64
@@ -283,6 +288,16 @@ async def acquire_calibrated(rig, verdict, n_div):
          count is not None, f"at most {LOCK_LIMIT}")
 
 
+def tracking_needed(rig, low, high):
+    """Whether ring speed shares LOW and HIGH carry the locked fine code to
+    within 4 LSB of an end, where band tracking must step."""
+    parameters = rig.plant.parameters
+    band, target = rig.last("band"), rig.n_div * 1e8
+    slowest = 1 / parameters.period(band, 4)
+    fastest = 1 / parameters.period(band, 59)
+    return target / high < slowest or target / low > fastest
+
+
 async def track(rig, verdict, peak, rate, on_supply):
     await acquire_calibrated(rig, verdict, 5)
     await rig.run(32)
@@ -290,16 +305,26 @@ async def track(rig, verdict, peak, rate, on_supply):
     nominal = rig.plant.parameters.vdd
     shape, cycles = ramp(peak, rate, rig.plant.time + 0.2e-6)
     if on_supply:
+        gain = rig.plant.parameters.supply_gain
+        low = gain(nominal * (1 - peak)) / gain(nominal)
+        high = gain(nominal * (1 + peak)) / gain(nominal)
         rig.plant.supply = lambda time: nominal * (1 + shape(time))
     else:
+        low, high = 1 - peak, 1 + peak
         rig.plant.drift = shape
+    needed = tracking_needed(rig, low, high)
+    verdict.note(f"ring moved {low - 1:+.1%} to {high - 1:+.1%}, tracking "
+                 + ("needed" if needed else "not needed"))
     start = rig.cycle
     await rig.run(cycles + 80)
     verdict.check("lock_dropped_cycles", rig.trace["lock"][start:].count(0),
                   0 not in rig.trace["lock"][start:], "0")
+    railed = checks.longest_run([int(f in (0, 63)) for f in rig.trace["fine"][start:]])
+    verdict.check("longest_rail", railed, railed < 16, "under 16")
     bands = rig.trace["band"][start:]
     changes = int(np.count_nonzero(np.diff(bands)))
-    verdict.check("band_steps", changes, changes >= 1, "at least 1")
+    verdict.check("band_steps", changes, changes >= 1 or not needed,
+                  "at least 1" if needed else "any, not needed")
     check_ppm(rig, verdict)
 
 
@@ -313,7 +338,7 @@ async def supply_ramp(dut):
 @cocotb.test()
 async def temperature_ramp(dut):
     async def body(rig, verdict):
-        await track(rig, verdict, 0.10, 0.02 / 1e-6, False)
+        await track(rig, verdict, 0.12, 0.02 / 1e-6, False)
     await play(dut, "temperature_ramp", body)
 
 
@@ -442,18 +467,23 @@ async def bypass(dut):
         await acquire(rig, verdict, 5, bench.LUT_OVERRIDE)
         await rig.run(32)
         start = rig.cycle
-        await rig.write(bench.CONTROL, (rig.control | bench.BYPASS) & ~bench.ENABLE)
-        await rig.run(159)
-        running = rig.trace["dco_en"][start:]
-        mux = rig.trace["dco_on"][start:]
-        early = [k for k in range(1, len(running)) if running[k] == 0 and mux[k - 1] == 1]
-        verdict.check("ring_stopped_before_dco_on_fell", len(early), not early, "0")
-        verdict.check("dco_en_in_bypass", rig.last("dco_en"), rig.last("dco_en") == 0, "0")
-        await rig.write(bench.CONTROL, rig.control & ~bench.BYPASS)
+        early = running_on = 0
+        for cycles in BYPASS_CYCLES:
+            begin = rig.cycle
+            await rig.write(bench.CONTROL, (rig.control | bench.BYPASS) & ~bench.ENABLE)
+            await rig.run(cycles - 1)
+            running = rig.trace["dco_en"][begin:]
+            mux = rig.trace["dco_on"][begin:]
+            early += sum(1 for k in range(1, len(running))
+                         if running[k] == 0 and mux[k - 1] == 1)
+            running_on += rig.last("dco_en")
+            await rig.write(bench.CONTROL, rig.control & ~bench.BYPASS)
+            await rig.run(BYPASS_AFTER)
+        verdict.check("bypasses_with_the_ring_on", running_on, running_on == 0, "0")
+        verdict.check("ring_stopped_before_dco_on_fell", early, early == 0, "0")
         count = await rig.until(lambda r: r.last("lock") == 1, LOCK_LIMIT)
         verdict.check("relock_cycles", count if count else f"none in {LOCK_LIMIT}",
                       count is not None, f"at most {LOCK_LIMIT}")
-        await rig.run(32)
         lost = rig.trace["ref_lost"][start:].count(1)
         verdict.check("ref_lost_cycles", lost, lost == 0, "0")
     await play(dut, "bypass", body)
