@@ -6,66 +6,70 @@
 
 SCENARIOS = [
     ("lock_n4_ff", "ff",
-     "band search locks at N = 4 within 300 reference cycles of enable, the "
-     "flag holds for 64 cycles and the ring is within 1000 ppm of 4 times the "
-     "reference over the last 32"),
+     "band search from reset, with calibration off, locks at N = 4 within 300 "
+     "reference cycles of enable, the flag holds for the next 64 cycles, and "
+     "the ring is within 1000 ppm of N times the reference over the last 32"),
     ("lock_n5_tt", "tt",
      "as lock_n4_ff at N = 5"),
     ("lock_n6_ss", "ss",
      "as lock_n4_ff at N = 6"),
     ("band_between", "tt",
-     "with the target halfway between two bands' mid codes, lock within 300 "
-     "cycles in one of the two, with the fine code within 0.45 of a fine span "
-     "of the kept band's mid code"),
+     "with the ring's target halfway between two bands' mid codes, lock at "
+     "N = 5 within 300 cycles in one of the two bands, with the fine code "
+     "within 0.45 of a fine span of the mid code"),
     ("droop", "tt",
      "a 10% droop of 200 ns with 1 ns edges in lock at N = 6 sets droop_cycle "
      "with droop_fast clear, the flag holds, and 40 cycles after the droop "
-     "band and fine code are within 1 LSB of their values before it"),
+     "the band is unchanged and the fine code within 1 LSB"),
     ("droop_under", "tt",
-     "a droop whose per-cycle error is 80% of the per-cycle threshold leaves "
-     "droop_cycle clear, sets droop_mean, and leaves the code within 1 LSB"),
+     "a droop whose per-cycle error stays 1.5 fine-line codes under the "
+     "per-cycle threshold leaves droop_cycle clear, sets droop_mean, holds "
+     "the flag, and leaves the band unchanged and the fine code within 1 LSB"),
     ("step_up", "tt",
      "a lasting 10% supply step up in lock at N = 6 sets droop_cycle and "
      "droop_fast within 8 cycles"),
     ("step_down", "tt",
-     "a lasting 5% supply step down in lock at N = 5 ends the freeze within 64 "
-     "cycles, the loop locks again within 400 cycles of the step, and the ring "
-     "is within 1000 ppm over the last 32 cycles"),
+     "a lasting 5% supply step down in lock at N = 5 freezes the loop for at "
+     "most 64 cycles, the loop locks again within 400 cycles of the step, and "
+     "the ring ends within 1000 ppm"),
     ("ripple", "tt",
-     "a 2% supply ripple at 1 MHz for 4 us in lock keeps the flag up and no "
-     "freeze lasts 64 cycles"),
+     "a 2% supply ripple at 1 MHz for 4 us in lock at N = 5 keeps the flag up, "
+     "and no freeze lasts 64 cycles"),
     ("supply_ramp", "ss",
-     "a supply ramp of 1% a microsecond to +5%, down to -5% and back in lock "
-     "keeps the flag up, steps the band at least once, and ends within 1000 "
-     "ppm"),
+     "after calibration, a supply ramp of 1% a microsecond to +5%, down to -5% "
+     "and back in lock at N = 5 keeps the flag up, never holds the fine code "
+     "at an end for 16 cycles, steps the band wherever the plant's tuning "
+     "takes the code within 4 LSB of an end, and ends within 1000 ppm"),
     ("temperature_ramp", "ff",
-     "a frequency drift of 1% a microsecond to +10%, down to -10% and back in "
-     "lock keeps the flag up, steps the band at least once, and ends within "
-     "1000 ppm"),
+     "as supply_ramp with a frequency drift of 2% a microsecond to +12%, down "
+     "to -12% and back, which the fine span alone cannot carry"),
     ("write_n", "tt",
-     "a write of N = 4 while locked at N = 5 restarts band search, locks within "
-     "300 cycles of the write and ends within 1000 ppm of 4 times the reference"),
+     "a write of N = 4 while locked at N = 5 drops the flag, locks again "
+     "within 300 cycles of the write, and ends within 1000 ppm of 4 times the "
+     "reference"),
     ("ref_lost_lock", "tt",
-     "a 1 us gap of the reference in lock sets ref_lost within the gap, holds "
-     "band and fine code, clears ref_lost and locks again within 300 cycles "
-     "of the reference's return in the same band"),
+     "a 1 us gap of the reference in lock at N = 5 sets ref_lost within the "
+     "gap, holds band and fine code through it and the first 12 cycles after "
+     "it, and the loop locks again in the same band within 300 cycles of the "
+     "reference's return"),
     ("ref_lost_search", "tt",
-     "a 1 us gap of the reference during band search sets ref_lost, and the "
-     "loop locks within 400 cycles of the reference's return"),
-    ("calibration", "ss",
-     "calibration after lock ends with cal_done and without cal_fail within "
-     "4400 cycles of lock, each LUT entry read back lies within one fine-line "
-     "code of the midpoint of the plant's tap interval, and the loop locks "
-     "again"),
+     "a 1 us gap of the reference during band search sets ref_lost, holds the "
+     "codes as for ref_lost_lock, and the loop locks within 400 cycles of the "
+     "reference's return"),
+    ("calibration", "ff",
+     "calibration after lock at N = 4 ends without cal_fail within 4400 "
+     "cycles, each LUT entry read back lies within one fine-line code of the "
+     "midpoint of the plant's tap interval, and the loop locks again within "
+     "300 cycles"),
     ("calibration_fail", "tt",
-     "with a fine line too slow for any tap to fall inside the coarse step, "
-     "calibration sets cal_fail, keeps the ideal LUT, and the loop locks "
-     "again"),
+     "with the fine line's taps moved beyond the coarse step, so that only "
+     "code 0 is ever hit, calibration sets cal_fail, keeps the LUT it had, "
+     "and the loop locks again within 300 cycles"),
     ("bypass", "tt",
-     "bypass selected for 1.6 us in lock stops the ring only after dco_on "
-     "falls, never sets ref_lost, and the loop locks within 300 cycles of the "
-     "return"),
+     "bypass selected with the ring disabled, 16 times for 1.50 to 1.65 us "
+     "(1.6 us among them), stops the ring only after dco_on falls, never sets "
+     "ref_lost, and the loop locks within 300 cycles of the last return"),
     ("monitor", "tt",
-     "over a 10% droop at N = 6 the monitor's minimum and maximum are within "
+     "over a 10% droop at N = 6 the monitor's minimum and maximum lie within "
      "one fine-line code of the plant's own per-cycle error"),
 ]

@@ -26,6 +26,10 @@ CAL_LIMIT   = 4400      # 4096 cycles of sampling and the reacquisition
 # Bypass lengths of 1.50 to 1.65 us meet every phase of the watchdog's 4-bit
 # reference count, so one of them restarts the ring on the count it stopped on.
 BYPASS_CYCLES = range(150, 166)
+
+# The loop resumes 16 reference cycles after the reference returns, so the
+# codes must hold for the first 12 at least.
+HOLDOVER_CYCLES = 12
 BYPASS_AFTER  = 16
 PPM_LIMIT   = 1000
 FREEZE_MAX  = 64
@@ -374,7 +378,13 @@ async def lose_reference(rig, verdict, limit):
     verdict.check("codes_moved_in_gap", int((rig.last("band"), rig.last("fine")) != held),
                   (rig.last("band"), rig.last("fine")) == held, "0")
     start = rig.cycle
+    await rig.run(HOLDOVER_CYCLES)
+    moved = sum(1 for band, fine in zip(rig.trace["band"][start:], rig.trace["fine"][start:])
+                if (band, fine) != held)
+    verdict.check("codes_moved_after_return", moved, moved == 0,
+                  f"0 in {HOLDOVER_CYCLES} cycles")
     count = await rig.until(lambda r: r.last("ref_lost") == 0 and r.last("lock") == 1, limit)
+    count = count + HOLDOVER_CYCLES if count is not None else None
     need(verdict, "relock_cycles", count if count else f"none in {limit}",
          count is not None, f"at most {limit}")
     return start, held
@@ -388,7 +398,8 @@ async def ref_lost_lock(dut):
         start, held = await lose_reference(rig, verdict, LOCK_LIMIT)
         verdict.check("band_changed", int(rig.last("band") != held[0]),
                       rig.last("band") == held[0], "0")
-        check_ppm(rig, verdict, 16)
+        await rig.run(32)
+        check_ppm(rig, verdict)
     await play(dut, "ref_lost_lock", body)
 
 
