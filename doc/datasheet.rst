@@ -405,6 +405,101 @@ right count and a correction of the right sign. The fallback is not built
 into sign-off yet. The single whole-transistor run stays the figure until it
 is.
 
+7.1 Logic bench
+---------------
+
+The logic bench closes the controller's loops around the model. It runs
+rtl/ in Icarus through the model's cocotb harness, around the plants whose
+parameters are committed for tt, ss and ff, one simulation a scenario. Every
+controller output is read on every reference cycle, and an x or z fails the
+scenario. Every wait is counted in reference cycles and fails the scenario
+when its count runs out. A scenario that fails or stops never stops the
+others. The bench prints one line a scenario with its verdict and each figure
+it checked, then failures, scenarios and cpu_s.
+
+Scenarios that apply a droop or a supply step write the LUT from the plant's
+own tap times with lut_override set, so the disturbance meets a trimmed TDC
+without a calibration run first. Band tracking needs the band step that only
+calibration measures, so the two ramps start with a calibration. One
+fine-line code is the plant's mean tap interval, 100 to 110 units of 1/1536
+cycle at tt.
+
+The scenarios are listed in the following table.
+
+================== ===== ====================================================
+Scenario           Plant Pass condition
+================== ===== ====================================================
+lock_n4_ff         ff    band search from reset, with calibration off, locks
+                         at N = 4 within 300 reference cycles of enable, the
+                         flag holds for the next 64 cycles, and the ring is
+                         within 1000 ppm of N times the reference over the
+                         last 32
+lock_n5_tt         tt    as lock_n4_ff at N = 5
+lock_n6_ss         ss    as lock_n4_ff at N = 6
+band_between       tt    with the ring's target halfway between two bands'
+                         mid codes, lock at N = 5 within 300 cycles in one of
+                         the two bands, with the fine code within 0.45 of a
+                         fine span of the mid code
+droop              tt    a 10% droop of 200 ns with 1 ns edges in lock at N =
+                         6 sets droop_cycle with droop_fast clear, the flag
+                         holds, and 40 cycles after the droop the band is
+                         unchanged and the fine code within 1 LSB
+droop_under        tt    a droop whose per-cycle error stays 1.5 fine-line
+                         codes under the per-cycle threshold leaves
+                         droop_cycle clear, sets droop_mean, holds the flag,
+                         and leaves the band unchanged and the fine code
+                         within 1 LSB
+step_up            tt    a lasting 10% supply step up in lock at N = 6 sets
+                         droop_cycle and droop_fast within 8 cycles
+step_down          tt    a lasting 5% supply step down in lock at N = 5
+                         freezes the loop for at most 64 cycles, the loop
+                         locks again within 400 cycles of the step, and the
+                         ring ends within 1000 ppm
+ripple             tt    a 2% supply ripple at 1 MHz for 4 us in lock at N =
+                         5 keeps the flag up, and no freeze lasts 64 cycles
+supply_ramp        ss    after calibration, a supply ramp of 1% a microsecond
+                         to +5%, down to -5% and back in lock at N = 5 keeps
+                         the flag up, never holds the fine code at an end for
+                         16 cycles, steps the band wherever the plant's
+                         tuning takes the code within 4 LSB of an end, and
+                         ends within 1000 ppm
+temperature_ramp   ff    as supply_ramp with a frequency drift of 2% a
+                         microsecond to +12%, down to -12% and back, which
+                         the fine span alone cannot carry
+write_n            tt    a write of N = 4 while locked at N = 5 drops the
+                         flag, locks again within 300 cycles of the write,
+                         and ends within 1000 ppm of 4 times the reference
+ref_lost_lock      tt    a 1 us gap of the reference in lock at N = 5 sets
+                         ref_lost within the gap, holds band and fine code
+                         through it and the first 12 cycles after it, and the
+                         loop locks again in the same band within 300 cycles
+                         of the reference's return
+ref_lost_search    tt    a 1 us gap of the reference during band search sets
+                         ref_lost, holds the codes as for ref_lost_lock, and
+                         the loop locks within 400 cycles of the reference's
+                         return
+calibration        ff    calibration after lock at N = 4 ends without
+                         cal_fail within 4400 cycles, each LUT entry read
+                         back lies within one fine-line code of the midpoint
+                         of the plant's tap interval, and the loop locks
+                         again within 300 cycles
+calibration_fail   tt    with the fine line's taps moved beyond the coarse
+                         step, so that only code 0 is ever hit, calibration
+                         sets cal_fail, keeps the LUT it had, and the loop
+                         locks again within 300 cycles
+bypass             tt    bypass selected with the ring disabled, 16 times for
+                         1.50 to 1.65 us (1.6 us among them), stops the ring
+                         only after dco_on falls, never sets ref_lost, and
+                         the loop locks within 300 cycles of the last return
+monitor            tt    over a 10% droop at N = 6 the monitor's minimum and
+                         maximum lie within one fine-line code of the plant's
+                         own per-cycle error
+================== ===== ====================================================
+
+The planted logic fault (the per-cycle droop compare on the signed error
+instead of its absolute value) fails step_up alone, as droop_cycle and
+droop_fast stay clear.
+
 8. Results
 ==========
 
