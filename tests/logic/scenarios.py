@@ -441,7 +441,8 @@ async def calibration(dut):
         worst, code = checks.lut_misfit(readback, rig.tap_times(), step_s)
         width = checks.fine_lsb(rig.tap_times(), step_s)
         verdict.check("lut_misfit_codes", round(worst / width, 3), worst <= width,
-                      f"at most 1 (code {code})")
+                      "at most 1")
+        verdict.note(f"worst entry {worst:.1f}/256 of a coarse step off, at code {code}")
         count = await rig.until(lambda r: r.last("lock") == 1, LOCK_LIMIT)
         verdict.check("relock_cycles", count if count else f"none in {LOCK_LIMIT}",
                       count is not None, f"at most {LOCK_LIMIT}")
