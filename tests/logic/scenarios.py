@@ -5,7 +5,6 @@
 import math
 import os
 import traceback
-
 from pathlib import Path
 
 import cocotb
@@ -20,21 +19,21 @@ from rig import Stop, Unknown
 
 CATALOGUE = {name: (corner, condition) for name, corner, condition in SCENARIOS}
 
-LOCK_LIMIT  = 300       # reference cycles, 3 us of the specification
-CAL_LIMIT   = 4400      # 4096 cycles of sampling and the reacquisition
+LOCK_LIMIT      = 300       # reference cycles, 3 us of the specification
+CAL_LIMIT       = 4400      # 4096 cycles of sampling and the reacquisition
+PPM_LIMIT       = 1000
+FREEZE_MAX      = 64
+FINE_SPAN       = 64
+DROOP_WIDTH     = 200e-9
+BYPASS_AFTER    = 16
 
 # Bypass lengths of 1.50 to 1.65 us meet every phase of the watchdog's 4-bit
 # reference count, so one of them restarts the ring on the count it stopped on.
-BYPASS_CYCLES = range(150, 166)
+BYPASS_CYCLES   = range(150, 166)
 
 # The loop resumes 16 reference cycles after the reference returns, so the
 # codes must hold for the first 12 at least.
 HOLDOVER_CYCLES = 12
-BYPASS_AFTER  = 16
-PPM_LIMIT   = 1000
-FREEZE_MAX  = 64
-FINE_SPAN   = 64
-DROOP_WIDTH = 200e-9
 
 
 # ----------------------------------------------------------------------------
@@ -79,10 +78,16 @@ async def acquire(rig, verdict, n_div, flags, limit=LOCK_LIMIT):
 
 
 async def acquire_trimmed(rig, verdict, n_div, flags=0):
-    """Lock with the LUT written from the plant's own tap times."""
-    entries = checks.expected_lut(rig.tap_times(), 1 / (6 * n_div * 1e8))
+    """Lock with the LUT written from the plant's own tap times.
+
+    A code whose interval starts beyond the coarse step gets the start of its
+    interval, the nearest residue that can still reach it.
+    """
+    step_s = 1 / (6 * n_div * 1e8)
+    taps = rig.tap_times()
+    entries = checks.expected_lut(taps, step_s)
     for code in range(checks.CODES):
-        value = entries.get(code, checks.UNITS_PER_STEP * 4 - 1)
+        value = entries.get(code, checks.UNITS_PER_STEP * taps[code - 1] / step_s)
         await rig.write(bench.LUT + code, min(int(round(value)), 1023))
     return await acquire(rig, verdict, n_div, bench.LUT_OVERRIDE | flags)
 
@@ -99,13 +104,9 @@ async def clear_status(rig, verdict):
     await rig.run(1)
     status = await rig.status()
     need(verdict, "droop_bits_after_clear",
-         status & (bench.DROOP_CYCLE | bench.DROOP_MEAN), 
+         status & (bench.DROOP_CYCLE | bench.DROOP_MEAN),
          not status & (bench.DROOP_CYCLE | bench.DROOP_MEAN), "0")
 
-
-# ----------------------------------------------------------------------------
-# Supply and drift shapes
-# ----------------------------------------------------------------------------
 
 # ----------------------------------------------------------------------------
 # Band search to lock
