@@ -6,54 +6,18 @@ import json
 import os
 from pathlib import Path
 
-import numpy as np
-
-from checks import CheckError, signed16
-from model.harness import Harness, UnknownValue
+from checks import frequency_error_ppm, signed16
+from model.harness import (BYPASS, CONTROL, ENABLE, LUT, MONITOR_MAX, MONITOR_MIN,
+                           STATUS, T_REF, Harness, UnknownValue)
 from model.plant import Parameters, Plant
 
 ROOT  = Path(__file__).resolve().parents[2]
 PLANT = Path(os.environ.get("LOGIC_PLANT_DIR", ROOT / "tests" / "cases"))
 START_PHASE = 0.37      # ring phase at reset, in cycles
 
-# ----------------------------------------------------------------------------
-# Register map
-# ----------------------------------------------------------------------------
-
-CONTROL   = 0x00
-STATUS    = 0x01
-CODES     = 0x02
-PRESET    = 0x03
-KI        = 0x04
-KP        = 0x05
-KDCO      = 0x06
-BAND_STEP = 0x07
-MONITOR_MIN = 0x08
-MONITOR_MAX = 0x09
-LUT       = 0x10
-
-ENABLE        = 1 << 0
-BYPASS        = 1 << 4
-USE_PRESETS   = 1 << 5
-GAIN_OVERRIDE = 1 << 6
-LUT_OVERRIDE  = 1 << 7
-CAL_START     = 1 << 8
-MONITOR_CLEAR = 1 << 9
-
-LOCK        = 1 << 0
-FROZEN      = 1 << 1
-REF_LOST    = 1 << 2
-CAL_DONE    = 1 << 3
-CAL_FAIL    = 1 << 4
-DROOP_CYCLE = 1 << 5
-DROOP_FAST  = 1 << 6
-DROOP_MEAN  = 1 << 7
-HOLDOVER    = 1 << 8
-
 OUTPUTS = ("dco_en", "band", "fine", "bypass", "lock", "frozen", "ref_lost")
 INPUTS  = ("dco_on",)
-REFERENCE = 10e-9
-
+REFERENCE = T_REF
 
 Unknown = UnknownValue
 
@@ -174,7 +138,6 @@ class Rig:
     # ------------------------------------------------------------------------
 
     def error_ppm(self, cycles):
-        from checks import frequency_error_ppm
         return frequency_error_ppm(self.phase[-cycles - 1:], self.n_div)
 
     def coarse_step(self):

@@ -11,6 +11,7 @@ import cocotb
 import numpy as np
 
 import checks
+import model.harness as registers
 import rig as bench
 from catalogue import SCENARIOS
 from checks import Verdict, depth_for_error, ramp, step
@@ -88,8 +89,8 @@ async def acquire_trimmed(rig, verdict, n_div, flags=0):
     entries = checks.expected_lut(taps, step_s)
     for code in range(checks.CODES):
         value = entries.get(code, checks.UNITS_PER_STEP * taps[code - 1] / step_s)
-        await rig.write(bench.LUT + code, min(int(round(value)), 1023))
-    return await acquire(rig, verdict, n_div, bench.LUT_OVERRIDE | flags)
+        await rig.write(registers.LUT + code, min(int(round(value)), 1023))
+    return await acquire(rig, verdict, n_div, registers.LUT_OVERRIDE | flags)
 
 
 def check_ppm(rig, verdict, cycles=32):
@@ -100,12 +101,12 @@ def check_ppm(rig, verdict, cycles=32):
 
 async def clear_status(rig, verdict):
     """Clear the monitor and the droop bits, and check that they read clear."""
-    await rig.pulse(bench.MONITOR_CLEAR)
+    await rig.pulse(registers.MONITOR_CLEAR)
     await rig.run(1)
     status = await rig.status()
     need(verdict, "droop_bits_after_clear",
-         status & (bench.DROOP_CYCLE | bench.DROOP_MEAN),
-         not status & (bench.DROOP_CYCLE | bench.DROOP_MEAN), "0")
+         status & (registers.DROOP_CYCLE | registers.DROOP_MEAN),
+         not status & (registers.DROOP_CYCLE | registers.DROOP_MEAN), "0")
 
 
 # ----------------------------------------------------------------------------
@@ -113,7 +114,7 @@ async def clear_status(rig, verdict):
 # ----------------------------------------------------------------------------
 
 async def lock_at(rig, verdict, n_div):
-    await acquire(rig, verdict, n_div, bench.LUT_OVERRIDE)
+    await acquire(rig, verdict, n_div, registers.LUT_OVERRIDE)
     await rig.run(64)
     verdict.check("lock_dropped_cycles", 64 - sum(rig.window("lock", 64)),
                   min(rig.window("lock", 64)) == 1, "0")
@@ -146,7 +147,7 @@ async def band_between(dut):
         centre, low = min(pairs, key=lambda pair: abs(pair[0] / target - 1))
         offset = target / centre - 1
         rig.plant.drift = constant(offset)
-        await acquire(rig, verdict, n_div, bench.LUT_OVERRIDE)
+        await acquire(rig, verdict, n_div, registers.LUT_OVERRIDE)
         await rig.run(16)
         band, fine = rig.last("band"), rig.last("fine")
         verdict.check("fine_from_mid", abs(fine - 32), abs(fine - 32) <= 0.45 * FINE_SPAN,
@@ -184,10 +185,10 @@ async def droop(dut):
         start = rig.cycle
         await rig.run(62)
         status = await rig.status()
-        verdict.check("droop_cycle", int(bool(status & bench.DROOP_CYCLE)),
-                      status & bench.DROOP_CYCLE, "1")
-        verdict.check("droop_fast", int(bool(status & bench.DROOP_FAST)),
-                      not status & bench.DROOP_FAST, "0")
+        verdict.check("droop_cycle", int(bool(status & registers.DROOP_CYCLE)),
+                      status & registers.DROOP_CYCLE, "1")
+        verdict.check("droop_fast", int(bool(status & registers.DROOP_FAST)),
+                      not status & registers.DROOP_FAST, "0")
         verdict.check("lock_dropped_cycles", rig.trace["lock"][start:].count(0),
                       0 not in rig.trace["lock"][start:], "0")
         check_return(rig, verdict, before)
@@ -211,10 +212,10 @@ async def droop_under(dut):
         need(verdict, "plant_error_share_of_threshold", round(errors.max() / threshold, 3),
              errors.max() < threshold - code, "under the threshold by one code")
         status = await rig.status()
-        verdict.check("droop_cycle", int(bool(status & bench.DROOP_CYCLE)),
-                      not status & bench.DROOP_CYCLE, "0")
-        verdict.check("droop_mean", int(bool(status & bench.DROOP_MEAN)),
-                      status & bench.DROOP_MEAN, "1")
+        verdict.check("droop_cycle", int(bool(status & registers.DROOP_CYCLE)),
+                      not status & registers.DROOP_CYCLE, "0")
+        verdict.check("droop_mean", int(bool(status & registers.DROOP_MEAN)),
+                      status & registers.DROOP_MEAN, "1")
         verdict.check("lock_dropped_cycles", rig.trace["lock"][start:].count(0),
                       0 not in rig.trace["lock"][start:], "0")
         check_return(rig, verdict, before)
@@ -231,10 +232,10 @@ async def step_up(dut):
         rig.plant.supply = step(nominal, 0.10, rig.plant.time + 3.3e-9)
         await rig.run(8)
         status = await rig.status()
-        verdict.check("droop_cycle", int(bool(status & bench.DROOP_CYCLE)),
-                      status & bench.DROOP_CYCLE, "1")
-        verdict.check("droop_fast", int(bool(status & bench.DROOP_FAST)),
-                      status & bench.DROOP_FAST, "1")
+        verdict.check("droop_cycle", int(bool(status & registers.DROOP_CYCLE)),
+                      status & registers.DROOP_CYCLE, "1")
+        verdict.check("droop_fast", int(bool(status & registers.DROOP_FAST)),
+                      status & registers.DROOP_FAST, "1")
     await play(dut, "step_up", body)
 
 
@@ -286,8 +287,8 @@ async def acquire_calibrated(rig, verdict, n_div):
     """Lock, let calibration measure the LUT and the band step, lock again."""
     await acquire(rig, verdict, n_div, 0)
     status, cycles = await await_calibration(rig, verdict, CAL_LIMIT)
-    need(verdict, "cal_fail", int(bool(status & bench.CAL_FAIL)),
-         not status & bench.CAL_FAIL, "0")
+    need(verdict, "cal_fail", int(bool(status & registers.CAL_FAIL)),
+         not status & registers.CAL_FAIL, "0")
     count = await rig.until(lambda r: r.last("lock") == 1, LOCK_LIMIT)
     need(verdict, "relock_cycles", count if count else f"none in {LOCK_LIMIT}",
          count is not None, f"at most {LOCK_LIMIT}")
@@ -306,7 +307,7 @@ def tracking_needed(rig, low, high):
 async def track(rig, verdict, peak, rate, on_supply):
     await acquire_calibrated(rig, verdict, 5)
     await rig.run(32)
-    verdict.note(f"band step {checks.signed16(await rig.read(bench.BAND_STEP)) / 16:.1f} LSB")
+    verdict.note(f"band step {checks.signed16(await rig.read(registers.BAND_STEP)) / 16:.1f} LSB")
     nominal = rig.plant.parameters.vdd
     shape, cycles = ramp(peak, rate, rig.plant.time + 0.2e-6)
     if on_supply:
@@ -354,7 +355,7 @@ async def temperature_ramp(dut):
 @cocotb.test()
 async def write_n(dut):
     async def body(rig, verdict):
-        await acquire(rig, verdict, 5, bench.LUT_OVERRIDE)
+        await acquire(rig, verdict, 5, registers.LUT_OVERRIDE)
         await rig.run(32)
         await rig.set_n(4)
         start = rig.cycle
@@ -394,7 +395,7 @@ async def lose_reference(rig, verdict, limit):
 @cocotb.test()
 async def ref_lost_lock(dut):
     async def body(rig, verdict):
-        await acquire(rig, verdict, 5, bench.LUT_OVERRIDE)
+        await acquire(rig, verdict, 5, registers.LUT_OVERRIDE)
         await rig.run(32)
         start, held = await lose_reference(rig, verdict, LOCK_LIMIT)
         verdict.check("band_changed", int(rig.last("band") != held[0]),
@@ -407,7 +408,7 @@ async def ref_lost_lock(dut):
 @cocotb.test()
 async def ref_lost_search(dut):
     async def body(rig, verdict):
-        await rig.enable(5, bench.LUT_OVERRIDE)
+        await rig.enable(5, registers.LUT_OVERRIDE)
         await rig.run(10)
         need(verdict, "lock_before_gap", rig.last("lock"), rig.last("lock") == 0, "0")
         await lose_reference(rig, verdict, 400)
@@ -422,7 +423,7 @@ async def await_calibration(rig, verdict, limit):
     """Poll the status every 16 cycles until cal_done or cal_fail."""
     for polled in range(0, limit, 16):
         status = await rig.status()
-        if status & (bench.CAL_DONE | bench.CAL_FAIL):
+        if status & (registers.CAL_DONE | registers.CAL_FAIL):
             verdict.check("calibration_cycles", polled, True, f"at most {limit}")
             return status, polled
         await rig.run(16)
@@ -435,8 +436,8 @@ async def calibration(dut):
         n_div = 4
         await acquire(rig, verdict, n_div, 0)
         status, cycles = await await_calibration(rig, verdict, CAL_LIMIT)
-        verdict.check("cal_fail", int(bool(status & bench.CAL_FAIL)),
-                      not status & bench.CAL_FAIL, "0")
+        verdict.check("cal_fail", int(bool(status & registers.CAL_FAIL)),
+                      not status & registers.CAL_FAIL, "0")
         readback = await rig.lut()
         step_s = 1 / (6 * n_div * 1e8)
         worst, code = checks.lut_misfit(readback, rig.tap_times(), step_s)
@@ -459,8 +460,8 @@ async def calibration_fail(dut):
         rig.plant.parameters.tap_s = taps - taps[0] + 2 / (6 * n_div * 1e8)
         await acquire(rig, verdict, n_div, 0)
         status, cycles = await await_calibration(rig, verdict, CAL_LIMIT)
-        verdict.check("cal_fail", int(bool(status & bench.CAL_FAIL)),
-                      status & bench.CAL_FAIL, "1")
+        verdict.check("cal_fail", int(bool(status & registers.CAL_FAIL)),
+                      status & registers.CAL_FAIL, "1")
         after = await rig.lut()
         changed = sum(a != b for a, b in zip(before, after))
         verdict.check("lut_entries_changed", changed, changed == 0, "0")
@@ -477,20 +478,20 @@ async def calibration_fail(dut):
 @cocotb.test()
 async def bypass(dut):
     async def body(rig, verdict):
-        await acquire(rig, verdict, 5, bench.LUT_OVERRIDE)
+        await acquire(rig, verdict, 5, registers.LUT_OVERRIDE)
         await rig.run(32)
         start = rig.cycle
         early = running_on = 0
         for cycles in BYPASS_CYCLES:
             begin = rig.cycle
-            await rig.write(bench.CONTROL, (rig.control | bench.BYPASS) & ~bench.ENABLE)
+            await rig.write(registers.CONTROL, (rig.control | registers.BYPASS) & ~registers.ENABLE)
             await rig.run(cycles - 1)
             running = rig.trace["dco_en"][begin:]
             mux = rig.trace["dco_on"][begin:]
             early += sum(1 for k in range(1, len(running))
                          if running[k] == 0 and mux[k - 1] == 1)
             running_on += rig.last("dco_en")
-            await rig.write(bench.CONTROL, rig.control & ~bench.BYPASS)
+            await rig.write(registers.CONTROL, rig.control & ~registers.BYPASS)
             await rig.run(BYPASS_AFTER)
         verdict.check("bypasses_with_the_ring_on", running_on, running_on == 0, "0")
         verdict.check("ring_stopped_before_dco_on_fell", early, early == 0, "0")
