@@ -229,7 +229,7 @@ and the run that covers each.
      - High
      - The band step is measured after calibration with 32 cycles at each
        of three settings near where tracking lands, the droop rules ignore
-       the loop's own step for 2 (L + 1) cycles, and the filter restores
+       the loop's own step for L + 1 cycles, and the filter restores
        band and fine code together.
      - loop_tb's band step (845 against 846 in 1/16 LSB) and its slow ramp
        of 12% each way, which steps the band up and back down with lock
@@ -249,9 +249,10 @@ and the run that covers each.
      - The pipeline's delay is missing from the loop gain, so the first
        cut's Ki gives 1.48 MHz.
      - Medium
-     - The decoder works from the falling-edge capture, so L is 3. Ki is
-       floor(873420 / D) from the measured D, which gives 1 MHz on the
-       open loop with z^-(L+1) and Kp = Ki / 2.
+     - Ki is floor(822696 / D) from the measured D, which gives 1 MHz on
+       the open loop with z^-(L+1), L = 4 and Kp = Ki / 2. L stays 4,
+       because a decoder in the half cycle after the falling edge (L = 3)
+       missed the slow corner by 1.35 ns in a trial synthesis.
      - loop_tb checks ki against the plant's own gain within 4%. The
        model bench prints the bandwidth and peaking at each N from the
        Kdco of the locked code and the gains that the controller reads
