@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import json
-import os
 from pathlib import Path
 
 from checks import frequency_error_ppm, signed16
@@ -12,7 +11,7 @@ from model.harness import (BYPASS, CONTROL, ENABLE, LUT, MONITOR_MAX, MONITOR_MI
 from model.plant import Parameters, Plant
 
 ROOT  = Path(__file__).resolve().parents[2]
-PLANT = Path(os.environ.get("LOGIC_PLANT_DIR", ROOT / "tests" / "cases"))
+PLANT = ROOT / "tests" / "cases"
 START_PHASE = 0.37      # ring phase at reset, in cycles
 
 OUTPUTS = ("dco_en", "band", "fine", "bypass", "lock", "frozen", "ref_lost")
