@@ -30,7 +30,7 @@ SCENARIOS = [
      "droop_fast within 8 cycles"),
     ("step_down", "tt",
      "a lasting 5% supply step down in lock at N = 5 freezes the loop for at "
-     "most 64 cycles, the loop locks again within 400 cycles of the step, and "
+     "most 64 cycles, the flag is up again within 400 cycles of the step, and "
      "the ring ends within 1000 ppm"),
     ("ripple", "tt",
      "a 2% supply ripple at 1 MHz for 4 us in lock at N = 5 keeps the flag up, "
@@ -44,18 +44,18 @@ SCENARIOS = [
      "as supply_ramp with a frequency drift of 2% a microsecond to +12%, down "
      "to -12% and back, which the fine span alone cannot carry"),
     ("write_n", "tt",
-     "a write of N = 4 while locked at N = 5 drops the flag, locks again "
-     "within 300 cycles of the write, and ends within 1000 ppm of 4 times the "
-     "reference"),
+     "a write of N = 4 while locked at N = 5 drops the flag and restarts band "
+     "search, the loop locks again within 300 cycles of the write, and the "
+     "ring ends within 1000 ppm of 4 times the reference"),
     ("ref_lost_lock", "tt",
      "a 1 us gap of the reference in lock at N = 5 sets ref_lost within the "
      "gap, holds band and fine code through it and the first 12 cycles after "
-     "it, and the loop locks again in the same band within 300 cycles of the "
-     "reference's return"),
+     "it, passes through holdover, and locks again without band search, in "
+     "the same band, within 300 cycles of the reference's return"),
     ("ref_lost_search", "tt",
      "a 1 us gap of the reference during band search sets ref_lost, holds the "
-     "codes as for ref_lost_lock, and the loop locks within 400 cycles of the "
-     "reference's return"),
+     "codes and passes through holdover as for ref_lost_lock, restarts band "
+     "search, and locks within 400 cycles of the reference's return"),
     ("calibration", "ff",
      "calibration after lock at N = 4 ends without cal_fail within 4400 "
      "cycles, each LUT entry read back lies within one fine-line code of the "

@@ -41,7 +41,7 @@ class Rig:
         self.corner  = corner
         self.n_div   = None
         self.control = 0
-        self.trace   = {name: [] for name in OUTPUTS + INPUTS}
+        self.trace   = {name: [] for name in OUTPUTS + INPUTS + ("state",)}
         self.phase   = []
         self.time    = []
 
@@ -62,6 +62,7 @@ class Rig:
             self.trace[name].append(self.harness.value(name))
         for name in INPUTS:
             self.trace[name].append(int(getattr(self.harness.dut, name).value))
+        self.trace["state"].append(None)
         self.phase.append(self.plant.phase)
         self.time.append(self.plant.time)
 
@@ -106,6 +107,12 @@ class Rig:
 
     async def status(self):
         return await self.read(STATUS)
+
+    async def state(self):
+        """The sequencer's state code, kept in the record's last cycle."""
+        code = (await self.status()) >> 12
+        self.trace["state"][-1] = code
+        return code
 
     async def lut(self):
         return [await self.read(LUT + code) for code in range(9)]

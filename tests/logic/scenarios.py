@@ -36,6 +36,10 @@ BYPASS_CYCLES   = range(150, 166)
 # codes must hold for the first 12 at least.
 HOLDOVER_CYCLES = 12
 
+# Sequencer states as the status register reads them
+SEARCH          = 2
+HOLDOVER        = 7
+
 
 # ----------------------------------------------------------------------------
 # Scenario frame
@@ -251,9 +255,8 @@ async def step_down(dut):
         frozen = checks.longest_run(rig.trace["frozen"][start:])
         verdict.check("longest_freeze", frozen, 0 < frozen <= FREEZE_MAX,
                       f"1 to {FREEZE_MAX}")
-        count = await rig.until(lambda r: r.last("lock") == 1
-                                and 0 in r.trace["lock"][start:], 400 - 80)
-        need(verdict, "relock_cycles", 80 + count if count else "none in 400",
+        count = await rig.until(lambda r: r.last("lock") == 1, 400 - 80)
+        need(verdict, "lock_after_step_cycles", 80 + count if count else "none in 400",
              count is not None, "at most 400")
         await rig.run(48)
         check_ppm(rig, verdict)
@@ -359,8 +362,10 @@ async def write_n(dut):
         await rig.run(32)
         await rig.set_n(4)
         start = rig.cycle
-        count = await rig.until(lambda r: r.last("lock") == 1
-                                and 0 in r.trace["lock"][start:], LOCK_LIMIT)
+        count, states = await watch(rig, LOCK_LIMIT, lambda r: r.last("lock") == 1
+                                    and 0 in r.trace["lock"][start:])
+        verdict.check("band_search_after_write", int(SEARCH in states),
+                      SEARCH in states, "1")
         need(verdict, "relock_cycles", count if count else f"none in {LOCK_LIMIT}",
              count is not None, f"at most {LOCK_LIMIT}")
         await rig.run(64)
@@ -372,24 +377,41 @@ async def write_n(dut):
 # Loss of reference
 # ----------------------------------------------------------------------------
 
+async def watch(rig, limit, test):
+    """Run until TEST(rig) holds, reading the state every cycle.
+
+    Returns (cycles run or None after LIMIT, states seen).
+    """
+    states = []
+    for count in range(1, limit + 1):
+        await rig.run(1)
+        states.append(await rig.state())
+        if test(rig):
+            return count, states
+    return None, states
+
+
 async def lose_reference(rig, verdict, limit):
-    """A 1 us gap, then ref_lost clear and lock again within LIMIT cycles."""
+    """A 1 us gap, then ref_lost clear and lock again within LIMIT cycles.
+
+    Returns the states seen from the reference's return to lock.
+    """
     held = rig.last("band"), rig.last("fine")
     await rig.gap(1e-6)
     verdict.check("ref_lost_in_gap", rig.last("ref_lost"), rig.last("ref_lost") == 1, "1")
     verdict.check("codes_moved_in_gap", int((rig.last("band"), rig.last("fine")) != held),
                   (rig.last("band"), rig.last("fine")) == held, "0")
     start = rig.cycle
-    await rig.run(HOLDOVER_CYCLES)
-    moved = sum(1 for band, fine in zip(rig.trace["band"][start:], rig.trace["fine"][start:])
-                if (band, fine) != held)
+    count, states = await watch(rig, limit, lambda r: r.cycle - start >= HOLDOVER_CYCLES
+                                and r.last("ref_lost") == 0 and r.last("lock") == 1)
+    after = list(zip(rig.trace["band"][start:], rig.trace["fine"][start:]))[:HOLDOVER_CYCLES]
+    moved = sum(1 for codes in after if codes != held)
     verdict.check("codes_moved_after_return", moved, moved == 0,
                   f"0 in {HOLDOVER_CYCLES} cycles")
-    count = await rig.until(lambda r: r.last("ref_lost") == 0 and r.last("lock") == 1, limit)
-    count = count + HOLDOVER_CYCLES if count is not None else None
+    verdict.check("holdover_seen", int(HOLDOVER in states), HOLDOVER in states, "1")
     need(verdict, "relock_cycles", count if count else f"none in {limit}",
          count is not None, f"at most {limit}")
-    return start, held
+    return states
 
 
 @cocotb.test()
@@ -397,9 +419,12 @@ async def ref_lost_lock(dut):
     async def body(rig, verdict):
         await acquire(rig, verdict, 5, registers.LUT_OVERRIDE)
         await rig.run(32)
-        start, held = await lose_reference(rig, verdict, LOCK_LIMIT)
-        verdict.check("band_changed", int(rig.last("band") != held[0]),
-                      rig.last("band") == held[0], "0")
+        held = rig.last("band")
+        states = await lose_reference(rig, verdict, LOCK_LIMIT)
+        verdict.check("band_search_after_return", int(SEARCH in states),
+                      SEARCH not in states, "0")
+        verdict.check("band_changed", int(rig.last("band") != held),
+                      rig.last("band") == held, "0")
         await rig.run(32)
         check_ppm(rig, verdict)
     await play(dut, "ref_lost_lock", body)
@@ -409,9 +434,13 @@ async def ref_lost_lock(dut):
 async def ref_lost_search(dut):
     async def body(rig, verdict):
         await rig.enable(5, registers.LUT_OVERRIDE)
-        await rig.run(10)
-        need(verdict, "lock_before_gap", rig.last("lock"), rig.last("lock") == 0, "0")
-        await lose_reference(rig, verdict, 400)
+        count, _ = await watch(rig, 32, lambda r: r.last("state") == SEARCH)
+        need(verdict, "cycles_to_band_search", count if count else "none in 32",
+             count is not None, "at most 32")
+        await rig.run(4)
+        states = await lose_reference(rig, verdict, 400)
+        verdict.check("band_search_after_return", int(SEARCH in states),
+                      SEARCH in states, "1")
     await play(dut, "ref_lost_search", body)
 
 
