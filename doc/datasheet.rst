@@ -497,11 +497,14 @@ ref_lost_search    tt    a 1 us gap of the reference during band search sets
                          holdover as for ref_lost_lock, restarts band search,
                          and locks within 400 cycles of the reference's
                          return
-calibration        ff    calibration after lock at N = 4 ends without
-                         cal_fail within 4400 cycles, each LUT entry read
-                         back lies within one fine-line code of the midpoint
-                         of the plant's tap interval, and the loop locks
-                         again within 300 cycles
+calibration_n4_ff  ff    calibration after lock at N = 4, the most codes in a
+                         coarse step, ends without cal_fail within
+                         4400 cycles, each LUT entry read back lies within
+                         half a fine-line code of the midpoint of the plant's
+                         tap interval, and the loop locks again within
+                         300 cycles
+calibration_n6_ss  ss    as calibration_n4_ff at N = 6, the fewest codes in a
+                         coarse step
 calibration_fail   tt    with the fine line's taps moved beyond the coarse
                          step, so that only code 0 is ever hit, calibration
                          sets cal_fail, keeps the LUT it had, and the loop
@@ -515,12 +518,13 @@ monitor            tt    over a 10% droop at N = 6 the monitor's minimum and
                          own per-cycle error
 ================== ===== ====================================================
 
-On the committed plants every scenario passed, in 40 s of CPU for the whole
-bench. Lock came 93 to 141 reference cycles after enable, the calibrated LUT
-read back within 0.9/256 of a coarse step of the plant's interval midpoints
-at ff, and the monitor's extremes lay within 0.54 of a fine-line code of the
-plant's own per-cycle error. The supply ramp at ss moved the ring by -8.3 to
-+7.9% and needed two band steps, and the temperature ramp at ff needed four.
+On the committed plants every scenario passed, in 53 s of CPU for the whole
+bench. Lock came 93 to 141 reference cycles after enable. The calibrated LUT
+read back within 0.9/256 (ff, N = 4) and 1.6/256 (ss, N = 6) of a coarse
+step of the plant's interval midpoints, and the monitor's extremes lay
+within 0.54 of a fine-line code of the plant's own per-cycle error. The
+supply ramp at ss moved the ring by -8.3 to +7.9% and needed two band steps,
+and the temperature ramp at ff needed four.
 
 The planted logic fault (the per-cycle droop compare on the signed error
 instead of its absolute value) fails step_up alone, where droop_cycle and

@@ -56,11 +56,13 @@ SCENARIOS = [
      "a 1 us gap of the reference during band search sets ref_lost, holds the "
      "codes and passes through holdover as for ref_lost_lock, restarts band "
      "search, and locks within 400 cycles of the reference's return"),
-    ("calibration", "ff",
-     "calibration after lock at N = 4 ends without cal_fail within 4400 "
-     "cycles, each LUT entry read back lies within one fine-line code of the "
-     "midpoint of the plant's tap interval, and the loop locks again within "
-     "300 cycles"),
+    ("calibration_n4_ff", "ff",
+     "calibration after lock at N = 4, the most codes in a coarse step, ends "
+     "without cal_fail within 4400 cycles, each LUT entry read back lies "
+     "within half a fine-line code of the midpoint of the plant's tap "
+     "interval, and the loop locks again within 300 cycles"),
+    ("calibration_n6_ss", "ss",
+     "as calibration_n4_ff at N = 6, the fewest codes in a coarse step"),
     ("calibration_fail", "tt",
      "with the fine line's taps moved beyond the coarse step, so that only "
      "code 0 is ever hit, calibration sets cal_fail, keeps the LUT it had, "

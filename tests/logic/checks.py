@@ -188,7 +188,8 @@ def depth_for_error(gain, nominal, share, deepest=0.3):
     """
     base = gain(nominal)
     if not 0 < share < 1 - gain(nominal * (1 - deepest)) / base:
-        raise CheckError(f"no supply drop up to {deepest:.0%} slows the ring by {share:.1%}")
+        raise CheckError(f"no supply drop up to {deepest:.0%} slows the ring "
+                         f"by {share:.1%}")
     low, high = 0.0, deepest
     for _ in range(60):
         middle = (low + high) / 2

@@ -213,7 +213,8 @@ async def droop_under(dut):
         start = rig.cycle
         await rig.run(62)
         errors = checks.per_cycle_error(rig.phase[start - 1:], n_div)
-        need(verdict, "plant_error_share_of_threshold", round(errors.max() / threshold, 3),
+        share = round(errors.max() / threshold, 3)
+        need(verdict, "plant_error_share_of_threshold", share,
              errors.max() < threshold - code, "under the threshold by one code")
         status = await rig.status()
         verdict.check("droop_cycle", int(bool(status & registers.DROOP_CYCLE)),
@@ -310,7 +311,8 @@ def tracking_needed(rig, low, high):
 async def track(rig, verdict, peak, rate, on_supply):
     await acquire_calibrated(rig, verdict, 5)
     await rig.run(32)
-    verdict.note(f"band step {checks.signed16(await rig.read(registers.BAND_STEP)) / 16:.1f} LSB")
+    band_step = checks.signed16(await rig.read(registers.BAND_STEP)) / 16
+    verdict.note(f"band step {band_step:.1f} LSB")
     nominal = rig.plant.parameters.vdd
     shape, cycles = ramp(peak, rate, rig.plant.time + 0.2e-6)
     if on_supply:
@@ -404,7 +406,8 @@ async def lose_reference(rig, verdict, limit):
     start = rig.cycle
     count, states = await watch(rig, limit, lambda r: r.cycle - start >= HOLDOVER_CYCLES
                                 and r.last("ref_lost") == 0 and r.last("lock") == 1)
-    after = list(zip(rig.trace["band"][start:], rig.trace["fine"][start:]))[:HOLDOVER_CYCLES]
+    after = list(zip(rig.trace["band"][start:], rig.trace["fine"][start:]))
+    after = after[:HOLDOVER_CYCLES]
     moved = sum(1 for codes in after if codes != held)
     verdict.check("codes_moved_after_return", moved, moved == 0,
                   f"0 in {HOLDOVER_CYCLES} cycles")
@@ -459,25 +462,36 @@ async def await_calibration(rig, verdict, limit):
     need(verdict, "calibration_cycles", f"none in {limit}", False, f"at most {limit}")
 
 
+async def calibrate_at(rig, verdict, n_div):
+    """Calibrate after lock and compare the LUT with the plant's tap times.
+
+    The bound is half a fine-line code, tighter than the one code that the
+    read-back needs, so that a LUT shifted by one code fails.
+    """
+    await acquire(rig, verdict, n_div, 0)
+    status, cycles = await await_calibration(rig, verdict, CAL_LIMIT)
+    verdict.check("cal_fail", int(bool(status & registers.CAL_FAIL)),
+                  not status & registers.CAL_FAIL, "0")
+    readback = await rig.lut()
+    step_s = 1 / (6 * n_div * 1e8)
+    worst, code = checks.lut_misfit(readback, rig.tap_times(), step_s)
+    width = checks.fine_lsb(rig.tap_times(), step_s)
+    verdict.check("lut_misfit_codes", round(worst / width, 3), worst <= width / 2,
+                  "at most 0.5")
+    verdict.note(f"worst entry {worst:.1f}/256 of a coarse step off, at code {code}")
+    count = await rig.until(lambda r: r.last("lock") == 1, LOCK_LIMIT)
+    verdict.check("relock_cycles", count if count else f"none in {LOCK_LIMIT}",
+                  count is not None, f"at most {LOCK_LIMIT}")
+
+
 @cocotb.test()
-async def calibration(dut):
-    async def body(rig, verdict):
-        n_div = 4
-        await acquire(rig, verdict, n_div, 0)
-        status, cycles = await await_calibration(rig, verdict, CAL_LIMIT)
-        verdict.check("cal_fail", int(bool(status & registers.CAL_FAIL)),
-                      not status & registers.CAL_FAIL, "0")
-        readback = await rig.lut()
-        step_s = 1 / (6 * n_div * 1e8)
-        worst, code = checks.lut_misfit(readback, rig.tap_times(), step_s)
-        width = checks.fine_lsb(rig.tap_times(), step_s)
-        verdict.check("lut_misfit_codes", round(worst / width, 3), worst <= width,
-                      "at most 1")
-        verdict.note(f"worst entry {worst:.1f}/256 of a coarse step off, at code {code}")
-        count = await rig.until(lambda r: r.last("lock") == 1, LOCK_LIMIT)
-        verdict.check("relock_cycles", count if count else f"none in {LOCK_LIMIT}",
-                      count is not None, f"at most {LOCK_LIMIT}")
-    await play(dut, "calibration", body)
+async def calibration_n4_ff(dut):
+    await play(dut, "calibration_n4_ff", lambda r, v: calibrate_at(r, v, 4))
+
+
+@cocotb.test()
+async def calibration_n6_ss(dut):
+    await play(dut, "calibration_n6_ss", lambda r, v: calibrate_at(r, v, 6))
 
 
 @cocotb.test()
@@ -513,7 +527,8 @@ async def bypass(dut):
         early = running_on = 0
         for cycles in BYPASS_CYCLES:
             begin = rig.cycle
-            await rig.write(registers.CONTROL, (rig.control | registers.BYPASS) & ~registers.ENABLE)
+            stopped = (rig.control | registers.BYPASS) & ~registers.ENABLE
+            await rig.write(registers.CONTROL, stopped)
             await rig.run(cycles - 1)
             running = rig.trace["dco_en"][begin:]
             mux = rig.trace["dco_on"][begin:]
