@@ -499,10 +499,10 @@ ref_lost_search    tt    a 1 us gap of the reference during band search sets
                          return
 calibration_n4_ff  ff    calibration after lock at N = 4, the most codes in a
                          coarse step, ends without cal_fail within
-                         4400 cycles, each LUT entry read back lies within
-                         half a fine-line code of the midpoint of the plant's
-                         tap interval, and the loop locks again within
-                         300 cycles
+                         4400 cycles, each LUT entry read back lies within a
+                         quarter of a fine-line code of the midpoint of the
+                         plant's tap interval, and the loop locks again
+                         within 300 cycles
 calibration_n6_ss  ss    as calibration_n4_ff at N = 6, the fewest codes in a
                          coarse step
 calibration_fail   tt    with the fine line's taps moved beyond the coarse

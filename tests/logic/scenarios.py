@@ -465,8 +465,8 @@ async def await_calibration(rig, verdict, limit):
 async def calibrate_at(rig, verdict, n_div):
     """Calibrate after lock and compare the LUT with the plant's tap times.
 
-    The bound is half a fine-line code, tighter than the one code that the
-    read-back needs, so that a LUT shifted by one code fails.
+    The bound is a quarter of a fine-line code, so that an entry taken at the
+    edge of its code instead of the middle fails as well as a shifted LUT.
     """
     await acquire(rig, verdict, n_div, 0)
     status, cycles = await await_calibration(rig, verdict, CAL_LIMIT)
@@ -476,8 +476,8 @@ async def calibrate_at(rig, verdict, n_div):
     step_s = 1 / (6 * n_div * 1e8)
     worst, code = checks.lut_misfit(readback, rig.tap_times(), step_s)
     width = checks.fine_lsb(rig.tap_times(), step_s)
-    verdict.check("lut_misfit_codes", round(worst / width, 3), worst <= width / 2,
-                  "at most 0.5")
+    verdict.check("lut_misfit_codes", round(worst / width, 3), worst <= width / 4,
+                  "at most 0.25")
     verdict.note(f"worst entry {worst:.1f}/256 of a coarse step off, at code {code}")
     count = await rig.until(lambda r: r.last("lock") == 1, LOCK_LIMIT)
     verdict.check("relock_cycles", count if count else f"none in {LOCK_LIMIT}",
