@@ -328,7 +328,8 @@ The closed form first carried the first cut's pipeline of four edges. When
 the controller moved its decoder to the falling-edge capture and the
 pipeline to three edges, the model's step-response test failed, because a
 delay of three fitted the controller's step response best. The closed form
-now takes L = 3, and the test keeps the two in step.
+took L = 3 until the decoder went back to a whole cycle (section 8.3), and
+now takes L = 4 again. The test keeps the two in step.
 
 9.2 Code activity read through a freeze
 ---------------------------------------
@@ -338,6 +339,5 @@ At ss with N = 6 the loop came back from calibration with a kick of 9 LSB,
 the four-cycle rule froze with the lock flag held, and the record took in
 the freeze and the reacquisition, a spread of 4 LSB and 8.8 ps rms. The
 record now starts after 48 cycles in a row with lock up and no freeze, and
-reads 1 LSB and 4.3 ps rms in the same case. The kick itself comes from the
-controller, whose first errors after the codes are restored still carry
-the band-step measurement.
+reads 1 LSB and 4.3 ps rms in the same case. The kick itself came from the
+controller (section 8.4).
