@@ -435,9 +435,11 @@ it checked, then failures, scenarios and cpu_s.
 Scenarios that apply a droop or a supply step write the LUT from the plant's
 own tap times with lut_override set, so the disturbance meets a trimmed TDC
 without a calibration run first. Band tracking needs the band step that only
-calibration measures, so the two ramps start with a calibration. One
-fine-line code is the plant's mean tap interval, 106 units of 1/1536 cycle
-at tt with N = 6.
+calibration measures, so the two ramps start with a calibration. The LUT is
+judged in the plant's mean tap interval. The monitor is judged in its widest
+interval inside the coarse step (109 units of 1/1536 cycle at tt with
+N = 6), because a per-cycle error is the difference of two readings that are
+each within half their own code.
 
 The scenarios are listed in the following table.
 
@@ -514,15 +516,16 @@ bypass             tt    bypass selected with the ring disabled, 16 times for
                          only after dco_on falls, never sets ref_lost, and
                          the loop locks within 300 cycles of the last return
 monitor            tt    over a 10% droop at N = 6 the monitor's minimum and
-                         maximum lie within one fine-line code of the plant's
-                         own per-cycle error
+                         maximum lie within one fine-line code, the widest
+                         inside the coarse step, of the plant's own per-cycle
+                         error
 ================== ===== ====================================================
 
-On the committed plants every scenario passed, in 53 s of CPU for the whole
+On the committed plants every scenario passed, in 51 s of CPU for the whole
 bench. Lock came 93 to 141 reference cycles after enable. The calibrated LUT
 read back within 0.9/256 (ff, N = 4) and 1.6/256 (ss, N = 6) of a coarse
 step of the plant's interval midpoints, and the monitor's extremes lay
-within 0.54 of a fine-line code of the plant's own per-cycle error. The
+within 0.85 of a fine-line code of the plant's own per-cycle error. The
 supply ramp at ss moved the ring by -8.3 to +7.9% and needed two band steps,
 and the temperature ramp at ff needed four.
 

@@ -82,6 +82,14 @@ def test_expected_lut_cuts_the_last_interval_at_the_step():
     assert checks.fine_lsb([5.0] + TAPS[1:], 250.0) == pytest.approx(256 * 395 / 7 / 250)
 
 
+def test_widest_code_inside_the_step():
+    uneven = [50.0, 180.0, 200.0, 260.0, 300.0, 350.0, 400.0, 450.0]
+    assert checks.widest_code(uneven, 250.0) == pytest.approx(256 * 130 / 250)
+    late = [20.0, 40.0, 60.0, 190.0, 300.0, 350.0, 400.0, 450.0]
+    assert checks.widest_code(late, 250.0) == pytest.approx(256 * 130 / 250)
+    assert checks.widest_code(TAPS, 225.0) == pytest.approx(256 * 50 / 225)
+
+
 def test_lut_misfit_finds_the_worst_code_in_both_orders():
     ideal = checks.expected_lut(TAPS, 250.0)
     readback = [ideal.get(code, 1023) for code in range(9)]

@@ -73,5 +73,6 @@ SCENARIOS = [
      "ref_lost, and the loop locks within 300 cycles of the last return"),
     ("monitor", "tt",
      "over a 10% droop at N = 6 the monitor's minimum and maximum lie within "
-     "one fine-line code of the plant's own per-cycle error"),
+     "one fine-line code, the widest inside the coarse step, of the plant's "
+     "own per-cycle error"),
 ]

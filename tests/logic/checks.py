@@ -127,6 +127,19 @@ def fine_lsb(taps, step):
     return UNITS_PER_STEP * (times[-1] - times[0]) / (CODES - 2) / step
 
 
+def widest_code(taps, step):
+    """The widest tap interval that starts inside the coarse step, in LUT units.
+
+    A per-cycle error is the difference of two readings, each within half its
+    own code of the truth, so it is within the widest code of the truth.
+    """
+    times = tap_times(taps, step)
+    bounds = np.concatenate(([0.0], times))
+    widths = [min(bounds[k + 1], step) - bounds[k]
+              for k in range(CODES - 1) if bounds[k] < step]
+    return UNITS_PER_STEP * max(widths) / step
+
+
 def lut_misfit(readback, taps, step):
     """(worst distance, code) of the read-back LUT from the expected entries."""
     expected = expected_lut(taps, step)

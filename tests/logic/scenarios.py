@@ -560,7 +560,7 @@ async def monitor(dut):
         await rig.run(62)
         low, high = await rig.monitor()
         errors = checks.per_cycle_error(rig.phase[start - 1:], n_div)
-        width = checks.fine_lsb(rig.tap_times(), 1 / (6 * n_div * 1e8))
+        width = checks.widest_code(rig.tap_times(), 1 / (6 * n_div * 1e8))
         misfit = checks.monitor_misfit(low, high, errors)
         verdict.note(f"monitor {low} to {high}, plant {errors.min():.1f} to "
                      f"{errors.max():.1f}, one code {width:.1f}")
