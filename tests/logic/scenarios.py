@@ -213,8 +213,7 @@ async def droop_under(dut):
         start = rig.cycle
         await rig.run(62)
         errors = checks.per_cycle_error(rig.phase[start - 1:], n_div)
-        share = round(errors.max() / threshold, 3)
-        need(verdict, "plant_error_share_of_threshold", share,
+        need(verdict, "plant_error_share_of_threshold", round(errors.max() / threshold, 3),
              errors.max() < threshold - code, "under the threshold by one code")
         status = await rig.status()
         verdict.check("droop_cycle", int(bool(status & registers.DROOP_CYCLE)),
