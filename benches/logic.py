@@ -28,9 +28,9 @@ def build(runner, folder):
         return False
     try:
         runner.build(sources=sources, hdl_toplevel=TOP,
-                       build_dir=folder / "sim", build_args=["-g2012"],
-                       timescale=("1ns", "1ps"), always=True,
-                       log_file=folder / "build.log")
+                     build_dir=folder / "sim", build_args=["-g2012"],
+                     timescale=("1ns", "1ps"), always=True,
+                     log_file=folder / "build.log")
     except (SystemExit, Exception) as error:
         print(f"logic: build failed ({error}), see {folder / 'build.log'}",
               file=sys.stderr)
@@ -42,14 +42,14 @@ def run(runner, folder, name, verdicts):
     """Run one scenario in its own simulation; False when the simulator failed."""
     work = folder / name
     work.mkdir(exist_ok=True)
+    paths = [str(SCENARIO), str(ROOT), os.environ.get("PYTHONPATH", "")]
     environment = {"LOGIC_VERDICTS": str(verdicts),
-                   "PYTHONPATH": os.pathsep.join([str(SCENARIO), str(ROOT)]
-                                                 + [os.environ.get("PYTHONPATH", "")])}
+                   "PYTHONPATH": os.pathsep.join(path for path in paths if path)}
     try:
-        runner.test(test_module="scenarios", hdl_toplevel=TOP, test_filter=rf"\.{name}$",
-                      build_dir=folder / "sim", test_dir=work,
-                      results_xml=str(work / "results.xml"), seed=1,
-                      extra_env=environment, log_file=work / "run.log")
+        runner.test(test_module="scenarios", hdl_toplevel=TOP,
+                    test_filter=rf"\.{name}$", build_dir=folder / "sim",
+                    test_dir=work, results_xml=str(work / "results.xml"), seed=1,
+                    extra_env=environment, log_file=work / "run.log")
     except (SystemExit, Exception) as error:
         print(f"logic: {name} simulation failed ({error})", file=sys.stderr)
         return False

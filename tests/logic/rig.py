@@ -6,7 +6,7 @@ import json
 from pathlib import Path
 
 from checks import frequency_error_ppm, signed16
-from model.harness import (BYPASS, CONTROL, ENABLE, LUT, MONITOR_MAX, MONITOR_MIN,
+from model.harness import (CONTROL, ENABLE, LUT, MONITOR_MAX, MONITOR_MIN,
                            STATUS, T_REF, Harness, UnknownValue)
 from model.plant import Parameters, Plant
 
@@ -134,10 +134,6 @@ class Rig:
     async def pulse(self, flag):
         """Write a self-clearing control bit."""
         await self.write(CONTROL, self.control | flag)
-
-    async def set_bypass(self, on):
-        self.control = self.control | BYPASS if on else self.control & ~BYPASS
-        await self.write(CONTROL, self.control)
 
     # ------------------------------------------------------------------------
     # Plant
