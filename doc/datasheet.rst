@@ -521,8 +521,9 @@ monitor            tt    over a 10% droop at N = 6 the monitor's minimum and
                          error
 ================== ===== ====================================================
 
-On the committed plants every scenario passed, in about 50 s of CPU for the whole
-bench. Lock came 93 to 141 reference cycles after enable. The calibrated LUT
+On the committed plants every scenario passed, in about 50 s of CPU for the
+whole bench. Lock came 93 to 141 reference cycles after enable. The
+calibrated LUT
 read back within 1.5/256 (ff, N = 4) and 1.6/256 (ss, N = 6) of a coarse
 step of the plant's interval midpoints, and the monitor's extremes lay
 within 0.85 of a fine-line code of the plant's own per-cycle error. The
