@@ -531,8 +531,8 @@ monitor            tt    over a 10% droop at N = 6 the monitor's minimum and
 ================== ===== ====================================================
 
 On the committed plants every scenario passed, in about 50 s of CPU for the
-whole bench. Lock came 93 to 141 reference cycles after enable. The
-calibrated LUT read back within 1.5/256 (ff, N = 4) and 1.6/256 (ss,
+whole bench. Lock came 95 to 140 reference cycles after enable. The
+calibrated LUT read back within 0.9/256 (ff, N = 4) and 0.6/256 (ss,
 N = 6) of a coarse step of the plant's interval midpoints, and the monitor's
 extremes lay within 0.85 of a fine-line code of the plant's own per-cycle
 error. The supply ramp at ss moved the ring by -8.3 to +7.9% and needed two
