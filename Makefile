@@ -44,8 +44,20 @@ signoff:
 # Benches while designing
 # ----------------------------------------------------------------------------
 
+# The loop bench writes its set-up steps and simulated time to a progress
+# file in its run folder, because signoff sim shows a bench's output only at
+# the end. The file is followed until the run ends.
+LOOP_RUN := build/signoff/rumflo.sim.loop/spec/loop/$(CORNER)
+
 loop:
-	$(SIGNOFF) sim signoff/rumflo.toml loop --corner $(CORNER)
+	@mkdir -p build
+	@rm -f $(LOOP_RUN)/loop_progress.txt
+	@$(SIGNOFF) sim signoff/rumflo.toml loop --corner $(CORNER) > build/loop_$(CORNER).txt 2>&1 & \
+	pid=$$!; \
+	tail -n +1 -F --pid=$$pid $(LOOP_RUN)/loop_progress.txt 2>/dev/null; \
+	wait $$pid; status=$$?; \
+	cat build/loop_$(CORNER).txt; \
+	exit $$status
 
 loop-behavioural:
 	$(PYTHON) benches/loop_behavioural.py --corner $(CORNER)

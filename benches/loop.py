@@ -2,8 +2,10 @@
 # loop.py   closed transistor loop with the controller in d_cosim
 # ----------------------------------------------------------------------------
 
-import resource
+import re
 import sys
+import threading
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -11,81 +13,34 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.cosim.build import BuildError, build  # noqa: E402
-from benches.lib import fineline, tuning  # noqa: E402
-from benches.lib.ngspice import ROOT, Corner, run  # noqa: E402
+from benches.lib import core_deck, fineline, tuning  # noqa: E402
+from benches.lib.core_deck import REF_PERIOD, includes, locked_code, top  # noqa: E402
+from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, frequency_error_ppm, load  # noqa: E402
-
-REF_PERIOD = 10e-9      # 100 MHz reference
-REF_EDGE   = 0.5e-9     # pad edge, 0 to 100 %
-REF_DELAY  = 3e-9       # first reference edge
-PAD_R      = 50         # source impedance of the pad
-PAD_C      = "2p"       # pad, protection and input wiring
-PIN_C      = "5f"       # controller input pin and its wire, estimate
-LANE_C     = "0.5p"     # lane load, near and far capacitance
-LANE_R     = 50         # lane load, series resistance
 
 N_DIV          = 5
 STEP_LSB       = 32        # preset distance from the locked fine code
 GAIN_PER_CYCLE = 0.063     # 2 pi 1 MHz over 100 MHz
 KP             = 2.0       # LSB per cycle of frequency error
-RUN_TIME       = 2e-6
 STEPS          = 50        # time steps a ring cycle
 SAMPLE_AFTER   = 2.5e-9    # code sample after each reference rise
 RESET_TIME     = 30e-9     # reset held across three reference edges
 RAMP_TIME      = 5e-9      # supply rise at power-up
+WINDOW         = 32        # reference cycles of the settled error
+
+# The run stops at the first check after the fine code has stayed within
+# two codes over the window and a cycle more, with the lock flag up. It
+# never runs past RUN_MAX, which keeps the bench within its CPU share.
+CHECK_EVERY    = 50e-9
+RUN_MAX        = 1.05e-6
+SETTLED_SPREAD = 2
 
 # At the slow corner the line spans almost four coarse steps, so the entries
 # of codes that a residue of one coarse step never reaches overflow the
 # controller's 10-bit LUT field. They are clamped.
 LUT_MAX        = 1023
 
-OUTPUTS = ("p0 p1 p2 p3 p4 p5 q0 q1 q2 q3 "
-           "t0 t1 t2 t3 t4 t5 t6 t7 ref_ck div16 dco_on").split()
-
-
-# ----------------------------------------------------------------------------
-# Shared deck parts
-# ----------------------------------------------------------------------------
-
-def includes(corner):
-    """Corner models, listed cells, kit cells and the analog top."""
-    return corner.preamble() + f".include {ROOT / 'circuits' / 'rumflo_core.spice'}\n"
-
-
-def top(corner, ramp=None):
-    """Supplies, pad reference, the analog top, its output and lane loads.
-
-    With RAMP the supplies rise from zero over that time.
-    """
-    supply = corner.vdd if ramp is None else f"pwl(0 0 {ramp} {corner.vdd})"
-    high = REF_PERIOD / 2 - REF_EDGE
-    loads = "\n".join(f"cpin_{net:<6} {net:<6} 0 {PIN_C}" for net in OUTPUTS)
-    return f"""
-* supplies
-vdd      vdd      0  {supply}
-vddl     vddl     0  {supply}
-
-* reference pad
-vref     ref_src  0  pulse(0 {corner.vdd} {REF_DELAY} {REF_EDGE} {REF_EDGE} {high} {REF_PERIOD})
-rpad     ref_src  ref_in  {PAD_R}
-cpad     ref_in   0  {PAD_C}
-
-* analog top
-xcore    ref_in en_in band_in0 band_in1 band_in2
-+        fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5
-+        ck_byp sel rst_n lane
-+        p0 p1 p2 p3 p4 p5 q0 q1 q2 q3
-+        t0 t1 t2 t3 t4 t5 t6 t7
-+        ref_ck div16 dco_on vdd vddl 0  rumflo_core
-
-* lane load
-clane1   lane     0  {LANE_C}
-rlane    lane     lane_far  {LANE_R}
-clane2   lane_far 0  {LANE_C}
-
-* controller inputs
-{loads}
-"""
+START_SETTLE   = 20e-9     # ring start-up after enable, before its frequency is read
 
 
 # ----------------------------------------------------------------------------
@@ -103,10 +58,7 @@ def settled_error_ppm(ring_edges, ref_edges, ratio, cycles=32):
     ref_edges  = np.asarray(ref_edges, dtype=float)
     if len(ring_edges) < 2:
         raise WaveError("fewer than two ring edges")
-    covered = ref_edges[(ref_edges >= ring_edges[0]) & (ref_edges <= ring_edges[-1])]
-    if len(covered) < cycles + 1:
-        raise WaveError(f"fewer than {cycles} reference cycles under the ring's edges")
-    start, stop = covered[-cycles - 1], covered[-1]
+    start, stop = window_edges(ring_edges, ref_edges, cycles)
     target = ratio * cycles / (stop - start)
     return abs(frequency_error_ppm(ring_edges, start, stop, target))
 
@@ -153,75 +105,71 @@ def settle_time(instants, codes, tolerance=2, tail=32):
     return float(instants[outside[-1] + 1])
 
 
+def ring_hz(ring_edges, start, stop):
+    """Mean ring frequency over the whole cycles between START and STOP."""
+    inside = np.asarray(ring_edges, dtype=float)
+    inside = inside[(inside >= start) & (inside <= stop)]
+    if len(inside) < 3:
+        raise WaveError("fewer than three ring edges in the window")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def window_edges(ring_edges, ref_edges, cycles):
+    """First and last reference edge of the last CYCLES cycles under the ring's edges."""
+    covered = ref_edges[(ref_edges >= ring_edges[0]) & (ref_edges <= ring_edges[-1])]
+    if len(covered) < cycles + 1:
+        raise WaveError(f"fewer than {cycles} reference cycles under the ring's edges")
+    return covered[-cycles - 1], covered[-1]
+
+
+def preset_end(instants, codes):
+    """Last instant at which CODES still hold their first value."""
+    codes = np.asarray(codes)
+    moved = np.nonzero(codes != codes[0])[0]
+    if len(moved) == 0:
+        raise WaveError("the fine code never moves from its preset")
+    if moved[0] < 2:
+        raise WaveError("the fine code leaves its preset at the first sample")
+    return float(instants[moved[0] - 1])
+
+
 def figures(waves, level):
-    """Settled error, lock flag, settling time and final codes of one run."""
+    """Settled error, lock flag, settling time and codes of one run.
+
+    Settling is timed from the controller's ring enable.
+    """
     time = waves["time"]
     ring = crossings(time, waves["v(xcore.n0)"], level, "rise")
     ref = crossings(time, waves["v(ref_ck)"], level, "rise")
+    enable = crossings(time, waves["v(en_in)"], level, "rise")
+    if len(enable) != 1:
+        raise WaveError(f"the ring enable rose {len(enable)} times, not once")
     instants = ref + SAMPLE_AFTER
-    instants = instants[instants < time[-1]]
+    instants = instants[(instants > enable[0]) & (instants < time[-1])]
     codes = sample_code(time, [waves[f"v(fine_in{bit})"] for bit in range(6)],
                         level, instants)
     bands = sample_code(time, [waves[f"v(band_in{bit})"] for bit in range(3)],
                         level, instants)
+    held = preset_end(instants, codes)
     return {
-        "settled_error_ppm": settled_error_ppm(ring, ref, N_DIV),
+        "settled_error_ppm": settled_error_ppm(ring, ref, N_DIV, WINDOW),
         "lock_flag_held":    lock_flag_held(time, waves["v(lock)"], level),
-        "settle_ns":         settle_time(instants, codes) * 1e9,
+        "settle_ns":         settle_time(instants - enable[0], codes) * 1e9,
+        "enable_ns":         enable[0] * 1e9,
         "final_fine":        int(codes[-1]),
+        "window_fine":       float(np.mean(codes[-WINDOW:])),
+        "preset_fine":       int(codes[0]),
+        "preset_hz":         ring_hz(ring, enable[0] + START_SETTLE, held),
+        "window_hz":         ring_hz(ring, *window_edges(ring, ref, WINDOW)),
         "bands":             sorted({int(band) for band in bands}),
+        "codes":             codes,
+        "instants":          instants - enable[0],
     }
-
-
-def child_cpu_s():
-    """CPU seconds used so far by finished child processes."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # ----------------------------------------------------------------------------
 # Codes and gains
 # ----------------------------------------------------------------------------
-
-def scan_codes():
-    """Both ends and the middle of every band."""
-    return [(band, fine) for band in range(8) for fine in (0, 32, 63)]
-
-
-def locked_code(table, band, target_hz):
-    """Fine code of BAND that gives TARGET_HZ, and the fine step there in Hz.
-
-    The code is interpolated between the measured codes, and the step is the
-    slope of the two measured codes that bracket it.
-    """
-    fines, freqs = tuning.band_row(table, band)
-    if np.any(np.diff(freqs) <= 0):
-        raise WaveError(f"band {band} is not monotonic in fine code")
-    if not freqs[0] <= target_hz <= freqs[-1]:
-        raise WaveError(f"band {band} does not reach {target_hz / 1e9:.4f} GHz")
-    code = float(np.interp(target_hz, freqs, fines))
-    upper = min(int(np.searchsorted(fines, code, side="right")), len(fines) - 1)
-    lower = upper - 1
-    step_hz = (freqs[upper] - freqs[lower]) / (fines[upper] - fines[lower])
-    return code, step_hz
-
-
-def tune(corner, target_hz, name):
-    """Band and fine code for TARGET_HZ from the corner's own DCO table.
-
-    A scan of every band picks the band, and four codes around the first
-    estimate refine the code and the local fine step.
-    """
-    table = tuning.measure(corner, scan_codes(), corner.folder, name=f"{name}_scan")
-    band, _ = tuning.codes_for(table, target_hz)
-    rough, _ = locked_code(table, band, target_hz)
-    near = sorted({min(max(int(round(rough)) + offset, 0), tuning.FINE_MAX)
-                   for offset in (-6, -2, 2, 6)})
-    table.update(tuning.measure(corner, [(band, fine) for fine in near], corner.folder,
-                                name=f"{name}_near"))
-    locked, step_hz = locked_code(table, band, target_hz)
-    return table, band, locked, step_hz
-
 
 def preset_code(locked):
     """Fine code STEP_LSB from LOCKED, towards the middle of the band."""
@@ -237,11 +185,52 @@ def integral_gain(kdco_tref, kp):
     return GAIN_PER_CYCLE * (1 + kp * kdco_tref) / kdco_tref
 
 
+def table_hz(table, band, code):
+    """Frequency of BAND at a fractional CODE, between measured codes."""
+    fines, freqs = tuning.band_row(table, band)
+    if not fines[0] <= code <= fines[-1]:
+        raise WaveError(f"code {code:.2f} lies outside the measured codes of band {band}")
+    return float(np.interp(code, fines, freqs))
+
+
 # ----------------------------------------------------------------------------
 # Closed-loop deck
 # ----------------------------------------------------------------------------
 
-def loop_deck(corner, controller, step, stop):
+def settle_check(high):
+    """Control lines that stop the run once the code has settled.
+
+    The code is read from the analog levels of its bits, so a code change
+    moves it smoothly between the two codes and never reads a glitch.
+    """
+    code = " + ".join(f"{2 ** bit} * v(fine_in{bit})" for bit in range(6))
+    span = (WINDOW + 1) * REF_PERIOD
+    return f"""let next = {CHECK_EVERY}
+while next lt {RUN_MAX}
+  let last = length(time) - 1
+  let now = time[last]
+  if now gt {span}
+    let code = ({code}) / {high}
+    let from = now - {span}
+    meas tran code_max max code from=$&from to=$&now
+    meas tran code_min min code from=$&from to=$&now
+    let flag = v(lock)[last]
+    echo loop_check $&now $&code_max $&code_min $&flag
+    if (code_max - code_min lt {SETTLED_SPREAD + 0.5}) & (flag gt {high / 2})
+      echo loop_settled $&now
+      break
+    end
+  end
+  let next = next + {CHECK_EVERY}
+  delete all
+  if next lt {RUN_MAX}
+    stop when time gt $&next
+  end
+  resume
+end"""
+
+
+def loop_deck(corner, controller, step):
     high = corner.vdd
     fine = " ".join(f"v(fine_in{bit})" for bit in range(6))
     band = " ".join(f"v(band_in{bit})" for bit in range(3))
@@ -273,11 +262,69 @@ set xtrtol=7
 save {vectors}
 * The run starts from a supply ramp, not an operating point, because the
 * operating point of the whole top does not converge at the fast corner.
-tran {step:.4g} {stop:.4g} 0 {step:.4g} uic
+stop when time gt {CHECK_EVERY}
+tran {step:.4g} {RUN_MAX:.4g} 0 {step:.4g} uic
+{settle_check(high)}
 wrdata loop.txt {vectors}
 .endc
 .end
 """
+
+
+# ----------------------------------------------------------------------------
+# Progress
+# ----------------------------------------------------------------------------
+
+class Progress:
+    """Set-up steps and simulated time, to stderr and to a file in the run folder.
+
+    While ngspice runs, a thread reads its growing log for the breakpoints
+    of the settling check, because ngspice's own output is buffered.
+    """
+
+    PAUSE = re.compile(r"condition met: stop\s+when time > ([0-9.eE+-]+)")
+
+    def __init__(self, folder):
+        self.path = Path(folder) / "loop_progress.txt"
+        self.path.write_text("")
+        self.started = clock.monotonic()
+
+    def say(self, text):
+        line = f"loop: {clock.monotonic() - self.started:7.0f} s  {text}"
+        print(line, file=sys.stderr, flush=True)
+        with open(self.path, "a") as out:
+            out.write(line + "\n")
+
+    def follow(self, log, stop):
+        """Report each breakpoint that LOG reaches until STOP is set."""
+        seen = 0
+        while True:
+            finished = stop.wait(2.0)
+            try:
+                text = log.read_text(errors="replace")
+            except OSError:
+                text = ""
+            times = [float(value) for value in self.PAUSE.findall(text)]
+            for value in times[seen:]:
+                self.say(f"{value * 1e9:6.0f} ns of {RUN_MAX * 1e9:.0f} ns simulated")
+            seen = max(seen, len(times))
+            if finished:
+                return
+
+
+def run_followed(deck, name, folder, progress):
+    """Run DECK as ngspice.run does, reporting the simulated time as it goes."""
+    log = Path(folder) / f"{name}.log"
+    if log.exists():
+        log.unlink()
+    stop = threading.Event()
+    reader = threading.Thread(target=progress.follow, args=(log, stop), daemon=True)
+    reader.start()
+    try:
+        return run(deck, name, folder)
+    finally:
+        stop.set()
+        reader.join()
 
 
 # ----------------------------------------------------------------------------
@@ -288,21 +335,30 @@ def main():
     corner = Corner()
     folder = corner.folder
     target_hz = N_DIV / REF_PERIOD
+    progress = Progress(folder)
     notes = []
 
-    # tuning table and locked code
-    start_cpu = child_cpu_s()
-    try:
-        table, band, locked, step_hz = tune(corner, target_hz, "loop")
-        preset = preset_code(locked)
+    def write_notes():
+        (folder / "loop_notes.txt").write_text("\n".join(notes) + "\n")
 
+    # band, locked code and LUT
+    try:
+        progress.say("set-up: band and fine codes for N = 5")
+        table, band, locked, step_hz = core_deck.tune(corner, target_hz, "loop")
+        preset = preset_code(locked)
+        table.update(tuning.measure(corner, [(band, preset)], folder, name="loop_preset"))
+        progress.say(f"set-up: band {band}, locked fine {locked:.2f}, preset {preset}")
+
+        progress.say("set-up: fine-line thresholds")
         levels = fineline.thresholds(corner, folder, name="loop_fine_line")
         lut = [min(entry, LUT_MAX) for entry in fineline.ideal_lut(levels, 1 / target_hz / 6)]
     except (tuning.TuningError, fineline.FineLineError, WaveError) as error:
         sys.exit(f"loop: {error}")
     kdco_tref = step_hz * REF_PERIOD
     ki = integral_gain(kdco_tref, KP)
-    notes += [f"band            {band}",
+    setup_cpu = cpu_s()
+    notes += [f"controller      {controller_version()}",
+              f"band            {band}",
               f"locked fine     {locked:.2f}",
               f"preset fine     {preset}",
               f"fine step       {step_hz / 1e6:.3f} MHz",
@@ -311,8 +367,10 @@ def main():
               f"kp              {KP:.3f} LSB per cycle",
               f"lut             {' '.join(map(str, lut))}",
               f"thresholds ps   {' '.join(f'{level * 1e12:.1f}' for level in levels)}",
-              f"setup cpu s     {child_cpu_s() - start_cpu:.1f}"]
-    (folder / "loop_setup.txt").write_text("\n".join(notes) + "\n")
+              "table MHz       " + " ".join(f"{fine}:{hz / 1e6:.2f}" for (b, fine), hz
+                                            in sorted(table.items()) if b == band),
+              f"setup cpu s     {setup_cpu:.1f}"]
+    write_notes()
 
     # closed loop
     try:
@@ -320,27 +378,53 @@ def main():
                            ki=ki, kp=KP, lut=lut)
     except BuildError as error:
         sys.exit(f"loop: {error}")
-    fastest = max(target_hz, float(np.interp(preset, *tuning.band_row(table, band))))
+    fastest = max(target_hz, table[(band, preset)])
     step = 1 / fastest / STEPS
-    start_cpu = child_cpu_s()
-    run(loop_deck(corner, controller, step, RUN_TIME), "loop", folder)
-    cpu_s = child_cpu_s() - start_cpu
-    notes.append(f"loop cpu s      {cpu_s:.1f}")
+    progress.say(f"closed loop: up to {RUN_MAX * 1e9:.0f} ns at {step * 1e12:.1f} ps a step")
+    run_followed(loop_deck(corner, controller, step), "loop", folder, progress)
+    notes.append(f"loop cpu s      {cpu_s() - setup_cpu:.1f}")
 
     # figures
     try:
         found = figures(load(folder / "loop.txt"), corner.vdd / 2)
-    except (WaveError, KeyError) as error:
-        (folder / "loop_setup.txt").write_text("\n".join(notes) + "\n")
+        preset_table = table_hz(table, band, found["preset_fine"])
+        window_table = table_hz(table, band, found["window_fine"])
+    except (WaveError, tuning.TuningError, KeyError) as error:
+        write_notes()
         sys.exit(f"loop: {error}")
-    notes += [f"final fine      {found['final_fine']}",
-              f"bands seen      {' '.join(map(str, found['bands']))}"]
-    (folder / "loop_setup.txt").write_text("\n".join(notes) + "\n")
+    codes = " ".join(map(str, found["codes"]))
+    notes += [f"enable ns       {found['enable_ns']:.1f}",
+              f"run ns          {found['instants'][-1] * 1e9 + found['enable_ns']:.0f}",
+              f"final fine      {found['final_fine']}",
+              f"window fine     {found['window_fine']:.2f} (mean of the last {WINDOW})",
+              f"bands seen      {' '.join(map(str, found['bands']))}",
+              "",
+              "Tuning table against the ring in the top",
+              f"preset {found['preset_fine']:2d}      table {preset_table / 1e6:8.2f} MHz, "
+              f"top {found['preset_hz'] / 1e6:8.2f} MHz, "
+              f"table {(preset_table / found['preset_hz'] - 1) * 100:+.2f} %",
+              f"window {found['window_fine']:5.2f}   table {window_table / 1e6:8.2f} MHz, "
+              f"top {found['window_hz'] / 1e6:8.2f} MHz, "
+              f"table {(window_table / found['window_hz'] - 1) * 100:+.2f} %",
+              "",
+              f"fine code a reference cycle from enable: {codes}"]
+    write_notes()
+    total = cpu_s()
+    progress.say(f"done, {total:.0f} s of CPU")
 
     print(f"settled_error_ppm = {found['settled_error_ppm']:.1f}")
     print(f"lock_flag_held = {found['lock_flag_held']}")
     print(f"settle_ns = {found['settle_ns']:.1f}")
-    print(f"cpu_s = {cpu_s:.1f}")
+    print(f"final_fine = {found['final_fine']}")
+    print(f"cpu_s = {total:.1f}")
+
+
+def controller_version():
+    """The controller's ports as the wrapper names them, to tell versions apart."""
+    wrapper = Path(__file__).resolve().parent / "cosim" / "ctrl_cosim.spice"
+    text = wrapper.read_text()
+    return ("register block, bus ports" if "div16" in text
+            else "preset ports, before the register block")
 
 
 if __name__ == "__main__":

@@ -9,9 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches import loop  # noqa: E402
-from benches.lib import tuning  # noqa: E402
-from benches.lib.ngspice import Corner, run  # noqa: E402
+from benches.lib import core_deck, tuning  # noqa: E402
+from benches.lib.core_deck import REF_DELAY, REF_PERIOD, includes, top  # noqa: E402
+from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, load  # noqa: E402
 
 TARGET_HZ = 0.6e9
@@ -72,12 +72,12 @@ def deck(corner, band, fine, cycles, name):
     codes += [(f"band_in{bit}", band >> bit & 1) for bit in range(3)]
     codes += [(f"fine_in{bit}", fine >> bit & 1) for bit in range(6)]
     sources = "\n".join(f"vcode_{net:<8} {net:<9} 0  {high * level}" for net, level in codes)
-    stop = loop.REF_DELAY + (SETTLE + cycles + 0.5) * loop.REF_PERIOD
+    stop = REF_DELAY + (SETTLE + cycles + 0.5) * REF_PERIOD
     step = 1 / TARGET_HZ / STEPS
     return f"""* Rumflo analog power at 0.6 GHz, codes held
-{loop.includes(corner)}
+{includes(corner)}
 .option method=trap
-{loop.top(corner)}
+{top(corner)}
 * static codes into the kit buffers
 {sources}
 
@@ -131,10 +131,9 @@ def main():
     corner = Corner()
 
     try:
-        _, band, locked, step_hz = loop.tune(corner, TARGET_HZ, "power")
+        _, band, locked, step_hz = core_deck.tune(corner, TARGET_HZ, "power")
     except (tuning.TuningError, WaveError) as error:
         sys.exit(f"power: {error}")
-    start_cpu = loop.child_cpu_s()
 
     # The TDC loads the ring beyond the estimate in the DCO's own table, so a
     # short trial on the whole top corrects the fine code before the window.
@@ -144,12 +143,11 @@ def main():
     if not 0 <= fine <= tuning.FINE_MAX:
         sys.exit(f"power: band {band} does not reach {TARGET_HZ / 1e9} GHz on the top")
     found = measure(corner, band, fine, WINDOW, "power")
-    cpu_s = loop.child_cpu_s() - start_cpu
 
     print(f"ring_ghz = {found['ring_hz'] * 1e-9:.4f}")
     print(f"analog_mw = {found['analog'] * 1e3:.3f}")
     print(f"lane_mw = {found['lane'] * 1e3:.3f}")
-    print(f"cpu_s = {cpu_s:.1f}")
+    print(f"cpu_s = {cpu_s():.1f}")
 
 
 if __name__ == "__main__":

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import loop  # noqa: E402
+from benches.lib import core_deck  # noqa: E402
 from benches.lib.wave import WaveError  # noqa: E402
 
 REF = 100e6
@@ -169,17 +170,17 @@ def band_table(band=4, slope_hz=1.5e6, middle_hz=0.5e9, codes=(0, 32, 63)):
 def test_locked_code_interpolates_within_the_band():
     table = band_table()
     table.update({(5, fine): 0.6e9 + fine * 1e6 for fine in (0, 63)})
-    code, step = loop.locked_code(table, 4, 0.5e9 + 12 * 1.5e6)
+    code, step = core_deck.locked_code(table, 4, 0.5e9 + 12 * 1.5e6)
     assert code == pytest.approx(44.0)
     assert step == pytest.approx(1.5e6)
 
 
 def test_locked_code_uses_the_local_slope():
     table = {(2, 0): 0.40e9, (2, 40): 0.48e9, (2, 44): 0.488e9, (2, 63): 0.50e9}
-    code, step = loop.locked_code(table, 2, 0.484e9)
+    code, step = core_deck.locked_code(table, 2, 0.484e9)
     assert code == pytest.approx(42.0)
     assert step == pytest.approx(2e6)
-    code, step = loop.locked_code(table, 2, 0.42e9)
+    code, step = core_deck.locked_code(table, 2, 0.42e9)
     assert code == pytest.approx(10.0)
     assert step == pytest.approx(2e6)
 
@@ -187,12 +188,44 @@ def test_locked_code_uses_the_local_slope():
 @pytest.mark.parametrize("target", [0.45e9, 0.56e9])
 def test_locked_code_refuses_a_target_outside_the_band(target):
     with pytest.raises(WaveError):
-        loop.locked_code(band_table(), 4, target)
+        core_deck.locked_code(band_table(), 4, target)
 
 
 def test_locked_code_refuses_a_falling_band():
     with pytest.raises(WaveError):
-        loop.locked_code(band_table(slope_hz=-1e6), 4, 0.5e9)
+        core_deck.locked_code(band_table(slope_hz=-1e6), 4, 0.5e9)
+
+
+def test_nearest_band_by_ratio():
+    table = {(3, 32): 0.40e9, (4, 32): 0.47e9, (5, 32): 0.56e9, (4, 10): 0.50e9}
+    assert core_deck.nearest_band(table, 0.50e9) == 4
+    assert core_deck.nearest_band(table, 0.52e9) == 5
+    assert core_deck.nearest_band(table, 0.30e9) == 3
+    with pytest.raises(WaveError):
+        core_deck.nearest_band({(4, 10): 0.5e9}, 0.5e9)
+
+
+@pytest.mark.parametrize("ratio, code", [(1.0, 32), (1.003 ** 10, 42), (1.003 ** -10, 22),
+                                         (2.0, 63), (0.5, 0)])
+def test_first_guess_steps_both_ways_and_clamps(ratio, code):
+    assert core_deck.first_guess(0.5e9, 0.5e9 * ratio) == code
+
+
+def test_table_hz_interpolates_and_refuses_outside():
+    table = {(2, 10): 0.40e9, (2, 20): 0.42e9, (3, 15): 0.9e9}
+    assert loop.table_hz(table, 2, 12.5) == pytest.approx(0.405e9)
+    with pytest.raises(WaveError):
+        loop.table_hz(table, 2, 21)
+
+
+def test_preset_end_is_the_last_sample_at_the_preset():
+    instants = np.arange(10) * 10e-9
+    assert loop.preset_end(instants, [50, 50, 50, 49, 48, 50, 50, 50, 50, 50]) == 20e-9
+    assert loop.preset_end(instants, [12, 12, 13, 14, 15, 16, 17, 18, 19, 20]) == 10e-9
+    with pytest.raises(WaveError):
+        loop.preset_end(instants, [7] * 10)
+    with pytest.raises(WaveError):
+        loop.preset_end(instants, [7, 8] * 5)
 
 
 @pytest.mark.parametrize("locked, preset", [(43.86, 12), (20.4, 52), (31.4, 63), (32.0, 0)])
@@ -212,12 +245,12 @@ def test_integral_gain():
 # Figures of a whole record
 # ----------------------------------------------------------------------------
 
-def record(lock_fall=None):
+def record(lock_fall=None, enable=(100e-9,)):
     """A 1.2 us loop record on a 20 ps grid with known figures.
 
-    The ring runs 1 % slow until 300 ns and at exactly five times the
-    reference after it, the fine code steps from 12 to 44 at 300 ns, band 4 is
-    held, and the lock flag rises at 800 ns.
+    The ring is enabled at 100 ns, runs 1 % slow until 300 ns and at exactly
+    five times the reference after it, the fine code steps from 12 to 44 at
+    300 ns, band 4 is held, and the lock flag rises at 800 ns.
     """
     time = np.arange(0.0, 1.2e-6, 20e-12)
     ring_hz = np.where(time < 300e-9, 0.99, 1.0) * 5 * REF
@@ -228,6 +261,7 @@ def record(lock_fall=None):
         "v(ref_ck)":   0.6 * (1 + np.sin(2 * np.pi * REF * (time - 3e-9))),
         "v(xcore.n0)": 0.6 * (1 + np.sin(2 * np.pi * phase)),
         "v(lock)":     high((time > 800e-9) & (time < (lock_fall or 1.0))),
+        "v(en_in)":    high(np.sum([time > edge for edge in enable], axis=0) % 2 == 1),
     }
     code = np.where(time < 300e-9, 12, 44)
     for bit in range(6):
@@ -241,9 +275,20 @@ def test_figures_of_a_known_record():
     found = loop.figures(record(), 0.6)
     assert found["settled_error_ppm"] == pytest.approx(0.0, abs=5.0)
     assert found["lock_flag_held"] == 1
-    assert found["settle_ns"] == pytest.approx(305.5, abs=0.01)
+    assert found["settle_ns"] == pytest.approx(205.5, abs=0.01)
     assert found["final_fine"] == 44
+    assert found["preset_fine"] == 12
+    assert found["window_fine"] == pytest.approx(44.0)
+    assert found["preset_hz"] == pytest.approx(0.99 * 5 * REF, rel=1e-4)
+    assert found["window_hz"] == pytest.approx(5 * REF, rel=1e-4)
     assert found["bands"] == [4]
+
+
+def test_figures_refuse_an_enable_that_toggles():
+    with pytest.raises(WaveError):
+        loop.figures(record(enable=(100e-9, 150e-9, 200e-9)), 0.6)
+    with pytest.raises(WaveError):
+        loop.figures(record(enable=()), 0.6)
 
 
 def test_figures_see_a_lock_flag_that_falls():
