@@ -14,14 +14,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.cosim.build import BuildError, build  # noqa: E402
 from benches.lib import core_deck, fineline, tuning  # noqa: E402
-from benches.lib.core_deck import REF_PERIOD, includes, locked_code, top  # noqa: E402
+from benches.lib.core_deck import PIN_C, REF_PERIOD, includes, locked_code, top  # noqa: E402
 from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, frequency_error_ppm, load  # noqa: E402
 
 N_DIV          = 5
 STEP_LSB       = 32        # preset distance from the locked fine code
-GAIN_PER_CYCLE = 0.063     # 2 pi 1 MHz over 100 MHz
-KP             = 2.0       # LSB per cycle of frequency error
+GAIN_PRODUCT   = 0.05206   # Kdco Tref Ki for 1 MHz, as the gain measurement sets it
 STEPS          = 50        # time steps a ring cycle
 SAMPLE_AFTER   = 2.5e-9    # code sample after each reference rise
 RESET_TIME     = 30e-9     # reset held across three reference edges
@@ -32,7 +31,7 @@ WINDOW         = 32        # reference cycles of the settled error
 # two codes over the window and a cycle more, with the lock flag up. It
 # never runs past RUN_MAX, which keeps the bench within its CPU share.
 CHECK_EVERY    = 50e-9
-RUN_MAX        = 1.05e-6
+RUN_MAX        = 1.2e-6
 SETTLED_SPREAD = 2
 
 # At the slow corner the line spans almost four coarse steps, so the entries
@@ -40,6 +39,7 @@ SETTLED_SPREAD = 2
 # controller's 10-bit LUT field. They are clamped.
 LUT_MAX        = 1023
 
+STATUS         = ("v(sel)", "v(ref_lost)", "v(frozen)", "v(dco_on)")
 START_SETTLE   = 20e-9     # ring start-up after enable, before its frequency is read
 
 
@@ -122,6 +122,11 @@ def window_edges(ring_edges, ref_edges, cycles):
     return covered[-cycles - 1], covered[-1]
 
 
+def status_highs(waves, names, level):
+    """Whether each named status net was ever above LEVEL in the run."""
+    return {name: bool(np.any(np.asarray(waves[name]) > level)) for name in names}
+
+
 def preset_end(instants, codes):
     """Last instant at which CODES still hold their first value."""
     codes = np.asarray(codes)
@@ -178,11 +183,16 @@ def preset_code(locked):
     return int(round(min(max(code, 0), tuning.FINE_MAX)))
 
 
-def integral_gain(kdco_tref, kp):
-    """Ki for a loop gain of GAIN_PER_CYCLE with proportional gain KP."""
+def loop_gains(kdco_tref):
+    """Ki and Kp in LSB per cycle of error, by the controller's own rule.
+
+    The gain measurement sets Kdco Tref Ki to GAIN_PRODUCT and Kp to Ki / 2,
+    which gives a 1 MHz closed-loop bandwidth with the pipeline's delay.
+    """
     if not kdco_tref > 0:
         raise WaveError("the fine code does not raise the frequency")
-    return GAIN_PER_CYCLE * (1 + kp * kdco_tref) / kdco_tref
+    ki = GAIN_PRODUCT / kdco_tref
+    return ki, ki / 2
 
 
 def table_hz(table, band, code):
@@ -234,19 +244,23 @@ def loop_deck(corner, controller, step):
     high = corner.vdd
     fine = " ".join(f"v(fine_in{bit})" for bit in range(6))
     band = " ".join(f"v(band_in{bit})" for bit in range(3))
-    vectors = f"v(ref_ck) v(xcore.n0) v(lock) v(frozen) v(en_in) {band} {fine}"
+    vectors = (f"v(ref_ck) v(xcore.n0) v(lock) v(frozen) v(en_in) v(sel) v(ref_lost) "
+               f"v(dco_on) {band} {fine}")
     return f"""* Rumflo closed loop, analog top on transistors, controller in d_cosim
 {includes(corner)}{controller}
 .option method=trap
 {top(corner, RAMP_TIME)}
 * controller
+* The controller's bypass output drives the mux select. It is low from
+* reset and the control word leaves it low, so the mux turns its DCO side on
+* once the controller enables the ring.
 xctrl    ref_ck rst_n p0 p1 p2 p3 p4 p5 q0 q1 q2 q3
-+        t0 t1 t2 t3 t4 t5 t6 t7
++        t0 t1 t2 t3 t4 t5 t6 t7 div16 dco_on
 +        band_in0 band_in1 band_in2 fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5
-+        en_in lock frozen vdd 0  ctrl_cosim vsupply={high}
++        en_in lock frozen sel ref_lost vdd 0  ctrl_cosim vsupply={high}
+cstatus  ref_lost 0  {PIN_C}
 
-* ring selected, bypass idle
-vsel     sel      0  0
+* bypass clock idle
 vbyp     ck_byp   0  0
 * rst_n starts low without a falling edge, so the controller's flip-flops
 * reset only on reference edges that arrive while it is low.
@@ -355,7 +369,7 @@ def main():
     except (tuning.TuningError, fineline.FineLineError, WaveError) as error:
         sys.exit(f"loop: {error}")
     kdco_tref = step_hz * REF_PERIOD
-    ki = integral_gain(kdco_tref, KP)
+    ki, kp = loop_gains(kdco_tref)
     setup_cpu = cpu_s()
     notes += [f"controller      {controller_version()}",
               f"band            {band}",
@@ -364,7 +378,7 @@ def main():
               f"fine step       {step_hz / 1e6:.3f} MHz",
               f"kdco tref       {kdco_tref:.5f} cycles per LSB",
               f"ki              {ki:.3f} LSB per cycle",
-              f"kp              {KP:.3f} LSB per cycle",
+              f"kp              {kp:.3f} LSB per cycle",
               f"lut             {' '.join(map(str, lut))}",
               f"thresholds ps   {' '.join(f'{level * 1e12:.1f}' for level in levels)}",
               "table MHz       " + " ".join(f"{fine}:{hz / 1e6:.2f}" for (b, fine), hz
@@ -375,7 +389,7 @@ def main():
     # closed loop
     try:
         controller = build(folder, preset_band=band, preset_fine=preset, n_div=N_DIV,
-                           ki=ki, kp=KP, lut=lut)
+                           ki=ki, kp=kp, lut=lut)
     except BuildError as error:
         sys.exit(f"loop: {error}")
     fastest = max(target_hz, table[(band, preset)])
@@ -386,7 +400,9 @@ def main():
 
     # figures
     try:
-        found = figures(load(folder / "loop.txt"), corner.vdd / 2)
+        waves = load(folder / "loop.txt")
+        found = figures(waves, corner.vdd / 2)
+        highs = status_highs(waves, STATUS, corner.vdd / 2)
         preset_table = table_hz(table, band, found["preset_fine"])
         window_table = table_hz(table, band, found["window_fine"])
     except (WaveError, tuning.TuningError, KeyError) as error:
@@ -398,6 +414,8 @@ def main():
               f"final fine      {found['final_fine']}",
               f"window fine     {found['window_fine']:.2f} (mean of the last {WINDOW})",
               f"bands seen      {' '.join(map(str, found['bands']))}",
+              "ever high       " + ", ".join(f"{name} {'yes' if high else 'no'}"
+                                            for name, high in highs.items()),
               "",
               "Tuning table against the ring in the top",
               f"preset {found['preset_fine']:2d}      table {preset_table / 1e6:8.2f} MHz, "

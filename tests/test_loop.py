@@ -233,12 +233,26 @@ def test_preset_code_steps_towards_the_middle(locked, preset):
     assert loop.preset_code(locked) == preset
 
 
-def test_integral_gain():
-    # g (1 + Kp K) / K with K = 0.0143 and Kp = 2
-    assert loop.integral_gain(0.0143, 2.0) == pytest.approx(0.063 * 1.0286 / 0.0143)
-    assert loop.integral_gain(0.0143, 0.0) == pytest.approx(4.4056, rel=1e-4)
+def test_loop_gains_follow_the_controllers_rule():
+    # Kdco Tref Ki = 0.05206 and Kp = Ki / 2
+    ki, kp = loop.loop_gains(0.0143)
+    assert ki == pytest.approx(3.6406, rel=1e-4)
+    assert kp == pytest.approx(1.8203, rel=1e-4)
+    assert loop.loop_gains(0.0286)[0] == pytest.approx(ki / 2)
     with pytest.raises(WaveError):
-        loop.integral_gain(-0.01, 2.0)
+        loop.loop_gains(-0.01)
+    with pytest.raises(WaveError):
+        loop.loop_gains(0.0)
+
+
+def test_status_highs():
+    time = np.arange(5) * 1e-9
+    waves = {"time": time, "v(a)": np.array([0, 0, 1.2, 0, 0]),
+             "v(b)": np.zeros(5), "v(c)": np.array([1.2, 1.2, 0, 0, 0])}
+    assert loop.status_highs(waves, ["v(a)", "v(b)", "v(c)"], 0.6) == {
+        "v(a)": True, "v(b)": False, "v(c)": True}
+    with pytest.raises(KeyError):
+        loop.status_highs(waves, ["v(d)"], 0.6)
 
 
 # ----------------------------------------------------------------------------
