@@ -12,11 +12,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.cosim.build import BuildError, build  # noqa: E402
+from benches.cosim.build import BuildError, build, gain_code  # noqa: E402
 from benches.lib import core_deck, fineline, tuning  # noqa: E402
 from benches.lib.core_deck import PIN_C, REF_PERIOD, includes, locked_code, top  # noqa: E402
 from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, frequency_error_ppm, load  # noqa: E402
+from model.loop import fine_codes  # noqa: E402
+from model.plant import EDGES, FINE_BITS, Parameters, PlantError  # noqa: E402
+from model.runner import RunError  # noqa: E402
 
 N_DIV          = 5
 STEP_LSB       = 32        # preset distance from the locked fine code
@@ -165,6 +168,7 @@ def figures(waves, level):
         "window_fine":       float(np.mean(codes[-WINDOW:])),
         "preset_fine":       int(codes[0]),
         "preset_hz":         ring_hz(ring, enable[0] + START_SETTLE, held),
+        "first_rise_ns":     (ring[ring > enable[0]][0] - enable[0]) * 1e9,
         "window_hz":         ring_hz(ring, *window_edges(ring, ref, WINDOW)),
         "bands":             sorted({int(band) for band in bands}),
         "codes":             codes,
@@ -201,6 +205,74 @@ def table_hz(table, band, code):
     if not fines[0] <= code <= fines[-1]:
         raise WaveError(f"code {code:.2f} lies outside the measured codes of band {band}")
     return float(np.interp(code, fines, freqs))
+
+
+# ----------------------------------------------------------------------------
+# Model comparison
+# ----------------------------------------------------------------------------
+
+def settle_after_move(codes, preset, tolerance=2, tail=WINDOW):
+    """Settling time of CODES, one a reference cycle, from their first move.
+
+    The move is the first change after the code has reached PRESET. Timing
+    from it leaves out the start-up before acquisition (register writes and
+    the ring's start), which the model and the transistor run reach by
+    different paths.
+    """
+    codes = np.asarray(codes)
+    reached = np.nonzero(codes == preset)[0]
+    if len(reached) == 0:
+        raise WaveError(f"the fine code never holds its preset {preset}")
+    moved = np.nonzero(codes[reached[0]:] != preset)[0]
+    if len(moved) == 0:
+        raise WaveError("the fine code never moves from its preset")
+    codes = codes[reached[0] + moved[0]:]
+    return settle_time(np.arange(len(codes)) * REF_PERIOD, codes, tolerance, tail)
+
+
+def step_agreement_pct(transistor_codes, model_codes, preset):
+    """Difference of the two settling times as a share of the transistors'.
+
+    Returns the share in %, and the transistors' and the model's settling
+    times in seconds.
+    """
+    transistor = settle_after_move(transistor_codes, preset)
+    model = settle_after_move(model_codes, preset)
+    if not transistor > 0:
+        raise WaveError("the transistor run settled at its first move")
+    return abs(model - transistor) / transistor * 100, transistor, model
+
+
+def fitted_plant(corner, table, band, levels):
+    """Model plant from the set-up's own DCO runs and fine-line thresholds.
+
+    The loop's band gets the line through the periods of its measured codes,
+    because the plant's period falls linearly with the fine code. Other bands
+    are measured at the middle code only and get the same relative span. The
+    supply is held, so its sensitivity is left flat, and the six ring edges
+    are equally spaced.
+    """
+    fines, freqs = tuning.band_row(table, band)
+    slope, offset = np.polyfit(fines, 1 / freqs, 1)
+    slow, fast = offset, offset + slope * tuning.FINE_MAX
+    middle = offset + slope * core_deck.MIDDLE
+    period0, period63 = [], []
+    for other in range(tuning.BANDS):
+        if other == band:
+            period0.append(slow)
+            period63.append(fast)
+            continue
+        period = 1 / table[(other, core_deck.MIDDLE)]
+        period0.append(period * slow / middle)
+        period63.append(period * fast / middle)
+    return Parameters({
+        "corner": corner.name, "vdd": corner.vdd, "reference_band": band,
+        "period0": period0, "period63": period63,
+        "bit_period": [2.0 ** bit for bit in range(FINE_BITS)],
+        "supply_v": [corner.vdd * 0.9, corner.vdd * 1.1], "supply_ratio": [1.0, 1.0],
+        "edge_phase": [index / EDGES for index in range(EDGES)],
+        "tap_s": [float(level) for level in levels],
+        "source": "loop bench set-up"})
 
 
 # ----------------------------------------------------------------------------
@@ -427,13 +499,35 @@ def main():
               "",
               f"fine code a reference cycle from enable: {codes}"]
     write_notes()
-    total = cpu_s()
-    progress.say(f"done, {total:.0f} s of CPU")
-
     print(f"settled_error_ppm = {found['settled_error_ppm']:.1f}")
     print(f"lock_flag_held = {found['lock_flag_held']}")
     print(f"settle_ns = {found['settle_ns']:.1f}")
     print(f"final_fine = {found['final_fine']}")
+
+    # model from the same start
+    progress.say("model: the same start on the fitted plant")
+    start_phase = (1 - found["first_rise_ns"] * 1e-9 * found["preset_hz"]) % 1
+    try:
+        model_codes, _ = fine_codes(
+            fitted_plant(corner, table, band, levels), N_DIV, (band, preset),
+            gain_code(ki, "ki"), gain_code(kp, "kp"), lut, start_phase,
+            len(found["codes"]), folder / "model")
+        agreement, transistor_s, model_s = step_agreement_pct(found["codes"], model_codes,
+                                                               preset)
+    except (PlantError, RunError, BuildError, WaveError) as error:
+        print(f"cpu_s = {cpu_s():.1f}")
+        sys.exit(f"loop: model comparison: {error}")
+    notes += ["",
+              f"model start phase    {start_phase:.3f} cycles",
+              f"settling from the first move, transistors {transistor_s * 1e9:.0f} ns, "
+              f"model {model_s * 1e9:.0f} ns",
+              f"model fine code a reference cycle from enable: "
+              f"{' '.join(map(str, model_codes))}"]
+    write_notes()
+    total = cpu_s()
+    progress.say(f"done, {total:.0f} s of CPU")
+
+    print(f"step_agreement_pct = {agreement:.1f}")
     print(f"cpu_s = {total:.1f}")
 
 

@@ -318,3 +318,85 @@ def test_figures_refuse_a_missing_or_garbled_record():
     waves["v(xcore.n0)"][1000] = np.nan
     with pytest.raises(WaveError):
         loop.figures(waves, 0.6)
+
+
+# ----------------------------------------------------------------------------
+# Model against transistors
+# ----------------------------------------------------------------------------
+
+def decay(preset, final, tau, hold=8, cycles=120, lead=()):
+    """Codes that hold PRESET, then decay to FINAL with TAU cycles."""
+    steps = np.arange(cycles - hold)
+    moving = np.round(final + (preset - final) * np.exp(-(steps + 1) / tau)).astype(int)
+    return list(lead) + [preset] * hold + list(moving)
+
+
+def test_settle_after_move_times_from_the_first_move():
+    # 32 LSB decaying with 8 cycles leaves +-2 after 8 ln(32 / 2.5) = 20.4 cycles
+    codes = decay(50, 18, 8.0)
+    outside = [index for index, code in enumerate(codes[8:]) if abs(code - 18) > 2]
+    assert loop.settle_after_move(codes, 50) == pytest.approx((outside[-1] + 1) * 10e-9)
+    assert loop.settle_after_move(codes, 50) == pytest.approx(200e-9)
+    # A code before the preset lands does not count as the move
+    assert loop.settle_after_move(decay(50, 18, 8.0, lead=[32, 32]), 50) == \
+        pytest.approx(200e-9)
+
+
+def test_settle_after_move_refuses_bad_input():
+    with pytest.raises(WaveError):
+        loop.settle_after_move(decay(50, 18, 8.0), 49)
+    with pytest.raises(WaveError):
+        loop.settle_after_move([50] * 100, 50)
+    with pytest.raises(WaveError):
+        loop.settle_after_move(decay(50, 18, 8.0, cycles=30), 50)
+
+
+def test_step_agreement_in_both_orders():
+    slow, fast = decay(50, 18, 12.0), decay(50, 18, 8.0)
+    share, transistor, model = loop.step_agreement_pct(slow, fast, 50)
+    assert (transistor, model) == (pytest.approx(300e-9), pytest.approx(200e-9))
+    assert share == pytest.approx(100 / 3)
+    share, transistor, model = loop.step_agreement_pct(fast, slow, 50)
+    assert share == pytest.approx(50.0)
+    assert loop.step_agreement_pct(slow, slow, 50)[0] == 0.0
+
+
+def test_step_agreement_of_a_rising_step():
+    up, upper = decay(12, 44, 8.0), decay(12, 44, 16.0)
+    share, transistor, model = loop.step_agreement_pct(upper, up, 12)
+    assert model < transistor
+    assert share > 20
+
+
+# A tt set-up as the loop bench measured it: band 5, codes 8 to 50, the
+# middle codes of the other bands and the fine line's thresholds.
+TT_TABLE = {(5, 8): 483.64e6, (5, 13): 491.66e6, (5, 19): 501.60e6, (5, 24): 510.18e6,
+            (5, 32): 524.57e6, (5, 50): 560.11e6, (0, 32): 279.7e6, (1, 32): 308.5e6,
+            (2, 32): 344.0e6, (3, 32): 388.7e6, (4, 32): 446.5e6, (6, 32): 635.7e6,
+            (7, 32): 806.1e6}
+TT_LEVELS = np.array([6.0, 124.2, 237.3, 352.6, 465.9, 581.8, 697.7, 814.1]) * 1e-12
+TT_LUT = [2, 50, 139, 227, 314, 402, 491, 581, 670]
+
+
+def test_fitted_plant_reproduces_the_table():
+    corner = type("Corner", (), {"name": "tt", "vdd": 1.2})()
+    plant = loop.fitted_plant(corner, TT_TABLE, 5, TT_LEVELS)
+    for (band, fine), hz in TT_TABLE.items():
+        assert 1 / plant.period(band, fine) == pytest.approx(hz, rel=2e-3)
+    assert plant.kdco_hz(5, 18) == pytest.approx(1.66e6, rel=0.03)
+
+
+def test_a_loop_gain_off_by_half_fails_the_agreement(tmp_path):
+    # The same start on the same plant with the loop gain 1.5 times larger
+    corner = type("Corner", (), {"name": "tt", "vdd": 1.2})()
+    plant = loop.fitted_plant(corner, TT_TABLE, 5, TT_LEVELS)
+    ki, kp = loop.loop_gains(0.01657)
+    runs = {}
+    for scale in (1.0, 1.5):
+        codes, _ = loop.fine_codes(plant, 5, (5, 50), loop.gain_code(ki * scale, "ki"),
+                                   loop.gain_code(kp * scale, "kp"), TT_LUT, 0.3, 100,
+                                   tmp_path)
+        runs[scale] = codes
+    assert loop.step_agreement_pct(runs[1.0], runs[1.0], 50)[0] == 0.0
+    assert loop.step_agreement_pct(runs[1.0], runs[1.5], 50)[0] > 20
+    assert loop.step_agreement_pct(runs[1.5], runs[1.0], 50)[0] > 20
