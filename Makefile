@@ -44,15 +44,21 @@ signoff:
 # Benches while designing
 # ----------------------------------------------------------------------------
 
-# The loop bench writes its set-up steps and simulated time to a progress
-# file in its run folder, because signoff sim shows a bench's output only at
-# the end. The file is followed until the run ends.
-LOOP_RUN := build/signoff/rumflo.sim.loop/spec/loop/$(CORNER)
+# The whole closed transistor loop runs longer than CI's 30 minutes a corner,
+# so CI's loop bench runs the specification's two shorter runs, and this
+# target runs the whole loop through a copy of the configuration whose loop
+# bench takes --full and whose time-outs are tripled. The bench writes its
+# set-up steps and simulated time to a progress file in its run folder,
+# because signoff sim shows a bench's output only at the end.
+LOOP_CONFIG := build/loop_full.toml
+LOOP_RUN    := build/signoff/loop_full.sim.loop/spec/loop/$(CORNER)
 
 loop:
 	@mkdir -p build
+	@(echo "patience = 3"; sed 's|"python3 benches/loop.py"|"python3 benches/loop.py --full"|' \
+	    signoff/rumflo.toml) > $(LOOP_CONFIG)
 	@rm -f $(LOOP_RUN)/loop_progress.txt
-	@$(SIGNOFF) sim signoff/rumflo.toml loop --corner $(CORNER) > build/loop_$(CORNER).txt 2>&1 & \
+	@$(SIGNOFF) sim $(LOOP_CONFIG) loop --corner $(CORNER) > build/loop_$(CORNER).txt 2>&1 & \
 	pid=$$!; \
 	tail -n +1 -F --pid=$$pid $(LOOP_RUN)/loop_progress.txt 2>/dev/null; \
 	wait $$pid; status=$$?; \

@@ -19,6 +19,7 @@ from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, frequency_error_ppm, load  # noqa: E402
 from model.loop import fine_codes  # noqa: E402
 from model.plant import EDGES, FINE_BITS, Parameters, PlantError  # noqa: E402
+from model import runner  # noqa: E402
 from model.runner import RunError  # noqa: E402
 
 N_DIV          = 5
@@ -37,13 +38,25 @@ CHECK_EVERY    = 50e-9
 RUN_MAX        = 1.2e-6
 SETTLED_SPREAD = 2
 
+# The short form runs where the whole settling run cannot fit the bench's
+# 30 minutes: the model settles from the same start, and the transistors run
+# SHORT_CYCLES reference cycles from enable, which covers the controller's
+# start, its pipeline and ten cycles of correction. They start IN_LOCK_LSB
+# from the locked code, so that a correction shows within those cycles.
+SHORT_CYCLES   = 24
+SHORT_MAX      = 0.5e-6
+IN_LOCK_LSB    = 2
+MODEL_CYCLES   = 160
+MODEL_PHASE    = 0.3       # ring phase at enable in the model's settling run
+
 # At the slow corner the line spans almost four coarse steps, so the entries
 # of codes that a residue of one coarse step never reaches overflow the
 # controller's 10-bit LUT field. They are clamped.
 LUT_MAX        = 1023
 
 STATUS         = ("v(sel)", "v(ref_lost)", "v(frozen)", "v(dco_on)")
-START_SETTLE   = 20e-9     # ring start-up after enable, before its frequency is read
+START_SETTLE   = 20e-9
+CAPTURE_LEAD   = 0.4e-9    # count boundary before the outputs change     # ring start-up after enable, before its frequency is read
 
 
 # ----------------------------------------------------------------------------
@@ -174,6 +187,68 @@ def figures(waves, level):
         "codes":             codes,
         "instants":          instants - enable[0],
     }
+
+
+def count_errors(time, n0, q_bits, level, start, stop, lead=CAPTURE_LEAD):
+    """Captured counts between START and STOP that differ from the ring's edges.
+
+    A capture is the first change of the count outputs Q_BITS (least
+    significant first) after a quiet nanosecond, and its value is read one
+    nanosecond later. The step of the count between two captures, modulo 16,
+    must equal the n0 rises between the two captures, each taken LEAD before
+    the outputs change. Returns the number of steps that differ and the
+    number compared.
+    """
+    time = np.asarray(time, dtype=float)
+    code = np.zeros(len(time), dtype=int)
+    for weight, bit in enumerate(q_bits):
+        bit = np.asarray(bit, dtype=float)
+        if bit.shape != time.shape or not np.all(np.isfinite(bit)):
+            raise WaveError("a count bit is garbled or differs in length from time")
+        code += (bit > level).astype(int) << weight
+    changes = time[1:][np.diff(code) != 0]
+    changes = changes[(changes >= start) & (changes <= stop)]
+    captures = [instant for index, instant in enumerate(changes)
+                if index == 0 or instant - changes[index - 1] > 1e-9]
+    if len(captures) < 3:
+        raise WaveError("fewer than three captures of the count")
+    values = [int(code[min(np.searchsorted(time, instant + 1e-9), len(code) - 1)])
+              for instant in captures]
+    rises = crossings(time, n0, level, "rise")
+    errors = 0
+    for first, second, before, after in zip(captures[:-1], captures[1:],
+                                            values[:-1], values[1:]):
+        edges = np.count_nonzero((rises > first - lead) & (rises <= second - lead))
+        errors += int((after - before) % 16 != edges % 16)
+    return errors, len(captures) - 1
+
+
+def correction_right(ring_edges, ratio, start, stop, preset, last):
+    """1 when the code moved from PRESET against the ring's own error, else 0.
+
+    The error is the ring's mean frequency between START and STOP against
+    RATIO times the reference. A code that did not move reads 0.
+    """
+    error = ring_hz(ring_edges, start, stop) * REF_PERIOD / ratio - 1
+    move = int(last) - int(preset)
+    return int(move != 0 and np.sign(move) == -np.sign(error))
+
+
+def flag_held(flags):
+    """1 when a per-cycle flag rose and stayed up to the last cycle, else 0."""
+    flags = np.asarray(flags, dtype=int)
+    if len(flags) == 0 or np.any((flags != 0) & (flags != 1)):
+        raise WaveError("the lock record is empty or not 0 and 1")
+    rises = np.nonzero(flags == 1)[0]
+    return int(len(rises) > 0 and np.all(flags[rises[0]:] == 1))
+
+
+def model_error_ppm(plant, band, codes, ratio):
+    """Mean frequency error of the model's ring over CODES, one a cycle."""
+    if len(codes) == 0:
+        raise WaveError("no model codes")
+    hz = np.mean([1 / plant.period(band, code) for code in codes])
+    return abs(hz * REF_PERIOD / ratio - 1) * 1e6
 
 
 # ----------------------------------------------------------------------------
@@ -312,12 +387,42 @@ while next lt {RUN_MAX}
 end"""
 
 
-def loop_deck(corner, controller, step):
+def ten_cycle_check(high):
+    """Control lines that stop the run SHORT_CYCLES reference cycles after enable."""
+    return f"""let next = {CHECK_EVERY}
+let enabled = 0
+while next lt {SHORT_MAX}
+  let last = length(time) - 1
+  let now = time[last]
+  let ring_on = v(en_in)[last]
+  if (enabled eq 0) & (ring_on gt {high / 2})
+    let enabled = now
+    let until = now + {SHORT_CYCLES * REF_PERIOD}
+  end
+  if enabled gt 0
+    if now gt until
+      echo loop_ten_cycles $&enabled $&now
+      break
+    end
+  end
+  let next = next + {CHECK_EVERY}
+  delete all
+  if next lt {SHORT_MAX}
+    stop when time gt $&next
+  end
+  resume
+end"""
+
+
+def loop_deck(corner, controller, step, short=False):
     high = corner.vdd
+    stop = SHORT_MAX if short else RUN_MAX
+    check = ten_cycle_check(high) if short else settle_check(high)
     fine = " ".join(f"v(fine_in{bit})" for bit in range(6))
     band = " ".join(f"v(band_in{bit})" for bit in range(3))
+    count = " ".join(f"v(q{bit})" for bit in range(4))
     vectors = (f"v(ref_ck) v(xcore.n0) v(lock) v(frozen) v(en_in) v(sel) v(ref_lost) "
-               f"v(dco_on) {band} {fine}")
+               f"v(dco_on) {band} {fine} {count}")
     return f"""* Rumflo closed loop, analog top on transistors, controller in d_cosim
 {includes(corner)}{controller}
 * KLU runs this deck in 11% less CPU than the default solver, with ring
@@ -351,8 +456,8 @@ save {vectors}
 * The run starts from a supply ramp, not an operating point, because the
 * operating point of the whole top does not converge at the fast corner.
 stop when time gt {CHECK_EVERY}
-tran {step:.4g} {RUN_MAX:.4g} 0 {step:.4g} uic
-{settle_check(high)}
+tran {step:.4g} {stop:.4g} 0 {step:.4g} uic
+{check}
 wrdata loop.txt {vectors}
 .endc
 .end
@@ -383,7 +488,7 @@ class Progress:
         with open(self.path, "a") as out:
             out.write(line + "\n")
 
-    def follow(self, log, stop):
+    def follow(self, log, stop, limit):
         """Report each breakpoint that LOG reaches until STOP is set."""
         seen = 0
         while True:
@@ -394,19 +499,20 @@ class Progress:
                 text = ""
             times = [float(value) for value in self.PAUSE.findall(text)]
             for value in times[seen:]:
-                self.say(f"{value * 1e9:6.0f} ns of {RUN_MAX * 1e9:.0f} ns simulated")
+                self.say(f"{value * 1e9:6.0f} ns of {limit * 1e9:.0f} ns simulated")
             seen = max(seen, len(times))
             if finished:
                 return
 
 
-def run_followed(deck, name, folder, progress):
+def run_followed(deck, name, folder, progress, limit):
     """Run DECK as ngspice.run does, reporting the simulated time as it goes."""
     log = Path(folder) / f"{name}.log"
     if log.exists():
         log.unlink()
     stop = threading.Event()
-    reader = threading.Thread(target=progress.follow, args=(log, stop), daemon=True)
+    reader = threading.Thread(target=progress.follow, args=(log, stop, limit),
+                              daemon=True)
     reader.start()
     try:
         return run(deck, name, folder)
@@ -419,88 +525,104 @@ def run_followed(deck, name, folder, progress):
 # Bench
 # ----------------------------------------------------------------------------
 
-def main():
-    corner = Corner()
-    folder = corner.folder
+class Notes(list):
+    """Lines of the run folder's notes file, written out on every update."""
+
+    def __init__(self, path):
+        super().__init__()
+        self.path = path
+
+    def add(self, *lines):
+        self.extend(lines)
+        self.path.write_text("\n".join(self) + "\n")
+
+
+def set_up(corner, progress, notes):
+    """Band, codes, gains and LUT for the N = 5 start, from the corner's own runs."""
     target_hz = N_DIV / REF_PERIOD
-    progress = Progress(folder)
-    notes = []
-
-    def write_notes():
-        (folder / "loop_notes.txt").write_text("\n".join(notes) + "\n")
-
-    # band, locked code and LUT
     try:
         progress.say("set-up: band and fine codes for N = 5")
         table, band, locked, step_hz = core_deck.tune(corner, target_hz, "loop")
         preset = preset_code(locked)
-        table.update(tuning.measure(corner, [(band, preset)], folder, name="loop_preset"))
+        table.update(tuning.measure(corner, [(band, preset)], corner.folder,
+                                    name="loop_preset"))
         progress.say(f"set-up: band {band}, locked fine {locked:.2f}, preset {preset}")
 
         progress.say("set-up: fine-line thresholds")
-        levels = fineline.thresholds(corner, folder, name="loop_fine_line")
+        levels = fineline.thresholds(corner, corner.folder, name="loop_fine_line")
         lut = [min(entry, LUT_MAX) for entry in fineline.ideal_lut(levels, 1 / target_hz / 6)]
+        ki, kp = loop_gains(step_hz * REF_PERIOD)
     except (tuning.TuningError, fineline.FineLineError, WaveError) as error:
         sys.exit(f"loop: {error}")
-    kdco_tref = step_hz * REF_PERIOD
-    ki, kp = loop_gains(kdco_tref)
-    setup_cpu = cpu_s()
-    notes += [f"controller      {controller_version()}",
+    notes.add(f"controller      {controller_version()}",
               f"band            {band}",
               f"locked fine     {locked:.2f}",
               f"preset fine     {preset}",
               f"fine step       {step_hz / 1e6:.3f} MHz",
-              f"kdco tref       {kdco_tref:.5f} cycles per LSB",
+              f"kdco tref       {step_hz * REF_PERIOD:.5f} cycles per LSB",
               f"ki              {ki:.3f} LSB per cycle",
               f"kp              {kp:.3f} LSB per cycle",
               f"lut             {' '.join(map(str, lut))}",
               f"thresholds ps   {' '.join(f'{level * 1e12:.1f}' for level in levels)}",
               "table MHz       " + " ".join(f"{fine}:{hz / 1e6:.2f}" for (b, fine), hz
                                             in sorted(table.items()) if b == band),
-              f"setup cpu s     {setup_cpu:.1f}"]
-    write_notes()
+              f"setup cpu s     {cpu_s():.1f}")
+    return dict(table=table, band=band, locked=locked, preset=preset, levels=levels,
+                lut=lut, ki=ki, kp=kp)
 
-    # closed loop
+
+def transistor_run(corner, setup, preset, progress, name, short):
+    """The analog top on transistors with the controller, from PRESET."""
+    table, band = setup["table"], setup["band"]
     try:
-        controller = build(folder, preset_band=band, preset_fine=preset, n_div=N_DIV,
-                           ki=ki, kp=kp, lut=lut)
-    except BuildError as error:
+        controller = build(corner.folder, preset_band=band, preset_fine=preset, n_div=N_DIV,
+                           ki=setup["ki"], kp=setup["kp"], lut=setup["lut"])
+        fastest = max(N_DIV / REF_PERIOD, table_hz(table, band, preset))
+    except (BuildError, WaveError, tuning.TuningError) as error:
         sys.exit(f"loop: {error}")
-    fastest = max(target_hz, table[(band, preset)])
     step = 1 / fastest / STEPS
-    progress.say(f"closed loop: up to {RUN_MAX * 1e9:.0f} ns at {step * 1e12:.1f} ps a step")
-    run_followed(loop_deck(corner, controller, step), "loop", folder, progress)
-    notes.append(f"loop cpu s      {cpu_s() - setup_cpu:.1f}")
+    limit = SHORT_MAX if short else RUN_MAX
+    progress.say(f"transistors: up to {limit * 1e9:.0f} ns at {step * 1e12:.1f} ps a step")
+    deck = loop_deck(corner, controller, step, short).replace("loop.txt", f"{name}.txt")
+    run_followed(deck, name, corner.folder, progress, limit)
+    return load(corner.folder / f"{name}.txt")
 
-    # figures
-    try:
-        waves = load(folder / "loop.txt")
-        found = figures(waves, corner.vdd / 2)
-        highs = status_highs(waves, STATUS, corner.vdd / 2)
-        preset_table = table_hz(table, band, found["preset_fine"])
+
+def table_notes(found, table, band):
+    """Tuning table against the ring in the top, at the preset and in the window."""
+    preset_table = table_hz(table, band, found["preset_fine"])
+    lines = ["", "Tuning table against the ring in the top",
+             f"preset {found['preset_fine']:2d}      table {preset_table / 1e6:8.2f} MHz, "
+             f"top {found['preset_hz'] / 1e6:8.2f} MHz, "
+             f"table {(preset_table / found['preset_hz'] - 1) * 100:+.2f} %"]
+    if "window_hz" in found:
         window_table = table_hz(table, band, found["window_fine"])
+        lines.append(f"window {found['window_fine']:5.2f}   table {window_table / 1e6:8.2f} MHz, "
+                     f"top {found['window_hz'] / 1e6:8.2f} MHz, "
+                     f"table {(window_table / found['window_hz'] - 1) * 100:+.2f} %")
+    return lines
+
+
+def closed_loop(corner, setup, progress, notes):
+    """The whole transistor loop until settled, then the model from the same start."""
+    level = corner.vdd / 2
+    waves = transistor_run(corner, setup, setup["preset"], progress, "loop", short=False)
+    try:
+        found = figures(waves, level)
+        highs = status_highs(waves, STATUS, level)
+        notes.add(f"loop cpu s      {cpu_s():.1f}",
+                  f"enable ns       {found['enable_ns']:.1f}",
+                  f"run ns          {found['instants'][-1] * 1e9 + found['enable_ns']:.0f}",
+                  f"final fine      {found['final_fine']}",
+                  f"window fine     {found['window_fine']:.2f} (mean of the last {WINDOW})",
+                  f"bands seen      {' '.join(map(str, found['bands']))}",
+                  "ever high       " + ", ".join(f"{name} {'yes' if high else 'no'}"
+                                                for name, high in highs.items()),
+                  *table_notes(found, setup["table"], setup["band"]),
+                  "", "fine code a reference cycle from enable: "
+                  + " ".join(map(str, found["codes"])))
     except (WaveError, tuning.TuningError, KeyError) as error:
-        write_notes()
         sys.exit(f"loop: {error}")
-    codes = " ".join(map(str, found["codes"]))
-    notes += [f"enable ns       {found['enable_ns']:.1f}",
-              f"run ns          {found['instants'][-1] * 1e9 + found['enable_ns']:.0f}",
-              f"final fine      {found['final_fine']}",
-              f"window fine     {found['window_fine']:.2f} (mean of the last {WINDOW})",
-              f"bands seen      {' '.join(map(str, found['bands']))}",
-              "ever high       " + ", ".join(f"{name} {'yes' if high else 'no'}"
-                                            for name, high in highs.items()),
-              "",
-              "Tuning table against the ring in the top",
-              f"preset {found['preset_fine']:2d}      table {preset_table / 1e6:8.2f} MHz, "
-              f"top {found['preset_hz'] / 1e6:8.2f} MHz, "
-              f"table {(preset_table / found['preset_hz'] - 1) * 100:+.2f} %",
-              f"window {found['window_fine']:5.2f}   table {window_table / 1e6:8.2f} MHz, "
-              f"top {found['window_hz'] / 1e6:8.2f} MHz, "
-              f"table {(window_table / found['window_hz'] - 1) * 100:+.2f} %",
-              "",
-              f"fine code a reference cycle from enable: {codes}"]
-    write_notes()
     print(f"settled_error_ppm = {found['settled_error_ppm']:.1f}")
     print(f"lock_flag_held = {found['lock_flag_held']}")
     print(f"settle_ns = {found['settle_ns']:.1f}")
@@ -511,25 +633,114 @@ def main():
     start_phase = (1 - found["first_rise_ns"] * 1e-9 * found["preset_hz"]) % 1
     try:
         model_codes, _ = fine_codes(
-            fitted_plant(corner, table, band, levels), N_DIV, (band, preset),
-            gain_code(ki, "ki"), gain_code(kp, "kp"), lut, start_phase,
-            len(found["codes"]), folder / "model")
+            fitted_plant(corner, setup["table"], setup["band"], setup["levels"]), N_DIV,
+            (setup["band"], setup["preset"]), gain_code(setup["ki"], "ki"),
+            gain_code(setup["kp"], "kp"), setup["lut"], start_phase,
+            len(found["codes"]), corner.folder / "model")
         agreement, transistor_s, model_s = step_agreement_pct(found["codes"], model_codes,
-                                                               preset)
+                                                               setup["preset"])
     except (PlantError, RunError, BuildError, WaveError) as error:
         print(f"cpu_s = {cpu_s():.1f}")
         sys.exit(f"loop: model comparison: {error}")
-    notes += ["",
+    notes.add("",
               f"model start phase    {start_phase:.3f} cycles",
               f"settling from the first move, transistors {transistor_s * 1e9:.0f} ns, "
               f"model {model_s * 1e9:.0f} ns",
-              f"model fine code a reference cycle from enable: "
-              f"{' '.join(map(str, model_codes))}"]
-    write_notes()
+              "model fine code a reference cycle from enable: "
+              + " ".join(map(str, model_codes)))
+    print(f"step_agreement_pct = {agreement:.1f}")
+
+
+def two_runs(corner, setup, progress, notes):
+    """The model's settling run and ten reference cycles on transistors, in lock.
+
+    The settled error, the lock flag and the settling time come from the
+    model's run on the plant fitted to this corner's set-up. The transistor
+    run gives the count check and the sign of the correction.
+    """
+    band, level = setup["band"], corner.vdd / 2
+
+    # model settling run
+    progress.say("model: settling run on the fitted plant")
+    try:
+        plant = fitted_plant(corner, setup["table"], band, setup["levels"])
+        result = runner.simulate("model.runs:trajectory", {
+            "parameters": plant.as_dict(), "n": N_DIV, "preset": [band, setup["preset"]],
+            "ki": gain_code(setup["ki"], "ki"), "kp": gain_code(setup["kp"], "kp"),
+            "lut": setup["lut"], "start_phase": MODEL_PHASE, "cycles": MODEL_CYCLES},
+            corner.folder / "model", "settling")
+        codes = np.asarray(result["fine"])
+        model = {"settled_error_ppm": model_error_ppm(plant, band, codes[-WINDOW:], N_DIV),
+                 "lock_flag_held":    flag_held(result["lock"]),
+                 "settle_ns":         settle_time(np.arange(len(codes)) * REF_PERIOD,
+                                                  codes) * 1e9,
+                 "final_fine":        int(codes[-1])}
+    except (PlantError, RunError, BuildError, WaveError, KeyError) as error:
+        sys.exit(f"loop: model settling run: {error}")
+    notes.add("", "Model settling run on the fitted plant",
+              f"settled error   {model['settled_error_ppm']:.1f} ppm",
+              f"settle          {model['settle_ns']:.1f} ns from enable",
+              "fine code a reference cycle from enable: " + " ".join(map(str, codes)),
+              "lock flag a reference cycle from enable: "
+              + " ".join(map(str, result["lock"])))
+
+    # ten reference cycles on transistors
+    locked = setup["locked"]
+    toward = 1 if locked < tuning.FINE_MAX / 2 else -1
+    preset = int(round(locked)) + toward * IN_LOCK_LSB
+    waves = transistor_run(corner, setup, preset, progress, "loop_ten", short=True)
+    try:
+        time = waves["time"]
+        ring = crossings(time, waves["v(xcore.n0)"], level, "rise")
+        ref = crossings(time, waves["v(ref_ck)"], level, "rise")
+        enable = crossings(time, waves["v(en_in)"], level, "rise")
+        if len(enable) != 1:
+            raise WaveError(f"the ring enable rose {len(enable)} times, not once")
+        instants = ref + SAMPLE_AFTER
+        instants = instants[(instants > enable[0]) & (instants < time[-1])]
+        fine = sample_code(time, [waves[f"v(fine_in{bit})"] for bit in range(6)],
+                           level, instants)
+        held = preset_end(instants, fine) if np.any(fine != fine[0]) else instants[-1]
+        start = enable[0] + START_SETTLE
+        errors, compared = count_errors(time, waves["v(xcore.n0)"],
+                                        [waves[f"v(q{bit})"] for bit in range(4)],
+                                        level, start, time[-1])
+        right = correction_right(ring, N_DIV, start, held, preset, fine[-1])
+        preset_hz = ring_hz(ring, start, held)
+    except (WaveError, KeyError) as error:
+        sys.exit(f"loop: ten-cycle run: {error}")
+    notes.add("", "Ten reference cycles on transistors",
+              f"preset fine     {preset} ({IN_LOCK_LSB} LSB from the locked code)",
+              f"ring at preset  {preset_hz / 1e6:.2f} MHz, "
+              f"{(preset_hz * REF_PERIOD / N_DIV - 1) * 1e6:+.0f} ppm",
+              f"count steps     {compared} compared, {errors} wrong",
+              f"fine code a reference cycle from enable: {' '.join(map(str, fine))}",
+              *table_notes({"preset_fine": preset, "preset_hz": preset_hz},
+                           setup["table"], band))
+
+    print("settling_run_model = 1")
+    print(f"settled_error_ppm = {model['settled_error_ppm']:.1f}")
+    print(f"lock_flag_held = {model['lock_flag_held']}")
+    print(f"settle_ns = {model['settle_ns']:.1f}")
+    print(f"final_fine = {model['final_fine']}")
+    print(f"count_errors = {errors}")
+    print(f"correction_right = {right}")
+
+
+def main():
+    full = "--full" in sys.argv[1:]
+    corner = Corner()
+    progress = Progress(corner.folder)
+    notes = Notes(corner.folder / "loop_notes.txt")
+    notes.add("form            " + ("whole closed loop on transistors" if full else
+                                   "model settling run and ten cycles on transistors"))
+    setup = set_up(corner, progress, notes)
+    if full:
+        closed_loop(corner, setup, progress, notes)
+    else:
+        two_runs(corner, setup, progress, notes)
     total = cpu_s()
     progress.say(f"done, {total:.0f} s of CPU")
-
-    print(f"step_agreement_pct = {agreement:.1f}")
     print(f"cpu_s = {total:.1f}")
 
 

@@ -400,3 +400,92 @@ def test_a_loop_gain_off_by_half_fails_the_agreement(tmp_path):
     assert loop.step_agreement_pct(runs[1.0], runs[1.0], 50)[0] == 0.0
     assert loop.step_agreement_pct(runs[1.0], runs[1.5], 50)[0] > 20
     assert loop.step_agreement_pct(runs[1.5], runs[1.0], 50)[0] > 20
+
+
+# ----------------------------------------------------------------------------
+# Ten cycles on transistors and the model's settling run
+# ----------------------------------------------------------------------------
+
+def counter_record(ring_hz=5 * REF, cycles=12, lag=0.8e-9, skip=None, step=10e-12):
+    """A ring on n0 and its count captured LAG after each reference edge.
+
+    The count holds the n0 rises before the capture, modulo 16. With SKIP the
+    capture of that cycle reads one count high.
+    """
+    time = np.arange(0.0, cycles * 10e-9 + 5e-9, step)
+    phase = time * ring_hz + 0.37
+    n0 = 0.6 * (1 + np.sin(2 * np.pi * phase))
+    rises = np.floor(phase - 0.25 + 1e-12)
+    captures = np.arange(1, cycles + 1) * 10e-9 + lag
+    q = np.zeros(len(time), dtype=int)
+    for index, instant in enumerate(captures):
+        count = int(np.floor(instant * ring_hz + 0.37 - 0.25)) + int(index == skip)
+        q[time >= instant] = count % 16
+    bits = [np.where(q >> bit & 1, 1.2, 0.0) for bit in range(4)]
+    return time, n0, bits
+
+
+def test_count_errors_of_a_true_count():
+    time, n0, bits = counter_record()
+    assert loop.count_errors(time, n0, bits, 0.6, 5e-9, time[-1]) == (0, 11)
+
+
+@pytest.mark.parametrize("skip", [3, 8])
+def test_count_errors_sees_a_wrong_capture(skip):
+    # One capture one high makes two steps wrong, the one into it and out of it
+    time, n0, bits = counter_record(skip=skip)
+    assert loop.count_errors(time, n0, bits, 0.6, 5e-9, time[-1]) == (2, 11)
+
+
+def test_count_errors_sees_swapped_bits():
+    time, n0, bits = counter_record()
+    bits[0], bits[1] = bits[1], bits[0]
+    assert loop.count_errors(time, n0, bits, 0.6, 5e-9, time[-1])[0] > 0
+
+
+def test_count_errors_refuses_garbled_input():
+    time, n0, bits = counter_record()
+    with pytest.raises(WaveError):
+        loop.count_errors(time, n0, [bit[:-1] for bit in bits], 0.6, 5e-9, time[-1])
+    bits[2][100] = np.nan
+    with pytest.raises(WaveError):
+        loop.count_errors(time, n0, bits, 0.6, 5e-9, time[-1])
+    time, n0, bits = counter_record()
+    with pytest.raises(WaveError):
+        loop.count_errors(time, n0, bits, 0.6, 5e-9, 25e-9)
+
+
+@pytest.mark.parametrize("ppm, preset, last, right", [
+    (-3000, 20, 21, 1), (-3000, 20, 19, 0), (3000, 20, 19, 1), (3000, 20, 21, 0),
+    (3000, 20, 20, 0), (-3000, 20, 20, 0)])
+def test_correction_right_by_sign(ppm, preset, last, right):
+    ring = np.arange(0, 600) / (5 * REF * (1 + ppm * 1e-6))
+    assert loop.correction_right(ring, 5, 10e-9, 1.0e-6, preset, last) == right
+
+
+@pytest.mark.parametrize("flags, held", [
+    ([0, 0, 1, 1, 1], 1), ([0, 1, 0, 1, 1], 0), ([0, 0, 0, 0, 0], 0),
+    ([0, 0, 1, 1, 0], 0), ([1, 1, 1, 1, 1], 1)])
+def test_flag_held(flags, held):
+    assert loop.flag_held(flags) == held
+
+
+def test_flag_held_refuses_garbled_input():
+    with pytest.raises(WaveError):
+        loop.flag_held([])
+    with pytest.raises(WaveError):
+        loop.flag_held([0, 2, 1])
+
+
+def test_model_error_of_a_dithering_code():
+    plant = loop.fitted_plant(type("Corner", (), {"name": "tt", "vdd": 1.2})(),
+                              TT_TABLE, 5, TT_LEVELS)
+    hz = [1 / plant.period(5, code) for code in (18, 19)]
+    mean = (hz[0] + hz[1]) / 2
+    expected = abs(mean * 10e-9 / 5 - 1) * 1e6
+    assert loop.model_error_ppm(plant, 5, [18, 19] * 16, 5) == pytest.approx(expected)
+    assert loop.model_error_ppm(plant, 5, [18] * 32, 5) == \
+        pytest.approx(abs(hz[0] * 10e-9 / 5 - 1) * 1e6)
+    assert loop.model_error_ppm(plant, 5, [18] * 32, 6) > 1e5
+    with pytest.raises(WaveError):
+        loop.model_error_ppm(plant, 5, [], 5)
