@@ -13,7 +13,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.cosim.build import BuildError, build, gain_code  # noqa: E402
-from benches.lib import core_deck, fineline, tuning  # noqa: E402
+from benches.lib import core_deck, tuning  # noqa: E402
+from benches.lib import tap_times as fineline  # noqa: E402
 from benches.lib.core_deck import PIN_C, REF_PERIOD, includes, locked_code, top  # noqa: E402
 from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, frequency_error_ppm, load  # noqa: E402

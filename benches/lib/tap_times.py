@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# fineline.py   fine line tap thresholds and ideal LUT
+# tap_times.py   fine line tap times, span and ideal LUT
 # ----------------------------------------------------------------------------
 
 from pathlib import Path
@@ -21,8 +21,9 @@ EDGE       = 30e-12     # source rise and fall time
 LOWEST     = -100e-12   # residue range searched
 HIGHEST    = 2.0e-9
 BISECTIONS = 12         # per tap, 2.1 ns down to 0.5 ps
-RESOLUTION = 1e-12      # a tap's search ends at this bracket
-READ_AFTER = 1.2e-9     # outputs read this long after the later input
+RESOLUTION = 2e-12      # a tap's search ends at this bracket
+ROUGH      = 12e-12     # bracket of the inner taps where only the span counts
+READ_AFTER = 1.0e-9     # latches settle 0.86 ns after the later input at ss
 MAX_STEP   = 20e-12     # within 1.6 ps of 5 ps steps, at a third of the time
 NOISE      = 2e-12      # order reversals this small are numerical
 PERIOD     = 10e-9      # reference period of the hold check
@@ -99,8 +100,13 @@ def _hold_lines():
     return lines
 
 
-def _deck(corner, netlist_text):
-    """The thresholds deck: one ngspice process, a bisection for each tap."""
+def _deck(corner, netlist_text, rough=False):
+    """The thresholds deck: one ngspice process, a bisection for each tap.
+
+    With ROUGH, taps 1 to 6 stop at a wider bracket, since the span needs
+    only the first and the last tap to full resolution.
+    """
+    inner = ROUGH if rough else RESOLUTION
     vdd = corner.vdd
     loads = "\n".join(f"Xload{k}  load{k}  t{k}  vdd  vss  sg13g2_inv_1"
                       for k in range(TAPS))
@@ -150,11 +156,14 @@ let maxstep = {MAX_STEP}
 
 let lo = vector(8) * 0 + {LOWEST}
 let hi = vector(8) * 0 + {HIGHEST}
+let res = vector(8) * 0 + {inner}
+let res[0] = {RESOLUTION}
+let res[7] = {RESOLUTION}
 let k = 0
 while k lt 8
   let i = 0
   while i lt {BISECTIONS}
-    if hi[k] - lo[k] lt {RESOLUTION}
+    if hi[k] - lo[k] lt res[k]
       break
     end
     let r = (lo[k] + hi[k]) / 2
@@ -275,11 +284,14 @@ def check_hold(log_text):
 # Public helpers
 # ----------------------------------------------------------------------------
 
-def thresholds(corner, folder, name="fine_line_thresholds"):
-    """Residues in seconds at which t0 to t7 flip, from one ngspice run."""
+def thresholds(corner, folder, name="fine_line_thresholds", rough=False):
+    """Residues in seconds at which t0 to t7 flip, from one ngspice run.
+
+    With ROUGH, taps 1 to 6 are known to ROUGH only.
+    """
     folder = Path(folder)
     netlist_text = Path(corner.netlist).read_text(errors="replace")
-    log = run(_deck(corner, netlist_text), name, folder)
+    log = run(_deck(corner, netlist_text, rough), name, folder)
     residues, codes = parse_runs(log)
     levels = thresholds_from_runs(residues, codes)
     check_hold(log)
@@ -310,3 +322,39 @@ def ideal_lut(levels, coarse_step_s, bits=8):
                               0.5 * (levels[:-1] + levels[1:]),
                               [levels[-1] + 0.5 * spacing]))
     return [int(round(value)) for value in middles / coarse_step_s * 2 ** bits]
+
+
+# ----------------------------------------------------------------------------
+# Integral nonlinearity after trim
+# ----------------------------------------------------------------------------
+
+def code_of(levels, residues):
+    """Thermometer code, the number of taps below each residue."""
+    levels = np.asarray(levels, dtype=float)
+    return np.sum(np.asarray(residues, dtype=float)[:, None] > levels[None, :], axis=1)
+
+
+def inl(levels, lut, coarse_step_s, bits=8, intervals=1000):
+    """INL of every code hit within one coarse step, in LSB, and the worst.
+
+    INTERVALS residues evenly spread over the coarse step, each in the
+    middle of its own slot, are coded by the tap times. A code's INL is its
+    LUT entry less the mean residue that reads it, over the mean tap spacing.
+    Returns the worst magnitude and a dict of code to INL.
+    """
+    levels = np.asarray(levels, dtype=float)
+    span_ps(levels)
+    lut = np.asarray(lut, dtype=float)
+    if lut.shape != (TAPS + 1,) or not np.all(np.isfinite(lut)):
+        raise FineLineError("the LUT needs nine entries")
+    if not coarse_step_s > 0 or intervals < 2:
+        raise FineLineError("coarse step and interval count must be positive")
+    residues = (np.arange(intervals) + 0.5) / intervals * coarse_step_s
+    codes = code_of(levels, residues)
+    lsb = (levels[-1] - levels[0]) / (TAPS - 1)
+    errors = {}
+    for code in np.unique(codes):
+        centre = residues[codes == code].mean()
+        errors[int(code)] = (lut[code] / 2 ** bits * coarse_step_s - centre) / lsb
+    worst = max(abs(value) for value in errors.values())
+    return worst, errors
