@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.cosim.build import BuildError, build, gain_code  # noqa: E402
 from benches.lib import core_deck, tuning  # noqa: E402
-from benches.lib import tap_times as fineline  # noqa: E402
+from benches.lib import tap_times  # noqa: E402
 from benches.lib.core_deck import PIN_C, REF_PERIOD, includes, locked_code, top  # noqa: E402
 from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, frequency_error_ppm, load  # noqa: E402
@@ -550,10 +550,10 @@ def set_up(corner, progress, notes):
         progress.say(f"set-up: band {band}, locked fine {locked:.2f}, preset {preset}")
 
         progress.say("set-up: fine-line thresholds")
-        levels = fineline.thresholds(corner, corner.folder, name="loop_fine_line")
-        lut = [min(entry, LUT_MAX) for entry in fineline.ideal_lut(levels, 1 / target_hz / 6)]
+        levels = tap_times.thresholds(corner, corner.folder, name="loop_fine_line")
+        lut = [min(entry, LUT_MAX) for entry in tap_times.ideal_lut(levels, 1 / target_hz / 6)]
         ki, kp = loop_gains(step_hz * REF_PERIOD)
-    except (tuning.TuningError, fineline.FineLineError, WaveError) as error:
+    except (tuning.TuningError, tap_times.FineLineError, WaveError) as error:
         sys.exit(f"loop: {error}")
     notes.add(f"controller      {controller_version()}",
               f"band            {band}",
