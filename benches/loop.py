@@ -32,12 +32,14 @@ RESET_TIME     = 30e-9     # reset held across three reference edges
 RAMP_TIME      = 5e-9      # supply rise at power-up
 WINDOW         = 32        # reference cycles of the settled error
 
-# The run stops at the first check after the fine code has stayed within
-# two codes over the window and a cycle more, with the lock flag up. It
-# never runs past RUN_MAX, which keeps the bench within its CPU share.
+# The whole loop stops at the first check at which the mean code of the last
+# window differs from that of the window before by under SETTLED_DRIFT, with
+# the lock flag up. A spread of two codes over one window was tried first,
+# and stopped ss and ff on the code's slow tail, 1 LSB from lock. The run
+# never goes past RUN_MAX.
 CHECK_EVERY    = 50e-9
-RUN_MAX        = 1.2e-6
-SETTLED_SPREAD = 2
+RUN_MAX        = 2.5e-6
+SETTLED_DRIFT  = 0.15
 
 # The short form runs where the whole settling run cannot fit the bench's
 # 30 minutes: the model settles from the same start, and the transistors run
@@ -47,7 +49,7 @@ SETTLED_SPREAD = 2
 SHORT_CYCLES   = 24
 SHORT_MAX      = 0.5e-6
 IN_LOCK_LSB    = 2
-MODEL_CYCLES   = 160
+MODEL_CYCLES   = 300
 MODEL_PHASE    = 0.3       # ring phase at enable in the model's settling run
 
 # At the slow corner the line spans almost four coarse steps, so the entries
@@ -362,19 +364,21 @@ def settle_check(high):
     moves it smoothly between the two codes and never reads a glitch.
     """
     code = " + ".join(f"{2 ** bit} * v(fine_in{bit})" for bit in range(6))
-    span = (WINDOW + 1) * REF_PERIOD
+    span = WINDOW * REF_PERIOD
     return f"""let next = {CHECK_EVERY}
 while next lt {RUN_MAX}
   let last = length(time) - 1
   let now = time[last]
-  if now gt {span}
+  if now gt {2 * span + 3 * REF_PERIOD}
     let code = ({code}) / {high}
-    let from = now - {span}
-    meas tran code_max max code from=$&from to=$&now
-    meas tran code_min min code from=$&from to=$&now
+    let middle = now - {span}
+    let first = now - {2 * span}
+    meas tran code_new avg code from=$&middle to=$&now
+    meas tran code_old avg code from=$&first to=$&middle
+    let drift = abs(code_new - code_old)
     let flag = v(lock)[last]
-    echo loop_check $&now $&code_max $&code_min $&flag
-    if (code_max - code_min lt {SETTLED_SPREAD + 0.5}) & (flag gt {high / 2})
+    echo loop_check $&now $&code_new $&code_old $&flag
+    if (drift lt {SETTLED_DRIFT}) & (flag gt {high / 2})
       echo loop_settled $&now
       break
     end
