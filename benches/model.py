@@ -30,6 +30,10 @@ def lock_figure(runs):
     times = {f"N={run['n']} phase={run['phase']:.3f}":
              (run["lock_time"] * 1e6 if run["lock_time"] is not None else LOCK_LIMIT_US)
              for run in runs}
+    for n in sorted({run["n"] for run in runs}):
+        row = [f"{run['lock_time'] * 1e6:.2f}" if run["lock_time"] is not None else "none"
+               for run in runs if run["n"] == n]
+        print(f"model: lock times at N = {n} in us: {' '.join(row)}", file=sys.stderr)
     missed = [run for run in runs if run["lock_time"] is None]
     for run in missed:
         print(f"model: no lock within {LOCK_LIMIT_US} us at N = {run['n']}, "
@@ -75,12 +79,17 @@ def main():
     print(f"model: worst lock at {lock_case}", file=sys.stderr)
     print(f"lock_time_us = {lock_us:.4f}")
 
-    # Droops and loop figures start from the controller's own lock.
-    unlocked = [settings["n"] for settings in result["acquire"] if not settings["locked"]]
+    # Droops and loop figures start from the controller's own lock. A loop
+    # that never locks is a result, not a failed simulation, so the bench
+    # leaves those figures out, which fails their rows, and exits normally.
+    unlocked = [f"N = {settings['n']}: {settings['reason']} at "
+                f"({settings['band']}, {settings['fine']})"
+                for settings in result["acquire"] if not settings["locked"]]
     if unlocked:
+        print("model: " + "; ".join(unlocked) + ", so no droop, bandwidth "
+              "or dither figure is printed", file=sys.stderr)
         print(f"cpu_s = {ngspice.cpu_s():.1f}")
-        sys.exit(f"model: no lock from reset at N = {unlocked}, so no droop, "
-                 "bandwidth or dither figure can be measured")
+        return
 
     (droop_case, droop_pct), (depth_case, depth_pct) = droop_figures(result["droop"])
     print(f"model: worst droop at {droop_case}, worst depth case {depth_case}",
@@ -91,6 +100,11 @@ def main():
     for settings in result["acquire"]:
         n = settings["n"]
         hz, peaking = loop_figures(parameters, settings)
+        print(f"model: N = {n} locked in {settings['lock_time'] * 1e6:.2f} us at "
+              f"({settings['band']}, {settings['fine']}), ki {settings['ki']}, "
+              f"kp {settings['kp']}, status 0x{settings['status']:04x}, "
+              f"LUT {settings['lut']}, code spread {settings['dither_lsb']} LSB "
+              f"with {settings['code_changes']} changes", file=sys.stderr)
         print(f"bandwidth_mhz_n{n} = {hz / 1e6:.4f}")
         print(f"peaking_db_n{n} = {peaking:.4f}")
     dither = max(settings["dither_lsb"] for settings in result["acquire"])
