@@ -25,7 +25,7 @@ from model.runner import RunError  # noqa: E402
 
 N_DIV          = 5
 STEP_LSB       = 32        # preset distance from the locked fine code
-GAIN_PRODUCT   = 0.05206   # Kdco Tref Ki for 1 MHz, as the gain measurement sets it
+GAIN_PRODUCT   = 0.049036  # Kdco Tref Ki for 1 MHz at L = 4, as the controller sets it
 STEPS          = 50        # time steps a ring cycle
 SAMPLE_AFTER   = 2.5e-9    # code sample after each reference rise
 RESET_TIME     = 30e-9     # reset held across three reference edges

@@ -234,10 +234,10 @@ def test_preset_code_steps_towards_the_middle(locked, preset):
 
 
 def test_loop_gains_follow_the_controllers_rule():
-    # Kdco Tref Ki = 0.05206 and Kp = Ki / 2
+    # Kdco Tref Ki = 0.049036 and Kp = Ki / 2
     ki, kp = loop.loop_gains(0.0143)
-    assert ki == pytest.approx(3.6406, rel=1e-4)
-    assert kp == pytest.approx(1.8203, rel=1e-4)
+    assert ki == pytest.approx(3.4291, rel=1e-4)
+    assert kp == pytest.approx(1.7145, rel=1e-4)
     assert loop.loop_gains(0.0286)[0] == pytest.approx(ki / 2)
     with pytest.raises(WaveError):
         loop.loop_gains(-0.01)
