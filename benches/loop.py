@@ -615,7 +615,7 @@ def closed_loop(corner, setup, progress, notes):
     try:
         found = figures(waves, level)
         highs = status_highs(waves, STATUS, level)
-        notes.add(f"loop cpu s      {cpu_s():.1f}",
+        notes.add(f"cpu s so far    {cpu_s():.1f}",
                   f"enable ns       {found['enable_ns']:.1f}",
                   f"run ns          {found['instants'][-1] * 1e9 + found['enable_ns']:.0f}",
                   f"final fine      {found['final_fine']}",

@@ -293,10 +293,33 @@ codes, so their entries are clamped to 1023. The loop then locked at ss.
 ------------------------------------------------
 
 At ff the DC operating point of the whole transistor deck does not
-converge, and gmin and source stepping both fail, so the loop bench stops
-before its transient. A run outside sign-off that starts from zero volts
-(uic) locked at ff with the flag held. That start is not yet in the bench,
-because it has not been run at tt and ss, and the row stays open.
+converge, and gmin and source stepping both fail, so the loop bench stopped
+before its transient. Every corner now starts from a supply ramp of 5 ns
+from zero volts with uic, and the whole loop ran past its start at tt, ss
+and ff in that form.
+
+7.3 Whole loop over its time in CI
+----------------------------------
+
+The first loop bench ran 2 us at every corner after measuring both ends of
+every band, 2746 s of CPU at tt alone on the machine. Stopped once settled,
+it still needed about 1.1 us, and with the machine loaded the ring costs
+1.8 to 2.2 CPU-seconds a nanosecond instead of 1.4. Sign-off stopped the runs
+at ss and ff after 30 minutes, at 950 and 800 ns. CI's loop bench now runs the
+specification's two shorter runs, the model's settling run on a plant
+fitted to the corner and ten reference cycles on transistors, and the whole
+loop is a make target. KLU takes 11% off the whole deck's CPU with equal
+ring frequencies, and a larger time-step limit made it slower and 0.15% off.
+
+7.4 Settling read from a two-code spread
+----------------------------------------
+
+The whole loop first stopped when its fine code had stayed within two codes
+for 33 cycles with the lock flag up. At ss and ff that held on the code's
+slow tail, about 1 LSB above lock, and one LSB there is 0.48% of frequency,
+so the window read 5502 ppm at ss and 3026 ppm at ff. The run now stops when
+the mean code of the last window differs from the window before by under
+0.15 LSB.
 
 8. Controller
 =============
