@@ -712,6 +712,7 @@ def two_runs(corner, setup, progress, notes):
                                         level, start, time[-1])
         right = correction_right(ring, N_DIV, start, held, preset, fine[-1])
         preset_hz = ring_hz(ring, start, held)
+        highs = status_highs(waves, STATUS, level)
     except (WaveError, KeyError) as error:
         sys.exit(f"loop: ten-cycle run: {error}")
     notes.add("", "Ten reference cycles on transistors",
@@ -719,6 +720,8 @@ def two_runs(corner, setup, progress, notes):
               f"ring at preset  {preset_hz / 1e6:.2f} MHz, "
               f"{(preset_hz * REF_PERIOD / N_DIV - 1) * 1e6:+.0f} ppm",
               f"count steps     {compared} compared, {errors} wrong",
+              "ever high       " + ", ".join(f"{name} {'yes' if high else 'no'}"
+                                            for name, high in highs.items()),
               f"fine code a reference cycle from enable: {' '.join(map(str, fine))}",
               *table_notes({"preset_fine": preset, "preset_hz": preset_hz},
                            setup["table"], band))
