@@ -17,7 +17,6 @@ from benches.lib.wave import WaveError, crossings, load  # noqa: E402
 TARGET_HZ = 0.6e9
 SETTLE    = 3           # reference cycles before the window
 WINDOW    = 6           # reference cycles averaged
-TRIAL     = 2           # reference cycles of the code trial
 STEPS     = 50          # time steps a ring cycle
 
 
@@ -130,19 +129,14 @@ def measure(corner, band, fine, cycles, name):
 def main():
     corner = Corner()
 
+    # The tuning deck loads the ring with the real TDC, residue and counter
+    # inputs, and its table lies within 0.12% of the ring in the top, so the
+    # table's code needs no trial on the top.
     try:
-        _, band, locked, step_hz = core_deck.tune(corner, TARGET_HZ, "power")
+        _, band, locked, _ = core_deck.tune(corner, TARGET_HZ, "power")
     except (tuning.TuningError, WaveError) as error:
         sys.exit(f"power: {error}")
-
-    # The TDC loads the ring beyond the estimate in the DCO's own table, so a
-    # short trial on the whole top corrects the fine code before the window.
-    fine = int(round(locked))
-    trial = measure(corner, band, fine, TRIAL, "power_trial")
-    fine += int(round((TARGET_HZ - trial["ring_hz"]) / step_hz))
-    if not 0 <= fine <= tuning.FINE_MAX:
-        sys.exit(f"power: band {band} does not reach {TARGET_HZ / 1e9} GHz on the top")
-    found = measure(corner, band, fine, WINDOW, "power")
+    found = measure(corner, band, int(round(locked)), WINDOW, "power")
 
     print(f"ring_ghz = {found['ring_hz'] * 1e-9:.4f}")
     print(f"analog_mw = {found['analog'] * 1e3:.3f}")
