@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# loop.py   closed transistor loop with the controller in d_cosim
+# loop.py   closed loop on transistors, and its shorter CI runs
 # ----------------------------------------------------------------------------
 
 import re
@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.cosim.build import BuildError, build, gain_code  # noqa: E402
 from benches.lib import core_deck, tuning  # noqa: E402
 from benches.lib import tap_times  # noqa: E402
-from benches.lib.core_deck import PIN_C, REF_PERIOD, includes, locked_code, top  # noqa: E402
+from benches.lib.core_deck import PIN_C, REF_PERIOD, includes, top  # noqa: E402
 from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, frequency_error_ppm, load  # noqa: E402
 from model.loop import fine_codes  # noqa: E402
@@ -32,20 +32,21 @@ RESET_TIME     = 30e-9     # reset held across three reference edges
 RAMP_TIME      = 5e-9      # supply rise at power-up
 WINDOW         = 32        # reference cycles of the settled error
 
-# The whole loop stops at the first check at which the mean code of the last
-# window differs from that of the window before by under SETTLED_DRIFT, with
-# the lock flag up. A spread of two codes over one window was tried first,
-# and stopped ss and ff on the code's slow tail, 1 LSB from lock. The run
-# never goes past RUN_MAX.
+# The whole loop (--full) stops at the first check at which the mean code of
+# the last window differs from that of the window before by under
+# SETTLED_DRIFT, with the lock flag up, and never goes past RUN_MAX. A spread
+# of two codes over one window stopped on the code's slow tail, 1 LSB from
+# lock, where one LSB is up to 0.48% of frequency.
 CHECK_EVERY    = 50e-9
 RUN_MAX        = 2.5e-6
 SETTLED_DRIFT  = 0.15
 
-# The short form runs where the whole settling run cannot fit the bench's
-# 30 minutes: the model settles from the same start, and the transistors run
-# SHORT_CYCLES reference cycles from enable, which covers the controller's
-# start, its pipeline and ten cycles of correction. They start IN_LOCK_LSB
-# from the locked code, so that a correction shows within those cycles.
+# By default the bench runs the specification's two shorter runs, because
+# the whole loop needs over 30 minutes a corner. The model settles from the
+# same start, and the transistors run SHORT_CYCLES reference cycles from
+# enable, which covers the controller's start, its pipeline and ten cycles of
+# correction. They start IN_LOCK_LSB from the locked code, so that a
+# correction shows within those cycles.
 SHORT_CYCLES   = 24
 SHORT_MAX      = 0.5e-6
 IN_LOCK_LSB    = 2
