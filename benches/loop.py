@@ -428,7 +428,7 @@ def loop_deck(corner, controller, step, short=False):
     band = " ".join(f"v(band_in{bit})" for bit in range(3))
     count = " ".join(f"v(q{bit})" for bit in range(4))
     vectors = (f"v(ref_ck) v(xcore.n0) v(lock) v(frozen) v(en_in) v(sel) v(ref_lost) "
-               f"v(dco_on) {band} {fine} {count}")
+               f"v(dco_on) v(div16) {band} {fine} {count}")
     return f"""* Rumflo closed loop, analog top on transistors, controller in d_cosim
 {includes(corner)}{controller}
 * KLU runs this deck in 11% less CPU than the default solver, with ring
