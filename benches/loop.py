@@ -1,91 +1,66 @@
 # ----------------------------------------------------------------------------
-# loop.py   closed transistor loop with the controller in d_cosim
+# loop.py   closed loop on transistors, and its shorter CI runs
 # ----------------------------------------------------------------------------
 
-import resource
+import re
 import sys
+import threading
+import time as clock
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.cosim.build import BuildError, build  # noqa: E402
-from benches.lib import tap_times as fineline, tuning  # noqa: E402
-from benches.lib.ngspice import ROOT, Corner, run  # noqa: E402
+from benches.cosim.build import BuildError, build, gain_code  # noqa: E402
+from benches.lib import core_deck, tuning  # noqa: E402
+from benches.lib import tap_times  # noqa: E402
+from benches.lib.core_deck import PIN_C, REF_PERIOD, includes, top  # noqa: E402
+from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, frequency_error_ppm, load  # noqa: E402
-
-REF_PERIOD = 10e-9      # 100 MHz reference
-REF_EDGE   = 0.5e-9     # pad edge, 0 to 100 %
-REF_DELAY  = 3e-9       # first reference edge
-PAD_R      = 50         # source impedance of the pad
-PAD_C      = "2p"       # pad, protection and input wiring
-PIN_C      = "5f"       # controller input pin and its wire, estimate
-LANE_C     = "0.5p"     # lane load, near and far capacitance
-LANE_R     = 50         # lane load, series resistance
+from model.loop import fine_codes  # noqa: E402
+from model.plant import EDGES, FINE_BITS, Parameters, PlantError  # noqa: E402
+from model import runner  # noqa: E402
+from model.runner import RunError  # noqa: E402
 
 N_DIV          = 5
 STEP_LSB       = 32        # preset distance from the locked fine code
-GAIN_PER_CYCLE = 0.063     # 2 pi 1 MHz over 100 MHz
-KP             = 2.0       # LSB per cycle of frequency error
-RUN_TIME       = 2e-6
+GAIN_PRODUCT   = 0.049036  # Kdco Tref Ki for 1 MHz at L = 4, as the controller sets it
 STEPS          = 50        # time steps a ring cycle
 SAMPLE_AFTER   = 2.5e-9    # code sample after each reference rise
 RESET_TIME     = 30e-9     # reset held across three reference edges
 RAMP_TIME      = 5e-9      # supply rise at power-up
+WINDOW         = 32        # reference cycles of the settled error
+
+# The whole loop (--full) stops at the first check at which the mean code of
+# the last window differs from that of the window before by under
+# SETTLED_DRIFT, with the lock flag up, and never goes past RUN_MAX. A spread
+# of two codes over one window stopped on the code's slow tail, 1 LSB from
+# lock, where one LSB is up to 0.48% of frequency.
+CHECK_EVERY    = 50e-9
+RUN_MAX        = 2.5e-6
+SETTLED_DRIFT  = 0.15
+
+# By default the bench runs the specification's two shorter runs, because
+# the whole loop needs over 30 minutes a corner. The model settles from the
+# same start, and the transistors run SHORT_CYCLES reference cycles from
+# enable, which covers the controller's start, its pipeline and ten cycles of
+# correction. They start IN_LOCK_LSB from the locked code, so that a
+# correction shows within those cycles.
+SHORT_CYCLES   = 24
+SHORT_MAX      = 0.5e-6
+IN_LOCK_LSB    = 2
+MODEL_CYCLES   = 300
+MODEL_PHASE    = 0.3       # ring phase at enable in the model's settling run
 
 # At the slow corner the line spans almost four coarse steps, so the entries
 # of codes that a residue of one coarse step never reaches overflow the
 # controller's 10-bit LUT field. They are clamped.
 LUT_MAX        = 1023
 
-OUTPUTS = ("p0 p1 p2 p3 p4 p5 q0 q1 q2 q3 "
-           "t0 t1 t2 t3 t4 t5 t6 t7 ref_ck div16 dco_on").split()
-
-
-# ----------------------------------------------------------------------------
-# Shared deck parts
-# ----------------------------------------------------------------------------
-
-def includes(corner):
-    """Corner models, listed cells, kit cells and the analog top."""
-    return corner.preamble() + f".include {ROOT / 'circuits' / 'rumflo_core.spice'}\n"
-
-
-def top(corner, ramp=None):
-    """Supplies, pad reference, the analog top, its output and lane loads.
-
-    With RAMP the supplies rise from zero over that time.
-    """
-    supply = corner.vdd if ramp is None else f"pwl(0 0 {ramp} {corner.vdd})"
-    high = REF_PERIOD / 2 - REF_EDGE
-    loads = "\n".join(f"cpin_{net:<6} {net:<6} 0 {PIN_C}" for net in OUTPUTS)
-    return f"""
-* supplies
-vdd      vdd      0  {supply}
-vddl     vddl     0  {supply}
-
-* reference pad
-vref     ref_src  0  pulse(0 {corner.vdd} {REF_DELAY} {REF_EDGE} {REF_EDGE} {high} {REF_PERIOD})
-rpad     ref_src  ref_in  {PAD_R}
-cpad     ref_in   0  {PAD_C}
-
-* analog top
-xcore    ref_in en_in band_in0 band_in1 band_in2
-+        fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5
-+        ck_byp sel rst_n lane
-+        p0 p1 p2 p3 p4 p5 q0 q1 q2 q3
-+        t0 t1 t2 t3 t4 t5 t6 t7
-+        ref_ck div16 dco_on vdd vddl 0  rumflo_core
-
-* lane load
-clane1   lane     0  {LANE_C}
-rlane    lane     lane_far  {LANE_R}
-clane2   lane_far 0  {LANE_C}
-
-* controller inputs
-{loads}
-"""
+STATUS         = ("v(sel)", "v(ref_lost)", "v(frozen)", "v(dco_on)")
+START_SETTLE   = 20e-9
+CAPTURE_LEAD   = 0.4e-9    # count boundary before the outputs change     # ring start-up after enable, before its frequency is read
 
 
 # ----------------------------------------------------------------------------
@@ -103,10 +78,7 @@ def settled_error_ppm(ring_edges, ref_edges, ratio, cycles=32):
     ref_edges  = np.asarray(ref_edges, dtype=float)
     if len(ring_edges) < 2:
         raise WaveError("fewer than two ring edges")
-    covered = ref_edges[(ref_edges >= ring_edges[0]) & (ref_edges <= ring_edges[-1])]
-    if len(covered) < cycles + 1:
-        raise WaveError(f"fewer than {cycles} reference cycles under the ring's edges")
-    start, stop = covered[-cycles - 1], covered[-1]
+    start, stop = window_edges(ring_edges, ref_edges, cycles)
     target = ratio * cycles / (stop - start)
     return abs(frequency_error_ppm(ring_edges, start, stop, target))
 
@@ -153,75 +125,139 @@ def settle_time(instants, codes, tolerance=2, tail=32):
     return float(instants[outside[-1] + 1])
 
 
+def ring_hz(ring_edges, start, stop):
+    """Mean ring frequency over the whole cycles between START and STOP."""
+    inside = np.asarray(ring_edges, dtype=float)
+    inside = inside[(inside >= start) & (inside <= stop)]
+    if len(inside) < 3:
+        raise WaveError("fewer than three ring edges in the window")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def window_edges(ring_edges, ref_edges, cycles):
+    """First and last reference edge of the last CYCLES cycles under the ring's edges."""
+    covered = ref_edges[(ref_edges >= ring_edges[0]) & (ref_edges <= ring_edges[-1])]
+    if len(covered) < cycles + 1:
+        raise WaveError(f"fewer than {cycles} reference cycles under the ring's edges")
+    return covered[-cycles - 1], covered[-1]
+
+
+def status_highs(waves, names, level):
+    """Whether each named status net was ever above LEVEL in the run."""
+    return {name: bool(np.any(np.asarray(waves[name]) > level)) for name in names}
+
+
+def preset_end(instants, codes):
+    """Last instant at which CODES still hold their first value."""
+    codes = np.asarray(codes)
+    moved = np.nonzero(codes != codes[0])[0]
+    if len(moved) == 0:
+        raise WaveError("the fine code never moves from its preset")
+    if moved[0] < 2:
+        raise WaveError("the fine code leaves its preset at the first sample")
+    return float(instants[moved[0] - 1])
+
+
 def figures(waves, level):
-    """Settled error, lock flag, settling time and final codes of one run."""
+    """Settled error, lock flag, settling time and codes of one run.
+
+    Settling is timed from the controller's ring enable.
+    """
     time = waves["time"]
     ring = crossings(time, waves["v(xcore.n0)"], level, "rise")
     ref = crossings(time, waves["v(ref_ck)"], level, "rise")
+    enable = crossings(time, waves["v(en_in)"], level, "rise")
+    if len(enable) != 1:
+        raise WaveError(f"the ring enable rose {len(enable)} times, not once")
     instants = ref + SAMPLE_AFTER
-    instants = instants[instants < time[-1]]
+    instants = instants[(instants > enable[0]) & (instants < time[-1])]
     codes = sample_code(time, [waves[f"v(fine_in{bit})"] for bit in range(6)],
                         level, instants)
     bands = sample_code(time, [waves[f"v(band_in{bit})"] for bit in range(3)],
                         level, instants)
+    held = preset_end(instants, codes)
     return {
-        "settled_error_ppm": settled_error_ppm(ring, ref, N_DIV),
+        "settled_error_ppm": settled_error_ppm(ring, ref, N_DIV, WINDOW),
         "lock_flag_held":    lock_flag_held(time, waves["v(lock)"], level),
-        "settle_ns":         settle_time(instants, codes) * 1e9,
+        "settle_ns":         settle_time(instants - enable[0], codes) * 1e9,
+        "enable_ns":         enable[0] * 1e9,
         "final_fine":        int(codes[-1]),
+        "window_fine":       float(np.mean(codes[-WINDOW:])),
+        "preset_fine":       int(codes[0]),
+        "preset_hz":         ring_hz(ring, enable[0] + START_SETTLE, held),
+        "first_rise_ns":     (ring[ring > enable[0]][0] - enable[0]) * 1e9,
+        "window_hz":         ring_hz(ring, *window_edges(ring, ref, WINDOW)),
         "bands":             sorted({int(band) for band in bands}),
+        "codes":             codes,
+        "instants":          instants - enable[0],
     }
 
 
-def child_cpu_s():
-    """CPU seconds used so far by finished child processes."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def count_errors(time, n0, q_bits, level, start, stop, lead=CAPTURE_LEAD):
+    """Captured counts between START and STOP that differ from the ring's edges.
+
+    A capture is the first change of the count outputs Q_BITS (least
+    significant first) after a quiet nanosecond, and its value is read one
+    nanosecond later. The step of the count between two captures, modulo 16,
+    must equal the n0 rises between the two captures, each taken LEAD before
+    the outputs change. Returns the number of steps that differ and the
+    number compared.
+    """
+    time = np.asarray(time, dtype=float)
+    code = np.zeros(len(time), dtype=int)
+    for weight, bit in enumerate(q_bits):
+        bit = np.asarray(bit, dtype=float)
+        if bit.shape != time.shape or not np.all(np.isfinite(bit)):
+            raise WaveError("a count bit is garbled or differs in length from time")
+        code += (bit > level).astype(int) << weight
+    changes = time[1:][np.diff(code) != 0]
+    changes = changes[(changes >= start) & (changes <= stop)]
+    captures = [instant for index, instant in enumerate(changes)
+                if index == 0 or instant - changes[index - 1] > 1e-9]
+    if len(captures) < 3:
+        raise WaveError("fewer than three captures of the count")
+    values = [int(code[min(np.searchsorted(time, instant + 1e-9), len(code) - 1)])
+              for instant in captures]
+    rises = crossings(time, n0, level, "rise")
+    errors = 0
+    for first, second, before, after in zip(captures[:-1], captures[1:],
+                                            values[:-1], values[1:]):
+        edges = np.count_nonzero((rises > first - lead) & (rises <= second - lead))
+        errors += int((after - before) % 16 != edges % 16)
+    return errors, len(captures) - 1
+
+
+def correction_right(ring_edges, ratio, start, stop, preset, last):
+    """1 when the code moved from PRESET against the ring's own error, else 0.
+
+    The error is the ring's mean frequency between START and STOP against
+    RATIO times the reference. A code that did not move reads 0.
+    """
+    error = ring_hz(ring_edges, start, stop) * REF_PERIOD / ratio - 1
+    move = int(last) - int(preset)
+    return int(move != 0 and np.sign(move) == -np.sign(error))
+
+
+def flag_held(flags):
+    """1 when a per-cycle flag rose and stayed up to the last cycle, else 0."""
+    flags = np.asarray(flags, dtype=int)
+    if len(flags) == 0 or np.any((flags != 0) & (flags != 1)):
+        raise WaveError("the lock record is empty or not 0 and 1")
+    rises = np.nonzero(flags == 1)[0]
+    return int(len(rises) > 0 and np.all(flags[rises[0]:] == 1))
+
+
+def model_error_ppm(plant, band, codes, ratio):
+    """Mean frequency error of the model's ring over CODES, one a cycle."""
+    if len(codes) == 0:
+        raise WaveError("no model codes")
+    hz = np.mean([1 / plant.period(band, code) for code in codes])
+    return abs(hz * REF_PERIOD / ratio - 1) * 1e6
 
 
 # ----------------------------------------------------------------------------
 # Codes and gains
 # ----------------------------------------------------------------------------
-
-def scan_codes():
-    """Both ends and the middle of every band."""
-    return [(band, fine) for band in range(8) for fine in (0, 32, 63)]
-
-
-def locked_code(table, band, target_hz):
-    """Fine code of BAND that gives TARGET_HZ, and the fine step there in Hz.
-
-    The code is interpolated between the measured codes, and the step is the
-    slope of the two measured codes that bracket it.
-    """
-    fines, freqs = tuning.band_row(table, band)
-    if np.any(np.diff(freqs) <= 0):
-        raise WaveError(f"band {band} is not monotonic in fine code")
-    if not freqs[0] <= target_hz <= freqs[-1]:
-        raise WaveError(f"band {band} does not reach {target_hz / 1e9:.4f} GHz")
-    code = float(np.interp(target_hz, freqs, fines))
-    upper = min(int(np.searchsorted(fines, code, side="right")), len(fines) - 1)
-    lower = upper - 1
-    step_hz = (freqs[upper] - freqs[lower]) / (fines[upper] - fines[lower])
-    return code, step_hz
-
-
-def tune(corner, target_hz, name):
-    """Band and fine code for TARGET_HZ from the corner's own DCO table.
-
-    A scan of every band picks the band, and four codes around the first
-    estimate refine the code and the local fine step.
-    """
-    table = tuning.measure(corner, scan_codes(), corner.folder, name=f"{name}_scan")
-    band, _ = tuning.codes_for(table, target_hz)
-    rough, _ = locked_code(table, band, target_hz)
-    near = sorted({min(max(int(round(rough)) + offset, 0), tuning.FINE_MAX)
-                   for offset in (-6, -2, 2, 6)})
-    table.update(tuning.measure(corner, [(band, fine) for fine in near], corner.folder,
-                                name=f"{name}_near"))
-    locked, step_hz = locked_code(table, band, target_hz)
-    return table, band, locked, step_hz
-
 
 def preset_code(locked):
     """Fine code STEP_LSB from LOCKED, towards the middle of the band."""
@@ -230,34 +266,186 @@ def preset_code(locked):
     return int(round(min(max(code, 0), tuning.FINE_MAX)))
 
 
-def integral_gain(kdco_tref, kp):
-    """Ki for a loop gain of GAIN_PER_CYCLE with proportional gain KP."""
+def loop_gains(kdco_tref):
+    """Ki and Kp in LSB per cycle of error, by the controller's own rule.
+
+    The gain measurement sets Kdco Tref Ki to GAIN_PRODUCT and Kp to Ki / 2,
+    which gives a 1 MHz closed-loop bandwidth with the pipeline's delay.
+    """
     if not kdco_tref > 0:
         raise WaveError("the fine code does not raise the frequency")
-    return GAIN_PER_CYCLE * (1 + kp * kdco_tref) / kdco_tref
+    ki = GAIN_PRODUCT / kdco_tref
+    return ki, ki / 2
+
+
+def table_hz(table, band, code):
+    """Frequency of BAND at a fractional CODE, between measured codes."""
+    fines, freqs = tuning.band_row(table, band)
+    if not fines[0] <= code <= fines[-1]:
+        raise WaveError(f"code {code:.2f} lies outside the measured codes of band {band}")
+    return float(np.interp(code, fines, freqs))
+
+
+# ----------------------------------------------------------------------------
+# Model comparison
+# ----------------------------------------------------------------------------
+
+def settle_after_move(codes, preset, tolerance=2, tail=WINDOW):
+    """Settling time of CODES, one a reference cycle, from their first move.
+
+    The move is the first change after the code has reached PRESET. Timing
+    from it leaves out the start-up before acquisition (register writes and
+    the ring's start), which the model and the transistor run reach by
+    different paths.
+    """
+    codes = np.asarray(codes)
+    reached = np.nonzero(codes == preset)[0]
+    if len(reached) == 0:
+        raise WaveError(f"the fine code never holds its preset {preset}")
+    moved = np.nonzero(codes[reached[0]:] != preset)[0]
+    if len(moved) == 0:
+        raise WaveError("the fine code never moves from its preset")
+    codes = codes[reached[0] + moved[0]:]
+    return settle_time(np.arange(len(codes)) * REF_PERIOD, codes, tolerance, tail)
+
+
+def step_agreement_pct(transistor_codes, model_codes, preset):
+    """Difference of the two settling times as a share of the transistors'.
+
+    Returns the share in %, and the transistors' and the model's settling
+    times in seconds.
+    """
+    transistor = settle_after_move(transistor_codes, preset)
+    model = settle_after_move(model_codes, preset)
+    if not transistor > 0:
+        raise WaveError("the transistor run settled at its first move")
+    return abs(model - transistor) / transistor * 100, transistor, model
+
+
+def fitted_plant(corner, table, band, levels):
+    """Model plant from the set-up's own DCO runs and fine-line thresholds.
+
+    The loop's band gets the line through the periods of its measured codes,
+    because the plant's period falls linearly with the fine code. Other bands
+    are measured at the middle code only and get the same relative span. The
+    supply is held, so its sensitivity is left flat, and the six ring edges
+    are equally spaced.
+    """
+    fines, freqs = tuning.band_row(table, band)
+    slope, offset = np.polyfit(fines, 1 / freqs, 1)
+    slow, fast = offset, offset + slope * tuning.FINE_MAX
+    middle = offset + slope * core_deck.MIDDLE
+    period0, period63 = [], []
+    for other in range(tuning.BANDS):
+        if other == band:
+            period0.append(slow)
+            period63.append(fast)
+            continue
+        period = 1 / table[(other, core_deck.MIDDLE)]
+        period0.append(period * slow / middle)
+        period63.append(period * fast / middle)
+    return Parameters({
+        "corner": corner.name, "vdd": corner.vdd, "reference_band": band,
+        "period0": period0, "period63": period63,
+        "bit_period": [2.0 ** bit for bit in range(FINE_BITS)],
+        "supply_v": [corner.vdd * 0.9, corner.vdd * 1.1], "supply_ratio": [1.0, 1.0],
+        "edge_phase": [index / EDGES for index in range(EDGES)],
+        "tap_s": [float(level) for level in levels],
+        "source": "loop bench set-up"})
 
 
 # ----------------------------------------------------------------------------
 # Closed-loop deck
 # ----------------------------------------------------------------------------
 
-def loop_deck(corner, controller, step, stop):
+def settle_check(high):
+    """Control lines that stop the run once the code has settled.
+
+    The code is read from the analog levels of its bits, so a code change
+    moves it smoothly between the two codes and never reads a glitch.
+    """
+    code = " + ".join(f"{2 ** bit} * v(fine_in{bit})" for bit in range(6))
+    span = WINDOW * REF_PERIOD
+    return f"""let next = {CHECK_EVERY}
+while next lt {RUN_MAX}
+  let last = length(time) - 1
+  let now = time[last]
+  if now gt {2 * span + 3 * REF_PERIOD}
+    let code = ({code}) / {high}
+    let middle = now - {span}
+    let first = now - {2 * span}
+    meas tran code_new avg code from=$&middle to=$&now
+    meas tran code_old avg code from=$&first to=$&middle
+    let drift = abs(code_new - code_old)
+    let flag = v(lock)[last]
+    echo loop_check $&now $&code_new $&code_old $&flag
+    if (drift lt {SETTLED_DRIFT}) & (flag gt {high / 2})
+      echo loop_settled $&now
+      break
+    end
+  end
+  let next = next + {CHECK_EVERY}
+  delete all
+  if next lt {RUN_MAX}
+    stop when time gt $&next
+  end
+  resume
+end"""
+
+
+def ten_cycle_check(high):
+    """Control lines that stop the run SHORT_CYCLES reference cycles after enable."""
+    return f"""let next = {CHECK_EVERY}
+let enabled = 0
+while next lt {SHORT_MAX}
+  let last = length(time) - 1
+  let now = time[last]
+  let ring_on = v(en_in)[last]
+  if (enabled eq 0) & (ring_on gt {high / 2})
+    let enabled = now
+    let until = now + {SHORT_CYCLES * REF_PERIOD}
+  end
+  if enabled gt 0
+    if now gt until
+      echo loop_ten_cycles $&enabled $&now
+      break
+    end
+  end
+  let next = next + {CHECK_EVERY}
+  delete all
+  if next lt {SHORT_MAX}
+    stop when time gt $&next
+  end
+  resume
+end"""
+
+
+def loop_deck(corner, controller, step, short=False):
     high = corner.vdd
+    stop = SHORT_MAX if short else RUN_MAX
+    check = ten_cycle_check(high) if short else settle_check(high)
     fine = " ".join(f"v(fine_in{bit})" for bit in range(6))
     band = " ".join(f"v(band_in{bit})" for bit in range(3))
-    vectors = f"v(ref_ck) v(xcore.n0) v(lock) v(frozen) v(en_in) {band} {fine}"
+    count = " ".join(f"v(q{bit})" for bit in range(4))
+    vectors = (f"v(ref_ck) v(xcore.n0) v(lock) v(frozen) v(en_in) v(sel) v(ref_lost) "
+               f"v(dco_on) v(div16) {band} {fine} {count}")
     return f"""* Rumflo closed loop, analog top on transistors, controller in d_cosim
 {includes(corner)}{controller}
-.option method=trap
+* KLU runs this deck in 11% less CPU than the default solver, with ring
+* frequencies equal to a part in 1e9 on the same top.
+.option method=trap klu
 {top(corner, RAMP_TIME)}
 * controller
+* The controller's bypass output drives the mux select. It is low from
+* reset and the control word leaves it low, so the mux turns its DCO side on
+* once the controller enables the ring.
 xctrl    ref_ck rst_n p0 p1 p2 p3 p4 p5 q0 q1 q2 q3
-+        t0 t1 t2 t3 t4 t5 t6 t7
++        t0 t1 t2 t3 t4 t5 t6 t7 div16 dco_on
 +        band_in0 band_in1 band_in2 fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5
-+        en_in lock frozen vdd 0  ctrl_cosim vsupply={high}
++        en_in lock frozen sel ref_lost vdd 0  ctrl_cosim vsupply={high}
+cstatus  ref_lost 0  {PIN_C}
 
-* ring selected, bypass idle
-vsel     sel      0  0
+* bypass clock idle
 vbyp     ck_byp   0  0
 * rst_n starts low without a falling edge, so the controller's flip-flops
 * reset only on reference edges that arrive while it is low.
@@ -273,7 +461,9 @@ set xtrtol=7
 save {vectors}
 * The run starts from a supply ramp, not an operating point, because the
 * operating point of the whole top does not converge at the fast corner.
+stop when time gt {CHECK_EVERY}
 tran {step:.4g} {stop:.4g} 0 {step:.4g} uic
+{check}
 wrdata loop.txt {vectors}
 .endc
 .end
@@ -281,66 +471,294 @@ wrdata loop.txt {vectors}
 
 
 # ----------------------------------------------------------------------------
+# Progress
+# ----------------------------------------------------------------------------
+
+class Progress:
+    """Set-up steps and simulated time, to stderr and to a file in the run folder.
+
+    While ngspice runs, a thread reads its growing log for the breakpoints
+    of the settling check, because ngspice's own output is buffered.
+    """
+
+    PAUSE = re.compile(r"condition met: stop\s+when time > ([0-9.eE+-]+)")
+
+    def __init__(self, folder):
+        self.path = Path(folder) / "loop_progress.txt"
+        self.path.write_text("")
+        self.started = clock.monotonic()
+
+    def say(self, text):
+        line = f"loop: {clock.monotonic() - self.started:7.0f} s  {text}"
+        print(line, file=sys.stderr, flush=True)
+        with open(self.path, "a") as out:
+            out.write(line + "\n")
+
+    def follow(self, log, stop, limit):
+        """Report each breakpoint that LOG reaches until STOP is set."""
+        seen = 0
+        while True:
+            finished = stop.wait(2.0)
+            try:
+                text = log.read_text(errors="replace")
+            except OSError:
+                text = ""
+            times = [float(value) for value in self.PAUSE.findall(text)]
+            for value in times[seen:]:
+                self.say(f"{value * 1e9:6.0f} ns of {limit * 1e9:.0f} ns simulated")
+            seen = max(seen, len(times))
+            if finished:
+                return
+
+
+def run_followed(deck, name, folder, progress, limit):
+    """Run DECK as ngspice.run does, reporting the simulated time as it goes."""
+    log = Path(folder) / f"{name}.log"
+    if log.exists():
+        log.unlink()
+    stop = threading.Event()
+    reader = threading.Thread(target=progress.follow, args=(log, stop, limit),
+                              daemon=True)
+    reader.start()
+    try:
+        return run(deck, name, folder)
+    finally:
+        stop.set()
+        reader.join()
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
-def main():
-    corner = Corner()
-    folder = corner.folder
+class Notes(list):
+    """Lines of the run folder's notes file, written out on every update."""
+
+    def __init__(self, path):
+        super().__init__()
+        self.path = path
+
+    def add(self, *lines):
+        self.extend(lines)
+        self.path.write_text("\n".join(self) + "\n")
+
+
+def set_up(corner, progress, notes):
+    """Band, codes, gains and LUT for the N = 5 start, from the corner's own runs."""
     target_hz = N_DIV / REF_PERIOD
-    notes = []
-
-    # tuning table and locked code
-    start_cpu = child_cpu_s()
     try:
-        table, band, locked, step_hz = tune(corner, target_hz, "loop")
+        progress.say("set-up: band and fine codes for N = 5")
+        table, band, locked, step_hz = core_deck.tune(corner, target_hz, "loop")
         preset = preset_code(locked)
+        table.update(tuning.measure(corner, [(band, preset)], corner.folder,
+                                    name="loop_preset"))
+        progress.say(f"set-up: band {band}, locked fine {locked:.2f}, preset {preset}")
 
-        levels = fineline.thresholds(corner, folder, name="loop_fine_line")
-        lut = [min(entry, LUT_MAX) for entry in fineline.ideal_lut(levels, 1 / target_hz / 6)]
-    except (tuning.TuningError, fineline.FineLineError, WaveError) as error:
+        progress.say("set-up: fine-line thresholds")
+        levels = tap_times.thresholds(corner, corner.folder, name="loop_fine_line")
+        lut = [min(entry, LUT_MAX) for entry in tap_times.ideal_lut(levels, 1 / target_hz / 6)]
+        ki, kp = loop_gains(step_hz * REF_PERIOD)
+    except (tuning.TuningError, tap_times.FineLineError, WaveError) as error:
         sys.exit(f"loop: {error}")
-    kdco_tref = step_hz * REF_PERIOD
-    ki = integral_gain(kdco_tref, KP)
-    notes += [f"band            {band}",
+    notes.add(f"controller      {controller_version()}",
+              f"band            {band}",
               f"locked fine     {locked:.2f}",
               f"preset fine     {preset}",
               f"fine step       {step_hz / 1e6:.3f} MHz",
-              f"kdco tref       {kdco_tref:.5f} cycles per LSB",
+              f"kdco tref       {step_hz * REF_PERIOD:.5f} cycles per LSB",
               f"ki              {ki:.3f} LSB per cycle",
-              f"kp              {KP:.3f} LSB per cycle",
+              f"kp              {kp:.3f} LSB per cycle",
               f"lut             {' '.join(map(str, lut))}",
               f"thresholds ps   {' '.join(f'{level * 1e12:.1f}' for level in levels)}",
-              f"setup cpu s     {child_cpu_s() - start_cpu:.1f}"]
-    (folder / "loop_setup.txt").write_text("\n".join(notes) + "\n")
+              "table MHz       " + " ".join(f"{fine}:{hz / 1e6:.2f}" for (b, fine), hz
+                                            in sorted(table.items()) if b == band),
+              f"setup cpu s     {cpu_s():.1f}")
+    return dict(table=table, band=band, locked=locked, preset=preset, levels=levels,
+                lut=lut, ki=ki, kp=kp)
 
-    # closed loop
+
+def transistor_run(corner, setup, preset, progress, name, short):
+    """The analog top on transistors with the controller, from PRESET."""
+    table, band = setup["table"], setup["band"]
     try:
-        controller = build(folder, preset_band=band, preset_fine=preset, n_div=N_DIV,
-                           ki=ki, kp=KP, lut=lut)
-    except BuildError as error:
+        controller = build(corner.folder, preset_band=band, preset_fine=preset, n_div=N_DIV,
+                           ki=setup["ki"], kp=setup["kp"], lut=setup["lut"])
+        fastest = max(N_DIV / REF_PERIOD, table_hz(table, band, preset))
+    except (BuildError, WaveError, tuning.TuningError) as error:
         sys.exit(f"loop: {error}")
-    fastest = max(target_hz, float(np.interp(preset, *tuning.band_row(table, band))))
     step = 1 / fastest / STEPS
-    start_cpu = child_cpu_s()
-    run(loop_deck(corner, controller, step, RUN_TIME), "loop", folder)
-    cpu_s = child_cpu_s() - start_cpu
-    notes.append(f"loop cpu s      {cpu_s:.1f}")
+    limit = SHORT_MAX if short else RUN_MAX
+    progress.say(f"transistors: up to {limit * 1e9:.0f} ns at {step * 1e12:.1f} ps a step")
+    deck = loop_deck(corner, controller, step, short).replace("loop.txt", f"{name}.txt")
+    run_followed(deck, name, corner.folder, progress, limit)
+    return load(corner.folder / f"{name}.txt")
 
-    # figures
+
+def table_notes(found, table, band):
+    """Tuning table against the ring in the top, at the preset and in the window."""
+    preset_table = table_hz(table, band, found["preset_fine"])
+    lines = ["", "Tuning table against the ring in the top",
+             f"preset {found['preset_fine']:2d}      table {preset_table / 1e6:8.2f} MHz, "
+             f"top {found['preset_hz'] / 1e6:8.2f} MHz, "
+             f"table {(preset_table / found['preset_hz'] - 1) * 100:+.2f} %"]
+    if "window_hz" in found:
+        window_table = table_hz(table, band, found["window_fine"])
+        lines.append(f"window {found['window_fine']:5.2f}   table {window_table / 1e6:8.2f} MHz, "
+                     f"top {found['window_hz'] / 1e6:8.2f} MHz, "
+                     f"table {(window_table / found['window_hz'] - 1) * 100:+.2f} %")
+    return lines
+
+
+def closed_loop(corner, setup, progress, notes):
+    """The whole transistor loop until settled, then the model from the same start."""
+    level = corner.vdd / 2
+    waves = transistor_run(corner, setup, setup["preset"], progress, "loop", short=False)
     try:
-        found = figures(load(folder / "loop.txt"), corner.vdd / 2)
-    except (WaveError, KeyError) as error:
-        (folder / "loop_setup.txt").write_text("\n".join(notes) + "\n")
+        found = figures(waves, level)
+        highs = status_highs(waves, STATUS, level)
+        notes.add(f"cpu s so far    {cpu_s():.1f}",
+                  f"enable ns       {found['enable_ns']:.1f}",
+                  f"run ns          {found['instants'][-1] * 1e9 + found['enable_ns']:.0f}",
+                  f"final fine      {found['final_fine']}",
+                  f"window fine     {found['window_fine']:.2f} (mean of the last {WINDOW})",
+                  f"bands seen      {' '.join(map(str, found['bands']))}",
+                  "ever high       " + ", ".join(f"{name} {'yes' if high else 'no'}"
+                                                for name, high in highs.items()),
+                  *table_notes(found, setup["table"], setup["band"]),
+                  "", "fine code a reference cycle from enable: "
+                  + " ".join(map(str, found["codes"])))
+    except (WaveError, tuning.TuningError, KeyError) as error:
         sys.exit(f"loop: {error}")
-    notes += [f"final fine      {found['final_fine']}",
-              f"bands seen      {' '.join(map(str, found['bands']))}"]
-    (folder / "loop_setup.txt").write_text("\n".join(notes) + "\n")
-
     print(f"settled_error_ppm = {found['settled_error_ppm']:.1f}")
     print(f"lock_flag_held = {found['lock_flag_held']}")
     print(f"settle_ns = {found['settle_ns']:.1f}")
-    print(f"cpu_s = {cpu_s:.1f}")
+    print(f"final_fine = {found['final_fine']}")
+
+    # model from the same start
+    progress.say("model: the same start on the fitted plant")
+    start_phase = (1 - found["first_rise_ns"] * 1e-9 * found["preset_hz"]) % 1
+    try:
+        model_codes, _ = fine_codes(
+            fitted_plant(corner, setup["table"], setup["band"], setup["levels"]), N_DIV,
+            (setup["band"], setup["preset"]), gain_code(setup["ki"], "ki"),
+            gain_code(setup["kp"], "kp"), setup["lut"], start_phase,
+            len(found["codes"]), corner.folder / "model")
+        agreement, transistor_s, model_s = step_agreement_pct(found["codes"], model_codes,
+                                                               setup["preset"])
+    except (PlantError, RunError, BuildError, WaveError) as error:
+        print(f"cpu_s = {cpu_s():.1f}")
+        sys.exit(f"loop: model comparison: {error}")
+    notes.add("",
+              f"model start phase    {start_phase:.3f} cycles",
+              f"settling from the first move, transistors {transistor_s * 1e9:.0f} ns, "
+              f"model {model_s * 1e9:.0f} ns",
+              "model fine code a reference cycle from enable: "
+              + " ".join(map(str, model_codes)))
+    print(f"step_agreement_pct = {agreement:.1f}")
+
+
+def two_runs(corner, setup, progress, notes):
+    """The model's settling run and ten reference cycles on transistors, in lock.
+
+    The settled error, the lock flag and the settling time come from the
+    model's run on the plant fitted to this corner's set-up. The transistor
+    run gives the count check and the sign of the correction.
+    """
+    band, level = setup["band"], corner.vdd / 2
+
+    # model settling run
+    progress.say("model: settling run on the fitted plant")
+    try:
+        plant = fitted_plant(corner, setup["table"], band, setup["levels"])
+        result = runner.simulate("model.runs:trajectory", {
+            "parameters": plant.as_dict(), "n": N_DIV, "preset": [band, setup["preset"]],
+            "ki": gain_code(setup["ki"], "ki"), "kp": gain_code(setup["kp"], "kp"),
+            "lut": setup["lut"], "start_phase": MODEL_PHASE, "cycles": MODEL_CYCLES},
+            corner.folder / "model", "settling")
+        codes = np.asarray(result["fine"])
+        model = {"settled_error_ppm": model_error_ppm(plant, band, codes[-WINDOW:], N_DIV),
+                 "lock_flag_held":    flag_held(result["lock"]),
+                 "settle_ns":         settle_time(np.arange(len(codes)) * REF_PERIOD,
+                                                  codes) * 1e9,
+                 "final_fine":        int(codes[-1])}
+    except (PlantError, RunError, BuildError, WaveError, KeyError) as error:
+        sys.exit(f"loop: model settling run: {error}")
+    notes.add("", "Model settling run on the fitted plant",
+              f"settled error   {model['settled_error_ppm']:.1f} ppm",
+              f"settle          {model['settle_ns']:.1f} ns from enable",
+              "fine code a reference cycle from enable: " + " ".join(map(str, codes)),
+              "lock flag a reference cycle from enable: "
+              + " ".join(map(str, result["lock"])))
+
+    # ten reference cycles on transistors
+    locked = setup["locked"]
+    toward = 1 if locked < tuning.FINE_MAX / 2 else -1
+    preset = int(round(locked)) + toward * IN_LOCK_LSB
+    waves = transistor_run(corner, setup, preset, progress, "loop_ten", short=True)
+    try:
+        time = waves["time"]
+        ring = crossings(time, waves["v(xcore.n0)"], level, "rise")
+        ref = crossings(time, waves["v(ref_ck)"], level, "rise")
+        enable = crossings(time, waves["v(en_in)"], level, "rise")
+        if len(enable) != 1:
+            raise WaveError(f"the ring enable rose {len(enable)} times, not once")
+        instants = ref + SAMPLE_AFTER
+        instants = instants[(instants > enable[0]) & (instants < time[-1])]
+        fine = sample_code(time, [waves[f"v(fine_in{bit})"] for bit in range(6)],
+                           level, instants)
+        held = preset_end(instants, fine) if np.any(fine != fine[0]) else instants[-1]
+        start = enable[0] + START_SETTLE
+        errors, compared = count_errors(time, waves["v(xcore.n0)"],
+                                        [waves[f"v(q{bit})"] for bit in range(4)],
+                                        level, start, time[-1])
+        right = correction_right(ring, N_DIV, start, held, preset, fine[-1])
+        preset_hz = ring_hz(ring, start, held)
+        highs = status_highs(waves, STATUS, level)
+    except (WaveError, KeyError) as error:
+        sys.exit(f"loop: ten-cycle run: {error}")
+    notes.add("", "Ten reference cycles on transistors",
+              f"preset fine     {preset} ({IN_LOCK_LSB} LSB from the locked code)",
+              f"ring at preset  {preset_hz / 1e6:.2f} MHz, "
+              f"{(preset_hz * REF_PERIOD / N_DIV - 1) * 1e6:+.0f} ppm",
+              f"count steps     {compared} compared, {errors} wrong",
+              "ever high       " + ", ".join(f"{name} {'yes' if high else 'no'}"
+                                            for name, high in highs.items()),
+              f"fine code a reference cycle from enable: {' '.join(map(str, fine))}",
+              *table_notes({"preset_fine": preset, "preset_hz": preset_hz},
+                           setup["table"], band))
+
+    print("settling_run_model = 1")
+    print(f"settled_error_ppm = {model['settled_error_ppm']:.1f}")
+    print(f"lock_flag_held = {model['lock_flag_held']}")
+    print(f"settle_ns = {model['settle_ns']:.1f}")
+    print(f"final_fine = {model['final_fine']}")
+    print(f"count_errors = {errors}")
+    print(f"correction_right = {right}")
+
+
+def main():
+    full = "--full" in sys.argv[1:]
+    corner = Corner()
+    progress = Progress(corner.folder)
+    notes = Notes(corner.folder / "loop_notes.txt")
+    notes.add("form            " + ("whole closed loop on transistors" if full else
+                                   "model settling run and ten cycles on transistors"))
+    setup = set_up(corner, progress, notes)
+    if full:
+        closed_loop(corner, setup, progress, notes)
+    else:
+        two_runs(corner, setup, progress, notes)
+    total = cpu_s()
+    progress.say(f"done, {total:.0f} s of CPU")
+    print(f"cpu_s = {total:.1f}")
+
+
+def controller_version():
+    """The controller's ports as the wrapper names them, to tell versions apart."""
+    wrapper = Path(__file__).resolve().parent / "cosim" / "ctrl_cosim.spice"
+    text = wrapper.read_text()
+    return ("register block, bus ports" if "div16" in text
+            else "preset ports, before the register block")
 
 
 if __name__ == "__main__":

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import loop  # noqa: E402
+from benches.lib import core_deck  # noqa: E402
 from benches.lib.wave import WaveError  # noqa: E402
 
 REF = 100e6
@@ -169,17 +170,17 @@ def band_table(band=4, slope_hz=1.5e6, middle_hz=0.5e9, codes=(0, 32, 63)):
 def test_locked_code_interpolates_within_the_band():
     table = band_table()
     table.update({(5, fine): 0.6e9 + fine * 1e6 for fine in (0, 63)})
-    code, step = loop.locked_code(table, 4, 0.5e9 + 12 * 1.5e6)
+    code, step = core_deck.locked_code(table, 4, 0.5e9 + 12 * 1.5e6)
     assert code == pytest.approx(44.0)
     assert step == pytest.approx(1.5e6)
 
 
 def test_locked_code_uses_the_local_slope():
     table = {(2, 0): 0.40e9, (2, 40): 0.48e9, (2, 44): 0.488e9, (2, 63): 0.50e9}
-    code, step = loop.locked_code(table, 2, 0.484e9)
+    code, step = core_deck.locked_code(table, 2, 0.484e9)
     assert code == pytest.approx(42.0)
     assert step == pytest.approx(2e6)
-    code, step = loop.locked_code(table, 2, 0.42e9)
+    code, step = core_deck.locked_code(table, 2, 0.42e9)
     assert code == pytest.approx(10.0)
     assert step == pytest.approx(2e6)
 
@@ -187,12 +188,44 @@ def test_locked_code_uses_the_local_slope():
 @pytest.mark.parametrize("target", [0.45e9, 0.56e9])
 def test_locked_code_refuses_a_target_outside_the_band(target):
     with pytest.raises(WaveError):
-        loop.locked_code(band_table(), 4, target)
+        core_deck.locked_code(band_table(), 4, target)
 
 
 def test_locked_code_refuses_a_falling_band():
     with pytest.raises(WaveError):
-        loop.locked_code(band_table(slope_hz=-1e6), 4, 0.5e9)
+        core_deck.locked_code(band_table(slope_hz=-1e6), 4, 0.5e9)
+
+
+def test_nearest_band_by_ratio():
+    table = {(3, 32): 0.40e9, (4, 32): 0.47e9, (5, 32): 0.56e9, (4, 10): 0.50e9}
+    assert core_deck.nearest_band(table, 0.50e9) == 4
+    assert core_deck.nearest_band(table, 0.52e9) == 5
+    assert core_deck.nearest_band(table, 0.30e9) == 3
+    with pytest.raises(WaveError):
+        core_deck.nearest_band({(4, 10): 0.5e9}, 0.5e9)
+
+
+@pytest.mark.parametrize("ratio, code", [(1.0, 32), (1.003 ** 10, 42), (1.003 ** -10, 22),
+                                         (2.0, 63), (0.5, 0)])
+def test_first_guess_steps_both_ways_and_clamps(ratio, code):
+    assert core_deck.first_guess(0.5e9, 0.5e9 * ratio) == code
+
+
+def test_table_hz_interpolates_and_refuses_outside():
+    table = {(2, 10): 0.40e9, (2, 20): 0.42e9, (3, 15): 0.9e9}
+    assert loop.table_hz(table, 2, 12.5) == pytest.approx(0.405e9)
+    with pytest.raises(WaveError):
+        loop.table_hz(table, 2, 21)
+
+
+def test_preset_end_is_the_last_sample_at_the_preset():
+    instants = np.arange(10) * 10e-9
+    assert loop.preset_end(instants, [50, 50, 50, 49, 48, 50, 50, 50, 50, 50]) == 20e-9
+    assert loop.preset_end(instants, [12, 12, 13, 14, 15, 16, 17, 18, 19, 20]) == 10e-9
+    with pytest.raises(WaveError):
+        loop.preset_end(instants, [7] * 10)
+    with pytest.raises(WaveError):
+        loop.preset_end(instants, [7, 8] * 5)
 
 
 @pytest.mark.parametrize("locked, preset", [(43.86, 12), (20.4, 52), (31.4, 63), (32.0, 0)])
@@ -200,24 +233,38 @@ def test_preset_code_steps_towards_the_middle(locked, preset):
     assert loop.preset_code(locked) == preset
 
 
-def test_integral_gain():
-    # g (1 + Kp K) / K with K = 0.0143 and Kp = 2
-    assert loop.integral_gain(0.0143, 2.0) == pytest.approx(0.063 * 1.0286 / 0.0143)
-    assert loop.integral_gain(0.0143, 0.0) == pytest.approx(4.4056, rel=1e-4)
+def test_loop_gains_follow_the_controllers_rule():
+    # Kdco Tref Ki = 0.049036 and Kp = Ki / 2
+    ki, kp = loop.loop_gains(0.0143)
+    assert ki == pytest.approx(3.4291, rel=1e-4)
+    assert kp == pytest.approx(1.7145, rel=1e-4)
+    assert loop.loop_gains(0.0286)[0] == pytest.approx(ki / 2)
     with pytest.raises(WaveError):
-        loop.integral_gain(-0.01, 2.0)
+        loop.loop_gains(-0.01)
+    with pytest.raises(WaveError):
+        loop.loop_gains(0.0)
+
+
+def test_status_highs():
+    time = np.arange(5) * 1e-9
+    waves = {"time": time, "v(a)": np.array([0, 0, 1.2, 0, 0]),
+             "v(b)": np.zeros(5), "v(c)": np.array([1.2, 1.2, 0, 0, 0])}
+    assert loop.status_highs(waves, ["v(a)", "v(b)", "v(c)"], 0.6) == {
+        "v(a)": True, "v(b)": False, "v(c)": True}
+    with pytest.raises(KeyError):
+        loop.status_highs(waves, ["v(d)"], 0.6)
 
 
 # ----------------------------------------------------------------------------
 # Figures of a whole record
 # ----------------------------------------------------------------------------
 
-def record(lock_fall=None):
+def record(lock_fall=None, enable=(100e-9,)):
     """A 1.2 us loop record on a 20 ps grid with known figures.
 
-    The ring runs 1 % slow until 300 ns and at exactly five times the
-    reference after it, the fine code steps from 12 to 44 at 300 ns, band 4 is
-    held, and the lock flag rises at 800 ns.
+    The ring is enabled at 100 ns, runs 1 % slow until 300 ns and at exactly
+    five times the reference after it, the fine code steps from 12 to 44 at
+    300 ns, band 4 is held, and the lock flag rises at 800 ns.
     """
     time = np.arange(0.0, 1.2e-6, 20e-12)
     ring_hz = np.where(time < 300e-9, 0.99, 1.0) * 5 * REF
@@ -228,6 +275,7 @@ def record(lock_fall=None):
         "v(ref_ck)":   0.6 * (1 + np.sin(2 * np.pi * REF * (time - 3e-9))),
         "v(xcore.n0)": 0.6 * (1 + np.sin(2 * np.pi * phase)),
         "v(lock)":     high((time > 800e-9) & (time < (lock_fall or 1.0))),
+        "v(en_in)":    high(np.sum([time > edge for edge in enable], axis=0) % 2 == 1),
     }
     code = np.where(time < 300e-9, 12, 44)
     for bit in range(6):
@@ -241,9 +289,20 @@ def test_figures_of_a_known_record():
     found = loop.figures(record(), 0.6)
     assert found["settled_error_ppm"] == pytest.approx(0.0, abs=5.0)
     assert found["lock_flag_held"] == 1
-    assert found["settle_ns"] == pytest.approx(305.5, abs=0.01)
+    assert found["settle_ns"] == pytest.approx(205.5, abs=0.01)
     assert found["final_fine"] == 44
+    assert found["preset_fine"] == 12
+    assert found["window_fine"] == pytest.approx(44.0)
+    assert found["preset_hz"] == pytest.approx(0.99 * 5 * REF, rel=1e-4)
+    assert found["window_hz"] == pytest.approx(5 * REF, rel=1e-4)
     assert found["bands"] == [4]
+
+
+def test_figures_refuse_an_enable_that_toggles():
+    with pytest.raises(WaveError):
+        loop.figures(record(enable=(100e-9, 150e-9, 200e-9)), 0.6)
+    with pytest.raises(WaveError):
+        loop.figures(record(enable=()), 0.6)
 
 
 def test_figures_see_a_lock_flag_that_falls():
@@ -259,3 +318,174 @@ def test_figures_refuse_a_missing_or_garbled_record():
     waves["v(xcore.n0)"][1000] = np.nan
     with pytest.raises(WaveError):
         loop.figures(waves, 0.6)
+
+
+# ----------------------------------------------------------------------------
+# Model against transistors
+# ----------------------------------------------------------------------------
+
+def decay(preset, final, tau, hold=8, cycles=120, lead=()):
+    """Codes that hold PRESET, then decay to FINAL with TAU cycles."""
+    steps = np.arange(cycles - hold)
+    moving = np.round(final + (preset - final) * np.exp(-(steps + 1) / tau)).astype(int)
+    return list(lead) + [preset] * hold + list(moving)
+
+
+def test_settle_after_move_times_from_the_first_move():
+    # 32 LSB decaying with 8 cycles leaves +-2 after 8 ln(32 / 2.5) = 20.4 cycles
+    codes = decay(50, 18, 8.0)
+    outside = [index for index, code in enumerate(codes[8:]) if abs(code - 18) > 2]
+    assert loop.settle_after_move(codes, 50) == pytest.approx((outside[-1] + 1) * 10e-9)
+    assert loop.settle_after_move(codes, 50) == pytest.approx(200e-9)
+    # A code before the preset lands does not count as the move
+    assert loop.settle_after_move(decay(50, 18, 8.0, lead=[32, 32]), 50) == \
+        pytest.approx(200e-9)
+
+
+def test_settle_after_move_refuses_bad_input():
+    with pytest.raises(WaveError):
+        loop.settle_after_move(decay(50, 18, 8.0), 49)
+    with pytest.raises(WaveError):
+        loop.settle_after_move([50] * 100, 50)
+    with pytest.raises(WaveError):
+        loop.settle_after_move(decay(50, 18, 8.0, cycles=30), 50)
+
+
+def test_step_agreement_in_both_orders():
+    slow, fast = decay(50, 18, 12.0), decay(50, 18, 8.0)
+    share, transistor, model = loop.step_agreement_pct(slow, fast, 50)
+    assert (transistor, model) == (pytest.approx(300e-9), pytest.approx(200e-9))
+    assert share == pytest.approx(100 / 3)
+    share, transistor, model = loop.step_agreement_pct(fast, slow, 50)
+    assert share == pytest.approx(50.0)
+    assert loop.step_agreement_pct(slow, slow, 50)[0] == 0.0
+
+
+def test_step_agreement_of_a_rising_step():
+    up, upper = decay(12, 44, 8.0), decay(12, 44, 16.0)
+    share, transistor, model = loop.step_agreement_pct(upper, up, 12)
+    assert model < transistor
+    assert share > 20
+
+
+# A tt set-up as the loop bench measured it: band 5, codes 8 to 50, the
+# middle codes of the other bands and the fine line's thresholds.
+TT_TABLE = {(5, 8): 483.64e6, (5, 13): 491.66e6, (5, 19): 501.60e6, (5, 24): 510.18e6,
+            (5, 32): 524.57e6, (5, 50): 560.11e6, (0, 32): 279.7e6, (1, 32): 308.5e6,
+            (2, 32): 344.0e6, (3, 32): 388.7e6, (4, 32): 446.5e6, (6, 32): 635.7e6,
+            (7, 32): 806.1e6}
+TT_LEVELS = np.array([6.0, 124.2, 237.3, 352.6, 465.9, 581.8, 697.7, 814.1]) * 1e-12
+TT_LUT = [2, 50, 139, 227, 314, 402, 491, 581, 670]
+
+
+def test_fitted_plant_reproduces_the_table():
+    corner = type("Corner", (), {"name": "tt", "vdd": 1.2})()
+    plant = loop.fitted_plant(corner, TT_TABLE, 5, TT_LEVELS)
+    for (band, fine), hz in TT_TABLE.items():
+        assert 1 / plant.period(band, fine) == pytest.approx(hz, rel=2e-3)
+    assert plant.kdco_hz(5, 18) == pytest.approx(1.66e6, rel=0.03)
+
+
+def test_a_loop_gain_off_by_half_fails_the_agreement(tmp_path):
+    # The same start on the same plant with the loop gain 1.5 times larger
+    corner = type("Corner", (), {"name": "tt", "vdd": 1.2})()
+    plant = loop.fitted_plant(corner, TT_TABLE, 5, TT_LEVELS)
+    ki, kp = loop.loop_gains(0.01657)
+    runs = {}
+    for scale in (1.0, 1.5):
+        codes, _ = loop.fine_codes(plant, 5, (5, 50), loop.gain_code(ki * scale, "ki"),
+                                   loop.gain_code(kp * scale, "kp"), TT_LUT, 0.3, 100,
+                                   tmp_path)
+        runs[scale] = codes
+    assert loop.step_agreement_pct(runs[1.0], runs[1.0], 50)[0] == 0.0
+    assert loop.step_agreement_pct(runs[1.0], runs[1.5], 50)[0] > 20
+    assert loop.step_agreement_pct(runs[1.5], runs[1.0], 50)[0] > 20
+
+
+# ----------------------------------------------------------------------------
+# Ten cycles on transistors and the model's settling run
+# ----------------------------------------------------------------------------
+
+def counter_record(ring_hz=5 * REF, cycles=12, lag=0.8e-9, skip=None, step=10e-12):
+    """A ring on n0 and its count captured LAG after each reference edge.
+
+    The count holds the n0 rises before the capture, modulo 16. With SKIP the
+    capture of that cycle reads one count high.
+    """
+    time = np.arange(0.0, cycles * 10e-9 + 5e-9, step)
+    phase = time * ring_hz + 0.37
+    n0 = 0.6 * (1 + np.sin(2 * np.pi * phase))
+    rises = np.floor(phase - 0.25 + 1e-12)
+    captures = np.arange(1, cycles + 1) * 10e-9 + lag
+    q = np.zeros(len(time), dtype=int)
+    for index, instant in enumerate(captures):
+        count = int(np.floor(instant * ring_hz + 0.37 - 0.25)) + int(index == skip)
+        q[time >= instant] = count % 16
+    bits = [np.where(q >> bit & 1, 1.2, 0.0) for bit in range(4)]
+    return time, n0, bits
+
+
+def test_count_errors_of_a_true_count():
+    time, n0, bits = counter_record()
+    assert loop.count_errors(time, n0, bits, 0.6, 5e-9, time[-1]) == (0, 11)
+
+
+@pytest.mark.parametrize("skip", [3, 8])
+def test_count_errors_sees_a_wrong_capture(skip):
+    # One capture one high makes two steps wrong, the one into it and out of it
+    time, n0, bits = counter_record(skip=skip)
+    assert loop.count_errors(time, n0, bits, 0.6, 5e-9, time[-1]) == (2, 11)
+
+
+def test_count_errors_sees_swapped_bits():
+    time, n0, bits = counter_record()
+    bits[0], bits[1] = bits[1], bits[0]
+    assert loop.count_errors(time, n0, bits, 0.6, 5e-9, time[-1])[0] > 0
+
+
+def test_count_errors_refuses_garbled_input():
+    time, n0, bits = counter_record()
+    with pytest.raises(WaveError):
+        loop.count_errors(time, n0, [bit[:-1] for bit in bits], 0.6, 5e-9, time[-1])
+    bits[2][100] = np.nan
+    with pytest.raises(WaveError):
+        loop.count_errors(time, n0, bits, 0.6, 5e-9, time[-1])
+    time, n0, bits = counter_record()
+    with pytest.raises(WaveError):
+        loop.count_errors(time, n0, bits, 0.6, 5e-9, 25e-9)
+
+
+@pytest.mark.parametrize("ppm, preset, last, right", [
+    (-3000, 20, 21, 1), (-3000, 20, 19, 0), (3000, 20, 19, 1), (3000, 20, 21, 0),
+    (3000, 20, 20, 0), (-3000, 20, 20, 0)])
+def test_correction_right_by_sign(ppm, preset, last, right):
+    ring = np.arange(0, 600) / (5 * REF * (1 + ppm * 1e-6))
+    assert loop.correction_right(ring, 5, 10e-9, 1.0e-6, preset, last) == right
+
+
+@pytest.mark.parametrize("flags, held", [
+    ([0, 0, 1, 1, 1], 1), ([0, 1, 0, 1, 1], 0), ([0, 0, 0, 0, 0], 0),
+    ([0, 0, 1, 1, 0], 0), ([1, 1, 1, 1, 1], 1)])
+def test_flag_held(flags, held):
+    assert loop.flag_held(flags) == held
+
+
+def test_flag_held_refuses_garbled_input():
+    with pytest.raises(WaveError):
+        loop.flag_held([])
+    with pytest.raises(WaveError):
+        loop.flag_held([0, 2, 1])
+
+
+def test_model_error_of_a_dithering_code():
+    plant = loop.fitted_plant(type("Corner", (), {"name": "tt", "vdd": 1.2})(),
+                              TT_TABLE, 5, TT_LEVELS)
+    hz = [1 / plant.period(5, code) for code in (18, 19)]
+    mean = (hz[0] + hz[1]) / 2
+    expected = abs(mean * 10e-9 / 5 - 1) * 1e6
+    assert loop.model_error_ppm(plant, 5, [18, 19] * 16, 5) == pytest.approx(expected)
+    assert loop.model_error_ppm(plant, 5, [18] * 32, 5) == \
+        pytest.approx(abs(hz[0] * 10e-9 / 5 - 1) * 1e6)
+    assert loop.model_error_ppm(plant, 5, [18] * 32, 6) > 1e5
+    with pytest.raises(WaveError):
+        loop.model_error_ppm(plant, 5, [], 5)
