@@ -39,8 +39,9 @@ The following table lists the findings of the first review.
      - High
      - A fourth step measures the neighbouring band and keeps the one whose
        ratio is nearer N.
-     - Logic bench band-gap scenario and lock_time. Not built yet (band
-       search comes with the next logic work).
+     - The logic bench's band_between scenario and lock at N = 4, 5 and 6,
+       loop_tb's band search at each N, and lock_time on the model bench
+       at every corner.
    * - R2
      - A fine line of 458 to 900 ps cannot be built over the RC spread of
        rsil and cap_cmim (2.67 to 1), and a 3% droop threshold is only two
@@ -55,7 +56,8 @@ The following table lists the findings of the first review.
      - Medium
      - Calibrate after lock at the requested N and band, again on every
        write of N.
-     - Logic bench calibration scenarios. Not built yet.
+     - The logic bench's calibration_n4_ff and calibration_n6_ss scenarios
+       and its write_n scenario, and loop_tb's calibrations at N = 5 and 6.
    * - R4
      - A 3 to 1 tuning range leaves no room for wire loads, so ss tops out
        near 0.5 GHz.
@@ -69,8 +71,9 @@ The following table lists the findings of the first review.
      - Medium
      - Band step at most 0.85 of the fine span at every pair, sized at the
        slow pairs, and Ki set from the measured Kdco.
-     - band_overlap on the dco bench. The loop bench sets Ki from its own
-       tuning table. The gain measurement in logic is not built yet.
+     - band_overlap on the dco bench. The controller measures Kdco after
+       band search and sets Ki for 1 MHz at the lock point, checked by
+       loop_tb and by the model bench's bandwidth rows at every N.
    * - R6
      - Coarse code, stop edge and count taken by three separate decisions
        disagree near a boundary by a coarse step or a whole cycle.
@@ -85,42 +88,47 @@ The following table lists the findings of the first review.
      - p, q and t are held until the next measurement and read on the
        falling edge of ref_ck.
      - The loop bench, whose controller reads on the falling edge. The flow's
-       hold rows are not built yet.
+       hold rows are not built yet, because the flow is not.
    * - R8
      - Holdover starts one reference edge late and always resumes at
        acquisition.
      - High
      - The loss flag has an asynchronous set, and band search restarts
        unless the loss came in acquisition, lock or frozen.
-     - Logic bench loss-of-reference scenarios. Not built yet.
+     - The logic bench's ref_lost_lock and ref_lost_search scenarios, and
+       loop_tb's losses in lock and in band search.
    * - R9
      - At N = 4 the watchdog clock is locked to the reference, so sampling a
        reference toggle reads a constant.
      - Medium
      - The watchdog samples a Gray count of reference edges.
-     - Logic bench at N = 4. Not built yet.
+     - The logic bench's lock_n4_ff scenario and loop_tb's 400 cycles in
+       lock at N = 4, with the watchdog clocked from the plant's ring.
    * - R10
      - The planted logic fault (compare without absolute value) is never
        exercised by a droop, whose error is always positive.
      - Medium
      - A supply step up must freeze too.
-     - The PI filter's Icarus bench steps the error both ways. The fault
-       entry is not built yet.
+     - The PI filter's Icarus bench steps the error both ways, the logic
+       bench's step_up scenario reads the per-cycle rule's status bit, and
+       the fault droop_abs fails it.
    * - R11
      - An 8 LSB step at ss is set by quantisation, so model and transistors
        cannot be compared on it.
      - Medium
      - A 32 LSB step towards the band's middle, settling into two codes,
        over 2 us.
-     - The loop bench starts 32 LSB off. model_agreement needs the model,
-       which is not built yet.
+     - The whole loop (make loop) starts 32 LSB off and compares its
+       settling with the model's. CI's loop bench runs the two shorter runs
+       instead, so model_agreement stays open in CI.
    * - Band tracking
      - The fourth search step leaves only about 3 LSB of headroom, about
        10 C of drift.
      - Medium
      - In lock, a fine code within 4 LSB of an end for 16 cycles steps the
        band and shifts the code by the measured band step.
-     - Logic bench temperature-ramp scenario. Not built yet.
+     - The logic bench's temperature_ramp (ff) and supply_ramp (ss)
+       scenarios, and loop_tb's slow ramp both ways.
 
 3. Second review
 ================
@@ -152,30 +160,32 @@ the design now does about it.
      - edge_counter has a buffered free-running divide-by-16 output, div16,
        for the watchdog.
      - The counter bench checks that div16 toggles with ref_s stopped. The
-       watchdog itself is not built yet.
+       watchdog runs on it in the logic bench's ref_lost scenarios.
    * - S3
      - A 6% droop stays under the 5% threshold, is integrated, and its
        recovery shortens periods to about 96.7%.
      - High
      - The filter also freezes when the mean error over four cycles exceeds
        1.5% of N, restoring the code from before those cycles.
-     - The PI filter's Icarus bench. The model's droop-depth sweep is not
-       built yet.
+     - The PI filter's Icarus bench, the logic bench's droop_under
+       scenario, and the model's droop-depth sweep (row
+       model_droop_depths).
    * - S4
      - Acquisition cannot leave its band, so a relock after a supply change
        in holdover, or a write of N, can hang.
      - High
      - Restart at band search on a write of N, or when the fine code stays
        at an end for 16 cycles in acquisition.
-     - Not built yet, because band search comes with the next logic work.
+     - The logic bench's write_n scenario, and loop_tb's write of N and
+       railed fine code.
    * - S5
      - Stopping the ring while selecting bypass leaves the output with no
        clock, and power-up can leave the DCO side enabled with the ring off.
      - High
      - clk_mux has an asynchronous reset that turns both sides off and
        exports the DCO side's state (dco_on).
-     - The mux bench's reset case. The controller's use of dco_on is not
-       built yet.
+     - The mux bench's reset case, and the logic bench's bypass scenario,
+       in which the ring stops only after dco_on falls.
    * - S6
      - The fine term was added to the phase although the line measures the
        time left to the next edge, so within a step a fast ring reads slow.
@@ -202,6 +212,19 @@ design now does and the run that covers each.
      - Severity
      - Fix
      - Covered by
+   * - L1 (loop)
+     - The closed transistor loop took 2746 s of CPU for 2 us plus 250 to
+       306 s of set-up a corner, over the specification's 30 minutes.
+     - High
+     - The set-up measures only the band for N = 5 and a few codes near the
+       locked code. The whole loop stops once its mean code has settled,
+       and runs as make loop. It still needs over 30 CPU-minutes a corner
+       with the machine loaded, so CI's loop bench runs the specification's
+       two shorter runs: the model's settling run on the plant fitted to the
+       corner's set-up, and 24 reference cycles on transistors started
+       2 LSB from the locked code.
+     - cpu_s of the loop bench at every corner, and the project rows
+       loop_count and loop_correction.
    * - L1 (fine line)
      - The fine_line bench took 16 to 22 CPU-minutes for each of its eleven
        runs (three corners and eight mismatch samples at ss), about 209 of
@@ -216,6 +239,18 @@ design now does and the run that covers each.
        runs the controller's own calibration on them through the model's
        harness at N = 4, 5 and 6, and skips the sweep.
      - cpu_s of the fine_line bench at every corner and sample.
+   * - L2
+     - The whole transistor deck has no operating point at ff.
+     - High
+     - Every corner starts from a 5 ns supply ramp with uic.
+     - The loop bench at tt, ss and ff.
+   * - L3
+     - The ring's supply sensitivity (1.9%/% at tt) is over twice the plan's,
+       so a slow supply move within 5% shifts the ring by up to 12%.
+     - Medium
+     - Band tracking carries slow supply moves as well as temperature.
+     - The logic bench's ripple and supply_ramp scenarios, and the model's
+       droop-depth sweep.
    * - L4
      - The DCO carried 5 fF a node for the TDC, counter and residue inputs,
        so the ring in the analog top ran 1.1% (tt) to 3% (ss) slower than
@@ -258,6 +293,12 @@ design now does and the run that covers each.
        what it holds or measures, and every bench imports benches.lib.
      - The tests of wave.first_after and output_path, and a test that
        imports every bench and finds one wave module.
+   * - L8
+     - make loop ran for most of an hour in silence.
+     - Low
+     - The bench writes its set-up steps and simulated time to a progress
+       file, which make loop shows as the run goes, and prints its CPU time.
+     - Running make loop at each corner.
    * - R12
      - A band step estimated from the gain measurement's few samples is up
        to 10 LSB wrong, trips the four-cycle freeze and rails the code.
