@@ -345,3 +345,14 @@ design now does and the run that covers each.
        and discards its first eight samples after the ring starts.
      - loop_tb's 1.6 us bypass with the ring stopped, and 400 cycles in lock
        at N = 4, with no holdover.
+       The logic bench's bypass scenario, with 16 bypass lengths from 1.50
+       to 1.65 us.
+   * - R16
+     - Three loop corners at 30 CPU-minutes, about twenty other bench
+       corners at 10 and the faults' reruns add up to about 400 CPU-minutes.
+     - Medium
+     - The loop bench is listed first and measures only what the N = 5 run
+       needs, and every other bench stays within 5 CPU-minutes a corner or
+       sample.
+     - cpu_s, which every bench prints, and the CPU table of the final CI
+       run.
