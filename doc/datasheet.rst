@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. datasheet.rst   Rumflo forwarded-clock generator, first-cut datasheet
+.. datasheet.rst   Rumflo forwarded-clock generator datasheet
 .. ----------------------------------------------------------------------------
 
 =========================================
@@ -21,8 +21,11 @@ A per-cycle frequency error beyond the droop threshold freezes the loop
 filter with the code from before the droop, so the ring stretches freely
 during the droop and returns to its locked period afterwards.
 
-This datasheet describes the first cut. Every analog block is a schematic on
-kit devices with estimated wire loads. Nothing is drawn yet. Each figure in
+Every analog block is a schematic on kit devices with estimated wire loads,
+and nothing is drawn yet. The controller is synthesisable SystemVerilog with
+band search, gain measurement, LUT calibration, band tracking, a reference
+watchdog with holdover, and a register block. A phase-domain model runs the
+controller's own RTL around a plant measured from the blocks. Each figure in
 section 8 names the run that made it.
 
 2. Ports
@@ -388,50 +391,104 @@ reference cycles after enable at N = 5, sets ki within 1% of the value for
 1 MHz at the lock point, and calibrates LUT entries within 3/256 of a coarse
 step of the middles of the plant's bins.
 
+6. Model
+========
+
+The model runs the controller's own RTL in Icarus through cocotb, around a
+plant that steps the ring's phase between reference edges on a 0.1 ns grid.
+No second copy of the controller exists, so lock time, the shortest period
+through a droop, the monitor's readings and the step response all come from
+the logic as built. The plant takes its parameters from block simulations at
+the corner of the run: the period of every band at fine code 0, the weight
+of each fine bit alone, the ring's frequency at 0.88 and 1.10 of the
+corner's supply, the measured spacing of the six ring edges, and the fine
+line's tap times. It returns p, q and t at each reference edge exactly as
+the transistor TDC encodes them, the div16 toggles, dco_on, and the ring's
+own edges, from which periods are taken. A supply waveform and a frequency
+drift can be applied at any time, and the reference can be stopped.
+
+The linear loop in closed form, Kdco Tref z^-(L+1) (Kp + Ki / (1 - z^-1))
+with L = 4, gives the bandwidth and peaking at each corner and N from the
+measured Kdco at the locked code and the gains that the controller reads
+back. A test fits it to the controller's own step response in the model,
+and L = 4 fits best.
+
+The model bench measures the blocks at its corner, then runs the following
+jobs on the RTL.
+
+=================== ==========================================================
+Figure              Job
+=================== ==========================================================
+lock_time_us        enable to lock flag from reset, band search and gain
+                    measurement included, calibration off, worst over
+                    N = 4, 5 and 6 and eight starting phases
+min_period_pct      shortest ring period through a 10% droop of 200 ns with
+                    1 ns edges and its recovery, as a share of the locked
+                    period, worst over N and onset phases
+min_period_depths   the same for droop depths of 1 to 10%
+bandwidth, peaking  closed form at each N
+dither_lsb          spread of the fine code over 512 cycles of quiet lock
+dither_jitter_ps    rms period deviation that the code dither causes, a
+                    deterministic jitter apart from any random estimate
+=================== ==========================================================
+
+The logic bench runs the same harness on plants whose parameters are
+committed in tests/cases, written by make plants from the model bench's
+block runs at tt, ss and ff. The noise part of the model, which would give
+the phase noise of each source through the loop, is not built yet.
+
 7. Verification
 ===============
 
-The benches are listed in the following table. Each runs under sign-off at
-the typical, slow and fast corners of the specification.
+Every figure comes from a bench of signoff/rumflo.toml. The benches are
+listed in the following table. Each runs under sign-off at the typical, slow
+and fast corners of the specification, except the two logic benches, which
+run in Icarus alone.
 
-======================= ================================================== ===========
-Bench                   What it runs                                       CPU at tt
-======================= ================================================== ===========
-ref_rx                  receiver from a pad-like source, ramps for the     6 s
-                        thresholds
-dco                     ring with its loads, 8 bands at 5 fine codes, and  136 s
-                        a second run at 90% supply
-counter                 counter at 0.28 and 0.94 GHz, captures, and 40     54 s
-                        cycles with ref_s stopped
-fine_line               tdc_coarse, residue_gen, fine_line and the         703 s
-                        counter, the reference stepped over a whole ring
-                        cycle in 48 steps
-mux                     clk_mux and lane_drv, 16 select phases each way    134 to 180 s
-dco_driver              ring, mux and driver into the lane load, codes     79 to 87 s
-                        near 0.6 GHz, 10% supply step with 1 ns edges
-power                   every analog block at 0.6 GHz, codes held          about 5 min
-loop                    the analog top on transistors with the controller  2932 s
-                        in d_cosim, 2 us from a start 32 LSB off
-reset                   the controller in Icarus after reset               1 s
-======================= ================================================== ===========
+=========== ============================================================ ==========
+Bench       What it runs                                                 Runs
+=========== ============================================================ ==========
+loop        the set-up for N = 5, the model's settling run on the plant   3
+            fitted to it, and 24 reference cycles of the analog top on
+            transistors with the controller in d_cosim, started 2 LSB
+            from the locked code
+model       the DCO and fine-line decks at the corner, then the model     3
+ref_rx      receiver from a pad-like source, ramps for the thresholds     3
+dco         ring loaded by the TDC, residue and counter input stages, 8   3
+            bands at 5 fine codes, and a second run at 90% supply
+counter     counter at 0.28 and 0.94 GHz, captures, and 40 cycles with    3
+            ref_s stopped
+fine_line   tdc_coarse, residue_gen, fine_line and the counter, 11 reads  3, and 8
+            with the reference sliding 7/60 of a ring cycle a read, and   samples
+            the line's tap times; a mismatch sample at ss measures its    at ss
+            tap times and runs the controller's calibration on them
+            through the model
+mux         clk_mux and lane_drv, 16 select phases each way               3
+dco_driver  ring, mux and driver into the lane load, codes near 0.6 GHz,  3, and 8
+            10% supply step with 1 ns edges                               samples
+                                                                          at tt
+power       every analog block at 0.6 GHz, codes held                     3
+reset       the controller in Icarus after reset                          1
+logic       the controller around the model's plants, 19 scenarios        1
+=========== ============================================================ ==========
 
-The loop bench first measures its own DCO table near N = 5 and the fine
-line's tap thresholds at the corner. It then presets the band and a fine code
-32 LSB from the locked code towards the band's middle, sets Ki from the
-measured oscillator gain with Kp = 2 LSB per cycle, builds the ideal LUT from
-the thresholds, and runs 2 us at 50 steps a ring cycle. The settled error is
-the mean frequency over the last 32 reference cycles from the ring's own
-edges.
+The whole closed transistor loop needs about 1.1 to 1.5 us of simulated
+time from the supply ramp to a settled code and its 32-cycle window, which
+costs over 30 CPU-minutes a corner on a loaded machine. CI's loop bench
+therefore runs the two shorter runs of the specification. The settled
+error, the lock flag and the settling time come from the model's settling
+run, on a plant fitted to the loop bench's own tuning table and tap times at
+that corner, from the preset band and a fine code 32 LSB from the locked
+code. The transistor run starts 2 LSB from the locked code and must show a
+count that steps by exactly the ring edges between every two captures
+(loop_count) and a code that moves against the ring's own error
+(loop_correction). The whole loop, from the same 32 LSB start until its mean
+code has settled, runs as make loop, which also runs the model from the same
+start and prints step_agreement_pct.
 
-The transistor loop takes more than the 30 minutes a corner that the
-specification allows for a single run. The fallback that the specification
-names is planned as two runs at each corner: the settling run on the
-behavioural ring and TDC fitted to that corner's block benches (the make
-target loop-behavioural, which runs the same controller in d_cosim), and ten
-reference cycles on transistors alone, started in lock, which must show the
-right count and a correction of the right sign. The fallback is not built
-into sign-off yet. The single whole-transistor run stays the figure until it
-is.
+The fine line's own configuration, signoff/fine_line.toml, holds the line
+alone with its tap buffers and arbiters. Its bench line drives start and
+stop through kit inverters and loads t with the controller's input pins.
 
 7.1 Logic bench
 ---------------
