@@ -67,11 +67,23 @@ stops before its transient. Rows not met or not built yet are listed in signoff/
 
 ## 3. Set-up
 
-The closed loop at the typical corner, with every analog block as
-transistors and the controller in co-simulation, is the main job.
+The whole closed loop at one corner, with every analog block as transistors
+and the controller in co-simulation, is the main job. It runs from a preset
+fine code 32 LSB off until the code has settled, then runs the model from
+the same start and compares the two. It shows its set-up steps and the
+simulated time as it runs, and prints its CPU time at the end. It takes over
+40 minutes a corner.
 
 ```
-make loop
+make loop CORNER=tt
+```
+
+The model bench at one corner, and the plants of the logic bench at tt, ss
+and ff, are made by the following targets.
+
+```
+make model CORNER=tt
+make plants
 ```
 
 The project's own tests, then sign-off on every configuration in signoff/,
@@ -83,21 +95,22 @@ make test
 
 ## 4. Tools
 
-The project needs the following tools, which the machine image provides.
+The project needs the following tools. The machine image provides all but
+the Python packages, which .ci/run installs.
 
 | Tool | Use |
 |---|---|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with d_cosim | every bench, and the controller in co-simulation |
-| Icarus Verilog 13 | the logic benches and the controller in d_cosim |
-| Verilator 5 | the behavioural ring model of the fallback loop |
+| Icarus Verilog 13 | the logic benches, the model's harness and the controller in d_cosim |
 | IHP SG13G2 kit under $PDK_ROOT | device models and standard cells |
-| Python 3 with NumPy, SciPy, Matplotlib and pytest | bench scripts, measurements and tests |
+| Python 3 with NumPy, SciPy, Matplotlib and pytest | bench scripts, measurements, the model and tests |
+| cocotb 2.1 | the model's harness around the controller in Icarus |
 
 signoff is the project's sign-off. Its last line gives the verdict, and only
 SIGNOFF PASS is signed off. `signoff run signoff/rumflo.toml` ends with
-SIGNOFF OPEN while items of the specification are still open. The open items are listed, each with its
-reason, in signoff/pending, which CI prints.
+SIGNOFF OPEN while items of the specification are still open. The open items
+are listed, each with its reason, in signoff/pending, which CI prints.
 
 ## 5. Layout of the repository
 
@@ -107,7 +120,8 @@ The folders are listed in the following table.
 |---|---|
 | circuits/ | one hand-written subcircuit a block, and the analog top |
 | rtl/ | the loop controller |
-| benches/ | the ngspice benches that sign-off runs, and their helpers |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| tests/ | tests of the measurements and the logic, with their cases |
-| doc/ | the datasheet, the design review and the design failures |
+| model/ | the phase-domain model, its plant, cocotb harness and closed form |
+| benches/ | the benches that sign-off runs, and their helpers |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
+| tests/ | tests of the measurements, the model and the logic, with their cases |
+| doc/ | the datasheet, the design review, the design failures and the plots |
