@@ -28,8 +28,9 @@ is synthesisable SystemVerilog clocked by the received reference.
                       ├─ n0 n1 n2 ─────┼──► edge_counter ─► q[3:0]      │
                       │                │                                │
                       │                └──── rumflo_ctrl (logic) ◄──────┘
-                      │                      decoder, PI filter with droop
-                      │                      freeze, lock detector, sequencer
+                      │                      sequencer, band search, PI filter
+                      │                      with droop freeze, lock, watchdog,
+                      │                      calibration, monitor, registers
                       └─ ck_dco ─► clk_mux ◄─ ck_byp, sel, rst_n
                                      └─► lane_drv ─► lane load
 ```
