@@ -158,10 +158,11 @@ def preset_end(instants, codes):
     return float(instants[moved[0] - 1])
 
 
-def figures(waves, level):
-    """Settled error, lock flag, settling time and codes of one run.
+def edges_and_codes(waves, level):
+    """Ring and reference rises, the enable, and the fine code a cycle from enable.
 
-    Settling is timed from the controller's ring enable.
+    The code is sampled SAMPLE_AFTER each reference rise after the ring's
+    enable, which must rise exactly once.
     """
     time = waves["time"]
     ring = crossings(time, waves["v(xcore.n0)"], level, "rise")
@@ -173,6 +174,16 @@ def figures(waves, level):
     instants = instants[(instants > enable[0]) & (instants < time[-1])]
     codes = sample_code(time, [waves[f"v(fine_in{bit})"] for bit in range(6)],
                         level, instants)
+    return ring, ref, enable, instants, codes
+
+
+def figures(waves, level):
+    """Settled error, lock flag, settling time and codes of one run.
+
+    Settling is timed from the controller's ring enable.
+    """
+    time = waves["time"]
+    ring, ref, enable, instants, codes = edges_and_codes(waves, level)
     bands = sample_code(time, [waves[f"v(band_in{bit})"] for bit in range(3)],
                         level, instants)
     held = preset_end(instants, codes)
@@ -697,15 +708,7 @@ def two_runs(corner, setup, progress, notes):
     waves = transistor_run(corner, setup, preset, progress, "loop_ten", short=True)
     try:
         time = waves["time"]
-        ring = crossings(time, waves["v(xcore.n0)"], level, "rise")
-        ref = crossings(time, waves["v(ref_ck)"], level, "rise")
-        enable = crossings(time, waves["v(en_in)"], level, "rise")
-        if len(enable) != 1:
-            raise WaveError(f"the ring enable rose {len(enable)} times, not once")
-        instants = ref + SAMPLE_AFTER
-        instants = instants[(instants > enable[0]) & (instants < time[-1])]
-        fine = sample_code(time, [waves[f"v(fine_in{bit})"] for bit in range(6)],
-                           level, instants)
+        ring, ref, enable, instants, fine = edges_and_codes(waves, level)
         held = preset_end(instants, fine) if np.any(fine != fine[0]) else instants[-1]
         start = enable[0] + START_SETTLE
         errors, compared = count_errors(time, waves["v(xcore.n0)"],
