@@ -65,7 +65,7 @@ def draw(table, image, corner):
     axes.step(time_us, rows[:, 2], where="post", linestyle="--", label="model")
     axes.set_xlabel("time from ring enable (us)")
     axes.set_ylabel("fine code")
-    axes.set_title(f"Lock from a 32 LSB step, N = 5, {corner}", fontsize=10)
+    axes.set_title(f"Lock from a 32 LSB step, N = 5, {corner} (schematic and model)", fontsize=10)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
