@@ -355,6 +355,17 @@ so the window read 5502 ppm at ss and 3026 ppm at ff. The run now stops when
 the mean code of the last window differs from the window before by under
 0.15 LSB.
 
+7.5 Mean-code stop rule held back by the code dither
+---------------------------------------------------
+
+With the mean-code rule of 7.4 the whole loop settled in 422 to 462 ns from
+enable at tt, ss and ff, but stopped only at 1.65 to 1.75 us, because the
+locked code moves between two values (design review L6) and two windows of
+32 cycles differed by more than 0.15 LSB until then. Each run took 2167 to
+2567 s of CPU (make loop, three runs on the machine). The rule is kept,
+because a looser one stopped on the slow tail, and the whole loop stays out
+of CI.
+
 8. Controller
 =============
 
