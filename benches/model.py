@@ -61,6 +61,30 @@ def loop_figures(parameters, settings):
     return closed_form.bandwidth(k, ki, kp, closed_form.PIPELINE)
 
 
+def print_loop_figures(parameters, acquire):
+    """Bandwidth and peaking at each N, with the lock notes on stderr.
+
+    An unstable closed form at the locked code is a result of the design,
+    as a start that never locks is, so that N's bandwidth and peaking are
+    left out, which fails their rows, and the other figures still print.
+    """
+    for settings in acquire:
+        n = settings["n"]
+        print(f"model: N = {n} locked in {settings['lock_time'] * 1e6:.2f} us at "
+              f"({settings['band']}, {settings['fine']}), ki {settings['ki']}, "
+              f"kp {settings['kp']}, status 0x{settings['status']:04x}, "
+              f"LUT {settings['lut']}, code spread {settings['dither_lsb']} LSB "
+              f"with {settings['code_changes']} changes", file=sys.stderr)
+        try:
+            hz, peaking = loop_figures(parameters, settings)
+        except closed_form.LoopError as error:
+            print(f"model: N = {n}: {error} at the locked code, so no bandwidth "
+                  f"or peaking is printed", file=sys.stderr)
+            continue
+        print(f"bandwidth_mhz_n{n} = {hz / 1e6:.4f}")
+        print(f"peaking_db_n{n} = {peaking:.4f}")
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -97,16 +121,7 @@ def main():
     print(f"min_period_pct = {droop_pct:.4f}")
     print(f"min_period_depths_pct = {depth_pct:.4f}")
 
-    for settings in result["acquire"]:
-        n = settings["n"]
-        hz, peaking = loop_figures(parameters, settings)
-        print(f"model: N = {n} locked in {settings['lock_time'] * 1e6:.2f} us at "
-              f"({settings['band']}, {settings['fine']}), ki {settings['ki']}, "
-              f"kp {settings['kp']}, status 0x{settings['status']:04x}, "
-              f"LUT {settings['lut']}, code spread {settings['dither_lsb']} LSB "
-              f"with {settings['code_changes']} changes", file=sys.stderr)
-        print(f"bandwidth_mhz_n{n} = {hz / 1e6:.4f}")
-        print(f"peaking_db_n{n} = {peaking:.4f}")
+    print_loop_figures(parameters, result["acquire"])
     dither = max(settings["dither_lsb"] for settings in result["acquire"])
     jitter = max(settings["dither_jitter_s"] for settings in result["acquire"])
     print(f"dither_lsb = {dither}")

@@ -9,6 +9,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.lib.ngspice import cpu_s  # noqa: E402
+
 RTL  = ROOT / "rtl"
 TOP  = "rumflo_ctrl"
 
@@ -143,6 +147,7 @@ def main():
     except ResetError as error:
         sys.exit(f"reset: {error}")
     print(f"unknown_outputs = {count}")
+    print(f"cpu_s = {cpu_s():.1f}")
 
 
 if __name__ == "__main__":

@@ -60,3 +60,18 @@ def test_loop_figures_from_read_back_gains():
     assert hz == pytest.approx(1.4e6, rel=0.1)
     slower, _ = bench.loop_figures(Flat(), {"band": 4, "fine": 32, "ki": 83, "kp": 42})
     assert slower < 0.6 * hz
+
+
+def test_unstable_loop_leaves_out_only_its_own_n(capsys):
+    class ByBand:
+        def kdco_hz(self, band, fine):
+            return 40e6 if band == 6 else 1.67e6
+    acquire = [{"n": n, "band": band, "fine": 32, "ki": 166, "kp": 85,
+                "lock_time": 1e-6, "status": 0, "lut": [], "dither_lsb": 1,
+                "code_changes": 4} for n, band in ((4, 4), (5, 6), (6, 4))]
+    bench.print_loop_figures(ByBand(), acquire)
+    printed = capsys.readouterr()
+    assert "bandwidth_mhz_n4 = " in printed.out
+    assert "bandwidth_mhz_n5" not in printed.out
+    assert "bandwidth_mhz_n6 = " in printed.out
+    assert "N = 5: the closed loop is unstable" in printed.err
