@@ -37,34 +37,42 @@ is synthesisable SystemVerilog clocked by the received reference.
 
 ## 2. Results
 
-The figures below are from schematic simulations with estimated wire loads,
-each made by `signoff sim signoff/rumflo.toml BENCH --corner CORNER --samples 0`
-on the committed circuits. Nothing is drawn yet, so no figure is from an
-extracted layout. CI's `signoff run` repeats every bench at every corner and
-prints its own figures.
+The figures below come from the clean-clone CI run of `signoff run
+signoff/rumflo.toml` on this release, except where the run column names
+`make loop`. Every analog figure is from the schematic with estimated wire
+loads, and nothing is drawn yet, so no figure is from an extracted layout.
+Model figures come from the model bench, which runs the controller's RTL
+around a plant measured from the blocks at the same corner.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 0.4 | 0.264 | 0.187 | 0.344 | dco |
-| range_high (GHz) | at least 0.6 | 0.968 | 0.655 | 1.349 | dco |
-| band_overlap (%) | at least 10 | 23.3 | 20.1 | 26.4 | dco |
-| droop_stretch (%) | at least 5 | 21.2 | 22.6 | 17.2 | dco_driver |
-| duty_cycle (%, stretch) | 47 to 53 | 50.1 | 51.2 | 50.0 | dco_driver |
-| mux_pulse (%) | at least 40 | 49.6 | 49.7 | 49.9 | mux |
-| fine_span (ps) | at least 458 | 808 | 1286 | 515 | fine_line |
-| power (mW) | at most 6 | 2.31 | | | power |
-| lock_typical (ppm) | at most 1000 | 266 | | | loop |
-| lock_corners (ppm) | at most 1000 | 266 | 202 | open | loop |
-| lock_flag | 1 | 1 | 1 | open | loop |
+| range_low (GHz) | at most 0.4 | 0.262 | 0.186 | 0.341 | dco, schematic |
+| range_high (GHz) | at least 0.6 | 0.941 | 0.638 | 1.309 | dco, schematic |
+| band_overlap (%) | at least 10 | 23.3 | 20.1 | 26.3 | dco, schematic |
+| droop_stretch (%) | at least 5 | 21.0 | 22.9 | 17.2 | dco_driver, schematic |
+| duty_cycle (%, stretch, 8 samples) | 47 to 53 | 49.96 to 51.4 | | | dco_driver, schematic |
+| mux_pulse (%) | at least 40 | 49.6 | 49.7 | 49.9 | mux, schematic |
+| fine_span (ps) | at least 458 | 808 | 1286 | 514 | fine_line, schematic |
+| fine_inl (LSB, 8 samples) | at most 0.75 | | 0.009 to 0.015 | | fine_line, schematic and the controller's calibration |
+| power (mW) | at most 6 | 2.32 | | | power, schematic |
+| lock_time (us) | at most 3 | 1.28 | 1.37 | 1.20 | model |
+| droop_min_period (%) | at least 98 | 99.86 | 99.92 | 99.79 | model |
+| lock_typical, lock_corners (ppm) | at most 1000 | 221 | 336 | 160 | loop, model settling run |
+| lock_flag | 1 | 1 | 1 | 1 | loop, model settling run |
+| loop_count, loop_correction | 0, 1 | 0, 1 | 0, 1 | 0, 1 | loop, 24 cycles on transistors |
+| lock_corners (ppm) | at most 1000 | 138 | 224 | 53 | make loop, whole loop on transistors |
+| lock_flag | 1 | 1 | 1 | 1 | make loop, whole loop on transistors |
+| model_agreement (%) | at most 20 | 0 | 2.6 | 0 | make loop, transistors against model |
+| logic_failures, logic_scenarios | 0, at least 10 | 0, 19 | | | logic (Icarus around the model) |
 | logic_reset | 0 unknown outputs | 0 | | | reset (Icarus) |
 
-The transistor closed loop at tt locked from a start 32 LSB off, with the lock
-flag up at 664 ns and held to the end of the 2 us run. The run took 2746 s of
-CPU, plus 186 s to measure its own DCO table and fine-line thresholds, which
-is over the 30 minutes a corner that the specification allows for a single
-run. At ss the loop settled to 202 ppm with the flag held (2677 s of CPU). At
-ff the DC operating point of the whole deck does not converge, so the bench
-stops before its transient. Rows not met or not built yet are listed in signoff/pending.
+The whole closed transistor loop locks at every corner from a start 32 LSB
+off, with the lock flag held and no false holdover, and settles in 422 to
+462 ns from enable. It takes 2167 to 2567 s of CPU a corner, over the
+specification's 30 minutes, so CI's loop bench runs the specification's two
+shorter runs and model_agreement stays open in CI. The jitter estimate, the
+controller's flow and the fine line's layout are not built yet. Rows not met
+or not built are listed in signoff/pending.
 
 ## 3. Set-up
 
