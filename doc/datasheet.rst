@@ -606,48 +606,119 @@ droop_fast stay clear.
 8. Results
 ==========
 
-The following table gives the first-cut figures. Each comes from a schematic
-simulation with estimated wire loads, made by
-``signoff sim signoff/rumflo.toml BENCH --corner CORNER --samples 0`` on the
-committed circuits. No figure comes from an extracted layout, because
-nothing is drawn yet.
+8.1 Blocks
+----------
+
+The following table gives the block figures of the clean-clone CI run of
+``signoff run signoff/rumflo.toml`` on this release. Each comes from a
+schematic simulation with estimated wire loads. No figure comes from an
+extracted layout, because nothing is drawn yet.
 
 =========================== ============== ======= ======= ======= ============
 Figure                      Limit          tt      ss      ff      Bench
 =========================== ============== ======= ======= ======= ============
-lowest frequency (GHz)      at most 0.4    0.264   0.187   0.344   dco
-highest frequency (GHz)     at least 0.6   0.968   0.655   1.349   dco
-band overlap (%)            at least 10    23.3    20.1    26.4    dco
-fine step (% of frequency)  budget 0.35    0.263   0.248   0.281   dco
-supply sensitivity (%/%)    budget 0.8     1.90    1.97    1.72    dco
-droop stretch (%)           at least 5     21.2    22.6    17.2    dco_driver
-duty cycle at the lane (%)  47 to 53       50.1    51.2    50.0    dco_driver
+lowest frequency (GHz)      at most 0.4    0.262   0.186   0.341   dco
+highest frequency (GHz)     at least 0.6   0.941   0.638   1.309   dco
+band overlap (%)            at least 10    23.3    20.1    26.3    dco
+droop stretch (%)           at least 5     21.0    22.9    17.2    dco_driver
+duty cycle at the lane (%)  47 to 53       49.96                   dco_driver
+(8 samples)                                to 51.4
 shortest mux pulse (%)      at least 40    49.6    49.7    49.9    mux
-fine-line span (ps)         at least 458   808     1286    515     fine_line
-largest phase step error    project row    0.22    0.42    0.13    fine_line
+fine-line span (ps)         at least 458   808     1286    514     fine_line
+INL after trim (LSB,        at most 0.75           0.009           fine_line
+8 samples)                                         to 0.015
+largest phase step error    at most 0.75   0.30    0.30    0.15    fine_line
 (coarse steps)
-counter capture errors      project row    0       0       0       counter
-receiver delay (ps)         none           299     375     235     ref_rx
+counter capture errors      0              0       0       0       counter
 receiver hysteresis (mV)    at least 60    121     117     108     ref_rx
-analog power at 0.6 GHz     at most 6      2.31                    power
+analog power at 0.6 GHz     at most 6      2.32                    power
 (mW)
-settled error (ppm)         at most 1000   266     202     open    loop
-lock flag held              1              1       1       open    loop
-settling time (ns)          none           466     476             loop
-unknown outputs after       0              0                       reset
-reset
 =========================== ============== ======= ======= ======= ============
 
-At ff the DC operating point of the whole loop deck does not converge, so
-the loop bench stops before its transient, and the row stays open.
+The DCO's fine step is 0.26% of frequency at tt and its supply sensitivity
+1.90% of period for each 1% of supply (dco bench at tt). The INL row shows
+that the controller's own code-density calibration finds the middle of every
+measured tap interval. The residues of the real TDC start 14 to 50 ps above
+zero, an offset that the row does not see. The DCO tuning curves at tt, from
+the dco bench's table, are shown in doc/plots/dco_tuning_tt.png.
 
-The DCO draws 1.56 mW at 0.605 GHz at tt in a separate deck, against its
-1.5 mW share of the plan. The behavioural loop, with a tuning table and tap
-thresholds made up for the logic's tests rather than fitted to a corner,
-settles to 88 ppm with the lock flag held (model run, loop-behavioural at tt).
+8.2 Loop
+--------
 
-The DCO tuning curves at tt, from the dco bench's table, are shown in
-doc/plots/dco_tuning_tt.png.
+The following table gives the loop figures. The model rows come from the
+model bench of the same CI run. The loop bench's settled error and lock flag
+come from its model settling run, and its count and correction from its 24
+reference cycles on transistors. The whole-loop rows come from make loop at
+each corner, which runs the analog top on transistors with the controller
+in d_cosim from a start 32 LSB off until the code has settled.
+
+=========================== ============== ======= ======= ======= ============
+Figure                      Limit          tt      ss      ff      Run
+=========================== ============== ======= ======= ======= ============
+enable to lock (us)         at most 3      1.28    1.37    1.20    model
+shortest period in a 10%    at least 98    99.86   99.92   99.79   model
+droop (%)
+shortest period, droops of  at least 98    99.86   99.92   99.12   model
+1 to 10% (%)
+bandwidth N = 4 (MHz)       0.7 to 1.4     1.00    1.02    0.91    model
+bandwidth N = 5 (MHz)       0.7 to 1.4     0.97    0.98    0.95    model
+bandwidth N = 6 (MHz)       0.7 to 1.4     1.01    1.03    1.01    model
+code dither in lock (LSB)   at most 1      1       1       1       model
+settled error (ppm)         at most 1000   221     336     160     loop, model
+lock flag held              1              1       1       1       loop, model
+count errors                0              0       0       0       loop,
+                                                                   transistors
+correction of the right     1              1       1       1       loop,
+sign                                                               transistors
+settled error (ppm)         at most 1000   138     224     53      make loop
+lock flag held              1              1       1       1       make loop
+settling from enable (ns)   none           422     462     432     make loop
+model against transistors   at most 20     0       2.6     0       make loop
+(%)
+=========================== ============== ======= ======= ======= ============
+
+No closed loop peaks, and the model prints 0 dB at every corner and N. The
+code dither in lock moves the period by up to 3.2 ps rms at tt, worst over
+N, a deterministic jitter apart from any random estimate (model bench at tt),
+which is most of the specification's 4 ps if the two add. The lock
+transient at tt of the whole loop and of the model from the same start is
+shown in doc/plots/lock_transient_tt.png, generated from the notes of the
+make loop run by doc/plots/plot_lock.py.
+
+8.3 Logic
+---------
+
+The logic bench ran its 19 scenarios with no failure, and the controller
+leaves no output unknown after reset (logic and reset benches of the same CI
+run).
+
+8.4 CPU time
+------------
+
+The following table gives the CPU time that each bench printed in the same
+CI run, which took 28 minutes on 8 cores while three whole-loop runs of
+make loop shared the machine for its first 20 minutes.
+
+=========== ============================ ==========
+Bench       CPU a run (s)                Runs
+=========== ============================ ==========
+loop        608 to 747                   3
+model       136 to 195                   3
+fine_line   180 to 200, samples 87 to    3 and 8
+            106
+dco_driver  133 to 139, samples 119 to   3 and 8
+            138
+dco         189 to 200                   3
+mux         146 to 171                   3
+power       235                          1
+counter     55 to 58                     3
+ref_rx      4 to 5                       3
+logic       36                           1
+=========== ============================ ==========
+
+The planted faults rerun their benches on patched copies: the mux at every
+corner (152 to 169 s), the logic bench (39 s) and the model bench at every
+corner (153 to 174 s).
 
 9. Open items
 =============
