@@ -695,30 +695,33 @@ run).
 8.4 CPU time
 ------------
 
-The following table gives the CPU time that each bench printed in the same
-CI run, which took 28 minutes on 8 cores while three whole-loop runs of
-make loop shared the machine for its first 20 minutes.
+The following table gives the CPU time that each bench printed in the
+second clean-clone CI run of this release, which took 23 minutes on
+8 cores and 126 CPU-minutes in all, faults included. Its figures equal
+those of the first run, on which sections 8.1 to 8.3 draw.
 
 =========== ============================ ==========
 Bench       CPU a run (s)                Runs
 =========== ============================ ==========
-loop        608 to 747                   3
-model       136 to 195                   3
-fine_line   180 to 200, samples 87 to    3 and 8
-            106
-dco_driver  133 to 139, samples 119 to   3 and 8
-            138
-dco         189 to 200                   3
-mux         146 to 171                   3
-power       235                          1
-counter     55 to 58                     3
-ref_rx      4 to 5                       3
+loop        598 to 746                   3
+model       154 to 195                   3
+fine_line   174 to 190, samples 85 to    3 and 8
+            104
+dco_driver  119 to 130, samples 94 to    3 and 8
+            124
+dco         190 to 194                   3
+mux         163 to 181                   3
+power       237                          1
+counter     55 to 59                     3
+ref_rx      3 to 5                       3
 logic       36                           1
+reset       0.3                          1
+line        61 to 85                     3
 =========== ============================ ==========
 
 The planted faults rerun their benches on patched copies: the mux at every
-corner (152 to 169 s), the logic bench (39 s) and the model bench at every
-corner (153 to 174 s).
+corner (127 to 158 s), the logic bench (34 s) and the model bench at every
+corner (137 to 169 s). The line bench belongs to signoff/fine_line.toml.
 
 9. Open items
 =============
