@@ -696,9 +696,9 @@ run).
 ------------
 
 The following table gives the CPU time that each bench printed in the
-second clean-clone CI run of this release, which took 23 minutes on
-8 cores and 126 CPU-minutes in all, faults included. Its figures equal
-those of the first run, on which sections 8.1 to 8.3 draw.
+clean-clone CI run of this release, which took 23 minutes on 8 cores and
+126 CPU-minutes in all, faults included. Its figures are those of sections
+8.1 to 8.3.
 
 =========== ============================ ==========
 Bench       CPU a run (s)                Runs
