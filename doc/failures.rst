@@ -453,3 +453,16 @@ the freeze and the reacquisition, a spread of 4 LSB and 8.8 ps rms. The
 record now starts after 48 cycles in a row with lock up and no freeze, and
 reads 1 LSB and 4.3 ps rms in the same case. The kick itself came from the
 controller (section 8.4).
+
+9.3 Model bench stopped by an unstable closed form
+--------------------------------------------------
+
+In the first clean-clone CI run the planted fault with fine bits 4 and 5
+exchanged made the model bench stop with an error at ss, because the
+closed form at N = 5 was unstable with the Kdco of the locked code, so the
+fault's lock_time item there had no value and the fault did not count as
+caught. An unstable closed form is a result of the design, so the bench now
+leaves out that N's bandwidth and peaking, which fails their rows, and
+prints its other figures. On the patched copy at ss it then printed
+lock_time 1.06 us, bandwidths of 2.76 and 2.99 MHz at N = 4 and 6, and a
+shortest period of 92.3% over the droop depths.
