@@ -59,8 +59,8 @@ MODEL_PHASE    = 0.3       # ring phase at enable in the model's settling run
 LUT_MAX        = 1023
 
 STATUS         = ("v(sel)", "v(ref_lost)", "v(frozen)", "v(dco_on)")
-START_SETTLE   = 20e-9
-CAPTURE_LEAD   = 0.4e-9    # count boundary before the outputs change     # ring start-up after enable, before its frequency is read
+START_SETTLE   = 20e-9     # ring start-up after enable, before its frequency is read
+CAPTURE_LEAD   = 0.4e-9    # count boundary before the outputs change
 
 
 # ----------------------------------------------------------------------------
@@ -369,6 +369,25 @@ def fitted_plant(corner, table, band, levels):
 # Closed-loop deck
 # ----------------------------------------------------------------------------
 
+def stepped_run(limit, check, before=""):
+    """Control lines that run in CHECK_EVERY steps up to LIMIT.
+
+    CHECK, control lines indented by two, runs after each step with last and
+    now set, and may break out of the loop. BEFORE runs once ahead of it.
+    """
+    return (f"let next = {CHECK_EVERY}\n{before}while next lt {limit}\n"
+            "  let last = length(time) - 1\n"
+            "  let now = time[last]\n"
+            f"{check}"
+            f"  let next = next + {CHECK_EVERY}\n"
+            "  delete all\n"
+            f"  if next lt {limit}\n"
+            "    stop when time gt $&next\n"
+            "  end\n"
+            "  resume\n"
+            "end")
+
+
 def settle_check(high):
     """Control lines that stop the run once the code has settled.
 
@@ -377,11 +396,7 @@ def settle_check(high):
     """
     code = " + ".join(f"{2 ** bit} * v(fine_in{bit})" for bit in range(6))
     span = WINDOW * REF_PERIOD
-    return f"""let next = {CHECK_EVERY}
-while next lt {RUN_MAX}
-  let last = length(time) - 1
-  let now = time[last]
-  if now gt {2 * span + 3 * REF_PERIOD}
+    return stepped_run(RUN_MAX, f"""  if now gt {2 * span + 3 * REF_PERIOD}
     let code = ({code}) / {high}
     let middle = now - {span}
     let first = now - {2 * span}
@@ -395,23 +410,12 @@ while next lt {RUN_MAX}
       break
     end
   end
-  let next = next + {CHECK_EVERY}
-  delete all
-  if next lt {RUN_MAX}
-    stop when time gt $&next
-  end
-  resume
-end"""
+""")
 
 
 def ten_cycle_check(high):
     """Control lines that stop the run SHORT_CYCLES reference cycles after enable."""
-    return f"""let next = {CHECK_EVERY}
-let enabled = 0
-while next lt {SHORT_MAX}
-  let last = length(time) - 1
-  let now = time[last]
-  let ring_on = v(en_in)[last]
+    return stepped_run(SHORT_MAX, f"""  let ring_on = v(en_in)[last]
   if (enabled eq 0) & (ring_on gt {high / 2})
     let enabled = now
     let until = now + {SHORT_CYCLES * REF_PERIOD}
@@ -422,13 +426,7 @@ while next lt {SHORT_MAX}
       break
     end
   end
-  let next = next + {CHECK_EVERY}
-  delete all
-  if next lt {SHORT_MAX}
-    stop when time gt $&next
-  end
-  resume
-end"""
+""", before="let enabled = 0\n")
 
 
 def loop_deck(corner, controller, step, short=False):
