@@ -57,8 +57,8 @@ def ring_loads():
     input stage with its second stage, and n1 and n2 the copies that
     tdc_coarse places there. Only the stages that touch a ring node are
     placed, because the whole TDC and counter cost about six times the CPU
-    and move the frequency by under 0.05%. The inverters copy edge_counter and tdc_coarse,
-    and the tests compare their sizes with those circuits.
+    and move the frequency by under 0.05%. The inverters copy edge_counter
+    and tdc_coarse, and the tests compare their sizes with those circuits.
     """
     return """* next stages' inputs on the ring nodes, as in the analog top
 xts0   n0  tlvl0  tlvl3  vdd 0  tdc_coarse_split
