@@ -34,11 +34,26 @@ rtl:
 lock:
 	$(SIGNOFF) lock
 
+# The configurations run at the same time, because the main one's loop bench
+# sets CI's length and the others are short. The main one prints as it runs,
+# and the others print when it ends. Any configuration that fails fails.
+MAIN_CONFIG := signoff/rumflo.toml
+
 signoff:
-	@set -e; for config in $(CONFIGS); do \
+	@mkdir -p build; status=0; others=""; \
+	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
+	    log=build/$$(basename $$config .toml).signoff.log; \
+	    $(SIGNOFF) run $$config > $$log 2>&1 & others="$$others $$!:$$config"; \
+	done; \
+	echo "== $(SIGNOFF) run $(MAIN_CONFIG)"; \
+	$(SIGNOFF) run $(MAIN_CONFIG) || status=1; \
+	for entry in $$others; do \
+	    config=$${entry#*:}; \
+	    wait $${entry%%:*} || status=1; \
 	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config; \
-	done
+	    cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Benches while designing

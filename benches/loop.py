@@ -6,6 +6,7 @@ import re
 import sys
 import threading
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -42,16 +43,17 @@ RUN_MAX        = 2.5e-6
 SETTLED_DRIFT  = 0.15
 
 # By default the bench runs the specification's two shorter runs, because
-# the whole loop needs over 30 minutes a corner. The model settles from the
-# same start, and the transistors run SHORT_CYCLES reference cycles from
-# enable, which covers the controller's start, its pipeline and ten cycles of
-# correction. They start IN_LOCK_LSB from the locked code, so that a
-# correction shows within those cycles.
-SHORT_CYCLES   = 24
-SHORT_MAX      = 0.5e-6
-IN_LOCK_LSB    = 2
+# the whole loop needs over 30 minutes a corner. The transistors take the
+# same 32 LSB step from the set-up's preset and stop once the code has stayed
+# within TOLERANCE codes of the table's locked code for HOLD_CYCLES reference
+# cycles. That run gives the count check, the sign of the correction and the
+# transistors' side of the comparison. The model's settling run starts from
+# the same preset and phase and gives the settled error, the lock flag and
+# the model's side.
+HOLD_CYCLES    = 12
+STEP_MAX       = 1.5e-6
+TOLERANCE      = 2         # band of the settling time, in fine codes
 MODEL_CYCLES   = 300
-MODEL_PHASE    = 0.3       # ring phase at enable in the model's settling run
 
 # At the slow corner the line spans almost four coarse steps, so the entries
 # of codes that a residue of one coarse step never reaches overflow the
@@ -106,17 +108,20 @@ def sample_code(time, bits, level, instants):
     return code
 
 
-def settle_time(instants, codes, tolerance=2, tail=32):
+def settle_time(instants, codes, tolerance=TOLERANCE, tail=32, final=None):
     """Time from zero until CODES stay within TOLERANCE of their final value.
 
-    The final value is the median of the last TAIL samples. A code that is
-    outside the band at the last sample has not settled and raises.
+    The final value is FINAL where given, else the median of the last TAIL
+    samples. A code that is outside the band at the last sample has not
+    settled and raises.
     """
     instants = np.asarray(instants, dtype=float)
     codes    = np.asarray(codes, dtype=float)
-    if len(codes) != len(instants) or len(codes) < tail:
-        raise WaveError(f"fewer than {tail} code samples")
-    final = np.median(codes[-tail:])
+    least = 1 if final is not None else tail
+    if len(codes) != len(instants) or len(codes) < least:
+        raise WaveError(f"fewer than {least} code samples")
+    if final is None:
+        final = np.median(codes[-tail:])
     outside = np.nonzero(np.abs(codes - final) > tolerance)[0]
     if len(outside) == 0:
         return 0.0
@@ -177,31 +182,38 @@ def edges_and_codes(waves, level):
     return ring, ref, enable, instants, codes
 
 
-def figures(waves, level):
-    """Settled error, lock flag, settling time and codes of one run.
+def figures(waves, level, settled=True):
+    """Codes, preset frequency and start of one run, and where SETTLED its lock figures.
 
-    Settling is timed from the controller's ring enable.
+    Settling is timed from the controller's ring enable. A run stopped on
+    entering its band has no settled window, so it leaves out the settled
+    error, the lock flag, the settling time and the window.
     """
     time = waves["time"]
     ring, ref, enable, instants, codes = edges_and_codes(waves, level)
     bands = sample_code(time, [waves[f"v(band_in{bit})"] for bit in range(3)],
                         level, instants)
     held = preset_end(instants, codes)
-    return {
-        "settled_error_ppm": settled_error_ppm(ring, ref, N_DIV, WINDOW),
-        "lock_flag_held":    lock_flag_held(time, waves["v(lock)"], level),
-        "settle_ns":         settle_time(instants - enable[0], codes) * 1e9,
+    found = {
         "enable_ns":         enable[0] * 1e9,
         "final_fine":        int(codes[-1]),
-        "window_fine":       float(np.mean(codes[-WINDOW:])),
         "preset_fine":       int(codes[0]),
+        "preset_end_s":      held,
         "preset_hz":         ring_hz(ring, enable[0] + START_SETTLE, held),
         "first_rise_ns":     (ring[ring > enable[0]][0] - enable[0]) * 1e9,
-        "window_hz":         ring_hz(ring, *window_edges(ring, ref, WINDOW)),
         "bands":             sorted({int(band) for band in bands}),
         "codes":             codes,
         "instants":          instants - enable[0],
     }
+    if settled:
+        found.update({
+            "settled_error_ppm": settled_error_ppm(ring, ref, N_DIV, WINDOW),
+            "lock_flag_held":    lock_flag_held(time, waves["v(lock)"], level),
+            "settle_ns":         settle_time(instants - enable[0], codes) * 1e9,
+            "window_fine":       float(np.mean(codes[-WINDOW:])),
+            "window_hz":         ring_hz(ring, *window_edges(ring, ref, WINDOW)),
+        })
+    return found
 
 
 def count_errors(time, n0, q_bits, level, start, stop, lead=CAPTURE_LEAD):
@@ -301,13 +313,14 @@ def table_hz(table, band, code):
 # Model comparison
 # ----------------------------------------------------------------------------
 
-def settle_after_move(codes, preset, tolerance=2, tail=WINDOW):
+def settle_after_move(codes, preset, locked=None, tolerance=TOLERANCE, tail=WINDOW):
     """Settling time of CODES, one a reference cycle, from their first move.
 
     The move is the first change after the code has reached PRESET. Timing
     from it leaves out the start-up before acquisition (register writes and
     the ring's start), which the model and the transistor run reach by
-    different paths.
+    different paths. The band is centred on LOCKED where given, else on the
+    median of the last TAIL codes.
     """
     codes = np.asarray(codes)
     reached = np.nonzero(codes == preset)[0]
@@ -317,17 +330,18 @@ def settle_after_move(codes, preset, tolerance=2, tail=WINDOW):
     if len(moved) == 0:
         raise WaveError("the fine code never moves from its preset")
     codes = codes[reached[0] + moved[0]:]
-    return settle_time(np.arange(len(codes)) * REF_PERIOD, codes, tolerance, tail)
+    return settle_time(np.arange(len(codes)) * REF_PERIOD, codes, tolerance, tail, locked)
 
 
-def step_agreement_pct(transistor_codes, model_codes, preset):
+def step_agreement_pct(transistor_codes, model_codes, preset, locked=None):
     """Difference of the two settling times as a share of the transistors'.
 
-    Returns the share in %, and the transistors' and the model's settling
-    times in seconds.
+    Both are timed into the same band around LOCKED where given. Returns the
+    share in %, and the transistors' and the model's settling times in
+    seconds.
     """
-    transistor = settle_after_move(transistor_codes, preset)
-    model = settle_after_move(model_codes, preset)
+    transistor = settle_after_move(transistor_codes, preset, locked)
+    model = settle_after_move(model_codes, preset, locked)
     if not transistor > 0:
         raise WaveError("the transistor run settled at its first move")
     return abs(model - transistor) / transistor * 100, transistor, model
@@ -413,26 +427,36 @@ def settle_check(high):
 """)
 
 
-def ten_cycle_check(high):
-    """Control lines that stop the run SHORT_CYCLES reference cycles after enable."""
-    return stepped_run(SHORT_MAX, f"""  let ring_on = v(en_in)[last]
+def band_check(high, locked):
+    """Control lines that stop the run once the code has held its band.
+
+    The band is TOLERANCE codes either side of LOCKED, and the code must stay
+    in it for HOLD_CYCLES reference cycles after the ring's enable. Its edges
+    are widened by 0.01 of a code, so that a code exactly on an edge counts
+    as inside, as settle_time counts it.
+    """
+    code = " + ".join(f"{2 ** bit} * v(fine_in{bit})" for bit in range(6))
+    hold = HOLD_CYCLES * REF_PERIOD
+    return stepped_run(STEP_MAX, f"""  let ring_on = v(en_in)[last]
   if (enabled eq 0) & (ring_on gt {high / 2})
     let enabled = now
-    let until = now + {SHORT_CYCLES * REF_PERIOD}
   end
-  if enabled gt 0
-    if now gt until
-      echo loop_ten_cycles $&enabled $&now
+  if (enabled gt 0) & (now gt enabled + {hold + REF_PERIOD:.4g})
+    let code = ({code}) / {high}
+    let first = now - {hold:.4g}
+    meas tran code_high max code from=$&first to=$&now
+    meas tran code_low min code from=$&first to=$&now
+    echo loop_check $&now $&code_low $&code_high
+    if (code_high lt {locked + TOLERANCE + 0.01:.3f}) & (code_low gt {locked - TOLERANCE - 0.01:.3f})
+      echo loop_in_band $&now
       break
     end
   end
 """, before="let enabled = 0\n")
 
 
-def loop_deck(corner, controller, step, short=False):
+def loop_deck(corner, controller, step, check, stop):
     high = corner.vdd
-    stop = SHORT_MAX if short else RUN_MAX
-    check = ten_cycle_check(high) if short else settle_check(high)
     fine = " ".join(f"v(fine_in{bit})" for bit in range(6))
     band = " ".join(f"v(band_in{bit})" for bit in range(3))
     count = " ".join(f"v(q{bit})" for bit in range(4))
@@ -556,15 +580,19 @@ def set_up(corner, progress, notes):
     """Band, codes, gains and LUT for the N = 5 start, from the corner's own runs."""
     target_hz = N_DIV / REF_PERIOD
     try:
-        progress.say("set-up: band and fine codes for N = 5")
-        table, band, locked, step_hz = core_deck.tune(corner, target_hz, "loop")
-        preset = preset_code(locked)
-        table.update(tuning.measure(corner, [(band, preset)], corner.folder,
-                                    name="loop_preset"))
-        progress.say(f"set-up: band {band}, locked fine {locked:.2f}, preset {preset}")
-
-        progress.say("set-up: fine-line thresholds")
-        levels = tap_times.thresholds(corner, corner.folder, name="loop_fine_line")
+        # The fine-line run goes beside the DCO runs, one ngspice run a
+        # thread, so that the set-up takes the wall time of the longer.
+        with ThreadPoolExecutor(max_workers=1) as beside:
+            progress.say("set-up: fine-line thresholds, beside the DCO runs")
+            line = beside.submit(tap_times.thresholds, corner, corner.folder,
+                                 name="loop_fine_line")
+            progress.say("set-up: band and fine codes for N = 5")
+            table, band, locked, step_hz = core_deck.tune(corner, target_hz, "loop")
+            preset = preset_code(locked)
+            table.update(tuning.measure(corner, [(band, preset)], corner.folder,
+                                        name="loop_preset"))
+            progress.say(f"set-up: band {band}, locked fine {locked:.2f}, preset {preset}")
+            levels = line.result()
         lut = [min(entry, LUT_MAX) for entry in tap_times.ideal_lut(levels, 1 / target_hz / 6)]
         ki, kp = loop_gains(step_hz * REF_PERIOD)
     except (tuning.TuningError, tap_times.FineLineError, WaveError) as error:
@@ -586,9 +614,9 @@ def set_up(corner, progress, notes):
                 lut=lut, ki=ki, kp=kp)
 
 
-def transistor_run(corner, setup, preset, progress, name, short):
-    """The analog top on transistors with the controller, from PRESET."""
-    table, band = setup["table"], setup["band"]
+def transistor_run(corner, setup, progress, name, check, limit):
+    """The analog top on transistors with the controller, from the set-up's preset."""
+    table, band, preset = setup["table"], setup["band"], setup["preset"]
     try:
         controller = build(corner.folder, preset_band=band, preset_fine=preset, n_div=N_DIV,
                            ki=setup["ki"], kp=setup["kp"], lut=setup["lut"])
@@ -596,9 +624,8 @@ def transistor_run(corner, setup, preset, progress, name, short):
     except (BuildError, WaveError, tuning.TuningError) as error:
         sys.exit(f"loop: {error}")
     step = 1 / fastest / STEPS
-    limit = SHORT_MAX if short else RUN_MAX
     progress.say(f"transistors: up to {limit * 1e9:.0f} ns at {step * 1e12:.1f} ps a step")
-    deck = loop_deck(corner, controller, step, short).replace("loop.txt", f"{name}.txt")
+    deck = loop_deck(corner, controller, step, check, limit).replace("loop.txt", f"{name}.txt")
     run_followed(deck, name, corner.folder, progress, limit)
     return load(corner.folder / f"{name}.txt")
 
@@ -618,115 +645,137 @@ def table_notes(found, table, band):
     return lines
 
 
+def start_phase(found):
+    """Ring phase at enable, in cycles, that the model takes from the transistor run."""
+    return (1 - found["first_rise_ns"] * 1e-9 * found["preset_hz"]) % 1
+
+
+def model_run(corner, setup, phase, cycles, name):
+    """The controller in Icarus around the fitted plant, from the same start."""
+    plant = fitted_plant(corner, setup["table"], setup["band"], setup["levels"])
+    result = runner.simulate("model.runs:trajectory", {
+        "parameters": plant.as_dict(), "n": N_DIV, "preset": [setup["band"], setup["preset"]],
+        "ki": gain_code(setup["ki"], "ki"), "kp": gain_code(setup["kp"], "kp"),
+        "lut": setup["lut"], "start_phase": phase, "cycles": cycles},
+        corner.folder / "model", name)
+    return plant, np.asarray(result["fine"]), result["lock"]
+
+
+def run_notes(found, highs, setup):
+    """Notes lines of one transistor run."""
+    return [f"cpu s so far    {cpu_s():.1f}",
+            f"enable ns       {found['enable_ns']:.1f}",
+            f"run ns          {found['instants'][-1] * 1e9 + found['enable_ns']:.0f}",
+            f"final fine      {found['final_fine']}",
+            *([f"window fine     {found['window_fine']:.2f} (mean of the last {WINDOW})"]
+              if "window_fine" in found else []),
+            f"bands seen      {' '.join(map(str, found['bands']))}",
+            "ever high       " + ", ".join(f"{name} {'yes' if high else 'no'}"
+                                          for name, high in highs.items()),
+            *table_notes(found, setup["table"], setup["band"]),
+            "", "fine code a reference cycle from enable: "
+            + " ".join(map(str, found["codes"]))]
+
+
+def count_and_correction(waves, found, setup, level):
+    """Count errors from the ring's start to the end, and the correction's sign."""
+    time = waves["time"]
+    ring = crossings(time, waves["v(xcore.n0)"], level, "rise")
+    start = found["enable_ns"] * 1e-9 + START_SETTLE
+    errors, compared = count_errors(time, waves["v(xcore.n0)"],
+                                    [waves[f"v(q{bit})"] for bit in range(4)],
+                                    level, start, time[-1])
+    right = correction_right(ring, N_DIV, start, found["preset_end_s"], setup["preset"],
+                             found["final_fine"])
+    return errors, compared, right
+
+
+def comparison(setup, transistor_codes, model_codes, notes):
+    """Step agreement of the two runs into the band around the locked code."""
+    agreement, transistor_s, model_s = step_agreement_pct(
+        transistor_codes, model_codes, setup["preset"], setup["locked"])
+    notes.add(f"settling from the first move into {TOLERANCE} codes of "
+              f"{setup['locked']:.2f}, transistors {transistor_s * 1e9:.0f} ns, "
+              f"model {model_s * 1e9:.0f} ns")
+    return agreement
+
+
 def closed_loop(corner, setup, progress, notes):
     """The whole transistor loop until settled, then the model from the same start."""
     level = corner.vdd / 2
-    waves = transistor_run(corner, setup, setup["preset"], progress, "loop", short=False)
+    waves = transistor_run(corner, setup, progress, "loop", settle_check(corner.vdd), RUN_MAX)
     try:
         found = figures(waves, level)
-        highs = status_highs(waves, STATUS, level)
-        notes.add(f"cpu s so far    {cpu_s():.1f}",
-                  f"enable ns       {found['enable_ns']:.1f}",
-                  f"run ns          {found['instants'][-1] * 1e9 + found['enable_ns']:.0f}",
-                  f"final fine      {found['final_fine']}",
-                  f"window fine     {found['window_fine']:.2f} (mean of the last {WINDOW})",
-                  f"bands seen      {' '.join(map(str, found['bands']))}",
-                  "ever high       " + ", ".join(f"{name} {'yes' if high else 'no'}"
-                                                for name, high in highs.items()),
-                  *table_notes(found, setup["table"], setup["band"]),
-                  "", "fine code a reference cycle from enable: "
-                  + " ".join(map(str, found["codes"])))
+        errors, compared, right = count_and_correction(waves, found, setup, level)
+        notes.add(*run_notes(found, status_highs(waves, STATUS, level), setup),
+                  f"count steps     {compared} compared, {errors} wrong")
     except (WaveError, tuning.TuningError, KeyError) as error:
         sys.exit(f"loop: {error}")
     print(f"settled_error_ppm = {found['settled_error_ppm']:.1f}")
     print(f"lock_flag_held = {found['lock_flag_held']}")
     print(f"settle_ns = {found['settle_ns']:.1f}")
     print(f"final_fine = {found['final_fine']}")
+    print(f"count_errors = {errors}")
+    print(f"correction_right = {right}")
 
     # model from the same start
     progress.say("model: the same start on the fitted plant")
-    start_phase = (1 - found["first_rise_ns"] * 1e-9 * found["preset_hz"]) % 1
+    phase = start_phase(found)
     try:
-        model_codes, _ = fine_codes(
-            fitted_plant(corner, setup["table"], setup["band"], setup["levels"]), N_DIV,
-            (setup["band"], setup["preset"]), gain_code(setup["ki"], "ki"),
-            gain_code(setup["kp"], "kp"), setup["lut"], start_phase,
-            len(found["codes"]), corner.folder / "model")
-        agreement, transistor_s, model_s = step_agreement_pct(found["codes"], model_codes,
-                                                               setup["preset"])
+        _, model_codes, _ = model_run(corner, setup, phase, len(found["codes"]), "fine_codes")
+        notes.add("", f"model start phase    {phase:.3f} cycles",
+                  "model fine code a reference cycle from enable: "
+                  + " ".join(map(str, model_codes)))
+        agreement = comparison(setup, found["codes"], model_codes, notes)
     except (PlantError, RunError, BuildError, WaveError) as error:
         print(f"cpu_s = {cpu_s():.1f}")
         sys.exit(f"loop: model comparison: {error}")
-    notes.add("",
-              f"model start phase    {start_phase:.3f} cycles",
-              f"settling from the first move, transistors {transistor_s * 1e9:.0f} ns, "
-              f"model {model_s * 1e9:.0f} ns",
-              "model fine code a reference cycle from enable: "
-              + " ".join(map(str, model_codes)))
     print(f"step_agreement_pct = {agreement:.1f}")
 
 
 def two_runs(corner, setup, progress, notes):
-    """The model's settling run and ten reference cycles on transistors, in lock.
+    """The 32 LSB step on transistors until in band, and the model's settling run.
 
-    The settled error, the lock flag and the settling time come from the
-    model's run on the plant fitted to this corner's set-up. The transistor
-    run gives the count check and the sign of the correction.
+    The transistor run gives the count check, the sign of the correction
+    and its side of the comparison. The settled error, the lock flag and the
+    settling time come from the model's run on the plant fitted to this
+    corner's set-up, from the transistors' preset and phase.
     """
-    band, level = setup["band"], corner.vdd / 2
+    level = corner.vdd / 2
+
+    # step on transistors
+    waves = transistor_run(corner, setup, progress, "loop_step",
+                           band_check(corner.vdd, setup["locked"]), STEP_MAX)
+    try:
+        found = figures(waves, level, settled=False)
+        errors, compared, right = count_and_correction(waves, found, setup, level)
+        notes.add("", "Step on transistors until the code holds its band",
+                  *run_notes(found, status_highs(waves, STATUS, level), setup),
+                  f"count steps     {compared} compared, {errors} wrong")
+    except (WaveError, tuning.TuningError, KeyError) as error:
+        sys.exit(f"loop: step run: {error}")
 
     # model settling run
-    progress.say("model: settling run on the fitted plant")
+    progress.say("model: settling run on the fitted plant, from the same start")
+    phase = start_phase(found)
     try:
-        plant = fitted_plant(corner, setup["table"], band, setup["levels"])
-        result = runner.simulate("model.runs:trajectory", {
-            "parameters": plant.as_dict(), "n": N_DIV, "preset": [band, setup["preset"]],
-            "ki": gain_code(setup["ki"], "ki"), "kp": gain_code(setup["kp"], "kp"),
-            "lut": setup["lut"], "start_phase": MODEL_PHASE, "cycles": MODEL_CYCLES},
-            corner.folder / "model", "settling")
-        codes = np.asarray(result["fine"])
-        model = {"settled_error_ppm": model_error_ppm(plant, band, codes[-WINDOW:], N_DIV),
-                 "lock_flag_held":    flag_held(result["lock"]),
+        plant, codes, flags = model_run(corner, setup, phase, MODEL_CYCLES, "settling")
+        model = {"settled_error_ppm": model_error_ppm(plant, setup["band"], codes[-WINDOW:],
+                                                      N_DIV),
+                 "lock_flag_held":    flag_held(flags),
                  "settle_ns":         settle_time(np.arange(len(codes)) * REF_PERIOD,
                                                   codes) * 1e9,
                  "final_fine":        int(codes[-1])}
+        notes.add("", "Model settling run on the fitted plant",
+                  f"start phase     {phase:.3f} cycles",
+                  f"settled error   {model['settled_error_ppm']:.1f} ppm",
+                  f"settle          {model['settle_ns']:.1f} ns from enable",
+                  "fine code a reference cycle from enable: " + " ".join(map(str, codes)),
+                  "lock flag a reference cycle from enable: " + " ".join(map(str, flags)))
+        agreement = comparison(setup, found["codes"], codes, notes)
     except (PlantError, RunError, BuildError, WaveError, KeyError) as error:
+        print(f"cpu_s = {cpu_s():.1f}")
         sys.exit(f"loop: model settling run: {error}")
-    notes.add("", "Model settling run on the fitted plant",
-              f"settled error   {model['settled_error_ppm']:.1f} ppm",
-              f"settle          {model['settle_ns']:.1f} ns from enable",
-              "fine code a reference cycle from enable: " + " ".join(map(str, codes)),
-              "lock flag a reference cycle from enable: "
-              + " ".join(map(str, result["lock"])))
-
-    # ten reference cycles on transistors
-    locked = setup["locked"]
-    toward = 1 if locked < tuning.FINE_MAX / 2 else -1
-    preset = int(round(locked)) + toward * IN_LOCK_LSB
-    waves = transistor_run(corner, setup, preset, progress, "loop_ten", short=True)
-    try:
-        time = waves["time"]
-        ring, ref, enable, instants, fine = edges_and_codes(waves, level)
-        held = preset_end(instants, fine) if np.any(fine != fine[0]) else instants[-1]
-        start = enable[0] + START_SETTLE
-        errors, compared = count_errors(time, waves["v(xcore.n0)"],
-                                        [waves[f"v(q{bit})"] for bit in range(4)],
-                                        level, start, time[-1])
-        right = correction_right(ring, N_DIV, start, held, preset, fine[-1])
-        preset_hz = ring_hz(ring, start, held)
-        highs = status_highs(waves, STATUS, level)
-    except (WaveError, KeyError) as error:
-        sys.exit(f"loop: ten-cycle run: {error}")
-    notes.add("", "Ten reference cycles on transistors",
-              f"preset fine     {preset} ({IN_LOCK_LSB} LSB from the locked code)",
-              f"ring at preset  {preset_hz / 1e6:.2f} MHz, "
-              f"{(preset_hz * REF_PERIOD / N_DIV - 1) * 1e6:+.0f} ppm",
-              f"count steps     {compared} compared, {errors} wrong",
-              "ever high       " + ", ".join(f"{name} {'yes' if high else 'no'}"
-                                            for name, high in highs.items()),
-              f"fine code a reference cycle from enable: {' '.join(map(str, fine))}",
-              *table_notes({"preset_fine": preset, "preset_hz": preset_hz},
-                           setup["table"], band))
 
     print("settling_run_model = 1")
     print(f"settled_error_ppm = {model['settled_error_ppm']:.1f}")
@@ -735,6 +784,7 @@ def two_runs(corner, setup, progress, notes):
     print(f"final_fine = {model['final_fine']}")
     print(f"count_errors = {errors}")
     print(f"correction_right = {right}")
+    print(f"step_agreement_pct = {agreement:.1f}")
 
 
 def main():
@@ -743,7 +793,7 @@ def main():
     progress = Progress(corner.folder)
     notes = Notes(corner.folder / "loop_notes.txt")
     notes.add("form            " + ("whole closed loop on transistors" if full else
-                                   "model settling run and ten cycles on transistors"))
+                                   "32 LSB step on transistors and the model's settling run"))
     setup = set_up(corner, progress, notes)
     if full:
         closed_loop(corner, setup, progress, notes)

@@ -118,9 +118,10 @@ The following table lists the findings of the first review.
      - Medium
      - A 32 LSB step towards the band's middle, settling into two codes,
        over 2 us.
-     - The whole loop (make loop) starts 32 LSB off and compares its
-       settling with the model's. CI's loop bench runs the two shorter runs
-       instead, so model_agreement stays open in CI.
+     - model_agreement at every corner. CI's loop bench times the 32 LSB
+       step on transistors into two codes of the locked code and compares
+       it with the model's from the same start. The whole loop (make loop)
+       does the same to its settled end.
    * - Band tracking
      - The fourth search step leaves only about 3 LSB of headroom, about
        10 C of drift.
@@ -221,10 +222,11 @@ design now does and the run that covers each.
        and runs as make loop. It still needs over 30 CPU-minutes a corner
        with the machine loaded, so CI's loop bench runs the specification's
        two shorter runs: the model's settling run on the plant fitted to the
-       corner's set-up, and 24 reference cycles on transistors started
-       2 LSB from the locked code.
-     - cpu_s of the loop bench at every corner, and the project rows
-       loop_count and loop_correction.
+       corner's set-up, and the same 32 LSB step on transistors, which stops
+       once the code has stayed within two codes of the locked code for 12
+       reference cycles. The set-up's fine-line run goes beside its DCO runs.
+     - cpu_s of the loop bench at every corner, model_agreement, and the
+       project rows loop_count and loop_correction.
    * - L1 (fine line)
      - The fine_line bench took 16 to 22 CPU-minutes for each of its eleven
        runs (three corners and eight mismatch samples at ss), about 209 of

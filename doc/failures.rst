@@ -366,6 +366,18 @@ locked code moves between two values (design review L6) and two windows of
 because a looser one stopped on the slow tail, and the whole loop stays out
 of CI.
 
+7.6 Step comparison without the settled window
+----------------------------------------------
+
+The comparison of model and transistors needs only the settling into two
+codes, which the whole loop reached in 422 to 462 ns from enable, but it
+stood on the whole loop's 1.65 to 1.75 us. CI's transistor run now stops
+once the code has stayed within two codes of the tuning table's locked code
+for 12 reference cycles, and both settling times are taken into that band.
+At tt it stopped at 796 ns with 2.5% agreement in 1221 s of CPU (loop bench
+at tt, the machine otherwise idle). Its set-up first ran the fine-line run
+after the DCO runs, 143 s of wall time; the two now run side by side.
+
 8. Controller
 =============
 

@@ -159,6 +159,26 @@ def test_settle_time_refuses_unsettled_or_short():
         loop.settle_time(instants, codes[:50])
 
 
+def test_settle_time_around_a_given_final():
+    # Dither between 23 and 24 is inside +-2 of 22.7 and the last 25 is not
+    instants = np.arange(40) * 10e-9
+    codes = np.array([40] * 10 + [25] * 5 + [23, 24] * 10 + [24] * 5)
+    assert loop.settle_time(instants, codes, final=22.7) == pytest.approx(150e-9)
+    assert loop.settle_time(instants, codes, final=25.0) == pytest.approx(100e-9)
+    # A final far from the tail leaves the last code outside
+    with pytest.raises(WaveError):
+        loop.settle_time(instants, codes, final=19.0)
+    # A given final needs no tail of 32
+    assert loop.settle_time(instants[:3], [30, 23, 23], final=23.0) == pytest.approx(10e-9)
+
+
+def test_band_check_centres_its_band_on_the_locked_code():
+    lines = loop.band_check(1.2, 22.7)
+    assert "code_high lt 24.710" in lines and "code_low gt 20.690" in lines
+    assert f"now gt enabled + {(loop.HOLD_CYCLES + 1) * 10e-9:.4g}" in lines
+    assert "break" in lines
+
+
 # ----------------------------------------------------------------------------
 # Loop settings
 # ----------------------------------------------------------------------------
@@ -298,6 +318,13 @@ def test_figures_of_a_known_record():
     assert found["bands"] == [4]
 
 
+def test_figures_of_a_run_without_a_settled_window():
+    found = loop.figures(record(), 0.6, settled=False)
+    assert "settled_error_ppm" not in found and "window_hz" not in found
+    assert found["preset_end_s"] == pytest.approx(295.5e-9)
+    assert found["preset_hz"] == pytest.approx(0.99 * 5 * REF, rel=1e-4)
+
+
 def test_figures_refuse_an_enable_that_toggles():
     with pytest.raises(WaveError):
         loop.figures(record(enable=(100e-9, 150e-9, 200e-9)), 0.6)
@@ -361,6 +388,18 @@ def test_step_agreement_in_both_orders():
     assert loop.step_agreement_pct(slow, slow, 50)[0] == 0.0
 
 
+def test_step_agreement_around_the_locked_code_in_both_orders():
+    # Both settle to 18, and the band around 18.4 takes in 16 to 20 alike
+    slow, fast = decay(50, 18, 12.0), decay(50, 18, 8.0)
+    share, transistor, model = loop.step_agreement_pct(slow, fast, 50, 18.4)
+    assert (transistor, model) == (pytest.approx(300e-9), pytest.approx(200e-9))
+    assert share == pytest.approx(100 / 3)
+    share, transistor, model = loop.step_agreement_pct(fast, slow, 50, 18.4)
+    assert share == pytest.approx(50.0)
+    # A transistor record cut after a short hold in band gives the same time
+    assert loop.step_agreement_pct(slow[:50], fast, 50, 18.4)[0] == pytest.approx(100 / 3)
+
+
 def test_step_agreement_of_a_rising_step():
     up, upper = decay(12, 44, 8.0), decay(12, 44, 16.0)
     share, transistor, model = loop.step_agreement_pct(upper, up, 12)
@@ -400,10 +439,14 @@ def test_a_loop_gain_off_by_half_fails_the_agreement(tmp_path):
     assert loop.step_agreement_pct(runs[1.0], runs[1.0], 50)[0] == 0.0
     assert loop.step_agreement_pct(runs[1.0], runs[1.5], 50)[0] > 20
     assert loop.step_agreement_pct(runs[1.5], runs[1.0], 50)[0] > 20
+    # The same around the table's locked code, as the CI form times it
+    locked, _ = core_deck.locked_code(TT_TABLE, 5, 5 * REF)
+    assert loop.step_agreement_pct(runs[1.0], runs[1.5], 50, locked)[0] > 20
+    assert loop.step_agreement_pct(runs[1.5], runs[1.0], 50, locked)[0] > 20
 
 
 # ----------------------------------------------------------------------------
-# Ten cycles on transistors and the model's settling run
+# Count and correction on transistors, and the model's settling run
 # ----------------------------------------------------------------------------
 
 def counter_record(ring_hz=5 * REF, cycles=12, lag=0.8e-9, skip=None, step=10e-12):
