@@ -35,15 +35,17 @@ lock:
 	$(SIGNOFF) lock
 
 # The configurations run at the same time, because the main one's loop bench
-# sets CI's length and the others are short. The main one prints as it runs,
-# and the others print when it ends. Any configuration that fails fails.
+# sets CI's length and the others are short. The others run at a lower
+# priority, so that they take the cores the main one leaves idle. The main
+# one prints as it runs, and the others print when it ends. Any
+# configuration that fails fails.
 MAIN_CONFIG := signoff/rumflo.toml
 
 signoff:
 	@mkdir -p build; status=0; others=""; \
 	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
 	    log=build/$$(basename $$config .toml).signoff.log; \
-	    $(SIGNOFF) run $$config > $$log 2>&1 & others="$$others $$!:$$config"; \
+	    nice -n 10 $(SIGNOFF) run $$config > $$log 2>&1 & others="$$others $$!:$$config"; \
 	done; \
 	echo "== $(SIGNOFF) run $(MAIN_CONFIG)"; \
 	$(SIGNOFF) run $(MAIN_CONFIG) || status=1; \

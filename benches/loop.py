@@ -47,11 +47,14 @@ SETTLED_DRIFT  = 0.15
 # same 32 LSB step from the set-up's preset and stop once the code has stayed
 # within TOLERANCE codes of the table's locked code for HOLD_CYCLES reference
 # cycles. That run gives the count check, the sign of the correction and the
-# transistors' side of the comparison. The model's settling run starts from
-# the same preset and phase and gives the settled error, the lock flag and
-# the model's side.
-HOLD_CYCLES    = 12
+# transistors' side of the comparison. It steps at 1/50 of the locked
+# period, 43 to 46 steps of the ring's cycle at the preset, because it times
+# the code rather than the preset's frequency, and so fits CI's time. The model's
+# settling run starts from the same preset and phase and gives the settled
+# error, the lock flag and the model's side.
+HOLD_CYCLES    = 10
 STEP_MAX       = 1.5e-6
+STEP_CHECK     = 20e-9
 TOLERANCE      = 2         # band of the settling time, in fine codes
 MODEL_CYCLES   = 300
 
@@ -62,7 +65,8 @@ LUT_MAX        = 1023
 
 STATUS         = ("v(sel)", "v(ref_lost)", "v(frozen)", "v(dco_on)")
 START_SETTLE   = 20e-9     # ring start-up after enable, before its frequency is read
-CAPTURE_LEAD   = 0.4e-9    # count boundary before the outputs change
+READ_GUARD     = 0.5e-9    # count read before the next capture
+CAPTURE        = "v(xcore.xcounter.rsc)"
 
 
 # ----------------------------------------------------------------------------
@@ -216,15 +220,15 @@ def figures(waves, level, settled=True):
     return found
 
 
-def count_errors(time, n0, q_bits, level, start, stop, lead=CAPTURE_LEAD):
+def count_errors(time, n0, q_bits, capture, level, start, stop, guard=READ_GUARD):
     """Captured counts between START and STOP that differ from the ring's edges.
 
-    A capture is the first change of the count outputs Q_BITS (least
-    significant first) after a quiet nanosecond, and its value is read one
-    nanosecond later. The step of the count between two captures, modulo 16,
-    must equal the n0 rises between the two captures, each taken LEAD before
-    the outputs change. Returns the number of steps that differ and the
-    number compared.
+    A capture is a rise of the counter's own capture clock CAPTURE, and its
+    value is read from the count outputs Q_BITS (least significant first)
+    GUARD before the next capture, or at the end of the record. The step of
+    the count between two captures, modulo 16, must equal the n0 rises
+    between them. Returns the number of steps that differ and the number
+    compared.
     """
     time = np.asarray(time, dtype=float)
     code = np.zeros(len(time), dtype=int)
@@ -233,19 +237,17 @@ def count_errors(time, n0, q_bits, level, start, stop, lead=CAPTURE_LEAD):
         if bit.shape != time.shape or not np.all(np.isfinite(bit)):
             raise WaveError("a count bit is garbled or differs in length from time")
         code += (bit > level).astype(int) << weight
-    changes = time[1:][np.diff(code) != 0]
-    changes = changes[(changes >= start) & (changes <= stop)]
-    captures = [instant for index, instant in enumerate(changes)
-                if index == 0 or instant - changes[index - 1] > 1e-9]
+    captures = crossings(time, capture, level, "rise")
+    captures = captures[(captures >= start) & (captures <= min(stop, time[-1] - guard))]
     if len(captures) < 3:
         raise WaveError("fewer than three captures of the count")
-    values = [int(code[min(np.searchsorted(time, instant + 1e-9), len(code) - 1)])
-              for instant in captures]
+    reads = list(captures[1:] - guard) + [time[-1]]
+    values = [int(code[min(np.searchsorted(time, read), len(code) - 1)]) for read in reads]
     rises = crossings(time, n0, level, "rise")
     errors = 0
     for first, second, before, after in zip(captures[:-1], captures[1:],
                                             values[:-1], values[1:]):
-        edges = np.count_nonzero((rises > first - lead) & (rises <= second - lead))
+        edges = np.count_nonzero((rises > first) & (rises <= second))
         errors += int((after - before) % 16 != edges % 16)
     return errors, len(captures) - 1
 
@@ -383,17 +385,18 @@ def fitted_plant(corner, table, band, levels):
 # Closed-loop deck
 # ----------------------------------------------------------------------------
 
-def stepped_run(limit, check, before=""):
-    """Control lines that run in CHECK_EVERY steps up to LIMIT.
+def stepped_run(limit, check, before="", every=CHECK_EVERY):
+    """Control lines that run in steps of EVERY up to LIMIT.
 
     CHECK, control lines indented by two, runs after each step with last and
     now set, and may break out of the loop. BEFORE runs once ahead of it.
+    The deck's first stop must be at EVERY.
     """
-    return (f"let next = {CHECK_EVERY}\n{before}while next lt {limit}\n"
+    return (f"let next = {every}\n{before}while next lt {limit}\n"
             "  let last = length(time) - 1\n"
             "  let now = time[last]\n"
             f"{check}"
-            f"  let next = next + {CHECK_EVERY}\n"
+            f"  let next = next + {every}\n"
             "  delete all\n"
             f"  if next lt {limit}\n"
             "    stop when time gt $&next\n"
@@ -452,16 +455,16 @@ def band_check(high, locked):
       break
     end
   end
-""", before="let enabled = 0\n")
+""", before="let enabled = 0\n", every=STEP_CHECK)
 
 
-def loop_deck(corner, controller, step, check, stop):
+def loop_deck(corner, controller, step, check, stop, every=CHECK_EVERY):
     high = corner.vdd
     fine = " ".join(f"v(fine_in{bit})" for bit in range(6))
     band = " ".join(f"v(band_in{bit})" for bit in range(3))
     count = " ".join(f"v(q{bit})" for bit in range(4))
     vectors = (f"v(ref_ck) v(xcore.n0) v(lock) v(frozen) v(en_in) v(sel) v(ref_lost) "
-               f"v(dco_on) v(div16) {band} {fine} {count}")
+               f"v(dco_on) v(div16) {band} {fine} {count} {CAPTURE}")
     return f"""* Rumflo closed loop, analog top on transistors, controller in d_cosim
 {includes(corner)}{controller}
 * KLU runs this deck in 11% less CPU than the default solver, with ring
@@ -494,7 +497,7 @@ set xtrtol=7
 save {vectors}
 * The run starts from a supply ramp, not an operating point, because the
 * operating point of the whole top does not converge at the fast corner.
-stop when time gt {CHECK_EVERY}
+stop when time gt {every}
 tran {step:.4g} {stop:.4g} 0 {step:.4g} uic
 {check}
 wrdata loop.txt {vectors}
@@ -614,18 +617,24 @@ def set_up(corner, progress, notes):
                 lut=lut, ki=ki, kp=kp)
 
 
-def transistor_run(corner, setup, progress, name, check, limit):
-    """The analog top on transistors with the controller, from the set-up's preset."""
+def transistor_run(corner, setup, progress, name, check, limit, every=CHECK_EVERY,
+                   step_hz=None):
+    """The analog top on transistors with the controller, from the set-up's preset.
+
+    The time step is 1/STEPS of a cycle at STEP_HZ, by default at the faster
+    of the preset and the locked frequency.
+    """
     table, band, preset = setup["table"], setup["band"], setup["preset"]
     try:
         controller = build(corner.folder, preset_band=band, preset_fine=preset, n_div=N_DIV,
                            ki=setup["ki"], kp=setup["kp"], lut=setup["lut"])
-        fastest = max(N_DIV / REF_PERIOD, table_hz(table, band, preset))
+        fastest = step_hz or max(N_DIV / REF_PERIOD, table_hz(table, band, preset))
     except (BuildError, WaveError, tuning.TuningError) as error:
         sys.exit(f"loop: {error}")
     step = 1 / fastest / STEPS
     progress.say(f"transistors: up to {limit * 1e9:.0f} ns at {step * 1e12:.1f} ps a step")
-    deck = loop_deck(corner, controller, step, check, limit).replace("loop.txt", f"{name}.txt")
+    deck = loop_deck(corner, controller, step, check, limit, every)
+    deck = deck.replace("loop.txt", f"{name}.txt")
     run_followed(deck, name, corner.folder, progress, limit)
     return load(corner.folder / f"{name}.txt")
 
@@ -684,7 +693,7 @@ def count_and_correction(waves, found, setup, level):
     start = found["enable_ns"] * 1e-9 + START_SETTLE
     errors, compared = count_errors(time, waves["v(xcore.n0)"],
                                     [waves[f"v(q{bit})"] for bit in range(4)],
-                                    level, start, time[-1])
+                                    waves[CAPTURE], level, start, time[-1])
     right = correction_right(ring, N_DIV, start, found["preset_end_s"], setup["preset"],
                              found["final_fine"])
     return errors, compared, right
@@ -745,7 +754,8 @@ def two_runs(corner, setup, progress, notes):
 
     # step on transistors
     waves = transistor_run(corner, setup, progress, "loop_step",
-                           band_check(corner.vdd, setup["locked"]), STEP_MAX)
+                           band_check(corner.vdd, setup["locked"]), STEP_MAX,
+                           every=STEP_CHECK, step_hz=N_DIV / REF_PERIOD)
     try:
         found = figures(waves, level, settled=False)
         errors, compared, right = count_and_correction(waves, found, setup, level)

@@ -449,53 +449,69 @@ def test_a_loop_gain_off_by_half_fails_the_agreement(tmp_path):
 # Count and correction on transistors, and the model's settling run
 # ----------------------------------------------------------------------------
 
-def counter_record(ring_hz=5 * REF, cycles=12, lag=0.8e-9, skip=None, step=10e-12):
-    """A ring on n0 and its count captured LAG after each reference edge.
+def counter_record(ring_hz=5 * REF, cycles=12, delay=0.3e-9, skip=None, step=10e-12):
+    """A ring on n0, the counter's capture clock, and its count outputs.
 
-    The count holds the n0 rises before the capture, modulo 16. With SKIP the
-    capture of that cycle reads one count high.
+    The capture clock rises 0.8 ns after each reference edge, and the count
+    outputs change DELAY after it. The count holds the n0 rises before the
+    capture, modulo 16. With SKIP the capture of that cycle reads one high.
     """
     time = np.arange(0.0, cycles * 10e-9 + 5e-9, step)
     phase = time * ring_hz + 0.37
     n0 = 0.6 * (1 + np.sin(2 * np.pi * phase))
-    rises = np.floor(phase - 0.25 + 1e-12)
-    captures = np.arange(1, cycles + 1) * 10e-9 + lag
+    captures = np.arange(1, cycles + 1) * 10e-9 + 0.8e-9
+    clock = np.zeros(len(time))
+    for instant in captures:
+        clock[(time >= instant) & (time < instant + 2e-9)] = 1.2
     q = np.zeros(len(time), dtype=int)
     for index, instant in enumerate(captures):
         count = int(np.floor(instant * ring_hz + 0.37 - 0.25)) + int(index == skip)
-        q[time >= instant] = count % 16
+        q[time >= instant + delay] = count % 16
     bits = [np.where(q >> bit & 1, 1.2, 0.0) for bit in range(4)]
-    return time, n0, bits
+    return time, n0, bits, clock
 
 
 def test_count_errors_of_a_true_count():
-    time, n0, bits = counter_record()
-    assert loop.count_errors(time, n0, bits, 0.6, 5e-9, time[-1]) == (0, 11)
+    time, n0, bits, clock = counter_record()
+    assert loop.count_errors(time, n0, bits, clock, 0.6, 5e-9, time[-1]) == (0, 11)
+
+
+def test_count_errors_take_the_capture_clock_not_the_output_change():
+    # The ring at 0.5 GHz rises 0.46 ns after each capture, before outputs
+    # that change 0.6 ns after it, and that rise belongs to the next count
+    time, n0, bits, clock = counter_record(delay=0.6e-9)
+    rises = loop.crossings(time, n0, 0.6, "rise")
+    captures = loop.crossings(time, clock, 0.6, "rise")
+    after = [rises[rises > capture][0] - capture for capture in captures]
+    assert min(after) > 0.4e-9 and max(after) < 0.6e-9
+    assert loop.count_errors(time, n0, bits, clock, 0.6, 5e-9, time[-1]) == (0, 11)
 
 
 @pytest.mark.parametrize("skip", [3, 8])
 def test_count_errors_sees_a_wrong_capture(skip):
     # One capture one high makes two steps wrong, the one into it and out of it
-    time, n0, bits = counter_record(skip=skip)
-    assert loop.count_errors(time, n0, bits, 0.6, 5e-9, time[-1]) == (2, 11)
+    time, n0, bits, clock = counter_record(skip=skip)
+    assert loop.count_errors(time, n0, bits, clock, 0.6, 5e-9, time[-1]) == (2, 11)
 
 
 def test_count_errors_sees_swapped_bits():
-    time, n0, bits = counter_record()
+    time, n0, bits, clock = counter_record()
     bits[0], bits[1] = bits[1], bits[0]
-    assert loop.count_errors(time, n0, bits, 0.6, 5e-9, time[-1])[0] > 0
+    assert loop.count_errors(time, n0, bits, clock, 0.6, 5e-9, time[-1])[0] > 0
 
 
 def test_count_errors_refuses_garbled_input():
-    time, n0, bits = counter_record()
+    time, n0, bits, clock = counter_record()
     with pytest.raises(WaveError):
-        loop.count_errors(time, n0, [bit[:-1] for bit in bits], 0.6, 5e-9, time[-1])
+        loop.count_errors(time, n0, [bit[:-1] for bit in bits], clock, 0.6, 5e-9, time[-1])
     bits[2][100] = np.nan
     with pytest.raises(WaveError):
-        loop.count_errors(time, n0, bits, 0.6, 5e-9, time[-1])
-    time, n0, bits = counter_record()
+        loop.count_errors(time, n0, bits, clock, 0.6, 5e-9, time[-1])
+    time, n0, bits, clock = counter_record()
     with pytest.raises(WaveError):
-        loop.count_errors(time, n0, bits, 0.6, 5e-9, 25e-9)
+        loop.count_errors(time, n0, bits, clock, 0.6, 5e-9, 25e-9)
+    with pytest.raises(WaveError):
+        loop.count_errors(time, n0, bits, clock[:-1], 0.6, 5e-9, time[-1])
 
 
 @pytest.mark.parametrize("ppm, preset, last, right", [
