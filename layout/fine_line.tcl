@@ -23,11 +23,11 @@ set tap_port_layer   metal2
 
 #   port       x        edge
 set tap_ports {
-    tap        0.8      top
+    tap        0.8      bottom
     stop       10.4     top
     strobe_n   13.6     top
     strobe     15.2     top
-    t          17.345   bottom
+    t          17.345   top
 }
 
 # column grid
@@ -221,7 +221,7 @@ proc tap_port {name index x y} {
 }
 
 proc tap_cell {} {
-    global tap_row tap_n_top tap_width tap_height tap_rail
+    global tap_row tap_p_bottom tap_width tap_height tap_rail
     set saved_units [units]
     units microns
     load fine_line_tap
@@ -230,7 +230,7 @@ proc tap_cell {} {
     # tap buffer
     tap_column 1 xpb1 2.0 xnb1 1.0
     tap_column 2 xpb2 1.0 xnb2 0.5
-    set tap_gate_x [tap_gate 1 -1 0 1]
+    set tap_gate_x [tap_gate 1 -1 3 1]
     tap_p_to_vdd 1 -1
     tap_n_to_vss 1 -1
     set tap_n [tap_drains 1 1]
@@ -302,12 +302,12 @@ proc tap_cell {} {
     tap_track 1 $hold_a $hold_gate
     tap_track 3 $keep_n_k2 $keep_n_k1
 
-    # output through a via on the latch's nmos drain
-    set t_y [expr {$tap_n_top - 0.25}]
+    # output through a via on the latch's pmos drain, above the channel
+    set t_y [expr {$tap_p_bottom + 0.5}]
     tap_via $t $t_y
 
     # ports
-    tap_port tap      1 $tap_gate_x $tap_row(0)
+    tap_port tap      1 $tap_gate_x $tap_row(3)
     tap_port stop     2 $stop       $tap_row(0)
     tap_port strobe   3 $strobe     $tap_row(0)
     tap_port strobe_n 4 $strobe_n   $tap_row(0)
