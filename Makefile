@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all test check pytest rtl signoff loop model plants bench lock clean
+.PHONY: all test check pytest rtl layout signoff loop model plants bench lock clean
 
 all: check
 
@@ -17,7 +17,7 @@ all: check
 # Tests
 # ----------------------------------------------------------------------------
 
-test: check signoff
+test: layout check signoff
 
 check: pytest rtl
 
@@ -26,6 +26,24 @@ pytest:
 
 rtl:
 	$(MAKE) -C tests/rtl
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+# Magic draws the fine line in batch from the kit's generators into
+# build/layout. The old GDS is removed first, so that a script that stops
+# early leaves nothing for sign-off to judge.
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT   := build/layout/fine_line.gds
+
+layout:
+	@mkdir -p build/layout
+	@rm -f $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fine_line.tcl \
+	    < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@test -s $(LAYOUT) || { cat build/layout/magic.log; echo "layout: no $(LAYOUT)"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Sign-off
@@ -39,7 +57,7 @@ lock:
 # and the others print when it ends. Any configuration that fails fails.
 MAIN_CONFIG := signoff/rumflo.toml
 
-signoff:
+signoff: layout
 	@mkdir -p build; status=0; others=""; \
 	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
 	    log=build/$$(basename $$config .toml).signoff.log; \

@@ -61,10 +61,6 @@ XNs3a stop_a     stop_mid_a vss        vss        sg13_lv_nmos w=1.0u  l=0.13u $
 XPs3b stop_b     stop_mid_b vdd        vdd        sg13_lv_pmos w=2.0u  l=0.13u $ four arbiter inputs and wire
 XNs3b stop_b     stop_mid_b vss        vss        sg13_lv_nmos w=1.0u  l=0.13u $ four arbiter inputs and wire
 
-* wire estimates, each branch runs along half the line
-Cwire1 stop_a    vss                   8f
-Cwire2 stop_b    vss                   8f
-
 * ----------------------------------------------------------------------------
 * Latch strobe
 * ----------------------------------------------------------------------------
@@ -96,10 +92,6 @@ XPe1  strobe_n   pulse      vdd        vdd        sg13_lv_pmos w=1.0u  l=0.13u $
 XNe1  strobe_n   pulse      vss        vss        sg13_lv_nmos w=0.5u  l=0.13u $ eight latch clocks and wire
 XPe2  strobe     strobe_n   vdd        vdd        sg13_lv_pmos w=1.0u  l=0.13u $ eight latch clocks and wire
 XNe2  strobe     strobe_n   vss        vss        sg13_lv_nmos w=0.5u  l=0.13u $ eight latch clocks and wire
-
-* wire estimates, latch clocks run along the line
-Cwire3 strobe    vss                   10f
-Cwire4 strobe_n  vss                   10f
 
 * ----------------------------------------------------------------------------
 * Taps

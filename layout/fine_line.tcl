@@ -6,6 +6,150 @@
 # Set-up
 # ----------------------------------------------------------------------------
 
+# Magic runs in batch from the project root with the kit's rcfile, which
+# loads the kit's device generators. Sizes are in um.
+
+drc off
+units microns
+snap internal
+
+# rails, wires and vias
+set rail_width       1.0
+set wire_width       0.2
+set via_pad          0.4
+set top_pad          1.64
+set top_via          0.62
+
+# floorplan
+set tap_pitch_x      28.0
+set tap_count        8
+set line_rows        5
+set line_row_pitch   2.6
+set line_row_bottom  2.9
+set tap_row_y        15.0
+set block_height     29.2
+
+# channel tracks on Metal4 above the tap row
+set track(strobe_n)  23.3
+set track(strobe)    24.0
+set track(leaf)      24.7
+set track(branch)    25.4
+set track(split)     26.1
+set track(stop1)     26.8
+set track(start_n)   27.5
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Manhattan path through x y pairs
+proc path {layer width args} {
+    set half [expr {$width / 2.0}]
+    for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
+        lassign [lrange $args $i [expr {$i + 3}]] x1 y1 x2 y2
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Every via gets a 0.4 um pad on both metals, because the kit's deck asks
+# for a 0.05 um end cap around each cut (M2.c1, V2.c1) and a pad alone in a
+# stack must still meet the minimum metal area (M2.d).
+proc via_stack {x y from to} {
+    global via_pad top_pad top_via
+    set metals {metal1 metal2 metal3 metal4 metal5 metal6}
+    set cuts   {via1 via2 via3 via4 via5}
+    for {set level $from} {$level < $to} {incr level} {
+        set cut [lindex $cuts [expr {$level - 1}]]
+        if {$cut eq "via5"} {
+            square metal5 $x $y 0.82
+            square metal6 $x $y $top_pad
+            square via5 $x $y $top_via
+        } else {
+            square [lindex $metals [expr {$level - 1}]] $x $y $via_pad
+            square [lindex $metals $level] $x $y $via_pad
+            square $cut $x $y 0.2
+        }
+    }
+}
+
+proc port_label {name layer x y index} {
+    box values [snap [expr {$x - 0.1}]] [snap [expr {$y - 0.1}]] \
+        [snap [expr {$x + 0.1}]] [snap [expr {$y + 0.1}]]
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# ----------------------------------------------------------------------------
+# Kit devices
+# ----------------------------------------------------------------------------
+# Each device is one cell of the kit's generator, placed with its origin on
+# x y. Its pins are read from the generator's own labels.
+
+proc device {name type x y orient args} {
+    global placed
+    set cell [magic::gencell_makecell sg13g2::$type {*}$args]
+    load fine_line
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [snap $x] [snap $y]
+    identify $name
+    select clear
+    set placed($name) [list $cell [snap $x] [snap $y] $orient]
+    return $name
+}
+
+proc label_offset {cell label} {
+    global label_cache
+    if {![info exists label_cache($cell,$label)]} {
+        # The box must be reset in the child, or findlabel leaves it where
+        # it was in the top cell.
+        load $cell
+        box values -1000 -1000 -1000 -1000
+        findlabel $label
+        set b [box values]
+        if {[lindex $b 0] == -1000} {error "no label $label in $cell"}
+        set label_cache($cell,$label) [list [lindex $b 0] [lindex $b 1]]
+        load fine_line
+    }
+    return $label_cache($cell,$label)
+}
+
+# a pin of a placed device in the top cell's coordinates
+proc pin {name label} {
+    global placed
+    lassign $placed($name) cell x y orient
+    lassign [label_offset $cell $label] u v
+    switch $orient {
+        0   {set p [list $u $v]}
+        90  {set p [list $v [expr {-$u}]]}
+        180 {set p [list [expr {-$u}] [expr {-$v}]]}
+        270 {set p [list [expr {-$v}] $u]}
+        h   {set p [list [expr {-$u}] $v]}
+        v   {set p [list $u [expr {-$v}]]}
+    }
+    return [list [snap [expr {$x + [lindex $p 0]}]] [snap [expr {$y + [lindex $p 1]}]]]
+}
+
+proc px {name label} {return [lindex [pin $name $label] 0]}
+proc py {name label} {return [lindex [pin $name $label] 1]}
+
 # ----------------------------------------------------------------------------
 # Tap cell
 # ----------------------------------------------------------------------------
@@ -323,10 +467,540 @@ tap_cell
 # Line, stop tree and strobe
 # ----------------------------------------------------------------------------
 
+# The line runs left to right under the tap row, with tap k's node at
+# node_x k. Segments R1 to R5 are one rsil each. R6 and R7 are longer than
+# the tap pitch, so each is split into equal rsil pieces in series, folded
+# down the line's rows. The pieces have no guard ring of their own, because
+# the generator's ring sits too close to the resistor's EXTBlock (EXTB.c).
+# The substrate is tied along both vss rails instead, and bar contacts are
+# off (CntB.h1).
+
+#   segment  piece lengths
+set segments {
+    R1       {21.1}
+    R2       {14.6}
+    R3       {15.2}
+    R4       {18.1}
+    R5       {24.4}
+    R6       {12.83 12.83 12.84}
+    R7       {16.6 16.6 16.6 16.6 16.6}
+}
+
+set line_width       0.5
+set ring_reach       1.06
+set ring_gap         0.74
+set cap_side         7.3
+set cap_offset       7.0
+set cap_y            8.1
+
+proc tap_x {k} {
+    global tap_pitch_x
+    return [expr {$k * $tap_pitch_x}]
+}
+
+proc node_x {k} {
+    return [expr {[tap_x $k] + [tap_ports_x tap]}]
+}
+
+proc row_y {row} {
+    global line_rows line_row_pitch line_row_bottom
+    return [expr {$line_row_bottom + ($line_rows - $row) * $line_row_pitch}]
+}
+
+# a port's x in the tap cell, from the cell's published interface
+proc tap_ports_x {port} {
+    global tap_ports
+    foreach {name x edge} $tap_ports {
+        if {$name eq $port} {return $x}
+    }
+    error "tap cell has no port $port"
+}
+
+# ----------------------------------------------------------------------------
+# RC line
+# ----------------------------------------------------------------------------
+
+# one segment, its pieces folded down the rows from the left node
+proc line_segment {k name pieces} {
+    global line_width ring_reach ring_gap wire_width rail_width tap_row_y
+    set left [node_x [expr {$k - 1}]]
+    set right [node_x $k]
+    set longest [tcl::mathfunc::max {*}$pieces]
+    if {[llength $pieces] == 1} {
+        set center [expr {($left + $right) / 2.0}]
+    } else {
+        set center [expr {$left + $ring_gap + $longest / 2.0 + $ring_reach}]
+    }
+
+    set row 1
+    set enter_x $left
+    foreach l $pieces {
+        set piece ${name}_$row
+        device $piece rsil $center [row_y $row] 90 w $line_width l $l guard 0 bar 0
+        if {$row % 2} {
+            set entry [pin $piece R2]
+            set exit [pin $piece R1]
+        } else {
+            set entry [pin $piece R1]
+            set exit [pin $piece R2]
+        }
+        if {$row == 1} {
+            path metal2 $wire_width $left [row_y 1] {*}$entry
+        } else {
+            set mid [expr {([row_y $row] + [row_y [expr {$row - 1}]]) / 2.0}]
+            path metal2 $wire_width {*}$last_exit [lindex $last_exit 0] $mid \
+                [lindex $entry 0] $mid {*}$entry
+        }
+        set last_exit $exit
+        incr row
+    }
+    path metal2 $wire_width {*}$last_exit $right [lindex $last_exit 1]
+
+    # vss rails joined across the line
+    path metal1 0.3 $center [expr {$rail_width / 2.0}] $center [expr {$tap_row_y + 0.3}]
+    return [lindex $last_exit 1]
+}
+
+# a MIM unit at its node, top plate through a via stack to the node
+proc line_cap {k} {
+    global cap_side cap_offset cap_y top_pad rail_width
+    set node [node_x $k]
+    set x [expr {$node - $cap_offset}]
+    device C$k cap_cmim $x $cap_y 0 w $cap_side l $cap_side
+    path metal6 $top_pad $x $cap_y $node $cap_y
+    via_stack $node $cap_y 2 6
+
+    # bottom plate down to the vss rail, kept 0.81 um from the MIM (MIM.i)
+    rect metal5 [expr {$x - 0.5}] [expr {$rail_width / 2.0 - 0.41}] \
+        [expr {$x + 0.5}] [expr {$cap_y - $cap_side / 2.0}]
+    via_stack $x [expr {$rail_width / 2.0}] 1 5
+}
+
+proc line {} {
+    global segments tap_row_y cap_y wire_width
+    set k 1
+    foreach {name pieces} $segments {
+        set low [line_segment $k $name $pieces]
+        set bottom [expr {min($low, $cap_y)}]
+        path metal2 $wire_width [node_x $k] $bottom [node_x $k] $tap_row_y
+        line_cap $k
+        incr k
+    }
+    path metal2 $wire_width [node_x 0] [row_y 1] [node_x 0] $tap_row_y
+}
+
+# ----------------------------------------------------------------------------
+# Inverter stages
+# ----------------------------------------------------------------------------
+# Every stage outside the tap cells is drawn in the tap cell's style: an
+# nmos near the vss rail and a pmos near the vdd rail on one poly gate, the
+# substrate and well tied under the rails. The gate is contacted beside the
+# column on the side away from the output, and the drains are joined by a
+# Metal1 wire on the output side. The generator's own gate and drain vias
+# are left out, because on a 0.5 um device they fall within Metal2 spacing
+# of each other (M2.b).
+
+set stage_pitch      3.0
+set gate_offset      0.9
+set stub_width       0.26
+
+# a bare device of the kit's generator, its channel centred on x y
+proc bare {name type w l x y} {
+    device $name $type $x $y 0 w $w l $l topc 0 botc 0 \
+        viasrc 0 viadrn 0 viagate 0
+}
+
+proc contact_x {x l side} {
+    return [expr {$x + $side * ($l / 2.0 + 0.19)}]
+}
+
+# poly contact with a via up to Metal2, for a gate wire ending at x y
+proc gate_contact {x y} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    square via1 $x $y 0.2
+    square metal2 $x $y $::via_pad
+}
+
+# One inverter column at x: nmos of width wn centred on yn, pmos of width
+# wp on yp. The output is on side (+1 right, -1 left). Sources run to the
+# rails at vss_y and vdd_y. Returns the output's x and the gate contact's x.
+proc column {name x side wn wp l yn yp vss_y vdd_y gate_y} {
+    global gate_offset stub_width
+    bare x${name}n sg13_lv_nmos $wn $l $x $yn
+    bare x${name}p sg13_lv_pmos $wp $l $x $yp
+
+    # gate
+    set gate_x [expr {$x - $side * $gate_offset}]
+    rect poly [expr {$x - $l / 2.0}] [expr {$yn + $wn / 2.0}] [expr {$x + $l / 2.0}] [expr {$yp - $wp / 2.0}]
+    path poly 0.2 $x $gate_y $gate_x $gate_y
+    gate_contact $gate_x $gate_y
+
+    # sources to the rails, drains joined
+    set source [contact_x $x $l [expr {-$side}]]
+    set drain [contact_x $x $l $side]
+    path metal1 $stub_width $source $yn $source $vss_y
+    path metal1 $stub_width $source $yp $source $vdd_y
+    path metal1 $stub_width $drain $yn $drain $yp
+    return [list $drain $gate_x]
+}
+
+# the stages left of the line, between the block's own rails
+set stage_n_bottom   1.4
+set stage_p_top      27.6
+set stage_input_y    8.0
+
+proc stage {name x side wn wp l} {
+    global stage_n_bottom stage_p_top stage_input_y rail_width block_height
+    column $name $x $side $wn $wp $l \
+        [expr {$stage_n_bottom + $wn / 2.0}] [expr {$stage_p_top - $wp / 2.0}] \
+        [expr {$rail_width / 2.0}] [expr {$block_height - $rail_width / 2.0}] $stage_input_y
+}
+
+# an output into the gate contact of the stage next to it
+proc next_stage {drain gate_x} {
+    global stage_input_y wire_width
+    via_stack $drain $stage_input_y 1 2
+    path metal2 $wire_width $drain $stage_input_y $gate_x $stage_input_y
+}
+
+# an output to a gate contact further along, over a Metal4 track at y
+proc far_stage {drain gate_x y} {
+    global stage_input_y wire_width
+    via_stack $drain $y 1 4
+    path metal4 $wire_width $drain $y $gate_x $y
+    via_stack $gate_x $y 3 4
+    path metal3 $wire_width $gate_x $y $gate_x $stage_input_y
+    via_stack $gate_x $stage_input_y 2 3
+}
+
+# ----------------------------------------------------------------------------
+# Input stages and strobe
+# ----------------------------------------------------------------------------
+# start and stop enter through equal inverters, and the stop path (stop
+# inverter, stop1) is drawn as a copy of the start path (start inverter,
+# line driver), so both see the same wiring. The strobe runs leftwards from
+# stop1, and its outputs rise to the channel.
+
+#   stage  x       side  wn    wp    l
+set stages {
+    d      -3.0    1     4.0   16.0  0.13
+    i1     -6.0    1     1.5   3.0   0.13
+    s1     -9.0    1     1.0   2.0   0.13
+    i2     -12.0   1     1.5   3.0   0.13
+    d1     -16.0   -1    0.3   0.5   0.35
+    d2     -19.0   -1    0.3   0.5   0.35
+    d3     -22.0   -1    0.3   0.5   0.13
+    w1     -25.0   -1    0.3   0.5   0.5
+    w2     -28.0   -1    0.3   0.5   0.5
+    w3     -31.0   -1    0.3   0.5   0.5
+    e1     -40.0   -1    0.5   1.0   0.13
+    e2     -43.0   -1    0.5   1.0   0.13
+}
+
+set nor_a            -34.0
+set nor_b            -37.0
+set left_edge        -46.0
+set local(start)     10.2
+set local(stop)      10.9
+set local(stop1)     11.6
+set local(early)     12.3
+set local(late)      13.0
+set rise_y           9.0
+
+# Pulse while early is low and late is not yet high: the pmos of the two
+# columns in series through pull_up, the nmos in parallel onto pulse.
+proc nor_gate {} {
+    global nor_a nor_b stage_n_bottom stage_p_top stage_input_y rail_width
+    global block_height stub_width wire_width gate_offset
+    set yn [expr {$stage_n_bottom + 0.15}]
+    set yp [expr {$stage_p_top - 0.5}]
+    set vss_y [expr {$rail_width / 2.0}]
+    set vdd_y [expr {$block_height - $rail_width / 2.0}]
+    foreach {col x} [list 1 $nor_a 2 $nor_b] {
+        bare xn${col}n sg13_lv_nmos 0.3 0.13 $x $yn
+        bare xn${col}p sg13_lv_pmos 1.0 0.13 $x $yp
+        rect poly [expr {$x - 0.065}] [expr {$yn + 0.15}] [expr {$x + 0.065}] [expr {$yp - 0.5}]
+        set gate($col) [expr {$x + $gate_offset}]
+        path poly 0.2 $x $stage_input_y $gate($col) $stage_input_y
+        gate_contact $gate($col) $stage_input_y
+        set left($col) [contact_x $x 0.13 -1]
+        set right($col) [contact_x $x 0.13 1]
+        path metal1 $stub_width $right($col) $yn $right($col) $vss_y
+    }
+    path metal1 $stub_width $right(1) $yp $right(1) $vdd_y
+
+    # pull_up, then pulse joined over Metal2
+    path metal1 $stub_width $left(1) $yp $right(2) $yp
+    path metal1 $stub_width $left(2) $yn $left(2) $yp
+    set jog [expr {$yn + 1.0}]
+    path metal1 $stub_width $left(1) $yn $left(1) $jog
+    via_stack $left(1) $jog 1 2
+    via_stack $left(2) $jog 1 2
+    path metal2 $wire_width $left(1) $jog $left(2) $jog
+    return [list $gate(1) $gate(2) $left(2)]
+}
+
+proc input_stages {} {
+    global stages nor_a nor_b local left_edge wire_width track stage_input_y rise_y
+    foreach {name x side wn wp l} $stages {
+        lassign [stage $name $x $side $wn $wp $l] drain($name) gate($name)
+    }
+    lassign [nor_gate] gate(n1) gate(n2) drain(n2)
+
+    # start path and stop path
+    next_stage $drain(i1) $gate(d)
+    next_stage $drain(i2) $gate(s1)
+    far_stage $drain(s1) $gate(d1) $local(stop1)
+
+    # strobe chain
+    next_stage $drain(d1) $gate(d2)
+    next_stage $drain(d2) $gate(d3)
+    next_stage $drain(d3) $gate(w1)
+    next_stage $drain(w1) $gate(w2)
+    next_stage $drain(w2) $gate(w3)
+    far_stage $drain(d3) $gate(n1) $local(early)
+    far_stage $drain(w3) $gate(n2) $local(late)
+    next_stage $drain(n2) $gate(e1)
+    next_stage $drain(e1) $gate(e2)
+
+    # line driver into the line's first node
+    via_stack $drain(d) [row_y 1] 1 2
+    path metal2 $wire_width $drain(d) [row_y 1] [node_x 0] [row_y 1]
+
+    # inputs from the block's left edge
+    foreach {port stage} {start i1 stop i2} {
+        set y $local($port)
+        set x $gate($stage)
+        path metal4 $wire_width $left_edge $y $x $y
+        via_stack $x $y 3 4
+        path metal3 $wire_width $x $y $x $stage_input_y
+        via_stack $x $stage_input_y 2 3
+    }
+
+    # outputs up to the channel
+    foreach {stage net} {e1 strobe_n e2 strobe s1 stop1 i1 start_n} {
+        set x $drain($stage)
+        via_stack $x $rise_y 1 3
+        path metal3 $wire_width $x $rise_y $x $track($net)
+        via_stack $x $track($net) 3 4
+    }
+    return [list s1 $drain(s1) e1 $drain(e1) e2 $drain(e2) i1 $drain(i1)]
+}
+
+# ----------------------------------------------------------------------------
+# Stop tree
+# ----------------------------------------------------------------------------
+# stop1 splits at the middle of the row into two equal Metal4 runs, one to
+# each branch's inverters in the gap between taps 1 and 2 or taps 5 and 6.
+# Each branch then fans out as an H-tree over its four taps, so every stop
+# port sees the same length of wire from its branch driver.
+
+set gap_s2           21.0
+set gap_root         24.4
+set gap_mid          3.2
+
+# an inverter in a gap of the tap row, its output to the right
+proc row_inverter {name x wn wp} {
+    global tap_row_y gap_mid
+    column $name $x 1 $wn $wp 0.13 \
+        [expr {$tap_row_y + 1.9 - $wn / 2.0}] [expr {$tap_row_y + 4.55 + $wp / 2.0}] \
+        [expr {$tap_row_y + 0.3}] [expr {$tap_row_y + 7.2}] [expr {$tap_row_y + $gap_mid}]
+}
+
+proc branch {name gap} {
+    global gap_s2 gap_root gap_mid tap_row_y wire_width track
+    set x0 [tap_x $gap]
+    set mid [expr {$tap_row_y + $gap_mid}]
+    set root [expr {$x0 + $gap_root}]
+    lassign [row_inverter s2$name [expr {$x0 + $gap_s2}] 0.5 1.0] mid_x in_x
+    lassign [row_inverter s3$name [expr {$root - [contact_x 0 0.13 1]}] 1.0 2.0] root mid_in
+
+    # split run into the first inverter, stop_mid into the second
+    via_stack $in_x $track(split) 3 4
+    path metal3 $wire_width $in_x $track(split) $in_x $mid
+    via_stack $in_x $mid 2 3
+    via_stack $mid_x $mid 1 2
+    path metal2 $wire_width $mid_x $mid $mid_in $mid
+
+    # H-tree from the root over taps gap-1 to gap+2
+    via_stack $root $mid 1 3
+    path metal3 $wire_width $root $mid $root $track(branch)
+    via_stack $root $track(branch) 3 4
+    set left [expr {$root - [tap_pitch]}]
+    set right [expr {$root + [tap_pitch]}]
+    path metal4 $wire_width $left $track(branch) $right $track(branch)
+    foreach fork [list $left $right] {
+        via_stack $fork $track(branch) 3 4
+        path metal3 $wire_width $fork $track(branch) $fork $track(leaf)
+        via_stack $fork $track(leaf) 3 4
+        set half [expr {[tap_pitch] / 2.0}]
+        path metal4 $wire_width [expr {$fork - $half}] $track(leaf) [expr {$fork + $half}] $track(leaf)
+        foreach leaf [list [expr {$fork - $half}] [expr {$fork + $half}]] {
+            drop_to_port $leaf $track(leaf)
+        }
+    }
+}
+
+proc tap_pitch {} {
+    global tap_pitch_x
+    return $tap_pitch_x
+}
+
+# Metal2 from a tap port on the row's top edge up to a Metal4 track
+proc drop_to_port {x y} {
+    global tap_row_y tap_height wire_width
+    path metal2 $wire_width $x [expr {$tap_row_y + $tap_height}] $x $y
+    via_stack $x $y 2 4
+}
+
+proc stop_tree {stop1_x} {
+    global track wire_width
+    set a [expr {[tap_x 1] + $::gap_s2 - $::gate_offset}]
+    set b [expr {[tap_x 5] + $::gap_s2 - $::gate_offset}]
+    set center [expr {($a + $b) / 2.0}]
+    path metal4 $wire_width $stop1_x $track(stop1) $center $track(stop1)
+    via_stack $center $track(stop1) 3 4
+    path metal3 $wire_width $center $track(stop1) $center $track(split)
+    via_stack $center $track(split) 3 4
+    path metal4 $wire_width $a $track(split) $b $track(split)
+    branch a 1
+    branch b 5
+}
+
+# ----------------------------------------------------------------------------
+# Latch clocks and far-end reset
+# ----------------------------------------------------------------------------
+
+proc strobe_lines {strobe_x strobe_n_x} {
+    global track wire_width tap_count
+    set last [expr {$tap_count - 1}]
+    path metal4 $wire_width $strobe_x $track(strobe) \
+        [expr {[tap_x $last] + [tap_ports_x strobe]}] $track(strobe)
+    path metal4 $wire_width $strobe_n_x $track(strobe_n) \
+        [expr {[tap_x $last] + [tap_ports_x strobe_n]}] $track(strobe_n)
+    for {set k 0} {$k < $tap_count} {incr k} {
+        drop_to_port [expr {[tap_x $k] + [tap_ports_x strobe]}] $track(strobe)
+        drop_to_port [expr {[tap_x $k] + [tap_ports_x strobe_n]}] $track(strobe_n)
+    }
+}
+
+# The far end is emptied through its own nmos, gated by start_n from the
+# start inverter along the channel.
+set reset_offset     3.0
+set reset_y          5.0
+set reset_gate_y     10.0
+set reset_drop       20.5
+
+proc far_end_reset {start_n_x} {
+    global tap_count reset_offset reset_y reset_gate_y reset_drop track wire_width rail_width
+    set last [expr {$tap_count - 1}]
+    set node [node_x $last]
+    set x [expr {$node + $reset_offset}]
+    device xnr sg13_lv_nmos $x $reset_y 0 w 1.0 l 0.13 guard 1 viasrc 0
+    path metal1 0.3 $x [expr {$rail_width / 2.0}] $x [expr {[py xnr B] - 0.15}]
+    lassign [pin xnr S] sx sy
+    path metal1 0.26 $sx $sy [expr {$sx + 0.51}] $sy
+    lassign [pin xnr D] dx dy
+    path metal2 $wire_width $dx $dy $node $dy
+
+    # the unused lower gate contact made up to the minimum Metal2 area (M2.d)
+    rect metal2 [expr {$x - 0.1}] [expr {$reset_y - 0.575}] [expr {$x + 0.1}] [expr {$reset_y - 1.4}]
+
+    set drop [expr {[tap_x $last] + $reset_drop}]
+    path metal4 $wire_width $start_n_x $track(start_n) $drop $track(start_n)
+    via_stack $drop $track(start_n) 3 4
+    path metal3 $wire_width $drop $track(start_n) $drop $reset_gate_y
+    via_stack $drop $reset_gate_y 2 3
+    path metal2 $wire_width $drop $reset_gate_y $x $reset_gate_y $x [py xnr G]
+}
+
 # ----------------------------------------------------------------------------
 # Top cell and ports
 # ----------------------------------------------------------------------------
 
+# Rails run the block's full length on both edges, vss at the bottom and vdd
+# at the top, so that neighbouring lanes abut on them. The tap row carries
+# its own pair of rails, tied to the edges.
+
+proc rails {} {
+    global left_edge rail_width block_height tap_row_y tap_height tap_count tap_width
+    global right_edge
+    rect metal1 $left_edge 0 $right_edge $rail_width
+    rect psd [expr {$left_edge + 0.3}] 0.26 [expr {$right_edge - 0.3}] [expr {$rail_width - 0.26}]
+    rect psc [expr {$left_edge + 0.37}] 0.33 [expr {$right_edge - 0.37}] [expr {$rail_width - 0.33}]
+    rect metal1 $left_edge [expr {$block_height - $rail_width}] $right_edge $block_height
+
+    # tap row rails, wells and ties through the gaps between taps
+    set end [expr {[tap_x [expr {$tap_count - 1}]] + $tap_width}]
+    set top [expr {$tap_row_y + $tap_height}]
+    rect metal1 0 $tap_row_y $end [expr {$tap_row_y + 0.6}]
+    rect metal1 0 [expr {$top - 0.6}] $end $top
+    for {set k 0} {$k < $tap_count - 1} {incr k} {
+        set x1 [expr {[tap_x $k] + $tap_width}]
+        set x2 [tap_x [expr {$k + 1}]]
+        rect nwell $x1 [expr {$tap_row_y + 4.2}] $x2 $top
+        rect psd [expr {$x1 + 0.3}] [expr {$tap_row_y + 0.26}] [expr {$x2 - 0.3}] [expr {$tap_row_y + 0.56}]
+        rect psc [expr {$x1 + 0.37}] [expr {$tap_row_y + 0.33}] [expr {$x2 - 0.37}] [expr {$tap_row_y + 0.49}]
+        rect nsd [expr {$x1 + 0.3}] [expr {$top - 0.56}] [expr {$x2 - 0.3}] [expr {$top - 0.26}]
+        rect nsc [expr {$x1 + 0.37}] [expr {$top - 0.49}] [expr {$x2 - 0.37}] [expr {$top - 0.33}]
+        path metal1 0.6 [expr {$x2 - 1.0}] [expr {$top - 0.3}] [expr {$x2 - 1.0}] \
+            [expr {$block_height - $rail_width / 2.0}]
+    }
+
+    # one well over the pmos of the input stages and strobe, tied under vdd
+    set well_right -1.9
+    rect nwell [expr {$left_edge + 0.5}] 9.2 $well_right $block_height
+    rect nsd [expr {$left_edge + 0.8}] [expr {$block_height - 0.56}] \
+        [expr {$well_right - 0.3}] [expr {$block_height - 0.26}]
+    rect nsc [expr {$left_edge + 0.87}] [expr {$block_height - 0.49}] \
+        [expr {$well_right - 0.37}] [expr {$block_height - 0.33}]
+}
+
+proc taps {} {
+    global tap_count tap_row_y
+    for {set k 0} {$k < $tap_count} {incr k} {
+        load fine_line
+        box values 0 0 0 0
+        getcell fine_line_tap child 0 0 parent [snap [tap_x $k]] [snap $tap_row_y]
+        identify xk$k
+        select clear
+    }
+}
+
+# t rises from each tap to the block's top edge
+proc outputs {} {
+    global tap_count tap_row_y tap_height block_height wire_width
+    for {set k 0} {$k < $tap_count} {incr k} {
+        set x [expr {[tap_x $k] + [tap_ports_x t]}]
+        path metal2 $wire_width $x [expr {$tap_row_y + $tap_height}] $x [expr {$block_height - 0.1}]
+        port_label t$k metal2 $x [expr {$block_height - 0.2}] [expr {$k + 3}]
+    }
+}
+
+set right_edge       [expr {[tap_x 7] + 22.0}]
+
+load fine_line
+taps
+rails
+line
+set outputs [input_stages]
+stop_tree [dict get $outputs s1]
+strobe_lines [dict get $outputs e2] [dict get $outputs e1]
+far_end_reset [dict get $outputs i1]
+outputs
+
+port_label start metal4 [expr {$left_edge + 0.2}] $local(start) 1
+port_label stop  metal4 [expr {$left_edge + 0.2}] $local(stop)  2
+port_label vdd   metal1 [expr {$left_edge + 0.5}] [expr {$block_height - $rail_width / 2.0}] 11
+port_label vss   metal1 [expr {$left_edge + 0.5}] [expr {$rail_width / 2.0}] 12
+
 # ----------------------------------------------------------------------------
 # Write
 # ----------------------------------------------------------------------------
+
+file mkdir build/layout
+load fine_line
+gds write build/layout/fine_line.gds
+quit -noprompt
