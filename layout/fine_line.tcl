@@ -27,16 +27,16 @@ set line_rows        5
 set line_row_pitch   2.6
 set line_row_bottom  2.9
 set tap_row_y        15.0
-set block_height     29.2
+set block_height     31.0
 
-# channel tracks on Metal4 above the tap row
+# channel tracks on Metal4 above the tap row, the latch clocks kept apart
 set track(strobe_n)  23.3
-set track(strobe)    24.0
-set track(leaf)      24.7
-set track(branch)    25.4
-set track(split)     26.1
-set track(stop1)     26.8
-set track(start_n)   27.5
+set track(start_n)   24.3
+set track(leaf)      25.3
+set track(branch)    26.3
+set track(split)     27.3
+set track(stop1)     28.3
+set track(strobe)    29.3
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -502,7 +502,7 @@ proc node_x {k} {
     return [expr {[tap_x $k] + [tap_ports_x tap]}]
 }
 
-proc row_y {row} {
+proc line_y {row} {
     global line_rows line_row_pitch line_row_bottom
     return [expr {$line_row_bottom + ($line_rows - $row) * $line_row_pitch}]
 }
@@ -536,7 +536,7 @@ proc line_segment {k name pieces} {
     set enter_x $left
     foreach l $pieces {
         set piece ${name}_$row
-        device $piece rsil $center [row_y $row] 90 w $line_width l $l guard 0 bar 0
+        device $piece rsil $center [line_y $row] 90 w $line_width l $l guard 0 bar 0
         if {$row % 2} {
             set entry [pin $piece R2]
             set exit [pin $piece R1]
@@ -545,9 +545,9 @@ proc line_segment {k name pieces} {
             set exit [pin $piece R2]
         }
         if {$row == 1} {
-            path metal2 $wire_width $left [row_y 1] {*}$entry
+            path metal2 $wire_width $left [line_y 1] {*}$entry
         } else {
-            set mid [expr {([row_y $row] + [row_y [expr {$row - 1}]]) / 2.0}]
+            set mid [expr {([line_y $row] + [line_y [expr {$row - 1}]]) / 2.0}]
             path metal2 $wire_width {*}$last_exit [lindex $last_exit 0] $mid \
                 [lindex $entry 0] $mid {*}$entry
         }
@@ -586,23 +586,42 @@ proc line {} {
         line_cap $k
         incr k
     }
-    path metal2 $wire_width [node_x 0] [row_y 1] [node_x 0] $tap_row_y
+    path metal2 $wire_width [node_x 0] [line_y 1] [node_x 0] $tap_row_y
 }
 
 # ----------------------------------------------------------------------------
 # Inverter stages
 # ----------------------------------------------------------------------------
 # Every stage outside the tap cells is drawn in the tap cell's style: an
-# nmos near the vss rail and a pmos near the vdd rail on one poly gate, the
-# substrate and well tied under the rails. The gate is contacted beside the
-# column on the side away from the output, and the drains are joined by a
-# Metal1 wire on the output side. The generator's own gate and drain vias
-# are left out, because on a 0.5 um device they fall within Metal2 spacing
-# of each other (M2.b).
+# nmos near the vss rail and a pmos near the vdd rail on one short poly
+# gate, the substrate and well tied under the rails. The gate is contacted
+# beside the column on the side away from the output, and the drains are
+# joined by a Metal1 wire on the output side. The generator's own gate and
+# drain vias are left out, because on a 0.5 um device they fall within
+# Metal2 spacing of each other (M2.b).
 
-set stage_pitch      3.0
+set stage_pitch      2.6
 set gate_offset      0.9
 set stub_width       0.26
+
+# Stages stand in the tap row (upper) or in its mirror image below the
+# shared vss rail (lower), at these heights from the tap row's bottom edge.
+set row_rail         0.3
+set row_n_edge       1.9
+set row_drain_bar    2.5
+set row_gate         3.2
+set row_rise         4.0
+set row_p_edge       4.55
+set row_well         4.2
+set row_vdd          7.2
+
+proc row_y {row offset} {
+    global tap_row_y
+    if {$row eq "upper"} {
+        return [expr {$tap_row_y + $offset}]
+    }
+    return [expr {$tap_row_y - $offset}]
+}
 
 # a bare device of the kit's generator, its channel centred on x y
 proc bare {name type w l x y} {
@@ -614,7 +633,7 @@ proc contact_x {x l side} {
     return [expr {$x + $side * ($l / 2.0 + 0.19)}]
 }
 
-# poly contact with a via up to Metal2, for a gate wire ending at x y
+# poly contact with a via up to Metal2
 proc gate_contact {x y} {
     rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
@@ -624,8 +643,9 @@ proc gate_contact {x y} {
 }
 
 # One inverter column at x: nmos of width wn centred on yn, pmos of width
-# wp on yp. The output is on side (+1 right, -1 left). Sources run to the
-# rails at vss_y and vdd_y. Returns the output's x and the gate contact's x.
+# wp on yp, output on side (+1 right, -1 left), sources to the rails at
+# vss_y and vdd_y. Returns the x of the joined drains and of the gate
+# contact.
 proc column {name x side wn wp l yn yp vss_y vdd_y gate_y} {
     global gate_offset stub_width
     bare x${name}n sg13_lv_nmos $wn $l $x $yn
@@ -633,7 +653,9 @@ proc column {name x side wn wp l yn yp vss_y vdd_y gate_y} {
 
     # gate
     set gate_x [expr {$x - $side * $gate_offset}]
-    rect poly [expr {$x - $l / 2.0}] [expr {$yn + $wn / 2.0}] [expr {$x + $l / 2.0}] [expr {$yp - $wp / 2.0}]
+    set sign [expr {$yp > $yn ? 1 : -1}]
+    rect poly [expr {$x - $l / 2.0}] [expr {$yn + $sign * $wn / 2.0}] \
+        [expr {$x + $l / 2.0}] [expr {$yp - $sign * $wp / 2.0}]
     path poly 0.2 $x $gate_y $gate_x $gate_y
     gate_contact $gate_x $gate_y
 
@@ -646,128 +668,144 @@ proc column {name x side wn wp l yn yp vss_y vdd_y gate_y} {
     return [list $drain $gate_x]
 }
 
-# the stages left of the line, between the block's own rails
-set stage_n_bottom   1.4
-set stage_p_top      27.6
-set stage_input_y    8.0
-
-proc stage {name x side wn wp l} {
-    global stage_n_bottom stage_p_top stage_input_y rail_width block_height
-    column $name $x $side $wn $wp $l \
-        [expr {$stage_n_bottom + $wn / 2.0}] [expr {$stage_p_top - $wp / 2.0}] \
-        [expr {$rail_width / 2.0}] [expr {$block_height - $rail_width / 2.0}] $stage_input_y
+# A stage of count equal columns from x rightwards, sharing the stage's
+# widths. Their gates and drains are joined over Metal2. Returns the x of
+# the last column's drain and of the first column's gate contact.
+proc row_stage {name row x side wn wp l {count 1}} {
+    global stage_pitch row_n_edge row_p_edge row_rail row_vdd row_gate row_drain_bar wire_width
+    set wn [expr {$wn / $count}]
+    set wp [expr {$wp / $count}]
+    set yn [row_y $row [expr {$row_n_edge - $wn / 2.0}]]
+    set yp [row_y $row [expr {$row_p_edge + $wp / 2.0}]]
+    set last [expr {$count - 1}]
+    for {set i 0} {$i < $count} {incr i} {
+        set column_name [expr {$count > 1 ? "$name$i" : $name}]
+        lassign [column $column_name [expr {$x + $i * $stage_pitch}] $side $wn $wp $l $yn $yp \
+            [row_y $row $row_rail] [row_y $row $row_vdd] [row_y $row $row_gate]] drain($i) gate($i)
+    }
+    if {$count > 1} {
+        path metal2 $wire_width $gate(0) [row_y $row $row_gate] $gate($last) [row_y $row $row_gate]
+        set bar [row_y $row $row_drain_bar]
+        for {set i 0} {$i < $count} {incr i} {
+            via_stack $drain($i) $bar 1 2
+        }
+        path metal2 $wire_width $drain(0) $bar $drain($last) $bar
+    }
+    return [list $drain($last) $gate(0)]
 }
 
 # an output into the gate contact of the stage next to it
-proc next_stage {drain gate_x} {
-    global stage_input_y wire_width
-    via_stack $drain $stage_input_y 1 2
-    path metal2 $wire_width $drain $stage_input_y $gate_x $stage_input_y
+proc next_stage {row drain gate_x} {
+    global row_gate wire_width
+    set y [row_y $row $row_gate]
+    via_stack $drain $y 1 2
+    path metal2 $wire_width $drain $y $gate_x $y
 }
 
-# an output to a gate contact further along, over a Metal4 track at y
-proc far_stage {drain gate_x y} {
-    global stage_input_y wire_width
-    via_stack $drain $y 1 4
+# an output to a gate contact further along, over Metal4 at y
+proc far_stage {row drain from_y gate_x y} {
+    global row_gate wire_width
+    via_stack $drain $from_y 1 4
     path metal4 $wire_width $drain $y $gate_x $y
     via_stack $gate_x $y 3 4
-    path metal3 $wire_width $gate_x $y $gate_x $stage_input_y
-    via_stack $gate_x $stage_input_y 2 3
+    path metal3 $wire_width $gate_x $y $gate_x [row_y $row $row_gate]
+    via_stack $gate_x [row_y $row $row_gate] 2 3
 }
 
 # ----------------------------------------------------------------------------
 # Input stages and strobe
 # ----------------------------------------------------------------------------
-# start and stop enter through equal inverters, and the stop path (stop
-# inverter, stop1) is drawn as a copy of the start path (start inverter,
-# line driver), so both see the same wiring. The strobe runs leftwards from
-# stop1, and its outputs rise to the channel.
+# start and stop enter through equal inverters in the tap row, left of the
+# line, and the stop path (stop inverter, stop1) is drawn as a copy of the
+# start path (start inverter, line driver). The line driver is eight
+# columns in parallel. The strobe runs in the lower row, from stop1 towards
+# the taps, and its outputs rise to the channel.
 
-#   stage  x       side  wn    wp    l
+#   stage  row    x        side  wn    wp    l     columns
 set stages {
-    d      -3.0    1     4.0   16.0  0.13
-    i1     -6.0    1     1.5   3.0   0.13
-    s1     -9.0    1     1.0   2.0   0.13
-    i2     -12.0   1     1.5   3.0   0.13
-    d1     -16.0   -1    0.3   0.5   0.35
-    d2     -19.0   -1    0.3   0.5   0.35
-    d3     -22.0   -1    0.3   0.5   0.13
-    w1     -25.0   -1    0.3   0.5   0.5
-    w2     -28.0   -1    0.3   0.5   0.5
-    w3     -31.0   -1    0.3   0.5   0.5
-    e1     -40.0   -1    0.5   1.0   0.13
-    e2     -43.0   -1    0.5   1.0   0.13
+    i2     upper  -32.5    1     1.5   3.0   0.13  2
+    s1     upper  -27.3    1     1.0   2.0   0.13  1
+    i1     upper  -24.7    1     1.5   3.0   0.13  2
+    d      upper  -19.5    1     4.0   16.0  0.13  8
+    d1     lower  -33.8    1     0.3   0.5   0.35  1
+    d2     lower  -31.2    1     0.3   0.5   0.35  1
+    d3     lower  -28.6    1     0.3   0.5   0.13  1
+    w1     lower  -26.0    1     0.3   0.5   0.5   1
+    w2     lower  -23.4    1     0.3   0.5   0.5   1
+    w3     lower  -20.8    1     0.3   0.5   0.5   1
+    e1     lower  -13.0    1     0.5   1.0   0.13  1
+    e2     lower  -10.4    1     0.5   1.0   0.13  1
 }
 
-set nor_a            -34.0
-set nor_b            -37.0
-set left_edge        -46.0
-set local(start)     10.2
-set local(stop)      10.9
-set local(stop1)     11.6
-set local(early)     12.3
-set local(late)      13.0
-set rise_y           9.0
+set nor_a            -18.2
+set nor_b            -15.6
+set left_edge        -36.0
+set lower_end        -8.0
+set local(start)     20.0
+set local(stop)      20.7
+set local(stop1)     19.0
+set local(early)     12.5
+set local(late)      11.0
 
 # Pulse while early is low and late is not yet high: the pmos of the two
 # columns in series through pull_up, the nmos in parallel onto pulse.
 proc nor_gate {} {
-    global nor_a nor_b stage_n_bottom stage_p_top stage_input_y rail_width
-    global block_height stub_width wire_width gate_offset
-    set yn [expr {$stage_n_bottom + 0.15}]
-    set yp [expr {$stage_p_top - 0.5}]
-    set vss_y [expr {$rail_width / 2.0}]
-    set vdd_y [expr {$block_height - $rail_width / 2.0}]
+    global nor_a nor_b row_n_edge row_p_edge row_rail row_vdd row_gate
+    global stub_width wire_width gate_offset local
+    set yn [row_y lower [expr {$row_n_edge - 0.15}]]
+    set yp [row_y lower [expr {$row_p_edge + 0.5}]]
+    set gate_y [row_y lower $row_gate]
     foreach {col x} [list 1 $nor_a 2 $nor_b] {
         bare xn${col}n sg13_lv_nmos 0.3 0.13 $x $yn
         bare xn${col}p sg13_lv_pmos 1.0 0.13 $x $yp
-        rect poly [expr {$x - 0.065}] [expr {$yn + 0.15}] [expr {$x + 0.065}] [expr {$yp - 0.5}]
-        set gate($col) [expr {$x + $gate_offset}]
-        path poly 0.2 $x $stage_input_y $gate($col) $stage_input_y
-        gate_contact $gate($col) $stage_input_y
+        rect poly [expr {$x - 0.065}] [expr {$yp + 0.5}] [expr {$x + 0.065}] [expr {$yn - 0.15}]
+        set gate($col) [expr {$x - $gate_offset}]
+        path poly 0.2 $x $gate_y $gate($col) $gate_y
+        gate_contact $gate($col) $gate_y
         set left($col) [contact_x $x 0.13 -1]
         set right($col) [contact_x $x 0.13 1]
-        path metal1 $stub_width $right($col) $yn $right($col) $vss_y
+        path metal1 $stub_width $left($col) $yn $left($col) [row_y lower $row_rail]
     }
-    path metal1 $stub_width $right(1) $yp $right(1) $vdd_y
+    path metal1 $stub_width $left(1) $yp $left(1) [row_y lower $row_vdd]
 
     # pull_up, then pulse joined over Metal2
-    path metal1 $stub_width $left(1) $yp $right(2) $yp
-    path metal1 $stub_width $left(2) $yn $left(2) $yp
-    set jog [expr {$yn + 1.0}]
-    path metal1 $stub_width $left(1) $yn $left(1) $jog
-    via_stack $left(1) $jog 1 2
-    via_stack $left(2) $jog 1 2
-    path metal2 $wire_width $left(1) $jog $left(2) $jog
-    return [list $gate(1) $gate(2) $left(2)]
+    path metal1 $stub_width $right(1) $yp $left(2) $yp
+    path metal1 $stub_width $right(2) $yn $right(2) $yp
+    set jog $local(early)
+    path metal1 $stub_width $right(1) $yn $right(1) $jog
+    via_stack $right(1) $jog 1 2
+    via_stack $right(2) $jog 1 2
+    path metal2 $wire_width $right(1) $jog $right(2) $jog
+    return [list $gate(1) $gate(2) $right(2)]
 }
 
 proc input_stages {} {
-    global stages nor_a nor_b local left_edge wire_width track stage_input_y rise_y
-    foreach {name x side wn wp l} $stages {
-        lassign [stage $name $x $side $wn $wp $l] drain($name) gate($name)
+    global stages local left_edge wire_width track row_gate row_rise
+    foreach {name row x side wn wp l count} $stages {
+        lassign [row_stage $name $row $x $side $wn $wp $l $count] drain($name) gate($name)
     }
     lassign [nor_gate] gate(n1) gate(n2) drain(n2)
 
     # start path and stop path
-    next_stage $drain(i1) $gate(d)
-    next_stage $drain(i2) $gate(s1)
-    far_stage $drain(s1) $gate(d1) $local(stop1)
+    next_stage upper $drain(i1) $gate(d)
+    next_stage upper $drain(i2) $gate(s1)
 
     # strobe chain
-    next_stage $drain(d1) $gate(d2)
-    next_stage $drain(d2) $gate(d3)
-    next_stage $drain(d3) $gate(w1)
-    next_stage $drain(w1) $gate(w2)
-    next_stage $drain(w2) $gate(w3)
-    far_stage $drain(d3) $gate(n1) $local(early)
-    far_stage $drain(w3) $gate(n2) $local(late)
-    next_stage $drain(n2) $gate(e1)
-    next_stage $drain(e1) $gate(e2)
+    set stop1_y [row_y upper $row_rise]
+    far_stage lower $drain(s1) $stop1_y $gate(d1) $local(stop1)
+    next_stage lower $drain(d1) $gate(d2)
+    next_stage lower $drain(d2) $gate(d3)
+    next_stage lower $drain(d3) $gate(w1)
+    next_stage lower $drain(w1) $gate(w2)
+    next_stage lower $drain(w2) $gate(w3)
+    far_stage lower $drain(d3) $local(early) $gate(n1) $local(early)
+    far_stage lower $drain(w3) $local(late) $gate(n2) $local(late)
+    next_stage lower $drain(n2) $gate(e1)
+    next_stage lower $drain(e1) $gate(e2)
 
     # line driver into the line's first node
-    via_stack $drain(d) [row_y 1] 1 2
-    path metal2 $wire_width $drain(d) [row_y 1] [node_x 0] [row_y 1]
+    set bar [row_y upper $::row_drain_bar]
+    path metal2 $wire_width $drain(d) $bar $drain(d) [line_y 1] [node_x 0] [line_y 1]
 
     # inputs from the block's left edge
     foreach {port stage} {start i1 stop i2} {
@@ -775,15 +813,16 @@ proc input_stages {} {
         set x $gate($stage)
         path metal4 $wire_width $left_edge $y $x $y
         via_stack $x $y 3 4
-        path metal3 $wire_width $x $y $x $stage_input_y
-        via_stack $x $stage_input_y 2 3
+        path metal3 $wire_width $x $y $x [row_y upper $row_gate]
+        via_stack $x [row_y upper $row_gate] 2 3
     }
 
     # outputs up to the channel
-    foreach {stage net} {e1 strobe_n e2 strobe s1 stop1 i1 start_n} {
+    foreach {stage row net} {e1 lower strobe_n e2 lower strobe s1 upper stop1 i1 upper start_n} {
         set x $drain($stage)
-        via_stack $x $rise_y 1 3
-        path metal3 $wire_width $x $rise_y $x $track($net)
+        set y [row_y $row $row_rise]
+        via_stack $x $y 1 3
+        path metal3 $wire_width $x $y $x $track($net)
         via_stack $x $track($net) 3 4
     }
     return [list s1 $drain(s1) e1 $drain(e1) e2 $drain(e2) i1 $drain(i1)]
@@ -799,23 +838,14 @@ proc input_stages {} {
 
 set gap_s2           21.0
 set gap_root         24.4
-set gap_mid          3.2
-
-# an inverter in a gap of the tap row, its output to the right
-proc row_inverter {name x wn wp} {
-    global tap_row_y gap_mid
-    column $name $x 1 $wn $wp 0.13 \
-        [expr {$tap_row_y + 1.9 - $wn / 2.0}] [expr {$tap_row_y + 4.55 + $wp / 2.0}] \
-        [expr {$tap_row_y + 0.3}] [expr {$tap_row_y + 7.2}] [expr {$tap_row_y + $gap_mid}]
-}
 
 proc branch {name gap} {
-    global gap_s2 gap_root gap_mid tap_row_y wire_width track
+    global gap_s2 gap_root row_gate row_rise wire_width track
     set x0 [tap_x $gap]
-    set mid [expr {$tap_row_y + $gap_mid}]
+    set mid [row_y upper $row_gate]
     set root [expr {$x0 + $gap_root}]
-    lassign [row_inverter s2$name [expr {$x0 + $gap_s2}] 0.5 1.0] mid_x in_x
-    lassign [row_inverter s3$name [expr {$root - [contact_x 0 0.13 1]}] 1.0 2.0] root mid_in
+    lassign [row_stage s2$name upper [expr {$x0 + $gap_s2}] 1 0.5 1.0 0.13] mid_x in_x
+    lassign [row_stage s3$name upper [expr {$root - [contact_x 0 0.13 1]}] 1 1.0 2.0 0.13] root mid_in
 
     # split run into the first inverter, stop_mid into the second
     via_stack $in_x $track(split) 3 4
@@ -825,8 +855,9 @@ proc branch {name gap} {
     path metal2 $wire_width $mid_x $mid $mid_in $mid
 
     # H-tree from the root over taps gap-1 to gap+2
-    via_stack $root $mid 1 3
-    path metal3 $wire_width $root $mid $root $track(branch)
+    set rise [row_y upper $row_rise]
+    via_stack $root $rise 1 3
+    path metal3 $wire_width $root $rise $root $track(branch)
     via_stack $root $track(branch) 3 4
     set left [expr {$root - [tap_pitch]}]
     set right [expr {$root + [tap_pitch]}]
@@ -926,7 +957,7 @@ proc far_end_reset {start_n_x} {
 
 proc rails {} {
     global left_edge rail_width block_height tap_row_y tap_height tap_count tap_width
-    global right_edge
+    global right_edge lower_end
     rect metal1 $left_edge 0 $right_edge $rail_width
     rect psd [expr {$left_edge + 0.3}] 0.26 [expr {$right_edge - 0.3}] [expr {$rail_width - 0.26}]
     rect psc [expr {$left_edge + 0.37}] 0.33 [expr {$right_edge - 0.37}] [expr {$rail_width - 0.33}]
@@ -940,22 +971,37 @@ proc rails {} {
     for {set k 0} {$k < $tap_count - 1} {incr k} {
         set x1 [expr {[tap_x $k] + $tap_width}]
         set x2 [tap_x [expr {$k + 1}]]
-        rect nwell $x1 [expr {$tap_row_y + 4.2}] $x2 $top
-        rect psd [expr {$x1 + 0.3}] [expr {$tap_row_y + 0.26}] [expr {$x2 - 0.3}] [expr {$tap_row_y + 0.56}]
-        rect psc [expr {$x1 + 0.37}] [expr {$tap_row_y + 0.33}] [expr {$x2 - 0.37}] [expr {$tap_row_y + 0.49}]
-        rect nsd [expr {$x1 + 0.3}] [expr {$top - 0.56}] [expr {$x2 - 0.3}] [expr {$top - 0.26}]
-        rect nsc [expr {$x1 + 0.37}] [expr {$top - 0.49}] [expr {$x2 - 0.37}] [expr {$top - 0.33}]
+        row_ties upper $x1 $x2
         path metal1 0.6 [expr {$x2 - 1.0}] [expr {$top - 0.3}] [expr {$x2 - 1.0}] \
             [expr {$block_height - $rail_width / 2.0}]
     }
 
-    # one well over the pmos of the input stages and strobe, tied under vdd
-    set well_right -1.9
-    rect nwell [expr {$left_edge + 0.5}] 9.2 $well_right $block_height
-    rect nsd [expr {$left_edge + 0.8}] [expr {$block_height - 0.56}] \
-        [expr {$well_right - 0.3}] [expr {$block_height - 0.26}]
-    rect nsc [expr {$left_edge + 0.87}] [expr {$block_height - 0.49}] \
-        [expr {$well_right - 0.37}] [expr {$block_height - 0.33}]
+    # the tap row's rails, well and ties carried on through the input stages
+    rect metal1 $left_edge $tap_row_y 0 [expr {$tap_row_y + 0.6}]
+    rect metal1 $left_edge [expr {$top - 0.6}] 0 $top
+    row_ties upper $left_edge 0
+
+    # the lower row of the strobe, its vdd strapped over Metal2 to the top
+    set lower_top [row_y lower 7.5]
+    rect metal1 $left_edge [row_y lower 0.6] $lower_end $tap_row_y
+    rect metal1 $left_edge $lower_top $lower_end [row_y lower 6.9]
+    row_ties lower $left_edge $lower_end
+    set strap [expr {$left_edge + 0.4}]
+    via_stack $strap [row_y lower $::row_vdd] 1 2
+    path metal2 0.4 $strap [row_y lower $::row_vdd] $strap [expr {$block_height - $rail_width / 2.0}]
+    via_stack $strap [expr {$block_height - $rail_width / 2.0}] 1 2
+}
+
+# substrate and well ties under a row's rails, and the row's well
+proc row_ties {row x1 x2} {
+    set y1 [row_y $row 4.2]
+    set y2 [row_y $row 7.5]
+    rect nwell $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
+    foreach {type inset low high} {psd 0.3 0.26 0.56 psc 0.37 0.33 0.49 nsd 0.3 6.94 7.24 nsc 0.37 7.01 7.17} {
+        set y1 [row_y $row $low]
+        set y2 [row_y $row $high]
+        rect $type [expr {$x1 + $inset}] [expr {min($y1, $y2)}] [expr {$x2 - $inset}] [expr {max($y1, $y2)}]
+    }
 }
 
 proc taps {} {
