@@ -32,9 +32,9 @@ set tap_ports {
 }
 
 # column grid
-set tap_pitch        1.6
+set tap_pitch        1.6      ;# two straps and a gate pad in each gap (M1.b)
 set tap_length       0.13
-set tap_sd           0.255
+set tap_sd           0.255    ;# gate centre to source or drain contact centre
 set tap_n_top        1.9
 set tap_p_bottom     4.55
 set tap_well_bottom  4.2
@@ -51,7 +51,7 @@ set tap_cut          0.16
 set tap_via_size     0.2      ;# Via1 with its Metal2 enclosure, as Magic draws it
 set tap_via_end      0.145    ;# via centre to the end of its metal (V1.c1, M2.c1)
 set tap_track_width  0.2
-set tap_gate_pad     0.3      ;# poly around a gate contact (Cnd.d)
+set tap_gate_pad     0.3      ;# poly around a gate contact (Cnt.d)
 set tap_pad_length   0.37     ;# gate pad Metal1 long enough for M1.d
 set tap_inset        0.07     ;# diffusion edge to its contact (Cnt.c)
 set tap_reach        0.2      ;# strap into a device's contact
@@ -91,8 +91,6 @@ proc tap_device {name type w x y} {
     global tap_length
     set cell [magic::gencell_makecell sg13g2::$type w $w l $tap_length \
         topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]
-    load fine_line_tap
-    box values 0 0 0 0
     getcell $cell child 0 0 parent [tap_coordinate $x] [tap_coordinate $y]
     identify $name
 }
@@ -257,7 +255,7 @@ proc tap_cell {} {
     load fine_line_tap
     tap_rails
 
-    # tap buffer
+    # tap buffer, the only load on the line
     tap_column 1 xpb1 2.0 xnb1 1.0
     tap_column 2 xpb2 1.0 xnb2 0.5
     set tap [tap_gate 1 -1 3 1]
