@@ -497,8 +497,9 @@ tap_cell
 
 # The line runs left to right under the tap row, with tap k's node at
 # node_x k. Segments R1 to R5 are one rsil each. R6 and R7 are longer than
-# the tap pitch, so each is split into equal rsil pieces in series, folded
-# down the line's rows. The pieces have no guard ring of their own, because
+# the tap pitch, so each is split into rsil pieces of equal length (to the
+# 5 nm grid) in series, folded down the line's rows. LVS merges the pieces
+# of a segment back into one resistor of the schematic's length. The pieces have no guard ring of their own, because
 # the generator's ring sits too close to the resistor's EXTBlock (EXTB.c).
 # The substrate is tied along both vss rails instead, and bar contacts are
 # off (CntB.h1).
@@ -515,8 +516,8 @@ set segments {
 }
 
 set line_width       0.5
-set ring_reach       1.06
-set ring_gap         0.74
+set piece_reach      1.06
+set piece_gap        0.74
 set cap_side         7.3
 set cap_offset       7.0
 set cap_y            8.1
@@ -550,18 +551,17 @@ proc tap_ports_x {port} {
 
 # one segment, its pieces folded down the rows from the left node
 proc line_segment {k name pieces} {
-    global line_width ring_reach ring_gap wire_width rail_width tap_row_y
+    global line_width piece_reach piece_gap wire_width rail_width tap_row_y
     set left [node_x [expr {$k - 1}]]
     set right [node_x $k]
     set longest [tcl::mathfunc::max {*}$pieces]
     if {[llength $pieces] == 1} {
         set center [expr {($left + $right) / 2.0}]
     } else {
-        set center [expr {$left + $ring_gap + $longest / 2.0 + $ring_reach}]
+        set center [expr {$left + $piece_gap + $longest / 2.0 + $piece_reach}]
     }
 
     set row 1
-    set enter_x $left
     foreach l $pieces {
         set piece ${name}_$row
         device $piece rsil $center [line_y $row] 90 w $line_width l $l guard 0 bar 0
@@ -868,7 +868,7 @@ set gap_s2           21.0
 set gap_root         24.4
 
 proc branch {name gap} {
-    global gap_s2 gap_root row_gate row_rise wire_width track
+    global gap_s2 gap_root row_gate row_rise wire_width track tap_pitch_x
     set x0 [tap_x $gap]
     set mid [row_y upper $row_gate]
     set root [expr {$x0 + $gap_root}]
@@ -887,24 +887,19 @@ proc branch {name gap} {
     via_stack $root $rise 1 3
     path metal3 $wire_width $root $rise $root $track(branch)
     via_stack $root $track(branch) 3 4
-    set left [expr {$root - [tap_pitch]}]
-    set right [expr {$root + [tap_pitch]}]
+    set left [expr {$root - $tap_pitch_x}]
+    set right [expr {$root + $tap_pitch_x}]
     path metal4 $wire_width $left $track(branch) $right $track(branch)
     foreach fork [list $left $right] {
         via_stack $fork $track(branch) 3 4
         path metal3 $wire_width $fork $track(branch) $fork $track(leaf)
         via_stack $fork $track(leaf) 3 4
-        set half [expr {[tap_pitch] / 2.0}]
+        set half [expr {$tap_pitch_x / 2.0}]
         path metal4 $wire_width [expr {$fork - $half}] $track(leaf) [expr {$fork + $half}] $track(leaf)
         foreach leaf [list [expr {$fork - $half}] [expr {$fork + $half}]] {
             drop_to_port $leaf $track(leaf)
         }
     }
-}
-
-proc tap_pitch {} {
-    global tap_pitch_x
-    return $tap_pitch_x
 }
 
 # Metal2 from a tap port on the row's top edge up to a Metal4 track
@@ -985,7 +980,7 @@ proc far_end_reset {start_n_x} {
 
 proc rails {} {
     global left_edge rail_width block_height tap_row_y tap_height tap_count tap_width
-    global right_edge lower_end
+    global right_edge lower_end row_vdd
     rect metal1 $left_edge 0 $right_edge $rail_width
     rect psd [expr {$left_edge + 0.3}] 0.26 [expr {$right_edge - 0.3}] [expr {$rail_width - 0.26}]
     rect psc [expr {$left_edge + 0.37}] 0.33 [expr {$right_edge - 0.37}] [expr {$rail_width - 0.33}]
@@ -1015,8 +1010,8 @@ proc rails {} {
     rect metal1 $left_edge $lower_top $lower_end [row_y lower 6.9]
     row_ties lower $left_edge $lower_end
     set strap [expr {$left_edge + 0.4}]
-    via_stack $strap [row_y lower $::row_vdd] 1 2
-    path metal2 0.4 $strap [row_y lower $::row_vdd] $strap [expr {$block_height - $rail_width / 2.0}]
+    via_stack $strap [row_y lower $row_vdd] 1 2
+    path metal2 0.4 $strap [row_y lower $row_vdd] $strap [expr {$block_height - $rail_width / 2.0}]
     via_stack $strap [expr {$block_height - $rail_width / 2.0}] 1 2
 }
 
@@ -1044,7 +1039,7 @@ proc taps {} {
 }
 
 # t rises from each tap to the block's top edge
-proc outputs {} {
+proc tap_outputs {} {
     global tap_count tap_row_y tap_height block_height wire_width
     for {set k 0} {$k < $tap_count} {incr k} {
         set x [expr {[tap_x $k] + [tap_ports_x t]}]
@@ -1053,17 +1048,17 @@ proc outputs {} {
     }
 }
 
-set right_edge       [expr {[tap_x 7] + 22.0}]
+set right_edge       [expr {[tap_x [expr {$tap_count - 1}]] + 22.0}]
 
 load fine_line
 taps
 rails
 line
-set outputs [input_stages]
-stop_tree [dict get $outputs s1]
-strobe_lines [dict get $outputs e2] [dict get $outputs e1]
-far_end_reset [dict get $outputs i1]
-outputs
+set drains [input_stages]
+stop_tree [dict get $drains s1]
+strobe_lines [dict get $drains e2] [dict get $drains e1]
+far_end_reset [dict get $drains i1]
+tap_outputs
 
 port_label start metal4 [expr {$left_edge + 0.2}] $local(start) 1
 port_label stop  metal4 [expr {$left_edge + 0.2}] $local(stop)  2
