@@ -434,8 +434,8 @@ proc tap_cell {} {
     tap_n_join 5 0.6
     set x_start [tap_n_to_row 3 -1 3]
     tap_p_to_row 3 1 3
-    set y_p [tap_p_to_row 6 -1 1]
-    set y_n [tap_n_to_row 6 1 1]
+    tap_p_to_row 6 -1 1
+    tap_n_to_row 6 1 1
 
     # metastability filter
     tap_column 7 xpg 0.5 xng 0.3
