@@ -223,11 +223,16 @@ def sweep(waves, level, lut):
     return np.array(phis), codes, np.array(coarse), bad, hold
 
 
-def residues_ps(waves, level):
-    """Stop minus start at every measurement, in ps."""
+def residues_ps(waves, level, after=REF_FIRST / 2):
+    """Stop minus start at every measurement, in ps.
+
+    Edges before AFTER are the nodes rising from zero at the run's start,
+    which the extracted line shows, and are not measurements.
+    """
     time = waves["time"]
     starts = crossings(time, waves["v(start)"], level, "rise")
     stops = crossings(time, waves["v(stop)"], level, "rise")
+    starts, stops = starts[starts > after], stops[stops > after]
     values = []
     for start in starts:
         later = stops[(stops > start - 2e-9) & (stops < start + 4e-9)]

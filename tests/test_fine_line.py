@@ -201,6 +201,14 @@ def test_residue_is_stop_minus_start():
         fine_line.residues_ps(waves, 0.6)
 
 
+def test_residue_leaves_out_the_nodes_rising_at_the_start():
+    time = np.arange(0, 40e-9, 1e-12)
+    waves = {"time": time,
+             "v(start)": edges(time, [0.016e-9, 12e-9, 22e-9], width=1e-9),
+             "v(stop)": edges(time, [0.005e-9, 12.05e-9, 22.4e-9], width=1e-9)}
+    assert fine_line.residues_ps(waves, 0.6) == pytest.approx([50, 400], abs=2)
+
+
 # ----------------------------------------------------------------------------
 # The bench's own slide
 # ----------------------------------------------------------------------------

@@ -112,6 +112,7 @@ the Python packages, which .ci/run installs.
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with d_cosim | every bench, and the controller in co-simulation |
 | Icarus Verilog 13 | the logic benches, the model's harness and the controller in d_cosim |
+| Magic | draws the fine line from the kit's device generators (make layout) |
 | IHP SG13G2 kit under $PDK_ROOT | device models and standard cells |
 | Python 3 with NumPy, SciPy, Matplotlib and pytest | bench scripts, measurements, the model and tests |
 | cocotb 2.1 | the model's harness around the controller in Icarus |
