@@ -107,6 +107,60 @@ clk_mux         glitch-free two-input clock mux with falling-edge
 lane_drv        tapered CMOS driver on its own supply
 =============== ===============================================================
 
+3.1 Fine line layout
+--------------------
+
+The fine line is the one drawn block. layout/fine_line.tcl draws it in Magic
+from the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, rsil and
+cap_cmim), and make layout writes its GDS into build/layout. It measures
+254 um by 31 um (7877 um2). Sign-off extracts it with capacitance only, and
+every bench that holds the fine line simulates that extracted netlist.
+
+The eight tap cells stand in one row at a 28 um pitch over the RC line, and
+each line node lies directly below its tap, with its 80 fF MIM unit beside
+it. R1 to R5 are single rsil devices. R6 and R7 are drawn as 3 and 5 series
+pieces folded down the line's rows, and their extra contact heads make the
+last two tap steps about 11% longer than the others, which the LUT trims.
+The input inverters, the line driver and stop1 stand left of the line in the
+tap row's style, with the start and stop paths drawn alike, and the strobe
+generator sits in a mirrored row below them. Each stop branch driver stands
+in a gap of the tap row and fans out as an H-tree, so every arbiter has the
+same stop wire. vss runs along the bottom edge and vdd along the top, so
+neighbouring lanes can abut.
+
+The tap cell is 19.2 um by 7.5 um. Its 22 transistors are drawn as eleven
+gate columns, each a pmos above an nmos on one poly gate, with a Metal2
+channel between the two rows. The MUTEX's two halves are mirror images, and
+the extracted wire on their outputs x and y agrees within 0.04 fF in all
+eight taps. The tap buffer's gate is the only load that the cell puts on the
+line.
+
+The extracted layout carries 350.9 fF of wiring. The largest nets are
+start_n (39.5 fF), strobe and strobe_n (33 fF each), stop1 (25 fF) and the
+two stop branches (15 to 16 fF each), and each line node carries 4.1 to
+5.4 fF. The strobe wires are over three times the 10 fF that the schematic
+estimated, so the latches open 1.24 ns after stop at ss on the extracted
+layout against 0.65 ns on the schematic. The controller reads t on the
+reference's falling edge, about 5 ns later.
+
+The following table gives the line's span, from the first to the last tap
+decision, on the schematic and on the extracted layout. The line bench
+drives the block alone (signoff/fine_line.toml, bench line).
+
+======= ==================== ==================== ============
+Corner  Schematic (ps)       Extracted (ps)       Limit (ps)
+======= ==================== ==================== ============
+tt      814                  841.7                at least 458
+ss      1298                 1345                 at least 458
+ff      518                  538.9                at least 458
+======= ==================== ==================== ============
+
+The schematic column is the CI run of the release before the layout, with
+the wire estimates that the layout replaced. The extracted tap times in ps,
+taps 0 to 7, are -3.7, 112.6, 228.5, 345.4, 462.3, 582.2, 712.5 and 841.7
+at tt, 0.7, 183.2, 365.8, 551.4, 738, 931.8, 1139.4 and 1345 at ss, and
+-0.4, 73.4, 146.1, 221, 295.8, 372.8, 455.8 and 538.9 at ff (line bench).
+
 4. Loop
 =======
 

@@ -478,3 +478,65 @@ leaves out that N's bandwidth and peaking, which fails their rows, and
 prints its other figures. On the patched copy at ss it then printed
 lock_time 1.06 us, bandwidths of 2.76 and 2.99 MHz at N = 4 and 6, and a
 shortest period of 92.3% over the droop depths.
+
+10. Fine line layout
+====================
+
+10.1 Resistor guard ring
+------------------------
+
+The rsil generator's default guard ring broke the EXTBlock to pSD spacing
+(EXTB.c), and its bar contacts broke CntB.h1. The resistors are drawn with
+guard 0 and bar 0, and the substrate is tied along the vss rails instead.
+
+10.2 Guard ring of a MOS with one gate contact left out
+-------------------------------------------------------
+
+A MOS generator with one of its gate contacts left out moved its guard ring
+into a pSD violation (pSD.j). The stages dropped their guard rings and are
+drawn in the tap cell's row style, with ties under the rails.
+
+10.3 Generator vias on small devices
+------------------------------------
+
+On the 0.3 and 0.5 um devices the generator's gate and drain vias stood
+closer than the Metal2 spacing (M2.b). The generator's vias are turned off,
+and each gate is contacted beside its column.
+
+10.4 Via pads under the minimum area
+------------------------------------
+
+Via pads of 0.3 um failed the minimum areas of Metal2 to Metal4 (M2.d, M3.d,
+M4.d) and the end caps of Metal2 (M2.c1). The pads are 0.4 um.
+
+10.5 Untied well
+----------------
+
+The pmos well of the input stages was not tied, which LVS reported as an
+extra net and the deck as LU.a. A tie strip runs under the vdd rail.
+
+10.6 Strobe after the line bench's read
+---------------------------------------
+
+The first extracted line failed the line bench at tt with a code that was
+not a thermometer, because the strobe opened 1.56 ns after stop against
+0.45 ns on the schematic. Its stages stood in columns 26 um tall, whose
+wires loaded strobe and strobe_n. They now stand in two rows 7.5 um tall,
+with the two latch clocks 6 um apart, and the strobe opens 1.24 ns after
+stop at ss. The controller reads t about 5 ns after stop.
+
+10.7 Nodes rising from zero in the fine_line sweep
+--------------------------------------------------
+
+With the extracted line in place, the fine_line bench stopped with "no
+single stop edge near start", because start and stop rose from zero at the
+run's start and counted as a measurement 11 ps apart. The sweep now leaves
+out edges before half the first reference rise's time.
+
+10.8 Magic in batch
+-------------------
+
+Magic's findlabel in a subcell kept the box in the parent's coordinates
+unless the box was set first, which gave wrong pin positions and a layout
+760 um wide. Magic's own array command hides Tcl's, so the script keeps its
+tables in dicts.
