@@ -49,8 +49,9 @@ The following table lists the findings of the first review.
      - High
      - The 900 ps ceiling is dropped, the line spans 458 ps at ff and about
        1.25 ns at ss, and the threshold is 5% of N.
-     - fine_span on the fine_line bench at every corner. The 5% threshold
-       is in the PI filter and its Icarus bench.
+     - fine_span on the fine_line bench at every corner, and line_span of
+       the drawn block alone, both on the extracted layout. The 5%
+       threshold is in the PI filter and its Icarus bench.
    * - R3
      - A LUT calibrated before band search is scaled to the wrong coarse step.
      - Medium
