@@ -60,7 +60,9 @@ MODEL_CYCLES   = 300
 
 # At the slow corner the line spans almost four coarse steps, so the entries
 # of codes that a residue of one coarse step never reaches overflow the
-# controller's 10-bit LUT field. They are clamped.
+# controller's 10-bit LUT field. On the extracted line the first tap decides
+# a few ps before start, so code 0 is never read and its entry falls below
+# zero. Both are clamped to the field.
 LUT_MAX        = 1023
 
 STATUS         = ("v(sel)", "v(ref_lost)", "v(frozen)", "v(dco_on)")
@@ -596,7 +598,8 @@ def set_up(corner, progress, notes):
                                         name="loop_preset"))
             progress.say(f"set-up: band {band}, locked fine {locked:.2f}, preset {preset}")
             levels = line.result()
-        lut = [min(entry, LUT_MAX) for entry in tap_times.ideal_lut(levels, 1 / target_hz / 6)]
+        lut = [min(max(entry, 0), LUT_MAX)
+               for entry in tap_times.ideal_lut(levels, 1 / target_hz / 6)]
         ki, kp = loop_gains(step_hz * REF_PERIOD)
     except (tuning.TuningError, tap_times.FineLineError, WaveError) as error:
         sys.exit(f"loop: {error}")
