@@ -16,7 +16,7 @@ from benches.lib.wave import WaveError, crossings, load  # noqa: E402
 
 TARGET_HZ = 0.6e9
 SETTLE    = 3           # reference cycles before the window
-WINDOW    = 6           # reference cycles averaged
+WINDOW    = 4           # reference cycles averaged, 24 ring cycles each
 STEPS     = 50          # time steps a ring cycle
 
 
