@@ -540,3 +540,19 @@ Magic's findlabel in a subcell kept the box in the parent's coordinates
 unless the box was set first, which gave wrong pin positions and a layout
 760 um wide. Magic's own array command hides Tcl's, so the script keeps its
 tables in dicts.
+
+10.9 Power bench at its CPU share
+---------------------------------
+
+With the extracted line in every bench, the power bench took 296 s of CPU
+at tt, at the edge of its 5 minutes. It now averages over four reference
+cycles, 96 ring cycles at 0.6 GHz, instead of six, and took 240 s with the
+same 2.35 mW (power bench at tt, extracted line).
+
+10.10 LUT entry below zero
+--------------------------
+
+On the extracted line the first tap decides 3.7 ps before start at tt, so
+the loop bench's LUT entry for code 0 came out as -1 and the controller's
+build refused it. Code 0 is never read there, and the entry is clamped to
+zero as the entries above the field are clamped to its top.
