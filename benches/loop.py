@@ -29,7 +29,9 @@ STEP_LSB       = 32        # preset distance from the locked fine code
 GAIN_PRODUCT   = 0.049036  # Kdco Tref Ki for 1 MHz at L = 4, as the controller sets it
 STEPS          = 50        # time steps a ring cycle
 SAMPLE_AFTER   = 2.5e-9    # code sample after each reference rise
-RESET_TIME     = 30e-9     # reset held across three reference edges
+RESET_TIME     = 4e-9      # reset held across four configuration clock edges
+CFG_PERIOD     = 1e-9      # configuration clock of the register writes
+CFG_EDGES      = 20        # its pulses, reset and the writes before control
 RAMP_TIME      = 5e-9      # supply rise at power-up
 WINDOW         = 32        # reference cycles of the settled error
 
@@ -478,15 +480,19 @@ def loop_deck(corner, controller, step, check, stop, every=CHECK_EVERY):
 * reset and the control word leaves it low, so the mux turns its DCO side on
 * once the controller enables the ring.
 xctrl    ref_ck rst_n p0 p1 p2 p3 p4 p5 q0 q1 q2 q3
-+        t0 t1 t2 t3 t4 t5 t6 t7 div16 dco_on
++        t0 t1 t2 t3 t4 t5 t6 t7 div16 dco_on cfg_ck
 +        band_in0 band_in1 band_in2 fine_in0 fine_in1 fine_in2 fine_in3 fine_in4 fine_in5
 +        en_in lock frozen sel ref_lost vdd 0  ctrl_cosim vsupply={high}
 cstatus  ref_lost 0  {PIN_C}
 
 * bypass clock idle
 vbyp     ck_byp   0  0
-* rst_n starts low without a falling edge, so the controller's flip-flops
-* reset only on reference edges that arrive while it is low.
+* The bench writes the controller's registers on a fast clock that stops
+* low after its last pulse, so that the ring starts about 25 ns into the
+* run rather than after 16 reference cycles. rst_n starts low without a
+* falling edge, so the controller's flip-flops reset only on the clock edges
+* that arrive while it is low.
+vcfg     cfg_ck   0  pulse(0 {high} {CFG_PERIOD / 2:.3g} 50p 50p {CFG_PERIOD / 2 - 50e-12:.3g} {CFG_PERIOD:.3g} {CFG_EDGES})
 vrst     rst_n    0  pwl(0 0 {RESET_TIME} 0 {RESET_TIME + 0.1e-9} {high})
 
 .control

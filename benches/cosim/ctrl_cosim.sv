@@ -22,6 +22,7 @@ module ctrl_cosim #(
     input  logic t0, t1, t2, t3, t4, t5, t6, t7,
     input  logic div16,
     input  logic dco_on,
+    input  logic cfg_ck,
     output logic band0, band1, band2,
     output logic fine0, fine1, fine2, fine3, fine4, fine5,
     output logic dco_en,
@@ -38,9 +39,17 @@ module ctrl_cosim #(
     // the writes are taken from edge 3 on: preset, ki, kp, the nine LUT
     // entries, and control last, which starts the loop from the presets with
     // the written gains and LUT.
+    //
+    // Every write but control is taken on cfg_ck, a fast clock that the deck
+    // stops low after the writes, because on ref_ck they cost 16 reference
+    // cycles of the transistor run with the ring still off. The controller
+    // moves to ref_ck on a falling edge of ref_ck after the last of them,
+    // while both clocks are low, and control is written on ref_ck. A deck
+    // that ties cfg_ck to ref_ck takes every write on ref_ck.
 
     localparam int WRITE_FIRST = 2;
     localparam int WRITES      = 13;
+    localparam int CONTROL_AT  = WRITE_FIRST + WRITES - 1;
 
     localparam logic [15:0] CONTROL = 16'h00e1 | 16'(N_DIV << 1);
 
@@ -50,17 +59,31 @@ module ctrl_cosim #(
     logic [7:0]  bus_addr;
     logic [15:0] bus_wdata;
     logic [15:0] bus_rdata;
+    logic        on_ref;
+    logic        ctrl_ck;
 
-    always_ff @(posedge ref_ck or negedge rst_n) begin
+    // clock of the controller and the writes
+    assign ctrl_ck = on_ref ? ref_ck : cfg_ck;
+
+    always_ff @(negedge ref_ck or negedge rst_n) begin
+        if (!rst_n)
+            on_ref <= 1'b0;
+        else if (edge_count == 5'(CONTROL_AT))
+            on_ref <= 1'b1;
+    end
+
+    always_ff @(posedge ctrl_ck or negedge rst_n) begin
         if (!rst_n)
             edge_count <= '0;
-        else if (edge_count != 5'(WRITE_FIRST + WRITES))
+        else if (edge_count != 5'(WRITE_FIRST + WRITES)
+                 && (edge_count != 5'(CONTROL_AT) || on_ref))
             edge_count <= edge_count + 5'd1;
     end
 
     assign step      = edge_count - 5'(WRITE_FIRST);
     assign bus_write = edge_count >= 5'(WRITE_FIRST)
-                    && edge_count < 5'(WRITE_FIRST + WRITES);
+                    && edge_count < 5'(WRITE_FIRST + WRITES)
+                    && (edge_count != 5'(CONTROL_AT) || on_ref);
 
     always_comb begin
         bus_addr  = 8'h00;
@@ -83,7 +106,7 @@ module ctrl_cosim #(
     logic [5:0] fine;
 
     rumflo_ctrl rumflo_ctrl (
-        .ref_ck    (ref_ck),
+        .ref_ck    (ctrl_ck),
         .rst_n     (rst_n),
         .div16     (div16),
         .dco_on    (dco_on),
