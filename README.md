@@ -95,6 +95,13 @@ make model CORNER=tt
 make plants
 ```
 
+The fine line's layout is drawn by Magic into build/layout by the following
+target, which the test command runs first.
+
+```
+make layout
+```
+
 The project's own tests, then sign-off on every configuration in signoff/,
 are run by the test command. CI runs the same command through .ci/run.
 
@@ -129,6 +136,7 @@ The folders are listed in the following table.
 | Folder | Content |
 |---|---|
 | circuits/ | one hand-written subcircuit a block, and the analog top |
+| layout/ | the Magic script that draws the fine line |
 | rtl/ | the loop controller |
 | model/ | the phase-domain model, its plant, cocotb harness and closed form |
 | benches/ | the benches that sign-off runs, and their helpers |
