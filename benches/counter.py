@@ -19,6 +19,7 @@ STOPPED   = 40                 # clock cycles with ref_s held low at the end
 EDGE      = 60e-12             # source edges, before the kit inverters
 NODE_C    = "30f"              # ring node capacitance besides the counter
 REF_S_C   = "10f"              # wire estimate, TDC to counter
+LEVEL_C   = "25f"              # matches the n0 fall to ref_s delay of tdc_coarse
 STEPS     = 50                 # time steps a clock cycle
 
 
@@ -34,14 +35,16 @@ def capture_cycles():
 def enable_source(period, vdd):
     """PWL of the inverted capture enable, one window per capture.
 
-    The enable opens a quarter cycle after the clock rise of a capture
-    cycle and closes a quarter cycle after the next rise, so exactly one
-    n0 fall lies inside each window.
+    The enable opens just before the clock fall of a capture cycle and
+    closes 0.4 cycles after the next rise, so exactly one n0 fall lies
+    inside each window. It opens this late because the delayed clock
+    ck_d is still low from the previous fall for up to 0.4 cycles after a
+    rise at 0.94 GHz and the slow corner.
     """
     points = [(0.0, vdd)]
     for cycle in capture_cycles():
-        open_at = (cycle + 0.25) * period
-        close_at = (cycle + 1.25) * period
+        open_at = (cycle + 0.45) * period
+        close_at = (cycle + 1.4) * period
         points += [(open_at, vdd), (open_at + EDGE, 0.0),
                    (close_at, 0.0), (close_at + EDGE, vdd)]
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
@@ -67,12 +70,14 @@ Vck     ck_src   0  pulse({vdd} 0 0 {EDGE} {EDGE} {period / 2 - EDGE} {period})
 Xck     ck       ck_src   vdd  vss  sg13g2_inv_1
 Cck     ck       0  {NODE_C}
 * ref_s rises three kit gates after an n0 fall inside an enable window,
-* about the splitter, stack and driver of tdc_coarse, so the capture moves
-* with the corner as it does on chip.
+* for the splitter, set stack and driver of tdc_coarse. The load on ck_n
+* brings the delay to that of tdc_coarse on ring nodes, so the capture
+* moves with the corner as it does on chip.
 Ven     en_src   0  {enable_source(period, vdd)}
 Xen     en_n     en_src   vdd  vss  sg13g2_inv_1
 Xenb    en_b     en_n     vdd  vss  sg13g2_inv_1
 Xcd1    ck_n     ck       vdd  vss  sg13g2_inv_1
+Ccd1    ck_n     0  {LEVEL_C}
 Xcd2    ck_d     ck_n     vdd  vss  sg13g2_inv_1
 Xrs     ref_s    ck_d  en_b   vdd  vss  sg13g2_nor2_2
 Crs     ref_s    0  {REF_S_C}

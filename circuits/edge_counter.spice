@@ -36,13 +36,14 @@ XNd   div16 qb3   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ watchdog clock and w
 * Capture
 * ----------------------------------------------------------------------------
 
-* ref_s comes a few gate delays after an n0 fall. The long first stage moves
-* the capture to the middle of the count's stable window at 0.94 GHz, which
-* runs from the ripple's end to the next n0 rise.
-XPs1  rsb   ref_s vdd  vdd  sg13_lv_pmos w=1.0u  l=0.5u   $ delays the capture
-XNs1  rsb   ref_s vss  vss  sg13_lv_nmos w=0.5u  l=0.5u   $ delays the capture
-XPs2  rsc   rsb   vdd  vdd  sg13_lv_pmos w=2.0u  l=0.13u  $ four capture clocks
-XNs2  rsc   rsb   vss  vss  sg13_lv_nmos w=1.0u  l=0.13u  $ four capture clocks
+* ref_s rises 0.3 to 0.45 ns after an n0 fall, or later when the arbiters
+* decide late. The count is stable from the ripple's end to the next n0
+* rise, so the two stages to the capture clock are kept as short as their
+* load allows, to leave the most room for a late decision.
+XPs1  rsb   ref_s vdd  vdd  sg13_lv_pmos w=1.5u  l=0.13u  $ fanout 3 into rsc stage
+XNs1  rsb   ref_s vss  vss  sg13_lv_nmos w=0.75u l=0.13u  $ fanout 3 into rsc stage
+XPs2  rsc   rsb   vdd  vdd  sg13_lv_pmos w=4.0u  l=0.13u  $ four capture clocks
+XNs2  rsc   rsb   vss  vss  sg13_lv_nmos w=2.0u  l=0.13u  $ four capture clocks
 
 Xc0   rsc   qb0   q0   vdd  vss  edge_counter_capture
 Xc1   rsc   qb1   q1   vdd  vss  edge_counter_capture
