@@ -36,7 +36,7 @@ def enable_source(period, vdd):
     """PWL of the inverted capture enable, one window per capture.
 
     The enable opens just before the clock fall of a capture cycle and
-    closes 0.4 cycles after the next rise, so exactly one n0 fall lies
+    closes 0.35 cycles after the next rise, so exactly one n0 fall lies
     inside each window. It opens this late because the delayed clock
     ck_d is still low from the previous fall for up to 0.4 cycles after a
     rise at 0.94 GHz and the slow corner.
@@ -44,7 +44,7 @@ def enable_source(period, vdd):
     points = [(0.0, vdd)]
     for cycle in capture_cycles():
         open_at = (cycle + 0.45) * period
-        close_at = (cycle + 1.4) * period
+        close_at = (cycle + 1.35) * period
         points += [(open_at, vdd), (open_at + EDGE, 0.0),
                    (close_at, 0.0), (close_at + EDGE, vdd)]
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"

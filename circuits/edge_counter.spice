@@ -36,7 +36,7 @@ XNd   div16 qb3   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ watchdog clock and w
 * Capture
 * ----------------------------------------------------------------------------
 
-* ref_s rises 0.3 to 0.45 ns after an n0 fall, or later when the arbiters
+* ref_s rises 0.2 to 0.45 ns after an n0 fall, or later when the arbiters
 * decide late. The count is stable from the ripple's end to the next n0
 * rise, so the two stages to the capture clock are kept as short as their
 * load allows, to leave the most room for a late decision.

@@ -162,3 +162,27 @@ def test_capture_window_needs_edges_on_both_sides():
         counter.capture_window_ps(np.array([1e-9]), np.array([2e-9]))
     with pytest.raises(WaveError):
         counter.capture_window_ps(np.array([1e-9, 3e-9]), np.array([]))
+
+
+# ----------------------------------------------------------------------------
+# Capture enable
+# ----------------------------------------------------------------------------
+
+def enable_windows(text):
+    """Open and close instants of the low-going enable PWL."""
+    values = [float(word) for word in text[4:-1].split()]
+    points = list(zip(values[0::2], values[1::2]))
+    opens = [t for (t, v), (_, w) in zip(points, points[1:]) if v > 0.6 and w < 0.6]
+    closes = [t for (t, v), (_, w) in zip(points, points[1:]) if v < 0.6 and w > 0.6]
+    return np.array([t for t, _ in points]), np.array(opens), np.array(closes)
+
+
+def test_each_enable_window_holds_exactly_one_clock_fall():
+    period = 1 / 0.94e9
+    times, opens, closes = enable_windows(counter.enable_source(period, 1.2))
+    assert np.all(np.diff(times) > 0)
+    assert len(opens) == len(closes) == len(counter.GAPS)
+    falls = (np.arange(200) + 0.5) * period
+    for start, end in zip(opens, closes):
+        assert np.count_nonzero((falls > start) & (falls < end)) == 1
+    assert np.all(opens[1:] > closes[:-1])
