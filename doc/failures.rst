@@ -312,6 +312,33 @@ the 7/60 slide the first captured count was 8 cycles off, and the first
 phase step read 47.9 coarse steps, because the counter's dynamic stages had
 not left their start-up state. The first reference edge is not read again.
 
+6.11 Count captured after the next ring rise at ss
+---------------------------------------------------
+
+The loop bench's step run at ss found 6 of 63 count steps wrong, read
+between rises of the counter's own capture clock. The capture came 646 to
+750 ps after the n0 fall that ref_s is timed from, against half a ring cycle
+of 830 to 970 ps at 0.52 to 0.585 GHz, and where the reference arrived near
+the e3 fall the arbiters decided late and the capture landed in the next
+rise's ripple. The long first capture stage had been sized against a counter
+bench whose ref_s came 110 to 165 ps earlier than tdc_coarse's on ring
+nodes. The stage is now a fanout-3 inverter with a stronger rsc driver, the
+capture comes 550 to 575 ps after the fall at ss, and the counter bench's
+emulation is timed like tdc_coarse. One capture in 61 at ss still lands
+192 ps after the next rise, after a near-tie at the e3 arbiter, because the
+path from the reference to the capture is longer than half a ring cycle at
+ss in a tie. The repair that bounds it times the capture from a later ring
+edge, enabled by the decision, with the decoder's count offset by one.
+
+6.12 Counter bench windows
+--------------------------
+
+With the slower ref_s emulation the counter bench's capture window, opened
+a quarter cycle after the clock rise, let ref_s rise at its opening at ss
+and 0.94 GHz. The window opens at 0.45 of a cycle. Its close at 1.4 cycles
+then overlapped the next window for a one-cycle gap at 0.94 GHz, which a new
+test caught, and it closes at 1.35 cycles.
+
 7. Closed loop
 ==============
 
