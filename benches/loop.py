@@ -49,12 +49,13 @@ SETTLED_DRIFT  = 0.15
 # same 32 LSB step from the set-up's preset and stop once the code has stayed
 # within TOLERANCE codes of the table's locked code for HOLD_CYCLES reference
 # cycles. That run gives the count check, the sign of the correction and the
-# transistors' side of the comparison. It steps at 1/50 of the locked
-# period, 43 to 46 steps of the ring's cycle at the preset, because it times
-# the code rather than the preset's frequency, and so fits CI's time. The model's
+# transistors' side of the comparison. It steps at 1/STEP_RUN_STEPS of the
+# locked period, 34 to 37 steps of the ring's cycle at the preset, because it
+# times the code rather than the ring's frequency, and so fits CI's time. The model's
 # settling run starts from the same preset and phase and gives the settled
 # error, the lock flag and the model's side.
 HOLD_CYCLES    = 10
+STEP_RUN_STEPS = 40
 STEP_MAX       = 1.5e-6
 STEP_CHECK     = 20e-9
 TOLERANCE      = 2         # band of the settling time, in fine codes
@@ -627,7 +628,7 @@ def set_up(corner, progress, notes):
 
 
 def transistor_run(corner, setup, progress, name, check, limit, every=CHECK_EVERY,
-                   step_hz=None):
+                   step_hz=None, steps=STEPS):
     """The analog top on transistors with the controller, from the set-up's preset.
 
     The time step is 1/STEPS of a cycle at STEP_HZ, by default at the faster
@@ -640,7 +641,7 @@ def transistor_run(corner, setup, progress, name, check, limit, every=CHECK_EVER
         fastest = step_hz or max(N_DIV / REF_PERIOD, table_hz(table, band, preset))
     except (BuildError, WaveError, tuning.TuningError) as error:
         sys.exit(f"loop: {error}")
-    step = 1 / fastest / STEPS
+    step = 1 / fastest / steps
     progress.say(f"transistors: up to {limit * 1e9:.0f} ns at {step * 1e12:.1f} ps a step")
     deck = loop_deck(corner, controller, step, check, limit, every)
     deck = deck.replace("loop.txt", f"{name}.txt")
@@ -764,7 +765,8 @@ def two_runs(corner, setup, progress, notes):
     # step on transistors
     waves = transistor_run(corner, setup, progress, "loop_step",
                            band_check(corner.vdd, setup["locked"]), STEP_MAX,
-                           every=STEP_CHECK, step_hz=N_DIV / REF_PERIOD)
+                           every=STEP_CHECK, step_hz=N_DIV / REF_PERIOD,
+                           steps=STEP_RUN_STEPS)
     try:
         found = figures(waves, level, settled=False)
         errors, compared, right = count_and_correction(waves, found, setup, level)
