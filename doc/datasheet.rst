@@ -502,10 +502,10 @@ run in Icarus alone.
 =========== ============================================================ ==========
 Bench       What it runs                                                 Runs
 =========== ============================================================ ==========
-loop        the set-up for N = 5, the model's settling run on the plant   3
-            fitted to it, and 24 reference cycles of the analog top on
-            transistors with the controller in d_cosim, started 2 LSB
-            from the locked code
+loop        the set-up for N = 5, a 32 LSB step of the analog top on      3
+            transistors with the controller in d_cosim until the code
+            holds two codes of lock for 10 cycles, and the model's
+            settling run from the same preset and phase
 model       the DCO and fine-line decks at the corner, then the model     3
 ref_rx      receiver from a pad-like source, ramps for the thresholds     3
 dco         ring loaded by the TDC, residue and counter input stages, 8   3
@@ -526,19 +526,30 @@ reset       the controller in Icarus after reset                          1
 logic       the controller around the model's plants, 19 scenarios        1
 =========== ============================================================ ==========
 
-The whole closed transistor loop needs about 1.1 to 1.5 us of simulated
-time from the supply ramp to a settled code and its 32-cycle window, which
-costs over 30 CPU-minutes a corner on a loaded machine. CI's loop bench
-therefore runs the two shorter runs of the specification. The settled
-error, the lock flag and the settling time come from the model's settling
-run, on a plant fitted to the loop bench's own tuning table and tap times at
-that corner, from the preset band and a fine code 32 LSB from the locked
-code. The transistor run starts 2 LSB from the locked code and must show a
-count that steps by exactly the ring edges between every two captures
-(loop_count) and a code that moves against the ring's own error
-(loop_correction). The whole loop, from the same 32 LSB start until its mean
-code has settled, runs as make loop, which also runs the model from the same
-start and prints step_agreement_pct.
+The whole closed transistor loop needs about 1.7 us of simulated time from
+the supply ramp to a settled mean code and its 32-cycle window, which costs
+over 30 CPU-minutes a corner. CI's loop bench therefore runs the two shorter
+runs of the specification. Both start from the preset band and a fine code
+32 LSB from the locked code that the bench's own tuning table gives. The
+bench writes the controller's registers on a fast configuration clock and
+the control word on the reference, so the ring starts about 30 ns into the
+transistor run.
+
+* The transistor run stops once the fine code has stayed within two codes of
+  that locked code for 10 reference cycles. It must show a count that steps
+  by exactly the n0 rises between every two rises of the counter's own
+  capture clock (loop_count), and a code that moves against the ring's own
+  error at its preset (loop_correction). Its time step is 1/40 of the locked
+  period, because it times the code rather than the ring's frequency.
+* The model's settling run starts from the same preset and the ring phase of
+  the transistor run, on a plant fitted to the bench's tuning table and tap
+  times at that corner. It gives the settled error, the lock flag and the
+  settling time.
+* step_agreement_pct compares the settling times of the two runs, from the
+  code's first move into two codes of the locked code.
+
+The whole loop, from the same start until its mean code has settled, runs
+as make loop, which also runs the model from the same start.
 
 The fine line's own configuration, signoff/fine_line.toml, holds the line
 alone with its tap buffers and arbiters. Its bench line drives start and
