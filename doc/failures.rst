@@ -324,10 +324,10 @@ rise's ripple. The long first capture stage had been sized against a counter
 bench whose ref_s came 110 to 165 ps earlier than tdc_coarse's on ring
 nodes. The stage is now a fanout-3 inverter with a stronger rsc driver, the
 capture comes 550 to 575 ps after the fall at ss, and the counter bench's
-emulation is timed like tdc_coarse. One capture in 61 at ss still lands
-192 ps after the next rise, after a near-tie at the e3 arbiter, because the
-path from the reference to the capture is longer than half a ring cycle at
-ss in a tie. The repair that bounds it times the capture from a later ring
+emulation is timed like tdc_coarse. One capture in 64 at ss still lands
+136 ps after the next rise, 1056 ps after the fall, after a late decision at
+the e3 arbiter (loop bench at ss, extracted line), because the path from the
+reference to the capture is longer than half a ring cycle at ss in a tie. The repair that bounds it times the capture from a later ring
 edge, enabled by the decision, with the decoder's count offset by one.
 
 6.12 Counter bench windows
