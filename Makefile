@@ -17,7 +17,15 @@ all: check
 # Tests
 # ----------------------------------------------------------------------------
 
-test: layout check signoff
+# The tests run beside sign-off, because sign-off's loop bench sets CI's
+# length. Their output follows sign-off's, and either failing fails.
+test: layout
+	@mkdir -p build; \
+	$(MAKE) --no-print-directory check > build/check.log 2>&1 & check=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$check; checked=$$?; \
+	echo "== make check"; cat build/check.log; \
+	[ $$status -eq 0 ] && [ $$checked -eq 0 ]
 
 check: pytest rtl
 
