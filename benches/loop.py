@@ -50,12 +50,12 @@ SETTLED_DRIFT  = 0.15
 # within TOLERANCE codes of the table's locked code for HOLD_CYCLES reference
 # cycles. That run gives the count check, the sign of the correction and the
 # transistors' side of the comparison. It steps at 1/STEP_RUN_STEPS of the
-# locked period, 27 to 30 steps of the ring's cycle at the preset, because it
+# locked period, 34 to 37 steps of the ring's cycle at the preset, because it
 # times the code rather than the ring's frequency, and so fits CI's time. The model's
 # settling run starts from the same preset and phase and gives the settled
 # error, the lock flag and the model's side.
 HOLD_CYCLES    = 8
-STEP_RUN_STEPS = 32
+STEP_RUN_STEPS = 40
 STEP_MAX       = 1.5e-6
 STEP_CHECK     = 20e-9
 TOLERANCE      = 2         # band of the settling time, in fine codes

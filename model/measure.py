@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import json
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -70,10 +71,22 @@ def ring_codes():
     return list(dict.fromkeys(codes))
 
 
-def measure_ring(corner, folder):
-    """Periods, bit weights, supply ratios and edge phases of the DCO."""
+def measure_ring(corner, folder, beside):
+    """Periods, bit weights, supply ratios and edge phases of the DCO.
+
+    The two supply runs go to BESIDE, an executor, so that they run beside
+    the main table.
+    """
     codes = ring_codes()
     name = "model_ring"
+
+    # supply runs at one code
+    code = (REFERENCE_BAND, SUPPLY_FINE)
+    supplies = [corner.vdd * share for share in SUPPLY_SHARES]
+    runs = [beside.submit(tuning.measure, corner, [code], folder, vdd=vdd,
+                          name=f"model_supply{index}")
+            for index, vdd in enumerate(supplies)]
+
     table = tuning.measure(corner, codes, folder, name=name)
     period = {code: 1 / hz for code, hz in table.items()}
 
@@ -87,16 +100,10 @@ def measure_ring(corner, folder):
     edges = edge_phases(waves["time"], waves["v(n0)"], waves["v(n1)"],
                         waves["v(n2)"], corner.vdd / 2)
 
-    # supply ratios at one code
-    code = (REFERENCE_BAND, SUPPLY_FINE)
-    volts, ratios = [corner.vdd], [1.0]
+    # supply ratios
     nominal = table[code]
-    for index, share in enumerate(SUPPLY_SHARES):
-        vdd = corner.vdd * share
-        hz = tuning.measure(corner, [code], folder, vdd=vdd,
-                            name=f"model_supply{index}")[code]
-        volts.append(vdd)
-        ratios.append(hz / nominal)
+    volts = [corner.vdd] + supplies
+    ratios = [1.0] + [run.result()[code] / nominal for run in runs]
     order = np.argsort(volts)
 
     bits = [period[(REFERENCE_BAND, 0)] - period[(REFERENCE_BAND, 1 << bit)]
@@ -113,11 +120,17 @@ def measure_ring(corner, folder):
 
 
 def measure(corner, folder):
-    """Plant parameters at CORNER from the DCO and fine-line decks."""
+    """Plant parameters at CORNER from the DCO and fine-line decks.
+
+    The fine-line run and the two supply runs go beside the main DCO run,
+    one ngspice run a thread, so that the bench takes the wall time of the
+    longest.
+    """
     values = {"corner": corner.name, "vdd": corner.vdd}
-    values.update(measure_ring(corner, folder))
-    values["tap_s"] = [float(level) for level in tap_times.thresholds(corner, folder,
-                                                                     "model_taps")]
+    with ThreadPoolExecutor(max_workers=3) as beside:
+        taps = beside.submit(tap_times.thresholds, corner, folder, "model_taps")
+        values.update(measure_ring(corner, folder, beside))
+        values["tap_s"] = [float(level) for level in taps.result()]
     values["source"] = (f"block runs at {corner.name} ({corner.vdd} V, {corner.temp} C) "
                         "of the DCO tuning deck and the fine-line threshold deck")
     return Parameters(values)

@@ -78,13 +78,24 @@ def run(deck_text, name, folder, timeout=None):
                                 stdout=out, stderr=subprocess.STDOUT,
                                 timeout=timeout)
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal"))
-           or "failed" in line.lower() and "meas" in line.lower()]
+    bad = failed_lines(text)
     if result.returncode != 0 or bad:
         sys.exit(f"bench: ngspice failed on {deck} (exit {result.returncode}): "
                  + "; ".join(bad[:3]))
     return text
+
+
+def failed_lines(text):
+    """Lines of an ngspice log that say a run or a measurement failed.
+
+    A transient that stops on a time step too small still exits 0 and
+    leaves its output written up to that time, so its abort counts too.
+    """
+    return [line for line in text.splitlines()
+            if line.lower().startswith(("error", "fatal"))
+            or "failed" in line.lower() and "meas" in line.lower()
+            or "timestep too small" in line.lower()
+            or "simulation aborted" in line.lower()]
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,32 @@
+# ----------------------------------------------------------------------------
+# test_ngspice.py   failed runs read from ngspice logs
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.lib.ngspice import failed_lines  # noqa: E402
+
+CLEAN = """Warning: redefinition of .subckt sg13g2_inv_1, ignored
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+code_high           =  5.900000e+01 at=  1.037651e-07
+Note: Simulation executed from .control section
+"""
+
+
+def test_a_clean_log_has_no_failure():
+    assert failed_lines(CLEAN) == []
+
+
+def test_an_aborted_transient_fails():
+    text = CLEAN + ("doAnalyses: TRAN:  Timestep too small; time = 1.46745e-07, "
+                    "timestep = 7.8125e-23: cause unrecorded.\n\nsimulation aborted\n")
+    assert len(failed_lines(text)) == 2
+
+
+def test_errors_and_failed_measurements_fail():
+    text = CLEAN + "Error: no such vector v(x)\nmeas tran span failed!\n"
+    assert len(failed_lines(text)) == 2
