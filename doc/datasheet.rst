@@ -504,7 +504,7 @@ Bench       What it runs                                                 Runs
 =========== ============================================================ ==========
 loop        the set-up for N = 5, a 32 LSB step of the analog top on      3
             transistors with the controller in d_cosim until the code
-            holds two codes of lock for 10 cycles, and the model's
+            holds two codes of lock for 8 cycles, and the model's
             settling run from the same preset and phase
 model       the DCO and fine-line decks at the corner, then the model     3
 ref_rx      receiver from a pad-like source, ramps for the thresholds     3
@@ -536,7 +536,7 @@ the control word on the reference, so the ring starts about 30 ns into the
 transistor run.
 
 * The transistor run stops once the fine code has stayed within two codes of
-  that locked code for 10 reference cycles. It must show a count that steps
+  that locked code for 8 reference cycles. It must show a count that steps
   by exactly the n0 rises between every two rises of the counter's own
   capture clock (loop_count), and a code that moves against the ring's own
   error at its preset (loop_correction). Its time step is 1/40 of the locked

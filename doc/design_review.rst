@@ -224,8 +224,9 @@ design now does and the run that covers each.
        with the machine loaded, so CI's loop bench runs the specification's
        two shorter runs: the model's settling run on the plant fitted to the
        corner's set-up, and the same 32 LSB step on transistors, which stops
-       once the code has stayed within two codes of the locked code for 12
-       reference cycles. The set-up's fine-line run goes beside its DCO runs.
+       once the code has stayed within two codes of the locked code for 8
+       reference cycles. The set-up's fine-line run goes beside its DCO
+       runs, and the registers are written on a fast configuration clock.
      - cpu_s of the loop bench at every corner, model_agreement, and the
        project rows loop_count and loop_correction.
    * - L1 (fine line)

@@ -400,10 +400,43 @@ The comparison of model and transistors needs only the settling into two
 codes, which the whole loop reached in 422 to 462 ns from enable, but it
 stood on the whole loop's 1.65 to 1.75 us. CI's transistor run now stops
 once the code has stayed within two codes of the tuning table's locked code
-for 12 reference cycles, and both settling times are taken into that band.
-At tt it stopped at 796 ns with 2.5% agreement in 1221 s of CPU (loop bench
-at tt, the machine otherwise idle). Its set-up first ran the fine-line run
-after the DCO runs, 143 s of wall time; the two now run side by side.
+for a few reference cycles, and both settling times are taken into that
+band. At tt it first stopped at 796 ns with 2.5% agreement in 1221 s of CPU
+(loop bench at tt, the machine otherwise idle). Its set-up first ran the
+fine-line run after the DCO runs, 143 s of wall time, and the two now run
+side by side.
+
+7.7 CI over its 30 minutes
+--------------------------
+
+The first clean-clone CI run with the step run took 30 minutes 52 seconds,
+and the next, with the extracted fine line, 32 minutes 8 seconds. sign-off
+starts the loop bench's three runs only after nine runs of the dco,
+dco_driver and model benches, because it takes runs in the order of the
+specification's rows, about 4 minutes into its run, and with the machine
+loaded the transistor run cost 1.8 to 1.9 s of CPU a nanosecond against
+1.0 alone. The following changes took the time down.
+
+* The bench writes the controller's registers on a fast configuration
+  clock, so the ring starts 34 ns into the run rather than 184 ns.
+* The step run takes 40 steps a locked cycle, which moved the ring at its
+  preset by 0.02% against 50 steps (loop bench at tt), and holds the band
+  for 8 cycles rather than 12.
+* The tests run beside sign-off, and the fine line's configuration runs at
+  a lower priority beside the main one.
+* The model bench runs its DCO, supply and fine-line decks side by side,
+  which halved its wall time in the faults' reruns (1 minute 45 seconds
+  against 3 minutes 41 seconds at tt).
+
+7.8 Transient aborted at ff
+---------------------------
+
+With 32 steps a locked cycle the step run at ff stopped at 147 ns on a time
+step too small, and the bench went on with the record written up to then,
+because ngspice exits 0 after an aborted transient. It failed only later,
+on a model run of the wrong length. The bench's log reader now fails any
+run whose log reports a time step too small or an aborted simulation, and
+the step run takes 40 steps a locked cycle, at which it ran at every corner.
 
 8. Controller
 =============
