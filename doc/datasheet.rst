@@ -156,10 +156,14 @@ ff      518                  538.9                at least 458
 ======= ==================== ==================== ============
 
 The schematic column is the CI run of the release before the layout, with
-the wire estimates that the layout replaced. The extracted tap times in ps,
+the wire estimates that the layout replaced, and the extracted column the
+CI run of this release. The fine_line bench, with the real TDC around the
+line, gives 845, 1344 and 539 ps on the extracted line against 808, 1286
+and 514 ps on the schematic. The extracted tap times in ps,
 taps 0 to 7, are -3.7, 112.6, 228.5, 345.4, 462.3, 582.2, 712.5 and 841.7
 at tt, 0.7, 183.2, 365.8, 551.4, 738, 931.8, 1139.4 and 1345 at ss, and
--0.4, 73.4, 146.1, 221, 295.8, 372.8, 455.8 and 538.9 at ff (line bench).
+-0.4, 73.4, 146.1, 221, 295.8, 372.8, 455.8 and 538.9 at ff (line bench of
+the same CI run).
 
 4. Loop
 =======
@@ -675,9 +679,10 @@ droop_fast stay clear.
 ----------
 
 The following table gives the block figures of the clean-clone CI run of
-``signoff run signoff/rumflo.toml`` on this release. Each comes from a
-schematic simulation with estimated wire loads. No figure comes from an
-extracted layout, because nothing is drawn yet.
+``make test`` on this release. The fine line's rows come from its extracted
+layout in the fine_line bench, with the other TDC blocks as schematics.
+Every other figure comes from a schematic simulation with estimated wire
+loads.
 
 =========================== ============== ======= ======= ======= ============
 Figure                      Limit          tt      ss      ff      Bench
@@ -689,14 +694,14 @@ droop stretch (%)           at least 5     21.0    22.9    17.2    dco_driver
 duty cycle at the lane (%)  47 to 53       49.96                   dco_driver
 (8 samples)                                to 51.4
 shortest mux pulse (%)      at least 40    49.6    49.7    49.9    mux
-fine-line span (ps)         at least 458   808     1286    514     fine_line
+fine-line span (ps)         at least 458   845     1344    539     fine_line
 INL after trim (LSB,        at most 0.75           0.009           fine_line
-8 samples)                                         to 0.015
+8 samples)                                         to 0.014
 largest phase step error    at most 0.75   0.30    0.30    0.15    fine_line
 (coarse steps)
 counter capture errors      0              0       0       0       counter
 receiver hysteresis (mV)    at least 60    121     117     108     ref_rx
-analog power at 0.6 GHz     at most 6      2.32                    power
+analog power at 0.6 GHz     at most 6      2.35                    power
 (mW)
 =========================== ============== ======= ======= ======= ============
 
@@ -712,26 +717,34 @@ the dco bench's table, are shown in doc/plots/dco_tuning_tt.png.
 
 The following table gives the loop figures. The model rows come from the
 model bench of the same CI run. The loop bench's settled error and lock flag
-come from its model settling run, and its count and correction from its 24
-reference cycles on transistors. The whole-loop rows come from make loop at
-each corner, which runs the analog top on transistors with the controller
-in d_cosim from a start 32 LSB off until the code has settled.
+come from its model settling run, and its count, correction and agreement
+from its 32 LSB step on transistors, both on the extracted fine line. The
+whole-loop rows come from make loop at each corner in an earlier release,
+on the schematic fine line, which ran the analog top on transistors with the
+controller in d_cosim from a start 32 LSB off until the mean code had
+settled.
 
 =========================== ============== ======= ======= ======= ============
 Figure                      Limit          tt      ss      ff      Run
 =========================== ============== ======= ======= ======= ============
-enable to lock (us)         at most 3      1.28    1.37    1.20    model
-shortest period in a 10%    at least 98    99.86   99.92   99.79   model
+enable to lock (us)         at most 3      1.27    1.37    1.20    model
+shortest period in a 10%    at least 98    99.88   99.92   99.79   model
 droop (%)
-shortest period, droops of  at least 98    99.86   99.92   99.12   model
+shortest period, droops of  at least 98    99.88   99.92   99.12   model
 1 to 10% (%)
-bandwidth N = 4 (MHz)       0.7 to 1.4     1.00    1.02    0.91    model
-bandwidth N = 5 (MHz)       0.7 to 1.4     0.97    0.98    0.95    model
-bandwidth N = 6 (MHz)       0.7 to 1.4     1.01    1.03    1.01    model
+bandwidth N = 4 (MHz)       0.7 to 1.4     1.00    1.05    0.95    model
+bandwidth N = 5 (MHz)       0.7 to 1.4     0.99    0.96    0.95    model
+bandwidth N = 6 (MHz)       0.7 to 1.4     0.99    1.03    1.01    model
 code dither in lock (LSB)   at most 1      1       1       1       model
-settled error (ppm)         at most 1000   221     336     160     loop, model
+settled error (ppm)         at most 1000   326     196     75      loop, model
 lock flag held              1              1       1       1       loop, model
-count errors                0              0       0       0       loop,
+settling from the first     none           410     480     430     loop,
+move, transistors (ns)                                             transistors
+settling from the first     none           410     480     450     loop, model
+move, model (ns)
+model against transistors   at most 20     0       0       4.7     loop
+(%)
+count errors                0              0       2       0       loop,
                                                                    transistors
 correction of the right     1              1       1       1       loop,
 sign                                                               transistors
@@ -745,7 +758,11 @@ model against transistors   at most 20     0       2.6     0       make loop
 No closed loop peaks, and the model prints 0 dB at every corner and N. The
 code dither in lock moves the period by up to 3.2 ps rms at tt, worst over
 N, a deterministic jitter apart from any random estimate (model bench at tt),
-which is most of the specification's 4 ps if the two add. The lock
+which is most of the specification's 4 ps if the two add. The count errors
+at ss are one capture of 62 that lands 136 ps after the next ring rise,
+after a near-tie at the e3 arbiter (section 6.11 of the design failures),
+and the row stays open. The tuning table and the ring in the top agree
+within 0.05% at the preset at every corner (loop bench's notes). The lock
 transient at tt of the whole loop and of the model from the same start is
 shown in doc/plots/lock_transient_tt.png, generated from the notes of the
 make loop run by doc/plots/plot_lock.py.
@@ -761,32 +778,37 @@ run).
 ------------
 
 The following table gives the CPU time that each bench printed in the
-clean-clone CI run of this release, which took 23 minutes on 8 cores and
-126 CPU-minutes in all, faults included. Its figures are those of sections
-8.1 to 8.3.
+clean-clone CI run of this release, which took 30 minutes 50 seconds on
+8 cores and about 174 CPU-minutes in all, faults included, 50 seconds over
+the plan's 30 minutes (signoff/pending, row ci_time). Its figures are those
+of sections 8.1 to 8.3.
 
 =========== ============================ ==========
 Bench       CPU a run (s)                Runs
 =========== ============================ ==========
-loop        598 to 746                   3
-model       154 to 195                   3
-fine_line   174 to 190, samples 85 to    3 and 8
-            104
-dco_driver  119 to 130, samples 94 to    3 and 8
-            124
-dco         190 to 194                   3
-mux         163 to 181                   3
+loop        1126, 1061 and 1290 at tt,   3
+            ss and ff
+model       199 to 219                   3
+fine_line   216 to 239, samples 112 to   3 and 8
+            120
+dco_driver  141 to 148, samples 127 to   3 and 8
+            145
+dco         212 to 219                   3
+mux         150 to 179                   3
 power       237                          1
-counter     55 to 59                     3
-ref_rx      3 to 5                       3
-logic       36                           1
+counter     63 to 69                     3
+ref_rx      5                            3
+logic       44                           1
 reset       0.3                          1
-line        61 to 85                     3
+line        94 to 115                    3
 =========== ============================ ==========
 
 The planted faults rerun their benches on patched copies: the mux at every
-corner (127 to 158 s), the logic bench (34 s) and the model bench at every
-corner (137 to 169 s). The line bench belongs to signoff/fine_line.toml.
+corner (169 to 201 s), the logic bench (44 s) and the model bench at every
+corner (200 to 222 s). sign-off gives each fault's rerun two workers, so the
+mux and model reruns take two rounds, and the faults took 363 s after the
+specification's rows had taken 1475 s. The line bench and the layout fault,
+an LVS check of 5 s, belong to signoff/fine_line.toml.
 
 9. Open items
 =============

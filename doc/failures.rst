@@ -324,7 +324,7 @@ rise's ripple. The long first capture stage had been sized against a counter
 bench whose ref_s came 110 to 165 ps earlier than tdc_coarse's on ring
 nodes. The stage is now a fanout-3 inverter with a stronger rsc driver, the
 capture comes 550 to 575 ps after the fall at ss, and the counter bench's
-emulation is timed like tdc_coarse. One capture in 64 at ss still lands
+emulation is timed like tdc_coarse. One capture in 62 at ss still lands
 136 ps after the next rise, 1056 ps after the fall, after a late decision at
 the e3 arbiter (loop bench at ss, extracted line), because the path from the
 reference to the capture is longer than half a ring cycle at ss in a tie. The repair that bounds it times the capture from a later ring
@@ -419,14 +419,23 @@ loaded the transistor run cost 1.8 to 1.9 s of CPU a nanosecond against
 
 * The bench writes the controller's registers on a fast configuration
   clock, so the ring starts 34 ns into the run rather than 184 ns.
-* The step run takes 40 steps a locked cycle, which moved the ring at its
-  preset by 0.02% against 50 steps (loop bench at tt), and holds the band
-  for 8 cycles rather than 12.
+* The step run takes 40 steps a locked cycle, at which the ring in the top
+  agrees with the tuning table within 0.05% at its preset at every corner
+  (loop bench), and holds the band for 8 cycles rather than 12.
 * The tests run beside sign-off, and the fine line's configuration runs at
   a lower priority beside the main one.
 * The model bench runs its DCO, supply and fine-line decks side by side,
-  which halved its wall time in the faults' reruns (1 minute 45 seconds
-  against 3 minutes 41 seconds at tt).
+  which halved its wall time (1 minute 45 seconds against 3 minutes
+  41 seconds at tt, alone on the machine).
+
+The last clean-clone run took 30 minutes 50 seconds. Its specification rows
+took 1475 s, led by the loop bench at ff (1290 s of CPU), and its faults
+363 s, because sign-off gives each fault's rerun two workers and the mux and
+model reruns take two rounds of three corners. A mux rerun at 40 steps a
+ring cycle cut only 8% of its CPU (mux bench at tt, 164 s against 179 s),
+and was not kept. Splitting the mux bench's transient in two halves side by
+side, and running the model bench's co-simulations side by side, is the next
+step, listed as ci_time in signoff/pending.
 
 7.8 Transient aborted at ff
 ---------------------------

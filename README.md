@@ -37,12 +37,13 @@ is synthesisable SystemVerilog clocked by the received reference.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of `signoff run
-signoff/rumflo.toml` on this release, except where the run column names
-`make loop`. Every analog figure is from the schematic with estimated wire
-loads, and nothing is drawn yet, so no figure is from an extracted layout.
-Model figures come from the model bench, which runs the controller's RTL
-around a plant measured from the blocks at the same corner.
+The figures below come from the clean-clone CI run of `make test` on this
+release (signoff/rumflo.toml and signoff/fine_line.toml), except where the
+run column names `make loop`. The fine line is drawn, and every bench that
+holds it simulates its extracted layout. Every other analog block is a
+schematic with estimated wire loads. Model figures come from the model
+bench, which runs the controller's RTL around a plant measured from the
+blocks at the same corner.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -52,36 +53,40 @@ around a plant measured from the blocks at the same corner.
 | droop_stretch (%) | at least 5 | 21.0 | 22.9 | 17.2 | dco_driver, schematic |
 | duty_cycle (%, stretch, 8 samples) | 47 to 53 | 49.96 to 51.4 | | | dco_driver, schematic |
 | mux_pulse (%) | at least 40 | 49.6 | 49.7 | 49.9 | mux, schematic |
-| fine_span (ps) | at least 458 | 808 | 1286 | 514 | fine_line, schematic |
-| fine_inl (LSB, 8 samples) | at most 0.75 | | 0.009 to 0.015 | | fine_line, schematic and the controller's calibration |
-| power (mW) | at most 6 | 2.32 | | | power, schematic |
-| lock_time (us) | at most 3 | 1.28 | 1.37 | 1.20 | model |
-| droop_min_period (%) | at least 98 | 99.86 | 99.92 | 99.79 | model |
-| lock_typical, lock_corners (ppm) | at most 1000 | 221 | 336 | 160 | loop, model settling run |
+| fine_span (ps) | at least 458 | 845 | 1344 | 539 | fine_line, extracted line |
+| fine_inl (LSB, 8 samples) | at most 0.75 | | 0.009 to 0.014 | | fine_line, extracted line and the controller's calibration |
+| line_span (ps) | at least 458 | 842 | 1345 | 539 | line (signoff/fine_line.toml), extracted line alone |
+| power (mW) | at most 6 | 2.35 | | | power, extracted line |
+| lock_time (us) | at most 3 | 1.27 | 1.37 | 1.20 | model |
+| droop_min_period (%) | at least 98 | 99.88 | 99.92 | 99.79 | model |
+| lock_typical, lock_corners (ppm) | at most 1000 | 326 | 196 | 75 | loop, model settling run |
 | lock_flag | 1 | 1 | 1 | 1 | loop, model settling run |
-| loop_count, loop_correction | 0, 1 | 0, 1 | 0, 1 | 0, 1 | loop, 24 cycles on transistors |
-| lock_corners (ppm) | at most 1000 | 138 | 224 | 53 | make loop, whole loop on transistors |
-| lock_flag | 1 | 1 | 1 | 1 | make loop, whole loop on transistors |
-| model_agreement (%) | at most 20 | 0 | 2.6 | 0 | make loop, transistors against model |
+| model_agreement (%) | at most 20 | 0 | 0 | 4.7 | loop, 32 LSB step on transistors against the model |
+| loop_count | 0 | 0 | 2 (open) | 0 | loop, step run on transistors |
+| loop_correction | 1 | 1 | 1 | 1 | loop, step run on transistors |
+| lock_corners (ppm) | at most 1000 | 138 | 224 | 53 | make loop, whole loop on transistors, schematic line |
 | logic_failures, logic_scenarios | 0, at least 10 | 0, 19 | | | logic (Icarus around the model) |
 | logic_reset | 0 unknown outputs | 0 | | | reset (Icarus) |
 
-The whole closed transistor loop locks at every corner from a start 32 LSB
-off, with the lock flag held and no false holdover, and settles in 422 to
-462 ns from enable. It takes 2167 to 2567 s of CPU a corner, over the
-specification's 30 minutes, so CI's loop bench runs the specification's two
-shorter runs and model_agreement stays open in CI. The jitter estimate, the
-controller's flow and the fine line's layout are not built yet. Rows not met
-or not built are listed in signoff/pending.
+The loop bench runs the specification's two shorter runs at every corner:
+the 32 LSB step on transistors until the fine code holds two codes of lock,
+and the model's settling run from the same start. The transistors settle in
+410, 480 and 430 ns from the code's first move at tt, ss and ff, and the
+model within 20 ns of that. At ss one count capture of 62 lands after the
+next ring rise, after a near-tie at the e3 arbiter, so loop_count stays
+open. The whole loop (make loop) locked at every corner on the schematic
+line in an earlier release. The drawn fine line passes DRC and LVS, 7877
+um2 with 350.9 fF of wiring. The jitter estimate and the controller's flow
+are not built yet. Rows not met or not built are listed in signoff/pending.
 
 ## 3. Set-up
 
 The whole closed loop at one corner, with every analog block as transistors
 and the controller in co-simulation, is the main job. It runs from a preset
-fine code 32 LSB off until the code has settled, then runs the model from
-the same start and compares the two. It shows its set-up steps and the
+fine code 32 LSB off until the mean code has settled, then runs the model
+from the same start and compares the two. It shows its set-up steps and the
 simulated time as it runs, and prints its CPU time at the end. It takes over
-40 minutes a corner.
+30 minutes a corner.
 
 ```
 make loop CORNER=tt
