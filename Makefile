@@ -18,8 +18,9 @@ all: check
 # ----------------------------------------------------------------------------
 
 # The tests run beside sign-off, because sign-off's loop bench sets CI's
-# length. Their output follows sign-off's, and either failing fails.
-test: layout
+# length. Their output follows sign-off's, and either failing fails. The
+# layout is built by sign-off's own prerequisite.
+test:
 	@mkdir -p build; \
 	$(MAKE) --no-print-directory check > build/check.log 2>&1 & check=$$!; \
 	$(MAKE) --no-print-directory signoff; status=$$?; \

@@ -19,9 +19,8 @@ from benches.lib import tap_times  # noqa: E402
 from benches.lib.core_deck import PIN_C, REF_PERIOD, includes, top  # noqa: E402
 from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, frequency_error_ppm, load  # noqa: E402
-from model.loop import fine_codes  # noqa: E402
+from model.loop import trajectory  # noqa: E402
 from model.plant import EDGES, FINE_BITS, Parameters, PlantError  # noqa: E402
-from model import runner  # noqa: E402
 from model.runner import RunError  # noqa: E402
 
 N_DIV          = 5
@@ -410,16 +409,20 @@ def stepped_run(limit, check, before="", every=CHECK_EVERY):
             "end")
 
 
-def settle_check(high):
-    """Control lines that stop the run once the code has settled.
+def analog_code(high):
+    """The fine code as a control-line expression of its bits' levels.
 
-    The code is read from the analog levels of its bits, so a code change
-    moves it smoothly between the two codes and never reads a glitch.
+    A code change moves it smoothly between the two codes, because every bit
+    switches on the same bridge edge, so it never reads a glitch.
     """
-    code = " + ".join(f"{2 ** bit} * v(fine_in{bit})" for bit in range(6))
+    return "(" + " + ".join(f"{2 ** bit} * v(fine_in{bit})" for bit in range(6)) + f") / {high}"
+
+
+def settle_check(high):
+    """Control lines that stop the run once the code has settled."""
     span = WINDOW * REF_PERIOD
     return stepped_run(RUN_MAX, f"""  if now gt {2 * span + 3 * REF_PERIOD}
-    let code = ({code}) / {high}
+    let code = {analog_code(high)}
     let middle = now - {span}
     let first = now - {2 * span}
     meas tran code_new avg code from=$&middle to=$&now
@@ -443,14 +446,13 @@ def band_check(high, locked):
     are widened by 0.01 of a code, so that a code exactly on an edge counts
     as inside, as settle_time counts it.
     """
-    code = " + ".join(f"{2 ** bit} * v(fine_in{bit})" for bit in range(6))
     hold = HOLD_CYCLES * REF_PERIOD
     return stepped_run(STEP_MAX, f"""  let ring_on = v(en_in)[last]
   if (enabled eq 0) & (ring_on gt {high / 2})
     let enabled = now
   end
   if (enabled gt 0) & (now gt enabled + {hold + REF_PERIOD:.4g})
-    let code = ({code}) / {high}
+    let code = {analog_code(high)}
     let first = now - {hold:.4g}
     meas tran code_high max code from=$&first to=$&now
     meas tran code_low min code from=$&first to=$&now
@@ -672,11 +674,9 @@ def start_phase(found):
 def model_run(corner, setup, phase, cycles, name):
     """The controller in Icarus around the fitted plant, from the same start."""
     plant = fitted_plant(corner, setup["table"], setup["band"], setup["levels"])
-    result = runner.simulate("model.runs:trajectory", {
-        "parameters": plant.as_dict(), "n": N_DIV, "preset": [setup["band"], setup["preset"]],
-        "ki": gain_code(setup["ki"], "ki"), "kp": gain_code(setup["kp"], "kp"),
-        "lut": setup["lut"], "start_phase": phase, "cycles": cycles},
-        corner.folder / "model", name)
+    result = trajectory(plant, N_DIV, (setup["band"], setup["preset"]),
+                        gain_code(setup["ki"], "ki"), gain_code(setup["kp"], "kp"),
+                        setup["lut"], phase, cycles, corner.folder / "model", name)
     return plant, np.asarray(result["fine"]), result["lock"]
 
 

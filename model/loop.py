@@ -13,21 +13,30 @@ CAL_KP = 80
 CAL_SPAN = 0.08  # fine span of the calibration plant, each side of the target
 
 
-def fine_codes(parameters, n, preset, ki, kp, lut, start_phase, cycles, folder):
-    """Fine code at each reference cycle of the N start from presets.
+def trajectory(parameters, n, preset, ki, kp, lut, start_phase, cycles, folder,
+               name="fine_codes"):
+    """Fine code, lock flag and freeze at each reference cycle from presets.
 
     PARAMETERS are plant Parameters (or their dict), PRESET (band, fine),
     KI and KP in register units, LUT the nine entries, START_PHASE the
-    ring's phase in cycles at enable. Returns the codes and the time of
-    the enable edge.
+    ring's phase in cycles at enable. Returns the run's record, with the
+    time of the enable edge.
     """
     if isinstance(parameters, Parameters):
         parameters = parameters.as_dict()
-    result = runner.simulate("model.runs:trajectory", {
+    return runner.simulate("model.runs:trajectory", {
         "parameters": parameters, "n": int(n), "preset": [int(preset[0]), int(preset[1])],
         "ki": int(ki), "kp": int(kp), "lut": [int(entry) for entry in lut],
         "start_phase": float(start_phase), "cycles": int(cycles)},
-        folder, "fine_codes")
+        folder, name)
+
+
+def fine_codes(parameters, n, preset, ki, kp, lut, start_phase, cycles, folder):
+    """Fine code at each reference cycle of the N start from presets.
+
+    Returns the codes and the time of the enable edge.
+    """
+    result = trajectory(parameters, n, preset, ki, kp, lut, start_phase, cycles, folder)
     return result["fine"], result["enable"]
 
 

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from benches import loop  # noqa: E402
 from benches.lib import core_deck  # noqa: E402
 from benches.lib.wave import WaveError  # noqa: E402
+from model.loop import fine_codes  # noqa: E402
 
 REF = 100e6
 
@@ -432,7 +433,7 @@ def test_a_loop_gain_off_by_half_fails_the_agreement(tmp_path):
     ki, kp = loop.loop_gains(0.01657)
     runs = {}
     for scale in (1.0, 1.5):
-        codes, _ = loop.fine_codes(plant, 5, (5, 50), loop.gain_code(ki * scale, "ki"),
+        codes, _ = fine_codes(plant, 5, (5, 50), loop.gain_code(ki * scale, "ki"),
                                    loop.gain_code(kp * scale, "kp"), TT_LUT, 0.3, 100,
                                    tmp_path)
         runs[scale] = codes
