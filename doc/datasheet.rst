@@ -780,8 +780,10 @@ run).
 The following table gives the CPU time that each bench printed in the
 clean-clone CI run of this release, which took 30 minutes 50 seconds on
 8 cores and about 174 CPU-minutes in all, faults included, 50 seconds over
-the plan's 30 minutes (signoff/pending, row ci_time). Its figures are those
-of sections 8.1 to 8.3.
+the plan's 30 minutes (signoff/pending, row ci_time). A later clean-clone
+run of the same benches, after a change that leaves every deck as it was,
+gave the same figures in 31 minutes 32 seconds. Its figures are those of
+sections 8.1 to 8.3.
 
 =========== ============================ ==========
 Bench       CPU a run (s)                Runs
