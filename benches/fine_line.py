@@ -139,10 +139,10 @@ def thermometer_ones(t):
 
 
 def phase(q, c, ones, lut, bits=LUT_BITS):
-    """Phi in ring cycles, count + (c + 1 - LUT(t)) / 6, count = q - (c >= 3)."""
+    """Phi in ring cycles, count + (c + 1 - LUT(t)) / 6, count = q - (c >= 1)."""
     if not 0 <= q <= 15 or not 0 <= c <= 5 or not 0 <= ones < len(lut):
         raise WaveError(f"code out of range: q {q}, c {c}, ones {ones}")
-    count = (q - (1 if c >= 3 else 0)) % 16
+    count = (q - (1 if c >= 1 else 0)) % 16
     return count + (c + 1 - lut[ones] / 2 ** bits) / 6
 
 

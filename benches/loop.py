@@ -69,7 +69,6 @@ LUT_MAX        = 1023
 
 STATUS         = ("v(sel)", "v(ref_lost)", "v(frozen)", "v(dco_on)")
 START_SETTLE   = 20e-9     # ring start-up after enable, before its frequency is read
-READ_GUARD     = 0.5e-9    # count read before the next capture
 CAPTURE        = "v(xcore.xcounter.rsc)"
 
 
@@ -224,36 +223,94 @@ def figures(waves, level, settled=True):
     return found
 
 
-def count_errors(time, n0, q_bits, capture, level, start, stop, guard=READ_GUARD):
-    """Captured counts between START and STOP that differ from the ring's edges.
+def coarse_code(p):
+    """Coarse code of six arbiter levels P (edge 0 first), as the decoder reads it.
 
-    A capture is a rise of the counter's own capture clock CAPTURE, and its
-    value is read from the count outputs Q_BITS (least significant first)
-    GUARD before the next capture, or at the end of the record. The step of
-    the count between two captures, modulo 16, must equal the n0 rises
-    between them. Returns the number of steps that differ and the number
-    compared.
+    The code is the lowest i with p[i] high and p[i + 1] low, circularly. A p
+    with no such end, all high or all low, is garbled.
+    """
+    for i in range(EDGES):
+        if p[i] and not p[(i + 1) % EDGES]:
+            return i
+    raise WaveError(f"arbiter levels {p} hold no run end")
+
+
+def ring_phase(rises, instant):
+    """Ring phase in cycles at INSTANT, counting n0 RISES, between two rises."""
+    after = int(np.searchsorted(rises, instant, side="right"))
+    if after == 0 or after == len(rises):
+        raise WaveError("a reference edge lies outside the ring's rises")
+    first, second = rises[after - 1], rises[after]
+    return after + (instant - first) / (second - first)
+
+
+def count_errors(time, n0, ref, q_bits, p_bits, level, start, stop):
+    """Reference cycles whose decoded count disagrees with the ring's own rises.
+
+    The controller reads q (Q_BITS) and the arbiter levels p (P_BITS), least
+    significant first, at each fall of REF between START and STOP. Each read
+    decodes to the coarse phase count + (c + 1) / 6 cycles, with count =
+    q - 1 unless c = 0. Its step from the read before, modulo 16, must equal
+    the ring's phase step between the two reference rises, counted on n0,
+    within half a cycle. The coarse code and the arbiters' offset keep an
+    agreeing read within a sixth of a cycle and a few ps, and a count one
+    edge off misses by a whole cycle. Returns the steps that miss and the
+    number compared.
     """
     time = np.asarray(time, dtype=float)
-    code = np.zeros(len(time), dtype=int)
-    for weight, bit in enumerate(q_bits):
-        bit = np.asarray(bit, dtype=float)
-        if bit.shape != time.shape or not np.all(np.isfinite(bit)):
-            raise WaveError("a count bit is garbled or differs in length from time")
-        code += (bit > level).astype(int) << weight
-    captures = crossings(time, capture, level, "rise")
-    captures = captures[(captures >= start) & (captures <= min(stop, time[-1] - guard))]
-    if len(captures) < 3:
-        raise WaveError("fewer than three captures of the count")
-    reads = list(captures[1:] - guard) + [time[-1]]
-    values = [int(code[min(np.searchsorted(time, read), len(code) - 1)]) for read in reads]
+
+    def logic(bits):
+        levels = []
+        for bit in bits:
+            bit = np.asarray(bit, dtype=float)
+            if bit.shape != time.shape or not np.all(np.isfinite(bit)):
+                raise WaveError("a count or arbiter bit is garbled or differs in length from time")
+            levels.append(bit > level)
+        return levels
+
+    q_levels, p_levels = logic(q_bits), logic(p_bits)
+    if len(q_levels) != 4 or len(p_levels) != EDGES:
+        raise WaveError("the count needs four q bits and six arbiter levels")
     rises = crossings(time, n0, level, "rise")
+    ref_rises = crossings(time, ref, level, "rise")
+    reads = crossings(time, ref, level, "fall")
+    reads = reads[(reads >= start) & (reads <= stop)]
+    phases, steps = [], []
+    for read in reads:
+        earlier = ref_rises[ref_rises < read]
+        if len(earlier) == 0:
+            continue
+        index = max(int(np.searchsorted(time, read, side="right")) - 1, 0)
+        q = sum(int(bit[index]) << weight for weight, bit in enumerate(q_levels))
+        c = coarse_code([bool(bit[index]) for bit in p_levels])
+        count = (q - (c != 0)) % 16
+        phases.append(count + (c + 1) / EDGES)
+        steps.append(ring_phase(rises, earlier[-1]))
+    if len(phases) < 3:
+        raise WaveError("fewer than three reads of the count")
     errors = 0
-    for first, second, before, after in zip(captures[:-1], captures[1:],
-                                            values[:-1], values[1:]):
-        edges = np.count_nonzero((rises > first) & (rises <= second))
-        errors += int((after - before) % 16 != edges % 16)
-    return errors, len(captures) - 1
+    for before, after, ring_before, ring_after in zip(phases[:-1], phases[1:],
+                                                      steps[:-1], steps[1:]):
+        miss = (after - before) - (ring_after - ring_before)
+        miss = (miss + 8) % 16 - 8
+        errors += int(abs(miss) > 0.5)
+    return errors, len(phases) - 1
+
+
+def capture_delays(captures, ref_rises, reads):
+    """Delay of the last capture after each reference rise, up to its read.
+
+    A read with no capture between its reference rise and itself gives None,
+    a count read before it was captured.
+    """
+    delays = []
+    for read in reads:
+        earlier = ref_rises[ref_rises < read]
+        if len(earlier) == 0:
+            continue
+        inside = captures[(captures > earlier[-1]) & (captures <= read)]
+        delays.append(float(inside[-1] - earlier[-1]) if len(inside) else None)
+    return delays
 
 
 def correction_right(ring_edges, ratio, start, stop, preset, last):
@@ -470,8 +527,9 @@ def loop_deck(corner, controller, step, check, stop, every=CHECK_EVERY):
     fine = " ".join(f"v(fine_in{bit})" for bit in range(6))
     band = " ".join(f"v(band_in{bit})" for bit in range(3))
     count = " ".join(f"v(q{bit})" for bit in range(4))
+    levels = " ".join(f"v(p{bit})" for bit in range(EDGES))
     vectors = (f"v(ref_ck) v(xcore.n0) v(lock) v(frozen) v(en_in) v(sel) v(ref_lost) "
-               f"v(dco_on) v(div16) {band} {fine} {count} {CAPTURE}")
+               f"v(dco_on) v(div16) {band} {fine} {count} {levels} {CAPTURE}")
     return f"""* Rumflo closed loop, analog top on transistors, controller in d_cosim
 {includes(corner)}{controller}
 * KLU runs this deck in 11% less CPU than the default solver, with ring
@@ -697,16 +755,26 @@ def run_notes(found, highs, setup):
 
 
 def count_and_correction(waves, found, setup, level):
-    """Count errors from the ring's start to the end, and the correction's sign."""
+    """Count errors from the ring's start to the end, the capture's latest
+    delay after the reference, and the correction's sign."""
     time = waves["time"]
     ring = crossings(time, waves["v(xcore.n0)"], level, "rise")
     start = found["enable_ns"] * 1e-9 + START_SETTLE
-    errors, compared = count_errors(time, waves["v(xcore.n0)"],
+    errors, compared = count_errors(time, waves["v(xcore.n0)"], waves["v(ref_ck)"],
                                     [waves[f"v(q{bit})"] for bit in range(4)],
-                                    waves[CAPTURE], level, start, time[-1])
+                                    [waves[f"v(p{bit})"] for bit in range(EDGES)],
+                                    level, start, time[-1])
+    ref_rises = crossings(time, waves["v(ref_ck)"], level, "rise")
+    reads = crossings(time, waves["v(ref_ck)"], level, "fall")
+    delays = capture_delays(crossings(time, waves[CAPTURE], level, "rise"), ref_rises,
+                            reads[reads >= start])
     right = correction_right(ring, N_DIV, start, found["preset_end_s"], setup["preset"],
                              found["final_fine"])
-    return errors, compared, right
+    late = sum(delay is None for delay in delays)
+    latest = max((delay for delay in delays if delay is not None), default=float("nan"))
+    note = (f"count capture   latest {latest * 1e9:.2f} ns after the reference rise, "
+            f"{late} of {len(delays)} reads before their capture")
+    return errors, compared, right, note
 
 
 def comparison(setup, transistor_codes, model_codes, notes):
@@ -725,9 +793,9 @@ def closed_loop(corner, setup, progress, notes):
     waves = transistor_run(corner, setup, progress, "loop", settle_check(corner.vdd), RUN_MAX)
     try:
         found = figures(waves, level)
-        errors, compared, right = count_and_correction(waves, found, setup, level)
+        errors, compared, right, capture = count_and_correction(waves, found, setup, level)
         notes.add(*run_notes(found, status_highs(waves, STATUS, level), setup),
-                  f"count steps     {compared} compared, {errors} wrong")
+                  f"count steps     {compared} compared, {errors} wrong", capture)
     except (WaveError, tuning.TuningError, KeyError) as error:
         sys.exit(f"loop: {error}")
     print(f"settled_error_ppm = {found['settled_error_ppm']:.1f}")
@@ -769,10 +837,10 @@ def two_runs(corner, setup, progress, notes):
                            steps=STEP_RUN_STEPS)
     try:
         found = figures(waves, level, settled=False)
-        errors, compared, right = count_and_correction(waves, found, setup, level)
+        errors, compared, right, capture = count_and_correction(waves, found, setup, level)
         notes.add("", "Step on transistors until the code holds its band",
                   *run_notes(found, status_highs(waves, STATUS, level), setup),
-                  f"count steps     {compared} compared, {errors} wrong")
+                  f"count steps     {compared} compared, {errors} wrong", capture)
     except (WaveError, tuning.TuningError, KeyError) as error:
         sys.exit(f"loop: step run: {error}")
 

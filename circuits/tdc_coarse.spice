@@ -22,11 +22,13 @@ XNc1  cd1  n1   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ copy of counter input
 XPc2  cd2  n2   vdd  vdd  sg13_lv_pmos w=1.0u  l=0.13u  $ copy of counter input
 XNc2  cd2  n2   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ copy of counter input
 
-* capture logic loads lvl0 and lvl3, the other levels get the same gate
-XNd1  vss  lvl1  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ level load balance
-XNd2  vss  lvl2  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ level load balance
-XNd4  vss  lvl4  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ level load balance
-XNd5  vss  lvl5  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ level load balance
+* capture logic loads lvl0 with 0.75 um and lvl3 with two 0.5 um gates, the
+* other levels get the same gate area
+XNd0  vss  lvl0  vss  vss  sg13_lv_nmos w=0.25u l=0.13u  $ level load balance
+XNd1  vss  lvl1  vss  vss  sg13_lv_nmos w=1.0u  l=0.13u  $ level load balance
+XNd2  vss  lvl2  vss  vss  sg13_lv_nmos w=1.0u  l=0.13u  $ level load balance
+XNd4  vss  lvl4  vss  vss  sg13_lv_nmos w=1.0u  l=0.13u  $ level load balance
+XNd5  vss  lvl5  vss  vss  sg13_lv_nmos w=1.0u  l=0.13u  $ level load balance
 
 * wire estimates, each level runs to its arbiter
 Cw0   lvl0  vss  3f
@@ -91,28 +93,41 @@ Xn5   ga4  gb5  refl  next5  vdd vss  tdc_coarse_and3
 * ----------------------------------------------------------------------------
 * Counter capture
 * ----------------------------------------------------------------------------
-* ref_s rises on the first n0 fall (e3) at or after the stop edge. With next
-* at e1, e2 or e3 that is this cycle's e3, otherwise the e3 after the next
-* n0 rise, which arm records. The counter is then half a cycle past its last
-* clock, and the capture follows the arbiters' own decisions.
+* ref_s rises on an n0 fall (e3) while the count is stable. With next at e1
+* that is this cycle's e3. Otherwise it is the e3 after the next n0 rise,
+* which arm records, and the decoder takes one from q. The e1 arbiter alone
+* picks the edge, so a near-tie at e2 or e3 changes neither the capture nor
+* the count, and a late e1 decision has five sixths of a cycle before the
+* next n0 rise. The capture comes at most 1 1/3 cycles and the chain after
+* the reference, within the controller's read at 0.3 GHz and above.
 
-* arm, set by n0 high with next at e4, e5 or e0
+* seen, set by n0 low once the reference is high
+XPsn  seen_n refk  vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u  $ reset while reference low
+XNsn  seen_n lvl3  seen_m vss  sg13_lv_nmos w=0.5u  l=0.13u  $ set stack
+XNsr  seen_m refk  vss    vss  sg13_lv_nmos w=0.5u  l=0.13u  $ set stack
+XPsi  seen   seen_n vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u  $ one stack gate
+XNsi  seen   seen_n vss   vss  sg13_lv_nmos w=0.3u  l=0.13u  $ one stack gate
+XPsk  seen_n seen  vdd    vdd  sg13_lv_pmos w=0.15u l=0.5u   $ weak keeper
+XNsk  seen_n seen  vss    vss  sg13_lv_nmos w=0.15u l=0.5u   $ weak keeper
+
+* arm, set by n0 high with next at e4, e5 or e0, or at e2 or e3 after seen
 XParm  arm_n refk  vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u  $ reset while reference low
-XNarm  arm_n lvl0  arm_m vss  sg13_lv_nmos w=0.5u  l=0.13u  $ set stack
+XNarm  arm_n lvl0  arm_m vss  sg13_lv_nmos w=0.75u l=0.13u  $ set stack, three deep
 XNar4  arm_m next4 vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  $ set stack
 XNar5  arm_m next5 vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  $ set stack
 XNar0  arm_m next0 vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  $ set stack
+XNars  arm_m seen  arm_s vss  sg13_lv_nmos w=0.75u l=0.13u  $ set stack, three deep
+XNar2  arm_s next2 vss   vss  sg13_lv_nmos w=0.75u l=0.13u  $ set stack, three deep
+XNar3  arm_s next3 vss   vss  sg13_lv_nmos w=0.75u l=0.13u  $ set stack, three deep
 XPai   arm   arm_n vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u  $ one stack gate
 XNai   arm   arm_n vss   vss  sg13_lv_nmos w=0.3u  l=0.13u  $ one stack gate
 XPak   arm_n arm   vdd   vdd  sg13_lv_pmos w=0.15u l=0.5u   $ weak keeper
 XNak   arm_n arm   vss   vss  sg13_lv_nmos w=0.15u l=0.5u   $ weak keeper
 
-* capture, set by n0 low with next at e1, e2, e3 or arm
+* capture, set by n0 low with next at e1 or arm
 XPcap  cap_n refk  vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u  $ reset while reference low
 XNcap  cap_n lvl3  cap_m vss  sg13_lv_nmos w=0.5u  l=0.13u  $ set stack
 XNca1  cap_m next1 vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  $ set stack
-XNca2  cap_m next2 vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  $ set stack
-XNca3  cap_m next3 vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  $ set stack
 XNcaa  cap_m arm   vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  $ set stack
 XPci   ref_s cap_n vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u  $ counter clock and wire
 XNci   ref_s cap_n vss   vss  sg13_lv_nmos w=1.0u  l=0.13u  $ counter clock and wire

@@ -175,11 +175,20 @@ At each reference edge the TDC gives the coarse code c, the number of ring
 edges passed since n0 rose, the captured count q and the fine-line code m.
 The ring's phase is
 
-    Phi = count + (c + 1 - LUT(m)) / 6 cycles, with count = q - 1 where c >= 3,
+    Phi = count + (c + 1 - LUT(m)) / 6 cycles, with count = q - 1 where c >= 1,
 
 because the fine line measures the time left to the next ring edge. LUT(m)
 is that residue as a share of a coarse step. The measured ratio is
 M = Phi[k] - Phi[k-1] modulo 16, and the error is e = N - M.
+
+The counter is captured on an n0 fall, where its count is stable. When the
+first edge after the reference is e1 (c = 0) that is the same cycle's fall.
+Otherwise it is the fall after the next n0 rise, so q holds that rise too.
+Only the e1 arbiter picks the capture edge. A near-tie at any other edge
+changes neither the capture nor the count, and a late e1 decision still has
+five sixths of a cycle before the next n0 rise. The capture comes at most
+1 1/3 ring cycles and the capture chain after the reference, before the
+controller's read 5 ns after it at 0.3 GHz and above.
 
 4.2 Filter
 ----------
@@ -540,10 +549,12 @@ the control word on the reference, so the ring starts about 30 ns into the
 transistor run.
 
 * The transistor run stops once the fine code has stayed within two codes of
-  that locked code for 8 reference cycles. It must show a count that steps
-  by exactly the n0 rises between every two rises of the counter's own
-  capture clock (loop_count), and a code that moves against the ring's own
-  error at its preset (loop_correction). Its time step is 1/40 of the locked
+  that locked code for 8 reference cycles. At every fall of ref_ck, where
+  the controller reads them, q and p decode to count + (c + 1) / 6 cycles,
+  and each step of that must equal the ring's own phase step between the
+  two reference rises, counted on n0, within half a cycle (loop_count). The
+  run must also show a code that moves against the ring's own error at its
+  preset (loop_correction). Its time step is 1/40 of the locked
   period, because it times the code rather than the ring's frequency.
 * The model's settling run starts from the same preset and the ring phase of
   the transistor run, on a plant fitted to the bench's tuning table and tap
@@ -758,10 +769,10 @@ model against transistors   at most 20     0       2.6     0       make loop
 No closed loop peaks, and the model prints 0 dB at every corner and N. The
 code dither in lock moves the period by up to 3.2 ps rms at tt, worst over
 N, a deterministic jitter apart from any random estimate (model bench at tt),
-which is most of the specification's 4 ps if the two add. The count errors
-at ss are one capture of 62 that lands 136 ps after the next ring rise,
-after a near-tie at the e3 arbiter (section 6.11 of the design failures),
-and the row stays open. The tuning table and the ring in the top agree
+which is most of the specification's 4 ps if the two add. Every read of
+the count agreed with the ring at every corner, and the latest capture came
+2.8 to 3.1 ns after the reference rise, before the read at 5 ns (loop bench's
+notes). The tuning table and the ring in the top agree
 within 0.05% at the preset at every corner (loop bench's notes). The lock
 transient at tt of the whole loop and of the model from the same start is
 shown in doc/plots/lock_transient_tt.png, generated from the notes of the

@@ -80,9 +80,13 @@ The following table lists the findings of the first review.
        disagree near a boundary by a coarse step or a whole cycle.
      - High
      - The six arbiters are the only decision. They name the stop edge, and
-       the counter's capture strobe comes from the same decisions.
+       the counter's capture strobe comes from the same decisions. Only the
+       e1 arbiter picks the capture edge, so a near-tie at e2 or e3 leaves
+       the capture and the count alone.
      - The fine_line bench steps the reference over a whole ring cycle and
-       prints the largest jump of the decoded phase, and the loop bench.
+       prints the largest jump of the decoded phase. The loop bench's
+       loop_count decodes q and p at every read of the step run on
+       transistors and compares each step with the ring's own.
    * - R7
      - TDC outputs are not held across the controller's sampling edge.
      - High

@@ -339,6 +339,25 @@ and 0.94 GHz. The window opens at 0.45 of a cycle. Its close at 1.4 cycles
 then overlapped the next window for a one-cycle gap at 0.94 GHz, which a new
 test caught, and it closes at 1.35 cycles.
 
+6.13 Capture edge picked by the arbiter nearest the reference
+-------------------------------------------------------------
+
+The repair of 6.11 bounds the late decision instead of racing it. The
+capture had been set on this cycle's n0 fall for a first edge at e1, e2 or
+e3 and on the fall after the next n0 rise otherwise, so the e3 arbiter
+picked the capture edge. In lock the reference lands at nearly the same
+ring phase every cycle, and where that phase sits at e3 the arbiter meets a
+near-tie every cycle and one of its long resolutions is bound to come. Now
+only a first edge at e1 takes this cycle's fall. A first edge at e2 or e3
+arms the capture through a latch set by n0 low after the reference, and the
+decoder takes one from q for every coarse code but 0. A near-tie at e2 or
+e3 then changes neither the capture nor the count, and a late e1 decision
+has five sixths of a cycle before the next n0 rise. The loop bench's count
+check now decodes q and p at each read as the controller does, so a capture
+on the wrong fall is a miss as well as a capture inside the ripple. The step
+run at ss read 60 count steps with none wrong, the latest capture 3.07 ns
+after the reference rise (loop bench at ss, schematic line).
+
 7. Closed loop
 ==============
 

@@ -261,7 +261,7 @@ class Plant:
 
         coarse is the last edge passed, the residue runs to the next edge,
         and the count includes the n0 rise that comes after the edge when
-        coarse is 3 or more. A stopped ring gives no stop edge, so q and t
+        coarse is 1 or more. A stopped ring gives no stop edge, so q and t
         keep their last values.
         """
         edges = np.append(self.parameters.edge_phase, 1.0)
@@ -272,7 +272,7 @@ class Plant:
             residue = (edges[coarse + 1] - fraction) / self.frequency(self.time)
             code = int(np.sum(self.parameters.tap_s < residue))
             self.t_held = (1 << code) - 1
-            self.q_held = (int(np.floor(self.phase)) + (coarse >= 3)) % COUNT
+            self.q_held = (int(np.floor(self.phase)) + (coarse >= 1)) % COUNT
         return p, self.q_held, self.t_held
 
     # ------------------------------------------------------------------------

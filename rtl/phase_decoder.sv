@@ -54,10 +54,14 @@ module phase_decoder (
     // Phase
     // ------------------------------------------------------------------------
 
+    // The counter is captured on the n0 fall after the next n0 rise unless
+    // the first edge after the reference is e1, so q holds one rise too many
+    // for every coarse code but 0.
+
     logic [3:0]         count;
     logic signed [16:0] raw;
 
-    assign count = q - 4'(coarse >= 3'd3);
+    assign count = q - 4'(coarse != 3'd0);
     assign raw   = 17'(count) * 17'(CYCLE) + (17'(coarse) + 17'd1) * 17'(STEP)
                  - 17'(residue);
 

@@ -24,7 +24,7 @@ LUT   = [int(round(value / STEP * 256)) for value in
 def ideal_tdc(x, offset=3, late_boundary=None):
     """Outputs of an ideal TDC for a reference at ring phase X (cycles).
 
-    q counts n0 rises before the reference plus OFFSET, plus one for c 3 to
+    q counts n0 rises before the reference plus OFFSET, plus one for c 1 to
     5. A LATE_BOUNDARY in seconds lets the coarse code keep the old edge
     while the stop edge has already moved on, the disagreement to catch.
     """
@@ -35,7 +35,7 @@ def ideal_tdc(x, offset=3, late_boundary=None):
     rises = int(np.floor(x)) + 1
     c = int(np.floor((x - np.floor(x)) * 6)) % 6
     ones = int(np.sum(TAPS < residue))
-    q = (rises + offset + (1 if c >= 3 else 0)) % 16
+    q = (rises + offset + (1 if c >= 1 else 0)) % 16
     return q, c, ones
 
 
@@ -81,16 +81,17 @@ def test_thermometer_count():
 
 def test_phase_subtracts_the_fine_term():
     lut = [0, 32, 64, 96, 128, 160, 192, 224, 256]
-    assert fine_line.phase(5, 2, 0, lut) == pytest.approx(5 + 3 / 6)
-    assert fine_line.phase(5, 2, 4, lut) == pytest.approx(5 + 2.5 / 6)
-    assert fine_line.phase(5, 2, 4, lut) < fine_line.phase(5, 2, 2, lut)
+    assert fine_line.phase(6, 2, 0, lut) == pytest.approx(5 + 3 / 6)
+    assert fine_line.phase(6, 2, 4, lut) == pytest.approx(5 + 2.5 / 6)
+    assert fine_line.phase(6, 2, 4, lut) < fine_line.phase(6, 2, 2, lut)
 
 
-def test_phase_takes_one_count_back_from_the_late_half():
+def test_phase_takes_one_count_back_after_the_first_edge():
     lut = [0] * 9
     assert fine_line.phase(6, 3, 0, lut) == pytest.approx(5 + 4 / 6)
+    assert fine_line.phase(6, 1, 0, lut) == pytest.approx(5 + 2 / 6)
     assert fine_line.phase(0, 5, 0, lut) == pytest.approx(15 + 1)
-    assert fine_line.phase(6, 2, 0, lut) == pytest.approx(6 + 3 / 6)
+    assert fine_line.phase(6, 0, 0, lut) == pytest.approx(6 + 1 / 6)
 
 
 def test_phase_rejects_codes_out_of_range():
@@ -158,7 +159,7 @@ def test_added_fine_term_is_not_monotonic():
     phis, codes = [], []
     for x in xs:
         q, c, ones = ideal_tdc(x)
-        count = (q - (1 if c >= 3 else 0)) % 16
+        count = (q - (1 if c >= 1 else 0)) % 16
         phis.append(count + (c + 1 + LUT[ones] / 256) / 6)
         codes.append(c)
     errors = fine_line.phase_steps(phis, 5 + 1 / 48)
@@ -173,7 +174,7 @@ def test_missing_count_offset_is_a_whole_cycle():
     phis = []
     for x in xs:
         q, c, ones = ideal_tdc(x)
-        phis.append(fine_line.phase((q - (1 if c >= 3 else 0)) % 16, c, ones, LUT))
+        phis.append(fine_line.phase((q - (1 if c >= 1 else 0)) % 16, c, ones, LUT))
     errors = fine_line.phase_steps(phis, 5 + 1 / 48)
     jump, _ = fine_line.jump_and_monotonic(errors, 1 / 48)
     assert jump > 5
@@ -231,7 +232,7 @@ def bench_phases(start=0.01, late_boundary=None):
             x = x - late_boundary / (6 * step)
         c = int(np.floor((x - np.floor(x)) * 6)) % 6
         rises = int(np.floor(x)) + 1
-        q = (rises + 3 + (1 if c >= 3 else 0)) % 16
+        q = (rises + 3 + (1 if c >= 1 else 0)) % 16
         ones = int(np.sum(taps < residue))
         phis.append(fine_line.phase(q, c, ones, LUT))
     return np.array(phis)

@@ -450,69 +450,130 @@ def test_a_loop_gain_off_by_half_fails_the_agreement(tmp_path):
 # Count and correction on transistors, and the model's settling run
 # ----------------------------------------------------------------------------
 
-def counter_record(ring_hz=5 * REF, cycles=12, delay=0.3e-9, skip=None, step=10e-12):
-    """A ring on n0, the counter's capture clock, and its count outputs.
+def tdc_record(ring_hz=5.3 * REF, cycles=12, offset=lambda c: int(c != 0), skip=None,
+               q_delay=3e-9, step=10e-12):
+    """A ring on n0, the reference, and the TDC's q and p as the controller reads them.
 
-    The capture clock rises 0.8 ns after each reference edge, and the count
-    outputs change DELAY after it. The count holds the n0 rises before the
-    capture, modulo 16. With SKIP the capture of that cycle reads one high.
+    The reference rises every 10 ns and falls 5 ns later. At each rise the
+    coarse code c is the last of six equally spaced edges passed, p holds
+    the after-edge levels, set 3 ns after the rise, and q, set Q_DELAY after
+    the rise, holds the n0 rises before the reference plus OFFSET(c), modulo
+    16. With SKIP that read's q is one high. The ring runs at RING_HZ, 5.3 times the reference, so that
+    the reference visits every coarse code.
     """
-    time = np.arange(0.0, cycles * 10e-9 + 5e-9, step)
+    time = np.arange(0.0, cycles * 10e-9 + 10e-9, step)
     phase = time * ring_hz + 0.37
     n0 = 0.6 * (1 + np.sin(2 * np.pi * phase))
-    captures = np.arange(1, cycles + 1) * 10e-9 + 0.8e-9
-    clock = np.zeros(len(time))
-    for instant in captures:
-        clock[(time >= instant) & (time < instant + 2e-9)] = 1.2
+    ref = np.where((time % 10e-9) < 5e-9, 1.2, 0.0)
+    ref[time < 10e-9] = 0.0
     q = np.zeros(len(time), dtype=int)
-    for index, instant in enumerate(captures):
-        count = int(np.floor(instant * ring_hz + 0.37 - 0.25)) + int(index == skip)
-        q[time >= instant + delay] = count % 16
-    bits = [np.where(q >> bit & 1, 1.2, 0.0) for bit in range(4)]
-    return time, n0, bits, clock
+    p = np.zeros((6, len(time)), dtype=int)
+    for index in range(1, cycles + 1):
+        rise = index * 10e-9
+        x = rise * ring_hz + 0.37
+        c = int(np.floor((x - np.floor(x)) * 6)) % 6
+        count = int(np.floor(x)) + offset(c) + int(index == skip)
+        q[time >= rise + q_delay] = count % 16
+        later = time >= rise + 3e-9
+        for edge in range(6):
+            p[edge, later] = int((c - edge) % 6 < 3)
+    q_bits = [np.where(q >> bit & 1, 1.2, 0.0) for bit in range(4)]
+    p_bits = [np.where(p[edge], 1.2, 0.0) for edge in range(6)]
+    return time, n0, ref, q_bits, p_bits
+
+
+def test_ring_phase_counts_rises_and_interpolates():
+    rises = np.array([1.0, 2.0, 4.0])
+    assert loop.ring_phase(rises, 1.5) == pytest.approx(1.5)
+    assert loop.ring_phase(rises, 3.0) == pytest.approx(2.5)
+    with pytest.raises(WaveError):
+        loop.ring_phase(rises, 0.5)
+    with pytest.raises(WaveError):
+        loop.ring_phase(rises, 4.5)
+
+
+@pytest.mark.parametrize("p, c", [([1, 0, 0, 0, 1, 1], 0), ([1, 1, 1, 0, 0, 0], 2),
+                                  ([0, 0, 0, 1, 1, 1], 5), ([1, 0, 1, 0, 0, 1], 0)])
+def test_coarse_code_is_the_lowest_run_end(p, c):
+    assert loop.coarse_code(p) == c
+
+
+@pytest.mark.parametrize("p", [[0] * 6, [1] * 6])
+def test_coarse_code_refuses_levels_without_a_run_end(p):
+    with pytest.raises(WaveError):
+        loop.coarse_code(p)
 
 
 def test_count_errors_of_a_true_count():
-    time, n0, bits, clock = counter_record()
-    assert loop.count_errors(time, n0, bits, clock, 0.6, 5e-9, time[-1]) == (0, 11)
-
-
-def test_count_errors_take_the_capture_clock_not_the_output_change():
-    # The ring at 0.5 GHz rises 0.46 ns after each capture, before outputs
-    # that change 0.6 ns after it, and that rise belongs to the next count
-    time, n0, bits, clock = counter_record(delay=0.6e-9)
-    rises = loop.crossings(time, n0, 0.6, "rise")
-    captures = loop.crossings(time, clock, 0.6, "rise")
-    after = [rises[rises > capture][0] - capture for capture in captures]
-    assert min(after) > 0.4e-9 and max(after) < 0.6e-9
-    assert loop.count_errors(time, n0, bits, clock, 0.6, 5e-9, time[-1]) == (0, 11)
+    time, n0, ref, q_bits, p_bits = tdc_record()
+    assert loop.count_errors(time, n0, ref, q_bits, p_bits, 0.6, 10e-9, time[-1]) == (0, 11)
 
 
 @pytest.mark.parametrize("skip", [3, 8])
-def test_count_errors_sees_a_wrong_capture(skip):
-    # One capture one high makes two steps wrong, the one into it and out of it
-    time, n0, bits, clock = counter_record(skip=skip)
-    assert loop.count_errors(time, n0, bits, clock, 0.6, 5e-9, time[-1]) == (2, 11)
+def test_count_errors_sees_a_read_one_edge_off(skip):
+    # one read one high makes two steps wrong, the one into it and out of it
+    time, n0, ref, q_bits, p_bits = tdc_record(skip=skip)
+    assert loop.count_errors(time, n0, ref, q_bits, p_bits, 0.6, 10e-9, time[-1]) == (2, 11)
 
 
-def test_count_errors_sees_swapped_bits():
-    time, n0, bits, clock = counter_record()
-    bits[0], bits[1] = bits[1], bits[0]
-    assert loop.count_errors(time, n0, bits, clock, 0.6, 5e-9, time[-1])[0] > 0
+def test_count_errors_see_the_old_offset_of_the_late_half():
+    time, n0, ref, q_bits, p_bits = tdc_record(offset=lambda c: int(c >= 3))
+    assert loop.count_errors(time, n0, ref, q_bits, p_bits, 0.6, 10e-9, time[-1])[0] > 0
+
+
+def test_count_errors_see_a_ring_at_half_the_rate():
+    time, n0, ref, q_bits, p_bits = tdc_record()
+    slow = tdc_record(ring_hz=5.3 * REF / 2)[1]
+    assert loop.count_errors(time, slow, ref, q_bits, p_bits, 0.6, 10e-9, time[-1])[0] > 0
+
+
+def test_count_errors_see_swapped_bits():
+    time, n0, ref, q_bits, p_bits = tdc_record()
+    q_bits[0], q_bits[1] = q_bits[1], q_bits[0]
+    assert loop.count_errors(time, n0, ref, q_bits, p_bits, 0.6, 10e-9, time[-1])[0] > 0
+    time, n0, ref, q_bits, p_bits = tdc_record()
+    assert loop.count_errors(time, n0, ref, q_bits, p_bits[::-1], 0.6, 10e-9, time[-1])[0] > 0
+
+
+def test_count_errors_read_at_the_reference_fall():
+    # a q captured after the fall is read a cycle late beside a fresh p
+    time, n0, ref, q_bits, p_bits = tdc_record(q_delay=4.9e-9)
+    assert loop.count_errors(time, n0, ref, q_bits, p_bits, 0.6, 10e-9, time[-1]) == (0, 11)
+    time, n0, ref, q_bits, p_bits = tdc_record(q_delay=5.1e-9)
+    assert loop.count_errors(time, n0, ref, q_bits, p_bits, 0.6, 10e-9, time[-1])[0] > 5
 
 
 def test_count_errors_refuses_garbled_input():
-    time, n0, bits, clock = counter_record()
+    time, n0, ref, q_bits, p_bits = tdc_record()
     with pytest.raises(WaveError):
-        loop.count_errors(time, n0, [bit[:-1] for bit in bits], clock, 0.6, 5e-9, time[-1])
-    bits[2][100] = np.nan
+        loop.count_errors(time, n0, ref, [bit[:-1] for bit in q_bits], p_bits, 0.6, 10e-9,
+                          time[-1])
     with pytest.raises(WaveError):
-        loop.count_errors(time, n0, bits, clock, 0.6, 5e-9, time[-1])
-    time, n0, bits, clock = counter_record()
+        loop.count_errors(time, n0, ref, q_bits, p_bits[:5], 0.6, 10e-9, time[-1])
     with pytest.raises(WaveError):
-        loop.count_errors(time, n0, bits, clock, 0.6, 5e-9, 25e-9)
+        loop.count_errors(time, n0, ref, q_bits, p_bits, 0.6, 10e-9, 25e-9)
     with pytest.raises(WaveError):
-        loop.count_errors(time, n0, bits, clock[:-1], 0.6, 5e-9, time[-1])
+        loop.count_errors(time, n0, ref[:-1], q_bits, p_bits, 0.6, 10e-9, time[-1])
+    q_bits[2][100] = np.nan
+    with pytest.raises(WaveError):
+        loop.count_errors(time, n0, ref, q_bits, p_bits, 0.6, 10e-9, time[-1])
+    time, n0, ref, q_bits, p_bits = tdc_record()
+    for bit in p_bits:
+        bit[:] = 0.0
+    with pytest.raises(WaveError):
+        loop.count_errors(time, n0, ref, q_bits, p_bits, 0.6, 10e-9, time[-1])
+
+
+def test_capture_delays_in_both_orders():
+    ref_rises = np.array([10e-9, 20e-9, 30e-9])
+    reads = ref_rises + 5e-9
+    captures = np.array([12e-9, 13.5e-9, 21e-9, 36e-9])
+    assert loop.capture_delays(captures, ref_rises, reads) == pytest.approx(
+        [3.5e-9, 1e-9, None], nan_ok=True)
+    captures = np.array([11e-9, 23.5e-9, 31e-9])
+    delays = loop.capture_delays(captures, ref_rises, reads)
+    assert delays == pytest.approx([1e-9, 3.5e-9, 1e-9])
+    assert max(delays) == pytest.approx(3.5e-9)
 
 
 @pytest.mark.parametrize("ppm, preset, last, right", [

@@ -79,11 +79,12 @@ def test_reading_just_after_n0_rise():
     assert t == 0b1111
 
 
-def test_count_includes_the_next_rise_from_coarse_3():
-    early, late = running(21.45), running(21.55)
+def test_count_includes_the_next_rise_from_coarse_1():
+    early, late = running(21.10), running(21.20)
     assert early.read()[1] == 5
     assert late.read()[1] == 6
-    assert late.read()[0] == 0b001110
+    assert late.read()[0] == 0b100011
+    assert running(21.55).read()[1] == 6
 
 
 def test_residue_shrinks_towards_the_next_edge():

@@ -119,36 +119,36 @@ module decoder_tb;
             check($sformatf("default entry %0d", m), lut[10 * m +: 10], 80 * m + 40);
 
         // every coarse code with q = 5 and no tap passed: the count drops to
-        // 4 from c = 3 on, so 5 * 1536 + (c + 1) * 256 - 40 below and
+        // 4 from c = 1 on, so 5 * 1536 + 256 - 40 at c = 0 and
         // 4 * 1536 + (c + 1) * 256 - 40 above
         decode(0, 5, 8'h00, "c = 0", 7896);
-        decode(1, 5, 8'h00, "c = 1", 8152);
-        decode(2, 5, 8'h00, "c = 2", 8408);
+        decode(1, 5, 8'h00, "c = 1", 6616);
+        decode(2, 5, 8'h00, "c = 2", 6872);
         decode(3, 5, 8'h00, "c = 3", 7128);
         decode(4, 5, 8'h00, "c = 4", 7384);
         decode(5, 5, 8'h00, "c = 5", 7640);
 
-        // c = 3 with q = 6 lies one coarse step after c = 2 with q = 5
-        decode(3, 6, 8'h00, "c = 3, q = 6", 8664);
+        // c = 1 with q = 6 lies one coarse step after c = 0 with q = 5
+        decode(1, 6, 8'h00, "c = 1, q = 6", 8152);
 
-        // LUT subtraction at c = 2, q = 5, which is 8448 - (80 m + 40)
+        // LUT subtraction at c = 2, q = 6, which is 8448 - (80 m + 40)
         for (int m = 0; m <= 8; m++)
-            decode(2, 5, 8'((1 << m) - 1), $sformatf("m = %0d", m), 8448 - (80 * m + 40));
+            decode(2, 6, 8'((1 << m) - 1), $sformatf("m = %0d", m), 8448 - (80 * m + 40));
 
         // a bubble in the thermometer counts its ones
-        decode(2, 5, 8'b0001_0111, "bubble of four", 8448 - 360);
+        decode(2, 6, 8'b0001_0111, "bubble of four", 8448 - 360);
 
         // a written entry replaces the default, an address above 8 is ignored
         write_lut(3, 700);
-        decode(2, 5, 8'b0000_0111, "written entry 3", 8448 - 700);
+        decode(2, 6, 8'b0000_0111, "written entry 3", 8448 - 700);
         write_lut(12, 5);
         check("address 12 ignored", lut[10 * 8 +: 10], 680);
 
         // wrap below zero: q = 0, c = 0, m = 8 is 256 - 680 = -424
         decode(0, 0, 8'hff, "wrap below zero", 24576 - 424);
 
-        // count below zero: q = 0 with c = 3 is count 15
-        decode(3, 0, 8'h00, "count wraps to 15", 15 * 1536 + 1024 - 40);
+        // count below zero: q = 0 with c = 1 is count 15
+        decode(1, 0, 8'h00, "count wraps to 15", 15 * 1536 + 512 - 40);
 
         // wrap at 16 cycles: count 15, c = 5 and a zero residue is 24576
         write_lut(0, 0);

@@ -125,7 +125,7 @@ module filter_tb;
         p = '0;
         for (int i = 0; i < 3; i++)
             p[(coarse - i + 6) % 6] = 1'b1;
-        q = 4'((whole + (coarse >= 3 ? 1 : 0) + 16) % 16);
+        q = 4'((whole + (coarse >= 1 ? 1 : 0) + 16) % 16);
         t = 8'((1 << taps) - 1);
     endtask
 

@@ -106,7 +106,7 @@ module ring_plant (
         p = '0;
         for (int i = 0; i < 3; i++)
             p[(coarse - i + 6) % 6] = 1'b1;
-        q = 4'((whole + (coarse >= 3 ? 1 : 0)) % 16);
+        q = 4'((whole + (coarse >= 1 ? 1 : 0)) % 16);
         t = stuck_fine ? 8'h00 : 8'((1 << taps) - 1);
         if (bubble)
             t = 8'b0000_0101;

@@ -72,9 +72,8 @@ The loop bench runs the specification's two shorter runs at every corner:
 the 32 LSB step on transistors until the fine code holds two codes of lock,
 and the model's settling run from the same start. The transistors settle in
 410, 480 and 430 ns from the code's first move at tt, ss and ff, and the
-model within 20 ns of that. At ss one count capture of 62 lands after the
-next ring rise, after a near-tie at the e3 arbiter, so loop_count stays
-open. The whole loop (make loop) locked at every corner on the schematic
+model within 20 ns of that. Every read of the count agrees with the ring's
+own edges at every corner. The whole loop (make loop) locked at every corner on the schematic
 line in an earlier release. The drawn fine line passes DRC and LVS, 7877
 um2 with 350.9 fF of wiring. The jitter estimate and the controller's flow
 are not built yet. Rows not met or not built are listed in signoff/pending.
