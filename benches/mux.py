@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -35,9 +36,9 @@ RUNT_HIGH    = 0.8
 # old side's turn-off. Each toggle sits a quarter period after a rising edge of
 # the old clock, so the phase is known from the stimulus alone.
 
-def source_falls(period, stop):
-    """Falling edges of a source clock that rises at zero, 50 % duty cycle."""
-    return period * (np.arange(int(stop / period) + 2) + 0.5)
+def source_falls(period, stop, delay=0.0):
+    """Falling edges of a source clock that rises at DELAY, 50 % duty cycle."""
+    return delay + period * (np.arange(int(stop / period) + 2) + 0.5)
 
 
 def phase_after(instant, falls, period):
@@ -88,6 +89,49 @@ def schedule(bins=BINS, gap=GAP, first=FIRST):
         toggles.append((toggle, new, phase))
         earliest = toggle + gap
     return toggles
+
+
+# ----------------------------------------------------------------------------
+# Two runs
+# ----------------------------------------------------------------------------
+# The switches run as two transients side by side, one ngspice run a thread.
+# The second run takes the later switches SHIFT earlier, and its sources are
+# delayed so that each clock stands at the phase it had there in the whole
+# schedule. Both runs start on the ring side from reset, as the whole schedule
+# does, so the second run splits at an even switch, after a switch back to
+# the ring. The reset case follows the second run's last switch.
+
+def source_delay(period, shift):
+    """Delay that makes a clock rising at zero run SHIFT ahead of itself."""
+    return float(np.mod(-shift, period))
+
+
+def split_runs(toggles, gap=GAP, first=FIRST, hold=RESET_HOLD):
+    """The schedule as two runs of the switches, the longer as short as can be.
+
+    Each run is a dict of its SHIFT, its toggles with their times SHIFT
+    earlier, the END of its pulse window, its STOP time and whether it ends
+    with the reset case. The second run's first toggle lies at FIRST.
+    """
+    if len(toggles) < 4 or len(toggles) % 2:
+        raise WaveError(f"{len(toggles)} switches cannot split into two runs "
+                        "that each start on the ring side")
+    if toggles[0][1] != 1:
+        raise WaveError("the schedule does not start on the ring side")
+
+    def runs(index):
+        shift = toggles[index][0] - first
+        early = toggles[:index]
+        late = [(instant - shift, select, phase) for instant, select, phase
+                in toggles[index:]]
+        end = late[-1][0] + gap
+        return [{"shift": 0.0, "toggles": early, "end": early[-1][0] + gap,
+                 "stop": early[-1][0] + gap, "reset": False},
+                {"shift": shift, "toggles": late, "end": end,
+                 "stop": end + hold, "reset": True}]
+
+    candidates = [runs(index) for index in range(2, len(toggles) - 1, 2)]
+    return min(candidates, key=lambda pair: max(run["stop"] for run in pair))
 
 
 # ----------------------------------------------------------------------------
@@ -171,25 +215,27 @@ def logic_source(name, vdd, events, start_level):
     return f"v{name} {name}_src 0 pwl({text})"
 
 
-def clock_source(name, vdd, period):
+def clock_source(name, vdd, period, delay=0.0):
     high = period / 2 - SOURCE_EDGE
-    return (f"v{name} {name}_src 0 pulse(0 {vdd} 0 {SOURCE_EDGE} "
+    return (f"v{name} {name}_src 0 pulse(0 {vdd} {delay:.6e} {SOURCE_EDGE} "
             f"{SOURCE_EDGE} {high:.6e} {period:.6e})")
 
 
-def deck(corner, toggles, stop, reset_at):
+def deck(corner, run, name):
+    """One run's deck, which writes its waves to NAME.txt."""
     vdd = corner.vdd
-    select = [(t, s) for t, s, _ in toggles]
-    reset = [(RELEASE, 1), (reset_at, 0)]
-    return f"""* clk_mux switching at 16 relative phases each way
+    select = [(t, s) for t, s, _ in run["toggles"]]
+    reset = [(RELEASE, 1)] + ([(run["end"], 0)] if run["reset"] else [])
+    shift = run["shift"]
+    return f"""* clk_mux switching, {len(select)} of the switches at 16 relative phases each way
 {corner.preamble()}
 .option method=trap
 
 vsup   vdd  0  {vdd}
 
 * Sources through kit inverters, inverted twice
-{clock_source("dco", vdd, DCO_PERIOD)}
-{clock_source("byp", vdd, BYP_PERIOD)}
+{clock_source("dco", vdd, DCO_PERIOD, source_delay(DCO_PERIOD, shift))}
+{clock_source("byp", vdd, BYP_PERIOD, source_delay(BYP_PERIOD, shift))}
 {logic_source("sel", vdd, select, 0)}
 {logic_source("rst", vdd, reset, 0)}
 xdco1  dco_b   dco_src  vdd 0  sg13g2_inv_1
@@ -206,8 +252,8 @@ xrst2  rst_n   rst_b    vdd 0  sg13g2_inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p {stop:.6e} 0 {DCO_PERIOD / 50:.4e}
-wrdata mux.txt v(ck_out) v(ck_dco) v(ck_byp) v(sel) v(dco_on)
+tran 5p {run["stop"]:.6e} 0 {DCO_PERIOD / 50:.4e}
+wrdata {name}.txt v(ck_out) v(ck_dco) v(ck_byp) v(sel) v(dco_on)
 .endc
 .end
 """
@@ -217,39 +263,61 @@ wrdata mux.txt v(ck_out) v(ck_dco) v(ck_byp) v(sel) v(dco_on)
 # Bench
 # ----------------------------------------------------------------------------
 
+def run_figures(waves, run, vdd):
+    """Switch phases by new side, shortest pulse and reset check of one run.
+
+    The reset check is None for a run without the reset case.
+    """
+    time = waves["time"]
+    clocks = {0: (waves["v(ck_dco)"], DCO_PERIOD), 1: (waves["v(ck_byp)"], BYP_PERIOD)}
+    phases = {0: [], 1: []}
+    for toggle, select, _ in run["toggles"]:
+        ck_new, new_period = clocks[select]
+        ck_old = clocks[1 - select][0]
+        phases[select].append(switch_phase(time, ck_old, ck_new, vdd / 2,
+                                           toggle, new_period))
+    shortest = shortest_pulse(time, waves["v(ck_out)"], vdd, RELEASE, run["end"])
+    reset_ok = None
+    if run["reset"]:
+        reset_ok = (stays_low(time, waves["v(ck_out)"], vdd, run["end"] + 1e-9)
+                    & stays_low(time, waves["v(dco_on)"], vdd, run["end"] + 1e-9))
+    return phases, shortest, reset_ok
+
+
 def main():
     corner = Corner()
     vdd = corner.vdd
 
     try:
-        toggles = schedule()
+        runs = split_runs(schedule())
     except WaveError as error:
         sys.exit(f"mux: {error}")
-    reset_at = toggles[-1][0] + GAP
-    stop = reset_at + RESET_HOLD
-    run(deck(corner, toggles, stop, reset_at), "mux", corner.folder)
+    names = ["mux_first", "mux_second"]
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        jobs = [pool.submit(run, deck(corner, part, name), name, corner.folder)
+                for part, name in zip(runs, names)]
+        for job in jobs:
+            job.result()
 
     try:
-        waves = load(corner.folder / "mux.txt")
-        time = waves["time"]
-        clocks = {0: (waves["v(ck_dco)"], DCO_PERIOD), 1: (waves["v(ck_byp)"], BYP_PERIOD)}
-        phases = {0: [], 1: []}
-        for toggle, select, _ in toggles:
-            ck_new, new_period = clocks[select]
-            ck_old = clocks[1 - select][0]
-            phases[select].append(switch_phase(time, ck_old, ck_new, vdd / 2,
-                                               toggle, new_period))
+        phases, shortest, reset_ok = {0: [], 1: []}, [], []
+        for part, name in zip(runs, names):
+            found = run_figures(load(corner.folder / f"{name}.txt"), part, vdd)
+            for side in (0, 1):
+                phases[side] += found[0][side]
+            shortest.append(found[1])
+            if found[2] is not None:
+                reset_ok.append(found[2])
         covered = coverage(phases[0]) + coverage(phases[1])
         if covered != 2 * BINS:
             raise WaveError(f"{covered} switches instead of {2 * BINS}")
-        shortest = shortest_pulse(time, waves["v(ck_out)"], vdd, RELEASE, reset_at)
-        reset_ok = (stays_low(time, waves["v(ck_out)"], vdd, reset_at + 1e-9)
-                    & stays_low(time, waves["v(dco_on)"], vdd, reset_at + 1e-9))
+        if len(reset_ok) != 1:
+            raise WaveError(f"{len(reset_ok)} reset cases instead of one")
     except (WaveError, KeyError) as error:
         sys.exit(f"mux: {error}")
 
-    print(f"min_pulse_pct = {shortest / DCO_PERIOD * 100:.2f}")
-    print(f"reset_ok = {reset_ok}")
+    print(f"min_pulse_pct = {min(shortest) / DCO_PERIOD * 100:.2f}")
+    print(f"reset_ok = {reset_ok[0]}")
     print(f"cpu_s = {cpu_s():.1f}")
 
 

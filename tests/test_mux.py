@@ -121,6 +121,97 @@ def test_schedule_covers_every_bin_both_ways():
 
 
 # ----------------------------------------------------------------------------
+# Two runs
+# ----------------------------------------------------------------------------
+
+def test_source_delay_runs_the_clock_ahead():
+    assert mux.source_delay(2.0, 0.5) == pytest.approx(1.5)
+    assert mux.source_delay(2.0, 4.5) == pytest.approx(1.5)
+    assert mux.source_delay(2.0, 4.0) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_clock_source_carries_its_delay():
+    line = mux.clock_source("dco", VDD, 2e-9, 0.75e-9)
+    fields = line[line.index("(") + 1:line.index(")")].split()
+    assert float(fields[2]) == pytest.approx(0.75e-9)
+    assert float(fields[6]) == pytest.approx(2e-9)
+
+
+def test_split_keeps_every_switch_at_its_phase():
+    toggles = mux.schedule()
+    first, second = mux.split_runs(toggles)
+    assert first["shift"] == 0 and not first["reset"] and second["reset"]
+    assert len(first["toggles"]) % 2 == 0
+    assert first["toggles"][0][1] == second["toggles"][0][1] == 1
+    assert second["toggles"][0][0] == pytest.approx(mux.FIRST)
+    rejoined = first["toggles"] + [(t + second["shift"], s, p) for t, s, p
+                                   in second["toggles"]]
+    assert np.allclose([t for t, _, _ in rejoined], [t for t, _, _ in toggles])
+    assert [s for _, s, _ in rejoined] == [s for _, s, _ in toggles]
+    periods = {0: mux.DCO_PERIOD, 1: mux.BYP_PERIOD}
+    for run in (first, second):
+        falls = {side: mux.source_falls(period, run["stop"],
+                                        mux.source_delay(period, run["shift"]))
+                 for side, period in periods.items()}
+        for instant, new, phase in run["toggles"]:
+            off = mux.turn_off(instant, falls[1 - new])
+            assert mux.phase_after(off, falls[new], periods[new]) == pytest.approx(phase)
+        assert run["end"] == pytest.approx(run["toggles"][-1][0] + mux.GAP)
+
+
+@pytest.mark.parametrize("spacing, index, stops", [
+    ((20, 100, 20, 20, 20, 20), 2, (132, 98)),
+    ((20, 20, 20, 20, 20, 100), 4, (92, 138)),
+])
+def test_split_shortens_the_longer_run(spacing, index, stops):
+    times = np.cumsum(spacing) * 1e-9
+    toggles = [(t, (k + 1) % 2, 0.5) for k, t in enumerate(times)]
+    first, second = mux.split_runs(toggles)
+    assert len(first["toggles"]) == index
+    assert first["stop"] == pytest.approx(stops[0] * 1e-9)
+    assert second["stop"] == pytest.approx(stops[1] * 1e-9)
+
+
+def test_split_rejects_an_odd_or_wrong_schedule():
+    toggles = mux.schedule()
+    with pytest.raises(WaveError):
+        mux.split_runs(toggles[:-1])
+    with pytest.raises(WaveError):
+        mux.split_runs(toggles[1:-1])
+    with pytest.raises(WaveError):
+        mux.split_runs(toggles[:2])
+
+
+def square(time, period, delay, edge=EDGE):
+    """Clock of 50 % duty cycle rising at DELAY, levels 0 and VDD."""
+    phase = np.mod(time - delay, period)
+    return np.clip(np.minimum(phase, period / 2 + edge - phase) / edge, 0, 1) * VDD
+
+
+def test_run_figures_read_a_switch_that_never_reaches_the_output():
+    toggle, select = 10.25 * mux.DCO_PERIOD, 1
+    falls = {0: mux.source_falls(mux.DCO_PERIOD, 40e-9),
+             1: mux.source_falls(mux.BYP_PERIOD, 40e-9)}
+    phase = mux.phase_after(mux.turn_off(toggle, falls[0]), falls[1], mux.BYP_PERIOD)
+    time = np.arange(0.0, 40e-9, 1e-12)
+    dco = square(time, mux.DCO_PERIOD, 0.0)
+    waves = {"time": time, "v(ck_dco)": dco, "v(ck_out)": dco,
+             "v(ck_byp)": square(time, mux.BYP_PERIOD, 0.0),
+             "v(dco_on)": np.zeros_like(time)}
+    run = {"shift": 0.0, "toggles": [(toggle, select, phase)], "end": 30e-9,
+           "stop": 40e-9, "reset": False}
+    phases, shortest, reset_ok = mux.run_figures(waves, run, VDD)
+    assert phases[1] == [pytest.approx(phase, abs=0.01)] and phases[0] == []
+    assert shortest == pytest.approx(mux.DCO_PERIOD / 2, abs=5e-12)
+    assert reset_ok is None
+    _, _, reset_ok = mux.run_figures(waves, {**run, "end": 20e-9, "reset": True}, VDD)
+    assert reset_ok == 0
+    del waves["v(ck_byp)"]
+    with pytest.raises(KeyError):
+        mux.run_figures(waves, run, VDD)
+
+
+# ----------------------------------------------------------------------------
 # Reset
 # ----------------------------------------------------------------------------
 
