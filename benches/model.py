@@ -86,6 +86,31 @@ def print_loop_figures(parameters, acquire):
 
 
 # ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+# The runs of each N go to a job of their own, and the three jobs run side by
+# side. Every run starts from reset, so the codes, gains, LUT and flags equal
+# those of one job for all N. Times and periods differ by under 1e-9 of their
+# value, because each job starts its runs at another absolute time.
+
+def bench_jobs(parameters, folder):
+    """One model bench job for each N, each in its own folder."""
+    return [("model.runs:bench", {
+        "parameters": parameters.as_dict(), "n_values": [n],
+        "phases": list(PHASES), "onsets": list(ONSETS), "depths": list(DEPTHS),
+        "depth_onsets": list(DEPTH_ONSETS)}, folder / f"model_n{n}", "bench")
+        for n in N_VALUES]
+
+
+def merged(parts):
+    """The jobs' results joined in the order of the jobs, as one result."""
+    keys = ("lock", "acquire", "droop")
+    if not parts or any(set(part) != set(keys) for part in parts):
+        raise ValueError("a model job returned no lock, acquire and droop runs")
+    return {key: [run for part in parts for run in part[key]] for key in keys}
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
@@ -94,10 +119,7 @@ def main():
     parameters = measure.measure(corner, corner.folder)
     measure.write(parameters, corner.folder / "plant.json")
 
-    result = runner.simulate("model.runs:bench", {
-        "parameters": parameters.as_dict(), "n_values": list(N_VALUES),
-        "phases": list(PHASES), "onsets": list(ONSETS), "depths": list(DEPTHS),
-        "depth_onsets": list(DEPTH_ONSETS)}, corner.folder / "model", "bench")
+    result = merged(runner.simulate_beside(bench_jobs(parameters, corner.folder)))
 
     lock_case, lock_us = lock_figure(result["lock"])
     print(f"model: worst lock at {lock_case}", file=sys.stderr)

@@ -5,6 +5,7 @@
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from cocotb_tools.runner import get_runner
@@ -55,3 +56,19 @@ def simulate(function, arguments, folder, name="job", rtl=None):
         raise RunError(f"model job {function} left no result; see "
                        f"{folder / (name + '.log')}")
     return json.loads(result.read_text())
+
+
+def simulate_beside(jobs, rtl=None):
+    """Run each (function, arguments, folder, name) of JOBS as simulate() does.
+
+    Every job builds and runs in its own folder and Icarus process, one job a
+    thread, so the jobs take the wall time of the longest. Returns their
+    results in the order of JOBS.
+    """
+    folders = [Path(folder).resolve() for _, _, folder, _ in jobs]
+    if len(set(folders)) != len(folders):
+        raise RunError("two model jobs share a folder")
+    with ThreadPoolExecutor(max_workers=max(len(jobs), 1)) as pool:
+        futures = [pool.submit(simulate, function, arguments, folder, name, rtl)
+                   for function, arguments, folder, name in jobs]
+        return [future.result() for future in futures]

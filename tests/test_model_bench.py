@@ -75,3 +75,35 @@ def test_unstable_loop_leaves_out_only_its_own_n(capsys):
     assert "bandwidth_mhz_n5" not in printed.out
     assert "bandwidth_mhz_n6 = " in printed.out
     assert "N = 5: the closed loop is unstable" in printed.err
+
+
+# ----------------------------------------------------------------------------
+# Jobs side by side
+# ----------------------------------------------------------------------------
+
+def test_one_job_for_each_n_in_its_own_folder(tmp_path):
+    class Dict:
+        def as_dict(self):
+            return {"corner": "tt"}
+    jobs = bench.bench_jobs(Dict(), tmp_path)
+    assert [arguments["n_values"] for _, arguments, _, _ in jobs] == [[4], [5], [6]]
+    assert len({folder for _, _, folder, _ in jobs}) == 3
+    assert all(function == "model.runs:bench" for function, _, _, _ in jobs)
+
+
+def test_merged_keeps_the_order_of_the_jobs():
+    parts = [{"lock": [lock_run(n, 0.0, 1e-6 * n)], "acquire": [{"n": n}],
+              "droop": [droop_run(n, 0.1, 0.0, 99.0), droop_run(n, 0.05, 0.0, 99.5)]}
+             for n in (4, 5, 6)]
+    result = bench.merged(parts)
+    assert [run["n"] for run in result["lock"]] == [4, 5, 6]
+    assert [run["n"] for run in result["acquire"]] == [4, 5, 6]
+    assert [run["n"] for run in result["droop"]] == [4, 4, 5, 5, 6, 6]
+    assert bench.lock_figure(result["lock"])[1] == pytest.approx(6.0)
+
+
+def test_merged_rejects_a_job_without_its_runs():
+    with pytest.raises(ValueError):
+        bench.merged([])
+    with pytest.raises(ValueError):
+        bench.merged([{"lock": [], "acquire": []}])
