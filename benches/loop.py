@@ -595,13 +595,16 @@ def set_up(corner, progress, notes):
     target_hz = N_DIV / REF_PERIOD
     try:
         # The fine-line run goes beside the DCO runs, one ngspice run a
-        # thread, so that the set-up takes the wall time of the longer.
+        # thread, so that the set-up takes the wall time of the longer. The
+        # band and near codes run as two decks each, which halves the DCO
+        # runs' time, and the fine-line run stays the longer.
         with ThreadPoolExecutor(max_workers=1) as beside:
             progress.say("set-up: fine-line thresholds, beside the DCO runs")
             line = beside.submit(tap_times.thresholds, corner, corner.folder,
                                  name="loop_fine_line")
             progress.say("set-up: band and fine codes for N = 5")
-            table, band, locked, step_hz = core_deck.tune(corner, target_hz, "loop")
+            table, band, locked, step_hz = core_deck.tune(corner, target_hz, "loop",
+                                                          decks=2)
             preset = preset_code(locked)
             table.update(tuning.measure(corner, [(band, preset)], corner.folder,
                                         name="loop_preset"))

@@ -272,3 +272,46 @@ def test_ring_load_cells_are_listed_for_the_dco_bench():
         cells = config[start:config.index("\n\n", start)]
         for cell in tuning.LOAD_CELLS:
             assert f'"{cell}"' in cells, (bench, cell)
+
+
+# ----------------------------------------------------------------------------
+# Decks side by side
+# ----------------------------------------------------------------------------
+
+def test_deal_spreads_codes_in_turn():
+    codes = [(band, 32) for band in range(8)]
+    groups = tuning.deal(codes, 3)
+    assert groups == [codes[0::3], codes[1::3], codes[2::3]]
+    assert tuning.deal(codes[:2], 4) == [[codes[0]], [codes[1]]]
+    assert tuning.deal(codes + codes[:1], 1) == [codes]
+    with pytest.raises(TuningError):
+        tuning.deal(codes, 0)
+
+
+def fake_measure(calls, fail=None):
+    def measure(corner, codes, folder, vdd=None, name="tuning"):
+        calls.append((name, list(codes)))
+        if name == fail:
+            raise TuningError(f"{name} failed")
+        return {code: 1e9 + 1e6 * code[0] + 1e3 * code[1] for code in codes}
+    return measure
+
+
+def test_decks_beside_give_the_one_deck_table(monkeypatch):
+    calls = []
+    monkeypatch.setattr(tuning, "measure", fake_measure(calls))
+    codes = [(band, 32) for band in (7, 0, 3, 5, 1)]
+    table = tuning.measure_beside(None, codes, "folder", 2, name="loop_bands")
+    assert table == {code: 1e9 + 1e6 * code[0] + 32e3 for code in codes}
+    assert sorted(calls) == [("loop_bands_part0", codes[0::2]),
+                             ("loop_bands_part1", codes[1::2])]
+    calls.clear()
+    assert tuning.measure_beside(None, codes, "folder", 1, name="loop_near") == table
+    assert calls == [("loop_near", codes)]
+
+
+def test_a_failed_deck_fails_the_table(monkeypatch):
+    monkeypatch.setattr(tuning, "measure", fake_measure([], fail="loop_near_part1"))
+    with pytest.raises(TuningError):
+        tuning.measure_beside(None, [(4, fine) for fine in (10, 20, 30)], "folder", 2,
+                              name="loop_near")

@@ -107,20 +107,22 @@ def locked_code(table, band, target_hz):
     return code, step_hz
 
 
-def tune(corner, target_hz, name):
+def tune(corner, target_hz, name, decks=1):
     """Band and fine code for TARGET_HZ from the corner's own DCO runs.
 
     One run measures the middle code of every band and picks the band, and a
     second run measures four codes around the first guess, which give the
-    code and the local fine step. Returns the table, band, code and step.
+    code and the local fine step. Each run's codes are dealt over DECKS
+    decks side by side. Returns the table, band, code and step.
     """
     middles = [(band, MIDDLE) for band in range(tuning.BANDS)]
-    table = tuning.measure(corner, middles, corner.folder, name=f"{name}_bands")
+    table = tuning.measure_beside(corner, middles, corner.folder, decks,
+                                  name=f"{name}_bands")
     band = nearest_band(table, target_hz)
     guess = first_guess(table[(band, MIDDLE)], target_hz)
     near = sorted({min(max(guess + offset, 0), tuning.FINE_MAX) for offset in NEAR}
                   - {MIDDLE})
-    table.update(tuning.measure(corner, [(band, fine) for fine in near], corner.folder,
-                                name=f"{name}_near"))
+    table.update(tuning.measure_beside(corner, [(band, fine) for fine in near],
+                                       corner.folder, decks, name=f"{name}_near"))
     locked, step_hz = locked_code(table, band, target_hz)
     return table, band, locked, step_hz

@@ -2,6 +2,7 @@
 # tuning.py   DCO tuning table at a corner, and its lookups
 # ----------------------------------------------------------------------------
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -225,6 +226,36 @@ def measure(corner, codes, folder, vdd=None, name="tuning"):
     """Frequency in Hz of each (band, fine) code at CORNER, as a dict."""
     edges = measure_edges(corner, codes, folder, vdd, name)
     return {code: hz for code, (hz, _) in edges.items()}
+
+
+def deal(codes, decks):
+    """CODES dealt in turn over DECKS groups, leaving out empty groups.
+
+    Dealing in turn puts slow and fast codes into every group, so the
+    groups take about the same time.
+    """
+    if decks < 1:
+        raise TuningError(f"{decks} decks cannot hold the codes")
+    codes = list(dict.fromkeys((int(band), int(fine)) for band, fine in codes))
+    return [codes[index::decks] for index in range(decks) if codes[index::decks]]
+
+
+def measure_beside(corner, codes, folder, decks, vdd=None, name="tuning"):
+    """measure() with the codes dealt over DECKS decks run side by side.
+
+    Each deck is its own ngspice run, one a thread, named NAME_part0 and on.
+    One deck keeps the name NAME. Returns the same table as measure().
+    """
+    groups = deal(codes, decks)
+    if len(groups) == 1:
+        return measure(corner, groups[0], folder, vdd, name)
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        runs = [pool.submit(measure, corner, group, folder, vdd, f"{name}_part{index}")
+                for index, group in enumerate(groups)]
+        table = {}
+        for run in runs:
+            table.update(run.result())
+    return {code: table[code] for group in groups for code in group}
 
 
 # ----------------------------------------------------------------------------
