@@ -25,6 +25,7 @@ AFTER        = 12e-9          # run after the step begins
 BEFORE       = 12             # periods averaged before the step
 STRETCH_OVER = 3              # periods judged after the step
 DUTY_CYCLES  = 10
+SEARCH_DECKS = 4              # decks side by side in the code search
 
 
 # ----------------------------------------------------------------------------
@@ -35,18 +36,19 @@ def search(corner, folder):
     """Band and fine code nearest TARGET, from two tuning runs.
 
     The first run measures both ends of every band. The second measures the
-    chosen band around the first estimate, which it then replaces.
+    chosen band around the first estimate, which it then replaces. Each runs
+    as decks side by side, one ngspice run a thread.
     """
     ends = [(band, fine) for band in range(tuning.BANDS)
             for fine in (0, tuning.FINE_MAX)]
-    table = tuning.measure(corner, ends, folder, name="search_bands")
+    table = tuning.measure_beside(corner, ends, folder, SEARCH_DECKS, name="search_bands")
     band, fine = tuning.codes_for(table, TARGET)
 
     near = sorted({0, tuning.FINE_MAX}
                   | {min(max(fine + offset, 0), tuning.FINE_MAX)
                      for offset in (-REFINE, 0, REFINE)})
-    row = tuning.measure(corner, [(band, code) for code in near], folder,
-                         name="search_fine")
+    row = tuning.measure_beside(corner, [(band, code) for code in near], folder,
+                                SEARCH_DECKS // 2, name="search_fine")
     return tuning.codes_for(row, TARGET)
 
 

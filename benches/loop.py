@@ -652,14 +652,13 @@ def set_up(corner, progress, notes):
     """Band, codes, gains and LUT for the N = 5 start, from the corner's own runs."""
     target_hz = N_DIV / REF_PERIOD
     try:
-        # The fine-line run goes beside the DCO runs, one ngspice run a
+        # The fine-line runs go beside the DCO runs, one ngspice run a
         # thread, so that the set-up takes the wall time of the longer. The
-        # band and near codes run as two decks each, which halves the DCO
-        # runs' time, and the fine-line run stays the longer.
+        # band and near codes and the fine line's taps run as two decks each.
         with ThreadPoolExecutor(max_workers=1) as beside:
             progress.say("set-up: fine-line thresholds, beside the DCO runs")
             line = beside.submit(tap_times.thresholds, corner, corner.folder,
-                                 name="loop_fine_line")
+                                 name="loop_fine_line", decks=2)
             progress.say("set-up: band and fine codes for N = 5")
             table, band, locked, step_hz = core_deck.tune(corner, target_hz, "loop",
                                                           decks=2)

@@ -520,6 +520,7 @@ loop        the set-up for N = 5, a 32 LSB step of the analog top on      3
             holds two codes of lock for 8 cycles, and the model's
             settling run from the same preset and phase
 model       the DCO and fine-line decks at the corner, then the model     3
+            in one co-simulation for each N, side by side
 ref_rx      receiver from a pad-like source, ramps for the thresholds     3
 dco         ring loaded by the TDC, residue and counter input stages, 8   3
             bands at 5 fine codes, and a second run at 90% supply
@@ -530,7 +531,9 @@ fine_line   tdc_coarse, residue_gen, fine_line and the counter, 11 reads  3, and
             the line's tap times; a mismatch sample at ss measures its    at ss
             tap times and runs the controller's calibration on them
             through the model
-mux         clk_mux and lane_drv, 16 select phases each way               3
+mux         clk_mux and lane_drv, 16 select phases each way, as two       3
+            transients side by side whose sources are delayed to the
+            same phases
 dco_driver  ring, mux and driver into the lane load, codes near 0.6 GHz,  3, and 8
             10% supply step with 1 ns edges                               samples
                                                                           at tt

@@ -122,13 +122,13 @@ def measure_ring(corner, folder, beside):
 def measure(corner, folder):
     """Plant parameters at CORNER from the DCO and fine-line decks.
 
-    The fine-line run and the two supply runs go beside the main DCO run,
-    one ngspice run a thread, so that the bench takes the wall time of the
-    longest.
+    The fine-line runs, two decks of four taps, and the two supply runs go
+    beside the main DCO run, one ngspice run a thread, so that the bench
+    takes the wall time of the longest.
     """
     values = {"corner": corner.name, "vdd": corner.vdd}
     with ThreadPoolExecutor(max_workers=3) as beside:
-        taps = beside.submit(tap_times.thresholds, corner, folder, "model_taps")
+        taps = beside.submit(tap_times.thresholds, corner, folder, "model_taps", decks=2)
         values.update(measure_ring(corner, folder, beside))
         values["tap_s"] = [float(level) for level in taps.result()]
     values["source"] = (f"block runs at {corner.name} ({corner.vdd} V, {corner.temp} C) "

@@ -279,3 +279,31 @@ def test_inl_rejects_bad_input():
         tap_times.inl(EVEN[::-1], centred_lut(), STEP)
     with pytest.raises(FineLineError):
         tap_times.inl(EVEN, centred_lut(), 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+class Corner:
+    vdd = 1.2
+
+    def preamble(self):
+        return "* corner"
+
+
+def test_deck_bisects_only_its_taps():
+    whole = tap_times._deck(Corner(), "")
+    upper = tap_times._deck(Corner(), "", taps=range(4, 8), hold=False)
+    assert "let k = 0\nwhile k lt 8" in whole
+    assert "let k = 4\nwhile k lt 8" in upper
+    assert "fl_hold" in whole and "fl_hold" not in upper
+
+
+def test_thresholds_refuse_three_decks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    corner = Corner()
+    corner.netlist = netlist
+    with pytest.raises(tap_times.FineLineError):
+        tap_times.thresholds(corner, tmp_path, decks=3)

@@ -2,6 +2,7 @@
 # tap_times.py   fine line tap times, span and ideal LUT
 # ----------------------------------------------------------------------------
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -100,11 +101,12 @@ def _hold_lines():
     return lines
 
 
-def _deck(corner, netlist_text, rough=False):
-    """The thresholds deck: one ngspice process, a bisection for each tap.
+def _deck(corner, netlist_text, rough=False, taps=range(TAPS), hold=True):
+    """The thresholds deck: one ngspice process, a bisection for each of TAPS.
 
     With ROUGH, taps 1 to 6 stop at a wider bracket, since the span needs
-    only the first and the last tap to full resolution.
+    only the first and the last tap to full resolution. HOLD adds the hold
+    check after the bisections.
     """
     inner = ROUGH if rough else RESOLUTION
     vdd = corner.vdd
@@ -112,7 +114,7 @@ def _deck(corner, netlist_text, rough=False):
                       for k in range(TAPS))
     outputs = " ".join(f"t{k}" for k in range(TAPS))
     measure = "\n".join("    " + line for line in _run_lines())
-    hold = "\n".join(_hold_lines())
+    hold = "\n".join(_hold_lines()) if hold else ""
 
     return f"""* fine_line tap thresholds
 {corner.preamble()}
@@ -159,8 +161,8 @@ let hi = vector(8) * 0 + {HIGHEST}
 let res = vector(8) * 0 + {inner}
 let res[0] = {RESOLUTION}
 let res[7] = {RESOLUTION}
-let k = 0
-while k lt 8
+let k = {taps[0]}
+while k lt {taps[-1] + 1}
   let i = 0
   while i lt {BISECTIONS}
     if hi[k] - lo[k] lt res[k]
@@ -284,17 +286,32 @@ def check_hold(log_text):
 # Public helpers
 # ----------------------------------------------------------------------------
 
-def thresholds(corner, folder, name="fine_line_thresholds", rough=False):
-    """Residues in seconds at which t0 to t7 flip, from one ngspice run.
+def thresholds(corner, folder, name="fine_line_thresholds", rough=False, decks=1):
+    """Residues in seconds at which t0 to t7 flip, from DECKS ngspice runs.
 
-    With ROUGH, taps 1 to 6 are known to ROUGH only.
+    With ROUGH, taps 1 to 6 are known to ROUGH only. Two decks bisect taps 0
+    to 3 and 4 to 7 side by side, one ngspice run a thread, and the first
+    holds the hold check. Every run of either deck narrows every tap, so the
+    thresholds come from the runs of both.
     """
     folder = Path(folder)
     netlist_text = Path(corner.netlist).read_text(errors="replace")
-    log = run(_deck(corner, netlist_text, rough), name, folder)
-    residues, codes = parse_runs(log)
+    if decks == 1:
+        parts = [(name, range(TAPS), True)]
+    elif decks == 2:
+        half = TAPS // 2
+        parts = [(f"{name}_part0", range(half), True),
+                 (f"{name}_part1", range(half, TAPS), False)]
+    else:
+        raise FineLineError(f"the thresholds run as one or two decks, not {decks}")
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        logs = list(pool.map(lambda part: run(_deck(corner, netlist_text, rough, part[1],
+                                                    part[2]), part[0], folder), parts))
+    records = [parse_runs(log) for log in logs]
+    residues = np.concatenate([residue for residue, _ in records])
+    codes = np.concatenate([code for _, code in records])
     levels = thresholds_from_runs(residues, codes)
-    check_hold(log)
+    check_hold(logs[0])
     return levels
 
 

@@ -82,7 +82,8 @@ lut_override for those that are given.
 ## 4. Running a job
 
 simulate() builds rtl/ once in FOLDER/icarus and runs the job in one vvp
-process, so a bench puts all its runs in one job.
+process. simulate_beside() runs several jobs, each in its own folder and
+Icarus process, one job a thread, and returns their results in order.
 
 ```python
 from model import runner
@@ -97,12 +98,12 @@ out of the names that `pytest tests` collects.
 ## 5. Model bench
 
 benches/model.py measures the blocks at its corner (about 170 to 200 CPU
-seconds), writes plant.json to its run folder and runs one job: lock time
-from reset at N = 4, 5 and 6 and eight starting phases; at each N a lock
-with calibration that gives the controller's own band, fine code, gains
-and LUT and 512 cycles of code activity; then 10% droops at eight onsets
-and droops of 1 to 9% at two onsets, each started from those settings with
-every override set. Bandwidth and peaking come from the closed form with
+seconds), writes plant.json to its run folder and runs one job for each
+N side by side. Each job holds lock time from reset at eight starting
+phases, a lock with calibration that gives the controller's own band, fine
+code, gains and LUT and 512 cycles of code activity, then 10% droops at
+eight onsets and droops of 1 to 9% at two onsets, each started from those
+settings with every override set. Bandwidth and peaking come from the closed form with
 the Kdco of the locked code and the read-back gains.
 
 ## 6. Functions for other benches
