@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
+from benches.lib.ngspice import Corner, background, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, load  # noqa: E402
 
 CLOCKS_HZ = (0.28e9, 0.94e9)   # ends of the ring's range at the typical corner
@@ -204,6 +204,7 @@ def ripple_ps(time, clock, top, level, after=0.0):
 # ----------------------------------------------------------------------------
 
 def main():
+    background()
     corner = Corner()
     level = corner.vdd / 2
     errors, divider, ripple, window = 0, 1, [], []

@@ -24,6 +24,7 @@ def supply_sensitivity(f_nominal, f_low, drop):
 
 
 def main():
+    ngspice.background()
     corner = ngspice.Corner()
     codes  = [(band, fine) for band in range(tuning.BANDS) for fine in FINE_CODES]
 

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.lib import tuning  # noqa: E402
-from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
+from benches.lib.ngspice import Corner, background, cpu_s, run  # noqa: E402
 from benches.lib.output_path import output_path  # noqa: E402
 from benches.lib.wave import WaveError, crossings, load  # noqa: E402
 
@@ -156,6 +156,7 @@ wrdata driver.txt v(far) v(vddl) v(ck_out)
 # ----------------------------------------------------------------------------
 
 def main():
+    background()
     corner = Corner()
     try:
         band, fine = search(corner, corner.folder)

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.lib import tap_times  # noqa: E402
-from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
+from benches.lib.ngspice import Corner, background, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, load  # noqa: E402
 from model.loop import calibrated_lut  # noqa: E402
 from model.runner import RunError  # noqa: E402
@@ -265,6 +265,7 @@ def trimmed_lut(levels, coarse_step_s, folder, n=None):
 # ----------------------------------------------------------------------------
 
 def main():
+    background()
     corner = Corner()
     level = corner.vdd / 2
     period = 1 / RING_HZ

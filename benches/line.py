@@ -10,10 +10,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.lib import tap_times  # noqa: E402
-from benches.lib.ngspice import Corner, cpu_s  # noqa: E402
+from benches.lib.ngspice import Corner, background, cpu_s  # noqa: E402
 
 
 def main():
+    background()
     corner = Corner()
     try:
         levels = tap_times.thresholds(corner, corner.folder, name="line_taps")

@@ -115,6 +115,7 @@ def merged(parts):
 # ----------------------------------------------------------------------------
 
 def main():
+    ngspice.background()
     corner = ngspice.Corner()
     parameters = measure.measure(corner, corner.folder)
     measure.write(parameters, corner.folder / "plant.json")

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
+from benches.lib.ngspice import Corner, background, cpu_s, run  # noqa: E402
 from benches.lib.output_path import output_path  # noqa: E402
 from benches.lib.wave import WaveError, crossings, first_after, load, pulses  # noqa: E402
 
@@ -285,6 +285,7 @@ def run_figures(waves, run, vdd):
 
 
 def main():
+    background()
     corner = Corner()
     vdd = corner.vdd
 

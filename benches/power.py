@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.lib import core_deck, tuning  # noqa: E402
 from benches.lib.core_deck import REF_DELAY, REF_PERIOD, includes, top  # noqa: E402
-from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
+from benches.lib.ngspice import Corner, background, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, load  # noqa: E402
 
 TARGET_HZ = 0.6e9
@@ -127,6 +127,7 @@ def measure(corner, band, fine, cycles, name):
 # ----------------------------------------------------------------------------
 
 def main():
+    background()
     corner = Corner()
 
     # The tuning deck loads the ring with the real TDC, residue and counter

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
+from benches.lib.ngspice import Corner, background, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, first_after, load  # noqa: E402
 
 PERIOD    = 10e-9       # 100 MHz reference
@@ -120,6 +120,7 @@ def thresholds(time, source, output, level):
 # ----------------------------------------------------------------------------
 
 def main():
+    background()
     corner = Corner()
     half = corner.vdd / 2
 

@@ -2,12 +2,14 @@
 # test_ngspice.py   failed runs read from ngspice logs
 # ----------------------------------------------------------------------------
 
+import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.lib import ngspice  # noqa: E402
 from benches.lib.ngspice import failed_lines  # noqa: E402
 
 CLEAN = """Warning: redefinition of .subckt sg13g2_inv_1, ignored
@@ -30,3 +32,18 @@ def test_an_aborted_transient_fails():
 def test_errors_and_failed_measurements_fail():
     text = CLEAN + "Error: no such vector v(x)\nmeas tran span failed!\n"
     assert len(failed_lines(text)) == 2
+
+
+def test_background_lowers_the_priority_of_the_bench_and_its_runs():
+    script = ("import os, subprocess, sys\n"
+              "from benches.lib import ngspice\n"
+              "before = os.nice(0)\n"
+              "ngspice.background()\n"
+              "child = subprocess.run([sys.executable, '-c', 'import os; print(os.nice(0))'],\n"
+              "                       capture_output=True, text=True).stdout\n"
+              "print(before, os.nice(0), int(child))\n")
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
+                          cwd=ROOT, check=True)
+    before, after, child = map(int, done.stdout.split())
+    assert after == min(before + ngspice.BACKGROUND_NICE, 19)
+    assert child == after

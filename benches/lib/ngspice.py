@@ -99,6 +99,22 @@ def failed_lines(text):
 
 
 # ----------------------------------------------------------------------------
+# Priority
+# ----------------------------------------------------------------------------
+# Sign-off runs eight benches at once, more than the cores when benches run
+# decks side by side, and the loop bench is the longest. Every other bench
+# lowers its own priority, and so that of every run it starts, so that the
+# loop's runs keep their cores. No figure depends on it.
+
+BACKGROUND_NICE = 10
+
+
+def background():
+    """Lower this bench's priority, and its children's, by BACKGROUND_NICE."""
+    os.nice(BACKGROUND_NICE)
+
+
+# ----------------------------------------------------------------------------
 # CPU time
 # ----------------------------------------------------------------------------
 
