@@ -750,15 +750,15 @@ bandwidth N = 4 (MHz)       0.7 to 1.4     1.00    1.05    0.95    model
 bandwidth N = 5 (MHz)       0.7 to 1.4     0.99    0.96    0.95    model
 bandwidth N = 6 (MHz)       0.7 to 1.4     0.99    1.03    1.01    model
 code dither in lock (LSB)   at most 1      1       1       1       model
-settled error (ppm)         at most 1000   326     196     75      loop, model
+settled error (ppm)         at most 1000   326     56      75      loop, model
 lock flag held              1              1       1       1       loop, model
-settling from the first     none           410     480     430     loop,
+settling from the first     none           410     470     430     loop,
 move, transistors (ns)                                             transistors
 settling from the first     none           410     480     450     loop, model
 move, model (ns)
-model against transistors   at most 20     0       0       4.7     loop
+model against transistors   at most 20     0       2.1     4.7     loop
 (%)
-count errors                0              0       2       0       loop,
+count errors                0              0       0       0       loop,
                                                                    transistors
 correction of the right     1              1       1       1       loop,
 sign                                                               transistors
@@ -792,39 +792,38 @@ run).
 ------------
 
 The following table gives the CPU time that each bench printed in the
-clean-clone CI run of this release, which took 30 minutes 50 seconds on
-8 cores and about 174 CPU-minutes in all, faults included, 50 seconds over
-the plan's 30 minutes (signoff/pending, row ci_time). A later clean-clone
-run of the same benches, after a change that leaves every deck as it was,
-gave the same figures in 31 minutes 32 seconds. Its figures are those of
-sections 8.1 to 8.3.
+clean-clone CI run of this release, which took 24 minutes 4 seconds on
+8 cores and about 154 CPU-minutes in all, faults included. Its figures are
+those of sections 8.1 to 8.3. Every bench but the loop runs at a lower
+priority, so that the loop bench, the longest, keeps its cores.
 
 =========== ============================ ==========
 Bench       CPU a run (s)                Runs
 =========== ============================ ==========
-loop        1126, 1061 and 1290 at tt,   3
+loop        975, 878 and 1115 at tt,     3
             ss and ff
-model       199 to 219                   3
-fine_line   216 to 239, samples 112 to   3 and 8
-            120
-dco_driver  141 to 148, samples 127 to   3 and 8
-            145
-dco         212 to 219                   3
-mux         150 to 179                   3
-power       237                          1
-counter     63 to 69                     3
-ref_rx      5                            3
-logic       44                           1
-reset       0.3                          1
-line        94 to 115                    3
+model       165 to 185                   3
+fine_line   168 to 177, samples 69 to    3 and 8
+            93
+dco_driver  117 to 123, samples 130 to   3 and 8
+            143
+dco         196 to 199                   3
+mux         170 to 209                   3
+power       200                          1
+counter     52 to 64                     3
+ref_rx      3 to 4                       3
+logic       38                           1
+reset       0.2                          1
+line        80 to 98                     3
 =========== ============================ ==========
 
 The planted faults rerun their benches on patched copies: the mux at every
-corner (169 to 201 s), the logic bench (44 s) and the model bench at every
-corner (200 to 222 s). sign-off gives each fault's rerun two workers, so the
-mux and model reruns take two rounds, and the faults took 363 s after the
-specification's rows had taken 1475 s. The line bench and the layout fault,
-an LVS check of 5 s, belong to signoff/fine_line.toml.
+corner (152 to 178 s), the logic bench (40 s) and the model bench at every
+corner (168 to 212 s). sign-off gives each fault's rerun two workers, and
+the mux bench's two transients and the model bench's co-simulations run
+side by side within each, so the faults took 194 s after the
+specification's rows had taken 1242 s. The line bench and the layout fault,
+an LVS check of 3 s, belong to signoff/fine_line.toml.
 
 9. Open items
 =============

@@ -229,10 +229,13 @@ design now does and the run that covers each.
        two shorter runs: the model's settling run on the plant fitted to the
        corner's set-up, and the same 32 LSB step on transistors, which stops
        once the code has stayed within two codes of the locked code for 8
-       reference cycles. The set-up's fine-line run goes beside its DCO
-       runs, and the registers are written on a fast configuration clock.
+       reference cycles. The set-up's fine-line and DCO runs go side by
+       side, the registers are written on a fast configuration clock, and
+       every other bench runs at a lower priority, so that the loop keeps
+       its cores.
      - cpu_s of the loop bench at every corner, model_agreement, and the
-       project rows loop_count and loop_correction.
+       project rows loop_count and loop_correction. The last clean-clone CI
+       took 24 minutes 4 seconds.
    * - L1 (fine line)
      - The fine_line bench took 16 to 22 CPU-minutes for each of its eleven
        runs (three corners and eight mismatch samples at ss), about 209 of
@@ -361,6 +364,7 @@ design now does and the run that covers each.
      - Medium
      - The loop bench is listed first and measures only what the N = 5 run
        needs, and every other bench stays within 5 CPU-minutes a corner or
-       sample.
+       sample. Benches run their decks side by side where that shortens
+       them, at a lower priority than the loop.
      - cpu_s, which every bench prints, and the CPU table of the final CI
-       run.
+       run (datasheet section 8.4).

@@ -447,14 +447,12 @@ loaded the transistor run cost 1.8 to 1.9 s of CPU a nanosecond against
   which halved its wall time (1 minute 45 seconds against 3 minutes
   41 seconds at tt, alone on the machine).
 
-The last clean-clone run took 30 minutes 50 seconds. Its specification rows
+A clean-clone run then took 30 minutes 50 seconds. Its specification rows
 took 1475 s, led by the loop bench at ff (1290 s of CPU), and its faults
 363 s, because sign-off gives each fault's rerun two workers and the mux and
 model reruns take two rounds of three corners. A mux rerun at 40 steps a
 ring cycle cut only 8% of its CPU (mux bench at tt, 164 s against 179 s),
-and was not kept. Splitting the mux bench's transient in two halves side by
-side, and running the model bench's co-simulations side by side, is the next
-step, listed as ci_time in signoff/pending.
+and was not kept. Section 7.9 gives the changes that followed.
 
 7.8 Transient aborted at ff
 ---------------------------
@@ -465,6 +463,21 @@ because ngspice exits 0 after an aborted transient. It failed only later,
 on a model run of the wrong length. The bench's log reader now fails any
 run whose log reports a time step too small or an aborted simulation, and
 the step run takes 40 steps a locked cycle, at which it ran at every corner.
+
+7.9 Benches side by side starving the loop
+-----------------------------------------
+
+The mux bench now runs its 32 switches as two transients side by side, the
+model bench one co-simulation for each N, the driver bench's code search
+and the loop set-up's DCO runs as decks side by side, and the fine line's
+taps as two decks. The faults then took 151 s rather than 363 s, but the
+whole run still took 29 minutes 16 seconds. The loop bench at ff, the
+longest, started 14 s earlier, yet ran its first 100 ns at 2.7 CPU-seconds
+a nanosecond against 2.3, because the other benches' extra decks took its
+share of the cores, and its set-up took longer too. Every bench but the
+loop now lowers its own priority by 10, so that the loop's runs keep their
+cores. The loop bench at ff then ran at 1.7 CPU-seconds a nanosecond, and
+the next clean-clone run took 24 minutes 4 seconds, with the same figures.
 
 8. Controller
 =============

@@ -59,10 +59,10 @@ blocks at the same corner.
 | power (mW) | at most 6 | 2.35 | | | power, extracted line |
 | lock_time (us) | at most 3 | 1.27 | 1.37 | 1.20 | model |
 | droop_min_period (%) | at least 98 | 99.88 | 99.92 | 99.79 | model |
-| lock_typical, lock_corners (ppm) | at most 1000 | 326 | 196 | 75 | loop, model settling run |
+| lock_typical, lock_corners (ppm) | at most 1000 | 326 | 56 | 75 | loop, model settling run |
 | lock_flag | 1 | 1 | 1 | 1 | loop, model settling run |
-| model_agreement (%) | at most 20 | 0 | 0 | 4.7 | loop, 32 LSB step on transistors against the model |
-| loop_count | 0 | 0 | 2 (open) | 0 | loop, step run on transistors |
+| model_agreement (%) | at most 20 | 0 | 2.1 | 4.7 | loop, 32 LSB step on transistors against the model |
+| loop_count | 0 | 0 | 0 | 0 | loop, step run on transistors |
 | loop_correction | 1 | 1 | 1 | 1 | loop, step run on transistors |
 | lock_corners (ppm) | at most 1000 | 138 | 224 | 53 | make loop, whole loop on transistors, schematic line |
 | logic_failures, logic_scenarios | 0, at least 10 | 0, 19 | | | logic (Icarus around the model) |
@@ -71,11 +71,11 @@ blocks at the same corner.
 The loop bench runs the specification's two shorter runs at every corner:
 the 32 LSB step on transistors until the fine code holds two codes of lock,
 and the model's settling run from the same start. The transistors settle in
-410, 480 and 430 ns from the code's first move at tt, ss and ff, and the
+410, 470 and 430 ns from the code's first move at tt, ss and ff, and the
 model within 20 ns of that. Every read of the count agrees with the ring's
-own edges at every corner. The whole loop (make loop) locked at every corner on the schematic
-line in an earlier release. The drawn fine line passes DRC and LVS, 7877
-um2 with 350.9 fF of wiring. The jitter estimate and the controller's flow
+own edges at every corner. The whole loop (make loop) locked at every
+corner on the schematic line in an earlier release. The drawn fine line
+passes DRC and LVS, 7877 um2 with 350.9 fF of wiring. The jitter estimate and the controller's flow
 are not built yet. Rows not met or not built are listed in signoff/pending.
 
 ## 3. Set-up
