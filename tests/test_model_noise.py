@@ -1,0 +1,246 @@
+# ----------------------------------------------------------------------------
+# test_model_noise.py   noise transfers, densities and jitter integration
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import closed_form, noise  # noqa: E402
+from model.plant import Parameters  # noqa: E402
+
+# A test value of the ring's white FM coefficient, 2 ps rms period jitter at
+# 0.6 GHz. It is no result of the jitter bench.
+TEST_RING_C = 2.4e-15
+
+T_REF   = 10e-9
+F_REF   = 1 / T_REF
+GAIN    = 0.063      # first-order loop, 1 MHz
+QUARTER = F_REF / 4  # z^-1 = -j
+
+
+def first_order(gain=GAIN, n=5):
+    """G = g z^-1 / (1 - z^-1), no pipeline and no proportional path."""
+    return noise.Loop(k=1.0, ki=gain, kp=0.0, n=n, delay=0)
+
+
+def tt_plant():
+    return Parameters.load(ROOT / "tests/cases/plant_tt.json")
+
+
+# ----------------------------------------------------------------------------
+# White source through a unity loop
+# ----------------------------------------------------------------------------
+
+def test_unity_loop_passes_every_frequency():
+    # K Ki = 1 gives T = z^-1, a loop of unit gain at every offset.
+    loop = first_order(gain=1.0)
+    frequencies = np.array([1e3, 1e6, 20e6, 50e6])
+    assert noise.power_gain(noise.tdc_transfer(loop), frequencies) == pytest.approx(1.0)
+
+
+def test_white_source_through_unity_loop_gives_its_own_integral():
+    # Four bins of 100 ps in a 400 ps coarse step: the reading error is
+    # 100 ps / sqrt(12) = 28.87 ps rms, all of it between 0 and 50 MHz.
+    loop = first_order(gain=1.0)
+    period = 2.4e-9
+    taps = np.arange(1, 9) * 100e-12
+    frequencies = np.geomspace(1.0, F_REF / 2, noise.POINTS)
+    entry = noise.tdc_density(frequencies, taps, period)
+    output = noise.power_gain(noise.tdc_transfer(loop), frequencies) * entry
+    jitter = noise.jitter(frequencies, output, 1 / period)
+    assert jitter == pytest.approx(28.8675e-12, rel=1e-4)
+
+    # Half the band holds half the power.
+    half = np.geomspace(1.0, F_REF / 4, noise.POINTS)
+    output = noise.tdc_density(half, taps, period)
+    assert noise.jitter(half, output, 1 / period) == pytest.approx(28.8675e-12 / np.sqrt(2),
+                                                                   rel=1e-4)
+
+
+def test_tdc_variance_weights_each_bin_by_its_width():
+    # Bins of 100 and 300 ps: (100^3 + 300^3) / (12 * 400) ps^2.
+    period = 2.4e-9
+    variance = noise.tdc_variance([100e-12, 400e-12, 500e-12], period) * period ** 2
+    assert variance == pytest.approx(28e6 / 4800 * 1e-24, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Ring high-pass and TDC low-pass at known frequencies
+# ----------------------------------------------------------------------------
+
+def test_ring_is_high_passed():
+    # At fref/4, |1 - z^-1|^2 = 2 and |1 - (1 - g) z^-1|^2 = 1 + (1 - g)^2, so
+    # the output is f^2 c Tref^2 / (1 + (1 - g)^2) = 1.3312e-14 cycles^2/Hz.
+    loop = first_order()
+    entry = noise.ring_density([QUARTER], 1e-15, loop.f_out)
+    output = noise.power_gain(noise.ring_transfer(loop), [QUARTER]) * entry
+    assert entry[0] == pytest.approx(1.25e-14, rel=1e-9)
+    assert output[0] == pytest.approx(1.33122e-14, rel=1e-4)
+
+    # Deep inside the loop the ring's phase is held at f^2 c Tref^2 / g^2.
+    entry = noise.ring_density([10e3], 1e-15, loop.f_out)
+    output = noise.power_gain(noise.ring_transfer(loop), [10e3]) * entry
+    assert output[0] == pytest.approx(2.5e-14 / GAIN ** 2, rel=1e-3)
+
+
+def test_tdc_is_low_passed():
+    # |T|^2 = g^2 / (1 + (1 - g)^2) = 0.0021135 at fref/4, and 1 deep inside.
+    loop = first_order()
+    gain = noise.power_gain(noise.tdc_transfer(loop), [10e3, QUARTER])
+    assert gain[0] == pytest.approx(1.0, rel=1e-3)
+    assert gain[1] == pytest.approx(0.0021135, rel=1e-4)
+
+
+def test_reference_is_multiplied_by_n_inside_the_loop():
+    loop = first_order(n=6)
+    entry = noise.reference_density([10e3], -150.0)
+    output = noise.power_gain(noise.reference_transfer(loop), [10e3]) * entry
+    assert noise.dbc(entry)[0] == pytest.approx(-150.0)
+    assert noise.dbc(output)[0] == pytest.approx(-150.0 + 20 * np.log10(6), abs=0.01)
+
+
+def test_free_ring_follows_white_fm():
+    # L(f) = f^2 c / f_offset^2: -92.2 dBc/Hz at 1 MHz for c 2.4e-15 s at 0.5 GHz.
+    density = noise.ring_density([1e6], TEST_RING_C, 0.5e9)
+    assert noise.dbc(density)[0] == pytest.approx(-92.218, abs=0.01)
+    flicker = noise.ring_density([1e6], TEST_RING_C, 0.5e9, flicker_corner=1e6)
+    assert noise.dbc(flicker)[0] - noise.dbc(density)[0] == pytest.approx(3.0103, abs=0.001)
+
+
+def test_ring_period_jitter():
+    assert noise.ring_period_jitter(TEST_RING_C, 0.6e9) == pytest.approx(2.0e-12)
+
+
+def test_reference_edge_jitter():
+    # -150 dBc/Hz from 10 kHz to 50 MHz: sqrt(2e-15 * 49.99e6) / (2 pi) cycles.
+    assert noise.reference_edge_jitter() == pytest.approx(0.50317e-12, rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# The transfers' loop is the closed form's
+# ----------------------------------------------------------------------------
+# test_model_step.py fits the closed form to the controller's own step
+# response in the model; these tie each noise transfer to that closed form.
+
+K, KI, KP = 0.0166, 126 * closed_form.GAIN_UNIT, 63 * closed_form.GAIN_UNIT
+
+
+def tt_loop():
+    return noise.Loop(k=K, ki=KI, kp=KP, n=5)
+
+
+def test_ring_step_matches_the_closed_form_code():
+    # A frequency step s of the ring moves its phase by s + K C each cycle,
+    # C being the closed form's code answer to that step. The integrator then
+    # holds the phase s / (K Ki) ahead, as a type 1 loop does.
+    size, cycles = 0.06, 300
+    code = closed_form.code_step(K, KI, KP, closed_form.PIPELINE, size, cycles)
+    expected = np.cumsum(size + K * code)
+    ramp = size * np.arange(1, cycles + 1)
+    numerator, denominator = noise.ring_transfer(tt_loop())
+    assert signal.lfilter(numerator, denominator, ramp) == pytest.approx(expected, abs=1e-12)
+    assert expected[-1] == pytest.approx(size / (K * KI), rel=1e-6)
+
+
+def test_tdc_step_matches_the_closed_form_code():
+    # A lasting reading error s reaches the error once, as a step of s in
+    # the measured ratio alone; the ring then moves by K C a cycle, to -s.
+    size, cycles = 0.05, 300
+    impulse = np.zeros(cycles)
+    impulse[0] = size
+    numerator, denominator = closed_form.disturbance_to_code(K, KI, KP, closed_form.PIPELINE)
+    expected = np.cumsum(K * signal.lfilter(numerator, denominator, impulse))
+    numerator, denominator = noise.tdc_transfer(tt_loop())
+    step = np.full(cycles, size)
+    assert signal.lfilter(numerator, denominator, step) == pytest.approx(expected, abs=1e-12)
+    assert expected[-1] == pytest.approx(-size, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# By source at a locked code
+# ----------------------------------------------------------------------------
+
+def test_by_source_on_the_tt_plant():
+    result = noise.by_source(tt_plant(), TEST_RING_C, 5, 5, 23, 126, 63,
+                             dither_jitter_s=3.2e-12, dither_lsb=1)
+    assert set(result.sources) == {"ring", "tdc", "reference", "dither"}
+    assert (result.low, result.high) == (10e3, 50e6)
+    total = result.total
+    random = [result.sources[name].jitter_s for name in noise.RANDOM]
+    assert total.jitter_s == pytest.approx(np.sqrt(np.sum(np.square(random))), rel=1e-9)
+    assert not result.sources["dither"].random
+    assert result.ring_period_jitter_s == pytest.approx(np.sqrt(TEST_RING_C * 2e-9))
+
+
+def test_dither_code_from_its_period_jitter():
+    # One LSB moves the period by Kdco / f^2 = 1.66 MHz / (0.5 GHz)^2 = 6.64 ps.
+    assert noise.dither_code_rms(3.32e-12, tt_loop()) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_limits_in_either_order():
+    assert noise.limits(1e6, 1e4) == (1e4, 1e6)
+    assert noise.limits(1e4, 1e6) == (1e4, 1e6)
+    forward = noise.by_source(tt_plant(), TEST_RING_C, 5, 5, 23, 126, 63, low=10e3, high=50e6)
+    backward = noise.by_source(tt_plant(), TEST_RING_C, 5, 5, 23, 126, 63, low=50e6, high=10e3)
+    for name in noise.RANDOM:
+        assert backward.sources[name].jitter_s == forward.sources[name].jitter_s
+    narrow = noise.by_source(tt_plant(), TEST_RING_C, 5, 5, 23, 126, 63, low=1e6, high=10e6)
+    assert narrow.sources["ring"].jitter_s < forward.sources["ring"].jitter_s
+
+
+def test_missing_ring_leaves_ring_and_total_out():
+    result = noise.by_source(tt_plant(), None, 5, 5, 23, 126, 63)
+    assert "ring" not in result.sources
+    assert result.total is None
+    assert result.ring_period_jitter_s is None
+
+
+# ----------------------------------------------------------------------------
+# Garbled inputs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments", [
+    {"ring_c": "fast"},
+    {"ring_c": -1e-15},
+    {"ring_c": float("nan")},
+    {"ring_flicker_corner": -1.0},
+    {"reference_dbc": "quiet"},
+    {"reference_dbc": float("inf")},
+    {"dither_jitter_s": -1e-12},
+    {"low": 10e3, "high": 10e3},
+    {"low": 0.0},
+    {"high": 80e6},
+    {"band": 9},
+    {"fine": 64},
+])
+def test_garbled_inputs_fail(arguments):
+    values = {"ring_c": TEST_RING_C, "n": 5, "band": 5, "fine": 23, "ki": 126, "kp": 63}
+    values.update(arguments)
+    with pytest.raises(noise.NoiseError):
+        noise.by_source(tt_plant(), **values)
+
+
+def test_unstable_loop_fails():
+    with pytest.raises(closed_form.LoopError):
+        noise.Loop(k=0.02, ki=300.0, kp=0.0, n=5)
+
+
+def test_garbled_spectra_fail():
+    frequencies = np.geomspace(1e4, 5e7, 10)
+    with pytest.raises(noise.NoiseError):
+        noise.jitter(frequencies, np.ones(9), 5e8)
+    with pytest.raises(noise.NoiseError):
+        noise.jitter(frequencies[::-1], np.ones(10), 5e8)
+    with pytest.raises(noise.NoiseError):
+        noise.jitter(frequencies, -np.ones(10), 5e8)
+    with pytest.raises(noise.NoiseError):
+        noise.tdc_variance([300e-12, 200e-12], 2e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.tdc_variance([], 2e-9)
