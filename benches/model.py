@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.lib import ngspice  # noqa: E402
-from model import closed_form, figures, measure, runner  # noqa: E402
+from model import closed_form, figures, measure, noise, runner  # noqa: E402
 from model.harness import T_REF  # noqa: E402
 
 N_VALUES     = (4, 5, 6)
@@ -85,6 +85,34 @@ def print_loop_figures(parameters, acquire):
         print(f"peaking_db_n{n} = {peaking:.4f}")
 
 
+def print_noise_figures(parameters, acquire):
+    """rms jitter of the TDC and the reference, worst over N, with no row.
+
+    The ring's own noise comes from the jitter bench, which shares no result
+    with this one, so the ring and the total are left out here.
+    """
+    parts = {"tdc": {}, "reference": {}}
+    for settings in acquire:
+        n = settings["n"]
+        try:
+            result = noise.by_source(parameters, None, n, settings["band"], settings["fine"],
+                                     settings["ki"], settings["kp"])
+        except (closed_form.LoopError, noise.NoiseError) as error:
+            print(f"model: N = {n}: {error}, so no noise figure is printed", file=sys.stderr)
+            return
+        for name, values in parts.items():
+            values[f"N={n}"] = result.sources[name].jitter_s * 1e12
+    notes = "; ".join(f"{name} " + " ".join(f"{case} {value:.3f}" for case, value in values.items())
+                      for name, values in parts.items())
+    print(f"model: rms jitter in ps from {noise.LOW_HZ / 1e3:.0f} kHz to "
+          f"{0.5 / T_REF / 1e6:.0f} MHz, a reference floor of {noise.REFERENCE_DBC:.0f} "
+          f"dBc/Hz assumed, TDC as white quantisation of the plant's taps: {notes}",
+          file=sys.stderr)
+    for name, values in parts.items():
+        _, value = figures.worst(values, key=max)
+        print(f"{name}_jitter_ps = {value:.4f}")
+
+
 # ----------------------------------------------------------------------------
 # Model runs
 # ----------------------------------------------------------------------------
@@ -145,6 +173,7 @@ def main():
     print(f"min_period_depths_pct = {depth_pct:.4f}")
 
     print_loop_figures(parameters, result["acquire"])
+    print_noise_figures(parameters, result["acquire"])
     dither = max(settings["dither_lsb"] for settings in result["acquire"])
     jitter = max(settings["dither_jitter_s"] for settings in result["acquire"])
     print(f"dither_lsb = {dither}")

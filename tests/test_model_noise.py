@@ -244,3 +244,38 @@ def test_garbled_spectra_fail():
         noise.tdc_variance([300e-12, 200e-12], 2e-9)
     with pytest.raises(noise.NoiseError):
         noise.tdc_variance([], 2e-9)
+
+
+# ----------------------------------------------------------------------------
+# Model bench figures
+# ----------------------------------------------------------------------------
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1])
+            for line in text.splitlines() if " = " in line}
+
+
+def test_bench_prints_the_worst_over_n_in_both_orders(capsys):
+    from benches import model as bench
+    plant = tt_plant()
+    settings = [{"n": 4, "band": 3, "fine": 48, "ki": 192, "kp": 96},
+                {"n": 6, "band": 6, "fine": 23, "ki": 40, "kp": 20}]
+    expected = {}
+    for name in ("tdc", "reference"):
+        values = [noise.by_source(plant, None, case["n"], case["band"], case["fine"],
+                                  case["ki"], case["kp"]).sources[name].jitter_s * 1e12
+                  for case in settings]
+        assert values[0] != pytest.approx(values[1], rel=1e-3)
+        expected[f"{name}_jitter_ps"] = max(values)
+    for order in (settings, settings[::-1]):
+        bench.print_noise_figures(plant, order)
+        figures = printed(capsys.readouterr().out)
+        assert figures == pytest.approx(expected, abs=1e-4)
+        assert "ring_jitter_ps" not in figures
+
+
+def test_bench_prints_no_noise_figure_for_an_unstable_loop(capsys):
+    from benches import model as bench
+    settings = [{"n": 5, "band": 5, "fine": 23, "ki": 1023, "kp": 1023}]
+    bench.print_noise_figures(tt_plant(), settings)
+    assert printed(capsys.readouterr().out) == {}
