@@ -212,6 +212,45 @@ def dither_density(frequencies, dither_jitter_s, loop):
     return increments / _difference_gain(frequencies, loop.t_ref)
 
 
+@dataclass
+class Lines:
+    """Deterministic phase lines: offsets in Hz, each line's power in cycles^2.
+
+    The power is that of one sideband, so a line sits at (2 pi)^2 power dBc.
+    """
+
+    frequencies: np.ndarray
+    power:       np.ndarray
+    jitter_s:    float
+
+    def dbc(self):
+        return dbc(self.power)
+
+
+def dither_lines(codes, loop, low=LOW_HZ, high=None):
+    """The output phase that a record of fine codes in lock gives, as lines.
+
+    The ring's phase moves by K (C - mean C) each reference cycle, the mean
+    being the locked frequency. The record's discrete Fourier transform
+    splits that phase into lines, and the jitter sums those between the
+    limits, which holds exactly for a record of whole limit cycles.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or len(codes) < 64 or not np.all(np.isfinite(codes)):
+        raise NoiseError("the dither needs a record of 64 or more fine codes")
+    low, high = limits(low, high, loop.t_ref)
+    phase = loop.k * np.cumsum(codes - codes.mean())
+    phase -= phase.mean()
+    spectrum = np.fft.rfft(phase) / len(phase)
+    frequencies = np.fft.rfftfreq(len(phase), loop.t_ref)
+    power = np.abs(spectrum) ** 2
+    if len(phase) % 2 == 0:
+        power[-1] /= 2
+    inside = (frequencies >= low) & (frequencies <= high)
+    rms = np.sqrt(2 * np.sum(power[inside]))
+    return Lines(frequencies[inside], power[inside], float(rms) / loop.f_out)
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -286,6 +325,7 @@ class Noise:
     low:         float
     high:        float
     sources:     dict = field(default_factory=dict)
+    dither:      Lines | None = None
     ring_period_jitter_s: float | None = None
 
     @property
@@ -307,21 +347,24 @@ class Noise:
 
 def by_source(parameters, ring_c, n, band, fine, ki, kp, ring_flicker_corner=0.0,
               reference_dbc=REFERENCE_DBC, dither_jitter_s=None, dither_lsb=None,
-              low=LOW_HZ, high=None):
+              dither_codes=None, low=LOW_HZ, high=None):
     """Output phase noise and rms jitter of each source at a locked code.
 
     PARAMETERS are the plant's (tuning and tap times), N the ratio, BAND and
     FINE the locked code, KI and KP the gain registers. RING_C is the ring's
     white FM coefficient c in s (sigma_T^2 = c T) and RING_FLICKER_CORNER its
-    1/f^3 corner in Hz, both from the jitter bench; with RING_C None the ring
+    1/f^3 corner in Hz, both from the jitter bench. With RING_C None the ring
     and the total are left out. REFERENCE_DBC is the reference's floor in
     dBc/Hz. DITHER_JITTER_S and DITHER_LSB are the model's rms period dither
-    and code spread in lock, reported apart as a deterministic jitter. Jitter is integrated from LOW to HIGH, by
-    default 10 kHz to the reference's Nyquist frequency.
+    and code spread in lock, and DITHER_CODES a record of the fine code in
+    lock. Each dither is deterministic and stays apart from the total. Jitter
+    is integrated from LOW to HIGH, by default 10 kHz to the reference's
+    Nyquist frequency.
     """
     loop = Loop.locked(parameters, n, band, fine, ki, kp)
     low, high = limits(low, high, loop.t_ref)
     frequencies = offsets(low, high, loop.t_ref)
+    period = 1 / loop.f_out
     noise = Noise(loop, frequencies, low, high)
 
     def add(name, transfer, entry, random, note):
@@ -330,27 +373,30 @@ def by_source(parameters, ring_c, n, band, fine, ki, kp, ring_flicker_corner=0.0
 
     # Ring, high-passed
     if ring_c is not None:
-        entry = ring_density(frequencies, ring_c, loop.f_out, ring_flicker_corner,
-                             loop.t_ref)
+        entry = ring_density(frequencies, ring_c, loop.f_out, ring_flicker_corner, loop.t_ref)
         add("ring", ring_transfer(loop), entry, True,
             f"c = {ring_c:.3g} s, flicker corner {ring_flicker_corner:.3g} Hz")
         noise.ring_period_jitter_s = ring_period_jitter(ring_c, loop.f_out)
 
     # TDC quantisation, low-passed
-    period = 1 / loop.f_out
-    add("tdc", tdc_transfer(loop), tdc_density(frequencies, parameters.tap_s, period,
-                                               loop.t_ref), True,
-        f"rms reading error {np.sqrt(tdc_variance(parameters.tap_s, period)) * period * 1e12:.1f} ps")
+    entry = tdc_density(frequencies, parameters.tap_s, period, loop.t_ref)
+    reading = np.sqrt(tdc_variance(parameters.tap_s, period)) * period
+    add("tdc", tdc_transfer(loop), entry, True,
+        f"rms reading error {reading * 1e12:.1f} ps")
 
     # Reference, low-passed and multiplied by N
-    add("reference", reference_transfer(loop), reference_density(frequencies, reference_dbc),
-        True, f"floor {reference_dbc:.0f} dBc/Hz")
+    entry = reference_density(frequencies, reference_dbc)
+    add("reference", reference_transfer(loop), entry, True,
+        f"floor {reference_dbc:.0f} dBc/Hz")
 
-    # Code dither, high-passed, deterministic
+    # Code dither, deterministic
     if dither_jitter_s is not None:
-        add("dither", ring_transfer(loop), dither_density(frequencies, dither_jitter_s, loop),
-            False, f"rms code {dither_code_rms(dither_jitter_s, loop):.2f} LSB"
-            + ("" if dither_lsb is None else f", spread {dither_lsb} LSB"))
+        entry = dither_density(frequencies, dither_jitter_s, loop)
+        spread = "" if dither_lsb is None else f", spread {dither_lsb} LSB"
+        add("dither", ring_transfer(loop), entry, False,
+            f"rms code {dither_code_rms(dither_jitter_s, loop):.2f} LSB{spread}")
+    if dither_codes is not None:
+        noise.dither = dither_lines(dither_codes, loop, low, high)
 
     return noise
 

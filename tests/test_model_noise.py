@@ -184,6 +184,31 @@ def test_dither_code_from_its_period_jitter():
     assert noise.dither_code_rms(3.32e-12, tt_loop()) == pytest.approx(0.5, rel=1e-9)
 
 
+def test_dither_lines_of_a_square_code():
+    # Codes 4 high, 4 low: the phase is a triangle of K/2 a step, whose
+    # samples deviate by 0.5, 0, -0.5, -1, -0.5, 0, 0.5 and 1 times K from
+    # their mean, so its rms is sqrt(3/8) K cycles with its largest line at
+    # fref/8 and none at an even harmonic.
+    loop = tt_loop()
+    codes = np.tile([24, 24, 24, 24, 23, 23, 23, 23], 128)
+    lines = noise.dither_lines(codes, loop, low=1e3)
+    assert lines.jitter_s == pytest.approx(np.sqrt(3 / 8) * K / loop.f_out, rel=1e-9)
+    assert lines.frequencies[np.argmax(lines.power)] == pytest.approx(F_REF / 8)
+    even = np.isclose(lines.frequencies, F_REF / 4)
+    assert lines.power[even] == pytest.approx(0.0, abs=1e-20)
+
+
+def test_dither_lines_in_either_order_and_inside_the_limits():
+    loop = tt_loop()
+    codes = np.tile([24, 24, 24, 24, 23, 23, 23, 23], 128)
+    forward = noise.dither_lines(codes, loop, low=10e6, high=20e6)
+    backward = noise.dither_lines(codes, loop, low=20e6, high=10e6)
+    assert forward.jitter_s == backward.jitter_s
+    assert np.all((forward.frequencies >= 10e6) & (forward.frequencies <= 20e6))
+    every = noise.dither_lines(codes, loop)
+    assert 0 < forward.jitter_s < every.jitter_s
+
+
 def test_limits_in_either_order():
     assert noise.limits(1e6, 1e4) == (1e4, 1e6)
     assert noise.limits(1e4, 1e6) == (1e4, 1e6)
@@ -225,6 +250,13 @@ def test_garbled_inputs_fail(arguments):
     values.update(arguments)
     with pytest.raises(noise.NoiseError):
         noise.by_source(tt_plant(), **values)
+
+
+def test_short_or_garbled_code_record_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.dither_lines([23, 24] * 16, tt_loop())
+    with pytest.raises(noise.NoiseError):
+        noise.dither_lines([23.0] * 63 + [float("nan")], tt_loop())
 
 
 def test_unstable_loop_fails():

@@ -112,3 +112,47 @@ model.loop.fine_codes() runs the N = 5 start of the transistor loop (preset
 codes, gains, LUT and starting phase) and returns the fine code at every
 reference cycle. model.loop.calibrated_lut() runs the controller's own
 code-density calibration on given tap times and returns the LUT read back.
+
+## 7. Noise
+
+model/noise.py is the loop's noise part, in closed form. It takes the loop of
+closed_form.py at a locked code, G = K z^-(L+1) (Kp + Ki / (1 - z^-1)) with
+K = Kdco Tref, and carries each source from its point of entry to the ring's
+output phase, sampled at the reference edges. Phases are in ring cycles and
+densities two-sided in cycles^2/Hz, so L(f) is (2 pi)^2 times the density.
+The sources and their transfers are listed in the following table.
+
+| Source | At its entry | To the output |
+|---|---|---|
+| ring | white FM, sigma_T^2 = c T, times 1 + fc / f for flicker FM | 1 / (1 + G), a high-pass |
+| TDC | white, each reading's variance sum(w^3) / (12 sum(w)) over the fine bins w inside the coarse step, LSB^2 / 12 for equal bins | -G / (1 + G), a low-pass |
+| reference | a floor in dBc/Hz, -150 by default | N G / (1 + G), a low-pass |
+| code dither | a record of fine codes in lock, as lines, or the model's period dither as white rounding of the same rms | the record as it is, or 1 / (1 + G) |
+
+by_source() gives every source's density at the output and its rms jitter
+from 10 kHz to the reference's Nyquist frequency (50 MHz), with the limits
+taken in either order. The total sums the ring, the TDC and the reference,
+and stands only when the ring's c is given. The dither is deterministic and
+is reported apart from it. The ring's period jitter is sqrt(c T).
+
+```python
+from model import noise
+from model.plant import Parameters
+parameters = Parameters.load("tests/cases/plant_tt.json")
+result = noise.by_source(parameters, ring_c, 5, band, fine, ki, kp,
+                         ring_flicker_corner=fc, dither_codes=codes)
+result.sources["tdc"].jitter_s, result.total.jitter_s, result.dither.jitter_s
+```
+
+The ring's c and flicker corner come from the jitter bench. The model bench
+shares no result with that bench, so it prints the TDC's and the
+reference's jitter alone (tdc_jitter_ps and reference_jitter_ps, worst over
+N, with no row). doc/plots/plot_phase_noise.py locks the controller on the
+tt plant at N = 5, records 1024 fine codes in lock, and draws every source
+with the dither's lines into doc/plots/phase_noise.png.
+
+The TDC's white model holds only where the sampled residue moves over
+several fine codes between reference edges. In lock at an integer N it moves
+little, so the real reading error is correlated, and it shows in the model
+as the code's limit cycle, which the dither's lines carry. The two are
+therefore not independent, and only the lines are a simulated result.
