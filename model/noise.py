@@ -5,9 +5,9 @@
 # are two-sided in cycles^2/Hz, so L(f) = (2 pi)^2 S(f) and the rms phase over
 # [f1, f2] is the square root of 2 times the integral of S.
 #
-# With theta the ring's excess phase, q the TDC's error, phi the reference's
-# phase and w the ring's own phase increment over a reference cycle, the
-# loop of closed_form.py gives
+# With theta the ring's excess phase, theta_ring the phase that the ring
+# alone would have, q the TDC's error, phi the reference's phase in
+# reference cycles and C the fine code, the loop of closed_form.py gives
 #
 #     (1 - z^-1) theta = K C + (1 - z^-1) theta_ring
 #     C                = -z^-(L+1) (Kp + Ki / (1 - z^-1)) (1 - z^-1) (theta + q - N phi)
