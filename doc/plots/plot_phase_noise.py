@@ -62,6 +62,7 @@ def draw(result, settings, ring_source, image):
         axes.semilogx(offsets_mhz, result.dbc(name),
                       linewidth=1.8 if name == "total" else 1.0,
                       color="black" if name == "total" else None,
+                      zorder=1 if name == "total" else 2,
                       label=f"{LABELS[name]}, {source.jitter_s * 1e12:.2f} ps")
 
     # Dither lines within 40 dB of the largest
@@ -84,6 +85,9 @@ def draw(result, settings, ring_source, image):
                f"Ring {ring.note}, {ring_source}. "
                f"Reference floor {noise.REFERENCE_DBC:.0f} dBc/Hz assumed.")
     figure.text(0.01, 0.01, caption, fontsize=6.5, va="bottom")
+    # Legend below the curves
+    bottom = min(result.dbc(name).min() for name in ("tdc", "reference"))
+    axes.set_ylim(bottom - 45, max(levels.max(), result.dbc("total").max()) + 10)
     axes.legend(fontsize=6.5, loc="lower left")
     axes.grid(alpha=0.3, which="both")
     figure.tight_layout(rect=(0, 0.1, 1, 1))
