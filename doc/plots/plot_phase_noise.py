@@ -26,7 +26,7 @@ from model.plant import Parameters  # noqa: E402
 
 PLANT   = ROOT / "tests/cases/plant_tt.json"
 N       = 5
-RECORD  = 1024    # fine codes in lock for the dither's lines
+RECORD  = 10240   # fine codes in lock, lines from 9.8 kHz
 SETTLE  = 256     # cycles from the preset start before the record
 PHASE   = 0.37    # ring phase at enable
 LABELS  = {"ring": "ring", "tdc": "TDC quantisation", "reference": "reference",

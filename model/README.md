@@ -144,12 +144,14 @@ result = noise.by_source(parameters, ring_c, 5, band, fine, ki, kp,
 result.sources["tdc"].jitter_s, result.total.jitter_s, result.dither.jitter_s
 ```
 
-The ring's c and flicker corner come from the jitter bench. The model bench
+The ring's c and flicker corner fc come from the jitter bench, which gives
+L(f) = f0^2 (c / f^2 + c_f / f^3), so fc = c_f / c. The model bench
 shares no result with that bench, so it prints the TDC's and the
 reference's jitter alone (tdc_jitter_ps and reference_jitter_ps, worst over
 N, with no row). doc/plots/plot_phase_noise.py locks the controller on the
-tt plant at N = 5, records 1024 fine codes in lock, and draws every source
-with the dither's lines into doc/plots/phase_noise.png.
+tt plant at N = 5, records 10240 fine codes in lock, which resolves lines
+from 9.8 kHz, and draws every source with the dither's lines into
+doc/plots/phase_noise.png.
 
 The TDC's white model holds only where the sampled residue moves over
 several fine codes between reference edges. In lock at an integer N it moves
