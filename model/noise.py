@@ -375,7 +375,7 @@ def by_source(parameters, ring_c, n, band, fine, ki, kp, ring_flicker_corner=0.0
     if ring_c is not None:
         entry = ring_density(frequencies, ring_c, loop.f_out, ring_flicker_corner, loop.t_ref)
         add("ring", ring_transfer(loop), entry, True,
-            f"c = {ring_c:.3g} s, flicker corner {ring_flicker_corner:.3g} Hz")
+            f"c = {ring_c:.3g} s, flicker corner {ring_flicker_corner / 1e6:.3g} MHz")
         noise.ring_period_jitter_s = ring_period_jitter(ring_c, loop.f_out)
 
     # TDC quantisation, low-passed

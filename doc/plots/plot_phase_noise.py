@@ -55,7 +55,7 @@ def code_record(parameters, settings, folder):
 
 
 def draw(result, settings, ring_source, image):
-    figure, axes = plt.subplots(figsize=(5.6, 4.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.0, 4.0), dpi=100)
     offsets_mhz = result.frequencies / 1e6
     for name in ("ring", "tdc", "reference", "total"):
         source = result.total if name == "total" else result.sources[name]
@@ -79,11 +79,11 @@ def draw(result, settings, ring_source, image):
                    f"{result.loop.f_out / 1e9:.1f} GHz (model)", fontsize=10)
     ring = result.sources["ring"]
     caption = (f"rms jitter from {result.low / 1e3:.0f} kHz to {result.high / 1e6:.0f} MHz "
-               f"in the legend, the dither deterministic and outside the total.\n"
+               f"in the legend. The dither is deterministic and outside the total.\n"
                f"Code ({settings['band']}, {settings['fine']}), ki {settings['ki']} and "
-               f"kp {settings['kp']} from the controller's own lock in the model.\n"
-               f"Ring {ring.note}, {ring_source}. "
-               f"Reference floor {noise.REFERENCE_DBC:.0f} dBc/Hz assumed.")
+               f"kp {settings['kp']} from the controller's own lock in the model. "
+               f"Reference floor {noise.REFERENCE_DBC:.0f} dBc/Hz assumed.\n"
+               f"Ring {ring.note}, {ring_source}.")
     figure.text(0.01, 0.01, caption, fontsize=6.5, va="bottom")
     # Legend below the curves
     bottom = min(result.dbc(name).min() for name in ("tdc", "reference"))

@@ -151,7 +151,13 @@ reference's jitter alone (tdc_jitter_ps and reference_jitter_ps, worst over
 N, with no row). doc/plots/plot_phase_noise.py locks the controller on the
 tt plant at N = 5, records 10240 fine codes in lock, which resolves lines
 from 9.8 kHz, and draws every source with the dither's lines into
-doc/plots/phase_noise.png.
+doc/plots/phase_noise.png. The committed plot was made with the jitter
+bench's estimate at tt by the following command.
+
+```
+python3 doc/plots/plot_phase_noise.py --ring-c 1.92e-17 --flicker-corner 5.78e6 \
+    --ring-source "from the jitter bench's estimate at tt, 0.6 GHz"
+```
 
 The TDC's white model holds only where the sampled residue moves over
 several fine codes between reference edges. In lock at an integer N it moves
