@@ -1,12 +1,9 @@
 # ----------------------------------------------------------------------------
 # plot_phase_noise.py   output phase noise by source, tt, N = 5
 # ----------------------------------------------------------------------------
-# Writes phase_noise.png beside this file. The controller's own RTL locks and
-# calibrates on the committed tt plant in the model, which gives the locked
-# code and the gains, and then holds lock from them for a record of fine
-# codes. The model's noise part gives each source at the output and the
-# code dither's lines. The ring's coefficients are arguments, and the plot
-# names where they came from.
+# Writes phase_noise.png beside this file from the model at tt, N = 5, with
+# the controller's own lock and a record of its fine codes in lock. The
+# ring's coefficients are arguments, and the plot names where they came from.
 
 import argparse
 import sys
