@@ -14,10 +14,11 @@ The package holds the following modules.
 |---|---|
 | plant.py | Parameters (measured tuning, supply ratio, edge phases, tap times), Plant, supply and drift waveforms |
 | harness.py | Harness, which drives rumflo_ctrl with a Plant one reference cycle at a time, and the register map |
-| runner.py | simulate(), which builds rtl/ in Icarus and runs one async job in the cocotb process |
+| runner.py | simulate(), which builds rtl/ in Icarus and runs one async job in the cocotb process, and simulate_beside() for several jobs side by side |
 | entry.py | the single cocotb test that simulate() runs |
 | runs.py | the jobs of the model bench, the loop bench and the fine-line bench |
 | closed_form.py | the z-domain loop, bandwidth, peaking and step response |
+| noise.py | phase noise and jitter by source, and the code dither's lines |
 | figures.py | lock time, shortest period and code dither from runs |
 | measure.py | plant parameters from the DCO and fine-line decks at a corner |
 | plants.py | copies a bench's plant into tests/cases (make plants) |
