@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all test check pytest rtl layout signoff loop model plants bench lock clean
+.PHONY: all test check pytest rtl layout signoff loop model plants bench crossings lock clean
 
 all: check
 
@@ -122,6 +122,13 @@ plants:
 
 bench:
 	$(SIGNOFF) sim signoff/rumflo.toml $(BENCH) --corner $(CORNER)
+
+# The dco, counter, fine_line and mux benches at slow process and -40 C, and
+# at fast process and 125 C, both at 1.14 V, outside CI. At most three ngspice
+# runs go at a time. Sign-off's own table of each run is gathered into
+# build/crossings/table.md.
+crossings: layout
+	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

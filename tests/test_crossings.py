@@ -1,0 +1,67 @@
+# ----------------------------------------------------------------------------
+# test_crossings.py   jobs, commands and table of the crossings target
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from scripts import crossings  # noqa: E402
+
+
+def test_each_crossing_keeps_its_process_and_moves_temperature_and_supply():
+    cold = crossings.command("ss_cold", "dco")
+    hot = crossings.command("ff_hot", "mux")
+    assert cold[cold.index("--corner") + 1] == "ss"
+    assert hot[hot.index("--corner") + 1] == "ff"
+    assert "temp=-40" in cold and "vdd=1.14" in cold
+    assert "temp=125" in hot and "vdd=1.14" in hot
+    assert cold[cold.index("--samples") + 1] == "0"
+
+
+def test_both_crossings_have_their_own_configuration():
+    assert (crossings.config_path("ss_cold") != crossings.config_path("ff_hot"))
+    assert "build/crossings/cross_ss_cold.toml" in crossings.command("ss_cold", "dco")
+
+
+def test_an_unknown_crossing_or_bench_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.command("nokit_cold", "dco")
+    with pytest.raises(crossings.CrossingError):
+        crossings.command("ss_cold", "power")
+
+
+def test_every_bench_runs_at_every_crossing_widest_first():
+    order = crossings.jobs()
+    assert len(order) == len(crossings.CROSSINGS) * len(crossings.BENCHES)
+    assert len(set(order)) == len(order)
+    assert order[0][1] == "mux" and order[1][1] == "mux"
+
+
+def test_jobs_start_only_within_the_run_limit():
+    widths = {"wide": 2, "narrow": 1}
+    waiting = [("a", "wide"), ("b", "wide"), ("a", "narrow"), ("b", "narrow")]
+    assert crossings.startable(waiting, 0, widths, 3) == [("a", "wide"), ("a", "narrow")]
+    assert crossings.startable(waiting, 2, widths, 3) == [("a", "narrow")]
+    assert crossings.startable(waiting, 3, widths, 3) == []
+    assert crossings.startable(waiting[::-1], 0, widths, 3) == [("b", "narrow"),
+                                                                 ("a", "narrow")]
+
+
+def test_a_bench_wider_than_the_limit_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.startable([("a", "wide")], 0, {"wide": 4}, 3)
+
+
+def test_a_failed_run_without_table_says_so(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    out = Path("out")
+    (tmp_path / out).mkdir()
+    (tmp_path / out / "ss_cold.dco.txt").write_text("dco: code (0, 0) does not oscillate\n")
+    text = crossings.summary("ss_cold", "dco", 1, out)
+    assert "exit status 1" in text and "no table" in text
+    assert "does not oscillate" in text
