@@ -123,10 +123,10 @@ plants:
 bench:
 	$(SIGNOFF) sim signoff/rumflo.toml $(BENCH) --corner $(CORNER)
 
-# The dco, counter, fine_line and mux benches at slow process and -40 C, and
-# at fast process and 125 C, both at 1.14 V, outside CI. At most three ngspice
-# runs go at a time. Sign-off's own table of each run is gathered into
-# build/crossings/table.md.
+# Each block's shortest bench (ref_rx, dco, counter, fine_line and mux) at
+# slow process and -40 C, and at fast process and 125 C, both at 1.14 V,
+# outside CI. At most three ngspice runs go at a time. Sign-off's own table
+# of each run is gathered into build/crossings/table.md.
 crossings: layout
 	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/crossings.py
 

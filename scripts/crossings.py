@@ -23,8 +23,8 @@ CROSSINGS = {
                 "about": "fast process, bcs passives, 125 C, 1.14 V"},
 }
 
-# ngspice runs that each bench keeps side by side
-BENCHES = {"dco": 1, "counter": 1, "fine_line": 1, "mux": 2}
+# Each block's shortest bench, with the ngspice runs it keeps side by side
+BENCHES = {"ref_rx": 1, "dco": 1, "counter": 1, "fine_line": 1, "mux": 2}
 
 MAX_RUNS = 3
 
