@@ -130,20 +130,18 @@ def sim_folder(crossing, bench):
 
 
 def summary(crossing, bench, code, out=OUT):
-    """Sign-off's own table of one run, its figure line and its exit status."""
+    """Sign-off's own table of one run, what it printed and its exit status."""
     lines = [f"### {bench} at {crossing}", ""]
     table = ROOT / sim_folder(crossing, bench) / "spec" / "table.md"
     log = ROOT / out / f"{crossing}.{bench}.txt"
-    printed = log.read_text(errors="replace").splitlines() if log.is_file() else []
-    if code == 0 and table.is_file():
-        lines += table.read_text().strip().splitlines()
-    else:
-        lines.append(f"The run ended with exit status {code} and left "
-                     + ("its table." if table.is_file() else "no table."))
-    figures = [line for line in printed if line.startswith(f"{bench} ")]
-    lines += [""] + [f"Figures: {line}" for line in figures]
     if code != 0:
-        lines += ["", "Its last lines:", "", "```"] + printed[-12:] + ["```"]
+        lines += [f"The run failed with exit status {code}.", ""]
+    if table.is_file():
+        lines += table.read_text().strip().splitlines() + [""]
+    else:
+        lines += ["It left no table.", ""]
+    printed = log.read_text(errors="replace").strip() if log.is_file() else "(no output)"
+    lines += ["```", printed, "```"]
     return "\n".join(lines) + "\n"
 
 
@@ -151,7 +149,7 @@ def write_table(status, out=OUT):
     """build/crossings/table.md from every run's own table and output."""
     parts = ["# Block benches at the crossings", ""]
     for crossing, where in CROSSINGS.items():
-        parts += [f"## {crossing}: {where['about']}", ""]
+        parts += [f"## {crossing} ({where['about']})", ""]
         for bench in BENCHES:
             code = status.get((crossing, bench))
             if code is None:
