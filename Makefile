@@ -124,11 +124,15 @@ bench:
 	$(SIGNOFF) sim signoff/rumflo.toml $(BENCH) --corner $(CORNER)
 
 # Each block's shortest bench (ref_rx, dco, counter, fine_line and mux) at
-# slow process and -40 C, and at fast process and 125 C, both at 1.14 V,
-# outside CI. At most three ngspice runs go at a time. Sign-off's own table
-# of each run is gathered into build/crossings/table.md.
+# slow process and -40 C, and at fast process and 125 C, both at 1.14 V, and
+# the fine line's bench with the passives against the process (ss with bcs,
+# ff with wcs), outside CI. CROSSINGS picks some of them (ss_cold ff_hot
+# ss_bcs ff_wcs). At most three ngspice runs go at a time. Sign-off's own
+# table of each run is gathered into build/crossings/table.md.
+CROSSINGS ?=
+
 crossings: layout
-	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/crossings.py
+	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/crossings.py $(CROSSINGS)
 
 clean:
 	rm -rf build

@@ -28,18 +28,30 @@ def test_both_crossings_have_their_own_configuration():
     assert "build/crossings/cross_ss_cold.toml" in crossings.command("ss_cold", "dco")
 
 
+def test_a_passives_crossing_is_a_corner_of_its_own():
+    line = crossings.command("ss_bcs", "fine_line")
+    assert line[line.index("--corner") + 1] == "ss_bcs" and "--at" not in line
+    corner = crossings.corner_lines("ff_wcs")
+    assert 'process = "ff"' in corner and 'res     = "wcs"' in corner
+    assert 'cap     = "wcs"' in corner and "temp    = -40" in corner
+    assert crossings.corner_lines("ss_cold") == ""
+
+
 def test_an_unknown_crossing_or_bench_fails():
     with pytest.raises(crossings.CrossingError):
         crossings.command("nokit_cold", "dco")
     with pytest.raises(crossings.CrossingError):
         crossings.command("ss_cold", "power")
+    with pytest.raises(crossings.CrossingError):
+        crossings.command("ss_bcs", "dco")
 
 
 def test_every_bench_runs_at_every_crossing_widest_first():
     order = crossings.jobs()
-    assert len(order) == len(crossings.CROSSINGS) * len(crossings.BENCHES)
+    assert len(order) == 2 * len(crossings.BENCHES) + 2
     assert len(set(order)) == len(order)
     assert order[0][1] == "mux" and order[1][1] == "mux"
+    assert ("ss_bcs", "fine_line") in order and ("ss_bcs", "mux") not in order
 
 
 def test_jobs_start_only_within_the_run_limit():
