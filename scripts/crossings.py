@@ -133,24 +133,28 @@ def startable(waiting, busy, benches=BENCHES, limit=MAX_RUNS):
 # ----------------------------------------------------------------------------
 
 def run_all(crossings=CROSSINGS, out=OUT, benches=BENCHES, limit=MAX_RUNS):
-    """Run every job within LIMIT ngspice runs, return {job: exit status}."""
+    """Run every job within LIMIT ngspice runs, return {job: exit status}.
+
+    Every Popen stays referenced until its process is reaped here, because
+    subprocess reaps the processes of dropped Popen objects itself, and
+    os.wait would then miss them.
+    """
     waiting, running, status = jobs(crossings, benches), {}, {}
     while waiting or running:
-        busy = sum(benches[job[1]] for job in running.values())
+        busy = sum(benches[job[1]] for _, job in running.values())
         for job in startable(waiting, busy, benches, limit):
             waiting.remove(job)
-            log = open(ROOT / out / f"{job[0]}.{job[1]}.txt", "w")
             line = command(*job, out=out)
             print("crossings: " + " ".join(line), flush=True)
-            process = subprocess.Popen(line, cwd=ROOT, stdout=log,
-                                       stderr=subprocess.STDOUT)
-            log.close()
-            running[process.pid] = job
+            with open(ROOT / out / f"{job[0]}.{job[1]}.txt", "w") as log:
+                process = subprocess.Popen(line, cwd=ROOT, stdout=log,
+                                           stderr=subprocess.STDOUT)
+            running[process.pid] = (process, job)
         pid, code = os.wait()
         if pid not in running:
             continue
-        job = running.pop(pid)
-        status[job] = os.waitstatus_to_exitcode(code)
+        process, job = running.pop(pid)
+        process.returncode = status[job] = os.waitstatus_to_exitcode(code)
         print(f"crossings: {job[1]} at {job[0]} ended with {status[job]}", flush=True)
     return status
 

@@ -77,3 +77,22 @@ def test_a_failed_run_without_table_says_so(tmp_path, monkeypatch):
     text = crossings.summary("ss_cold", "dco", 1, out)
     assert "exit status 1" in text and "no table" in text
     assert "does not oscillate" in text
+
+
+def test_runs_never_exceed_the_limit(tmp_path, monkeypatch):
+    events = tmp_path / "events.txt"
+    fake = tmp_path / "fake_signoff"
+    fake.write_text(f'#!/bin/sh\necho "start $3" >> {events}\nsleep 0.2\n'
+                    f'echo "end $3" >> {events}\n')
+    fake.chmod(0o755)
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "SIGNOFF", str(fake))
+    (tmp_path / "out").mkdir()
+    status = crossings.run_all(out=Path("out"))
+    assert len(status) == len(crossings.jobs()) and set(status.values()) == {0}
+    busy, most = 0, 0
+    for line in events.read_text().splitlines():
+        step, bench = line.split()
+        busy += crossings.BENCHES[bench] * (1 if step == "start" else -1)
+        most = max(most, busy)
+    assert busy == 0 and most <= crossings.MAX_RUNS
