@@ -9,10 +9,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from benches.lib import tuning  # noqa: E402
 from benches.lib.ngspice import Corner, background, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, load  # noqa: E402
 
-CLOCKS_HZ = (0.28e9, 0.94e9)   # ends of the ring's range at the typical corner
+RANGE_CODES = ((0, 0), (tuning.BANDS - 1, tuning.FINE_MAX))   # slowest and fastest codes
 GAPS      = (9, 3, 14, 1, 6, 11, 15, 5, 2, 13)   # clock cycles between captures
 START     = 8                  # clock cycles before the first capture
 STOPPED   = 40                 # clock cycles with ref_s held low at the end
@@ -39,7 +40,7 @@ def enable_source(period, vdd):
     closes 0.35 cycles after the next rise, so exactly one n0 fall lies
     inside each window. It opens this late because the delayed clock
     ck_d is still low from the previous fall for up to 0.4 cycles after a
-    rise at 0.94 GHz and the slow corner.
+    rise at the fastest clock and the slow corner.
     """
     points = [(0.0, vdd)]
     for cycle in capture_cycles():
@@ -91,7 +92,9 @@ Xl2     l2  q2     vdd  vss  sg13g2_inv_1
 Xl3     l3  q3     vdd  vss  sg13g2_inv_1
 Xld     ld  div16  vdd  vss  sg13g2_inv_1
 
-.option method=trap
+* The shunts give the dynamic nodes a leak, without which the operating
+* point does not solve at the slow process and -40 C.
+.option method=trap rshunt=1e12
 
 .control
 set num_threads=1
@@ -203,12 +206,25 @@ def ripple_ps(time, clock, top, level, after=0.0):
 # Main
 # ----------------------------------------------------------------------------
 
+def clock_ends(corner):
+    """The ring's slowest and fastest frequency at this corner, from its own runs."""
+    table = tuning.measure_beside(corner, list(RANGE_CODES), corner.folder, len(RANGE_CODES),
+                                  name="counter_range")
+    return tuple(table[code] for code in RANGE_CODES)
+
+
 def main():
     background()
     corner = Corner()
     level = corner.vdd / 2
     errors, divider, ripple, window = 0, 1, [], []
-    for frequency in CLOCKS_HZ:
+    try:
+        clocks = clock_ends(corner)
+    except (tuning.TuningError, WaveError) as error:
+        sys.exit(f"counter: ring range: {error}")
+    print(f"f_low_ghz = {clocks[0] / 1e9:.4f}")
+    print(f"f_high_ghz = {clocks[1] / 1e9:.4f}")
+    for frequency in clocks:
         name = f"counter_{frequency / 1e6:.0f}mhz"
         run(deck(corner, frequency, name), name, corner.folder)
         try:

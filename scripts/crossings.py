@@ -25,7 +25,7 @@ SIGNOFF = os.environ.get("SIGNOFF", "signoff")
 # hold kit resistors and capacitors.
 
 # Each block's shortest bench, with the ngspice runs it keeps side by side
-BENCHES = {"ref_rx": 1, "dco": 1, "counter": 1, "fine_line": 1, "mux": 2}
+BENCHES = {"ref_rx": 1, "dco": 1, "counter": 2, "fine_line": 1, "mux": 2}
 
 CROSSINGS = {
     "ss_cold": {"corner": "ss", "temp": -40, "vdd": 1.14, "benches": list(BENCHES),

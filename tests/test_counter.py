@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import counter  # noqa: E402
+from benches.lib import tuning  # noqa: E402
 from benches.lib.wave import WaveError  # noqa: E402
 
 PERIOD = 1e-9
@@ -186,3 +187,7 @@ def test_each_enable_window_holds_exactly_one_clock_fall():
     for start, end in zip(opens, closes):
         assert np.count_nonzero((falls > start) & (falls < end)) == 1
     assert np.all(opens[1:] > closes[:-1])
+
+
+def test_clocks_are_the_ring_s_slowest_and_fastest_codes():
+    assert counter.RANGE_CODES == ((0, 0), (tuning.BANDS - 1, tuning.FINE_MAX))

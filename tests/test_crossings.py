@@ -50,7 +50,9 @@ def test_every_bench_runs_at_every_crossing_widest_first():
     order = crossings.jobs()
     assert len(order) == 2 * len(crossings.BENCHES) + 2
     assert len(set(order)) == len(order)
-    assert order[0][1] == "mux" and order[1][1] == "mux"
+    widths = [crossings.BENCHES[bench] for _, bench in order]
+    assert widths == sorted(widths, reverse=True)
+    assert {bench for _, bench in order[:4]} == {"counter", "mux"}
     assert ("ss_bcs", "fine_line") in order and ("ss_bcs", "mux") not in order
 
 
