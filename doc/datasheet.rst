@@ -501,8 +501,40 @@ dither_jitter_ps    rms period deviation that the code dither causes, a
 
 The logic bench runs the same harness on plants whose parameters are
 committed in tests/cases, written by make plants from the model bench's
-block runs at tt, ss and ff. The noise part of the model, which would give
-the phase noise of each source through the loop, is not built yet.
+block runs at tt, ss and ff.
+
+6.1 Noise
+---------
+
+The noise part, model/noise.py, carries each source through the linear loop
+at the locked code to the ring's output phase, sampled at the reference
+edges. The ring's own phase is high-passed by 1/(1+G), the TDC's reading
+error is low-passed by G/(1+G), and the reference's phase by N G/(1+G). A
+test ties each transfer to the closed form's step response, which a second
+test fits to the controller's own step response in the model. The sources
+are listed in the following table.
+
+=========== ================================================ ==========================
+Source      At its entry                                     Origin
+=========== ================================================ ==========================
+ring        white FM (sigma_T^2 = c T) and flicker FM        jitter bench, an estimate
+            above its 1/f^3 corner                           from the impulse
+                                                             sensitivity function and
+                                                             .noise
+TDC         white, variance sum(w^3) / (12 sum(w)) over the  the fine line's tap times
+            fine bins w inside a coarse step                 in the plant
+reference   floor of -150 dBc/Hz, 0.50 ps rms from 10 kHz    assumed
+            to 50 MHz
+code dither the phase of a record of 10240 fine codes in     the controller in the
+            lock, as lines                                   model
+=========== ================================================ ==========================
+
+Jitter is integrated from 10 kHz to the reference's Nyquist frequency,
+50 MHz. The dither is deterministic and is never added to the random total.
+The white TDC model holds only where the sampled residue moves over several
+fine codes between reference edges. At an integer N it barely moves, so the
+TDC's error and the dither are not independent, and only the dither's lines
+are a simulated result.
 
 7. Verification
 ===============
@@ -824,6 +856,75 @@ the mux bench's two transients and the model bench's co-simulations run
 side by side within each, so the faults took 194 s after the
 specification's rows had taken 1242 s. The line bench and the layout fault,
 an LVS check of 3 s, belong to signoff/fine_line.toml.
+
+8.5 Phase noise and jitter
+--------------------------
+
+The following table gives the output phase noise at 1 MHz and the rms
+jitter from 10 kHz to 50 MHz of each source at tt. The figures come from the
+model on the committed tt plant, with the controller's own locked code and
+gains (doc/plots/plot_phase_noise.py). The ring's coefficients are the
+jitter bench's estimate at 0.6 GHz (c = 1.92e-17 s, flicker corner
+5.8 MHz), used unchanged at N = 4 and 5.
+
+================= ================= ====================
+Source            L(1 MHz) at N = 5 rms jitter at N = 4,
+                  (dBc/Hz)          5 and 6 (ps)
+================= ================= ====================
+ring              -105.7            6.71, 6.83, 6.63
+TDC quantisation  -103.2            5.55, 5.53, 5.51
+reference         -139.2            0.09, 0.09, 0.09
+total random      -101.3            8.71, 8.78, 8.63
+================= ================= ====================
+
+The code dither is deterministic. At N = 5 its lines carry 44.0 ps rms over
+the same band, with the largest at -22 dBc near 4 MHz, because the loop
+sees the ring's phase only to one fine-line bin, about 115 ps at tt, and in
+lock the phase wanders within about one bin. Its period jitter is 3.2 ps rms
+(model bench). The model bench prints the TDC's and the reference's jitter
+at its own corner, worst over N, with no row. The spectra are shown in
+doc/plots/phase_noise.png.
+
+8.6 Crossings
+-------------
+
+The shortest bench of each block was run once outside CI at the crossings
+of the specification's ranges (make crossings). The slow and fast processes
+keep their passives, and sign-off moves the temperature and supply. Two
+further runs of the fine line's bench set the passives against the process.
+The following table gives the figures. The fine line is its extracted
+layout, and the other blocks are schematics with estimated wire loads.
+
+====================== ============ =========== =========== =========== ===========
+Row (unit)             Limit        ss, -40 C,  ff, 125 C,  ss, bcs     ff, wcs
+                                    1.14 V      1.14 V      passives    passives
+====================== ============ =========== =========== =========== ===========
+range_low (GHz)        at most 0.4  0.2444      0.2215
+range_high (GHz)       at least 0.6 0.8005      0.861
+band_overlap (%)       at least 10  19.14       26.58
+counter_capture        0            0           0
+counter_div16          1            1           1
+fine_span (ps)         at least 458 916.6       859.1       905.4       802.8
+tdc_phase_monotonic    1            1           1           1           1
+tdc_phase_jump         at most 0.75 0.70, fails 0.188       0.329       0.235
+mux_pulse (%)          at least 40  49.41       49.72
+mux_reset              1            1           1
+ref_rx_hysteresis (mV) at least 60  229.9       60.7
+====================== ============ =========== =========== =========== ===========
+
+At slow process and -40 C the fine line's latch strobe peaks at 0.67 to
+0.73 V of 1.14 V, so a latch that holds t high is never rewritten, and the
+TDC reads one tap at every residue. The phase step meets its limit there
+only because the sweep's residues were small, and the item stands in
+signoff/pending as fine_line_strobe_cold. The counter's column at slow and
+cold is the bench as it now stands, clocked at the ring's own range at the
+crossing (0.24 to 0.80 GHz) with the shunts that let its operating point
+solve. The first crossing run had clocked it at 0.28 and 0.94 GHz, above
+that ring's range, and its operating point had failed. At fast process,
+125 C and 1.14 V every row is met, and the receiver's hysteresis clears its
+limit by 0.7 mV. The dco bench took 486 s of CPU there, over the 5-minute
+share of a CI bench, because its run length comes from the corner's process
+alone and every code ran twice.
 
 9. Open items
 =============
