@@ -1,0 +1,302 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# jitter.py   ring period jitter and phase noise estimate
+# ----------------------------------------------------------------------------
+"""Ring period jitter and phase noise at 0.6 GHz, an estimate.
+
+ngspice devices are silent in a transient, so the figures are estimates by
+the impulse sensitivity function method, never a noise transient. One
+transient of the loaded ring with small charge kicks gives the sensitivity,
+.noise at bias points across one cycle gives every device's noise current
+into the ring nodes, and benches/lib/phase_noise.py combines the two.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.lib import core_deck, isf, noise_raw, phase_noise, tuning  # noqa: E402
+from benches.lib.ngspice import Corner, background, cpu_s, run  # noqa: E402
+from benches.lib.wave import WaveError, crossings, load  # noqa: E402
+
+TARGET_HZ    = 0.6e9
+STEPS        = 200          # time steps a ring cycle
+START        = 0.4e-9       # enable edge
+SETTLE       = 12           # ring cycles from enable to the fit
+BEFORE       = 4            # cycles of the fit before the first kick
+SPACING      = 3            # cycles from kick to kick
+RELAX        = 1.5          # cycles after a kick left out of the fit
+AFTER        = 3            # cycles after the last kick
+KICK_CHARGE  = 5e-15        # about 1.5% of the node's charge swing
+KICK_WIDTH   = 20e-12
+N0_KICKS     = 32
+CHECK_PHASES = (0.125, 0.375, 0.625, 0.875)
+BIAS_POINTS  = 32           # .noise points over one cycle
+NOISE_AT     = 1e6          # .noise frequency and phase noise offset
+FLICKER_LOW  = 10e3         # lowest offset counted in the flicker period jitter
+NODES        = ("n0", "n1", "n2")
+
+
+# ----------------------------------------------------------------------------
+# Kick plan
+# ----------------------------------------------------------------------------
+
+def kick_plan():
+    """(node, sign, phase) of every kick, in time order.
+
+    n0 gets 32 kicks over the cycle for the function itself. n1 and n2 get
+    four each to show the ring's symmetry, and four negative kicks on n0
+    show that the shift is linear in the charge.
+    """
+    plan  = [("n0", 1, (k + 0.5) / N0_KICKS) for k in range(N0_KICKS)]
+    plan += [("n1", 1, phase) for phase in CHECK_PHASES]
+    plan += [("n2", 1, phase) for phase in CHECK_PHASES]
+    plan += [("n0", -1, phase) for phase in CHECK_PHASES]
+    return plan
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def ring(corner, band, fine, enable):
+    """Codes through kit buffers, the loaded ring and its enable source."""
+    vdd = corner.vdd
+    lines = ["* supply and enable",
+             f"vdd   vdd     0  {vdd}",
+             f"ven   en_src  0  {enable}",
+             "xen   en  en_src  vdd  0  sg13g2_buf_1",
+             "",
+             "* code inputs through kit buffers"]
+    for k in range(3):
+        lines.append(f"vb{k}   band{k}_src  0  {vdd * (band >> k & 1)}")
+        lines.append(f"xb{k}   band{k}  band{k}_src  vdd  0  sg13g2_buf_1")
+    for k in range(6):
+        lines.append(f"vf{k}   fine{k}_src  0  {vdd * (fine >> k & 1)}")
+        lines.append(f"xf{k}   fine{k}  fine{k}_src  vdd  0  sg13g2_buf_1")
+    lines += ["",
+              "* oscillator loaded by the clock mux input and its next stages",
+              "xdco  en band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 n0 n1 n2 "
+              "ck_dco vdd 0 dco",
+              "xmux  ck_dco_bar  ck_dco  vdd  0  sg13g2_inv_1",
+              "",
+              tuning.ring_loads()]
+    return "\n".join(lines)
+
+
+def pwl(points):
+    return "pwl(\n" + "\n".join(f"+ {t:.6e} {i:.6e}" for t, i in points) + " )"
+
+
+def kick_deck(corner, band, fine, period, plan, name):
+    """Ring with one kick source on each node, and its stop time."""
+    vdd = corner.vdd
+    first = START + (SETTLE + BEFORE) * period
+    starts = isf.kick_starts(first, period, SPACING, [phase for _, _, phase in plan])
+    sources = []
+    for node in NODES:
+        mine = [(start, sign * KICK_CHARGE) for (where, sign, _), start in zip(plan, starts)
+                if where == node]
+        points = isf.kick_points([s for s, _ in mine], [q for _, q in mine], KICK_WIDTH)
+        sources.append(f"ikick_{node}  0  {node}  {pwl(points)}")
+    stop = starts[-1] + (AFTER + 1) * period
+    step = period / STEPS
+    enable = f"pwl(0 0 {START:.4e} 0 {START + 50e-12:.4e} {vdd})"
+    deck = f"""* {name}   ring with charge kicks
+{corner.preamble()}
+{ring(corner, band, fine, enable)}
+* charge kicks, a test stimulus
+{chr(10).join(sources)}
+
+* A high shunt on every node makes the ring run 1.5 times faster.
+.option method=trap rshunt=1e12
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step:.4g} {stop:.4g} 0 {step:.4g}
+wrdata {name}.dat v(n0) v(n1) v(n2) i(vdd)
+.endc
+.end
+"""
+    return deck, starts
+
+
+def noise_deck(corner, band, fine, biases, name):
+    """The ring held at each bias point, with .noise of each node's current.
+
+    Each ring node is held by a voltage source, and a noiseless current-
+    controlled source copies that source's current to a sense node, so the
+    output density is the noise current that every device drives into the
+    held node. KLU is turned off, because it breaks .noise.
+    """
+    vdd = corner.vdd
+    lines = [f"* {name}   device noise at the ring's bias points",
+             corner.preamble(),
+             ring(corner, band, fine, vdd),
+             "* ring nodes held, currents sensed"]
+    for j, node in enumerate(NODES):
+        lines.append(f"vhold{j}  {node}  0  dc {vdd / 2} ac 1")
+        lines.append(f"hsense{j}  sense{j}  0  vhold{j}  1")
+    lines += ["", ".options sparse", ".control", "set num_threads=1",
+              "set filetype=ascii"]
+    for k, volts in enumerate(biases):
+        for j in range(len(NODES)):
+            lines.append(f"alter vhold{j} dc = {volts[j]:.6f}")
+        for j in range(len(NODES)):
+            lines += [f"noise v(sense{j}) vhold{j} dec 1 {NOISE_AT:.4g} {NOISE_AT:.4g} 1",
+                      f"write {name}_{k}_{j}.raw",
+                      "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def charge_per_cycle(time, current, start, stop, cycles):
+    """Mean charge the supply delivers a cycle over [START, STOP]."""
+    inside = (time >= start) & (time <= stop)
+    if cycles < 1 or np.count_nonzero(inside) < 2:
+        raise WaveError("no whole cycle for the supply charge")
+    return float(-np.trapezoid(current[inside], time[inside]) / cycles)
+
+
+def bias_points(time, nodes, rises, first_kick, count):
+    """Node voltages at COUNT equal phases of the last whole cycle before the kicks."""
+    before = rises[rises < first_kick]
+    if len(before) < 2:
+        raise WaveError("no whole cycle before the first kick")
+    begin, end = before[-2], before[-1]
+    at = begin + (end - begin) * np.arange(count) / count
+    return [[float(np.interp(t, time, nodes[node])) for node in NODES] for t in at]
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    background()
+    corner = Corner()
+    level = corner.vdd / 2
+
+    # codes for 0.6 GHz
+    try:
+        table, band, locked, _ = core_deck.tune(corner, TARGET_HZ, "jitter")
+        fine = int(round(locked))
+        fines, freqs = tuning.band_row(table, band)
+        estimate = float(np.interp(fine, fines, freqs))
+    except (tuning.TuningError, WaveError) as error:
+        sys.exit(f"jitter: {error}")
+
+    # impulse sensitivity from kicks
+    plan = kick_plan()
+    deck, starts = kick_deck(corner, band, fine, 1 / estimate, plan, "jitter_kicks")
+    run(deck, "jitter_kicks", corner.folder)
+    try:
+        waves = load(corner.folder / "jitter_kicks.dat")
+        time = waves["time"]
+        nodes = {node: waves[f"v({node})"] for node in NODES}
+        streams = isf.edge_streams(time, nodes, level)
+        rises = streams[0]
+        fit_start = starts[0] - BEFORE / estimate
+        period, delays, residual = isf.fit_shifts(streams, starts, RELAX / estimate,
+                                                  fit_start)
+        charges = np.array([sign * KICK_CHARGE for _, sign, _ in plan])
+        centres = starts + KICK_WIDTH / 2
+        phases = isf.kick_phases(rises, centres, period)
+        h = isf.sensitivity(delays, charges, period)
+
+        # q_max from the supply charge of the cycles before the kicks
+        before = rises[(rises >= fit_start) & (rises < starts[0])]
+        supply = charge_per_cycle(time, waves["i(vdd)"], before[0], before[-1],
+                                  len(before) - 1)
+        biases = bias_points(time, nodes, rises, starts[0], BIAS_POINTS)
+    except (isf.IsfError, WaveError, KeyError) as error:
+        sys.exit(f"jitter: kicks: {error}")
+
+    nodes_of = np.array([node for node, _, _ in plan])
+    signs = np.array([sign for _, sign, _ in plan])
+    main_kicks = (nodes_of == "n0") & (signs > 0)
+    n0_phases, n0_h = phases[main_kicks], h[main_kicks]
+    try:
+        gap = isf.largest_gap(n0_phases)
+        symmetry = max(isf.symmetry_error(n0_phases, n0_h, node,
+                                          phases[(nodes_of == node)],
+                                          h[(nodes_of == node)])
+                       for node in ("n1", "n2"))
+        linearity = isf.symmetry_error(n0_phases, n0_h, "n0",
+                                       phases[(nodes_of == "n0") & (signs < 0)],
+                                       h[(nodes_of == "n0") & (signs < 0)])
+    except isf.IsfError as error:
+        sys.exit(f"jitter: kicks: {error}")
+
+    # device noise at the bias points
+    run(noise_deck(corner, band, fine, biases, "jitter_noise"), "jitter_noise", corner.folder)
+    bias_phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    white, flicker = {}, {}
+    try:
+        for k in range(BIAS_POINTS):
+            for j, node in enumerate(NODES):
+                names, values = noise_raw.read_ascii_raw(
+                    corner.folder / f"jitter_noise_{k}_{j}.raw")
+                found, _ = noise_raw.generators(names, values)
+                for (instance, kind), density in found.items():
+                    store = flicker if kind == noise_raw.FLICKER else white
+                    row = store.setdefault((instance, node), np.zeros(BIAS_POINTS))
+                    row[k] = density * (NOISE_AT if kind == noise_raw.FLICKER else 1.0)
+    except noise_raw.NoiseError as error:
+        sys.exit(f"jitter: noise: {error}")
+
+    # combination
+    frequency = 1 / period
+    try:
+        def stack(store):
+            keys = sorted(store)
+            gains = np.array([isf.node_function(n0_phases, n0_h, node, bias_phases)
+                              for _, node in keys])
+            return keys, gains, np.array([store[key] for key in keys])
+
+        _, white_h, white_s = stack(white)
+        _, flicker_h, flicker_s = stack(flicker)
+        c = phase_noise.white_coefficient(white_h, white_s, frequency)
+        c_f = phase_noise.flicker_coefficient(flicker_h, flicker_s, frequency)
+        noise_1mhz = phase_noise.phase_noise(c, c_f, frequency, 1e6)
+        jitter = phase_noise.period_jitter(c, c_f, frequency, FLICKER_LOW)
+        corner_hz = phase_noise.flicker_corner(c, c_f)
+        q_max = supply / 3
+        grid_h = isf.on_grid(n0_phases, n0_h, bias_phases)
+        gamma_rms, gamma_dc = phase_noise.gamma_figures(grid_h, q_max)
+    except (isf.IsfError, phase_noise.PhaseNoiseError) as error:
+        sys.exit(f"jitter: {error}")
+
+    figures = {
+        "ring_ghz":             frequency / 1e9,
+        "band":                 band,
+        "fine":                 fine,
+        "kick_share_pct":       KICK_CHARGE / q_max * 100,
+        "isf_gap_cycles":       gap,
+        "isf_residual_fs":      residual * 1e15,
+        "isf_symmetry_pct":     symmetry * 100,
+        "isf_linearity_pct":    linearity * 100,
+        "gamma_rms":            gamma_rms,
+        "gamma_dc":             gamma_dc,
+        "jitter_c_fs":          c * 1e15,
+        "flicker_c_fs_hz":      c_f * 1e15,
+        "flicker_corner_mhz":   corner_hz / 1e6,
+        "period_jitter_white_ps": np.sqrt(c / frequency) * 1e12,
+        "period_jitter_ps":     jitter * 1e12,
+        "phase_noise_1mhz_dbc": 10 * np.log10(noise_1mhz),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_s():.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# noise_raw.py   device noise densities from ngspice .noise output
+# ----------------------------------------------------------------------------
+# With a points-per-summary argument, ngspice's .noise names every noise
+# generator of every device as onoise_<instance>_<source>, and the total of
+# an instance as onoise_<instance>. PSP gives its flicker noise under the
+# source name flicker, twice (channel and edge transistors), so equal names
+# are summed.
+
+from pathlib import Path
+
+import numpy as np
+
+FLICKER = "flicker"
+PREFIX  = "onoise_"
+TOTAL   = "onoise_spectrum"
+
+
+class NoiseError(ValueError):
+    """A .noise output that cannot give device densities."""
+
+
+def read_ascii_raw(path):
+    """Names and values of the first point of an ngspice ASCII raw file."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise NoiseError(f"{path}: {error}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:"))
+                    .split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        begin = lines.index("Values:") + 1
+        fields = " ".join(lines[begin:]).split()
+        values = np.array([float(text) for text in fields[1:count + 1]])
+    except (StopIteration, ValueError, IndexError) as error:
+        raise NoiseError(f"{path}: not an ASCII raw file ({error})") from None
+    if len(values) != count or not np.all(np.isfinite(values)):
+        raise NoiseError(f"{path}: {len(values)} values for {count} variables")
+    return names, values
+
+
+def generators(names, values):
+    """Densities by (instance, kind), kind white or flicker, and the total.
+
+    A generator is onoise_<instance>_<source> where onoise_<instance>, the
+    instance's own total, is present too. The totals themselves are left
+    out, because their generators are counted.
+    Returns ({(instance, kind): density}, total density).
+    """
+    named = [name.lower() for name in names]
+    if TOTAL not in named:
+        raise NoiseError("no onoise_spectrum in the noise output")
+    total = float(values[named.index(TOTAL)])
+    bodies = {name[len(PREFIX):] for name in named if name.startswith(PREFIX)}
+    densities = {}
+    for name, value in zip(named, values):
+        if not name.startswith(PREFIX) or name == TOTAL:
+            continue
+        instance, _, source = name[len(PREFIX):].rpartition("_")
+        if instance not in bodies:
+            continue
+        if value < 0:
+            raise NoiseError(f"{name} is negative")
+        kind = FLICKER if source == FLICKER else "white"
+        densities[(instance, kind)] = densities.get((instance, kind), 0.0) + float(value)
+    if not densities:
+        raise NoiseError("no device noise generators in the noise output")
+    return densities, total

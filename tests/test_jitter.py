@@ -1,0 +1,301 @@
+# ----------------------------------------------------------------------------
+# test_jitter.py   known answers for the jitter bench's measurements
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.lib import isf, noise_raw, phase_noise  # noqa: E402
+from benches.lib.isf import IsfError  # noqa: E402
+from benches.lib.noise_raw import NoiseError  # noqa: E402
+from benches.lib.phase_noise import PhaseNoiseError  # noqa: E402
+
+CASES   = ROOT / "tests" / "cases" / "jitter"
+PERIOD  = 1 / 0.6e9
+CHARGE  = 5e-15
+SETTLE  = 1.5 * PERIOD
+
+
+# ----------------------------------------------------------------------------
+# Synthetic ring
+# ----------------------------------------------------------------------------
+
+def known_h(phase):
+    """A sensitivity with a mean, in rad per coulomb."""
+    return 4e12 * np.sin(2 * np.pi * phase) + 1e12
+
+
+def kicked_edges(kicks, charges, cycles=60, relax=0.3, period=PERIOD):
+    """Six edge streams of a ring whose kicks shift later edges by known steps.
+
+    Edge k of cycle i lies at i T + k T / 6 plus 3 ps for k odd. A kick at
+    phase x of the ring as earlier kicks left it, with charge q, delays
+    every edge after it by -h(x) q T / (2 pi),
+    and an edge within RELAX cycles of the kick gets only half of that, so
+    the fit must leave it out.
+    """
+    kicks = np.asarray(kicks, dtype=float)
+    charges = np.broadcast_to(np.asarray(charges, dtype=float), kicks.shape)
+    steps, phases, moved = [], [], 0.0
+    for kick, charge in zip(kicks, charges):
+        phases.append(np.mod((kick - moved) / period, 1.0))
+        steps.append(-known_h(phases[-1]) * charge * period / (2 * np.pi))
+        moved += steps[-1]
+    steps = np.array(steps)
+    streams = []
+    for k in range(6):
+        edges = np.arange(cycles) * period + k * period / 6 + (3e-12 if k % 2 else 0.0)
+        shifted = edges.copy()
+        for kick, step in zip(kicks, steps):
+            since = edges - kick
+            shifted += np.where(since >= relax * period, step,
+                                np.where(since >= 0, step / 2, 0.0))
+        streams.append(shifted)
+    return streams, steps, np.array(phases)
+
+
+def waveforms(streams, step=2e-12, ramp=30e-12, vdd=1.2):
+    """n0, n1 and n2 as linear ramps crossing vdd / 2 at the given edges."""
+    end = max(stream[-1] for stream in streams) + 1e-9
+    time = np.arange(0.0, end, step)
+    nodes = {}
+    for node, (rise, fall) in {"n0": (0, 3), "n1": (4, 1), "n2": (2, 5)}.items():
+        marks = sorted([(t, 1.0) for t in streams[rise]] + [(t, 0.0) for t in streams[fall]])
+        first = 0.0 if marks[0][1] == 1.0 else 1.0
+        corners_t, corners_v = [0.0], [first]
+        for t, level in marks:
+            corners_t += [t - ramp / 2, t + ramp / 2]
+            corners_v += [1.0 - level, level]
+        nodes[node] = vdd * np.interp(time, corners_t, corners_v)
+    return time, nodes
+
+
+def spaced_kicks(phases, first=6, spacing=3, period=PERIOD):
+    return (first + spacing * np.arange(len(phases)) + np.asarray(phases)) * period
+
+
+# ----------------------------------------------------------------------------
+# Kick measurement
+# ----------------------------------------------------------------------------
+
+def test_fit_recovers_known_sensitivity_from_edges():
+    phases = (np.arange(12) + 0.5) / 12
+    kicks = spaced_kicks(phases)
+    charges = np.full(len(kicks), CHARGE)
+    streams, steps, true = kicked_edges(kicks, charges)
+    period, delays, residual = isf.fit_shifts(streams, kicks, SETTLE, 2 * PERIOD)
+    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert delays == pytest.approx(steps, abs=1e-17)
+    assert residual < 1e-16
+    h = isf.sensitivity(delays, charges, period)
+    assert h == pytest.approx(known_h(true), rel=1e-6, abs=1e5)
+    assert isf.kick_phases(streams[0], kicks, period) == pytest.approx(true, abs=1e-9)
+
+
+def test_waveform_ring_gives_phases_and_sign():
+    phases = (np.arange(8) + 0.25) / 8
+    kicks = spaced_kicks(phases)
+    charges = np.where(np.arange(8) % 2, -CHARGE, CHARGE)
+    streams, _, true = kicked_edges(kicks, charges)
+    time, nodes = waveforms(streams)
+    found = isf.edge_streams(time, nodes, 0.6)
+    period, delays, _ = isf.fit_shifts(found, kicks, SETTLE, 2 * PERIOD)
+    measured = isf.kick_phases(found[0], kicks, period)
+    assert measured == pytest.approx(true, abs=1e-5)
+    h = isf.sensitivity(delays, charges, period)
+    assert h == pytest.approx(known_h(measured), rel=1e-3, abs=2e9)
+
+    # an advance is a positive sensitivity, a delay a negative one
+    assert isf.sensitivity([-1e-12], [CHARGE], PERIOD)[0] > 0
+    assert isf.sensitivity([1e-12], [CHARGE], PERIOD)[0] == pytest.approx(
+        -2 * np.pi * 1e-12 / (PERIOD * CHARGE))
+
+
+def test_edges_inside_relaxation_are_left_out():
+    phases = np.full(6, 0.3)
+    kicks = spaced_kicks(phases)
+    streams, steps, _ = kicked_edges(kicks, np.full(6, CHARGE), relax=1.0)
+    _, short, _ = isf.fit_shifts(streams, kicks, 0.5 * PERIOD, 2 * PERIOD)
+    _, long, _ = isf.fit_shifts(streams, kicks, 1.2 * PERIOD, 2 * PERIOD)
+    assert long == pytest.approx(steps, abs=1e-17)
+    assert not np.allclose(short, steps, atol=1e-15)
+
+
+@pytest.mark.parametrize("spacing", [1, 1.4])
+def test_kicks_closer_than_settling_fail(spacing):
+    phases = np.full(5, 0.2)
+    kicks = spaced_kicks(phases, spacing=spacing)
+    streams, _, _ = kicked_edges(kicks, np.full(5, CHARGE))
+    with pytest.raises(IsfError):
+        isf.fit_shifts(streams, kicks, SETTLE, 2 * PERIOD)
+
+
+def test_missing_or_garbled_kick_inputs_fail():
+    time = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(IsfError):
+        isf.edge_streams(time, {"n0": time, "n1": time}, 0.6)
+    with pytest.raises(IsfError):
+        isf.sensitivity([1e-12], [0.0], PERIOD)
+    with pytest.raises(IsfError):
+        isf.kick_points([1e-9, 1.01e-9], [CHARGE, CHARGE], 20e-12)
+    with pytest.raises(IsfError):
+        isf.kick_starts(0, PERIOD, 3, [0.5, 1.0])
+    with pytest.raises(IsfError):
+        isf.kick_phases([1e-9, 2e-9], [3e-9], 1e-9)
+    with pytest.raises(IsfError):
+        isf.on_grid([0.1, 0.2], [1.0, 2.0], [0.5])
+    with pytest.raises(IsfError):
+        isf.node_function(np.arange(8) / 8, np.ones(8), "n3", [0.1])
+
+
+def test_kick_points_carry_the_charge():
+    points = np.array(isf.kick_points([1e-9, 3e-9], [CHARGE, -2 * CHARGE], 20e-12))
+    assert points[0].tolist() == [0.0, 0.0]
+    charge = np.trapezoid(points[:, 1], points[:, 0])
+    assert charge == pytest.approx(-CHARGE, rel=1e-12)
+    first = points[points[:, 0] < 2e-9]
+    assert np.trapezoid(first[:, 1], first[:, 0]) == pytest.approx(CHARGE, rel=1e-12)
+
+
+def test_symmetry_lags_and_gap():
+    phases = (np.arange(32) + 0.5) / 32
+    values = known_h(phases)
+    check = np.array([0.1, 0.4, 0.7, 0.95])
+
+    # n1 runs 2/3 of a cycle behind n0, n2 a third
+    n1 = known_h(check - 2 / 3)
+    n2 = known_h(check - 1 / 3)
+    assert isf.symmetry_error(phases, values, "n1", check, n1) < 0.01
+    assert isf.symmetry_error(phases, values, "n2", check, n2) < 0.01
+    assert isf.symmetry_error(phases, values, "n1", check, n2) > 0.3
+    assert isf.largest_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
+    assert isf.largest_gap([0.9, 0.1, 0.2]) == pytest.approx(0.7)
+
+
+# ----------------------------------------------------------------------------
+# Combination
+# ----------------------------------------------------------------------------
+
+F0     = 0.6e9
+OMEGA  = 2 * np.pi * F0
+PHASES = np.arange(64) / 64
+
+
+def test_white_coefficient_hand_value():
+    # h = 2e12 rad/C and W = 1e-22 A^2/Hz everywhere:
+    # c = h^2 W / (2 w0^2) = 400 / (2 * 1.421223e19) = 1.40724e-17 s
+    c = phase_noise.white_coefficient(2e12, np.full((1, 64), 1e-22), F0)
+    assert c == pytest.approx(1.40724e-17, rel=1e-4)
+    jitter = phase_noise.period_jitter(c, 0.0, F0, 10e3)
+    assert jitter == pytest.approx(np.sqrt(1.40724e-17 / F0), rel=1e-4)
+
+
+def test_white_coefficient_is_cyclostationary():
+    # h = A sin and W = W0 sin^2 give mean(h^2 W) = 3/8 A^2 W0, where the
+    # rms of Gamma times the mean density would give 1/4
+    h = 1e12 * np.sin(2 * np.pi * PHASES)
+    white = 1e-22 * np.sin(2 * np.pi * PHASES) ** 2
+    c = phase_noise.white_coefficient(h, white[None, :], F0)
+    assert c == pytest.approx(3 / 8 * 1e24 * 1e-22 / (2 * OMEGA ** 2), rel=1e-9)
+
+
+def test_sources_add():
+    h = np.vstack([np.full(64, 1e12), np.full(64, 3e12)])
+    white = np.vstack([np.full(64, 2e-22), np.full(64, 1e-22)])
+    both = phase_noise.white_coefficient(h, white, F0)
+    assert both == pytest.approx((1e24 * 2e-22 + 9e24 * 1e-22) / (2 * OMEGA ** 2))
+
+
+def test_flicker_takes_the_mean_of_gamma_eff():
+    # h = A sin + B with sqrt(K) = sqrt(K0) (1 + sin):
+    # mean(h sqrt K) = (B + A / 2) sqrt(K0)
+    a, b, k0 = 4e12, 1e12, 1e-16
+    h = a * np.sin(2 * np.pi * PHASES) + b
+    flicker = k0 * (1 + np.sin(2 * np.pi * PHASES)) ** 2
+    c_f = phase_noise.flicker_coefficient(h, flicker[None, :], F0)
+    assert c_f == pytest.approx((b + a / 2) ** 2 * k0 / (2 * OMEGA ** 2), rel=1e-9)
+
+    # a sine alone has no mean and gives no flicker upconversion
+    pure = phase_noise.flicker_coefficient(a * np.sin(2 * np.pi * PHASES),
+                                           np.full((1, 64), k0), F0)
+    assert pure == pytest.approx(0.0, abs=1e-12 * c_f)
+
+
+def test_phase_noise_matches_the_method_by_hand():
+    # Gamma_rms = 1, q_max = 1e-13 C, i_n^2 / df = 1e-22 A^2/Hz:
+    # L(1 MHz) = 1e-22 / (2 1e-26 (2 pi 1e6)^2) = 1.26651e-10, -98.97 dBc/Hz
+    gamma = np.sqrt(2) * np.sin(2 * np.pi * PHASES)
+    c = phase_noise.white_coefficient(gamma / 1e-13, np.full((1, 64), 1e-22), F0)
+    level = phase_noise.phase_noise(c, 0.0, F0, 1e6)
+    assert level == pytest.approx(1.26651e-10, rel=1e-4)
+    assert 10 * np.log10(level) == pytest.approx(-98.974, abs=0.01)
+    assert phase_noise.phase_noise(c, 0.0, F0, 2e6) == pytest.approx(level / 4)
+
+
+def test_flicker_corner_and_slope():
+    c, c_f = 1e-17, 3e-11
+    assert phase_noise.flicker_corner(c, c_f) == pytest.approx(3e6)
+    at_corner = phase_noise.phase_noise(c, c_f, F0, 3e6)
+    assert at_corner == pytest.approx(2 * phase_noise.phase_noise(c, 0.0, F0, 3e6))
+    low = phase_noise.phase_noise(0.0, c_f, F0, 1e4)
+    assert phase_noise.phase_noise(0.0, c_f, F0, 2e4) == pytest.approx(low / 8)
+
+
+def test_period_jitter_integrates_the_spectrum():
+    # sigma_T^2 = (1 / w0^2) integral 2 L(f) 4 sin^2(pi f T) df, summed on a
+    # fine grid from 10 kHz, against the closed white term and the flicker integral
+    c, c_f = 1e-17, 3e-11
+    f = np.geomspace(1e4, 2e12, 2_000_001)
+    spectrum = 2 * phase_noise.phase_noise(c, c_f, F0, f)
+    integrand = spectrum * 4 * np.sin(np.pi * f / F0) ** 2 / OMEGA ** 2
+    direct = np.trapezoid(integrand, f)
+    tail = c / F0 - np.trapezoid(2 * F0 ** 2 * c / f ** 2 * 4 * np.sin(np.pi * f / F0) ** 2
+                                 / OMEGA ** 2, f)
+    jitter = phase_noise.period_jitter(c, c_f, F0, 1e4)
+    assert jitter ** 2 == pytest.approx(direct + tail, rel=2e-3)
+    assert jitter > np.sqrt(c / F0)
+
+
+def test_garbled_densities_fail():
+    with pytest.raises(PhaseNoiseError):
+        phase_noise.white_coefficient(1e12, np.full(64, 1e-22), F0)
+    with pytest.raises(PhaseNoiseError):
+        phase_noise.white_coefficient(1e12, np.full((1, 64), -1e-22), F0)
+    broken = np.full((1, 64), 1e-22)
+    broken[0, 3] = np.nan
+    with pytest.raises(PhaseNoiseError):
+        phase_noise.white_coefficient(1e12, broken, F0)
+    with pytest.raises(PhaseNoiseError):
+        phase_noise.flicker_coefficient(np.ones(63), np.ones((1, 64)), F0)
+    with pytest.raises(PhaseNoiseError):
+        phase_noise.phase_noise(1e-17, 0.0, F0, 0.0)
+    with pytest.raises(PhaseNoiseError):
+        phase_noise.period_jitter(1e-17, 1e-11, F0, 0.0)
+    with pytest.raises(PhaseNoiseError):
+        phase_noise.flicker_corner(0.0, 1e-11)
+
+
+# ----------------------------------------------------------------------------
+# Noise output
+# ----------------------------------------------------------------------------
+
+def test_noise_generators_by_kind():
+    names, values = noise_raw.read_ascii_raw(CASES / "noise_point.raw")
+    found, total = noise_raw.generators(names, values)
+    stage = "n.xdco.xs1.xni.nsg13_lv_nmos"
+    assert found[(stage, "white")] == pytest.approx(3e-24 + 1e-25)
+    assert found[(stage, "flicker")] == pytest.approx(2e-23 + 5e-24)
+    assert sum(found.values()) == pytest.approx(total)
+
+
+@pytest.mark.parametrize("case", ["noise_garbled.raw", "noise_no_total.raw", "missing.raw"])
+def test_garbled_noise_output_fails(case):
+    with pytest.raises(NoiseError):
+        names, values = noise_raw.read_ascii_raw(CASES / case)
+        noise_raw.generators(names, values)
