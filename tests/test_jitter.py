@@ -286,7 +286,7 @@ def test_garbled_densities_fail():
 # ----------------------------------------------------------------------------
 
 def test_noise_generators_by_kind():
-    names, values = noise_raw.read_ascii_raw(CASES / "noise_point.raw")
+    names, values = noise_raw.read_ascii_raw(CASES / "noise_point.txt")
     found, total = noise_raw.generators(names, values)
     stage = "n.xdco.xs1.xni.nsg13_lv_nmos"
     assert found[(stage, "white")] == pytest.approx(3e-24 + 1e-25)
@@ -294,7 +294,7 @@ def test_noise_generators_by_kind():
     assert sum(found.values()) == pytest.approx(total)
 
 
-@pytest.mark.parametrize("case", ["noise_garbled.raw", "noise_no_total.raw", "missing.raw"])
+@pytest.mark.parametrize("case", ["noise_garbled.txt", "noise_no_total.txt", "missing.txt"])
 def test_garbled_noise_output_fails(case):
     with pytest.raises(NoiseError):
         names, values = noise_raw.read_ascii_raw(CASES / case)
