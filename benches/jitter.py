@@ -35,7 +35,7 @@ KICK_WIDTH   = 20e-12
 N0_KICKS     = 32
 CHECK_PHASES = (0.125, 0.375, 0.625, 0.875)
 BIAS_POINTS  = 32           # .noise points over one cycle
-NOISE_AT     = 1e6          # .noise frequency and phase noise offset
+FLICKER_AT   = 1e6          # .noise point of the flicker terms and the offset
 FLICKER_LOW  = 10e3         # lowest offset counted in the flicker period jitter
 NODES        = ("n0", "n1", "n2")
 
@@ -125,13 +125,15 @@ wrdata {name}.dat v(n0) v(n1) v(n2) i(vdd)
     return deck, starts
 
 
-def noise_deck(corner, band, fine, biases, name):
+def noise_deck(corner, band, fine, biases, frequency, name):
     """The ring held at each bias point, with .noise of each node's current.
 
     Each ring node is held by a voltage source, and a noiseless current-
     controlled source copies that source's current to a sense node, so the
     output density is the noise current that every device drives into the
-    held node. KLU is turned off, because it breaks .noise.
+    held node. Each point runs at FLICKER_AT and at the ring's FREQUENCY,
+    where the white terms are read, because white noise reaches the phase
+    from around the harmonics. KLU is turned off, because it breaks .noise.
     """
     vdd = corner.vdd
     lines = [f"* {name}   device noise at the ring's bias points",
@@ -147,7 +149,7 @@ def noise_deck(corner, band, fine, biases, name):
         for j in range(len(NODES)):
             lines.append(f"alter vhold{j} dc = {volts[j]:.6f}")
         for j in range(len(NODES)):
-            lines += [f"noise v(sense{j}) vhold{j} dec 1 {NOISE_AT:.4g} {NOISE_AT:.4g} 1",
+            lines += [f"noise v(sense{j}) vhold{j} lin 2 {FLICKER_AT:.6g} {frequency:.6g} 1",
                       f"write {name}_{k}_{j}.raw",
                       "destroy all"]
     lines += [".endc", ".end", ""]
@@ -177,122 +179,161 @@ def bias_points(time, nodes, rises, first_kick, count):
 
 
 # ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def codes(corner):
+    """Band, fine code and its table frequency nearest TARGET_HZ."""
+    table, band, locked, _ = core_deck.tune(corner, TARGET_HZ, "jitter")
+    fine = int(round(locked))
+    fines, freqs = tuning.band_row(table, band)
+    return band, fine, float(np.interp(fine, fines, freqs))
+
+
+def kick_run(corner, band, fine, guess):
+    """The kicked transient, measured. Returns a dict of its results."""
+    plan = kick_plan()
+    deck, starts = kick_deck(corner, band, fine, 1 / guess, plan, "jitter_kicks")
+    run(deck, "jitter_kicks", corner.folder)
+
+    waves = load(corner.folder / "jitter_kicks.dat")
+    time = waves["time"]
+    nodes = {node: waves[f"v({node})"] for node in NODES}
+    streams = isf.edge_streams(time, nodes, corner.vdd / 2)
+    rises = streams[0]
+    fit_start = starts[0] - BEFORE / guess
+    period, delays, residual = isf.fit_shifts(streams, starts, RELAX / guess, fit_start)
+    charges = np.array([sign * KICK_CHARGE for _, sign, _ in plan])
+    phases = isf.kick_phases(rises, starts + KICK_WIDTH / 2, period)
+    h = isf.sensitivity(delays, charges, period)
+
+    # supply charge of the whole cycles before the kicks
+    before = rises[(rises >= fit_start) & (rises < starts[0])]
+    if len(before) < 2:
+        raise WaveError("no whole cycle before the first kick")
+    supply = charge_per_cycle(time, waves["i(vdd)"], before[0], before[-1], len(before) - 1)
+
+    where = np.array([node for node, _, _ in plan])
+    signs = np.array([sign for _, sign, _ in plan])
+    return {
+        "period":   period,
+        "residual": residual,
+        "supply":   supply,
+        "biases":   bias_points(time, nodes, rises, starts[0], BIAS_POINTS),
+        "phases":   phases[(where == "n0") & (signs > 0)],
+        "h":        h[(where == "n0") & (signs > 0)],
+        "checks":   {key: (phases[mask], h[mask]) for key, mask in (
+            ("n1", where == "n1"), ("n2", where == "n2"),
+            ("negative", (where == "n0") & (signs < 0)))},
+    }
+
+
+def device_noise(folder, name, frequency):
+    """Densities of every device into every held node at every bias point.
+
+    Returns white densities at FREQUENCY, flicker coefficients K (density
+    times frequency at FLICKER_AT), and white densities at FLICKER_AT, each
+    as {(instance, node): row over the bias points}.
+    """
+    white, flicker, white_low = {}, {}, {}
+    for k in range(BIAS_POINTS):
+        for j, node in enumerate(NODES):
+            names, values = noise_raw.read_ascii_raw(Path(folder) / f"{name}_{k}_{j}.raw")
+            high, _ = noise_raw.generators(
+                names, noise_raw.at_frequency(names, values, frequency))
+            low, _ = noise_raw.generators(
+                names, noise_raw.at_frequency(names, values, FLICKER_AT))
+            for (instance, kind), density in high.items():
+                if kind != noise_raw.FLICKER:
+                    white.setdefault((instance, node), np.zeros(BIAS_POINTS))[k] = density
+            for (instance, kind), density in low.items():
+                store = flicker if kind == noise_raw.FLICKER else white_low
+                scale = FLICKER_AT if kind == noise_raw.FLICKER else 1.0
+                store.setdefault((instance, node), np.zeros(BIAS_POINTS))[k] = density * scale
+    return white, flicker, white_low
+
+
+# ----------------------------------------------------------------------------
+# Estimate
+# ----------------------------------------------------------------------------
+
+def on_nodes(store, phases, h):
+    """Sensitivity rows and density rows of every (instance, node) in STORE.
+
+    Each node's sensitivity is n0's, moved by the ring's symmetry.
+    """
+    keys = sorted(store)
+    at = np.arange(BIAS_POINTS) / BIAS_POINTS
+    gains = np.array([isf.node_function(phases, h, node, at) for _, node in keys])
+    return gains, np.array([store[key] for key in keys])
+
+
+def estimate(kicks, white, flicker, white_low):
+    """Figures of the method from the kicks and the device noise."""
+    period = kicks["period"]
+    frequency = 1 / period
+    phases, h = kicks["phases"], kicks["h"]
+
+    c     = phase_noise.white_coefficient(*on_nodes(white, phases, h), frequency)
+    c_low = phase_noise.white_coefficient(*on_nodes(white_low, phases, h), frequency)
+    c_f   = phase_noise.flicker_coefficient(*on_nodes(flicker, phases, h), frequency)
+
+    # q_max only scales Gamma for the datasheet, no figure of noise uses it
+    q_max = kicks["supply"] / len(NODES)
+    gamma_rms, gamma_dc = phase_noise.gamma_figures(
+        isf.on_grid(phases, h, np.arange(BIAS_POINTS) / BIAS_POINTS), q_max)
+
+    checks = kicks["checks"]
+    symmetry = max(isf.symmetry_error(phases, h, node, *checks[node]) for node in ("n1", "n2"))
+    linearity = isf.symmetry_error(phases, h, "n0", *checks["negative"])
+    return {
+        "ring_ghz":               frequency / 1e9,
+        "kick_share_pct":         KICK_CHARGE / q_max * 100,
+        "isf_gap_cycles":         isf.largest_gap(phases),
+        "isf_residual_fs":        kicks["residual"] * 1e15,
+        "isf_symmetry_pct":       symmetry * 100,
+        "isf_linearity_pct":      linearity * 100,
+        "gamma_rms":              gamma_rms,
+        "gamma_dc":               gamma_dc,
+        "jitter_c_fs":            c * 1e15,
+        "jitter_c_1mhz_fs":       c_low * 1e15,
+        "flicker_c_fs_hz":        c_f * 1e15,
+        "flicker_corner_mhz":     phase_noise.flicker_corner(c, c_f) / 1e6,
+        "period_jitter_white_ps": np.sqrt(c * period) * 1e12,
+        "period_jitter_ps":       phase_noise.period_jitter(c, c_f, frequency,
+                                                            FLICKER_LOW) * 1e12,
+        "phase_noise_1mhz_dbc":   10 * np.log10(phase_noise.phase_noise(
+            c, c_f, frequency, FLICKER_AT)),
+    }
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
 def main():
     background()
     corner = Corner()
-    level = corner.vdd / 2
-
-    # codes for 0.6 GHz
     try:
-        table, band, locked, _ = core_deck.tune(corner, TARGET_HZ, "jitter")
-        fine = int(round(locked))
-        fines, freqs = tuning.band_row(table, band)
-        estimate = float(np.interp(fine, fines, freqs))
+        band, fine, guess = codes(corner)
     except (tuning.TuningError, WaveError) as error:
-        sys.exit(f"jitter: {error}")
-
-    # impulse sensitivity from kicks
-    plan = kick_plan()
-    deck, starts = kick_deck(corner, band, fine, 1 / estimate, plan, "jitter_kicks")
-    run(deck, "jitter_kicks", corner.folder)
+        sys.exit(f"jitter: codes: {error}")
     try:
-        waves = load(corner.folder / "jitter_kicks.dat")
-        time = waves["time"]
-        nodes = {node: waves[f"v({node})"] for node in NODES}
-        streams = isf.edge_streams(time, nodes, level)
-        rises = streams[0]
-        fit_start = starts[0] - BEFORE / estimate
-        period, delays, residual = isf.fit_shifts(streams, starts, RELAX / estimate,
-                                                  fit_start)
-        charges = np.array([sign * KICK_CHARGE for _, sign, _ in plan])
-        centres = starts + KICK_WIDTH / 2
-        phases = isf.kick_phases(rises, centres, period)
-        h = isf.sensitivity(delays, charges, period)
-
-        # q_max from the supply charge of the cycles before the kicks
-        before = rises[(rises >= fit_start) & (rises < starts[0])]
-        supply = charge_per_cycle(time, waves["i(vdd)"], before[0], before[-1],
-                                  len(before) - 1)
-        biases = bias_points(time, nodes, rises, starts[0], BIAS_POINTS)
+        kicks = kick_run(corner, band, fine, guess)
     except (isf.IsfError, WaveError, KeyError) as error:
         sys.exit(f"jitter: kicks: {error}")
 
-    nodes_of = np.array([node for node, _, _ in plan])
-    signs = np.array([sign for _, sign, _ in plan])
-    main_kicks = (nodes_of == "n0") & (signs > 0)
-    n0_phases, n0_h = phases[main_kicks], h[main_kicks]
+    frequency = 1 / kicks["period"]
+    run(noise_deck(corner, band, fine, kicks["biases"], frequency, "jitter_noise"),
+        "jitter_noise", corner.folder)
     try:
-        gap = isf.largest_gap(n0_phases)
-        symmetry = max(isf.symmetry_error(n0_phases, n0_h, node,
-                                          phases[(nodes_of == node)],
-                                          h[(nodes_of == node)])
-                       for node in ("n1", "n2"))
-        linearity = isf.symmetry_error(n0_phases, n0_h, "n0",
-                                       phases[(nodes_of == "n0") & (signs < 0)],
-                                       h[(nodes_of == "n0") & (signs < 0)])
-    except isf.IsfError as error:
-        sys.exit(f"jitter: kicks: {error}")
-
-    # device noise at the bias points
-    run(noise_deck(corner, band, fine, biases, "jitter_noise"), "jitter_noise", corner.folder)
-    bias_phases = np.arange(BIAS_POINTS) / BIAS_POINTS
-    white, flicker = {}, {}
-    try:
-        for k in range(BIAS_POINTS):
-            for j, node in enumerate(NODES):
-                names, values = noise_raw.read_ascii_raw(
-                    corner.folder / f"jitter_noise_{k}_{j}.raw")
-                found, _ = noise_raw.generators(names, values)
-                for (instance, kind), density in found.items():
-                    store = flicker if kind == noise_raw.FLICKER else white
-                    row = store.setdefault((instance, node), np.zeros(BIAS_POINTS))
-                    row[k] = density * (NOISE_AT if kind == noise_raw.FLICKER else 1.0)
-    except noise_raw.NoiseError as error:
-        sys.exit(f"jitter: noise: {error}")
-
-    # combination
-    frequency = 1 / period
-    try:
-        def stack(store):
-            keys = sorted(store)
-            gains = np.array([isf.node_function(n0_phases, n0_h, node, bias_phases)
-                              for _, node in keys])
-            return keys, gains, np.array([store[key] for key in keys])
-
-        _, white_h, white_s = stack(white)
-        _, flicker_h, flicker_s = stack(flicker)
-        c = phase_noise.white_coefficient(white_h, white_s, frequency)
-        c_f = phase_noise.flicker_coefficient(flicker_h, flicker_s, frequency)
-        noise_1mhz = phase_noise.phase_noise(c, c_f, frequency, 1e6)
-        jitter = phase_noise.period_jitter(c, c_f, frequency, FLICKER_LOW)
-        corner_hz = phase_noise.flicker_corner(c, c_f)
-        q_max = supply / 3
-        grid_h = isf.on_grid(n0_phases, n0_h, bias_phases)
-        gamma_rms, gamma_dc = phase_noise.gamma_figures(grid_h, q_max)
-    except (isf.IsfError, phase_noise.PhaseNoiseError) as error:
+        noise = device_noise(corner.folder, "jitter_noise", frequency)
+        figures = estimate(kicks, *noise)
+    except (noise_raw.NoiseError, isf.IsfError, phase_noise.PhaseNoiseError) as error:
         sys.exit(f"jitter: {error}")
 
-    figures = {
-        "ring_ghz":             frequency / 1e9,
-        "band":                 band,
-        "fine":                 fine,
-        "kick_share_pct":       KICK_CHARGE / q_max * 100,
-        "isf_gap_cycles":       gap,
-        "isf_residual_fs":      residual * 1e15,
-        "isf_symmetry_pct":     symmetry * 100,
-        "isf_linearity_pct":    linearity * 100,
-        "gamma_rms":            gamma_rms,
-        "gamma_dc":             gamma_dc,
-        "jitter_c_fs":          c * 1e15,
-        "flicker_c_fs_hz":      c_f * 1e15,
-        "flicker_corner_mhz":   corner_hz / 1e6,
-        "period_jitter_white_ps": np.sqrt(c / frequency) * 1e12,
-        "period_jitter_ps":     jitter * 1e12,
-        "phase_noise_1mhz_dbc": 10 * np.log10(noise_1mhz),
-    }
+    print(f"band = {band}")
+    print(f"fine = {fine}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu_s():.1f}")

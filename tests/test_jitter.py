@@ -11,7 +11,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import jitter  # noqa: E402
 from benches.lib import isf, noise_raw, phase_noise  # noqa: E402
+from benches.lib.wave import WaveError  # noqa: E402
 from benches.lib.isf import IsfError  # noqa: E402
 from benches.lib.noise_raw import NoiseError  # noqa: E402
 from benches.lib.phase_noise import PhaseNoiseError  # noqa: E402
@@ -178,6 +180,32 @@ def test_symmetry_lags_and_gap():
     assert isf.largest_gap([0.9, 0.1, 0.2]) == pytest.approx(0.7)
 
 
+def test_kick_plan_fits_the_method():
+    plan = jitter.kick_plan()
+    assert 20 <= len(plan) <= 50
+    main = [phase for node, sign, phase in plan if node == "n0" and sign > 0]
+    assert isf.largest_gap(main) == pytest.approx(1 / 32)
+    assert {node for node, _, _ in plan} == {"n0", "n1", "n2"}
+
+
+def test_supply_charge_and_bias_points():
+    # 2 mA for the first fifth of each 1 ns cycle: 0.4 pC a cycle
+    time = np.linspace(0, 5e-9, 5001)
+    current = -2e-3 * (np.mod(time, 1e-9) < 0.2e-9)
+    assert jitter.charge_per_cycle(time, current, 1e-9, 4e-9, 3) == pytest.approx(
+        0.4e-12, rel=1e-2)
+    with pytest.raises(WaveError):
+        jitter.charge_per_cycle(time, current, 1e-9, 4e-9, 0)
+
+    nodes = {"n0": time * 1e8, "n1": -time * 1e8, "n2": np.zeros_like(time)}
+    rises = np.array([1e-9, 2e-9, 3e-9])
+    biases = jitter.bias_points(time, nodes, rises, 3.5e-9, 4)
+    assert [row[0] for row in biases] == pytest.approx([0.2, 0.225, 0.25, 0.275])
+    assert [row[1] for row in biases] == pytest.approx([-0.2, -0.225, -0.25, -0.275])
+    with pytest.raises(WaveError):
+        jitter.bias_points(time, nodes, rises, 1.5e-9, 4)
+
+
 # ----------------------------------------------------------------------------
 # Combination
 # ----------------------------------------------------------------------------
@@ -262,6 +290,30 @@ def test_period_jitter_integrates_the_spectrum():
     assert jitter > np.sqrt(c / F0)
 
 
+def test_bench_estimate_hand_value():
+    # h = 2e12 rad/C on every node, W = 1e-22 A^2/Hz into n0 alone:
+    # c = 1.40724e-17 s as in test_white_coefficient_hand_value, and the
+    # flicker coefficient K = 4e-16 A^2 on n1 gives c_f = h^2 K / (2 w0^2)
+    phases = (np.arange(32) + 0.5) / 32
+    h = np.full(32, 2e12)
+    check = (np.array([0.1, 0.6]), np.full(2, 2e12))
+    kicks = {"period": 1 / F0, "residual": 0.0, "supply": 3e-13,
+             "phases": phases, "h": h,
+             "checks": {"n1": check, "n2": check, "negative": check}}
+    rows = jitter.BIAS_POINTS
+    white = {("m1", "n0"): np.full(rows, 1e-22)}
+    flicker = {("m2", "n1"): np.full(rows, 4e-16)}
+    figures = jitter.estimate(kicks, white, flicker, white)
+    assert figures["jitter_c_fs"] == pytest.approx(1.40724e-2, rel=1e-4)
+    c_f = 4e24 * 4e-16 / (2 * OMEGA ** 2)
+    assert figures["flicker_c_fs_hz"] == pytest.approx(c_f * 1e15, rel=1e-9)
+    assert figures["flicker_corner_mhz"] == pytest.approx(c_f / 1.40724e-17 / 1e6, rel=1e-4)
+    assert figures["gamma_rms"] == pytest.approx(2e12 * 1e-13)
+    assert figures["isf_symmetry_pct"] == pytest.approx(0.0)
+    level = F0 ** 2 * (1.40724e-17 / 1e12 + c_f / 1e18)
+    assert figures["phase_noise_1mhz_dbc"] == pytest.approx(10 * np.log10(level), abs=1e-3)
+
+
 def test_garbled_densities_fail():
     with pytest.raises(PhaseNoiseError):
         phase_noise.white_coefficient(1e12, np.full(64, 1e-22), F0)
@@ -287,15 +339,23 @@ def test_garbled_densities_fail():
 
 def test_noise_generators_by_kind():
     names, values = noise_raw.read_ascii_raw(CASES / "noise_point.txt")
-    found, total = noise_raw.generators(names, values)
+    assert values.shape == (2, 10)
     stage = "n.xdco.xs1.xni.nsg13_lv_nmos"
-    assert found[(stage, "white")] == pytest.approx(3e-24 + 1e-25)
-    assert found[(stage, "flicker")] == pytest.approx(2e-23 + 5e-24)
-    assert sum(found.values()) == pytest.approx(total)
+
+    low, total = noise_raw.generators(names, noise_raw.at_frequency(names, values, 1e6))
+    assert low[(stage, "white")] == pytest.approx(3e-24 + 1e-25)
+    assert low[(stage, "flicker")] == pytest.approx(2e-23 + 5e-24)
+    assert sum(low.values()) == pytest.approx(total)
+
+    high, total = noise_raw.generators(names, noise_raw.at_frequency(names, values, 6e8))
+    assert high[(stage, "flicker")] == pytest.approx(2.5e-23 / 600)
+    assert sum(high.values()) == pytest.approx(total)
+    with pytest.raises(NoiseError):
+        noise_raw.at_frequency(names, values, 1e7)
 
 
 @pytest.mark.parametrize("case", ["noise_garbled.txt", "noise_no_total.txt", "missing.txt"])
 def test_garbled_noise_output_fails(case):
     with pytest.raises(NoiseError):
         names, values = noise_raw.read_ascii_raw(CASES / case)
-        noise_raw.generators(names, values)
+        noise_raw.generators(names, values[0])

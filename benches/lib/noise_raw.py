@@ -21,7 +21,7 @@ class NoiseError(ValueError):
 
 
 def read_ascii_raw(path):
-    """Names and values of the first point of an ngspice ASCII raw file."""
+    """Names and values of an ngspice ASCII raw file, values as (points, names)."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -30,16 +30,32 @@ def read_ascii_raw(path):
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:"))
                     .split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:"))
+                     .split(":")[1])
         start = lines.index("Variables:") + 1
         names = [lines[start + k].split()[1] for k in range(count)]
         begin = lines.index("Values:") + 1
         fields = " ".join(lines[begin:]).split()
-        values = np.array([float(text) for text in fields[1:count + 1]])
+        if len(fields) != points * (count + 1):
+            raise ValueError(f"{len(fields)} fields for {points} points")
+        values = np.array([float(text) for text in fields]).reshape(points, count + 1)
     except (StopIteration, ValueError, IndexError) as error:
         raise NoiseError(f"{path}: not an ASCII raw file ({error})") from None
-    if len(values) != count or not np.all(np.isfinite(values)):
-        raise NoiseError(f"{path}: {len(values)} values for {count} variables")
-    return names, values
+    if points < 1 or not np.all(np.isfinite(values)):
+        raise NoiseError(f"{path}: no points, or values that are not numbers")
+    return names, values[:, 1:]
+
+
+def at_frequency(names, values, frequency):
+    """The row of VALUES whose frequency is nearest FREQUENCY, within 1%."""
+    named = [name.lower() for name in names]
+    if "frequency" not in named:
+        raise NoiseError("no frequency in the noise output")
+    column = np.asarray(values)[:, named.index("frequency")]
+    row = int(np.argmin(np.abs(column - frequency)))
+    if abs(column[row] / frequency - 1) > 0.01:
+        raise NoiseError(f"no noise point at {frequency:.4g} Hz")
+    return np.asarray(values)[row]
 
 
 def generators(names, values):
