@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.lib import core_deck, isf, noise_raw, phase_noise, tuning  # noqa: E402
 from benches.lib.ngspice import Corner, background, cpu_s, run  # noqa: E402
-from benches.lib.wave import WaveError, crossings, load  # noqa: E402
+from benches.lib.wave import WaveError, load  # noqa: E402
 
 TARGET_HZ    = 0.6e9
 STEPS        = 200          # time steps a ring cycle
@@ -92,7 +92,7 @@ def pwl(points):
 
 
 def kick_deck(corner, band, fine, period, plan, name):
-    """Ring with one kick source on each node, and its stop time."""
+    """Ring with one kick source on each node. Returns the deck and the kick starts."""
     vdd = corner.vdd
     first = START + (SETTLE + BEFORE) * period
     starts = isf.kick_starts(first, period, SPACING, [phase for _, _, phase in plan])
@@ -111,7 +111,6 @@ def kick_deck(corner, band, fine, period, plan, name):
 * charge kicks, a test stimulus
 {chr(10).join(sources)}
 
-* A high shunt on every node makes the ring run 1.5 times faster.
 .option method=trap rshunt=1e12
 .control
 set num_threads=1
@@ -150,6 +149,7 @@ def noise_deck(corner, band, fine, biases, frequency, name):
             lines.append(f"alter vhold{j} dc = {volts[j]:.6f}")
         for j in range(len(NODES)):
             lines += [f"noise v(sense{j}) vhold{j} lin 2 {FLICKER_AT:.6g} {frequency:.6g} 1",
+                      "setplot noise1",
                       f"write {name}_{k}_{j}.raw",
                       "destroy all"]
     lines += [".endc", ".end", ""]
@@ -280,8 +280,14 @@ def estimate(kicks, white, flicker, white_low):
 
     # q_max only scales Gamma for the datasheet, no figure of noise uses it
     q_max = kicks["supply"] / len(NODES)
-    gamma_rms, gamma_dc = phase_noise.gamma_figures(
-        isf.on_grid(phases, h, np.arange(BIAS_POINTS) / BIAS_POINTS), q_max)
+    grid = isf.on_grid(phases, h, np.arange(BIAS_POINTS) / BIAS_POINTS)
+    gamma_rms, gamma_dc = phase_noise.gamma_figures(grid, q_max)
+
+    # Gamma_eff on n0, with the summed noise of every device into n0
+    into_n0 = {kind: sum(row for (_, node), row in store.items() if node == "n0")
+               for kind, store in (("white", white), ("flicker", flicker))}
+    gamma_eff_rms, _ = phase_noise.effective_gamma(grid * q_max, into_n0["white"])
+    _, gamma_eff_dc = phase_noise.effective_gamma(grid * q_max, into_n0["flicker"])
 
     checks = kicks["checks"]
     symmetry = max(isf.symmetry_error(phases, h, node, *checks[node]) for node in ("n1", "n2"))
@@ -295,6 +301,8 @@ def estimate(kicks, white, flicker, white_low):
         "isf_linearity_pct":      linearity * 100,
         "gamma_rms":              gamma_rms,
         "gamma_dc":               gamma_dc,
+        "gamma_eff_rms":          gamma_eff_rms,
+        "gamma_eff_dc":           gamma_eff_dc,
         "jitter_c_fs":            c * 1e15,
         "jitter_c_1mhz_fs":       c_low * 1e15,
         "flicker_c_fs_hz":        c_f * 1e15,

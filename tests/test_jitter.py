@@ -290,10 +290,26 @@ def test_period_jitter_integrates_the_spectrum():
     assert jitter > np.sqrt(c / F0)
 
 
+def test_effective_gamma_carries_the_modulation():
+    gamma = np.sin(2 * np.pi * PHASES) + 0.5
+    assert phase_noise.effective_gamma(gamma, np.full(64, 3.0)) == pytest.approx(
+        (np.sqrt(0.5 + 0.25), 0.5))
+
+    # alpha = (1 + sin) / 2: mean(Gamma alpha) = (0.5 + 0.5) / 2
+    alpha = (1 + np.sin(2 * np.pi * PHASES)) / 2
+    _, mean = phase_noise.effective_gamma(gamma, 7.0 * alpha ** 2)
+    assert mean == pytest.approx(0.5)
+    with pytest.raises(PhaseNoiseError):
+        phase_noise.effective_gamma(gamma, np.zeros(64))
+    with pytest.raises(PhaseNoiseError):
+        phase_noise.effective_gamma(gamma[:-1], np.ones(64))
+
+
 def test_bench_estimate_hand_value():
     # h = 2e12 rad/C on every node, W = 1e-22 A^2/Hz into n0 alone:
     # c = 1.40724e-17 s as in test_white_coefficient_hand_value, and the
-    # flicker coefficient K = 4e-16 A^2 on n1 gives c_f = h^2 K / (2 w0^2)
+    # flicker coefficients K = 4e-16 and 1e-16 A^2 on n1 and n0 give
+    # c_f = h^2 (4e-16 + 1e-16) / (2 w0^2)
     phases = (np.arange(32) + 0.5) / 32
     h = np.full(32, 2e12)
     check = (np.array([0.1, 0.6]), np.full(2, 2e12))
@@ -302,10 +318,10 @@ def test_bench_estimate_hand_value():
              "checks": {"n1": check, "n2": check, "negative": check}}
     rows = jitter.BIAS_POINTS
     white = {("m1", "n0"): np.full(rows, 1e-22)}
-    flicker = {("m2", "n1"): np.full(rows, 4e-16)}
+    flicker = {("m2", "n1"): np.full(rows, 4e-16), ("m2", "n0"): np.full(rows, 1e-16)}
     figures = jitter.estimate(kicks, white, flicker, white)
     assert figures["jitter_c_fs"] == pytest.approx(1.40724e-2, rel=1e-4)
-    c_f = 4e24 * 4e-16 / (2 * OMEGA ** 2)
+    c_f = 4e24 * 5e-16 / (2 * OMEGA ** 2)
     assert figures["flicker_c_fs_hz"] == pytest.approx(c_f * 1e15, rel=1e-9)
     assert figures["flicker_corner_mhz"] == pytest.approx(c_f / 1.40724e-17 / 1e6, rel=1e-4)
     assert figures["gamma_rms"] == pytest.approx(2e12 * 1e-13)
@@ -342,13 +358,14 @@ def test_noise_generators_by_kind():
     assert values.shape == (2, 10)
     stage = "n.xdco.xs1.xni.nsg13_lv_nmos"
 
+    # amplitudes 3 and 1 pV per root Hz white, 20 and 5 flicker at 1 MHz
     low, total = noise_raw.generators(names, noise_raw.at_frequency(names, values, 1e6))
-    assert low[(stage, "white")] == pytest.approx(3e-24 + 1e-25)
-    assert low[(stage, "flicker")] == pytest.approx(2e-23 + 5e-24)
+    assert low[(stage, "white")] == pytest.approx(9e-24 + 1e-24)
+    assert low[(stage, "flicker")] == pytest.approx(4e-22 + 2.5e-23)
     assert sum(low.values()) == pytest.approx(total)
 
     high, total = noise_raw.generators(names, noise_raw.at_frequency(names, values, 6e8))
-    assert high[(stage, "flicker")] == pytest.approx(2.5e-23 / 600)
+    assert high[(stage, "flicker")] == pytest.approx(4.25e-22 / 600)
     assert sum(high.values()) == pytest.approx(total)
     with pytest.raises(NoiseError):
         noise_raw.at_frequency(names, values, 1e7)

@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------------------
 # With a points-per-summary argument, ngspice's .noise names every noise
 # generator of every device as onoise_<instance>_<source>, and the total of
-# an instance as onoise_<instance>. PSP gives its flicker noise under the
-# source name flicker, twice (channel and edge transistors), so equal names
-# are summed.
+# an instance as onoise_<instance>. The spectrum plot holds amplitude
+# densities (V per root Hz), so each is squared before any sum. PSP gives
+# its flicker noise under the source name flicker, twice (channel and edge
+# transistors), so equal names are summed.
 
 from pathlib import Path
 
@@ -59,7 +60,7 @@ def at_frequency(names, values, frequency):
 
 
 def generators(names, values):
-    """Densities by (instance, kind), kind white or flicker, and the total.
+    """Power densities by (instance, kind), kind white or flicker, and the total.
 
     A generator is onoise_<instance>_<source> where onoise_<instance>, the
     instance's own total, is present too. The totals themselves are left
@@ -69,7 +70,7 @@ def generators(names, values):
     named = [name.lower() for name in names]
     if TOTAL not in named:
         raise NoiseError("no onoise_spectrum in the noise output")
-    total = float(values[named.index(TOTAL)])
+    total = float(values[named.index(TOTAL)]) ** 2
     bodies = {name[len(PREFIX):] for name in named if name.startswith(PREFIX)}
     densities = {}
     for name, value in zip(named, values):
@@ -81,7 +82,7 @@ def generators(names, values):
         if value < 0:
             raise NoiseError(f"{name} is negative")
         kind = FLICKER if source == FLICKER else "white"
-        densities[(instance, kind)] = densities.get((instance, kind), 0.0) + float(value)
+        densities[(instance, kind)] = densities.get((instance, kind), 0.0) + float(value) ** 2
     if not densities:
         raise NoiseError("no device noise generators in the noise output")
     return densities, total

@@ -140,3 +140,19 @@ def gamma_figures(h, q_max):
     if gamma.ndim != 1 or len(gamma) < 2 or q_max <= 0:
         raise PhaseNoiseError("Gamma needs a row of samples and a positive q_max")
     return float(np.sqrt(np.mean(gamma ** 2))), float(np.mean(gamma))
+
+
+def effective_gamma(gamma, density):
+    """Rms and mean of Gamma_eff = Gamma alpha, alpha^2 = S(x) / max S.
+
+    GAMMA and DENSITY are rows over the same equally spaced phases. The
+    noise's own modulation then lives in Gamma_eff, with S0 = max S.
+    """
+    gamma   = np.asarray(gamma, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if gamma.shape != density.shape or gamma.ndim != 1 or len(gamma) < 2:
+        raise PhaseNoiseError("Gamma and the density must be rows of equal length")
+    if np.any(density < 0) or np.max(density) <= 0:
+        raise PhaseNoiseError("the density must be positive somewhere and never negative")
+    effective = gamma * np.sqrt(density / np.max(density))
+    return float(np.sqrt(np.mean(effective ** 2))), float(np.mean(effective))
