@@ -11,6 +11,7 @@ transient of the loaded ring with small charge kicks gives the sensitivity,
 into the ring nodes, and benches/lib/phase_noise.py combines the two.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -25,13 +26,14 @@ from benches.lib.wave import WaveError, load  # noqa: E402
 TARGET_HZ    = 0.6e9
 STEPS        = 200          # time steps a ring cycle
 START        = 0.4e-9       # enable edge
-SETTLE       = 12           # ring cycles from enable to the fit
+SETTLE       = 4            # ring cycles from enable to the fit
 BEFORE       = 4            # cycles of the fit before the first kick
-SPACING      = 3            # cycles from kick to kick
-RELAX        = 1.5          # cycles after a kick left out of the fit
+SPACING      = 2            # cycles from kick to kick
+RELAX        = 1.0          # cycles after a kick left out of the fit
 AFTER        = 3            # cycles after the last kick
-KICK_CHARGE  = 5e-15        # about 1.5% of the node's charge swing
+KICK_CHARGE  = 5e-15        # under 1% of the supply charge a node each cycle
 KICK_WIDTH   = 20e-12
+GAP_MAX      = 2 / 32       # widest phase step between n0 kicks
 N0_KICKS     = 32
 CHECK_PHASES = (0.125, 0.375, 0.625, 0.875)
 BIAS_POINTS  = 32           # .noise points over one cycle
@@ -289,13 +291,17 @@ def estimate(kicks, white, flicker, white_low):
     gamma_eff_rms, _ = phase_noise.effective_gamma(grid * q_max, into_n0["white"])
     _, gamma_eff_dc = phase_noise.effective_gamma(grid * q_max, into_n0["flicker"])
 
+    gap = isf.largest_gap(phases)
+    if gap > GAP_MAX:
+        raise isf.IsfError(f"the n0 kicks leave {gap:.3f} of a cycle unsampled")
+
     checks = kicks["checks"]
     symmetry = max(isf.symmetry_error(phases, h, node, *checks[node]) for node in ("n1", "n2"))
     linearity = isf.symmetry_error(phases, h, "n0", *checks["negative"])
     return {
         "ring_ghz":               frequency / 1e9,
         "kick_share_pct":         KICK_CHARGE / q_max * 100,
-        "isf_gap_cycles":         isf.largest_gap(phases),
+        "isf_gap_cycles":         gap,
         "isf_residual_fs":        kicks["residual"] * 1e15,
         "isf_symmetry_pct":       symmetry * 100,
         "isf_linearity_pct":      linearity * 100,
@@ -313,6 +319,45 @@ def estimate(kicks, white, flicker, white_low):
         "phase_noise_1mhz_dbc":   10 * np.log10(phase_noise.phase_noise(
             c, c_f, frequency, FLICKER_AT)),
     }
+
+
+# ----------------------------------------------------------------------------
+# Notes
+# ----------------------------------------------------------------------------
+
+def device_group(instance):
+    """Device name without the simulator's prefix, model and stage number."""
+    name = re.sub(r"^n\.", "", instance)
+    name = re.sub(r"\.n?sg13_\w+$", "", name)
+    return re.sub(r"\.x(s|k)[0-9]\.", r".x\g<1>N.", name)
+
+
+def shares(store, phases, h, flicker):
+    """Share of each device group in c (white) or c_f (flicker), in %."""
+    at = np.arange(BIAS_POINTS) / BIAS_POINTS
+    parts = {}
+    for (instance, node), row in store.items():
+        gain = isf.node_function(phases, h, node, at)
+        part = np.mean(gain * np.sqrt(row)) ** 2 if flicker else np.mean(gain ** 2 * row)
+        group = device_group(instance)
+        parts[group] = parts.get(group, 0.0) + part
+    total = sum(parts.values())
+    if total <= 0:
+        raise phase_noise.PhaseNoiseError("no noise reaches the ring's phase")
+    return {group: part / total * 100 for group, part in parts.items()}
+
+
+def write_notes(path, kicks, white, flicker):
+    """The sensitivity samples and the largest sources, for the datasheet."""
+    lines = ["# jitter bench notes, an estimate", "", "# phase (cycles)  h (rad/C)"]
+    order = np.argsort(kicks["phases"])
+    lines += [f"{kicks['phases'][k]:.4f}  {kicks['h'][k]:.4e}" for k in order]
+    for title, store, flick in (("white", white, False), ("flicker", flicker, True)):
+        ranked = sorted(shares(store, kicks["phases"], kicks["h"], flick).items(),
+                        key=lambda item: -item[1])
+        lines += ["", f"# {title} share (%)"]
+        lines += [f"{group:40s} {share:6.2f}" for group, share in ranked[:8]]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 # ----------------------------------------------------------------------------
@@ -337,6 +382,7 @@ def main():
     try:
         noise = device_noise(corner.folder, "jitter_noise", frequency)
         figures = estimate(kicks, *noise)
+        write_notes(corner.folder / "jitter_notes.txt", kicks, noise[0], noise[1])
     except (noise_raw.NoiseError, isf.IsfError, phase_noise.PhaseNoiseError) as error:
         sys.exit(f"jitter: {error}")
 

@@ -156,6 +156,12 @@ def test_missing_or_garbled_kick_inputs_fail():
         isf.node_function(np.arange(8) / 8, np.ones(8), "n3", [0.1])
 
 
+def test_kick_starts_keep_their_spacing():
+    starts = isf.kick_starts(1e-9, 2e-9, 2, [0.5, 0.75, 0.25, 0.25])
+    assert starts == pytest.approx([2e-9, 6.5e-9, 11.5e-9, 15.5e-9])
+    assert np.min(np.diff(starts)) >= 2 * 2e-9 - 1e-21
+
+
 def test_kick_points_carry_the_charge():
     points = np.array(isf.kick_points([1e-9, 3e-9], [CHARGE, -2 * CHARGE], 20e-12))
     assert points[0].tolist() == [0.0, 0.0]
@@ -328,6 +334,20 @@ def test_bench_estimate_hand_value():
     assert figures["isf_symmetry_pct"] == pytest.approx(0.0)
     level = F0 ** 2 * (1.40724e-17 / 1e12 + c_f / 1e18)
     assert figures["phase_noise_1mhz_dbc"] == pytest.approx(10 * np.log10(level), abs=1e-3)
+
+
+def test_source_shares_in_both_orders():
+    phases = (np.arange(32) + 0.5) / 32
+    h = np.full(32, 2e12)
+    rows = jitter.BIAS_POINTS
+    store = {("n.xdco.xs1.xpi.nsg13_lv_pmos", "n0"): np.full(rows, 3e-22),
+             ("n.xdco.xs2.xpi.nsg13_lv_pmos", "n1"): np.full(rows, 3e-22),
+             ("n.xdco.xs3.xni.nsg13_lv_nmos", "n2"): np.full(rows, 2e-22)}
+    found = jitter.shares(store, phases, h, flicker=False)
+    assert found == pytest.approx({"xdco.xsN.xpi": 75.0, "xdco.xsN.xni": 25.0})
+    swapped = {key: np.full(rows, 3e-22 if "xni" in key[0] else 1e-22) for key in store}
+    found = jitter.shares(swapped, phases, h, flicker=False)
+    assert found == pytest.approx({"xdco.xsN.xpi": 40.0, "xdco.xsN.xni": 60.0})
 
 
 def test_garbled_densities_fail():

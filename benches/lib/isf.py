@@ -25,13 +25,20 @@ class IsfError(ValueError):
 # ----------------------------------------------------------------------------
 
 def kick_starts(first, period, spacing, phases):
-    """Start of each kick, kick j SPACING * j cycles after FIRST plus its phase."""
+    """Start of each kick, at its phase, SPACING or more cycles after the last.
+
+    Kick j lies SPACING cycles after kick j - 1, and one cycle more where
+    its phase is below the last one's, so no two kicks come closer than
+    SPACING - 1 cycles plus their phase step.
+    """
     phases = np.asarray(phases, dtype=float)
     if period <= 0 or spacing < 1:
         raise IsfError("kicks need a positive period and a spacing of a cycle or more")
     if np.any((phases < 0) | (phases >= 1)):
         raise IsfError("kick phases must lie in [0, 1) of a cycle")
-    return first + (np.arange(len(phases)) * spacing + phases) * period
+    wraps = np.concatenate([[0], np.cumsum(np.diff(phases) < 0)])
+    cycles = np.arange(len(phases)) * spacing + wraps
+    return first + (cycles + phases) * period
 
 
 def kick_points(starts, charges, width):
