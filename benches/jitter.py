@@ -126,33 +126,43 @@ wrdata {name}.dat v(n0) v(n1) v(n2) i(vdd)
     return deck, starts
 
 
-def noise_deck(corner, band, fine, biases, frequency, name):
-    """The ring held at each bias point, with .noise of each node's current.
+def noise_deck(corner, band, fine, biases, weights, frequency, name):
+    """The ring held at each bias point, with .noise of the held nodes' currents.
 
-    Each ring node is held by a voltage source, and a noiseless current-
-    controlled source copies that source's current to a sense node, so the
-    output density is the noise current that every device drives into the
-    held node. Each point runs at FLICKER_AT and at the ring's FREQUENCY,
-    where the white terms are read, because white noise reaches the phase
-    from around the harmonics. KLU is turned off, because it breaks .noise.
+    Each ring node is held by a voltage source, and noiseless current-
+    controlled sources copy that source's current to a sense node, so an
+    output density is the noise current that every device drives into a
+    held node. One run a node gives each device's density there. A chain of
+    three more sources sums the three currents weighted by each node's
+    sensitivity at the point (WEIGHTS), so a device that drives two nodes,
+    such as the enable buffer, adds its currents with their signs. Each run
+    gives FLICKER_AT and the ring's FREQUENCY, where the white terms are
+    read, because white noise reaches the phase from around the harmonics.
+    KLU is turned off, because it breaks .noise.
     """
     vdd = corner.vdd
     lines = [f"* {name}   device noise at the ring's bias points",
              corner.preamble(),
              ring(corner, band, fine, vdd),
-             "* ring nodes held, currents sensed"]
+             "* ring nodes held, currents sensed and summed"]
     for j, node in enumerate(NODES):
         lines.append(f"vhold{j}  {node}  0  dc {vdd / 2} ac 1")
         lines.append(f"hsense{j}  sense{j}  0  vhold{j}  1")
+    lines += ["hsum0  sum0  0     vhold0  1",
+              "hsum1  sum1  sum0  vhold1  1",
+              "hsum2  sum2  sum1  vhold2  1"]
     lines += ["", ".options sparse", ".control", "set num_threads=1",
               "set filetype=ascii"]
-    for k, volts in enumerate(biases):
+    sweep = f"lin 2 {FLICKER_AT:.6g} {frequency:.6g} 1"
+    for k, (volts, gains) in enumerate(zip(biases, weights)):
         for j in range(len(NODES)):
             lines.append(f"alter vhold{j} dc = {volts[j]:.6f}")
-        for j in range(len(NODES)):
-            lines += [f"noise v(sense{j}) vhold{j} lin 2 {FLICKER_AT:.6g} {frequency:.6g} 1",
+            lines.append(f"alter hsum{j} gain = {gains[j]:.6f}")
+        outputs = [(f"sense{j}", str(j)) for j in range(len(NODES))] + [("sum2", "sum")]
+        for output, tag in outputs:
+            lines += [f"noise v({output}) vhold0 {sweep}",
                       "setplot noise1",
-                      f"write {name}_{k}_{j}.raw",
+                      f"write {name}_{k}_{tag}.raw",
                       "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -231,28 +241,39 @@ def kick_run(corner, band, fine, guess):
 
 
 def device_noise(folder, name, frequency):
-    """Densities of every device into every held node at every bias point.
+    """Densities of every device at every bias point, as rows over the points.
 
-    Returns white densities at FREQUENCY, flicker coefficients K (density
-    times frequency at FLICKER_AT), and white densities at FLICKER_AT, each
-    as {(instance, node): row over the bias points}.
+    white and flicker hold each device's density into each held node, keyed
+    (instance, node), white at FREQUENCY and flicker as K, the density times
+    FLICKER_AT. summed and summed_low hold each device's white density in
+    the weighted sum of the three nodes, keyed by instance, at FREQUENCY and
+    at FLICKER_AT.
     """
-    white, flicker, white_low = {}, {}, {}
+    noise = {"white": {}, "flicker": {}, "summed": {}, "summed_low": {}}
+
+    def row(store, key, k, value):
+        store.setdefault(key, np.zeros(BIAS_POINTS))[k] = value
+
     for k in range(BIAS_POINTS):
-        for j, node in enumerate(NODES):
-            names, values = noise_raw.read_ascii_raw(Path(folder) / f"{name}_{k}_{j}.raw")
+        for tag in [str(j) for j in range(len(NODES))] + ["sum"]:
+            names, values = noise_raw.read_ascii_raw(Path(folder) / f"{name}_{k}_{tag}.raw")
             high, _ = noise_raw.generators(
                 names, noise_raw.at_frequency(names, values, frequency))
             low, _ = noise_raw.generators(
                 names, noise_raw.at_frequency(names, values, FLICKER_AT))
             for (instance, kind), density in high.items():
-                if kind != noise_raw.FLICKER:
-                    white.setdefault((instance, node), np.zeros(BIAS_POINTS))[k] = density
+                if kind == noise_raw.FLICKER:
+                    continue
+                if tag == "sum":
+                    row(noise["summed"], instance, k, density)
+                else:
+                    row(noise["white"], (instance, NODES[int(tag)]), k, density)
             for (instance, kind), density in low.items():
-                store = flicker if kind == noise_raw.FLICKER else white_low
-                scale = FLICKER_AT if kind == noise_raw.FLICKER else 1.0
-                store.setdefault((instance, node), np.zeros(BIAS_POINTS))[k] = density * scale
-    return white, flicker, white_low
+                if tag == "sum" and kind != noise_raw.FLICKER:
+                    row(noise["summed_low"], instance, k, density)
+                elif tag != "sum" and kind == noise_raw.FLICKER:
+                    row(noise["flicker"], (instance, NODES[int(tag)]), k, density * FLICKER_AT)
+    return noise
 
 
 # ----------------------------------------------------------------------------
@@ -270,15 +291,38 @@ def on_nodes(store, phases, h):
     return gains, np.array([store[key] for key in keys])
 
 
-def estimate(kicks, white, flicker, white_low):
-    """Figures of the method from the kicks and the device noise."""
+def node_weights(phases, h):
+    """Each node's sensitivity at every bias point over the largest, and that scale."""
+    at = np.arange(BIAS_POINTS) / BIAS_POINTS
+    scale = float(np.max(np.abs(h)))
+    if not scale > 0:
+        raise isf.IsfError("the sensitivity is zero everywhere")
+    weights = np.array([isf.node_function(phases, h, node, at) for node in NODES]).T
+    return weights / scale, scale
+
+
+def estimate(kicks, noise, scale):
+    """Figures of the method from the kicks and the device noise.
+
+    The white coefficient comes from the weighted sum of the three nodes'
+    currents, whose density is already (sum of h times the transfer)^2 S
+    over SCALE^2 for each device. The flicker coefficient adds the nodes
+    as independent, because a device's signed transfer is lost in a
+    density, and every device that drives two nodes carries white noise
+    alone (the enable buffer and the code lines).
+    """
     period = kicks["period"]
     frequency = 1 / period
     phases, h = kicks["phases"], kicks["h"]
+    white, flicker = noise["white"], noise["flicker"]
 
-    c     = phase_noise.white_coefficient(*on_nodes(white, phases, h), frequency)
-    c_low = phase_noise.white_coefficient(*on_nodes(white_low, phases, h), frequency)
-    c_f   = phase_noise.flicker_coefficient(*on_nodes(flicker, phases, h), frequency)
+    def summed(store):
+        return np.array([store[key] for key in sorted(store)])
+
+    c       = phase_noise.white_coefficient(scale, summed(noise["summed"]), frequency)
+    c_low   = phase_noise.white_coefficient(scale, summed(noise["summed_low"]), frequency)
+    c_nodes = phase_noise.white_coefficient(*on_nodes(white, phases, h), frequency)
+    c_f     = phase_noise.flicker_coefficient(*on_nodes(flicker, phases, h), frequency)
 
     # q_max only scales Gamma for the datasheet, no figure of noise uses it
     q_max = kicks["supply"] / len(NODES)
@@ -311,6 +355,7 @@ def estimate(kicks, white, flicker, white_low):
         "gamma_eff_dc":           gamma_eff_dc,
         "jitter_c_fs":            c * 1e15,
         "jitter_c_1mhz_fs":       c_low * 1e15,
+        "jitter_c_nodes_fs":      c_nodes * 1e15,
         "flicker_c_fs_hz":        c_f * 1e15,
         "flicker_corner_mhz":     phase_noise.flicker_corner(c, c_f) / 1e6,
         "period_jitter_white_ps": np.sqrt(c * period) * 1e12,
@@ -333,12 +378,19 @@ def device_group(instance):
 
 
 def shares(store, phases, h, flicker):
-    """Share of each device group in c (white) or c_f (flicker), in %."""
+    """Share of each device group in c_f (flicker) or c (white), in %.
+
+    A flicker store is keyed (instance, node) and weighted here. A white
+    store is the weighted sum, keyed by instance.
+    """
     at = np.arange(BIAS_POINTS) / BIAS_POINTS
     parts = {}
-    for (instance, node), row in store.items():
-        gain = isf.node_function(phases, h, node, at)
-        part = np.mean(gain * np.sqrt(row)) ** 2 if flicker else np.mean(gain ** 2 * row)
+    for key, row in store.items():
+        if flicker:
+            instance, node = key
+            part = np.mean(isf.node_function(phases, h, node, at) * np.sqrt(row)) ** 2
+        else:
+            instance, part = key, np.mean(row)
         group = device_group(instance)
         parts[group] = parts.get(group, 0.0) + part
     total = sum(parts.values())
@@ -347,12 +399,13 @@ def shares(store, phases, h, flicker):
     return {group: part / total * 100 for group, part in parts.items()}
 
 
-def write_notes(path, kicks, white, flicker):
+def write_notes(path, kicks, noise):
     """The sensitivity samples and the largest sources, for the datasheet."""
     lines = ["# jitter bench notes, an estimate", "", "# phase (cycles)  h (rad/C)"]
     order = np.argsort(kicks["phases"])
     lines += [f"{kicks['phases'][k]:.4f}  {kicks['h'][k]:.4e}" for k in order]
-    for title, store, flick in (("white", white, False), ("flicker", flicker, True)):
+    for title, store, flick in (("white", noise["summed"], False),
+                                ("flicker", noise["flicker"], True)):
         ranked = sorted(shares(store, kicks["phases"], kicks["h"], flick).items(),
                         key=lambda item: -item[1])
         lines += ["", f"# {title} share (%)"]
@@ -377,12 +430,16 @@ def main():
         sys.exit(f"jitter: kicks: {error}")
 
     frequency = 1 / kicks["period"]
-    run(noise_deck(corner, band, fine, kicks["biases"], frequency, "jitter_noise"),
+    try:
+        weights, scale = node_weights(kicks["phases"], kicks["h"])
+    except isf.IsfError as error:
+        sys.exit(f"jitter: kicks: {error}")
+    run(noise_deck(corner, band, fine, kicks["biases"], weights, frequency, "jitter_noise"),
         "jitter_noise", corner.folder)
     try:
         noise = device_noise(corner.folder, "jitter_noise", frequency)
-        figures = estimate(kicks, *noise)
-        write_notes(corner.folder / "jitter_notes.txt", kicks, noise[0], noise[1])
+        figures = estimate(kicks, noise, scale)
+        write_notes(corner.folder / "jitter_notes.txt", kicks, noise)
     except (noise_raw.NoiseError, isf.IsfError, phase_noise.PhaseNoiseError) as error:
         sys.exit(f"jitter: {error}")
 

@@ -323,9 +323,15 @@ def test_bench_estimate_hand_value():
              "phases": phases, "h": h,
              "checks": {"n1": check, "n2": check, "negative": check}}
     rows = jitter.BIAS_POINTS
-    white = {("m1", "n0"): np.full(rows, 1e-22)}
-    flicker = {("m2", "n1"): np.full(rows, 4e-16), ("m2", "n0"): np.full(rows, 1e-16)}
-    figures = jitter.estimate(kicks, white, flicker, white)
+    weights, scale = jitter.node_weights(phases, h)
+    assert scale == 2e12 and np.all(weights == 1.0)
+    noise = {"white":      {("m1", "n0"): np.full(rows, 1e-22)},
+             "summed":     {"m1": np.full(rows, 1e-22)},
+             "summed_low": {"m1": np.full(rows, 1e-22)},
+             "flicker":    {("m2", "n1"): np.full(rows, 4e-16),
+                            ("m2", "n0"): np.full(rows, 1e-16)}}
+    figures = jitter.estimate(kicks, noise, scale)
+    assert figures["jitter_c_nodes_fs"] == pytest.approx(1.40724e-2, rel=1e-4)
     assert figures["jitter_c_fs"] == pytest.approx(1.40724e-2, rel=1e-4)
     c_f = 4e24 * 5e-16 / (2 * OMEGA ** 2)
     assert figures["flicker_c_fs_hz"] == pytest.approx(c_f * 1e15, rel=1e-9)
@@ -340,14 +346,18 @@ def test_source_shares_in_both_orders():
     phases = (np.arange(32) + 0.5) / 32
     h = np.full(32, 2e12)
     rows = jitter.BIAS_POINTS
-    store = {("n.xdco.xs1.xpi.nsg13_lv_pmos", "n0"): np.full(rows, 3e-22),
-             ("n.xdco.xs2.xpi.nsg13_lv_pmos", "n1"): np.full(rows, 3e-22),
-             ("n.xdco.xs3.xni.nsg13_lv_nmos", "n2"): np.full(rows, 2e-22)}
-    found = jitter.shares(store, phases, h, flicker=False)
-    assert found == pytest.approx({"xdco.xsN.xpi": 75.0, "xdco.xsN.xni": 25.0})
-    swapped = {key: np.full(rows, 3e-22 if "xni" in key[0] else 1e-22) for key in store}
-    found = jitter.shares(swapped, phases, h, flicker=False)
-    assert found == pytest.approx({"xdco.xsN.xpi": 40.0, "xdco.xsN.xni": 60.0})
+    store = {("n.xdco.xs1.xpi.nsg13_lv_pmos", "n0"): np.full(rows, 9e-22),
+             ("n.xdco.xs2.xpi.nsg13_lv_pmos", "n1"): np.full(rows, 9e-22),
+             ("n.xdco.xs3.xni.nsg13_lv_nmos", "n2"): np.full(rows, 4e-22)}
+    found = jitter.shares(store, phases, h, flicker=True)
+    assert found == pytest.approx({"xdco.xsN.xpi": 18 / 22 * 100, "xdco.xsN.xni": 4 / 22 * 100})
+    summed = {"n.xdco.xs1.xpi.nsg13_lv_pmos": np.full(rows, 1e-22),
+              "n.xen.xp1.nsg13_lv_pmos": np.full(rows, 3e-22)}
+    assert jitter.shares(summed, phases, h, flicker=False) == pytest.approx(
+        {"xdco.xsN.xpi": 25.0, "xen.xp1": 75.0})
+    summed = {key: np.full(rows, 3e-22 if "xdco" in key else 1e-22) for key in summed}
+    assert jitter.shares(summed, phases, h, flicker=False) == pytest.approx(
+        {"xdco.xsN.xpi": 75.0, "xen.xp1": 25.0})
 
 
 def test_garbled_densities_fail():
