@@ -123,10 +123,25 @@ def test_edges_inside_relaxation_are_left_out():
     phases = np.full(6, 0.3)
     kicks = spaced_kicks(phases)
     streams, steps, _ = kicked_edges(kicks, np.full(6, CHARGE), relax=1.0)
-    _, short, _ = isf.fit_shifts(streams, kicks, 0.5 * PERIOD, 2 * PERIOD)
     _, long, _ = isf.fit_shifts(streams, kicks, 1.2 * PERIOD, 2 * PERIOD)
     assert long == pytest.approx(steps, abs=1e-17)
-    assert not np.allclose(short, steps, atol=1e-15)
+
+    # edges still relaxing miss the fit by half a step
+    with pytest.raises(IsfError):
+        isf.fit_shifts(streams, kicks, 0.5 * PERIOD, 2 * PERIOD)
+
+
+def test_missing_edge_or_drift_fails_the_fit():
+    phases = np.full(6, 0.4)
+    kicks = spaced_kicks(phases)
+    streams, _, _ = kicked_edges(kicks, np.full(6, CHARGE))
+    broken = [stream.copy() for stream in streams]
+    broken[2] = np.delete(broken[2], 30)
+    with pytest.raises(IsfError):
+        isf.fit_shifts(broken, kicks, SETTLE, 2 * PERIOD)
+    drifting = [stream + (stream / PERIOD) ** 2 * 1e-14 for stream in streams]
+    with pytest.raises(IsfError):
+        isf.fit_shifts(drifting, kicks, SETTLE, 2 * PERIOD)
 
 
 @pytest.mark.parametrize("spacing", [1, 1.4])

@@ -15,6 +15,8 @@ EDGE_ORDER = (("n0", "rise"), ("n1", "fall"), ("n2", "rise"),
 # phase x - 2/3.
 NODE_LAG = {"n0": 0.0, "n1": 2 / 3, "n2": 1 / 3}
 
+RESIDUAL_MAX = 1e-4     # rms miss of the edge fit, share of the period
+
 
 class IsfError(ValueError):
     """Kicks or edges that cannot give the impulse sensitivity function."""
@@ -29,7 +31,7 @@ def kick_starts(first, period, spacing, phases):
 
     Kick j lies SPACING cycles after kick j - 1, and one cycle more where
     its phase is below the last one's, so no two kicks come closer than
-    SPACING - 1 cycles plus their phase step.
+    SPACING cycles.
     """
     phases = np.asarray(phases, dtype=float)
     if period <= 0 or spacing < 1:
@@ -113,11 +115,14 @@ def fit_shifts(streams, kicks, settle, start):
     solution, _, rank, _ = np.linalg.lstsq(matrix, np.array(times), rcond=None)
     if rank < matrix.shape[1]:
         raise IsfError("the edges do not determine every kick")
-    residual = np.array(times) - matrix @ solution
+    residual = float(np.sqrt(np.mean((np.array(times) - matrix @ solution) ** 2)))
     period = solution[0]
     if period <= 0:
         raise IsfError("the fitted period is not positive")
-    return period, solution[1 + len(streams):], float(np.sqrt(np.mean(residual ** 2)))
+    if residual > RESIDUAL_MAX * period:
+        raise IsfError(f"the edges miss the fit by {residual * 1e15:.0f} fs rms, "
+                       "so an edge is missing or the ring drifts")
+    return period, solution[1 + len(streams):], residual
 
 
 def kick_phases(rises, centres, period):
