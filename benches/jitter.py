@@ -21,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.lib import core_deck, isf, noise_raw, phase_noise, tuning  # noqa: E402
 from benches.lib.ngspice import Corner, background, cpu_s, run  # noqa: E402
-from benches.lib.wave import WaveError, load  # noqa: E402
+from benches.lib.wave import WaveError, crossings, load  # noqa: E402
 
 TARGET_HZ    = 0.6e9
 STEPS        = 200          # time steps a ring cycle
@@ -414,6 +414,57 @@ def write_notes(path, kicks, noise):
 
 
 # ----------------------------------------------------------------------------
+# Check against a noise transient
+# ----------------------------------------------------------------------------
+# With --check the bench also runs the ring with a seeded random current
+# into n0, about a hundred times the devices' own noise, and compares the
+# period jitter of its edges with the method's estimate for that source.
+# It checks the method's scale, not the devices, and stays out of CI.
+
+CHECK_CYCLES = 600
+CHECK_HOLD   = 20e-12       # each random value is held this long
+CHECK_SIGMA  = 30e-6        # rms of the random current
+
+
+def check_deck(corner, band, fine, period, name):
+    stop = START + (SETTLE + CHECK_CYCLES + 1) * period
+    step = period / STEPS
+    enable = f"pwl(0 0 {START:.4e} 0 {START + 50e-12:.4e} {corner.vdd})"
+    return f"""* {name}   ring with a seeded random current into n0
+{corner.preamble()}
+{ring(corner, band, fine, enable)}
+* random current, a test stimulus
+inoise  0  n0  dc 0 trrandom(2 {CHECK_HOLD:.4g} 0 {CHECK_SIGMA:.4g} 0)
+
+.option method=trap rshunt=1e12
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step:.4g} {stop:.4g} 0 {step:.4g}
+wrdata {name}.dat v(n0)
+.endc
+.end
+"""
+
+
+def check_run(corner, band, fine, kicks):
+    """Measured and estimated period jitter of the random current, in s."""
+    period = kicks["period"]
+    run(check_deck(corner, band, fine, period, "jitter_check"), "jitter_check", corner.folder)
+    waves = load(corner.folder / "jitter_check.dat")
+    rises = crossings(waves["time"], waves["v(n0)"], corner.vdd / 2, "rise")
+    periods = np.diff(rises[rises > START + SETTLE * period])
+    if len(periods) < CHECK_CYCLES // 2:
+        raise WaveError(f"{len(periods)} periods in the noise transient")
+
+    density = phase_noise.held_density(CHECK_SIGMA, CHECK_HOLD)
+    grid = isf.on_grid(kicks["phases"], kicks["h"], np.arange(BIAS_POINTS) / BIAS_POINTS)
+    c = phase_noise.white_coefficient(grid, np.full((1, BIAS_POINTS), density), 1 / period)
+    return float(np.std(periods)), float(np.sqrt(c * period)), len(periods)
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
@@ -442,6 +493,15 @@ def main():
         write_notes(corner.folder / "jitter_notes.txt", kicks, noise)
     except (noise_raw.NoiseError, isf.IsfError, phase_noise.PhaseNoiseError) as error:
         sys.exit(f"jitter: {error}")
+
+    if "--check" in sys.argv[1:]:
+        try:
+            measured, expected, count = check_run(corner, band, fine, kicks)
+        except (WaveError, KeyError, isf.IsfError, phase_noise.PhaseNoiseError) as error:
+            sys.exit(f"jitter: check: {error}")
+        figures["check_periods"] = count
+        figures["check_measured_ps"] = measured * 1e12
+        figures["check_estimated_ps"] = expected * 1e12
 
     print(f"band = {band}")
     print(f"fine = {fine}")

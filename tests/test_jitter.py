@@ -375,6 +375,19 @@ def test_source_shares_in_both_orders():
         {"xdco.xsN.xpi": 75.0, "xen.xp1": 25.0})
 
 
+def test_held_density_matches_its_charge():
+    # 30 uA held 20 ps a value: the charge over 2 ns has the variance
+    # S tau / 2 = 2 (30e-6)^2 20e-12 2e-9 / 2 = 3.6e-29 C^2
+    rng = np.random.default_rng(1)
+    values = rng.normal(0.0, 30e-6, size=(20000, 100))
+    charges = values.sum(axis=1) * 20e-12
+    density = phase_noise.held_density(30e-6, 20e-12)
+    assert density * 2e-9 / 2 == pytest.approx(3.6e-29)
+    assert np.var(charges) == pytest.approx(3.6e-29, rel=0.05)
+    with pytest.raises(PhaseNoiseError):
+        phase_noise.held_density(30e-6, 0.0)
+
+
 def test_garbled_densities_fail():
     with pytest.raises(PhaseNoiseError):
         phase_noise.white_coefficient(1e12, np.full(64, 1e-22), F0)

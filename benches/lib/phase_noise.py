@@ -156,3 +156,14 @@ def effective_gamma(gamma, density):
         raise PhaseNoiseError("the density must be positive somewhere and never negative")
     effective = gamma * np.sqrt(density / np.max(density))
     return float(np.sqrt(np.mean(effective ** 2))), float(np.mean(effective))
+
+
+def held_density(sigma, hold):
+    """One-sided low-frequency density of random values held HOLD each.
+
+    Over a time tau the values add to a charge of variance sigma^2 hold tau,
+    which white noise of one-sided density S gives as S tau / 2.
+    """
+    if sigma < 0 or hold <= 0:
+        raise PhaseNoiseError("a held random source needs sigma >= 0 and hold > 0")
+    return 2 * sigma ** 2 * hold
