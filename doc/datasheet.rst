@@ -857,25 +857,75 @@ side by side within each, so the faults took 194 s after the
 specification's rows had taken 1242 s. The line bench and the layout fault,
 an LVS check of 3 s, belong to signoff/fine_line.toml.
 
-8.5 Phase noise and jitter
---------------------------
+8.5 Jitter
+----------
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient. The ring's random jitter and phase noise are therefore estimates
+by the impulse sensitivity function method (Hajimiri and Lee, A General
+Theory of Phase Noise in Electrical Oscillators, and Hajimiri, Limor and
+Lee, Jitter and Phase Noise in Ring Oscillators). The jitter bench runs at
+the typical corner, on the codes that its own tuning runs give for 0.6 GHz,
+with the ring loaded by the clock mux input and the input stages of the
+counter, coarse TDC and residue generator.
+
+One transient at 200 steps a cycle injects 44 charge kicks of 5 fC, each a
+20 ps current pulse at least two cycles after the last. A least-squares fit
+of all six ring edge streams gives the phase step of each kick. The 32
+kicks into n0 give the sensitivity over the cycle. Four kicks each into n1
+and n2 match n0's function moved by two thirds and one third of a cycle
+within 1.4%, and four negative kicks match within 0.6%, so the step is
+linear in the charge.
+
+The device noise comes from .noise at 32 bias points of one cycle, with the
+three ring nodes held at the transient's voltages. White noise is read at
+the ring frequency and flicker noise at 1 MHz. The white terms enter
+through the mean of the sensitivity squared times the density over the
+cycle, and the flicker terms through the mean of the sensitivity times the
+root of their density. The free-running ring's phase noise is
+L(f) = f0^2 (c / f^2 + c_f / f^3), and one period's variance is c T plus the
+flicker term above 10 kHz. The results are given in the following table.
+
+=============================================== ========== ===============
+Figure                                          Value      Limit
+=============================================== ========== ===============
+period jitter at 0.6 GHz, estimate (ps rms)     0.194      at most 4
+                                                           (stretch 2.5)
+period jitter, white noise alone (ps rms)       0.178
+jitter growth c (s)                             1.90e-17
+flicker coefficient c_f (s Hz)                  1.11e-10
+flicker corner (MHz)                            5.9
+phase noise at 1 MHz, free running (dBc/Hz)     -103.3
+=============================================== ========== ===============
+
+The stage pmos gives 54% of c and 78% of c_f, and the stage nmos 26% and
+21%. The enable buffer and delay give 4% and 3% of c, because their output
+noise reaches the stages' gates. The estimate covers device noise only and
+leaves out supply noise on the shared rail, and its figure of merit of
+about -165 dBc/Hz is near what rings reach in theory, so it is taken as
+optimistic. A seeded noise transient with a random current into n0 gave
+1.98 ps rms against 1.93 ps from the method for the same source (jitter
+bench's check run, outside CI). The figures come from the jitter bench's
+runs at tt on the schematic ring.
+
+8.6 Phase noise by source
+-------------------------
 
 The following table gives the output phase noise at 1 MHz and the rms
-jitter from 10 kHz to 50 MHz of each source at tt. The figures come from the
-model on the committed tt plant, with the controller's own locked code and
-gains (doc/plots/plot_phase_noise.py). The ring's coefficients are the
-jitter bench's estimate at 0.6 GHz (c = 1.92e-17 s, flicker corner
-5.8 MHz), used unchanged at N = 4 and 5.
+jitter from 10 kHz to 50 MHz of each source at tt and N = 5. The figures
+come from the model on the committed tt plant, with the controller's own
+locked code and gains, and the ring's coefficients from the jitter bench
+(doc/plots/plot_phase_noise.py, with the command in the model's README).
 
-================= ================= ====================
-Source            L(1 MHz) at N = 5 rms jitter at N = 4,
-                  (dBc/Hz)          5 and 6 (ps)
-================= ================= ====================
-ring              -105.7            6.71, 6.83, 6.63
-TDC quantisation  -103.2            5.55, 5.53, 5.51
-reference         -139.2            0.09, 0.09, 0.09
-total random      -101.3            8.71, 8.78, 8.63
-================= ================= ====================
+================= ================= ==============
+Source            L(1 MHz)          rms jitter
+                  (dBc/Hz)          (ps)
+================= ================= ==============
+ring              -105.7            6.84
+TDC quantisation  -103.2            5.53
+reference         -139.2            0.09
+total random      -101.3            8.79
+================= ================= ==============
 
 The code dither is deterministic. At N = 5 its lines carry 44.0 ps rms over
 the same band, with the largest at -22 dBc near 4 MHz, because the loop
@@ -885,7 +935,7 @@ lock the phase wanders within about one bin. Its period jitter is 3.2 ps rms
 at its own corner, worst over N, with no row. The spectra are shown in
 doc/plots/phase_noise.png.
 
-8.6 Crossings
+8.7 Crossings
 -------------
 
 The shortest bench of each block was run once outside CI at the crossings

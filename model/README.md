@@ -156,7 +156,7 @@ doc/plots/phase_noise.png. The committed plot was made with the jitter
 bench's estimate at tt by the following command.
 
 ```
-python3 doc/plots/plot_phase_noise.py --ring-c 1.92e-17 --flicker-corner 5.78e6 \
+python3 doc/plots/plot_phase_noise.py --ring-c 1.897e-17 --flicker-corner 5.87e6 \
     --ring-source "from the jitter bench's estimate at tt, 0.6 GHz"
 ```
 
