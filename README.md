@@ -57,6 +57,7 @@ blocks at the same corner.
 | fine_inl (LSB, 8 samples) | at most 0.75 | | 0.009 to 0.014 | | fine_line, extracted line and the controller's calibration |
 | line_span (ps) | at least 458 | 842 | 1345 | 539 | line (signoff/fine_line.toml), extracted line alone |
 | power (mW) | at most 6 | 2.35 | | | power, extracted line |
+| period_jitter (ps rms) | at most 4 (stretch 2.5) | 0.194 | | | jitter, an estimate from the impulse sensitivity function and .noise, schematic |
 | lock_time (us) | at most 3 | 1.27 | 1.37 | 1.20 | model |
 | droop_min_period (%) | at least 98 | 99.88 | 99.92 | 99.79 | model |
 | lock_typical, lock_corners (ppm) | at most 1000 | 326 | 56 | 75 | loop, model settling run |
@@ -75,8 +76,10 @@ and the model's settling run from the same start. The transistors settle in
 model within 20 ns of that. Every read of the count agrees with the ring's
 own edges at every corner. The whole loop (make loop) locked at every
 corner on the schematic line in an earlier release. The drawn fine line
-passes DRC and LVS, 7877 um2 with 350.9 fF of wiring. The jitter estimate and the controller's flow
-are not built yet. Rows not met or not built are listed in signoff/pending.
+passes DRC and LVS, 7877 um2 with 350.9 fF of wiring. The ring's period
+jitter at 0.6 GHz is estimated at 0.194 ps rms, and the model's phase noise
+by source is in the datasheet. Rows not met or not built are listed in
+signoff/pending.
 
 ## 3. Set-up
 
