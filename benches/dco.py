@@ -14,6 +14,11 @@ FINE_CODES   = (0, 16, 32, 48, 63)
 SUPPLY_BAND  = 4
 SUPPLY_FINE  = 32
 SUPPLY_DROP  = 0.10
+SKEW_HZ      = (0.4e9, 0.5e9, 0.6e9)
+SKEW_STEPS   = 200                     # time steps a ring period
+
+# The splitter edges are read at four times the table's time steps,
+# because at 50 steps a period their crossings move by up to 4 ps.
 
 
 def supply_sensitivity(f_nominal, f_low, drop):
@@ -40,18 +45,34 @@ def main():
 
     step = max(error for _, error in edges.values())
 
+    # splitter skew at the table's codes nearest 0.4, 0.5 and 0.6 GHz
+    near  = list(dict.fromkeys(tuning.nearest_codes(table, SKEW_HZ)))
+    split = tuning.measure_edges(corner, near, corner.folder, name="dco_split",
+                                 steps=SKEW_STEPS, splits=True)
+    skews = tuning.worst_skews({code: runs[2] for code, runs in split.items()}, table)
+
     figures = {
-        "f_low_ghz":         table[(0, 0)] / 1e9,
-        "f_high_ghz":        table[(tuning.BANDS - 1, tuning.FINE_MAX)] / 1e9,
-        "overlap_pct":       tuning.overlap_pct(table),
-        "band_span_min_pct": tuning.band_span_min_pct(table),
-        "fine_lsb_pct":      tuning.fine_lsb_pct(table),
-        "supply_sens":       growth,
-        "edge_step_pct":     step * 100,
+        "f_low_ghz":              table[(0, 0)] / 1e9,
+        "f_high_ghz":             table[(tuning.BANDS - 1, tuning.FINE_MAX)] / 1e9,
+        "overlap_pct":            tuning.overlap_pct(table),
+        "band_span_min_pct":      tuning.band_span_min_pct(table),
+        "fine_lsb_pct":           tuning.fine_lsb_pct(table),
+        "supply_sens":            growth,
+        "edge_step_pct":          step * 100,
+        "split_skew_tdc_ps":      abs(skews["tdc"][0]) * 1e12,
+        "split_skew_residue_ps":  abs(skews["residue"][0]) * 1e12,
+        "split_skew_pct":         max(skews["tdc"][1], skews["residue"][1]) * 100,
+        "split_cross_tdc_ps":     abs(skews["tdc_crossing"][0]) * 1e12,
+        "split_cross_residue_ps": abs(skews["residue_crossing"][0]) * 1e12,
     }
     with open(corner.folder / "dco_table.txt", "w") as out:
         for (band, fine), hz in sorted(table.items()):
             out.write(f"{band}  {fine:2d}  {hz / 1e9:.5f}  {edges[(band, fine)][1] * 100:.2f}\n")
+    with open(corner.folder / "dco_split.txt", "w") as out:
+        for (band, fine), (hz, _, by_name) in split.items():
+            out.write(f"{band}  {fine:2d}  {hz / 1e9:.5f}  "
+                      + "  ".join(f"{name} {value * 1e12:.1f}"
+                                  for name, value in sorted(by_name.items())) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print(f"cpu_s = {ngspice.cpu_s():.1f}")

@@ -315,3 +315,169 @@ def test_a_failed_deck_fails_the_table(monkeypatch):
     with pytest.raises(TuningError):
         tuning.measure_beside(None, [(4, fine) for fine in (10, 20, 30)], "folder", 2,
                               name="loop_near")
+
+
+# ----------------------------------------------------------------------------
+# Splitter skew
+# ----------------------------------------------------------------------------
+
+def trace(time, rises, falls, edge=40e-12, high=1.2):
+    """A level that ramps up over EDGE centred at each of RISES and down at
+    each of FALLS, so it crosses high / 2 exactly at those instants."""
+    value = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - fall) / edge + 0.5, 0, 1)
+        value += up - down
+    return high * value
+
+
+def splitter(true_rise, true_fall, comp_fall, comp_rise, period=2e-9, cycles=12,
+             step=1e-12):
+    """A node and its true and complement outputs, with each output edge
+    delayed by the given seconds from its node edge."""
+    time = np.arange(0.0, cycles * period, step)
+    rises = 0.3e-9 + np.arange(cycles - 1) * period
+    falls = rises + period / 2
+    node = trace(time, rises, falls, edge=150e-12)
+    true = trace(time, rises + true_rise, falls + true_fall)
+    comp = 1.2 - trace(time, rises + comp_fall, falls + comp_rise)
+    return time, node, true, comp
+
+
+def test_split_delays_of_known_copies():
+    time, node, true, comp = splitter(60e-12, 50e-12, 70e-12, 85e-12)
+    true_rise, comp_fall = tuning.split_delays(time, node, true, comp, 0.6, "rise")
+    true_fall, comp_rise = tuning.split_delays(time, node, true, comp, 0.6, "fall")
+    for delays, known in ((true_rise, 60e-12), (comp_fall, 70e-12),
+                          (true_fall, 50e-12), (comp_rise, 85e-12)):
+        assert len(delays) == tuning.CYCLES
+        assert delays == pytest.approx(known, abs=0.2e-12)
+
+
+def test_split_skew_is_the_late_complement_rise():
+    # odd edges (complement rising) 25 ps after even edges (true rising)
+    time, node, true, comp = splitter(60e-12, 50e-12, 70e-12, 85e-12)
+    assert tuning.split_skew(time, node, true, comp, 0.6) == pytest.approx(25e-12, abs=0.3e-12)
+    assert tuning.crossing_skew(time, node, true, comp, 0.6) == pytest.approx(35e-12, abs=0.3e-12)
+
+
+def test_split_skew_of_an_early_complement_is_negative():
+    time, node, true, comp = splitter(60e-12, 50e-12, 40e-12, 48e-12)
+    assert tuning.split_skew(time, node, true, comp, 0.6) == pytest.approx(-12e-12, abs=0.3e-12)
+    assert tuning.crossing_skew(time, node, true, comp, 0.6) == pytest.approx(-20e-12, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("fall_skew, rise_skew, worst", [(10e-12, -14e-12, -14e-12),
+                                                         (14e-12, -10e-12, 14e-12)])
+def test_crossing_skew_picks_the_worst_edge(fall_skew, rise_skew, worst):
+    # rise_skew on a node rise, fall_skew on a node fall
+    time, node, true, comp = splitter(60e-12, 50e-12, 60e-12 + rise_skew, 50e-12 + fall_skew)
+    assert tuning.crossing_skew(time, node, true, comp, 0.6) == pytest.approx(worst, abs=0.3e-12)
+
+
+def node_waves(skews):
+    """Waves of all three nodes of both splitters, the tdc complement of
+    node k rising SKEWS[k] after the true output's rising delay."""
+    waves = {}
+    for node in ("n0", "n1", "n2"):
+        skew = skews[int(node[1])]
+        time, level, true, comp = splitter(60e-12, 50e-12, 60e-12, 60e-12 + skew)
+        waves["time"] = time
+        waves[f"v({node})"] = level
+        for splitter_name, outputs in tuning.SPLITS.items():
+            true_net, comp_net = outputs[node]
+            waves[f"v({true_net})"] = true
+            waves[f"v({comp_net})"] = comp
+    return waves
+
+
+@pytest.mark.parametrize("skews, worst", [((3e-12, -5e-12, 9e-12), 9e-12),
+                                          ((-9e-12, 5e-12, 3e-12), -9e-12)])
+def test_split_skews_picks_the_worst_node(skews, worst):
+    found = tuning.split_skews(node_waves(skews), 0.6)
+    assert found["tdc"] == pytest.approx(worst, abs=0.3e-12)
+    assert found["residue"] == pytest.approx(worst, abs=0.3e-12)
+
+
+def test_split_delays_fail_when_an_output_stands_still():
+    time, node, true, comp = splitter(60e-12, 50e-12, 70e-12, 85e-12)
+    with pytest.raises(TuningError, match="output edges"):
+        tuning.split_skew(time, node, true, np.full_like(time, 1.2), 0.6)
+
+
+def test_split_delays_fail_on_a_short_record():
+    time, node, true, comp = splitter(60e-12, 50e-12, 70e-12, 85e-12, cycles=4)
+    with pytest.raises(tuning.ShortRun):
+        tuning.split_skew(time, node, true, comp, 0.6)
+
+
+def test_read_splits_of_a_garbled_file_fails():
+    with pytest.raises(TuningError):
+        tuning.read_splits(CASES / "dco_garbled.dat", 1.2)
+
+
+def test_read_splits_without_splitter_columns_fails():
+    # the stopped ring's file holds the ring nodes alone
+    with pytest.raises(TuningError):
+        tuning.read_splits(CASES / "dco_stopped.dat", 1.2)
+
+
+def test_read_splits_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(TuningError):
+        tuning.read_splits(tmp_path / "absent.dat", 1.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_skews_over_codes_in_both_orders(order):
+    table = {(3, 48): 0.4e9, (5, 32): 0.5e9, (6, 16): 0.6e9}
+    skews = {(3, 48): {"tdc": 5e-12, "residue": -2e-12},
+             (5, 32): {"tdc": -8e-12, "residue": 1e-12},
+             (6, 16): {"tdc": 7e-12, "residue": 3e-12}}
+    skews = dict(list(skews.items())[::order])
+    worst = tuning.worst_skews(skews, table)
+    assert worst["tdc"][0] == pytest.approx(-8e-12)
+    # 7 ps of T/6 at 0.6 GHz outweighs 8 ps at 0.5 GHz
+    assert worst["tdc"][1] == pytest.approx(7e-12 * 6 * 0.6e9)
+    assert worst["residue"][0] == pytest.approx(3e-12)
+    assert worst["residue"][1] == pytest.approx(3e-12 * 6 * 0.6e9)
+
+
+def test_worst_skews_fail_without_a_frequency_or_a_skew():
+    with pytest.raises(TuningError, match="no frequency"):
+        tuning.worst_skews({(3, 48): {"tdc": 1e-12}}, {(5, 32): 0.5e9})
+    with pytest.raises(TuningError, match="no residue skew"):
+        tuning.worst_skews({(3, 48): {"tdc": 1e-12}, (5, 32): {"residue": 1e-12}},
+                           {(3, 48): 0.4e9, (5, 32): 0.5e9})
+    with pytest.raises(TuningError):
+        tuning.worst_skews({}, {})
+    with pytest.raises(TuningError):
+        tuning.worst_skews({(3, 48): {"tdc": float("nan")}}, {(3, 48): 0.4e9})
+
+
+def test_nearest_codes_pick_the_nearest_frequency():
+    table = table_from(even_ends(0.5, span=63e6, first=380e6))
+    # band 0 spans 380 to 443 MHz, so 0.4 GHz falls nearest its code 16
+    assert tuning.nearest_codes(table, [0.4e9, 0.38e9, 5e9]) == [(0, 16), (0, 0), (7, 63)]
+    with pytest.raises(TuningError):
+        tuning.nearest_codes({}, [0.5e9])
+    with pytest.raises(TuningError):
+        tuning.nearest_codes({(0, 0): -1.0}, [0.5e9])
+
+
+def test_ring_loads_copy_the_splitter_output_loads():
+    arbiter = devices(subcircuit(ROOT / "circuits" / "tdc_coarse.spice", "tdc_coarse_arbiter"),
+                      {"xna2", "xpa2"})
+    balance = devices(subcircuit(ROOT / "circuits" / "tdc_coarse.spice", "tdc_coarse"),
+                      {"xnd1", "xnd2", "xnd4", "xnd5"})
+    text = tuning.ring_loads()
+    for k in range(6):
+        placed = devices(text, {f"xqn{k}", f"xqp{k}", f"xqb{k}"})
+        assert placed[f"xqn{k}"] == arbiter["xna2"]
+        assert placed[f"xqp{k}"] == arbiter["xpa2"]
+        assert placed[f"xqb{k}"] == balance["xnd1"]
+    assert set(balance.values()) == {balance["xnd1"]}
+    lines = [line.split() for line in text.splitlines() if line.startswith("xra")]
+    assert sorted(fields[1] for fields in lines) == [f"ra{k}" for k in range(6)]
+    assert {fields[-1] for fields in lines} == {"residue_gen_delay_input"}
+    assert ".subckt residue_gen_delay_input " in (ROOT / "circuits" / "residue_gen.spice").read_text()

@@ -49,6 +49,12 @@ def stop_time(corner, period, attempt):
 # Cells whose input stages ring_loads() places, for the benches' cell lists
 LOAD_CELLS = ("edge_counter", "tdc_coarse", "residue_gen")
 
+# Splitter outputs of each ring node in ring_loads(), true then complement
+SPLITS = {
+    "tdc":     {"n0": ("tlvl0", "tlvl3"), "n1": ("tlvl4", "tlvl1"), "n2": ("tlvl2", "tlvl5")},
+    "residue": {"n0": ("ra0", "ra3"),     "n1": ("ra4", "ra1"),     "n2": ("ra2", "ra5")},
+}
+
 
 def ring_loads():
     """Deck lines that load n0, n1 and n2 with their next stages' inputs.
@@ -56,12 +62,23 @@ def ring_loads():
     Each node gets the splitters of tdc_coarse and residue_gen, from their
     own subcircuits, and one counter clock input. n0 carries the counter's
     input stage with its second stage, and n1 and n2 the copies that
-    tdc_coarse places there. Only the stages that touch a ring node are
-    placed, because the whole TDC and counter cost about six times the CPU
-    and move the frequency by under 0.05%. The inverters copy edge_counter
-    and tdc_coarse, and the tests compare their sizes with those circuits.
+    tdc_coarse places there. Each splitter output carries the input that it
+    drives in the analog top, so that its edges are those of the top: an
+    arbiter request with its level balance and wire for tdc_coarse, and a
+    delay line's first stage for residue_gen. Only the stages that touch a
+    ring node or a splitter output are placed, because the whole TDC and
+    counter cost about six times the CPU and move the frequency by under
+    0.05%. The inverters and gates copy edge_counter, tdc_coarse and
+    residue_gen, and the tests compare their sizes with those circuits.
     """
-    return """* next stages' inputs on the ring nodes, as in the analog top
+    levels = "\n".join(
+        f"xqn{k}   0    tlvl{k}  0    0    sg13_lv_nmos  w=0.8u  l=0.13u  $ arbiter request\n"
+        f"xqp{k}   vdd  tlvl{k}  vdd  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  $ arbiter request\n"
+        f"xqb{k}   0    tlvl{k}  0    0    sg13_lv_nmos  w=1.0u  l=0.13u  $ level load balance\n"
+        f"cqw{k}   tlvl{k}  0  3f                                     $ wire estimate"
+        for k in range(6))
+    lines = "\n".join(f"xra{k}   ra{k}  rd{k}  vdd 0  residue_gen_delay_input" for k in range(6))
+    return f"""* next stages' inputs on the ring nodes, as in the analog top
 xts0   n0  tlvl0  tlvl3  vdd 0  tdc_coarse_split
 xts1   n1  tlvl4  tlvl1  vdd 0  tdc_coarse_split
 xts2   n2  tlvl2  tlvl5  vdd 0  tdc_coarse_split
@@ -76,10 +93,16 @@ xpc1   cd1  n1   vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u  $ copy of counter inpu
 xnc1   cd1  n1   0    0    sg13_lv_nmos  w=0.5u  l=0.13u  $ copy of counter input
 xpc2   cd2  n2   vdd  vdd  sg13_lv_pmos  w=1.0u  l=0.13u  $ copy of counter input
 xnc2   cd2  n2   0    0    sg13_lv_nmos  w=0.5u  l=0.13u  $ copy of counter input
+
+* arbiter inputs on the tdc_coarse levels
+{levels}
+
+* delay line inputs on the residue_gen levels
+{lines}
 """
 
 
-def _deck(corner, codes, name, vdd, attempt):
+def _deck(corner, codes, name, vdd, attempt, steps=STEPS, splits=False):
     lines = [f"* {name}   DCO tuning table",
              corner.preamble(),
              ".param " + " ".join(f"b{k}=1" for k in range(3)) + " "
@@ -111,17 +134,21 @@ def _deck(corner, codes, name, vdd, attempt):
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames"]
+    nets = ["n0", "n1", "n2"]
+    if splits:
+        nets += [net for outputs in SPLITS.values() for pair in outputs.values()
+                 for net in pair]
     for index, (band, fine) in enumerate(codes):
         for k in range(3):
             lines.append(f"alterparam b{k}={(band >> k) & 1}")
         for k in range(6):
             lines.append(f"alterparam f{k}={(fine >> k) & 1}")
         period = estimate_period(corner, vdd, band, fine)
-        step = period / STEPS
+        step = period / steps
         stop = stop_time(corner, period, attempt)
         lines += ["reset",
                   f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                  f"wrdata {name}_{index}.dat v(n0) v(n1) v(n2)"]
+                  f"wrdata {name}_{index}.dat " + " ".join(f"v({net})" for net in nets)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -176,10 +203,13 @@ def step_error(time, n0, n1, n2, level, cycles=CYCLES):
     return float(worst)
 
 
-def measure_edges(corner, codes, folder, vdd=None, name="tuning"):
+def measure_edges(corner, codes, folder, vdd=None, name="tuning", steps=STEPS,
+                  splits=False):
     """Frequency and worst edge-step error of each (band, fine) code.
 
-    All codes run in one ngspice process. Returns {(band, fine): (hz, error)}.
+    All codes run in one ngspice process. Returns {(band, fine): (hz, error)},
+    or with SPLITS {(band, fine): (hz, error, skews)}, where skews is the
+    table of split_skews() for that code.
     """
     codes = [(int(band), int(fine)) for band, fine in codes]
     for band, fine in codes:
@@ -192,11 +222,14 @@ def measure_edges(corner, codes, folder, vdd=None, name="tuning"):
     result, short = {}, codes
     for attempt in range(2):
         deck = f"{name}_{attempt}" if attempt else name
-        ngspice.run(_deck(corner, short, deck, vdd, attempt), deck, folder)
+        ngspice.run(_deck(corner, short, deck, vdd, attempt, steps, splits), deck, folder)
         retry = []
         for index, code in enumerate(short):
+            path = folder / f"{deck}_{index}.dat"
             try:
-                result[code] = read_code(folder / f"{deck}_{index}.dat", vdd)
+                result[code] = read_code(path, vdd)
+                if splits:
+                    result[code] += (read_splits(path, vdd),)
             except ShortRun as problem:
                 if attempt:
                     raise TuningError(f"code {code}: {problem}") from None
@@ -222,10 +255,146 @@ def read_code(path, vdd):
         raise TuningError(f"{path}: {error}") from None
 
 
+# ----------------------------------------------------------------------------
+# Splitter skew
+# ----------------------------------------------------------------------------
+# Each splitter turns a ring node into a true level (two stages) and a
+# complement level (one inversion). The arbiters and the residue's delay
+# lines act on rising levels only, so an even ring edge reaches them as the
+# true output rising after a node rise, and an odd edge as the complement
+# rising after a node fall. The skew of a splitter is the second delay less
+# the first, so a positive skew is a late odd edge. The crossing skew is the
+# complement's crossing less the true output's on the same node edge.
+
+def split_delays(time, node, true, complement, level, edge, cycles=CYCLES):
+    """Delays in seconds from the last CYCLES node crossings of direction
+    EDGE to the true and the complement output's crossings, as two arrays.
+
+    The true output crosses in the node's direction and the complement in
+    the other. Each node crossing is paired with the one output crossing
+    within a quarter period of it, so a delay may be negative, and an
+    output that does not follow its node fails.
+    """
+    other = {"rise": "fall", "fall": "rise"}
+    if edge not in other:
+        raise TuningError(f"unknown edge {edge!r}")
+    marks = wave.crossings(time, node, level, edge)
+    if len(marks) < 2:
+        raise ShortRun(f"{len(marks)} node edges, {cycles + 1} needed")
+    quarter = np.mean(np.diff(marks[-(cycles + 1):])) / 4
+
+    # A node edge within a quarter period of the record's end may have no
+    # output edge yet, so it is not paired.
+    marks = marks[marks < time[-1] - quarter]
+    if len(marks) < cycles:
+        raise ShortRun(f"{len(marks)} node edges, {cycles + 1} needed")
+    marks = marks[-cycles:]
+    delays = []
+    for output, direction in ((true, edge), (complement, other[edge])):
+        events = wave.crossings(time, output, level, direction)
+        found = []
+        for mark in marks:
+            near = events[np.abs(events - mark) < quarter]
+            if len(near) != 1:
+                raise TuningError(f"{len(near)} output edges within a quarter "
+                                  "period of a node edge")
+            found.append(near[0] - mark)
+        delays.append(np.array(found))
+    return delays[0], delays[1]
+
+
+def signed_worst(values):
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0 or not np.all(np.isfinite(values)):
+        raise TuningError("no skews to compare")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def split_skew(time, node, true, complement, level, cycles=CYCLES):
+    """Rising complement delay after a node fall less rising true delay
+    after a node rise, of largest size over CYCLES cycles, in seconds."""
+    true_rise, _ = split_delays(time, node, true, complement, level, "rise", cycles)
+    _, complement_rise = split_delays(time, node, true, complement, level, "fall", cycles)
+    return signed_worst(complement_rise - true_rise)
+
+
+def crossing_skew(time, node, true, complement, level, cycles=CYCLES):
+    """Complement crossing less true crossing on the same node edge, of
+    largest size over rising and falling node edges, in seconds."""
+    skews = []
+    for edge in ("rise", "fall"):
+        true_delay, complement_delay = split_delays(time, node, true, complement,
+                                                    level, edge, cycles)
+        skews.extend(complement_delay - true_delay)
+    return signed_worst(skews)
+
+
+def split_skews(waves, level, cycles=CYCLES):
+    """Worst signed skew and crossing skew of each splitter over the three
+    ring nodes, in seconds.
+
+    WAVES maps v(net) to its samples and holds time. Returns
+    {splitter: skew} and {splitter + "_crossing": skew} in one table.
+    """
+    time = waves["time"]
+    result = {}
+    for splitter, outputs in SPLITS.items():
+        for suffix, measure in (("", split_skew), ("_crossing", crossing_skew)):
+            result[splitter + suffix] = signed_worst([
+                measure(time, waves[f"v({node})"], waves[f"v({true})"],
+                        waves[f"v({complement})"], level, cycles)
+                for node, (true, complement) in outputs.items()])
+    return result
+
+
+def read_splits(path, vdd):
+    """split_skews() of one code's waveform file."""
+    try:
+        return split_skews(wave.load(path), vdd / 2)
+    except (OSError, KeyError, wave.WaveError) as error:
+        raise TuningError(f"{path}: {error}") from None
+
+
+def nearest_codes(table, targets):
+    """The measured code nearest each target frequency, as a list."""
+    if not table:
+        raise TuningError("empty tuning table")
+    codes = sorted(table)
+    hz = np.array([table[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(hz)) or np.any(hz <= 0):
+        raise TuningError("the table holds a frequency that is not positive")
+    return [codes[int(np.argmin(np.abs(hz - target)))] for target in targets]
+
+
+def worst_skews(skews, table):
+    """Worst of each skew over codes, in seconds and in T/6.
+
+    SKEWS maps a code to its split_skews() and TABLE a code to its
+    frequency. Returns {name: (skew_s, share)} for every name of
+    split_skews(), the signed skew of largest size and the largest size as
+    a share of that code's T/6.
+    """
+    if not skews:
+        raise TuningError("no splitter skews")
+    names = set.union(*(set(by_name) for by_name in skews.values()))
+    result = {}
+    for name in sorted(names):
+        values, shares = [], []
+        for code, by_name in skews.items():
+            if code not in table or not table[code] > 0:
+                raise TuningError(f"code {code} has no frequency")
+            if name not in by_name:
+                raise TuningError(f"code {code} has no {name} skew")
+            values.append(by_name[name])
+            shares.append(abs(by_name[name]) * 6 * table[code])
+        result[name] = (signed_worst(values), max(shares))
+    return result
+
+
 def measure(corner, codes, folder, vdd=None, name="tuning"):
     """Frequency in Hz of each (band, fine) code at CORNER, as a dict."""
     edges = measure_edges(corner, codes, folder, vdd, name)
-    return {code: hz for code, (hz, _) in edges.items()}
+    return {code: figures[0] for code, figures in edges.items()}
 
 
 def deal(codes, decks):
