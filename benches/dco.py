@@ -50,6 +50,7 @@ def main():
     split = tuning.measure_edges(corner, near, corner.folder, name="dco_split",
                                  steps=SKEW_STEPS, splits=True)
     skews = tuning.worst_skews({code: runs[2] for code, runs in split.items()}, table)
+    leads = {name: min(runs[3][name] for runs in split.values()) for name in tuning.SPLITS}
 
     figures = {
         "f_low_ghz":              table[(0, 0)] / 1e9,
@@ -64,15 +65,19 @@ def main():
         "split_skew_pct":         max(skews["tdc"][1], skews["residue"][1]) * 100,
         "split_cross_tdc_ps":     abs(skews["tdc_crossing"][0]) * 1e12,
         "split_cross_residue_ps": abs(skews["residue_crossing"][0]) * 1e12,
+        "split_lead_tdc_ps":      leads["tdc"] * 1e12,
+        "split_lead_residue_ps":  leads["residue"] * 1e12,
     }
     with open(corner.folder / "dco_table.txt", "w") as out:
         for (band, fine), hz in sorted(table.items()):
             out.write(f"{band}  {fine:2d}  {hz / 1e9:.5f}  {edges[(band, fine)][1] * 100:.2f}\n")
     with open(corner.folder / "dco_split.txt", "w") as out:
-        for (band, fine), (hz, _, by_name) in split.items():
+        for (band, fine), (hz, _, by_name, lead) in split.items():
             out.write(f"{band}  {fine:2d}  {hz / 1e9:.5f}  "
                       + "  ".join(f"{name} {value * 1e12:.1f}"
-                                  for name, value in sorted(by_name.items())) + "\n")
+                                  for name, value in sorted(by_name.items()))
+                      + "  " + "  ".join(f"{name}_lead {value * 1e12:.1f}"
+                                         for name, value in sorted(lead.items())) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print(f"cpu_s = {ngspice.cpu_s():.1f}")

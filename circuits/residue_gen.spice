@@ -103,17 +103,17 @@ XNtk  start_n start  vss    vss  sg13_lv_nmos w=0.15u l=0.5u   $ weak keeper
 * residue_gen_split   true and complement of a node at equal delay
 * ----------------------------------------------------------------------------
 * As tdc_coarse_split, with the complement stage retuned for a delay line
-* input in place of an arbiter.
+* input in place of an arbiter. The delay lines carry rising events only.
 
 .subckt residue_gen_split in t c vdd vss
-XP1  inb  in   vdd  vdd  sg13_lv_pmos w=1.0u  l=0.13u  $ small ring node load
-XN1  inb  in   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ small ring node load
-XP2  t    inb  vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u  $ one delay line input
-XN2  t    inb  vss  vss  sg13_lv_nmos w=0.6u  l=0.13u  $ one delay line input
-XP3  c    in   vdd  vdd  sg13_lv_pmos w=1.0u  l=0.2u   $ weak, matches two stages into a line
-XN3  c    in   vss  vss  sg13_lv_nmos w=0.5u  l=0.2u   $ weak, matches two stages into a line
-Cwt  t    vss  3f                                       $ wire estimate
-Cwc  c    vss  3f                                       $ wire estimate
+XP1  inb  in   vdd  vdd  sg13_lv_pmos w=1.0u   l=0.13u  $ small ring node load
+XN1  inb  in   vss  vss  sg13_lv_nmos w=0.5u   l=0.13u  $ small ring node load
+XP2  t    inb  vdd  vdd  sg13_lv_pmos w=1.2u   l=0.13u  $ one delay line input
+XN2  t    inb  vss  vss  sg13_lv_nmos w=0.6u   l=0.13u  $ one delay line input
+XP3  c    in   vdd  vdd  sg13_lv_pmos w=0.98u  l=0.17u  $ rise matches the true rise
+XN3  c    in   vss  vss  sg13_lv_nmos w=0.4u   l=0.17u  $ falls before the true rise
+Cwt  t    vss  3f                                        $ wire estimate
+Cwc  c    vss  3f                                        $ wire estimate
 .ends residue_gen_split
 
 * ----------------------------------------------------------------------------

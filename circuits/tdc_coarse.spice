@@ -139,17 +139,21 @@ XNck   cap_n ref_s vss   vss  sg13_lv_nmos w=0.15u l=0.5u   $ weak keeper
 * ----------------------------------------------------------------------------
 * tdc_coarse_split   true and complement of a node at equal delay
 * ----------------------------------------------------------------------------
-* The complement comes from one weak stage sized to match the two stages of
-* the true output, so rising and falling ring edges reach the arbiters at
-* the same delay.
+* The arbiters act on rising levels only, so the complement's rise after a
+* node fall is matched to the true output's rise after a node rise, on the
+* ring's own slow edges. The complement must also fall before the true
+* output of the same node rises, because the capture logic reads lvl3 and
+* lvl0 together. A pull-up ratio of 2.4 holds both over corners and codes.
+* A higher ratio tracks the slew more closely, but its fall then comes 50
+* to 70 ps after the true rise.
 
 .subckt tdc_coarse_split in t c vdd vss
-XP1  inb  in   vdd  vdd  sg13_lv_pmos w=1.0u  l=0.13u  $ small ring node load
-XN1  inb  in   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ small ring node load
-XP2  t    inb  vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u  $ one arbiter request
-XN2  t    inb  vss  vss  sg13_lv_nmos w=0.6u  l=0.13u  $ one arbiter request
-XP3  c    in   vdd  vdd  sg13_lv_pmos w=0.8u  l=0.2u   $ weak, matches two stages
-XN3  c    in   vss  vss  sg13_lv_nmos w=0.4u  l=0.2u   $ weak, matches two stages
+XP1  inb  in   vdd  vdd  sg13_lv_pmos w=1.0u   l=0.13u  $ small ring node load
+XN1  inb  in   vss  vss  sg13_lv_nmos w=0.5u   l=0.13u  $ small ring node load
+XP2  t    inb  vdd  vdd  sg13_lv_pmos w=1.2u   l=0.13u  $ one arbiter request
+XN2  t    inb  vss  vss  sg13_lv_nmos w=0.6u   l=0.13u  $ one arbiter request
+XP3  c    in   vdd  vdd  sg13_lv_pmos w=1.05u  l=0.17u  $ rise matches the true rise
+XN3  c    in   vss  vss  sg13_lv_nmos w=0.43u  l=0.17u  $ falls before the true rise
 .ends tdc_coarse_split
 
 * ----------------------------------------------------------------------------

@@ -481,3 +481,30 @@ def test_ring_loads_copy_the_splitter_output_loads():
     assert sorted(fields[1] for fields in lines) == [f"ra{k}" for k in range(6)]
     assert {fields[-1] for fields in lines} == {"residue_gen_delay_input"}
     assert ".subckt residue_gen_delay_input " in (ROOT / "circuits" / "residue_gen.spice").read_text()
+
+
+@pytest.mark.parametrize("comp_fall, lead", [(50e-12, 10e-12), (75e-12, -15e-12)])
+def test_fall_lead_of_a_known_complement(comp_fall, lead):
+    time, node, true, comp = splitter(60e-12, 50e-12, comp_fall, 60e-12)
+    waves = {"time": time}
+    for name, outputs in tuning.SPLITS.items():
+        for net in ("n0", "n1", "n2"):
+            waves[f"v({net})"] = node
+            waves[f"v({outputs[net][0]})"] = true
+            waves[f"v({outputs[net][1]})"] = comp
+    found = tuning.fall_leads(waves, 0.6)
+    assert found == pytest.approx({"tdc": lead, "residue": lead}, abs=0.3e-12)
+
+
+@pytest.mark.parametrize("late", ["n0", "n2"])
+def test_fall_lead_picks_the_latest_node(late):
+    waves = {}
+    for net in ("n0", "n1", "n2"):
+        comp_fall = 72e-12 if net == late else 55e-12
+        time, node, true, comp = splitter(60e-12, 50e-12, comp_fall, 60e-12)
+        waves["time"] = time
+        waves[f"v({net})"] = node
+        for outputs in tuning.SPLITS.values():
+            waves[f"v({outputs[net][0]})"] = true
+            waves[f"v({outputs[net][1]})"] = comp
+    assert tuning.fall_leads(waves, 0.6)["tdc"] == pytest.approx(-12e-12, abs=0.3e-12)

@@ -208,8 +208,8 @@ def measure_edges(corner, codes, folder, vdd=None, name="tuning", steps=STEPS,
     """Frequency and worst edge-step error of each (band, fine) code.
 
     All codes run in one ngspice process. Returns {(band, fine): (hz, error)},
-    or with SPLITS {(band, fine): (hz, error, skews)}, where skews is the
-    table of split_skews() for that code.
+    or with SPLITS {(band, fine): (hz, error, skews, leads)}, where skews and
+    leads are the tables of split_skews() and fall_leads() for that code.
     """
     codes = [(int(band), int(fine)) for band, fine in codes]
     for band, fine in codes:
@@ -229,7 +229,7 @@ def measure_edges(corner, codes, folder, vdd=None, name="tuning", steps=STEPS,
             try:
                 result[code] = read_code(path, vdd)
                 if splits:
-                    result[code] += (read_splits(path, vdd),)
+                    result[code] += read_splits(path, vdd)
             except ShortRun as problem:
                 if attempt:
                     raise TuningError(f"code {code}: {problem}") from None
@@ -347,10 +347,31 @@ def split_skews(waves, level, cycles=CYCLES):
     return result
 
 
+def fall_leads(waves, level, cycles=CYCLES):
+    """Smallest lead of each splitter's complement fall over its true rise
+    after a node rise, over the three ring nodes, in seconds.
+
+    tdc_coarse's capture logic reads lvl3 and lvl0 together, so lvl3 must
+    fall before lvl0 rises. A negative lead is a complement that falls late.
+    """
+    time = waves["time"]
+    result = {}
+    for splitter, outputs in SPLITS.items():
+        leads = []
+        for node, (true, complement) in outputs.items():
+            true_rise, complement_fall = split_delays(
+                time, waves[f"v({node})"], waves[f"v({true})"],
+                waves[f"v({complement})"], level, "rise", cycles)
+            leads.append(np.min(true_rise - complement_fall))
+        result[splitter] = float(min(leads))
+    return result
+
+
 def read_splits(path, vdd):
-    """split_skews() of one code's waveform file."""
+    """split_skews() and fall_leads() of one code's waveform file."""
     try:
-        return split_skews(wave.load(path), vdd / 2)
+        waves = wave.load(path)
+        return split_skews(waves, vdd / 2), fall_leads(waves, vdd / 2)
     except (OSError, KeyError, wave.WaveError) as error:
         raise TuningError(f"{path}: {error}") from None
 
