@@ -18,7 +18,7 @@ SKEW_HZ      = (0.4e9, 0.5e9, 0.6e9)
 SKEW_STEPS   = 200                     # time steps a ring period
 
 # The splitter edges are read at four times the table's time steps,
-# because at 50 steps a period their crossings move by up to 4 ps.
+# because at 50 steps a period their crossings moved by up to 4 ps at tt.
 
 
 def supply_sensitivity(f_nominal, f_low, drop):
