@@ -358,6 +358,31 @@ on the wrong fall is a miss as well as a capture inside the ripple. The step
 run at ss read 60 count steps with none wrong, the latest capture 3.07 ns
 after the reference rise (loop bench at ss, schematic line).
 
+6.14 Complement stage sized on sharp edges
+------------------------------------------
+
+The complement of both splitters was one weak stage sized on the fine_line
+bench, whose ring nodes are driven by kit inverters. On the ring's own slow
+edges the odd edges reached the arbiters 31 to 44 ps after the even edges,
+and the residue lines 12 to 25 ps after, because the stage's low trip point
+starts it late on a falling node while the true path's first inverter
+starts early on a rising one. The complement now has a pull-up ratio of 2.4
+at 0.17 um, sized on the dco bench's ring with both splitters loaded as in
+the top, and the skew is 3.9 ps or less at tt, ss and ff (dco bench, rows
+split_skew and split_fall_lead).
+
+6.15 Complement falling after the true rise
+-------------------------------------------
+
+A ratio of 5.75 at 0.2 um matched the rising edges within 3.6 ps at every
+corner, because its high trip point tracks the ring's slew, but its fall
+came 50 to 71 ps after the true output's rise. tdc_coarse's capture reads
+lvl3 and arm together, so lvl3 would still be high when arm rises at the n0
+rise, and the count could be captured half a cycle early. The fine_line
+bench passed with that design, because its ring edges are sharp. The dco
+bench now prints the fall lead, and the chosen ratio keeps it 6.0 ps or
+more ahead.
+
 7. Closed loop
 ==============
 
