@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all test check pytest rtl layout signoff loop model plants bench lock clean
+.PHONY: all test check pytest rtl layout signoff loop model plants flow bench lock clean
 
 all: check
 
@@ -119,6 +119,11 @@ plants:
 	    $(PYTHON) model/plants.py build/signoff/rumflo.sim.model/spec/model/$$corner/plant.json \
 	        tests/cases/plant_$$corner.json; \
 	done
+
+# The controller through the stock OpenROAD flow into build/flow, judged at
+# the slow, fast and typical corners.
+flow:
+	sh flow/run.sh
 
 bench:
 	$(SIGNOFF) sim signoff/rumflo.toml $(BENCH) --corner $(CORNER)

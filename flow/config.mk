@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# config.mk   loop controller settings for the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+
+RUMFLO_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+RUMFLO_ROOT := $(abspath $(RUMFLO_FLOW)/..)
+
+# ----------------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------------
+
+export DESIGN_NAME     = rumflo_ctrl
+export DESIGN_NICKNAME = rumflo_ctrl
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES   = $(sort $(wildcard $(RUMFLO_ROOT)/rtl/*.sv))
+export SDC_FILE        = $(RUMFLO_FLOW)/constraint.sdc
+
+# The platform reads the first -period in the SDC as the ABC target, and
+# this SDC gives its periods as Tcl variables, so the target is set here.
+export ABC_CLOCK_PERIOD_IN_PS = 10000
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+# The flow repairs setup and hold at both corners in one session. The bench
+# then judges each corner in a session of its own (report.tcl).
+
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.05
+
+# ----------------------------------------------------------------------------
+# Floorplan and placement
+# ----------------------------------------------------------------------------
+
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.65
+export MAKE_TRACKS      = $(RUMFLO_FLOW)/make_tracks.tcl
+
+# ----------------------------------------------------------------------------
+# Clock tree
+# ----------------------------------------------------------------------------
+# The Liberty's fanout limit of 8 holds on clock nets too, so a leaf cluster
+# takes at most 8 sinks and the root gets buffers every 100 um.
+
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# ----------------------------------------------------------------------------
+# Routing and fill
+# ----------------------------------------------------------------------------
+# Decap cells break the kit's M1.b rule, so the fill is filler cells alone.
+
+export FASTROUTE_TCL = $(RUMFLO_FLOW)/fastroute.tcl
+export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2
