@@ -66,8 +66,13 @@ if {$corner ne "typ"} {
 # ----------------------------------------------------------------------------
 # Power
 # ----------------------------------------------------------------------------
-# Vectorless, at the default input activity, with ref_ck at 100 MHz and
-# div16 at its timing rate.
+# Every non-clock pin is given one transition in ten reference cycles.
+# Propagation from the inputs is not used, because it multiplies activity
+# through the arithmetic's XOR trees, where it read 111 mW at the slow
+# corner after the clock tree.
+# div16 is taken at its timing rate, above its rate in use.
+
+set_power_activity -global -activity 0.1 -duty 0.5
 
 section "report_power"
 report_power -digits 4 >> $report
