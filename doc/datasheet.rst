@@ -820,6 +820,52 @@ The logic bench ran its 19 scenarios with no failure, and the controller
 leaves no output unknown after reset (logic and reset benches of the same CI
 run).
 
+The controller is placed and routed by the kit's stock OpenROAD flow (make
+flow) from rtl/, read by Yosys's own SystemVerilog front end. The flow
+repairs setup and hold at the slow and fast Liberty corners together, with a
+50 ps hold margin, and each corner is then judged alone on the extracted
+layout with a 5% derate early and late. The constraints are given in the
+following table.
+
+=================== ==========================================================
+Item                Constraint
+=================== ==========================================================
+ref_ck              10 ns period
+div16               12.2 ns, the ring's highest rate over 16
+p, q, t             from the falling edge of ref_ck, settled 3.5 ns after the
+                    rise and held to the next rise
+bus inputs, outputs 3 ns outside the controller, 0 ns hold
+rst_n, dco_on       2 ns to the first flip-flop, no hold check
+watchdog crossing   Gray count, ring enable and loss flag, 5 ns each, no hold
+                    check
+uncertainty         0.1 ns setup, 0.05 ns hold
+=================== ==========================================================
+
+The following table gives the flow's figures from one run of make flow on
+this release, outside CI.
+
+======================================== ============ ==========
+Figure                                   Limit        Result
+======================================== ============ ==========
+route violations (DRC, unrouted,         0            0
+antenna)
+setup slack, slow (ns)                   at least 0   0.037
+hold slack, slow (ns)                    at least 0   0.214
+setup slack, fast (ns)                   at least 0   1.794
+hold slack, fast (ns)                    at least 0   0.062
+power at 100 MHz, typical (mW)           none         20.3
+======================================== ============ ==========
+
+The controller has 20,691 cells, 1,601 of them flip-flops, on 637,339 um2
+at 48% utilisation. The slow setup path is the combinational register read
+from bus_addr to bus_rdata. Power is taken with every pin but the clocks
+switching once in ten reference cycles, and the clock tree and the
+flip-flops take 18 of the 20.3 mW, so the figure hardly depends on that
+choice. It is twenty times the plan's 1 mW for the logic. The flow took 94
+CPU-minutes and 51 minutes on two threads, 70 of those CPU-minutes in
+detailed routing, so it runs outside CI and its rows stand open in
+signoff/pending until a smaller controller brings it within CI's time.
+
 8.4 CPU time
 ------------
 

@@ -568,6 +568,32 @@ eight samples after the ring starts and releases its clear through two
 div16 flip-flops. loop_tb gives its ring four false div16 pulses at every
 start, which set ref_lost before the change and no longer do.
 
+8.6 Controller far over its power and CI time
+---------------------------------------------
+
+The first run of the stock flow (make flow) routed the controller with no
+violation and positive slack at both corners, but drew 20.3 mW at 100 MHz
+at the typical corner against the plan's 1 mW for the logic, and took 94
+CPU-minutes. The controller holds 1,601 flip-flops, among them the fine LUT,
+the frequency detector's 16-cycle history and the calibration's counters,
+all clocked every reference cycle through a 453-buffer tree, which take
+18 mW, and detailed routing of about 20,000 nets takes 70 of the 94
+CPU-minutes. Gating the clocks of band search, gain measurement,
+calibration and the divider would cut the power, but the platform lists its
+gating cells as don't-use. A smaller controller is the fix for both, and the
+flow's rows stay open until it is built.
+
+8.7 Window sum over its cycle at global route
+---------------------------------------------
+
+The frequency detector's 16-term window sum, which starts from the new
+error, stood at -0.359 ns after repair in the flow's two-corner session, and
+its repair took 810 CPU-seconds. Judged one corner at a time after routing
+it passes with 0.037 ns at the slow corner. Adding the fourteen oldest terms
+a cycle ahead from the history alone gave -0.146 ns and 476 CPU-seconds at
+the same stage on a copy, with the same cycle-exact results in the Icarus
+benches, and is not built yet.
+
 9. Loop model
 =============
 
