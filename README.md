@@ -109,6 +109,15 @@ target, which the test command runs first.
 make layout
 ```
 
+The controller's stock OpenROAD flow, and the shortest benches at the
+crossings of the specification's ranges, run outside CI by the following
+targets. The flow takes about 94 CPU-minutes.
+
+```
+make flow
+make crossings
+```
+
 The project's own tests, then sign-off on every configuration in signoff/,
 are run by the test command. CI runs the same command through .ci/run.
 
@@ -127,6 +136,7 @@ the Python packages, which .ci/run installs.
 | ngspice 45 with d_cosim | every bench, and the controller in co-simulation |
 | Icarus Verilog 13 | the logic benches, the model's harness and the controller in d_cosim |
 | Magic | draws the fine line from the kit's device generators (make layout) |
+| OpenROAD flow scripts ($FLOW_HOME, ihp-sg13g2) with Yosys | the controller's stock flow (make flow), outside CI |
 | IHP SG13G2 kit under $PDK_ROOT | device models and standard cells |
 | Python 3 with NumPy, SciPy, Matplotlib and pytest | bench scripts, measurements, the model and tests |
 | cocotb 2.1 | the model's harness around the controller in Icarus |
