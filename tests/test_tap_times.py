@@ -145,29 +145,48 @@ def test_empty_record_fails():
 # Hold check
 # ----------------------------------------------------------------------------
 
-HOLD = "fl_hold 1 1 1 1 1 1 0 0 1 1 1 1 1 1 0 0 1 1 0 0 0 0 0 0"
+TWO  = "1 1 0 0 0 0 0 0"
+SIX  = "1 1 1 1 1 1 0 0"
+FIVE = "1 1 1 1 1 0 0 0"
+
+
+def hold_record(*reads):
+    return "fl_hold " + " ".join(reads)
+
+
+HOLD = hold_record(TWO, TWO, SIX, SIX, TWO)
 
 
 def test_hold_record_of_a_run_passes():
     tap_times.check_hold((CASES / "tap_times_runs.log").read_text())
 
 
+def test_hold_check_writes_both_ways():
+    codes = tap_times.HOLD_CODES
+    assert any(later > earlier for earlier, later in zip(codes, codes[1:]))
+    assert any(later < earlier for earlier, later in zip(codes, codes[1:]))
+
+
 def test_code_lost_before_next_measurement_fails():
-    text = HOLD.replace("0 0 1 1 1 1 1 1 0 0 1 1 0", "0 0 1 1 1 1 1 0 0 0 1 1 0")
-    with pytest.raises(FineLineError, match="not held"):
-        tap_times.check_hold(text)
+    with pytest.raises(FineLineError, match="code 2 was not held"):
+        tap_times.check_hold(hold_record(TWO, "1 0 0 0 0 0 0 0", SIX, SIX, TWO))
+    with pytest.raises(FineLineError, match="code 6 was not held"):
+        tap_times.check_hold(hold_record(TWO, TWO, SIX, FIVE, TWO))
 
 
-def test_second_measurement_that_did_not_update_fails():
-    text = HOLD[:-len("1 1 0 0 0 0 0 0")] + "1 1 1 1 1 1 0 0"
-    with pytest.raises(FineLineError, match="second"):
-        tap_times.check_hold(text)
+def test_low_code_not_rewritten_high_fails():
+    with pytest.raises(FineLineError, match="measurement 2 after code 2 read 11000000"):
+        tap_times.check_hold(hold_record(TWO, TWO, TWO, TWO, TWO))
+
+
+def test_high_code_not_rewritten_low_fails():
+    with pytest.raises(FineLineError, match="measurement 3 after code 6 read 11111100"):
+        tap_times.check_hold(hold_record(TWO, TWO, SIX, SIX, SIX))
 
 
 def test_first_measurement_with_wrong_code_fails():
-    text = HOLD.replace("fl_hold 1 1 1 1 1 1 0 0", "fl_hold 1 1 1 1 1 0 0 0", 1)
-    with pytest.raises(FineLineError, match="first"):
-        tap_times.check_hold(text)
+    with pytest.raises(FineLineError, match="measurement 1 read 11111000"):
+        tap_times.check_hold(hold_record(FIVE, FIVE, SIX, SIX, TWO))
 
 
 def test_missing_or_short_hold_record_fails():
@@ -175,6 +194,23 @@ def test_missing_or_short_hold_record_fails():
         tap_times.check_hold("fl_done\n")
     with pytest.raises(FineLineError, match="no complete record"):
         tap_times.check_hold(HOLD[:-2])
+    with pytest.raises(FineLineError, match="no complete record"):
+        tap_times.check_hold(HOLD + "\n" + HOLD)
+
+
+def test_garbled_hold_record_fails():
+    with pytest.raises(FineLineError, match="garbled"):
+        tap_times.check_hold(HOLD[:-1] + "x")
+    with pytest.raises(FineLineError, match="garbled"):
+        tap_times.check_hold(HOLD[:-1] + "0.6")
+
+
+def test_hold_deck_moves_stop_for_every_code():
+    lines = "\n".join(tap_times._hold_lines())
+    assert lines.count("$&vhigh $&fall") == len(tap_times.HOLD_CODES)
+    assert "let r1 = (hi[5] + lo[6]) / 2" in lines
+    assert "let r2 = (hi[1] + lo[2]) / 2" in lines
+    assert lines.count("fl_hold") == 1
 
 
 # ----------------------------------------------------------------------------

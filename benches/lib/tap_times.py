@@ -28,7 +28,8 @@ READ_AFTER = 1.4e-9     # latches settle up to 1.1 ns after stop at ss with mism
 MAX_STEP   = 20e-12     # within 1.6 ps of 5 ps steps, at a third of the time
 NOISE      = 2e-12      # order reversals this small are numerical
 PERIOD     = 10e-9      # reference period of the hold check
-HOLD_CODES = (6, 2)     # codes of the hold check's two measurements
+HOLD_CODES = (2, 6, 2)  # codes of the hold check, a period apart
+HOLD_READ  = 0.2e-9     # held code read this long before the next start
 
 
 class FineLineError(RuntimeError):
@@ -67,36 +68,47 @@ def _run_lines():
 
 
 def _hold_lines():
-    """Control lines of two measurements a period apart, read three times.
+    """Control lines of the hold check, one measurement a period for HOLD_CODES.
 
-    The first reads code 6 and must still read it just before the second
-    start, after start and stop have fallen. The second reads code 2.
+    Each latch is written high, then low, in one run, because a weak strobe
+    can write one direction and not the other. Every code is also read just
+    before the next start, after start and stop have fallen.
     """
-    high, low = HOLD_CODES
-    lines = [
-        f"let r1 = (hi[{high - 1}] + lo[{high}]) / 2",
-        f"let r2 = (hi[{low - 1}] + lo[{low}]) / 2",
-        "let td = start + r1",
-        f"let period = {PERIOD} - r1 + r2",
-        "alter @vstop_source[pulse] = [ 0 $&vhigh $&td $&edge $&edge 5n $&period ]",
-        "let first = start + read",
-        "if r1 gt 0",
-        "  let first = first + r1",
-        "end",
-        f"let held = start + {PERIOD} - 0.2n",
-        f"let second = start + {PERIOD} + read",
-        "if r2 gt 0",
-        "  let second = second + r2",
-        "end",
-        "let tend = second + 50p",
+    count = len(HOLD_CODES)
+    points = ["0 0"]
+    lines = []
+    for i, ones in enumerate(HOLD_CODES):
+        lines += [
+            f"let r{i} = (hi[{ones - 1}] + lo[{ones}]) / 2",
+            f"let rise{i} = start + {i * PERIOD} + r{i}",
+            f"let high{i} = rise{i} + edge",
+            f"let fall{i} = high{i} + 5n",
+            f"let low{i} = fall{i} + edge",
+            f"let read{i} = start + {i * PERIOD} + read",
+            f"if r{i} gt 0",
+            f"  let read{i} = read{i} + r{i}",
+            "end",
+        ]
+        points += [f"$&rise{i} 0", f"$&high{i} $&vhigh",
+                   f"$&fall{i} $&vhigh", f"$&low{i} 0"]
+    lines += [f"let held{i} = start + {(i + 1) * PERIOD - HOLD_READ}"
+              for i in range(count - 1)]
+    lines += [
+        "alter @vstop_source[pwl] = [ " + " ".join(points) + " ]",
+        f"let tend = read{count - 1} + 50p",
         "tran 1p $&tend 0 $&maxstep",
     ]
+    names = []
+    for i in range(count):
+        names.append(f"read{i}")
+        if i < count - 1:
+            names.append(f"held{i}")
     words = []
-    for name in ("first", "held", "second"):
+    for name in names:
         for k in range(TAPS):
-            lines.append(f"meas tran {name}{k} find v(t{k}) at=$&{name}")
-            lines.append(f"let {name}{k} = {name}{k} gt vmid")
-            words.append(f"$&{name}{k}")
+            lines.append(f"meas tran {name}t{k} find v(t{k}) at=$&{name}")
+            lines.append(f"let {name}t{k} = {name}t{k} gt vmid")
+            words.append(f"$&{name}t{k}")
     lines.append("echo fl_hold " + " ".join(words))
     return lines
 
@@ -263,23 +275,31 @@ def thresholds_from_runs(residues, codes):
 
 
 def check_hold(log_text):
-    """Raise unless the hold check read its two codes and held the first."""
+    """Raise unless every measurement of the hold check read its code and held it.
+
+    The record holds each measurement's code, then the code read just before
+    the next start, in time order.
+    """
+    count = len(HOLD_CODES)
     records = [line.split()[1:] for line in log_text.splitlines()
                if line.startswith("fl_hold")]
-    if len(records) != 1 or len(records[0]) != 3 * TAPS:
+    if len(records) != 1 or len(records[0]) != (2 * count - 1) * TAPS:
         raise FineLineError("the hold check left no complete record")
     try:
         values = np.array([float(word) for word in records[0]])
     except ValueError:
         raise FineLineError("garbled hold record") from None
-    first, held, second = values.reshape(3, TAPS).round().astype(int)
-    high, low = HOLD_CODES
-    for name, code, ones in (("first", first, high), ("second", second, low)):
+    if np.any((values != 0) & (values != 1)):
+        raise FineLineError("garbled hold record")
+    reads = values.reshape(2 * count - 1, TAPS).astype(int)
+    for i, ones in enumerate(HOLD_CODES):
+        code = reads[2 * i]
         if np.any(code != (np.arange(TAPS) < ones)):
-            raise FineLineError(f"the hold check's {name} measurement read "
+            before = f" after code {HOLD_CODES[i - 1]}" if i else ""
+            raise FineLineError(f"the hold check's measurement {i + 1}{before} read "
                                 f"{''.join(map(str, code))}, not code {ones}")
-    if np.any(held != first):
-        raise FineLineError("the code was not held until the next measurement")
+        if i < count - 1 and np.any(reads[2 * i + 1] != code):
+            raise FineLineError(f"code {ones} was not held until the next measurement")
 
 
 # ----------------------------------------------------------------------------
