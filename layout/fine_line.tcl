@@ -755,19 +755,19 @@ set stages {
     s1     upper  -27.3    1     1.0   2.0   0.13  1
     i1     upper  -24.7    1     1.5   3.0   0.13  2
     d      upper  -19.5    1     4.0   16.0  0.13  8
-    d1     lower  -33.8    1     0.3   0.5   0.35  1
-    d2     lower  -31.2    1     0.3   0.5   0.35  1
-    d3     lower  -28.6    1     0.3   0.5   0.13  1
-    w1     lower  -26.0    1     0.3   0.5   0.5   1
-    w2     lower  -23.4    1     0.3   0.5   0.5   1
-    w3     lower  -20.8    1     0.3   0.5   0.5   1
-    e1     lower  -13.0    1     0.5   1.0   0.13  1
-    e2     lower  -10.4    1     0.5   1.0   0.13  1
+    d1     lower  -39.0    1     0.3   0.5   0.35  1
+    d2     lower  -36.4    1     0.3   0.5   0.35  1
+    d3     lower  -33.8    1     0.3   0.5   0.13  1
+    w1     lower  -31.2    1     0.3   0.5   0.5   1
+    w2     lower  -28.6    1     0.3   0.5   0.5   1
+    w3     lower  -26.0    1     0.3   0.5   0.5   1
+    e1     lower  -18.2    1     2.0   4.0   0.13  2
+    e2     lower  -13.0    1     2.0   4.0   0.13  2
 }
 
-set nor_a            -18.2
-set nor_b            -15.6
-set left_edge        -36.0
+set nor_a            -23.4
+set nor_b            -20.8
+set left_edge        -41.2
 set lower_end        -8.0
 set local(start)     20.0
 set local(stop)      20.7
