@@ -343,3 +343,31 @@ def test_thresholds_refuse_three_decks(tmp_path):
     corner.netlist = netlist
     with pytest.raises(tap_times.FineLineError):
         tap_times.thresholds(corner, tmp_path, decks=3)
+
+
+def fake_runs(monkeypatch, tmp_path, hold):
+    """Every deck returns the case record, with HOLD as its hold record."""
+    text = (CASES / "tap_times_runs.log").read_text()
+    text = "\n".join(hold if line.startswith("fl_hold") else line
+                     for line in text.splitlines())
+    monkeypatch.setattr(tap_times, "run", lambda deck, name, folder: text)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    corner = Corner()
+    corner.netlist = netlist
+    return corner
+
+
+@pytest.mark.parametrize("decks", [1, 2])
+def test_thresholds_pass_a_held_and_rewritten_code(monkeypatch, tmp_path, decks):
+    corner = fake_runs(monkeypatch, tmp_path, HOLD)
+    levels = tap_times.thresholds(corner, tmp_path, decks=decks)
+    assert levels[2] == pytest.approx(240.42 * PS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("decks", [1, 2])
+@pytest.mark.parametrize("reads", [(TWO, TWO, TWO, TWO, TWO), (TWO, TWO, SIX, SIX, SIX)])
+def test_thresholds_fail_a_code_not_rewritten(monkeypatch, tmp_path, decks, reads):
+    corner = fake_runs(monkeypatch, tmp_path, hold_record(*reads))
+    with pytest.raises(FineLineError, match="hold check"):
+        tap_times.thresholds(corner, tmp_path, decks=decks)
