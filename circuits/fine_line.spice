@@ -89,9 +89,10 @@ XNn1  pulse      early      vss        vss        sg13_lv_nmos w=0.3u  l=0.13u $
 XNn2  pulse      late       vss        vss        sg13_lv_nmos w=0.3u  l=0.13u $ parallel pull-down
 
 * strobe drivers
-* Each driver carries eight latch clocks and 33 fF of wire, 14 fF of it
-* coupled to start_n. They are sized to reach the rail within the pulse at
-* ss, -40 C and 1.14 V, where the pulse is only 0.54 ns wide.
+* Each driver carries eight latch clocks and 34 to 36 fF of drawn wire, and
+* strobe_n has 14 fF of it coupled to start_n. They are sized to reach the
+* rail well inside the pulse at ss, -40 C and 1.14 V, where the long-channel
+* width chain gives only 0.54 ns.
 XPe1  strobe_n   pulse      vdd        vdd        sg13_lv_pmos w=4.0u  l=0.13u $ full swing in a 0.54 ns pulse
 XNe1  strobe_n   pulse      vss        vss        sg13_lv_nmos w=2.0u  l=0.13u $ full swing in a 0.54 ns pulse
 XPe2  strobe     strobe_n   vdd        vdd        sg13_lv_pmos w=4.0u  l=0.13u $ full swing in a 0.54 ns pulse

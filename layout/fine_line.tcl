@@ -747,7 +747,9 @@ proc far_stage {row drain from_y gate_x y} {
 # line, and the stop path (stop inverter, stop1) is drawn as a copy of the
 # start path (start inverter, line driver). The line driver is eight
 # columns in parallel. The strobe runs in the lower row, from stop1 towards
-# the taps, and its outputs rise to the channel.
+# the taps, and its outputs rise to the channel. The strobe drivers are two
+# columns each, because a 4 um pmos is taller than the row, and the lower
+# row starts further left to make room for them.
 
 #   stage  row    x        side  wn    wp    l     columns
 set stages {
