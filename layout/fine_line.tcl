@@ -747,7 +747,9 @@ proc far_stage {row drain from_y gate_x y} {
 # line, and the stop path (stop inverter, stop1) is drawn as a copy of the
 # start path (start inverter, line driver). The line driver is eight
 # columns in parallel. The strobe runs in the lower row, from stop1 towards
-# the taps, and its outputs rise to the channel.
+# the taps, and its outputs rise to the channel. The strobe drivers are two
+# columns each, because a 4 um pmos is taller than the row, and the lower
+# row starts further left to make room for them.
 
 #   stage  row    x        side  wn    wp    l     columns
 set stages {
@@ -755,19 +757,19 @@ set stages {
     s1     upper  -27.3    1     1.0   2.0   0.13  1
     i1     upper  -24.7    1     1.5   3.0   0.13  2
     d      upper  -19.5    1     4.0   16.0  0.13  8
-    d1     lower  -33.8    1     0.3   0.5   0.35  1
-    d2     lower  -31.2    1     0.3   0.5   0.35  1
-    d3     lower  -28.6    1     0.3   0.5   0.13  1
-    w1     lower  -26.0    1     0.3   0.5   0.5   1
-    w2     lower  -23.4    1     0.3   0.5   0.5   1
-    w3     lower  -20.8    1     0.3   0.5   0.5   1
-    e1     lower  -13.0    1     0.5   1.0   0.13  1
-    e2     lower  -10.4    1     0.5   1.0   0.13  1
+    d1     lower  -39.0    1     0.3   0.5   0.35  1
+    d2     lower  -36.4    1     0.3   0.5   0.35  1
+    d3     lower  -33.8    1     0.3   0.5   0.13  1
+    w1     lower  -31.2    1     0.3   0.5   0.5   1
+    w2     lower  -28.6    1     0.3   0.5   0.5   1
+    w3     lower  -26.0    1     0.3   0.5   0.5   1
+    e1     lower  -18.2    1     2.0   4.0   0.13  2
+    e2     lower  -13.0    1     2.0   4.0   0.13  2
 }
 
-set nor_a            -18.2
-set nor_b            -15.6
-set left_edge        -36.0
+set nor_a            -23.4
+set nor_b            -20.8
+set left_edge        -41.2
 set lower_end        -8.0
 set local(start)     20.0
 set local(stop)      20.7
