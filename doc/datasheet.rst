@@ -113,7 +113,7 @@ lane_drv        tapered CMOS driver on its own supply
 The fine line is the one drawn block. layout/fine_line.tcl draws it in Magic
 from the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, rsil and
 cap_cmim), and make layout writes its GDS into build/layout. It measures
-254 um by 31 um (7877 um2). Sign-off extracts it with capacitance only, and
+259 um by 31 um (8038 um2). Sign-off extracts it with capacitance only, and
 every bench that holds the fine line simulates that extracted netlist.
 
 The eight tap cells stand in one row at a 28 um pitch over the RC line, and
@@ -135,13 +135,15 @@ the extracted wire on their outputs x and y agrees within 0.04 fF in all
 eight taps. The tap buffer's gate is the only load that the cell puts on the
 line.
 
-The extracted layout carries 350.9 fF of wiring. The largest nets are
-start_n (39.5 fF), strobe and strobe_n (33 fF each), stop1 (25 fF) and the
-two stop branches (15 to 16 fF each), and each line node carries 4.1 to
-5.4 fF. The strobe wires are over three times the 10 fF that the schematic
-estimated, so the latches open 1.24 ns after stop at ss on the extracted
-layout against 0.65 ns on the schematic. The controller reads t on the
-reference's falling edge, about 5 ns later.
+The extracted layout carries 357.4 fF of wiring. The largest nets are
+start_n (39.6 fF), strobe_n (36.3 fF, 14.1 fF of it to start_n), strobe
+(34.4 fF), stop1 (25 fF) and the two stop branches (15 to 16 fF each), and
+each line node carries 4.1 to 5.4 fF. The strobe drivers are 2 um nmos and
+4 um pmos in two columns each, so the strobe reaches the rail 0.27 ns after
+the pulse at ss, -40 C and 1.14 V, and stays above 90% of the supply for
+0.41 ns. The hold check writes each latch high and low, codes 2, 6 and 2 a
+reference period apart. The controller reads t on the reference's falling
+edge, about 5 ns after the measurement.
 
 The following table gives the line's span, from the first to the last tap
 decision, on the schematic and on the extracted layout. The line bench
@@ -1009,10 +1011,12 @@ ref_rx_hysteresis (mV) at least 60  229.9       60.7
 ====================== ============ =========== =========== =========== ===========
 
 At slow process and -40 C the fine line's latch strobe peaks at 0.67 to
-0.73 V of 1.14 V, so a latch that holds t high is never rewritten, and the
-TDC reads one tap at every residue. The phase step meets its limit there
-only because the sweep's residues were small, and the item stands in
-signoff/pending as fine_line_strobe_cold. The counter's column at slow and
+0.73 V of 1.14 V, so a latch that holds t high was never rewritten, and the
+TDC read one tap at every residue. The phase step met its limit there only
+because the sweep's residues were small. The strobe drivers are now four
+times wider, and at that crossing the fine_line bench reads 918.1 ps of
+span, a phase step error of 0.348 and up to 3 taps (design failures,
+section 10.11). The counter's column at slow and
 cold is the bench as it now stands, clocked at the ring's own range at the
 crossing (0.24 to 0.80 GHz) with the shunts that let its operating point
 solve. The first crossing run had clocked it at 0.28 and 0.94 GHz, above

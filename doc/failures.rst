@@ -708,3 +708,18 @@ On the extracted line the first tap decides 3.7 ps before start at tt, so
 the loop bench's LUT entry for code 0 came out as -1 and the controller's
 build refused it. Code 0 is never read there, and the entry is clamped to
 zero as the entries above the field are clamped to its top.
+
+10.11 Strobe short of the rail at slow and cold
+-----------------------------------------------
+
+At slow process, -40 C and 1.14 V (make crossings) the strobe peaked at
+0.67 V. The width chain's pulse narrows to 0.54 ns there, and the 1 um and
+0.5 um strobe drivers lagged it by about 600 ps into 33 fF of drawn wire
+each. Latches holding t low were never written high, and every read of the
+TDC showed one tap. The hold check wrote only code 6 then 2, the direction
+that still worked, and every run of the threshold deck starts from the
+operating point, so no row caught it. The hold check now writes 2, 6 and 2
+in one run, and the drivers are four times wider (nmos 2 um, pmos 4 um, two
+columns each), so the strobe reaches 1.18 V at that crossing and the line
+bench passes there (taps 28.5 to 946.6 ps).
+

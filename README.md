@@ -76,7 +76,7 @@ and the model's settling run from the same start. The transistors settle in
 model within 20 ns of that. Every read of the count agrees with the ring's
 own edges at every corner. The whole loop (make loop) locked at every
 corner on the schematic line in an earlier release. The drawn fine line
-passes DRC and LVS, 7877 um2 with 350.9 fF of wiring. The ring's period
+passes DRC and LVS, 8038 um2 with 357.4 fF of wiring. The ring's period
 jitter at 0.6 GHz is estimated at 0.194 ps rms, and the model's phase noise
 by source is in the datasheet. Rows not met or not built are listed in
 signoff/pending.
