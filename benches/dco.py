@@ -15,10 +15,12 @@ SUPPLY_BAND  = 4
 SUPPLY_FINE  = 32
 SUPPLY_DROP  = 0.10
 SKEW_HZ      = (0.4e9, 0.5e9, 0.6e9)
-SKEW_STEPS   = 200                     # time steps a ring period
+SKEW_STEPS   = 100                     # time steps a ring period
 
-# The splitter edges are read at four times the table's time steps,
-# because at 50 steps a period their crossings moved by up to 4 ps at tt.
+# The splitter edges are read at twice the table's time steps, because at
+# 50 steps a period their crossings moved by up to 4 ps at tt. At 100 steps
+# the worst skew at tt reads 3.6 ps against 2.8 ps at 200 steps, which cost
+# the bench 45 CPU-seconds more, over its share under CI's load.
 
 
 def supply_sensitivity(f_nominal, f_low, drop):
