@@ -152,19 +152,19 @@ drives the block alone (signoff/fine_line.toml, bench line).
 ======= ==================== ==================== ============
 Corner  Schematic (ps)       Extracted (ps)       Limit (ps)
 ======= ==================== ==================== ============
-tt      814                  841.7                at least 458
-ss      1298                 1345                 at least 458
-ff      518                  538.9                at least 458
+tt      814                  841.4                at least 458
+ss      1298                 1344.8               at least 458
+ff      518                  537.8                at least 458
 ======= ==================== ==================== ============
 
 The schematic column is the CI run of the release before the layout, with
 the wire estimates that the layout replaced, and the extracted column the
 CI run of this release. The fine_line bench, with the real TDC around the
-line, gives 845, 1344 and 539 ps on the extracted line against 808, 1286
+line, gives 845, 1344 and 538 ps on the extracted line against 808, 1286
 and 514 ps on the schematic. The extracted tap times in ps,
-taps 0 to 7, are -3.7, 112.6, 228.5, 345.4, 462.3, 582.2, 712.5 and 841.7
-at tt, 0.7, 183.2, 365.8, 551.4, 738, 931.8, 1139.4 and 1345 at ss, and
--0.4, 73.4, 146.1, 221, 295.8, 372.8, 455.8 and 538.9 at ff (line bench of
+taps 0 to 7, are -3.7, 111.2, 228.2, 345.1, 462, 583, 713.2 and 841.4
+at tt, 1.4, 182, 365.6, 551.2, 737.8, 931.6, 1139.2 and 1344.8 at ss, and
+-0.5, 72.5, 145, 221, 295.8, 371.6, 455.7 and 537.8 at ff (line bench of
 the same CI run).
 
 4. Loop
@@ -557,8 +557,10 @@ model       the DCO and fine-line decks at the corner, then the model     3
             in one co-simulation for each N, side by side
 ref_rx      receiver from a pad-like source, ramps for the thresholds     3
 dco         ring loaded by the TDC, residue and counter input stages, 8   3
-            bands at 5 fine codes, and a second run at 90% supply
-counter     counter at 0.28 and 0.94 GHz, captures, and 40 cycles with    3
+            bands at 5 fine codes, a second run at 90% supply, and the
+            splitters' skew at the codes nearest 0.4, 0.5 and 0.6 GHz
+counter     counter at the ring's slowest and fastest frequency at the   3
+            corner, from two ring runs, captures, and 40 cycles with
             ref_s stopped
 fine_line   tdc_coarse, residue_gen, fine_line and the counter, 11 reads  3, and 8
             with the reference sliding 7/60 of a ring cycle a read, and   samples
@@ -571,7 +573,9 @@ mux         clk_mux and lane_drv, 16 select phases each way, as two       3
 dco_driver  ring, mux and driver into the lane load, codes near 0.6 GHz,  3, and 8
             10% supply step with 1 ns edges                               samples
                                                                           at tt
-power       every analog block at 0.6 GHz, codes held                     3
+power       every analog block at 0.6 GHz, codes held, at tt              1
+jitter      ring at 0.6 GHz, 44 charge kicks and .noise at 32 bias        1
+            points, at tt
 reset       the controller in Icarus after reset                          1
 logic       the controller around the model's plants, 19 scenarios        1
 =========== ============================================================ ==========
@@ -735,22 +739,25 @@ loads.
 =========================== ============== ======= ======= ======= ============
 Figure                      Limit          tt      ss      ff      Bench
 =========================== ============== ======= ======= ======= ============
-lowest frequency (GHz)      at most 0.4    0.262   0.186   0.341   dco
-highest frequency (GHz)     at least 0.6   0.941   0.638   1.309   dco
+lowest frequency (GHz)      at most 0.4    0.262   0.186   0.342   dco
+highest frequency (GHz)     at least 0.6   0.943   0.639   1.312   dco
 band overlap (%)            at least 10    23.3    20.1    26.3    dco
-droop stretch (%)           at least 5     21.0    22.9    17.2    dco_driver
-duty cycle at the lane (%)  47 to 53       49.96                   dco_driver
-(8 samples)                                to 51.4
+droop stretch (%)           at least 5     21.4    23.0    17.2    dco_driver
+duty cycle at the lane (%)  47 to 53       49.58                   dco_driver
+(8 samples)                                to 51.16
 shortest mux pulse (%)      at least 40    49.6    49.7    49.9    mux
-fine-line span (ps)         at least 458   845     1344    539     fine_line
-INL after trim (LSB,        at most 0.75           0.009           fine_line
-8 samples)                                         to 0.014
-largest phase step error    at most 0.75   0.30    0.30    0.15    fine_line
+fine-line span (ps)         at least 458   845     1344    538     fine_line
+INL after trim (LSB,        at most 0.75           0.008           fine_line
+8 samples)                                         to 0.018
+largest phase step error    at most 0.75   0.30    0.30    0.12    fine_line
 (coarse steps)
 counter capture errors      0              0       0       0       counter
 receiver hysteresis (mV)    at least 60    121     117     108     ref_rx
-analog power at 0.6 GHz     at most 6      2.35                    power
+analog power at 0.6 GHz     at most 6      2.36                    power
 (mW)
+splitter skew, worst of     at most 1.5    1.17    1.24    1.04     dco
+both (% of T/6)
+complement fall lead (ps)   at least 0     7.6     7.5     6.4      dco
 =========================== ============== ======= ======= ======= ============
 
 The DCO's fine step is 0.26% of frequency at tt and its supply sensitivity
@@ -775,22 +782,22 @@ settled.
 =========================== ============== ======= ======= ======= ============
 Figure                      Limit          tt      ss      ff      Run
 =========================== ============== ======= ======= ======= ============
-enable to lock (us)         at most 3      1.27    1.37    1.20    model
-shortest period in a 10%    at least 98    99.88   99.92   99.79   model
+enable to lock (us)         at most 3      1.26    1.35    1.19    model
+shortest period in a 10%    at least 98    99.77   99.76   99.86   model
 droop (%)
-shortest period, droops of  at least 98    99.88   99.92   99.12   model
+shortest period, droops of  at least 98    99.49   99.76   99.27   model
 1 to 10% (%)
-bandwidth N = 4 (MHz)       0.7 to 1.4     1.00    1.05    0.95    model
-bandwidth N = 5 (MHz)       0.7 to 1.4     0.99    0.96    0.95    model
-bandwidth N = 6 (MHz)       0.7 to 1.4     0.99    1.03    1.01    model
+bandwidth N = 4 (MHz)       0.7 to 1.4     1.00    1.03    1.05    model
+bandwidth N = 5 (MHz)       0.7 to 1.4     0.98    0.99    1.01    model
+bandwidth N = 6 (MHz)       0.7 to 1.4     1.02    1.04    1.03    model
 code dither in lock (LSB)   at most 1      1       1       1       model
-settled error (ppm)         at most 1000   326     56      75      loop, model
+settled error (ppm)         at most 1000   81      348     27      loop, model
 lock flag held              1              1       1       1       loop, model
-settling from the first     none           410     470     430     loop,
+settling from the first     none           400     460     410     loop,
 move, transistors (ns)                                             transistors
-settling from the first     none           410     480     450     loop, model
+settling from the first     none           390     430     410     loop, model
 move, model (ns)
-model against transistors   at most 20     0       2.1     4.7     loop
+model against transistors   at most 20     2.5     6.5     0       loop
 (%)
 count errors                0              0       0       0       loop,
                                                                    transistors
@@ -808,7 +815,7 @@ code dither in lock moves the period by up to 3.2 ps rms at tt, worst over
 N, a deterministic jitter apart from any random estimate (model bench at tt),
 which is most of the specification's 4 ps if the two add. Every read of
 the count agreed with the ring at every corner, and the latest capture came
-2.8 to 3.1 ns after the reference rise, before the read at 5 ns (loop bench's
+2.85 to 3.15 ns after the reference rise, before the read at 5 ns (loop bench's
 notes). The tuning table and the ring in the top agree
 within 0.05% at the preset at every corner (loop bench's notes). The lock
 transient at tt of the whole loop and of the model from the same start is
@@ -872,38 +879,36 @@ signoff/pending until a smaller controller brings it within CI's time.
 ------------
 
 The following table gives the CPU time that each bench printed in the
-clean-clone CI run of this release, which took 24 minutes 4 seconds on
-8 cores and about 154 CPU-minutes in all, faults included. Its figures are
+clean-clone CI run of this release, which took 21 minutes 50 seconds on
+8 cores and about 151 CPU-minutes in all, faults included. Its figures are
 those of sections 8.1 to 8.3. Every bench but the loop runs at a lower
 priority, so that the loop bench, the longest, keeps its cores.
 
 =========== ============================ ==========
 Bench       CPU a run (s)                Runs
 =========== ============================ ==========
-loop        975, 878 and 1115 at tt,     3
+loop        917, 888 and 1000 at tt,     3
             ss and ff
-model       165 to 185                   3
-fine_line   168 to 177, samples 69 to    3 and 8
-            93
-dco_driver  117 to 123, samples 130 to   3 and 8
-            143
-dco         196 to 199                   3
-mux         170 to 209                   3
-power       200                          1
-counter     52 to 64                     3
-ref_rx      3 to 4                       3
-logic       38                           1
+model       193 to 242                   3
+fine_line   155 to 165, samples 67 to    3 and 8
+            92
+dco_driver  145 to 152, samples 139 to   3 and 8
+            145
+dco         226 to 234                   3
+mux         137 to 181                   3
+power       149                          1
+jitter      149                          1
+counter     46 to 50                     3
+ref_rx      3                            3
+logic       28                           1
 reset       0.2                          1
-line        80 to 98                     3
+line        74 to 102                    3
 =========== ============================ ==========
 
-The planted faults rerun their benches on patched copies: the mux at every
-corner (152 to 178 s), the logic bench (40 s) and the model bench at every
-corner (168 to 212 s). sign-off gives each fault's rerun two workers, and
-the mux bench's two transients and the model bench's co-simulations run
-side by side within each, so the faults took 194 s after the
-specification's rows had taken 1242 s. The line bench and the layout fault,
-an LVS check of 3 s, belong to signoff/fine_line.toml.
+The planted faults rerun their benches on patched copies, the mux and the
+model bench at every corner and the logic bench, two workers each, and
+took 153 s after the specification's rows had taken 1147 s. The line bench
+and the layout fault belong to signoff/fine_line.toml.
 
 8.5 Jitter
 ----------

@@ -47,22 +47,22 @@ blocks at the same corner.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 0.4 | 0.262 | 0.186 | 0.341 | dco, schematic |
-| range_high (GHz) | at least 0.6 | 0.941 | 0.638 | 1.309 | dco, schematic |
+| range_low (GHz) | at most 0.4 | 0.262 | 0.186 | 0.342 | dco, schematic |
+| range_high (GHz) | at least 0.6 | 0.943 | 0.639 | 1.312 | dco, schematic |
 | band_overlap (%) | at least 10 | 23.3 | 20.1 | 26.3 | dco, schematic |
-| droop_stretch (%) | at least 5 | 21.0 | 22.9 | 17.2 | dco_driver, schematic |
-| duty_cycle (%, stretch, 8 samples) | 47 to 53 | 49.96 to 51.4 | | | dco_driver, schematic |
+| droop_stretch (%) | at least 5 | 21.4 | 23.0 | 17.2 | dco_driver, schematic |
+| duty_cycle (%, stretch, 8 samples) | 47 to 53 | 49.58 to 51.16 | | | dco_driver, schematic |
 | mux_pulse (%) | at least 40 | 49.6 | 49.7 | 49.9 | mux, schematic |
-| fine_span (ps) | at least 458 | 845 | 1344 | 539 | fine_line, extracted line |
-| fine_inl (LSB, 8 samples) | at most 0.75 | | 0.009 to 0.014 | | fine_line, extracted line and the controller's calibration |
+| fine_span (ps) | at least 458 | 845 | 1344 | 538 | fine_line, extracted line |
+| fine_inl (LSB, 8 samples) | at most 0.75 | | 0.008 to 0.018 | | fine_line, extracted line and the controller's calibration |
 | line_span (ps) | at least 458 | 842 | 1345 | 539 | line (signoff/fine_line.toml), extracted line alone |
-| power (mW) | at most 6 | 2.35 | | | power, extracted line |
+| power (mW) | at most 6 | 2.36 | | | power, extracted line |
 | period_jitter (ps rms) | at most 4 (stretch 2.5) | 0.194 | | | jitter, an estimate from the impulse sensitivity function and .noise, schematic |
-| lock_time (us) | at most 3 | 1.27 | 1.37 | 1.20 | model |
-| droop_min_period (%) | at least 98 | 99.88 | 99.92 | 99.79 | model |
-| lock_typical, lock_corners (ppm) | at most 1000 | 326 | 56 | 75 | loop, model settling run |
+| lock_time (us) | at most 3 | 1.26 | 1.35 | 1.19 | model |
+| droop_min_period (%) | at least 98 | 99.77 | 99.76 | 99.86 | model |
+| lock_typical, lock_corners (ppm) | at most 1000 | 81 | 348 | 27 | loop, model settling run |
 | lock_flag | 1 | 1 | 1 | 1 | loop, model settling run |
-| model_agreement (%) | at most 20 | 0 | 2.1 | 4.7 | loop, 32 LSB step on transistors against the model |
+| model_agreement (%) | at most 20 | 2.5 | 6.5 | 0 | loop, 32 LSB step on transistors against the model |
 | loop_count | 0 | 0 | 0 | 0 | loop, step run on transistors |
 | loop_correction | 1 | 1 | 1 | 1 | loop, step run on transistors |
 | lock_corners (ppm) | at most 1000 | 138 | 224 | 53 | make loop, whole loop on transistors, schematic line |
@@ -72,8 +72,8 @@ blocks at the same corner.
 The loop bench runs the specification's two shorter runs at every corner:
 the 32 LSB step on transistors until the fine code holds two codes of lock,
 and the model's settling run from the same start. The transistors settle in
-410, 470 and 430 ns from the code's first move at tt, ss and ff, and the
-model within 20 ns of that. Every read of the count agrees with the ring's
+400, 460 and 410 ns from the code's first move at tt, ss and ff, and the
+model within 30 ns of that. Every read of the count agrees with the ring's
 own edges at every corner. The whole loop (make loop) locked at every
 corner on the schematic line in an earlier release. The drawn fine line
 passes DRC and LVS, 8038 um2 with 357.4 fF of wiring. The ring's period
