@@ -755,9 +755,9 @@ counter capture errors      0              0       0       0       counter
 receiver hysteresis (mV)    at least 60    121     117     108     ref_rx
 analog power at 0.6 GHz     at most 6      2.36                    power
 (mW)
-splitter skew, worst of     at most 1.5    1.17    1.24    1.04     dco
+splitter skew, worst of     at most 1.5    1.17    1.24    1.04    dco
 both (% of T/6)
-complement fall lead (ps)   at least 0     7.6     7.5     6.4      dco
+complement fall lead (ps)   at least 0     7.6     7.5     6.4     dco
 =========================== ============== ======= ======= ======= ============
 
 The DCO's fine step is 0.26% of frequency at tt and its supply sensitivity
