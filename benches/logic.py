@@ -10,6 +10,7 @@ ROOT     = Path(__file__).resolve().parents[1]
 SCENARIO = ROOT / "tests" / "logic"
 sys.path[:0] = [str(ROOT), str(SCENARIO)]
 
+from benches.lib import rtl  # noqa: E402
 from benches.lib.ngspice import cpu_s  # noqa: E402
 from catalogue import SCENARIOS  # noqa: E402
 from checks import CheckError, read_verdicts  # noqa: E402
@@ -23,10 +24,10 @@ TOP = "rumflo_ctrl"
 
 def build(runner, folder):
     """Compile the controller once for every scenario; False on failure."""
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not (ROOT / "rtl" / f"{TOP}.sv").is_file():
         return False
     try:
+        sources = rtl.sources(folder / "cells")
         runner.build(sources=sources, hdl_toplevel=TOP,
                      build_dir=folder / "sim", build_args=["-g2012"],
                      timescale=("1ns", "1ps"), always=True,

@@ -70,7 +70,7 @@ def print_loop_figures(parameters, acquire):
     """
     for settings in acquire:
         n = settings["n"]
-        print(f"model: N = {n} locked in {settings['lock_time'] * 1e6:.2f} us at "
+        print(f"model: N = {n} locked after its calibration in {settings['lock_time'] * 1e6:.2f} us at "
               f"({settings['band']}, {settings['fine']}), ki {settings['ki']}, "
               f"kp {settings['kp']}, status 0x{settings['status']:04x}, "
               f"LUT {settings['lut']}, code spread {settings['dither_lsb']} LSB "

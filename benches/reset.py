@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.lib import rtl  # noqa: E402
 from benches.lib.ngspice import cpu_s  # noqa: E402
 
 RTL  = ROOT / "rtl"
@@ -143,7 +144,7 @@ def unknown_bits(sources, top, folder):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "reset"))
     try:
-        count = unknown_bits(sorted(RTL.glob("*.sv")), RTL / f"{TOP}.sv", folder)
+        count = unknown_bits(rtl.sources(folder / "cells"), RTL / f"{TOP}.sv", folder)
     except ResetError as error:
         sys.exit(f"reset: {error}")
     print(f"unknown_outputs = {count}")

@@ -69,6 +69,9 @@ class Harness:
         self.cycle = 0
         plant.time = max(plant.time, self.now())
         self.pending = None       # bus write for the next rising edge
+        self.address = 0          # read address driven between writes
+        self.registered = 0       # read address the controller holds
+        self.on_read_step = None  # called after a step that a read took
         self.records = []
         for name in ("ref_ck", "rst_n", "div16", "dco_on", "p", "q", "t",
                      "bus_addr", "bus_write", "bus_wdata"):
@@ -119,6 +122,7 @@ class Harness:
         await self._until(edge)
         if reference:
             p, q, t = self.plant.read()
+            self.registered = int(self.dut.bus_addr.value) if int(self.dut.rst_n.value) else 0
             self.dut.ref_ck.value = 1
         await self._until(edge + TDC_DELAY)
         if reference:
@@ -154,6 +158,7 @@ class Harness:
 
     def _drive_bus(self):
         if self.pending is None:
+            self.dut.bus_addr.value = self.address
             self.dut.bus_write.value = 0
             return
         address, data = self.pending
@@ -172,13 +177,22 @@ class Harness:
         await self.step()
 
     async def read(self, address):
-        """Read the register at ADDRESS, combinational from the registers."""
-        held = self.dut.bus_addr.value
-        self.dut.bus_addr.value = address
+        """Read the register at ADDRESS.
+
+        The controller registers the read address on a rising reference
+        edge, so a read of another address than the last runs one reference
+        cycle first, and calls on_read_step after it.
+        """
+        if self.registered != address:
+            self.address = address
+            self.dut.bus_addr.value = address
+            await self.step()
+            if self.on_read_step is not None:
+                self.on_read_step()
+            if self.registered != address:
+                raise UnknownValue(f"read of {address:#04x} with no reference edge")
         await Timer(1, "ps")
-        data = self.value("bus_rdata")
-        self.dut.bus_addr.value = held
-        return data
+        return self.value("bus_rdata")
 
     # ------------------------------------------------------------------------
     # Start
@@ -191,11 +205,12 @@ class Harness:
         self.dut.rst_n.value = 1
         await self.run(STARTUP)
 
-    async def start(self, n, preset=None, ki=None, kp=None, lut=None):
+    async def start(self, n, preset=None, ki=None, kp=None, lut=None, calibrate=True):
         """Write the registers and enable the loop at divide ratio N.
 
         PRESET (band, fine), KI and KP in register units and the nine LUT
-        entries each set their override when given.
+        entries each set their override when given. CALIBRATE false sets the
+        LUT override with the LUT as it stands.
         """
         if preset is not None:
             band, fine = preset
@@ -208,4 +223,4 @@ class Harness:
             await self.write(LUT + index, entry)
         await self.write(CONTROL, control_word(
             n, use_presets=preset is not None, gain_override=ki is not None,
-            lut_override=lut is not None))
+            lut_override=lut is not None or not calibrate))

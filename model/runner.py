@@ -10,6 +10,8 @@ from pathlib import Path
 
 from cocotb_tools.runner import get_runner
 
+from benches.lib.rtl import KitError, cell_models, rtl_files
+
 ROOT     = Path(__file__).resolve().parents[1]
 TOP      = "rumflo_ctrl"
 ENTRY    = "model.entry"
@@ -20,11 +22,12 @@ class RunError(RuntimeError):
     """A model job that left no result."""
 
 
-def sources():
-    files = sorted((ROOT / "rtl").glob("*.sv"))
-    if not files:
-        raise RunError(f"no controller sources in {ROOT / 'rtl'}")
-    return files
+def sources(folder, rtl=None):
+    """The controller's files, or RTL, and the kit's cell models in FOLDER."""
+    try:
+        return list(rtl or rtl_files()) + cell_models(folder)
+    except KitError as error:
+        raise RunError(str(error)) from error
 
 
 def simulate(function, arguments, folder, name="job", rtl=None):
@@ -44,7 +47,7 @@ def simulate(function, arguments, folder, name="job", rtl=None):
                                "result": str(result)}))
 
     runner = get_runner("icarus")
-    runner.build(sources=list(rtl or sources()), hdl_toplevel=TOP,
+    runner.build(sources=sources(build / "cells", rtl), hdl_toplevel=TOP,
                  build_args=["-g2012"], timescale=("1ns", "1ps"),
                  build_dir=build, log_file=build / "build.log")
     path = os.pathsep.join([str(ROOT)] + sys.path)

@@ -10,7 +10,7 @@ from model.harness import (CODES, KI, KP, LUT, STATUS, CAL_DONE, CAL_FAIL,
 from model.plant import Parameters, Plant, droop, piecewise
 
 LOCK_LIMIT   = 600     # reference cycles from enable to the lock flag
-CAL_LIMIT    = 6000    # reference cycles from lock to the end of calibration
+CAL_LIMIT    = 6000    # reference cycles that a calibration may add to it
 SETTLE       = 48      # cycles in lock before a disturbance
 WINDOW       = 32      # cycles that set the locked period
 DROOP_AFTER  = 64      # cycles run after a droop ends
@@ -47,16 +47,18 @@ async def _quiet(harness, cycles=SETTLE, limit=LOCK_LIMIT + 2 * SETTLE):
 async def lock_times(dut, parameters, n_values, phases):
     """Enable-to-lock time for each N and starting ring phase.
 
-    The loop starts from reset with no preset or override, so band search
-    and gain measurement are inside the time. Calibration follows lock and
-    is outside it. A run that never locks gives None.
+    The loop starts from reset with no preset, so band search and gain
+    measurement are inside the time. The calibration, which runs before the
+    flag in use, is left out by the LUT override with the LUT at its reset
+    value, so the loop acquires on the same LUT as it does ahead of the
+    calibration. A run that never locks gives None.
     """
     result = []
     for n in n_values:
         for phase in phases:
             harness = Harness(dut, _plant(parameters, phase))
             await harness.reset()
-            await harness.start(n)
+            await harness.start(n, calibrate=False)
             enable = harness.edge
             record = await harness.run(LOCK_LIMIT, until=lambda r: r["lock"] == 1)
             time = record["time"] - enable if record["lock"] == 1 else None
@@ -70,15 +72,17 @@ async def lock_times(dut, parameters, n_values, phases):
 # ----------------------------------------------------------------------------
 
 async def acquire(dut, parameters, n, phase=0.0):
-    """Start at N, lock, calibrate, and read back codes, gains and LUT.
+    """Start at N, calibrate, lock, and read back codes, gains and LUT.
 
-    Then the code activity is recorded over DITHER cycles in lock.
+    The calibration runs before the flag rises, so the time to the flag
+    includes it. Then the code activity is recorded over DITHER cycles in
+    lock.
     """
     harness = Harness(dut, _plant(parameters, phase))
     await harness.reset()
     await harness.start(n)
     enable = harness.edge
-    record = await harness.run(LOCK_LIMIT, until=lambda r: r["lock"] == 1)
+    record = await harness.run(LOCK_LIMIT + CAL_LIMIT, until=lambda r: r["lock"] == 1)
     if record["lock"] != 1:
         return {"n": n, "locked": False, "reason": "no lock from reset",
                 "band": harness.plant.band, "fine": harness.plant.fine}
@@ -186,7 +190,7 @@ async def calibration(dut, parameters, n, preset, ki, kp):
     harness = Harness(dut, _plant(parameters, 0.21))
     await harness.reset()
     await harness.start(n, preset=tuple(preset), ki=ki, kp=kp)
-    await _lock(harness)
+    await _lock(harness, LOCK_LIMIT + CAL_LIMIT)
     status = 0
     for _ in range(CAL_LIMIT):
         await harness.step()

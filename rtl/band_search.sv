@@ -6,8 +6,8 @@
 // other side of the target then both have an error sum, and the fourth step
 // keeps the one nearer N. Each step asks for its band on one edge, which the
 // filter loads on the next, and the first whole cycle at the new band reaches
-// error_next L edges after that. A step of six reference cycles therefore
-// sums the errors of 6 - L cycles.
+// the error L edges after that. A step of six reference cycles therefore
+// sums the errors of 6 - L cycles. The sums are kept in the shared window.
 
 `timescale 1ns / 1ps
 
@@ -18,7 +18,13 @@ module band_search #(
     input  logic               rst_n,
     input  logic               start,
     input  logic               active,
-    input  logic signed [15:0] error_next,
+    input  logic               settled,
+    input  logic signed [20:0] total,
+    input  logic signed [20:0] saved,
+    input  logic [5:0]         taken,
+    output logic               window_add,
+    output logic               window_save,
+    output logic               window_clear,
     output logic               load,
     output logic [2:0]         load_band,
     output logic               done,
@@ -28,35 +34,27 @@ module band_search #(
     localparam int STEP_CYCLES = 6;
     localparam int SAMPLES     = STEP_CYCLES - LATENCY;
 
-    logic [1:0]         step;
-    logic [2:0]         trial;
-    logic [2:0]         dwell;
-    logic [2:0]         taken;
-    logic signed [17:0] sum;
-    logic [2:0]         measured;
-    logic signed [17:0] measured_sum;
-    logic signed [17:0] final_sum;
-    logic               comparing;
+    logic [1:0] step;
+    logic [2:0] trial;
+    logic [2:0] measured;
 
     // ------------------------------------------------------------------------
     // Decision of the current step
     // ------------------------------------------------------------------------
 
-    logic               sample;
-    logic               decide;
-    logic signed [17:0] total;
-    logic               slow;
-    logic [2:0]         bit_mask;
-    logic [2:0]         kept;
-    logic [2:0]         next_trial;
-    logic               finish;
+    logic       sample;
+    logic       decide;
+    logic       slow;
+    logic [2:0] bit_mask;
+    logic [2:0] kept;
+    logic [2:0] next_trial;
+    logic       finish;
 
-    assign sample     = active && dwell >= 3'(LATENCY);
-    assign decide     = sample && taken == 3'(SAMPLES - 1);
-    assign total      = sum + 18'(error_next);
-    assign slow       = total > 0;
-    assign bit_mask   = 3'b100 >> step;
-    assign kept       = slow ? trial : trial & ~bit_mask;
+    assign sample   = active && settled;
+    assign decide   = sample && taken == 6'(SAMPLES - 1);
+    assign slow     = total > 0;
+    assign bit_mask = 3'b100 >> step;
+    assign kept     = slow ? trial : trial & ~bit_mask;
 
     always_comb begin
         next_trial = kept | (bit_mask >> 1);
@@ -76,73 +74,50 @@ module band_search #(
     // ------------------------------------------------------------------------
     // Neighbour comparison
     // ------------------------------------------------------------------------
-    // The fourth step's sum is compared with the third's on the edge after
-    // it, to keep the magnitudes off the path from error_next.
 
-    logic [17:0] measured_size;
-    logic [17:0] final_size;
+    logic [20:0] total_size;
+    logic [20:0] saved_size;
+    logic        nearer;
 
-    assign measured_size = measured_sum < 0 ? 18'(-measured_sum) : 18'(measured_sum);
-    assign final_size    = final_sum < 0 ? 18'(-final_sum) : 18'(final_sum);
+    assign total_size = total < 0 ? 21'(-total) : 21'(total);
+    assign saved_size = saved < 0 ? 21'(-saved) : 21'(saved);
+    assign nearer     = total_size < saved_size;
+
+    // ------------------------------------------------------------------------
+    // Window and code requests
+    // ------------------------------------------------------------------------
+
+    assign window_add   = sample && !decide;
+    assign window_save  = decide && step == 2'd2;
+    assign window_clear = start || (decide && step != 2'd2);
+    assign load         = start || (decide && !finish);
+    assign load_band    = start ? 3'd4 : next_trial;
 
     // ------------------------------------------------------------------------
     // Steps
     // ------------------------------------------------------------------------
 
-    assign load      = start || (decide && !finish);
-    assign load_band = start ? 3'd4 : next_trial;
-
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step          <= '0;
-            trial         <= 3'd4;
-            dwell         <= '0;
-            taken         <= '0;
-            sum           <= '0;
-            measured      <= '0;
-            measured_sum  <= '0;
-            final_sum     <= '0;
-            comparing     <= 1'b0;
-            done          <= 1'b0;
-            result        <= 3'd4;
+            step     <= '0;
+            trial    <= 3'd4;
+            measured <= '0;
+            done     <= 1'b0;
+            result   <= 3'd4;
         end else begin
-            done      <= 1'b0;
-            comparing <= 1'b0;
+            done <= 1'b0;
             if (start) begin
                 step  <= '0;
                 trial <= 3'd4;
-                dwell <= '0;
-                taken <= '0;
-                sum   <= '0;
-            end else if (active) begin
-                if (dwell != 3'd7)
-                    dwell <= dwell + 3'd1;
-                if (sample) begin
-                    sum   <= total;
-                    taken <= taken + 3'd1;
-                end
-                if (comparing) begin
+            end else if (decide) begin
+                if (step == 2'd2)
+                    measured <= trial;
+                if (finish) begin
                     done   <= 1'b1;
-                    result <= final_size < measured_size ? trial : measured;
-                end
-                if (decide) begin
-                    if (step == 2'd2) begin
-                        measured     <= trial;
-                        measured_sum <= total;
-                    end
-                    if (finish && step == 2'd3) begin
-                        final_sum <= total;
-                        comparing <= 1'b1;
-                    end else if (finish) begin
-                        done   <= 1'b1;
-                        result <= kept;
-                    end else begin
-                        step  <= step + 2'd1;
-                        trial <= next_trial;
-                        dwell <= '0;
-                        taken <= '0;
-                        sum   <= '0;
-                    end
+                    result <= step == 2'd3 ? (nearer ? trial : measured) : kept;
+                end else begin
+                    step  <= step + 2'd1;
+                    trial <= next_trial;
                 end
             end
         end

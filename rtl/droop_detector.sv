@@ -11,7 +11,7 @@ module droop_detector (
     input  logic               ignore,
     input  logic [2:0]         n_div,
     input  logic signed [15:0] error,
-    input  logic signed [17:0] sum4,
+    input  logic [2:0][11:0]   history,
     output logic               frozen,
     output logic               hold,
     output logic               restore,
@@ -29,20 +29,40 @@ module droop_detector (
     // Per cycle the limit is 5 % of N, |e| > 76.8 N, tested as 5 |e| > 384 N.
     // Over four cycles the mean limit is 1.5 % of N, |sum4| > 92.16 N, tested
     // as 25 |sum4| > 2304 N. Both compare magnitudes, so a supply step up
-    // freezes as a droop does. While ignore is high, after a band tracking
-    // step, neither rule acts on the step that the loop made itself.
+    // freezes as a droop does. Both are decided on the edge that registers
+    // the filter's products from the same error, so the decision reaches the
+    // filter with them and off the path from the error. While ignore is high,
+    // after a band tracking step, neither rule acts on the step that the loop
+    // made itself.
 
-    logic [15:0] error_size;
-    logic [17:0] sum4_size;
-    logic        droop;
-    logic        drift;
-    logic        quiet;
+    logic signed [17:0] sum4;
+    logic [15:0]        error_size;
+    logic [17:0]        sum4_size;
+    logic               over_cycle;
+    logic               over_mean;
 
+    assign sum4       = 18'(error) + 18'($signed(history[0])) + 18'($signed(history[1]))
+                      + 18'($signed(history[2]));
     assign error_size = error < 0 ? 16'(-error) : 16'(error);
     assign sum4_size  = sum4 < 0 ? 18'(-sum4) : 18'(sum4);
-    assign droop      = !ignore && 19'(error_size) * 19'd5 > 19'(n_div) * 19'd384;
-    assign drift      = !ignore && 23'(sum4_size) * 23'd25 > 23'(n_div) * 23'd2304;
-    assign quiet      = !droop && !drift;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            over_cycle <= 1'b0;
+            over_mean  <= 1'b0;
+        end else begin
+            over_cycle <= 19'(error_size) * 19'd5 > 19'(n_div) * 19'd384;
+            over_mean  <= 23'(sum4_size) * 23'd25 > 23'(n_div) * 23'd2304;
+        end
+    end
+
+    logic droop;
+    logic drift;
+    logic quiet;
+
+    assign droop = !ignore && over_cycle;
+    assign drift = !ignore && over_mean;
+    assign quiet = !droop && !drift;
 
     // ------------------------------------------------------------------------
     // Freeze state
@@ -51,10 +71,13 @@ module droop_detector (
     // limits. The fourth quiet cycle in a row releases the freeze, and the
     // 64th frozen cycle releases it with timeout, which ends lock. A restore
     // is asked for on every cycle whose four-cycle mean is over its limit.
+    // The counts are zero whenever the loop is not frozen, so the state is
+    // clocked only while frozen or when a rule acts.
 
     logic [1:0] quiet_count;
     logic [5:0] freeze_count;
     logic       release_now;
+    logic       freeze_ck;
 
     assign release_now = frozen && quiet && quiet_count == 2'(QUIET_CYCLES - 1);
     assign timeout     = active && frozen && !release_now
@@ -64,7 +87,13 @@ module droop_detector (
     assign cycle_acted = active && droop;
     assign mean_acted  = active && drift;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    clock_gate gate (
+        .clk       (clk),
+        .enable    (frozen || (active && (droop || drift))),
+        .gated_clk (freeze_ck)
+    );
+
+    always_ff @(posedge freeze_ck or negedge rst_n) begin
         if (!rst_n) begin
             frozen       <= 1'b0;
             quiet_count  <= '0;

@@ -3,7 +3,8 @@
 // ----------------------------------------------------------------------------
 // Entry m is the residue for m taps passed, in 1/256 of a coarse step. The
 // reset value assumes a line of 2.5 coarse steps with equal taps, so entry m
-// is the middle of bin m, 80 * m + 40.
+// is the middle of bin m, 80 * m + 40. The entries are clocked only on a
+// write.
 
 `timescale 1ns / 1ps
 
@@ -18,13 +19,20 @@ module fine_lut (
 
     localparam int ENTRIES = 9;
 
+    logic       lut_ck;
     logic [9:0] entry [ENTRIES];
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    clock_gate gate (
+        .clk       (clk),
+        .enable    (write),
+        .gated_clk (lut_ck)
+    );
+
+    always_ff @(posedge lut_ck or negedge rst_n) begin
         if (!rst_n) begin
             for (int m = 0; m < ENTRIES; m++)
                 entry[m] <= 10'(80 * m + 40);
-        end else if (write && address < 4'(ENTRIES)) begin
+        end else if (address < 4'(ENTRIES)) begin
             entry[address] <= data;
         end
     end

@@ -1,95 +1,84 @@
 // ----------------------------------------------------------------------------
-// frequency_detector.sv   per-cycle frequency error and its window sums
+// frequency_detector.sv   per-cycle frequency error and its history
 // ----------------------------------------------------------------------------
 // The error is N - M in units of 1/1536 cycle, where M is the phase advance
-// over one reference cycle modulo 16 cycles. It lags the measurement by two
-// reference cycles. error_next is the same error one cycle early, from which
-// the loop filter takes its products. N is taken on the edge that registers
-// the older phase.
+// over one reference cycle. The counts are subtracted modulo 16 and the
+// fractions plainly, so M runs from -1.5 to 17.5 cycles without a wrap of
+// its own. It equals the advance modulo 16 cycles for every ring from 1.5
+// to 14.5 cycles a reference cycle, and the ring's whole range is 1.9 to
+// 13.1. A stopped ring reads an advance near zero, not near 16 cycles.
+//
+// The phase is registered one edge after the falling-edge capture and the
+// error one edge after that, so the error of a measurement is ready two
+// edges after it. The history keeps the three errors before it, saturated
+// to 12 bits, for the four-cycle rule and the monitor.
 
 `timescale 1ns / 1ps
 
 module frequency_detector (
     input  logic               clk,
     input  logic               rst_n,
-    input  logic [14:0]        phase,
+    input  logic [3:0]         count,
+    input  logic signed [11:0] fraction,
     input  logic [2:0]         n_div,
-    output logic signed [15:0] error_next,
     output logic signed [15:0] error,
-    output logic signed [17:0] sum4,
-    output logic signed [19:0] sum16
+    output logic [2:0][11:0]   history
 );
 
     localparam int CYCLE = 1536;
-    localparam int WRAP  = 16 * CYCLE;
-    localparam int DEPTH = 16;
+
+    logic [3:0]         count_now;
+    logic [3:0]         count_last;
+    logic signed [11:0] fraction_now;
+    logic signed [11:0] fraction_last;
 
     // ------------------------------------------------------------------------
-    // Phase advance
+    // Error
     // ------------------------------------------------------------------------
-    // N - M is N + phase_last - phase_now, less a wrap when the phase has
-    // passed 16 cycles. Both bases are registered with the older phase, so
-    // the path to the filter's multipliers holds two subtractions side by
-    // side and a select, rather than a chain of three adders.
 
-    logic [14:0]        phase_now;
-    logic [14:0]        phase_last;
-    logic signed [17:0] base;
-    logic signed [17:0] base_wrapped;
-    logic signed [17:0] base_next;
+    logic [3:0]         whole;
+    logic signed [4:0]  cycles;
+    logic signed [15:0] error_next;
 
-    assign base_next  = 18'(n_div) * 18'(CYCLE) + 18'(phase_now);
-    assign error_next = phase_now < phase_last ? 16'(base_wrapped - 18'(phase_now))
-                                               : 16'(base - 18'(phase_now));
+    assign whole      = count_now - count_last;
+    assign cycles     = 5'(n_div) - 5'(whole);
+    assign error_next = 16'(cycles) * 16'(CYCLE) - 16'(fraction_now) + 16'(fraction_last);
 
     // ------------------------------------------------------------------------
-    // Window sums
+    // Saturation for the history
     // ------------------------------------------------------------------------
-    // The sums are rebuilt from the history every cycle rather than kept
-    // running, so no upset can leave a lasting offset in them. They are
-    // registered with the error to keep the adders off the filter's path.
+    // An error beyond 2047 units is over four times the per-cycle threshold,
+    // so the freeze that it starts holds the code while it is in the window.
 
-    logic signed [15:0] history [DEPTH];
-    logic signed [17:0] sum4_next;
-    logic signed [19:0] sum16_next;
+    logic signed [11:0] error_held;
 
-    always_comb begin
-        sum4_next  = 18'(error_next);
-        sum16_next = 20'(error_next);
-        for (int i = 0; i < DEPTH - 1; i++) begin
-            if (i < 3)
-                sum4_next = sum4_next + 18'(history[i]);
-            sum16_next = sum16_next + 20'(history[i]);
-        end
-    end
+    assign error_held = error >  16'sd2047 ? 12'sd2047
+                      : error < -16'sd2047 ? -12'sd2047
+                      :                      12'(error);
 
     // ------------------------------------------------------------------------
-    // Registers and error history
+    // Registers
     // ------------------------------------------------------------------------
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase_now    <= '0;
-            phase_last   <= '0;
-            base         <= '0;
-            base_wrapped <= '0;
-            sum4       <= '0;
-            sum16      <= '0;
-            for (int i = 0; i < DEPTH; i++)
+            count_now     <= '0;
+            count_last    <= '0;
+            fraction_now  <= '0;
+            fraction_last <= '0;
+            error         <= '0;
+            for (int i = 0; i < 3; i++)
                 history[i] <= '0;
         end else begin
-            phase_now    <= phase;
-            phase_last   <= phase_now;
-            base         <= base_next;
-            base_wrapped <= base_next - 18'(WRAP);
-            sum4       <= sum4_next;
-            sum16      <= sum16_next;
-            history[0] <= error_next;
-            for (int i = 1; i < DEPTH; i++)
-                history[i] <= history[i - 1];
+            count_now     <= count;
+            count_last    <= count_now;
+            fraction_now  <= fraction;
+            fraction_last <= fraction_now;
+            error         <= error_next;
+            history[0]    <= error_held;
+            history[1]    <= history[0];
+            history[2]    <= history[1];
         end
     end
-
-    assign error = history[0];
 
 endmodule

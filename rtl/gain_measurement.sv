@@ -24,7 +24,9 @@
 //     kp = floor((ki + 1) / 2)
 //
 // where 5713 is 0.049036 * 2^24 / 144. A D that is not positive leaves the
-// gains as they were.
+// gains as they were. The window sums S16, keeps it, and then takes S48 off
+// the same sum, so it ends holding D. The products and the quotient come
+// from the shared serial unit, one after another.
 
 `timescale 1ns / 1ps
 
@@ -35,8 +37,22 @@ module gain_measurement #(
     input  logic               rst_n,
     input  logic               start,
     input  logic               active,
+    input  logic               settled,
     input  logic [2:0]         n_div,
-    input  logic signed [15:0] error_next,
+    input  logic signed [20:0] sum,
+    input  logic signed [20:0] saved,
+    input  logic [5:0]         taken,
+    input  logic               arithmetic_done,
+    input  logic [43:0]        product,
+    input  logic [11:0]        quotient,
+    output logic               window_add,
+    output logic               window_negate,
+    output logic               window_mark,
+    output logic               window_clear,
+    output logic               multiply,
+    output logic               divide,
+    output logic [25:0]        first,
+    output logic [29:0]        second,
     output logic               load,
     output logic [5:0]         load_fine,
     output logic               done,
@@ -46,175 +62,169 @@ module gain_measurement #(
     output logic [15:0]        kdco
 );
 
-    localparam int SAMPLES   = 8;
-    localparam int CYCLE     = 1536;
-    localparam int SCALE_KI  = 5713;
-    localparam int LOW_CODE  = 16;
-    localparam int HIGH_CODE = 48;
+    localparam int SAMPLES    = 8;
+    localparam int CYCLE      = 1536;
+    localparam int SCALE_KI   = 5713;
+    localparam int SCALE_KDCO = 683;
+    localparam int LOW_CODE   = 16;
+    localparam int HIGH_CODE  = 48;
 
     typedef enum logic [2:0] {
         LOW     = 3'd0,
         HIGH    = 3'd1,
-        SCALE   = 3'd2,
+        KDCO    = 3'd2,
         PRODUCT = 3'd3,
-        PREPARE = 3'd4,
+        SCALE   = 3'd4,
         DIVIDE  = 3'd5,
         FINISH  = 3'd6
     } phase_t;
 
-    phase_t             phase;
-    logic [2:0]         dwell;
-    logic [3:0]         taken;
-    logic signed [18:0] sum;
-    logic signed [18:0] sum_low;
-    logic signed [18:0] sum_high;
-    logic               sample;
-    logic               last;
-    logic signed [18:0] total;
-
-    assign sample = active && (phase == LOW || phase == HIGH)
-                 && dwell >= 3'(LATENCY);
-    assign last   = sample && taken == 4'(SAMPLES - 1);
-    assign total  = sum + 19'(error_next);
+    phase_t phase;
+    logic   waiting;
 
     // ------------------------------------------------------------------------
-    // Code requests
+    // Samples
     // ------------------------------------------------------------------------
+
+    logic sample;
+    logic last;
+
+    assign sample = active && (phase == LOW || phase == HIGH) && settled;
+    assign last   = sample && taken == 6'(SAMPLES - 1);
+
+    assign window_add    = sample && !(last && phase == LOW);
+    assign window_negate = phase == HIGH;
+    assign window_mark   = last && phase == LOW;
+    assign window_clear  = start;
 
     assign load      = start || (last && phase == LOW);
     assign load_fine = start ? 6'(LOW_CODE) : 6'(HIGH_CODE);
 
     // ------------------------------------------------------------------------
-    // Sums of M and their product
+    // Operands
     // ------------------------------------------------------------------------
+    // After the last sample the window's sum is D and its saved sum S16,
+    // and both hold while the unit runs.
 
-    logic signed [19:0] base;
-    logic signed [19:0] ratio_low_next;
-    logic signed [19:0] ratio_high_next;
-    logic signed [19:0] difference_next;
-    logic [17:0]        ratio_low;
-    logic [17:0]        ratio_high;
-    logic signed [19:0] difference;
-    logic [15:0]        product;
+    logic signed [20:0] difference;
+    logic signed [20:0] base;
+    logic signed [20:0] ratio_low;
+    logic signed [20:0] ratio_high;
+    logic [17:0]        low_held;
+    logic [17:0]        high_held;
+    logic [19:0]        difference_size;
+    logic [5:0]         n_squared;
+    logic [25:0]        denominator;
 
-    assign base            = 20'(n_div) * 20'(SAMPLES * CYCLE);
-    assign ratio_low_next  = base - 20'(sum_low);
-    assign ratio_high_next = base - 20'(sum_high);
-    assign difference_next = 20'(sum_low) - 20'(sum_high);
+    assign difference      = sum;
+    assign base            = 21'(n_div) * 21'(SAMPLES * CYCLE);
+    assign ratio_low       = base - saved;
+    assign ratio_high      = ratio_low + difference;
+    assign low_held        = ratio_low < 0 ? '0 : 18'(ratio_low);
+    assign high_held       = ratio_high < 0 ? '0 : 18'(ratio_high);
+    assign difference_size = difference < 0 ? 20'(-difference) : 20'(difference);
+    assign n_squared       = 6'(n_div) * 6'(n_div);
+    assign denominator     = 26'(difference_size) * 26'(n_squared);
 
-    // ------------------------------------------------------------------------
-    // Division
-    // ------------------------------------------------------------------------
-
-    logic        divide_start;
-    logic        divide_done;
-    logic [9:0]  quotient;
-    logic [28:0] numerator;
-    logic [25:0] denominator;
-    logic [5:0]  n_squared;
-
-    assign n_squared = 6'(n_div) * 6'(n_div);
-
-    divider #(
-        .NUMERATOR_BITS   (29),
-        .DENOMINATOR_BITS (26),
-        .QUOTIENT_BITS    (10)
-    ) divider (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .start       (divide_start),
-        .numerator   (numerator),
-        .denominator (denominator),
-        .done        (divide_done),
-        .quotient    (quotient)
-    );
+    always_comb begin
+        multiply = 1'b0;
+        divide   = 1'b0;
+        first    = '0;
+        second   = '0;
+        if (active && !waiting) begin
+            case (phase)
+                KDCO: begin
+                    multiply = 1'b1;
+                    first    = 26'(difference_size);
+                    second   = 30'(SCALE_KDCO);
+                end
+                PRODUCT: begin
+                    multiply = 1'b1;
+                    first    = 26'(low_held);
+                    second   = 30'(high_held);
+                end
+                SCALE: begin
+                    multiply = 1'b1;
+                    first    = 26'(product[35:20]);
+                    second   = 30'(SCALE_KI);
+                end
+                DIVIDE: begin
+                    divide = 1'b1;
+                    first  = denominator;
+                    second = product[29:0];
+                end
+                default: ;
+            endcase
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
-    // Each arithmetic step has a cycle of its own, to keep the multipliers
-    // apart.
+    // Each arithmetic phase starts the unit once and waits for its result.
+    // kdco rounds towards zero.
+
+    logic [15:0] kdco_size;
+    logic [9:0]  ki_next;
+
+    assign kdco_size = 16'(product[33:16]);
+    assign ki_next   = quotient == '0 ? 10'd1
+                     : quotient > 12'd1023 ? 10'd1023
+                     : 10'(quotient);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase        <= LOW;
-            dwell        <= '0;
-            taken        <= '0;
-            sum          <= '0;
-            sum_low      <= '0;
-            sum_high     <= '0;
-            ratio_low    <= '0;
-            ratio_high   <= '0;
-            difference   <= '0;
-            product      <= '0;
-            numerator    <= '0;
-            denominator  <= '0;
-            divide_start <= 1'b0;
-            done         <= 1'b0;
-            gain_load    <= 1'b0;
-            gain_ki      <= '0;
-            gain_kp      <= '0;
-            kdco         <= '0;
+            phase     <= LOW;
+            waiting   <= 1'b0;
+            done      <= 1'b0;
+            gain_load <= 1'b0;
+            gain_ki   <= '0;
+            gain_kp   <= '0;
+            kdco      <= '0;
         end else begin
-            divide_start <= 1'b0;
-            done         <= 1'b0;
-            gain_load    <= 1'b0;
+            done      <= 1'b0;
+            gain_load <= 1'b0;
             if (start) begin
-                phase <= LOW;
-                dwell <= '0;
-                taken <= '0;
-                sum   <= '0;
+                phase   <= LOW;
+                waiting <= 1'b0;
             end else if (active) begin
-                if (dwell != 3'd7)
-                    dwell <= dwell + 3'd1;
-                if (sample) begin
-                    sum   <= total;
-                    taken <= taken + 4'd1;
-                end
+                if (multiply || divide)
+                    waiting <= 1'b1;
                 case (phase)
                     LOW:
-                        if (last) begin
-                            phase   <= HIGH;
-                            sum_low <= total;
-                            dwell   <= '0;
-                            taken   <= '0;
-                            sum     <= '0;
-                        end
+                        if (last)
+                            phase <= HIGH;
                     HIGH:
-                        if (last) begin
-                            phase    <= SCALE;
-                            sum_high <= total;
+                        if (last)
+                            phase <= KDCO;
+                    KDCO:
+                        if (waiting && arithmetic_done) begin
+                            waiting <= 1'b0;
+                            kdco    <= difference < 0 ? -kdco_size : kdco_size;
+                            phase   <= PRODUCT;
+                            if (difference <= 0) begin
+                                phase <= FINISH;
+                                done  <= 1'b1;
+                            end
                         end
-                    SCALE: begin
-                        ratio_low  <= ratio_low_next < 0 ? '0 : 18'(ratio_low_next);
-                        ratio_high <= ratio_high_next < 0 ? '0 : 18'(ratio_high_next);
-                        difference <= difference_next;
-                        kdco       <= 16'((36'(difference_next) * 36'sd683) >>> 16);
-                        phase      <= FINISH;
-                        done       <= 1'b1;
-                        if (difference_next > 0) begin
-                            phase <= PRODUCT;
-                            done  <= 1'b0;
+                    PRODUCT:
+                        if (waiting && arithmetic_done) begin
+                            waiting <= 1'b0;
+                            phase   <= SCALE;
                         end
-                    end
-                    PRODUCT: begin
-                        product <= 16'((36'(ratio_low) * 36'(ratio_high)) >> 20);
-                        phase   <= PREPARE;
-                    end
-                    PREPARE: begin
-                        numerator    <= 29'(product) * 29'(SCALE_KI);
-                        denominator  <= 26'(difference) * 26'(n_squared);
-                        divide_start <= 1'b1;
-                        phase        <= DIVIDE;
-                    end
+                    SCALE:
+                        if (waiting && arithmetic_done) begin
+                            waiting <= 1'b0;
+                            phase   <= DIVIDE;
+                        end
                     DIVIDE:
-                        if (divide_done) begin
+                        if (waiting && arithmetic_done) begin
+                            waiting   <= 1'b0;
                             phase     <= FINISH;
                             done      <= 1'b1;
                             gain_load <= 1'b1;
-                            gain_ki   <= quotient == '0 ? 10'd1 : quotient;
-                            gain_kp   <= quotient == '0 ? 10'd1
-                                                        : 10'((11'(quotient) + 11'd1) >> 1);
+                            gain_ki   <= ki_next;
+                            gain_kp   <= 10'((11'(ki_next) + 11'd1) >> 1);
                         end
                     default: ;
                 endcase

@@ -1,11 +1,11 @@
 // ----------------------------------------------------------------------------
 // loop_filter.sv   PI filter of the codes with hold, restore and track
 // ----------------------------------------------------------------------------
-// The integrator holds the fine code with 16 fractional bits. The gains are
-// in 2^-16 LSB per error unit (1/1536 cycle), which is 3/128 LSB per cycle of
-// frequency error, so the products need only shifts. The band code is part
-// of the filter's state, so that a restore returns band and fine code
-// together.
+// The integrator holds the fine code with 10 fractional bits. The gains are
+// in 2^-16 LSB per error unit (1/1536 cycle), which is 3/128 LSB per cycle
+// of frequency error, and each product is rounded to the integrator's 2^-10
+// LSB. The band code is part of the filter's state, so that a load sets
+// band and fine code together.
 
 `timescale 1ns / 1ps
 
@@ -20,35 +20,52 @@ module loop_filter (
     input  logic [2:0]         load_band,
     input  logic [5:0]         load_fine,
     input  logic signed [15:0] band_step,
-    input  logic signed [15:0] error_next,
+    input  logic signed [15:0] error,
     input  logic [9:0]         gain_ki,
     input  logic [9:0]         gain_kp,
     output logic [2:0]         band,
     output logic [5:0]         fine
 );
 
-    localparam int FRACTION = 16;
+    localparam int FRACTION = 10;
     localparam int DEPTH    = 3;
     localparam int TOP      = 63 << FRACTION;
     localparam int HALF     = 1 << (FRACTION - 1);
+    localparam int ROUND    = 1 << (16 - FRACTION - 1);
+    localparam int STEP_MAX = (1 << 16) - 1;
 
     // ------------------------------------------------------------------------
     // Products
     // ------------------------------------------------------------------------
-    // Both products are taken from the error one cycle before it reaches the
-    // error register, so they are registered in step with it and the
-    // multipliers stay off the path to the code.
+    // Both products are taken from the error on the edge before it is
+    // integrated, so the multipliers have a cycle of their own. A product is
+    // held within 17 bits, which is more than the integrator's whole range,
+    // so the clamp that follows gives the same code as the full product.
 
-    logic signed [26:0] step_integral;
-    logic signed [26:0] step_proportional;
+    logic signed [26:0] integral_product;
+    logic signed [26:0] proportional_product;
+    logic signed [16:0] step_integral;
+    logic signed [16:0] step_proportional;
+
+    assign integral_product     = ($signed({1'b0, gain_ki}) * error + 27'(ROUND)) >>> (16 - FRACTION);
+    assign proportional_product = ($signed({1'b0, gain_kp}) * error + 27'(ROUND)) >>> (16 - FRACTION);
+
+    function automatic logic signed [16:0] held(input logic signed [26:0] value);
+        if (value > 27'(STEP_MAX))
+            held = 17'(STEP_MAX);
+        else if (value < -27'(STEP_MAX))
+            held = -17'(STEP_MAX);
+        else
+            held = 17'(value);
+    endfunction
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             step_integral     <= '0;
             step_proportional <= '0;
         end else begin
-            step_integral     <= $signed({1'b0, gain_ki}) * error_next;
-            step_proportional <= $signed({1'b0, gain_kp}) * error_next;
+            step_integral     <= held(integral_product);
+            step_proportional <= held(proportional_product);
         end
     end
 
@@ -56,14 +73,14 @@ module loop_filter (
     // Integrator step
     // ------------------------------------------------------------------------
 
-    logic [21:0]        integral;
-    logic signed [26:0] integral_sum;
-    logic [21:0]        integral_next;
+    logic [15:0]        integral;
+    logic signed [18:0] integral_sum;
+    logic [15:0]        integral_next;
 
-    assign integral_sum  = $signed({5'b0, integral}) + step_integral;
-    assign integral_next = integral_sum < 0       ? '0
-                         : integral_sum > 27'(TOP) ? 22'(TOP)
-                         :                           22'(integral_sum);
+    assign integral_sum  = $signed({3'b0, integral}) + 19'(step_integral);
+    assign integral_next = integral_sum < 0        ? '0
+                         : integral_sum > 19'(TOP) ? 16'(TOP)
+                         :                           16'(integral_sum);
 
     // ------------------------------------------------------------------------
     // Proportional path, rounding and clamp
@@ -72,18 +89,18 @@ module loop_filter (
     // clamp off the path. Both gains are positive, so whenever the integrator
     // clamps the code clamps at the same end, and the result is the same.
 
-    logic signed [27:0] code_sum;
-    logic signed [11:0] code_round;
+    logic signed [19:0] code_sum;
+    logic signed [9:0]  code_round;
     logic [5:0]         fine_next;
 
-    assign code_sum   = $signed({6'b0, integral}) + step_integral + step_proportional
-                      + 28'(HALF);
-    assign code_round = 12'(code_sum >>> FRACTION);
+    assign code_sum   = $signed({4'b0, integral}) + 20'(step_integral)
+                      + 20'(step_proportional) + 20'(HALF);
+    assign code_round = 10'(code_sum >>> FRACTION);
 
     always_comb begin
         if (code_round < 0)
             fine_next = 6'd0;
-        else if (code_round > 12'sd63)
+        else if (code_round > 10'sd63)
             fine_next = 6'd63;
         else
             fine_next = 6'(code_round);
@@ -95,58 +112,49 @@ module loop_filter (
     // A step up in band makes the ring faster by band_step fine LSB (in 1/16
     // LSB), so the integrator moves down by as much, and up for a step down.
 
-    logic signed [27:0] shift;
-    logic signed [27:0] tracked_sum;
-    logic [21:0]        tracked;
+    logic signed [20:0] shift;
+    logic signed [20:0] tracked_sum;
+    logic [15:0]        tracked;
     logic [5:0]         tracked_fine;
 
-    assign shift        = 28'(band_step) <<< (FRACTION - 4);
-    assign tracked_sum  = track_up ? $signed({6'b0, integral}) - shift
-                                   : $signed({6'b0, integral}) + shift;
+    assign shift        = 21'(band_step) <<< (FRACTION - 4);
+    assign tracked_sum  = track_up ? $signed({5'b0, integral}) - shift
+                                   : $signed({5'b0, integral}) + shift;
     assign tracked      = tracked_sum < 0        ? '0
-                        : tracked_sum > 28'(TOP) ? 22'(TOP)
-                        :                          22'(tracked_sum);
-    assign tracked_fine = 6'((tracked + 22'(HALF)) >> FRACTION);
+                        : tracked_sum > 21'(TOP) ? 16'(TOP)
+                        :                          16'(tracked_sum);
+    assign tracked_fine = 6'((17'(tracked) + 17'(HALF)) >> FRACTION);
 
     // ------------------------------------------------------------------------
-    // State and history
+    // State and restore copies
     // ------------------------------------------------------------------------
-    // The history keeps the state after each of the last three updates. A
-    // restore takes the oldest and copies it through the history, so that a
-    // second restore in a row cannot move the code forward again.
+    // The copies keep the fine code after each of the last three updates. A
+    // restore takes the oldest, sets the integrator to its middle, and copies
+    // it through, so that a second restore in a row cannot move the code
+    // forward again. The band is not copied, because a restore never reaches
+    // past a tracking step: the droop rules ignore the L + 1 cycles after it,
+    // by which time every copy holds the new band's code.
 
-    logic [21:0] integral_past [DEPTH];
-    logic [5:0]  fine_past     [DEPTH];
-    logic [2:0]  band_past     [DEPTH];
+    logic [5:0] fine_past [DEPTH];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            integral <= 22'(32 << FRACTION);
+            integral <= 16'(32 << FRACTION);
             fine     <= 6'd32;
             band     <= 3'd4;
-            for (int i = 0; i < DEPTH; i++) begin
-                integral_past[i] <= 22'(32 << FRACTION);
-                fine_past[i]     <= 6'd32;
-                band_past[i]     <= 3'd4;
-            end
+            for (int i = 0; i < DEPTH; i++)
+                fine_past[i] <= 6'd32;
         end else if (load) begin
-            integral <= {load_fine, 16'b0};
+            integral <= {load_fine, 10'b0};
             fine     <= load_fine;
             band     <= load_band;
-            for (int i = 0; i < DEPTH; i++) begin
-                integral_past[i] <= {load_fine, 16'b0};
-                fine_past[i]     <= load_fine;
-                band_past[i]     <= load_band;
-            end
+            for (int i = 0; i < DEPTH; i++)
+                fine_past[i] <= load_fine;
         end else if (restore) begin
-            integral <= integral_past[DEPTH - 1];
+            integral <= {fine_past[DEPTH - 1], 10'b0};
             fine     <= fine_past[DEPTH - 1];
-            band     <= band_past[DEPTH - 1];
-            for (int i = 0; i < DEPTH; i++) begin
-                integral_past[i] <= integral_past[DEPTH - 1];
-                fine_past[i]     <= fine_past[DEPTH - 1];
-                band_past[i]     <= band_past[DEPTH - 1];
-            end
+            for (int i = 0; i < DEPTH; i++)
+                fine_past[i] <= fine_past[DEPTH - 1];
         end else begin
             if (track_up || track_down) begin
                 integral <= tracked;
@@ -156,14 +164,9 @@ module loop_filter (
                 integral <= integral_next;
                 fine     <= fine_next;
             end
-            integral_past[0] <= integral;
-            fine_past[0]     <= fine;
-            band_past[0]     <= band;
-            for (int i = 1; i < DEPTH; i++) begin
-                integral_past[i] <= integral_past[i - 1];
-                fine_past[i]     <= fine_past[i - 1];
-                band_past[i]     <= band_past[i - 1];
-            end
+            fine_past[0] <= fine;
+            for (int i = 1; i < DEPTH; i++)
+                fine_past[i] <= fine_past[i - 1];
         end
     end
 

@@ -1,8 +1,10 @@
 // ----------------------------------------------------------------------------
 // monitor.sv   smallest and largest per-cycle error since the clear
 // ----------------------------------------------------------------------------
-// The per-cycle error is taken in lock, frozen cycles included. Both
-// registers read zero until the first error after a clear.
+// The per-cycle error is taken in lock, frozen cycles included, from the
+// history, where it is held within 2047 units (1.33 cycles). Both registers
+// read zero until the first error after a clear, and are clocked only when
+// one of them moves.
 
 `timescale 1ns / 1ps
 
@@ -11,29 +13,46 @@ module monitor (
     input  logic               rst_n,
     input  logic               clear,
     input  logic               active,
-    input  logic signed [15:0] error,
+    input  logic signed [11:0] error,
     output logic signed [15:0] minimum,
     output logic signed [15:0] maximum
 );
 
-    logic seen;
+    logic               seen;
+    logic signed [11:0] lowest;
+    logic signed [11:0] highest;
+    logic               lower;
+    logic               higher;
+    logic               monitor_ck;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    assign lower  = active && (!seen || error < lowest);
+    assign higher = active && (!seen || error > highest);
+
+    clock_gate gate (
+        .clk       (clk),
+        .enable    (clear || lower || higher),
+        .gated_clk (monitor_ck)
+    );
+
+    always_ff @(posedge monitor_ck or negedge rst_n) begin
         if (!rst_n) begin
             seen    <= 1'b0;
-            minimum <= '0;
-            maximum <= '0;
+            lowest  <= '0;
+            highest <= '0;
         end else if (clear) begin
             seen    <= 1'b0;
-            minimum <= '0;
-            maximum <= '0;
-        end else if (active) begin
+            lowest  <= '0;
+            highest <= '0;
+        end else begin
             seen <= 1'b1;
-            if (!seen || error < minimum)
-                minimum <= error;
-            if (!seen || error > maximum)
-                maximum <= error;
+            if (lower)
+                lowest <= error;
+            if (higher)
+                highest <= error;
         end
     end
+
+    assign minimum = 16'(lowest);
+    assign maximum = 16'(highest);
 
 endmodule

@@ -29,21 +29,26 @@ module reference_watchdog (
     // ------------------------------------------------------------------------
     // Gray count of reference edges
     // ------------------------------------------------------------------------
+    // The count is kept in Gray code, so the register that the div16 side
+    // samples is the count itself.
 
-    logic [3:0] count;
-    logic [3:0] count_next;
     logic [3:0] gray;
+    logic [3:0] binary;
+    logic [3:0] binary_next;
 
-    assign count_next = count + 4'd1;
+    always_comb begin
+        binary[3] = gray[3];
+        for (int i = 2; i >= 0; i--)
+            binary[i] = binary[i + 1] ^ gray[i];
+    end
+
+    assign binary_next = binary + 4'd1;
 
     always_ff @(posedge ref_ck or negedge rst_n) begin
-        if (!rst_n) begin
-            count <= '0;
-            gray  <= '0;
-        end else begin
-            count <= count_next;
-            gray  <= count_next ^ (count_next >> 1);
-        end
+        if (!rst_n)
+            gray <= '0;
+        else
+            gray <= binary_next ^ (binary_next >> 1);
     end
 
     // ------------------------------------------------------------------------

@@ -82,12 +82,39 @@ module register_block (
     assign n_valid       = bus_wdata[3:1] >= 3'd4 && bus_wdata[3:1] <= 3'd6;
 
     // ------------------------------------------------------------------------
-    // Writable registers
+    // Strobes
     // ------------------------------------------------------------------------
-    // A write of an N other than 4, 5 or 6 keeps the N in use. cal_start and
-    // monitor_clear are strobes for one cycle and read as zero.
+    // cal_start, monitor_clear and n_written last one cycle and read as zero.
+    // They stay on the free-running clock, because a strobe set on a write's
+    // edge behind a gate that then closes would never clear.
 
     always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cal_start     <= 1'b0;
+            monitor_clear <= 1'b0;
+            n_written     <= 1'b0;
+        end else begin
+            cal_start     <= write_control && bus_wdata[8];
+            monitor_clear <= write_control && bus_wdata[9];
+            n_written     <= write_control && n_valid && bus_wdata[3:1] != n_div;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Writable registers
+    // ------------------------------------------------------------------------
+    // They are clocked only on a bus write or a load of measured gains. A
+    // write of an N other than 4, 5 or 6 keeps the N in use.
+
+    logic config_ck;
+
+    clock_gate config_gate (
+        .clk       (clk),
+        .enable    (bus_write || gain_load),
+        .gated_clk (config_ck)
+    );
+
+    always_ff @(posedge config_ck or negedge rst_n) begin
         if (!rst_n) begin
             enable        <= 1'b0;
             n_div         <= 3'd5;
@@ -95,17 +122,11 @@ module register_block (
             use_presets   <= 1'b0;
             gain_override <= 1'b0;
             lut_override  <= 1'b0;
-            cal_start     <= 1'b0;
-            monitor_clear <= 1'b0;
-            n_written     <= 1'b0;
             preset_band   <= 3'd4;
             preset_fine   <= 6'd32;
             gain_ki       <= 10'(KI_RESET);
             gain_kp       <= 10'(KP_RESET);
         end else begin
-            cal_start     <= write_control && bus_wdata[8];
-            monitor_clear <= write_control && bus_wdata[9];
-            n_written     <= write_control && n_valid && bus_wdata[3:1] != n_div;
             if (write_control) begin
                 enable        <= bus_wdata[0];
                 bypass        <= bus_wdata[4];
@@ -135,16 +156,39 @@ module register_block (
     assign lut_data    = bus_wdata[9:0];
 
     // ------------------------------------------------------------------------
+    // Read address
+    // ------------------------------------------------------------------------
+    // The read port is registered at the address, so bus_rdata follows
+    // bus_addr one edge later and no path runs from the bus through the LUT
+    // to bus_rdata. The register is clocked only when the address moves.
+
+    logic [7:0] address;
+    logic       address_ck;
+
+    clock_gate address_gate (
+        .clk       (clk),
+        .enable    (bus_addr != address),
+        .gated_clk (address_ck)
+    );
+
+    always_ff @(posedge address_ck or negedge rst_n) begin
+        if (!rst_n)
+            address <= '0;
+        else
+            address <= bus_addr;
+    end
+
+    // ------------------------------------------------------------------------
     // Read data
     // ------------------------------------------------------------------------
 
     logic [3:0] lut_read;
 
-    assign lut_read = 4'(bus_addr - LUT_FIRST);
+    assign lut_read = 4'(address - LUT_FIRST);
 
     always_comb begin
         bus_rdata = '0;
-        case (bus_addr)
+        case (address)
             CONTROL:   bus_rdata = {8'b0, lut_override, gain_override, use_presets,
                                     bypass, n_div, enable};
             STATUS:    bus_rdata = {state, 3'b0, holdover, droop_mean, droop_fast,
@@ -159,7 +203,7 @@ module register_block (
             MON_MIN:   bus_rdata = monitor_min;
             MON_MAX:   bus_rdata = monitor_max;
             default:
-                if (bus_addr >= LUT_FIRST && bus_addr <= LUT_LAST)
+                if (address >= LUT_FIRST && address <= LUT_LAST)
                     bus_rdata = {6'b0, lut[10 * lut_read +: 10]};
         endcase
     end

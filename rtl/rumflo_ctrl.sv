@@ -3,12 +3,18 @@
 // ----------------------------------------------------------------------------
 // p, q and t are captured on the falling edge of ref_ck, half a cycle after
 // the measurement, because the TDC changes them just after the rising edge.
-// They are copied on the next rising edge, so that the decoder has a whole
-// cycle. The phase, the filter's products and the codes follow on the three
-// rising edges after that, so a measurement reaches the codes on the fourth
-// rising edge after it is taken (L = 4). A decoder in the half cycle after
-// the falling edge (L = 3) missed the slow corner by 1.35 ns in a trial
-// synthesis. The reference watchdog is the only logic clocked by div16.
+// The phase is decoded in the half cycle that follows and registered on the
+// next rising edge. The error, the filter's products and the codes follow on
+// the three rising edges after that, so a measurement reaches the codes on
+// the fourth rising edge after it is taken (L = 4). The reference watchdog
+// is the only logic clocked by div16.
+//
+// The per-cycle path of lock runs on the free-running reference clock. The
+// registers that hold are clocked through the kit's clock gate: the bus
+// registers, the LUT, the read address, the monitor and status flags, the
+// sequencer, the freeze and tracking counts, and the sequence domain (band
+// search, gain measurement, calibration, the shared error window and the
+// serial arithmetic unit), which runs from start to lock and in calibration.
 
 `timescale 1ns / 1ps
 
@@ -159,9 +165,6 @@ module rumflo_ctrl #(
     logic [5:0] p_held;
     logic [3:0] q_held;
     logic [7:0] t_held;
-    logic [5:0] p_ready;
-    logic [3:0] q_ready;
-    logic [7:0] t_ready;
 
     always_ff @(negedge ref_ck or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
@@ -175,18 +178,6 @@ module rumflo_ctrl #(
         end
     end
 
-    always_ff @(posedge ref_ck or negedge rst_sync_n) begin
-        if (!rst_sync_n) begin
-            p_ready <= 6'b110001;
-            q_ready <= '0;
-            t_ready <= '0;
-        end else begin
-            p_ready <= p_held;
-            q_ready <= q_held;
-            t_ready <= t_held;
-        end
-    end
-
     // ------------------------------------------------------------------------
     // Phase and frequency error
     // ------------------------------------------------------------------------
@@ -194,11 +185,12 @@ module rumflo_ctrl #(
     logic               cal_lut_write;
     logic [3:0]         cal_lut_address;
     logic [9:0]         cal_lut_data;
-    logic [14:0]        phase;
-    logic signed [15:0] error_next;
+    logic [3:0]         count;
+    logic signed [11:0] fraction;
+    logic [3:0]         code;
+    logic               valid;
     logic signed [15:0] error;
-    logic signed [17:0] sum4;
-    logic signed [19:0] sum16;
+    logic [2:0][11:0]   history;
 
     fine_lut fine_lut (
         .clk     (ref_ck),
@@ -210,22 +202,24 @@ module rumflo_ctrl #(
     );
 
     phase_decoder phase_decoder (
-        .p     (p_ready),
-        .q     (q_ready),
-        .t     (t_ready),
-        .lut   (lut),
-        .phase (phase)
+        .p        (p_held),
+        .q        (q_held),
+        .t        (t_held),
+        .lut      (lut),
+        .count    (count),
+        .fraction (fraction),
+        .code     (code),
+        .valid    (valid)
     );
 
     frequency_detector frequency_detector (
-        .clk        (ref_ck),
-        .rst_n      (rst_sync_n),
-        .phase      (phase),
-        .n_div      (n_div),
-        .error_next (error_next),
-        .error      (error),
-        .sum4       (sum4),
-        .sum16      (sum16)
+        .clk      (ref_ck),
+        .rst_n    (rst_sync_n),
+        .count    (count),
+        .fraction (fraction),
+        .n_div    (n_div),
+        .error    (error),
+        .history  (history)
     );
 
     // ------------------------------------------------------------------------
@@ -234,18 +228,19 @@ module rumflo_ctrl #(
 
     logic preset_load;
     logic acquire_load;
+    logic acquire_start;
     logic search_start;
     logic search_done;
     logic gain_start;
     logic gain_done;
     logic cal_begin;
     logic cal_finished;
+    logic sequencing;
     logic searching;
     logic measuring;
     logic calibrating;
     logic acquiring;
     logic locked;
-    logic window_clear;
     logic settled;
     logic hold;
     logic restore;
@@ -254,37 +249,145 @@ module rumflo_ctrl #(
     sequencer #(
         .START_CYCLES (START_CYCLES)
     ) sequencer (
-        .clk          (ref_ck),
-        .rst_n        (rst_sync_n),
-        .enable       (enable),
-        .use_presets  (use_presets),
-        .lut_override (lut_override),
-        .n_written    (n_written),
-        .cal_request  (cal_request),
-        .dco_on       (dco_on_sync),
-        .ref_lost     (ref_lost),
-        .fine         (fine),
-        .frozen       (frozen),
-        .settled      (settled),
-        .timeout      (timeout),
-        .search_done  (search_done),
-        .gain_done    (gain_done),
-        .cal_finished (cal_finished),
-        .state_code   (state),
-        .dco_en       (dco_en),
-        .lock         (lock),
-        .holdover     (holdover),
-        .preset_load  (preset_load),
-        .acquire_load (acquire_load),
-        .search_start (search_start),
-        .gain_start   (gain_start),
-        .cal_begin    (cal_begin),
-        .searching    (searching),
-        .measuring    (measuring),
-        .calibrating  (calibrating),
-        .acquiring    (acquiring),
-        .locked       (locked),
-        .window_clear (window_clear)
+        .clk           (ref_ck),
+        .rst_n         (rst_sync_n),
+        .enable        (enable),
+        .use_presets   (use_presets),
+        .lut_override  (lut_override),
+        .n_written     (n_written),
+        .cal_request   (cal_request),
+        .dco_on        (dco_on_sync),
+        .ref_lost      (ref_lost),
+        .fine          (fine),
+        .frozen        (frozen),
+        .settled       (settled),
+        .timeout       (timeout),
+        .search_done   (search_done),
+        .gain_done     (gain_done),
+        .cal_finished  (cal_finished),
+        .state_code    (state),
+        .dco_en        (dco_en),
+        .lock          (lock),
+        .holdover      (holdover),
+        .preset_load   (preset_load),
+        .acquire_load  (acquire_load),
+        .acquire_start (acquire_start),
+        .search_start  (search_start),
+        .gain_start    (gain_start),
+        .cal_begin     (cal_begin),
+        .sequencing    (sequencing),
+        .searching     (searching),
+        .measuring     (measuring),
+        .calibrating   (calibrating),
+        .acquiring     (acquiring),
+        .locked        (locked)
+    );
+
+    // ------------------------------------------------------------------------
+    // Sequence domain
+    // ------------------------------------------------------------------------
+    // The domain runs in every state from start to lock and in calibration,
+    // on the edge that starts one of its parts, and while one of its one-cycle
+    // outputs is up, so that every pulse is cleared before the gate closes.
+
+    logic       sequence_ck;
+    logic       load_request;
+    logic       arithmetic_done;
+    logic       gain_load_pulse;
+
+    clock_gate sequence_gate (
+        .clk       (ref_ck),
+        .enable    (sequencing || search_start || gain_start || cal_begin
+                    || acquire_start || search_done || gain_done
+                    || gain_load_pulse || cal_finished || load_request
+                    || arithmetic_done),
+        .gated_clk (sequence_ck)
+    );
+
+    assign gain_load = gain_load_pulse;
+
+    // Codes settled after a load
+    // dwell counts the edges since the last code request, to 7. A request is
+    // loaded on the edge after it, and its first whole cycle reaches the error
+    // L edges later, so the error sums take errors from dwell L on, and
+    // acquisition integrates and counts them towards lock from L + 1 on.
+
+    logic [2:0] dwell;
+    logic       load;
+    logic       codes_settled;
+    logic       fresh;
+
+    always_ff @(posedge sequence_ck or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            dwell <= 3'd7;
+        else if (load && !preset_load)
+            dwell <= '0;
+        else if (dwell != 3'd7)
+            dwell <= dwell + 3'd1;
+    end
+
+    assign codes_settled = dwell >= 3'(LATENCY);
+    assign fresh         = dwell >= 3'(LATENCY + 1);
+
+    // ------------------------------------------------------------------------
+    // Error window and serial arithmetic
+    // ------------------------------------------------------------------------
+
+    logic               search_add;
+    logic               search_save;
+    logic               search_clear;
+    logic               gain_add;
+    logic               gain_negate;
+    logic               gain_mark;
+    logic               gain_clear;
+    logic               cal_add;
+    logic               cal_negate;
+    logic               cal_mark;
+    logic               cal_swap;
+    logic               cal_clear;
+    logic               lock_add;
+    logic               lock_clear;
+    logic signed [20:0] window_sum;
+    logic signed [20:0] window_total;
+    logic signed [20:0] window_saved;
+    logic [5:0]         window_taken;
+
+    error_window error_window (
+        .clk    (sequence_ck),
+        .rst_n  (rst_sync_n),
+        .clear  (search_clear || gain_clear || cal_clear || lock_clear),
+        .add    (search_add || gain_add || cal_add || lock_add),
+        .negate ((measuring && gain_negate) || (calibrating && cal_negate)),
+        .save   (search_save),
+        .mark   (gain_mark || cal_mark),
+        .swap   (cal_swap),
+        .error  (error),
+        .sum    (window_sum),
+        .total  (window_total),
+        .saved  (window_saved),
+        .taken  (window_taken)
+    );
+
+    logic        gain_multiply;
+    logic        gain_divide;
+    logic [25:0] gain_first;
+    logic [29:0] gain_second;
+    logic        cal_divide;
+    logic [25:0] cal_first;
+    logic [29:0] cal_second;
+    logic [43:0] product;
+    logic [11:0] quotient;
+
+    serial_arithmetic serial_arithmetic (
+        .clk      (sequence_ck),
+        .rst_n    (rst_sync_n),
+        .multiply (gain_multiply),
+        .divide   (gain_divide || cal_divide),
+        .first    (calibrating ? cal_first : gain_first),
+        .second   (calibrating ? cal_second : gain_second),
+        .done     (arithmetic_done),
+        .product  (product),
+        .quotient (quotient)
     );
 
     // ------------------------------------------------------------------------
@@ -303,77 +406,111 @@ module rumflo_ctrl #(
     band_search #(
         .LATENCY (LATENCY)
     ) band_search (
-        .clk        (ref_ck),
-        .rst_n      (rst_sync_n),
-        .start      (search_start),
-        .active     (searching),
-        .error_next (error_next),
-        .load       (search_load),
-        .load_band  (search_band),
-        .done       (search_done),
-        .result     (search_result)
+        .clk          (sequence_ck),
+        .rst_n        (rst_sync_n),
+        .start        (search_start),
+        .active       (searching),
+        .settled      (codes_settled),
+        .total        (window_total),
+        .saved        (window_saved),
+        .taken        (window_taken),
+        .window_add   (search_add),
+        .window_save  (search_save),
+        .window_clear (search_clear),
+        .load         (search_load),
+        .load_band    (search_band),
+        .done         (search_done),
+        .result       (search_result)
     );
 
     gain_measurement #(
         .LATENCY (LATENCY)
     ) gain_measurement (
-        .clk        (ref_ck),
-        .rst_n      (rst_sync_n),
-        .start      (gain_start),
-        .active     (measuring),
-        .n_div      (n_div),
-        .error_next (error_next),
-        .load       (gain_load_codes),
-        .load_fine  (gain_fine),
-        .done       (gain_done),
-        .gain_load  (gain_load),
-        .gain_ki    (gain_ki_measured),
-        .gain_kp    (gain_kp_measured),
-        .kdco       (kdco)
+        .clk             (sequence_ck),
+        .rst_n           (rst_sync_n),
+        .start           (gain_start),
+        .active          (measuring),
+        .settled         (codes_settled),
+        .n_div           (n_div),
+        .sum             (window_sum),
+        .saved           (window_saved),
+        .taken           (window_taken),
+        .arithmetic_done (arithmetic_done),
+        .product         (product),
+        .quotient        (quotient),
+        .window_add      (gain_add),
+        .window_negate   (gain_negate),
+        .window_mark     (gain_mark),
+        .window_clear    (gain_clear),
+        .multiply        (gain_multiply),
+        .divide          (gain_divide),
+        .first           (gain_first),
+        .second          (gain_second),
+        .load            (gain_load_codes),
+        .load_fine       (gain_fine),
+        .done            (gain_done),
+        .gain_load       (gain_load_pulse),
+        .gain_ki         (gain_ki_measured),
+        .gain_kp         (gain_kp_measured),
+        .kdco            (kdco)
     );
 
     lut_calibration #(
         .LATENCY (LATENCY)
     ) lut_calibration (
-        .clk         (ref_ck),
-        .rst_n       (rst_sync_n),
-        .start       (cal_begin),
-        .active      (calibrating),
-        .band        (band),
-        .fine        (fine),
-        .error_next  (error_next),
-        .p_sample    (p_ready),
-        .t_sample    (t_ready),
-        .load        (cal_load),
-        .load_band   (cal_band),
-        .load_fine   (cal_fine),
-        .lut_write   (cal_lut_write),
-        .lut_address (cal_lut_address),
-        .lut_data    (cal_lut_data),
-        .done        (cal_finished),
-        .cal_done    (cal_done),
-        .cal_fail    (cal_fail),
-        .band_step   (band_step)
+        .clk             (sequence_ck),
+        .rst_n           (rst_sync_n),
+        .start           (cal_begin),
+        .active          (calibrating),
+        .settled         (codes_settled),
+        .band            (band),
+        .fine            (fine),
+        .code            (code),
+        .valid           (valid),
+        .total           (window_total),
+        .saved           (window_saved),
+        .taken           (window_taken),
+        .arithmetic_done (arithmetic_done),
+        .quotient        (quotient),
+        .window_add      (cal_add),
+        .window_negate   (cal_negate),
+        .window_mark     (cal_mark),
+        .window_swap     (cal_swap),
+        .window_clear    (cal_clear),
+        .divide          (cal_divide),
+        .first           (cal_first),
+        .second          (cal_second),
+        .load            (cal_load),
+        .load_band       (cal_band),
+        .load_fine       (cal_fine),
+        .lut_write       (cal_lut_write),
+        .lut_address     (cal_lut_address),
+        .lut_data        (cal_lut_data),
+        .done            (cal_finished),
+        .cal_done        (cal_done),
+        .cal_fail        (cal_fail),
+        .band_step       (band_step)
+    );
+
+    lock_detector lock_detector (
+        .clear        (acquire_start || (acquiring && !fresh)),
+        .count        (acquiring && fresh),
+        .n_div        (n_div),
+        .total        (window_total),
+        .taken        (window_taken),
+        .window_add   (lock_add),
+        .window_clear (lock_clear),
+        .settled      (settled)
     );
 
     // ------------------------------------------------------------------------
-    // Lock, droop detection and monitor
+    // Droop detection, status flags and monitor
     // ------------------------------------------------------------------------
 
     logic cycle_acted;
     logic mean_acted;
     logic ignore;
-    logic fresh;
-
-    lock_detector lock_detector (
-        .clk     (ref_ck),
-        .rst_n   (rst_sync_n),
-        .clear   (window_clear || !fresh),
-        .count   (acquiring && fresh),
-        .n_div   (n_div),
-        .sum16   (sum16),
-        .settled (settled)
-    );
+    logic status_ck;
 
     droop_detector droop_detector (
         .clk         (ref_ck),
@@ -382,7 +519,7 @@ module rumflo_ctrl #(
         .ignore      (ignore),
         .n_div       (n_div),
         .error       (error),
-        .sum4        (sum4),
+        .history     (history),
         .frozen      (frozen),
         .hold        (hold),
         .restore     (restore),
@@ -392,7 +529,13 @@ module rumflo_ctrl #(
     );
 
     // Sticky rule flags, cleared with the monitor
-    always_ff @(posedge ref_ck or negedge rst_sync_n) begin
+    clock_gate status_gate (
+        .clk       (ref_ck),
+        .enable    (monitor_clear || cycle_acted || mean_acted),
+        .gated_clk (status_ck)
+    );
+
+    always_ff @(posedge status_ck or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             droop_cycle <= 1'b0;
             droop_fast  <= 1'b0;
@@ -404,7 +547,7 @@ module rumflo_ctrl #(
         end else begin
             if (cycle_acted) begin
                 droop_cycle <= 1'b1;
-                droop_fast  <= error < 0;
+                droop_fast  <= history[0][11];
             end
             if (mean_acted)
                 droop_mean <= 1'b1;
@@ -416,7 +559,7 @@ module rumflo_ctrl #(
         .rst_n   (rst_sync_n),
         .clear   (monitor_clear),
         .active  (locked),
-        .error   (error),
+        .error   ($signed(history[0])),
         .minimum (monitor_min),
         .maximum (monitor_max)
     );
@@ -424,12 +567,11 @@ module rumflo_ctrl #(
     // ------------------------------------------------------------------------
     // Loop filter and band tracking
     // ------------------------------------------------------------------------
+
     logic       track_up;
     logic       track_down;
-    logic       load;
     logic [2:0] load_band;
     logic [5:0] load_fine;
-    logic       load_request;
     logic [2:0] load_band_request;
     logic [5:0] load_fine_request;
     logic       filter_load;
@@ -454,7 +596,7 @@ module rumflo_ctrl #(
     // Only one of the loads can be asked for in a cycle, because each comes
     // from its own state. A request of band search, gain measurement or
     // calibration is registered before it reaches the filter, to keep their
-    // decisions on error_next off the path to the codes, so the codes change
+    // decisions on the error off the path to the codes, so the codes change
     // on the edge after the request. The presets load directly.
 
     always_comb begin
@@ -474,7 +616,7 @@ module rumflo_ctrl #(
         end
     end
 
-    always_ff @(posedge ref_ck or negedge rst_sync_n) begin
+    always_ff @(posedge sequence_ck or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             load_request      <= 1'b0;
             load_band_request <= 3'd4;
@@ -492,25 +634,6 @@ module rumflo_ctrl #(
     assign filter_load_fine = preset_load ? (use_presets ? preset_fine : 6'd32)
                                           : load_fine_request;
 
-    // Errors of the old codes
-    // After a load by band search, gain measurement or calibration, the
-    // errors of the old codes take L edges to leave the pipeline, so
-    // acquisition neither integrates them nor counts them towards lock. The
-    // presets need no wait, because they are held through the whole start.
-
-    logic [2:0] since_load;
-
-    always_ff @(posedge ref_ck or negedge rst_sync_n) begin
-        if (!rst_sync_n)
-            since_load <= 3'd7;
-        else if (load_request)
-            since_load <= '0;
-        else if (since_load != 3'd7)
-            since_load <= since_load + 3'd1;
-    end
-
-    assign fresh = since_load >= 3'(LATENCY);
-
     loop_filter loop_filter (
         .clk        (ref_ck),
         .rst_n      (rst_sync_n),
@@ -522,7 +645,7 @@ module rumflo_ctrl #(
         .load_band  (filter_load_band),
         .load_fine  (filter_load_fine),
         .band_step  (band_step),
-        .error_next (error_next),
+        .error      (error),
         .gain_ki    (gain_ki),
         .gain_kp    (gain_kp),
         .band       (band),

@@ -29,26 +29,27 @@ module sequencer #(
     output logic       holdover,
     output logic       preset_load,
     output logic       acquire_load,
+    output logic       acquire_start,
     output logic       search_start,
     output logic       gain_start,
     output logic       cal_begin,
+    output logic       sequencing,
     output logic       searching,
     output logic       measuring,
     output logic       calibrating,
     output logic       acquiring,
-    output logic       locked,
-    output logic       window_clear
+    output logic       locked
 );
 
-    typedef enum logic [3:0] {
-        IDLE      = 4'd0,
-        START     = 4'd1,
-        SEARCH    = 4'd2,
-        GAIN      = 4'd3,
-        ACQUIRE   = 4'd4,
-        LOCK      = 4'd5,
-        CALIBRATE = 4'd6,
-        HOLDOVER  = 4'd7
+    typedef enum logic [2:0] {
+        IDLE      = 3'd0,
+        START     = 3'd1,
+        SEARCH    = 3'd2,
+        GAIN      = 3'd3,
+        ACQUIRE   = 3'd4,
+        LOCK      = 3'd5,
+        CALIBRATE = 3'd6,
+        HOLDOVER  = 3'd7
     } state_t;
 
     localparam int RAIL_CYCLES   = 16;
@@ -56,12 +57,15 @@ module sequencer #(
 
     state_t     state;
     state_t     next;
-    logic [3:0] start_count;
-    logic [3:0] rail_count;
-    logic [3:0] resume_count;
+    logic [3:0] count;
+    logic [3:0] count_next;
     logic       resume;
     logic       resume_next;
     logic       cal_pending;
+    logic       cal_pending_next;
+    logic       dco_en_next;
+    logic       lock_next;
+    logic       at_end;
     logic       railed;
     logic       restart;
 
@@ -72,13 +76,19 @@ module sequencer #(
     // on the running ring to reach the filter's first integration: the ring
     // runs about 2 ns after dco_en, and the first integration in acquisition
     // takes the phases measured five and four edges before it, the first of
-    // which comes two edges after dco_en rises with six start cycles. A restart after a
-    // write of N, a fine code held at an end in acquisition, or a holdover
-    // that began outside acquisition and lock goes back to band search, or
-    // to the presets when they are in use.
+    // which comes two edges after dco_en rises with six start cycles. A
+    // restart after a write of N, a fine code held at an end in acquisition,
+    // or a holdover that began outside acquisition and lock goes back to band
+    // search, or to the presets when they are in use.
+    //
+    // A calibration that is owed when acquisition settles runs before the
+    // lock flag rises, and acquisition follows it again, so the flag rises
+    // once on a calibrated loop. It then falls only for a freeze past its
+    // limit, a lost reference, a write of N, a requested calibration or a
+    // disable.
 
-    assign railed  = (fine == 6'd0 || fine == 6'd63)
-                  && rail_count == 4'(RAIL_CYCLES - 1) && !use_presets;
+    assign at_end  = fine == 6'd0 || fine == 6'd63;
+    assign railed  = at_end && count == 4'(RAIL_CYCLES - 1) && !use_presets;
     assign restart = n_written && state != IDLE && state != HOLDOVER;
 
     always_comb begin
@@ -105,7 +115,7 @@ module sequencer #(
                     resume_next = 1'b0;
                 end
                 START:
-                    if (start_count == 4'(START_CYCLES - 1)) begin
+                    if (count == 4'(START_CYCLES - 1)) begin
                         next         = SEARCH;
                         search_start = !use_presets;
                         if (use_presets)
@@ -123,6 +133,9 @@ module sequencer #(
                     if (railed) begin
                         next         = SEARCH;
                         search_start = 1'b1;
+                    end else if (settled && cal_pending) begin
+                        next      = CALIBRATE;
+                        cal_begin = 1'b1;
                     end else if (settled) begin
                         next = LOCK;
                     end
@@ -139,7 +152,7 @@ module sequencer #(
                 HOLDOVER:
                     if (n_written)
                         resume_next = 1'b0;
-                    else if (!ref_lost && resume_count == 4'(RESUME_CYCLES - 1)) begin
+                    else if (!ref_lost && count == 4'(RESUME_CYCLES - 1)) begin
                         if (resume)
                             next = ACQUIRE;
                         else if (use_presets)
@@ -156,34 +169,30 @@ module sequencer #(
     end
 
     // ------------------------------------------------------------------------
-    // State and counters
+    // Counts and pending calibration
     // ------------------------------------------------------------------------
-    // A calibration is owed after every enable and write of N unless the LUT
-    // is overridden, and after every cal_start. It runs at the next lock.
+    // One count serves the start cycles, a fine code held at an end in
+    // acquisition, and the reference's return in holdover, and restarts at
+    // every change of state. A calibration is owed after every enable and
+    // write of N unless the LUT is overridden, and after every cal_start.
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state        <= IDLE;
-            resume       <= 1'b0;
-            start_count  <= '0;
-            rail_count   <= '0;
-            resume_count <= '0;
-            cal_pending  <= 1'b0;
-        end else begin
-            state  <= next;
-            resume <= resume_next;
-            start_count  <= state == START ? start_count + 4'd1 : '0;
-            rail_count   <= state == ACQUIRE && (fine == 6'd0 || fine == 6'd63)
-                            && rail_count != 4'(RAIL_CYCLES - 1)
-                          ? rail_count + 4'd1 : '0;
-            resume_count <= state == HOLDOVER && !ref_lost ? resume_count + 4'd1 : '0;
-            if (state == IDLE || n_written)
-                cal_pending <= !lut_override;
-            if (cal_begin)
-                cal_pending <= 1'b0;
-            if (cal_request)
-                cal_pending <= 1'b1;
-        end
+    always_comb begin
+        count_next = '0;
+        if (next == state)
+            case (state)
+                START:    count_next = count + 4'd1;
+                ACQUIRE:  count_next = at_end && count != 4'(RAIL_CYCLES - 1) ? count + 4'd1 : '0;
+                HOLDOVER: count_next = !ref_lost ? count + 4'd1 : '0;
+                default:  count_next = '0;
+            endcase
+
+        cal_pending_next = cal_pending;
+        if (state == IDLE || n_written)
+            cal_pending_next = !lut_override;
+        if (cal_begin)
+            cal_pending_next = 1'b0;
+        if (cal_request)
+            cal_pending_next = 1'b1;
     end
 
     // ------------------------------------------------------------------------
@@ -194,13 +203,43 @@ module sequencer #(
     // output mux reports its DCO side on, so that a stopped ring can never
     // hold the output dead.
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    assign dco_en_next = enable || dco_on;
+    assign lock_next   = next == LOCK;
+
+    // ------------------------------------------------------------------------
+    // State
+    // ------------------------------------------------------------------------
+    // The state is clocked only on an edge that changes it, so a quiet lock
+    // leaves it unclocked.
+
+    logic changing;
+    logic sequencer_ck;
+
+    assign changing = next != state || count_next != count || resume_next != resume
+                   || cal_pending_next != cal_pending || dco_en_next != dco_en
+                   || lock_next != lock;
+
+    clock_gate gate (
+        .clk       (clk),
+        .enable    (changing),
+        .gated_clk (sequencer_ck)
+    );
+
+    always_ff @(posedge sequencer_ck or negedge rst_n) begin
         if (!rst_n) begin
-            dco_en <= 1'b0;
-            lock   <= 1'b0;
+            state       <= IDLE;
+            count       <= '0;
+            resume      <= 1'b0;
+            cal_pending <= 1'b0;
+            dco_en      <= 1'b0;
+            lock        <= 1'b0;
         end else begin
-            dco_en <= enable || dco_on;
-            lock   <= next == LOCK;
+            state       <= next;
+            count       <= count_next;
+            resume      <= resume_next;
+            cal_pending <= cal_pending_next;
+            dco_en      <= dco_en_next;
+            lock        <= lock_next;
         end
     end
 
@@ -208,15 +247,17 @@ module sequencer #(
     // Controls
     // ------------------------------------------------------------------------
 
-    assign state_code   = 4'(state);
-    assign holdover     = state == HOLDOVER;
-    assign preset_load  = state == IDLE || state == START;
-    assign acquire_load = state == GAIN && gain_done;
-    assign searching    = state == SEARCH;
-    assign measuring    = state == GAIN;
-    assign calibrating  = state == CALIBRATE;
-    assign acquiring    = state == ACQUIRE;
-    assign locked       = state == LOCK;
-    assign window_clear = state != ACQUIRE;
+    assign state_code    = 4'(state);
+    assign holdover      = state == HOLDOVER;
+    assign preset_load   = state == IDLE || state == START;
+    assign acquire_load  = state == GAIN && gain_done;
+    assign acquire_start = next == ACQUIRE && state != ACQUIRE;
+    assign searching     = state == SEARCH;
+    assign measuring     = state == GAIN;
+    assign calibrating   = state == CALIBRATE;
+    assign acquiring     = state == ACQUIRE;
+    assign locked        = state == LOCK;
+    assign sequencing    = state == START || state == SEARCH || state == GAIN
+                        || state == ACQUIRE || state == CALIBRATE;
 
 endmodule

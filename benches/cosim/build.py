@@ -3,9 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from benches.lib import rtl  # noqa: E402
+
 HERE    = Path(__file__).resolve().parent
 WRAPPER = HERE / "ctrl_cosim.sv"
 SUBCKT  = HERE / "ctrl_cosim.spice"
@@ -62,7 +67,11 @@ def build(folder, preset_band, preset_fine, n_div, ki, kp, lut=None):
     folder.mkdir(parents=True, exist_ok=True)
     command = ["iverilog", "-g2012", "-o", str(folder / VVP), "-s", "ctrl_cosim"]
     command += [f"-Pctrl_cosim.{name}={value}" for name, value in settings.items()]
-    command += [str(WRAPPER)] + [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
+    try:
+        sources = rtl.sources(folder / "cells")
+    except rtl.KitError as error:
+        raise BuildError(str(error)) from error
+    command += [str(WRAPPER)] + [str(path) for path in sources]
     log = folder / "ctrl_cosim.log"
     with open(log, "w") as out:
         out.write(" ".join(command) + "\n")

@@ -36,7 +36,8 @@ SCENARIOS = [
      "a 2% supply ripple at 1 MHz for 4 us in lock at N = 5 keeps the flag up, "
      "and no freeze lasts 64 cycles"),
     ("supply_ramp", "ss",
-     "after calibration, a supply ramp of 1% a microsecond to +5%, down to -5% "
+     "after the calibration from enable, a supply ramp of 1% a microsecond to "
+     "+5%, down to -5% "
      "and back in lock at N = 5 keeps the flag up, never holds the fine code "
      "at an end for 16 cycles, steps the band wherever the plant's tuning "
      "takes the code within 4 LSB of an end, and ends within 1000 ppm"),
@@ -57,16 +58,21 @@ SCENARIOS = [
      "codes and passes through holdover as for ref_lost_lock, restarts band "
      "search, and locks within 400 cycles of the reference's return"),
     ("calibration_n4_ff", "ff",
-     "calibration after lock at N = 4, the most codes in a coarse step, ends "
-     "without cal_fail within 4400 cycles, each LUT entry read back lies "
-     "within a quarter of a fine-line code of the midpoint of the plant's "
-     "tap interval, and the loop locks again within 300 cycles"),
+     "calibration from enable at N = 4, the most codes in a coarse step, ends "
+     "without cal_fail before the flag rises within 4700 cycles of enable, "
+     "each LUT entry read back lies within a quarter of a fine-line code of "
+     "the midpoint of the plant's tap interval, and the flag holds for the "
+     "next 64 cycles"),
     ("calibration_n6_ss", "ss",
      "as calibration_n4_ff at N = 6, the fewest codes in a coarse step"),
     ("calibration_fail", "tt",
      "with the fine line's taps moved beyond the coarse step, so that only "
-     "code 0 is ever hit, calibration sets cal_fail, keeps the LUT it had, "
-     "and the loop locks again within 300 cycles"),
+     "code 0 is ever hit, calibration sets cal_fail and keeps the LUT it had, "
+     "and the flag rises after it within 4700 cycles of enable"),
+    ("first_lock", "tt",
+     "from enable with no preset or override at N = 5, the calibration ends "
+     "before the flag rises within 4700 cycles, the flag rises once and "
+     "holds for the next 512 cycles, and the ring is within 1000 ppm"),
     ("bypass", "tt",
      "bypass selected with the ring disabled, 16 times for 1.50 to 1.65 us "
      "(1.6 us among them), stops the ring only after dco_on falls, never sets "

@@ -38,6 +38,7 @@ class Rig:
 
     def __init__(self, harness, corner):
         self.harness = harness
+        self.harness.on_read_step = self.sample
         self.corner  = corner
         self.n_div   = None
         self.control = 0

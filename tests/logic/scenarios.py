@@ -36,6 +36,9 @@ BYPASS_CYCLES   = range(150, 166)
 # codes must hold for the first 12 at least.
 HOLDOVER_CYCLES = 12
 
+# Cycles that the flag must hold after its first rise from enable.
+FIRST_LOCK_HOLD = 512
+
 # Sequencer states as the status register reads them
 SEARCH          = 2
 HOLDOVER        = 7
@@ -287,14 +290,10 @@ async def ripple(dut):
 # ----------------------------------------------------------------------------
 
 async def acquire_calibrated(rig, verdict, n_div):
-    """Lock, let calibration measure the LUT and the band step, lock again."""
-    await acquire(rig, verdict, n_div, 0)
-    status, cycles = await await_calibration(rig, verdict, CAL_LIMIT)
+    """Lock from enable with the calibration that runs before the flag."""
+    status = await acquire_through_calibration(rig, verdict, n_div)
     need(verdict, "cal_fail", int(bool(status & registers.CAL_FAIL)),
          not status & registers.CAL_FAIL, "0")
-    count = await rig.until(lambda r: r.last("lock") == 1, LOCK_LIMIT)
-    need(verdict, "relock_cycles", count if count else f"none in {LOCK_LIMIT}",
-         count is not None, f"at most {LOCK_LIMIT}")
 
 
 def tracking_needed(rig, low, high):
@@ -450,25 +449,31 @@ async def ref_lost_search(dut):
 # Calibration
 # ----------------------------------------------------------------------------
 
-async def await_calibration(rig, verdict, limit):
-    """Poll the status every 16 cycles until cal_done or cal_fail."""
-    for polled in range(0, limit, 16):
-        status = await rig.status()
-        if status & (registers.CAL_DONE | registers.CAL_FAIL):
-            verdict.check("calibration_cycles", polled, True, f"at most {limit}")
-            return status, polled
-        await rig.run(16)
-    need(verdict, "calibration_cycles", f"none in {limit}", False, f"at most {limit}")
+async def acquire_through_calibration(rig, verdict, n_div):
+    """Enable with calibration on, and wait for the flag; returns the status.
+
+    The calibration that follows enable runs before the flag rises, so the
+    status read on the first cycle of the flag must already hold cal_done
+    or cal_fail.
+    """
+    limit = LOCK_LIMIT + CAL_LIMIT
+    await rig.enable(n_div, 0)
+    count = await rig.until(lambda r: r.last("lock") == 1, limit)
+    need(verdict, "lock_cycles", count if count is not None else f"none in {limit}",
+         count is not None, f"at most {limit}")
+    status = await rig.status()
+    ended = status & (registers.CAL_DONE | registers.CAL_FAIL)
+    verdict.check("calibration_ended_at_flag", int(bool(ended)), ended, "1")
+    return status
 
 
 async def calibrate_at(rig, verdict, n_div):
-    """Calibrate after lock and compare the LUT with the plant's tap times.
+    """Calibrate from enable and compare the LUT with the plant's tap times.
 
     The bound is a quarter of a fine-line code, so that an entry taken at the
     edge of its code instead of the middle fails as well as a shifted LUT.
     """
-    await acquire(rig, verdict, n_div, 0)
-    status, cycles = await await_calibration(rig, verdict, CAL_LIMIT)
+    status = await acquire_through_calibration(rig, verdict, n_div)
     verdict.check("cal_fail", int(bool(status & registers.CAL_FAIL)),
                   not status & registers.CAL_FAIL, "0")
     readback = await rig.lut()
@@ -478,9 +483,10 @@ async def calibrate_at(rig, verdict, n_div):
     verdict.check("lut_misfit_codes", round(worst / width, 3), worst <= width / 4,
                   "at most 0.25")
     verdict.note(f"worst entry {worst:.1f}/256 of a coarse step off, at code {code}")
-    count = await rig.until(lambda r: r.last("lock") == 1, LOCK_LIMIT)
-    verdict.check("relock_cycles", count if count else f"none in {LOCK_LIMIT}",
-                  count is not None, f"at most {LOCK_LIMIT}")
+    start = rig.cycle
+    await rig.run(64)
+    falls = rig.trace["lock"][start:].count(0)
+    verdict.check("lock_dropped_cycles", falls, falls == 0, "0")
 
 
 @cocotb.test()
@@ -500,17 +506,33 @@ async def calibration_fail(dut):
         before = await rig.lut()
         taps = rig.plant.parameters.tap_s
         rig.plant.parameters.tap_s = taps - taps[0] + 2 / (6 * n_div * 1e8)
-        await acquire(rig, verdict, n_div, 0)
-        status, cycles = await await_calibration(rig, verdict, CAL_LIMIT)
+        status = await acquire_through_calibration(rig, verdict, n_div)
         verdict.check("cal_fail", int(bool(status & registers.CAL_FAIL)),
                       status & registers.CAL_FAIL, "1")
         after = await rig.lut()
         changed = sum(a != b for a, b in zip(before, after))
         verdict.check("lut_entries_changed", changed, changed == 0, "0")
-        count = await rig.until(lambda r: r.last("lock") == 1, LOCK_LIMIT)
-        verdict.check("relock_cycles", count if count else f"none in {LOCK_LIMIT}",
-                      count is not None, f"at most {LOCK_LIMIT}")
     await play(dut, "calibration_fail", body)
+
+
+# ----------------------------------------------------------------------------
+# First lock from enable
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def first_lock(dut):
+    async def body(rig, verdict):
+        await acquire_through_calibration(rig, verdict, 5)
+        start = rig.cycle
+        await rig.run(FIRST_LOCK_HOLD)
+        rises = sum(1 for before, after in zip(rig.trace["lock"], rig.trace["lock"][1:])
+                    if after > before)
+        verdict.check("flag_rises", rises, rises == 1, "1")
+        falls = rig.trace["lock"][start:].count(0)
+        verdict.check("lock_dropped_cycles", falls, falls == 0,
+                      f"0 in {FIRST_LOCK_HOLD}")
+        check_ppm(rig, verdict)
+    await play(dut, "first_lock", body)
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,58 @@
+// ----------------------------------------------------------------------------
+// error_window.sv   error sums shared by search, gain, calibration, lock
+// ----------------------------------------------------------------------------
+// Band search, gain measurement, the band step and the lock detector each
+// sum the per-cycle error over a window, and never two at once, so they
+// share one sum, one sample count and one saved sum. total is the sum with
+// the present error taken in, added or subtracted as negate asks, and is what
+// every user decides on. Of the operations, mark keeps summing into a new
+// window and saves the total, and swap saves the total and restarts from
+// the value saved before.
+
+`timescale 1ns / 1ps
+
+module error_window (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               clear,
+    input  logic               add,
+    input  logic               negate,
+    input  logic               save,
+    input  logic               mark,
+    input  logic               swap,
+    input  logic signed [15:0] error,
+    output logic signed [20:0] sum,
+    output logic signed [20:0] total,
+    output logic signed [20:0] saved,
+    output logic [5:0]         taken
+);
+
+    assign total = negate ? sum - 21'(error) : sum + 21'(error);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sum   <= '0;
+            saved <= '0;
+            taken <= '0;
+        end else if (swap) begin
+            sum   <= saved;
+            saved <= total;
+            taken <= '0;
+        end else if (mark) begin
+            sum   <= total;
+            saved <= total;
+            taken <= '0;
+        end else if (save) begin
+            sum   <= '0;
+            saved <= total;
+            taken <= '0;
+        end else if (clear) begin
+            sum   <= '0;
+            taken <= '0;
+        end else if (add) begin
+            sum   <= total;
+            taken <= taken + 6'd1;
+        end
+    end
+
+endmodule
