@@ -159,31 +159,34 @@ module gain_measurement #(
     end
 
     // ------------------------------------------------------------------------
+    // Gains
+    // ------------------------------------------------------------------------
+    // The gains are offered on the cycle in which the quotient is ready, and
+    // the gain registers take them on its edge.
+
+    logic [15:0] kdco_size;
+
+    assign kdco_size = 16'(product[33:16]);
+    assign gain_load = active && phase == DIVIDE && waiting && arithmetic_done;
+    assign gain_ki   = quotient == '0 ? 10'd1
+                     : quotient > 12'd1023 ? 10'd1023
+                     : 10'(quotient);
+    assign gain_kp   = 10'((11'(gain_ki) + 11'd1) >> 1);
+
+    // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
     // Each arithmetic phase starts the unit once and waits for its result.
     // kdco rounds towards zero.
-
-    logic [15:0] kdco_size;
-    logic [9:0]  ki_next;
-
-    assign kdco_size = 16'(product[33:16]);
-    assign ki_next   = quotient == '0 ? 10'd1
-                     : quotient > 12'd1023 ? 10'd1023
-                     : 10'(quotient);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase     <= LOW;
             waiting   <= 1'b0;
             done      <= 1'b0;
-            gain_load <= 1'b0;
-            gain_ki   <= '0;
-            gain_kp   <= '0;
             kdco      <= '0;
         end else begin
             done      <= 1'b0;
-            gain_load <= 1'b0;
             if (start) begin
                 phase   <= LOW;
                 waiting <= 1'b0;
@@ -219,12 +222,9 @@ module gain_measurement #(
                         end
                     DIVIDE:
                         if (waiting && arithmetic_done) begin
-                            waiting   <= 1'b0;
-                            phase     <= FINISH;
-                            done      <= 1'b1;
-                            gain_load <= 1'b1;
-                            gain_ki   <= ki_next;
-                            gain_kp   <= 10'((11'(ki_next) + 11'd1) >> 1);
+                            waiting <= 1'b0;
+                            phase   <= FINISH;
+                            done    <= 1'b1;
                         end
                     default: ;
                 endcase

@@ -293,18 +293,14 @@ module rumflo_ctrl #(
     logic       sequence_ck;
     logic       load_request;
     logic       arithmetic_done;
-    logic       gain_load_pulse;
 
     clock_gate sequence_gate (
         .clk       (ref_ck),
         .enable    (sequencing || search_start || gain_start || cal_begin
                     || acquire_start || search_done || gain_done
-                    || gain_load_pulse || cal_finished || load_request
-                    || arithmetic_done),
+                    || cal_finished || load_request || arithmetic_done),
         .gated_clk (sequence_ck)
     );
-
-    assign gain_load = gain_load_pulse;
 
     // Codes settled after a load
     // dwell counts the edges since the last code request, to 7. A request is
@@ -449,7 +445,7 @@ module rumflo_ctrl #(
         .load            (gain_load_codes),
         .load_fine       (gain_fine),
         .done            (gain_done),
-        .gain_load       (gain_load_pulse),
+        .gain_load       (gain_load),
         .gain_ki         (gain_ki_measured),
         .gain_kp         (gain_kp_measured),
         .kdco            (kdco)
