@@ -181,7 +181,12 @@ The ring's phase is
 
 because the fine line measures the time left to the next ring edge. LUT(m)
 is that residue as a share of a coarse step. The measured ratio is
-M = Phi[k] - Phi[k-1] modulo 16, and the error is e = N - M.
+M = Phi[k] - Phi[k-1] modulo 16, and the error is e = N - M. The controller
+keeps the count modulo 16 and the fraction apart, and subtracts the counts
+modulo 16 and the fractions plainly, so M needs no wrap of its own. That M
+equals the advance modulo 16 cycles for every ring from 1.5 to 14.5 cycles
+a reference cycle, which holds the ring's whole range of 1.9 to 13.1, and a
+stopped ring reads an advance near zero.
 
 The counter is captured on an n0 fall, where its count is stable. When the
 first edge after the reference is e1 (c = 0) that is the same cycle's fall.
@@ -208,12 +213,18 @@ The fixed-point formats are listed in the following table.
 =============== ================================================================
 Quantity        Format
 =============== ================================================================
-Phi             15 bits in 1/1536 cycle, wrapping at 16 cycles
-e               16 bits signed, same unit
+Phi             4-bit count modulo 16, and a 12-bit signed fraction in
+                1/1536 cycle from -767 to 1536
+e               16 bits signed, 1/1536 cycle
+error history   the three errors before e, each held within 2047 (12 bits)
 LUT entry       10 bits in 1/256 of a coarse step
 Ki, Kp          10 bits in 3/128 LSB per cycle of error
-integrator      6 integer and 16 fractional bits, clamped to 0 to 63
+products        Ki e and Kp e rounded to 2^-10 LSB and held within 17 bits
+integrator      6 integer and 10 fractional bits, clamped to 0 to 63
 =============== ================================================================
+
+A product held within 17 bits still exceeds the integrator's whole range,
+so the clamp that follows gives the same code as the full product.
 
 4.3 Droop freeze and lock
 -------------------------
@@ -222,14 +233,22 @@ In lock, the filter freezes when a single error exceeds 5% of N, keeping the
 code that it held before that cycle. It also freezes when the mean error over
 four cycles exceeds 1.5% of N, and then restores the code from before those
 four cycles, so that a droop just under the single-cycle threshold is not
-integrated either. The freeze releases after four cycles in which both tests
-are quiet. A freeze that lasts 64 reference cycles clears the lock flag and
+integrated either. The restore takes the fine code from before those four
+cycles, sets the integrator to the middle of that code and keeps the band,
+because the rules ignore the cycles after a band tracking step until every
+copy holds the new band's code. Both tests are decided on the edge that
+registers the filter's products from the same error. The four-cycle sum
+takes the three older errors from the history, where an error beyond 2047
+units (over four times the single-cycle threshold) is held at 2047, so it
+keeps the loop frozen while it is in the sum. The freeze releases after
+four cycles in which both tests are quiet. A freeze that lasts 64 reference cycles clears the lock flag and
 returns the loop to acquisition, so that a lasting supply step is retuned
 rather than held. Every compare is on the magnitude, so a supply step up
 freezes as a droop does.
 
-The lock flag rises when the mean error over 16 cycles is below 0.5% of N. A
-freeze keeps the flag.
+The lock flag rises when the mean error over 16 cycles is below 0.5% of N.
+The 16 errors are summed and judged once, and a window that misses is
+dumped, so the next one starts clean. A freeze keeps the flag.
 
 5. Controller
 =============
@@ -240,9 +259,12 @@ freeze keeps the flag.
 After reset the controller waits for the enable bit of the control register.
 It raises dco_en, waits six cycles for the ring to start, searches the
 band, measures the oscillator gain and acquires from the middle of the fine
-range. The loop enters lock when the lock detector settles. After the first
-lock, and after every write of N, the fine line's LUT is calibrated with the
-loop open, and the loop then acquires again. With use_presets set, the
+range. When the lock detector first settles after enable, or after a write
+of N, the fine line's LUT is calibrated with the loop open, the loop
+acquires again, and the lock flag rises when the detector settles once more.
+The flag therefore rises once on a calibrated loop, and then falls only for
+a freeze that lasts 64 cycles, a lost reference, a write of N, a write of
+cal_start or a disable. With use_presets set, the
 controller skips band search and gain measurement and acquires from the
 preset band and fine code with the gains in the ki and kp registers, which
 is how the closed transistor loop starts. The states are listed in the
@@ -254,7 +276,8 @@ Code  State       Action
 0     idle        ring enable follows dco_on only, codes at the start values
 1     start       ring enabled, codes held for 6 cycles
 2     search      band search, four steps of 6 cycles at fine code 32
-3     gain        fine code 16 and 48 for 12 cycles each, then the gains
+3     gain        fine code 16 and 48 for 12 cycles each, then about 70
+                  cycles of serial arithmetic for the gains
 4     acquire     PI filter running, lock detector counting
 5     lock        PI filter with droop freeze, band tracking, monitor
 6     calibrate   loop open for the LUT and the band step, about 1170 cycles
@@ -264,7 +287,9 @@ Code  State       Action
 A write of N restarts band search from any state but idle. A fine code held
 at 0 or 63 for 16 cycles in acquisition also restarts it. A freeze that
 lasts 64 cycles returns the loop from lock to acquisition. The lock flag is
-low in every state but lock, so it falls during calibration and holdover.
+low in every state but lock. A calibration that is owed when acquisition
+settles runs before the flag rises, so the flag falls for a calibration only
+when cal_start is written in lock.
 
 Band search, gain measurement and calibration ask for their codes one cycle
 before the filter loads them, and each waits L cycles after the load before
@@ -277,11 +302,11 @@ reach the filter.
 
 Band search is binary over the three band bits at fine code 32. Each step
 of six cycles loads its band, waits for the pipeline, and sums the errors of
-the last two cycles (6 - L). A step that reads the ring slow keeps its bit. The band of the third step
-and its neighbour on the other side of the target then both have an error
-sum, and a fourth step keeps the one nearer N, compared on the cycle after
-it. The target then lies within 0.45 of a fine span of the kept band's
-middle code.
+the last two cycles (6 - L). A step that reads the ring slow keeps its bit.
+The band of the third step and its neighbour on the other side of the target
+then both have an error sum, and a fourth step keeps the one nearer N, which
+is decided with the fourth sum on its last cycle. The target then lies
+within 0.45 of a fine span of the kept band's middle code.
 
 5.3 Gain measurement
 --------------------
@@ -311,7 +336,15 @@ per cycle (Kdco Tref 0.026) to 8.2 (0.006). On the model's plants at tt, ss
 and ff, taking the gain at the locked code, this puts the bandwidth at 0.97
 to 1.01 MHz for N = 4 to 6, where the secant alone gave 0.81 to 1.29 MHz.
 With gain_override set the measurement still fills kdco but leaves the
-written gains. A D that is not positive leaves the gains as they were.
+written gains. A D that is not positive leaves the gains as they were, and
+kdco then rounds towards zero.
+
+The sums come from the shared error window, which sums S16, keeps it, and
+then takes S48 off the same sum, so that it ends holding D. The products
+A B, U 5713 and |D| 683 and the quotient come from one serial unit, a bit a
+cycle, shared with the band step. The unit multiplies by shift and add over
+18 multiplier bits and divides by restoring division over 12 quotient bits,
+so the measurement's arithmetic takes about 70 cycles after the last sample.
 
 5.4 Calibration
 ---------------
@@ -329,15 +362,17 @@ failed. A write of cal_start calibrates at the next lock even with
 lut_override set.
 
 After a calibration that passed, the band step is measured on the new LUT,
-with 32 cycles at each of three settings: the upper band of a pair at fine
-code 8, and the lower band at 48 and at 63. The pair is the acquired band and
+with 32 cycles at each of three settings: the lower band of a pair at fine
+code 48, the upper band at 8, and the lower band at 63. The pair is the acquired band and
 the next one up, or bands 6 and 7 from band 7. The code x of the lower band
 that runs as fast as code 8 of the upper one is interpolated between 48 and
 63, and the band step is 16 (x - 8) in 1/16 LSB. With S the error sums this
 is 640 + 240 (S(lo, 48) - S(hi, 8)) / (S(lo, 48) - S(lo, 63)). The step is
 measured where band tracking lands, because a slope taken across the band
 and extrapolated over a whole band step reads several LSB high on the curved
-tuning of a capacitor bank.
+tuning of a capacitor bank. The window sums S(lo, 48) and keeps it, takes
+S(hi, 8) off it, and then swaps the two, so that it ends with the divisor
+and the numerator's sum, and the division starts on the last sample's edge.
 
 5.5 Band tracking
 -----------------
@@ -346,9 +381,10 @@ In lock, when the fine code stays within 4 LSB of an end for 16 cycles
 without a freeze, the band steps towards the drift and the integrator moves
 by the band step in the same cycle. The droop rules then ignore the loop's
 own step for L + 1 cycles, up to and including the error of the cycle in
-which the codes switched. Tracking waits for a measured band step. The filter keeps
-the band with the fine code in its history, so a freeze's restore returns
-both together.
+which the codes switched. Tracking waits for a measured band step. One
+count serves both ends, because the code cannot reach one end while it
+counts at the other. A restore never reaches back past a tracking step, so
+the band that it keeps is the band of the fine code that it restores.
 
 5.6 Reference watchdog and holdover
 -----------------------------------
@@ -378,15 +414,21 @@ is selected. The output mux switches between the ring and the bypass clock
 without a short pulse, and its asynchronous reset turns both sides off.
 
 The monitor keeps the smallest and largest per-cycle error in lock, frozen
-cycles included, since the last monitor_clear. Both read zero until the
-first error after a clear. The same clear resets the droop rule flags of the
+cycles included, since the last monitor_clear. It takes them from the error
+history, where each is held within 2047 units (1.33 cycles), and reads them
+sign-extended to 16 bits. Both read zero until the first error after a
+clear. The same clear resets the droop rule flags of the
 status register.
 
 5.8 Registers
 -------------
 
-The registers are written synchronously on ref_ck and read combinationally.
-The register map is given in the following table.
+The registers are written synchronously on ref_ck. The read port registers
+the address on a rising edge of ref_ck, and bus_rdata then shows the
+addressed register as it stands, so a read of a new address takes one
+reference cycle and a read of the same address none. No path runs from the
+bus through the LUT to bus_rdata. The register map is given in the
+following table.
 
 ======= =========== ====== ===================================================
 Address Name        Access Bits
@@ -424,9 +466,37 @@ Three signals cross: the Gray count into the div16 domain, the loss flag
 into ref_ck's as an asynchronous set, and the ring enable as the div16
 side's asynchronous clear, released through two div16 flip-flops.
 dco_on passes two ref_ck flip-flops. p, q and t are captured on the falling
-edge of ref_ck and copied on the next rising edge, so the decoder has a
-whole cycle. A decoder in the half cycle after the falling edge, which would
-make L = 3, missed the slow corner by 1.35 ns in a trial synthesis.
+edge of ref_ck. The decoder takes the popcount of t, reads the LUT and forms
+the fraction in the half cycle that follows, and the phase is registered on
+the next rising edge, so L stays 4 with no copy of the raw codes.
+
+The per-cycle path of lock stays on the free-running ref_ck: the capture,
+the phase, the error and its history, the droop decisions, the products,
+the integrator and the codes with their restore copies, the watchdog's Gray
+count, the synchronisers and the one-cycle strobes. The registers that hold
+are clocked through the kit's integrated clock gate (sg13g2_lgcp_1), one
+instance a group, as the following table lists.
+
+==================== ========================================================
+Group                Gate open
+==================== ========================================================
+bus registers        on a bus write or a load of measured gains
+LUT                  on a LUT write by the bus or by calibration
+read address         when bus_addr differs from the address held
+monitor              on a clear or when the minimum or maximum moves
+status flags         on a clear or when a droop rule acts
+sequencer            on an edge that changes its state, count or outputs
+freeze state         while frozen or when a droop rule acts in lock
+tracking counts      while the code is near an end or a count runs
+sequence domain      from start to lock and in calibration (band search,
+                     gain measurement, calibration, the error window and the
+                     serial unit), and while one of its pulses is up
+==================== ========================================================
+
+The one-cycle strobes (cal_start, monitor_clear and a write of N) stay on
+the free-running clock, because a strobe set on a write's edge behind a gate
+that then closes would never clear. Every simulator that compiles the RTL
+takes the kit's own cell model of the gate.
 
 5.10 Logic benches
 ------------------
