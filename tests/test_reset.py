@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import reset  # noqa: E402
+from benches.lib import rtl  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "reset"
 
@@ -33,7 +34,7 @@ def test_bit_unknown_before_the_first_edge(tmp_path):
 
 
 def test_controller_has_no_unknown_output(tmp_path):
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    sources = rtl.sources(tmp_path / "cells")
     assert reset.unknown_bits(sources, ROOT / "rtl" / "rumflo_ctrl.sv", tmp_path) == 0
 
 
