@@ -594,6 +594,36 @@ a cycle ahead from the history alone gave -0.146 ns and 476 CPU-seconds at
 the same stage on a copy, with the same cycle-exact results in the Icarus
 benches, and is not built yet.
 
+8.8 Rebuilt controller over its flip-flop budget
+------------------------------------------------
+
+The rebuilt controller drops the error history, shares one error window and
+one serial multiply and divide unit among band search, gain measurement,
+the band step and the lock detector, and keeps the LUT's histogram at ten
+bits a code. Read through Yosys it holds 744 flip-flops against the plan's
+500, 194 of them on the free-running reference clock against 200. The
+per-cycle path of lock alone takes the 194: the falling-edge capture (18),
+the phase now and before (32), the error (16) and its three older values
+held to 12 bits (36), the two droop decisions (2), the two products (34),
+the integrator and codes (25), the restore copies (18) and the
+synchronisers, Gray count and strobes (13). The registers that hold add
+550: the LUT (90), the histogram with its sample count and timer (113), the
+serial unit (79), the window (48), the bus registers (37), the monitor
+(25), the watchdog's div16 side (19) and the control of each part. The
+budget of 500 cannot hold the LUT, its histogram and the per-cycle path
+together with the other functions, unless the histogram is collected in the
+LUT itself, which loses the LUT that a failed calibration must keep. This
+is the first recorded attempt at the budget, and the row stays open.
+
+8.9 Unpacked array ports in Yosys
+---------------------------------
+
+The first rebuild passed the error history between modules as an unpacked
+array port, which Icarus compiles and Yosys's own reader rejects with a
+syntax error, so the stock flow could not read the RTL. The history is now
+a packed array of three 12-bit errors, read with $signed where it is
+summed.
+
 9. Loop model
 =============
 
