@@ -119,12 +119,6 @@ module loop_tb;
         #1 bus_write = 1'b0;
     endtask
 
-    task automatic read_reg(input int address, output int value);
-        bus_addr = 8'(address);
-        #0.1;
-        value = int'(bus_rdata);
-    endtask
-
     function automatic int signed16(input int value);
         return value >= 32768 ? value - 65536 : value;
     endfunction
@@ -164,6 +158,13 @@ module loop_tb;
         #3;
     endtask
 
+    // The read port registers the address, so the data follows one edge later.
+    task automatic read_reg(input int address, output int value);
+        bus_addr = 8'(address);
+        cycles(1);
+        value = int'(bus_rdata);
+    endtask
+
     // Mean frequency over the last 32 cycles, relative to N
     function automatic real offset(input int n);
         return (phase_log[cycle % LOG] - phase_log[(cycle - 32) % LOG]) / 32.0 / n - 1.0;
@@ -192,11 +193,16 @@ module loop_tb;
         return first_state(wanted, from) < 0;
     endfunction
 
+    function automatic int lock_rises(input int from);
+        int rises = 0;
+        for (int c = from + 1; c <= cycle; c++)
+            rises += lock_log[c % LOG] == 1 && lock_log[(c - 1) % LOG] == 0;
+        return rises;
+    endfunction
+
     // ------------------------------------------------------------------------
     // Expected values from the plant
     // ------------------------------------------------------------------------
-
-    localparam int LATENCY = 3;
 
     // Code of band b at which the ring runs at n times the reference
     function automatic real lock_code(input int b, input int n);
@@ -243,7 +249,7 @@ module loop_tb;
     // ------------------------------------------------------------------------
 
     int from, waited, value, held_band, held_fine, lut_before [9];
-    int lock_edge, enable_edge, tracked_band;
+    int lock_edge, enable_edge, settle_edge, tracked_band;
     real band_step_want;
 
     initial begin
@@ -273,22 +279,29 @@ module loop_tb;
         check("preset reads back", value == 16'h0529, $sformatf(": %0h", value));
         write(PRESET, 16'h0420);
 
-        // ---- N = 5 from reset: band search, gain, lock, calibration, relock
+        // ---- N = 5 from reset: band search, gain, acquisition, calibration,
+        // and then lock
+        // START leaves band 4 at mid code on the running ring, so the first
+        // step of the search sums its two cycles at once, and the three that
+        // follow each wait for their load.
         enable_edge = cycle + 1;
         write(CONTROL, control(5, ENABLE));
         wait_state(GAIN, 200, waited);
         check("band search ends", waited >= 0);
         check("band search keeps band 3 at N = 5", dut.band_search.result == 3,
               $sformatf(": %0d", dut.band_search.result));
-        check("band search takes four steps of six cycles and a comparison",
-              first_state(GAIN, enable_edge) - first_state(SEARCH, enable_edge) == 26,
+        check("band search takes a step of two cycles, three of six and a comparison",
+              first_state(GAIN, enable_edge) - first_state(SEARCH, enable_edge) == 21,
               $sformatf(": %0d", first_state(GAIN, enable_edge) - first_state(SEARCH, enable_edge)));
-        wait_state(LOCK, 400, waited);
-        lock_edge = first_state(LOCK, enable_edge);
+        wait_state(CALIBRATE, 400, waited);
+        settle_edge = first_state(CALIBRATE, enable_edge);
         check("no false loss as the ring starts with div16 pulsing", never(HOLDOVER, enable_edge));
-        check("lock within 3 us of enable", lock_edge > 0 && lock_edge - enable_edge <= 300,
-              $sformatf(": %0d cycles", lock_edge - enable_edge));
-        $display("enable to lock at N = 5: %0d cycles", lock_edge - enable_edge);
+        check("acquisition settles within 3 us of enable", settle_edge > 0
+              && settle_edge - enable_edge <= 300 && state_log[(settle_edge - 1) % LOG] == ACQUIRE,
+              $sformatf(": %0d cycles", settle_edge - enable_edge));
+        check("the flag stays low until the calibration", never(LOCK, enable_edge)
+              && lock_rises(enable_edge) == 0);
+        $display("enable to settled acquisition at N = 5: %0d cycles", settle_edge - enable_edge);
         read_reg(KI, value);
         check_range("ki from the gain at the lock point", value, 0.96 * expected_ki(3, 5),
                     1.04 * expected_ki(3, 5));
@@ -298,8 +311,6 @@ module loop_tb;
         read_reg(KDCO, value);
         check_range("kdco in 1/4096 cycle", value, 0.96 * expected_kdco(3), 1.04 * expected_kdco(3));
 
-        wait_state(CALIBRATE, 20, waited);
-        check("calibration follows the first lock", waited >= 0);
         wait_state(ACQUIRE, 4200, waited);
         check("calibration ends", waited >= 0);
         read_reg(STATUS, value);
@@ -314,8 +325,14 @@ module loop_tb;
         check_range("band step in 1/16 LSB", signed16(value), band_step_want - 24.0, band_step_want + 24.0);
         $display("band step %0d, expected %0.1f", signed16(value), band_step_want);
         wait_state(LOCK, 400, waited);
-        check("relock after calibration", waited >= 0);
+        lock_edge = first_state(LOCK, enable_edge);
+        check("lock after calibration", waited >= 0);
+        check("lock within 4700 cycles of enable", lock_edge > 0 && lock_edge - enable_edge <= 4700,
+              $sformatf(": %0d cycles", lock_edge - enable_edge));
+        $display("enable to lock at N = 5: %0d cycles", lock_edge - enable_edge);
         cycles(100);
+        check("the flag rises once and holds", lock_rises(enable_edge) == 1 && lock == 1,
+              $sformatf(": %0d rises", lock_rises(enable_edge)));
         check_range("N = 5 frequency offset in lock", offset(5), -0.001, 0.001);
         read_reg(STATUS, value);
         check("status reads lock in state 5", value[0] == 1 && value[15:12] == LOCK, $sformatf(": %0h", value));
@@ -327,27 +344,30 @@ module loop_tb;
         write(CONTROL, control(6, ENABLE));
         cycles(2);
         check("a write of N restarts band search", dut.state == SEARCH, $sformatf(": state %0d", dut.state));
+        wait_state(CALIBRATE, 400, waited);
+        check("N = 6 calibrates again before the flag", waited >= 0
+              && never(LOCK, first_state(SEARCH, from)));
+        wait_state(ACQUIRE, 4200, waited);
         wait_state(LOCK, 400, waited);
         check("N = 6 locks", waited >= 0);
         check("N = 6 in band 4", band == 4, $sformatf(": %0d", band));
-        wait_state(CALIBRATE, 20, waited);
-        check("N = 6 calibrates again", waited >= 0);
-        wait_state(ACQUIRE, 4200, waited);
-        wait_state(LOCK, 400, waited);
         cycles(100);
+        check("N = 6 flag rises once", lock_rises(from) == 1 && lock == 1);
         check_range("N = 6 frequency offset in lock", offset(6), -0.001, 0.001);
         read_reg(STATUS, value);
         check("N = 6 calibration passed", (value & 16'h18) == 16'h08, $sformatf(": %0h", value));
 
         // ---- N = 4, whose target lies between two bands' mid codes
+        from = cycle;
         write(CONTROL, control(4, ENABLE));
         cycles(2);
+        wait_state(CALIBRATE, 400, waited);
+        check("N = 4 calibrates before the flag", waited >= 0
+              && never(LOCK, first_state(SEARCH, from)));
+        wait_state(ACQUIRE, 4200, waited);
         wait_state(LOCK, 400, waited);
         check("N = 4 locks", waited >= 0);
         $display("N = 4 kept band %0d at fine %0d", band, fine);
-        wait_state(CALIBRATE, 20, waited);
-        wait_state(ACQUIRE, 4200, waited);
-        wait_state(LOCK, 400, waited);
         from = cycle;
         cycles(400);
         check_range("N = 4 frequency offset in lock", offset(4), -0.001, 0.001);
@@ -399,11 +419,12 @@ module loop_tb;
         check("holdover during band search restarts band search", waited >= 0);
         cycles(2);
         check("band search restarts from band 4", band == 4, $sformatf(": %0d", band));
-        wait_state(LOCK, 400, waited);
-        check("lock after the restarted search", waited >= 0 && band == 3);
-        wait_state(CALIBRATE, 20, waited);
+        wait_state(CALIBRATE, 400, waited);
+        check("the restarted search calibrates before the flag", waited >= 0
+              && never(LOCK, first_state(SEARCH, from)));
         wait_state(ACQUIRE, 4200, waited);
         wait_state(LOCK, 400, waited);
+        check("lock after the restarted search", waited >= 0 && band == 3);
         cycles(40);
 
         // ---- bypass with the ring stopped for 1.6 us
@@ -498,9 +519,15 @@ module loop_tb;
         check("no freeze while tracking", value[5] == 0 && value[7] == 0, $sformatf(": %0h", value));
         check("lock held while tracking", lock == 1);
         value = 0;
+        held_fine = -1;
         for (int c = from; c <= cycle; c++)
-            value += lock_log[c % LOG] == 0 || frozen_log[c % LOG] == 1;
-        check("no cycle unlocked or frozen while tracking", value == 0, $sformatf(": %0d", value));
+            if (lock_log[c % LOG] == 0 || frozen_log[c % LOG] == 1) begin
+                value++;
+                if (held_fine < 0)
+                    held_fine = c;
+            end
+        check("no cycle unlocked or frozen while tracking", value == 0,
+              $sformatf(": %0d, the first at cycle %0d", value, held_fine));
 
         // ---- calibration that cannot succeed: a stuck fine line
         for (int m = 0; m < 9; m++)
