@@ -108,6 +108,7 @@ module filter_tb;
     real supply = 1.0;
     int  error_shown [LOG];
     int  fine_log    [LOG];
+    int  integral_log [LOG];
     int  lock_log    [LOG];
     int  frozen_log  [LOG];
     int  fine_applied;
@@ -150,92 +151,100 @@ module filter_tb;
     // ------------------------------------------------------------------------
     // Golden model
     // ------------------------------------------------------------------------
-    // It takes the error shown four edges earlier, which is the one the
-    // controller integrates on this edge.
+    // The controller integrates on each edge the error shown four edges
+    // earlier, and its droop rules judge the same error with the three
+    // before it, each held within 2047 units. The lock window takes the
+    // error shown three edges earlier, one ahead of the filter, and judges
+    // every sixteenth. The integrator counts 2^-10 LSB, and each product is
+    // rounded to that unit, half up.
 
     localparam int LOADING = 0, ACQUIRING = 1, LOCKED = 2;
+    localparam int UNIT    = 1 << 10;
+    localparam int TOP     = 63 * UNIT;
+    localparam int HELD    = 2047;
 
     int  enable_edge = 1 << 30;
     bit  compare = 0;
+    int  g_ki = KI;
+    int  g_kp = KP;
     int  g_mode = LOADING;
     int  g_seen = 0;
-    int  g_window [16];
+    int  g_sum = 0;
     bit  g_frozen = 0;
     int  g_quiet = 0;
     int  g_held = 0;
-    real g_integral = 32.0;
+    int  g_integral = 32 * UNIT;
     int  g_fine = 32;
-    real g_integral_past [3];
     int  g_fine_past [3];
 
     function automatic int clamp(input int value, input int low, input int high);
         return value < low ? low : value > high ? high : value;
     endfunction
 
+    function automatic int product(input int gain, input int error);
+        return clamp((gain * error + 32) >>> 6, -65535, 65535);
+    endfunction
+
     task automatic g_shift();
-        for (int i = 2; i > 0; i--) begin
-            g_integral_past[i] = g_integral_past[i - 1];
-            g_fine_past[i]     = g_fine_past[i - 1];
-        end
-        g_integral_past[0] = g_integral;
-        g_fine_past[0]     = g_fine;
+        for (int i = 2; i > 0; i--)
+            g_fine_past[i] = g_fine_past[i - 1];
+        g_fine_past[0] = g_fine;
     endtask
 
     task automatic g_run(input int error);
+        int integral, proportional;
+        integral     = product(g_ki, error);
+        proportional = product(g_kp, error);
         g_shift();
-        g_integral += real'(KI) * error / 65536.0;
-        if (g_integral < 0.0)  g_integral = 0.0;
-        if (g_integral > 63.0) g_integral = 63.0;
-        g_fine = clamp(int'($floor(g_integral + real'(KP) * error / 65536.0 + 0.5)), 0, 63);
+        g_fine     = clamp((g_integral + integral + proportional + UNIT / 2) >>> 10, 0, 63);
+        g_integral = clamp(g_integral + integral, 0, TOP);
     endtask
 
+    // The oldest code, set to its middle, and copied through
     task automatic g_restore();
-        g_integral = g_integral_past[2];
         g_fine     = g_fine_past[2];
-        for (int i = 0; i < 3; i++) begin
-            g_integral_past[i] = g_integral;
-            g_fine_past[i]     = g_fine;
-        end
+        g_integral = g_fine * UNIT;
+        for (int i = 0; i < 3; i++)
+            g_fine_past[i] = g_fine;
     endtask
 
-    task automatic golden(input int error);
-        int  sum4, sum16;
+    task automatic golden(input int edge_number);
+        int  error, sum4;
         bit  droop, drift, quiet;
-        for (int i = 15; i > 0; i--)
-            g_window[i] = g_window[i - 1];
-        g_window[0] = error;
-        sum4  = 0;
-        sum16 = 0;
-        for (int i = 0; i < 16; i++) begin
-            if (i < 4) sum4 += g_window[i];
-            sum16 += g_window[i];
-        end
+        error = error_shown[edge_number - 4];
+        sum4  = error;
+        for (int i = 5; i <= 7; i++)
+            sum4 += clamp(error_shown[edge_number - i], -HELD, HELD);
 
         // limits as the specification gives them, in percent of N
         droop = 100 * (error < 0 ? -error : error) > 5 * N * CYCLE;
         drift = 200 * (sum4 < 0 ? -sum4 : sum4) > 3 * 4 * N * CYCLE;
         quiet = !droop && !drift;
 
-        if (cycle <= enable_edge + START) begin
+        if (edge_number <= enable_edge + START) begin
             g_mode     = LOADING;
             g_frozen   = 0;
             g_quiet    = 0;
             g_held     = 0;
-            g_integral = PRESET;
+            g_integral = PRESET * UNIT;
             g_fine     = PRESET;
-            for (int i = 0; i < 3; i++) begin
-                g_integral_past[i] = PRESET;
-                g_fine_past[i]     = PRESET;
-            end
-            if (cycle == enable_edge + START) begin
+            for (int i = 0; i < 3; i++)
+                g_fine_past[i] = PRESET;
+            if (edge_number == enable_edge + START) begin
                 g_mode = ACQUIRING;
                 g_seen = 0;
+                g_sum  = 0;
             end
         end else if (g_mode == ACQUIRING) begin
             g_run(error);
+            g_sum += error_shown[edge_number - 3];
             g_seen++;
-            if (g_seen >= 16 && 200 * (sum16 < 0 ? -sum16 : sum16) < 16 * N * CYCLE)
-                g_mode = LOCKED;
+            if (g_seen == 16) begin
+                if (200 * (g_sum < 0 ? -g_sum : g_sum) < 16 * N * CYCLE)
+                    g_mode = LOCKED;
+                g_seen = 0;
+                g_sum  = 0;
+            end
         end else begin
             if (drift)
                 g_restore();
@@ -255,6 +264,7 @@ module filter_tb;
                 g_frozen = 0;
                 g_mode   = ACQUIRING;
                 g_seen   = 0;
+                g_sum    = 0;
             end else begin
                 g_quiet = quiet ? g_quiet + 1 : 0;
                 g_held++;
@@ -266,22 +276,24 @@ module filter_tb;
     // Edge process
     // ------------------------------------------------------------------------
 
+    // An edge with no phase shown leaves the phase still, an error of N
+    // cycles, until measure() shows the next.
     always @(posedge ref_ck) begin
         cycle++;
+        error_shown[cycle] = N * CYCLE;
         #2;
         if (compare) begin
-            golden(error_shown[cycle - 4]);
-            check("fine",     fine,   g_fine);
-            check("integral", dut.loop_filter.integral, int'(g_integral * 65536.0));
-            check("oldest integral", dut.loop_filter.integral_past[2],
-                  int'(g_integral_past[2] * 65536.0));
+            golden(cycle);
+            check("fine",        fine,                        g_fine);
+            check("integral",    dut.loop_filter.integral,    g_integral);
             check("oldest code", dut.loop_filter.fine_past[2], g_fine_past[2]);
-            check("lock",     lock,   g_mode == LOCKED);
-            check("frozen",   frozen, g_frozen);
+            check("lock",        lock,                        g_mode == LOCKED);
+            check("frozen",      frozen,                      g_frozen);
         end
-        fine_log[cycle]   = fine;
-        lock_log[cycle]   = lock;
-        frozen_log[cycle] = frozen;
+        fine_log[cycle]     = fine;
+        integral_log[cycle] = dut.loop_filter.integral;
+        lock_log[cycle]     = lock;
+        frozen_log[cycle]   = frozen;
     end
 
     // Shown 3 ns after the edge, once the edge process has logged it.
@@ -408,6 +420,8 @@ module filter_tb;
         check("mean rule freezes on the second cycle", restore_edge, start + 1);
         check("first cycle integrated", frozen_log[start], 0);
         check("mean rule restores the code", fine_log[restore_edge], fine_log[restore_edge - 4]);
+        check("mean rule sets the integrator to the code's middle", integral_log[restore_edge],
+              fine_log[restore_edge] * UNIT);
         for (int c = restore_edge; c < cycle; c++)
             check("mean rule code held", fine_log[c], fine_log[restore_edge]);
         supply = 1.0;
@@ -420,7 +434,8 @@ module filter_tb;
         // first until a +352 moves the code, so that a restore from the wrong
         // history entry shows in the code as well.
         closed = 0;
-        while ($floor(g_integral + 0.515625 + 0.5) == $floor(g_integral + 0.5)) begin
+        while ((g_integral + product(KI, 352) + product(KP, 352) + UNIT / 2) >>> 10
+               == (g_integral + UNIT / 2) >>> 10) begin
             next(384);
             settle(6);
         end
@@ -431,6 +446,8 @@ module filter_tb;
         check("first window integrated", frozen_log[start + 2], 0);
         check("first restore", frozen_log[start + 3], 1);
         check("second restore keeps the state", fine_log[start + 5], held_code);
+        check("restores set the integrator to the code's middle", integral_log[start + 5],
+              held_code * UNIT);
         check("restores released", frozen, 0);
         check("restores leave the code", fine, held_code);
         closed = 1;
@@ -489,6 +506,33 @@ module filter_tb;
         check("sum 480 freezes", frozen_log[start + 1], 1);
         check("sum 480 released", frozen, 0);
 
+        // products rounded to 2^-10 LSB, half up: with ki = 3 the errors
+        // 32, -32, 96 and -96 step the integrator by 1.5, -1.5, 4.5 and
+        // -4.5 units, so by 2, -1, 5 and -4. The gains change while the
+        // errors integrated are zero, so either gain gives the same step.
+        settle(6);
+        bus(8'h04, 3);
+        next();
+        bus(8'h05, 5);
+        next();
+        g_ki = 3;
+        g_kp = 5;
+        settle(6);
+        start = due();
+        next(32);  next(-32);  next(96);  next(-96);
+        settle(8);
+        check("product 1.5 rounds to 2",   integral_log[start] - integral_log[start - 1],     2);
+        check("product -1.5 rounds to -1", integral_log[start + 1] - integral_log[start],    -1);
+        check("product 4.5 rounds to 5",   integral_log[start + 2] - integral_log[start + 1], 5);
+        check("product -4.5 rounds to -4", integral_log[start + 3] - integral_log[start + 2], -4);
+        bus(8'h04, KI);
+        next();
+        bus(8'h05, KP);
+        next();
+        g_ki = KI;
+        g_kp = KP;
+        settle(6);
+
         // disable returns every output to its idle value
         compare = 0;
         bus(8'h00, STOP);
@@ -499,17 +543,22 @@ module filter_tb;
         check("disabled frozen", frozen, 0);
         check("disabled code is the preset", fine, PRESET);
 
-        // lock needs sixteen errors of acquisition whose sum is below 614.4,
-        // so 608 in the first locks on the 16th and 640 on the 17th
-        for (int trial = 0; trial < 2; trial++) begin
+        // lock needs a window of sixteen errors of acquisition whose sum is
+        // below 614.4. The window is judged and dumped, so 608 in the first
+        // window locks on the 16th, and 640 misses it and locks at the end
+        // of the second, on the 32nd, where a sliding sum would on the 17th.
+        // The window runs one error ahead of the filter, so a 640 that the
+        // first integration takes is in no window and locks on the 16th.
+        for (int trial = 0; trial < 3; trial++) begin
             settle(4);
             enable_edge = cycle + 2;
             bus(8'h00, RUN);
             compare = 1;
-            settle(START - 2);
+            settle(trial == 2 ? START - 2 : START - 1);
             next(trial == 0 ? 608 : 640);
-            settle(24);
-            check("lock edge", first_lock(enable_edge), enable_edge + START + 16 + trial);
+            settle(40);
+            check($sformatf("lock edge, trial %0d", trial), first_lock(enable_edge),
+                  enable_edge + START + (trial == 1 ? 32 : 16));
             compare = 0;
             bus(8'h00, STOP);
         end
