@@ -624,6 +624,19 @@ syntax error, so the stock flow could not read the RTL. The history is now
 a packed array of three 12-bit errors, read with $signed where it is
 summed.
 
+8.10 Writes lost behind an unknown clock select
+-----------------------------------------------
+
+The d_cosim wrapper takes its register writes on a fast configuration clock
+and then moves the controller to ref_ck through a select that resets on a
+falling edge of rst_n. The transistor deck holds rst_n low from its start,
+so no such edge comes, and the select stays unknown until ref_ck first
+falls. The first controller counted the unknown clock's edges as edges, but
+the kit's clock gate latches an unknown, and the wrapper bench found the
+writes of ki and kp on the configuration clock lost, so the transistor loop
+would have run on the reset gains. The select now starts at zero, and the
+wrapper bench checks both writes with rst_n low from the start.
+
 9. Loop model
 =============
 

@@ -306,7 +306,10 @@ module rumflo_ctrl #(
     // dwell counts the edges since the last code request, to 7. A request is
     // loaded on the edge after it, and its first whole cycle reaches the error
     // L edges later, so the error sums take errors from dwell L on, and
-    // acquisition integrates and counts them towards lock from L + 1 on.
+    // acquisition integrates and counts them towards lock from L + 1 on. The
+    // presets are no request, so band search's first step, which asks for
+    // the band 4 and code 32 that start has held on the running ring, sums
+    // from its first cycle.
 
     logic [2:0] dwell;
     logic       load;

@@ -59,8 +59,13 @@ module ctrl_cosim #(
     logic [7:0]  bus_addr;
     logic [15:0] bus_wdata;
     logic [15:0] bus_rdata;
-    logic        on_ref;
     logic        ctrl_ck;
+
+    // The deck holds rst_n low from the start, so no falling edge resets
+    // on_ref before ref_ck first falls. It starts at 0 here, because an
+    // unknown select gives the controller an unknown clock, which the clock
+    // gate's latch holds, and the writes on cfg_ck would be lost.
+    logic        on_ref = 1'b0;
 
     // clock of the controller and the writes
     assign ctrl_ck = on_ref ? ref_ck : cfg_ck;

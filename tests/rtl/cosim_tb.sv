@@ -18,20 +18,6 @@ module cosim_tb;
         end
     endtask
 
-    // A listed miss prints and is counted apart, so that it does not stop
-    // the benches. One that passes again is counted as passed, and says so.
-    int missed = 0;
-
-    task automatic check_listed(input string what, input int got, input int want);
-        if (got === want) begin
-            passed++;
-            $display("PASS %s, a listed miss, now passes", what);
-        end else begin
-            missed++;
-            $display("MISS %s: got %0d, want %0d (listed)", what, got, want);
-        end
-    endtask
-
     // ------------------------------------------------------------------------
     // Wrapper with settings unlike the reset values
     // ------------------------------------------------------------------------
@@ -164,13 +150,11 @@ module cosim_tb;
         // fast configuration
         check("fast: enable",      fast.rumflo_ctrl.register_block.enable, 1);
         check("fast: N",           fast.rumflo_ctrl.register_block.n_div, 4);
-        // Listed: rst_fast starts low with no falling edge, as the loop deck's
-        // does, and ref_ck first falls after reset ends, so the wrapper's
-        // on_ref is never reset. ctrl_ck is then unknown while cfg_ck is high,
-        // the register gate's latch turns unknown from 6 ns to 10 ns, and the
-        // writes of ki and kp on the edges at 6.5 and 7.5 ns are lost.
-        check_listed("fast: ki",   fast.rumflo_ctrl.register_block.gain_ki, 201);
-        check_listed("fast: kp",   fast.rumflo_ctrl.register_block.gain_kp, 77);
+        // rst_fast starts low with no falling edge, as the loop deck's does,
+        // so these two writes on cfg_ck are lost if the wrapper's clock
+        // select starts unknown.
+        check("fast: ki",          fast.rumflo_ctrl.register_block.gain_ki, 201);
+        check("fast: kp",          fast.rumflo_ctrl.register_block.gain_kp, 77);
         check("fast: preset band", fast.rumflo_ctrl.register_block.preset_band, 6);
         check("fast: preset fine", fast.rumflo_ctrl.register_block.preset_fine, 41);
         for (int m = 0; m < 9; m++)
@@ -182,7 +166,6 @@ module cosim_tb;
         check("fast: on ref_ck after the writes", fast.on_ref, 1);
         check("fast: ref_lost", ref_lost_fast, 0);
 
-        $display("%0d listed misses", missed);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
             $fatal(1, "cosim_tb failed");
