@@ -8,9 +8,11 @@
 // to 14.5 cycles a reference cycle, and the ring's whole range is 1.9 to
 // 13.1. A stopped ring reads an advance near zero, not near 16 cycles.
 //
-// The phase is registered one edge after the falling-edge capture and the
-// error one edge after that, so the error of a measurement is ready two
-// edges after it. The history keeps the three errors before it, saturated
+// The phase is registered one edge after the falling-edge capture, as the
+// count, the coarse code and the residue, and the error one edge after that,
+// so the error of a measurement is ready two edges after it. The fraction of
+// a cycle, (coarse + 1) * 256 less the residue, runs from -767 to 1536 and
+// is formed in the error's cycle. The history keeps the three errors before it, saturated
 // to 12 bits, for the four-cycle rule and the monitor.
 
 `timescale 1ns / 1ps
@@ -19,18 +21,32 @@ module frequency_detector (
     input  logic               clk,
     input  logic               rst_n,
     input  logic [3:0]         count,
-    input  logic signed [11:0] fraction,
+    input  logic [2:0]         coarse,
+    input  logic [9:0]         residue,
     input  logic [2:0]         n_div,
     output logic signed [15:0] error,
     output logic [2:0][11:0]   history
 );
 
     localparam int CYCLE = 1536;
+    localparam int STEP  = 256;
 
     logic [3:0]         count_now;
     logic [3:0]         count_last;
+    logic [2:0]         coarse_now;
+    logic [2:0]         coarse_last;
+    logic [9:0]         residue_now;
+    logic [9:0]         residue_last;
+
+    // ------------------------------------------------------------------------
+    // Fractions
+    // ------------------------------------------------------------------------
+
     logic signed [11:0] fraction_now;
     logic signed [11:0] fraction_last;
+
+    assign fraction_now  = 12'((13'(coarse_now) + 13'd1) * 13'(STEP) - 13'(residue_now));
+    assign fraction_last = 12'((13'(coarse_last) + 13'd1) * 13'(STEP) - 13'(residue_last));
 
     // ------------------------------------------------------------------------
     // Error
@@ -64,16 +80,20 @@ module frequency_detector (
         if (!rst_n) begin
             count_now     <= '0;
             count_last    <= '0;
-            fraction_now  <= '0;
-            fraction_last <= '0;
+            coarse_now    <= '0;
+            coarse_last   <= '0;
+            residue_now   <= '0;
+            residue_last  <= '0;
             error         <= '0;
             for (int i = 0; i < 3; i++)
                 history[i] <= '0;
         end else begin
             count_now     <= count;
             count_last    <= count_now;
-            fraction_now  <= fraction;
-            fraction_last <= fraction_now;
+            coarse_now    <= coarse;
+            coarse_last   <= coarse_now;
+            residue_now   <= residue;
+            residue_last  <= residue_now;
             error         <= error_next;
             history[0]    <= error_held;
             history[1]    <= history[0];

@@ -31,8 +31,6 @@ module loop_filter (
     localparam int DEPTH    = 3;
     localparam int TOP      = 63 << FRACTION;
     localparam int HALF     = 1 << (FRACTION - 1);
-    localparam int ROUND    = 1 << (16 - FRACTION - 1);
-    localparam int STEP_MAX = (1 << 16) - 1;
 
     // ------------------------------------------------------------------------
     // Products
@@ -42,19 +40,25 @@ module loop_filter (
     // held within 17 bits, which is more than the integrator's whole range,
     // so the clamp that follows gives the same code as the full product.
 
+    // The constants are typed, because Yosys reads a size cast of an integer
+    // constant as unsigned, which made every negative product compare high.
+    localparam logic signed [26:0] ROUND        = 27'sd32;
+    localparam logic signed [26:0] PRODUCT_HIGH = 27'sd65535;
+    localparam logic signed [26:0] PRODUCT_LOW  = -27'sd65535;
+
     logic signed [26:0] integral_product;
     logic signed [26:0] proportional_product;
     logic signed [16:0] step_integral;
     logic signed [16:0] step_proportional;
 
-    assign integral_product     = ($signed({1'b0, gain_ki}) * error + 27'(ROUND)) >>> (16 - FRACTION);
-    assign proportional_product = ($signed({1'b0, gain_kp}) * error + 27'(ROUND)) >>> (16 - FRACTION);
+    assign integral_product     = ($signed({1'b0, gain_ki}) * error + ROUND) >>> (16 - FRACTION);
+    assign proportional_product = ($signed({1'b0, gain_kp}) * error + ROUND) >>> (16 - FRACTION);
 
     function automatic logic signed [16:0] held(input logic signed [26:0] value);
-        if (value > 27'(STEP_MAX))
-            held = 17'(STEP_MAX);
-        else if (value < -27'(STEP_MAX))
-            held = -17'(STEP_MAX);
+        if (value > PRODUCT_HIGH)
+            held = 17'sd65535;
+        else if (value < PRODUCT_LOW)
+            held = -17'sd65535;
         else
             held = 17'(value);
     endfunction

@@ -1,10 +1,10 @@
 // ----------------------------------------------------------------------------
 // phase_decoder.sv   ring phase from the coarse, count and fine codes
 // ----------------------------------------------------------------------------
-// The phase is a whole count of ring cycles (mod 16) and a fraction in
-// units of 1/1536 cycle (a coarse step is 256 units), (coarse + 1) * 256
-// less the fine line's residue. The fraction runs from -767 to 1536 and is
-// never wrapped, because the frequency detector wraps the count alone.
+// The phase is a whole count of ring cycles (mod 16), the coarse code and
+// the fine line's residue in 1/256 of a coarse step. The decoder runs in
+// the half cycle after the falling-edge capture, so it ends at the LUT read,
+// and the frequency detector forms the fraction from these after the edge.
 
 `timescale 1ns / 1ps
 
@@ -14,12 +14,11 @@ module phase_decoder (
     input  logic [7:0]         t,
     input  logic [89:0]        lut,
     output logic [3:0]         count,
-    output logic signed [11:0] fraction,
+    output logic [2:0]         coarse,
+    output logic [9:0]         residue,
     output logic [3:0]         code,
     output logic               valid
 );
-
-    localparam int STEP = 256;
 
     // ------------------------------------------------------------------------
     // Coarse code
@@ -27,7 +26,6 @@ module phase_decoder (
     // A p that is not one circular run of ones decodes by its lowest run end.
 
     logic [5:0] run_end;
-    logic [2:0] coarse;
     logic       coarse_valid;
 
     always_comb begin
@@ -47,8 +45,6 @@ module phase_decoder (
     // Fine code and residue
     // ------------------------------------------------------------------------
 
-    logic [9:0] residue;
-
     always_comb begin
         code = '0;
         for (int k = 0; k < 8; k++)
@@ -59,13 +55,12 @@ module phase_decoder (
     assign valid   = coarse_valid && (t & (t + 8'd1)) == 8'd0;
 
     // ------------------------------------------------------------------------
-    // Phase
+    // Count
     // ------------------------------------------------------------------------
     // The counter is captured on the n0 fall after the next n0 rise unless
     // the first edge after the reference is e1, so q holds one rise too many
     // for every coarse code but 0.
 
-    assign count    = q - 4'(coarse != 3'd0);
-    assign fraction = 12'((13'(coarse) + 13'd1) * 13'(STEP) - 13'(residue));
+    assign count = q - 4'(coarse != 3'd0);
 
 endmodule

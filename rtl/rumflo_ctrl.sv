@@ -3,8 +3,8 @@
 // ----------------------------------------------------------------------------
 // p, q and t are captured on the falling edge of ref_ck, half a cycle after
 // the measurement, because the TDC changes them just after the rising edge.
-// The phase is decoded in the half cycle that follows and registered on the
-// next rising edge. The error, the filter's products and the codes follow on
+// The coarse code, the count and the LUT's residue are decoded in the half
+// cycle that follows and registered on the next rising edge. The error, the filter's products and the codes follow on
 // the three rising edges after that, so a measurement reaches the codes on
 // the fourth rising edge after it is taken (L = 4). The reference watchdog
 // is the only logic clocked by div16.
@@ -12,7 +12,7 @@
 // The per-cycle path of lock runs on the free-running reference clock. The
 // registers that hold are clocked through the kit's clock gate: the bus
 // registers, the LUT, the read address, the monitor and status flags, the
-// sequencer, the freeze and tracking counts, and the sequence domain (band
+// freeze and tracking counts, and the sequence domain (band
 // search, gain measurement, calibration, the shared error window and the
 // serial arithmetic unit), which runs from start to lock and in calibration.
 
@@ -186,7 +186,8 @@ module rumflo_ctrl #(
     logic [3:0]         cal_lut_address;
     logic [9:0]         cal_lut_data;
     logic [3:0]         count;
-    logic signed [11:0] fraction;
+    logic [2:0]         coarse;
+    logic [9:0]         residue;
     logic [3:0]         code;
     logic               valid;
     logic signed [15:0] error;
@@ -207,7 +208,8 @@ module rumflo_ctrl #(
         .t        (t_held),
         .lut      (lut),
         .count    (count),
-        .fraction (fraction),
+        .coarse   (coarse),
+        .residue  (residue),
         .code     (code),
         .valid    (valid)
     );
@@ -216,7 +218,8 @@ module rumflo_ctrl #(
         .clk      (ref_ck),
         .rst_n    (rst_sync_n),
         .count    (count),
-        .fraction (fraction),
+        .coarse   (coarse),
+        .residue  (residue),
         .n_div    (n_div),
         .error    (error),
         .history  (history)

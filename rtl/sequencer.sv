@@ -209,23 +209,8 @@ module sequencer #(
     // ------------------------------------------------------------------------
     // State
     // ------------------------------------------------------------------------
-    // The state is clocked only on an edge that changes it, so a quiet lock
-    // leaves it unclocked.
 
-    logic changing;
-    logic sequencer_ck;
-
-    assign changing = next != state || count_next != count || resume_next != resume
-                   || cal_pending_next != cal_pending || dco_en_next != dco_en
-                   || lock_next != lock;
-
-    clock_gate gate (
-        .clk       (clk),
-        .enable    (changing),
-        .gated_clk (sequencer_ck)
-    );
-
-    always_ff @(posedge sequencer_ck or negedge rst_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state       <= IDLE;
             count       <= '0;

@@ -32,11 +32,14 @@ module decoder_tb;
     logic [3:0]         q        = '0;
     logic [7:0]         t        = '0;
     logic [3:0]         count;
+    logic [2:0]         coarse;
+    logic [9:0]         residue;
     logic signed [11:0] fraction;
     logic [3:0]         code;
     logic               valid;
     logic [3:0]         count_in    = '0;
-    logic signed [11:0] fraction_in = '0;
+    logic [2:0]         coarse_in   = '0;
+    logic [9:0]         residue_in  = '0;
     logic [2:0]         n_div       = 3'd5;
     logic signed [15:0] error;
     logic [2:0][11:0]   history;
@@ -58,16 +61,21 @@ module decoder_tb;
         .t        (t),
         .lut      (lut),
         .count    (count),
-        .fraction (fraction),
+        .coarse   (coarse),
+        .residue  (residue),
         .code     (code),
         .valid    (valid)
     );
+
+    // fraction of a cycle that the decoder's outputs stand for
+    assign fraction = 12'((13'(coarse) + 13'd1) * 13'd256 - 13'(residue));
 
     frequency_detector frequency_detector (
         .clk      (clk),
         .rst_n    (rst_n),
         .count    (count_in),
-        .fraction (fraction_in),
+        .coarse   (coarse_in),
+        .residue  (residue_in),
         .n_div    (n_div),
         .error    (error),
         .history  (history)
@@ -107,11 +115,17 @@ module decoder_tb;
 
     // Shows a phase at a falling edge and returns after the rising edge. The
     // phase is registered on that edge and the error on the next, so the
-    // error then holds the advance between the two phases shown before.
+    // error then holds the advance between the two phases shown before. The
+    // fraction is shown as the lowest coarse code whose residue reaches it.
     task automatic step(input int whole, input int part);
+        int c;
+        c = 0;
+        while ((c + 1) * 256 - part < 0 || (c + 1) * 256 - part > 1023)
+            c++;
         @(negedge clk);
-        count_in    = 4'(whole);
-        fraction_in = 12'(part);
+        count_in   = 4'(whole);
+        coarse_in  = 3'(c);
+        residue_in = 10'((c + 1) * 256 - part);
         @(posedge clk);
         #1;
     endtask
