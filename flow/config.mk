@@ -55,3 +55,17 @@ export CTS_BUF_DISTANCE = 100
 
 export FASTROUTE_TCL = $(RUMFLO_FLOW)/fastroute.tcl
 export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2
+
+# ----------------------------------------------------------------------------
+# Run time
+# ----------------------------------------------------------------------------
+# The metrics that every stage would report are skipped, because the bench
+# judges the routed design in sessions of its own. The detailed router
+# stops after a fixed count of iterations rather than at a time, so a
+# route that does not converge leaves its violations in the report and
+# fails the bench. Its seed is fixed, so a rerun routes the same.
+
+export SKIP_REPORT_METRICS          = 1
+export DETAILED_ROUTE_END_ITERATION = 24
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 3
+export OR_SEED                      = 1

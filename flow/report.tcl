@@ -5,7 +5,8 @@
 # mix them. Each corner is therefore judged here in a session of its own,
 # with that corner's Liberty alone, the committed constraints (5% derate
 # included) and the flow's extracted parasitics. The typical session also
-# reports power and the routing checks.
+# reports the cells, the power from a gate-level run's switching activity
+# and the routing checks.
 
 set corner  $::env(RUMFLO_CORNER)
 set liberty $::env(RUMFLO_LIBERTY)
@@ -64,15 +65,38 @@ if {$corner ne "typ"} {
 }
 
 # ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+# Fill cells are left out of the count and the area.
+
+set cells 0
+set area  0.0
+set block [ord::get_db_block]
+set dbu   [$block getDbUnitsPerMicron]
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    if {[$master isFiller]} {
+        continue
+    }
+    incr cells
+    set area [expr {$area + double([$master getWidth]) * [$master getHeight] / ($dbu * $dbu)}]
+}
+
+section "cells"
+line "cells $cells"
+line "cell area um2 [format %.1f $area]"
+
+# ----------------------------------------------------------------------------
 # Power
 # ----------------------------------------------------------------------------
-# Every non-clock pin is given one transition in ten reference cycles.
-# Propagation from the inputs is not used, because it multiplies activity
-# through the arithmetic's XOR trees, where it read 111 mW at the slow
-# corner after the clock tree.
-# div16 is taken at its timing rate, above its rate in use.
+# Every pin takes its activity from the gate-level run's dump, which holds
+# a window in lock. No global activity is set, so a pin that the dump
+# misses shows as unannotated rather than as a guess.
 
-set_power_activity -global -activity 0.1 -duty 0.5
+read_vcd -scope $::env(RUMFLO_SCOPE) $::env(RUMFLO_VCD)
+
+section "report_activity_annotation"
+report_activity_annotation >> $report
 
 section "report_power"
 report_power -digits 4 >> $report

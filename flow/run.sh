@@ -2,6 +2,9 @@
 # ----------------------------------------------------------------------------
 # run.sh   loop controller through the stock OpenROAD flow
 # ----------------------------------------------------------------------------
+# 'run.sh' runs the flow and judges the slow and fast corners. 'run.sh typ
+# DUMP' judges the typical corner, with the power from the gate-level run's
+# dump DUMP, once that run has been made on the routed netlist.
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -12,37 +15,19 @@ threads=2
 platform="$FLOW_HOME/platforms/ihp-sg13g2"
 results="$work/results/ihp-sg13g2/rumflo_ctrl/base"
 reports="$work/reports/ihp-sg13g2/rumflo_ctrl/base"
+logs="$work/logs/ihp-sg13g2/rumflo_ctrl/base"
 
 # Yosys's abc hangs where TMPDIR is long. A calling make's flags must not
 # reach the flow's own make.
 export TMPDIR=/tmp
 unset MAKEFLAGS MFLAGS MAKELEVEL
 
-# Every run starts from a clean folder, so no stage of an earlier run is reused.
-rm -rf "$work"
-mkdir -p "$work"
-
 # ----------------------------------------------------------------------------
-# Stock flow
+# One corner a session
 # ----------------------------------------------------------------------------
 
-# OpenROAD runs two threads and make one step at a time, so the run never
-# takes more than two cores.
-make -C "$FLOW_HOME" -j1 \
-    DESIGN_CONFIG="$root/flow/config.mk" \
-    WORK_HOME="$work" \
-    NUM_CORES=$threads \
-    finish > "$work/flow.log" 2>&1 || {
-    tail -n 40 "$work/flow.log" >&2
-    echo "run.sh: the flow failed, see $work/flow.log" >&2
-    exit 1
-}
-
-# ----------------------------------------------------------------------------
-# Corners
-# ----------------------------------------------------------------------------
-
-for corner in slow fast typ; do
+judge() {
+    corner=$1
     case $corner in
         slow) liberty="$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib" ;;
         fast) liberty="$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib" ;;
@@ -59,4 +44,44 @@ for corner in slow fast typ; do
         echo "run.sh: the $corner corner report failed" >&2
         exit 1
     }
+}
+
+# ----------------------------------------------------------------------------
+# Typical corner with the gate-level dump
+# ----------------------------------------------------------------------------
+
+if [ "${1:-}" = typ ]; then
+    dump=${2:?run.sh typ needs the gate-level run's dump}
+    [ -s "$dump" ] || { echo "run.sh: $dump is missing or empty" >&2; exit 1; }
+    RUMFLO_VCD="$dump" RUMFLO_SCOPE=rumflo_ctrl judge typ
+    exit 0
+fi
+[ $# -eq 0 ] || { echo "usage: run.sh [typ DUMP]" >&2; exit 2; }
+
+# ----------------------------------------------------------------------------
+# Stock flow
+# ----------------------------------------------------------------------------
+
+# Every run starts from a clean folder, so no stage of an earlier run is reused.
+rm -rf "$work"
+mkdir -p "$work"
+
+# OpenROAD runs two threads and make one step at a time, so the run never
+# takes more than two cores. The target stops at the final report, which
+# writes the routed netlist and its parasitics, and leaves out the GDS.
+make -C "$FLOW_HOME" -j1 \
+    DESIGN_CONFIG="$root/flow/config.mk" \
+    WORK_HOME="$work" \
+    NUM_CORES=$threads \
+    "$logs/6_report.log" > "$work/flow.log" 2>&1 || {
+    tail -n 40 "$work/flow.log" >&2
+    echo "run.sh: the flow failed, see $work/flow.log" >&2
+    exit 1
+}
+
+for file in 6_final.odb 6_final.v 6_final.spef; do
+    [ -s "$results/$file" ] || { echo "run.sh: the flow left no $file" >&2; exit 1; }
 done
+
+judge slow
+judge fast
