@@ -11,10 +11,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches import logic  # noqa: E402
+from benches.lib.gate_level import GateLevelError, cut_window, simulate  # noqa: E402
+from benches.lib.netlist import NetlistError, clock_census  # noqa: E402
 from benches.lib.ngspice import background, cpu_s  # noqa: E402
+from checks import CheckError, read_verdicts  # noqa: E402
 
 SCRIPT  = ROOT / "flow" / "run.sh"
-REPORTS = ROOT / "build" / "flow" / "reports" / "ihp-sg13g2" / "rumflo_ctrl" / "base"
+WORK    = ROOT / "build" / "flow"
+REPORTS = WORK / "reports" / "ihp-sg13g2" / "rumflo_ctrl" / "base"
+RESULTS = WORK / "results" / "ihp-sg13g2" / "rumflo_ctrl" / "base"
+
+# The gate-level run plays the logic bench's droop scenario, and its dump
+# covers 30 reference cycles from the lock flag's rise, which end before
+# the scenario's status clear and droop.
+SCENARIO  = "droop"
+WINDOW_NS = 300.0
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -107,6 +119,39 @@ def power_mw(text):
     return total * 1e3
 
 
+ANNOTATION = re.compile(r"^(\S+)\s+(\S+)\s*$")
+
+
+def annotated_pins(text):
+    """Pins whose activity came from the dump; any other origin fails.
+
+    report_activity_annotation counts pins by the origin of their
+    activity. A pin with no activity from the dump, unannotated or set by
+    any other means, would make the power a guess.
+    """
+    body = section(text, "report_activity_annotation")
+    counts = {}
+    for line in body.splitlines():
+        if not line.strip():
+            continue
+        found = ANNOTATION.match(line)
+        if not found:
+            raise FlowError(f"unreadable activity line: {line.strip()}")
+        origin, value = found.groups()
+        count = number(value, origin)
+        if count != int(count) or count < 0 or origin in counts:
+            raise FlowError(f"activity line '{line.strip()}' is not a count")
+        counts[origin] = int(count)
+    if counts.get("vcd", 0) == 0:
+        raise FlowError("no pin took its activity from the dump")
+    others = {origin: count for origin, count in counts.items()
+              if origin != "vcd" and count > 0}
+    if others:
+        origin, count = next(iter(others.items()))
+        raise FlowError(f"{count} pins have activity from '{origin}', not from the dump")
+    return counts["vcd"]
+
+
 # ----------------------------------------------------------------------------
 # Routing checks
 # ----------------------------------------------------------------------------
@@ -121,6 +166,18 @@ def counted(text, title, label):
     if value < 0 or value != int(value):
         raise FlowError(f"{label}: {found[0]} is not a count")
     return int(value)
+
+
+def cell_area(text):
+    """Cell area in um2 on the one 'cell area um2 A' line of the cells section."""
+    body = section(text, "cells")
+    found = re.findall(r"^cell area um2 (\S+)\s*$", body, re.M)
+    if len(found) != 1:
+        raise FlowError(f"section 'cells' has {len(found)} 'cell area um2' lines")
+    area = number(found[0], "cell area")
+    if area <= 0:
+        raise FlowError(f"cell area {found[0]} is not an area")
+    return area
 
 
 def drc_violations(text):
@@ -169,8 +226,58 @@ def figures(reports):
         "hold_slack_slow_ns":  worst_slack(slow, "min"),
         "setup_slack_fast_ns": worst_slack(fast, "max"),
         "hold_slack_fast_ns":  worst_slack(fast, "min"),
+        "cells":               counted(typical, "cells", "cells"),
+        "area_um2":            cell_area(typical),
+        "annotated_pins":      annotated_pins(typical),
         "power_mw":            power_mw(typical),
     }
+
+
+# ----------------------------------------------------------------------------
+# Netlist and gate-level run
+# ----------------------------------------------------------------------------
+
+def census(path):
+    """Flip-flop counts by clock source of the netlist at PATH."""
+    try:
+        return clock_census(read(path))
+    except NetlistError as error:
+        raise FlowError(f"{Path(path).name}: {error}")
+
+
+def verdict(path, scenario):
+    """(failures, printed line) of SCENARIO's verdict in the file PATH.
+
+    A run that stopped before its verdict fails the bench, because it has
+    judged nothing.
+    """
+    try:
+        found = read_verdicts(path)
+    except CheckError as error:
+        raise FlowError(str(error))
+    if set(found) != {scenario}:
+        raise FlowError(f"{Path(path).name} holds {sorted(found) or 'no verdict'}, "
+                        f"not the verdict of {scenario} alone")
+    failures, _, lines = logic.tally([scenario], found)
+    return failures, lines[0]
+
+
+def gate_level(netlist, folder):
+    """The scenario on NETLIST; returns (failures, line, dump, window in ns)."""
+    try:
+        verdicts, raw = simulate(netlist, folder, SCENARIO, WINDOW_NS)
+        failures, line = verdict(verdicts, SCENARIO)
+        dump = raw.with_name("window.vcd")
+        window = cut_window(raw, dump)
+    except GateLevelError as error:
+        raise FlowError(str(error))
+    return failures, line, dump, window
+
+
+def script(*arguments):
+    status = subprocess.run(["sh", str(SCRIPT), *arguments], cwd=ROOT).returncode
+    if status != 0:
+        raise FlowError(f"{SCRIPT.name} {' '.join(arguments)} failed with status {status}")
 
 
 # ----------------------------------------------------------------------------
@@ -180,14 +287,29 @@ def figures(reports):
 def main():
     background()
     start = time.monotonic()
-    status = subprocess.run(["sh", str(SCRIPT)], cwd=ROOT).returncode
-    wall = time.monotonic() - start
-    if status != 0:
-        sys.exit(f"flow: {SCRIPT.name} failed with status {status}")
     try:
+        script()
+        counts = census(RESULTS / "6_final.v")
+        failures, line, dump, window = gate_level(RESULTS / "6_final.v", WORK / "gate_level")
+        script("typ", str(dump))
         found = figures(REPORTS)
     except FlowError as error:
         sys.exit(f"flow: {error}")
+    wall = time.monotonic() - start
+
+    found["flip_flops"]              = counts["flip_flops"]
+    found["free_running_flip_flops"] = counts["free_running"]
+    found["gated_flip_flops"]        = counts["gated"]
+    found["divided_flip_flops"]      = counts["divided"]
+    found["gate_level_failures"]     = failures
+    found["logic_power_mw"]          = found.pop("power_mw")
+    found["power_window_start_ns"]   = window[0]
+    found["power_window_ns"]         = window[1] - window[0]
+
+    print(line.replace("# ", "# gate level, ", 1))
+    print(f"# logic_power_mw at the typical corner with the routed parasitics, "
+          f"every pin's activity from the gate-level {SCENARIO} run "
+          f"from {window[0]:.1f} to {window[1]:.1f} ns, which opens at the lock flag's rise")
     for name, value in found.items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"wall_s = {wall:.1f}")

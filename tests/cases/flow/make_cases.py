@@ -92,6 +92,10 @@ Total                  1.300e-03  1.150e-03  3.000e-05  2.480e-03 100.0%
                           52.4%      46.4%       1.2%
 """
 
+ANNOTATION = """vcd          41277
+unannotated      0
+"""
+
 DRC = """violation type: Short
 \tsrcs: net:_04512_ net:_04517_
 \tcongestion information: 
@@ -115,7 +119,9 @@ def main():
     fast = report("fast", "sg13g2_stdcell_fast_1p32V_m40C.lib",
                   [TDC_FAST, SUM16_FAST], [BUS_FAST, GRAY_FAST])
     typical = report("typ", "sg13g2_stdcell_typ_1p20V_25C.lib", [SUM16_TYP], [BUS_TYP],
-                     section("report_power", POWER)
+                     section("cells", "cells 5120\ncell area um2 61432.8\n")
+                     + section("report_activity_annotation", ANNOTATION)
+                     + section("report_power", POWER)
                      + section("unrouted nets", "unrouted nets 0\n")
                      + section("check_antennas", "antenna violations 2\n"))
     cases = {
@@ -133,6 +139,11 @@ def main():
             f"check_setup\n{DASHES}\nWarning: There is 1 input port missing set_input_delay.\n  dco_on\n"),
         "garbled_power.rpt": typical.replace("Total                  1.300e-03", "Total                  1.3O0e-03"),
         "drc_garbled.rpt": DRC.replace("violation type: Metal2.b", "violat"),
+        "unannotated_pins.rpt": typical.replace("unannotated      0", "unannotated     36"),
+        "guessed_activity.rpt": typical.replace("unannotated      0", "unannotated      0\nuser           120"),
+        "garbled_activity.rpt": typical.replace("vcd          41277", "vcd          41,277"),
+        "no_dump_activity.rpt": typical.replace("vcd          41277", "vcd              0"),
+        "no_area.rpt": typical.replace("cell area um2 61432.8\n", ""),
     }
     for name, text in cases.items():
         Path(name).write_text(text)
