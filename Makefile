@@ -120,10 +120,11 @@ plants:
 	        tests/cases/plant_$$corner.json; \
 	done
 
-# The controller through the stock OpenROAD flow into build/flow, judged at
-# the slow, fast and typical corners.
+# The flow bench outside sign-off: the controller through the stock
+# OpenROAD flow into build/flow, judged at the slow and fast corners, the
+# droop scenario on the routed netlist, and its power at the typical corner.
 flow:
-	sh flow/run.sh
+	$(PYTHON) benches/flow.py
 
 bench:
 	$(SIGNOFF) sim signoff/rumflo.toml $(BENCH) --corner $(CORNER)
