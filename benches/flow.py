@@ -277,7 +277,7 @@ def gate_level(netlist, folder):
 def script(*arguments):
     status = subprocess.run(["sh", str(SCRIPT), *arguments], cwd=ROOT).returncode
     if status != 0:
-        raise FlowError(f"{SCRIPT.name} {' '.join(arguments)} failed with status {status}")
+        raise FlowError(f"{' '.join([SCRIPT.name, *arguments])} failed with status {status}")
 
 
 # ----------------------------------------------------------------------------

@@ -51,7 +51,7 @@ judge() {
 # ----------------------------------------------------------------------------
 
 if [ "${1:-}" = typ ]; then
-    dump=${2:?run.sh typ needs the gate-level run's dump}
+    dump=${2:?run.sh typ needs the dump of the gate-level run}
     [ -s "$dump" ] || { echo "run.sh: $dump is missing or empty" >&2; exit 1; }
     RUMFLO_VCD="$dump" RUMFLO_SCOPE=rumflo_ctrl judge typ
     exit 0
