@@ -20,7 +20,7 @@ from checks import CheckError, read_verdicts  # noqa: E402
 SCRIPT  = ROOT / "flow" / "run.sh"
 WORK    = ROOT / "build" / "flow"
 REPORTS = WORK / "reports" / "ihp-sg13g2" / "rumflo_ctrl" / "base"
-RESULTS = WORK / "results" / "ihp-sg13g2" / "rumflo_ctrl" / "base"
+NETLIST = WORK / "routed.v"
 
 # The gate-level run plays the logic bench's droop scenario, and its dump
 # covers 30 reference cycles from the lock flag's rise, which end before
@@ -263,15 +263,22 @@ def verdict(path, scenario):
 
 
 def gate_level(netlist, folder):
-    """The scenario on NETLIST; returns (failures, line, dump, window in ns)."""
+    """The scenario on NETLIST; returns (failures, line, raw dump)."""
     try:
         verdicts, raw = simulate(netlist, folder, SCENARIO, WINDOW_NS)
-        failures, line = verdict(verdicts, SCENARIO)
-        dump = raw.with_name("window.vcd")
-        window = cut_window(raw, dump)
     except GateLevelError as error:
         raise FlowError(str(error))
-    return failures, line, dump, window
+    failures, line = verdict(verdicts, SCENARIO)
+    return failures, line, raw
+
+
+def window(raw):
+    """The dump RAW cut to its window; returns (dump, (start, end) in ns)."""
+    dump = raw.with_name("window.vcd")
+    try:
+        return dump, cut_window(raw, dump)
+    except GateLevelError as error:
+        raise FlowError(str(error))
 
 
 def script(*arguments):
@@ -284,34 +291,48 @@ def script(*arguments):
 # Main
 # ----------------------------------------------------------------------------
 
+def show(found):
+    for name, value in found.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main():
     background()
     start = time.monotonic()
+    found = {}
+
+    # A stage that fails ends the bench with its error, after the figures of
+    # the stages before it, so a scenario that never locks still shows its
+    # failure while the power it leaves unmeasured fails the bench.
     try:
         script()
-        counts = census(RESULTS / "6_final.v")
-        failures, line, dump, window = gate_level(RESULTS / "6_final.v", WORK / "gate_level")
+        counts = census(NETLIST)
+        found["flip_flops"]              = counts["flip_flops"]
+        found["free_running_flip_flops"] = counts["free_running"]
+        found["gated_flip_flops"]        = counts["gated"]
+        found["divided_flip_flops"]      = counts["divided"]
+
+        failures, line, raw = gate_level(NETLIST, WORK / "gate_level")
+        print(line.replace("# ", "# gate level, ", 1))
+        found["gate_level_failures"] = failures
+
+        dump, (opened, closed) = window(raw)
         script("typ", str(dump))
-        found = figures(REPORTS)
+        reports = figures(REPORTS)
     except FlowError as error:
+        show(found)
         sys.exit(f"flow: {error}")
     wall = time.monotonic() - start
 
-    found["flip_flops"]              = counts["flip_flops"]
-    found["free_running_flip_flops"] = counts["free_running"]
-    found["gated_flip_flops"]        = counts["gated"]
-    found["divided_flip_flops"]      = counts["divided"]
-    found["gate_level_failures"]     = failures
-    found["logic_power_mw"]          = found.pop("power_mw")
-    found["power_window_start_ns"]   = window[0]
-    found["power_window_ns"]         = window[1] - window[0]
+    found.update(reports)
+    found["logic_power_mw"]        = found.pop("power_mw")
+    found["power_window_start_ns"] = opened
+    found["power_window_ns"]       = closed - opened
 
-    print(line.replace("# ", "# gate level, ", 1))
     print(f"# logic_power_mw at the typical corner with the routed parasitics, "
           f"every pin's activity from the gate-level {SCENARIO} run "
-          f"from {window[0]:.1f} to {window[1]:.1f} ns, which opens at the lock flag's rise")
-    for name, value in found.items():
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+          f"from {opened:.1f} to {closed:.1f} ns, which opens at the lock flag's rise")
+    show(found)
     print(f"wall_s = {wall:.1f}")
     print(f"cpu_s = {cpu_s():.1f}")
 

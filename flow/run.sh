@@ -2,9 +2,9 @@
 # ----------------------------------------------------------------------------
 # run.sh   loop controller through the stock OpenROAD flow
 # ----------------------------------------------------------------------------
-# 'run.sh' runs the flow and judges the slow and fast corners. 'run.sh typ
-# DUMP' judges the typical corner, with the power from the gate-level run's
-# dump DUMP, once that run has been made on the routed netlist.
+# 'run.sh' runs the flow, writes the routed netlist for the gate-level run
+# and judges the slow and fast corners. 'run.sh typ DUMP' then judges the
+# typical corner, with the power from the gate-level run's dump DUMP.
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -79,9 +79,21 @@ make -C "$FLOW_HOME" -j1 \
     exit 1
 }
 
-for file in 6_final.odb 6_final.v 6_final.spef; do
+for file in 6_final.odb 6_final.spef; do
     [ -s "$results/$file" ] || { echo "run.sh: the flow left no $file" >&2; exit 1; }
 done
+
+# ----------------------------------------------------------------------------
+# Netlist for the gate-level run
+# ----------------------------------------------------------------------------
+
+RUMFLO_DATABASE="$results/6_final.odb" \
+RUMFLO_NETLIST="$work/routed.v" \
+    openroad -exit -no_init "$root/flow/netlist.tcl" > "$work/netlist.log" 2>&1 || {
+    tail -n 40 "$work/netlist.log" >&2
+    echo "run.sh: the routed netlist could not be written" >&2
+    exit 1
+}
 
 judge slow
 judge fast
