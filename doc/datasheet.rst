@@ -485,7 +485,8 @@ LUT                  on a LUT write by the bus or by calibration
 read address         when bus_addr differs from the address held
 monitor              on a clear or when the minimum or maximum moves
 status flags         on a clear or when a droop rule acts
-sequencer            on an edge that changes its state, count or outputs
+sequencer            in every state but lock, and in lock on a freeze past its
+                     limit, a lost reference, a write or a disable
 freeze state         while frozen or when a droop rule acts in lock
 tracking counts      while the code is near an end or a count runs
 sequence domain      from start to lock and in calibration (band search,

@@ -368,3 +368,72 @@ design now does and the run that covers each.
        them, at a lower priority than the loop.
      - cpu_s, which every bench prints, and the CPU table of the final CI
        run (datasheet section 8.4).
+
+5. Review of the landed controller
+==================================
+
+The landed project was read and run again as a newcomer would, with its
+controller through Yosys and the stock flow, and the changed plan was read
+once more. The following table lists the findings on the controller, with
+what the design now does and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L10
+     - The routed controller has 1,601 flip-flops and 20,691 cells, draws
+       20.3 mW at 100 MHz, has 0.037 ns of setup slack at the slow corner
+       through the combinational read from bus_addr through the LUT to
+       bus_rdata, and its flow takes 94 CPU-minutes.
+     - High
+     - No error history: the lock window is summed and dumped, and the
+       four-cycle rule keeps three older errors held to 12 bits. One error
+       window and one serial multiply and divide unit serve band search,
+       gain measurement, the band step and the lock detector. The registers
+       that hold are clocked through the kit's clock gate, and the read
+       port registers the address. The flip-flop budget of 500 is not met
+       (design failures, section 8.8).
+     - The flow bench in sign-off (route violations, slack at both corners,
+       flip-flop counts, cells, area, the gate-level run and logic_power),
+       and the logic bench on the new RTL.
+   * - L13
+     - The lock flag rises for one reference cycle at 1.20 us and falls for
+       the first calibration, about 10 us, with the ring 0.84% fast.
+     - Medium
+     - A calibration that is owed when acquisition settles runs before the
+       flag rises, and acquisition follows it again, so the flag rises once
+       and then falls only for a freeze past its limit, a lost reference, a
+       write of N, a write of cal_start or a disable. lock_time excludes the
+       calibration by running with the LUT override.
+     - The logic bench's first_lock scenario, from enable with no preset or
+       override, which fails on a second rise or any fall in the 512 cycles
+       after the first, and the calibration scenarios, which read cal_done
+       on the flag's first cycle. loop_tb checks the same order at N = 4,
+       5 and 6.
+   * - R20
+     - A control register behind a clock gate that closes after a write of
+       N keeps n_written set, so band search restarts every cycle; a
+       calibration start and a monitor clear stick the same way.
+     - High
+     - The one-cycle strobes (cal_start, monitor_clear and n_written) stay on
+       the free-running clock. The sequence domain's gate stays open while
+       any of its own one-cycle outputs is up.
+     - The logic bench's write_n, calibration and monitor scenarios on the
+       RTL, and the droop scenario on the routed netlist.
+   * - R21
+     - 150 free-running flip-flops at about 11 uW each draw 1.7 mW before any
+       gate or logic, so the per-cycle state of lock must stay near its
+       minimum.
+     - Medium
+     - The per-cycle path of lock is the only free-running state, and every
+       other group is gated, the sequencer too, which in lock opens only on
+       a cause that can move it. logic_power is a project row
+       of at most 2 mW, from the routed netlist's own switching in lock.
+     - The flow bench's free-running count and logic_power, beside the
+       analog power in the datasheet.

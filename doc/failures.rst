@@ -637,6 +637,31 @@ writes of ki and kp on the configuration clock lost, so the transistor loop
 would have run on the reset gains. The select now starts at zero, and the
 wrapper bench checks both writes with rst_n low from the start.
 
+8.11 Signed constants read as unsigned by Yosys
+-----------------------------------------------
+
+The first rebuilt controller passed every logic scenario in Icarus, but its
+netlist from Yosys railed the fine code at 63 on the first cycle of
+acquisition and never locked. Swapping the RTL back in for one synthesised
+module at a time found the loop filter. Its product clamp compared a signed
+product with 27'(STEP_MAX), a size cast of an integer constant, which Yosys
+read as unsigned, so every negative product compared high and was held at
+the top. The filter's constants are now typed signed localparams, and the
+Yosys netlist passes the droop, calibration, first-lock and monitor
+scenarios with the same figures as the RTL.
+
+8.12 Gate enable and half-cycle decode over their time
+------------------------------------------------------
+
+A trial of the stock flow on the first rebuild ended global routing at
+-0.178 ns of setup slack at the slow corner. The worst path ran into the
+sequencer's clock gate, whose enable compared every next value with its
+register (-0.94 ns before repair), and the next into the phase registered
+after the half-cycle decode, which formed the fraction after the LUT read.
+The sequencer's gate now opens on a few registered causes, any state but
+lock or a cause that can move it in lock, and the decode ends at the LUT
+read, with the fraction formed in the error's cycle.
+
 9. Loop model
 =============
 

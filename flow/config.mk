@@ -35,8 +35,8 @@ export HOLD_SLACK_MARGIN = 0.05
 # Floorplan and placement
 # ----------------------------------------------------------------------------
 
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.65
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.45
 export MAKE_TRACKS      = $(RUMFLO_FLOW)/make_tracks.tcl
 
 # ----------------------------------------------------------------------------

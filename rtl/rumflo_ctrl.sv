@@ -12,7 +12,7 @@
 // The per-cycle path of lock runs on the free-running reference clock. The
 // registers that hold are clocked through the kit's clock gate: the bus
 // registers, the LUT, the read address, the monitor and status flags, the
-// freeze and tracking counts, and the sequence domain (band
+// sequencer, the freeze and tracking counts, and the sequence domain (band
 // search, gain measurement, calibration, the shared error window and the
 // serial arithmetic unit), which runs from start to lock and in calibration.
 

@@ -209,8 +209,21 @@ module sequencer #(
     // ------------------------------------------------------------------------
     // State
     // ------------------------------------------------------------------------
+    // In lock nothing of the sequencer moves unless one of the causes below
+    // is up, so the state is clocked in every other state and in lock only
+    // on those. The enable is taken from registers, not from the next state,
+    // to keep the gate's enable off the long paths.
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    logic sequencer_ck;
+
+    clock_gate gate (
+        .clk       (clk),
+        .enable    (state != LOCK || timeout || cal_pending || cal_request
+                    || n_written || ref_lost || !enable || !dco_en || !lock),
+        .gated_clk (sequencer_ck)
+    );
+
+    always_ff @(posedge sequencer_ck or negedge rst_n) begin
         if (!rst_n) begin
             state       <= IDLE;
             count       <= '0;
