@@ -238,7 +238,7 @@ module rumflo_ctrl #(
     logic gain_done;
     logic cal_begin;
     logic cal_finished;
-    logic sequencing;
+    logic sequence_active;
     logic searching;
     logic measuring;
     logic calibrating;
@@ -252,46 +252,49 @@ module rumflo_ctrl #(
     sequencer #(
         .START_CYCLES (START_CYCLES)
     ) sequencer (
-        .clk           (ref_ck),
-        .rst_n         (rst_sync_n),
-        .enable        (enable),
-        .use_presets   (use_presets),
-        .lut_override  (lut_override),
-        .n_written     (n_written),
-        .cal_request   (cal_request),
-        .dco_on        (dco_on_sync),
-        .ref_lost      (ref_lost),
-        .fine          (fine),
-        .frozen        (frozen),
-        .settled       (settled),
-        .timeout       (timeout),
-        .search_done   (search_done),
-        .gain_done     (gain_done),
-        .cal_finished  (cal_finished),
-        .state_code    (state),
-        .dco_en        (dco_en),
-        .lock          (lock),
-        .holdover      (holdover),
-        .preset_load   (preset_load),
-        .acquire_load  (acquire_load),
-        .acquire_start (acquire_start),
-        .search_start  (search_start),
-        .gain_start    (gain_start),
-        .cal_begin     (cal_begin),
-        .sequencing    (sequencing),
-        .searching     (searching),
-        .measuring     (measuring),
-        .calibrating   (calibrating),
-        .acquiring     (acquiring),
-        .locked        (locked)
+        .clk             (ref_ck),
+        .rst_n           (rst_sync_n),
+        .enable          (enable),
+        .use_presets     (use_presets),
+        .lut_override    (lut_override),
+        .n_written       (n_written),
+        .cal_request     (cal_request),
+        .dco_on          (dco_on_sync),
+        .ref_lost        (ref_lost),
+        .fine            (fine),
+        .frozen          (frozen),
+        .settled         (settled),
+        .timeout         (timeout),
+        .search_done     (search_done),
+        .gain_done       (gain_done),
+        .cal_finished    (cal_finished),
+        .state_code      (state),
+        .dco_en          (dco_en),
+        .lock            (lock),
+        .holdover        (holdover),
+        .preset_load     (preset_load),
+        .acquire_load    (acquire_load),
+        .acquire_start   (acquire_start),
+        .search_start    (search_start),
+        .gain_start      (gain_start),
+        .cal_begin       (cal_begin),
+        .sequence_active (sequence_active),
+        .searching       (searching),
+        .measuring       (measuring),
+        .calibrating     (calibrating),
+        .acquiring       (acquiring),
+        .locked          (locked)
     );
 
     // ------------------------------------------------------------------------
     // Sequence domain
     // ------------------------------------------------------------------------
-    // The domain runs in every state from start to lock and in calibration,
-    // on the edge that starts one of its parts, and while one of its one-cycle
-    // outputs is up, so that every pulse is cleared before the gate closes.
+    // The domain runs in every state from start to lock, in calibration and
+    // holdover, in lock on a cause that starts one of its parts, and while
+    // one of its one-cycle outputs is up, so that every pulse is cleared
+    // before the gate closes. The lock window is dumped on the edge that
+    // enters lock, so it is clean when a freeze past its limit returns the
+    // loop to acquisition with the domain closed until then.
 
     logic       sequence_ck;
     logic       load_request;
@@ -299,9 +302,8 @@ module rumflo_ctrl #(
 
     clock_gate sequence_gate (
         .clk       (ref_ck),
-        .enable    (sequencing || search_start || gain_start || cal_begin
-                    || acquire_start || search_done || gain_done
-                    || cal_finished || load_request || arithmetic_done),
+        .enable    (sequence_active || search_done || gain_done || cal_finished
+                    || load_request || arithmetic_done),
         .gated_clk (sequence_ck)
     );
 

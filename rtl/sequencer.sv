@@ -33,7 +33,7 @@ module sequencer #(
     output logic       search_start,
     output logic       gain_start,
     output logic       cal_begin,
-    output logic       sequencing,
+    output logic       sequence_active,
     output logic       searching,
     output logic       measuring,
     output logic       calibrating,
@@ -255,7 +255,14 @@ module sequencer #(
     assign calibrating   = state == CALIBRATE;
     assign acquiring     = state == ACQUIRE;
     assign locked        = state == LOCK;
-    assign sequencing    = state == START || state == SEARCH || state == GAIN
-                        || state == ACQUIRE || state == CALIBRATE;
+
+    // The sequence domain runs in every state of the start, in calibration
+    // and in holdover, and in lock on a cause that starts one of its parts.
+    // It is taken from registers alone, because the gate's enable must
+    // settle before the clock reaches the gate, ahead of the tree.
+    assign sequence_active = state == START || state == SEARCH || state == GAIN
+                          || state == ACQUIRE || state == CALIBRATE
+                          || state == HOLDOVER
+                          || (state == LOCK && (cal_pending || n_written));
 
 endmodule
