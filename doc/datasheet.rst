@@ -247,8 +247,9 @@ rather than held. Every compare is on the magnitude, so a supply step up
 freezes as a droop does.
 
 The lock flag rises when the mean error over 16 cycles is below 0.5% of N.
-The 16 errors are summed and judged once, and a window that misses is
-dumped, so the next one starts clean. A freeze keeps the flag.
+The 16 errors are summed, the sum is judged on the next edge and dumped, so
+a window that misses leaves the next one clean, and the flag rises on the
+edge after a window that passed. A freeze keeps the flag.
 
 5. Controller
 =============
@@ -275,7 +276,7 @@ Code  State       Action
 ===== =========== ============================================================
 0     idle        ring enable follows dco_on only, codes at the start values
 1     start       ring enabled, codes held for 6 cycles
-2     search      band search, four steps of 6 cycles at fine code 32
+2     search      band search, four steps of 7 cycles at fine code 32
 3     gain        fine code 16 and 48 for 12 cycles each, then about 70
                   cycles of serial arithmetic for the gains
 4     acquire     PI filter running, lock detector counting
@@ -301,11 +302,12 @@ reach the filter.
 ---------------
 
 Band search is binary over the three band bits at fine code 32. Each step
-of six cycles loads its band, waits for the pipeline, and sums the errors of
-the last two cycles (6 - L). A step that reads the ring slow keeps its bit.
+of seven cycles loads its band, waits for the pipeline, sums the errors of
+the next two cycles (6 - L) and decides on the seventh from the registered
+sum. The first step takes three cycles, because start has held band 4 at
+code 32 on the running ring. A step that reads the ring slow keeps its bit.
 The band of the third step and its neighbour on the other side of the target
-then both have an error sum, and a fourth step keeps the one nearer N, which
-is decided with the fourth sum on its last cycle. The target then lies
+then both have an error sum, and a fourth step keeps the one nearer N. The target then lies
 within 0.45 of a fine span of the kept band's middle code.
 
 5.3 Gain measurement

@@ -6,8 +6,10 @@
 // other side of the target then both have an error sum, and the fourth step
 // keeps the one nearer N. Each step asks for its band on one edge, which the
 // filter loads on the next, and the first whole cycle at the new band reaches
-// the error L edges after that. A step of six reference cycles therefore
-// sums the errors of 6 - L cycles. The sums are kept in the shared window.
+// the error L edges after that. A step of seven reference cycles sums the
+// errors of 6 - L cycles in the shared window and decides on the seventh
+// from the registered sum, which keeps the window's adder off the path to
+// the next band.
 
 `timescale 1ns / 1ps
 
@@ -19,7 +21,7 @@ module band_search #(
     input  logic               start,
     input  logic               active,
     input  logic               settled,
-    input  logic signed [20:0] total,
+    input  logic signed [20:0] sum,
     input  logic signed [20:0] saved,
     input  logic [5:0]         taken,
     output logic               window_add,
@@ -50,9 +52,9 @@ module band_search #(
     logic [2:0] next_trial;
     logic       finish;
 
-    assign sample   = active && settled;
-    assign decide   = sample && taken == 6'(SAMPLES - 1);
-    assign slow     = total > 0;
+    assign sample   = active && settled && taken != 6'(SAMPLES);
+    assign decide   = active && settled && taken == 6'(SAMPLES);
+    assign slow     = sum > 0;
     assign bit_mask = 3'b100 >> step;
     assign kept     = slow ? trial : trial & ~bit_mask;
 
@@ -75,19 +77,19 @@ module band_search #(
     // Neighbour comparison
     // ------------------------------------------------------------------------
 
-    logic [20:0] total_size;
+    logic [20:0] sum_size;
     logic [20:0] saved_size;
     logic        nearer;
 
-    assign total_size = total < 0 ? 21'(-total) : 21'(total);
+    assign sum_size   = sum < 0 ? 21'(-sum) : 21'(sum);
     assign saved_size = saved < 0 ? 21'(-saved) : 21'(saved);
-    assign nearer     = total_size < saved_size;
+    assign nearer     = sum_size < saved_size;
 
     // ------------------------------------------------------------------------
     // Window and code requests
     // ------------------------------------------------------------------------
 
-    assign window_add   = sample && !decide;
+    assign window_add   = sample;
     assign window_save  = decide && step == 2'd2;
     assign window_clear = start || (decide && step != 2'd2);
     assign load         = start || (decide && !finish);

@@ -4,8 +4,9 @@
 // Band search, gain measurement, the band step and the lock detector each
 // sum the per-cycle error over a window, and never two at once, so they
 // share one sum, one sample count and one saved sum. total is the sum with
-// the present error taken in, added or subtracted as negate asks, and is what
-// every user decides on. Of the operations, mark keeps summing into a new
+// the present error taken in, added or subtracted as negate asks, which is
+// what gain measurement and the band step take. Of the operations, save
+// keeps the registered sum and clears it, mark keeps summing into a new
 // window and saves the total, and swap saves the total and restarts from
 // the value saved before.
 
@@ -44,7 +45,7 @@ module error_window (
             taken <= '0;
         end else if (save) begin
             sum   <= '0;
-            saved <= total;
+            saved <= sum;
             taken <= '0;
         end else if (clear) begin
             sum   <= '0;

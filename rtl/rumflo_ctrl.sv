@@ -303,7 +303,7 @@ module rumflo_ctrl #(
     clock_gate sequence_gate (
         .clk       (ref_ck),
         .enable    (sequence_active || search_done || gain_done || cal_finished
-                    || load_request || arithmetic_done),
+                    || load_request || arithmetic_done || settled),
         .gated_clk (sequence_ck)
     );
 
@@ -415,7 +415,7 @@ module rumflo_ctrl #(
         .start        (search_start),
         .active       (searching),
         .settled      (codes_settled),
-        .total        (window_total),
+        .sum          (window_sum),
         .saved        (window_saved),
         .taken        (window_taken),
         .window_add   (search_add),
@@ -497,10 +497,12 @@ module rumflo_ctrl #(
     );
 
     lock_detector lock_detector (
+        .clk          (sequence_ck),
+        .rst_n        (rst_sync_n),
         .clear        (acquire_start || (acquiring && !fresh)),
         .count        (acquiring && fresh),
         .n_div        (n_div),
-        .total        (window_total),
+        .sum          (window_sum),
         .taken        (window_taken),
         .window_add   (lock_add),
         .window_clear (lock_clear),

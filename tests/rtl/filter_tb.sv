@@ -154,9 +154,11 @@ module filter_tb;
     // The controller integrates on each edge the error shown four edges
     // earlier, and its droop rules judge the same error with the three
     // before it, each held within 2047 units. The lock window takes the
-    // error shown three edges earlier, one ahead of the filter, and judges
-    // every sixteenth. The integrator counts 2^-10 LSB, and each product is
-    // rounded to that unit, half up.
+    // error shown three edges earlier, one ahead of the filter, sixteen at a
+    // time, judges the full sum on the next edge, leaves out the error of
+    // that edge, and enters lock on the edge after a window that passed. The
+    // integrator counts 2^-10 LSB, and each product is rounded to that unit,
+    // half up.
 
     localparam int LOADING = 0, ACQUIRING = 1, LOCKED = 2;
     localparam int UNIT    = 1 << 10;
@@ -170,6 +172,7 @@ module filter_tb;
     int  g_mode = LOADING;
     int  g_seen = 0;
     int  g_sum = 0;
+    bit  g_settled = 0;
     bit  g_frozen = 0;
     int  g_quiet = 0;
     int  g_held = 0;
@@ -231,19 +234,23 @@ module filter_tb;
             for (int i = 0; i < 3; i++)
                 g_fine_past[i] = PRESET;
             if (edge_number == enable_edge + START) begin
-                g_mode = ACQUIRING;
-                g_seen = 0;
-                g_sum  = 0;
+                g_mode    = ACQUIRING;
+                g_seen    = 0;
+                g_sum     = 0;
+                g_settled = 0;
             end
         end else if (g_mode == ACQUIRING) begin
             g_run(error);
-            g_sum += error_shown[edge_number - 3];
-            g_seen++;
-            if (g_seen == 16) begin
-                if (200 * (g_sum < 0 ? -g_sum : g_sum) < 16 * N * CYCLE)
-                    g_mode = LOCKED;
-                g_seen = 0;
-                g_sum  = 0;
+            if (g_settled) begin
+                g_mode    = LOCKED;
+                g_settled = 0;
+            end else if (g_seen == 16) begin
+                g_settled = 200 * (g_sum < 0 ? -g_sum : g_sum) < 16 * N * CYCLE;
+                g_seen    = 0;
+                g_sum     = 0;
+            end else begin
+                g_sum += error_shown[edge_number - 3];
+                g_seen++;
             end
         end else begin
             if (drift)
@@ -262,9 +269,10 @@ module filter_tb;
                 g_frozen = 0;
             end else if (g_held == 63) begin
                 g_frozen = 0;
-                g_mode   = ACQUIRING;
-                g_seen   = 0;
-                g_sum    = 0;
+                g_mode    = ACQUIRING;
+                g_seen    = 0;
+                g_sum     = 0;
+                g_settled = 0;
             end else begin
                 g_quiet = quiet ? g_quiet + 1 : 0;
                 g_held++;
@@ -544,11 +552,12 @@ module filter_tb;
         check("disabled code is the preset", fine, PRESET);
 
         // lock needs a window of sixteen errors of acquisition whose sum is
-        // below 614.4. The window is judged and dumped, so 608 in the first
-        // window locks on the 16th, and 640 misses it and locks at the end
-        // of the second, on the 32nd, where a sliding sum would on the 17th.
-        // The window runs one error ahead of the filter, so a 640 that the
-        // first integration takes is in no window and locks on the 16th.
+        // below 614.4. The window is judged on the edge after its sixteenth
+        // error and dumped, and lock follows on the next edge, so 608 in the
+        // first window locks on the 18th edge, and 640 misses it and locks
+        // after the second window, on the 35th. The window runs one error
+        // ahead of the filter, so a 640 that the first integration takes is
+        // in no window and locks on the 18th.
         for (int trial = 0; trial < 3; trial++) begin
             settle(4);
             enable_edge = cycle + 2;
@@ -558,7 +567,7 @@ module filter_tb;
             next(trial == 0 ? 608 : 640);
             settle(40);
             check($sformatf("lock edge, trial %0d", trial), first_lock(enable_edge),
-                  enable_edge + START + (trial == 1 ? 32 : 16));
+                  enable_edge + START + (trial == 1 ? 35 : 18));
             compare = 0;
             bus(8'h00, STOP);
         end

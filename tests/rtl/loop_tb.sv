@@ -282,16 +282,17 @@ module loop_tb;
         // ---- N = 5 from reset: band search, gain, acquisition, calibration,
         // and then lock
         // START leaves band 4 at mid code on the running ring, so the first
-        // step of the search sums its two cycles at once, and the three that
-        // follow each wait for their load.
+        // step of the search sums its two cycles at once and decides on the
+        // third, and the three that follow each wait four cycles for their
+        // load, sum two and decide on the seventh.
         enable_edge = cycle + 1;
         write(CONTROL, control(5, ENABLE));
         wait_state(GAIN, 200, waited);
         check("band search ends", waited >= 0);
         check("band search keeps band 3 at N = 5", dut.band_search.result == 3,
               $sformatf(": %0d", dut.band_search.result));
-        check("band search takes a step of two cycles, three of six and a comparison",
-              first_state(GAIN, enable_edge) - first_state(SEARCH, enable_edge) == 21,
+        check("band search takes a step of three cycles, three of seven and its end",
+              first_state(GAIN, enable_edge) - first_state(SEARCH, enable_edge) == 25,
               $sformatf(": %0d", first_state(GAIN, enable_edge) - first_state(SEARCH, enable_edge)));
         wait_state(CALIBRATE, 400, waited);
         settle_edge = first_state(CALIBRATE, enable_edge);
