@@ -468,9 +468,10 @@ Three signals cross: the Gray count into the div16 domain, the loss flag
 into ref_ck's as an asynchronous set, and the ring enable as the div16
 side's asynchronous clear, released through two div16 flip-flops.
 dco_on passes two ref_ck flip-flops. p, q and t are captured on the falling
-edge of ref_ck. The decoder takes the popcount of t, reads the LUT and forms
-the fraction in the half cycle that follows, and the phase is registered on
-the next rising edge, so L stays 4 with no copy of the raw codes.
+edge of ref_ck. The decoder takes the coarse code from p, the count from q
+and the popcount of t in the half cycle that follows, and registers them on
+the next rising edge, so L stays 4 with no copy of the raw codes. The error
+stage then reads the LUT for both phases as it stands.
 
 The per-cycle path of lock stays on the free-running ref_ck: the capture,
 the phase, the error and its history, the droop decisions, the products,

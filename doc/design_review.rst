@@ -399,9 +399,10 @@ what the design now does and the run that covers each.
        that hold are clocked through the kit's clock gate, and the read
        port registers the address. The flip-flop budget of 500 is not met
        (design failures, section 8.8).
-     - The flow bench in sign-off (route violations, slack at both corners,
-       flip-flop counts, cells, area, the gate-level run and logic_power),
-       and the logic bench on the new RTL.
+     - The flow bench (route violations, slack at both corners, flip-flop
+       counts, cells, area, the gate-level run and logic_power), run by
+       make flow while it takes far over CI's share (design failures,
+       section 8.13), and the logic bench on the new RTL.
    * - L13
      - The lock flag rises for one reference cycle at 1.20 us and falls for
        the first calibration, about 10 us, with the ring 0.84% fast.
@@ -425,7 +426,7 @@ what the design now does and the run that covers each.
        the free-running clock. The sequence domain's gate stays open while
        any of its own one-cycle outputs is up.
      - The logic bench's write_n, calibration and monitor scenarios on the
-       RTL, and the droop scenario on the routed netlist.
+       RTL, and the droop scenario on the routed netlist (make flow).
    * - R21
      - 150 free-running flip-flops at about 11 uW each draw 1.7 mW before any
        gate or logic, so the per-cycle state of lock must stay near its
@@ -435,5 +436,5 @@ what the design now does and the run that covers each.
        other group is gated, the sequencer too, which in lock opens only on
        a cause that can move it. logic_power is a project row
        of at most 2 mW, from the routed netlist's own switching in lock.
-     - The flow bench's free-running count and logic_power, beside the
-       analog power in the datasheet.
+     - The flow bench's free-running count and logic_power (make flow),
+       beside the analog power in the datasheet.

@@ -662,6 +662,25 @@ The sequencer's gate now opens on a few registered causes, any state but
 lock or a cause that can move it in lock, and the decode ends at the LUT
 read, with the fraction formed in the error's cycle.
 
+8.13 Stock flow far over its CPU share
+--------------------------------------
+
+The rebuilt controller went through the stock flow (make flow) with no
+route violation, positive slack at both corners, and its droop scenario
+passed on the routed netlist. But the flow took 73 CPU-minutes (39 minutes
+on two threads) against the plan's 15, so it stays outside CI. Detailed
+routing took 62 of them: its first pass left 3,450 violations on about
+11,000 nets, and passes of 10 to 16 CPU-minutes each cleared them. Everything
+before it took 9 CPU-minutes, once the sequencer's and the sequence domain's
+gate enables came from registers; with the enables from the next state the
+repairs after the clock tree and global routing alone took 8 CPU-minutes
+more. This is the second recorded attempt at the flow's time, after 94
+CPU-minutes for the first controller. Area-led mapping and a lower
+utilisation (30%) took about a fifth off detailed routing, and a denser
+floorplan (50%) made its first pass half again as long. The routed
+controller drew 3.51 mW at the typical corner, 1.54 mW of it in a clock
+tree built of sg13g2_buf_16 cells, against the plan's 2 mW.
+
 9. Loop model
 =============
 

@@ -9,10 +9,11 @@
 // 13.1. A stopped ring reads an advance near zero, not near 16 cycles.
 //
 // The phase is registered one edge after the falling-edge capture, as the
-// count, the coarse code and the residue, and the error one edge after that,
-// so the error of a measurement is ready two edges after it. The fraction of
-// a cycle, (coarse + 1) * 256 less the residue, runs from -767 to 1536 and
-// is formed in the error's cycle. The history keeps the three errors before it, saturated
+// count, the coarse code and the fine code, and the error one edge after
+// that, so the error of a measurement is ready two edges after it. The
+// fraction of a cycle, (coarse + 1) * 256 less the LUT's residue of the fine
+// code, runs from -767 to 1536 and is formed in the error's cycle, where both
+// phases read the LUT as it stands. The history keeps the three errors before it, saturated
 // to 12 bits, for the four-cycle rule and the monitor.
 
 `timescale 1ns / 1ps
@@ -22,7 +23,8 @@ module frequency_detector (
     input  logic               rst_n,
     input  logic [3:0]         count,
     input  logic [2:0]         coarse,
-    input  logic [9:0]         residue,
+    input  logic [3:0]         code,
+    input  logic [89:0]        lut,
     input  logic [2:0]         n_div,
     output logic signed [15:0] error,
     output logic [2:0][11:0]   history
@@ -35,16 +37,20 @@ module frequency_detector (
     logic [3:0]         count_last;
     logic [2:0]         coarse_now;
     logic [2:0]         coarse_last;
-    logic [9:0]         residue_now;
-    logic [9:0]         residue_last;
+    logic [3:0]         code_now;
+    logic [3:0]         code_last;
 
     // ------------------------------------------------------------------------
     // Fractions
     // ------------------------------------------------------------------------
 
+    logic [9:0]         residue_now;
+    logic [9:0]         residue_last;
     logic signed [11:0] fraction_now;
     logic signed [11:0] fraction_last;
 
+    assign residue_now   = lut[10 * code_now +: 10];
+    assign residue_last  = lut[10 * code_last +: 10];
     assign fraction_now  = 12'((13'(coarse_now) + 13'd1) * 13'(STEP) - 13'(residue_now));
     assign fraction_last = 12'((13'(coarse_last) + 13'd1) * 13'(STEP) - 13'(residue_last));
 
@@ -82,8 +88,8 @@ module frequency_detector (
             count_last    <= '0;
             coarse_now    <= '0;
             coarse_last   <= '0;
-            residue_now   <= '0;
-            residue_last  <= '0;
+            code_now      <= '0;
+            code_last     <= '0;
             error         <= '0;
             for (int i = 0; i < 3; i++)
                 history[i] <= '0;
@@ -92,8 +98,8 @@ module frequency_detector (
             count_last    <= count_now;
             coarse_now    <= coarse;
             coarse_last   <= coarse_now;
-            residue_now   <= residue;
-            residue_last  <= residue_now;
+            code_now      <= code;
+            code_last     <= code_now;
             error         <= error_next;
             history[0]    <= error_held;
             history[1]    <= history[0];

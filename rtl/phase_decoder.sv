@@ -2,9 +2,9 @@
 // phase_decoder.sv   ring phase from the coarse, count and fine codes
 // ----------------------------------------------------------------------------
 // The phase is a whole count of ring cycles (mod 16), the coarse code and
-// the fine line's residue in 1/256 of a coarse step. The decoder runs in
-// the half cycle after the falling-edge capture, so it ends at the LUT read,
-// and the frequency detector forms the fraction from these after the edge.
+// the fine-line code, the number of taps passed. The decoder runs in the
+// half cycle after the falling-edge capture, so it stops short of the LUT,
+// which the frequency detector reads after the edge.
 
 `timescale 1ns / 1ps
 
@@ -12,10 +12,8 @@ module phase_decoder (
     input  logic [5:0]         p,
     input  logic [3:0]         q,
     input  logic [7:0]         t,
-    input  logic [89:0]        lut,
     output logic [3:0]         count,
     output logic [2:0]         coarse,
-    output logic [9:0]         residue,
     output logic [3:0]         code,
     output logic               valid
 );
@@ -42,7 +40,7 @@ module phase_decoder (
     end
 
     // ------------------------------------------------------------------------
-    // Fine code and residue
+    // Fine code
     // ------------------------------------------------------------------------
 
     always_comb begin
@@ -51,7 +49,6 @@ module phase_decoder (
             code = code + 4'(t[k]);
     end
 
-    assign residue = lut[10 * code +: 10];
     assign valid   = coarse_valid && (t & (t + 8'd1)) == 8'd0;
 
     // ------------------------------------------------------------------------

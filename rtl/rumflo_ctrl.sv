@@ -3,8 +3,9 @@
 // ----------------------------------------------------------------------------
 // p, q and t are captured on the falling edge of ref_ck, half a cycle after
 // the measurement, because the TDC changes them just after the rising edge.
-// The coarse code, the count and the LUT's residue are decoded in the half
-// cycle that follows and registered on the next rising edge. The error, the filter's products and the codes follow on
+// The coarse code, the count and the fine code are decoded in the half
+// cycle that follows and registered on the next rising edge, and the LUT is
+// read after it. The error, the filter's products and the codes follow on
 // the three rising edges after that, so a measurement reaches the codes on
 // the fourth rising edge after it is taken (L = 4). The reference watchdog
 // is the only logic clocked by div16.
@@ -187,7 +188,6 @@ module rumflo_ctrl #(
     logic [9:0]         cal_lut_data;
     logic [3:0]         count;
     logic [2:0]         coarse;
-    logic [9:0]         residue;
     logic [3:0]         code;
     logic               valid;
     logic signed [15:0] error;
@@ -206,10 +206,8 @@ module rumflo_ctrl #(
         .p        (p_held),
         .q        (q_held),
         .t        (t_held),
-        .lut      (lut),
         .count    (count),
         .coarse   (coarse),
-        .residue  (residue),
         .code     (code),
         .valid    (valid)
     );
@@ -219,7 +217,8 @@ module rumflo_ctrl #(
         .rst_n    (rst_sync_n),
         .count    (count),
         .coarse   (coarse),
-        .residue  (residue),
+        .code     (code),
+        .lut      (lut),
         .n_div    (n_div),
         .error    (error),
         .history  (history)

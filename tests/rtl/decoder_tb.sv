@@ -33,13 +33,14 @@ module decoder_tb;
     logic [7:0]         t        = '0;
     logic [3:0]         count;
     logic [2:0]         coarse;
-    logic [9:0]         residue;
     logic signed [11:0] fraction;
     logic [3:0]         code;
     logic               valid;
     logic [3:0]         count_in    = '0;
     logic [2:0]         coarse_in   = '0;
-    logic [9:0]         residue_in  = '0;
+    logic [3:0]         code_in     = '0;
+    logic [89:0]        lut_in      = '0;
+    int                 steps       = 0;
     logic [2:0]         n_div       = 3'd5;
     logic signed [15:0] error;
     logic [2:0][11:0]   history;
@@ -59,23 +60,22 @@ module decoder_tb;
         .p        (p),
         .q        (q),
         .t        (t),
-        .lut      (lut),
         .count    (count),
         .coarse   (coarse),
-        .residue  (residue),
         .code     (code),
         .valid    (valid)
     );
 
     // fraction of a cycle that the decoder's outputs stand for
-    assign fraction = 12'((13'(coarse) + 13'd1) * 13'd256 - 13'(residue));
+    assign fraction = 12'((13'(coarse) + 13'd1) * 13'd256 - 13'(lut[10 * code +: 10]));
 
     frequency_detector frequency_detector (
         .clk      (clk),
         .rst_n    (rst_n),
         .count    (count_in),
         .coarse   (coarse_in),
-        .residue  (residue_in),
+        .code     (code_in),
+        .lut      (lut_in),
         .n_div    (n_div),
         .error    (error),
         .history  (history)
@@ -116,16 +116,20 @@ module decoder_tb;
     // Shows a phase at a falling edge and returns after the rising edge. The
     // phase is registered on that edge and the error on the next, so the
     // error then holds the advance between the two phases shown before. The
-    // fraction is shown as the lowest coarse code whose residue reaches it.
+    // fraction is shown as the lowest coarse code whose residue reaches it,
+    // with the residue in the LUT entry of a fine code of its own, taken in
+    // turn over the nine, because both phases read the LUT as it stands.
     task automatic step(input int whole, input int part);
         int c;
         c = 0;
         while ((c + 1) * 256 - part < 0 || (c + 1) * 256 - part > 1023)
             c++;
         @(negedge clk);
-        count_in   = 4'(whole);
-        coarse_in  = 3'(c);
-        residue_in = 10'((c + 1) * 256 - part);
+        count_in                       = 4'(whole);
+        coarse_in                      = 3'(c);
+        code_in                        = 4'(steps % 9);
+        lut_in[10 * (steps % 9) +: 10] = 10'((c + 1) * 256 - part);
+        steps++;
         @(posedge clk);
         #1;
     endtask
