@@ -512,12 +512,14 @@ table with the checks that passed in their last run.
 =========== ===================================================== ==========
 Bench       What it runs                                          Checks
 =========== ===================================================== ==========
-decoder     phase decoding, LUT writes and the error's wrap       41
-filter      PI filter, droop freeze and lock from the presets,    7537
+decoder     phase decoding, LUT writes, the error across count    120
+            wraps and negative fractions, and the error history
+            held within 2047 in both signs
+filter      PI filter, droop freeze and lock from the presets,    6818
             against a golden model every cycle
-cosim       register writes of the d_cosim wrapper and the edge   23
-            of dco_en
-loop        the whole controller from its reset registers around  113
+cosim       register writes of the d_cosim wrapper, with rst_n    43
+            low from the start, and the edge of dco_en
+loop        the whole controller from its reset registers around  118
             a behavioural ring: band search at N = 4, 5 and 6,
             gains, calibration and band step, a write of N, loss
             of the reference in lock and in band search, a 1.6 us
@@ -529,10 +531,12 @@ loop        the whole controller from its reset registers around  113
 =========== ===================================================== ==========
 
 In the loop bench, whose ring covers 0.28 to 1.09 GHz in eight bands of 18%
-with a period linear in the fine code, the controller reaches lock 105
-reference cycles after enable at N = 5, sets ki within 1% of the value for
-1 MHz at the lock point, and calibrates LUT entries within 3/256 of a coarse
-step of the middles of the plant's bins.
+with a period linear in the fine code, the controller settles in acquisition
+within 3 us of enable at N = 4, 5 and 6, calibrates before the lock flag
+first rises, raises the flag once, sets ki within 1% of the value for 1 MHz
+at the lock point, and calibrates LUT entries within 3/256 of a coarse step
+of the middles of the plant's bins. The counts are from make -C tests/rtl
+on this release.
 
 6. Model
 ========
@@ -651,7 +655,7 @@ power       every analog block at 0.6 GHz, codes held, at tt              1
 jitter      ring at 0.6 GHz, 44 charge kicks and .noise at 32 bias        1
             points, at tt
 reset       the controller in Icarus after reset                          1
-logic       the controller around the model's plants, 19 scenarios        1
+logic       the controller around the model's plants, 20 scenarios        1
 =========== ============================================================ ==========
 
 The whole closed transistor loop needs about 1.7 us of simulated time from
@@ -700,7 +704,8 @@ it checked, then failures, scenarios and cpu_s.
 Scenarios that apply a droop or a supply step write the LUT from the plant's
 own tap times with lut_override set, so the disturbance meets a trimmed TDC
 without a calibration run first. Band tracking needs the band step that only
-calibration measures, so the two ramps start with a calibration. The LUT is
+calibration measures, so the two ramps start with the calibration that runs
+from enable before the flag rises. The LUT is
 judged in the plant's mean tap interval. The monitor is judged in its widest
 interval inside the coarse step (109 units of 1/1536 cycle at tt with
 N = 6), because a per-cycle error is the difference of two readings that are
@@ -740,7 +745,8 @@ step_down          tt    a lasting 5% supply step down in lock at N = 5
 ripple             tt    a 2% supply ripple at 1 MHz for 4 us in lock at
                          N = 5 keeps the flag up, and no freeze lasts
                          64 cycles
-supply_ramp        ss    after calibration, a supply ramp of 1% a microsecond
+supply_ramp        ss    after the calibration from enable, a supply ramp of
+                         1% a microsecond
                          to +5%, down to -5% and back in lock at N = 5 keeps
                          the flag up, never holds the fine code at an end for
                          16 cycles, steps the band wherever the plant's
@@ -764,18 +770,22 @@ ref_lost_search    tt    a 1 us gap of the reference during band search sets
                          holdover as for ref_lost_lock, restarts band search,
                          and locks within 400 cycles of the reference's
                          return
-calibration_n4_ff  ff    calibration after lock at N = 4, the most codes in a
-                         coarse step, ends without cal_fail within
-                         4400 cycles, each LUT entry read back lies within a
-                         quarter of a fine-line code of the midpoint of the
-                         plant's tap interval, and the loop locks again
-                         within 300 cycles
+calibration_n4_ff  ff    calibration from enable at N = 4, the most codes in
+                         a coarse step, ends without cal_fail before the flag
+                         rises within 4700 cycles of enable, each LUT entry
+                         read back lies within a quarter of a fine-line code
+                         of the midpoint of the plant's tap interval, and the
+                         flag holds for the next 64 cycles
 calibration_n6_ss  ss    as calibration_n4_ff at N = 6, the fewest codes in a
                          coarse step
 calibration_fail   tt    with the fine line's taps moved beyond the coarse
                          step, so that only code 0 is ever hit, calibration
-                         sets cal_fail, keeps the LUT it had, and the loop
-                         locks again within 300 cycles
+                         sets cal_fail and keeps the LUT it had, and the flag
+                         rises after it within 4700 cycles of enable
+first_lock         tt    from enable with no preset or override at N = 5,
+                         the calibration ends before the flag rises within
+                         4700 cycles, the flag rises once and holds for the
+                         next 512 cycles, and the ring is within 1000 ppm
 bypass             tt    bypass selected with the ring disabled, 16 times for
                          1.50 to 1.65 us (1.6 us among them), stops the ring
                          only after dco_on falls, never sets ref_lost, and
@@ -786,12 +796,13 @@ monitor            tt    over a 10% droop at N = 6 the monitor's minimum and
                          error
 ================== ===== ====================================================
 
-On the committed plants every scenario passed, in about 50 s of CPU for the
-whole bench. Lock came 95 to 140 reference cycles after enable. The
-calibrated LUT read back within 0.9/256 (ff, N = 4) and 0.6/256 (ss,
-N = 6) of a coarse step of the plant's interval midpoints, and the monitor's
-extremes lay within 0.85 of a fine-line code of the plant's own per-cycle
-error. The supply ramp at ss moved the ring by -8.3 to +7.9% and needed two
+On the committed plants every scenario passed. With calibration off, lock
+came 155 to 206 reference cycles after enable, and with the calibration
+that runs before the flag, 1,242 to 1,389. The calibrated LUT read back
+within 1.5/256 (ff, N = 4) and 1.6/256 (ss, N = 6) of a coarse step of the
+plant's interval midpoints, and the monitor's extremes lay within 0.85 of a
+fine-line code of the plant's own per-cycle error. These figures are from a
+run of the logic bench on this release's RTL outside CI. The supply ramp at ss moved the ring by -8.3 to +7.9% and needed two
 band steps, and the temperature ramp at ff needed four.
 
 The planted logic fault (the per-cycle droop compare on the signed error
@@ -899,16 +910,16 @@ make loop run by doc/plots/plot_lock.py.
 8.3 Logic
 ---------
 
-The logic bench ran its 19 scenarios with no failure, and the controller
+The logic bench ran its 20 scenarios with no failure, and the controller
 leaves no output unknown after reset (logic and reset benches of the same CI
 run).
 
 The controller is placed and routed by the kit's stock OpenROAD flow (make
-flow) from rtl/, read by Yosys's own SystemVerilog front end. The flow
-repairs setup and hold at the slow and fast Liberty corners together, with a
-50 ps hold margin, and each corner is then judged alone on the extracted
-layout with a 5% derate early and late. The constraints are given in the
-following table.
+flow) from rtl/, read by Yosys's own SystemVerilog front end and mapped for
+area. The flow repairs setup and hold at the slow and fast Liberty corners
+together, with a 50 ps hold margin, and each corner is then judged alone on
+the extracted layout with a 5% derate early and late. The constraints are
+given in the following table.
 
 =================== ==========================================================
 Item                Constraint
@@ -924,30 +935,41 @@ watchdog crossing   Gray count, ring enable and loss flag, 5 ns each, no hold
 uncertainty         0.1 ns setup, 0.05 ns hold
 =================== ==========================================================
 
-The following table gives the flow's figures from one run of make flow on
-this release, outside CI.
+The routed netlist then runs the logic bench's droop scenario in Icarus with
+the kit's cell models and no delays, and its switching over 300 ns from the
+lock flag's rise gives every pin's activity for the power at the typical
+corner with the routed parasitics. The following table gives the flow
+bench's figures from one run of make flow on the rebuilt controller,
+outside CI.
 
 ======================================== ============ ==========
 Figure                                   Limit        Result
 ======================================== ============ ==========
 route violations (DRC, unrouted,         0            0
 antenna)
-setup slack, slow (ns)                   at least 0   0.037
-hold slack, slow (ns)                    at least 0   0.214
-setup slack, fast (ns)                   at least 0   1.794
-hold slack, fast (ns)                    at least 0   0.062
-power at 100 MHz, typical (mW)           none         20.3
+setup slack, slow (ns)                   at least 0   0.768
+hold slack, slow (ns)                    at least 0   0.225
+setup slack, fast (ns)                   at least 0   1.848
+hold slack, fast (ns)                    at least 0   0.061
+setup margin, slow (ns, plan)            at least 1   0.768
+flip-flops (plan)                        at most 500  751
+free-running flip-flops (plan)           at most 200  196
+gate-level failures of the droop run     0            0
+power at 100 MHz in lock, typical (mW)   at most 2    3.51
+cells                                    none         10,944
+area (um2)                               none         136,984
+CPU time (minutes, plan)                 at most 15   73
 ======================================== ============ ==========
 
-The controller has 20,691 cells, 1,601 of them flip-flops, on 637,339 um2
-at 48% utilisation. The slow setup path is the combinational register read
-from bus_addr to bus_rdata. Power is taken with every pin but the clocks
-switching once in ten reference cycles, and the clock tree and the
-flip-flops take 18 of the 20.3 mW, so the figure hardly depends on that
-choice. It is twenty times the plan's 1 mW for the logic. The flow took 94
-CPU-minutes and 51 minutes on two threads, 70 of those CPU-minutes in
-detailed routing, so it runs outside CI and its rows stand open in
-signoff/pending until a smaller controller brings it within CI's time.
+The plan gives no budget for cells or area, so they stand without a limit.
+Against the first controller's 20,691 cells, 1,601 flip-flops and 20.3 mW,
+the rebuilt one has about half the cells and a sixth of the power. Of its
+3.51 mW, the clock tree takes 1.54 mW, the flip-flops 1.42 mW and the logic
+0.56 mW. The slow setup path runs from the falling-edge capture of t
+through the decode into the registered fine code. The flow took 73
+CPU-minutes and 39 minutes on two threads, 62 of those CPU-minutes in
+detailed routing, so it runs outside CI, and its rows stand open in
+signoff/pending (design failures, section 8.13).
 
 8.4 CPU time
 ------------
