@@ -66,7 +66,7 @@ blocks at the same corner.
 | loop_count | 0 | 0 | 0 | 0 | loop, step run on transistors |
 | loop_correction | 1 | 1 | 1 | 1 | loop, step run on transistors |
 | lock_corners (ppm) | at most 1000 | 138 | 224 | 53 | make loop, whole loop on transistors, schematic line |
-| logic_failures, logic_scenarios | 0, at least 10 | 0, 19 | | | logic (Icarus around the model) |
+| logic_failures, logic_scenarios | 0, at least 10 | 0, 20 | | | logic (Icarus around the model) |
 | logic_reset | 0 unknown outputs | 0 | | | reset (Icarus) |
 
 The loop bench runs the specification's two shorter runs at every corner:
@@ -80,6 +80,15 @@ passes DRC and LVS, 8038 um2 with 357.4 fF of wiring. The ring's period
 jitter at 0.6 GHz is estimated at 0.194 ps rms, and the model's phase noise
 by source is in the datasheet. Rows not met or not built are listed in
 signoff/pending.
+
+The controller was rebuilt for its size and power. One run of make flow,
+outside CI, routed it with no violation and positive slack at the slow and
+fast corners (0.768 and 1.848 ns of setup, 0.225 and 0.061 ns of hold), and
+its routed netlist passed the logic bench's droop scenario in Icarus. It
+holds 751 flip-flops, 196 of them on the free-running reference clock, in
+10,944 cells, and draws 3.51 mW in lock at the typical corner from its own
+switching. The flow's five rows stay open in signoff/pending, because the
+flow takes 73 CPU-minutes against CI's share of 15.
 
 ## 3. Set-up
 
@@ -111,7 +120,8 @@ make layout
 
 The controller's stock OpenROAD flow, and the shortest benches at the
 crossings of the specification's ranges, run outside CI by the following
-targets. The flow takes about 94 CPU-minutes.
+targets. The flow, with its gate-level run and the controller's power, takes
+about 73 CPU-minutes and 39 minutes on two threads.
 
 ```
 make flow
@@ -136,7 +146,7 @@ the Python packages, which .ci/run installs.
 | ngspice 45 with d_cosim | every bench, and the controller in co-simulation |
 | Icarus Verilog 13 | the logic benches, the model's harness and the controller in d_cosim |
 | Magic | draws the fine line from the kit's device generators (make layout) |
-| OpenROAD flow scripts ($FLOW_HOME, ihp-sg13g2) with Yosys | the controller's stock flow (make flow), outside CI |
+| OpenROAD flow scripts ($FLOW_HOME, ihp-sg13g2) with Yosys | the controller's stock flow, its corner reports and its power (make flow), outside CI |
 | IHP SG13G2 kit under $PDK_ROOT | device models and standard cells |
 | Python 3 with NumPy, SciPy, Matplotlib and pytest | bench scripts, measurements, the model and tests |
 | cocotb 2.1 | the model's harness around the controller in Icarus |
