@@ -147,7 +147,7 @@ the Python packages, which .ci/run installs.
 | Icarus Verilog 13 | the logic benches, the model's harness and the controller in d_cosim |
 | Magic | draws the fine line from the kit's device generators (make layout) |
 | OpenROAD flow scripts ($FLOW_HOME, ihp-sg13g2) with Yosys | the controller's stock flow, its corner reports and its power (make flow), outside CI |
-| IHP SG13G2 kit under $PDK_ROOT | device models and standard cells |
+| IHP SG13G2 kit under $PDK_ROOT | device models, standard cells, and the cell models that every simulator of the controller takes for its clock gate |
 | Python 3 with NumPy, SciPy, Matplotlib and pytest | bench scripts, measurements, the model and tests |
 | cocotb 2.1 | the model's harness around the controller in Icarus |
 
