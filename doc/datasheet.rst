@@ -947,29 +947,29 @@ Figure                                   Limit        Result
 ======================================== ============ ==========
 route violations (DRC, unrouted,         0            0
 antenna)
-setup slack, slow (ns)                   at least 0   0.768
+setup slack, slow (ns)                   at least 0   0.938
 hold slack, slow (ns)                    at least 0   0.225
-setup slack, fast (ns)                   at least 0   1.848
-hold slack, fast (ns)                    at least 0   0.061
-setup margin, slow (ns, plan)            at least 1   0.768
-flip-flops (plan)                        at most 500  751
-free-running flip-flops (plan)           at most 200  196
+setup slack, fast (ns)                   at least 0   1.782
+hold slack, fast (ns)                    at least 0   0.059
+setup margin, slow (ns, plan)            at least 1   0.938
+flip-flops (plan)                        at most 500  739
+free-running flip-flops (plan)           at most 200  184
 gate-level failures of the droop run     0            0
-power at 100 MHz in lock, typical (mW)   at most 2    3.51
-cells                                    none         10,944
-area (um2)                               none         136,984
-CPU time (minutes, plan)                 at most 15   73
+power at 100 MHz in lock, typical (mW)   at most 2    2.51
+cells                                    none         11,151
+area (um2)                               none         131,753
+CPU time (minutes, plan)                 at most 15   70
 ======================================== ============ ==========
 
 The plan gives no budget for cells or area, so they stand without a limit.
 Against the first controller's 20,691 cells, 1,601 flip-flops and 20.3 mW,
-the rebuilt one has about half the cells and a sixth of the power. Of its
-3.51 mW, the clock tree takes 1.54 mW, the flip-flops 1.42 mW and the logic
-0.56 mW. The slow setup path runs from the falling-edge capture of t
-through the decode into the registered fine code. The flow took 73
-CPU-minutes and 39 minutes on two threads, 62 of those CPU-minutes in
-detailed routing, so it runs outside CI, and its rows stand open in
-signoff/pending (design failures, section 8.13).
+the rebuilt one has about half the cells and an eighth of the power. Of its
+2.51 mW, the flip-flops take 1.33 mW, the clock tree 0.61 mW and the logic
+0.57 mW. The slow setup path runs from the registered read address through
+the read multiplexer to bus_rdata, which the constraints give 3 ns outside.
+The flow took 70 CPU-minutes, 60 of them in detailed routing, and 39 minutes
+on two threads on an idle machine, so it runs outside CI, and its rows stand
+open in signoff/pending (design failures, section 8.13).
 
 8.4 CPU time
 ------------

@@ -679,7 +679,10 @@ CPU-minutes for the first controller. Area-led mapping and a lower
 utilisation (30%) took about a fifth off detailed routing, and a denser
 floorplan (50%) made its first pass half again as long. The routed
 controller drew 3.51 mW at the typical corner, 1.54 mW of it in a clock
-tree built of sg13g2_buf_16 cells, against the plan's 2 mW.
+tree built of sg13g2_buf_16 cells, against the plan's 2 mW. With the tree
+built of sg13g2_buf_2 and sg13g2_buf_4 and the LUT read moved out of the
+half-cycle decode, it draws 2.51 mW, 0.61 mW of it in the tree, has 0.938 ns
+of setup slack at the slow corner, and the flow took 70 CPU-minutes.
 
 9. Loop model
 =============
