@@ -613,7 +613,9 @@ serial unit (79), the window (48), the bus registers (37), the monitor
 budget of 500 cannot hold the LUT, its histogram and the per-cycle path
 together with the other functions, unless the histogram is collected in the
 LUT itself, which loses the LUT that a failed calibration must keep. This
-is the first recorded attempt at the budget, and the row stays open.
+is the first recorded attempt at the budget, and the row stays open. After
+the timing changes of sections 8.11 and 8.12, the routed controller holds
+739 flip-flops, 184 of them free-running (make flow).
 
 8.9 Unpacked array ports in Yosys
 ---------------------------------
