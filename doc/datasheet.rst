@@ -860,28 +860,28 @@ model bench of the same CI run. The loop bench's settled error and lock flag
 come from its model settling run, and its count, correction and agreement
 from its 32 LSB step on transistors, both on the extracted fine line. The
 whole-loop rows come from make loop at each corner in an earlier release,
-on the schematic fine line, which ran the analog top on transistors with the
-controller in d_cosim from a start 32 LSB off until the mean code had
-settled.
+with the first controller on the schematic fine line, which ran the analog
+top on transistors with the controller in d_cosim from a start 32 LSB off
+until the mean code had settled. The rebuilt controller takes about 0.6 us
+longer from enable to lock than the first one did (1.26, 1.35 and 1.19 us),
+mostly in the serial arithmetic of the gain measurement.
 
 =========================== ============== ======= ======= ======= ============
 Figure                      Limit          tt      ss      ff      Run
 =========================== ============== ======= ======= ======= ============
-enable to lock (us)         at most 3      1.26    1.35    1.19    model
-shortest period in a 10%    at least 98    99.77   99.76   99.86   model
+enable to lock (us)         at most 3      1.88    2.05    1.88    model
+shortest period in a 10%    at least 98    99.77   99.68   99.86   model
 droop (%)
-shortest period, droops of  at least 98    99.49   99.76   99.27   model
+shortest period, droops of  at least 98    99.77   98.59   99.32   model
 1 to 10% (%)
-bandwidth N = 4 (MHz)       0.7 to 1.4     1.00    1.03    1.05    model
-bandwidth N = 5 (MHz)       0.7 to 1.4     0.98    0.99    1.01    model
-bandwidth N = 6 (MHz)       0.7 to 1.4     1.02    1.04    1.03    model
+bandwidth N = 4 (MHz)       0.7 to 1.4     1.00    1.02    1.00    model
+bandwidth N = 5 (MHz)       0.7 to 1.4     1.00    0.99    1.02    model
+bandwidth N = 6 (MHz)       0.7 to 1.4     1.03    1.05    1.03    model
 code dither in lock (LSB)   at most 1      1       1       1       model
 settled error (ppm)         at most 1000   81      348     27      loop, model
 lock flag held              1              1       1       1       loop, model
-settling from the first     none           400     460     410     loop,
+settling from the first     none           470     450     490     loop,
 move, transistors (ns)                                             transistors
-settling from the first     none           390     430     410     loop, model
-move, model (ns)
 model against transistors   at most 20     2.5     6.5     0       loop
 (%)
 count errors                0              0       0       0       loop,
@@ -962,6 +962,9 @@ CPU time (minutes, plan)                 at most 15   70
 ======================================== ============ ==========
 
 The plan gives no budget for cells or area, so they stand without a limit.
+Beside the analog blocks' 2.36 mW at 0.6 GHz (power bench at tt in CI, with
+the extracted fine line), the controller's 2.51 mW (make flow) puts the
+whole IP at 4.87 mW, lane driver excluded, within the specification's 6 mW.
 Against the first controller's 20,691 cells, 1,601 flip-flops and 20.3 mW,
 the rebuilt one has about half the cells and an eighth of the power. Of its
 2.51 mW, the flip-flops take 1.33 mW, the clock tree 0.61 mW and the logic
@@ -975,36 +978,41 @@ open in signoff/pending (design failures, section 8.13).
 ------------
 
 The following table gives the CPU time that each bench printed in the
-clean-clone CI run of this release, which took 21 minutes 50 seconds on
-8 cores and about 151 CPU-minutes in all, faults included. Its figures are
+clean-clone CI run of this release, which took 29 minutes 51 seconds on
+8 cores and about 208 CPU-minutes in all, faults included. Its figures are
 those of sections 8.1 to 8.3. Every bench but the loop runs at a lower
-priority, so that the loop bench, the longest, keeps its cores.
+priority, so that the loop bench, the longest, keeps its cores. The machine
+carried a load of about 14 on its 8 cores through the run, and benches that
+hold no controller, such as dco, printed about 30% more CPU than in the
+release before, so part of each figure is the load's.
 
 =========== ============================ ==========
 Bench       CPU a run (s)                Runs
 =========== ============================ ==========
-loop        917, 888 and 1000 at tt,     3
+loop        1176, 1206 and 1410 at tt,   3
             ss and ff
-model       193 to 242                   3
-fine_line   155 to 165, samples 67 to    3 and 8
-            92
-dco_driver  145 to 152, samples 139 to   3 and 8
-            145
-dco         226 to 234                   3
-mux         137 to 181                   3
-power       149                          1
-jitter      149                          1
-counter     46 to 50                     3
-ref_rx      3                            3
-logic       28                           1
+model       249 to 318                   3
+fine_line   209 to 223, samples 111 to   3 and 8
+            146
+dco_driver  197 to 204, samples 177 to   3 and 8
+            198
+dco         291 to 304                   3
+mux         183 to 232                   3
+power       247                          1
+jitter      274                          1
+counter     87 to 99                     3
+ref_rx      4 to 5                       3
+logic       58                           1
 reset       0.2                          1
-line        74 to 102                    3
+line        98 to 142                    3
 =========== ============================ ==========
 
-The planted faults rerun their benches on patched copies, the mux and the
-model bench at every corner and the logic bench, two workers each, and
-took 153 s after the specification's rows had taken 1147 s. The line bench
-and the layout fault belong to signoff/fine_line.toml.
+The model bench at ss and the dco bench at two corners printed up to 6%
+over the plan's 5 CPU-minutes a corner. The planted faults rerun their
+benches on patched copies, the mux and the model bench at every corner and
+the logic bench, two workers each, and took 204 s after the specification's
+rows had taken 1576 s. The line bench and the layout fault belong to
+signoff/fine_line.toml.
 
 8.5 Jitter
 ----------

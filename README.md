@@ -54,12 +54,12 @@ blocks at the same corner.
 | duty_cycle (%, stretch, 8 samples) | 47 to 53 | 49.58 to 51.16 | | | dco_driver, schematic |
 | mux_pulse (%) | at least 40 | 49.6 | 49.7 | 49.9 | mux, schematic |
 | fine_span (ps) | at least 458 | 845 | 1344 | 538 | fine_line, extracted line |
-| fine_inl (LSB, 8 samples) | at most 0.75 | | 0.008 to 0.018 | | fine_line, extracted line and the controller's calibration |
+| fine_inl (LSB, 8 samples) | at most 0.75 | | 0.008 to 0.012 | | fine_line, extracted line and the controller's calibration |
 | line_span (ps) | at least 458 | 842 | 1345 | 539 | line (signoff/fine_line.toml), extracted line alone |
 | power (mW) | at most 6 | 2.36 | | | power, extracted line |
 | period_jitter (ps rms) | at most 4 (stretch 2.5) | 0.194 | | | jitter, an estimate from the impulse sensitivity function and .noise, schematic |
-| lock_time (us) | at most 3 | 1.26 | 1.35 | 1.19 | model |
-| droop_min_period (%) | at least 98 | 99.77 | 99.76 | 99.86 | model |
+| lock_time (us) | at most 3 | 1.88 | 2.05 | 1.88 | model |
+| droop_min_period (%) | at least 98 | 99.77 | 99.68 | 99.86 | model |
 | lock_typical, lock_corners (ppm) | at most 1000 | 81 | 348 | 27 | loop, model settling run |
 | lock_flag | 1 | 1 | 1 | 1 | loop, model settling run |
 | model_agreement (%) | at most 20 | 2.5 | 6.5 | 0 | loop, 32 LSB step on transistors against the model |
@@ -72,8 +72,7 @@ blocks at the same corner.
 The loop bench runs the specification's two shorter runs at every corner:
 the 32 LSB step on transistors until the fine code holds two codes of lock,
 and the model's settling run from the same start. The transistors settle in
-400, 460 and 410 ns from the code's first move at tt, ss and ff, and the
-model within 30 ns of that. Every read of the count agrees with the ring's
+470, 450 and 490 ns from the code's first move at tt, ss and ff. Every read of the count agrees with the ring's
 own edges at every corner. The whole loop (make loop) locked at every
 corner on the schematic line in an earlier release. The drawn fine line
 passes DRC and LVS, 8038 um2 with 357.4 fF of wiring. The ring's period
@@ -87,8 +86,10 @@ fast corners (0.938 and 1.782 ns of setup, 0.225 and 0.059 ns of hold), and
 its routed netlist passed the logic bench's droop scenario in Icarus. It
 holds 739 flip-flops, 184 of them on the free-running reference clock, in
 11,151 cells, and draws 2.51 mW in lock at the typical corner from its own
-switching. The flow's five rows stay open in signoff/pending, because the
-flow takes 70 CPU-minutes against CI's share of 15.
+switching, so the whole IP with the analog blocks' 2.36 mW draws 4.87 mW
+against the specification's 6 mW. The flow's five rows stay open in
+signoff/pending, because the flow takes 70 CPU-minutes against CI's share
+of 15.
 
 ## 3. Set-up
 
