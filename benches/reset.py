@@ -145,7 +145,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "reset"))
     try:
         count = unknown_bits(rtl.sources(folder / "cells"), RTL / f"{TOP}.sv", folder)
-    except ResetError as error:
+    except (ResetError, rtl.KitError) as error:
         sys.exit(f"reset: {error}")
     print(f"unknown_outputs = {count}")
     print(f"cpu_s = {cpu_s():.1f}")

@@ -53,3 +53,10 @@ def test_failed_compilation_fails(tmp_path):
     broken.write_text((CASES / "all_reset.sv").read_text().replace("endmodule", ""))
     with pytest.raises(reset.ResetError, match="compilation failed"):
         reset.unknown_bits([broken], broken, tmp_path / "run")
+
+
+def test_missing_cell_models_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(rtl, "KIT_VERILOG", tmp_path / "nokit")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    with pytest.raises(SystemExit, match="reset: the kit's cell model"):
+        reset.main()
