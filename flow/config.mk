@@ -43,6 +43,13 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.45
 export MAKE_TRACKS      = $(RUMFLO_FLOW)/make_tracks.tcl
 
+# A site of padding either side keeps neighbouring cells' pins off adjacent
+# Metal2 tracks. On this controller it took pin access from 4.5 to 0.5
+# CPU-minutes and the detailed router's first pass from 3,450 to 2,260
+# violations.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # ----------------------------------------------------------------------------
 # Clock tree
 # ----------------------------------------------------------------------------
