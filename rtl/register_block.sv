@@ -151,61 +151,79 @@ module register_block (
         end
     end
 
-    assign lut_write   = bus_write && bus_addr >= LUT_FIRST && bus_addr <= LUT_LAST;
-    assign lut_address = 4'(bus_addr - LUT_FIRST);
-    assign lut_data    = bus_wdata[9:0];
+    logic lut_addressed;
+
+    assign lut_addressed = bus_addr >= LUT_FIRST && bus_addr <= LUT_LAST;
+    assign lut_write     = bus_write && lut_addressed;
+    assign lut_address   = 4'(bus_addr - LUT_FIRST);
+    assign lut_data      = bus_wdata[9:0];
 
     // ------------------------------------------------------------------------
-    // Read address
+    // Read select
     // ------------------------------------------------------------------------
-    // The read port is registered at the address, so bus_rdata follows
-    // bus_addr one edge later and no path runs from the bus through the LUT
-    // to bus_rdata. The register is clocked only when the address moves.
+    // The read port registers a one-hot decode of the address, so bus_rdata
+    // follows bus_addr one edge later and the path from the select to
+    // bus_rdata is a flat AND-OR. No path runs from the bus through the LUT
+    // to bus_rdata. An address that names no register selects nothing and
+    // reads zero. The select is clocked only when the decode moves.
 
-    logic [7:0] address;
-    logic       address_ck;
+    localparam int REGISTERS = 10;      // control to monitor_max, 0x00 to 0x09
+    localparam int ENTRIES   = 9;       // LUT entries, 0x10 to 0x18
+    localparam int SOURCES   = REGISTERS + ENTRIES;
 
-    clock_gate address_gate (
+    logic [SOURCES-1:0] decoded;
+    logic [SOURCES-1:0] select;
+    logic               select_ck;
+
+    always_comb begin
+        decoded = '0;
+        if (bus_addr < 8'(REGISTERS))
+            decoded[bus_addr[3:0]] = 1'b1;
+        else if (lut_addressed)
+            decoded[REGISTERS + 32'(lut_address)] = 1'b1;
+    end
+
+    clock_gate select_gate (
         .clk       (clk),
-        .enable    (bus_addr != address),
-        .gated_clk (address_ck)
+        .enable    (decoded != select),
+        .gated_clk (select_ck)
     );
 
-    always_ff @(posedge address_ck or negedge rst_n) begin
+    always_ff @(posedge select_ck or negedge rst_n) begin
         if (!rst_n)
-            address <= '0;
+            select <= SOURCES'(1);
         else
-            address <= bus_addr;
+            select <= decoded;
     end
 
     // ------------------------------------------------------------------------
     // Read data
     // ------------------------------------------------------------------------
 
-    logic [3:0] lut_read;
+    logic [SOURCES-1:0][15:0] source;
 
-    assign lut_read = 4'(address - LUT_FIRST);
+    assign source[CONTROL]   = {8'b0, lut_override, gain_override, use_presets,
+                                bypass, n_div, enable};
+    assign source[STATUS]    = {state, 3'b0, holdover, droop_mean, droop_fast,
+                                droop_cycle, cal_fail, cal_done, ref_lost, frozen,
+                                lock};
+    assign source[CODES]     = {5'b0, band, 2'b0, fine};
+    assign source[PRESET]    = {5'b0, preset_band, 2'b0, preset_fine};
+    assign source[KI]        = {6'b0, gain_ki};
+    assign source[KP]        = {6'b0, gain_kp};
+    assign source[KDCO]      = kdco;
+    assign source[BAND_STEP] = band_step;
+    assign source[MON_MIN]   = monitor_min;
+    assign source[MON_MAX]   = monitor_max;
+
+    for (genvar m = 0; m < ENTRIES; m++) begin : lut_source
+        assign source[REGISTERS + m] = {6'b0, lut[10 * m +: 10]};
+    end
 
     always_comb begin
         bus_rdata = '0;
-        case (address)
-            CONTROL:   bus_rdata = {8'b0, lut_override, gain_override, use_presets,
-                                    bypass, n_div, enable};
-            STATUS:    bus_rdata = {state, 3'b0, holdover, droop_mean, droop_fast,
-                                    droop_cycle, cal_fail, cal_done, ref_lost,
-                                    frozen, lock};
-            CODES:     bus_rdata = {5'b0, band, 2'b0, fine};
-            PRESET:    bus_rdata = {5'b0, preset_band, 2'b0, preset_fine};
-            KI:        bus_rdata = {6'b0, gain_ki};
-            KP:        bus_rdata = {6'b0, gain_kp};
-            KDCO:      bus_rdata = kdco;
-            BAND_STEP: bus_rdata = band_step;
-            MON_MIN:   bus_rdata = monitor_min;
-            MON_MAX:   bus_rdata = monitor_max;
-            default:
-                if (address >= LUT_FIRST && address <= LUT_LAST)
-                    bus_rdata = {6'b0, lut[10 * lut_read +: 10]};
-        endcase
+        for (int i = 0; i < SOURCES; i++)
+            bus_rdata = bus_rdata | (source[i] & {16{select[i]}});
     end
 
 endmodule
