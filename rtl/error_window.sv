@@ -9,6 +9,10 @@
 // keeps the registered sum and clears it, mark keeps summing into a new
 // window and saves the total, and swap saves the total and restarts from
 // the value saved before.
+//
+// From its start to its last LUT write the calibration keeps part of its
+// histogram in these registers. bank reads sum, saved and taken as one
+// word, and bank_load writes bank_next into them.
 
 `timescale 1ns / 1ps
 
@@ -22,19 +26,25 @@ module error_window (
     input  logic               mark,
     input  logic               swap,
     input  logic signed [15:0] error,
+    input  logic               bank_load,
+    input  logic [47:0]        bank_next,
     output logic signed [20:0] sum,
     output logic signed [20:0] total,
     output logic signed [20:0] saved,
-    output logic [5:0]         taken
+    output logic [5:0]         taken,
+    output logic [47:0]        bank
 );
 
     assign total = negate ? sum - 21'(error) : sum + 21'(error);
+    assign bank  = {taken, saved, sum};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sum   <= '0;
             saved <= '0;
             taken <= '0;
+        end else if (bank_load) begin
+            {taken, saved, sum} <= bank_next;
         end else if (swap) begin
             sum   <= saved;
             saved <= total;

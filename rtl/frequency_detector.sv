@@ -14,7 +14,8 @@
 // fraction of a cycle, (coarse + 1) * 256 less the LUT's residue of the fine
 // code, runs from -767 to 1536 and is formed in the error's cycle, where both
 // phases read the LUT as it stands. The history keeps the three errors before it, saturated
-// to 12 bits, for the four-cycle rule and the monitor.
+// to 12 bits, for the four-cycle rule and the monitor. The registered fine
+// code is also the calibration's sample of it.
 
 `timescale 1ns / 1ps
 
@@ -26,6 +27,7 @@ module frequency_detector (
     input  logic [3:0]         code,
     input  logic [89:0]        lut,
     input  logic [2:0]         n_div,
+    output logic [3:0]         code_now,
     output logic signed [15:0] error,
     output logic [2:0][11:0]   history
 );
@@ -37,7 +39,6 @@ module frequency_detector (
     logic [3:0]         count_last;
     logic [2:0]         coarse_now;
     logic [2:0]         coarse_last;
-    logic [3:0]         code_now;
     logic [3:0]         code_last;
 
     // ------------------------------------------------------------------------

@@ -27,6 +27,11 @@
 // in 1/16 LSB, the fine codes by which one band up is faster. The window
 // sums S(lo,48), keeps it, takes S(hi,8) off it, and then swaps, so that
 // it ends with the divisor S(lo,48) - S(lo,63) and the saved numerator.
+//
+// The shared serial unit and error window sit idle from the start to the
+// last LUT write, so their registers hold the histogram, the sample count,
+// the timer and the sum of hits below the entry being written. They read
+// out as one word, bank, and take bank_next on bank_load.
 
 `timescale 1ns / 1ps
 
@@ -40,8 +45,9 @@ module lut_calibration #(
     input  logic               settled,
     input  logic [2:0]         band,
     input  logic [5:0]         fine,
-    input  logic [3:0]         code,
+    input  logic [3:0]         sample_code,
     input  logic               valid,
+    input  logic [123:0]       bank,
     input  logic signed [20:0] total,
     input  logic signed [20:0] saved,
     input  logic [5:0]         taken,
@@ -52,6 +58,8 @@ module lut_calibration #(
     output logic               window_mark,
     output logic               window_swap,
     output logic               window_clear,
+    output logic               bank_load,
+    output logic [123:0]       bank_next,
     output logic               divide,
     output logic [25:0]        first,
     output logic [29:0]        second,
@@ -84,16 +92,61 @@ module lut_calibration #(
     phase_t      phase;
     logic [2:0]  held_band;
     logic [5:0]  held_fine;
-    logic [3:0]  sample_code;
     logic        sample_valid;
-    logic [11:0] timer;
-    logic [10:0] samples;
-    logic [9:0]  hits [CODES];
     logic [3:0]  entry;
-    logic [10:0] below;
     logic [1:0]  setting;
-    logic        negative;
-    logic        waiting;
+
+    // ------------------------------------------------------------------------
+    // Storage in the shared units
+    // ------------------------------------------------------------------------
+    // The word holds the hits of code m at ten bits from 10 m, then the
+    // sample count, the timer and the sum below. The start clears it, a
+    // counted cycle moves the timer and, for a valid sample, its code's hits
+    // and the sample count, and each write but the last adds the entry's
+    // hits to the sum below. The last write leaves the bank alone, because
+    // its edge clears the window for the band step settings.
+
+    localparam int SAMPLES_AT = 10 * CODES;
+    localparam int TIMER_AT   = SAMPLES_AT + 11;
+    localparam int BELOW_AT   = TIMER_AT + 12;
+
+    logic [9:0]  hits [CODES];
+    logic [10:0] samples;
+    logic [11:0] timer;
+    logic [10:0] below;
+    logic        counted;
+    logic        write_done;
+    logic [9:0]  bumped;
+
+    always_comb
+        for (int m = 0; m < CODES; m++)
+            hits[m] = bank[10 * m +: 10];
+
+    assign samples = bank[SAMPLES_AT +: 11];
+    assign timer   = bank[TIMER_AT +: 12];
+    assign below   = bank[BELOW_AT +: 11];
+
+    assign counted    = active && phase == COLLECT && settled;
+    assign write_done = phase == WRITE && entry == 4'(CODES - 1);
+    assign bumped     = hits[sample_code] + 10'd1;
+    assign bank_load  = start || counted || (active && phase == WRITE && !write_done);
+
+    always_comb begin
+        bank_next = bank;
+        if (start) begin
+            bank_next = '0;
+        end else if (counted) begin
+            bank_next[TIMER_AT +: 12] = timer + 12'd1;
+            if (sample_valid) begin
+                for (int m = 0; m < CODES; m++)
+                    if (sample_code == 4'(m))
+                        bank_next[10 * m +: 10] = bumped;
+                bank_next[SAMPLES_AT +: 11] = samples + 11'd1;
+            end
+        end else if (phase == WRITE) begin
+            bank_next[BELOW_AT +: 11] = below + 11'(hits[entry]);
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Checks on the histogram
@@ -137,7 +190,7 @@ module lut_calibration #(
     assign window_negate = setting != 2'd0;
     assign window_mark   = last && setting == 2'd0;
     assign window_swap   = last && setting == 2'd1;
-    assign window_clear  = start || (active && phase == WRITE && entry == 4'd0);
+    assign window_clear  = active && write_done;
 
     // ------------------------------------------------------------------------
     // Division
@@ -158,10 +211,6 @@ module lut_calibration #(
     // ------------------------------------------------------------------------
     // Code requests
     // ------------------------------------------------------------------------
-
-    logic write_done;
-
-    assign write_done = phase == WRITE && entry == 4'(CODES - 1);
 
     always_comb begin
         load      = 1'b0;
@@ -201,45 +250,26 @@ module lut_calibration #(
             phase        <= COLLECT;
             held_band    <= '0;
             held_fine    <= '0;
-            sample_code  <= '0;
             sample_valid <= 1'b0;
-            timer        <= '0;
-            samples      <= '0;
             entry        <= '0;
-            below        <= '0;
             setting      <= '0;
-            negative     <= 1'b0;
-            waiting      <= 1'b0;
             done         <= 1'b0;
             cal_done     <= 1'b0;
             cal_fail     <= 1'b0;
             band_step    <= '0;
-            for (int m = 0; m < CODES; m++)
-                hits[m] <= '0;
         end else begin
             done         <= 1'b0;
-            sample_code  <= code;
             sample_valid <= valid;
             if (start) begin
                 phase     <= COLLECT;
                 held_band <= band;
                 held_fine <= fine;
-                timer     <= '0;
-                samples   <= '0;
-                waiting   <= 1'b0;
                 cal_done  <= 1'b0;
                 cal_fail  <= 1'b0;
-                for (int m = 0; m < CODES; m++)
-                    hits[m] <= '0;
             end else if (active) begin
                 case (phase)
                     COLLECT:
                         if (settled) begin
-                            timer <= timer + 12'd1;
-                            if (sample_valid) begin
-                                hits[sample_code] <= hits[sample_code] + 10'd1;
-                                samples           <= samples + 11'd1;
-                            end
                             if (sample_valid && samples == 11'(TARGET - 1)) begin
                                 phase <= CHECK;
                             end else if (timer == 12'(LIMIT - 1)) begin
@@ -254,10 +284,8 @@ module lut_calibration #(
                         end else begin
                             phase <= WRITE;
                             entry <= '0;
-                            below <= '0;
                         end
                     WRITE: begin
-                        below <= below + 11'(hits[entry]);
                         entry <= entry + 4'd1;
                         if (write_done) begin
                             phase   <= SETTING;
@@ -268,19 +296,16 @@ module lut_calibration #(
                         if (last) begin
                             setting <= setting + 2'd1;
                             if (setting == 2'd2) begin
-                                negative <= saved < 0;
-                                waiting  <= divisor_positive;
-                                phase    <= FINISH;
+                                phase <= FINISH;
                                 if (divisor_positive)
                                     phase <= DIVIDE;
                             end
                         end
                     DIVIDE:
-                        if (waiting && arithmetic_done) begin
-                            waiting   <= 1'b0;
+                        if (arithmetic_done) begin
                             phase     <= FINISH;
-                            band_step <= negative ? 16'sd640 - 16'(quotient)
-                                                  : 16'sd640 + 16'(quotient);
+                            band_step <= saved < 0 ? 16'sd640 - 16'(quotient)
+                                                   : 16'sd640 + 16'(quotient);
                         end
                     FINISH: begin
                         done     <= 1'b1;

@@ -190,6 +190,7 @@ module rumflo_ctrl #(
     logic [2:0]         coarse;
     logic [3:0]         code;
     logic               valid;
+    logic [3:0]         code_now;
     logic signed [15:0] error;
     logic [2:0][11:0]   history;
 
@@ -220,6 +221,7 @@ module rumflo_ctrl #(
         .code     (code),
         .lut      (lut),
         .n_div    (n_div),
+        .code_now (code_now),
         .error    (error),
         .history  (history)
     );
@@ -335,6 +337,9 @@ module rumflo_ctrl #(
     // ------------------------------------------------------------------------
     // Error window and serial arithmetic
     // ------------------------------------------------------------------------
+    // From its start to its last LUT write the calibration keeps its
+    // histogram and counts in the registers of both units, the window's in
+    // the upper 48 bits of the bank and the serial unit's in the lower 76.
 
     logic               search_add;
     logic               search_save;
@@ -354,21 +359,27 @@ module rumflo_ctrl #(
     logic signed [20:0] window_total;
     logic signed [20:0] window_saved;
     logic [5:0]         window_taken;
+    logic               bank_load;
+    logic [123:0]       bank_next;
+    logic [123:0]       bank;
 
     error_window error_window (
-        .clk    (sequence_ck),
-        .rst_n  (rst_sync_n),
-        .clear  (search_clear || gain_clear || cal_clear || lock_clear),
-        .add    (search_add || gain_add || cal_add || lock_add),
-        .negate ((measuring && gain_negate) || (calibrating && cal_negate)),
-        .save   (search_save),
-        .mark   (gain_mark || cal_mark),
-        .swap   (cal_swap),
-        .error  (error),
-        .sum    (window_sum),
-        .total  (window_total),
-        .saved  (window_saved),
-        .taken  (window_taken)
+        .clk       (sequence_ck),
+        .rst_n     (rst_sync_n),
+        .clear     (search_clear || gain_clear || cal_clear || lock_clear),
+        .add       (search_add || gain_add || cal_add || lock_add),
+        .negate    ((measuring && gain_negate) || (calibrating && cal_negate)),
+        .save      (search_save),
+        .mark      (gain_mark || cal_mark),
+        .swap      (cal_swap),
+        .error     (error),
+        .bank_load (bank_load),
+        .bank_next (bank_next[123:76]),
+        .sum       (window_sum),
+        .total     (window_total),
+        .saved     (window_saved),
+        .taken     (window_taken),
+        .bank      (bank[123:76])
     );
 
     logic        gain_multiply;
@@ -382,15 +393,18 @@ module rumflo_ctrl #(
     logic [11:0] quotient;
 
     serial_arithmetic serial_arithmetic (
-        .clk      (sequence_ck),
-        .rst_n    (rst_sync_n),
-        .multiply (gain_multiply),
-        .divide   (gain_divide || cal_divide),
-        .first    (calibrating ? cal_first : gain_first),
-        .second   (calibrating ? cal_second : gain_second),
-        .done     (arithmetic_done),
-        .product  (product),
-        .quotient (quotient)
+        .clk       (sequence_ck),
+        .rst_n     (rst_sync_n),
+        .multiply  (gain_multiply),
+        .divide    (gain_divide || cal_divide),
+        .first     (calibrating ? cal_first : gain_first),
+        .second    (calibrating ? cal_second : gain_second),
+        .bank_load (bank_load),
+        .bank_next (bank_next[75:0]),
+        .done      (arithmetic_done),
+        .product   (product),
+        .quotient  (quotient),
+        .bank      (bank[75:0])
     );
 
     // ------------------------------------------------------------------------
@@ -468,8 +482,9 @@ module rumflo_ctrl #(
         .settled         (codes_settled),
         .band            (band),
         .fine            (fine),
-        .code            (code),
+        .sample_code     (code_now),
         .valid           (valid),
+        .bank            (bank),
         .total           (window_total),
         .saved           (window_saved),
         .taken           (window_taken),
@@ -480,6 +495,8 @@ module rumflo_ctrl #(
         .window_mark     (cal_mark),
         .window_swap     (cal_swap),
         .window_clear    (cal_clear),
+        .bank_load       (bank_load),
+        .bank_next       (bank_next),
         .divide          (cal_divide),
         .first           (cal_first),
         .second          (cal_second),

@@ -8,6 +8,11 @@
 // bits above the quotient's start as the remainder, so a numerator of 2^12
 // denominators or more saturates the quotient at all ones, as does a zero
 // denominator. Operands are unsigned.
+//
+// While the unit is idle its registers also serve the LUT calibration as
+// plain storage. bank reads steps, operand, high and low as one word, and
+// bank_load writes bank_next into them. The calibration loads the bank only
+// while no operation runs, and every operation loads its own registers.
 
 `timescale 1ns / 1ps
 
@@ -18,9 +23,12 @@ module serial_arithmetic (
     input  logic        divide,
     input  logic [25:0] first,
     input  logic [29:0] second,
+    input  logic        bank_load,
+    input  logic [75:0] bank_next,
     output logic        done,
     output logic [43:0] product,
-    output logic [11:0] quotient
+    output logic [11:0] quotient,
+    output logic [75:0] bank
 );
 
     localparam int MULTIPLIER_BITS = 18;
@@ -55,6 +63,7 @@ module serial_arithmetic (
 
     assign product  = {high[25:0], low};
     assign quotient = low[QUOTIENT_BITS - 1:0];
+    assign bank     = {steps, operand, high, low};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -66,7 +75,9 @@ module serial_arithmetic (
             done    <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (multiply) begin
+            if (bank_load) begin
+                {steps, operand, high, low} <= bank_next;
+            end else if (multiply) begin
                 mode    <= MULTIPLY;
                 steps   <= 5'(MULTIPLIER_BITS);
                 operand <= first;
