@@ -363,6 +363,12 @@ cal_done is set when a calibration ends, and cal_fail with it when it
 failed. A write of cal_start calibrates at the next lock even with
 lut_override set.
 
+The shared serial unit and error window sit idle from the calibration's
+start to its last LUT write, so their 124 registers hold its histogram of
+ten bits a code, the sample count, the cycle timer and the sum of the hits
+below the entry being written. The edge of the last write clears the
+window for the band step, and the division loads the serial unit afresh.
+
 After a calibration that passed, the band step is measured on the new LUT,
 with 32 cycles at each of three settings: the lower band of a pair at fine
 code 48, the upper band at 8, and the lower band at 63. The pair is the acquired band and
@@ -426,11 +432,12 @@ status register.
 -------------
 
 The registers are written synchronously on ref_ck. The read port registers
-the address on a rising edge of ref_ck, and bus_rdata then shows the
-addressed register as it stands, so a read of a new address takes one
-reference cycle and a read of the same address none. No path runs from the
-bus through the LUT to bus_rdata. The register map is given in the
-following table.
+a one-hot decode of the address on a rising edge of ref_ck, and bus_rdata
+then shows the addressed register as it stands through a flat AND-OR of
+that select, so a read of a new address takes one reference cycle and a
+read of the same address none. An address that names no register reads
+zero. No path runs from the bus through the LUT to bus_rdata. The register
+map is given in the following table.
 
 ======= =========== ====== ===================================================
 Address Name        Access Bits
@@ -485,7 +492,7 @@ Group                Gate open
 ==================== ========================================================
 bus registers        on a bus write or a load of measured gains
 LUT                  on a LUT write by the bus or by calibration
-read address         when bus_addr differs from the address held
+read select          when the decode of bus_addr differs from the select held
 monitor              on a clear or when the minimum or maximum moves
 status flags         on a clear or when a droop rule acts
 sequencer            in every state but lock, and in lock on a freeze past its

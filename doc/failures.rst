@@ -617,6 +617,59 @@ is the first recorded attempt at the budget, and the row stays open. After
 the timing changes of sections 8.11 and 8.12, the routed controller holds
 739 flip-flops, 184 of them free-running (make flow).
 
+The second attempt keeps the calibration's histogram (90), its sample count
+(11), its timer (12) and its sum of the hits below the entry being written
+(11) in the registers of the serial unit (76 of its 79) and the error
+window (48), which sit idle from the calibration's start to its last LUT
+write. The calibration also takes its sample of the fine code from the
+frequency detector's register of it (4), takes the division's wait from its
+own phase (1) and the sign of the band step's numerator from the window's
+saved sum, which holds through the division (1). The read port's one-hot
+select of section 8.14 takes 19 flip-flops where the address took 8. Yosys
+0.69 (synth with the clock gate stubbed, the first column on the release
+before this attempt and the second on this one) counts the parts as in the
+following table.
+
+==================== ======= =======
+Part                 First   Second
+==================== ======= =======
+lut_calibration      169     39
+register_block       48      59
+frequency_detector   74      74
+loop_filter          77      77
+fine_lut             90      90
+serial_arithmetic    79      79
+error_window         48      48
+rumflo_ctrl (top)    36      36
+reference_watchdog   25      25
+monitor              25      25
+gain_measurement     24      24
+band_search          12      12
+sequencer            11      11
+droop_detector       11      11
+band_tracker         7       7
+reset_sync           2       2
+lock_detector        1       1
+total                739     620
+free-running         184     184
+==================== ======= =======
+
+The logic bench's 20 scenarios print the same figures and write the same
+traces on both (signoff sim logic at tt), and the Icarus benches pass with
+the same counts. The budget of 500 still cannot hold the LUT (90), the
+per-cycle path (184), the bus registers and read select (56), the serial
+unit and window (127) and the monitor (25) with the control of the other
+parts. Other flip-flops that copy state or could share idle registers are
+left as they are. The sequencer's lock flag equals its state's lock code
+(1), but comes from a flip-flop so that the port never glitches. The gain
+measurement's wait equals the serial unit's busy state (1). Band search's
+registers (12) are idle in calibration and could hold its start codes (9),
+and the timer's field could hold the entry count (4) once collection ends,
+each at the cost of a second meaning for a register. Yosys recodes the
+phases of the gain measurement and the calibration one-hot, 6 flip-flops
+each where binary codes would take 3. This is the second recorded attempt
+at the budget, and the row stays open.
+
 8.9 Unpacked array ports in Yosys
 ---------------------------------
 
@@ -685,6 +738,25 @@ tree built of sg13g2_buf_16 cells, against the plan's 2 mW. With the tree
 built of sg13g2_buf_2 and sg13g2_buf_4 and the LUT read moved out of the
 half-cycle decode, it draws 2.51 mW, 0.61 mW of it in the tree, has 0.938 ns
 of setup slack at the slow corner, and the flow took 70 CPU-minutes.
+
+8.14 Read path under the plan's setup margin
+--------------------------------------------
+
+The rebuilt controller routed with 0.938 ns of setup slack at the slow
+corner against the plan's 1 ns (make flow). The worst path ran from the
+registered read address, whose clock comes through its gate about 1.8 ns
+after the reference edge, through the address compare, the LUT's part
+select and the read multiplexer to bus_rdata, which the constraints give
+3 ns outside. The read port now registers a one-hot decode of the address,
+and bus_rdata is a flat AND-OR of that select and the registers. The stock
+flow was run to global routing on the release before and on this one, and
+each was judged at the slow corner alone with the committed constraints
+and the global routes' parasitics. The worst path to bus_rdata went from
+0.546 to 1.834 ns, and the path from the select itself has 2.049 ns. At
+the same stage the worst path of the whole controller is the serial unit's
+load at the start of a division, at 0.126 ns before and 0.057 ns after,
+which the routed release before had above 0.938 ns. Its margin after
+detailed routing waits for the next run of make flow.
 
 9. Loop model
 =============
