@@ -104,7 +104,9 @@ module lut_calibration #(
     // counted cycle moves the timer and, for a valid sample, its code's hits
     // and the sample count, and each write but the last adds the entry's
     // hits to the sum below. The last write leaves the bank alone, because
-    // its edge clears the window for the band step settings.
+    // its edge clears the window for the band step settings. A sample's code
+    // is the frequency detector's register of it, taken on the edge that
+    // registers sample_valid.
 
     localparam int SAMPLES_AT = 10 * CODES;
     localparam int TIMER_AT   = SAMPLES_AT + 11;
@@ -197,6 +199,8 @@ module lut_calibration #(
     // ------------------------------------------------------------------------
     // After the last setting the window's total is S(lo,48) - S(lo,63) and
     // its saved sum S(lo,48) - S(hi,8). The division starts on that edge.
+    // The saved sum holds through the division, so its sign still gives the
+    // step's direction when the quotient comes.
 
     logic [20:0] band_size;
     logic        divisor_positive;
