@@ -758,6 +758,46 @@ load at the start of a division, at 0.126 ns before and 0.057 ns after,
 which the routed release before had above 0.938 ns. Its margin after
 detailed routing waits for the next run of make flow.
 
+8.15 Detailed routing slowed by pin access on Metal2
+----------------------------------------------------
+
+The third attempt at the flow's time looked at where detailed routing
+spent it. Rerun alone from the global routes of the release before, with
+the detailed router's report after its first pass, every violation but a
+few was a short or a spacing on Metal2, the layer that reaches the cells'
+Metal1 pins, and pin access took 4.5 CPU-minutes. Two settings changed
+that. A site of padding either side of every cell keeps neighbouring
+cells' pins off adjacent Metal2 tracks, and took pin access to 0.5
+CPU-minutes. Global routing that takes 70% rather than 30% of each layer's
+tracks spreads the guides up to Metal4 and Metal5, and took the first
+pass from 3,450 violations and 16 CPU-minutes to 2,170 and 10 (at 90%
+global routing overflows). Together the passes took 20 CPU-minutes where
+they took 49. The following table gives make flow's own runs on two
+threads.
+
+==================== ============ ============ ============
+Run                  Before       Settings     Settings and
+                                               8.8's RTL
+==================== ============ ============ ============
+flow CPU (min)       70           27           38
+wall (min)           39           17           21
+detailed routing     60           18           26
+flip-flops           739          739          620
+cells                11,151       11,251       10,861
+setup slack slow     0.938        0.951        0.631
+hold slack fast      0.059        0.031        0.060
+logic power (mW)     2.51         2.57         2.60
+==================== ============ ============ ============
+
+The last run's detailed routing took 8 CPU-minutes more than the one
+before it because two antenna violations after its passes made the flow
+repair them and route the whole design again. That run's worst slow path
+runs from bus_addr to the gain registers through eight hold-fix delay
+cells, which the flow adds on the bus inputs for the fast corner, where
+the gated registers' clock arrives late against an input that may change
+at the edge. This is the third recorded attempt at the flow's time, which
+stays over the plan's 15 CPU-minutes.
+
 9. Loop model
 =============
 
