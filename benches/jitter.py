@@ -9,6 +9,8 @@ the impulse sensitivity function method, never a noise transient. One
 transient of the loaded ring with small charge kicks gives the sensitivity,
 .noise at bias points across one cycle gives every device's noise current
 into the ring nodes, and benches/lib/phase_noise.py combines the two.
+The model's noise part then carries the ring's coefficients through the
+locked loop at N = 5, beside the TDC, the reference and the code dither.
 """
 
 import re
@@ -17,11 +19,14 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 from benches.lib import core_deck, isf, noise_raw, phase_noise, tuning  # noqa: E402
 from benches.lib.ngspice import Corner, background, cpu_s, run  # noqa: E402
 from benches.lib.wave import WaveError, crossings, load  # noqa: E402
+from model import closed_form, noise, runner  # noqa: E402
+from model.plant import Parameters, PlantError  # noqa: E402
 
 TARGET_HZ    = 0.6e9
 STEPS        = 200          # time steps a ring cycle
@@ -35,11 +40,15 @@ KICK_CHARGE  = 5e-15        # under 1% of the supply charge a node each cycle
 KICK_WIDTH   = 20e-12
 GAP_MAX      = 2 / 32       # widest phase step between n0 kicks
 N0_KICKS     = 32
+N0_STEP      = 1 / 30       # planned phase step between n0 kicks
 CHECK_PHASES = (0.125, 0.375, 0.625, 0.875)
 BIAS_POINTS  = 32           # .noise points over one cycle
 FLICKER_AT   = 1e6          # .noise point of the flicker terms and the offset
 FLICKER_LOW  = 10e3         # lowest offset counted in the flicker period jitter
 NODES        = ("n0", "n1", "n2")
+PLANTS       = ROOT / "tests" / "cases"   # plant_CORNER.json, committed by make plants
+LOOP_N       = 5
+RECORD       = 4096         # fine codes in lock, lines from 24 kHz
 
 
 # ----------------------------------------------------------------------------
@@ -49,11 +58,18 @@ NODES        = ("n0", "n1", "n2")
 def kick_plan():
     """(node, sign, phase) of every kick, in time order.
 
-    n0 gets 32 kicks over the cycle for the function itself. n1 and n2 get
-    four each to show the ring's symmetry, and four negative kicks on n0
-    show that the shift is linear in the charge.
+    n0 gets 32 kicks for the function itself. n1 and n2 get four each to
+    show the ring's symmetry, and four negative kicks on n0 show that the
+    shift is linear in the charge.
+
+    The n0 kicks step by N0_STEP and so cover 32/30 of a cycle. The kicks
+    are placed on the tuning table's period, which misses the kicked ring's
+    by about 0.1%, and over the 64 cycles of the n0 kicks that moves each
+    kick by about 0.002 of a cycle more than the last. With a step of 1/32
+    a slow ring then left the last gap over GAP_MAX at ss, and the overlap
+    holds every gap within it up to a 0.15% miss.
     """
-    plan  = [("n0", 1, (k + 0.5) / N0_KICKS) for k in range(N0_KICKS)]
+    plan  = [("n0", 1, float(np.mod((k + 0.5) * N0_STEP, 1.0))) for k in range(N0_KICKS)]
     plan += [("n1", 1, phase) for phase in CHECK_PHASES]
     plan += [("n2", 1, phase) for phase in CHECK_PHASES]
     plan += [("n0", -1, phase) for phase in CHECK_PHASES]
@@ -414,6 +430,79 @@ def write_notes(path, kicks, noise):
 
 
 # ----------------------------------------------------------------------------
+# Noise budget of the locked loop
+# ----------------------------------------------------------------------------
+# The model's noise part takes this run's ring coefficients, measured at
+# 0.6 GHz, and applies them at N = 5. The code, gains, LUT and code record
+# come from the controller's own lock and calibration on the committed
+# plant of the corner, in the model.
+
+class BudgetError(RuntimeError):
+    """A locked loop that gives no noise budget."""
+
+
+def corner_plant(name):
+    """The committed plant of corner NAME."""
+    path = PLANTS / f"plant_{name}.json"
+    if not path.is_file():
+        raise BudgetError(f"no committed plant {path.name} for corner {name}")
+    try:
+        parameters = Parameters.load(path)
+    except PlantError as error:
+        raise BudgetError(f"{path.name}: {error}") from None
+    if parameters.corner != name:
+        raise BudgetError(f"{path.name} holds corner {parameters.corner}, not {name}")
+    return parameters
+
+
+def locked_loop(parameters, folder):
+    """The controller's own lock at LOOP_N and RECORD fine codes in quiet lock."""
+    settings = runner.simulate("model.runs:acquire", {
+        "parameters": parameters.as_dict(), "n": LOOP_N, "record_cycles": RECORD},
+        folder, "acquire")
+    if not settings.get("locked"):
+        raise BudgetError(f"no lock at N = {LOOP_N}: {settings.get('reason')}")
+    if not settings.get("quiet"):
+        raise BudgetError("the code record left quiet lock or its band")
+    return settings
+
+
+def noise_budget(corner, figures):
+    """Jitter by source at LOOP_N, written to the run folder for the plot."""
+    parameters = corner_plant(corner.name)
+    settings = locked_loop(parameters, corner.folder / "noise_model")
+    inputs = {
+        "run":                 f"jitter bench at {corner.name}",
+        "parameters":          parameters.as_dict(),
+        "ring_frequency":      figures["ring_ghz"] * 1e9,
+        "ring_c":              figures["jitter_c_fs"] * 1e-15,
+        "ring_flicker_corner": figures["flicker_corner_mhz"] * 1e6,
+        "n":                   LOOP_N,
+        "band":                settings["band"],
+        "fine":                int(np.round(np.mean(settings["codes"]))),
+        "ki":                  settings["ki"],
+        "kp":                  settings["kp"],
+        "codes":               settings["codes"],
+        "reference_dbc":       noise.REFERENCE_DBC,
+        "low":                 noise.LOW_HZ,
+        "high":                0.5 / noise.T_REF,
+    }
+    result, budget = noise.budget_of(inputs)
+    noise.save_budget(corner.folder, inputs, budget)
+    noise.load_budget(corner.folder)
+
+    print(f"jitter: noise budget at N = {LOOP_N}, {result.loop.f_out / 1e9:.2f} GHz, from "
+          f"the model on plant_{corner.name}.json with this run's ring coefficients "
+          f"(measured at {inputs['ring_frequency'] / 1e9:.3f} GHz); code ({inputs['band']}, "
+          f"{inputs['fine']}) as the record's mean, ki {inputs['ki']}, kp {inputs['kp']}; "
+          f"rms jitter from {result.low / 1e3:.0f} kHz to {result.high / 1e6:.0f} MHz, the "
+          f"reference floor {noise.REFERENCE_DBC:.0f} dBc/Hz assumed; the dither's period "
+          f"jitter from {RECORD} codes in lock, {settings['dither_jitter_s'] * 1e12:.3f} ps "
+          f"from the model's ring edges", file=sys.stderr)
+    return budget
+
+
+# ----------------------------------------------------------------------------
 # Check against a noise transient
 # ----------------------------------------------------------------------------
 # With --check the bench also runs the ring with a seeded random current
@@ -506,6 +595,14 @@ def main():
     print(f"band = {band}")
     print(f"fine = {fine}")
     for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    try:
+        budget = noise_budget(corner, figures)
+    except (BudgetError, runner.RunError, noise.NoiseError, closed_form.LoopError,
+            KeyError) as error:
+        sys.exit(f"jitter: noise budget: {error}")
+    for name, value in budget.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {cpu_s():.1f}")
 

@@ -16,13 +16,15 @@
 #
 #     theta = theta_ring / (1 + G) - G / (1 + G) q + N G / (1 + G) phi.
 
+import json
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 from scipy import integrate, signal
 
 from model import closed_form
-from model.plant import FINE_MAX
+from model.plant import BANDS, FINE_MAX, Parameters, PlantError
 
 T_REF         = closed_form.T_REF
 LOW_HZ        = 10e3     # lower integration limit
@@ -406,3 +408,135 @@ def reference_edge_jitter(floor_dbc=REFERENCE_DBC, low=LOW_HZ, high=None, t_ref=
     low, high = limits(low, high, t_ref)
     density = reference_density(np.array([low, high]), floor_dbc)
     return float(np.sqrt(2 * density[0] * (high - low))) * t_ref
+
+
+# ----------------------------------------------------------------------------
+# Code dither as period jitter
+# ----------------------------------------------------------------------------
+
+def _code_record(codes):
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or len(codes) < 64 or not np.all(np.isfinite(codes)):
+        raise NoiseError("the dither needs a record of 64 or more fine codes")
+    if np.any(codes != np.round(codes)) or np.any(codes < 0) or np.any(codes > FINE_MAX):
+        raise NoiseError(f"a fine code of the record is not a whole number from 0 to {FINE_MAX}")
+    return codes.astype(int)
+
+
+def dither_period_jitter(parameters, band, codes):
+    """rms spread in s of the ring's period over a record of fine codes in lock.
+
+    Each reference cycle's code holds the ring at that code's period for
+    all N periods of the cycle, so the rms over the codes' periods is the
+    rms over the ring's periods. The cycles in which the code changes are
+    counted at the new code.
+    """
+    if not 0 <= int(band) < BANDS:
+        raise NoiseError(f"band {band} is out of range")
+    codes = _code_record(codes)
+    periods = np.array([parameters.period(int(band), code) for code in codes])
+    return float(np.std(periods))
+
+
+# ----------------------------------------------------------------------------
+# Budget of the jitter bench
+# ----------------------------------------------------------------------------
+# The jitter bench writes its inputs and figures to BUDGET_FILE in its run
+# folder, and the phase noise plot reads them back. Reading recomputes every
+# figure from the inputs, so a file whose figures disagree with its inputs
+# fails.
+
+BUDGET_FILE = "noise_budget.json"
+MATCH       = 1e-9     # relative agreement of a stored figure on reading
+INPUTS      = ("run", "parameters", "ring_frequency", "ring_c", "ring_flicker_corner",
+               "n", "band", "fine", "ki", "kp", "codes", "reference_dbc", "low", "high")
+
+
+def budget(parameters, ring_c, ring_flicker_corner, n, band, fine, ki, kp, codes,
+           reference_dbc=REFERENCE_DBC, low=LOW_HZ, high=None):
+    """Noise by source at a locked code, and the bench's figures from it.
+
+    The random sources and their root sum of squares are rms jitter over
+    the limits. The code dither gives its period jitter from the record's
+    codes, its spread, and the rms jitter of its lines over the limits, all
+    apart from the random total.
+    """
+    codes = _code_record(codes)
+    result = by_source(parameters, ring_c, n, band, fine, ki, kp,
+                       ring_flicker_corner=ring_flicker_corner,
+                       reference_dbc=reference_dbc, dither_codes=codes,
+                       low=low, high=high)
+    figures = {f"loop_{name}_jitter_ps": result.sources[name].jitter_s * 1e12
+               for name in RANDOM}
+    figures["loop_total_jitter_ps"]    = result.total.jitter_s * 1e12
+    figures["dither_period_jitter_ps"] = dither_period_jitter(parameters, band, codes) * 1e12
+    figures["dither_lines_jitter_ps"]  = result.dither.jitter_s * 1e12
+    figures["dither_lsb"]              = int(codes.max() - codes.min())
+    return result, figures
+
+
+def budget_of(inputs):
+    """budget() of an INPUTS record, whose parameters may be a plant's dict."""
+    parameters = inputs["parameters"]
+    if not isinstance(parameters, Parameters):
+        parameters = Parameters(parameters)
+    return budget(parameters, inputs["ring_c"], inputs["ring_flicker_corner"], inputs["n"],
+                  inputs["band"], inputs["fine"], inputs["ki"], inputs["kp"], inputs["codes"],
+                  reference_dbc=inputs["reference_dbc"], low=inputs["low"],
+                  high=inputs["high"])
+
+
+def save_budget(folder, inputs, figures):
+    """Write INPUTS (the keys of INPUTS) and FIGURES to FOLDER/BUDGET_FILE."""
+    missing = [key for key in INPUTS if key not in inputs]
+    if missing:
+        raise NoiseError("the budget lacks " + ", ".join(missing))
+    record = {key: inputs[key] for key in INPUTS}
+    record["codes"] = [int(code) for code in record["codes"]]
+    record["figures"] = {key: float(value) for key, value in figures.items()}
+    path = Path(folder) / BUDGET_FILE
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path
+
+
+def load_budget(folder):
+    """Inputs, noise by source and figures from FOLDER/BUDGET_FILE.
+
+    A missing file, a missing or garbled input, or a stored figure that its
+    inputs do not give again raises NoiseError.
+    """
+    path = Path(folder) / BUDGET_FILE
+    try:
+        record = json.loads(path.read_text())
+    except OSError as error:
+        raise NoiseError(f"{path}: {error.strerror or error}") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise NoiseError(f"{path} is not JSON: {error}") from None
+    if not isinstance(record, dict):
+        raise NoiseError(f"{path} holds no budget")
+    missing = [key for key in INPUTS + ("figures",) if key not in record]
+    if missing:
+        raise NoiseError(f"{path} lacks " + ", ".join(missing))
+    stored = record["figures"]
+    if not isinstance(stored, dict) or not isinstance(record["parameters"], dict):
+        raise NoiseError(f"{path} holds garbled figures or plant parameters")
+    if not isinstance(record["run"], str) or not record["run"]:
+        raise NoiseError(f"{path} names no run")
+    integers = {key: record[key] for key in ("n", "band", "fine", "ki", "kp")}
+    if not all(type(value) is int for value in integers.values()):
+        raise NoiseError(f"{path}: N, codes and gains must be whole numbers")
+    try:
+        inputs = {key: record[key] for key in INPUTS}
+        inputs["parameters"] = Parameters(record["parameters"])
+        _positive("the ring frequency of the coefficients", record["ring_frequency"])
+        result, figures = budget_of(inputs)
+    except (PlantError, TypeError, ValueError) as error:
+        raise NoiseError(f"{path}: {error}") from None
+    for key, value in figures.items():
+        try:
+            agrees = abs(float(stored[key]) - value) <= MATCH * max(abs(value), 1e-12)
+        except (KeyError, TypeError, ValueError):
+            raise NoiseError(f"{path} lacks a number for {key}") from None
+        if not agrees:
+            raise NoiseError(f"{path}: {key} reads {stored[key]} but its inputs give {value}")
+    return inputs, result, figures

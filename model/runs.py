@@ -71,12 +71,13 @@ async def lock_times(dut, parameters, n_values, phases):
 # Lock, calibration and the controller's own settings
 # ----------------------------------------------------------------------------
 
-async def acquire(dut, parameters, n, phase=0.0):
+async def acquire(dut, parameters, n, phase=0.0, record_cycles=DITHER):
     """Start at N, calibrate, lock, and read back codes, gains and LUT.
 
     The calibration runs before the flag rises, so the time to the flag
-    includes it. Then the code activity is recorded over DITHER cycles in
-    lock.
+    includes it. Then the code activity is recorded over RECORD_CYCLES cycles,
+    and quiet says whether the whole record kept the lock flag, no freeze
+    and one band.
     """
     harness = Harness(dut, _plant(parameters, phase))
     await harness.reset()
@@ -100,10 +101,12 @@ async def acquire(dut, parameters, n, phase=0.0):
                 "band": harness.plant.band, "fine": harness.plant.fine}
 
     start = harness.edge
-    codes = []
-    for _ in range(DITHER):
-        record = await harness.step()
-        codes.append(record["fine"])
+    codes, bands, quiet = [], set(), True
+    for _ in range(int(record_cycles)):
+        step = await harness.step()
+        codes.append(step["fine"])
+        bands.add(step["band"])
+        quiet = quiet and step["lock"] == 1 and step["frozen"] == 0
     rises = [time for time in harness.plant.rises if time >= start]
     spread, changes, jitter = figures.dither(codes, rises)
 
@@ -115,6 +118,7 @@ async def acquire(dut, parameters, n, phase=0.0):
         "ki": await harness.read(KI), "kp": await harness.read(KP),
         "lut": [await harness.read(LUT + index) for index in range(LUT_ENTRIES)],
         "dither_lsb": spread, "code_changes": changes, "dither_jitter_s": jitter,
+        "codes": codes, "quiet": quiet and len(bands) == 1,
         "locked_period_s": figures.locked_period(rises, start, harness.edge),
     }
 

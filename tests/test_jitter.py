@@ -2,6 +2,8 @@
 # test_jitter.py   known answers for the jitter bench's measurements
 # ----------------------------------------------------------------------------
 
+import importlib.util
+import json
 import sys
 from pathlib import Path
 
@@ -205,8 +207,27 @@ def test_kick_plan_fits_the_method():
     plan = jitter.kick_plan()
     assert 20 <= len(plan) <= 50
     main = [phase for node, sign, phase in plan if node == "n0" and sign > 0]
-    assert isf.largest_gap(main) == pytest.approx(1 / 32)
+    assert isf.largest_gap(main) == pytest.approx(1 / 30)
     assert {node for node, _, _ in plan} == {"n0", "n1", "n2"}
+
+
+@pytest.mark.parametrize("miss", [-0.0015, 0.0015])
+def test_kick_plan_holds_a_period_miss(miss):
+    # Kicks placed on a period that misses the ring's by MISS land at
+    # phases that move by MISS times the cycles since the first kick. At
+    # 0.15% either way every gap stays within GAP_MAX, where the old
+    # plan of 32 kicks a 1/32 step left 0.10 of a cycle open.
+    period = 1 / 0.6e9
+    plan = jitter.kick_plan()
+    starts = isf.kick_starts(0.0, period, jitter.SPACING, [phase for _, _, phase in plan])
+    main = np.array([(node == "n0" and sign > 0) for node, sign, _ in plan])
+    landed = np.mod(starts[main] / (period * (1 + miss)), 1.0)
+    assert isf.largest_gap(landed) <= jitter.GAP_MAX
+
+    old = np.array([(k + 0.5) / 32 for k in range(32)])
+    old_starts = isf.kick_starts(0.0, period, jitter.SPACING, old)
+    old_landed = np.mod(old_starts / (period * (1 + abs(miss))), 1.0)
+    assert isf.largest_gap(old_landed) > jitter.GAP_MAX
 
 
 def test_supply_charge_and_bias_points():
@@ -434,3 +455,71 @@ def test_garbled_noise_output_fails(case):
     with pytest.raises(NoiseError):
         names, values = noise_raw.read_ascii_raw(CASES / case)
         noise_raw.generators(names, values[0])
+
+
+# ----------------------------------------------------------------------------
+# Noise budget and its plot
+# ----------------------------------------------------------------------------
+
+def test_committed_plants_serve_every_corner():
+    for name in ("tt", "ss", "ff"):
+        assert jitter.corner_plant(name).corner == name
+
+
+def test_missing_or_wrong_plant_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(jitter, "PLANTS", tmp_path)
+    with pytest.raises(jitter.BudgetError):
+        jitter.corner_plant("tt")
+    record = json.loads((ROOT / "tests/cases/plant_ss.json").read_text())
+    (tmp_path / "plant_tt.json").write_text(json.dumps(record))
+    with pytest.raises(jitter.BudgetError):
+        jitter.corner_plant("tt")
+    (tmp_path / "plant_tt.json").write_text("{\"corner\": \"tt\"")
+    with pytest.raises(jitter.BudgetError):
+        jitter.corner_plant("tt")
+
+
+def plot_script():
+    spec = importlib.util.spec_from_file_location(
+        "plot_phase_noise", ROOT / "doc/plots/plot_phase_noise.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_plot_draws_a_budget_and_fails_without_one(tmp_path):
+    from model import noise
+    from model.plant import Parameters
+    plant = Parameters.load(ROOT / "tests/cases/plant_tt.json")
+    codes = [int(code) for code in np.tile([23] * 10 + [24] * 9, 16)]
+    inputs = {"run": "jitter bench at tt", "parameters": plant.as_dict(),
+              "ring_frequency": 0.6e9, "ring_c": 1.9e-17, "ring_flicker_corner": 5.9e6,
+              "n": 5, "band": 5, "fine": 23, "ki": 122, "kp": 61, "codes": codes,
+              "reference_dbc": -150.0, "low": 10e3, "high": 50e6}
+    _, figures = noise.budget(plant, 1.9e-17, 5.9e6, 5, 5, 23, 122, 61, codes)
+    noise.save_budget(tmp_path, inputs, figures)
+
+    script = plot_script()
+    image = tmp_path / "phase_noise.png"
+    script.main([str(tmp_path), "--image", str(image)])
+    assert image.stat().st_size > 10_000
+
+    with pytest.raises(noise.NoiseError):
+        script.main([str(tmp_path / "missing"), "--image", str(tmp_path / "other.png")])
+    (tmp_path / noise.BUDGET_FILE).write_text("garbled")
+    with pytest.raises(noise.NoiseError):
+        script.main([str(tmp_path), "--image", str(tmp_path / "other.png")])
+    assert not (tmp_path / "other.png").exists()
+
+
+def test_locked_loop_record_agrees_with_the_ring_edges(tmp_path, monkeypatch):
+    # the period jitter from the codes and from the model's own ring edges
+    # differ only in the cycles where the code changes
+    from model import noise
+    monkeypatch.setattr(jitter, "RECORD", 256)
+    plant = jitter.corner_plant("tt")
+    settings = jitter.locked_loop(plant, tmp_path)
+    assert settings["quiet"] and len(settings["codes"]) == 256
+    from_codes = noise.dither_period_jitter(plant, settings["band"], settings["codes"])
+    assert from_codes > 1e-12
+    assert from_codes == pytest.approx(settings["dither_jitter_s"], rel=0.05)

@@ -2,6 +2,7 @@
 # test_model_noise.py   noise transfers, densities and jitter integration
 # ----------------------------------------------------------------------------
 
+import json
 import sys
 from pathlib import Path
 
@@ -311,3 +312,168 @@ def test_bench_prints_no_noise_figure_for_an_unstable_loop(capsys):
     settings = [{"n": 5, "band": 5, "fine": 23, "ki": 1023, "kp": 1023}]
     bench.print_noise_figures(tt_plant(), settings)
     assert printed(capsys.readouterr().out) == {}
+
+
+# ----------------------------------------------------------------------------
+# Jitter bench's budget
+# ----------------------------------------------------------------------------
+
+def test_white_ring_through_a_first_order_loop_has_its_closed_form():
+    # The ring's increments are white with variance f^2 c Tref, and the loop
+    # leaves them in a first-order filter of pole a = 1 - g, so the output
+    # phase variance over the whole band is f^2 c Tref / (1 - a^2), and the
+    # jitter is sqrt(c Tref / (1 - a^2)) = 14.024 ps.
+    loop = first_order()
+    frequencies = np.geomspace(1.0, F_REF / 2, noise.POINTS)
+    entry = noise.ring_density(frequencies, TEST_RING_C, loop.f_out)
+    output = noise.power_gain(noise.ring_transfer(loop), frequencies) * entry
+    pole = 1 - GAIN
+    expected = np.sqrt(TEST_RING_C * T_REF / (1 - pole ** 2))
+    assert expected == pytest.approx(14.024e-12, rel=1e-4)
+    assert noise.jitter(frequencies, output, loop.f_out) == pytest.approx(expected, rel=1e-3)
+
+    # a quarter of c halves the jitter
+    quarter = noise.ring_density(frequencies, TEST_RING_C / 4, loop.f_out)
+    output = noise.power_gain(noise.ring_transfer(loop), frequencies) * quarter
+    assert noise.jitter(frequencies, output, loop.f_out) == pytest.approx(expected / 2,
+                                                                         rel=1e-3)
+
+
+def linear_plant(step=1e-12):
+    """A plant whose period falls by STEP for each fine LSB in every band."""
+    values = tt_plant().as_dict()
+    values["period0"] = [2.1e-9] * 8
+    values["period63"] = [2.1e-9 - 63 * step] * 8
+    values["bit_period"] = [2.0 ** bit for bit in range(6)]
+    return Parameters(values)
+
+
+def test_dither_period_jitter_of_known_codes():
+    # 1 ps a code: codes 30 and 31 in equal shares spread the period by
+    # 0.5 ps rms, and a quarter of the cycles at 32 against 30 by
+    # 2 sqrt(3 / 16) = 0.866 ps rms
+    plant = linear_plant()
+    halves = np.tile([30, 31], 64)
+    assert noise.dither_period_jitter(plant, 2, halves) == pytest.approx(0.5e-12, rel=1e-9)
+    quarter = np.tile([30, 30, 32, 30], 32)
+    assert noise.dither_period_jitter(plant, 2, quarter) == pytest.approx(
+        2 * np.sqrt(3 / 16) * 1e-12, rel=1e-9)
+    assert noise.dither_period_jitter(plant, 2, np.full(64, 30)) == 0.0
+
+
+def test_dither_period_jitter_of_the_tt_plant():
+    # one LSB at (5, 23) is 1 / (f(24)) - 1 / f(23), about 6.6 ps at 0.5 GHz
+    plant = tt_plant()
+    step = plant.period(5, 23) - plant.period(5, 24)
+    assert 5e-12 < step < 8e-12
+    codes = np.tile([23] * 10 + [24] * 10, 8)
+    assert noise.dither_period_jitter(plant, 5, codes) == pytest.approx(step / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("codes", [
+    [23, 24] * 16,
+    [23.5, 24] * 32,
+    [23, 64] * 32,
+    [-1, 23] * 32,
+    [23.0] * 63 + [float("nan")],
+])
+def test_garbled_code_record_gives_no_period_jitter(codes):
+    with pytest.raises(noise.NoiseError):
+        noise.dither_period_jitter(tt_plant(), 5, codes)
+
+
+def test_band_out_of_range_gives_no_period_jitter():
+    with pytest.raises(noise.NoiseError):
+        noise.dither_period_jitter(tt_plant(), 8, [23, 24] * 32)
+
+
+def test_budget_total_is_the_root_sum_of_squares():
+    codes = np.tile([23] * 10 + [24] * 9, 16)
+    result, figures = noise.budget(tt_plant(), TEST_RING_C, 5.9e6, 5, 5, 23, 122, 61, codes)
+    parts = [figures[f"loop_{name}_jitter_ps"] for name in noise.RANDOM]
+    assert figures["loop_total_jitter_ps"] == pytest.approx(np.sqrt(np.sum(np.square(parts))),
+                                                            rel=1e-9)
+    assert len(set(parts)) == 3 and figures["loop_total_jitter_ps"] > max(parts)
+    assert figures["loop_ring_jitter_ps"] == pytest.approx(
+        result.sources["ring"].jitter_s * 1e12)
+    assert figures["dither_period_jitter_ps"] == pytest.approx(
+        noise.dither_period_jitter(tt_plant(), 5, codes) * 1e12)
+    assert figures["dither_lines_jitter_ps"] == pytest.approx(result.dither.jitter_s * 1e12)
+    assert figures["dither_lsb"] == 1
+
+    # a flicker corner adds to the ring alone
+    _, white = noise.budget(tt_plant(), TEST_RING_C, 0.0, 5, 5, 23, 122, 61, codes)
+    assert white["loop_ring_jitter_ps"] < figures["loop_ring_jitter_ps"]
+    assert white["loop_tdc_jitter_ps"] == figures["loop_tdc_jitter_ps"]
+
+
+# ----------------------------------------------------------------------------
+# Budget file
+# ----------------------------------------------------------------------------
+
+def budget_inputs():
+    return {"run": "jitter bench at tt", "parameters": tt_plant().as_dict(),
+            "ring_frequency": 0.6e9, "ring_c": TEST_RING_C, "ring_flicker_corner": 5.9e6,
+            "n": 5, "band": 5, "fine": 23, "ki": 122, "kp": 61,
+            "codes": [int(code) for code in np.tile([23] * 10 + [24] * 9, 16)],
+            "reference_dbc": -150.0, "low": 10e3, "high": 50e6}
+
+
+def saved_budget(folder):
+    inputs = budget_inputs()
+    _, figures = noise.budget_of(inputs)
+    noise.save_budget(folder, inputs, figures)
+    return figures
+
+
+def test_budget_file_reads_back(tmp_path):
+    figures = saved_budget(tmp_path)
+    inputs, result, again = noise.load_budget(tmp_path)
+    assert again == figures
+    assert inputs["run"] == "jitter bench at tt" and inputs["parameters"].corner == "tt"
+    assert result.total.jitter_s * 1e12 == pytest.approx(figures["loop_total_jitter_ps"])
+
+
+def edit_budget(folder, change):
+    path = folder / noise.BUDGET_FILE
+    record = json.loads(path.read_text())
+    change(record)
+    path.write_text(json.dumps(record))
+
+
+@pytest.mark.parametrize("change", [
+    lambda record: record.pop("codes"),
+    lambda record: record.pop("figures"),
+    lambda record: record["figures"].pop("loop_tdc_jitter_ps"),
+    lambda record: record["figures"].update(loop_total_jitter_ps=2.0),
+    lambda record: record["figures"].update(dither_period_jitter_ps="small"),
+    lambda record: record.update(ring_c=2 * TEST_RING_C),
+    lambda record: record.update(ring_c="fast"),
+    lambda record: record.update(band="5"),
+    lambda record: record.update(fine=23.5),
+    lambda record: record.update(codes=[23, 24]),
+    lambda record: record.update(codes="23 24"),
+    lambda record: record["parameters"].pop("tap_s"),
+    lambda record: record.update(parameters=[1, 2]),
+    lambda record: record.update(high=80e6),
+    lambda record: record.update(ring_frequency=-0.6e9),
+    lambda record: record.update(run=""),
+])
+def test_garbled_budget_file_fails(tmp_path, change):
+    saved_budget(tmp_path)
+    edit_budget(tmp_path, change)
+    with pytest.raises(noise.NoiseError):
+        noise.load_budget(tmp_path)
+
+
+def test_missing_or_unreadable_budget_file_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.load_budget(tmp_path)
+    (tmp_path / noise.BUDGET_FILE).write_text("{\"run\": ")
+    with pytest.raises(noise.NoiseError):
+        noise.load_budget(tmp_path)
+    (tmp_path / noise.BUDGET_FILE).write_text("[]")
+    with pytest.raises(noise.NoiseError):
+        noise.load_budget(tmp_path)
+    with pytest.raises(noise.NoiseError):
+        noise.save_budget(tmp_path, {"run": "jitter bench at tt"}, {})

@@ -1,57 +1,47 @@
 # ----------------------------------------------------------------------------
-# plot_phase_noise.py   output phase noise by source, tt, N = 5
+# plot_phase_noise.py   output phase noise by source from a jitter run
 # ----------------------------------------------------------------------------
-# Writes phase_noise.png beside this file from the model at tt, N = 5, with
-# the controller's own lock and a record of its fine codes in lock. The
-# ring's coefficients are arguments, and the plot names where they came from.
+# With a run folder of the jitter bench, writes phase_noise.png beside this
+# file from the folder's noise budget: the ring's coefficients of that run,
+# the controller's own lock and its record of fine codes in the model.
 
 import argparse
+import io
 import sys
-import tempfile
 from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from PIL import Image
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import loop, noise, runner  # noqa: E402
-from model.plant import Parameters  # noqa: E402
+from model import noise  # noqa: E402
 
-PLANT   = ROOT / "tests/cases/plant_tt.json"
-N       = 5
-RECORD  = 10240   # fine codes in lock, lines from 9.8 kHz
-SETTLE  = 256     # cycles from the preset start before the record
-PHASE   = 0.37    # ring phase at enable
+IMAGE   = HERE / "phase_noise.png"
+SHOWN   = 40      # dither lines within this many dB of the largest are drawn
+COLOURS = 128     # palette of the written PNG
 LABELS  = {"ring": "ring", "tdc": "TDC quantisation", "reference": "reference",
            "total": "total random"}
 
 
-def locked_settings(parameters, folder):
-    """Codes, gains and LUT of the controller's own lock and calibration at N."""
-    settings = runner.simulate("model.runs:acquire", {
-        "parameters": parameters.as_dict(), "n": N}, folder, "acquire")
-    if not settings.get("locked"):
-        raise RuntimeError(f"no lock at N = {N}: {settings.get('reason')}")
-    return settings
+def shown_path(folder):
+    """FOLDER relative to the project, where it lies inside it."""
+    folder = Path(folder).resolve()
+    try:
+        return str(folder.relative_to(ROOT))
+    except ValueError:
+        return str(folder)
 
 
-def code_record(parameters, settings, folder):
-    """RECORD fine codes in quiet lock, started from the controller's settings."""
-    run = loop.trajectory(parameters, N, (settings["band"], settings["fine"]),
-                          settings["ki"], settings["kp"], settings["lut"], PHASE,
-                          SETTLE + RECORD, folder, "record")
-    if min(run["lock"][SETTLE:]) != 1 or max(run["frozen"][SETTLE:]) != 0:
-        raise RuntimeError("the record of fine codes is not all in quiet lock")
-    if run["band"] != settings["band"]:
-        raise RuntimeError("the band moved during the record")
-    return run["fine"][SETTLE:]
+# ----------------------------------------------------------------------------
+# Plot
+# ----------------------------------------------------------------------------
 
-
-def draw(result, settings, ring_source, image):
+def draw(inputs, result, figures, folder, image):
     figure, axes = plt.subplots(figsize=(6.0, 4.0), dpi=100)
     offsets_mhz = result.frequencies / 1e6
     for name in ("ring", "tdc", "reference", "total"):
@@ -62,60 +52,63 @@ def draw(result, settings, ring_source, image):
                       zorder=1 if name == "total" else 2,
                       label=f"{LABELS[name]}, {source.jitter_s * 1e12:.2f} ps")
 
-    # Dither lines within 40 dB of the largest
+    # Dither lines near the largest
     lines = result.dither
     levels = lines.dbc()
-    shown = levels > levels.max() - 40
+    shown = levels > levels.max() - SHOWN
     axes.semilogx(lines.frequencies[shown] / 1e6, levels[shown], linestyle="none",
                   marker="v", markersize=4, color="tab:red",
                   label=f"code dither lines (dBc), {lines.jitter_s * 1e12:.2f} ps")
 
+    corner = inputs["parameters"].corner
     axes.set_xlabel("offset (MHz)")
     axes.set_ylabel("L(f) (dBc/Hz), lines (dBc)")
-    axes.set_title(f"Phase noise by source, tt, N = {N}, "
+    axes.set_title(f"Phase noise by source, {corner}, N = {inputs['n']}, "
                    f"{result.loop.f_out / 1e9:.1f} GHz (model)", fontsize=10)
-    ring = result.sources["ring"]
-    caption = (f"rms jitter from {result.low / 1e3:.0f} kHz to {result.high / 1e6:.0f} MHz "
-               f"in the legend. The dither is deterministic and outside the total.\n"
-               f"Code ({settings['band']}, {settings['fine']}), ki {settings['ki']} and "
-               f"kp {settings['kp']} from the controller's own lock in the model. "
-               f"Reference floor {noise.REFERENCE_DBC:.0f} dBc/Hz assumed.\n"
-               f"Ring {ring.note}, {ring_source}.")
-    figure.text(0.01, 0.01, caption, fontsize=6.5, va="bottom")
+    caption = (
+        f"rms jitter from {result.low / 1e3:.0f} kHz to {result.high / 1e6:.0f} MHz in the "
+        f"legend. The dither is deterministic and outside the total, and its period jitter "
+        f"is {figures['dither_period_jitter_ps']:.2f} ps rms.\n"
+        f"Ring c = {inputs['ring_c']:.3g} s and flicker corner "
+        f"{inputs['ring_flicker_corner'] / 1e6:.3g} MHz from the {inputs['run']} on the "
+        f"schematic ring at {inputs['ring_frequency'] / 1e9:.2f} GHz, run folder "
+        f"{shown_path(folder)}.\n"
+        f"Code ({inputs['band']}, {inputs['fine']}), ki {inputs['ki']} and kp {inputs['kp']} "
+        f"from the controller's own lock on the committed {corner} plant. Reference floor "
+        f"{inputs['reference_dbc']:.0f} dBc/Hz assumed.\n"
+        f"Drawn by doc/plots/plot_phase_noise.py.")
+    figure.text(0.01, 0.01, caption, fontsize=6.0, va="bottom")
+
     # Legend below the curves
     bottom = min(result.dbc(name).min() for name in ("tdc", "reference"))
     axes.set_ylim(bottom - 45, max(levels.max(), result.dbc("total").max()) + 10)
     axes.legend(fontsize=6.5, loc="lower left")
     axes.grid(alpha=0.3, which="both")
-    figure.tight_layout(rect=(0, 0.1, 1, 1))
-    figure.savefig(image)
+    figure.tight_layout(rect=(0, 0.13, 1, 1))
+
+    # A palette keeps the committed PNG near a third of its full-colour size
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    plt.close(figure)
+    buffer.seek(0)
+    with Image.open(buffer) as drawn:
+        drawn.convert("RGB").quantize(colors=COLOURS).save(image, optimize=True)
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(description="phase noise by source, tt, N = 5")
-    parser.add_argument("--ring-c", type=float, required=True,
-                        help="the ring's white FM coefficient c in s")
-    parser.add_argument("--flicker-corner", type=float, default=0.0,
-                        help="the ring's 1/f^3 corner in Hz")
-    parser.add_argument("--ring-source", required=True,
-                        help="where c came from, printed on the plot")
+    parser = argparse.ArgumentParser(description="phase noise by source from a jitter run")
+    parser.add_argument("folder", help="run folder of the jitter bench, holding "
+                        f"{noise.BUDGET_FILE}")
+    parser.add_argument("--image", default=str(IMAGE), help="the PNG to write")
     options = parser.parse_args(arguments)
 
-    parameters = Parameters.load(PLANT)
-    with tempfile.TemporaryDirectory(prefix="phase_noise_") as folder:
-        settings = locked_settings(parameters, Path(folder) / "acquire")
-        codes = code_record(parameters, settings, Path(folder) / "record")
-    result = noise.by_source(parameters, options.ring_c, N, settings["band"],
-                             settings["fine"], settings["ki"], settings["kp"],
-                             ring_flicker_corner=options.flicker_corner,
-                             dither_jitter_s=settings["dither_jitter_s"],
-                             dither_lsb=settings["dither_lsb"], dither_codes=codes)
+    inputs, result, figures = noise.load_budget(options.folder)
     for name, source in {**result.sources, "total": result.total}.items():
         print(f"{name}: {source.jitter_s * 1e12:.3f} ps rms, {source.note}")
-    print(f"dither lines: {result.dither.jitter_s * 1e12:.3f} ps rms, record of "
-          f"{len(codes)} codes from {min(codes)} to {max(codes)}")
-    print(f"ring period jitter: {result.ring_period_jitter_s * 1e12:.3f} ps rms")
-    draw(result, settings, options.ring_source, HERE / "phase_noise.png")
+    print(f"dither lines: {result.dither.jitter_s * 1e12:.3f} ps rms, period jitter "
+          f"{figures['dither_period_jitter_ps']:.3f} ps rms, record of "
+          f"{len(inputs['codes'])} codes from {min(inputs['codes'])} to {max(inputs['codes'])}")
+    draw(inputs, result, figures, options.folder, options.image)
 
 
 if __name__ == "__main__":

@@ -146,18 +146,24 @@ result.sources["tdc"].jitter_s, result.total.jitter_s, result.dither.jitter_s
 ```
 
 The ring's c and flicker corner fc come from the jitter bench, which gives
-L(f) = f0^2 (c / f^2 + c_f / f^3), so fc = c_f / c. The model bench
-shares no result with that bench, so it prints the TDC's and the
-reference's jitter alone (tdc_jitter_ps and reference_jitter_ps, worst over
-N, with no row). doc/plots/plot_phase_noise.py locks the controller on the
-tt plant at N = 5, records 10240 fine codes in lock, which resolves lines
-from 9.8 kHz, and draws every source with the dither's lines into
-doc/plots/phase_noise.png. The committed plot was made with the jitter
-bench's estimate at tt by the following command.
+L(f) = f0^2 (c / f^2 + c_f / f^3), so fc = c_f / c. After its own ring
+measurement the jitter bench locks the controller on the committed plant of
+its corner at N = 5, records 4096 fine codes in quiet lock, and runs
+budget(), which gives each random source's jitter, their root sum of
+squares, and the code dither's period jitter (the rms of the record's
+periods) and lines. It writes its inputs and figures to noise_budget.json
+in its run folder. load_budget() reads that file back, recomputes every
+figure from the inputs and fails on a missing file, a garbled input or a
+figure that its inputs do not give. The model bench shares no result with
+the jitter bench, so it prints the TDC's and the reference's jitter alone
+(tdc_jitter_ps and reference_jitter_ps, worst over N, with no row).
+
+doc/plots/plot_phase_noise.py draws doc/plots/phase_noise.png from a jitter
+bench's run folder, as in the following commands.
 
 ```
-python3 doc/plots/plot_phase_noise.py --ring-c 1.897e-17 --flicker-corner 5.87e6 \
-    --ring-source "from the jitter bench's estimate at tt, 0.6 GHz"
+signoff sim signoff/rumflo.toml jitter --corner tt --out build/jitter_tt
+python3 doc/plots/plot_phase_noise.py build/jitter_tt/spec/jitter/tt
 ```
 
 The TDC's white model holds only where the sampled residue moves over
