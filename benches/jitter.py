@@ -210,9 +210,62 @@ def bias_points(time, nodes, rises, first_kick, count):
 # Runs
 # ----------------------------------------------------------------------------
 
+def nearest_middle(middle, target_hz):
+    """Band whose middle code runs nearest TARGET_HZ, from MIDDLE(band) in Hz.
+
+    Every band's middle code runs faster than the band's below, so a
+    bisection finds the two bands either side of the target in three or
+    four calls instead of eight. Returns the band and the middles it read.
+    """
+    read = {}
+
+    def at(band):
+        if band not in read:
+            read[band] = middle(band)
+        return read[band]
+
+    low, high = 0, tuning.BANDS
+    while low < high:
+        band = (low + high) // 2
+        if at(band) < target_hz:
+            low = band + 1
+        else:
+            high = band
+    for band in (low - 1, low):
+        if 0 <= band < tuning.BANDS:
+            at(band)
+    order = sorted(read)
+    if np.any(np.diff([read[band] for band in order]) <= 0):
+        raise tuning.TuningError("the band middles do not rise with the band")
+    near = [band for band in (low - 1, low) if band in read]
+    return min(near, key=lambda band: abs(np.log(read[band] / target_hz))), read
+
+
+def tune(corner):
+    """Band, fine code and table for TARGET_HZ from the corner's own ring runs.
+
+    The band comes from nearest_middle() on one-code runs, which costs about
+    30 s less CPU than the eight middles of core_deck.tune(), and four codes
+    around the first guess then give the code as core_deck.tune() does.
+    """
+    def middle(band):
+        code = (band, core_deck.MIDDLE)
+        return tuning.measure(corner, [code], corner.folder, name=f"jitter_band{band}")[code]
+
+    band, middles = nearest_middle(middle, TARGET_HZ)
+    table = {(index, core_deck.MIDDLE): hz for index, hz in middles.items()}
+    guess = core_deck.first_guess(table[(band, core_deck.MIDDLE)], TARGET_HZ)
+    near = sorted({min(max(guess + offset, 0), tuning.FINE_MAX) for offset in core_deck.NEAR}
+                  - {core_deck.MIDDLE})
+    table.update(tuning.measure(corner, [(band, fine) for fine in near], corner.folder,
+                                name="jitter_near"))
+    locked, _ = core_deck.locked_code(table, band, TARGET_HZ)
+    return table, band, locked
+
+
 def codes(corner):
     """Band, fine code and its table frequency nearest TARGET_HZ."""
-    table, band, locked, _ = core_deck.tune(corner, TARGET_HZ, "jitter")
+    table, band, locked = tune(corner)
     fine = int(round(locked))
     fines, freqs = tuning.band_row(table, band)
     return band, fine, float(np.interp(fine, fines, freqs))

@@ -523,3 +523,47 @@ def test_locked_loop_record_agrees_with_the_ring_edges(tmp_path, monkeypatch):
     from_codes = noise.dither_period_jitter(plant, settings["band"], settings["codes"])
     assert from_codes > 1e-12
     assert from_codes == pytest.approx(settings["dither_jitter_s"], rel=0.05)
+
+
+# ----------------------------------------------------------------------------
+# Band pick
+# ----------------------------------------------------------------------------
+
+# band middles of the committed dco table at tt, in Hz
+MIDDLES = np.array([0.27719, 0.30550, 0.34026, 0.38391, 0.44026, 0.51610, 0.62344,
+                    0.78689]) * 1e9
+
+
+def counted(middles):
+    calls = []
+
+    def middle(band):
+        calls.append(band)
+        return float(middles[band])
+    return middle, calls
+
+
+@pytest.mark.parametrize("target", np.geomspace(0.2e9, 0.8e9, 61))
+def test_bisection_picks_the_nearest_middle(target):
+    middle, calls = counted(MIDDLES)
+    band, read = jitter.nearest_middle(middle, target)
+    assert band == int(np.argmin(np.abs(np.log(MIDDLES / target))))
+    assert len(calls) == len(set(calls)) <= 4
+    assert read == {index: MIDDLES[index] for index in calls}
+
+
+def test_bisection_takes_the_nearer_of_two_bands_either_way():
+    # 0.6 GHz lies between bands 5 and 6; moving the target to either side
+    # of their geometric mean moves the pick
+    split = np.sqrt(MIDDLES[5] * MIDDLES[6])
+    assert jitter.nearest_middle(counted(MIDDLES)[0], split * 0.999)[0] == 5
+    assert jitter.nearest_middle(counted(MIDDLES)[0], split * 1.001)[0] == 6
+    assert jitter.nearest_middle(counted(MIDDLES)[0], 0.6e9)[0] == 6
+
+
+def test_bisection_fails_on_middles_that_do_not_rise():
+    # for 0.6 GHz the bisection reads bands 4, 6 and 5
+    middles = MIDDLES.copy()
+    middles[5] = middles[4]
+    with pytest.raises(jitter.tuning.TuningError):
+        jitter.nearest_middle(counted(middles)[0], 0.6e9)
