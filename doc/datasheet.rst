@@ -605,12 +605,25 @@ TDC         white, variance sum(w^3) / (12 sum(w)) over the  the fine line's tap
             fine bins w inside a coarse step                 in the plant
 reference   floor of -150 dBc/Hz, 0.50 ps rms from 10 kHz    assumed
             to 50 MHz
-code dither the phase of a record of 10240 fine codes in     the controller in the
-            lock, as lines                                   model
+code dither the phase of a record of 4096 fine codes in      the controller in the
+            quiet lock, as lines, and the rms of the ring's  model
+            period over the same record
 =========== ================================================ ==========================
 
+The jitter bench runs the noise part after its own ring measurement, at
+N = 5 with the ring's coefficients of that run. The locked code, the gains,
+the LUT and the record of fine codes come from the controller's own lock
+and calibration on the committed plant of the bench's corner. The bench
+writes its inputs and figures to noise_budget.json in its run folder, and
+doc/plots/plot_phase_noise.py draws the phase noise plot from that file.
+Reading the file recomputes every figure from its inputs, so a missing
+input or a figure that its inputs do not give fails.
+
 Jitter is integrated from 10 kHz to the reference's Nyquist frequency,
-50 MHz. The dither is deterministic and is never added to the random total.
+50 MHz, because the specification gives no band for it. The dither is
+deterministic and is never added to the random total. Its period jitter is
+the rms of the ring's period over the record, each cycle's code giving the
+period of all N ring cycles in it.
 The white TDC model holds only where the sampled residue moves over several
 fine codes between reference edges. At an integer N it barely moves, so the
 TDC's error and the dither are not independent, and only the dither's lines
@@ -653,7 +666,8 @@ dco_driver  ring, mux and driver into the lane load, codes near 0.6 GHz,  3, and
                                                                           at tt
 power       every analog block at 0.6 GHz, codes held, at tt              1
 jitter      ring at 0.6 GHz, 44 charge kicks and .noise at 32 bias        1
-            points, at tt
+            points, at tt, then the model's noise part at N = 5 on the
+            committed tt plant
 reset       the controller in Icarus after reset                          1
 logic       the controller around the model's plants, 20 scenarios        1
 =========== ============================================================ ==========
@@ -1021,18 +1035,20 @@ ngspice has no periodic noise analysis, and its devices are silent in a
 transient. The ring's random jitter and phase noise are therefore estimates
 by the impulse sensitivity function method (Hajimiri and Lee, A General
 Theory of Phase Noise in Electrical Oscillators, and Hajimiri, Limor and
-Lee, Jitter and Phase Noise in Ring Oscillators). The jitter bench runs at
-the typical corner, on the codes that its own tuning runs give for 0.6 GHz,
-with the ring loaded by the clock mux input and the input stages of the
-counter, coarse TDC and residue generator.
+Lee, Jitter and Phase Noise in Ring Oscillators). The jitter bench runs on
+the codes that its own tuning runs give for 0.6 GHz, with the ring loaded
+by the clock mux input and the input stages of the counter, coarse TDC and
+residue generator. Sign-off runs it at the typical corner, where the
+specification states the row.
 
 One transient at 200 steps a cycle injects 44 charge kicks of 5 fC, each a
 20 ps current pulse at least two cycles after the last. A least-squares fit
 of all six ring edge streams gives the phase step of each kick. The 32
-kicks into n0 give the sensitivity over the cycle. Four kicks each into n1
-and n2 match n0's function moved by two thirds and one third of a cycle
-within 1.4%, and four negative kicks match within 0.6%, so the step is
-linear in the charge.
+kicks into n0, a thirtieth of a cycle apart, give the sensitivity over the
+cycle with no gap wider than 0.040 of a cycle. Four kicks each into n1 and
+n2 match n0's function moved by two thirds and one third of a cycle within
+1.4%, and four negative kicks match within 2.1%, so the step is linear in
+the charge.
 
 The device noise comes from .noise at 32 bias points of one cycle, with the
 three ring nodes held at the transient's voltages. White noise is read at
@@ -1042,55 +1058,87 @@ cycle, and the flicker terms through the mean of the sensitivity times the
 root of their density. The free-running ring's phase noise is
 L(f) = f0^2 (c / f^2 + c_f / f^3), and one period's variance is c T plus the
 flicker term above 10 kHz. The results are given in the following table.
+Each column is one run of the bench on the schematic ring,
+``signoff sim signoff/rumflo.toml jitter --corner X --out build/jitter_X``,
+outside CI.
 
-=============================================== ========== ===============
-Figure                                          Value      Limit
-=============================================== ========== ===============
-period jitter at 0.6 GHz, estimate (ps rms)     0.194      at most 4
-                                                           (stretch 2.5)
-period jitter, white noise alone (ps rms)       0.178
-jitter growth c (s)                             1.90e-17
-flicker coefficient c_f (s Hz)                  1.11e-10
-flicker corner (MHz)                            5.9
-phase noise at 1 MHz, free running (dBc/Hz)     -103.3
-=============================================== ========== ===============
+=============================================== ========== ========== ========== ===============
+Figure                                          tt         ss         ff         Limit
+=============================================== ========== ========== ========== ===============
+period jitter at 0.6 GHz, estimate (ps rms)     0.195      0.280      0.142      at most 4 at tt
+                                                                                 (stretch 2.5)
+period jitter, white noise alone (ps rms)       0.178      0.265      0.126
+jitter growth c (s)                             1.90e-17   4.19e-17   9.46e-18
+flicker coefficient c_f (s Hz)                  1.12e-10   1.53e-10   8.05e-11
+flicker corner (MHz)                            5.9        3.7        8.5
+phase noise at 1 MHz, free running (dBc/Hz)     -103.28    -101.55    -104.89
+=============================================== ========== ========== ========== ===============
 
-The stage pmos gives 54% of c and 78% of c_f, and the stage nmos 26% and
-21%. The enable buffer and delay give 4% and 3% of c, because their output
-noise reaches the stages' gates. The estimate covers device noise only and
-leaves out supply noise on the shared rail, and its figure of merit of
-about -165 dBc/Hz is near what rings reach in theory, so it is taken as
+The stage pmos gives 54% of c and 78% of c_f at tt, and the stage nmos 26%
+and 21%. The enable buffer and delay give 4% and 3% of c, because their
+output noise reaches the stages' gates. The estimate covers device noise
+only and leaves out supply noise on the shared rail, and its figure of merit
+of about -165 dBc/Hz is near what rings reach in theory, so it is taken as
 optimistic. A seeded noise transient with a random current into n0 gave
 1.98 ps rms against 1.93 ps from the method for the same source (jitter
-bench's check run, outside CI). The figures come from the jitter bench's
-runs at tt on the schematic ring.
+bench's check run at tt, outside CI).
 
 8.6 Phase noise by source
 -------------------------
 
-The following table gives the output phase noise at 1 MHz and the rms
-jitter from 10 kHz to 50 MHz of each source at tt and N = 5. The figures
-come from the model on the committed tt plant, with the controller's own
-locked code and gains, and the ring's coefficients from the jitter bench
-(doc/plots/plot_phase_noise.py, with the command in the model's README).
+After its ring measurement the jitter bench runs the model's noise part at
+N = 5 (0.5 GHz) with the ring's coefficients of the same run, so every
+figure of this section comes from the model with the schematic ring's
+coefficients. The coefficients are measured at 0.6 GHz and applied at
+0.5 GHz. The locked code, the gains and a record of 4096 fine codes in quiet
+lock come from the controller's own lock and calibration on the committed
+plant of the corner. The reference floor of -150 dBc/Hz is assumed, and
+jitter is integrated from 10 kHz to 50 MHz, because the specification gives
+no band. The following table gives the rms jitter of each source, their
+root sum of squares and the code dither at each corner, from the runs of
+section 8.5 (run folders build/jitter_tt, build/jitter_ss and
+build/jitter_ff, outside CI).
 
-================= ================= ==============
-Source            L(1 MHz)          rms jitter
-                  (dBc/Hz)          (ps)
-================= ================= ==============
-ring              -105.7            6.84
-TDC quantisation  -103.2            5.53
-reference         -139.2            0.09
-total random      -101.3            8.79
-================= ================= ==============
+=================================== ============= ============= ============= ======
+Figure                              tt            ss            ff            Limit
+=================================== ============= ============= ============= ======
+locked code (band, fine)            (5, 23)       (7, 15)       (3, 27)
+gains ki, kp (register units)       122, 61       91, 46        153, 77
+ring (ps rms)                       6.89          8.19          5.67
+TDC quantisation (ps rms)           5.50          8.12          3.58
+reference (ps rms)                  0.09          0.09          0.09
+total random (ps rms)               8.81          11.53         6.70
+code dither, period jitter (ps rms) 3.13          2.90          2.31          none
+code dither, code spread (LSB)      1             1             1
+code dither, lines (ps rms)         47.9          56.1          45.9
+jitter bench CPU (s)                266           336           328
+=================================== ============= ============= ============= ======
 
-The code dither is deterministic. At N = 5 its lines carry 44.0 ps rms over
-the same band, with the largest at -22 dBc near 4 MHz, because the loop
-sees the ring's phase only to one fine-line bin, about 115 ps at tt, and in
-lock the phase wanders within about one bin. Its period jitter is 3.2 ps rms
-(model bench). The model bench prints the TDC's and the reference's jitter
-at its own corner, worst over N, with no row. The spectra are shown in
-doc/plots/phase_noise.png.
+The total is the output's phase jitter over the band, with the loop around
+the ring. It is not the specification's period jitter, which holds the ring
+alone (section 8.5). At 1 MHz the output reads -105.6 dBc/Hz from the ring,
+-103.3 from the TDC and -101.3 in total at tt.
+
+The code dither is deterministic and is kept apart from the total. In lock
+the code moves between two neighbouring codes, and the ring's period follows
+it. Its period jitter is the rms of the ring's period over the record, each
+cycle's code setting all N periods of the cycle. It is 2.3 to 3.1 ps rms,
+near the specification's 4 ps of random period jitter if the two add, and no
+row holds it. The plan's budget of at most 1 LSB of dither is the row
+model_dither of the model bench. The dither's lines carry 46 to 56 ps rms
+over the lines that the record resolves, from 24 kHz, with the largest at
+-27 dBc near 5 MHz at tt, because the loop sees the ring's phase only to
+one fine-line bin, about 110 ps at tt, and in lock the phase wanders within
+about one bin. The model bench prints the TDC's and the reference's jitter
+at its own corner, worst over N, with no row.
+
+The spectra at tt are shown in doc/plots/phase_noise.png, which
+doc/plots/plot_phase_noise.py draws from the tt run's folder. The bench's
+CPU in the table was printed on a machine with a load of 4 to 7 on its 8
+cores. At tt it is within the plan's 5 minutes a corner, and the model's
+lock and record take about 12 s of it. At ss and ff the kicked transient
+alone takes about 200 s, and the bench is 28 to 36 s over the 5 minutes,
+of which the model takes about 15 s. Sign-off runs the bench at tt alone.
 
 8.7 Crossings
 -------------

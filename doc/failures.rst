@@ -80,6 +80,32 @@ only its wire estimate. The whole TDC and counter on the ring agreed with
 the top within 0.02% but cost six times the CPU a code, so only the stages
 that touch a ring node are placed.
 
+2.8 Kicks placed on the tuning table's period
+---------------------------------------------
+
+The jitter bench places its charge kicks on the period that the tuning
+table gives for its codes, which misses the kicked ring's own period by
+about 0.1%, slow at ss and fast at tt. With 32 kicks into n0 a 1/32 cycle
+apart, two cycles from kick to kick, each kick at ss landed about 0.0025 of
+a cycle earlier in the ring's phase than the last. The 32 kicks then
+covered 0.89 of the cycle and left 0.106 of a cycle unsampled, over the
+bench's 2/32, so the bench stopped at ss (signoff sim at ss, outside CI,
+where sign-off runs it at tt alone). The n0 kicks now step by 1/30 of a
+cycle and cover 32/30 of it, which holds every gap within 2/32 for a miss
+of up to 0.15% either way at no cost in CPU. The widest gap is then 0.037
+(tt), 0.040 (ss) and 0.036 (ff) of a cycle.
+
+2.9 Jitter bench over its CPU share with the noise budget
+---------------------------------------------------------
+
+With the model's noise budget added, the jitter bench printed 289 and 303 s
+of CPU at tt on a machine loaded 6 to 8 on its 8 cores, against the plan's
+5 minutes, and 274 s before it in CI. The model's lock, calibration and
+record of 4096 codes take about 12 s. The bench's band pick ran the middle
+code of all eight bands, 56 s at tt. It now bisects the band middles in
+one-code runs, three or four of them, which pick the same band and cost
+about 25 to 30 s. The bench then printed 266 s at tt with the same figures.
+
 3. Receiver and output path
 ===========================
 
