@@ -821,8 +821,10 @@ repair them and route the whole design again. That run's worst slow path
 runs from bus_addr to the gain registers through eight hold-fix delay
 cells, which the flow adds on the bus inputs for the fast corner, where
 the gated registers' clock arrives late against an input that may change
-at the edge. This is the third recorded attempt at the flow's time, which
-stays over the plan's 15 CPU-minutes.
+at the edge. A denser floorplan (40% utilisation, placement density 0.55)
+overflowed global routing with 70% of the tracks taken off. This is the
+third recorded attempt at the flow's time, which stays over the plan's 15
+CPU-minutes.
 
 9. Loop model
 =============
