@@ -960,40 +960,43 @@ The routed netlist then runs the logic bench's droop scenario in Icarus with
 the kit's cell models and no delays, and its switching over 300 ns from the
 lock flag's rise gives every pin's activity for the power at the typical
 corner with the routed parasitics. The following table gives the flow
-bench's figures from one run of make flow on the rebuilt controller,
-outside CI.
+bench's figures from make flow, outside CI, on the controller of this
+release (commit 30ff282's RTL and flow settings) and on the release before.
 
-======================================== ============ ==========
-Figure                                   Limit        Result
-======================================== ============ ==========
-route violations (DRC, unrouted,         0            0
+======================================== ============ ========== ==========
+Figure                                   Limit        This       Before
+======================================== ============ ========== ==========
+route violations (DRC, unrouted,         0            0          0
 antenna)
-setup slack, slow (ns)                   at least 0   0.938
-hold slack, slow (ns)                    at least 0   0.225
-setup slack, fast (ns)                   at least 0   1.782
-hold slack, fast (ns)                    at least 0   0.059
-setup margin, slow (ns, plan)            at least 1   0.938
-flip-flops (plan)                        at most 500  739
-free-running flip-flops (plan)           at most 200  184
-gate-level failures of the droop run     0            0
-power at 100 MHz in lock, typical (mW)   at most 2    2.51
-cells                                    none         11,151
-area (um2)                               none         131,753
-CPU time (minutes, plan)                 at most 15   70
-======================================== ============ ==========
+setup slack, slow (ns)                   at least 0   0.631      0.938
+hold slack, slow (ns)                    at least 0   0.215      0.225
+setup slack, fast (ns)                   at least 0   1.808      1.782
+hold slack, fast (ns)                    at least 0   0.060      0.059
+setup margin, slow (ns, plan)            at least 1   0.631      0.938
+flip-flops (plan)                        at most 500  620        739
+free-running flip-flops (plan)           at most 200  184        184
+gate-level failures of the droop run     0            0          0
+power at 100 MHz in lock, typical (mW)   at most 2    2.60       2.51
+cells                                    none         10,861     11,151
+area (um2)                               none         124,355    131,753
+CPU time (minutes, plan)                 at most 15   38         70
+======================================== ============ ========== ==========
 
 The plan gives no budget for cells or area, so they stand without a limit.
 Beside the analog blocks' 2.36 mW at 0.6 GHz (power bench at tt in CI, with
-the extracted fine line), the controller's 2.51 mW (make flow) puts the
-whole IP at 4.87 mW, lane driver excluded, within the specification's 6 mW.
+the extracted fine line), the controller's 2.60 mW (make flow) puts the
+whole IP at 4.96 mW, lane driver excluded, within the specification's 6 mW.
 Against the first controller's 20,691 cells, 1,601 flip-flops and 20.3 mW,
 the rebuilt one has about half the cells and an eighth of the power. Of its
-2.51 mW, the flip-flops take 1.33 mW, the clock tree 0.61 mW and the logic
-0.57 mW. The slow setup path runs from the registered read address through
-the read multiplexer to bus_rdata, which the constraints give 3 ns outside.
-The flow took 70 CPU-minutes, 60 of them in detailed routing, and 39 minutes
-on two threads on an idle machine, so it runs outside CI, and its rows stand
-open in signoff/pending (design failures, section 8.13).
+2.60 mW, the flip-flops take 1.32 mW, the clock tree 0.67 mW and the logic
+0.60 mW. The read port's one-hot select took the path to bus_rdata off the
+worst list (design failures, section 8.14), and the slow setup path now
+runs from bus_addr through the flow's hold-fix delay cells and the write
+decode to the gain registers. The flow took 38 CPU-minutes, 26 of them in
+detailed routing with one repair of two antenna violations, and 21 minutes
+on two threads. With the same settings on the release before it took 27
+CPU-minutes and 17 minutes. It runs outside CI, and its rows stand open in
+signoff/pending (design failures, sections 8.13 and 8.15).
 
 8.4 CPU time
 ------------

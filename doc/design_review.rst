@@ -397,12 +397,15 @@ what the design now does and the run that covers each.
        window and one serial multiply and divide unit serve band search,
        gain measurement, the band step and the lock detector. The registers
        that hold are clocked through the kit's clock gate, and the read
-       port registers the address. The flip-flop budget of 500 is not met
-       (design failures, section 8.8).
+       port registers a one-hot select of the address. The calibration's
+       histogram shares the idle serial unit and window. The flip-flop
+       budget of 500 is not met, with 620 at the second attempt (design
+       failures, section 8.8).
      - The flow bench (route violations, slack at both corners, flip-flop
        counts, cells, area, the gate-level run and logic_power), run by
-       make flow while it takes far over CI's share (design failures,
-       section 8.13), and the logic bench on the new RTL.
+       make flow while it takes over CI's share, 38 CPU-minutes at the
+       third attempt against 15 (design failures, sections 8.13 and 8.15),
+       and the logic bench on the new RTL.
    * - L13
      - The lock flag rises for one reference cycle at 1.20 us and falls for
        the first calibration, about 10 us, with the ring 0.84% fast.
@@ -434,7 +437,8 @@ what the design now does and the run that covers each.
      - Medium
      - The per-cycle path of lock is the only free-running state, and every
        other group is gated, the sequencer too, which in lock opens only on
-       a cause that can move it. logic_power is a project row
-       of at most 2 mW, from the routed netlist's own switching in lock.
+       a cause that can move it. logic_power, at most 2 mW, is read from
+       the routed netlist's own switching in lock; it reads 2.60 mW and
+       stays open in signoff/pending.
      - The flow bench's free-running count and logic_power (make flow),
        beside the analog power in the datasheet.

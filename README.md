@@ -82,13 +82,13 @@ signoff/pending.
 
 The controller was rebuilt for its size and power. One run of make flow,
 outside CI, routed it with no violation and positive slack at the slow and
-fast corners (0.938 and 1.782 ns of setup, 0.225 and 0.059 ns of hold), and
+fast corners (0.631 and 1.808 ns of setup, 0.215 and 0.060 ns of hold), and
 its routed netlist passed the logic bench's droop scenario in Icarus. It
-holds 739 flip-flops, 184 of them on the free-running reference clock, in
-11,151 cells, and draws 2.51 mW in lock at the typical corner from its own
-switching, so the whole IP with the analog blocks' 2.36 mW draws 4.87 mW
+holds 620 flip-flops, 184 of them on the free-running reference clock, in
+10,861 cells, and draws 2.60 mW in lock at the typical corner from its own
+switching, so the whole IP with the analog blocks' 2.36 mW draws 4.96 mW
 against the specification's 6 mW. The flow's five rows stay open in
-signoff/pending, because the flow takes 70 CPU-minutes against CI's share
+signoff/pending, because the flow takes 38 CPU-minutes against CI's share
 of 15.
 
 ## 3. Set-up
@@ -122,7 +122,7 @@ make layout
 The controller's stock OpenROAD flow, and the shortest benches at the
 crossings of the specification's ranges, run outside CI by the following
 targets. The flow, with its gate-level run and the controller's power, takes
-about 70 CPU-minutes and 39 minutes on two threads.
+about 38 CPU-minutes and 21 minutes on two threads.
 
 ```
 make flow
