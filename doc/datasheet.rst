@@ -343,7 +343,7 @@ kdco then rounds towards zero.
 
 The sums come from the shared error window, which sums S16, keeps it, and
 then takes S48 off the same sum, so that it ends holding D. The products
-A B, U 5713 and |D| 683 and the quotient come from one serial unit, a bit a
+A B, U 5713 and \|D\| 683 and the quotient come from one serial unit, a bit a
 cycle, shared with the band step. The unit multiplies by shift and add over
 18 multiplier bits and divides by restoring division over 12 quotient bits,
 so the measurement's arithmetic takes about 70 cycles after the last sample.
@@ -842,29 +842,29 @@ layout in the fine_line bench, with the other TDC blocks as schematics.
 Every other figure comes from a schematic simulation with estimated wire
 loads.
 
-=========================== ============== ======= ======= ======= ============
-Figure                      Limit          tt      ss      ff      Bench
-=========================== ============== ======= ======= ======= ============
-lowest frequency (GHz)      at most 0.4    0.262   0.186   0.342   dco
-highest frequency (GHz)     at least 0.6   0.943   0.639   1.312   dco
-band overlap (%)            at least 10    23.3    20.1    26.3    dco
-droop stretch (%)           at least 5     21.4    23.0    17.2    dco_driver
-duty cycle at the lane (%)  47 to 53       49.58                   dco_driver
+=========================== ============== ======== ======== ======= ============
+Figure                      Limit          tt       ss       ff      Bench
+=========================== ============== ======== ======== ======= ============
+lowest frequency (GHz)      at most 0.4    0.262    0.186    0.342   dco
+highest frequency (GHz)     at least 0.6   0.943    0.639    1.312   dco
+band overlap (%)            at least 10    23.3     20.1     26.3    dco
+droop stretch (%)           at least 5     21.4     23.0     17.2    dco_driver
+duty cycle at the lane (%)  47 to 53       49.58                     dco_driver
 (8 samples)                                to 51.16
-shortest mux pulse (%)      at least 40    49.6    49.7    49.9    mux
-fine-line span (ps)         at least 458   845     1344    538     fine_line
-INL after trim (LSB,        at most 0.75           0.008           fine_line
-8 samples)                                         to 0.018
-largest phase step error    at most 0.75   0.30    0.30    0.12    fine_line
+shortest mux pulse (%)      at least 40    49.6     49.7     49.9    mux
+fine-line span (ps)         at least 458   845      1344     538     fine_line
+INL after trim (LSB,        at most 0.75            0.008            fine_line
+8 samples)                                          to 0.018
+largest phase step error    at most 0.75   0.30     0.30     0.12    fine_line
 (coarse steps)
-counter capture errors      0              0       0       0       counter
-receiver hysteresis (mV)    at least 60    121     117     108     ref_rx
-analog power at 0.6 GHz     at most 6      2.36                    power
+counter capture errors      0              0        0        0       counter
+receiver hysteresis (mV)    at least 60    121      117      108     ref_rx
+analog power at 0.6 GHz     at most 6      2.36                      power
 (mW)
-splitter skew, worst of     at most 1.5    1.17    1.24    1.04    dco
+splitter skew, worst of     at most 1.5    1.17     1.24     1.04    dco
 both (% of T/6)
-complement fall lead (ps)   at least 0     7.6     7.5     6.4     dco
-=========================== ============== ======= ======= ======= ============
+complement fall lead (ps)   at least 0     7.6      7.5      6.4     dco
+=========================== ============== ======== ======== ======= ============
 
 The DCO's fine step is 0.26% of frequency at tt and its supply sensitivity
 1.90% of period for each 1% of supply (dco bench at tt). The INL row shows

@@ -453,7 +453,7 @@ the mean code of the last window differs from the window before by under
 0.15 LSB.
 
 7.5 Mean-code stop rule held back by the code dither
----------------------------------------------------
+----------------------------------------------------
 
 With the mean-code rule of 7.4 the whole loop settled in 422 to 462 ns from
 enable at tt, ss and ff, but stopped only at 1.65 to 1.75 us, because the
@@ -516,7 +516,7 @@ run whose log reports a time step too small or an aborted simulation, and
 the step run takes 40 steps a locked cycle, at which it ran at every corner.
 
 7.9 Benches side by side starving the loop
------------------------------------------
+------------------------------------------
 
 The mux bench now runs its 32 switches as two transients side by side, the
 model bench one co-simulation for each N, the driver bench's code search
