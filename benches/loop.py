@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
-# loop.py   closed loop on transistors, and its shorter CI runs
+# loop.py   lock run and step run on transistors, and the model
 # ----------------------------------------------------------------------------
 
+import os
 import re
+import subprocess
 import sys
 import threading
 import time as clock
@@ -16,17 +18,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.cosim.build import BuildError, build, gain_code  # noqa: E402
 from benches.lib import core_deck, tuning  # noqa: E402
 from benches.lib import tap_times  # noqa: E402
-from benches.lib.core_deck import PIN_C, REF_PERIOD, includes, top  # noqa: E402
-from benches.lib.ngspice import Corner, cpu_s, run  # noqa: E402
+from benches.lib.core_deck import PIN_C, REF_DELAY, REF_PERIOD, includes, top  # noqa: E402
+from benches.lib.ngspice import Corner, cpu_s, failed_lines  # noqa: E402
 from benches.lib.wave import WaveError, crossings, frequency_error_ppm, load  # noqa: E402
 from model.loop import trajectory  # noqa: E402
 from model.plant import EDGES, FINE_BITS, Parameters, PlantError  # noqa: E402
 from model.runner import RunError  # noqa: E402
 
 N_DIV          = 5
-STEP_LSB       = 32        # preset distance from the locked fine code
 GAIN_PRODUCT   = 0.049036  # Kdco Tref Ki for 1 MHz at L = 4, as the controller sets it
-STEPS          = 50        # time steps a ring cycle
 SAMPLE_AFTER   = 2.5e-9    # code sample after each reference rise
 RESET_TIME     = 4e-9      # reset held across four configuration clock edges
 CFG_PERIOD     = 1e-9      # configuration clock of the register writes
@@ -34,31 +34,38 @@ CFG_EDGES      = 20        # its pulses, reset and the writes before control
 RAMP_TIME      = 5e-9      # supply rise at power-up
 WINDOW         = 32        # reference cycles of the settled error
 
-# The whole loop (--full) stops at the first check at which the mean code of
-# the last window differs from that of the window before by under
-# SETTLED_DRIFT, with the lock flag up, and never goes past RUN_MAX. A spread
-# of two codes over one window stopped on the code's slow tail, 1 LSB from
-# lock, where one LSB is up to 0.48% of frequency.
-CHECK_EVERY    = 50e-9
-RUN_MAX        = 2.5e-6
-SETTLED_DRIFT  = 0.15
+# The lock run starts at least LOCK_LSB from the tuning table's locked code,
+# towards the band's middle, because the table misses the loop's own lock
+# point by up to 1.5 LSB and a dead loop at the table's code passes the
+# lock rows. It steps at 1/LOCK_STEPS of the ring's cycle at the faster of
+# the preset and the target. A check at each reference cycle samples the
+# code; once the lock flag is up and the mean code of the last
+# SETTLE_CYCLES samples differs from that of the SETTLE_CYCLES before by
+# under SETTLE_DRIFT, the run goes on for WINDOW more reference cycles and
+# stops. The flag alone is no stop, because its 0.5% is five times the
+# row's 0.1%, and a window 32 cycles after it lies on the settling tail.
+LOCK_LSB       = 4
+LOCK_STEPS     = 50
+LOCK_MAX       = 1.5e-6
+SETTLE_CYCLES  = 16
+SETTLE_DRIFT   = 0.15
+CHECK_PHASE    = 5e-9      # lock run's check after each reference source rise
 
-# By default the bench runs the specification's two shorter runs, because
-# the whole loop needs over 30 minutes a corner. The transistors take the
-# same 32 LSB step from the set-up's preset and stop once the code has stayed
-# within TOLERANCE codes of the table's locked code for HOLD_CYCLES reference
-# cycles. That run gives the count check, the sign of the correction and the
-# transistors' side of the comparison. It steps at 1/STEP_RUN_STEPS of the
-# locked period, 34 to 37 steps of the ring's cycle at the preset, because it
-# times the code rather than the ring's frequency, and so fits CI's time. The model's
-# settling run starts from the same preset and phase and gives the settled
-# error, the lock flag and the model's side.
+# The step run takes a 32 LSB step from its own preset and stops once the
+# code has stayed within TOLERANCE codes of the table's locked code for
+# HOLD_CYCLES reference cycles. It gives the count check, the sign of the
+# correction and the transistors' side of the comparison. It steps at
+# 1/STEP_RUN_STEPS of the locked period, 34 to 37 steps of the ring's cycle
+# at the preset, because it times the code rather than the ring's
+# frequency. The model's settling run starts from the same preset and phase.
+STEP_LSB       = 32
 HOLD_CYCLES    = 8
 STEP_RUN_STEPS = 40
 STEP_MAX       = 1.5e-6
 STEP_CHECK     = 20e-9
 TOLERANCE      = 2         # band of the settling time, in fine codes
 MODEL_CYCLES   = 300
+PROGRESS_EVERY = 50e-9     # simulated time between progress lines
 
 # At the slow corner the line spans almost four coarse steps, so the entries
 # of codes that a residue of one coarse step never reaches overflow the
@@ -92,8 +99,11 @@ def settled_error_ppm(ring_edges, ref_edges, ratio, cycles=32):
     return abs(frequency_error_ppm(ring_edges, start, stop, target))
 
 
-def lock_flag_held(time, flag, level):
-    """1 when FLAG rose once and never fell after its first rise, else 0."""
+def lock_flag_held(time, flag, level, frozen=None):
+    """1 when FLAG rose once and never fell after its first rise, else 0.
+
+    With FROZEN, a freeze above LEVEL after the flag's first rise reads 0 too.
+    """
     flag = np.asarray(flag, dtype=float)
     rises = crossings(time, flag, level, "rise")
     falls = crossings(time, flag, level, "fall")
@@ -101,6 +111,10 @@ def lock_flag_held(time, flag, level):
         return 0
     if np.any(falls > rises[0]) or flag[-1] <= level:
         return 0
+    if frozen is not None:
+        frozen = np.asarray(frozen, dtype=float)
+        if frozen[-1] > level or np.any(crossings(time, frozen, level, "rise") > rises[0]):
+            return 0
     return 1
 
 
@@ -189,19 +203,18 @@ def edges_and_codes(waves, level):
     return ring, ref, enable, instants, codes
 
 
-def figures(waves, level, settled=True):
-    """Codes, preset frequency and start of one run, and where SETTLED its lock figures.
+def figures(waves, level):
+    """Codes, preset frequency and start of one transistor run.
 
-    Settling is timed from the controller's ring enable. A run stopped on
-    entering its band has no settled window, so it leaves out the settled
-    error, the lock flag, the settling time and the window.
+    The codes are sampled once a reference cycle from the controller's ring
+    enable, and their instants are counted from it.
     """
     time = waves["time"]
     ring, ref, enable, instants, codes = edges_and_codes(waves, level)
     bands = sample_code(time, [waves[f"v(band_in{bit})"] for bit in range(3)],
                         level, instants)
     held = preset_end(instants, codes)
-    found = {
+    return {
         "enable_ns":         enable[0] * 1e9,
         "final_fine":        int(codes[-1]),
         "preset_fine":       int(codes[0]),
@@ -212,15 +225,75 @@ def figures(waves, level, settled=True):
         "codes":             codes,
         "instants":          instants - enable[0],
     }
-    if settled:
-        found.update({
-            "settled_error_ppm": settled_error_ppm(ring, ref, N_DIV, WINDOW),
-            "lock_flag_held":    lock_flag_held(time, waves["v(lock)"], level),
-            "settle_ns":         settle_time(instants - enable[0], codes) * 1e9,
-            "window_fine":       float(np.mean(codes[-WINDOW:])),
-            "window_hz":         ring_hz(ring, *window_edges(ring, ref, WINDOW)),
-        })
-    return found
+
+
+def settled_index(codes, flags, preset, cycles=SETTLE_CYCLES, drift=SETTLE_DRIFT):
+    """First sample at which the lock run's code counts as settled.
+
+    CODES and FLAGS are sampled once a reference cycle from the ring's
+    enable. A sample counts once the lock flag is up, the code has left
+    PRESET, and the mean of the last CYCLES codes differs from the mean of
+    the CYCLES before by under DRIFT. The lock run's deck stops by the same
+    rule. A run that does not start at its preset, whose code never moves
+    or never settles, raises.
+    """
+    codes = np.asarray(codes)
+    flags = np.asarray(flags)
+    if len(codes) != len(flags) or len(codes) == 0:
+        raise WaveError("the code and flag samples are empty or differ in length")
+    if codes[0] != preset:
+        raise WaveError(f"the run starts at code {codes[0]}, not at its preset {preset}")
+    moved = np.cumsum(codes != preset) > 0
+    if not moved.any():
+        raise WaveError("the fine code never moves from its preset")
+    for index in range(2 * cycles - 1, len(codes)):
+        if not (flags[index] and moved[index]):
+            continue
+        newer = np.mean(codes[index - cycles + 1:index + 1])
+        older = np.mean(codes[index - 2 * cycles + 1:index - cycles + 1])
+        if abs(newer - older) < drift:
+            return index
+    raise WaveError("the fine code never settles with the lock flag up")
+
+
+def lock_reading(waves, level, preset, locked):
+    """Figures of the lock run, from the settled code to the end of its record.
+
+    The settled error is the mean over the last WINDOW reference cycles,
+    which must start after the settled sample, so that a window on the
+    settling tail is refused. The move is the window's mean code less the
+    PRESET, and it is right when it points from the preset to LOCKED, the
+    table's locked code. Times are from the ring's enable.
+    """
+    time = waves["time"]
+    ring, ref, enable, instants, codes = edges_and_codes(waves, level)
+    lock = np.asarray(waves["v(lock)"], dtype=float)
+    if lock.shape != time.shape or not np.all(np.isfinite(lock)):
+        raise WaveError("the lock flag is garbled or differs in length from time")
+    flags = np.interp(instants, time, lock) > level
+    settled = settled_index(codes, flags, preset)
+    start, stop = window_edges(ring, ref, WINDOW)
+    if start <= instants[settled]:
+        raise WaveError(f"the last {WINDOW} cycles start at {start * 1e9:.0f} ns, before the "
+                        f"code settled at {instants[settled] * 1e9:.0f} ns")
+    inside = codes[(instants > start) & (instants < stop)]
+    move = float(np.mean(inside)) - preset
+    rises = crossings(time, lock, level, "rise")
+    return {
+        "settled_error_ppm": settled_error_ppm(ring, ref, N_DIV, WINDOW),
+        "lock_flag_held":    lock_flag_held(time, lock, level, waves["v(frozen)"]),
+        "flag_ns":           (rises[0] - enable[0]) * 1e9 if len(rises) else float("nan"),
+        "settle_ns":         (instants[settled] - enable[0]) * 1e9,
+        "window_ns":         ((start - enable[0]) * 1e9, (stop - enable[0]) * 1e9),
+        "stop_ns":           (time[-1] - enable[0]) * 1e9,
+        "enable_ns":         enable[0] * 1e9,
+        "final_fine":        int(codes[-1]),
+        "window_fine":       float(np.mean(inside)),
+        "move_lsb":          move,
+        "move_right":        int(move != 0 and np.sign(move) == np.sign(locked - preset)),
+        "codes":             codes,
+        "flags":             flags.astype(int),
+    }
 
 
 def coarse_code(p):
@@ -352,6 +425,16 @@ def preset_code(locked):
     return int(round(min(max(code, 0), tuning.FINE_MAX)))
 
 
+def lock_preset(locked, distance=LOCK_LSB):
+    """Nearest fine code at least DISTANCE from LOCKED, towards the middle of the band."""
+    middle = tuning.FINE_MAX / 2
+    code = (int(np.floor(locked - distance)) if locked > middle
+            else int(np.ceil(locked + distance)))
+    if not 0 <= code <= tuning.FINE_MAX:
+        raise WaveError(f"no fine code lies {distance} LSB from {locked:.2f} inside the band")
+    return code
+
+
 def loop_gains(kdco_tref):
     """Ki and Kp in LSB per cycle of error, by the controller's own rule.
 
@@ -446,7 +529,7 @@ def fitted_plant(corner, table, band, levels):
 # Closed-loop deck
 # ----------------------------------------------------------------------------
 
-def stepped_run(limit, check, before="", every=CHECK_EVERY):
+def stepped_run(limit, check, before="", every=STEP_CHECK):
     """Control lines that run in steps of EVERY up to LIMIT.
 
     CHECK, control lines indented by two, runs after each step with last and
@@ -475,24 +558,64 @@ def analog_code(high):
     return "(" + " + ".join(f"{2 ** bit} * v(fine_in{bit})" for bit in range(6)) + f") / {high}"
 
 
-def settle_check(high):
-    """Control lines that stop the run once the code has settled."""
-    span = WINDOW * REF_PERIOD
-    return stepped_run(RUN_MAX, f"""  if now gt {2 * span + 3 * REF_PERIOD}
-    let code = {analog_code(high)}
-    let middle = now - {span}
-    let first = now - {2 * span}
-    meas tran code_new avg code from=$&middle to=$&now
-    meas tran code_old avg code from=$&first to=$&middle
-    let drift = abs(code_new - code_old)
-    let flag = v(lock)[last]
-    echo loop_check $&now $&code_new $&code_old $&flag
-    if (drift lt {SETTLED_DRIFT}) & (flag gt {high / 2})
-      echo loop_settled $&now
-      break
+def first_check():
+    """Instant of the lock run's first check, mid-cycle after the first reference rise."""
+    return REF_DELAY + CHECK_PHASE
+
+
+def lock_check(high, preset, limit=LOCK_MAX):
+    """Control lines that stop the lock run WINDOW cycles after its code settled.
+
+    Each check falls mid-cycle, where the code and the flag hold still, and
+    samples them once a reference cycle from the ring's enable, as
+    settled_index reads them. Once settled, the run goes on to WINDOW + 1
+    cycles after the check, so that the record's last WINDOW whole cycles
+    start after the settled sample. A vector such as v(lock)[last] inside
+    an if's compound condition makes ngspice join the words around it, so
+    the levels are first copied to plain vectors.
+    """
+    half = high / 2
+    bits = " + ".join(f"{2 ** bit} * (v(fine_in{bit})[last] gt {half})" for bit in range(6))
+    cycles, samples = SETTLE_CYCLES, int(limit / REF_PERIOD) + 2
+    return f"""let next = {first_check():.4g}
+let sample = -1
+let moved = 0
+let settled = 0
+let codes = vector({samples}) * 0
+while next lt {limit}
+  if settled gt 0
+    break
+  end
+  let last = length(time) - 1
+  let now = time[last]
+  let ring_on = v(en_in)[last]
+  let flag = v(lock)[last]
+  if ring_on gt {half}
+    let sample = sample + 1
+    let code = {bits}
+    let codes[sample] = code
+    if abs(code - {preset}) gt 0.5
+      let moved = 1
+    end
+    if (sample ge {2 * cycles - 1}) & (moved gt 0) & (flag gt {half})
+      let newer = mean(codes[sample - {cycles - 1}, sample])
+      let older = mean(codes[sample - {2 * cycles - 1}, sample - {cycles}])
+      if abs(newer - older) lt {SETTLE_DRIFT}
+        echo lock_settled $&now $&newer $&older
+        let settled = 1
+        let next = now + {(WINDOW + 1) * REF_PERIOD:.4g}
+      end
     end
   end
-""")
+  if settled eq 0
+    let next = next + {REF_PERIOD:.4g}
+  end
+  delete all
+  if next lt {limit}
+    stop when time gt $&next
+  end
+  resume
+end"""
 
 
 def band_check(high, locked):
@@ -519,17 +642,23 @@ def band_check(high, locked):
       break
     end
   end
-""", before="let enabled = 0\n", every=STEP_CHECK)
+""", before="let enabled = 0\n")
 
 
-def loop_deck(corner, controller, step, check, stop, every=CHECK_EVERY):
-    high = corner.vdd
+def run_vectors(count):
+    """Vectors that a run saves; COUNT adds the count, arbiter and capture nets."""
     fine = " ".join(f"v(fine_in{bit})" for bit in range(6))
     band = " ".join(f"v(band_in{bit})" for bit in range(3))
-    count = " ".join(f"v(q{bit})" for bit in range(4))
-    levels = " ".join(f"v(p{bit})" for bit in range(EDGES))
     vectors = (f"v(ref_ck) v(xcore.n0) v(lock) v(frozen) v(en_in) v(sel) v(ref_lost) "
-               f"v(dco_on) v(div16) {band} {fine} {count} {levels} {CAPTURE}")
+               f"v(dco_on) {band} {fine}")
+    if count:
+        vectors += (" v(div16) " + " ".join(f"v(q{bit})" for bit in range(4)) + " "
+                    + " ".join(f"v(p{bit})" for bit in range(EDGES)) + f" {CAPTURE}")
+    return vectors
+
+
+def loop_deck(corner, controller, step, check, stop, first, name, vectors):
+    high = corner.vdd
     return f"""* Rumflo closed loop, analog top on transistors, controller in d_cosim
 {includes(corner)}{controller}
 * KLU runs this deck in 11% less CPU than the default solver, with ring
@@ -560,30 +689,30 @@ vrst     rst_n    0  pwl(0 0 {RESET_TIME} 0 {RESET_TIME + 0.1e-9} {high})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* The bridges make ngspice drop trtol to 1. The 50-step limit already sets
+* The bridges make ngspice drop trtol to 1. The step limit already sets
 * the step, so restore the analog default rather than pay a third more CPU.
 set xtrtol=7
 save {vectors}
 * The run starts from a supply ramp, not an operating point, because the
 * operating point of the whole top does not converge at the fast corner.
-stop when time gt {every}
+stop when time gt {first:.4g}
 tran {step:.4g} {stop:.4g} 0 {step:.4g} uic
 {check}
-wrdata loop.txt {vectors}
+wrdata {name}.txt {vectors}
 .endc
 .end
 """
 
 
 # ----------------------------------------------------------------------------
-# Progress
+# Progress and runs
 # ----------------------------------------------------------------------------
 
 class Progress:
     """Set-up steps and simulated time, to stderr and to a file in the run folder.
 
     While ngspice runs, a thread reads its growing log for the breakpoints
-    of the settling check, because ngspice's own output is buffered.
+    of its checks, because ngspice's own output is buffered.
     """
 
     PAUSE = re.compile(r"condition met: stop\s+when time > ([0-9.eE+-]+)")
@@ -592,16 +721,18 @@ class Progress:
         self.path = Path(folder) / "loop_progress.txt"
         self.path.write_text("")
         self.started = clock.monotonic()
+        self.lock = threading.Lock()
 
     def say(self, text):
         line = f"loop: {clock.monotonic() - self.started:7.0f} s  {text}"
-        print(line, file=sys.stderr, flush=True)
-        with open(self.path, "a") as out:
-            out.write(line + "\n")
+        with self.lock:
+            print(line, file=sys.stderr, flush=True)
+            with open(self.path, "a") as out:
+                out.write(line + "\n")
 
-    def follow(self, log, stop, limit):
-        """Report each breakpoint that LOG reaches until STOP is set."""
-        seen = 0
+    def follow(self, name, log, stop, limit):
+        """Report the simulated time that LOG reaches, every PROGRESS_EVERY, until STOP is set."""
+        reported = 0.0
         while True:
             finished = stop.wait(2.0)
             try:
@@ -609,24 +740,47 @@ class Progress:
             except OSError:
                 text = ""
             times = [float(value) for value in self.PAUSE.findall(text)]
-            for value in times[seen:]:
-                self.say(f"{value * 1e9:6.0f} ns of {limit * 1e9:.0f} ns simulated")
-            seen = max(seen, len(times))
+            if times and times[-1] >= reported + PROGRESS_EVERY:
+                reported = times[-1]
+                self.say(f"{name}: {reported * 1e9:6.0f} ns of {limit * 1e9:.0f} ns simulated")
             if finished:
                 return
 
 
+def run_timed(deck_text, name, folder):
+    """Run DECK as NAME.sp in FOLDER in ngspice, and return its log and its CPU seconds.
+
+    The CPU is the ngspice child's own, from its exit status, so two runs
+    side by side each get theirs. A failed run stops the bench, as
+    ngspice.run does.
+    """
+    folder = Path(folder)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
+                                   stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    bad = failed_lines(text)
+    if process.returncode != 0 or bad:
+        sys.exit(f"loop: ngspice failed on {deck} (exit {process.returncode}): "
+                 + "; ".join(bad[:3]))
+    return text, usage.ru_utime + usage.ru_stime
+
+
 def run_followed(deck, name, folder, progress, limit):
-    """Run DECK as ngspice.run does, reporting the simulated time as it goes."""
+    """Run DECK as run_timed does, reporting the simulated time as it goes."""
     log = Path(folder) / f"{name}.log"
     if log.exists():
         log.unlink()
     stop = threading.Event()
-    reader = threading.Thread(target=progress.follow, args=(log, stop, limit),
+    reader = threading.Thread(target=progress.follow, args=(name, log, stop, limit),
                               daemon=True)
     reader.start()
     try:
-        return run(deck, name, folder)
+        return run_timed(deck, name, folder)
     finally:
         stop.set()
         reader.join()
@@ -663,19 +817,24 @@ def set_up(corner, progress, notes):
             table, band, locked, step_hz = core_deck.tune(corner, target_hz, "loop",
                                                           decks=2)
             preset = preset_code(locked)
+            start = lock_preset(locked)
             table.update(tuning.measure(corner, [(band, preset)], corner.folder,
                                         name="loop_preset"))
-            progress.say(f"set-up: band {band}, locked fine {locked:.2f}, preset {preset}")
+            table_hz(table, band, start)
+            progress.say(f"set-up: band {band}, locked fine {locked:.2f}, "
+                         f"lock preset {start}, step preset {preset}")
             levels = line.result()
         lut = [min(max(entry, 0), LUT_MAX)
                for entry in tap_times.ideal_lut(levels, 1 / target_hz / 6)]
         ki, kp = loop_gains(step_hz * REF_PERIOD)
     except (tuning.TuningError, tap_times.FineLineError, WaveError) as error:
         sys.exit(f"loop: {error}")
+    setup_cpu = cpu_s()
     notes.add(f"controller      {controller_version()}",
               f"band            {band}",
               f"locked fine     {locked:.2f}",
-              f"preset fine     {preset}",
+              f"lock preset     {start} ({start - locked:+.2f} LSB)",
+              f"step preset     {preset}",
               f"fine step       {step_hz / 1e6:.3f} MHz",
               f"kdco tref       {step_hz * REF_PERIOD:.5f} cycles per LSB",
               f"ki              {ki:.3f} LSB per cycle",
@@ -684,46 +843,60 @@ def set_up(corner, progress, notes):
               f"thresholds ps   {' '.join(f'{level * 1e12:.1f}' for level in levels)}",
               "table MHz       " + " ".join(f"{fine}:{hz / 1e6:.2f}" for (b, fine), hz
                                             in sorted(table.items()) if b == band),
-              f"setup cpu s     {cpu_s():.1f}")
-    return dict(table=table, band=band, locked=locked, preset=preset, levels=levels,
-                lut=lut, ki=ki, kp=kp)
+              f"setup cpu s     {setup_cpu:.1f}")
+    return dict(table=table, band=band, locked=locked, preset=preset, lock_preset=start,
+                levels=levels, lut=lut, ki=ki, kp=kp, cpu_s=setup_cpu)
 
 
-def transistor_run(corner, setup, progress, name, check, limit, every=CHECK_EVERY,
-                   step_hz=None, steps=STEPS):
-    """The analog top on transistors with the controller, from the set-up's preset.
+def transistor_run(corner, setup, progress, name, preset, check, limit, first, steps,
+                   step_hz=None, count=True):
+    """The analog top on transistors with the controller, from PRESET.
 
-    The time step is 1/STEPS of a cycle at STEP_HZ, by default at the faster
-    of the preset and the locked frequency.
+    The run has its own folder, NAME under the corner's, because the deck
+    runs where its controller was compiled. The time step is 1/STEPS of a
+    cycle at STEP_HZ, by default at the faster of the preset and the locked
+    frequency. Returns the record and the run's CPU seconds.
     """
-    table, band, preset = setup["table"], setup["band"], setup["preset"]
+    table, band = setup["table"], setup["band"]
+    folder = corner.folder / name
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text((corner.folder / ".spiceinit").read_text())
     try:
-        controller = build(corner.folder, preset_band=band, preset_fine=preset, n_div=N_DIV,
+        controller = build(folder, preset_band=band, preset_fine=preset, n_div=N_DIV,
                            ki=setup["ki"], kp=setup["kp"], lut=setup["lut"])
         fastest = step_hz or max(N_DIV / REF_PERIOD, table_hz(table, band, preset))
     except (BuildError, WaveError, tuning.TuningError) as error:
         sys.exit(f"loop: {error}")
     step = 1 / fastest / steps
-    progress.say(f"transistors: up to {limit * 1e9:.0f} ns at {step * 1e12:.1f} ps a step")
-    deck = loop_deck(corner, controller, step, check, limit, every)
-    deck = deck.replace("loop.txt", f"{name}.txt")
-    run_followed(deck, name, corner.folder, progress, limit)
-    return load(corner.folder / f"{name}.txt")
+    progress.say(f"{name}: from fine {preset}, up to {limit * 1e9:.0f} ns "
+                 f"at {step * 1e12:.1f} ps a step")
+    deck = loop_deck(corner, controller, step, check, limit, first, name, run_vectors(count))
+    _, cpu = run_followed(deck, name, folder, progress, limit)
+    progress.say(f"{name}: done, {cpu:.0f} s of CPU")
+    return load(folder / f"{name}.txt"), cpu
+
+
+def lock_transistors(corner, setup, progress):
+    """The lock run, from the lock preset until WINDOW cycles after the settled code."""
+    return transistor_run(corner, setup, progress, "lock_run", setup["lock_preset"],
+                          lock_check(corner.vdd, setup["lock_preset"]), LOCK_MAX,
+                          first_check(), LOCK_STEPS, count=False)
+
+
+def step_transistors(corner, setup, progress):
+    """The 32 LSB step, from the step preset until the code holds its band."""
+    return transistor_run(corner, setup, progress, "step_run", setup["preset"],
+                          band_check(corner.vdd, setup["locked"]), STEP_MAX, STEP_CHECK,
+                          STEP_RUN_STEPS, step_hz=N_DIV / REF_PERIOD)
 
 
 def table_notes(found, table, band):
-    """Tuning table against the ring in the top, at the preset and in the window."""
+    """Tuning table against the ring in the top at the preset."""
     preset_table = table_hz(table, band, found["preset_fine"])
-    lines = ["", "Tuning table against the ring in the top",
-             f"preset {found['preset_fine']:2d}      table {preset_table / 1e6:8.2f} MHz, "
-             f"top {found['preset_hz'] / 1e6:8.2f} MHz, "
-             f"table {(preset_table / found['preset_hz'] - 1) * 100:+.2f} %"]
-    if "window_hz" in found:
-        window_table = table_hz(table, band, found["window_fine"])
-        lines.append(f"window {found['window_fine']:5.2f}   table {window_table / 1e6:8.2f} MHz, "
-                     f"top {found['window_hz'] / 1e6:8.2f} MHz, "
-                     f"table {(window_table / found['window_hz'] - 1) * 100:+.2f} %")
-    return lines
+    return ["Tuning table against the ring in the top",
+            f"preset {found['preset_fine']:2d}      table {preset_table / 1e6:8.2f} MHz, "
+            f"top {found['preset_hz'] / 1e6:8.2f} MHz, "
+            f"table {(preset_table / found['preset_hz'] - 1) * 100:+.2f} %"]
 
 
 def start_phase(found):
@@ -731,28 +904,26 @@ def start_phase(found):
     return (1 - found["first_rise_ns"] * 1e-9 * found["preset_hz"]) % 1
 
 
-def model_run(corner, setup, phase, cycles, name):
+def model_run(corner, setup, preset, phase, cycles, name):
     """The controller in Icarus around the fitted plant, from the same start."""
     plant = fitted_plant(corner, setup["table"], setup["band"], setup["levels"])
-    result = trajectory(plant, N_DIV, (setup["band"], setup["preset"]),
+    result = trajectory(plant, N_DIV, (setup["band"], preset),
                         gain_code(setup["ki"], "ki"), gain_code(setup["kp"], "kp"),
                         setup["lut"], phase, cycles, corner.folder / "model", name)
     return plant, np.asarray(result["fine"]), result["lock"]
 
 
-def run_notes(found, highs, setup):
+def run_notes(found, highs, setup, cpu, label):
     """Notes lines of one transistor run."""
-    return [f"cpu s so far    {cpu_s():.1f}",
+    return [f"cpu s           {cpu:.1f} (this run's ngspice)",
             f"enable ns       {found['enable_ns']:.1f}",
             f"run ns          {found['instants'][-1] * 1e9 + found['enable_ns']:.0f}",
             f"final fine      {found['final_fine']}",
-            *([f"window fine     {found['window_fine']:.2f} (mean of the last {WINDOW})"]
-              if "window_fine" in found else []),
             f"bands seen      {' '.join(map(str, found['bands']))}",
             "ever high       " + ", ".join(f"{name} {'yes' if high else 'no'}"
                                           for name, high in highs.items()),
             *table_notes(found, setup["table"], setup["band"]),
-            "", "fine code a reference cycle from enable: "
+            f"{label} fine code a reference cycle from enable: "
             + " ".join(map(str, found["codes"]))]
 
 
@@ -779,118 +950,147 @@ def count_and_correction(waves, found, setup, level):
     return errors, compared, right, note
 
 
-def comparison(setup, transistor_codes, model_codes, notes):
-    """Step agreement of the two runs into the band around the locked code."""
-    agreement, transistor_s, model_s = step_agreement_pct(
-        transistor_codes, model_codes, setup["preset"], setup["locked"])
-    notes.add(f"settling from the first move into {TOLERANCE} codes of "
-              f"{setup['locked']:.2f}, transistors {transistor_s * 1e9:.0f} ns, "
-              f"model {model_s * 1e9:.0f} ns")
-    return agreement
+def step_figures(corner, setup, waves, cpu, progress, notes):
+    """Count, correction and agreement of the step run, and the model's settling run.
 
-
-def closed_loop(corner, setup, progress, notes):
-    """The whole transistor loop until settled, then the model from the same start."""
+    The model's settling run starts from the step run's preset and phase on
+    the plant fitted to this corner's set-up, and prints under names of its
+    own.
+    """
     level = corner.vdd / 2
-    waves = transistor_run(corner, setup, progress, "loop", settle_check(corner.vdd), RUN_MAX)
     try:
         found = figures(waves, level)
         errors, compared, right, capture = count_and_correction(waves, found, setup, level)
-        notes.add(*run_notes(found, status_highs(waves, STATUS, level), setup),
-                  f"count steps     {compared} compared, {errors} wrong", capture)
-    except (WaveError, tuning.TuningError, KeyError) as error:
-        sys.exit(f"loop: {error}")
-    print(f"settled_error_ppm = {found['settled_error_ppm']:.1f}")
-    print(f"lock_flag_held = {found['lock_flag_held']}")
-    print(f"settle_ns = {found['settle_ns']:.1f}")
-    print(f"final_fine = {found['final_fine']}")
-    print(f"count_errors = {errors}")
-    print(f"correction_right = {right}")
-
-    # model from the same start
-    progress.say("model: the same start on the fitted plant")
-    phase = start_phase(found)
-    try:
-        _, model_codes, _ = model_run(corner, setup, phase, len(found["codes"]), "fine_codes")
-        notes.add("", f"model start phase    {phase:.3f} cycles",
-                  "model fine code a reference cycle from enable: "
-                  + " ".join(map(str, model_codes)))
-        agreement = comparison(setup, found["codes"], model_codes, notes)
-    except (PlantError, RunError, BuildError, WaveError) as error:
-        print(f"cpu_s = {cpu_s():.1f}")
-        sys.exit(f"loop: model comparison: {error}")
-    print(f"step_agreement_pct = {agreement:.1f}")
-
-
-def two_runs(corner, setup, progress, notes):
-    """The 32 LSB step on transistors until in band, and the model's settling run.
-
-    The transistor run gives the count check, the sign of the correction
-    and its side of the comparison. The settled error, the lock flag and the
-    settling time come from the model's run on the plant fitted to this
-    corner's set-up, from the transistors' preset and phase.
-    """
-    level = corner.vdd / 2
-
-    # step on transistors
-    waves = transistor_run(corner, setup, progress, "loop_step",
-                           band_check(corner.vdd, setup["locked"]), STEP_MAX,
-                           every=STEP_CHECK, step_hz=N_DIV / REF_PERIOD,
-                           steps=STEP_RUN_STEPS)
-    try:
-        found = figures(waves, level, settled=False)
-        errors, compared, right, capture = count_and_correction(waves, found, setup, level)
-        notes.add("", "Step on transistors until the code holds its band",
-                  *run_notes(found, status_highs(waves, STATUS, level), setup),
+        notes.add("", "Step run on transistors until the code holds its band",
+                  *run_notes(found, status_highs(waves, STATUS, level), setup, cpu, "step run"),
                   f"count steps     {compared} compared, {errors} wrong", capture)
     except (WaveError, tuning.TuningError, KeyError) as error:
         sys.exit(f"loop: step run: {error}")
 
     # model settling run
-    progress.say("model: settling run on the fitted plant, from the same start")
+    progress.say("model: settling run on the fitted plant, from the step run's start")
     phase = start_phase(found)
     try:
-        plant, codes, flags = model_run(corner, setup, phase, MODEL_CYCLES, "settling")
+        plant, codes, flags = model_run(corner, setup, setup["preset"], phase, MODEL_CYCLES,
+                                        "settling")
         model = {"settled_error_ppm": model_error_ppm(plant, setup["band"], codes[-WINDOW:],
                                                       N_DIV),
                  "lock_flag_held":    flag_held(flags),
                  "settle_ns":         settle_time(np.arange(len(codes)) * REF_PERIOD,
                                                   codes) * 1e9,
                  "final_fine":        int(codes[-1])}
-        notes.add("", "Model settling run on the fitted plant",
+        transistor_s, model_s = step_times(found["codes"], codes, setup)
+        notes.add("", "Model settling run on the fitted plant, from the step run's start",
                   f"start phase     {phase:.3f} cycles",
                   f"settled error   {model['settled_error_ppm']:.1f} ppm",
                   f"settle          {model['settle_ns']:.1f} ns from enable",
-                  "fine code a reference cycle from enable: " + " ".join(map(str, codes)),
-                  "lock flag a reference cycle from enable: " + " ".join(map(str, flags)))
-        agreement = comparison(setup, found["codes"], codes, notes)
+                  "step model fine code a reference cycle from enable: "
+                  + " ".join(map(str, codes)),
+                  "step model lock flag a reference cycle from enable: "
+                  + " ".join(map(str, flags)),
+                  f"settling from the first move into {TOLERANCE} codes of "
+                  f"{setup['locked']:.2f}, transistors {transistor_s * 1e9:.0f} ns, "
+                  f"model {model_s * 1e9:.0f} ns")
+        agreement = abs(model_s - transistor_s) / transistor_s * 100
     except (PlantError, RunError, BuildError, WaveError, KeyError) as error:
-        print(f"cpu_s = {cpu_s():.1f}")
         sys.exit(f"loop: model settling run: {error}")
+    return {"count_errors": errors, "correction_right": right,
+            "step_agreement_pct": agreement, "step_ns": found["instants"][-1] * 1e9,
+            "model": model}
 
-    print("settling_run_model = 1")
-    print(f"settled_error_ppm = {model['settled_error_ppm']:.1f}")
-    print(f"lock_flag_held = {model['lock_flag_held']}")
-    print(f"settle_ns = {model['settle_ns']:.1f}")
-    print(f"final_fine = {model['final_fine']}")
-    print(f"count_errors = {errors}")
-    print(f"correction_right = {right}")
-    print(f"step_agreement_pct = {agreement:.1f}")
+
+def step_times(transistor_codes, model_codes, setup):
+    """Settling times of the two step runs into the band around the locked code."""
+    _, transistor_s, model_s = step_agreement_pct(transistor_codes, model_codes,
+                                                  setup["preset"], setup["locked"])
+    return transistor_s, model_s
+
+
+def lock_figures(corner, setup, waves, cpu, progress, notes):
+    """Settled error, flag, times and move of the lock run, and the model from its start."""
+    level = corner.vdd / 2
+    preset = setup["lock_preset"]
+    try:
+        found = figures(waves, level)
+        notes.add("", "Lock run on transistors until settled, then "
+                  f"{WINDOW} reference cycles",
+                  *run_notes(found, status_highs(waves, STATUS, level), setup, cpu, "lock run"))
+        lock = lock_reading(waves, level, preset, setup["locked"])
+    except (WaveError, tuning.TuningError, KeyError) as error:
+        sys.exit(f"loop: lock run: {error}")
+    notes.add("lock run flag a reference cycle from enable: " + " ".join(map(str, lock["flags"])),
+              "", "Lock run steps, ns from the run's start and from the ring's enable",
+              f"enable          {lock['enable_ns']:8.1f}  {0.0:8.1f}",
+              f"flag rise       {lock['enable_ns'] + lock['flag_ns']:8.1f}  {lock['flag_ns']:8.1f}",
+              f"settled         {lock['enable_ns'] + lock['settle_ns']:8.1f}  "
+              f"{lock['settle_ns']:8.1f}",
+              f"window          {lock['enable_ns'] + lock['window_ns'][0]:8.1f}  "
+              f"{lock['window_ns'][0]:8.1f} to {lock['window_ns'][1]:.1f}",
+              f"stop            {lock['enable_ns'] + lock['stop_ns']:8.1f}  {lock['stop_ns']:8.1f}",
+              f"window fine     {lock['window_fine']:.2f} (mean of the last {WINDOW})",
+              f"code move       {lock['move_lsb']:+.2f} LSB from {preset}, towards the table's "
+              f"{setup['locked']:.2f}: {'yes' if lock['move_right'] else 'no'}",
+              f"settled error   {lock['settled_error_ppm']:.1f} ppm over the last {WINDOW} cycles",
+              f"flag held       {'yes' if lock['lock_flag_held'] else 'no'}, no freeze after "
+              "its rise to the end")
+
+    # model from the same start
+    progress.say("model: the lock run's start on the fitted plant")
+    phase = start_phase(found)
+    try:
+        _, codes, flags = model_run(corner, setup, preset, phase, len(found["codes"]), "lock")
+    except (PlantError, RunError, BuildError, WaveError) as error:
+        sys.exit(f"loop: model from the lock run's start: {error}")
+    notes.add("", "Model from the lock run's start on the fitted plant",
+              f"start phase     {phase:.3f} cycles",
+              "lock model fine code a reference cycle from enable: " + " ".join(map(str, codes)),
+              "lock model lock flag a reference cycle from enable: " + " ".join(map(str, flags)))
+    return lock
 
 
 def main():
-    full = "--full" in sys.argv[1:]
+    if sys.argv[1:]:
+        sys.exit(f"loop: takes no arguments, got {' '.join(sys.argv[1:])}")
     corner = Corner()
     progress = Progress(corner.folder)
     notes = Notes(corner.folder / "loop_notes.txt")
-    notes.add("form            " + ("whole closed loop on transistors" if full else
-                                   "32 LSB step on transistors and the model's settling run"))
+    notes.add("form            lock run and 32 LSB step run on transistors side by side, "
+              "and the model from both starts")
     setup = set_up(corner, progress, notes)
-    if full:
-        closed_loop(corner, setup, progress, notes)
-    else:
-        two_runs(corner, setup, progress, notes)
+
+    # transistor runs side by side
+    with ThreadPoolExecutor(max_workers=2) as runs:
+        lock_run = runs.submit(lock_transistors, corner, setup, progress)
+        step_run = runs.submit(step_transistors, corner, setup, progress)
+        step_waves, step_cpu = step_run.result()
+        lock_waves, lock_cpu = lock_run.result()
+
+    step = step_figures(corner, setup, step_waves, step_cpu, progress, notes)
+    print(f"count_errors = {step['count_errors']}")
+    print(f"correction_right = {step['correction_right']}")
+    print(f"step_agreement_pct = {step['step_agreement_pct']:.1f}")
+    print(f"step_ns = {step['step_ns']:.1f}")
+    model = step["model"]
+    print(f"model_settled_error_ppm = {model['settled_error_ppm']:.1f}")
+    print(f"model_lock_flag_held = {model['lock_flag_held']}")
+    print(f"model_settle_ns = {model['settle_ns']:.1f}")
+    print(f"model_final_fine = {model['final_fine']}")
+    print(f"setup_cpu_s = {setup['cpu_s']:.1f}")
+    print(f"step_cpu_s = {step_cpu:.1f}")
+    print(f"lock_cpu_s = {lock_cpu:.1f}")
+
+    lock = lock_figures(corner, setup, lock_waves, lock_cpu, progress, notes)
+    print(f"settled_error_ppm = {lock['settled_error_ppm']:.1f}")
+    print(f"lock_flag_held = {lock['lock_flag_held']}")
+    print(f"flag_ns = {lock['flag_ns']:.1f}")
+    print(f"settle_ns = {lock['settle_ns']:.1f}")
+    print(f"stop_ns = {lock['stop_ns']:.1f}")
+    print(f"final_fine = {lock['final_fine']}")
+    print(f"lock_move_lsb = {lock['move_lsb']:.2f}")
+    print(f"lock_move_right = {lock['move_right']}")
     total = cpu_s()
+    notes.add("", f"cpu s           set-up {setup['cpu_s']:.1f}, lock run {lock_cpu:.1f}, "
+              f"step run {step_cpu:.1f}, bench {total:.1f}")
     progress.say(f"done, {total:.0f} s of CPU")
     print(f"cpu_s = {total:.1f}")
 

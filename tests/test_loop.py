@@ -100,6 +100,19 @@ def test_lock_flag_held(levels, held):
     assert loop.lock_flag_held(time, value, 0.6) == held
 
 
+def test_lock_flag_held_with_a_freeze():
+    time, value = flag([0, 0, 1.2, 1.2, 1.2, 1.2])
+    _, before = flag([0, 1.2, 0, 0, 0, 0])
+    _, after = flag([0, 0, 0, 1.2, 0, 0])
+    _, at_end = flag([0, 0, 0, 0, 0, 1.2])
+    assert loop.lock_flag_held(time, value, 0.6, before) == 1
+    assert loop.lock_flag_held(time, value, 0.6, after) == 0
+    assert loop.lock_flag_held(time, value, 0.6, at_end) == 0
+    assert loop.lock_flag_held(time, value, 0.6, np.zeros(len(time))) == 1
+    with pytest.raises(WaveError):
+        loop.lock_flag_held(time, value, 0.6, after[:-1])
+
+
 def test_lock_flag_refuses_garbled_input():
     time, value = flag([0, 1.2, 1.2])
     with pytest.raises(WaveError):
@@ -308,22 +321,13 @@ def record(lock_fall=None, enable=(100e-9,)):
 
 def test_figures_of_a_known_record():
     found = loop.figures(record(), 0.6)
-    assert found["settled_error_ppm"] == pytest.approx(0.0, abs=5.0)
-    assert found["lock_flag_held"] == 1
-    assert found["settle_ns"] == pytest.approx(205.5, abs=0.01)
+    assert found["enable_ns"] == pytest.approx(100.0, abs=0.01)
     assert found["final_fine"] == 44
     assert found["preset_fine"] == 12
-    assert found["window_fine"] == pytest.approx(44.0)
-    assert found["preset_hz"] == pytest.approx(0.99 * 5 * REF, rel=1e-4)
-    assert found["window_hz"] == pytest.approx(5 * REF, rel=1e-4)
-    assert found["bands"] == [4]
-
-
-def test_figures_of_a_run_without_a_settled_window():
-    found = loop.figures(record(), 0.6, settled=False)
-    assert "settled_error_ppm" not in found and "window_hz" not in found
     assert found["preset_end_s"] == pytest.approx(295.5e-9)
     assert found["preset_hz"] == pytest.approx(0.99 * 5 * REF, rel=1e-4)
+    assert found["bands"] == [4]
+    assert found["instants"][0] == pytest.approx(5.5e-9, abs=0.02e-9)
 
 
 def test_figures_refuse_an_enable_that_toggles():
@@ -333,19 +337,208 @@ def test_figures_refuse_an_enable_that_toggles():
         loop.figures(record(enable=()), 0.6)
 
 
-def test_figures_see_a_lock_flag_that_falls():
-    assert loop.figures(record(lock_fall=1.0e-6), 0.6)["lock_flag_held"] == 0
-
-
 def test_figures_refuse_a_missing_or_garbled_record():
     waves = record()
-    del waves["v(lock)"]
+    del waves["v(fine_in3)"]
     with pytest.raises(KeyError):
         loop.figures(waves, 0.6)
     waves = record()
     waves["v(xcore.n0)"][1000] = np.nan
     with pytest.raises(WaveError):
         loop.figures(waves, 0.6)
+
+
+# ----------------------------------------------------------------------------
+# Lock run
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("locked, preset", [(22.4, 27), (22.0, 26), (41.6, 37), (42.0, 38),
+                                            (31.4, 36), (32.0, 28)])
+def test_lock_preset_lies_4_lsb_towards_the_middle(locked, preset):
+    assert loop.lock_preset(locked) == preset
+    assert abs(preset - locked) >= 4
+
+
+@pytest.mark.parametrize("locked", [60.5, 2.5])
+def test_lock_preset_refuses_a_distance_beyond_the_band(locked):
+    assert loop.lock_preset(locked, distance=2) in (58, 5)
+    with pytest.raises(WaveError):
+        loop.lock_preset(locked, distance=70)
+
+
+def steps(*runs):
+    """Codes of (code, count) runs, one a reference cycle."""
+    return [code for code, count in runs for _ in range(count)]
+
+
+# Preset 27 held 8 cycles, 25 for 8, then 23. The drift of the last 16
+# means against the 16 before first falls under 0.15 at sample 46, where
+# the earlier window holds one 25 (23.125 against 23).
+SETTLING = steps((27, 8), (25, 8), (23, 80))
+
+
+def test_settled_index_of_a_two_stage_step():
+    flags = np.arange(len(SETTLING)) >= 12
+    assert loop.settled_index(SETTLING, flags, 27) == 46
+    assert loop.settled_index(SETTLING, flags, 27, drift=0.1) == 47
+    assert loop.settled_index(SETTLING, flags, 27, drift=0.3) == 45
+    assert loop.settled_index(SETTLING, flags, 27, cycles=8) == 31
+
+
+def test_settled_index_waits_for_the_flag():
+    flags = np.arange(len(SETTLING)) >= 60
+    assert loop.settled_index(SETTLING, flags, 27) == 60
+
+
+def test_settled_index_of_a_rising_step():
+    codes = steps((18, 8), (20, 8), (22, 80))
+    assert loop.settled_index(codes, np.ones(len(codes), dtype=bool), 18) == 46
+
+
+def test_settled_index_refuses_a_code_that_never_moves():
+    # A dead loop at its preset raises the flag and holds its code
+    codes = [27] * 96
+    with pytest.raises(WaveError, match="never moves"):
+        loop.settled_index(codes, np.arange(96) >= 12, 27)
+
+
+def test_settled_index_refuses_the_settling_tail():
+    # Cut 32 cycles after the flag, the record ends before the code settles
+    flags = np.arange(len(SETTLING)) >= 12
+    with pytest.raises(WaveError, match="never settles"):
+        loop.settled_index(SETTLING[:45], flags[:45], 27)
+
+
+def test_settled_index_refuses_garbled_input():
+    flags = np.ones(len(SETTLING), dtype=bool)
+    with pytest.raises(WaveError):
+        loop.settled_index(SETTLING, flags[:-1], 27)
+    with pytest.raises(WaveError):
+        loop.settled_index([], [], 27)
+    with pytest.raises(WaveError, match="not at its preset"):
+        loop.settled_index(SETTLING, flags, 25)
+
+
+def lock_record(codes, flag_from, lock_point, lsb=0.003, stop_after=None, frozen=(),
+                step=20e-12):
+    """A lock run's record on a grid of STEP with known figures.
+
+    The reference rises at 3 ns and every 10 ns after it, and the ring's
+    enable at 30.5 ns, so the first code sample is the one at 35.5 ns.
+    Sample j holds CODES[j] from 0.1 ns after its reference rise, the ring
+    runs at five times the reference and LSB more for each code above
+    LOCK_POINT, and the flag is up from sample FLAG_FROM. The record stops
+    STOP_AFTER after the rise of the last sample, by default 5 ns, as the
+    lock run's deck stops. FROZEN holds (start, stop) pulses of the freeze.
+    """
+    first = 33e-9
+    stop = first + (len(codes) - 1) * 10e-9 + (5e-9 if stop_after is None else stop_after)
+    time = np.arange(0.0, stop, step)
+    index = np.clip(np.floor((time - first - 0.1e-9) / 10e-9).astype(int), 0, len(codes) - 1)
+    code = np.asarray(codes)[index]
+    ring_hz = 5 * REF * (1 + (code - lock_point) * lsb)
+    phase = np.concatenate([[0.0], np.cumsum(ring_hz[1:] * np.diff(time))])
+    high = lambda on: np.where(on, 1.2, 0.0)  # noqa: E731
+    waves = {
+        "time":        time,
+        "v(ref_ck)":   0.6 * (1 + np.sin(2 * np.pi * REF * (time - 3e-9))),
+        "v(xcore.n0)": 0.6 * (1 + np.sin(2 * np.pi * phase)),
+        "v(en_in)":    high(time > 30.5e-9),
+        "v(lock)":     high(time > first + flag_from * 10e-9 + 0.1e-9),
+        "v(frozen)":   high(np.any([(time > a) & (time < b) for a, b in frozen], axis=0)
+                            if frozen else np.zeros(time.shape, dtype=bool)),
+    }
+    for bit in range(6):
+        waves[f"v(fine_in{bit})"] = high(code >> bit & 1)
+    for bit in range(3):
+        waves[f"v(band_in{bit})"] = high(np.full(time.shape, 5 >> bit & 1))
+    return waves
+
+
+def test_lock_reading_of_a_known_record():
+    # Settled at sample 46, the run stops 33 cycles later, and the last 32
+    # cycles hold code 23, 0.1 LSB of 0.3 % above the lock point
+    waves = lock_record(SETTLING[:80], 12, 22.9)
+    found = loop.lock_reading(waves, 0.6, 27, 22.4)
+    assert found["settled_error_ppm"] == pytest.approx(300.0, abs=2.0)
+    assert found["lock_flag_held"] == 1
+    assert found["settle_ns"] == pytest.approx(46 * 10 + 5.0, abs=0.01)
+    assert found["flag_ns"] == pytest.approx(12 * 10 + 2.6, abs=0.05)
+    assert found["window_ns"][0] == pytest.approx(47 * 10 + 2.5, abs=0.05)
+    assert found["window_ns"][1] == pytest.approx(79 * 10 + 2.5, abs=0.05)
+    assert found["stop_ns"] == pytest.approx(79 * 10 + 7.5, abs=0.05)
+    assert found["move_lsb"] == pytest.approx(-4.0)
+    assert found["move_right"] == 1
+    assert found["final_fine"] == 23
+
+
+def test_lock_reading_sees_the_error_of_a_slow_ring():
+    waves = lock_record(SETTLING[:80], 12, 23.1)
+    assert loop.lock_reading(waves, 0.6, 27, 22.4)["settled_error_ppm"] == \
+        pytest.approx(300.0, abs=2.0)
+    waves = lock_record(SETTLING[:80], 12, 22.8)
+    assert loop.lock_reading(waves, 0.6, 27, 22.4)["settled_error_ppm"] == \
+        pytest.approx(600.0, abs=2.0)
+
+
+def test_lock_reading_of_a_move_the_wrong_way():
+    # The same record, read against a table's code above the preset
+    found = loop.lock_reading(lock_record(SETTLING[:80], 12, 22.9), 0.6, 27, 31.0)
+    assert found["move_lsb"] == pytest.approx(-4.0)
+    assert found["move_right"] == 0
+    codes = steps((18, 8), (20, 8), (22, 64))
+    found = loop.lock_reading(lock_record(codes, 12, 22.0), 0.6, 18, 22.4)
+    assert (found["move_lsb"], found["move_right"]) == (pytest.approx(4.0), 1)
+
+
+def test_lock_reading_refuses_a_code_that_never_moves():
+    waves = lock_record([27] * 80, 12, 27.0)
+    with pytest.raises(WaveError, match="never moves"):
+        loop.lock_reading(waves, 0.6, 27, 22.4)
+
+
+def test_lock_reading_refuses_a_window_on_the_settling_tail():
+    # Stopped 32 cycles after the flag, before the code settled
+    with pytest.raises(WaveError, match="never settles"):
+        loop.lock_reading(lock_record(SETTLING[:45], 12, 22.9), 0.6, 27, 22.4)
+    # Stopped 24 cycles after the settled sample, so the last 32 start before it
+    with pytest.raises(WaveError, match="before the code settled"):
+        loop.lock_reading(lock_record(SETTLING[:71], 12, 22.9), 0.6, 27, 22.4)
+
+
+def test_lock_reading_sees_a_freeze_after_the_flag():
+    waves = lock_record(SETTLING[:80], 12, 22.9, frozen=[(600e-9, 700e-9)])
+    assert loop.lock_reading(waves, 0.6, 27, 22.4)["lock_flag_held"] == 0
+    waves = lock_record(SETTLING[:80], 12, 22.9, frozen=[(60e-9, 90e-9)])
+    assert loop.lock_reading(waves, 0.6, 27, 22.4)["lock_flag_held"] == 1
+
+
+def test_lock_reading_refuses_a_missing_or_garbled_record():
+    waves = lock_record(SETTLING[:80], 12, 22.9)
+    del waves["v(frozen)"]
+    with pytest.raises(KeyError):
+        loop.lock_reading(waves, 0.6, 27, 22.4)
+    waves = lock_record(SETTLING[:80], 12, 22.9)
+    waves["v(lock)"][5000] = np.nan
+    with pytest.raises(WaveError):
+        loop.lock_reading(waves, 0.6, 27, 22.4)
+    waves = lock_record(SETTLING[:80], 12, 22.9)
+    waves["v(lock)"] = waves["v(lock)"][:-1]
+    with pytest.raises(WaveError):
+        loop.lock_reading(waves, 0.6, 27, 22.4)
+
+
+def test_lock_check_stops_by_the_same_rule():
+    lines = loop.lock_check(1.2, 27)
+    assert "abs(code - 27) gt 0.5" in lines
+    assert "sample ge 31" in lines
+    assert "mean(codes[sample - 15, sample])" in lines
+    assert "mean(codes[sample - 31, sample - 16])" in lines
+    assert "abs(newer - older) lt 0.15" in lines
+    assert "let next = now + 3.3e-07" in lines
+    assert "let flag = v(lock)[last]" in lines and "(flag gt 0.6)" in lines
+    assert "32 * (v(fine_in5)[last] gt 0.6)" in lines
+    assert lines.startswith(f"let next = {loop.REF_DELAY + loop.CHECK_PHASE:.4g}")
 
 
 # ----------------------------------------------------------------------------
@@ -610,3 +803,47 @@ def test_model_error_of_a_dithering_code():
     assert loop.model_error_ppm(plant, 5, [18] * 32, 6) > 1e5
     with pytest.raises(WaveError):
         loop.model_error_ppm(plant, 5, [], 5)
+
+
+# ----------------------------------------------------------------------------
+# Lock transient plot
+# ----------------------------------------------------------------------------
+
+sys.path.insert(0, str(ROOT / "doc" / "plots"))
+import plot_lock  # noqa: E402
+
+NOTES = """lock run fine code a reference cycle from enable: 27 27 26 25
+lock run flag a reference cycle from enable: 0 0 1 1
+flag rise           150.0     120.5
+settled             495.5     465.0
+window              503.0     472.5 to 792.5
+settled error   300.0 ppm over the last 32 cycles
+lock model fine code a reference cycle from enable: 32 27 27 26 25
+step run fine code a reference cycle from enable: 54 54 50
+step model fine code a reference cycle from enable: 32 54 54 51 48 46
+"""
+
+
+def test_plot_reads_both_runs_and_their_models():
+    codes = plot_lock.read_codes(NOTES)
+    assert codes[("lock", "transistors")] == [27, 27, 26, 25]
+    assert codes[("lock", "model")] == [32, 27, 27, 26]
+    assert codes[("step", "model")] == [32, 54, 54]
+    assert plot_lock.read_times(NOTES) == (120.5, 465.0, 472.5, 792.5)
+
+
+@pytest.mark.parametrize("line", ["lock model fine code", "step run fine code", "window  "])
+def test_plot_refuses_a_missing_record(line):
+    text = "\n".join(row for row in NOTES.splitlines() if not row.startswith(line))
+    with pytest.raises(ValueError):
+        plot_lock.read_codes(text)
+        plot_lock.read_times(text)
+
+
+def test_plot_refuses_a_garbled_record():
+    with pytest.raises(ValueError):
+        plot_lock.read_codes(NOTES.replace("26 25\n", "26 2x\n", 1))
+    with pytest.raises(ValueError):
+        plot_lock.read_codes(NOTES.replace("32 27 27 26 25", "32 27"))
+    with pytest.raises(ValueError):
+        plot_lock.read_times(NOTES.replace("465.0", "n/a"))

@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------
-# plot_lock.py   lock transient of transistors and model, same start
+# plot_lock.py   lock and step runs on transistors against the model
 # ----------------------------------------------------------------------------
-# With a run folder of make loop, writes lock_codes_CORNER.txt beside this
-# file from the folder's loop_notes.txt. From that table it draws
-# lock_transient_CORNER.png.
+# With a run folder of the loop bench, writes lock_codes_CORNER.txt beside
+# this file from the folder's loop_notes.txt. From that table it draws
+# lock_transient_CORNER.png. Both are generated files.
 
+import re
 import sys
 from pathlib import Path
 
@@ -15,38 +16,77 @@ import numpy as np
 
 HERE       = Path(__file__).resolve().parent
 REF_PERIOD = 10e-9
-TRANSISTOR = "fine code a reference cycle from enable:"
-MODEL      = "model fine code a reference cycle from enable:"
+RECORDS    = {
+    ("lock", "transistors"): "lock run fine code a reference cycle from enable:",
+    ("lock", "model"):       "lock model fine code a reference cycle from enable:",
+    ("step", "transistors"): "step run fine code a reference cycle from enable:",
+    ("step", "model"):       "step model fine code a reference cycle from enable:",
+}
+STEPS      = ("flag rise", "settled", "window")
+TIMES      = re.compile(r"^# lock run ns from enable: flag rise ([0-9.]+), settled ([0-9.]+), "
+                        r"window ([0-9.]+) to ([0-9.]+)$", re.M)
 
 
 # ----------------------------------------------------------------------------
-# Codes from the notes
+# Records from the notes
 # ----------------------------------------------------------------------------
 
 def read_codes(notes_text):
-    """Transistor and model fine codes, one a reference cycle from enable."""
+    """Fine codes of the two transistor runs and of the model from each start.
+
+    Each is one code a reference cycle from enable. The model from the step
+    run's start runs longer than the transistors, so it is cut to their
+    length. A missing or empty record raises.
+    """
     found = {}
     for line in notes_text.splitlines():
-        for key in (MODEL, TRANSISTOR):
-            if line.startswith(key) and key not in found:
-                found[key] = [int(word) for word in line[len(key):].split()]
-                break
-    missing = [key for key in (TRANSISTOR, MODEL) if not found.get(key)]
+        for run, key in RECORDS.items():
+            if line.startswith(key):
+                if run in found:
+                    raise ValueError(f"the notes hold two lines '{key}'")
+                try:
+                    found[run] = [int(word) for word in line[len(key):].split()]
+                except ValueError:
+                    raise ValueError(f"the line '{key}' holds a word that is no code") from None
+    missing = [key for run, key in RECORDS.items() if not found.get(run)]
     if missing:
         raise ValueError("the notes hold no line " + " and no line ".join(
             f"'{key}'" for key in missing))
-    transistor, model = found[TRANSISTOR], found[MODEL]
-    if len(transistor) != len(model):
-        raise ValueError(f"{len(transistor)} transistor codes against {len(model)} model codes")
-    return np.array(transistor), np.array(model)
+    for run in ("lock", "step"):
+        transistors, model = found[(run, "transistors")], found[(run, "model")]
+        if len(model) < len(transistors):
+            raise ValueError(f"the {run} run has {len(transistors)} transistor codes "
+                             f"against {len(model)} model codes")
+        found[(run, "model")] = model[:len(transistors)]
+    return found
 
 
-def write_table(path, corner, transistor, model):
-    lines = [f"# lock_codes_{corner}.txt   written by plot_lock.py from a make loop run "
-             f"at {corner} (schematic and model)",
-             "# cycle from enable  transistor fine code  model fine code"]
-    lines += [f"{cycle:4d}  {a:2d}  {b:2d}" for cycle, (a, b) in
-              enumerate(zip(transistor, model))]
+def read_times(notes_text):
+    """Flag rise, settled sample and window of the lock run, in ns from enable."""
+    times = {}
+    for line in notes_text.splitlines():
+        for step in STEPS:
+            if line.startswith(f"{step:<16}"):
+                words = line[len(step):].split()
+                try:
+                    times[step] = [float(word) for word in words if word != "to"][1:]
+                except ValueError:
+                    raise ValueError(f"the line '{line}' holds a word that is no time") from None
+    missing = [step for step in STEPS if len(times.get(step, [])) < (2 if step == "window" else 1)]
+    if missing:
+        raise ValueError("the notes hold no lock run time for " + " and ".join(missing))
+    return times["flag rise"][0], times["settled"][0], times["window"][0], times["window"][1]
+
+
+def write_table(path, corner, codes, times):
+    lines = [f"# lock_codes_{corner}.txt   generated by plot_lock.py from a loop bench run "
+             f"folder at {corner} (schematic transistors, extracted fine line, and model)",
+             "# lock run ns from enable: flag rise {:.1f}, settled {:.1f}, "
+             "window {:.1f} to {:.1f}".format(*times),
+             "# run (0 lock, 1 step)  cycle from enable  transistor fine code  model fine code"]
+    for number, run in enumerate(("lock", "step")):
+        lines += [f"{number}  {cycle:4d}  {a:2d}  {b:2d}" for cycle, (a, b) in
+                  enumerate(zip(codes[(run, "transistors")], codes[(run, "model")]))]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -55,19 +95,33 @@ def write_table(path, corner, transistor, model):
 # ----------------------------------------------------------------------------
 
 def draw(table, image, corner):
+    text = table.read_text()
+    times = TIMES.search(text)
     rows = np.loadtxt(table, comments="#", ndmin=2)
-    if rows.shape[1] != 3 or len(rows) < 2:
-        sys.exit(f"{table}: expected cycle, transistor and model columns")
-    time_us = rows[:, 0] * REF_PERIOD * 1e6
+    if times is None or rows.shape[1] != 4 or not {0, 1} <= set(rows[:, 0]):
+        sys.exit(f"{table}: expected the lock run's times and run, cycle, transistor "
+                 "and model columns for both runs")
+    flag, settled, start, stop = (float(value) / 1e3 for value in times.groups())
 
-    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
-    axes.step(time_us, rows[:, 1], where="post", label="transistors")
-    axes.step(time_us, rows[:, 2], where="post", linestyle="--", label="model")
-    axes.set_xlabel("time from ring enable (us)")
-    axes.set_ylabel("fine code")
-    axes.set_title(f"Lock from a 32 LSB step, N = 5, {corner} (schematic and model)", fontsize=10)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
+    figure, panels = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=100)
+    titles = ("Lock run, 4 LSB start", "Step run, 32 LSB start")
+    for number, (axes, title) in enumerate(zip(panels, titles)):
+        run = rows[rows[:, 0] == number]
+        time_us = run[:, 1] * REF_PERIOD * 1e6
+        axes.step(time_us, run[:, 2], where="post", label="transistors")
+        axes.step(time_us, run[:, 3], where="post", linestyle="--", label="model")
+        axes.set_xlabel("time from ring enable (us)")
+        axes.set_title(title, fontsize=9)
+        axes.grid(alpha=0.3)
+    lock = panels[0]
+    lock.axvline(flag, color="grey", linestyle=":", label="flag rise")
+    lock.axvline(settled, color="black", linestyle=":", label="settled")
+    lock.axvspan(start, stop, color="green", alpha=0.12, label="32-cycle window")
+    lock.set_ylabel("fine code")
+    lock.legend(fontsize=7)
+    panels[1].legend(fontsize=7)
+    figure.suptitle(f"Lock transients, N = 5, {corner} (schematic transistors and model)",
+                    fontsize=10)
     figure.tight_layout()
     figure.savefig(image)
 
@@ -80,10 +134,13 @@ def main(arguments):
     if len(arguments) == 2:
         notes = Path(arguments[1]) / "loop_notes.txt"
         try:
-            transistor, model = read_codes(notes.read_text())
+            text = notes.read_text()
+            codes, times = read_codes(text), read_times(text)
         except (OSError, ValueError) as error:
             sys.exit(f"plot_lock: {notes}: {error}")
-        write_table(table, corner, transistor, model)
+        write_table(table, corner, codes, times)
+    elif not table.is_file():
+        sys.exit(f"plot_lock: {table} is missing; give a loop bench run folder")
     draw(table, HERE / f"lock_transient_{corner}.png", corner)
 
 
