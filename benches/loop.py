@@ -39,16 +39,20 @@ WINDOW         = 32        # reference cycles of the settled error
 # point by up to 1.5 LSB and a dead loop at the table's code passes the
 # lock rows. It steps at 1/LOCK_STEPS of the ring's cycle at the faster of
 # the preset and the target. A check at each reference cycle samples the
-# code; once the lock flag is up and the mean code of the last
-# SETTLE_CYCLES samples differs from that of the SETTLE_CYCLES before by
-# under SETTLE_DRIFT, the run goes on for WINDOW more reference cycles and
-# stops. The flag alone is no stop, because its 0.5% is five times the
-# row's 0.1%, and a window 32 cycles after it lies on the settling tail.
+# code. The code has settled once the lock flag is up, the last
+# SETTLE_CYCLES samples hold the two adjacent codes of the lock dither, each
+# at least DITHER_LEAST times, and their mean differs from that of the
+# SETTLE_CYCLES before by under SETTLE_DRIFT. The run then goes on for
+# WINDOW more reference cycles and stops. The flag alone is no stop, because
+# its 0.5% is five times the row's 0.1%. A steady code is no stop either:
+# near lock the integrator creeps through one code for 20 or more cycles,
+# 0.4 to 0.7 LSB from the lock point, before the dither starts.
 LOCK_LSB       = 4
 LOCK_STEPS     = 50
 LOCK_MAX       = 1.5e-6
-SETTLE_CYCLES  = 16
-SETTLE_DRIFT   = 0.15
+SETTLE_CYCLES  = 12
+SETTLE_DRIFT   = 0.5
+DITHER_LEAST   = 2
 CHECK_PHASE    = 5e-9      # lock run's check after each reference source rise
 
 # The step run takes a 32 LSB step from its own preset and stops once the
@@ -227,15 +231,17 @@ def figures(waves, level):
     }
 
 
-def settled_index(codes, flags, preset, cycles=SETTLE_CYCLES, drift=SETTLE_DRIFT):
+def settled_index(codes, flags, preset, cycles=SETTLE_CYCLES, drift=SETTLE_DRIFT,
+                  least=DITHER_LEAST):
     """First sample at which the lock run's code counts as settled.
 
     CODES and FLAGS are sampled once a reference cycle from the ring's
     enable. A sample counts once the lock flag is up, the code has left
-    PRESET, and the mean of the last CYCLES codes differs from the mean of
-    the CYCLES before by under DRIFT. The lock run's deck stops by the same
-    rule. A run that does not start at its preset, whose code never moves
-    or never settles, raises.
+    PRESET, the last CYCLES codes hold two adjacent values, each at least
+    LEAST times, and their mean differs from the mean of the CYCLES before
+    by under DRIFT. The lock run's deck stops by the same rule. A run that
+    does not start at its preset, whose code never moves or never settles,
+    raises.
     """
     codes = np.asarray(codes)
     flags = np.asarray(flags)
@@ -249,11 +255,14 @@ def settled_index(codes, flags, preset, cycles=SETTLE_CYCLES, drift=SETTLE_DRIFT
     for index in range(2 * cycles - 1, len(codes)):
         if not (flags[index] and moved[index]):
             continue
-        newer = np.mean(codes[index - cycles + 1:index + 1])
-        older = np.mean(codes[index - 2 * cycles + 1:index - cycles + 1])
-        if abs(newer - older) < drift:
+        newer = codes[index - cycles + 1:index + 1]
+        low, high = newer.min(), newer.max()
+        if high - low != 1 or min(np.sum(newer == low), np.sum(newer == high)) < least:
+            continue
+        older = codes[index - 2 * cycles + 1:index - cycles + 1]
+        if abs(np.mean(newer) - np.mean(older)) < drift:
             return index
-    raise WaveError("the fine code never settles with the lock flag up")
+    raise WaveError("the fine code never settles in its dither with the lock flag up")
 
 
 def lock_reading(waves, level, preset, locked):
@@ -576,7 +585,7 @@ def lock_check(high, preset, limit=LOCK_MAX):
     """
     half = high / 2
     bits = " + ".join(f"{2 ** bit} * (v(fine_in{bit})[last] gt {half})" for bit in range(6))
-    cycles, samples = SETTLE_CYCLES, int(limit / REF_PERIOD) + 2
+    cycles, least, samples = SETTLE_CYCLES, DITHER_LEAST, int(limit / REF_PERIOD) + 2
     return f"""let next = {first_check():.4g}
 let sample = -1
 let moved = 0
@@ -600,10 +609,17 @@ while next lt {limit}
     if (sample ge {2 * cycles - 1}) & (moved gt 0) & (flag gt {half})
       let newer = mean(codes[sample - {cycles - 1}, sample])
       let older = mean(codes[sample - {2 * cycles - 1}, sample - {cycles}])
-      if abs(newer - older) lt {SETTLE_DRIFT}
-        echo lock_settled $&now $&newer $&older
-        let settled = 1
-        let next = now + {(WINDOW + 1) * REF_PERIOD:.4g}
+      let high = maximum(codes[sample - {cycles - 1}, sample])
+      let low = minimum(codes[sample - {cycles - 1}, sample])
+      let lows = (high - newer) * {cycles}
+      let highs = (newer - low) * {cycles}
+      let span = high - low
+      if (span gt 0.5) & (span lt 1.5) & (lows gt {least - 0.5}) & (highs gt {least - 0.5})
+        if abs(newer - older) lt {SETTLE_DRIFT}
+          echo lock_settled $&now $&newer $&older
+          let settled = 1
+          let next = now + {(WINDOW + 1) * REF_PERIOD:.4g}
+        end
       end
     end
   end

@@ -504,6 +504,26 @@ loop now lowers its own priority by 10, so that the loop's runs keep their
 cores. The loop bench at ff then ran at 1.7 CPU-seconds a nanosecond, and
 the next clean-clone run took 24 minutes 4 seconds, with the same figures.
 
+7.10 Lock run's stop check that never fired
+--------------------------------------------
+
+The lock run's first check tested the flag as v(lock)[last] inside the
+compound condition of an if, and ngspice joined the words around it into
+one unknown vector, samplege31, so the condition never held and the run
+would have gone on to its 1.5 us limit. The flag and the enable are now
+copied to plain vectors before the test, a deck of stepped sources checks
+that the deck stops on the same sample as the bench's reading, and the
+unit tests hold the check's text.
+
+7.11 Loop bench over its time-out
+---------------------------------
+
+With the lock run beside the step run, the bench at tt had reached only
+608 ns of the lock run after 22 minutes, at about 2.2 CPU-seconds a
+nanosecond with the machine loaded by other runs, and sign-off stops a
+bench after 30 minutes unless it names a longer time. The lock run needs
+about 1 us, so the loop bench now allows 45 minutes.
+
 8. Controller
 =============
 

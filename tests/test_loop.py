@@ -371,18 +371,19 @@ def steps(*runs):
     return [code for code, count in runs for _ in range(count)]
 
 
-# Preset 27 held 8 cycles, 25 for 8, then 23. The drift of the last 16
-# means against the 16 before first falls under 0.15 at sample 46, where
-# the earlier window holds one 25 (23.125 against 23).
-SETTLING = steps((27, 8), (25, 8), (23, 80))
+# Preset 27 held 8 cycles, 25 for 8, 23 for 20 while the integrator creeps,
+# then the lock dither 22 22 23. Sample 37 is the first whose last 12 hold
+# two 22s, but its mean, 22.83, is 0.5 below the 12 before. Sample 38 holds
+# 22.83 against 23.17, under 0.5 apart.
+SETTLING = steps((27, 8), (25, 8), (23, 20)) + [22, 22, 23] * 20
 
 
-def test_settled_index_of_a_two_stage_step():
+def test_settled_index_of_a_step_into_its_dither():
     flags = np.arange(len(SETTLING)) >= 12
-    assert loop.settled_index(SETTLING, flags, 27) == 46
-    assert loop.settled_index(SETTLING, flags, 27, drift=0.1) == 47
-    assert loop.settled_index(SETTLING, flags, 27, drift=0.3) == 45
-    assert loop.settled_index(SETTLING, flags, 27, cycles=8) == 31
+    assert loop.settled_index(SETTLING, flags, 27) == 38
+    assert loop.settled_index(SETTLING, flags, 27, drift=0.3) == 39
+    assert loop.settled_index(SETTLING, flags, 27, least=3) == 39
+    assert loop.settled_index(SETTLING, flags, 27, cycles=8) == 37
 
 
 def test_settled_index_waits_for_the_flag():
@@ -391,8 +392,8 @@ def test_settled_index_waits_for_the_flag():
 
 
 def test_settled_index_of_a_rising_step():
-    codes = steps((18, 8), (20, 8), (22, 80))
-    assert loop.settled_index(codes, np.ones(len(codes), dtype=bool), 18) == 46
+    codes = steps((18, 8), (20, 8), (22, 20)) + [23, 23, 22] * 20
+    assert loop.settled_index(codes, np.ones(len(codes), dtype=bool), 18) == 38
 
 
 def test_settled_index_refuses_a_code_that_never_moves():
@@ -403,10 +404,18 @@ def test_settled_index_refuses_a_code_that_never_moves():
 
 
 def test_settled_index_refuses_the_settling_tail():
-    # Cut 32 cycles after the flag, the record ends before the code settles
+    # Cut at sample 37, the record ends on the integrator's creep through 23
     flags = np.arange(len(SETTLING)) >= 12
     with pytest.raises(WaveError, match="never settles"):
-        loop.settled_index(SETTLING[:45], flags[:45], 27)
+        loop.settled_index(SETTLING[:38], flags[:38], 27)
+    # A steady code is no settled code, however long it holds
+    codes = steps((27, 8), (25, 8), (23, 80))
+    with pytest.raises(WaveError, match="never settles"):
+        loop.settled_index(codes, np.arange(96) >= 12, 27)
+    # Nor is a code that still steps between three values
+    codes = steps((27, 8)) + [26, 25, 24] * 30
+    with pytest.raises(WaveError, match="never settles"):
+        loop.settled_index(codes, np.arange(98) >= 12, 27)
 
 
 def test_settled_index_refuses_garbled_input():
@@ -417,6 +426,27 @@ def test_settled_index_refuses_garbled_input():
         loop.settled_index([], [], 27)
     with pytest.raises(WaveError, match="not at its preset"):
         loop.settled_index(SETTLING, flags, 25)
+
+
+def transistor_lock_run():
+    """Codes and flags of a lock run on transistors at tt, from tests/cases."""
+    rows = {}
+    for line in (ROOT / "tests" / "cases" / "lock_run_tt.txt").read_text().splitlines():
+        if line and not line.startswith("#"):
+            name, *words = line.split()
+            rows[name] = np.array([int(word) for word in words])
+    return rows["codes"], rows["flags"].astype(bool)
+
+
+def test_settled_index_of_a_transistor_lock_run():
+    # The flag rises at sample 41 while the code creeps through 23 from
+    # sample 29 to 48, 750 ppm off. The dither 22 and 23 starts at 49, and
+    # sample 55 is the first whose last 12 hold two 22s.
+    codes, flags = transistor_lock_run()
+    assert int(np.argmax(flags)) == 41
+    assert loop.settled_index(codes, flags, 27) == 55
+    with pytest.raises(WaveError, match="never settles"):
+        loop.settled_index(codes[:55], flags[:55], 27)
 
 
 def lock_record(codes, flag_from, lock_point, lsb=0.003, stop_after=None, frozen=(),
@@ -455,40 +485,48 @@ def lock_record(codes, flag_from, lock_point, lsb=0.003, stop_after=None, frozen
     return waves
 
 
+# Settled at sample 38, the run stops 33 cycles later, at sample 71. The
+# last 32 cycles, samples 39 to 70, hold ten 23s and twenty-two 22s, a mean
+# of 22.3125.
+SETTLED = SETTLING[:72]
+
+
 def test_lock_reading_of_a_known_record():
-    # Settled at sample 46, the run stops 33 cycles later, and the last 32
-    # cycles hold code 23, 0.1 LSB of 0.3 % above the lock point
-    waves = lock_record(SETTLING[:80], 12, 22.9)
+    # The lock point 0.1 LSB of 0.3 % below the window's mean code. The
+    # window's ends fall inside ring cycles whose code changes, which the
+    # count between edges reads to within 10 ppm.
+    waves = lock_record(SETTLED, 12, 22.2125)
     found = loop.lock_reading(waves, 0.6, 27, 22.4)
-    assert found["settled_error_ppm"] == pytest.approx(300.0, abs=2.0)
+    assert found["settled_error_ppm"] == pytest.approx(300.0, abs=10.0)
     assert found["lock_flag_held"] == 1
-    assert found["settle_ns"] == pytest.approx(46 * 10 + 5.0, abs=0.01)
+    assert found["settle_ns"] == pytest.approx(38 * 10 + 5.0, abs=0.01)
     assert found["flag_ns"] == pytest.approx(12 * 10 + 2.6, abs=0.05)
-    assert found["window_ns"][0] == pytest.approx(47 * 10 + 2.5, abs=0.05)
-    assert found["window_ns"][1] == pytest.approx(79 * 10 + 2.5, abs=0.05)
-    assert found["stop_ns"] == pytest.approx(79 * 10 + 7.5, abs=0.05)
-    assert found["move_lsb"] == pytest.approx(-4.0)
+    assert found["window_ns"][0] == pytest.approx(39 * 10 + 2.5, abs=0.05)
+    assert found["window_ns"][1] == pytest.approx(71 * 10 + 2.5, abs=0.05)
+    assert found["stop_ns"] == pytest.approx(71 * 10 + 7.5, abs=0.05)
+    assert found["window_fine"] == pytest.approx(22.3125)
+    assert found["move_lsb"] == pytest.approx(22.3125 - 27)
     assert found["move_right"] == 1
     assert found["final_fine"] == 23
 
 
 def test_lock_reading_sees_the_error_of_a_slow_ring():
-    waves = lock_record(SETTLING[:80], 12, 23.1)
+    waves = lock_record(SETTLED, 12, 22.4125)
     assert loop.lock_reading(waves, 0.6, 27, 22.4)["settled_error_ppm"] == \
-        pytest.approx(300.0, abs=2.0)
-    waves = lock_record(SETTLING[:80], 12, 22.8)
+        pytest.approx(300.0, abs=10.0)
+    waves = lock_record(SETTLED, 12, 22.1125)
     assert loop.lock_reading(waves, 0.6, 27, 22.4)["settled_error_ppm"] == \
-        pytest.approx(600.0, abs=2.0)
+        pytest.approx(600.0, abs=10.0)
 
 
 def test_lock_reading_of_a_move_the_wrong_way():
     # The same record, read against a table's code above the preset
-    found = loop.lock_reading(lock_record(SETTLING[:80], 12, 22.9), 0.6, 27, 31.0)
-    assert found["move_lsb"] == pytest.approx(-4.0)
+    found = loop.lock_reading(lock_record(SETTLED, 12, 22.3), 0.6, 27, 31.0)
+    assert found["move_lsb"] == pytest.approx(22.3125 - 27)
     assert found["move_right"] == 0
-    codes = steps((18, 8), (20, 8), (22, 64))
-    found = loop.lock_reading(lock_record(codes, 12, 22.0), 0.6, 18, 22.4)
-    assert (found["move_lsb"], found["move_right"]) == (pytest.approx(4.0), 1)
+    codes = (steps((18, 8), (20, 8), (22, 20)) + [23, 23, 22] * 20)[:72]
+    found = loop.lock_reading(lock_record(codes, 12, 22.7), 0.6, 18, 22.4)
+    assert (found["move_lsb"], found["move_right"]) == (pytest.approx(22.6875 - 18), 1)
 
 
 def test_lock_reading_refuses_a_code_that_never_moves():
@@ -498,31 +536,34 @@ def test_lock_reading_refuses_a_code_that_never_moves():
 
 
 def test_lock_reading_refuses_a_window_on_the_settling_tail():
-    # Stopped 32 cycles after the flag, before the code settled
+    # Stopped on the integrator's creep through 23, 25 cycles after the flag
     with pytest.raises(WaveError, match="never settles"):
-        loop.lock_reading(lock_record(SETTLING[:45], 12, 22.9), 0.6, 27, 22.4)
-    # Stopped 24 cycles after the settled sample, so the last 32 start before it
+        loop.lock_reading(lock_record(SETTLING[:38], 12, 22.3), 0.6, 27, 22.4)
+    # Stopped 32 cycles after the flag, so the last 32 start before the settled sample
     with pytest.raises(WaveError, match="before the code settled"):
-        loop.lock_reading(lock_record(SETTLING[:71], 12, 22.9), 0.6, 27, 22.4)
+        loop.lock_reading(lock_record(SETTLING[:45], 12, 22.3), 0.6, 27, 22.4)
+    # Stopped 24 cycles after the settled sample
+    with pytest.raises(WaveError, match="before the code settled"):
+        loop.lock_reading(lock_record(SETTLING[:63], 12, 22.3), 0.6, 27, 22.4)
 
 
 def test_lock_reading_sees_a_freeze_after_the_flag():
-    waves = lock_record(SETTLING[:80], 12, 22.9, frozen=[(600e-9, 700e-9)])
+    waves = lock_record(SETTLED, 12, 22.3, frozen=[(600e-9, 700e-9)])
     assert loop.lock_reading(waves, 0.6, 27, 22.4)["lock_flag_held"] == 0
-    waves = lock_record(SETTLING[:80], 12, 22.9, frozen=[(60e-9, 90e-9)])
+    waves = lock_record(SETTLED, 12, 22.3, frozen=[(60e-9, 90e-9)])
     assert loop.lock_reading(waves, 0.6, 27, 22.4)["lock_flag_held"] == 1
 
 
 def test_lock_reading_refuses_a_missing_or_garbled_record():
-    waves = lock_record(SETTLING[:80], 12, 22.9)
+    waves = lock_record(SETTLED, 12, 22.3)
     del waves["v(frozen)"]
     with pytest.raises(KeyError):
         loop.lock_reading(waves, 0.6, 27, 22.4)
-    waves = lock_record(SETTLING[:80], 12, 22.9)
+    waves = lock_record(SETTLED, 12, 22.3)
     waves["v(lock)"][5000] = np.nan
     with pytest.raises(WaveError):
         loop.lock_reading(waves, 0.6, 27, 22.4)
-    waves = lock_record(SETTLING[:80], 12, 22.9)
+    waves = lock_record(SETTLED, 12, 22.3)
     waves["v(lock)"] = waves["v(lock)"][:-1]
     with pytest.raises(WaveError):
         loop.lock_reading(waves, 0.6, 27, 22.4)
@@ -531,10 +572,12 @@ def test_lock_reading_refuses_a_missing_or_garbled_record():
 def test_lock_check_stops_by_the_same_rule():
     lines = loop.lock_check(1.2, 27)
     assert "abs(code - 27) gt 0.5" in lines
-    assert "sample ge 31" in lines
-    assert "mean(codes[sample - 15, sample])" in lines
-    assert "mean(codes[sample - 31, sample - 16])" in lines
-    assert "abs(newer - older) lt 0.15" in lines
+    assert "sample ge 23" in lines
+    assert "mean(codes[sample - 11, sample])" in lines
+    assert "mean(codes[sample - 23, sample - 12])" in lines
+    assert "maximum(codes[sample - 11, sample])" in lines
+    assert "(span gt 0.5) & (span lt 1.5) & (lows gt 1.5) & (highs gt 1.5)" in lines
+    assert "abs(newer - older) lt 0.5" in lines
     assert "let next = now + 3.3e-07" in lines
     assert "let flag = v(lock)[last]" in lines and "(flag gt 0.6)" in lines
     assert "32 * (v(fine_in5)[last] gt 0.6)" in lines
