@@ -627,10 +627,11 @@ run in Icarus alone.
 =========== ============================================================ ==========
 Bench       What it runs                                                 Runs
 =========== ============================================================ ==========
-loop        the set-up for N = 5, a 32 LSB step of the analog top on      3
-            transistors with the controller in d_cosim until the code
-            holds two codes of lock for 8 cycles, and the model's
-            settling run from the same preset and phase
+loop        the set-up for N = 5, then two runs of the analog top on      3
+            transistors with the controller in d_cosim side by side,
+            the lock run from 4 LSB off until settled and 32 cycles
+            more, and the 32 LSB step run until the code holds two
+            codes of lock for 8 cycles, and the model from both starts
 model       the DCO and fine-line decks at the corner, then the model     3
             in one co-simulation for each N, side by side
 ref_rx      receiver from a pad-like source, ramps for the thresholds     3
@@ -658,32 +659,56 @@ reset       the controller in Icarus after reset                          1
 logic       the controller around the model's plants, 20 scenarios        1
 =========== ============================================================ ==========
 
-The whole closed transistor loop needs about 1.7 us of simulated time from
-the supply ramp to a settled mean code and its 32-cycle window, which costs
-over 30 CPU-minutes a corner. CI's loop bench therefore runs the two shorter
-runs of the specification. Both start from the preset band and a fine code
-32 LSB from the locked code that the bench's own tuning table gives. The
-bench writes the controller's registers on a fast configuration clock and
-the control word on the reference, so the ring starts about 30 ns into the
-transistor run.
+The loop bench runs the specification's closed loop on transistors as two
+runs side by side, one ngspice thread each, after a set-up that measures the
+corner's tuning table and fine-line taps. Both runs start from the preset
+band with the ring at an arbitrary phase and the supply ramped up from zero.
+The bench writes the controller's registers on a fast configuration clock
+and the control word on the reference, so the ring starts about 30 ns into
+each run.
 
-* The transistor run stops once the fine code has stayed within two codes of
-  that locked code for 8 reference cycles. At every fall of ref_ck, where
-  the controller reads them, q and p decode to count + (c + 1) / 6 cycles,
-  and each step of that must equal the ring's own phase step between the
-  two reference rises, counted on n0, within half a cycle (loop_count). The
-  run must also show a code that moves against the ring's own error at its
-  preset (loop_correction). Its time step is 1/40 of the locked
-  period, because it times the code rather than the ring's frequency.
-* The model's settling run starts from the same preset and the ring phase of
-  the transistor run, on a plant fitted to the bench's tuning table and tap
-  times at that corner. It gives the settled error, the lock flag and the
-  settling time.
-* step_agreement_pct compares the settling times of the two runs, from the
-  code's first move into two codes of the locked code.
+* The lock run starts from the nearest fine code at least 4 LSB from the
+  tuning table's locked code, towards the band's middle, because the table
+  misses the loop's own lock point by up to 1.5 LSB, and a loop that never
+  moves its code would pass the lock rows at the table's code. It takes 50
+  time steps a ring cycle. A check in the middle of every reference cycle
+  samples the fine code and the lock flag. The code has settled at the
+  first sample at which the flag is up, the code has left its preset, the
+  last 12 samples hold the two adjacent codes of the lock dither, each at
+  least twice, and their mean differs from the mean of the 12 before by
+  under 0.5 LSB. The run then goes on for 33 reference cycles and stops.
+  The flag alone is no stop, because its 0.5% is five times the row's
+  0.1%. A steady code is no stop either, because near lock the integrator
+  creeps through one code for 20 cycles or more before the dither starts,
+  and a window there reads about 750 ppm at tt. The bench reads the record
+  by the same rule. It prints the
+  mean frequency error over the last 32 reference cycles from the ring's
+  own edges (lock_typical, lock_corners), and refuses a record whose
+  window starts before the settled sample. The flag holds where it rose
+  once, stayed up to the end and saw no freeze after its rise (lock_flag).
+  The code's move is the window's mean code less the preset, and it must
+  point towards the table's locked code (lock_move). The times of the
+  enable, the flag's rise, the settled sample, the window and the stop are
+  in the bench's notes.
+* The step run starts 32 LSB from the table's locked code and stops once the
+  fine code has stayed within two codes of it for 8 reference cycles. At
+  every fall of ref_ck, where the controller reads them, q and p decode to
+  count + (c + 1) / 6 cycles, and each step of that must equal the ring's
+  own phase step between the two reference rises, counted on n0, within
+  half a cycle (loop_count). The run must also show a code that moves
+  against the ring's own error at its preset (loop_correction). Its time
+  step is 1/40 of the locked period, because it times the code rather than
+  the ring's frequency.
+* The model runs from each run's preset and ring phase, on a plant fitted to
+  the bench's tuning table and tap times at that corner. The run from the
+  step run's start goes on for 300 cycles and prints its settled error,
+  lock flag and settling time under names of its own (model_settled_error_ppm,
+  model_lock_flag_held, model_settle_ns). step_agreement_pct compares its
+  settling time with the step run's, from the code's first move into two
+  codes of the locked code (model_agreement).
 
-The whole loop, from the same start until its mean code has settled, runs
-as make loop, which also runs the model from the same start.
+Each run prints its own CPU time, that of its ngspice process, and the bench
+prints its total.
 
 The fine line's own configuration, signoff/fine_line.toml, holds the line
 alone with its tap buffers and arbiters. Its bench line drives start and
@@ -856,15 +881,13 @@ the dco bench's table, are shown in doc/plots/dco_tuning_tt.png.
 --------
 
 The following table gives the loop figures. The model rows come from the
-model bench of the same CI run. The loop bench's settled error and lock flag
-come from its model settling run, and its count, correction and agreement
-from its 32 LSB step on transistors, both on the extracted fine line. The
-whole-loop rows come from make loop at each corner in an earlier release,
-with the first controller on the schematic fine line, which ran the analog
-top on transistors with the controller in d_cosim from a start 32 LSB off
-until the mean code had settled. The rebuilt controller takes about 0.6 us
-longer from enable to lock than the first one did (1.26, 1.35 and 1.19 us),
-mostly in the serial arithmetic of the gain measurement.
+model bench of the clean-clone CI run of section 8.4. The loop bench's rows
+come from signoff sim of the loop bench at each corner on this release,
+outside CI, with schematic blocks, the extracted fine line and the
+controller in d_cosim (signoff sim signoff/rumflo.toml loop --corner C). Its
+lock run gives the settled error and the lock flag, its step run the count,
+the correction and the transistors' side of the agreement, and the model
+from the step run's start the model's own settled error.
 
 =========================== ============== ======= ======= ======= ============
 Figure                      Limit          tt      ss      ff      Run
@@ -878,22 +901,54 @@ bandwidth N = 4 (MHz)       0.7 to 1.4     1.00    1.02    1.00    model
 bandwidth N = 5 (MHz)       0.7 to 1.4     1.00    0.99    1.02    model
 bandwidth N = 6 (MHz)       0.7 to 1.4     1.03    1.05    1.03    model
 code dither in lock (LSB)   at most 1      1       1       1       model
-settled error (ppm)         at most 1000   81      348     27      loop, model
-lock flag held              1              1       1       1       loop, model
-settling from the first     none           470     450     490     loop,
-move, transistors (ns)                                             transistors
-model against transistors   at most 20     2.5     6.5     0       loop
-(%)
-count errors                0              0       0       0       loop,
-                                                                   transistors
-correction of the right     1              1       1       1       loop,
-sign                                                               transistors
-settled error (ppm)         at most 1000   138     224     53      make loop
-lock flag held              1              1       1       1       make loop
-settling from enable (ns)   none           422     462     432     make loop
-model against transistors   at most 20     0       2.6     0       make loop
-(%)
+settled error (ppm)         at most 1000   417.3   40.5    275.4   loop, lock
+                                                                   run
+lock flag held              1              1       1       1       loop, lock
+                                                                   run
+code move towards the       1              1       1       1       loop, lock
+table's code                                                       run
+settled error from the      none           81      348     27      loop, model
+step run's start (ppm)
+settling from the first     none           400     460     410     loop, step
+move, transistors (ns)                                             run
+model against transistors   at most 20     2.5     6.5     0       loop, step
+(%)                                                                run
+count errors                0              0       0       0       loop, step
+                                                                   run
+correction of the right     1              1       1       1       loop, step
+sign                                                               run
 =========================== ============== ======= ======= ======= ============
+
+The lock run's steps and CPU time at each corner are given in the following
+table. Times are from the ring's enable, about 34 ns into the run. The CPU
+is each run's own ngspice process, with the set-up and the bench's total
+beside it. The machine carried other runs through them, at a load of about
+3 to 8 on its 8 cores.
+
+=========================== ======= ======= ======= ==========================
+Lock run                    tt      ss      ff      Run
+=========================== ======= ======= ======= ==========================
+preset from the table's     +4.60   +4.55   +4.54   loop, lock run
+locked code (LSB)
+lock flag rise (ns)         410     580     410     loop, lock run
+code settled (ns)           552     702     592     loop, lock run
+32-cycle window (ns)        560 to  710 to  600 to  loop, lock run
+                            880     1030    920
+stop (ns)                   884     1034    924     loop, lock run
+code move (LSB)             -4.78   -4.47   -4.69   loop, lock run
+CPU, lock run (s)           1736    1873    2297    loop, lock run
+CPU, step run (s)           1109    1111    1469    loop, step run
+CPU, set-up (s)             237     322     270     loop
+CPU, bench (s)              3086    3311    4041    loop
+=========================== ======= ======= ======= ==========================
+
+The specification gives each transistor run 30 CPU-minutes a corner with
+its set-up. The lock run with its set-up took 1973, 2195 and 2566 s at
+tt, ss and ff, over the 1800 s at every corner, at 1.8 to 2.4 CPU-seconds a
+simulated nanosecond. The step run with its set-up stays within it. The lock
+run's length is set by the loop: the code reaches its dither 550 to 700 ns
+after enable, and the window adds 330 ns. Design failures, section 7.12,
+gives the stop rule's history.
 
 No closed loop peaks, and the model prints 0 dB at every corner and N. The
 code dither in lock moves the period by up to 3.2 ps rms at tt, worst over
@@ -901,11 +956,11 @@ N, a deterministic jitter apart from any random estimate (model bench at tt),
 which is most of the specification's 4 ps if the two add. Every read of
 the count agreed with the ring at every corner, and the latest capture came
 2.85 to 3.15 ns after the reference rise, before the read at 5 ns (loop bench's
-notes). The tuning table and the ring in the top agree
-within 0.05% at the preset at every corner (loop bench's notes). The lock
-transient at tt of the whole loop and of the model from the same start is
-shown in doc/plots/lock_transient_tt.png, generated from the notes of the
-make loop run by doc/plots/plot_lock.py.
+notes). The tuning table and the ring in the top agree within 0.16% at each
+run's preset at every corner (loop bench's notes). The lock transients at tt
+of the lock run and the step run, each against the model from the same
+start, are shown in doc/plots/lock_transient_tt.png, generated from the
+notes of the loop bench's run at tt by doc/plots/plot_lock.py.
 
 8.3 Logic
 ---------

@@ -524,6 +524,23 @@ nanosecond with the machine loaded by other runs, and sign-off stops a
 bench after 30 minutes unless it names a longer time. The lock run needs
 about 1 us, so the loop bench now allows 45 minutes.
 
+7.12 Lock run stopped late by the dither
+---------------------------------------
+
+The lock run first called its code settled once the mean of the last 16
+samples differed from the mean of the 16 before by under 0.15 LSB. At tt
+the code crept through 23 from 290 to 480 ns after enable, a window there
+reading about 750 ppm, and then dithered between 22 and 23 in runs of about
+13 and 7 cycles, so that two means of 16 differed by up to 0.3 LSB. The
+rule held only at 762 ns, 210 ns after the dither started, and the run took
+2470 s of CPU against the specification's 1800 (loop bench at tt, with
+other runs on the machine). A drift rule alone also passes any code that
+holds still, whatever its distance from the lock point. The code now counts
+as settled once the last 12 samples hold the two adjacent codes of the
+dither, each at least twice, and their mean is within 0.5 LSB of the 12
+before. On the same record that holds at 552 ns from enable, and every
+window of 32 cycles from 490 ns on reads within 420 ppm.
+
 8. Controller
 =============
 

@@ -104,7 +104,7 @@ def draw(table, image, corner):
     flag, settled, start, stop = (float(value) / 1e3 for value in times.groups())
 
     figure, panels = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=100)
-    titles = ("Lock run, 4 LSB start", "Step run, 32 LSB start")
+    titles = ("Lock run, start 4 LSB or more off", "Step run, start 32 LSB off")
     for number, (axes, title) in enumerate(zip(panels, titles)):
         run = rows[rows[:, 0] == number]
         time_us = run[:, 1] * REF_PERIOD * 1e6
