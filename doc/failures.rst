@@ -530,6 +530,43 @@ loop now lowers its own priority by 10, so that the loop's runs keep their
 cores. The loop bench at ff then ran at 1.7 CPU-seconds a nanosecond, and
 the next clean-clone run took 24 minutes 4 seconds, with the same figures.
 
+7.10 Lock run's stop check that never fired
+--------------------------------------------
+
+The lock run's first check tested the flag as v(lock)[last] inside the
+compound condition of an if, and ngspice joined the words around it into
+one unknown vector, samplege31, so the condition never held and the run
+would have gone on to its 1.5 us limit. The flag and the enable are now
+copied to plain vectors before the test, a deck of stepped sources checks
+that the deck stops on the same sample as the bench's reading, and the
+unit tests hold the check's text.
+
+7.11 Loop bench over its time-out
+---------------------------------
+
+With the lock run beside the step run, the bench at tt had reached only
+608 ns of the lock run after 22 minutes, at about 2.2 CPU-seconds a
+nanosecond with the machine loaded by other runs, and sign-off stops a
+bench after 30 minutes unless it names a longer time. The lock run needs
+about 1 us, so the loop bench now allows 45 minutes.
+
+7.12 Lock run stopped late by the dither
+---------------------------------------
+
+The lock run first called its code settled once the mean of the last 16
+samples differed from the mean of the 16 before by under 0.15 LSB. At tt
+the code crept through 23 from 290 to 480 ns after enable, a window there
+reading about 750 ppm, and then dithered between 22 and 23 in runs of about
+13 and 7 cycles, so that two means of 16 differed by up to 0.3 LSB. The
+rule held only at 762 ns, 210 ns after the dither started, and the run took
+2470 s of CPU against the specification's 1800 (loop bench at tt, with
+other runs on the machine). A drift rule alone also passes any code that
+holds still, whatever its distance from the lock point. The code now counts
+as settled once the last 12 samples hold the two adjacent codes of the
+dither, each at least twice, and their mean is within 0.5 LSB of the 12
+before. On the same record that holds at 552 ns from enable, and every
+window of 32 cycles from 490 ns on reads within 420 ppm.
+
 8. Controller
 =============
 

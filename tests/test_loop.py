@@ -100,6 +100,19 @@ def test_lock_flag_held(levels, held):
     assert loop.lock_flag_held(time, value, 0.6) == held
 
 
+def test_lock_flag_held_with_a_freeze():
+    time, value = flag([0, 0, 1.2, 1.2, 1.2, 1.2])
+    _, before = flag([0, 1.2, 0, 0, 0, 0])
+    _, after = flag([0, 0, 0, 1.2, 0, 0])
+    _, at_end = flag([0, 0, 0, 0, 0, 1.2])
+    assert loop.lock_flag_held(time, value, 0.6, before) == 1
+    assert loop.lock_flag_held(time, value, 0.6, after) == 0
+    assert loop.lock_flag_held(time, value, 0.6, at_end) == 0
+    assert loop.lock_flag_held(time, value, 0.6, np.zeros(len(time))) == 1
+    with pytest.raises(WaveError):
+        loop.lock_flag_held(time, value, 0.6, after[:-1])
+
+
 def test_lock_flag_refuses_garbled_input():
     time, value = flag([0, 1.2, 1.2])
     with pytest.raises(WaveError):
@@ -308,22 +321,13 @@ def record(lock_fall=None, enable=(100e-9,)):
 
 def test_figures_of_a_known_record():
     found = loop.figures(record(), 0.6)
-    assert found["settled_error_ppm"] == pytest.approx(0.0, abs=5.0)
-    assert found["lock_flag_held"] == 1
-    assert found["settle_ns"] == pytest.approx(205.5, abs=0.01)
+    assert found["enable_ns"] == pytest.approx(100.0, abs=0.01)
     assert found["final_fine"] == 44
     assert found["preset_fine"] == 12
-    assert found["window_fine"] == pytest.approx(44.0)
-    assert found["preset_hz"] == pytest.approx(0.99 * 5 * REF, rel=1e-4)
-    assert found["window_hz"] == pytest.approx(5 * REF, rel=1e-4)
-    assert found["bands"] == [4]
-
-
-def test_figures_of_a_run_without_a_settled_window():
-    found = loop.figures(record(), 0.6, settled=False)
-    assert "settled_error_ppm" not in found and "window_hz" not in found
     assert found["preset_end_s"] == pytest.approx(295.5e-9)
     assert found["preset_hz"] == pytest.approx(0.99 * 5 * REF, rel=1e-4)
+    assert found["bands"] == [4]
+    assert found["instants"][0] == pytest.approx(5.5e-9, abs=0.02e-9)
 
 
 def test_figures_refuse_an_enable_that_toggles():
@@ -333,19 +337,251 @@ def test_figures_refuse_an_enable_that_toggles():
         loop.figures(record(enable=()), 0.6)
 
 
-def test_figures_see_a_lock_flag_that_falls():
-    assert loop.figures(record(lock_fall=1.0e-6), 0.6)["lock_flag_held"] == 0
-
-
 def test_figures_refuse_a_missing_or_garbled_record():
     waves = record()
-    del waves["v(lock)"]
+    del waves["v(fine_in3)"]
     with pytest.raises(KeyError):
         loop.figures(waves, 0.6)
     waves = record()
     waves["v(xcore.n0)"][1000] = np.nan
     with pytest.raises(WaveError):
         loop.figures(waves, 0.6)
+
+
+# ----------------------------------------------------------------------------
+# Lock run
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("locked, preset", [(22.4, 27), (22.0, 26), (41.6, 37), (42.0, 38),
+                                            (31.4, 36), (32.0, 28)])
+def test_lock_preset_lies_4_lsb_towards_the_middle(locked, preset):
+    assert loop.lock_preset(locked) == preset
+    assert abs(preset - locked) >= 4
+
+
+@pytest.mark.parametrize("locked", [60.5, 2.5])
+def test_lock_preset_refuses_a_distance_beyond_the_band(locked):
+    assert loop.lock_preset(locked, distance=2) in (58, 5)
+    with pytest.raises(WaveError):
+        loop.lock_preset(locked, distance=70)
+
+
+def steps(*runs):
+    """Codes of (code, count) runs, one a reference cycle."""
+    return [code for code, count in runs for _ in range(count)]
+
+
+# Preset 27 held 8 cycles, 25 for 8, 23 for 20 while the integrator creeps,
+# then the lock dither 22 22 23. Sample 37 is the first whose last 12 hold
+# two 22s, but its mean, 22.83, is 0.5 below the 12 before. Sample 38 holds
+# 22.83 against 23.17, under 0.5 apart.
+SETTLING = steps((27, 8), (25, 8), (23, 20)) + [22, 22, 23] * 20
+
+
+def test_settled_index_of_a_step_into_its_dither():
+    flags = np.arange(len(SETTLING)) >= 12
+    assert loop.settled_index(SETTLING, flags, 27) == 38
+    assert loop.settled_index(SETTLING, flags, 27, drift=0.3) == 39
+    assert loop.settled_index(SETTLING, flags, 27, least=3) == 39
+    assert loop.settled_index(SETTLING, flags, 27, cycles=8) == 37
+
+
+def test_settled_index_waits_for_the_flag():
+    flags = np.arange(len(SETTLING)) >= 60
+    assert loop.settled_index(SETTLING, flags, 27) == 60
+
+
+def test_settled_index_of_a_rising_step():
+    codes = steps((18, 8), (20, 8), (22, 20)) + [23, 23, 22] * 20
+    assert loop.settled_index(codes, np.ones(len(codes), dtype=bool), 18) == 38
+
+
+def test_settled_index_refuses_a_code_that_never_moves():
+    # A dead loop at its preset raises the flag and holds its code
+    codes = [27] * 96
+    with pytest.raises(WaveError, match="never moves"):
+        loop.settled_index(codes, np.arange(96) >= 12, 27)
+
+
+def test_settled_index_refuses_the_settling_tail():
+    # Cut at sample 37, the record ends on the integrator's creep through 23
+    flags = np.arange(len(SETTLING)) >= 12
+    with pytest.raises(WaveError, match="never settles"):
+        loop.settled_index(SETTLING[:38], flags[:38], 27)
+    # A steady code is no settled code, however long it holds
+    codes = steps((27, 8), (25, 8), (23, 80))
+    with pytest.raises(WaveError, match="never settles"):
+        loop.settled_index(codes, np.arange(96) >= 12, 27)
+    # Nor is a code that still steps between three values
+    codes = steps((27, 8)) + [26, 25, 24] * 30
+    with pytest.raises(WaveError, match="never settles"):
+        loop.settled_index(codes, np.arange(98) >= 12, 27)
+
+
+def test_settled_index_refuses_garbled_input():
+    flags = np.ones(len(SETTLING), dtype=bool)
+    with pytest.raises(WaveError):
+        loop.settled_index(SETTLING, flags[:-1], 27)
+    with pytest.raises(WaveError):
+        loop.settled_index([], [], 27)
+    with pytest.raises(WaveError, match="not at its preset"):
+        loop.settled_index(SETTLING, flags, 25)
+
+
+def transistor_lock_run():
+    """Codes and flags of a lock run on transistors at tt, from tests/cases."""
+    rows = {}
+    for line in (ROOT / "tests" / "cases" / "lock_run_tt.txt").read_text().splitlines():
+        if line and not line.startswith("#"):
+            name, *words = line.split()
+            rows[name] = np.array([int(word) for word in words])
+    return rows["codes"], rows["flags"].astype(bool)
+
+
+def test_settled_index_of_a_transistor_lock_run():
+    # The flag rises at sample 41 while the code creeps through 23 from
+    # sample 29 to 48, 750 ppm off. The dither 22 and 23 starts at 49, and
+    # sample 55 is the first whose last 12 hold two 22s.
+    codes, flags = transistor_lock_run()
+    assert int(np.argmax(flags)) == 41
+    assert loop.settled_index(codes, flags, 27) == 55
+    with pytest.raises(WaveError, match="never settles"):
+        loop.settled_index(codes[:55], flags[:55], 27)
+
+
+def lock_record(codes, flag_from, lock_point, lsb=0.003, stop_after=None, frozen=(),
+                step=20e-12):
+    """A lock run's record on a grid of STEP with known figures.
+
+    The reference rises at 3 ns and every 10 ns after it, and the ring's
+    enable at 30.5 ns, so the first code sample is the one at 35.5 ns.
+    Sample j holds CODES[j] from 0.1 ns after its reference rise, the ring
+    runs at five times the reference and LSB more for each code above
+    LOCK_POINT, and the flag is up from sample FLAG_FROM. The record stops
+    STOP_AFTER after the rise of the last sample, by default 5 ns, as the
+    lock run's deck stops. FROZEN holds (start, stop) pulses of the freeze.
+    """
+    first = 33e-9
+    stop = first + (len(codes) - 1) * 10e-9 + (5e-9 if stop_after is None else stop_after)
+    time = np.arange(0.0, stop, step)
+    index = np.clip(np.floor((time - first - 0.1e-9) / 10e-9).astype(int), 0, len(codes) - 1)
+    code = np.asarray(codes)[index]
+    ring_hz = 5 * REF * (1 + (code - lock_point) * lsb)
+    phase = np.concatenate([[0.0], np.cumsum(ring_hz[1:] * np.diff(time))])
+    high = lambda on: np.where(on, 1.2, 0.0)  # noqa: E731
+    waves = {
+        "time":        time,
+        "v(ref_ck)":   0.6 * (1 + np.sin(2 * np.pi * REF * (time - 3e-9))),
+        "v(xcore.n0)": 0.6 * (1 + np.sin(2 * np.pi * phase)),
+        "v(en_in)":    high(time > 30.5e-9),
+        "v(lock)":     high(time > first + flag_from * 10e-9 + 0.1e-9),
+        "v(frozen)":   high(np.any([(time > a) & (time < b) for a, b in frozen], axis=0)
+                            if frozen else np.zeros(time.shape, dtype=bool)),
+    }
+    for bit in range(6):
+        waves[f"v(fine_in{bit})"] = high(code >> bit & 1)
+    for bit in range(3):
+        waves[f"v(band_in{bit})"] = high(np.full(time.shape, 5 >> bit & 1))
+    return waves
+
+
+# Settled at sample 38, the run stops 33 cycles later, at sample 71. The
+# last 32 cycles, samples 39 to 70, hold ten 23s and twenty-two 22s, a mean
+# of 22.3125.
+SETTLED = SETTLING[:72]
+
+
+def test_lock_reading_of_a_known_record():
+    # The lock point 0.1 LSB of 0.3 % below the window's mean code. The
+    # window's ends fall inside ring cycles whose code changes, which the
+    # count between edges reads to within 10 ppm.
+    waves = lock_record(SETTLED, 12, 22.2125)
+    found = loop.lock_reading(waves, 0.6, 27, 22.4)
+    assert found["settled_error_ppm"] == pytest.approx(300.0, abs=10.0)
+    assert found["lock_flag_held"] == 1
+    assert found["settle_ns"] == pytest.approx(38 * 10 + 5.0, abs=0.01)
+    assert found["flag_ns"] == pytest.approx(12 * 10 + 2.6, abs=0.05)
+    assert found["window_ns"][0] == pytest.approx(39 * 10 + 2.5, abs=0.05)
+    assert found["window_ns"][1] == pytest.approx(71 * 10 + 2.5, abs=0.05)
+    assert found["stop_ns"] == pytest.approx(71 * 10 + 7.5, abs=0.05)
+    assert found["window_fine"] == pytest.approx(22.3125)
+    assert found["move_lsb"] == pytest.approx(22.3125 - 27)
+    assert found["move_right"] == 1
+    assert found["final_fine"] == 23
+
+
+def test_lock_reading_sees_the_error_of_a_slow_ring():
+    waves = lock_record(SETTLED, 12, 22.4125)
+    assert loop.lock_reading(waves, 0.6, 27, 22.4)["settled_error_ppm"] == \
+        pytest.approx(300.0, abs=10.0)
+    waves = lock_record(SETTLED, 12, 22.1125)
+    assert loop.lock_reading(waves, 0.6, 27, 22.4)["settled_error_ppm"] == \
+        pytest.approx(600.0, abs=10.0)
+
+
+def test_lock_reading_of_a_move_the_wrong_way():
+    # The same record, read against a table's code above the preset
+    found = loop.lock_reading(lock_record(SETTLED, 12, 22.3), 0.6, 27, 31.0)
+    assert found["move_lsb"] == pytest.approx(22.3125 - 27)
+    assert found["move_right"] == 0
+    codes = (steps((18, 8), (20, 8), (22, 20)) + [23, 23, 22] * 20)[:72]
+    found = loop.lock_reading(lock_record(codes, 12, 22.7), 0.6, 18, 22.4)
+    assert (found["move_lsb"], found["move_right"]) == (pytest.approx(22.6875 - 18), 1)
+
+
+def test_lock_reading_refuses_a_code_that_never_moves():
+    waves = lock_record([27] * 80, 12, 27.0)
+    with pytest.raises(WaveError, match="never moves"):
+        loop.lock_reading(waves, 0.6, 27, 22.4)
+
+
+def test_lock_reading_refuses_a_window_on_the_settling_tail():
+    # Stopped on the integrator's creep through 23, 25 cycles after the flag
+    with pytest.raises(WaveError, match="never settles"):
+        loop.lock_reading(lock_record(SETTLING[:38], 12, 22.3), 0.6, 27, 22.4)
+    # Stopped 32 cycles after the flag, so the last 32 start before the settled sample
+    with pytest.raises(WaveError, match="before the code settled"):
+        loop.lock_reading(lock_record(SETTLING[:45], 12, 22.3), 0.6, 27, 22.4)
+    # Stopped 24 cycles after the settled sample
+    with pytest.raises(WaveError, match="before the code settled"):
+        loop.lock_reading(lock_record(SETTLING[:63], 12, 22.3), 0.6, 27, 22.4)
+
+
+def test_lock_reading_sees_a_freeze_after_the_flag():
+    waves = lock_record(SETTLED, 12, 22.3, frozen=[(600e-9, 700e-9)])
+    assert loop.lock_reading(waves, 0.6, 27, 22.4)["lock_flag_held"] == 0
+    waves = lock_record(SETTLED, 12, 22.3, frozen=[(60e-9, 90e-9)])
+    assert loop.lock_reading(waves, 0.6, 27, 22.4)["lock_flag_held"] == 1
+
+
+def test_lock_reading_refuses_a_missing_or_garbled_record():
+    waves = lock_record(SETTLED, 12, 22.3)
+    del waves["v(frozen)"]
+    with pytest.raises(KeyError):
+        loop.lock_reading(waves, 0.6, 27, 22.4)
+    waves = lock_record(SETTLED, 12, 22.3)
+    waves["v(lock)"][5000] = np.nan
+    with pytest.raises(WaveError):
+        loop.lock_reading(waves, 0.6, 27, 22.4)
+    waves = lock_record(SETTLED, 12, 22.3)
+    waves["v(lock)"] = waves["v(lock)"][:-1]
+    with pytest.raises(WaveError):
+        loop.lock_reading(waves, 0.6, 27, 22.4)
+
+
+def test_lock_check_stops_by_the_same_rule():
+    lines = loop.lock_check(1.2, 27)
+    assert "abs(code - 27) gt 0.5" in lines
+    assert "sample ge 23" in lines
+    assert "mean(codes[sample - 11, sample])" in lines
+    assert "mean(codes[sample - 23, sample - 12])" in lines
+    assert "maximum(codes[sample - 11, sample])" in lines
+    assert "(span gt 0.5) & (span lt 1.5) & (lows gt 1.5) & (highs gt 1.5)" in lines
+    assert "abs(newer - older) lt 0.5" in lines
+    assert "let next = now + 3.3e-07" in lines
+    assert "let flag = v(lock)[last]" in lines and "(flag gt 0.6)" in lines
+    assert "32 * (v(fine_in5)[last] gt 0.6)" in lines
+    assert lines.startswith(f"let next = {loop.REF_DELAY + loop.CHECK_PHASE:.4g}")
 
 
 # ----------------------------------------------------------------------------
@@ -610,3 +846,47 @@ def test_model_error_of_a_dithering_code():
     assert loop.model_error_ppm(plant, 5, [18] * 32, 6) > 1e5
     with pytest.raises(WaveError):
         loop.model_error_ppm(plant, 5, [], 5)
+
+
+# ----------------------------------------------------------------------------
+# Lock transient plot
+# ----------------------------------------------------------------------------
+
+sys.path.insert(0, str(ROOT / "doc" / "plots"))
+import plot_lock  # noqa: E402
+
+NOTES = """lock run fine code a reference cycle from enable: 27 27 26 25
+lock run flag a reference cycle from enable: 0 0 1 1
+flag rise           150.0     120.5
+settled             495.5     465.0
+window              503.0     472.5 to 792.5
+settled error   300.0 ppm over the last 32 cycles
+lock model fine code a reference cycle from enable: 32 27 27 26 25
+step run fine code a reference cycle from enable: 54 54 50
+step model fine code a reference cycle from enable: 32 54 54 51 48 46
+"""
+
+
+def test_plot_reads_both_runs_and_their_models():
+    codes = plot_lock.read_codes(NOTES)
+    assert codes[("lock", "transistors")] == [27, 27, 26, 25]
+    assert codes[("lock", "model")] == [32, 27, 27, 26]
+    assert codes[("step", "model")] == [32, 54, 54]
+    assert plot_lock.read_times(NOTES) == (120.5, 465.0, 472.5, 792.5)
+
+
+@pytest.mark.parametrize("line", ["lock model fine code", "step run fine code", "window  "])
+def test_plot_refuses_a_missing_record(line):
+    text = "\n".join(row for row in NOTES.splitlines() if not row.startswith(line))
+    with pytest.raises(ValueError):
+        plot_lock.read_codes(text)
+        plot_lock.read_times(text)
+
+
+def test_plot_refuses_a_garbled_record():
+    with pytest.raises(ValueError):
+        plot_lock.read_codes(NOTES.replace("26 25\n", "26 2x\n", 1))
+    with pytest.raises(ValueError):
+        plot_lock.read_codes(NOTES.replace("32 27 27 26 25", "32 27"))
+    with pytest.raises(ValueError):
+        plot_lock.read_times(NOTES.replace("465.0", "n/a"))
