@@ -88,18 +88,20 @@ signoff: layout
 # Benches while designing
 # ----------------------------------------------------------------------------
 
-# The whole closed transistor loop runs longer than CI's 30 minutes a corner,
-# so CI's loop bench runs the specification's two shorter runs, and this
-# target runs the whole loop through a copy of the configuration whose loop
-# bench takes --full and whose time-outs are tripled. The bench writes its
-# set-up steps and simulated time to a progress file in its run folder,
-# because signoff sim shows a bench's output only at the end.
-LOOP_CONFIG := build/loop_full.toml
-LOOP_RUN    := build/signoff/loop_full.sim.loop/spec/loop/$(CORNER)
+# The lock run on transistors takes 29 to 38 CPU-minutes a corner beside
+# the step run, over the specification's 30 and over what CI's 40 minutes
+# can hold at three corners, so CI's loop bench runs the step run and the
+# model alone, and this target runs the lock run beside them through a copy
+# of the configuration whose loop bench takes --lock and whose time-outs
+# are tripled. The bench writes its set-up steps and simulated time to a
+# progress file in its run folder, because signoff sim shows a bench's
+# output only at the end.
+LOOP_CONFIG := build/loop_lock.toml
+LOOP_RUN    := build/signoff/loop_lock.sim.loop/spec/loop/$(CORNER)
 
 loop:
 	@mkdir -p build
-	@(echo "patience = 3"; sed 's|"python3 benches/loop.py"|"python3 benches/loop.py --full"|' \
+	@(echo "patience = 3"; sed 's|"python3 benches/loop.py"|"python3 benches/loop.py --lock"|' \
 	    signoff/rumflo.toml) > $(LOOP_CONFIG)
 	@rm -f $(LOOP_RUN)/loop_progress.txt
 	@$(SIGNOFF) sim $(LOOP_CONFIG) loop --corner $(CORNER) > build/loop_$(CORNER).txt 2>&1 & \

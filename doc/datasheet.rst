@@ -903,12 +903,14 @@ the dco bench's table, are shown in doc/plots/dco_tuning_tt.png.
 
 The following table gives the loop figures. The model rows come from the
 model bench of the clean-clone CI run of section 8.4. The loop bench's rows
-come from signoff sim of the loop bench at each corner on this release,
-outside CI, with schematic blocks, the extracted fine line and the
-controller in d_cosim (signoff sim signoff/rumflo.toml loop --corner C). Its
-lock run gives the settled error and the lock flag, its step run the count,
-the correction and the transistors' side of the agreement, and the model
-from the step run's start the model's own settled error.
+come from the loop bench with its lock run at each corner, outside CI, with
+schematic blocks, the extracted fine line and the controller in d_cosim (the
+form that make loop CORNER=C runs, the bench with --lock; commit 0212ff6's
+circuits and bench). Its lock run gives the settled error and the lock flag,
+its step run the count, the correction and the transistors' side of the
+agreement, and the model from the step run's start the model's own settled
+error. CI's loop bench runs the step run and the model alone, so in CI the
+lock rows stand in signoff/pending.
 
 =========================== ============== ======= ======= ======= ============
 Figure                      Limit          tt      ss      ff      Run
@@ -968,8 +970,12 @@ its set-up. The lock run with its set-up took 1973, 2195 and 2566 s at
 tt, ss and ff, over the 1800 s at every corner, at 1.8 to 2.4 CPU-seconds a
 simulated nanosecond. The step run with its set-up stays within it. The lock
 run's length is set by the loop: the code reaches its dither 550 to 700 ns
-after enable, and the window adds 330 ns. Design failures, section 7.12,
-gives the stop rule's history.
+after enable, and the window adds 330 ns. Beside the step run the loop bench
+takes 51 to 67 CPU-minutes a corner and about 40 minutes of wall time, so
+three corners of it with the rest of CI cannot finish within CI's 40
+minutes, and the lock run stays out of CI. Design failures, sections 7.11
+and 7.12, give the stop rule's history and the two recorded attempts at the
+lock run's CPU time.
 
 No closed loop peaks, and the model prints 0 dB at every corner and N. The
 code dither in lock moves the period by up to 3.2 ps rms at tt, worst over

@@ -548,7 +548,15 @@ With the lock run beside the step run, the bench at tt had reached only
 608 ns of the lock run after 22 minutes, at about 2.2 CPU-seconds a
 nanosecond with the machine loaded by other runs, and sign-off stops a
 bench after 30 minutes unless it names a longer time. The lock run needs
-about 1 us, so the loop bench now allows 45 minutes.
+about 1 us, and with the stop rule of section 7.12 it still took 1,736 to
+2,297 CPU-seconds at tt, ss and ff (1,973 to 2,566 with the set-up) against
+the specification's 1,800, and the loop bench 51 to 67 CPU-minutes a
+corner. Three corners of that beside the rest of CI cannot finish within
+CI's 40 minutes, so CI's loop bench runs the step run and the model alone,
+within its 30 minutes, and the lock run runs under make loop, the bench
+with --lock and tripled time-outs. The lock rows stand in signoff/pending
+with make loop's figures. The first stop rule (2,470 s at tt) and the
+second are the two recorded attempts at the lock run's CPU time.
 
 7.12 Lock run stopped late by the dither
 ---------------------------------------

@@ -890,3 +890,9 @@ def test_plot_refuses_a_garbled_record():
         plot_lock.read_codes(NOTES.replace("32 27 27 26 25", "32 27"))
     with pytest.raises(ValueError):
         plot_lock.read_times(NOTES.replace("465.0", "n/a"))
+
+
+def test_unknown_argument_stops_the_bench(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["loop.py", "--full"])
+    with pytest.raises(SystemExit, match="takes only --lock"):
+        loop.main()

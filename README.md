@@ -60,25 +60,29 @@ blocks at the same corner.
 | period_jitter (ps rms) | at most 4 (stretch 2.5) | 0.194 | | | jitter, an estimate from the impulse sensitivity function and .noise, schematic |
 | lock_time (us) | at most 3 | 1.88 | 2.05 | 1.88 | model |
 | droop_min_period (%) | at least 98 | 99.77 | 99.68 | 99.86 | model |
-| lock_typical, lock_corners (ppm) | at most 1000 | 81 | 348 | 27 | loop, model settling run |
-| lock_flag | 1 | 1 | 1 | 1 | loop, model settling run |
+| lock_typical, lock_corners (ppm) | at most 1000 | 417.3 | 40.5 | 275.4 | make loop, lock run on transistors, outside CI |
+| lock_flag | 1 | 1 | 1 | 1 | make loop, lock run on transistors, outside CI |
+| lock_move | 1 | 1 | 1 | 1 | make loop, lock run on transistors, outside CI |
+| settled error from the step run's start (ppm) | none | 81 | 348 | 27 | loop, model settling run |
 | model_agreement (%) | at most 20 | 2.5 | 6.5 | 0 | loop, 32 LSB step on transistors against the model |
 | loop_count | 0 | 0 | 0 | 0 | loop, step run on transistors |
 | loop_correction | 1 | 1 | 1 | 1 | loop, step run on transistors |
-| lock_corners (ppm) | at most 1000 | 138 | 224 | 53 | make loop, whole loop on transistors, schematic line |
 | logic_failures, logic_scenarios | 0, at least 10 | 0, 20 | | | logic (Icarus around the model) |
 | logic_reset | 0 unknown outputs | 0 | | | reset (Icarus) |
 
-The loop bench runs the specification's two shorter runs at every corner:
-the 32 LSB step on transistors until the fine code holds two codes of lock,
-and the model's settling run from the same start. The transistors settle in
-470, 450 and 490 ns from the code's first move at tt, ss and ff. Every read of the count agrees with the ring's
-own edges at every corner. The whole loop (make loop) locked at every
-corner on the schematic line in an earlier release. The drawn fine line
-passes DRC and LVS, 8038 um2 with 357.4 fF of wiring. The ring's period
-jitter at 0.6 GHz is estimated at 0.194 ps rms, and the model's phase noise
-by source is in the datasheet. Rows not met or not built are listed in
-signoff/pending.
+In CI the loop bench runs the 32 LSB step on transistors until the fine code
+holds two codes of lock, and the model's settling run from the same start.
+Every read of the count agrees with the ring's own edges at every corner,
+and the model's settling time agrees with the transistors' within 6.5%. The lock rows come from the lock run on transistors, which
+starts 4.5 to 4.6 LSB from the tuning table's code and runs until the code
+has settled with the flag up, then 32 more reference cycles. It takes 29 to
+38 CPU-minutes a corner, over the specification's 30 and more than CI's 40
+minutes can hold at three corners, so it runs under make loop, and the lock
+rows stand in signoff/pending. The drawn fine line passes DRC and LVS,
+8038 um2 with 357.4 fF of wiring. The ring's period jitter at 0.6 GHz is
+estimated at 0.195 ps rms, and the jitter bench prints the model's jitter by
+source from the ring's own coefficients (datasheet, section 8.5). Rows not
+met or not built are listed in signoff/pending.
 
 The controller was rebuilt for its size and power. One run of make flow,
 outside CI, routed it with no violation and positive slack at the slow and
@@ -93,12 +97,13 @@ of 15.
 
 ## 3. Set-up
 
-The whole closed loop at one corner, with every analog block as transistors
-and the controller in co-simulation, is the main job. It runs from a preset
-fine code 32 LSB off until the mean code has settled, then runs the model
-from the same start and compares the two. It shows its set-up steps and the
-simulated time as it runs, and prints its CPU time at the end. It takes over
-30 minutes a corner.
+The lock run on transistors at one corner, with every analog block as
+transistors and the controller in co-simulation, is the main job. It runs
+from a preset fine code 4 LSB off until the code has settled with the lock
+flag up, then 32 more reference cycles, beside the 32 LSB step run, and then
+runs the model from both starts. It shows its set-up steps and the simulated
+time as it runs, and prints each run's CPU time at the end. It takes 51 to
+67 CPU-minutes a corner and about 40 minutes of wall time.
 
 ```
 make loop CORNER=tt
