@@ -442,3 +442,62 @@ what the design now does and the run that covers each.
        stays open in signoff/pending.
      - The flow bench's free-running count and logic_power (make flow),
        beside the analog power in the datasheet.
+
+6. Review of the lock rows and records
+======================================
+
+The same review read the loop bench's waveforms, the crossings and the
+tree. The following table lists its findings on the lock rows and the
+records, with what the design now does and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L9
+     - The lock rows were printed from the model's settling run, and no
+       transistor run in CI reached lock.
+     - High
+     - The loop bench's lock run on transistors, with the controller in
+       d_cosim, gives settled_error_ppm, lock_flag_held and
+       lock_move_right. The model's settling run prints under model_
+       names, and the 32 LSB step run keeps model_agreement, loop_count
+       and loop_correction. The lock run takes 29 to 38 CPU-minutes a
+       corner, so it runs under make loop and the lock rows stand in
+       signoff/pending.
+     - make loop at tt, ss and ff (417.3, 40.5 and 275.4 ppm, flag held at
+       all three); the step run and the model in CI's loop bench.
+   * - R17
+     - A lock run preset at the table's code passes with a dead loop.
+     - High
+     - The preset is the nearest code at least 4 LSB from the table's code,
+       towards the band's middle. The run prints the code's move and sign,
+       the lock_move row needs the move towards the table's code, and the
+       flag's hold fails on any freeze after its rise.
+     - make loop at every corner (moves of 4.47 to 4.78 LSB towards the
+       table's code), and tests/test_loop.py on a code that never moves and
+       a freeze after the flag.
+   * - R18
+     - A window 32 cycles after the flag sits on the settling tail.
+     - High
+     - The run stops only once the flag is up and the last 12 samples hold
+       the two codes of the lock dither, then records 32 more cycles. The
+       reading refuses a window that starts before the settled sample, and
+       the notes give the times of enable, flag, settled and stop.
+     - make loop's notes at every corner, and tests/test_loop.py on
+       settling-tail records, the tt transistor record among them.
+   * - R19
+     - Two transistor runs a corner side by side can exceed 30 CPU-minutes
+       under CI's load.
+     - High
+     - Each transistor run prints its own CPU, beside the set-up and the
+       bench's total. The lock run still takes 1,736 to 2,297 CPU-seconds,
+       1,973 to 2,566 with its set-up, so CI runs the step run alone, within
+       its 30 minutes, and R19 stays open for the lock run.
+     - The CPU figures that the loop bench prints, in CI for the step run
+       and under make loop for the lock run (datasheet, section 8.2).
