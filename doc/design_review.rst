@@ -465,7 +465,7 @@ records, with what the design now does and the run that covers each.
      - High
      - The loop bench's lock run on transistors, with the controller in
        d_cosim, gives settled_error_ppm, lock_flag_held and
-       lock_move_right. The model's settling run prints under model_
+       lock_move_right. The model's settling run prints under model\_
        names, and the 32 LSB step run keeps model_agreement, loop_count
        and loop_correction. The lock run takes 29 to 38 CPU-minutes a
        corner, so it runs under make loop and the lock rows stand in
