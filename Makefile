@@ -42,12 +42,13 @@ rtl:
 
 # Magic draws the fine line in batch from the kit's generators into
 # build/layout. The old GDS is removed first, so that a script that stops
-# early leaves nothing for sign-off to judge.
-PDK_ROOT ?= /opt/pdk
-MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# early leaves nothing for sign-off to judge. The kit is found through
+# PDK_ROOT alone, and the target fails where it is unset.
+MAGICRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := build/layout/fine_line.gds
 
 layout:
+	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set"; exit 1; }
 	@mkdir -p build/layout
 	@rm -f $(LAYOUT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fine_line.tcl \

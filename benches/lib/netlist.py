@@ -2,12 +2,12 @@
 # netlist.py   flip-flops and their clock sources in a netlist
 # ----------------------------------------------------------------------------
 
-import os
 import re
 from pathlib import Path
 
-KIT_VERILOG = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-               / "libs.ref" / "sg13g2_stdcell" / "verilog" / "sg13g2_stdcell.v")
+from benches.lib.kit import kit_path
+
+KIT_VERILOG = kit_path("libs.ref", "sg13g2_stdcell", "verilog", "sg13g2_stdcell.v")
 
 FLIP_FLOP   = re.compile(r"sg13g2_s?df\w*")
 PASS_CELL   = re.compile(r"sg13g2_(buf|inv|dlygate4sd\d)_\w+")
@@ -28,6 +28,8 @@ class NetlistError(Exception):
 
 def cell_outputs(path=KIT_VERILOG):
     """Output pins of every kit cell, from the kit's Verilog models."""
+    if path is None:
+        raise NetlistError("PDK_ROOT is not set, so the kit's cell models cannot be found")
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"the kit's cell models {path} are missing")

@@ -8,9 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches.lib.kit import kit_path
+
 ROOT = Path(__file__).resolve().parents[2]
-KIT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -33,7 +34,7 @@ class Corner:
     def __init__(self):
         env = os.environ
         missing = [k for k in ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
-                               "SIGNOFF_TEMP") if not env.get(k)]
+                               "SIGNOFF_TEMP", "PDK_ROOT") if not env.get(k)]
         if missing:
             sys.exit("bench: not run by signoff, missing " + " ".join(missing))
         self.name   = env["SIGNOFF_CORNER"]
@@ -41,12 +42,13 @@ class Corner:
         self.temp   = float(env["SIGNOFF_TEMP"])
         self.seed   = env.get("SIGNOFF_SEED", "")
         self.folder = Path(env["SIGNOFF_DIR"])
+        self.kit    = kit_path(environ=env)
         self.header  = Path(env.get("SIGNOFF_HEADER", self.folder / "header.spice"))
         self.netlist = Path(env.get("SIGNOFF_NETLIST", self.folder / "cells.spice"))
         for path in (self.header, self.netlist):
             if not path.is_file():
                 sys.exit(f"bench: {path} is missing")
-        (self.folder / ".spiceinit").write_text(SPICEINIT.format(kit=KIT))
+        (self.folder / ".spiceinit").write_text(SPICEINIT.format(kit=self.kit))
 
     def preamble(self):
         """Deck lines that load the corner's models, the listed cells and the kit cells.
@@ -56,7 +58,7 @@ class Corner:
         first of two equal definitions and warns about the second.
         """
         return (f".include {self.header}\n.include {self.netlist}\n"
-                f".include {STDCELLS}\n")
+                f".include {self.kit / STDCELLS}\n")
 
 
 # ----------------------------------------------------------------------------

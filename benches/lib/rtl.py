@@ -7,11 +7,12 @@ import re
 import tempfile
 from pathlib import Path
 
+from benches.lib.kit import kit_path
+
 ROOT = Path(__file__).resolve().parents[2]
 RTL  = ROOT / "rtl"
 
-KIT_VERILOG = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-               / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog")
+KIT_VERILOG = kit_path("libs.ref", "sg13g2_stdcell", "verilog")
 CELLS = "sg13g2_stdcell.v"
 UDP   = "sg13g2_udp.v"
 
@@ -49,6 +50,8 @@ def _write(path, text):
 
 def cell_models(folder):
     """Icarus copies of the kit's cell models in FOLDER; their two paths."""
+    if KIT_VERILOG is None:
+        raise KitError("PDK_ROOT is not set, so the kit's cell models cannot be found")
     source = KIT_VERILOG / CELLS
     udp = KIT_VERILOG / UDP
     for path in (source, udp):
