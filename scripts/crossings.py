@@ -3,9 +3,12 @@
 # crossings.py   block benches at the crossings of the ranges
 # ----------------------------------------------------------------------------
 
+import csv
 import os
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -16,35 +19,96 @@ SIGNOFF = os.environ.get("SIGNOFF", "signoff")
 # ----------------------------------------------------------------------------
 # Crossings
 # ----------------------------------------------------------------------------
-# A temperature and supply crossing runs on the locked corner whose process
-# it keeps, so its passives move with the process as there (ss with wcs, ff
-# with bcs), and sign-off moves its temperature and supply. A passives
-# crossing keeps a locked corner's process, supply and temperature with the
-# passives of the other side. It is a corner of its own, added to the
-# crossing's copy of the configuration, and runs the one bench whose blocks
-# hold kit resistors and capacitors.
+# Every process of the configuration's corners runs at both ends of their
+# temperatures and of their supplies. A temperature and supply crossing runs
+# on the locked corner whose process it keeps, so its passives move with the
+# process as there (ss with wcs, ff with bcs, tt typical), and sign-off moves
+# its temperature and supply. Two of them repeat the slow and fast corners
+# themselves, so that the table holds all four for each process from one run.
+# A passives crossing keeps a locked corner's process, supply and temperature
+# with the passives of the other side. It is a corner of its own, added to
+# the crossing's copy of the configuration, and runs the one bench whose
+# blocks hold kit resistors and capacitors.
 
 # Each block's shortest bench, with the ngspice runs it keeps side by side
 BENCHES = {"ref_rx": 1, "dco": 1, "counter": 2, "fine_line": 1, "mux": 2}
 
-CROSSINGS = {
-    "ss_cold": {"corner": "ss", "temp": -40, "vdd": 1.14, "benches": list(BENCHES),
-                "about": "slow process, wcs passives, -40 C, 1.14 V"},
-    "ff_hot":  {"corner": "ff", "temp": 125, "vdd": 1.14, "benches": list(BENCHES),
-                "about": "fast process, bcs passives, 125 C, 1.14 V"},
-    "ss_bcs":  {"corner": "ss", "temp": 125, "vdd": 1.14, "passives": "bcs",
-                "benches": ["fine_line"],
-                "about": "slow process, bcs passives, 125 C, 1.14 V"},
-    "ff_wcs":  {"corner": "ff", "temp": -40, "vdd": 1.26, "passives": "wcs",
-                "benches": ["fine_line"],
-                "about": "fast process, wcs passives, -40 C, 1.26 V"},
-}
+PASSIVES_BENCHES = ["fine_line"]
+AGAINST          = {"wcs": "bcs", "bcs": "wcs"}
+PROCESS_WORDS    = {"tt": "typical", "ss": "slow", "ff": "fast",
+                    "sf": "slow nmos fast pmos", "fs": "fast nmos slow pmos"}
 
 MAX_RUNS = 3
 
 
 class CrossingError(RuntimeError):
     """A crossing or bench that the target cannot run."""
+
+
+def read_corners(source=CONFIG, root=ROOT):
+    """The [[corner]] tables of SOURCE and of the files it includes."""
+    path = root / source
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CrossingError(f"{source}: {error}") from None
+    corners = list(data.get("corner", []))
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        corners += read_corners(Path(name), root)
+    return corners
+
+
+def plan(corners):
+    """The crossings of CORNERS, as {name: crossing}.
+
+    Each process's corner gives both ends of the corners' temperatures and
+    supplies, and each corner with kit passives gives one passives crossing.
+    """
+    if not corners:
+        raise CrossingError("the configuration has no corners")
+    for corner in corners:
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in corner]
+        if missing:
+            raise CrossingError(f"corner {corner.get('name', '?')} lacks "
+                                + ", ".join(missing))
+    temps = sorted({float(corner["temp"]) for corner in corners})
+    vdds  = sorted({float(corner["vdd"]) for corner in corners})
+    if len(temps) < 2 or len(vdds) < 2:
+        raise CrossingError("the corners span no range of temperature or supply")
+    ends = {"cold": temps[0], "hot": temps[-1], "low": vdds[0], "high": vdds[-1]}
+
+    result = {}
+    for corner in corners:
+        process = corner["process"]
+        passives = corner.get("res")
+        kept = f"{passives} passives" if passives else "typical passives"
+        for heat in ("cold", "hot"):
+            for rail in ("low", "high"):
+                name = f"{process}_{heat}_{rail}"
+                if name in result:
+                    raise CrossingError(f"two corners of process {process}")
+                result[name] = {
+                    "corner": corner["name"], "temp": ends[heat], "vdd": ends[rail],
+                    "benches": list(BENCHES),
+                    "about": f"{PROCESS_WORDS.get(process, process)} process, {kept}, "
+                             f"{ends[heat]:g} C, {ends[rail]:g} V"}
+    for corner in corners:
+        passives = corner.get("res")
+        if passives not in AGAINST:
+            continue
+        other = AGAINST[passives]
+        result[f"{corner['process']}_{other}"] = {
+            "corner": corner["name"], "process": corner["process"],
+            "temp": float(corner["temp"]), "vdd": float(corner["vdd"]),
+            "passives": other, "benches": list(PASSIVES_BENCHES),
+            "about": f"{PROCESS_WORDS.get(corner['process'], corner['process'])} process, "
+                     f"{other} passives, {float(corner['temp']):g} C, "
+                     f"{float(corner['vdd']):g} V"}
+    return result
+
+
+CROSSINGS = plan(read_corners())
 
 
 # ----------------------------------------------------------------------------
@@ -59,23 +123,23 @@ def config_path(crossing, out=OUT):
     return out / f"{config_name(crossing)}.toml"
 
 
-def corner_lines(crossing):
+def corner_lines(crossing, crossings=CROSSINGS):
     """The [[corner]] of a passives crossing, or nothing for the others."""
-    where = CROSSINGS[crossing]
+    where = crossings[crossing]
     if "passives" not in where:
         return ""
     passives = where["passives"]
     return (f"\n[[corner]]\n"
             f"name    = \"{crossing}\"\n"
-            f"process = \"{where['corner']}\"\n"
+            f"process = \"{where['process']}\"\n"
             f"vdd     = {where['vdd']}\n"
-            f"temp    = {where['temp']}\n"
+            f"temp    = {where['temp']:g}\n"
             f"res     = \"{passives}\"\n"
             f"cap     = \"{passives}\"\n"
             f"hbt     = \"{passives}\"\n")
 
 
-def write_config(crossing, source=CONFIG, out=OUT):
+def write_config(crossing, source=CONFIG, out=OUT, crossings=CROSSINGS):
     """A copy of the main configuration under the crossing's own name.
 
     Each crossing takes its own copy, so that the same bench at two
@@ -85,15 +149,15 @@ def write_config(crossing, source=CONFIG, out=OUT):
     path = ROOT / config_path(crossing, out)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"# Generated by scripts/crossings.py from {source}, not edited.\n"
-                    + text + corner_lines(crossing))
+                    + text + corner_lines(crossing, crossings))
     return path
 
 
-def command(crossing, bench, out=OUT):
+def command(crossing, bench, out=OUT, crossings=CROSSINGS):
     """The signoff sim command line of one bench at one crossing."""
-    if crossing not in CROSSINGS:
+    if crossing not in crossings:
         raise CrossingError(f"no crossing {crossing}")
-    where = CROSSINGS[crossing]
+    where = crossings[crossing]
     if bench not in where["benches"] or bench not in BENCHES:
         raise CrossingError(f"no bench {bench} at {crossing}")
     line = [SIGNOFF, "sim", str(config_path(crossing, out)), bench]
@@ -101,8 +165,8 @@ def command(crossing, bench, out=OUT):
         line += ["--corner", crossing]
     else:
         line += ["--corner", where["corner"],
-                 "--at", f"temp={where['temp']}",
-                 "--at", f"vdd={where['vdd']}"]
+                 "--at", f"temp={where['temp']:g}",
+                 "--at", f"vdd={where['vdd']:g}"]
     return line + ["--samples", "0"]
 
 
@@ -144,7 +208,7 @@ def run_all(crossings=CROSSINGS, out=OUT, benches=BENCHES, limit=MAX_RUNS):
         busy = sum(benches[job[1]] for _, job in running.values())
         for job in startable(waiting, busy, benches, limit):
             waiting.remove(job)
-            line = command(*job, out=out)
+            line = command(*job, out=out, crossings=crossings)
             print("crossings: " + " ".join(line), flush=True)
             with open(ROOT / out / f"{job[0]}.{job[1]}.txt", "w") as log:
                 process = subprocess.Popen(line, cwd=ROOT, stdout=log,
@@ -160,7 +224,7 @@ def run_all(crossings=CROSSINGS, out=OUT, benches=BENCHES, limit=MAX_RUNS):
 
 
 # ----------------------------------------------------------------------------
-# Table
+# Tables
 # ----------------------------------------------------------------------------
 
 def sim_folder(crossing, bench):
@@ -199,6 +263,63 @@ def write_table(status, crossings=CROSSINGS, out=OUT):
     return path
 
 
+# Sign-off's verdict line of a row, as signoff sim prints it
+VERDICT = re.compile(r"^row (\w+), ([^:]+):")
+
+
+def verdicts(printed):
+    """{row: sign-off's verdict} from the output of one signoff sim run."""
+    result = {}
+    for line in printed.splitlines():
+        match = VERDICT.match(line.strip())
+        if match:
+            result[match.group(1)] = match.group(2).strip()
+    return result
+
+
+def run_rows(crossing, bench, code, out=OUT):
+    """Rows of one run as (row, value, unit, verdict), from sign-off's own
+    values.csv and printed verdicts.
+
+    A run that failed, left no values or printed no verdict for a value
+    gives one row named after the bench that says so, never a blank.
+    """
+    values = ROOT / sim_folder(crossing, bench) / "spec" / "values.csv"
+    log = ROOT / out / f"{crossing}.{bench}.txt"
+    printed = log.read_text(errors="replace") if log.is_file() else ""
+    if code is None:
+        return [(bench, "", "", "not run")]
+    if code != 0:
+        return [(bench, "", "", f"run failed, exit status {code}")]
+    try:
+        with open(values, newline="") as source:
+            table = list(csv.DictReader(source))
+    except OSError:
+        return [(bench, "", "", "no values.csv")]
+    said = verdicts(printed)
+    rows = []
+    for entry in table:
+        try:
+            name, value, unit = entry["row"], entry["value"], entry["unit"]
+        except KeyError:
+            return [(bench, "", "", "values.csv unreadable")]
+        rows.append((name, value, unit, said.get(name, "no verdict printed")))
+    return rows or [(bench, "", "", "no rows in values.csv")]
+
+
+def write_values(status, crossings=CROSSINGS, out=OUT):
+    """build/crossings/values.csv, one line a row of every run."""
+    path = ROOT / out / "values.csv"
+    with open(path, "w", newline="") as target:
+        writer = csv.writer(target)
+        writer.writerow(["crossing", "about", "bench", "row", "value", "unit", "verdict"])
+        for crossing, where in crossings.items():
+            for bench in where["benches"]:
+                for row in run_rows(crossing, bench, status.get((crossing, bench)), out):
+                    writer.writerow([crossing, where["about"], bench, *row])
+    return path
+
+
 def main(names):
     unknown = [name for name in names if name not in CROSSINGS]
     if unknown:
@@ -209,6 +330,7 @@ def main(names):
         write_config(crossing)
     status = run_all(chosen)
     path = write_table(status, chosen)
+    write_values(status, chosen)
     print(path.read_text())
     failed = [f"{bench} at {crossing}" for (crossing, bench), code in status.items()
               if code != 0]

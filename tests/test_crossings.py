@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_crossings.py   jobs, commands and table of the crossings target
+# test_crossings.py   plan, jobs, commands and tables of the crossings target
 # ----------------------------------------------------------------------------
 
 import sys
@@ -12,20 +12,94 @@ sys.path.insert(0, str(ROOT))
 
 from scripts import crossings  # noqa: E402
 
+CORNERS = [
+    {"name": "tt", "process": "tt", "vdd": 1.2,  "temp": 25},
+    {"name": "ss", "process": "ss", "vdd": 1.14, "temp": 125, "res": "wcs"},
+    {"name": "ff", "process": "ff", "vdd": 1.26, "temp": -40, "res": "bcs"},
+]
+
+
+# ----------------------------------------------------------------------------
+# Plan
+# ----------------------------------------------------------------------------
+
+def test_every_process_runs_at_both_temperatures_and_both_supplies():
+    plan = crossings.plan(CORNERS)
+    for process in ("tt", "ss", "ff"):
+        for heat, temp in (("cold", -40), ("hot", 125)):
+            for rail, vdd in (("low", 1.14), ("high", 1.26)):
+                where = plan[f"{process}_{heat}_{rail}"]
+                assert (where["corner"], where["temp"], where["vdd"]) == (process, temp, vdd)
+                assert where["benches"] == list(crossings.BENCHES)
+    assert len(plan) == 3 * 4 + 2
+
+
+def test_the_ends_do_not_depend_on_the_corners_order():
+    one = crossings.plan(CORNERS)
+    other = crossings.plan(CORNERS[::-1])
+    assert one == other
+    assert one["ff_hot_low"]["temp"] == 125 and one["ss_cold_high"]["vdd"] == 1.26
+
+
+def test_the_passives_run_against_the_process_at_the_corner_itself():
+    plan = crossings.plan(CORNERS)
+    assert plan["ss_bcs"]["passives"] == "bcs" and plan["ff_wcs"]["passives"] == "wcs"
+    assert (plan["ss_bcs"]["temp"], plan["ss_bcs"]["vdd"]) == (125, 1.14)
+    assert (plan["ff_wcs"]["temp"], plan["ff_wcs"]["vdd"]) == (-40, 1.26)
+    assert plan["ss_bcs"]["benches"] == ["fine_line"]
+    assert "tt_bcs" not in plan and "tt_wcs" not in plan
+    assert "wcs passives" in plan["ss_cold_high"]["about"]
+    assert "bcs passives" in plan["ff_hot_low"]["about"]
+
+
+def test_corners_without_a_range_or_a_field_fail():
+    with pytest.raises(crossings.CrossingError):
+        crossings.plan([])
+    with pytest.raises(crossings.CrossingError):
+        crossings.plan([dict(corner, temp=25) for corner in CORNERS])
+    with pytest.raises(crossings.CrossingError):
+        crossings.plan([{"name": "tt", "process": "tt", "vdd": 1.2}] + CORNERS[1:])
+
+
+def test_corners_are_read_through_the_include(tmp_path):
+    (tmp_path / "limits.toml").write_text(
+        '[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 1.0\ntemp = 100\n'
+        '[[corner]]\nname = "ff"\nprocess = "ff"\nvdd = 1.3\ntemp = 0\n')
+    (tmp_path / "main.toml").write_text('include = "limits.toml"\n')
+    corners = crossings.read_corners(Path("main.toml"), tmp_path)
+    assert [corner["name"] for corner in corners] == ["ss", "ff"]
+    plan = crossings.plan(corners)
+    assert (plan["ss_cold_high"]["temp"], plan["ss_cold_high"]["vdd"]) == (0, 1.3)
+    (tmp_path / "main.toml").write_text('include = "nokit.toml"\n')
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_corners(Path("main.toml"), tmp_path)
+
+
+def test_the_project_plan_holds_its_locked_corners():
+    plan = crossings.CROSSINGS
+    assert (plan["ss_hot_low"]["temp"], plan["ss_hot_low"]["vdd"]) == (125, 1.14)
+    assert (plan["ff_cold_high"]["temp"], plan["ff_cold_high"]["vdd"]) == (-40, 1.26)
+    assert len(plan) == 14
+
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
 
 def test_each_crossing_keeps_its_process_and_moves_temperature_and_supply():
-    cold = crossings.command("ss_cold", "dco")
-    hot = crossings.command("ff_hot", "mux")
+    cold = crossings.command("ss_cold_high", "dco")
+    hot = crossings.command("ff_hot_low", "mux")
     assert cold[cold.index("--corner") + 1] == "ss"
     assert hot[hot.index("--corner") + 1] == "ff"
-    assert "temp=-40" in cold and "vdd=1.14" in cold
+    assert "temp=-40" in cold and "vdd=1.26" in cold
     assert "temp=125" in hot and "vdd=1.14" in hot
     assert cold[cold.index("--samples") + 1] == "0"
 
 
-def test_both_crossings_have_their_own_configuration():
-    assert (crossings.config_path("ss_cold") != crossings.config_path("ff_hot"))
-    assert "build/crossings/cross_ss_cold.toml" in crossings.command("ss_cold", "dco")
+def test_every_crossing_has_its_own_configuration():
+    paths = {crossings.config_path(name) for name in crossings.CROSSINGS}
+    assert len(paths) == len(crossings.CROSSINGS)
+    assert "build/crossings/cross_ss_cold_low.toml" in crossings.command("ss_cold_low", "dco")
 
 
 def test_a_passives_crossing_is_a_corner_of_its_own():
@@ -34,25 +108,29 @@ def test_a_passives_crossing_is_a_corner_of_its_own():
     corner = crossings.corner_lines("ff_wcs")
     assert 'process = "ff"' in corner and 'res     = "wcs"' in corner
     assert 'cap     = "wcs"' in corner and "temp    = -40" in corner
-    assert crossings.corner_lines("ss_cold") == ""
+    assert crossings.corner_lines("ss_cold_low") == ""
 
 
 def test_an_unknown_crossing_or_bench_fails():
     with pytest.raises(crossings.CrossingError):
-        crossings.command("nokit_cold", "dco")
+        crossings.command("nokit_cold_low", "dco")
     with pytest.raises(crossings.CrossingError):
-        crossings.command("ss_cold", "power")
+        crossings.command("ss_cold_low", "power")
     with pytest.raises(crossings.CrossingError):
         crossings.command("ss_bcs", "dco")
 
 
+# ----------------------------------------------------------------------------
+# Jobs
+# ----------------------------------------------------------------------------
+
 def test_every_bench_runs_at_every_crossing_widest_first():
     order = crossings.jobs()
-    assert len(order) == 2 * len(crossings.BENCHES) + 2
+    assert len(order) == 12 * len(crossings.BENCHES) + 2
     assert len(set(order)) == len(order)
     widths = [crossings.BENCHES[bench] for _, bench in order]
     assert widths == sorted(widths, reverse=True)
-    assert {bench for _, bench in order[:4]} == {"counter", "mux"}
+    assert {bench for _, bench in order[:24]} == {"counter", "mux"}
     assert ("ss_bcs", "fine_line") in order and ("ss_bcs", "mux") not in order
 
 
@@ -71,20 +149,10 @@ def test_a_bench_wider_than_the_limit_fails():
         crossings.startable([("a", "wide")], 0, {"wide": 4}, 3)
 
 
-def test_a_failed_run_without_table_says_so(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings, "ROOT", tmp_path)
-    out = Path("out")
-    (tmp_path / out).mkdir()
-    (tmp_path / out / "ss_cold.dco.txt").write_text("dco: code (0, 0) does not oscillate\n")
-    text = crossings.summary("ss_cold", "dco", 1, out)
-    assert "exit status 1" in text and "no table" in text
-    assert "does not oscillate" in text
-
-
 def test_runs_never_exceed_the_limit(tmp_path, monkeypatch):
     events = tmp_path / "events.txt"
     fake = tmp_path / "fake_signoff"
-    fake.write_text(f'#!/bin/sh\necho "start $3" >> {events}\nsleep 0.2\n'
+    fake.write_text(f'#!/bin/sh\necho "start $3" >> {events}\nsleep 0.05\n'
                     f'echo "end $3" >> {events}\n')
     fake.chmod(0o755)
     monkeypatch.setattr(crossings, "ROOT", tmp_path)
@@ -98,3 +166,69 @@ def test_runs_never_exceed_the_limit(tmp_path, monkeypatch):
         busy += crossings.BENCHES[bench] * (1 if step == "start" else -1)
         most = max(most, busy)
     assert busy == 0 and most <= crossings.MAX_RUNS
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def fake_run(root, crossing, bench, values, printed):
+    spec = root / crossings.sim_folder(crossing, bench) / "spec"
+    spec.mkdir(parents=True)
+    if values is not None:
+        (spec / "values.csv").write_text(values)
+    (root / "out").mkdir(exist_ok=True)
+    (root / "out" / f"{crossing}.{bench}.txt").write_text(printed)
+
+
+def test_a_failed_run_without_table_says_so(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    out = Path("out")
+    (tmp_path / out).mkdir()
+    (tmp_path / out / "ss_cold_low.dco.txt").write_text("dco: code (0, 0) does not oscillate\n")
+    text = crossings.summary("ss_cold_low", "dco", 1, out)
+    assert "exit status 1" in text and "no table" in text
+    assert "does not oscillate" in text
+    assert crossings.run_rows("ss_cold_low", "dco", 1, out) == [
+        ("dco", "", "", "run failed, exit status 1")]
+    assert crossings.run_rows("ss_cold_low", "dco", None, out)[0][3] == "not run"
+
+
+def test_rows_take_the_values_and_sign_off_s_own_verdicts(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    fake_run(tmp_path, "ss_cold_high", "dco",
+             "row,where,value,unit,netlist\n"
+             "split_skew,ss temp=-40.0 vdd=1.26,2.1,%,schematic\n"
+             "band_overlap,ss temp=-40.0 vdd=1.26,19.5,%,schematic\n"
+             "range_low,ss temp=-40.0 vdd=1.26,0.25,GHz,schematic\n",
+             "dco ss temp=-40.0 vdd=1.26: split_skew_pct=2.1\n"
+             "row split_skew, missed on the schematic: 2.1 % (at most 1.5) at ss\n"
+             "row band_overlap, met on the schematic: 19.5 % (at least 10) at ss\n")
+    rows = crossings.run_rows("ss_cold_high", "dco", 0, Path("out"))
+    assert rows == [("split_skew", "2.1", "%", "missed on the schematic"),
+                    ("band_overlap", "19.5", "%", "met on the schematic"),
+                    ("range_low", "0.25", "GHz", "no verdict printed")]
+
+
+def test_a_run_without_values_says_so(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    fake_run(tmp_path, "ff_hot_high", "mux", None, "mux ff: min_pulse_pct=49\n")
+    assert crossings.run_rows("ff_hot_high", "mux", 0, Path("out")) == [
+        ("mux", "", "", "no values.csv")]
+    fake_run(tmp_path, "ff_hot_low", "mux", "row,where\n", "")
+    assert crossings.run_rows("ff_hot_low", "mux", 0, Path("out"))[0][3] == "no rows in values.csv"
+    fake_run(tmp_path, "ff_cold_low", "mux", "name,value\nmux_pulse,49\n", "")
+    assert crossings.run_rows("ff_cold_low", "mux", 0, Path("out"))[0][3] == "values.csv unreadable"
+
+
+def test_the_values_file_holds_every_job(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    (tmp_path / "out").mkdir()
+    plan = {name: crossings.CROSSINGS[name] for name in ("ss_cold_high", "ff_wcs")}
+    status = {("ss_cold_high", "dco"): 1}
+    path = crossings.write_values(status, plan, Path("out"))
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("crossing,about,bench,row")
+    assert len(lines) == 1 + len(crossings.BENCHES) + 1
+    assert any("run failed, exit status 1" in line for line in lines)
+    assert sum("not run" in line for line in lines) == len(crossings.BENCHES)

@@ -241,6 +241,34 @@ def subcircuit(path, name):
     return text[start:text.index(".ends", start)]
 
 
+class At:
+    """A corner of NAME at supply VDD and temperature TEMP."""
+
+    def __init__(self, name, vdd, temp):
+        self.name, self.vdd, self.temp = name, vdd, temp
+
+
+def test_run_length_at_the_locked_corners_is_their_own_speed():
+    for name, (vdd, temp) in tuning.SPEED_AT.items():
+        assert tuning.corner_speed(At(name, vdd, temp)) == tuning.SPEED.get(name, 1.0)
+
+
+def test_run_length_follows_a_crossing_s_supply_and_temperature():
+    slow = tuning.corner_speed(At("ff", 1.14, 125))
+    fast = tuning.corner_speed(At("ss", 1.26, -40))
+    assert slow == pytest.approx(0.75 * (1.26 / 1.14) ** 1.7 * (1 + 0.0015 * 165) * 1.1)
+    assert fast == pytest.approx(1.5 * (1.14 / 1.26) ** 1.7 * (1 - 0.0015 * 165) * 1.1)
+    assert tuning.corner_speed(At("ff", 1.26, 125)) > tuning.corner_speed(At("ff", 1.26, -40))
+    assert tuning.corner_speed(At("tt", 1.14, 25)) > tuning.corner_speed(At("tt", 1.26, 25))
+    longer = tuning.estimate_period(At("ff", 1.14, 125), 1.14, 0, 0)
+    assert longer == pytest.approx(tuning.estimate_period(At("ff", 1.26, -40), 1.26, 0, 0)
+                                   * slow / 0.75)
+
+
+def test_run_length_of_an_unknown_corner_is_typical():
+    assert tuning.corner_speed(At("nokit", 0.9, 0)) == 1.0
+
+
 def test_ring_loads_copy_the_counter_input_stage():
     counter = devices(subcircuit(ROOT / "circuits" / "edge_counter.spice", "edge_counter"),
                       {"xpk1", "xnk1", "xpk2", "xnk2"})

@@ -20,6 +20,15 @@ RELEASE_NS    = 1.5    # the ring's own enable delay at tt, with margin
 STEPS         = 50     # time steps a ring period
 SPEED = {"ss": 1.5, "ff": 0.75}  # period against tt, for sizing runs only
 
+# SPEED holds at each corner's own supply and temperature. A crossing of
+# the ranges moves the period by the ring's trend from there (crossings of
+# this release, 0.4 to 1.0 GHz), with 10% more, because a run that ends
+# short is run again at twice its length.
+SPEED_AT     = {"tt": (1.2, 25), "ss": (1.14, 125), "ff": (1.26, -40)}
+SUPPLY_POWER = 1.7     # period against supply, as a power
+TEMP_COEFF   = 0.0015  # period growth a degree
+CROSS_MARGIN = 1.1
+
 
 class TuningError(ValueError):
     """A tuning table that cannot give the asked figure."""
@@ -33,15 +42,27 @@ class ShortRun(TuningError):
 # Deck
 # ----------------------------------------------------------------------------
 
+def corner_speed(corner):
+    """Period against tt at CORNER's supply and temperature, for sizing runs only."""
+    speed = SPEED.get(corner.name, 1.0)
+    if corner.name not in SPEED_AT:
+        return speed
+    vdd, temp = SPEED_AT[corner.name]
+    if (corner.vdd, corner.temp) == (vdd, temp):
+        return speed
+    return (speed * (vdd / corner.vdd) ** SUPPLY_POWER
+            * (1 + TEMP_COEFF * (corner.temp - temp)) * CROSS_MARGIN)
+
+
 def estimate_period(corner, vdd, band, fine):
     """A guess of the period in seconds, used only to size the run."""
     typical = (1.03 + 0.33 * (7 - band) + 0.42 * (FINE_MAX - fine) / FINE_MAX) * 1e-9
-    return typical * SPEED.get(corner.name, 1.0) * (corner.vdd / vdd) ** 2
+    return typical * corner_speed(corner) * (corner.vdd / vdd) ** 2
 
 
 def stop_time(corner, period, attempt):
     """Enable and release, one start-up cycle, settling and measured cycles."""
-    release = (START_NS + RELEASE_NS * SPEED.get(corner.name, 1.0)) * 1e-9
+    release = (START_NS + RELEASE_NS * corner_speed(corner)) * 1e-9
     cycles = 1 + SETTLE_CYCLES + CYCLES
     return release + 1.1 * cycles * period * 2 ** attempt
 
