@@ -133,11 +133,13 @@ bench:
 	$(SIGNOFF) sim signoff/rumflo.toml $(BENCH) --corner $(CORNER)
 
 # Each block's shortest bench (ref_rx, dco, counter, fine_line and mux) at
-# slow process and -40 C, and at fast process and 125 C, both at 1.14 V, and
+# every process of the corners (tt, ss and ff) at both ends of their
+# temperatures (-40 and 125 C) and of their supplies (1.14 and 1.26 V), and
 # the fine line's bench with the passives against the process (ss with bcs,
-# ff with wcs), outside CI. CROSSINGS picks some of them (ss_cold ff_hot
-# ss_bcs ff_wcs). At most three ngspice runs go at a time. Sign-off's own
-# table of each run is gathered into build/crossings/table.md.
+# ff with wcs), outside CI. CROSSINGS picks some of them by name, such as
+# ss_cold_high or ff_wcs. At most three ngspice runs go at a time. Sign-off's
+# own table of each run is gathered into build/crossings/table.md, and every
+# row's value and verdict into build/crossings/values.csv.
 CROSSINGS ?=
 
 crossings: layout

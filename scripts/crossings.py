@@ -281,20 +281,22 @@ def run_rows(crossing, bench, code, out=OUT):
     """Rows of one run as (row, value, unit, verdict), from sign-off's own
     values.csv and printed verdicts.
 
-    A run that failed, left no values or printed no verdict for a value
-    gives one row named after the bench that says so, never a blank.
+    signoff sim exits 1 where a row is missed, so a run that exited
+    otherwise than 0 keeps its rows when it left them. A run that left no
+    values, or printed no verdict for a value, gives a row that says so,
+    never a blank.
     """
     values = ROOT / sim_folder(crossing, bench) / "spec" / "values.csv"
     log = ROOT / out / f"{crossing}.{bench}.txt"
     printed = log.read_text(errors="replace") if log.is_file() else ""
     if code is None:
         return [(bench, "", "", "not run")]
-    if code != 0:
-        return [(bench, "", "", f"run failed, exit status {code}")]
     try:
         with open(values, newline="") as source:
             table = list(csv.DictReader(source))
     except OSError:
+        if code != 0:
+            return [(bench, "", "", f"run failed, exit status {code}")]
         return [(bench, "", "", "no values.csv")]
     said = verdicts(printed)
     rows = []
@@ -304,6 +306,8 @@ def run_rows(crossing, bench, code, out=OUT):
         except KeyError:
             return [(bench, "", "", "values.csv unreadable")]
         rows.append((name, value, unit, said.get(name, "no verdict printed")))
+    if code != 0 and not any(verdict.startswith("missed") for *_, verdict in rows):
+        rows.append((bench, "", "", f"run failed, exit status {code}"))
     return rows or [(bench, "", "", "no rows in values.csv")]
 
 
@@ -320,6 +324,17 @@ def write_values(status, crossings=CROSSINGS, out=OUT):
     return path
 
 
+def write_status(status, out=OUT):
+    """build/crossings/status.csv, the exit status of every run."""
+    path = ROOT / out / "status.csv"
+    with open(path, "w", newline="") as target:
+        writer = csv.writer(target)
+        writer.writerow(["crossing", "bench", "exit"])
+        for (crossing, bench), code in status.items():
+            writer.writerow([crossing, bench, code])
+    return path
+
+
 def main(names):
     unknown = [name for name in names if name not in CROSSINGS]
     if unknown:
@@ -329,6 +344,7 @@ def main(names):
     for crossing in chosen:
         write_config(crossing)
     status = run_all(chosen)
+    write_status(status)
     path = write_table(status, chosen)
     write_values(status, chosen)
     print(path.read_text())

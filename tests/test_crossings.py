@@ -191,6 +191,8 @@ def test_a_failed_run_without_table_says_so(tmp_path, monkeypatch):
     assert "does not oscillate" in text
     assert crossings.run_rows("ss_cold_low", "dco", 1, out) == [
         ("dco", "", "", "run failed, exit status 1")]
+    assert crossings.run_rows("ss_cold_low", "dco", 0, out) == [
+        ("dco", "", "", "no values.csv")]
     assert crossings.run_rows("ss_cold_low", "dco", None, out)[0][3] == "not run"
 
 
@@ -204,10 +206,21 @@ def test_rows_take_the_values_and_sign_off_s_own_verdicts(tmp_path, monkeypatch)
              "dco ss temp=-40.0 vdd=1.26: split_skew_pct=2.1\n"
              "row split_skew, missed on the schematic: 2.1 % (at most 1.5) at ss\n"
              "row band_overlap, met on the schematic: 19.5 % (at least 10) at ss\n")
-    rows = crossings.run_rows("ss_cold_high", "dco", 0, Path("out"))
+    rows = crossings.run_rows("ss_cold_high", "dco", 1, Path("out"))
     assert rows == [("split_skew", "2.1", "%", "missed on the schematic"),
                     ("band_overlap", "19.5", "%", "met on the schematic"),
                     ("range_low", "0.25", "GHz", "no verdict printed")]
+
+
+def test_a_failed_run_whose_rows_all_pass_says_so(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    fake_run(tmp_path, "tt_hot_low", "mux",
+             "row,where,value,unit,netlist\nmux_pulse,tt,49.5,%,schematic\n",
+             "row mux_pulse, met on the schematic: 49.5 % (at least 40) at tt\n")
+    rows = crossings.run_rows("tt_hot_low", "mux", 2, Path("out"))
+    assert rows == [("mux_pulse", "49.5", "%", "met on the schematic"),
+                    ("mux", "", "", "run failed, exit status 2")]
+    assert crossings.run_rows("tt_hot_low", "mux", 0, Path("out")) == rows[:1]
 
 
 def test_a_run_without_values_says_so(tmp_path, monkeypatch):
@@ -219,6 +232,15 @@ def test_a_run_without_values_says_so(tmp_path, monkeypatch):
     assert crossings.run_rows("ff_hot_low", "mux", 0, Path("out"))[0][3] == "no rows in values.csv"
     fake_run(tmp_path, "ff_cold_low", "mux", "name,value\nmux_pulse,49\n", "")
     assert crossings.run_rows("ff_cold_low", "mux", 0, Path("out"))[0][3] == "values.csv unreadable"
+
+
+def test_the_status_file_holds_every_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    (tmp_path / "out").mkdir()
+    path = crossings.write_status({("ss_cold_high", "dco"): 1, ("ff_wcs", "fine_line"): 0},
+                                  Path("out"))
+    assert path.read_text().splitlines() == ["crossing,bench,exit", "ss_cold_high,dco,1",
+                                             "ff_wcs,fine_line,0"]
 
 
 def test_the_values_file_holds_every_job(tmp_path, monkeypatch):
