@@ -501,3 +501,23 @@ records, with what the design now does and the run that covers each.
        its 30 minutes, and R19 stays open for the lock run.
      - The CPU figures that the loop bench prints, in CI for the step run
        and under make loop for the lock run (datasheet, section 8.2).
+   * - L11
+     - The crossings left out supply and temperature combinations, and at
+       two of them the dco bench's split_skew missed the project's row.
+     - Medium
+     - make crossings runs every process of the corners at both
+       temperatures and both supplies, with the passives against the
+       process. The split_skew misses are kept as a row with their cases in
+       signoff/pending; a mend of the TDC's input split is drawn up but not
+       yet run through the benches.
+     - Runs of the dco bench at six of the new crossings (datasheet,
+       section 8.7), and tests/test_crossings.py on the crossing list. The
+       whole make crossings run on this release was not finished.
+   * - L12
+     - Two files at the root held one machine's paths.
+     - Low
+     - m2_ff.txt and m2_ss.txt are removed, and the benches, the Makefile
+       and .ci/run find the kit through PDK_ROOT alone and fail where it is
+       unset.
+     - tests/test_kit.py, and a search of the tree for absolute paths
+       outside build/.
