@@ -293,6 +293,14 @@ def test_status_highs():
 # Figures of a whole record
 # ----------------------------------------------------------------------------
 
+def ring_and_reference(time, ring_hz):
+    """Time, a 100 MHz reference and a ring at RING_HZ, as 1.2 V sines."""
+    phase = np.concatenate([[0.0], np.cumsum(ring_hz[1:] * np.diff(time))])
+    return {"time":        time,
+            "v(ref_ck)":   0.6 * (1 + np.sin(2 * np.pi * REF * (time - 3e-9))),
+            "v(xcore.n0)": 0.6 * (1 + np.sin(2 * np.pi * phase))}
+
+
 def record(lock_fall=None, enable=(100e-9,)):
     """A 1.2 us loop record on a 20 ps grid with known figures.
 
@@ -302,12 +310,9 @@ def record(lock_fall=None, enable=(100e-9,)):
     """
     time = np.arange(0.0, 1.2e-6, 20e-12)
     ring_hz = np.where(time < 300e-9, 0.99, 1.0) * 5 * REF
-    phase = np.concatenate([[0.0], np.cumsum(ring_hz[1:] * np.diff(time))])
     high = lambda on: np.where(on, 1.2, 0.0)  # noqa: E731
     waves = {
-        "time":        time,
-        "v(ref_ck)":   0.6 * (1 + np.sin(2 * np.pi * REF * (time - 3e-9))),
-        "v(xcore.n0)": 0.6 * (1 + np.sin(2 * np.pi * phase)),
+        **ring_and_reference(time, ring_hz),
         "v(lock)":     high((time > 800e-9) & (time < (lock_fall or 1.0))),
         "v(en_in)":    high(np.sum([time > edge for edge in enable], axis=0) % 2 == 1),
     }
@@ -467,12 +472,9 @@ def lock_record(codes, flag_from, lock_point, lsb=0.003, stop_after=None, frozen
     index = np.clip(np.floor((time - first - 0.1e-9) / 10e-9).astype(int), 0, len(codes) - 1)
     code = np.asarray(codes)[index]
     ring_hz = 5 * REF * (1 + (code - lock_point) * lsb)
-    phase = np.concatenate([[0.0], np.cumsum(ring_hz[1:] * np.diff(time))])
     high = lambda on: np.where(on, 1.2, 0.0)  # noqa: E731
     waves = {
-        "time":        time,
-        "v(ref_ck)":   0.6 * (1 + np.sin(2 * np.pi * REF * (time - 3e-9))),
-        "v(xcore.n0)": 0.6 * (1 + np.sin(2 * np.pi * phase)),
+        **ring_and_reference(time, ring_hz),
         "v(en_in)":    high(time > 30.5e-9),
         "v(lock)":     high(time > first + flag_from * 10e-9 + 0.1e-9),
         "v(frozen)":   high(np.any([(time > a) & (time < b) for a, b in frozen], axis=0)
