@@ -63,17 +63,19 @@ lock:
 	$(SIGNOFF) lock
 
 # The configurations run at the same time, because the main one's loop bench
-# sets CI's length and the others are short. The others run at a lower
-# priority, so that they take the cores the main one leaves idle. The main
-# one prints as it runs, and the others print when it ends. Any
-# configuration that fails fails.
+# sets CI's length and the others are short. The others run at the same
+# priority as the main one, because at a lower one the fine line's line
+# bench starved past its 30-minute time-out twice with the machine loaded,
+# where it needs about 2 CPU-minutes a corner. The main one prints as it
+# runs, and the others print when it ends. Any configuration that fails
+# fails.
 MAIN_CONFIG := signoff/rumflo.toml
 
 signoff: layout
 	@mkdir -p build; status=0; others=""; \
 	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
 	    log=build/$$(basename $$config .toml).signoff.log; \
-	    nice -n 10 $(SIGNOFF) run $$config > $$log 2>&1 & others="$$others $$!:$$config"; \
+	    $(SIGNOFF) run $$config > $$log 2>&1 & others="$$others $$!:$$config"; \
 	done; \
 	echo "== $(SIGNOFF) run $(MAIN_CONFIG)"; \
 	$(SIGNOFF) run $(MAIN_CONFIG) || status=1; \

@@ -871,6 +871,16 @@ overflowed global routing with 70% of the tracks taken off. This is the
 third recorded attempt at the flow's time, which stays over the plan's 15
 CPU-minutes.
 
+8.16 Line bench starved at a lower priority
+-------------------------------------------
+
+In a clean-clone CI run the fine line's configuration, which ran at nice 10
+beside the main one, stopped its line bench at its 30-minute time-out at
+every corner, where the bench needs about 2 CPU-minutes a corner. Other
+runs at the same low priority held the machine at a load of 15 to 19. The
+same had happened once before beside a run of make flow. The configurations
+beside the main one now run at its own priority.
+
 9. Loop model
 =============
 
