@@ -35,6 +35,12 @@ export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.li
 export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.05
 
+# Hold repair keeps a delay cell only where setup slack stays above this
+# margin, and setup repair works to it as well. The bus's 0 ns hold against
+# the gated registers' late clock then takes its delay cells where setup can
+# spare them, and the write decode keeps the plan's 1 ns at the slow corner.
+export SETUP_SLACK_MARGIN = 1.0
+
 # ----------------------------------------------------------------------------
 # Floorplan and placement
 # ----------------------------------------------------------------------------
