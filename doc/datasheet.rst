@@ -999,9 +999,9 @@ run).
 The controller is placed and routed by the kit's stock OpenROAD flow (make
 flow) from rtl/, read by Yosys's own SystemVerilog front end and mapped for
 area. The flow repairs setup and hold at the slow and fast Liberty corners
-together, with a 50 ps hold margin, and each corner is then judged alone on
-the extracted layout with a 5% derate early and late. The constraints are
-given in the following table.
+together, with a 1 ns setup margin and a 50 ps hold margin, and each corner
+is then judged alone on the extracted layout with a 5% derate early and
+late. The constraints are given in the following table.
 
 =================== ==========================================================
 Item                Constraint
@@ -1022,42 +1022,45 @@ the kit's cell models and no delays, and its switching over 300 ns from the
 lock flag's rise gives every pin's activity for the power at the typical
 corner with the routed parasitics. The following table gives the flow
 bench's figures from make flow, outside CI, on the controller of this
-release (commit 30ff282's RTL and flow settings) and on the release before.
+release (commit a850a46's RTL and flow settings) and on the release before,
+which had the same RTL and no setup margin.
 
 ======================================== ============ ========== ==========
 Figure                                   Limit        This       Before
 ======================================== ============ ========== ==========
 route violations (DRC, unrouted,         0            0          0
 antenna)
-setup slack, slow (ns)                   at least 0   0.631      0.938
-hold slack, slow (ns)                    at least 0   0.215      0.225
-setup slack, fast (ns)                   at least 0   1.808      1.782
-hold slack, fast (ns)                    at least 0   0.060      0.059
-setup margin, slow (ns, plan)            at least 1   0.631      0.938
-flip-flops (plan)                        at most 500  620        739
+setup slack, slow (ns)                   at least 0   1.356      0.631
+hold slack, slow (ns)                    at least 0   0.189      0.215
+setup slack, fast (ns)                   at least 0   1.797      1.808
+hold slack, fast (ns)                    at least 0   0.047      0.060
+setup margin, slow (ns, plan)            at least 1   1.356      0.631
+flip-flops (plan)                        at most 500  620        620
 free-running flip-flops (plan)           at most 200  184        184
 gate-level failures of the droop run     0            0          0
-power at 100 MHz in lock, typical (mW)   at most 2    2.60       2.51
-cells                                    none         10,861     11,151
-area (um2)                               none         124,355    131,753
-CPU time (minutes, plan)                 at most 15   38         70
+power at 100 MHz in lock, typical (mW)   at most 2    2.62       2.60
+cells                                    none         11,023     10,861
+area (um2)                               none         126,654    124,355
+CPU time (minutes, plan)                 at most 15   34         38
 ======================================== ============ ========== ==========
 
 The plan gives no budget for cells or area, so they stand without a limit.
 Beside the analog blocks' 2.36 mW at 0.6 GHz (power bench at tt in CI, with
-the extracted fine line), the controller's 2.60 mW (make flow) puts the
-whole IP at 4.96 mW, lane driver excluded, within the specification's 6 mW.
+the extracted fine line), the controller's 2.62 mW (make flow) puts the
+whole IP at 4.98 mW, lane driver excluded, within the specification's 6 mW.
 Against the first controller's 20,691 cells, 1,601 flip-flops and 20.3 mW,
 the rebuilt one has about half the cells and an eighth of the power. Of its
-2.60 mW, the flip-flops take 1.32 mW, the clock tree 0.67 mW and the logic
-0.60 mW. The read port's one-hot select took the path to bus_rdata off the
-worst list (design failures, section 8.14), and the slow setup path now
-runs from bus_addr through the flow's hold-fix delay cells and the write
-decode to the gain registers. The flow took 38 CPU-minutes, 26 of them in
-detailed routing with one repair of two antenna violations, and 21 minutes
-on two threads. With the same settings on the release before it took 27
-CPU-minutes and 17 minutes. It runs outside CI, and its rows stand open in
-signoff/pending (design failures, sections 8.13 and 8.15).
+2.62 mW, the flip-flops take 1.32 mW, the clock tree 0.68 mW and the logic
+0.61 mW. The read port's one-hot select took the path to bus_rdata off the
+worst list, and the setup margin stops the flow's hold repair for the bus's
+0 ns hold from taking setup slack below 1 ns. The slow setup path, from
+bus_addr through five hold-fix delay cells and the write decode to the
+n_written strobe, has 1.356 ns (design failures, section 8.14). The flow
+took 34 CPU-minutes, 22 of them in detailed routing, and 19 minutes on two
+threads. Without the setup margin it took 38 CPU-minutes and 21 minutes,
+with one repair of two antenna violations in detailed routing. It runs
+outside CI, and its rows stand open in signoff/pending (design failures,
+sections 8.13 and 8.15).
 
 8.4 CPU time
 ------------

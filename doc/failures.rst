@@ -829,6 +829,51 @@ load at the start of a division, at 0.126 ns before and 0.057 ns after,
 which the routed release before had above 0.938 ns. Its margin after
 detailed routing waits for the next run of make flow.
 
+The next run of make flow, on the RTL of section 8.8, read 0.631 ns at the
+slow corner (section 8.15). Its worst path ran from bus_addr[6] through
+eight hold-fix delay cells and the write decode to the gain registers
+behind the configuration gate. The bus may change at the reference edge
+(0 ns hold), and the gated registers take their clock about 1 ns after it,
+so the flow's hold repair adds delay cells on the bus inputs, and some land
+on nets that the write decode shares. The figures at global routing above
+read some nets with no wire (section 8.17).
+
+The second attempt is a setting of the flow. Its repair takes a setup
+margin, and hold repair then keeps no delay cell that would take setup
+slack below it, while setup repair works up to it. make flow on commit
+a850a46, with a margin of 1 ns and the hold margin of 50 ps kept, gave the
+figures in the following table beside the run on the RTL of section 8.8.
+
+==================== ============ ============
+Run                  Before       Setup margin
+==================== ============ ============
+setup slack slow     0.631        1.356
+hold slack slow      0.215        0.189
+setup slack fast     1.808        1.797
+hold slack fast      0.060        0.047
+route violations     0            0
+flip-flops           620          620
+free-running         184          184
+cells                10,861       11,023
+area (um2)           124,355      126,654
+gate-level failures  0            0
+logic power (mW)     2.60         2.62
+flow CPU (min)       38           34
+wall (min)           21           19
+==================== ============ ============
+
+The worst path at slow now runs from bus_addr[7] through five delay cells
+and the write decode to the n_written strobe. The flow placed 86 delay
+cells, against 85 before. Setup repair to the margin resized 126 cells and
+added 102 buffers after the clock tree and after global routing. The
+controller has 162 cells and 1.8% of its area more, and the flow spent
+about 2.5 CPU-minutes more before detailed routing. Detailed routing took
+22 CPU-minutes and needed no antenna repair, where the run before needed
+one. Hold at the fast corner, 0.047 ns, is met
+but under the flow's 50 ps hold margin. This second attempt meets the
+plan's 1 ns with hold met at both corners, so the third, a write stage at
+the bus port in the register block, was not built.
+
 8.15 Detailed routing slowed by pin access on Metal2
 ----------------------------------------------------
 
@@ -880,6 +925,23 @@ every corner, where the bench needs about 2 CPU-minutes a corner. Other
 runs at the same low priority held the machine at a load of 15 to 19. The
 same had happened once before beside a run of make flow. The configurations
 beside the main one now run at its own priority.
+
+8.17 Global routes judged without their wires
+---------------------------------------------
+
+A saved global route judged in a session of its own, with the guides read
+back from the flow's guide file, reads no wire on some nets, because the
+router estimates no parasitics from guides read from a file (it warns
+GRT-0008). On the second attempt of section 8.14 the net of about 280 um
+after bus_wdata[5]'s input buffer read no wire there against 51 fF from
+placement, and the session put hold at -0.325 ns at the slow corner where
+the flow's own session read +0.052 ns and the routed design +0.189 ns. The
+figures at global routing in section 8.14 (0.546 and 1.834 ns on the read
+path, 0.126 and 0.057 ns on the serial unit) were judged the same way.
+Routing the saved design again in the session is no judge either. On the
+release before it read -0.589 ns of setup at slow, where the routed design
+has +0.631 ns. The flow's own log of its repair at global routing, and make
+flow, are the judges that remain.
 
 9. Loop model
 =============
