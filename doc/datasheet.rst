@@ -347,6 +347,10 @@ A B, U 5713 and \|D\| 683 and the quotient come from one serial unit, a bit a
 cycle, shared with the band step. The unit multiplies by shift and add over
 18 multiplier bits and divides by restoring division over 12 quotient bits,
 so the measurement's arithmetic takes about 70 cycles after the last sample.
+The unit keeps no copy of its multiplicand or divisor. Each phase of the
+measurement offers it from the window's sums and N, which hold while the
+unit runs, and for U 5713 the multiplicand is the constant and U the
+multiplier. The unit's busy state is the measurement's wait for each result.
 
 5.4 Calibration
 ---------------
@@ -363,16 +367,24 @@ cal_done is set when a calibration ends, and cal_fail with it when it
 failed. A write of cal_start calibrates at the next lock even with
 lut_override set.
 
-The shared serial unit and error window sit idle from the calibration's
-start to its last LUT write, so their 124 registers hold its histogram of
-ten bits a code, the sample count, the cycle timer and the sum of the hits
-below the entry being written. The edge of the last write clears the
+The shared serial unit, the error window and band search sit idle from the
+calibration's start to its last LUT write, so 102 of their 104 registers
+hold its histogram of ten bits a code and its 12-bit cycle timer. The
+timer's low four bits count the entries in the writes. The sample count and
+the sum of the hits below the entry being written are sums of the
+histogram, so neither is stored. The edge of the last write clears the
 window for the band step, and the division loads the serial unit afresh.
+Band search's result is overwritten, because only the gain measurement
+reads it, and that follows a new search. A write of N in calibration
+restarts band search on an edge on which the calibration may still load
+these registers, so band search's start and the window's clear take
+priority over the load.
 
 After a calibration that passed, the band step is measured on the new LUT,
 with 32 cycles at each of three settings: the lower band of a pair at fine
-code 48, the upper band at 8, and the lower band at 63. The pair is the acquired band and
-the next one up, or bands 6 and 7 from band 7. The code x of the lower band
+code 48, the upper band at 8, and the lower band at 63, each a phase of the
+calibration's own. The pair is the acquired band and the next one up, or
+bands 6 and 7 from band 7. The code x of the lower band
 that runs as fast as code 8 of the upper one is interpolated between 48 and
 63, and the band step is 16 (x - 8) in 1/16 LSB. With S the error sums this
 is 640 + 240 (S(lo, 48) - S(hi, 8)) / (S(lo, 48) - S(lo, 63)). The step is
@@ -390,9 +402,10 @@ without a freeze, the band steps towards the drift and the integrator moves
 by the band step in the same cycle. The droop rules then ignore the loop's
 own step for L + 1 cycles, up to and including the error of the cycle in
 which the codes switched. Tracking waits for a measured band step. One
-count serves both ends, because the code cannot reach one end while it
-counts at the other. A restore never reaches back past a tracking step, so
-the band that it keeps is the band of the fine code that it restores.
+signed count serves both ends, because the code cannot reach one end while
+it counts at the other, and the ignored cycles, from -(L + 1) up to zero. A
+restore never reaches back past a tracking step, so the band that it keeps
+is the band of the fine code that it restores.
 
 5.6 Reference watchdog and holdover
 -----------------------------------
@@ -526,12 +539,13 @@ filter      PI filter, droop freeze and lock from the presets,    6818
             against a golden model every cycle
 cosim       register writes of the d_cosim wrapper, with rst_n    43
             low from the start, and the edge of dco_en
-loop        the whole controller from its reset registers around  118
+loop        the whole controller from its reset registers around  123
             a behavioural ring: band search at N = 4, 5 and 6,
-            gains, calibration and band step, a write of N, loss
-            of the reference in lock and in band search, a 1.6 us
-            bypass, both droop rules with their status bits, the
-            monitor, band tracking both ways, a railed fine code
+            gains, calibration and band step, a write of N in
+            lock and in calibration, loss of the reference in
+            lock and in band search, a 1.6 us bypass, both droop
+            rules with their status bits, the monitor, band
+            tracking both ways, a railed fine code
             that restarts band search, three calibrations that
             cannot succeed, gain_override, and the preset start,
             with four false div16 pulses at every ring start

@@ -698,32 +698,32 @@ own phase (1) and the sign of the band step's numerator from the window's
 saved sum, which holds through the division (1). The read port's one-hot
 select of section 8.14 takes 19 flip-flops where the address took 8. Yosys
 0.69 (synth with the clock gate stubbed, the first column on the release
-before this attempt and the second on this one) counts the parts as in the
-following table.
+before this attempt, the second on this one and the third on the third
+attempt) counts the parts as in the following table.
 
-==================== ======= =======
-Part                 First   Second
-==================== ======= =======
-lut_calibration      169     39
-register_block       48      59
-frequency_detector   74      74
-loop_filter          77      77
-fine_lut             90      90
-serial_arithmetic    79      79
-error_window         48      48
-rumflo_ctrl (top)    36      36
-reference_watchdog   25      25
-monitor              25      25
-gain_measurement     24      24
-band_search          12      12
-sequencer            11      11
-droop_detector       11      11
-band_tracker         7       7
-reset_sync           2       2
-lock_detector        1       1
-total                739     620
-free-running         184     184
-==================== ======= =======
+==================== ======= ======= =======
+Part                 First   Second  Third
+==================== ======= ======= =======
+lut_calibration      169     39      29
+register_block       48      59      59
+frequency_detector   74      74      74
+loop_filter          77      77      77
+fine_lut             90      90      90
+serial_arithmetic    79      79      52
+error_window         48      48      47
+rumflo_ctrl (top)    36      36      36
+reference_watchdog   25      25      25
+monitor              25      25      24
+gain_measurement     24      24      18
+band_search          12      12      9
+sequencer            11      11      11
+droop_detector       11      11      11
+band_tracker         7       7       5
+reset_sync           2       2       2
+lock_detector        1       1       1
+total                739     620     570
+free-running         184     184     184
+==================== ======= ======= =======
 
 The logic bench's 20 scenarios print the same figures and write the same
 traces on both (signoff sim logic at tt), and the Icarus benches pass with
@@ -740,6 +740,87 @@ each at the cost of a second meaning for a register. Yosys recodes the
 phases of the gain measurement and the calibration one-hot, 6 flip-flops
 each where binary codes would take 3. This is the second recorded attempt
 at the budget, and the row stays open.
+
+The third attempt takes 50 flip-flops that no output needs. The serial unit
+keeps no copy of its multiplicand or divisor (26), because every user
+offers it from the window's sums and N, which hold while the unit runs, and
+the gain measurement's scale multiplies the constant 5713 by U rather than
+U by 5713. The unit's upper word loses a carry bit that no operation sets
+(1). The calibration's sample count and its sum of the hits below the entry
+are now sums of the histogram, so it stores 102 bits where it stored 124,
+in the registers of the serial unit, the window and band search, and the
+timer's low bits count the entries in the writes (4). Band search keeps its
+result in its last trial (3), which the calibration may then overwrite,
+because only the gain measurement reads it, after a new search. The gain
+measurement's and the calibration's phases are binary under
+``(* fsm_encoding = "none" *)`` (3 each), the calibration's three band step
+settings are phases of their own (2), both parts decode their one-cycle
+done from the phase or cal_done (1 each), and the gain measurement's wait
+is the serial unit's busy state (1). kdco needs 15 bits for a D of 20 bits
+(1), and the window's sample count needs 5, because the count of 32 at the
+last band step setting is never read (1). The band tracker's two counts are
+one signed count, from -(L + 1) through the ignored cycles and from zero at
+an end (2). The monitor marks a record with no error by a largest error of
+-2048, which no held error reaches (1). band_step already synthesised to 14
+bits, so narrowing it saves nothing.
+
+The logic bench's 20 scenarios print the same figures and write the same
+traces on the third attempt as on the second (signoff sim logic at tt). The
+Icarus benches pass (make -C tests/rtl) with the same counts, but for the
+five checks that section 8.19 added to loop_tb. The third attempt also ran
+in lock step with the second, both controllers on the same inputs and
+compared every half cycle on their outputs, bus_rdata, every register that
+the bus reads, the error and its history and the parts' done pulses:
+through loop_tb, 39,993 comparisons, and through three runs of 100,000
+reference cycles with random bus writes, supply steps of up to 10%, garbled
+TDC codes and reference stops, with no difference. The second controller
+took section 8.19's fix for that run, the only place where the two may
+differ. That lock-step bench is a scratch run and is not kept. Yosys counts
+10,665 cells against 10,409, most of the difference in the calibration's
+sums. The serial unit's division now takes its divisor, \|D\| N^2, from the
+window's sum in every step, the same cone as the division's load, which
+section 8.14 read as the controller's worst path at global routing (judged
+as section 8.17 describes), so its margin waits for the next run of make
+flow.
+
+Of the 570, the per-cycle path holds 184 (the capture 18, the frequency
+detector 74, the filter 77, the droop decisions 2, the watchdog's Gray
+count and loss flag 6, the bus strobes 3 and the synchronisers 4), the LUT
+90, the bus registers and read select 56, the serial unit and window with
+band search's step and trials 107, kdco, band_step, the monitor and the
+status bits 58, the watchdog's div16 side 19, and the control of the
+sequence 56. The candidates left, with what each costs, are listed in the
+following table. Together they come to 46, and 524 would still be over the
+budget, so 500 cannot be met without dropping a function that the
+specification asks for.
+
+==================================== ===== ===============================
+Candidate                            Saves Cost
+==================================== ===== ===============================
+products registered as one copy of   18    both multipliers in the
+the error                                  integrator's cycle (section
+                                           4.3 estimated -0.86 ns with
+                                           the window sums there too), and
+                                           a bus write of a gain acts one
+                                           cycle earlier
+read select as a binary address      14    undoes section 8.14, and lies
+                                           in the bus registers
+load requests decoded from the       7     a decode on the filter's load
+parts' own registers                       path, with a 2-bit record of
+                                           the requester for a holdover in
+                                           the request's cycle
+calibration's held band in the bank  2     the window's count back at 6
+                                           bits (1), and a third meaning
+                                           for band search's registers
+two older errors held to 11 bits     2     the four-cycle rule changes for
+                                           errors beyond 1023
+error held to 15 bits                1     differs for a ring above 14.67
+                                           cycles a reference cycle at N = 4
+frozen from the freeze count         1     the frozen port from logic
+lock flag from the state             1     the lock port from logic
+==================================== ===== ===============================
+
+This is the third recorded attempt at the budget, and the row stays open.
 
 8.9 Unpacked array ports in Yosys
 ---------------------------------
@@ -942,6 +1023,30 @@ Routing the saved design again in the session is no judge either. On the
 release before it read -0.589 ns of setup at slow, where the routed design
 has +0.631 ns. The flow's own log of its repair at global routing, and make
 flow, are the judges that remain.
+
+8.18 Negated size cast read as a size by Yosys
+----------------------------------------------
+
+The third attempt at the flip-flop budget first wrote kdco's negative as
+-15'(kdco_size), which Icarus compiles and Yosys rejects as a static cast
+of zero or negative size, reading the minus sign as part of the size. The
+negation is now -(15'(kdco_size)). In the same change Icarus refused an
+enum phase assigned from a conditional of two of its constants, so the
+phase is set in an if.
+
+8.19 Band search restarted on the calibration's bank
+----------------------------------------------------
+
+A write of N in calibration restarts band search on an edge on which the
+calibration may still load its bank, and the error window took the bank
+over band search's clear, so the restarted search's first step summed
+from bits of the histogram. The logic bench and loop_tb never wrote N in
+calibration. A lock-step run of the third attempt at the flip-flop budget
+against the release before found it, once band search's own registers had
+joined the bank and lost their start in the same way. A clear now takes
+priority over the bank in the window, and a start in band search, and
+loop_tb writes N on such an edge and checks that the search starts at
+band 4 from a clear window, which the release before fails.
 
 9. Loop model
 =============

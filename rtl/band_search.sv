@@ -9,7 +9,16 @@
 // the error L edges after that. A step of seven reference cycles sums the
 // errors of 6 - L cycles in the shared window and decides on the seventh
 // from the registered sum, which keeps the window's adder off the path to
-// the next band.
+// the next band. The kept band is the last trial, which holds until the
+// next start.
+//
+// While band search is idle its registers also serve the LUT calibration as
+// plain storage. bank reads step, trial and measured as one word, and
+// bank_load writes bank_next into them. The calibration runs only between a
+// gain measurement and the next band search, so the result it overwrites
+// is never read again. A start takes priority over the bank, because a
+// write of N in calibration restarts band search on an edge that the
+// calibration may still load.
 
 `timescale 1ns / 1ps
 
@@ -23,14 +32,17 @@ module band_search #(
     input  logic               settled,
     input  logic signed [20:0] sum,
     input  logic signed [20:0] saved,
-    input  logic [5:0]         taken,
+    input  logic [4:0]         taken,
+    input  logic               bank_load,
+    input  logic [7:0]         bank_next,
     output logic               window_add,
     output logic               window_save,
     output logic               window_clear,
     output logic               load,
     output logic [2:0]         load_band,
     output logic               done,
-    output logic [2:0]         result
+    output logic [2:0]         result,
+    output logic [7:0]         bank
 );
 
     localparam int STEP_CYCLES = 6;
@@ -52,8 +64,8 @@ module band_search #(
     logic [2:0] next_trial;
     logic       finish;
 
-    assign sample   = active && settled && taken != 6'(SAMPLES);
-    assign decide   = active && settled && taken == 6'(SAMPLES);
+    assign sample   = active && settled && taken != 5'(SAMPLES);
+    assign decide   = active && settled && taken == 5'(SAMPLES);
     assign slow     = sum > 0;
     assign bit_mask = 3'b100 >> step;
     assign kept     = slow ? trial : trial & ~bit_mask;
@@ -89,6 +101,8 @@ module band_search #(
     // Window and code requests
     // ------------------------------------------------------------------------
 
+    assign result       = trial;
+    assign bank         = {step, trial, measured};
     assign window_add   = sample;
     assign window_save  = decide && step == 2'd2;
     assign window_clear = start || (decide && step != 2'd2);
@@ -105,18 +119,19 @@ module band_search #(
             trial    <= 3'd4;
             measured <= '0;
             done     <= 1'b0;
-            result   <= 3'd4;
         end else begin
             done <= 1'b0;
             if (start) begin
                 step  <= '0;
                 trial <= 3'd4;
+            end else if (bank_load) begin
+                {step, trial, measured} <= bank_next;
             end else if (decide) begin
                 if (step == 2'd2)
                     measured <= trial;
                 if (finish) begin
-                    done   <= 1'b1;
-                    result <= step == 2'd3 ? (nearer ? trial : measured) : kept;
+                    done  <= 1'b1;
+                    trial <= step == 2'd3 ? (nearer ? trial : measured) : kept;
                 end else begin
                     step  <= step + 2'd1;
                     trial <= next_trial;

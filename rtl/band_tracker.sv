@@ -6,7 +6,9 @@
 // by the measured band step in the same cycle. The droop rules then ignore
 // the loop's own step for L + 1 cycles, up to and including the error of the
 // cycle in which the codes switched. One count serves both ends, because the
-// code cannot reach one end while it counts at the other.
+// code cannot reach one end while it counts at the other, and the ignored
+// cycles as well: a step sets it to -(L + 1), and the rules ignore while it
+// is below zero, when no end can be counted.
 
 `timescale 1ns / 1ps
 
@@ -27,43 +29,44 @@ module band_tracker #(
 
     localparam int CYCLES = 16;
     localparam int MARGIN = 4;
-    localparam int IGNORE = LATENCY + 1;
 
-    logic [3:0] near_count;
-    logic [2:0] ignore_count;
-    logic       low;
-    logic       high;
-    logic       allowed;
-    logic       counting;
-    logic       tracker_ck;
+    // The count's ends are typed, because Yosys reads a size cast of an
+    // integer constant as unsigned.
+    localparam logic signed [4:0] NEAR_LAST = CYCLES - 1;
+    localparam logic signed [4:0] IGNORED   = -(LATENCY + 1);
+
+    logic signed [4:0] count;
+    logic              low;
+    logic              high;
+    logic              allowed;
+    logic              counting;
+    logic              tracker_ck;
 
     assign low      = fine <= 6'(MARGIN);
     assign high     = fine >= 6'(63 - MARGIN);
     assign allowed  = active && !frozen && !ignore && band_step > 0;
     assign counting = allowed && (low || high);
 
-    assign track_up   = allowed && high && near_count == 4'(CYCLES - 1) && band != 3'd7;
-    assign track_down = allowed && low && near_count == 4'(CYCLES - 1) && band != 3'd0;
-    assign ignore     = ignore_count != '0;
+    assign track_up   = allowed && high && count == NEAR_LAST && band != 3'd7;
+    assign track_down = allowed && low && count == NEAR_LAST && band != 3'd0;
+    assign ignore     = count < 0;
 
-    // The counts are clocked only while one of them can move.
+    // The count is clocked only while it can move.
     clock_gate gate (
         .clk       (clk),
-        .enable    (counting || near_count != '0 || ignore),
+        .enable    (counting || count != '0),
         .gated_clk (tracker_ck)
     );
 
     always_ff @(posedge tracker_ck or negedge rst_n) begin
-        if (!rst_n) begin
-            near_count   <= '0;
-            ignore_count <= '0;
-        end else begin
-            if (track_up || track_down)
-                ignore_count <= 3'(IGNORE);
-            else if (ignore_count != '0)
-                ignore_count <= ignore_count - 3'd1;
-            near_count <= counting && near_count != 4'(CYCLES - 1) ? near_count + 4'd1 : '0;
-        end
+        if (!rst_n)
+            count <= '0;
+        else if (track_up || track_down)
+            count <= IGNORED;
+        else if (ignore)
+            count <= count + 5'sd1;
+        else
+            count <= counting && count != NEAR_LAST ? count + 5'sd1 : '0;
     end
 
 endmodule

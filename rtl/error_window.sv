@@ -10,9 +10,16 @@
 // window and saves the total, and swap saves the total and restarts from
 // the value saved before.
 //
+// taken counts to 31. The calibration's last band step setting takes a
+// 32nd error into the sum, and no count is read after it until the window
+// is cleared.
+//
 // From its start to its last LUT write the calibration keeps part of its
 // histogram in these registers. bank reads sum, saved and taken as one
-// word, and bank_load writes bank_next into them.
+// word, and bank_load writes bank_next into them. A clear takes priority
+// over the bank, because a write of N in calibration restarts band search
+// on an edge on which the calibration may still load the bank, and the
+// search must start from a clean window.
 
 `timescale 1ns / 1ps
 
@@ -27,12 +34,12 @@ module error_window (
     input  logic               swap,
     input  logic signed [15:0] error,
     input  logic               bank_load,
-    input  logic [47:0]        bank_next,
+    input  logic [46:0]        bank_next,
     output logic signed [20:0] sum,
     output logic signed [20:0] total,
     output logic signed [20:0] saved,
-    output logic [5:0]         taken,
-    output logic [47:0]        bank
+    output logic [4:0]         taken,
+    output logic [46:0]        bank
 );
 
     assign total = negate ? sum - 21'(error) : sum + 21'(error);
@@ -43,7 +50,7 @@ module error_window (
             sum   <= '0;
             saved <= '0;
             taken <= '0;
-        end else if (bank_load) begin
+        end else if (bank_load && !clear) begin
             {taken, saved, sum} <= bank_next;
         end else if (swap) begin
             sum   <= saved;
@@ -62,7 +69,7 @@ module error_window (
             taken <= '0;
         end else if (add) begin
             sum   <= total;
-            taken <= taken + 6'd1;
+            taken <= taken + 5'd1;
         end
     end
 

@@ -26,7 +26,8 @@
 // where 5713 is 0.049036 * 2^24 / 144. A D that is not positive leaves the
 // gains as they were. The window sums S16, keeps it, and then takes S48 off
 // the same sum, so it ends holding D. The products and the quotient come
-// from the shared serial unit, one after another.
+// from the shared serial unit, one after another, and the unit's busy state
+// is the wait for each.
 
 `timescale 1ns / 1ps
 
@@ -41,7 +42,8 @@ module gain_measurement #(
     input  logic [2:0]         n_div,
     input  logic signed [20:0] sum,
     input  logic signed [20:0] saved,
-    input  logic [5:0]         taken,
+    input  logic [4:0]         taken,
+    input  logic               arithmetic_busy,
     input  logic               arithmetic_done,
     input  logic [43:0]        product,
     input  logic [11:0]        quotient,
@@ -79,8 +81,9 @@ module gain_measurement #(
         FINISH  = 3'd6
     } phase_t;
 
-    phase_t phase;
-    logic   waiting;
+    // The attribute keeps the phase binary, because Yosys would otherwise
+    // recode it one-hot in twice the flip-flops.
+    (* fsm_encoding = "none" *) phase_t phase;
 
     // ------------------------------------------------------------------------
     // Samples
@@ -90,7 +93,7 @@ module gain_measurement #(
     logic last;
 
     assign sample = active && (phase == LOW || phase == HIGH) && settled;
-    assign last   = sample && taken == 6'(SAMPLES - 1);
+    assign last   = sample && taken == 5'(SAMPLES - 1);
 
     assign window_add    = sample && !(last && phase == LOW);
     assign window_negate = phase == HIGH;
@@ -104,7 +107,10 @@ module gain_measurement #(
     // Operands
     // ------------------------------------------------------------------------
     // After the last sample the window's sum is D and its saved sum S16,
-    // and both hold while the unit runs.
+    // and both hold while the unit runs, so each phase offers its operands
+    // until the next. The scale multiplies 5713 by the product's bits, so
+    // that the unit's multiplicand is the constant and the product's bits
+    // are taken on the start.
 
     logic signed [20:0] difference;
     logic signed [20:0] base;
@@ -127,47 +133,46 @@ module gain_measurement #(
     assign denominator     = 26'(difference_size) * 26'(n_squared);
 
     always_comb begin
-        multiply = 1'b0;
-        divide   = 1'b0;
-        first    = '0;
-        second   = '0;
-        if (active && !waiting) begin
-            case (phase)
-                KDCO: begin
-                    multiply = 1'b1;
-                    first    = 26'(difference_size);
-                    second   = 30'(SCALE_KDCO);
-                end
-                PRODUCT: begin
-                    multiply = 1'b1;
-                    first    = 26'(low_held);
-                    second   = 30'(high_held);
-                end
-                SCALE: begin
-                    multiply = 1'b1;
-                    first    = 26'(product[35:20]);
-                    second   = 30'(SCALE_KI);
-                end
-                DIVIDE: begin
-                    divide = 1'b1;
-                    first  = denominator;
-                    second = product[29:0];
-                end
-                default: ;
-            endcase
-        end
+        first  = '0;
+        second = '0;
+        case (phase)
+            KDCO: begin
+                first  = 26'(difference_size);
+                second = 30'(SCALE_KDCO);
+            end
+            PRODUCT: begin
+                first  = 26'(low_held);
+                second = 30'(high_held);
+            end
+            SCALE: begin
+                first  = 26'(SCALE_KI);
+                second = 30'(product[35:20]);
+            end
+            DIVIDE: begin
+                first  = denominator;
+                second = product[29:0];
+            end
+            default: ;
+        endcase
     end
+
+    assign multiply = active && !arithmetic_busy
+                   && (phase == KDCO || phase == PRODUCT || phase == SCALE);
+    assign divide   = active && !arithmetic_busy && phase == DIVIDE;
 
     // ------------------------------------------------------------------------
     // Gains
     // ------------------------------------------------------------------------
     // The gains are offered on the cycle in which the quotient is ready, and
-    // the gain registers take them on its edge.
+    // the gain registers take them on its edge. kdco is at most D / 96 for
+    // a D of 20 bits, 10927, so 15 bits hold it with its sign.
 
-    logic [15:0] kdco_size;
+    logic [13:0] kdco_size;
+    logic [14:0] kdco_held;
 
-    assign kdco_size = 16'(product[33:16]);
-    assign gain_load = active && phase == DIVIDE && waiting && arithmetic_done;
+    assign kdco_size = 14'(product[33:16]);
+    assign kdco      = {kdco_held[14], kdco_held};
+    assign gain_load = active && phase == DIVIDE && arithmetic_done;
     assign gain_ki   = quotient == '0 ? 10'd1
                      : quotient > 12'd1023 ? 10'd1023
                      : 10'(quotient);
@@ -177,58 +182,43 @@ module gain_measurement #(
     // Sequence
     // ------------------------------------------------------------------------
     // Each arithmetic phase starts the unit once and waits for its result.
-    // kdco rounds towards zero.
+    // kdco rounds towards zero. done is the first cycle in FINISH, which
+    // ends the gain state.
+
+    assign done = active && phase == FINISH;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase     <= LOW;
-            waiting   <= 1'b0;
-            done      <= 1'b0;
-            kdco      <= '0;
-        end else begin
-            done      <= 1'b0;
-            if (start) begin
-                phase   <= LOW;
-                waiting <= 1'b0;
-            end else if (active) begin
-                if (multiply || divide)
-                    waiting <= 1'b1;
-                case (phase)
-                    LOW:
-                        if (last)
-                            phase <= HIGH;
-                    HIGH:
-                        if (last)
-                            phase <= KDCO;
-                    KDCO:
-                        if (waiting && arithmetic_done) begin
-                            waiting <= 1'b0;
-                            kdco    <= difference < 0 ? -kdco_size : kdco_size;
-                            phase   <= PRODUCT;
-                            if (difference <= 0) begin
-                                phase <= FINISH;
-                                done  <= 1'b1;
-                            end
-                        end
-                    PRODUCT:
-                        if (waiting && arithmetic_done) begin
-                            waiting <= 1'b0;
-                            phase   <= SCALE;
-                        end
-                    SCALE:
-                        if (waiting && arithmetic_done) begin
-                            waiting <= 1'b0;
-                            phase   <= DIVIDE;
-                        end
-                    DIVIDE:
-                        if (waiting && arithmetic_done) begin
-                            waiting <= 1'b0;
-                            phase   <= FINISH;
-                            done    <= 1'b1;
-                        end
-                    default: ;
-                endcase
-            end
+            kdco_held <= '0;
+        end else if (start) begin
+            phase <= LOW;
+        end else if (active) begin
+            case (phase)
+                LOW:
+                    if (last)
+                        phase <= HIGH;
+                HIGH:
+                    if (last)
+                        phase <= KDCO;
+                KDCO:
+                    if (arithmetic_done) begin
+                        kdco_held <= difference < 0 ? -(15'(kdco_size)) : 15'(kdco_size);
+                        phase     <= PRODUCT;
+                        if (difference <= 0)
+                            phase <= FINISH;
+                    end
+                PRODUCT:
+                    if (arithmetic_done)
+                        phase <= SCALE;
+                SCALE:
+                    if (arithmetic_done)
+                        phase <= DIVIDE;
+                DIVIDE:
+                    if (arithmetic_done)
+                        phase <= FINISH;
+                default: ;
+            endcase
         end
     end
 

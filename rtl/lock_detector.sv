@@ -17,7 +17,7 @@ module lock_detector (
     input  logic               count,
     input  logic [2:0]         n_div,
     input  logic signed [20:0] sum,
-    input  logic [5:0]         taken,
+    input  logic [4:0]         taken,
     output logic               window_add,
     output logic               window_clear,
     output logic               settled
@@ -34,7 +34,7 @@ module lock_detector (
     // ------------------------------------------------------------------------
     // |sum16| / 16 < 7.68 N, tested as 25 |sum16| < 3072 N.
 
-    assign full     = count && taken == 6'(WINDOW);
+    assign full     = count && taken == 5'(WINDOW);
     assign sum_size = sum < 0 ? 21'(-sum) : 21'(sum);
     assign within_limit    = 26'(sum_size) * 26'd25 < 26'(n_div) * 26'd3072;
 

@@ -28,10 +28,11 @@
 // sums S(lo,48), keeps it, takes S(hi,8) off it, and then swaps, so that
 // it ends with the divisor S(lo,48) - S(lo,63) and the saved numerator.
 //
-// The shared serial unit and error window sit idle from the start to the
-// last LUT write, so their registers hold the histogram, the sample count,
-// the timer and the sum of hits below the entry being written. They read
-// out as one word, bank, and take bank_next on bank_load.
+// The shared serial unit, error window and band search sit idle from the
+// start to the last LUT write, so their registers hold the histogram and
+// the timer. They read out as one word, bank, and take bank_next on
+// bank_load. The sample count and the sum of the hits below the entry being
+// written are sums of the histogram, and are not stored.
 
 `timescale 1ns / 1ps
 
@@ -47,10 +48,11 @@ module lut_calibration #(
     input  logic [5:0]         fine,
     input  logic [3:0]         sample_code,
     input  logic               valid,
-    input  logic [123:0]       bank,
+    input  logic [103:0]       bank,
+    input  logic signed [20:0] sum,
     input  logic signed [20:0] total,
     input  logic signed [20:0] saved,
-    input  logic [5:0]         taken,
+    input  logic [4:0]         taken,
     input  logic               arithmetic_done,
     input  logic [11:0]        quotient,
     output logic               window_add,
@@ -59,7 +61,7 @@ module lut_calibration #(
     output logic               window_swap,
     output logic               window_clear,
     output logic               bank_load,
-    output logic [123:0]       bank_next,
+    output logic [103:0]       bank_next,
     output logic               divide,
     output logic [25:0]        first,
     output logic [29:0]        second,
@@ -80,42 +82,44 @@ module lut_calibration #(
     localparam int LIMIT        = 4096;
     localparam int STEP_SAMPLES = 32;
 
+    // Each band step setting is a phase of its own, named by the band of
+    // the pair and the fine code.
     typedef enum logic [2:0] {
         COLLECT = 3'd0,
         CHECK   = 3'd1,
         WRITE   = 3'd2,
-        SETTING = 3'd3,
-        DIVIDE  = 3'd4,
-        FINISH  = 3'd5
+        LOW_48  = 3'd3,
+        HIGH_8  = 3'd4,
+        LOW_63  = 3'd5,
+        DIVIDE  = 3'd6,
+        FINISH  = 3'd7
     } phase_t;
 
-    phase_t      phase;
+    // The attribute keeps the phase binary, because Yosys would otherwise
+    // recode it one-hot in twice the flip-flops.
+    (* fsm_encoding = "none" *) phase_t phase;
+
     logic [2:0]  held_band;
     logic [5:0]  held_fine;
     logic        sample_valid;
-    logic [3:0]  entry;
-    logic [1:0]  setting;
 
     // ------------------------------------------------------------------------
     // Storage in the shared units
     // ------------------------------------------------------------------------
     // The word holds the hits of code m at ten bits from 10 m, then the
-    // sample count, the timer and the sum below. The start clears it, a
-    // counted cycle moves the timer and, for a valid sample, its code's hits
-    // and the sample count, and each write but the last adds the entry's
-    // hits to the sum below. The last write leaves the bank alone, because
-    // its edge clears the window for the band step settings. A sample's code
-    // is the frequency detector's register of it, taken on the edge that
-    // registers sample_valid.
+    // timer. The start clears it, and a counted cycle moves the timer and,
+    // for a valid sample, its code's hits. The timer's low four bits then
+    // count the entries: the check clears them, and each write but the last
+    // moves them on. The last write leaves the bank alone, because its edge
+    // clears the window for the band step settings. A sample's code is the
+    // frequency detector's register of it, taken on the edge that registers
+    // sample_valid.
 
-    localparam int SAMPLES_AT = 10 * CODES;
-    localparam int TIMER_AT   = SAMPLES_AT + 11;
-    localparam int BELOW_AT   = TIMER_AT + 12;
+    localparam int TIMER_AT = 10 * CODES;
 
     logic [9:0]  hits [CODES];
-    logic [10:0] samples;
     logic [11:0] timer;
-    logic [10:0] below;
+    logic [3:0]  entry;
     logic        counted;
     logic        write_done;
     logic [9:0]  bumped;
@@ -124,14 +128,14 @@ module lut_calibration #(
         for (int m = 0; m < CODES; m++)
             hits[m] = bank[10 * m +: 10];
 
-    assign samples = bank[SAMPLES_AT +: 11];
-    assign timer   = bank[TIMER_AT +: 12];
-    assign below   = bank[BELOW_AT +: 11];
+    assign timer = bank[TIMER_AT +: 12];
+    assign entry = bank[TIMER_AT +: 4];
 
     assign counted    = active && phase == COLLECT && settled;
     assign write_done = phase == WRITE && entry == 4'(CODES - 1);
     assign bumped     = hits[sample_code] + 10'd1;
-    assign bank_load  = start || counted || (active && phase == WRITE && !write_done);
+    assign bank_load  = start || counted
+                     || (active && (phase == CHECK || (phase == WRITE && !write_done)));
 
     always_comb begin
         bank_next = bank;
@@ -139,15 +143,34 @@ module lut_calibration #(
             bank_next = '0;
         end else if (counted) begin
             bank_next[TIMER_AT +: 12] = timer + 12'd1;
-            if (sample_valid) begin
+            if (sample_valid)
                 for (int m = 0; m < CODES; m++)
                     if (sample_code == 4'(m))
                         bank_next[10 * m +: 10] = bumped;
-                bank_next[SAMPLES_AT +: 11] = samples + 11'd1;
-            end
+        end else if (phase == CHECK) begin
+            bank_next[TIMER_AT +: 12] = '0;
         end else if (phase == WRITE) begin
-            bank_next[BELOW_AT +: 11] = below + 11'(hits[entry]);
+            bank_next[TIMER_AT +: 4] = entry + 4'd1;
         end
+    end
+
+    // ------------------------------------------------------------------------
+    // Sums of the histogram
+    // ------------------------------------------------------------------------
+    // hits_below sums the hits of the codes below upto. While collecting
+    // that is every code, so it is the sample count, and in a write it is
+    // the sum of the hits below the entry.
+
+    logic [3:0]  upto;
+    logic [10:0] hits_below;
+
+    assign upto = phase == WRITE ? entry : 4'(CODES);
+
+    always_comb begin
+        hits_below = '0;
+        for (int m = 0; m < CODES; m++)
+            if (4'(m) < upto)
+                hits_below = hits_below + 11'(hits[m]);
     end
 
     // ------------------------------------------------------------------------
@@ -178,29 +201,32 @@ module lut_calibration #(
     // Band step settings
     // ------------------------------------------------------------------------
 
+    logic       setting;
     logic       sample;
     logic       last;
     logic [2:0] low_band;
     logic [2:0] high_band;
 
-    assign sample    = active && phase == SETTING && settled;
-    assign last      = sample && taken == 6'(STEP_SAMPLES - 1);
+    assign setting   = phase == LOW_48 || phase == HIGH_8 || phase == LOW_63;
+    assign sample    = active && setting && settled;
+    assign last      = sample && taken == 5'(STEP_SAMPLES - 1);
     assign low_band  = held_band == 3'd7 ? 3'd6 : held_band;
     assign high_band = low_band + 3'd1;
 
-    assign window_add    = sample && !(last && setting != 2'd2);
-    assign window_negate = setting != 2'd0;
-    assign window_mark   = last && setting == 2'd0;
-    assign window_swap   = last && setting == 2'd1;
+    assign window_add    = sample && !(last && phase != LOW_63);
+    assign window_negate = phase == HIGH_8 || phase == LOW_63;
+    assign window_mark   = last && phase == LOW_48;
+    assign window_swap   = last && phase == HIGH_8;
     assign window_clear  = active && write_done;
 
     // ------------------------------------------------------------------------
     // Division
     // ------------------------------------------------------------------------
     // After the last setting the window's total is S(lo,48) - S(lo,63) and
-    // its saved sum S(lo,48) - S(hi,8). The division starts on that edge.
-    // The saved sum holds through the division, so its sign still gives the
-    // step's direction when the quotient comes.
+    // its saved sum S(lo,48) - S(hi,8). The division starts on that edge,
+    // which adds the total into the sum, and the sum then holds the divisor
+    // for the unit. The saved sum holds through the division, so its sign
+    // still gives the step's direction when the quotient comes.
 
     logic [20:0] band_size;
     logic        divisor_positive;
@@ -208,8 +234,8 @@ module lut_calibration #(
     assign band_size        = saved < 0 ? 21'(-saved) : 21'(saved);
     assign divisor_positive = total > 0;
 
-    assign divide = last && setting == 2'd2 && divisor_positive;
-    assign first  = 26'(total);
+    assign divide = last && phase == LOW_63 && divisor_positive;
+    assign first  = phase == DIVIDE ? 26'(sum) : 26'(total);
     assign second = 30'(band_size) * 30'd240;
 
     // ------------------------------------------------------------------------
@@ -228,11 +254,11 @@ module lut_calibration #(
             load      = 1'b1;
             load_band = low_band;
             load_fine = 6'd48;
-        end else if (active && last && setting == 2'd0) begin
+        end else if (active && last && phase == LOW_48) begin
             load      = 1'b1;
             load_band = high_band;
             load_fine = 6'd8;
-        end else if (active && last && setting == 2'd1) begin
+        end else if (active && last && phase == HIGH_8) begin
             load      = 1'b1;
             load_band = low_band;
             load_fine = 6'd63;
@@ -243,11 +269,15 @@ module lut_calibration #(
 
     assign lut_write   = active && phase == WRITE;
     assign lut_address = entry;
-    assign lut_data    = 10'((({below, 1'b0} + 12'(hits[entry]) + 12'd4) >> 3));
+    assign lut_data    = 10'((({hits_below, 1'b0} + 12'(hits[entry]) + 12'd4) >> 3));
 
     // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
+    // done is the cycle after FINISH, in which cal_done is set and the
+    // calibration state is still active, and which ends it.
+
+    assign done = active && cal_done;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -255,14 +285,10 @@ module lut_calibration #(
             held_band    <= '0;
             held_fine    <= '0;
             sample_valid <= 1'b0;
-            entry        <= '0;
-            setting      <= '0;
-            done         <= 1'b0;
             cal_done     <= 1'b0;
             cal_fail     <= 1'b0;
             band_step    <= '0;
         end else begin
-            done         <= 1'b0;
             sample_valid <= valid;
             if (start) begin
                 phase     <= COLLECT;
@@ -274,7 +300,7 @@ module lut_calibration #(
                 case (phase)
                     COLLECT:
                         if (settled) begin
-                            if (sample_valid && samples == 11'(TARGET - 1)) begin
+                            if (sample_valid && hits_below == 11'(TARGET - 1)) begin
                                 phase <= CHECK;
                             end else if (timer == 12'(LIMIT - 1)) begin
                                 phase    <= FINISH;
@@ -287,23 +313,21 @@ module lut_calibration #(
                             cal_fail <= 1'b1;
                         end else begin
                             phase <= WRITE;
-                            entry <= '0;
                         end
-                    WRITE: begin
-                        entry <= entry + 4'd1;
-                        if (write_done) begin
-                            phase   <= SETTING;
-                            setting <= '0;
-                        end
-                    end
-                    SETTING:
+                    WRITE:
+                        if (write_done)
+                            phase <= LOW_48;
+                    LOW_48:
+                        if (last)
+                            phase <= HIGH_8;
+                    HIGH_8:
+                        if (last)
+                            phase <= LOW_63;
+                    LOW_63:
                         if (last) begin
-                            setting <= setting + 2'd1;
-                            if (setting == 2'd2) begin
-                                phase <= FINISH;
-                                if (divisor_positive)
-                                    phase <= DIVIDE;
-                            end
+                            phase <= FINISH;
+                            if (divisor_positive)
+                                phase <= DIVIDE;
                         end
                     DIVIDE:
                         if (arithmetic_done) begin
@@ -312,12 +336,9 @@ module lut_calibration #(
                                                    : 16'sd640 + 16'(quotient);
                         end
                     FINISH: begin
-                        done     <= 1'b1;
                         cal_done <= 1'b1;
                         phase    <= COLLECT;
                     end
-                    default:
-                        phase <= FINISH;
                 endcase
             end
         end

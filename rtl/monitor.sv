@@ -4,7 +4,8 @@
 // The per-cycle error is taken in lock, frozen cycles included, from the
 // history, where it is held within 2047 units (1.33 cycles). Both registers
 // read zero until the first error after a clear, and are clocked only when
-// one of them moves.
+// one of them moves. A clear sets the largest to -2048, which no held error
+// reaches, so that value marks a monitor with no error yet.
 
 `timescale 1ns / 1ps
 
@@ -18,13 +19,16 @@ module monitor (
     output logic signed [15:0] maximum
 );
 
-    logic               seen;
+    localparam logic signed [11:0] UNSEEN = -2048;
+
     logic signed [11:0] lowest;
     logic signed [11:0] highest;
+    logic               seen;
     logic               lower;
     logic               higher;
     logic               monitor_ck;
 
+    assign seen   = highest != UNSEEN;
     assign lower  = active && (!seen || error < lowest);
     assign higher = active && (!seen || error > highest);
 
@@ -36,15 +40,12 @@ module monitor (
 
     always_ff @(posedge monitor_ck or negedge rst_n) begin
         if (!rst_n) begin
-            seen    <= 1'b0;
             lowest  <= '0;
-            highest <= '0;
+            highest <= UNSEEN;
         end else if (clear) begin
-            seen    <= 1'b0;
             lowest  <= '0;
-            highest <= '0;
+            highest <= UNSEEN;
         end else begin
-            seen <= 1'b1;
             if (lower)
                 lowest <= error;
             if (higher)
@@ -53,6 +54,6 @@ module monitor (
     end
 
     assign minimum = 16'(lowest);
-    assign maximum = 16'(highest);
+    assign maximum = seen ? 16'(highest) : 16'sd0;
 
 endmodule

@@ -338,8 +338,9 @@ module rumflo_ctrl #(
     // Error window and serial arithmetic
     // ------------------------------------------------------------------------
     // From its start to its last LUT write the calibration keeps its
-    // histogram and counts in the registers of both units, the window's in
-    // the upper 48 bits of the bank and the serial unit's in the lower 76.
+    // histogram and timer in the registers of both units and of band search,
+    // the serial unit's in the lower 49 bits of the bank, the window's in
+    // the next 47 and band search's in the upper 8.
 
     logic               search_add;
     logic               search_save;
@@ -358,10 +359,10 @@ module rumflo_ctrl #(
     logic signed [20:0] window_sum;
     logic signed [20:0] window_total;
     logic signed [20:0] window_saved;
-    logic [5:0]         window_taken;
+    logic [4:0]         window_taken;
     logic               bank_load;
-    logic [123:0]       bank_next;
-    logic [123:0]       bank;
+    logic [103:0]       bank_next;
+    logic [103:0]       bank;
 
     error_window error_window (
         .clk       (sequence_ck),
@@ -374,12 +375,12 @@ module rumflo_ctrl #(
         .swap      (cal_swap),
         .error     (error),
         .bank_load (bank_load),
-        .bank_next (bank_next[123:76]),
+        .bank_next (bank_next[95:49]),
         .sum       (window_sum),
         .total     (window_total),
         .saved     (window_saved),
         .taken     (window_taken),
-        .bank      (bank[123:76])
+        .bank      (bank[95:49])
     );
 
     logic        gain_multiply;
@@ -389,6 +390,7 @@ module rumflo_ctrl #(
     logic        cal_divide;
     logic [25:0] cal_first;
     logic [29:0] cal_second;
+    logic        arithmetic_busy;
     logic [43:0] product;
     logic [11:0] quotient;
 
@@ -400,11 +402,12 @@ module rumflo_ctrl #(
         .first     (calibrating ? cal_first : gain_first),
         .second    (calibrating ? cal_second : gain_second),
         .bank_load (bank_load),
-        .bank_next (bank_next[75:0]),
+        .bank_next (bank_next[48:0]),
+        .busy      (arithmetic_busy),
         .done      (arithmetic_done),
         .product   (product),
         .quotient  (quotient),
-        .bank      (bank[75:0])
+        .bank      (bank[48:0])
     );
 
     // ------------------------------------------------------------------------
@@ -431,13 +434,16 @@ module rumflo_ctrl #(
         .sum          (window_sum),
         .saved        (window_saved),
         .taken        (window_taken),
+        .bank_load    (bank_load),
+        .bank_next    (bank_next[103:96]),
         .window_add   (search_add),
         .window_save  (search_save),
         .window_clear (search_clear),
         .load         (search_load),
         .load_band    (search_band),
         .done         (search_done),
-        .result       (search_result)
+        .result       (search_result),
+        .bank         (bank[103:96])
     );
 
     gain_measurement #(
@@ -452,6 +458,7 @@ module rumflo_ctrl #(
         .sum             (window_sum),
         .saved           (window_saved),
         .taken           (window_taken),
+        .arithmetic_busy (arithmetic_busy),
         .arithmetic_done (arithmetic_done),
         .product         (product),
         .quotient        (quotient),
@@ -485,6 +492,7 @@ module rumflo_ctrl #(
         .sample_code     (code_now),
         .valid           (valid),
         .bank            (bank),
+        .sum             (window_sum),
         .total           (window_total),
         .saved           (window_saved),
         .taken           (window_taken),

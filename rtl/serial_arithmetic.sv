@@ -9,10 +9,15 @@
 // denominators or more saturates the quotient at all ones, as does a zero
 // denominator. Operands are unsigned.
 //
+// The multiplicand or divisor, first, is not copied. Every user holds it
+// from the cycle that starts an operation to the cycle of done, from the
+// error window's sums and N, which hold while the unit runs. second is
+// taken on the start alone.
+//
 // While the unit is idle its registers also serve the LUT calibration as
-// plain storage. bank reads steps, operand, high and low as one word, and
-// bank_load writes bank_next into them. The calibration loads the bank only
-// while no operation runs, and every operation loads its own registers.
+// plain storage. bank reads steps, high and low as one word, and bank_load
+// writes bank_next into them. The calibration loads the bank only while no
+// operation runs, and every operation loads its own registers.
 
 `timescale 1ns / 1ps
 
@@ -24,11 +29,12 @@ module serial_arithmetic (
     input  logic [25:0] first,
     input  logic [29:0] second,
     input  logic        bank_load,
-    input  logic [75:0] bank_next,
+    input  logic [48:0] bank_next,
+    output logic        busy,
     output logic        done,
     output logic [43:0] product,
     output logic [11:0] quotient,
-    output logic [75:0] bank
+    output logic [48:0] bank
 );
 
     localparam int MULTIPLIER_BITS = 18;
@@ -42,8 +48,7 @@ module serial_arithmetic (
 
     mode_t       mode;
     logic [4:0]  steps;
-    logic [25:0] operand;
-    logic [26:0] high;
+    logic [25:0] high;
     logic [17:0] low;
 
     // ------------------------------------------------------------------------
@@ -51,54 +56,54 @@ module serial_arithmetic (
     // ------------------------------------------------------------------------
     // Multiply: add the multiplicand where the low bit is set, then shift
     // {high, low} right. Divide: shift {high, low} left, and take the divisor
-    // off where it fits, setting the quotient bit.
+    // off where it fits, setting the quotient bit. The remainder and the
+    // upper half of the partial product both stay below first, so high
+    // needs no carry bit.
 
     logic [26:0] sum;
     logic [26:0] shifted;
     logic        fits;
 
-    assign sum     = high + (low[0] ? 27'(operand) : 27'd0);
-    assign shifted = {high[25:0], low[QUOTIENT_BITS - 1]};
-    assign fits    = shifted >= 27'(operand);
+    assign sum     = 27'(high) + (low[0] ? 27'(first) : 27'd0);
+    assign shifted = {high, low[QUOTIENT_BITS - 1]};
+    assign fits    = shifted >= 27'(first);
 
-    assign product  = {high[25:0], low};
+    assign busy     = mode != IDLE || done;
+    assign product  = {high, low};
     assign quotient = low[QUOTIENT_BITS - 1:0];
-    assign bank     = {steps, operand, high, low};
+    assign bank     = {steps, high, low};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            mode    <= IDLE;
-            steps   <= '0;
-            operand <= '0;
-            high    <= '0;
-            low     <= '0;
-            done    <= 1'b0;
+            mode  <= IDLE;
+            steps <= '0;
+            high  <= '0;
+            low   <= '0;
+            done  <= 1'b0;
         end else begin
             done <= 1'b0;
             if (bank_load) begin
-                {steps, operand, high, low} <= bank_next;
+                {steps, high, low} <= bank_next;
             end else if (multiply) begin
-                mode    <= MULTIPLY;
-                steps   <= 5'(MULTIPLIER_BITS);
-                operand <= first;
-                high    <= '0;
-                low     <= second[MULTIPLIER_BITS - 1:0];
+                mode  <= MULTIPLY;
+                steps <= 5'(MULTIPLIER_BITS);
+                high  <= '0;
+                low   <= second[MULTIPLIER_BITS - 1:0];
             end else if (divide) begin
-                mode    <= DIVIDE;
-                steps   <= 5'(QUOTIENT_BITS);
-                operand <= first;
-                high    <= 27'(second >> QUOTIENT_BITS);
-                low     <= 18'(second[QUOTIENT_BITS - 1:0]);
+                mode  <= DIVIDE;
+                steps <= 5'(QUOTIENT_BITS);
+                high  <= 26'(second >> QUOTIENT_BITS);
+                low   <= 18'(second[QUOTIENT_BITS - 1:0]);
                 if (first == '0 || (second >> QUOTIENT_BITS) >= 30'(first)) begin
                     mode <= IDLE;
                     low  <= '1;
                     done <= 1'b1;
                 end
             end else if (mode == MULTIPLY) begin
-                {high, low} <= {1'b0, sum, low[MULTIPLIER_BITS - 1:1]};
+                {high, low} <= {sum, low[MULTIPLIER_BITS - 1:1]};
                 steps       <= steps - 5'd1;
             end else if (mode == DIVIDE) begin
-                high  <= fits ? shifted - 27'(operand) : shifted;
+                high  <= 26'(fits ? shifted - 27'(first) : shifted);
                 low   <= {low[16:0], fits};
                 steps <= steps - 5'd1;
             end

@@ -358,6 +358,29 @@ module loop_tb;
         read_reg(STATUS, value);
         check("N = 6 calibration passed", (value & 16'h18) == 16'h08, $sformatf(": %0h", value));
 
+        // ---- a write of N in calibration: the edge that restarts band search
+        // is also one on which the calibration counts a cycle into the
+        // registers that it shares with band search
+        write(CONTROL, control(6, ENABLE | CAL_START));
+        wait_state(CALIBRATE, 400, waited);
+        check("cal_start in lock calibrates", waited >= 0);
+        cycles(100);
+        write(CONTROL, control(5, ENABLE));
+        check("the calibration loads its bank on the edge that restarts band search",
+              dut.state == CALIBRATE && dut.bank_load == 1);
+        cycles(1);
+        check("band search restarts at band 4 from a clear window", dut.state == SEARCH
+              && dut.band_search.step == 0 && dut.band_search.trial == 4
+              && dut.window_sum == 0 && dut.window_taken == 0);
+        wait_state(GAIN, 200, waited);
+        check("the restarted search keeps band 3 at N = 5", waited >= 0
+              && dut.band_search.result == 3, $sformatf(": %0d", dut.band_search.result));
+        wait_state(CALIBRATE, 400, waited);
+        wait_state(ACQUIRE, 4200, waited);
+        wait_state(LOCK, 400, waited);
+        check("lock after the write of N in calibration", waited >= 0 && band == 3,
+              $sformatf(": band %0d", band));
+
         // ---- N = 4, whose target lies between two bands' mid codes
         from = cycle;
         write(CONTROL, control(4, ENABLE));
