@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all test check pytest rtl layout signoff loop model plants flow bench crossings lock clean
+.PHONY: all test check pytest rtl layout signoff loop model plants flow bench crossings duty lock clean
 
 all: check
 
@@ -146,6 +146,27 @@ CROSSINGS ?=
 
 crossings: layout
 	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/crossings.py $(CROSSINGS)
+
+# The specification's duty cycle at the lane with mismatch at the slow and
+# fast corners, outside CI. Sign-off runs the row's 8 samples at the typical
+# corner alone, and 16 more samples of about 200 CPU-s each do not fit CI's
+# share. Each corner runs the dco_driver bench with the same fixed seeds as
+# sign-off, one after the other, into build/duty_ss and build/duty_ff, and
+# the run without mismatch comes with it. Each sample's duty_pct, the worst
+# of each corner and sign-off's verdict are gathered into build/duty.md. A
+# corner whose run fails still leaves the other's, and fails the target.
+DUTY_CORNERS := ss ff
+
+duty:
+	@mkdir -p build; rm -f build/duty.md; status=0; \
+	for corner in $(DUTY_CORNERS); do \
+	    echo "== $(SIGNOFF) sim dco_driver at $$corner"; \
+	    $(SIGNOFF) sim signoff/rumflo.toml dco_driver --corner $$corner --samples 8 -j 2 \
+	        --out build/duty_$$corner > build/duty_$$corner.txt 2>&1 || status=1; \
+	    cat build/duty_$$corner.txt; \
+	done; \
+	$(PYTHON) scripts/duty.py $(DUTY_CORNERS) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
