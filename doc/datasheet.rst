@@ -876,34 +876,62 @@ droop_fast stay clear.
 ----------
 
 The following table gives the block figures of the clean-clone CI run of
-``make test`` on this release. The fine line's rows come from its extracted
+``make test`` on this release, except the duty cycle at ss and ff, which
+comes from make duty below. The fine line's rows come from its extracted
 layout in the fine_line bench, with the other TDC blocks as schematics.
 Every other figure comes from a schematic simulation with estimated wire
 loads.
 
-=========================== ============== ======== ======== ======= ============
-Figure                      Limit          tt       ss       ff      Bench
-=========================== ============== ======== ======== ======= ============
-lowest frequency (GHz)      at most 0.4    0.262    0.186    0.342   dco
-highest frequency (GHz)     at least 0.6   0.943    0.639    1.312   dco
-band overlap (%)            at least 10    23.3     20.1     26.3    dco
-droop stretch (%)           at least 5     21.4     23.0     17.2    dco_driver
-duty cycle at the lane (%)  47 to 53       49.58                     dco_driver
-(8 samples)                                to 51.16
-shortest mux pulse (%)      at least 40    49.6     49.7     49.9    mux
-fine-line span (ps)         at least 458   845      1344     538     fine_line
-INL after trim (LSB,        at most 0.75            0.008            fine_line
+=========================== ============== ======== ======== ======== ============
+Figure                      Limit          tt       ss       ff       Bench
+=========================== ============== ======== ======== ======== ============
+lowest frequency (GHz)      at most 0.4    0.262    0.186    0.342    dco
+highest frequency (GHz)     at least 0.6   0.943    0.639    1.312    dco
+band overlap (%)            at least 10    23.3     20.1     26.3     dco
+droop stretch (%)           at least 5     21.4     23.0     17.2     dco_driver
+duty cycle at the lane (%)  47 to 53       49.58    50.76    49.45    dco_driver
+(8 samples)                                to 51.16 to 52.25 to 50.96
+shortest mux pulse (%)      at least 40    49.6     49.7     49.9     mux
+fine-line span (ps)         at least 458   845      1344     538      fine_line
+INL after trim (LSB,        at most 0.75            0.008             fine_line
 8 samples)                                          to 0.018
-largest phase step error    at most 0.75   0.30     0.30     0.12    fine_line
+largest phase step error    at most 0.75   0.30     0.30     0.12     fine_line
 (coarse steps)
-counter capture errors      0              0        0        0       counter
-receiver hysteresis (mV)    at least 60    121      117      108     ref_rx
-analog power at 0.6 GHz     at most 6      2.36                      power
+counter capture errors      0              0        0        0        counter
+receiver hysteresis (mV)    at least 60    121      117      108      ref_rx
+analog power at 0.6 GHz     at most 6      2.36                       power
 (mW)
-splitter skew, worst of     at most 1.5    1.17     1.24     1.04    dco
+splitter skew, worst of     at most 1.5    1.17     1.24     1.04     dco
 both (% of T/6)
-complement fall lead (ps)   at least 0     7.6      7.5      6.4     dco
-=========================== ============== ======== ======== ======= ============
+complement fall lead (ps)   at least 0     7.6      7.5      6.4      dco
+=========================== ============== ======== ======== ======== ============
+
+The duty cycle's slow and fast columns come from make duty, outside CI,
+because its 16 samples do not fit the dco_driver bench's share of CI. The
+run was make duty on commit 2528fb3, on the schematic with estimated wire
+loads, with sign-off's fixed seeds. The following table gives each sample's
+duty cycle at the far end of the lane load, its CPU time, and the run
+without mismatch that comes with each corner. Every sample meets 47 to 53%.
+The worst is 52.25% at ss, below the upper limit of 53%, and 50.96% at ff.
+
+=============== ======== ======== ============ ============
+Sample          ss (%)   ff (%)   CPU ss (s)   CPU ff (s)
+=============== ======== ======== ============ ============
+1               50.76    49.45    269.9        185.8
+2               51.41    50.04    257.2        178.6
+3               51.83    50.64    237.4        176.8
+4               51.12    49.94    249.9        182.8
+5               51.71    50.55    224.8        180.4
+6               50.93    49.89    238.2        196.7
+7               51.93    50.59    254.1        204.5
+8               52.25    50.96    266.5        199.9
+worst           52.25    50.96
+no mismatch     51.27    50.05    262.8        190.6
+=============== ======== ======== ============ ============
+
+The 16 samples took 3,504 CPU-s, 1,998 at ss and 1,506 at ff, and the whole
+run 3,957 CPU-s with the two runs without mismatch. It ran two samples at a
+time on two cores for 35 minutes, with the machine at a load of 17 to 20.
 
 The DCO's fine step is 0.26% of frequency at tt and its supply sensitivity
 1.90% of period for each 1% of supply (dco bench at tt). The INL row shows
