@@ -686,6 +686,11 @@ mux         clk_mux and lane_drv, 16 select phases each way, as two       3
 dco_driver  ring, mux and driver into the lane load, codes near 0.6 GHz,  3, and 8
             10% supply step with 1 ns edges                               samples
                                                                           at tt
+                                                                          (8 at ss
+                                                                          and ff
+                                                                          under
+                                                                          make
+                                                                          duty)
 power       every analog block at 0.6 GHz, codes held, at tt              1
 jitter      ring at 0.6 GHz, 44 charge kicks and .noise at 32 bias        1
             points, at tt, then the model's noise part at N = 5 on the
