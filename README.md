@@ -51,7 +51,7 @@ blocks at the same corner.
 | range_high (GHz) | at least 0.6 | 0.943 | 0.639 | 1.312 | dco, schematic |
 | band_overlap (%) | at least 10 | 23.3 | 20.1 | 26.3 | dco, schematic |
 | droop_stretch (%) | at least 5 | 21.4 | 23.0 | 17.2 | dco_driver, schematic |
-| duty_cycle (%, stretch, 8 samples) | 47 to 53 | 49.58 to 51.16 | | | dco_driver, schematic |
+| duty_cycle (%, stretch, 8 samples) | 47 to 53 | 49.58 to 51.16 | 50.76 to 52.25 | 49.45 to 50.96 | dco_driver, schematic; ss and ff by make duty, outside CI |
 | mux_pulse (%) | at least 40 | 49.6 | 49.7 | 49.9 | mux, schematic |
 | fine_span (ps) | at least 458 | 845 | 1344 | 538 | fine_line, extracted line |
 | fine_inl (LSB, 8 samples) | at most 0.75 | | 0.008 to 0.012 | | fine_line, extracted line and the controller's calibration |
