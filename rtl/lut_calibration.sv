@@ -29,10 +29,10 @@
 // it ends with the divisor S(lo,48) - S(lo,63) and the saved numerator.
 //
 // The shared serial unit, error window and band search sit idle from the
-// start to the last LUT write, so their registers hold the histogram and
-// the timer. They read out as one word, bank, and take bank_next on
-// bank_load. The sample count and the sum of the hits below the entry being
-// written are sums of the histogram, and are not stored.
+// start to the last LUT write, so their registers hold the histogram, the
+// timer and the sum of the hits below the entry being written. They read
+// out as one word, bank, and take bank_next on bank_load. The sample count
+// is the sum of the histogram, and is not stored.
 
 `timescale 1ns / 1ps
 
@@ -107,19 +107,28 @@ module lut_calibration #(
     // Storage in the shared units
     // ------------------------------------------------------------------------
     // The word holds the hits of code m at ten bits from 10 m, then the
-    // timer. The start clears it, and a counted cycle moves the timer and,
-    // for a valid sample, its code's hits. The timer's low four bits then
-    // count the entries: the check clears them, and each write but the last
-    // moves them on. The last write leaves the bank alone, because its edge
-    // clears the window for the band step settings. A sample's code is the
-    // frequency detector's register of it, taken on the edge that registers
-    // sample_valid.
+    // timer and two spare bits. The start clears it, and a counted cycle
+    // moves the timer and, for a valid sample, its code's hits. A sample's
+    // code is the frequency detector's register of it, taken on the edge
+    // that registers sample_valid.
+    //
+    // The check clears the timer and the spare bits. In the writes the
+    // timer's low four bits count the entries, and the ten bits above them
+    // hold the sum of the hits below the entry. Each write but the last
+    // moves the count on and adds the entry's hits to the sum, because a
+    // sum of the codes below the entry within the write took the whole
+    // cycle. The last write leaves the bank alone, because its edge clears
+    // the window for the band step settings.
 
     localparam int TIMER_AT = 10 * CODES;
+    localparam int BELOW_AT = TIMER_AT + 4;
 
     logic [9:0]  hits [CODES];
     logic [11:0] timer;
     logic [3:0]  entry;
+    logic [9:0]  below;
+    logic [10:0] below_sum;
+    logic [9:0]  below_next;
     logic        counted;
     logic        write_done;
     logic [9:0]  bumped;
@@ -130,12 +139,20 @@ module lut_calibration #(
 
     assign timer = bank[TIMER_AT +: 12];
     assign entry = bank[TIMER_AT +: 4];
+    assign below = bank[BELOW_AT +: 10];
 
     assign counted    = active && phase == COLLECT && settled;
     assign write_done = phase == WRITE && entry == 4'(CODES - 1);
     assign bumped     = hits[sample_code] + 10'd1;
+    assign below_sum  = 11'(below) + 11'(hits[entry]);
     assign bank_load  = start || counted
                      || (active && (phase == CHECK || (phase == WRITE && !write_done)));
+
+    // The sum below reaches 1024 only above the highest code hit, where the
+    // entries' hits are zero. Ten bits hold it at 1023 there, because the
+    // entry rounds to 256 from either.
+
+    assign below_next = below_sum[10] ? 10'd1023 : below_sum[9:0];
 
     always_comb begin
         bank_next = bank;
@@ -148,29 +165,25 @@ module lut_calibration #(
                     if (sample_code == 4'(m))
                         bank_next[10 * m +: 10] = bumped;
         end else if (phase == CHECK) begin
-            bank_next[TIMER_AT +: 12] = '0;
+            bank_next[TIMER_AT +: 14] = '0;
         end else if (phase == WRITE) begin
-            bank_next[TIMER_AT +: 4] = entry + 4'd1;
+            bank_next[TIMER_AT +: 4]  = entry + 4'd1;
+            bank_next[BELOW_AT +: 10] = below_next;
         end
     end
 
     // ------------------------------------------------------------------------
-    // Sums of the histogram
+    // Sample count
     // ------------------------------------------------------------------------
-    // hits_below sums the hits of the codes below upto. While collecting
-    // that is every code, so it is the sample count, and in a write it is
-    // the sum of the hits below the entry.
+    // The count stays below 1024 while collecting, so ten bits of the sum
+    // hold it.
 
-    logic [3:0]  upto;
-    logic [10:0] hits_below;
-
-    assign upto = phase == WRITE ? entry : 4'(CODES);
+    logic [9:0] samples;
 
     always_comb begin
-        hits_below = '0;
+        samples = '0;
         for (int m = 0; m < CODES; m++)
-            if (4'(m) < upto)
-                hits_below = hits_below + 11'(hits[m]);
+            samples = samples + hits[m];
     end
 
     // ------------------------------------------------------------------------
@@ -269,7 +282,7 @@ module lut_calibration #(
 
     assign lut_write   = active && phase == WRITE;
     assign lut_address = entry;
-    assign lut_data    = 10'((({hits_below, 1'b0} + 12'(hits[entry]) + 12'd4) >> 3));
+    assign lut_data    = 10'((({below, 1'b0} + 12'(hits[entry]) + 12'd4) >> 3));
 
     // ------------------------------------------------------------------------
     // Sequence
@@ -300,7 +313,7 @@ module lut_calibration #(
                 case (phase)
                     COLLECT:
                         if (settled) begin
-                            if (sample_valid && hits_below == 11'(TARGET - 1)) begin
+                            if (sample_valid && samples == 10'(TARGET - 1)) begin
                                 phase <= CHECK;
                             end else if (timer == 12'(LIMIT - 1)) begin
                                 phase    <= FINISH;

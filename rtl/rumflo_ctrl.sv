@@ -338,9 +338,10 @@ module rumflo_ctrl #(
     // Error window and serial arithmetic
     // ------------------------------------------------------------------------
     // From its start to its last LUT write the calibration keeps its
-    // histogram and timer in the registers of both units and of band search,
-    // the serial unit's in the lower 49 bits of the bank, the window's in
-    // the next 47 and band search's in the upper 8.
+    // histogram, timer and sum of the hits below an entry in the registers
+    // of both units and of band search, the serial unit's in the lower 49
+    // bits of the bank, the window's in the next 47 and band search's in the
+    // upper 8.
 
     logic               search_add;
     logic               search_save;
