@@ -175,15 +175,13 @@ module lut_calibration #(
     // ------------------------------------------------------------------------
     // Sample count
     // ------------------------------------------------------------------------
-    // The count stays below 1024 while collecting, so ten bits of the sum
-    // hold it.
 
-    logic [9:0] samples;
+    logic [10:0] samples;
 
     always_comb begin
         samples = '0;
         for (int m = 0; m < CODES; m++)
-            samples = samples + hits[m];
+            samples = samples + 11'(hits[m]);
     end
 
     // ------------------------------------------------------------------------
@@ -313,7 +311,7 @@ module lut_calibration #(
                 case (phase)
                     COLLECT:
                         if (settled) begin
-                            if (sample_valid && samples == 10'(TARGET - 1)) begin
+                            if (sample_valid && samples == 11'(TARGET - 1)) begin
                                 phase <= CHECK;
                             end else if (timer == 12'(LIMIT - 1)) begin
                                 phase    <= FINISH;
