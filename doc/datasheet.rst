@@ -370,9 +370,11 @@ lut_override set.
 The shared serial unit, the error window and band search sit idle from the
 calibration's start to its last LUT write, so 102 of their 104 registers
 hold its histogram of ten bits a code and its 12-bit cycle timer. The
-timer's low four bits count the entries in the writes. The sample count and
-the sum of the hits below the entry being written are sums of the
-histogram, so neither is stored. The edge of the last write clears the
+sample count is the sum of the histogram and is not stored. In the writes
+the timer's low four bits count the entries, and its upper eight bits and
+the two spare registers hold H, to which each write adds its entry's hits.
+H is held at 1023 where it would reach 1024, above the highest code hit,
+which gives the same entry of 256. The edge of the last write clears the
 window for the band step, and the division loads the serial unit afresh.
 Band search's result is overwritten, because only the gain measurement
 reads it, and that follows a new search. A write of N in calibration
@@ -1036,45 +1038,48 @@ the kit's cell models and no delays, and its switching over 300 ns from the
 lock flag's rise gives every pin's activity for the power at the typical
 corner with the routed parasitics. The following table gives the flow
 bench's figures from make flow, outside CI, on the controller of this
-release (commit a850a46's RTL and flow settings) and on the release before,
-which had the same RTL and no setup margin.
+release (commit 57a32db) and on the release before (commit a850a46), which
+had the same flow settings and the RTL of the second attempt at the
+flip-flop budget (design failures, section 8.8).
 
 ======================================== ============ ========== ==========
 Figure                                   Limit        This       Before
 ======================================== ============ ========== ==========
 route violations (DRC, unrouted,         0            0          0
 antenna)
-setup slack, slow (ns)                   at least 0   1.356      0.631
-hold slack, slow (ns)                    at least 0   0.189      0.215
-setup slack, fast (ns)                   at least 0   1.797      1.808
-hold slack, fast (ns)                    at least 0   0.047      0.060
-setup margin, slow (ns, plan)            at least 1   1.356      0.631
-flip-flops (plan)                        at most 500  620        620
+setup slack, slow (ns)                   at least 0   1.444      1.356
+hold slack, slow (ns)                    at least 0   0.147      0.189
+setup slack, fast (ns)                   at least 0   1.794      1.797
+hold slack, fast (ns)                    at least 0   0.034      0.047
+setup margin, slow (ns, plan)            at least 1   1.444      1.356
+flip-flops (plan)                        at most 500  570        620
 free-running flip-flops (plan)           at most 200  184        184
 gate-level failures of the droop run     0            0          0
-power at 100 MHz in lock, typical (mW)   at most 2    2.62       2.60
-cells                                    none         11,023     10,861
-area (um2)                               none         126,654    124,355
-CPU time (minutes, plan)                 at most 15   34         38
+power at 100 MHz in lock, typical (mW)   at most 2    2.59       2.62
+cells                                    none         11,910     11,023
+area (um2)                               none         134,044    126,654
+CPU time (minutes, plan)                 at most 15   45         34
 ======================================== ============ ========== ==========
 
 The plan gives no budget for cells or area, so they stand without a limit.
 Beside the analog blocks' 2.36 mW at 0.6 GHz (power bench at tt in CI, with
-the extracted fine line), the controller's 2.62 mW (make flow) puts the
-whole IP at 4.98 mW, lane driver excluded, within the specification's 6 mW.
+the extracted fine line), the controller's 2.59 mW (make flow) puts the
+whole IP at 4.95 mW, lane driver excluded, within the specification's 6 mW.
 Against the first controller's 20,691 cells, 1,601 flip-flops and 20.3 mW,
-the rebuilt one has about half the cells and an eighth of the power. Of its
-2.62 mW, the flip-flops take 1.32 mW, the clock tree 0.68 mW and the logic
-0.61 mW. The read port's one-hot select took the path to bus_rdata off the
-worst list, and the setup margin stops the flow's hold repair for the bus's
-0 ns hold from taking setup slack below 1 ns. The slow setup path, from
+the rebuilt one has under three fifths of the cells and an eighth of the
+power. Of its 2.59 mW, the flip-flops take 1.32 mW, the clock tree 0.67 mW
+and the logic 0.60 mW. The read port's one-hot select took the path to
+bus_rdata off the worst list, and the setup margin stops the flow's hold
+repair for the bus's 0 ns hold from taking setup slack below 1 ns. The slow
+setup path, from n_div through the division's divisor to the serial unit's
+remainder, has 1.444 ns, and the calibration's phase and the LUT's entries
+have 2.391 ns or more (design failures, section 8.20). The path of the release before, from
 bus_addr through five hold-fix delay cells and the write decode to the
-n_written strobe, has 1.356 ns (design failures, section 8.14). The flow
-took 34 CPU-minutes, 22 of them in detailed routing, and 19 minutes on two
-threads. Without the setup margin it took 38 CPU-minutes and 21 minutes,
-with one repair of two antenna violations in detailed routing. It runs
-outside CI, and its rows stand open in signoff/pending (design failures,
-sections 8.13 and 8.15).
+n_written strobe, has 2.082 ns. The flow took 45 CPU-minutes, 28 of them in
+detailed routing, and 28 minutes on two threads, under a machine load of
+about 10 to 20. The release before took 34 CPU-minutes and 19 minutes. The
+flow runs outside CI, and its rows stand open in signoff/pending (design
+failures, sections 8.13 and 8.15).
 
 8.4 CPU time
 ------------

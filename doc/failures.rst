@@ -559,7 +559,7 @@ with make loop's figures. The first stop rule (2,470 s at tt) and the
 second are the two recorded attempts at the lock run's CPU time.
 
 7.12 Lock run stopped late by the dither
----------------------------------------
+----------------------------------------
 
 The lock run first called its code settled once the mean of the last 16
 samples differed from the mean of the 16 before by under 0.15 LSB. At tt
@@ -746,23 +746,25 @@ keeps no copy of its multiplicand or divisor (26), because every user
 offers it from the window's sums and N, which hold while the unit runs, and
 the gain measurement's scale multiplies the constant 5713 by U rather than
 U by 5713. The unit's upper word loses a carry bit that no operation sets
-(1). The calibration's sample count and its sum of the hits below the entry
-are now sums of the histogram, so it stores 102 bits where it stored 124,
-in the registers of the serial unit, the window and band search, and the
-timer's low bits count the entries in the writes (4). Band search keeps its
-result in its last trial (3), which the calibration may then overwrite,
-because only the gain measurement reads it, after a new search. The gain
-measurement's and the calibration's phases are binary under
-``(* fsm_encoding = "none" *)`` (3 each), the calibration's three band step
-settings are phases of their own (2), both parts decode their one-cycle
-done from the phase or cal_done (1 each), and the gain measurement's wait
-is the serial unit's busy state (1). kdco needs 15 bits for a D of 20 bits
-(1), and the window's sample count needs 5, because the count of 32 at the
-last band step setting is never read (1). The band tracker's two counts are
-one signed count, from -(L + 1) through the ignored cycles and from zero at
-an end (2). The monitor marks a record with no error by a largest error of
--2048, which no held error reaches (1). band_step already synthesised to 14
-bits, so narrowing it saves nothing.
+(1). The calibration's sample count is now the sum of the histogram, and
+its sum of the hits below the entry takes the ten bits that the timer's
+upper bits and the bank's two spare bits leave free in the writes (section
+8.20), so it stores 104 bits where it stored 124, in the registers of the
+serial unit, the window and band search, and the timer's low bits count the
+entries in the writes (4). Band search keeps its result in its last trial
+(3), which the calibration may then overwrite, because only the gain
+measurement reads it, after a new search. The gain measurement's and the
+calibration's phases are binary under ``(* fsm_encoding = "none" *)`` (3
+each), the calibration's three band step settings are phases of their own
+(2), both parts decode their one-cycle done from the phase or cal_done (1
+each), and the gain measurement's wait is the serial unit's busy state (1).
+kdco needs 15 bits for a D of 20 bits (1), and the window's sample count
+needs 5, because the count of 32 at the last band step setting is never
+read (1). The band tracker's two counts are one signed count, from -(L + 1)
+through the ignored cycles and from zero at an end (2). The monitor marks a
+record with no error by a largest error of -2048, which no held error
+reaches (1). band_step already synthesised to 14 bits, so narrowing it
+saves nothing.
 
 The logic bench's 20 scenarios print the same figures and write the same
 traces on the third attempt as on the second (signoff sim logic at tt). The
@@ -777,11 +779,12 @@ TDC codes and reference stops, with no difference. The second controller
 took section 8.19's fix for that run, the only place where the two may
 differ. That lock-step bench is a scratch run and is not kept. Yosys counts
 10,665 cells against 10,409, most of the difference in the calibration's
-sums. The serial unit's division now takes its divisor, \|D\| N^2, from the
-window's sum in every step, the same cone as the division's load, which
-section 8.14 read as the controller's worst path at global routing (judged
-as section 8.17 describes), so its margin waits for the next run of make
-flow.
+sums, and 10,623 after section 8.20. The serial unit's division now takes
+its divisor, \|D\| N^2, from the window's sum in every step, the same cone
+as the division's load, which section 8.14 read as the controller's worst
+path at global routing (judged as section 8.17 describes). make flow on the
+mend of section 8.20 (commit 57a32db) read 1.444 ns on it at the slow
+corner, the controller's worst path there.
 
 Of the 570, the per-cycle path holds 184 (the capture 18, the frequency
 detector 74, the filter 77, the droop decisions 2, the watchdog's Gray
@@ -1047,6 +1050,84 @@ joined the bank and lost their start in the same way. A clear now takes
 priority over the bank in the window, and a start in band search, and
 loop_tb writes N on such an edge and checks that the search starts at
 band 4 from a clear window, which the release before fails.
+
+8.20 Histogram summed within a write
+------------------------------------
+
+The third attempt at the flip-flop budget (section 8.8) summed the hits
+below the entry being written from the histogram in each write, over the
+codes that the phase and the entry selected, and the same sum over every
+code gave the sample count while collecting. make flow on commit d62592a
+read -0.375 ns of setup slack at the slow corner, where the release before
+read 1.356 ns. About 40 endpoints failed, the calibration's phase and
+cal_fail and bits 5 to 8 of the LUT's entries. Their path ran from the
+phase through the select, a chain of nine adders, the entry's arithmetic
+and the LUT's write, about 9.6 ns of logic.
+
+The sum below the entry now runs from write to write again, as before the
+third attempt, in bank bits that the writes leave free. The check clears
+the timer, whose upper eight bits and the bank's two spare bits then hold
+the sum, and each write but the last adds its entry's hits to it. Ten bits
+are enough, because the sum reaches 1024 only above the highest code hit,
+where an entry's hits are zero, and held at 1023 it gives the same entry of
+256. The sample count stays a sum of the histogram, over every code with no
+select before its adders. No flip-flop is added, where a register for the
+sum would take 11 and give each write and the check a cycle more, and the
+calibration takes the same cycles as before.
+
+The logic bench's 20 scenarios write the same traces and end at the same
+times as on commit d62592a (signoff sim logic at tt), and the Icarus
+benches pass with the same counts and figures (make -C tests/rtl). A
+scratch bench ran the calibration of commit d62592a and the mended one on
+the same random inputs and compared every output but the bank's next word
+on every cycle. Over 600 calibrations, 329 passed with 2,965 writes, 755 of
+them writing 256 from the held sum, and 232 failed, with no difference.
+With the sum left to wrap at 1024, the same bench found 94 differences in
+60 calibrations. That bench is a scratch run and is not kept.
+
+make flow gave the figures in the following table on commit d62592a and on
+the two commits of the mend, e36c132 with the sample count summed at 10
+bits and 57a32db with it at 11.
+
+==================== ============ ============ ============
+Run                  d62592a      e36c132      57a32db
+==================== ============ ============ ============
+setup slack slow     -0.375       0.857        1.444
+hold slack slow      0.186        0.179        0.147
+setup slack fast     1.805        1.736        1.794
+hold slack fast      0.040        0.029        0.034
+route violations     0            0            0
+flip-flops           570          570          570
+free-running         184          184          184
+cells                13,153       11,922       11,910
+area (um2)           145,698      133,894      134,044
+gate-level failures  0            0            0
+logic power (mW)     2.63         2.59         2.59
+flow CPU (min)       55           42           45
+wall (min)           30           25           28
+==================== ============ ============ ============
+
+On e36c132 every calibration endpoint had more than 2.4 ns at the slow
+corner, but the path from bus_addr[5] through five hold-fix delay cells and
+the write decode to the n_written strobe read 0.857 ns. The decode's last
+gate, an sg13g2_a22oi_1, drove 0.104 pF of routed wire to the strobe's
+flip-flop 185 um away, and its slew of 1.37 ns took the flip-flop's setup
+time to 0.554 ns. The same path had 2.085 ns on d62592a and 2.082 ns on
+57a32db, whose netlist differs by one adder bit and placed the decode
+afresh. The bus write decode behind its delay cells can thus fall under
+the plan's 1 ns on a placement that stretches one of its nets, and a write
+stage at the bus port (section 8.14) would take it off that margin.
+
+On 57a32db the worst slow path runs from n_div through the division's
+divisor, \|D\| N^2, to the serial unit's remainder, the cone that section 8.8
+left to the next run of make flow, and has 1.444 ns. The calibration's
+phase has 2.618 ns and the LUT's entries 2.391 ns. The figures for
+endpoints other than each run's worst come from a session like the flow's
+corner report, on the routed design with its extracted parasitics, the
+committed constraints and the slow Liberty alone. Both runs of the mend ran
+under a machine load of about 10 to 20, as the run on d62592a did. Hold at
+the fast corner, 0.034 ns, is met but under the flow's 50 ps hold margin,
+as on d62592a.
 
 9. Loop model
 =============
