@@ -398,14 +398,17 @@ what the design now does and the run that covers each.
        gain measurement, the band step and the lock detector. The registers
        that hold are clocked through the kit's clock gate, and the read
        port registers a one-hot select of the address. The calibration's
-       histogram shares the idle serial unit and window. The flip-flop
-       budget of 500 is not met, with 620 at the second attempt (design
-       failures, section 8.8).
+       histogram shares the idle serial unit and window, and the serial
+       unit takes its operands from its users. The flip-flop budget of 500
+       is not met, with 570 at the third attempt and about 524 at best with
+       every candidate left (design failures, sections 8.8 and 8.20). The
+       flow's repair keeps 1 ns of setup margin, 1.444 ns at the slow
+       corner on commit 57a32db (section 8.14).
      - The flow bench (route violations, slack at both corners, flip-flop
        counts, cells, area, the gate-level run and logic_power), run by
-       make flow while it takes over CI's share, 38 CPU-minutes at the
-       third attempt against 15 (design failures, sections 8.13 and 8.15),
-       and the logic bench on the new RTL.
+       make flow while it takes over CI's share, 34 to 45 CPU-minutes
+       after the third attempt against 15 (design failures, sections 8.13
+       and 8.15), and the logic bench on the new RTL.
    * - L13
      - The lock flag rises for one reference cycle at 1.20 us and falls for
        the first calibration, about 10 us, with the ring 0.84% fast.
@@ -438,7 +441,7 @@ what the design now does and the run that covers each.
      - The per-cycle path of lock is the only free-running state, and every
        other group is gated, the sequencer too, which in lock opens only on
        a cause that can move it. logic_power, at most 2 mW, is read from
-       the routed netlist's own switching in lock; it reads 2.60 mW and
+       the routed netlist's own switching in lock; it reads 2.59 mW and
        stays open in signoff/pending.
      - The flow bench's free-running count and logic_power (make flow),
        beside the analog power in the datasheet.

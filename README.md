@@ -84,16 +84,16 @@ estimated at 0.195 ps rms, and the jitter bench prints the model's jitter by
 source from the ring's own coefficients (datasheet, section 8.5). Rows not
 met or not built are listed in signoff/pending.
 
-The controller was rebuilt for its size and power. One run of make flow,
-outside CI, routed it with no violation and positive slack at the slow and
-fast corners (0.631 and 1.808 ns of setup, 0.215 and 0.060 ns of hold), and
-its routed netlist passed the logic bench's droop scenario in Icarus. It
-holds 620 flip-flops, 184 of them on the free-running reference clock, in
-10,861 cells, and draws 2.60 mW in lock at the typical corner from its own
-switching, so the whole IP with the analog blocks' 2.36 mW draws 4.96 mW
-against the specification's 6 mW. The flow's five rows stay open in
-signoff/pending, because the flow takes 38 CPU-minutes against CI's share
-of 15.
+The controller was rebuilt for its size and power. One run of make flow on
+commit 57a32db, outside CI, routed it with no violation and the plan's 1 ns
+of setup margin at the slow corner (1.444 and 1.794 ns of setup at the slow
+and fast corners, 0.147 and 0.034 ns of hold), and its routed netlist passed
+the logic bench's droop scenario in Icarus. It holds 570 flip-flops, 184 of
+them on the free-running reference clock, in 11,910 cells, and draws 2.59 mW
+in lock at the typical corner from its own switching, so the whole IP with
+the analog blocks' 2.36 mW draws 4.95 mW against the specification's 6 mW.
+The flow's five rows stay open in signoff/pending, because the flow takes
+34 to 45 CPU-minutes against CI's share of 15.
 
 ## 3. Set-up
 
@@ -127,7 +127,7 @@ make layout
 The controller's stock OpenROAD flow, and the shortest benches at the
 crossings of the specification's ranges, run outside CI by the following
 targets. The flow, with its gate-level run and the controller's power, takes
-about 38 CPU-minutes and 21 minutes on two threads.
+34 to 45 CPU-minutes and 19 to 28 minutes on two threads.
 
 ```
 make flow
