@@ -22,6 +22,12 @@ SKEW_STEPS   = 100                     # time steps a ring period
 # the worst skew at tt reads 3.6 ps against 2.8 ps at 200 steps, which cost
 # the bench 45 CPU-seconds more, over its share under CI's load.
 
+# Each run reads the eight periods right after its start-up edge and ends
+# on the last n0 rise that it reads. The first period after start-up agreed
+# with the later ones within their own spread at tt and ss (Rumflo design
+# failures, section 2.10).
+RUN = {"settle": 0, "stop_early": True}
+
 
 def supply_sensitivity(f_nominal, f_low, drop):
     """Period growth in % for each 1% of supply DROP (a fraction)."""
@@ -36,13 +42,13 @@ def main():
     codes  = [(band, fine) for band in range(tuning.BANDS) for fine in FINE_CODES]
 
     # tuning table
-    edges = tuning.measure_edges(corner, codes, corner.folder, name="dco_table")
+    edges = tuning.measure_edges(corner, codes, corner.folder, name="dco_table", **RUN)
     table = {code: hz for code, (hz, _) in edges.items()}
 
     # supply sensitivity
     code = (SUPPLY_BAND, SUPPLY_FINE)
     low  = tuning.measure(corner, [code], corner.folder,
-                          vdd=corner.vdd * (1 - SUPPLY_DROP), name="dco_supply")
+                          vdd=corner.vdd * (1 - SUPPLY_DROP), name="dco_supply", **RUN)
     growth = supply_sensitivity(table[code], low[code], SUPPLY_DROP)
 
     step = max(error for _, error in edges.values())
@@ -50,7 +56,7 @@ def main():
     # splitter skew at the table's codes nearest 0.4, 0.5 and 0.6 GHz
     near  = list(dict.fromkeys(tuning.nearest_codes(table, SKEW_HZ)))
     split = tuning.measure_edges(corner, near, corner.folder, name="dco_split",
-                                 steps=SKEW_STEPS, splits=True)
+                                 steps=SKEW_STEPS, splits=True, **RUN)
     skews = tuning.worst_skews({code: runs[2] for code, runs in split.items()}, table)
     leads = {name: min(runs[3][name] for runs in split.values()) for name in tuning.SPLITS}
 

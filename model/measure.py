@@ -15,6 +15,10 @@ REFERENCE_BAND = 4
 SUPPLY_SHARES  = (0.88, 1.10)   # beyond a 10% droop and a 10% step up
 SUPPLY_FINE    = 32
 
+# The ring runs read the eight periods right after the start-up edge and
+# end on the last n0 rise that they read, as the DCO bench's do.
+RING_RUN = {"settle": 0, "stop_early": True}
+
 
 class MeasureError(ValueError):
     """A block run that gave no usable plant parameter."""
@@ -84,10 +88,10 @@ def measure_ring(corner, folder, beside):
     code = (REFERENCE_BAND, SUPPLY_FINE)
     supplies = [corner.vdd * share for share in SUPPLY_SHARES]
     runs = [beside.submit(tuning.measure, corner, [code], folder, vdd=vdd,
-                          name=f"model_supply{index}")
+                          name=f"model_supply{index}", **RING_RUN)
             for index, vdd in enumerate(supplies)]
 
-    table = tuning.measure(corner, codes, folder, name=name)
+    table = tuning.measure(corner, codes, folder, name=name, **RING_RUN)
     period = {code: 1 / hz for code, hz in table.items()}
 
     # edge phases from the fine-0 run of the reference band
@@ -128,7 +132,8 @@ def measure(corner, folder):
     """
     values = {"corner": corner.name, "vdd": corner.vdd}
     with ThreadPoolExecutor(max_workers=3) as beside:
-        taps = beside.submit(tap_times.thresholds, corner, folder, "model_taps", decks=2)
+        taps = beside.submit(tap_times.thresholds, corner, folder, "model_taps", decks=2,
+                             start_at_op=True)
         values.update(measure_ring(corner, folder, beside))
         values["tap_s"] = [float(level) for level in taps.result()]
     values["source"] = (f"block runs at {corner.name} ({corner.vdd} V, {corner.temp} C) "

@@ -75,6 +75,18 @@ def test_steady_frequency_fails_with_too_few_edges():
         tuning.steady_frequency(np.arange(9) * 2e-9)
 
 
+def test_steady_frequency_without_settling_reads_from_the_first_edge():
+    edges = 1e-9 + np.arange(9) * 2.5e-9
+    assert tuning.steady_frequency(edges, settle=0) == pytest.approx(0.4e9, rel=1e-9)
+    with pytest.raises(tuning.ShortRun):
+        tuning.steady_frequency(edges, settle=1)
+    with pytest.raises(tuning.ShortRun):
+        tuning.steady_frequency(edges[1:], settle=0)
+    late = np.concatenate([[0.0], edges])
+    with pytest.raises(TuningError, match="not settled"):
+        tuning.steady_frequency(late[:-1], settle=0)
+
+
 def test_steady_frequency_fails_while_drifting():
     edges = np.cumsum(2e-9 * (1 + 0.01 * np.arange(14)))
     with pytest.raises(TuningError, match="not settled"):
@@ -300,6 +312,56 @@ def test_ring_load_cells_are_listed_for_the_dco_bench():
         cells = config[start:config.index("\n\n", start)]
         for cell in tuning.LOAD_CELLS:
             assert f'"{cell}"' in cells, (bench, cell)
+
+
+# ----------------------------------------------------------------------------
+# Tuning deck
+# ----------------------------------------------------------------------------
+
+class DeckCorner(At):
+    def preamble(self):
+        return "* corner"
+
+
+def control_blocks(deck):
+    """The lines that set and run each code, one list a code."""
+    control = deck[deck.index(".control"):].splitlines()
+    blocks, block = [], []
+    for line in control:
+        if line.startswith("alter "):
+            block.append(line)
+        elif line.startswith("tran ") and block:
+            blocks.append(block + [line])
+            block = []
+    return blocks
+
+
+def test_deck_sets_each_code_on_its_own_sources():
+    deck = tuning._deck(DeckCorner("tt", 1.2, 25), [(5, 37), (2, 10)], "table", 1.2, 0)
+    first, second = control_blocks(deck)
+    assert first[:9] == ["alter vb0 dc=1.2", "alter vb1 dc=0.0", "alter vb2 dc=1.2",
+                         "alter vf0 dc=1.2", "alter vf1 dc=0.0", "alter vf2 dc=1.2",
+                         "alter vf3 dc=0.0", "alter vf4 dc=0.0", "alter vf5 dc=1.2"]
+    assert second[:9] == ["alter vb0 dc=0.0", "alter vb1 dc=1.2", "alter vb2 dc=0.0",
+                          "alter vf0 dc=0.0", "alter vf1 dc=1.2", "alter vf2 dc=0.0",
+                          "alter vf3 dc=1.2", "alter vf4 dc=0.0", "alter vf5 dc=0.0"]
+    assert "alterparam" not in deck and "\nreset" not in deck
+
+
+def test_deck_stops_each_run_on_the_last_rise_read():
+    corner = DeckCorner("tt", 1.2, 25)
+    lean = tuning._deck(corner, [(4, 32)], "table", 1.14, 0, settle=0, stop_early=True)
+    assert ".option autostop" in lean
+    assert f".meas tran {tuning.STOP_MEASURE} when v(n0)=0.57 rise=9" in lean
+    settled = tuning._deck(corner, [(4, 32)], "table", 1.2, 0, settle=1, stop_early=True)
+    assert f".meas tran {tuning.STOP_MEASURE} when v(n0)=0.6 rise=10" in settled
+    whole = tuning._deck(corner, [(4, 32)], "table", 1.2, 0)
+    assert "autostop" not in whole and tuning.STOP_MEASURE not in whole
+
+
+def test_early_stop_counts_the_settling_periods_and_the_window():
+    assert tuning.stop_edges(0) == tuning.CYCLES + 1
+    assert tuning.stop_edges(2) == tuning.CYCLES + 3
 
 
 # ----------------------------------------------------------------------------

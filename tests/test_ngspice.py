@@ -34,6 +34,19 @@ def test_errors_and_failed_measurements_fail():
     assert len(failed_lines(text)) == 2
 
 
+def test_an_allowed_measurement_may_fail_and_no_other():
+    stop = ("Error: measure  ring_stop  when(WHEN) : out of interval\n"
+            " .meas tran ring_stop when v(n0)=0.6 rise=9 failed!\n")
+    assert failed_lines(CLEAN + stop, allowed=("ring_stop",)) == []
+    assert len(failed_lines(CLEAN + stop)) == 2
+    other = "Error: measure  span  when(WHEN) : out of interval\nmeas tran span failed!\n"
+    assert len(failed_lines(CLEAN + stop + other, allowed=("ring_stop",))) == 2
+    lost = "Error: measure limited to tran, dc, sp, or ac analysis\n"
+    assert len(failed_lines(CLEAN + lost, allowed=("ring_stop",))) == 1
+    assert len(failed_lines(CLEAN + "meas tran ring_stop_late failed!\n",
+                            allowed=("ring_stop",))) == 1
+
+
 def test_background_lowers_the_priority_of_the_bench_and_its_runs():
     script = ("import os, subprocess, sys\n"
               "from benches.lib import ngspice\n"

@@ -371,3 +371,81 @@ def test_thresholds_fail_a_code_not_rewritten(monkeypatch, tmp_path, decks, read
     corner = fake_runs(monkeypatch, tmp_path, hold_record(*reads))
     with pytest.raises(FineLineError, match="hold check"):
         tap_times.thresholds(corner, tmp_path, decks=decks)
+
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+OP_RECORD = """* Intermediate Transient Solution
+* Circuit: * fine_line tap thresholds
+* Recorded at simulation time: 0
+.ic v(vdd) = 1.2
+.ic v(start_mid) = 1.2
+.ic v(xline.tap2) = 1.86694e-07
+"""
+
+
+def test_nodesets_from_an_operating_point_record():
+    lines = tap_times.nodesets_from(OP_RECORD).splitlines()
+    assert lines == [".nodeset v(vdd)=1.2", ".nodeset v(start_mid)=1.2",
+                     ".nodeset v(xline.tap2)=1.86694e-07"]
+
+
+@pytest.mark.parametrize("record", [
+    "* comments alone\n",
+    OP_RECORD + ".ic v(stop) = high\n",
+    OP_RECORD + ".ic i(vdd) = 1e-3\n",
+    OP_RECORD + ".nodeset v(stop) = 0\n",
+])
+def test_an_empty_or_garbled_operating_point_fails(record):
+    with pytest.raises(FineLineError):
+        tap_times.nodesets_from(record)
+
+
+def test_deck_starts_its_operating_point_from_the_nodesets():
+    nodesets = tap_times.nodesets_from(OP_RECORD)
+    deck = tap_times._deck(Corner(), "", nodesets=nodesets)
+    assert nodesets in deck[:deck.index(".control")]
+    assert ".nodeset" not in tap_times._deck(Corner(), "")
+
+
+def op_runs(monkeypatch, tmp_path, write=True):
+    """Every deck returns the case record, and the operating point run writes
+    OP_RECORD when WRITE; returns the corner and the decks run."""
+    text = (CASES / "tap_times_runs.log").read_text()
+    text = "\n".join(HOLD if line.startswith("fl_hold") else line
+                     for line in text.splitlines())
+    decks = {}
+
+    def run(deck, name, folder):
+        decks[name] = deck
+        if name.endswith("_op"):
+            if write:
+                (Path(folder) / f"{name}.ic").write_text(OP_RECORD)
+            return "fl_op_done\n"
+        return text
+
+    monkeypatch.setattr(tap_times, "run", run)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    corner = Corner()
+    corner.netlist = netlist
+    return corner, decks
+
+
+@pytest.mark.parametrize("decks", [1, 2])
+def test_thresholds_start_every_deck_at_the_operating_point(monkeypatch, tmp_path, decks):
+    corner, run = op_runs(monkeypatch, tmp_path)
+    levels = tap_times.thresholds(corner, tmp_path, name="taps", decks=decks, start_at_op=True)
+    assert levels[2] == pytest.approx(240.42 * PS, abs=0.1 * PS)
+    assert "wrnodev taps_op.ic" in run["taps_op"]
+    searches = [deck for name, deck in run.items() if name != "taps_op"]
+    assert len(searches) == decks
+    assert all(".nodeset v(xline.tap2)=1.86694e-07" in deck for deck in searches)
+
+
+def test_thresholds_fail_without_an_operating_point(monkeypatch, tmp_path):
+    corner, _ = op_runs(monkeypatch, tmp_path, write=False)
+    with pytest.raises(FineLineError, match="operating point"):
+        tap_times.thresholds(corner, tmp_path, name="taps", decks=2, start_at_op=True)

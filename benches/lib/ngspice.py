@@ -65,11 +65,13 @@ class Corner:
 # Run a deck
 # ----------------------------------------------------------------------------
 
-def run(deck_text, name, folder, timeout=None):
+def run(deck_text, name, folder, timeout=None, allowed=()):
     """Write DECK as NAME.sp in FOLDER, run ngspice in batch mode, return its log.
 
     Any ngspice error, a non-zero exit or a failed measurement stops the bench,
-    because a stale or missing value must never reach a figure.
+    because a stale or missing value must never reach a figure. The
+    measurements named in ALLOWED may fail, where the caller checks the
+    record that they would have ended.
     """
     folder = Path(folder)
     deck = folder / f"{name}.sp"
@@ -80,24 +82,29 @@ def run(deck_text, name, folder, timeout=None):
                                 stdout=out, stderr=subprocess.STDOUT,
                                 timeout=timeout)
     text = log.read_text(errors="replace")
-    bad = failed_lines(text)
+    bad = failed_lines(text, allowed)
     if result.returncode != 0 or bad:
         sys.exit(f"bench: ngspice failed on {deck} (exit {result.returncode}): "
                  + "; ".join(bad[:3]))
     return text
 
 
-def failed_lines(text):
+def failed_lines(text, allowed=()):
     """Lines of an ngspice log that say a run or a measurement failed.
 
     A transient that stops on a time step too small still exits 0 and
     leaves its output written up to that time, so its abort counts too.
+    A failed measurement named in ALLOWED does not count.
     """
+    def excused(words):
+        return "meas" in words and any(name.lower() in words.split() for name in allowed)
+
     return [line for line in text.splitlines()
-            if line.lower().startswith(("error", "fatal"))
-            or "failed" in line.lower() and "meas" in line.lower()
-            or "timestep too small" in line.lower()
-            or "simulation aborted" in line.lower()]
+            if not excused(line.lower())
+            and (line.lower().startswith(("error", "fatal"))
+                 or "failed" in line.lower() and "meas" in line.lower()
+                 or "timestep too small" in line.lower()
+                 or "simulation aborted" in line.lower())]
 
 
 # ----------------------------------------------------------------------------

@@ -113,23 +113,13 @@ def _hold_lines():
     return lines
 
 
-def _deck(corner, netlist_text, rough=False, taps=range(TAPS), hold=True):
-    """The thresholds deck: one ngspice process, a bisection for each of TAPS.
-
-    With ROUGH, taps 1 to 6 stop at a wider bracket, since the span needs
-    only the first and the last tap to full resolution. HOLD adds the hold
-    check after the bisections.
-    """
-    inner = ROUGH if rough else RESOLUTION
+def _circuit(corner):
+    """The line with its input inverters, sources and tap loads."""
     vdd = corner.vdd
     loads = "\n".join(f"Xload{k}  load{k}  t{k}  vdd  vss  sg13g2_inv_1"
                       for k in range(TAPS))
     outputs = " ".join(f"t{k}" for k in range(TAPS))
-    measure = "\n".join("    " + line for line in _run_lines())
-    hold = "\n".join(_hold_lines()) if hold else ""
-
-    return f"""* fine_line tap thresholds
-{corner.preamble()}
+    return f"""{corner.preamble()}
 * ----------------------------------------------------------------------------
 * Supplies and sources
 * ----------------------------------------------------------------------------
@@ -152,7 +142,24 @@ Xline    start stop {outputs} vdd vss fine_line
 
 .option method=trap
 .option noinit
+"""
 
+
+def _deck(corner, netlist_text, rough=False, taps=range(TAPS), hold=True, nodesets=""):
+    """The thresholds deck: one ngspice process, a bisection for each of TAPS.
+
+    With ROUGH, taps 1 to 6 stop at a wider bracket, since the span needs
+    only the first and the last tap to full resolution. HOLD adds the hold
+    check after the bisections. NODESETS, from operating_point(), start
+    every run's operating point at the line's own.
+    """
+    inner = ROUGH if rough else RESOLUTION
+    vdd = corner.vdd
+    measure = "\n".join("    " + line for line in _run_lines())
+    hold = "\n".join(_hold_lines()) if hold else ""
+
+    return f"""* fine_line tap thresholds
+{_circuit(corner)}{nodesets}
 .control
 set num_threads=1
 let vhigh   = {vdd}
@@ -209,6 +216,60 @@ echo fl_done
 .endc
 .end
 """
+
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+# Every run of the search starts from the same operating point, the inputs
+# low, which ngspice finds only by gmin stepping, at about a third of a
+# run's CPU. One run finds it first, and its node voltages then start each
+# run's own operating point, which converges in a few iterations to the
+# same point.
+
+def _op_deck(corner, path):
+    """The thresholds circuit's operating point, written to PATH as .ic lines."""
+    return f"""* fine_line tap thresholds, operating point
+{_circuit(corner)}
+.control
+set num_threads=1
+op
+wrnodev {path}
+echo fl_op_done
+.endc
+.end
+"""
+
+
+def nodesets_from(text):
+    """.nodeset lines from the .ic lines that ngspice's wrnodev writes."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        fields = line.replace("=", " = ").split()
+        if len(fields) != 4 or fields[0] != ".ic" or fields[2] != "=" \
+                or not (fields[1].startswith("v(") and fields[1].endswith(")")):
+            raise FineLineError(f"garbled operating point line: {line!r}")
+        try:
+            value = float(fields[3])
+        except ValueError:
+            raise FineLineError(f"garbled operating point line: {line!r}") from None
+        lines.append(f".nodeset {fields[1]}={value:.9g}")
+    if not lines:
+        raise FineLineError("the operating point holds no node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def operating_point(corner, folder, name):
+    """.nodeset lines that hold the thresholds circuit's operating point."""
+    folder = Path(folder)
+    path = folder / f"{name}.ic"
+    path.unlink(missing_ok=True)
+    log = run(_op_deck(corner, path.name), name, folder)
+    if "fl_op_done" not in log or not path.is_file():
+        raise FineLineError("the operating point run wrote no node voltages")
+    return nodesets_from(path.read_text())
 
 
 # ----------------------------------------------------------------------------
@@ -306,13 +367,15 @@ def check_hold(log_text):
 # Public helpers
 # ----------------------------------------------------------------------------
 
-def thresholds(corner, folder, name="fine_line_thresholds", rough=False, decks=1):
+def thresholds(corner, folder, name="fine_line_thresholds", rough=False, decks=1,
+               start_at_op=False):
     """Residues in seconds at which t0 to t7 flip, from DECKS ngspice runs.
 
     With ROUGH, taps 1 to 6 are known to ROUGH only. Two decks bisect taps 0
     to 3 and 4 to 7 side by side, one ngspice run a thread, and the first
     holds the hold check. Every run of either deck narrows every tap, so the
-    thresholds come from the runs of both.
+    thresholds come from the runs of both. With START_AT_OP one run finds
+    the operating point first, and every run starts its own from it.
     """
     folder = Path(folder)
     netlist_text = Path(corner.netlist).read_text(errors="replace")
@@ -324,9 +387,11 @@ def thresholds(corner, folder, name="fine_line_thresholds", rough=False, decks=1
                  (f"{name}_part1", range(half, TAPS), False)]
     else:
         raise FineLineError(f"the thresholds run as one or two decks, not {decks}")
+    nodesets = operating_point(corner, folder, f"{name}_op") if start_at_op else ""
     with ThreadPoolExecutor(max_workers=len(parts)) as pool:
         logs = list(pool.map(lambda part: run(_deck(corner, netlist_text, rough, part[1],
-                                                    part[2]), part[0], folder), parts))
+                                                    part[2], nodesets), part[0], folder),
+                             parts))
     records = [parse_runs(log) for log in logs]
     residues = np.concatenate([residue for residue, _ in records])
     codes = np.concatenate([code for _, code in records])

@@ -67,6 +67,11 @@ def stop_time(corner, period, attempt):
     return release + 1.1 * cycles * period * 2 ** attempt
 
 
+def stop_edges(settle=SETTLE_CYCLES):
+    """n0 rises that a measurement reads, settling periods and CYCLES periods."""
+    return settle + CYCLES + 1
+
+
 # Cells whose input stages ring_loads() places, for the benches' cell lists
 LOAD_CELLS = ("edge_counter", "tdc_coarse", "residue_gen")
 
@@ -123,23 +128,35 @@ xnc2   cd2  n2   0    0    sg13_lv_nmos  w=0.5u  l=0.13u  $ copy of counter inpu
 """
 
 
-def _deck(corner, codes, name, vdd, attempt, steps=STEPS, splits=False):
+# A run that stops early ends on the n0 rise that this measurement finds. A
+# short run leaves it unfound, which the waveform's own edge count then
+# fails, so ngspice.run() lets that one measurement fail.
+STOP_MEASURE = "ring_stop"
+
+
+def _deck(corner, codes, name, vdd, attempt, steps=STEPS, splits=False,
+          settle=SETTLE_CYCLES, stop_early=False):
+    """One ngspice deck that runs CODES in turn, each from its own operating point.
+
+    Each code is set by altering the code sources, because a reset between
+    codes, which alterparam needs, costs half a CPU-second a code. With
+    STOP_EARLY each run ends on the last n0 rise that the measurement reads,
+    and its full length, which then costs nothing, is kept as room for a
+    ring slower than its estimate.
+    """
     lines = [f"* {name}   DCO tuning table",
              corner.preamble(),
-             ".param " + " ".join(f"b{k}=1" for k in range(3)) + " "
-             + " ".join(f"f{k}=1" for k in range(6)),
-             "",
              "* supply and enable",
              f"vdd   vdd     0  {vdd}",
              f"ven   en_src  0  pwl(0 0 {START_NS}n 0 {START_NS + 0.05}n {vdd})",
              "xen   en  en_src  vdd  0  sg13g2_buf_1",
              "",
-             "* code inputs through kit buffers"]
+             "* code inputs through kit buffers, set for each code below"]
     for k in range(3):
-        lines.append(f"vb{k}   band{k}_src  0  {{{vdd}*b{k}}}")
+        lines.append(f"vb{k}   band{k}_src  0  dc 0")
         lines.append(f"xb{k}   band{k}  band{k}_src  vdd  0  sg13g2_buf_1")
     for k in range(6):
-        lines.append(f"vf{k}   fine{k}_src  0  {{{vdd}*f{k}}}")
+        lines.append(f"vf{k}   fine{k}_src  0  dc 0")
         lines.append(f"xf{k}   fine{k}  fine{k}_src  vdd  0  sg13g2_buf_1")
     lines += ["",
               "* oscillator loaded by the clock mux input",
@@ -150,8 +167,11 @@ def _deck(corner, codes, name, vdd, attempt, steps=STEPS, splits=False):
               ring_loads(),
               "* A high shunt on every node makes this deck run 1.5 times faster,",
               "* with frequencies equal to a part in 1e8.",
-              ".option method=trap rshunt=1e12",
-              ".control",
+              ".option method=trap rshunt=1e12"]
+    if stop_early:
+        lines += [".option autostop",
+                  f".meas tran {STOP_MEASURE} when v(n0)={vdd / 2} rise={stop_edges(settle)}"]
+    lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames"]
@@ -161,14 +181,13 @@ def _deck(corner, codes, name, vdd, attempt, steps=STEPS, splits=False):
                  for net in pair]
     for index, (band, fine) in enumerate(codes):
         for k in range(3):
-            lines.append(f"alterparam b{k}={(band >> k) & 1}")
+            lines.append(f"alter vb{k} dc={vdd * ((band >> k) & 1)}")
         for k in range(6):
-            lines.append(f"alterparam f{k}={(fine >> k) & 1}")
+            lines.append(f"alter vf{k} dc={vdd * ((fine >> k) & 1)}")
         period = estimate_period(corner, vdd, band, fine)
         step = period / steps
         stop = stop_time(corner, period, attempt)
-        lines += ["reset",
-                  f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                   f"wrdata {name}_{index}.dat " + " ".join(f"v({net})" for net in nets)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -225,12 +244,14 @@ def step_error(time, n0, n1, n2, level, cycles=CYCLES):
 
 
 def measure_edges(corner, codes, folder, vdd=None, name="tuning", steps=STEPS,
-                  splits=False):
+                  splits=False, settle=SETTLE_CYCLES, stop_early=False):
     """Frequency and worst edge-step error of each (band, fine) code.
 
     All codes run in one ngspice process. Returns {(band, fine): (hz, error)},
     or with SPLITS {(band, fine): (hz, error, skews, leads)}, where skews and
     leads are the tables of split_skews() and fall_leads() for that code.
+    SETTLE periods after the start-up edge are left out, and STOP_EARLY ends
+    each run on the last n0 rise that is read.
     """
     codes = [(int(band), int(fine)) for band, fine in codes]
     for band, fine in codes:
@@ -243,12 +264,13 @@ def measure_edges(corner, codes, folder, vdd=None, name="tuning", steps=STEPS,
     result, short = {}, codes
     for attempt in range(2):
         deck = f"{name}_{attempt}" if attempt else name
-        ngspice.run(_deck(corner, short, deck, vdd, attempt, steps, splits), deck, folder)
+        text = _deck(corner, short, deck, vdd, attempt, steps, splits, settle, stop_early)
+        ngspice.run(text, deck, folder, allowed=(STOP_MEASURE,) if stop_early else ())
         retry = []
         for index, code in enumerate(short):
             path = folder / f"{deck}_{index}.dat"
             try:
-                result[code] = read_code(path, vdd)
+                result[code] = read_code(path, vdd, settle)
                 if splits:
                     result[code] += read_splits(path, vdd)
             except ShortRun as problem:
@@ -264,14 +286,14 @@ def measure_edges(corner, codes, folder, vdd=None, name="tuning", steps=STEPS,
     raise TuningError("codes left unmeasured")
 
 
-def read_code(path, vdd):
+def read_code(path, vdd, settle=SETTLE_CYCLES):
     """Frequency and worst edge-step error from one code's waveform file."""
     try:
         waves = wave.load(path)
         time = waves["time"]
         n0, n1, n2 = waves["v(n0)"], waves["v(n1)"], waves["v(n2)"]
         edges = wave.crossings(time, n0, vdd / 2, "rise")
-        return steady_frequency(edges), step_error(time, n0, n1, n2, vdd / 2)
+        return steady_frequency(edges, settle=settle), step_error(time, n0, n1, n2, vdd / 2)
     except (OSError, KeyError, wave.WaveError) as error:
         raise TuningError(f"{path}: {error}") from None
 
@@ -433,9 +455,11 @@ def worst_skews(skews, table):
     return result
 
 
-def measure(corner, codes, folder, vdd=None, name="tuning"):
+def measure(corner, codes, folder, vdd=None, name="tuning", settle=SETTLE_CYCLES,
+            stop_early=False):
     """Frequency in Hz of each (band, fine) code at CORNER, as a dict."""
-    edges = measure_edges(corner, codes, folder, vdd, name)
+    edges = measure_edges(corner, codes, folder, vdd, name, settle=settle,
+                          stop_early=stop_early)
     return {code: figures[0] for code, figures in edges.items()}
 
 
