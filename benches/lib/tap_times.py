@@ -160,6 +160,9 @@ def _deck(corner, netlist_text, rough=False, taps=range(TAPS), hold=True, nodese
 
     return f"""* fine_line tap thresholds
 {_circuit(corner)}{nodesets}
+* inputs and taps only
+.save v(start) v(stop) {" ".join(f"v(t{k})" for k in range(TAPS))}
+
 .control
 set num_threads=1
 let vhigh   = {vdd}

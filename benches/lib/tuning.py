@@ -144,6 +144,10 @@ def _deck(corner, codes, name, vdd, attempt, steps=STEPS, splits=False,
     and its full length, which then costs nothing, is kept as room for a
     ring slower than its estimate.
     """
+    nets = ["n0", "n1", "n2"]
+    if splits:
+        nets += [net for outputs in SPLITS.values() for pair in outputs.values()
+                 for net in pair]
     lines = [f"* {name}   DCO tuning table",
              corner.preamble(),
              "* supply and enable",
@@ -167,7 +171,10 @@ def _deck(corner, codes, name, vdd, attempt, steps=STEPS, splits=False,
               ring_loads(),
               "* A high shunt on every node makes this deck run 1.5 times faster,",
               "* with frequencies equal to a part in 1e8.",
-              ".option method=trap rshunt=1e12"]
+              ".option method=trap rshunt=1e12",
+              "",
+              "* written nets only",
+              ".save " + " ".join(f"v({net})" for net in nets)]
     if stop_early:
         lines += [".option autostop",
                   f".meas tran {STOP_MEASURE} when v(n0)={vdd / 2} rise={stop_edges(settle)}"]
@@ -175,10 +182,6 @@ def _deck(corner, codes, name, vdd, attempt, steps=STEPS, splits=False,
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames"]
-    nets = ["n0", "n1", "n2"]
-    if splits:
-        nets += [net for outputs in SPLITS.values() for pair in outputs.values()
-                 for net in pair]
     for index, (band, fine) in enumerate(codes):
         for k in range(3):
             lines.append(f"alter vb{k} dc={vdd * ((band >> k) & 1)}")
