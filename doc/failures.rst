@@ -106,6 +106,57 @@ code of all eight bands, 56 s at tt. It now bisects the band middles in
 one-code runs, three or four of them, which pick the same band and cost
 about 25 to 30 s. The bench then printed 266 s at tt with the same figures.
 
+2.10 Tuning runs past their last read edge
+-------------------------------------------
+
+The dco bench printed 357 to 371 CPU-seconds a corner in the last
+clean-clone CI run, against the plan's 300. Each of its ring runs, 40 table
+codes, the supply run and three splitter codes, ran 11 estimated periods
+after the ring's release, one for start-up, one for settling, eight that
+are read and 10% to spare. A reset rebuilt the circuit before each code for
+alterparam, at half a CPU-second a code. The eight read periods held 64% of
+the table's time steps at ss. The first period after the start-up edge
+differed from the mean of the next eight by 8 to 19 ppm in the median code
+and 61 ppm at most at tt, ss and ff, while those eight spread by up to 124
+to 152 ppm among themselves, so the settling period bought nothing.
+
+Each run now reads the eight periods from its first n0 rise, and a
+measurement of the ninth rise ends it there through ngspice's autostop. A ring slower than its
+estimate still has the full length, and one that misses the ninth rise even
+so is run again at twice the length, as before. The steps a ring period
+(50, and 100 for the splitters), the 40 codes and the eight read periods
+are unchanged, and 79% of the table's steps are now read. The codes are
+set by altering their sources, with no reset, in every bench that runs the
+tuning deck. Where the read periods are the same, frequencies then agree
+with the reset's within 0.12 ppm (the table deck at ss run both ways). The early end and the reading from the
+first rise belong to the dco and model benches alone.
+
+The old and the new bench ran side by side at each corner on the
+schematic, each on a core of its own (signoff sim dco), twice, first with
+the machine loaded 12 to 17 and then 6 to 10. The second pair also kept
+only the written nets in each deck, which gives the same records. Their
+CPU is given in the following table. The same tree printed up to 30% more
+or less from one pair to the next, so only a pair compares.
+
+====== ============= ============= ============= =============
+Corner First before  First after   Second before Second after
+====== ============= ============= ============= =============
+tt     369.7 s       291.4 s       303.6 s       249.6 s
+ss     422.9 s       332.7 s       343.6 s       264.7 s
+ff     362.6 s       287.0 s       263.7 s       209.0 s
+====== ============= ============= ============= =============
+
+The table's frequencies moved by 1.3 to 2.0 ppm in the median code and
+17.7 ppm at most, of the order of the 12.5 ppm that reading the old runs
+one period earlier moves them. The printed figures moved by at most 0.004 in overlap_pct,
+0.0002 in supply_sens, 0.0011 in edge_step_pct, 0.05 ps in the splitter
+skews and leads, and 0.0001 GHz in f_high_ghz at ff, where 1.31195 GHz
+rounds either way. The bench takes 18 to 23% less CPU. It stays over
+250 CPU-seconds, which would hold it within 300 at CI's load, at ss in both
+pairs and at tt and ff in the first, because the eight read periods at 50
+steps now take 79% of the table's steps, and the DCO's own enable delay and
+the start-up to the first n0 rise most of the rest.
+
 3. Receiver and output path
 ===========================
 
@@ -917,6 +968,61 @@ leaves out that N's bandwidth and peaking, which fails their rows, and
 prints its other figures. On the patched copy at ss it then printed
 lock_time 1.06 us, bandwidths of 2.76 and 2.99 MHz at N = 4 and 6, and a
 shortest period of 92.3% over the droop depths.
+
+9.4 Model bench over its CPU share
+----------------------------------
+
+The model bench printed 304 to 381 CPU-seconds a corner in the last
+clean-clone CI run, and 405 s at ss alone with the machine loaded about 5.
+Its tap search, two decks of about 33 runs each, started every run from
+the line's operating point, which ngspice found only by gmin stepping, at
+about a third of each run's CPU. Its ring runs were those of the dco bench
+(section 2.10), 14 codes and two supply runs.
+
+The search now finds the operating point once, in a run of its own, and
+starts every run's from its node voltages as nodesets, which converge in
+about four iterations. Every run of the search and the hold check gave the
+same code as before, and the tap times are equal at tt, ss and ff. The ring
+runs read the eight periods from the first n0 rise and end there, as the
+dco bench's do. At tt with the machine loaded about 5, the tap decks took
+63 and 65 CPU-seconds, the ring deck 108, the supply decks 9 and 10, the
+operating point 2 and the three co-simulations 53.
+
+The old and the new bench ran side by side at each corner, on the
+schematic blocks and the extracted fine line, each on a core of its own
+(signoff sim model), twice, first with the machine loaded 17 to 23 and
+then 8 to 11, the second pair with only the written nets kept. Their CPU
+is given in the following table. As for the dco bench, only a pair
+compares.
+
+====== ============= ============= ============= =============
+Corner First before  First after   Second before Second after
+====== ============= ============= ============= =============
+tt     263.9 s       214.0 s       331.2 s       253.3 s
+ss     321.7 s       231.5 s       437.5 s       316.5 s
+ff     292.2 s       236.0 s       368.1 s       296.0 s
+====== ============= ============= ============= =============
+
+The bench takes 19 to 28% less CPU. It stays within 250 s at every corner
+in the first pair and at none in the second. Of its CPU at tt, the tap
+decks take 41%, the ring deck 34% and the co-simulations 17%. The ring deck
+now reads 79% of its steps, and each tap run is one step of the bisection
+to the 2 ps bracket from its own operating point.
+
+The plant moved by at most 18 ppm in its periods at fine code 0, 31 ppm at
+fine code 63, 9 ppm in its supply ratios and 1.2e-5 of a cycle in its edge
+phases. Its bit weights moved by up to 815 ppm, 0.008 ps, because each is
+the difference of two periods. The loop figures follow the bit weights
+through the Kdco of the locked code, which is itself a difference of bit
+weights, and through the LUT that the calibration writes, and moved by up
+to 0.64 points in min_period_depths_pct, 1.7% in the bandwidths, 0.4% in
+tdc_jitter_ps and 0.4% in dither_jitter_ps. The old runs' records read over
+their first eight periods give the new figures exactly at every corner, so
+the change comes from the periods that are read. At ss, where the old runs
+held one period more, reading them one period earlier moved the figures as
+much, min_period_depths_pct from 98.594 to 99.202 and the bandwidth at
+N = 6 from 1.0500 to 1.0341 MHz, so the old figures carried the same
+spread. lock_time_us and dither_lsb are unchanged.
 
 10. Fine line layout
 ====================
