@@ -98,16 +98,22 @@ signoff: layout
 # of the configuration whose loop bench takes --lock and whose time-outs
 # are tripled. The bench writes its set-up steps and simulated time to a
 # progress file in its run folder, because signoff sim shows a bench's
-# output only at the end.
-LOOP_CONFIG := build/loop_lock.toml
-LOOP_RUN    := build/signoff/loop_lock.sim.loop/spec/loop/$(CORNER)
+# output only at the end. Each corner has its own configuration copy and
+# run folder, so that the corners can run side by side. LOOP_OPTIONS =
+# "--lock --serial" runs the bench's decks and transistor runs one at a
+# time, the lock run first, so that a corner holds one core.
+LOOP_OPTIONS ?= --lock
+LOOP_CONFIG  := build/loop_lock_$(CORNER).toml
+LOOP_OUT     := build/signoff/loop_lock_$(CORNER)
+LOOP_RUN     := $(LOOP_OUT)/spec/loop/$(CORNER)
 
 loop:
 	@mkdir -p build
-	@(echo "patience = 3"; sed 's|"python3 benches/loop.py"|"python3 benches/loop.py --lock"|' \
+	@(echo "patience = 3"; sed 's|"python3 benches/loop.py"|"python3 benches/loop.py $(LOOP_OPTIONS)"|' \
 	    signoff/rumflo.toml) > $(LOOP_CONFIG)
 	@rm -f $(LOOP_RUN)/loop_progress.txt
-	@$(SIGNOFF) sim $(LOOP_CONFIG) loop --corner $(CORNER) > build/loop_$(CORNER).txt 2>&1 & \
+	@$(SIGNOFF) sim -j 1 --out $(LOOP_OUT) $(LOOP_CONFIG) loop --corner $(CORNER) \
+	    > build/loop_$(CORNER).txt 2>&1 & \
 	pid=$$!; \
 	tail -n +1 -F --pid=$$pid $(LOOP_RUN)/loop_progress.txt 2>/dev/null; \
 	wait $$pid; status=$$?; \

@@ -818,27 +818,35 @@ class Notes(list):
         self.path.write_text("\n".join(self) + "\n")
 
 
-def set_up(corner, progress, notes):
-    """Band, codes, gains and LUT for the N = 5 start, from the corner's own runs."""
+def set_up(corner, progress, notes, serial=False):
+    """Band, codes, gains and LUT for the N = 5 start, from the corner's own runs.
+
+    The step run's preset is measured by step_preset, because the lock run
+    does not need it. With SERIAL every deck runs alone.
+    """
     target_hz = N_DIV / REF_PERIOD
+    decks = 1 if serial else 2
     try:
         # The fine-line runs go beside the DCO runs, one ngspice run a
         # thread, so that the set-up takes the wall time of the longer. The
         # band and near codes and the fine line's taps run as two decks each.
         with ThreadPoolExecutor(max_workers=1) as beside:
-            progress.say("set-up: fine-line thresholds, beside the DCO runs")
-            line = beside.submit(tap_times.thresholds, corner, corner.folder,
-                                 name="loop_fine_line", decks=2)
+            if not serial:
+                progress.say("set-up: fine-line thresholds, beside the DCO runs")
+                line = beside.submit(tap_times.thresholds, corner, corner.folder,
+                                     name="loop_fine_line", decks=decks)
             progress.say("set-up: band and fine codes for N = 5")
             table, band, locked, step_hz = core_deck.tune(corner, target_hz, "loop",
-                                                          decks=2)
+                                                          decks=decks)
             preset = preset_code(locked)
             start = lock_preset(locked)
-            table.update(tuning.measure(corner, [(band, preset)], corner.folder,
-                                        name="loop_preset"))
             table_hz(table, band, start)
             progress.say(f"set-up: band {band}, locked fine {locked:.2f}, "
                          f"lock preset {start}, step preset {preset}")
+            if serial:
+                progress.say("set-up: fine-line thresholds")
+                line = beside.submit(tap_times.thresholds, corner, corner.folder,
+                                     name="loop_fine_line", decks=decks)
             levels = line.result()
         lut = [min(max(entry, 0), LUT_MAX)
                for entry in tap_times.ideal_lut(levels, 1 / target_hz / 6)]
@@ -899,8 +907,21 @@ def lock_transistors(corner, setup, progress):
                           first_check(), LOCK_STEPS, count=False)
 
 
-def step_transistors(corner, setup, progress):
+def step_preset(corner, setup, progress, notes):
+    """The tuning table at the step run's preset, for its notes and the fitted plant."""
+    band, preset = setup["band"], setup["preset"]
+    progress.say(f"step preset: fine {preset} of band {band}")
+    try:
+        setup["table"].update(tuning.measure(corner, [(band, preset)], corner.folder,
+                                             name="loop_preset"))
+    except (tuning.TuningError, WaveError) as error:
+        sys.exit(f"loop: step preset: {error}")
+    notes.add(f"step preset MHz {preset}:{setup['table'][(band, preset)] / 1e6:.2f}")
+
+
+def step_transistors(corner, setup, progress, notes):
     """The 32 LSB step, from the step preset until the code holds its band."""
+    step_preset(corner, setup, progress, notes)
     return transistor_run(corner, setup, progress, "step_run", setup["preset"],
                           band_check(corner.vdd, setup["locked"]), STEP_MAX, STEP_CHECK,
                           STEP_RUN_STEPS, step_hz=N_DIV / REF_PERIOD)
@@ -1066,23 +1087,32 @@ def lock_figures(corner, setup, waves, cpu, progress, notes):
 
 def main():
     arguments = sys.argv[1:]
-    if arguments not in ([], ["--lock"]):
-        sys.exit(f"loop: takes only --lock, got {' '.join(arguments)}")
-    with_lock = arguments == ["--lock"]
+    if arguments not in ([], ["--lock"], ["--lock", "--serial"]):
+        sys.exit(f"loop: takes only --lock, or --lock --serial, got {' '.join(arguments)}")
+    with_lock = "--lock" in arguments
+    serial = "--serial" in arguments
     corner = Corner()
     progress = Progress(corner.folder)
     notes = Notes(corner.folder / "loop_notes.txt")
     notes.add("form            " + (
+        "lock run, then 32 LSB step run on transistors, one ngspice run at a time, "
+        "and the model from both starts" if serial else
         "lock run and 32 LSB step run on transistors side by side, and the model from both starts"
         if with_lock else "32 LSB step run on transistors, and the model from its start"))
-    setup = set_up(corner, progress, notes)
+    setup = set_up(corner, progress, notes, serial)
 
-    # transistor runs side by side
-    with ThreadPoolExecutor(max_workers=2) as runs:
-        lock_run = runs.submit(lock_transistors, corner, setup, progress) if with_lock else None
-        step_run = runs.submit(step_transistors, corner, setup, progress)
-        step_waves, step_cpu = step_run.result()
-        lock_waves, lock_cpu = lock_run.result() if with_lock else (None, 0.0)
+    # transistor runs, the lock run first where they go one at a time
+    if serial:
+        lock_waves, lock_cpu = lock_transistors(corner, setup, progress)
+        lock = lock_figures(corner, setup, lock_waves, lock_cpu, progress, notes)
+        step_waves, step_cpu = step_transistors(corner, setup, progress, notes)
+    else:
+        with ThreadPoolExecutor(max_workers=2) as runs:
+            lock_run = (runs.submit(lock_transistors, corner, setup, progress)
+                        if with_lock else None)
+            step_run = runs.submit(step_transistors, corner, setup, progress, notes)
+            step_waves, step_cpu = step_run.result()
+            lock_waves, lock_cpu = lock_run.result() if with_lock else (None, 0.0)
 
     step = step_figures(corner, setup, step_waves, step_cpu, progress, notes)
     print(f"count_errors = {step['count_errors']}")
@@ -1100,7 +1130,8 @@ def main():
     # lock run figures
     if with_lock:
         print(f"lock_cpu_s = {lock_cpu:.1f}")
-        lock = lock_figures(corner, setup, lock_waves, lock_cpu, progress, notes)
+        if not serial:
+            lock = lock_figures(corner, setup, lock_waves, lock_cpu, progress, notes)
         print(f"settled_error_ppm = {lock['settled_error_ppm']:.1f}")
         print(f"lock_flag_held = {lock['lock_flag_held']}")
         print(f"flag_ns = {lock['flag_ns']:.1f}")
