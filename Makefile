@@ -91,12 +91,12 @@ signoff: layout
 # Benches while designing
 # ----------------------------------------------------------------------------
 
-# The lock run on transistors takes 29 to 38 CPU-minutes a corner beside
-# the step run, over the specification's 30 and over what CI's 40 minutes
-# can hold at three corners, so CI's loop bench runs the step run and the
-# model alone, and this target runs the lock run beside them through a copy
-# of the configuration whose loop bench takes --lock and whose time-outs
-# are tripled. The bench writes its set-up steps and simulated time to a
+# The lock run on transistors takes 31 to 38 CPU-minutes a corner with its
+# set-up, over the specification's 30 and over what CI's 40 minutes can hold
+# at three corners, so CI's loop bench runs the step run and the model
+# alone, and this target adds the lock run through a copy of the
+# configuration whose loop bench takes --lock and whose time-outs are
+# tripled. The bench writes its set-up steps and simulated time to a
 # progress file in its run folder, because signoff sim shows a bench's
 # output only at the end. Each corner has its own configuration copy and
 # run folder, so that the corners can run side by side. LOOP_OPTIONS =

@@ -46,7 +46,9 @@ WINDOW         = 32        # reference cycles of the settled error
 # WINDOW more reference cycles and stops. The flag alone is no stop, because
 # its 0.5% is five times the row's 0.1%. A steady code is no stop either:
 # near lock the integrator creeps through one code for 20 or more cycles,
-# 0.4 to 0.7 LSB from the lock point, before the dither starts.
+# 0.4 to 0.7 LSB from the lock point, before the dither starts. Windows of
+# 8 settle no sooner on the recorded runs, because the dither's second lower
+# code comes last.
 LOCK_LSB       = 4
 LOCK_STEPS     = 50
 LOCK_MAX       = 1.5e-6

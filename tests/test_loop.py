@@ -454,6 +454,16 @@ def test_settled_index_of_a_transistor_lock_run():
         loop.settled_index(codes[:55], flags[:55], 27)
 
 
+def test_shorter_windows_settle_the_transistor_lock_run_no_sooner():
+    # The second 22 of the dither, at sample 55, binds every window from 8
+    # up, and with 6 the two 22s at 55 and 56 must both lie in the window.
+    codes, flags = transistor_lock_run()
+    assert loop.settled_index(codes, flags, 27, cycles=8) == 55
+    assert loop.settled_index(codes, flags, 27, cycles=6) == 56
+    # With one 22 enough, 8 and 8 would call the creep's end at sample 49
+    assert loop.settled_index(codes, flags, 27, cycles=8, least=1) == 49
+
+
 def lock_record(codes, flag_from, lock_point, lsb=0.003, stop_after=None, frozen=(),
                 step=20e-12):
     """A lock run's record on a grid of STEP with known figures.
@@ -895,6 +905,66 @@ def test_plot_refuses_a_garbled_record():
 
 
 def test_unknown_argument_stops_the_bench(monkeypatch):
-    monkeypatch.setattr(sys, "argv", ["loop.py", "--full"])
-    with pytest.raises(SystemExit, match="takes only --lock"):
-        loop.main()
+    for arguments in (["--full"], ["--serial"], ["--serial", "--lock"]):
+        monkeypatch.setattr(sys, "argv", ["loop.py", *arguments])
+        with pytest.raises(SystemExit, match="takes only --lock"):
+            loop.main()
+
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+class FakeCorner:
+    name   = "tt"
+    vdd    = 1.2
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def fake_set_up(monkeypatch, tmp_path, serial):
+    """set_up with its decks replaced by calls that are logged in order."""
+    calls = []
+    table = {(5, fine): 500e6 * (1 + (fine - 22.4) * 0.00333) for fine in (14, 19, 25, 30, 32)}
+
+    def tune(corner, target_hz, name, decks=1):
+        calls.append(("tune", decks))
+        return dict(table), 5, 22.4, 1.665e6
+
+    def thresholds(corner, folder, name="", rough=False, decks=1):
+        calls.append(("thresholds", decks))
+        return [10e-12 * (tap + 1) for tap in range(8)]
+
+    def measure(corner, codes, folder, vdd=None, name=""):
+        calls.append(("measure", tuple(codes)))
+        return {code: 559e6 for code in codes}
+
+    monkeypatch.setattr(loop.core_deck, "tune", tune)
+    monkeypatch.setattr(loop.tap_times, "thresholds", thresholds)
+    monkeypatch.setattr(loop.tuning, "measure", measure)
+    corner = FakeCorner(tmp_path)
+    notes = loop.Notes(tmp_path / "notes.txt")
+    setup = loop.set_up(corner, loop.Progress(tmp_path), notes, serial)
+    return calls, setup, corner, notes
+
+
+@pytest.mark.parametrize("serial, decks", [(False, 2), (True, 1)])
+def test_set_up_leaves_the_step_preset_out(monkeypatch, tmp_path, serial, decks):
+    calls, setup, _, _ = fake_set_up(monkeypatch, tmp_path, serial)
+    assert sorted(calls) == [("thresholds", decks), ("tune", decks)]
+    assert (setup["lock_preset"], setup["preset"]) == (27, 54)
+    assert (5, 54) not in setup["table"]
+
+
+def test_serial_set_up_runs_the_fine_line_after_the_dco(monkeypatch, tmp_path):
+    calls, _, _, _ = fake_set_up(monkeypatch, tmp_path, True)
+    assert calls == [("tune", 1), ("thresholds", 1)]
+
+
+def test_step_preset_adds_its_code_to_the_table(monkeypatch, tmp_path):
+    calls, setup, corner, notes = fake_set_up(monkeypatch, tmp_path, False)
+    loop.step_preset(corner, setup, loop.Progress(tmp_path), notes)
+    assert calls[-1] == ("measure", ((5, 54),))
+    assert setup["table"][(5, 54)] == 559e6
+    assert notes[-1] == "step preset MHz 54:559.00"
