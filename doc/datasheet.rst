@@ -918,9 +918,9 @@ the dco bench's table, are shown in doc/plots/dco_tuning_tt.png.
 The following table gives the loop figures. The model rows come from the
 model bench of the clean-clone CI run of section 8.4. The loop bench's rows
 come from the loop bench with its lock run at each corner, outside CI, with
-schematic blocks, the extracted fine line and the controller in d_cosim (the
-form that make loop CORNER=C runs, the bench with --lock; commit 0212ff6's
-circuits and bench). Its lock run gives the settled error and the lock flag,
+schematic blocks, the extracted fine line and the controller in d_cosim
+(make loop CORNER=C with LOOP_OPTIONS set to --lock --serial on commit
+5c173ad, the three corners side by side). Its lock run gives the settled error and the lock flag,
 its step run the count, the correction and the transistors' side of the
 agreement, and the model from the step run's start the model's own settled
 error. CI's loop bench runs the step run and the model alone, so in CI the
@@ -959,8 +959,10 @@ sign                                                               run
 The lock run's steps and CPU time at each corner are given in the following
 table. Times are from the ring's enable, about 34 ns into the run. The CPU
 is each run's own ngspice process, with the set-up and the bench's total
-beside it. The machine carried other runs through them, at a load of about
-3 to 8 on its 8 cores.
+beside it. The bench ran its decks and its two transistor runs one at a
+time, the lock run first. Other runs at a lower priority held the machine's
+load at 18 to 21 on its 8 cores through most of the lock runs, and at 6 to
+14 near their ends and through the step runs.
 
 =========================== ======= ======= ======= ==========================
 Lock run                    tt      ss      ff      Run
@@ -973,23 +975,23 @@ code settled (ns)           552     702     592     loop, lock run
                             880     1030    920
 stop (ns)                   884     1034    924     loop, lock run
 code move (LSB)             -4.78   -4.47   -4.69   loop, lock run
-CPU, lock run (s)           1736    1873    2297    loop, lock run
-CPU, step run (s)           1109    1111    1469    loop, step run
-CPU, set-up (s)             237     322     270     loop
-CPU, bench (s)              3086    3311    4041    loop
+CPU, lock run (s)           1678    1694    2114    loop, lock run
+CPU, step run (s)           1162    1058    1453    loop, step run
+CPU, set-up (s)             206     231     188     loop
+CPU, bench (s)              3059    2997    3769    loop
 =========================== ======= ======= ======= ==========================
 
 The specification gives each transistor run 30 CPU-minutes a corner with
-its set-up. The lock run with its set-up took 1973, 2195 and 2566 s at
-tt, ss and ff, over the 1800 s at every corner, at 1.8 to 2.4 CPU-seconds a
+its set-up. The lock run with its set-up took 1884, 1925 and 2302 s at
+tt, ss and ff, over the 1800 s at every corner, at 1.6 to 2.2 CPU-seconds a
 simulated nanosecond. The step run with its set-up stays within it. The lock
-run's length is set by the loop: the code reaches its dither 550 to 700 ns
-after enable, and the window adds 330 ns. Beside the step run the loop bench
-takes 51 to 67 CPU-minutes a corner and about 40 minutes of wall time, so
-three corners of it with the rest of CI cannot finish within CI's 40
-minutes, and the lock run stays out of CI. Design failures, sections 7.11
-and 7.12, give the stop rule's history and the two recorded attempts at the
-lock run's CPU time.
+run's length is set by the loop and the stop rule. The code settles in its
+dither 550 to 700 ns after enable, and the window adds 330 ns. The loop
+bench takes 50 to 63 CPU-minutes a corner, so three corners of it with the
+rest of CI cannot finish within CI's 40 minutes, and the lock run stays out
+of CI. Design failures, sections 7.11 to 7.13, give the stop rule's history,
+the three recorded attempts at the lock run's CPU time and why a lock run
+within 1800 s is out of reach at CI's load.
 
 No closed loop peaks, and the model prints 0 dB at every corner and N. The
 code dither in lock moves the period by up to 3.2 ps rms at tt, worst over

@@ -559,7 +559,7 @@ with make loop's figures. The first stop rule (2,470 s at tt) and the
 second are the two recorded attempts at the lock run's CPU time.
 
 7.12 Lock run stopped late by the dither
----------------------------------------
+----------------------------------------
 
 The lock run first called its code settled once the mean of the last 16
 samples differed from the mean of the 16 before by under 0.15 LSB. At tt
@@ -574,6 +574,90 @@ as settled once the last 12 samples hold the two adjacent codes of the
 dither, each at least twice, and their mean is within 0.5 LSB of the 12
 before. On the same record that holds at 552 ns from enable, and every
 window of 32 cycles from 490 ns on reads within 420 ppm.
+
+7.13 Lock run's CPU, third attempt
+----------------------------------
+
+The third attempt looked for time in the lock run that the specification
+does not ask for, and found little.
+
+* The preset is already the nearest whole code at least 4 LSB from the
+  table's locked code, 4.60, 4.55 and 4.54 LSB at tt, ss and ff. The next
+  code towards the table lies 3.54 to 3.60 LSB off, under the plan's 4, and
+  the controller takes whole codes only.
+* Windows of 8 and 8 samples with the same dither test call the code
+  settled at the same sample as 12 and 12 on the second attempt's records at
+  every corner (55, 70 and 59 cycles from enable), because the dither's
+  lower code shows for the second time only there. The rule is kept.
+  Counting one lower code would call the code settled at sample 49 at tt,
+  its first cycle on 22, but one cycle on the lower code is no dither, and
+  the rule would be weaker.
+* The code's first 7 or 8 cycles after enable are the controller's own
+  start. Its start state lasts six cycles, so that two phases measured on
+  the running ring reach the filter's first integration. The ring's enable
+  comes 34 ns into the run, after the supply ramp and the register writes on
+  the fast clock. Both belong to the start that the specification's closed
+  loop asks for.
+* The set-up measured the step run's preset before either run, a DCO deck
+  that the lock run does not use. The step run now measures it just before
+  its own start, so the lock run's set-up is the band, the near codes and
+  the fine line's thresholds.
+* make loop gives each corner its own copy of the configuration and its own
+  run folder, so the corners can run side by side. With LOOP_OPTIONS set to
+  --lock --serial the bench runs its decks and its two transistor runs one
+  at a time, the lock run first, so that a corner holds one core.
+
+The runs were make loop CORNER=tt, ss and ff with LOOP_OPTIONS set to
+--lock --serial on commit 5c173ad, schematic blocks with the extracted fine
+line, the three corners side by side. Other helpers' runs at a lower
+priority held the machine's load at 18 to 21 through most of the lock runs,
+and it fell to 6 to 14 near their ends and through the step runs. The
+tuning table, the LUT and the lock run's whole record came out as in the
+second attempt at every corner, so only the CPU differs. The following
+table gives the figures, with the second attempt's CPU in brackets.
+
+=============================== ============= ============= =============
+Lock run                        tt            ss            ff
+=============================== ============= ============= =============
+settled error (ppm)             417.3         40.5          275.4
+flag held                       1             1             1
+flag rise after enable (ns)     410           580           410
+settled, stop (ns)              552, 884      702, 1034     592, 924
+code move (LSB), towards table  -4.78, yes    -4.47, yes    -4.69, yes
+CPU, lock run (s)               1678 (1736)   1694 (1873)   2114 (2297)
+CPU, step run (s)               1162 (1109)   1058 (1111)   1453 (1469)
+CPU, set-up (s)                 206 (237)     231 (322)     188 (270)
+CPU, lock run and set-up (s)    1884 (1973)   1925 (2195)   2302 (2566)
+CPU a simulated ns, lock run    1.83 (1.89)   1.59 (1.75)   2.21 (2.40)
+=============================== ============= ============= =============
+
+The lock run with its set-up still takes 1,884 to 2,302 CPU-seconds against
+the specification's 1,800, and the rules leave no shorter run. The code
+holds for the controller's 7 or 8 start cycles. The loop's 1 MHz bandwidth
+(model bench, 0.99 to 1.02 MHz at N = 5) gives a time constant of 159 ns,
+16 reference cycles, and on the tt record the code crosses each half code
+from 26.5 down to 22.5 at 15 to 19 cycles for each factor of e. At tt the
+integrator took 42 cycles from its first move to come within 0.3 LSB of the
+loop's lock point, where the dither's lower code first shows, and the
+dither test found that code a second time 6 cycles later. At ff this took
+47 and 4 cycles. At ss, whose lock point of 14.53 lies near the middle of
+two codes, it took 61 and 1, the code holding 15 for 36 cycles. The
+32-cycle window and the check's cycle add 33 cycles. At tt the least run is
+thus 34 ns + (7 + 42 + 6 + 33) x 10 ns, 914 ns, against the run's 918. A
+start 4.0 LSB from the table's code rather than 4.6 would save about
+16 ln(4.78 / 4.18), 2 cycles.
+
+To fit 1,800 s with its set-up the lock run must cost at most 1.74, 1.47 and
+1.68 CPU-seconds a simulated nanosecond at tt, ss and ff. The deck costs
+1.0 alone on the machine and 1.1 to 1.4 with three runs (design plan,
+section 6), 1.59 to 2.21 in this attempt and 1.75 to 2.40 in the second,
+and the loop bench ran at 1.7 to 2.7 under CI's whole load (sections 7.3
+and 7.9). The plan's 50 steps a cycle set the deck's work, and every other
+term is set by the loop or by the rules, so at CI's load the lock run's CPU
+is out of reach, 5 to 28% over. At the plan's 1.0 to 1.4, figures from tt, the same
+runs would cost 1,120 to 1,730 s with their set-up. ff costs about a fifth
+more a nanosecond than tt at the same load, and no run of this attempt was
+made on a quiet machine. This is the third recorded attempt.
 
 8. Controller
 =============
