@@ -470,9 +470,10 @@ records, with what the design now does and the run that covers each.
        d_cosim, gives settled_error_ppm, lock_flag_held and
        lock_move_right. The model's settling run prints under model\_
        names, and the 32 LSB step run keeps model_agreement, loop_count
-       and loop_correction. The lock run takes 29 to 38 CPU-minutes a
-       corner, so it runs under make loop and the lock rows stand in
-       signoff/pending.
+       and loop_correction. The lock run takes 31 to 38 CPU-minutes a
+       corner with its set-up after three recorded attempts at its time
+       (design failures, sections 7.11 to 7.13), so it runs under make loop
+       and the lock rows stand in signoff/pending.
      - make loop at tt, ss and ff (417.3, 40.5 and 275.4 ppm, flag held at
        all three); the step run and the model in CI's loop bench.
    * - R17

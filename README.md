@@ -60,9 +60,9 @@ blocks at the same corner.
 | period_jitter (ps rms) | at most 4 (stretch 2.5) | 0.194 | | | jitter, an estimate from the impulse sensitivity function and .noise, schematic |
 | lock_time (us) | at most 3 | 1.88 | 2.05 | 1.88 | model |
 | droop_min_period (%) | at least 98 | 99.77 | 99.68 | 99.86 | model |
-| lock_typical, lock_corners (ppm) | at most 1000 | 417.3 | 40.5 | 275.4 | make loop, lock run on transistors, outside CI |
-| lock_flag | 1 | 1 | 1 | 1 | make loop, lock run on transistors, outside CI |
-| lock_move | 1 | 1 | 1 | 1 | make loop, lock run on transistors, outside CI |
+| lock_typical, lock_corners (ppm) | at most 1000 | 417.3 | 40.5 | 275.4 | make loop on commit 5c173ad, lock run on transistors, outside CI |
+| lock_flag | 1 | 1 | 1 | 1 | make loop on commit 5c173ad, lock run on transistors, outside CI |
+| lock_move | 1 | 1 | 1 | 1 | make loop on commit 5c173ad, lock run on transistors, outside CI |
 | settled error from the step run's start (ppm) | none | 81 | 348 | 27 | loop, model settling run |
 | model_agreement (%) | at most 20 | 2.5 | 6.5 | 0 | loop, 32 LSB step on transistors against the model |
 | loop_count | 0 | 0 | 0 | 0 | loop, step run on transistors |
@@ -75,10 +75,11 @@ holds two codes of lock, and the model's settling run from the same start.
 Every read of the count agrees with the ring's own edges at every corner,
 and the model's settling time agrees with the transistors' within 6.5%. The lock rows come from the lock run on transistors, which
 starts 4.5 to 4.6 LSB from the tuning table's code and runs until the code
-has settled with the flag up, then 32 more reference cycles. It takes 29 to
-38 CPU-minutes a corner, over the specification's 30 and more than CI's 40
-minutes can hold at three corners, so it runs under make loop, and the lock
-rows stand in signoff/pending. The drawn fine line passes DRC and LVS,
+has settled with the flag up, then 32 more reference cycles. With its
+set-up it takes 31 to 38 CPU-minutes a corner (make loop on commit 5c173ad,
+the third recorded attempt at its time), over the specification's 30 and
+more than CI's 40 minutes can hold at three corners, so it runs under make
+loop, and the lock rows stand in signoff/pending. The drawn fine line passes DRC and LVS,
 8038 um2 with 357.4 fF of wiring. The ring's period jitter at 0.6 GHz is
 estimated at 0.195 ps rms, and the jitter bench prints the model's jitter by
 source from the ring's own coefficients (datasheet, section 8.5). Rows not
