@@ -20,7 +20,7 @@ STOPPED   = 40                 # clock cycles with ref_s held low at the end
 EDGE      = 60e-12             # source edges, before the kit inverters
 NODE_C    = "30f"              # ring node capacitance besides the counter
 REF_S_C   = "10f"              # wire estimate, TDC to counter
-LEVEL_C   = "25f"              # matches the n0 fall to ref_s delay of tdc_coarse
+LEVEL_C   = "37f"              # matches the n0 fall to ref_s delay of tdc_coarse
 STEPS     = 50                 # time steps a clock cycle
 
 

@@ -102,18 +102,31 @@ XNtk  start_n start  vss    vss  sg13_lv_nmos w=0.15u l=0.5u   $ weak keeper
 * ----------------------------------------------------------------------------
 * residue_gen_split   true and complement of a node at equal delay
 * ----------------------------------------------------------------------------
-* As tdc_coarse_split, with the complement stage retuned for a delay line
-* input in place of an arbiter. The delay lines carry rising events only.
+* As tdc_coarse_split, with a heavier delay load on the true output for a
+* delay line input in place of an arbiter. The delay lines carry rising
+* events only. The reference passes the same true path, so the splitter's
+* delay cancels in the residue and only its skew remains.
 
 .subckt residue_gen_split in t c vdd vss
-XP1  inb  in   vdd  vdd  sg13_lv_pmos w=1.0u   l=0.13u  $ small ring node load
-XN1  inb  in   vss  vss  sg13_lv_nmos w=0.5u   l=0.13u  $ small ring node load
-XP2  t    inb  vdd  vdd  sg13_lv_pmos w=1.2u   l=0.13u  $ one delay line input
-XN2  t    inb  vss  vss  sg13_lv_nmos w=0.6u   l=0.13u  $ one delay line input
-XP3  c    in   vdd  vdd  sg13_lv_pmos w=0.98u  l=0.17u  $ rise matches the true rise
-XN3  c    in   vss  vss  sg13_lv_nmos w=0.4u   l=0.17u  $ falls before the true rise
-Cwt  t    vss  3f                                        $ wire estimate
-Cwc  c    vss  3f                                        $ wire estimate
+
+* input stage, threshold at mid-supply
+XP1  inb  in   vdd  vdd  sg13_lv_pmos w=1.88u  l=0.17u  $ ring node load as two inverters
+XN1  inb  in   vss  vss  sg13_lv_nmos w=0.75u  l=0.17u
+
+* true output
+XP2  t    inb  vdd  vdd  sg13_lv_pmos w=0.6u   l=0.13u  $ rise matches the complement's two stages
+XN2  t    inb  vss  vss  sg13_lv_nmos w=0.6u   l=0.13u
+XNt  vss  t    vss  vss  sg13_lv_nmos w=1.65u  l=0.13u  $ delay load
+
+* complement output
+XPb  cb   inb  vdd  vdd  sg13_lv_pmos w=2.0u   l=0.13u  $ fast rise, early complement fall
+XNb  cb   inb  vss  vss  sg13_lv_nmos w=0.9u   l=0.13u
+XPc  c    cb   vdd  vdd  sg13_lv_pmos w=1.8u   l=0.13u
+XNc  c    cb   vss  vss  sg13_lv_nmos w=1.5u   l=0.13u  $ fast fall, before the true rise
+
+* wire estimates
+Cwt  t    vss  3f
+Cwc  c    vss  3f
 .ends residue_gen_split
 
 * ----------------------------------------------------------------------------

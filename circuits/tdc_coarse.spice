@@ -46,9 +46,16 @@ Cw5   lvl5  vss  3f
 * edge that residue_gen would pass with zero residue. A residue near a
 * coarse boundary is then small and positive rather than negative, which
 * the fine line cannot measure. The clock branch has its own input stage.
+* Both branches follow a delay pair of about 50 ps at tt, which repays the
+* longer true path of the splitters, so that the decision keeps its place
+* against the residue's zero.
 
-XPr1  refb  ref_ck vdd  vdd  sg13_lv_pmos w=1.0u  l=0.13u  $ slow, sets decision before residue zero
-XNr1  refb  ref_ck vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ slow, sets decision before residue zero
+XPdl1 refx  ref_ck vdd  vdd  sg13_lv_pmos w=2.0u  l=0.13u  $ delay pair, as the old input stages' load
+XNdl1 refx  ref_ck vss  vss  sg13_lv_nmos w=1.0u  l=0.13u  $ delay pair
+XPdl2 refd  refx   vdd  vdd  sg13_lv_pmos w=1.0u  l=0.13u  $ delay pair
+XNdl2 refd  refx   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ delay pair
+XPr1  refb  refd   vdd  vdd  sg13_lv_pmos w=1.0u  l=0.13u  $ slow, sets decision before residue zero
+XNr1  refb  refd   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ slow, sets decision before residue zero
 XPr2  ref_t refb   vdd  vdd  sg13_lv_pmos w=7.2u  l=0.13u  $ six level output stages
 XNr2  ref_t refb   vss  vss  sg13_lv_nmos w=3.6u  l=0.13u  $ six level output stages
 XNrd  vss   ref_t  vss  vss  sg13_lv_nmos w=3.0u  l=0.13u  $ six level load balances
@@ -56,8 +63,8 @@ XNrd  vss   ref_t  vss  vss  sg13_lv_nmos w=3.0u  l=0.13u  $ six level load bala
 * wire estimate, ref_t runs along the six arbiters
 Cwr   ref_t vss  18f
 
-XPr3  refc  ref_ck vdd  vdd  sg13_lv_pmos w=1.0u  l=0.13u  $ clock branch input
-XNr3  refc  ref_ck vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ clock branch input
+XPr3  refc  refd   vdd  vdd  sg13_lv_pmos w=1.0u  l=0.13u  $ clock branch input
+XNr3  refc  refd   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ clock branch input
 XPr4  refl  refc   vdd  vdd  sg13_lv_pmos w=2.0u  l=0.13u  $ latch and gating clock
 XNr4  refl  refc   vss  vss  sg13_lv_nmos w=1.0u  l=0.13u  $ latch and gating clock
 XPr5  refn  refl   vdd  vdd  sg13_lv_pmos w=2.0u  l=0.13u  $ latch clock complement
@@ -141,19 +148,32 @@ XNck   cap_n ref_s vss   vss  sg13_lv_nmos w=0.15u l=0.5u   $ weak keeper
 * ----------------------------------------------------------------------------
 * The arbiters act on rising levels only, so the complement's rise after a
 * node fall is matched to the true output's rise after a node rise, on the
-* ring's own slow edges. The complement must also fall before the true
-* output of the same node rises, because the capture logic reads lvl3 and
-* lvl0 together. A pull-up ratio of 2.4 holds both over corners and codes.
-* A higher ratio tracks the slew more closely, but its fall then comes 50
-* to 70 ps after the true rise.
+* ring's own slow edges. Both come through one input stage, because the
+* node's slope turns any difference of threshold into skew, about 1 ps a
+* millivolt at 0.4 GHz. At 0.17 um and a pull-up ratio of 2.5 its threshold
+* stays within 10 mV of mid-supply at every process, supply and temperature.
+* The complement then takes two stages and the true output one, slowed by a
+* gate load, so that both rise together. The complement stages are skewed,
+* so that it falls 18 ps or more before the true output rises, because the
+* capture logic reads lvl3 and lvl0 together. The true path is about 50 ps
+* longer than a plain buffer, which the reference tree's input pair repays.
 
 .subckt tdc_coarse_split in t c vdd vss
-XP1  inb  in   vdd  vdd  sg13_lv_pmos w=1.0u   l=0.13u  $ small ring node load
-XN1  inb  in   vss  vss  sg13_lv_nmos w=0.5u   l=0.13u  $ small ring node load
-XP2  t    inb  vdd  vdd  sg13_lv_pmos w=1.2u   l=0.13u  $ one arbiter request
-XN2  t    inb  vss  vss  sg13_lv_nmos w=0.6u   l=0.13u  $ one arbiter request
-XP3  c    in   vdd  vdd  sg13_lv_pmos w=1.05u  l=0.17u  $ rise matches the true rise
-XN3  c    in   vss  vss  sg13_lv_nmos w=0.43u  l=0.17u  $ falls before the true rise
+
+* input stage, threshold at mid-supply
+XP1  inb  in   vdd  vdd  sg13_lv_pmos w=1.88u  l=0.17u  $ ring node load as two inverters
+XN1  inb  in   vss  vss  sg13_lv_nmos w=0.75u  l=0.17u
+
+* true output
+XP2  t    inb  vdd  vdd  sg13_lv_pmos w=0.6u   l=0.13u  $ rise matches the complement's two stages
+XN2  t    inb  vss  vss  sg13_lv_nmos w=0.6u   l=0.13u
+XNt  vss  t    vss  vss  sg13_lv_nmos w=1.25u  l=0.13u  $ delay load
+
+* complement output
+XPb  cb   inb  vdd  vdd  sg13_lv_pmos w=2.0u   l=0.13u  $ fast rise, early complement fall
+XNb  cb   inb  vss  vss  sg13_lv_nmos w=0.9u   l=0.13u
+XPc  c    cb   vdd  vdd  sg13_lv_pmos w=1.8u   l=0.13u
+XNc  c    cb   vss  vss  sg13_lv_nmos w=1.5u   l=0.13u  $ fast fall, before the true rise
 .ends tdc_coarse_split
 
 * ----------------------------------------------------------------------------
