@@ -139,7 +139,8 @@ bench:
 # temperatures (-40 and 125 C) and of their supplies (1.14 and 1.26 V), and
 # the fine line's bench with the passives against the process (ss with bcs,
 # ff with wcs), outside CI. CROSSINGS picks some of them by name, such as
-# ss_cold_high or ff_wcs. At most three ngspice runs go at a time. Sign-off's
+# ss_cold_high or ff_wcs, and CROSSINGS=--resume runs only the jobs that a
+# stopped run left unfinished. At most three ngspice runs go at a time. Sign-off's
 # own table of each run is gathered into build/crossings/table.md, and every
 # row's value and verdict into build/crossings/values.csv.
 CROSSINGS ?=

@@ -196,14 +196,36 @@ def startable(waiting, busy, benches=BENCHES, limit=MAX_RUNS):
 # Run
 # ----------------------------------------------------------------------------
 
-def run_all(crossings=CROSSINGS, out=OUT, benches=BENCHES, limit=MAX_RUNS):
+def exit_path(job, out=OUT):
+    return ROOT / out / f"{job[0]}.{job[1]}.exit"
+
+
+def finished(crossings=CROSSINGS, out=OUT, benches=BENCHES):
+    """{job: exit status} of the jobs whose exit file a run left."""
+    done = {}
+    for job in jobs(crossings, benches):
+        path = exit_path(job, out)
+        if path.is_file():
+            text = path.read_text().strip()
+            try:
+                done[job] = int(text)
+            except ValueError:
+                raise CrossingError(f"{path}: unreadable exit status {text!r}") from None
+    return done
+
+
+def run_all(crossings=CROSSINGS, out=OUT, benches=BENCHES, limit=MAX_RUNS, done=None):
     """Run every job within LIMIT ngspice runs, return {job: exit status}.
 
-    Every Popen stays referenced until its process is reaped here, because
-    subprocess reaps the processes of dropped Popen objects itself, and
-    os.wait would then miss them.
+    Jobs in DONE keep their status and are not run again. Each job's exit
+    status is written beside its output as it ends, so that a stopped run
+    can be resumed. Every Popen stays referenced until its process is
+    reaped here, because subprocess reaps the processes of dropped Popen
+    objects itself, and os.wait would then miss them.
     """
-    waiting, running, status = jobs(crossings, benches), {}, {}
+    status = dict(done or {})
+    waiting = [job for job in jobs(crossings, benches) if job not in status]
+    running = {}
     while waiting or running:
         busy = sum(benches[job[1]] for _, job in running.values())
         for job in startable(waiting, busy, benches, limit):
@@ -219,6 +241,7 @@ def run_all(crossings=CROSSINGS, out=OUT, benches=BENCHES, limit=MAX_RUNS):
             continue
         process, job = running.pop(pid)
         process.returncode = status[job] = os.waitstatus_to_exitcode(code)
+        exit_path(job, out).write_text(f"{status[job]}\n")
         print(f"crossings: {job[1]} at {job[0]} ended with {status[job]}", flush=True)
     return status
 
@@ -336,14 +359,22 @@ def write_status(status, out=OUT):
 
 
 def main(names):
+    resume = "--resume" in names
+    names = [name for name in names if name != "--resume"]
     unknown = [name for name in names if name not in CROSSINGS]
     if unknown:
         sys.exit("crossings: no crossing " + ", ".join(unknown))
     chosen = {name: where for name, where in CROSSINGS.items()
               if not names or name in names}
+    done = finished(chosen) if resume else {}
+    if not resume:
+        for job in jobs(chosen):
+            exit_path(job).unlink(missing_ok=True)
     for crossing in chosen:
+        if resume and all((crossing, bench) in done for bench in chosen[crossing]["benches"]):
+            continue
         write_config(crossing)
-    status = run_all(chosen)
+    status = run_all(chosen, done=done)
     write_status(status)
     path = write_table(status, chosen)
     write_values(status, chosen)

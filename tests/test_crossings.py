@@ -166,6 +166,32 @@ def test_runs_never_exceed_the_limit(tmp_path, monkeypatch):
         busy += crossings.BENCHES[bench] * (1 if step == "start" else -1)
         most = max(most, busy)
     assert busy == 0 and most <= crossings.MAX_RUNS
+    assert crossings.finished(out=Path("out")) == status
+
+
+def test_a_resumed_run_starts_only_the_jobs_not_finished(tmp_path, monkeypatch):
+    events = tmp_path / "events.txt"
+    fake = tmp_path / "fake_signoff"
+    fake.write_text(f'#!/bin/sh\necho "$3 $5" >> {events}\n')
+    fake.chmod(0o755)
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "SIGNOFF", str(fake))
+    (tmp_path / "out").mkdir()
+    plan = {"ss_bcs": crossings.CROSSINGS["ss_bcs"], "ff_wcs": crossings.CROSSINGS["ff_wcs"]}
+    (tmp_path / "out" / "ss_bcs.fine_line.exit").write_text("1\n")
+    done = crossings.finished(plan, Path("out"))
+    assert done == {("ss_bcs", "fine_line"): 1}
+    status = crossings.run_all(plan, out=Path("out"), done=done)
+    assert status == {("ss_bcs", "fine_line"): 1, ("ff_wcs", "fine_line"): 0}
+    assert events.read_text().split() == ["fine_line", "ff_wcs"]
+
+
+def test_an_unreadable_exit_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    (tmp_path / "out").mkdir()
+    (tmp_path / "out" / "ff_wcs.fine_line.exit").write_text("ended\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.finished({"ff_wcs": crossings.CROSSINGS["ff_wcs"]}, Path("out"))
 
 
 # ----------------------------------------------------------------------------
