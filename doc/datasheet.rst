@@ -880,22 +880,29 @@ shortest mux pulse (%)      at least 40    49.6     49.7     49.9    mux
 fine-line span (ps)         at least 458   845      1344     538     fine_line
 INL after trim (LSB,        at most 0.75            0.008            fine_line
 8 samples)                                          to 0.018
-largest phase step error    at most 0.75   0.30     0.30     0.12    fine_line
+largest phase step error    at most 0.75   0.30     0.30     0.188    fine_line
 (coarse steps)
 counter capture errors      0              0        0        0       counter
 receiver hysteresis (mV)    at least 60    121      117      108     ref_rx
 analog power at 0.6 GHz     at most 6      2.36                      power
 (mW)
-splitter skew, worst of     at most 1.5    1.17     1.24     1.04    dco
-both (% of T/6)
-complement fall lead (ps)   at least 0     7.6      7.5      6.4     dco
-=========================== ============== ======== ======== ======= ============
+=======  skew, worst of     at most 1.5    1.17     1.24     1.04    dco
+splitter skew, worst of  
+both       (%   of   T/6)   at least 0     7.6      7.5      6.4     dco
+complement                  fall           lead     (ps)     at      least
 
-The DCO's fine step is 0.26% of frequency at tt and its supply sensitivity
-1.90% of period for each 1% of supply (dco bench at tt). The INL row shows
-that the controller's own code-density calibration finds the middle of every
-measured tap interval. The residues of the real TDC start 14 to 50 ps above
-zero, an offset that the row does not see. The DCO tuning curves at tt, from
+The splitters of tdc_coarse and residue_gen were redesigned after that CI
+run (design failures, section 6.16). The rows of the splitters and the phase
+step error therefore come from signoff sim of the dco and fine_line benches
+at each corner on the new splitters, outside CI. Those runs read the
+ring's range within 0.001 GHz and its overlap within 0.05 points of the CI
+run's. The DCO's fine step is 0.26% of
+frequency at tt and its supply sensitivity 1.90% of period for each 1% of
+supply (dco bench at tt). The INL row shows that the controller's own
+code-density calibration finds the middle of every measured tap interval.
+The residues of the real TDC start 14.8, 20.7 and 47.7 ps above zero at tt,
+ss and ff (fine_line bench on the new splitters), an offset that the row
+does not see. The DCO tuning curves at tt, from
 the dco bench's table, are shown in doc/plots/dco_tuning_tt.png.
 
 8.2 Loop

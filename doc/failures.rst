@@ -106,6 +106,17 @@ code of all eight bands, 56 s at tt. It now bisects the band middles in
 one-code runs, three or four of them, which pick the same band and cost
 about 25 to 30 s. The bench then printed 266 s at tt with the same figures.
 
+2.10 Tuning runs sized for the corner at a crossing
+---------------------------------------------------
+
+The tuning runs are sized from the period at the corner's own supply and
+temperature. At a crossing with fast process and 1.14 V or 125 C the ring
+ran up to 42% slower than that, so every code ran short and ran again at
+twice its length, and the dco bench took 846 and 936 s of CPU at fast
+process with -40 C and 1.14 V and with 125 C and 1.26 V, three times its
+share. The estimate now follows the crossing's supply and temperature from
+the corner's, with 10% more, and is unchanged at the corners themselves.
+
 3. Receiver and output path
 ===========================
 
@@ -408,6 +419,57 @@ rise, and the count could be captured half a cycle early. The fine_line
 bench passed with that design, because its ring edges are sharp. The dco
 bench now prints the fall lead, and the chosen ratio keeps it 6.0 ps or
 more ahead.
+
+6.16 Splitter skew and complement fall at the crossings
+--------------------------------------------------------
+
+The splitters met their rows at the three corners alone. At the crossings
+that make crossings first left out, the dco bench (signoff sim at each
+crossing's temperature and supply, on the splitters of the release before)
+read the following. At slow process, -40 C and 1.26 V the odd edges reached
+the arbiters 20.0 ps and the residue lines 21.9 ps early at 0.40 GHz, 5.27%
+of T/6, and at typical process, -40 C and 1.14 V 22.5 ps early, 5.33%,
+beyond the project's 1.5% and the plan's 5% for the coarse steps. Typical
+process at -40 C and 1.26 V read 3.33%, fast process at -40 C and 1.14 V
+2.08%, and fast process at 125 C and 1.26 V 3.66% with the complement late.
+At 125 C and 1.26 V the complement also fell after the true output rose, by
+0.47 ps at slow process and 0.05 ps at fast, where the capture logic needs
+it first.
+
+The true output came through two inverters and the complement through one
+ratioed stage, and the two matched at the corners only. The ring node moves
+about 2 mV a picosecond through mid-supply at 0.4 GHz, so every millivolt
+between a stage's threshold and mid-supply is about half a picosecond on
+that edge. The true path's first inverter, 0.13 um long with a pull-up ratio
+of 2, trips 12 to 34 mV above mid-supply over the crossings (a DC sweep of
+the inverter alone), and the complement's one stage is timed mostly by the
+node's slope, while the true path adds a gate delay that moves with
+process, supply and temperature. The two drifted 36 ps apart over the
+crossings.
+
+Both outputs of each splitter now come through one input stage, 0.17 um
+long with a pull-up ratio of 2.5, whose threshold stays within 10 mV of
+mid-supply at every process, supply and temperature of the crossings. The
+true output follows it through one inverter slowed by a gate load, and the
+complement through two skewed inverters, sized so that it rises with the
+true output and falls before it. The input stage puts the gate area of the
+two old stages on the node, and the ring's range and overlap at the corners
+moved by no more than the datasheet's last digit. The true path is 37 to 61 ps longer
+than before, which would have moved the arbiters' decision past the
+residue's zero, so tdc_coarse's reference tree now starts with a delay pair
+of about 50 ps at tt, and the counter bench's capture emulation is 12 fF
+heavier, to follow the later lvl3. At tt, ss and ff the skew is 0.52, 1.27
+and 1.25% of T/6 and the fall lead 24.3, 30.7 and 18.9 ps (signoff sim of
+the dco bench at each corner, outside CI), and the fine_line bench's
+residues start 14.8, 20.7 and 47.7 ps after zero, against 14 to 50 ps
+before.
+
+About 13 ps of spread remains over the crossings, most of it at -40 C and
+0.4 GHz, where the slow bands load the node, and it was there in every
+sizing tried (25 sizings at four to six crossings). The stages are sized so
+that the three corners hold the row with about 15% of it to spare, and the
+crossings that miss it stand in the datasheet's crossing tables as rows
+kept with their case.
 
 7. Closed loop
 ==============
