@@ -880,16 +880,16 @@ shortest mux pulse (%)      at least 40    49.6     49.7     49.9    mux
 fine-line span (ps)         at least 458   845      1344     538     fine_line
 INL after trim (LSB,        at most 0.75            0.008            fine_line
 8 samples)                                          to 0.018
-largest phase step error    at most 0.75   0.30     0.30     0.188    fine_line
+largest phase step error    at most 0.75   0.30     0.30     0.188   fine_line
 (coarse steps)
 counter capture errors      0              0        0        0       counter
 receiver hysteresis (mV)    at least 60    121      117      108     ref_rx
 analog power at 0.6 GHz     at most 6      2.36                      power
 (mW)
-=======  skew, worst of     at most 1.5    1.17     1.24     1.04    dco
-splitter skew, worst of  
-both       (%   of   T/6)   at least 0     7.6      7.5      6.4     dco
-complement                  fall           lead     (ps)     at      least
+splitter skew, worst of     at most 1.5    0.52     1.27     1.25    dco
+both (% of T/6)
+complement fall lead (ps)   at least 0     24.3     30.7     18.9    dco
+=========================== ============== ======== ======== ======= ============
 
 The splitters of tdc_coarse and residue_gen were redesigned after that CI
 run (design failures, section 6.16). The rows of the splitters and the phase
