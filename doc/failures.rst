@@ -197,6 +197,20 @@ With rst_n low from time zero, Icarus saw no falling edge, and all twelve
 outputs read unknown until the first clock. The reset bench now drives reset
 from high to low after 1 ns, as a pad would.
 
+4.6 First tap before zero in the logic bench's plants
+-----------------------------------------------------
+
+The logic bench's plants were written again from the model bench's block
+runs at tt, ss and ff, on the extracted line and the redesigned splitters.
+At tt the first tap decides 3.7 ps before start and at ff 0.5 ps before, as
+in section 10.10, and 7 of the 20 scenarios stopped with no figure checked,
+because the bench's checks took any tap at or below zero for a garbled
+input. A residue is never below zero, so code 0 is then never read, and the
+calibration writes 0 for it. The checks now cut each code's interval at
+zero, give code 0 an entry of 0 and refuse a plant whose second tap is at or
+below zero. The 20 scenarios then passed (logic bench, plants of this
+release).
+
 5. Fine line
 ============
 

@@ -82,6 +82,17 @@ def test_expected_lut_cuts_the_last_interval_at_the_step():
     assert checks.fine_lsb([5.0] + TAPS[1:], 250.0) == pytest.approx(256 * 395 / 7 / 250)
 
 
+def test_first_tap_before_zero_leaves_code_0_unread():
+    early = [-4.0] + TAPS[1:]
+    entries = checks.expected_lut(early, 250.0)
+    assert entries[0] == 0.0
+    assert entries[1] == pytest.approx(256 * 50 / 250)
+    assert entries[2] == pytest.approx(256 * 125 / 250)
+    wide = [-4.0, 130.0] + TAPS[2:]
+    assert checks.widest_code(wide, 250.0) == pytest.approx(256 * 130 / 250)
+    assert checks.fine_lsb(early, 250.0) == pytest.approx(256 * 404 / 7 / 250)
+
+
 def test_widest_code_inside_the_step():
     uneven = [50.0, 180.0, 200.0, 260.0, 300.0, 350.0, 400.0, 450.0]
     assert checks.widest_code(uneven, 250.0) == pytest.approx(256 * 130 / 250)
@@ -103,7 +114,8 @@ def test_lut_misfit_finds_the_worst_code_in_both_orders():
     assert checks.lut_misfit(two, TAPS, 250.0) == (pytest.approx(8), 1)
 
 
-@pytest.mark.parametrize("taps", [TAPS[:7], [0.0] + TAPS[1:], TAPS[::-1]])
+@pytest.mark.parametrize("taps", [TAPS[:7], [-20.0, 0.0] + TAPS[2:], TAPS[::-1],
+                                  TAPS[:3] + [TAPS[2]] + TAPS[4:]])
 def test_tap_times_refuse_garbled_input(taps):
     with pytest.raises(CheckError):
         checks.expected_lut(taps, 250.0)

@@ -95,7 +95,10 @@ def frequency_error_ppm(values, n_div):
 # Thermometer code m means that the residue lies between tap m and tap m + 1
 # (tap 0 at no delay). The LUT gives each code the midpoint of its interval
 # as a share of the coarse step, so only codes whose interval starts inside
-# the step have an entry to check.
+# the step have an entry to check. Residues are never below zero, so each
+# interval is cut at zero. On the extracted line the first tap decides a few
+# ps before start, so code 0 is never read, and its entry is zero, as the
+# calibration writes for a code with no hits.
 
 def tap_times(taps, step):
     """The eight tap times as an array, checked against the coarse step."""
@@ -104,15 +107,21 @@ def tap_times(taps, step):
         raise CheckError(f"{times.size} tap times, expected {CODES - 1}")
     if not np.isfinite(times).all() or not math.isfinite(step) or step <= 0:
         raise CheckError("a tap time or the coarse step is not a positive number")
-    if times[0] <= 0 or (np.diff(times) <= 0).any():
-        raise CheckError("tap times do not rise from zero")
+    if (np.diff(times) <= 0).any():
+        raise CheckError("tap times do not rise")
+    if times[1] <= 0:
+        raise CheckError("more than the first tap decides at or before zero")
     return times
+
+
+def reachable(times):
+    """Bounds of the residue intervals of codes 0 to 8, cut at zero."""
+    return np.concatenate(([0.0], np.maximum(times, 0.0), [np.inf]))
 
 
 def expected_lut(taps, step):
     """Code-density LUT entries of the codes inside the coarse step, by code."""
-    times = tap_times(taps, step)
-    bounds = np.concatenate(([0.0], times, [np.inf]))
+    bounds = reachable(tap_times(taps, step))
     entries = {}
     for code in range(CODES):
         low, high = bounds[code], min(bounds[code + 1], step)
@@ -133,8 +142,7 @@ def widest_code(taps, step):
     A per-cycle error is the difference of two readings, each within half its
     own code of the truth, so it is within the widest code of the truth.
     """
-    times = tap_times(taps, step)
-    bounds = np.concatenate(([0.0], times))
+    bounds = reachable(tap_times(taps, step))
     widths = [min(bounds[k + 1], step) - bounds[k]
               for k in range(CODES - 1) if bounds[k] < step]
     return UNITS_PER_STEP * max(widths) / step
