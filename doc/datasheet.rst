@@ -1320,30 +1320,36 @@ alone and every code ran twice.
 
 make crossings now runs each block's shortest bench at every process of the
 corners at -40 C and 125 C and at 1.14 V and 1.26 V, and the fine line's
-bench with the passives against the process (scripts/crossings.py). Its
-whole run on this release was not finished in time for this release's
-records. Runs of the dco bench at six of the new crossings, through the
-same configurations (signoff sim of each crossing's configuration, on this
-release's circuits with make crossings' own tuning runs, schematic), read
-the splitter's skew in the following table. The range and overlap rows held at all six.
+bench with the passives against the process (scripts/crossings.py). Runs of
+the dco bench at six of the new crossings on the release before, through
+the same configurations (signoff sim of each crossing's configuration with
+make crossings' own tuning runs, schematic), read the splitter's skew in
+the first column of the following table. The splitters were then
+redesigned (design failures, section 6.16), and make crossings on the
+redesign (commit b5bfb64) had run the dco bench at three crossings when
+this release was cut, which the second column gives. Its whole run did not
+finish in time for this release's records. The range and overlap rows held
+at every crossing run.
 
-====================== =========================== ==========
-Crossing               split_skew (% of T/6)       Limit
-====================== =========================== ==========
-ss, -40 C, 1.26 V      5.27, fails                 1.5
-ss, 125 C, 1.26 V      1.16                        1.5
-tt, -40 C, 1.14 V      5.33, fails                 1.5
-tt, -40 C, 1.26 V      3.33, fails                 1.5
-ff, -40 C, 1.14 V      2.08, fails                 1.5
-ff, 125 C, 1.26 V      3.66, fails                 1.5
-====================== =========================== ==========
+====================== ============== ============== ==========
+Crossing               split_skew,    split_skew,    Limit
+                       old splitters  redesign
+                       (% of T/6)     (% of T/6)
+====================== ============== ============== ==========
+ss, -40 C, 1.26 V      5.27, fails    not yet run    1.5
+ss, 125 C, 1.26 V      1.16           not yet run    1.5
+tt, -40 C, 1.14 V      5.33, fails    1.74, fails    1.5
+tt, -40 C, 1.26 V      3.33, fails    1.55, fails    1.5
+tt, 125 C, 1.14 V      not run        0.57           1.5
+ff, -40 C, 1.14 V      2.08, fails    not yet run    1.5
+ff, 125 C, 1.26 V      3.66, fails    not yet run    1.5
+====================== ============== ============== ==========
 
-At four of the six the skew misses the project's 1.5% row, and at two it is
-beyond the plan's 5% for the coarse steps. The row is kept with these cases
-in signoff/pending. A mend that drives each ring node through one
-mid-supply input stage into a one-stage true and a two-stage complement
-output is drawn up but has not yet run through the counter, fine-line and
-loop benches, so it is not in this release.
+On the old splitters the skew missed the project's 1.5% row at four of six
+crossings and the plan's 5% for the coarse steps at two. On the redesign
+the two typical crossings still miss the project's row, by up to 0.24
+points, and hold the plan's 5% with room. The row is kept with these cases
+in signoff/pending.
 
 9. Open items
 =============
