@@ -511,12 +511,16 @@ records, with what the design now does and the run that covers each.
      - Medium
      - make crossings runs every process of the corners at both
        temperatures and both supplies, with the passives against the
-       process. The split_skew misses are kept as a row with their cases in
-       signoff/pending; a mend of the TDC's input split is drawn up but not
-       yet run through the benches.
-     - Runs of the dco bench at six of the new crossings (datasheet,
-       section 8.7), and tests/test_crossings.py on the crossing list. The
-       whole make crossings run on this release was not finished.
+       process. The splitters of tdc_coarse and residue_gen now take each
+       ring node through one mid-supply input stage (design failures,
+       section 6.16), which took the worst crossing run so far from 5.33 to
+       1.74%. The remaining misses are kept as a row with their cases in
+       signoff/pending.
+     - Runs of the dco bench at six crossings on the old splitters and at
+       three on the redesign (datasheet, section 8.7), the redesign's runs
+       of every bench that holds the TDC at tt, ss and ff, and
+       tests/test_crossings.py on the crossing list. The whole make
+       crossings run on the redesign was not finished.
    * - L12
      - Two files at the root held one machine's paths.
      - Low
