@@ -893,20 +893,20 @@ loads.
 Figure                      Limit          tt       ss       ff       Bench
 =========================== ============== ======== ======== ======== ============
 lowest frequency (GHz)      at most 0.4    0.262    0.186    0.342    dco
-highest frequency (GHz)     at least 0.6   0.943    0.639    1.312    dco
+highest frequency (GHz)     at least 0.6   0.943    0.640    1.312    dco
 band overlap (%)            at least 10    23.3     20.1     26.3     dco
 droop stretch (%)           at least 5     21.4     23.0     17.2     dco_driver
-duty cycle at the lane (%)  47 to 53       49.58    50.76    49.45    dco_driver
-(8 samples)                                to 51.16 to 52.25 to 50.96
+duty cycle at the lane (%)  47 to 53       49.69    50.76    49.45    dco_driver
+(8 samples)                                to 50.88 to 52.25 to 50.96
 shortest mux pulse (%)      at least 40    49.6     49.7     49.9     mux
 fine-line span (ps)         at least 458   845      1344     538      fine_line
 INL after trim (LSB,        at most 0.75            0.008             fine_line
-8 samples)                                          to 0.018
+8 samples)                                          to 0.012
 largest phase step error    at most 0.75   0.30     0.30     0.188    fine_line
 (coarse steps)
 counter capture errors      0              0        0        0        counter
 receiver hysteresis (mV)    at least 60    121      117      108      ref_rx
-analog power at 0.6 GHz     at most 6      2.36                       power
+analog power at 0.6 GHz     at most 6      2.47                       power
 (mW)
 splitter skew, worst of     at most 1.5    0.52     1.27     1.25     dco
 both (% of T/6)
@@ -915,8 +915,11 @@ complement fall lead (ps)   at least 0     24.3     30.7     18.9     dco
 
 The duty cycle's slow and fast columns come from make duty, outside CI,
 because its 16 samples do not fit the dco_driver bench's share of CI. The
-run was make duty on commit 2528fb3, on the schematic with estimated wire
-loads, with sign-off's fixed seeds. The following table gives each sample's
+run was make duty on commit 2528fb3, before the splitter redesign of design
+failures section 6.16, on the schematic with estimated wire loads, with
+sign-off's fixed seeds. The redesign's input stages load the ring nodes
+differently, and CI's samples at tt moved from 49.58 to 51.16% on the
+release before to 49.69 to 50.88%. The following table gives each sample's
 duty cycle at the far end of the lane load, its CPU time, and the run
 without mismatch that comes with each corner. Every sample meets 47 to 53%.
 The worst is 52.25% at ss, below the upper limit of 53%, and 50.96% at ff.
@@ -940,13 +943,11 @@ The 16 samples took 3,504 CPU-s, 1,998 at ss and 1,506 at ff, and the whole
 run 3,957 CPU-s with the two runs without mismatch. It ran two samples at a
 time on two cores for 35 minutes, with the machine at a load of 17 to 20.
 
-The splitters of tdc_coarse and residue_gen were redesigned after that CI
-run (design failures, section 6.16). The rows of the splitters and the phase
-step error therefore come from signoff sim of the dco and fine_line benches
-at each corner on the new splitters, outside CI. Those runs read the
-ring's range within 0.001 GHz and its overlap within 0.05 points of the CI
-run's. The DCO's fine step is 0.26% of
-frequency at tt and its supply sensitivity 1.90% of period for each 1% of
+The splitters of tdc_coarse and residue_gen are redesigned in this release
+(design failures, section 6.16), and the table's figures, the splitters'
+rows among them, come from CI on the redesign. Its input stages draw
+0.11 mW more at 0.6 GHz than the release before's 2.36 mW. The DCO's fine
+step is 0.26% of frequency at tt and its supply sensitivity 1.90% of period for each 1% of
 supply (dco bench at tt). The INL row shows that the controller's own
 code-density calibration finds the middle of every measured tap interval.
 The residues of the real TDC start 14.8, 20.7 and 47.7 ps above zero at tt,
@@ -962,7 +963,9 @@ model bench of the clean-clone CI run of section 8.4. The loop bench's rows
 come from the loop bench with its lock run at each corner, outside CI, with
 schematic blocks, the extracted fine line and the controller in d_cosim
 (make loop CORNER=C with LOOP_OPTIONS set to --lock --serial on commit
-5c173ad, the three corners side by side). Its lock run gives the settled error and the lock flag,
+5c173ad, before the splitter redesign, the three corners side by side),
+except the step run's rows, which come from CI's loop bench on the
+redesign. Its lock run gives the settled error and the lock flag,
 its step run the count, the correction and the transistors' side of the
 agreement, and the model from the step run's start the model's own settled
 error. CI's loop bench runs the step run and the model alone, so in CI the
@@ -972,13 +975,13 @@ lock rows stand in signoff/pending.
 Figure                      Limit          tt      ss      ff      Run
 =========================== ============== ======= ======= ======= ============
 enable to lock (us)         at most 3      1.88    2.05    1.88    model
-shortest period in a 10%    at least 98    99.77   99.68   99.86   model
+shortest period in a 10%    at least 98    99.67   99.71   99.82   model
 droop (%)
-shortest period, droops of  at least 98    99.77   98.59   99.32   model
+shortest period, droops of  at least 98    98.74   99.17   99.01   model
 1 to 10% (%)
-bandwidth N = 4 (MHz)       0.7 to 1.4     1.00    1.02    1.00    model
-bandwidth N = 5 (MHz)       0.7 to 1.4     1.00    0.99    1.02    model
-bandwidth N = 6 (MHz)       0.7 to 1.4     1.03    1.05    1.03    model
+bandwidth N = 4 (MHz)       0.7 to 1.4     1.03    1.05    0.96    model
+bandwidth N = 5 (MHz)       0.7 to 1.4     1.00    0.99    0.99    model
+bandwidth N = 6 (MHz)       0.7 to 1.4     1.03    0.99    1.03    model
 code dither in lock (LSB)   at most 1      1       1       1       model
 settled error (ppm)         at most 1000   417.3   40.5    275.4   loop, lock
                                                                    run
@@ -986,11 +989,11 @@ lock flag held              1              1       1       1       loop, lock
                                                                    run
 code move towards the       1              1       1       1       loop, lock
 table's code                                                       run
-settled error from the      none           81      348     27      loop, model
+settled error from the      none           377     327     209     loop, model
 step run's start (ppm)
-settling from the first     none           400     460     410     loop, step
+settling from the first     none           390     450     420     loop, step
 move, transistors (ns)                                             run
-model against transistors   at most 20     2.5     6.5     0       loop, step
+model against transistors   at most 20     0       2.2     4.8     loop, step
 (%)                                                                run
 count errors                0              0       0       0       loop, step
                                                                    run
@@ -1036,16 +1039,17 @@ the three recorded attempts at the lock run's CPU time and why a lock run
 within 1800 s is out of reach at CI's load.
 
 No closed loop peaks, and the model prints 0 dB at every corner and N. The
-code dither in lock moves the period by up to 3.2 ps rms at tt, worst over
+code dither in lock moves the period by up to 3.1 ps rms at tt, worst over
 N, a deterministic jitter apart from any random estimate (model bench at tt),
 which is most of the specification's 4 ps if the two add. Every read of
 the count agreed with the ring at every corner, and the latest capture came
-2.85 to 3.15 ns after the reference rise, before the read at 5 ns (loop bench's
+2.84 to 3.24 ns after the reference rise, before the read at 5 ns (loop bench's
 notes). The tuning table and the ring in the top agree within 0.16% at each
 run's preset at every corner (loop bench's notes). The lock transients at tt
 of the lock run and the step run, each against the model from the same
-start, are shown in doc/plots/lock_transient_tt.png, generated from the
-notes of the loop bench's run at tt by doc/plots/plot_lock.py.
+start, are shown in doc/plots/lock_transient_tt.png, generated by
+doc/plots/plot_lock.py from the notes of the loop bench's lock run at tt
+(make loop on commit 5c173ad, before the splitter redesign).
 
 8.3 Logic
 ---------
@@ -1104,9 +1108,9 @@ CPU time (minutes, plan)                 at most 15   45         34
 ======================================== ============ ========== ==========
 
 The plan gives no budget for cells or area, so they stand without a limit.
-Beside the analog blocks' 2.36 mW at 0.6 GHz (power bench at tt in CI, with
+Beside the analog blocks' 2.47 mW at 0.6 GHz (power bench at tt in CI, with
 the extracted fine line), the controller's 2.59 mW (make flow) puts the
-whole IP at 4.95 mW, lane driver excluded, within the specification's 6 mW.
+whole IP at 5.06 mW, lane driver excluded, within the specification's 6 mW.
 Against the first controller's 20,691 cells, 1,601 flip-flops and 20.3 mW,
 the rebuilt one has under three fifths of the cells and an eighth of the
 power. Of its 2.59 mW, the flip-flops take 1.32 mW, the clock tree 0.67 mW
@@ -1127,41 +1131,43 @@ failures, sections 8.13 and 8.15).
 ------------
 
 The following table gives the CPU time that each bench printed in the
-clean-clone CI run of this release, which took 29 minutes 51 seconds on
-8 cores and about 208 CPU-minutes in all, faults included. Its figures are
-those of sections 8.1 to 8.3. Every bench but the loop runs at a lower
-priority, so that the loop bench, the longest, keeps its cores. The machine
-carried a load of about 14 on its 8 cores through the run, and benches that
-hold no controller, such as dco, printed about 30% more CPU than in the
-release before, so part of each figure is the load's.
+clean-clone CI run of this release (commit 11062cf), which took 34 minutes
+11 seconds on 8 cores and about 232 CPU-minutes in all, faults included.
+Its figures are those of sections 8.1 to 8.3. Every bench but the loop runs
+at a lower priority, so that the loop bench, the longest, keeps its cores.
+Sign-off starts its runs in the order of the specification's rows, so the
+loop bench started 231 to 268 s into the run, after the dco, dco_driver and
+model benches had taken the first cores, and it ended 1,432 to 1,766 s
+in.
 
 =========== ============================ ==========
 Bench       CPU a run (s)                Runs
 =========== ============================ ==========
-loop        1176, 1206 and 1410 at tt,   3
+loop        1379, 1316 and 1615 at tt,   3
             ss and ff
-model       249 to 318                   3
-fine_line   209 to 223, samples 111 to   3 and 8
-            146
-dco_driver  197 to 204, samples 177 to   3 and 8
-            198
-dco         291 to 304                   3
-mux         183 to 232                   3
-power       247                          1
-jitter      274                          1
-counter     87 to 99                     3
+model       239 to 263                   3
+fine_line   285 to 303, samples 110 to   3 and 8
+            171
+dco_driver  192 to 196, samples 182 to   3 and 8
+            224
+dco         289 to 300                   3
+mux         234 to 285                   3
+power       235                          1
+jitter      235                          1
+counter     75 to 81                     3
 ref_rx      4 to 5                       3
-logic       58                           1
+logic       53                           1
 reset       0.2                          1
-line        98 to 142                    3
+line        108 to 159                   3
 =========== ============================ ==========
 
-The model bench at ss and the dco bench at two corners printed up to 6%
-over the plan's 5 CPU-minutes a corner. The planted faults rerun their
-benches on patched copies, the mux and the model bench at every corner and
-the logic bench, two workers each, and took 204 s after the specification's
-rows had taken 1576 s. The line bench and the layout fault belong to
-signoff/fine_line.toml.
+The loop bench's step run with its set-up took 1,305 to 1,605 CPU-s, within
+the specification's 1,800 a corner. The fine_line bench at ss printed
+303 s, 1% over the plan's 5 CPU-minutes a corner, and every other bench
+stayed within it. The planted faults rerun their benches on patched copies,
+the mux and the model bench at every corner and the logic bench, and took
+284 s after the specification's rows had taken 1,755 s. The line bench and
+the layout fault belong to signoff/fine_line.toml.
 
 8.5 Jitter
 ----------

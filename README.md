@@ -38,8 +38,8 @@ is synthesisable SystemVerilog clocked by the received reference.
 ## 2. Results
 
 The figures below come from the clean-clone CI run of `make test` on this
-release (signoff/rumflo.toml and signoff/fine_line.toml), except where the
-run column names `make loop`. The fine line is drawn, and every bench that
+release (commit 11062cf; signoff/rumflo.toml and signoff/fine_line.toml),
+except where the run column names `make loop` or `make duty`. The fine line is drawn, and every bench that
 holds it simulates its extracted layout. Every other analog block is a
 schematic with estimated wire loads. Model figures come from the model
 bench, which runs the controller's RTL around a plant measured from the
@@ -48,23 +48,23 @@ blocks at the same corner.
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | range_low (GHz) | at most 0.4 | 0.262 | 0.186 | 0.342 | dco, schematic |
-| range_high (GHz) | at least 0.6 | 0.943 | 0.639 | 1.312 | dco, schematic |
+| range_high (GHz) | at least 0.6 | 0.943 | 0.640 | 1.312 | dco, schematic |
 | band_overlap (%) | at least 10 | 23.3 | 20.1 | 26.3 | dco, schematic |
 | droop_stretch (%) | at least 5 | 21.4 | 23.0 | 17.2 | dco_driver, schematic |
-| duty_cycle (%, stretch, 8 samples) | 47 to 53 | 49.58 to 51.16 | 50.76 to 52.25 | 49.45 to 50.96 | dco_driver, schematic; ss and ff by make duty, outside CI |
+| duty_cycle (%, stretch, 8 samples) | 47 to 53 | 49.69 to 50.88 | 50.76 to 52.25 | 49.45 to 50.96 | dco_driver, schematic; ss and ff by make duty on commit 2528fb3, before the splitter redesign, outside CI |
 | mux_pulse (%) | at least 40 | 49.6 | 49.7 | 49.9 | mux, schematic |
 | fine_span (ps) | at least 458 | 845 | 1344 | 538 | fine_line, extracted line |
 | fine_inl (LSB, 8 samples) | at most 0.75 | | 0.008 to 0.012 | | fine_line, extracted line and the controller's calibration |
-| line_span (ps) | at least 458 | 842 | 1345 | 539 | line (signoff/fine_line.toml), extracted line alone |
-| power (mW) | at most 6 | 2.36 | | | power, extracted line |
-| period_jitter (ps rms) | at most 4 (stretch 2.5) | 0.194 | | | jitter, an estimate from the impulse sensitivity function and .noise, schematic |
+| line_span (ps) | at least 458 | 841 | 1345 | 538 | line (signoff/fine_line.toml), extracted line alone |
+| power (mW) | at most 6 | 2.47 | | | power, extracted line |
+| period_jitter (ps rms) | at most 4 (stretch 2.5) | 0.195 | | | jitter, an estimate from the impulse sensitivity function and .noise, schematic |
 | lock_time (us) | at most 3 | 1.88 | 2.05 | 1.88 | model |
-| droop_min_period (%) | at least 98 | 99.77 | 99.68 | 99.86 | model |
-| lock_typical, lock_corners (ppm) | at most 1000 | 417.3 | 40.5 | 275.4 | make loop on commit 5c173ad, lock run on transistors, outside CI |
-| lock_flag | 1 | 1 | 1 | 1 | make loop on commit 5c173ad, lock run on transistors, outside CI |
-| lock_move | 1 | 1 | 1 | 1 | make loop on commit 5c173ad, lock run on transistors, outside CI |
-| settled error from the step run's start (ppm) | none | 81 | 348 | 27 | loop, model settling run |
-| model_agreement (%) | at most 20 | 2.5 | 6.5 | 0 | loop, 32 LSB step on transistors against the model |
+| droop_min_period (%) | at least 98 | 99.67 | 99.71 | 99.82 | model |
+| lock_typical, lock_corners (ppm) | at most 1000 | 417.3 | 40.5 | 275.4 | make loop on commit 5c173ad, before the splitter redesign, lock run on transistors, outside CI |
+| lock_flag | 1 | 1 | 1 | 1 | make loop on commit 5c173ad, before the splitter redesign, lock run on transistors, outside CI |
+| lock_move | 1 | 1 | 1 | 1 | make loop on commit 5c173ad, before the splitter redesign, lock run on transistors, outside CI |
+| settled error from the step run's start (ppm) | none | 377 | 327 | 209 | loop, model settling run |
+| model_agreement (%) | at most 20 | 0 | 2.2 | 4.8 | loop, 32 LSB step on transistors against the model |
 | loop_count | 0 | 0 | 0 | 0 | loop, step run on transistors |
 | loop_correction | 1 | 1 | 1 | 1 | loop, step run on transistors |
 | logic_failures, logic_scenarios | 0, at least 10 | 0, 20 | | | logic (Icarus around the model) |
@@ -73,7 +73,7 @@ blocks at the same corner.
 In CI the loop bench runs the 32 LSB step on transistors until the fine code
 holds two codes of lock, and the model's settling run from the same start.
 Every read of the count agrees with the ring's own edges at every corner,
-and the model's settling time agrees with the transistors' within 6.5%. The lock rows come from the lock run on transistors, which
+and the model's settling time agrees with the transistors' within 4.8%. The lock rows come from the lock run on transistors, which
 starts 4.5 to 4.6 LSB from the tuning table's code and runs until the code
 has settled with the flag up, then 32 more reference cycles. With its
 set-up it takes 31 to 38 CPU-minutes a corner (make loop on commit 5c173ad,
@@ -92,7 +92,7 @@ and fast corners, 0.147 and 0.034 ns of hold), and its routed netlist passed
 the logic bench's droop scenario in Icarus. It holds 570 flip-flops, 184 of
 them on the free-running reference clock, in 11,910 cells, and draws 2.59 mW
 in lock at the typical corner from its own switching, so the whole IP with
-the analog blocks' 2.36 mW draws 4.95 mW against the specification's 6 mW.
+the analog blocks' 2.47 mW draws 5.06 mW against the specification's 6 mW.
 The flow's five rows stay open in signoff/pending, because the flow takes
 34 to 45 CPU-minutes against CI's share of 15.
 
