@@ -120,18 +120,22 @@ def test_a_missing_run_fails(tmp_path):
         duty.gather(["ss"], tmp_path)
 
 
+def edit_log(tmp_path, run, old, new):
+    """Replace OLD by NEW in the command log of RUN in the ss run."""
+    log = tmp_path / "duty_ss" / "spec" / "dco_driver" / run / "command.log"
+    log.write_text(log.read_text().replace(old, new))
+
+
 def test_a_sample_without_its_cpu_fails(tmp_path):
     write_run(tmp_path, "ss")
-    log = tmp_path / "duty_ss" / "spec" / "dco_driver" / "ss_sample_5" / "command.log"
-    log.write_text(log.read_text().replace("cpu_s = 255.0\n", ""))
+    edit_log(tmp_path, "ss_sample_5", "cpu_s = 255.0\n", "")
     with pytest.raises(duty.DutyError, match="no cpu_s"):
         duty.gather(["ss"], tmp_path)
 
 
 def test_a_garbled_bench_line_fails(tmp_path):
     write_run(tmp_path, "ss")
-    log = tmp_path / "duty_ss" / "spec" / "dco_driver" / "ss" / "command.log"
-    log.write_text(log.read_text().replace("duty_pct = 51.27", "duty_pct = nan"))
+    edit_log(tmp_path, "ss", "duty_pct = 51.27", "duty_pct = nan")
     with pytest.raises(duty.DutyError, match="finite"):
         duty.gather(["ss"], tmp_path)
 
