@@ -89,10 +89,14 @@ def test_a_tie_takes_the_lower_sample():
 # Missing or garbled records
 # ----------------------------------------------------------------------------
 
+def edit(path, old, new):
+    """Replace OLD by NEW in the file at PATH."""
+    path.write_text(path.read_text().replace(old, new))
+
+
 def test_a_garbled_value_fails(tmp_path):
     write_run(tmp_path, "ss")
-    path = tmp_path / "duty_ss" / "spec" / "values.csv"
-    path.write_text(path.read_text().replace("51.41", "51.4l"))
+    edit(tmp_path / "duty_ss" / "spec" / "values.csv", "51.41", "51.4l")
     with pytest.raises(duty.DutyError, match="not a number"):
         duty.gather(["ss"], tmp_path)
 
@@ -105,8 +109,7 @@ def test_a_missing_sample_fails(tmp_path):
 
 def test_a_sample_of_another_corner_fails(tmp_path):
     write_run(tmp_path, "ss")
-    path = tmp_path / "duty_ss" / "spec" / "values.csv"
-    path.write_text(path.read_text().replace("ss sample 4", "tt sample 4"))
+    edit(tmp_path / "duty_ss" / "spec" / "values.csv", "ss sample 4", "tt sample 4")
     with pytest.raises(duty.DutyError, match="not a sample at ss"):
         duty.gather(["ss"], tmp_path)
 
@@ -122,8 +125,7 @@ def test_a_missing_run_fails(tmp_path):
 
 def edit_log(tmp_path, run, old, new):
     """Replace OLD by NEW in the command log of RUN in the ss run."""
-    log = tmp_path / "duty_ss" / "spec" / "dco_driver" / run / "command.log"
-    log.write_text(log.read_text().replace(old, new))
+    edit(tmp_path / "duty_ss" / "spec" / "dco_driver" / run / "command.log", old, new)
 
 
 def test_a_sample_without_its_cpu_fails(tmp_path):
