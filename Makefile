@@ -91,18 +91,15 @@ signoff: layout
 # Benches while designing
 # ----------------------------------------------------------------------------
 
-# The lock run on transistors takes 31 to 38 CPU-minutes a corner with its
-# set-up, over the specification's 30 and over what CI's 40 minutes can hold
-# at three corners, so CI's loop bench runs the step run and the model
-# alone, and this target adds the lock run through a copy of the
-# configuration whose loop bench takes --lock and whose time-outs are
-# tripled. The bench writes its set-up steps and simulated time to a
-# progress file in its run folder, because signoff sim shows a bench's
-# output only at the end. Each corner has its own configuration copy and
-# run folder, so that the corners can run side by side. LOOP_OPTIONS =
-# "--lock --serial" runs the bench's decks and transistor runs one at a
-# time, the lock run first, so that a corner holds one core.
-LOOP_OPTIONS ?= --lock
+# The loop bench at one corner, as sign-off runs it, with the lock run and
+# the step run side by side. The configuration's copy triples the time-outs,
+# and LOOP_OPTIONS = --serial runs the bench's decks and transistor runs one
+# at a time, the lock run first, so that a corner holds one core. The bench
+# writes its set-up steps and simulated time to a progress file in its run
+# folder, because signoff sim shows a bench's output only at the end. Each
+# corner has its own configuration copy and run folder, so that the corners
+# can run side by side.
+LOOP_OPTIONS ?=
 LOOP_CONFIG  := build/loop_lock_$(CORNER).toml
 LOOP_OUT     := build/signoff/loop_lock_$(CORNER)
 LOOP_RUN     := $(LOOP_OUT)/spec/loop/$(CORNER)

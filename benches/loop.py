@@ -1089,9 +1089,8 @@ def lock_figures(corner, setup, waves, cpu, progress, notes):
 
 def main():
     arguments = sys.argv[1:]
-    if arguments not in ([], ["--lock"], ["--lock", "--serial"]):
-        sys.exit(f"loop: takes only --lock, or --lock --serial, got {' '.join(arguments)}")
-    with_lock = "--lock" in arguments
+    if arguments not in ([], ["--serial"]):
+        sys.exit(f"loop: takes only --serial, got {' '.join(arguments)}")
     serial = "--serial" in arguments
     corner = Corner()
     progress = Progress(corner.folder)
@@ -1099,23 +1098,21 @@ def main():
     notes.add("form            " + (
         "lock run, then 32 LSB step run on transistors, one ngspice run at a time, "
         "and the model from both starts" if serial else
-        "lock run and 32 LSB step run on transistors side by side, and the model from both starts"
-        if with_lock else "32 LSB step run on transistors, and the model from its start"))
+        "lock run and 32 LSB step run on transistors side by side, and the model from both starts"))
     setup = set_up(corner, progress, notes, serial)
 
     # transistor runs, the lock run first where they go one at a time
     if serial:
         lock_waves, lock_cpu = lock_transistors(corner, setup, progress)
-        lock = lock_figures(corner, setup, lock_waves, lock_cpu, progress, notes)
         step_waves, step_cpu = step_transistors(corner, setup, progress, notes)
     else:
         with ThreadPoolExecutor(max_workers=2) as runs:
-            lock_run = (runs.submit(lock_transistors, corner, setup, progress)
-                        if with_lock else None)
+            lock_run = runs.submit(lock_transistors, corner, setup, progress)
             step_run = runs.submit(step_transistors, corner, setup, progress, notes)
             step_waves, step_cpu = step_run.result()
-            lock_waves, lock_cpu = lock_run.result() if with_lock else (None, 0.0)
+            lock_waves, lock_cpu = lock_run.result()
 
+    # step run and model settling run
     step = step_figures(corner, setup, step_waves, step_cpu, progress, notes)
     print(f"count_errors = {step['count_errors']}")
     print(f"correction_right = {step['correction_right']}")
@@ -1126,26 +1123,25 @@ def main():
     print(f"model_lock_flag_held = {model['lock_flag_held']}")
     print(f"model_settle_ns = {model['settle_ns']:.1f}")
     print(f"model_final_fine = {model['final_fine']}")
-    print(f"setup_cpu_s = {setup['cpu_s']:.1f}")
-    print(f"step_cpu_s = {step_cpu:.1f}")
 
     # lock run figures
-    if with_lock:
-        print(f"lock_cpu_s = {lock_cpu:.1f}")
-        if not serial:
-            lock = lock_figures(corner, setup, lock_waves, lock_cpu, progress, notes)
-        print(f"settled_error_ppm = {lock['settled_error_ppm']:.1f}")
-        print(f"lock_flag_held = {lock['lock_flag_held']}")
-        print(f"flag_ns = {lock['flag_ns']:.1f}")
-        print(f"settle_ns = {lock['settle_ns']:.1f}")
-        print(f"stop_ns = {lock['stop_ns']:.1f}")
-        print(f"final_fine = {lock['final_fine']}")
-        print(f"lock_move_lsb = {lock['move_lsb']:.2f}")
-        print(f"lock_move_right = {lock['move_right']}")
+    lock = lock_figures(corner, setup, lock_waves, lock_cpu, progress, notes)
+    print(f"settled_error_ppm = {lock['settled_error_ppm']:.1f}")
+    print(f"lock_flag_held = {lock['lock_flag_held']}")
+    print(f"flag_ns = {lock['flag_ns']:.1f}")
+    print(f"settle_ns = {lock['settle_ns']:.1f}")
+    print(f"stop_ns = {lock['stop_ns']:.1f}")
+    print(f"final_fine = {lock['final_fine']}")
+    print(f"lock_move_lsb = {lock['move_lsb']:.2f}")
+    print(f"lock_move_right = {lock['move_right']}")
+
+    # CPU of each run
     total = cpu_s()
-    notes.add("", f"cpu s           set-up {setup['cpu_s']:.1f}, "
-              + (f"lock run {lock_cpu:.1f}, " if with_lock else "")
-              + f"step run {step_cpu:.1f}, bench {total:.1f}")
+    print(f"setup_cpu_s = {setup['cpu_s']:.1f}")
+    print(f"lock_cpu_s = {lock_cpu:.1f}")
+    print(f"step_cpu_s = {step_cpu:.1f}")
+    notes.add("", f"cpu s           set-up {setup['cpu_s']:.1f}, lock run {lock_cpu:.1f}, "
+              f"step run {step_cpu:.1f}, bench {total:.1f}")
     progress.say(f"done, {total:.0f} s of CPU")
     print(f"cpu_s = {total:.1f}")
 

@@ -529,3 +529,67 @@ records, with what the design now does and the run that covers each.
        unset.
      - tests/test_kit.py, and a search of the tree for absolute paths
        outside build/.
+
+7. Review of the lock and the flow kept out of CI
+=================================================
+
+A further review read a clean-clone CI run, the loop bench's notes at
+every corner, lock runs and the stock flow on copies, and the open items.
+The following table lists its findings, with what the design now does and
+the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L14
+     - The lock rows stood out of CI on CPU figures of 1.6 to 2.2
+       CPU-seconds a simulated nanosecond, taken at a machine load of 6 to
+       21 beside other runs. A clean-clone CI ran the same deck at 0.76 to
+       1.06, and lock runs at a load of 5 to 6 took 803 to 923 CPU-seconds.
+     - High
+     - CI's loop bench runs the lock run beside the 32 LSB step run at
+       every corner, and the lock rows are met there from the lock run's
+       own ring edges. Each run prints its CPU time. A CPU figure is a
+       budget to report, taken from CI or from a machine that holds
+       nothing else with its load stated, and never keeps a row out of CI.
+     - lock_typical, lock_corners, lock_flag and lock_move in CI at tt, ss
+       and ff, and CI's CPU table (datasheet, section 8.4).
+   * - L15
+     - The flow's five rows stood out of CI on 34 to 45 CPU-minutes taken
+       at loads of 10 to 20. The same flow took 18 CPU-minutes and 10
+       minutes on two threads at a load of about 6.
+     - High
+     - The flow bench runs in CI with no_corners, and its size, gate-level
+       and power figures are project rows.
+     - flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast
+       and flow_hold_fast in CI, with the flow bench's project rows.
+   * - L16
+     - The routed controller had 34 ps of hold slack at the fast corner,
+       under the flow's own 50 ps hold margin.
+     - Medium
+     - Hold slack of at least 50 ps at both corners is a project row of the
+       flow bench, and the fast corner's path is mended (design failures,
+       section 8).
+     - The flow bench's hold rows in CI.
+   * - L17
+     - Two runs of make flow on the same RTL and flow settings gave 2.59 and
+       2.349 mW for the controller in lock.
+     - Low
+     - The datasheet takes the controller's figures from CI's flow bench,
+       which prints its activity window and the share of annotated pins.
+     - The flow bench in CI (datasheet, section 8.3).
+   * - L18
+     - The model's record from each run's start began with the reset code
+       32, one reference cycle before the transistors' record, so the lock
+       transient showed the model one cycle late with a spike at enable.
+     - Low
+     - The model's record starts at the first reference cycle with the ring
+       enabled, as the transistors' does, so both begin with the preset.
+     - tests/test_model_loop.py on the record's first codes, the loop
+       bench's notes at every corner, and the lock transient plot.

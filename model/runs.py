@@ -16,6 +16,7 @@ WINDOW       = 32      # cycles that set the locked period
 DROOP_AFTER  = 64      # cycles run after a droop ends
 DITHER       = 512     # cycles of code activity in lock
 LUT_ENTRIES  = 9
+ENABLE_LIMIT = 4       # reference cycles from the control word to the ring's enable
 
 
 def _plant(parameters, start_phase=0.0):
@@ -162,27 +163,34 @@ async def droops(dut, parameters, n, settings, cases):
 
 async def trajectory(dut, parameters, n, preset, ki, kp, lut, start_phase, cycles,
                      drift_step=0.0, step_after=0):
-    """Fine code at each reference cycle after enable, from presets.
+    """Fine code at each reference cycle from the ring's enable, from presets.
 
-    A drift step of DRIFT_STEP (a fraction of frequency) can be applied
+    The record starts at the first reference cycle with the ring enabled,
+    as the transistor runs' records do, so its first code is the preset. A
+    drift step of DRIFT_STEP (a fraction of frequency) can be applied
     STEP_AFTER cycles after enable.
     """
     plant = _plant(parameters, start_phase)
     harness = Harness(dut, plant)
     await harness.reset()
     await harness.start(n, preset=tuple(preset), ki=ki, kp=kp, lut=lut)
-    enable = harness.edge
+
+    # ring enable
+    record = await harness.run(ENABLE_LIMIT, until=lambda record: record["dco_en"])
+    if not record["dco_en"]:
+        raise RuntimeError(f"the ring is not enabled {ENABLE_LIMIT} cycles after the control word")
+    enable = record["time"]
     if drift_step:
         plant.drift = piecewise([(0.0, 0.0), (enable + step_after * T_REF, 0.0),
                                  (enable + step_after * T_REF + 1e-12, drift_step)])
-    codes, locks, frozen = [], [], []
-    for _ in range(cycles):
-        record = await harness.step()
-        codes.append(record["fine"])
-        locks.append(record["lock"])
-        frozen.append(record["frozen"])
-    return {"enable": enable, "fine": codes, "lock": locks, "frozen": frozen,
-            "band": plant.band}
+
+    # cycles from enable
+    records = [record]
+    while len(records) < cycles:
+        records.append(await harness.step())
+    return {"enable": enable, "fine": [record["fine"] for record in records],
+            "lock": [record["lock"] for record in records],
+            "frozen": [record["frozen"] for record in records], "band": plant.band}
 
 
 # ----------------------------------------------------------------------------

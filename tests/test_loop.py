@@ -905,9 +905,9 @@ def test_plot_refuses_a_garbled_record():
 
 
 def test_unknown_argument_stops_the_bench(monkeypatch):
-    for arguments in (["--full"], ["--serial"], ["--serial", "--lock"]):
+    for arguments in (["--full"], ["--lock"], ["--serial", "--lock"], ["--serial", "--serial"]):
         monkeypatch.setattr(sys, "argv", ["loop.py", *arguments])
-        with pytest.raises(SystemExit, match="takes only --lock"):
+        with pytest.raises(SystemExit, match="takes only --serial"):
             loop.main()
 
 

@@ -44,3 +44,12 @@ def test_fine_codes_settle_on_the_plant_code(tmp_path):
     assert abs(np.mean(codes[-50:]) - target) <= 1
     assert 10 in codes[:20]
     assert isinstance(parameters, Parameters)
+
+
+def test_record_starts_at_the_ring_enable_with_the_preset(tmp_path):
+    parameters = loop.calibration_plant(TAPS, 5)
+    lut, _ = loop.calibrated_lut(TAPS, STEP, tmp_path)
+    result = loop.trajectory(parameters, 5, (0, 10), 160, 80, lut, 0.3, 12, tmp_path)
+    assert len(result["fine"]) == 12
+    assert result["fine"][:3] == [10, 10, 10]
+    assert 32 not in result["fine"]
