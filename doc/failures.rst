@@ -786,6 +786,31 @@ runs would cost 1,120 to 1,730 s with their set-up. ff costs about a fifth
 more a nanosecond than tt at the same load, and no run of this attempt was
 made on a quiet machine. This is the third recorded attempt.
 
+7.14 CPU figures taken under load
+---------------------------------
+
+The lock rows and the flow's five rows stood out of CI for two releases on
+CPU figures that measured the machine's load rather than the runs. The
+lock runs of sections 7.11 to 7.13 cost 1.6 to 2.2 CPU-seconds a simulated
+nanosecond, and the stock flow 34 to 45 CPU-minutes (section 8.15), with
+other runs at a lower priority holding the machine at a load of 6 to 21.
+A nice value lowers a run's share of the cores but not its cost on a
+shared core, because caches, memory bandwidth and the processor's clock
+are shared too. A clean-clone CI ran the same transistor deck at 0.76 to
+1.06 CPU-seconds a nanosecond, and the lock runs took 803 to 923
+CPU-seconds at a load of 5 to 6.
+
+The fix takes CPU figures from CI's own run, or from a machine that holds
+nothing else, with the load stated, and treats a CPU figure as a budget to
+report and work down, never as a reason to keep a row out of CI. CI's loop
+bench runs the lock run beside the step run at every corner, and the flow
+bench runs in CI. make loop CORNER=tt on the tree of commit eb29f0e, with
+the lock run and the step run side by side beside two other runs at a
+load of 4.6 to 5.7, took 723 CPU-seconds for the lock run (858 ns, 0.84
+CPU-seconds a simulated nanosecond), 469 for the step run and 85 for the
+set-up, 1,284 in all and 12.5 minutes of wall time. CI's figures are in the
+datasheet, section 8.4.
+
 8. Controller
 =============
 
