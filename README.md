@@ -98,13 +98,14 @@ The flow's five rows stay open in signoff/pending, because the flow takes
 
 ## 3. Set-up
 
-The lock run on transistors at one corner, with every analog block as
-transistors and the controller in co-simulation, is the main job. It runs
-from a preset fine code 4 LSB off until the code has settled with the lock
-flag up, then 32 more reference cycles, beside the 32 LSB step run, and then
-runs the model from both starts. It shows its set-up steps and the simulated
-time as it runs, and prints each run's CPU time at the end. It takes 51 to
-67 CPU-minutes a corner and about 40 minutes of wall time.
+The loop bench at one corner, with every analog block as transistors and
+the controller in co-simulation, is the main job. Its lock run starts from a
+preset fine code at least 4 LSB off and runs until the code has settled
+with the lock flag up, then 32 more reference cycles. The 32 LSB step run
+goes beside it, and the model then runs from both starts. The bench shows
+its set-up steps and the simulated time as it runs, and prints each run's
+CPU time at the end. At tt it took 1,284 CPU-seconds and 12.5 minutes
+(make loop on the tree of commit eb29f0e, at a machine load of about 5).
 
 ```
 make loop CORNER=tt
