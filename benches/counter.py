@@ -21,7 +21,7 @@ EDGE      = 60e-12             # source edges, before the kit inverters
 NODE_C    = "30f"              # ring node capacitance besides the counter
 REF_S_C   = "10f"              # wire estimate, TDC to counter
 LEVEL_C   = "37f"              # matches the n0 fall to ref_s delay of tdc_coarse
-STEPS     = 50                 # time steps a clock cycle
+STEPS     = 50                 # time steps a clock cycle, at most one EDGE each
 
 
 # ----------------------------------------------------------------------------
@@ -51,8 +51,19 @@ def enable_source(period, vdd):
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
+def time_step(period):
+    """The transient's print and largest step, within one source edge.
+
+    At the slowest clock a fiftieth of a cycle is longer than a source
+    edge, and a step that long across a clock rise did not converge at
+    ss, 125 C and 1.26 V.
+    """
+    return min(period / STEPS, EDGE)
+
+
 def deck(corner, frequency, name):
     period = 1 / frequency
+    step = time_step(period)
     cycles = START + sum(GAPS) + STOPPED
     stop = (cycles + 1) * period
     vdd = corner.vdd
@@ -100,7 +111,7 @@ Xld     ld  div16  vdd  vss  sg13g2_inv_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {period / STEPS:.4e} {stop:.6e} 0 {period / STEPS:.4e}
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
 wrdata {name}.txt v(ck) v(ref_s) v(q0) v(q1) v(q2) v(q3) v(div16)
 + v(xdut.qb0) v(xdut.qb1) v(xdut.qb2) v(xdut.qb3) v(xdut.rsc)
 .endc

@@ -191,3 +191,30 @@ def test_each_enable_window_holds_exactly_one_clock_fall():
 
 def test_clocks_are_the_ring_s_slowest_and_fastest_codes():
     assert counter.RANGE_CODES == ((0, 0), (tuning.BANDS - 1, tuning.FINE_MAX))
+
+
+# ----------------------------------------------------------------------------
+# Time step
+# ----------------------------------------------------------------------------
+
+class FakeCorner:
+    vdd = 1.26
+
+    def preamble(self):
+        return "* models"
+
+
+def tran_steps(text):
+    """Print step and largest step of a deck's tran line."""
+    line = next(line for line in text.splitlines() if line.startswith("tran "))
+    words = line.split()
+    return float(words[1]), float(words[4])
+
+
+@pytest.mark.parametrize("frequency, step", [(1e9, 20e-12), (0.5e9, 40e-12),
+                                             (0.215e9, 60e-12), (0.186e9, 60e-12)])
+def test_time_step_is_a_fiftieth_of_a_cycle_within_one_edge(frequency, step):
+    assert counter.time_step(1 / frequency) == pytest.approx(step, rel=1e-6)
+    printed, largest = tran_steps(counter.deck(FakeCorner(), frequency, "run"))
+    assert printed == pytest.approx(step, rel=1e-3)
+    assert largest == pytest.approx(step, rel=1e-3)
