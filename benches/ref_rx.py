@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# ref_rx.py   reference receiver delay, hysteresis and duty cycle
+# ref_rx.py   reference receiver delay, edges, hysteresis and duty cycle
 # ----------------------------------------------------------------------------
 
 import sys
@@ -19,6 +19,8 @@ PAD_C     = "2p"        # pad, protection and input wiring
 LOAD_C    = "40f"       # TDC reference inputs and clock tree, estimate
 CYCLES    = 6
 RAMP      = 200e-9      # one way of the slow threshold ramp
+EDGE_LOW  = 0.1         # output edges are timed from 10 to 90 % of vdd
+EDGE_HIGH = 0.9
 
 
 # ----------------------------------------------------------------------------
@@ -91,6 +93,18 @@ def delay(time, source, output, level):
     return 0.5 * (rise.mean() + fall.mean())
 
 
+def transition(time, value, low, high, edge):
+    """Mean time of VALUE's EDGE transitions between LOW and HIGH, the first left out."""
+    if not low < high:
+        raise WaveError("the low level of an edge is not below its high level")
+    begin, end = (low, high) if edge == "rise" else (high, low)
+    starts, ends = first_after(crossings(time, value, begin, edge),
+                               crossings(time, value, end, edge))
+    if len(starts) < 2:
+        raise WaveError(f"fewer than two whole {edge} edges")
+    return float(np.mean((ends - starts)[1:]))
+
+
 def duty(time, value, level):
     """High time over period, averaged over whole cycles from the first rise."""
     rises = crossings(time, value, level, "rise")
@@ -132,6 +146,9 @@ def main():
         time, ref_in, ref_ck = waves["time"], waves["v(ref_in)"], waves["v(ref_ck)"]
         delay_s = delay(time, ref_in, ref_ck, half)
         duty_ratio = duty(time, ref_ck, half)
+        low, high = EDGE_LOW * corner.vdd, EDGE_HIGH * corner.vdd
+        rise_s = transition(time, ref_ck, low, high, "rise")
+        fall_s = transition(time, ref_ck, low, high, "fall")
 
         waves = load(corner.folder / "ramp.txt")
         upper, lower = thresholds(waves["time"], waves["v(ref_in)"], waves["v(ref_ck)"], half)
@@ -139,6 +156,8 @@ def main():
         sys.exit(f"ref_rx: {error}")
 
     print(f"delay_ps = {delay_s * 1e12:.2f}")
+    print(f"rise_ps = {rise_s * 1e12:.1f}")
+    print(f"fall_ps = {fall_s * 1e12:.1f}")
     print(f"hysteresis_mv = {(upper - lower) * 1e3:.1f}")
     print(f"duty_pct = {duty_ratio * 100:.2f}")
     print(f"cpu_s = {cpu_s():.1f}")

@@ -9,14 +9,15 @@
 * ----------------------------------------------------------------------------
 * The feedback pair is small against the input stacks, which holds the
 * hysteresis near a tenth of vdd instead of the usual third. Widening it
-* raises the hysteresis and the delay together.
+* raises the hysteresis and the delay together. The hysteresis halves from
+* -40 C to 125 C, so the pair is sized on the hot and fast end.
 
 xmn1  sn      ref_in  vss   vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2   $ wide, so the stack follows the slow pad edge
 xmn2  sb      ref_in  sn    vss  sg13_lv_nmos  w=4u    l=0.13u  ng=2   $ equal to the lower device
-xmn3  vdd     sb      sn    vss  sg13_lv_nmos  w=0.6u  l=0.13u         $ upper threshold, 60 mV above centre
+xmn3  vdd     sb      sn    vss  sg13_lv_nmos  w=0.7u  l=0.13u         $ 0.6 um left 58.7 mV of hysteresis at ff, 125 C
 xmp1  sp      ref_in  vdd   vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4   $ twice the n stack, centres the thresholds
 xmp2  sb      ref_in  sp    vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4   $ equal to the upper device
-xmp3  vss     sb      sp    vdd  sg13_lv_pmos  w=1.2u  l=0.13u         $ lower threshold, 60 mV below centre
+xmp3  vss     sb      sp    vdd  sg13_lv_pmos  w=1.4u  l=0.13u         $ twice the n, keeps the thresholds centred
 
 * ----------------------------------------------------------------------------
 * Output buffer

@@ -70,6 +70,37 @@ def test_duty_fails_on_a_flat_line():
 
 
 # ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+
+def unequal_edges(time, rise, fall, period=10e-9):
+    """0 to 1 V clock whose linear rises take RISE and falls take FALL."""
+    points = [(0.0, 0.0)]
+    for start in np.arange(1e-9, time[-1], period):
+        points += [(start, 0.0), (start + rise, 1.0),
+                   (start + period / 2, 1.0), (start + period / 2 + fall, 0.0)]
+    at, level = zip(*points)
+    return np.interp(time, at, level)
+
+
+@pytest.mark.parametrize("rise, fall", [(40e-12, 100e-12), (100e-12, 40e-12)])
+def test_edges_are_timed_from_ten_to_ninety_percent(rise, fall):
+    time = np.arange(0, 60e-9, STEP)
+    value = unequal_edges(time, rise, fall)
+    assert ref_rx.transition(time, value, 0.1, 0.9, "rise") == pytest.approx(0.8 * rise, abs=1e-12)
+    assert ref_rx.transition(time, value, 0.1, 0.9, "fall") == pytest.approx(0.8 * fall, abs=1e-12)
+
+
+def test_edges_fail_on_a_flat_line_or_swapped_levels():
+    time = np.arange(0, 60e-9, STEP)
+    with pytest.raises(WaveError):
+        ref_rx.transition(time, np.zeros_like(time), 0.1, 0.9, "rise")
+    value = unequal_edges(time, 40e-12, 100e-12)
+    with pytest.raises(WaveError):
+        ref_rx.transition(time, value, 0.9, 0.1, "fall")
+
+
+# ----------------------------------------------------------------------------
 # Thresholds
 # ----------------------------------------------------------------------------
 
