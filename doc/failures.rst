@@ -205,6 +205,36 @@ because its Schmitt node followed the slow pad edge. The stacks were doubled
 and the feedback pair scaled to keep 121 mV of hysteresis, which brought the
 delay to 299 ps at tt.
 
+3.5 Hysteresis short at fast process and 125 C
+----------------------------------------------
+
+The receiver's feedback pair was sized at the three corners, where the
+least hysteresis was 108.1 mV at ff. The hysteresis falls by about half
+from -40 C to 125 C at every process, and at fast process, 125 C and
+1.26 V it read 58.7 mV against the project's 60 mV, 60.7 mV at 1.14 V. Three
+widths of the pair's NMOS were run at that crossing, 0.7, 0.8 and 0.9 um
+with the PMOS at twice each, which read 71.1, 83.5 and 95.8 mV and added
+5.2, 10.3 and 15.2 ps of delay there. The pair is now 0.7 and 1.4 um, the
+least of the three, which clears the row by 11.1 mV. The following table gives the bench's
+figures before and after at the corners and at the crossings of least
+hysteresis and longest delay (signoff sim of the ref_rx bench at each, on
+commit 171df70 with the old pair put back for the first columns,
+schematic). Over every corner and crossing the delay grew by 4.6 to 5.8 ps
+and the output edges moved by 0.4 ps or less.
+
+===================== ============ ============ ========== ========== ==========
+Corner or crossing    Hysteresis   Hysteresis   Delay      Delay      Rise, fall
+                      before (mV)  after (mV)   before     after      after (ps)
+                                                (ps)       (ps)
+===================== ============ ============ ========== ========== ==========
+tt                    121.0        137.7        298.95     304.55     36.4, 33.7
+ss                    116.5        132.2        375.06     380.27     50.4, 47.4
+ff                    108.1        125.1        235.19     240.96     27.1, 25.6
+ff, 125 C, 1.26 V     58.7         71.1         217.94     223.16     32.2, 31.4
+ff, 125 C, 1.14 V     60.7         72.7         252.45     257.85     36.2, 35.3
+ss, -40 C, 1.14 V     229.9        246.6        411.75     416.36     43.5, 41.4
+===================== ============ ============ ========== ========== ==========
+
 4. Loop logic
 =============
 
@@ -535,6 +565,27 @@ sizing tried (25 sizings at four to six crossings). The stages are sized so
 that the three corners hold the row with about 15% of it to spare, and the
 crossings that miss it stand in the datasheet's crossing tables as rows
 kept with their case.
+
+6.17 Counter transient stopped at slow process, 125 C and 1.26 V
+----------------------------------------------------------------
+
+make crossings stopped the counter bench at slow process, 125 C and
+1.26 V on its slower clock, 0.215 GHz. The log shows the time step grown to
+the bench's largest, a fiftieth of a cycle or 93 ps, across a clock rise at
+28.2 ns, and the next step cut down to 1.2e-22 s with node ck in trouble.
+The source edges are 60 ps, so one step spanned more than a whole edge. The
+print and largest step are now a fiftieth of a cycle or one source edge,
+whichever is shorter, which changes the decks of the slower clock at tt and
+ss and of the crossings below 0.33 GHz.
+
+At the crossing the bench then ran to its end with no count error and div16
+toggling every 8 rises, setup 525.1 ps and hold 350.9 ps (signoff sim of
+the counter bench, commit 19e23e7, schematic). At tt, ss and ff the rows,
+the setup and the hold did not move. The ripple delay moved from 665.9 to
+648.2 ps at tt and from 950.7 to 872.9 ps at ss, where the slower clock's
+step shrank from 76 and 108 ps to 60 ps, and the figure is read to about
+one step. A run of the same ss deck at 15 ps steps reads 904.8 ps. At ff
+the step was already within an edge and every figure is unchanged.
 
 7. Closed loop
 ==============
