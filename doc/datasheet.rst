@@ -1284,78 +1284,110 @@ of which the model takes about 15 s. Sign-off runs the bench at tt alone.
 8.7 Crossings
 -------------
 
-The shortest bench of each block was run once outside CI at the crossings
-of the specification's ranges (make crossings). The slow and fast processes
-keep their passives, and sign-off moves the temperature and supply. Two
-further runs of the fine line's bench set the passives against the process.
-The following table gives the figures. The fine line is its extracted
-layout, and the other blocks are schematics with estimated wire loads.
+make crossings runs the shortest bench of each block outside CI at every
+process of the corners at both ends of temperature (-40 C and 125 C) and
+supply (1.14 V and 1.26 V), and the fine line's bench with the passives set
+against the process (scripts/crossings.py). The slow and fast processes keep
+their corners' passives, and sign-off moves the temperature and supply. Two
+crossings repeat the corners themselves, ss at 125 C and 1.14 V and ff at
+-40 C and 1.26 V. The figures below come from make crossings on commit
+171df70. The fine line is its extracted layout, and the other blocks are
+schematics with estimated wire loads. The 62 runs took 2,071 s of wall time
+and 5,484 CPU-seconds, three ngspice runs at a time, at a machine load of
+3.3 to 6.0. Every row was met at every crossing except split_skew at the
+four crossings of slow and typical process at -40 C.
 
-====================== ============ =========== =========== =========== ===========
-Row (unit)             Limit        ss, -40 C,  ff, 125 C,  ss, bcs     ff, wcs
-                                    1.14 V      1.14 V      passives    passives
-====================== ============ =========== =========== =========== ===========
-range_low (GHz)        at most 0.4  0.2444      0.2215
-range_high (GHz)       at least 0.6 0.8005      0.861
-band_overlap (%)       at least 10  19.14       26.58
-counter_capture        0            0           0
-counter_div16          1            1           1
-fine_span (ps)         at least 458 916.6       859.1       905.4       802.8
-tdc_phase_monotonic    1            1           1           1           1
-tdc_phase_jump         at most 0.75 0.70, fails 0.188       0.329       0.235
-mux_pulse (%)          at least 40  49.41       49.72
-mux_reset              1            1           1
-ref_rx_hysteresis (mV) at least 60  229.9       60.7
-====================== ============ =========== =========== =========== ===========
+The following table gives the dco bench's rows.
 
-At slow process and -40 C the fine line's latch strobe peaks at 0.67 to
-0.73 V of 1.14 V, so a latch that holds t high was never rewritten, and the
-TDC read one tap at every residue. The phase step met its limit there only
-because the sweep's residues were small. The strobe drivers are now four
-times wider, and at that crossing the fine_line bench reads 918.1 ps of
-span, a phase step error of 0.348 and up to 3 taps (design failures,
-section 10.11). The counter's column at slow and
-cold is the bench as it now stands, clocked at the ring's own range at the
-crossing (0.24 to 0.80 GHz) with the shunts that let its operating point
-solve. The first crossing run had clocked it at 0.28 and 0.94 GHz, above
-that ring's range, and its operating point had failed. At fast process,
-125 C and 1.14 V every row is met, and the receiver's hysteresis clears its
-limit by 0.7 mV. The dco bench took 486 s of CPU there, over the 5-minute
-share of a CI bench, because its run length comes from the corner's process
-alone and every code ran twice.
+================== ============ ============ ============ ============= ===========
+Crossing           range_low    range_high   band         split_skew    split_fall
+                   (GHz)        (GHz)        overlap (%)  (% of T/6)    _lead (ps)
+================== ============ ============ ============ ============= ===========
+Limit              at most 0.4  at least 0.6 at least 10  at most 1.5   at least 0
+tt, -40 C, 1.14 V  0.2701       0.9444       22.95        1.74, misses  22.3
+tt, -40 C, 1.26 V  0.3161       1.1441       23.18        1.63, misses  20.2
+tt, 125 C, 1.14 V  0.2041       0.7470       23.40        0.57          27.6
+tt, 125 C, 1.26 V  0.2327       0.8757       23.51        1.20          25.7
+ss, -40 C, 1.14 V  0.2447       0.8028       19.14        3.06, misses  25.2
+ss, -40 C, 1.26 V  0.2904       0.9904       20.00        2.31, misses  21.1
+ss, 125 C, 1.14 V  0.1859       0.6395       20.12        1.27          30.7
+ss, 125 C, 1.26 V  0.2148       0.7623       20.65        1.08          27.1
+ff, -40 C, 1.14 V  0.2965       1.1046       26.57        1.40          19.6
+ff, -40 C, 1.26 V  0.3416       1.3124       26.34        1.26          18.9
+ff, 125 C, 1.14 V  0.2215       0.8628       26.58        0.94          24.4
+ff, 125 C, 1.26 V  0.2493       0.9953       26.33        0.74          23.1
+================== ============ ============ ============ ============= ===========
 
-make crossings now runs each block's shortest bench at every process of the
-corners at -40 C and 125 C and at 1.14 V and 1.26 V, and the fine line's
-bench with the passives against the process (scripts/crossings.py). Runs of
-the dco bench at six of the new crossings on the release before, through
-the same configurations (signoff sim of each crossing's configuration with
-make crossings' own tuning runs, schematic), read the splitter's skew in
-the first column of the following table. The splitters were then
-redesigned (design failures, section 6.16), and make crossings on the
-redesign (commit b5bfb64) had run the dco bench at three crossings when
-this release was cut, which the second column gives. Its whole run did not
-finish in time for this release's records. The range and overlap rows held
-at every crossing run.
+The following table gives the counter, mux and receiver rows, with the
+receiver's delay and its output edges from 10 to 90% of the supply, which
+no row holds.
 
-====================== ============== ============== ==========
-Crossing               split_skew,    split_skew,    Limit
-                       old splitters  redesign
-                       (% of T/6)     (% of T/6)
-====================== ============== ============== ==========
-ss, -40 C, 1.26 V      5.27, fails    not yet run    1.5
-ss, 125 C, 1.26 V      1.16           not yet run    1.5
-tt, -40 C, 1.14 V      5.33, fails    1.74, fails    1.5
-tt, -40 C, 1.26 V      3.33, fails    1.55, fails    1.5
-tt, 125 C, 1.14 V      not run        0.57           1.5
-ff, -40 C, 1.14 V      2.08, fails    not yet run    1.5
-ff, 125 C, 1.26 V      3.66, fails    not yet run    1.5
-====================== ============== ============== ==========
+================== ========= ======== ========= ====== =========== ======== ==========
+Crossing           counter   counter  mux_pulse mux    ref_rx      Receiver Receiver
+                   _capture  _div16   (%)       _reset _hysteresis delay    rise, fall
+                                                       (mV)        (ps)     (ps)
+================== ========= ======== ========= ====== =========== ======== ==========
+Limit              0         1        at least  1      at least
+                                      40               60
+tt, -40 C, 1.14 V  0         1        49.57     1      182.7       350.65   37.5, 35.3
+tt, -40 C, 1.26 V  0         1        49.54     1      162.9       288.70   31.5, 29.1
+tt, 125 C, 1.14 V  0         1        49.70     1      95.5        312.20   42.9, 40.9
+tt, 125 C, 1.26 V  0         1        49.72     1      89.7        265.84   37.5, 35.5
+ss, -40 C, 1.14 V  0         1        49.41     1      246.6       416.36   43.5, 41.4
+ss, -40 C, 1.26 V  0         1        49.51     1      214.4       340.33   35.7, 33.5
+ss, 125 C, 1.14 V  0         1        49.65     1      132.2       380.27   50.4, 47.4
+ss, 125 C, 1.26 V  0         1        49.65     1      119.9       319.24   43.1, 40.3
+ff, -40 C, 1.14 V  0         1        49.78     1      138.2       289.84   31.5, 30.0
+ff, -40 C, 1.26 V  0         1        49.85     1      125.1       240.96   27.1, 25.6
+ff, 125 C, 1.14 V  0         1        49.72     1      72.7        257.85   36.2, 35.3
+ff, 125 C, 1.26 V  0         1        49.74     1      71.1        223.16   32.2, 31.4
+================== ========= ======== ========= ====== =========== ======== ==========
 
-On the old splitters the skew missed the project's 1.5% row at four of six
-crossings and the plan's 5% for the coarse steps at two. On the redesign
-the two typical crossings still miss the project's row, by up to 0.24
-points, and hold the plan's 5% with room. The row is kept with these cases
-in signoff/pending.
+The following table gives the fine line's rows, with the two runs of
+passives against the process at the ss and ff corners' temperature and
+supply.
+
+================== =========== ============ ============
+Crossing           fine_span   tdc_phase    tdc_phase
+                   (ps)        _monotonic   _jump
+================== =========== ============ ============
+Limit              at least    1            at most 0.75
+                   458
+tt, -40 C, 1.14 V  722.4       1            0.300
+tt, -40 C, 1.26 V  687.2       1            0.300
+tt, 125 C, 1.14 V  1085.9      1            0.384
+tt, 125 C, 1.26 V  1058.0      1            0.300
+ss, -40 C, 1.14 V  918.1       1            0.345
+ss, -40 C, 1.26 V  860.7       1            0.333
+ss, 125 C, 1.14 V  1343.5      1            0.300
+ss, 125 C, 1.26 V  1301.5      1            0.391
+ff, -40 C, 1.14 V  555.7       1            0.216
+ff, -40 C, 1.26 V  538.3       1            0.188
+ff, 125 C, 1.14 V  858.9       1            0.300
+ff, 125 C, 1.26 V  843.4       1            0.300
+ss, bcs passives   906.7       1            0.329
+ff, wcs passives   803.9       1            0.300
+================== =========== ============ ============
+
+The splitter's skew misses the project's 1.5% at -40 C at slow and typical
+process, by up to 1.56 points at slow process and 1.14 V, and holds the
+plan's 5% for the coarse steps with room. At -40 C it moves with the
+supply, 8.5 ps late at 0.60 GHz and 1.14 V and 9.6 ps early at 0.40 GHz
+and 1.26 V at slow process, so no one offset holds both (design failures,
+section 6.16). The splitters of the release before had read up to 5.33%
+there. The row is kept with these cases in signoff/pending.
+
+Three misses of earlier runs now hold. The counter bench's transient
+had stopped on a time step too small at slow process, 125 C and 1.26 V, and
+its step is now held within one source edge (design failures, section
+6.17). The receiver's hysteresis had read 58.7 mV at fast process, 125 C
+and 1.26 V, and its feedback pair is now wider (design failures, section
+3.5). Its hysteresis at the corners now reads 137.7, 132.2 and 125.1 mV at
+tt, ss and ff, against the 121, 117 and 108 mV of the CI run in section 8.1,
+which came before the change (signoff sim of the ref_rx bench, commit
+171df70, schematic). The fine line's latch strobe had fallen short of the
+rail at slow process and -40 C, and its drivers are now four times wider
+(design failures, section 10.11).
 
 9. Open items
 =============
