@@ -658,7 +658,7 @@ are a simulated result.
 Every figure comes from a bench of signoff/rumflo.toml. The benches are
 listed in the following table. Each runs under sign-off at the typical, slow
 and fast corners of the specification, except the two logic benches, which
-run in Icarus alone.
+run in Icarus alone, and the flow bench, which judges its own corners.
 
 =========== ============================================================ ==========
 Bench       What it runs                                                 Runs
@@ -699,6 +699,10 @@ jitter      ring at 0.6 GHz, 44 charge kicks and .noise at 32 bias        1
             committed tt plant
 reset       the controller in Icarus after reset                          1
 logic       the controller around the model's plants, 20 scenarios        1
+flow        the controller through the stock OpenROAD flow on two         1
+            threads, judged at the slow and fast corners, the droop
+            scenario on the routed netlist in Icarus, and the power at
+            the typical corner from that run's switching
 =========== ============================================================ ==========
 
 The loop bench runs the specification's closed loop on transistors as two
