@@ -122,12 +122,12 @@ def power_mw(text):
 ANNOTATION = re.compile(r"^(\S+)\s+(\S+)\s*$")
 
 
-def annotated_pins(text):
-    """Pins whose activity came from the dump; any other origin fails.
+def annotation(text):
+    """(pins with activity from the dump, their share of all pins in %).
 
     report_activity_annotation counts pins by the origin of their
     activity. A pin with no activity from the dump, unannotated or set by
-    any other means, would make the power a guess.
+    any other means, would make the power a guess, so it fails.
     """
     body = section(text, "report_activity_annotation")
     counts = {}
@@ -144,12 +144,14 @@ def annotated_pins(text):
         counts[origin] = int(count)
     if counts.get("vcd", 0) == 0:
         raise FlowError("no pin took its activity from the dump")
+    share = 100.0 * counts["vcd"] / sum(counts.values())
     others = {origin: count for origin, count in counts.items()
               if origin != "vcd" and count > 0}
     if others:
         origin, count = next(iter(others.items()))
-        raise FlowError(f"{count} pins have activity from '{origin}', not from the dump")
-    return counts["vcd"]
+        raise FlowError(f"{count} pins have activity from '{origin}', not from the dump "
+                        f"({share:.2f}% from the dump)")
+    return counts["vcd"], share
 
 
 # ----------------------------------------------------------------------------
@@ -217,6 +219,7 @@ def figures(reports):
     drc = drc_violations(read(reports / "5_route_drc.rpt"))
     unrouted = counted(typical, "unrouted nets", "unrouted nets")
     antenna = counted(typical, "check_antennas", "antenna violations")
+    pins, share = annotation(typical)
     return {
         "route_violations":    drc + unrouted + antenna,
         "route_drc":           drc,
@@ -228,7 +231,8 @@ def figures(reports):
         "hold_slack_fast_ns":  worst_slack(fast, "min"),
         "cells":               counted(typical, "cells", "cells"),
         "area_um2":            cell_area(typical),
-        "annotated_pins":      annotated_pins(typical),
+        "annotated_pins":      pins,
+        "annotated_share_pct": share,
         "power_mw":            power_mw(typical),
     }
 

@@ -121,6 +121,14 @@ def test_cells_area_and_annotation_of_the_case_folder():
     assert found["cells"] == 5120
     assert found["area_um2"] == pytest.approx(61432.8)
     assert found["annotated_pins"] == 41277
+    assert found["annotated_share_pct"] == pytest.approx(100.0)
+
+
+def test_annotated_share_counts_every_origin():
+    with pytest.raises(flow.FlowError, match=re.escape("(99.91% from the dump)")):
+        flow.annotation(text("unannotated_pins.rpt"))
+    with pytest.raises(flow.FlowError, match=re.escape("(99.71% from the dump)")):
+        flow.annotation(text("guessed_activity.rpt"))
 
 
 @pytest.mark.parametrize("name, message", [
@@ -131,12 +139,12 @@ def test_cells_area_and_annotation_of_the_case_folder():
 ])
 def test_power_without_the_dump_fails(name, message):
     with pytest.raises(flow.FlowError, match=re.escape(message)):
-        flow.annotated_pins(text(name))
+        flow.annotation(text(name))
 
 
 def test_power_without_annotation_section_fails():
     with pytest.raises(flow.FlowError, match="report_activity_annotation"):
-        flow.annotated_pins(text("corner_slow.rpt"))
+        flow.annotation(text("corner_slow.rpt"))
 
 
 def test_missing_area_fails():
