@@ -1340,6 +1340,66 @@ under a machine load of about 10 to 20, as the run on d62592a did. Hold at
 the fast corner, 0.034 ns, is met but under the flow's 50 ps hold margin,
 as on d62592a.
 
+8.21 Hold at the fast corner lost after repair
+---------------------------------------------
+
+make flow on commit 17e7272, whose rtl/ and flow/ equal those of 57a32db,
+read 0.034 ns of hold slack at the fast corner against the plan's 50 ps.
+The worst path ran from frequency_detector.history[2], on the free-running
+tree, through two gates to monitor.lowest[2], behind the monitor's clock
+gate, and seven more paths into gated registers read 0.034 to 0.048 ns.
+The flow repairs hold after the clock tree and after global routing, on
+estimated parasitics, and never after detailed routing. Its last repair
+ended with every path at 0.063 ns or more.
+
+The estimates take the platform's layer values, whose capacitances are
+1.48 times the extraction's on this controller (114.3 pF against 77.0 pF
+of wire over all nets, from the stock flow's write_net_rc on the 0.1 ns run).
+The extra wire delay falls more on the deep free-running tree and the data
+path than on a gated register's clock. On the run with a margin of 0.1 ns
+the estimates at global routing put monitor.lowest[9]'s launch clock at
+0.727 ns and its capture clock at 0.885 ns, with 0.104 ns of hold. The
+routed design has 0.614 and 0.814 ns, a data path 34 ps shorter, and
+0.027 ns.
+
+The repair's hold margin is now 0.15 ns, which covers the 77 ps of that
+path and the 50 ps the routed design must keep. The setup margin of 1 ns
+still limits every hold buffer, and the same estimates put the worst setup
+slack at the slow corner 0.35 to 0.74 ns below the routed design's on the
+three runs below (the flow's log at global routing against the bench), so
+setup keeps its margin. Layer values fitted to the extraction were tried
+in a session of their own on the global routes of the 0.1 ns run. They
+came within 9 ps of the routed hold on the same path, but put the slow
+corner's worst routed setup path 0.25 ns above its routed slack, so a
+repair on them would leave less than the 1 ns setup margin. They are not
+used.
+
+The flow bench (python3 benches/flow.py, on commit 17e7272 with only the
+margin changed) gave the figures in the following table at a machine
+load of 3 to 6.
+
+==================== ============ ============ ============
+Hold margin (ns)     0.05         0.1          0.15
+==================== ============ ============ ============
+setup slack slow     1.444        1.036        1.339
+hold slack slow      0.147        0.141        0.260
+setup slack fast     1.794        1.793        1.792
+hold slack fast      0.034        0.027        0.065
+hold buffers         86           123          145
+cells                11,910       11,973       11,969
+area (um2)           134,044      134,781      135,010
+logic power (mW)     2.349        2.368        2.364
+flow CPU (s)         1,011        1,073        1,319
+wall (s)             550          576          714
+==================== ============ ============ ============
+
+With the margin of 0.15 ns the worst hold check at the fast corner is the
+removal of droop_detector.frozen's reset after the reset synchroniser, at
+0.065 ns (0.074 ns with 0.05). The worst path into a gated register runs
+from frequency_detector.history[10] to monitor.highest[10] and has
+0.113 ns. The worst setup path at the slow corner runs from bus_addr[1]
+to register_block.preset_fine[4].
+
 9. Loop model
 =============
 

@@ -33,7 +33,14 @@ export ABC_AREA = 1
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.05
+
+# Hold is repaired on estimated parasitics and never after detailed routing.
+# The platform's layer capacitances are half again the extraction's, which
+# slows the free-running tree and its paths more than the gated registers'
+# clocks, so paths into gated registers lost up to 80 ps of hold at the
+# fast corner once routed. The margin covers that loss and the 50 ps that
+# the routed controller must keep.
+export HOLD_SLACK_MARGIN = 0.15
 
 # Hold repair keeps a delay cell only where setup slack stays above this
 # margin, and setup repair works to it as well. The bus's 0 ns hold against
