@@ -131,7 +131,7 @@ plants:
 	        tests/cases/plant_$$corner.json; \
 	done
 
-# The flow bench outside sign-off: the controller through the stock
+# The flow bench alone: the controller through the stock
 # OpenROAD flow into build/flow, judged at the slow and fast corners, the
 # droop scenario on the routed netlist, and its power at the typical corner.
 flow:
