@@ -1398,7 +1398,10 @@ removal of droop_detector.frozen's reset after the reset synchroniser, at
 0.065 ns (0.074 ns with 0.05). The worst path into a gated register runs
 from frequency_detector.history[10] to monitor.highest[10] and has
 0.113 ns. The worst setup path at the slow corner runs from bus_addr[1]
-to register_block.preset_fine[4].
+to register_block.preset_fine[4]. The flow bench run by sign-off (signoff
+sim signoff/rumflo.toml flow on commit 824c667) gave the same figures in
+1,528 CPU-seconds and 815 s at a machine load of 2 to 4. Detailed routing
+took 930 of them, and spent the last 17 of its 22 passes on one violation.
 
 9. Loop model
 =============
