@@ -402,13 +402,10 @@ what the design now does and the run that covers each.
        unit takes its operands from its users. The flip-flop budget of 500
        is not met, with 570 at the third attempt and about 524 at best with
        every candidate left (design failures, sections 8.8 and 8.20). The
-       flow's repair keeps 1 ns of setup margin, 1.444 ns at the slow
-       corner on commit 57a32db (section 8.14).
-     - The flow bench (route violations, slack at both corners, flip-flop
-       counts, cells, area, the gate-level run and logic_power), run by
-       make flow while it takes over CI's share, 34 to 45 CPU-minutes
-       after the third attempt against 15 (design failures, sections 8.13
-       and 8.15), and the logic bench on the new RTL.
+       flow's repair keeps 1 ns of setup margin (section 8.14).
+     - The flow bench in CI (route violations, slack at both corners,
+       flip-flop counts, cells, area, the gate-level run and logic_power,
+       L15), and the logic bench on the new RTL.
    * - L13
      - The lock flag rises for one reference cycle at 1.20 us and falls for
        the first calibration, about 10 us, with the ring 0.84% fast.
@@ -441,10 +438,10 @@ what the design now does and the run that covers each.
      - The per-cycle path of lock is the only free-running state, and every
        other group is gated, the sequencer too, which in lock opens only on
        a cause that can move it. logic_power, at most 2 mW, is read from
-       the routed netlist's own switching in lock; it reads 2.59 mW and
-       stays open in signoff/pending.
-     - The flow bench's free-running count and logic_power (make flow),
-       beside the analog power in the datasheet.
+       the routed netlist's own switching in lock, and stays open in
+       signoff/pending after three recorded attempts.
+     - The flow bench's free-running count and logic_power in CI, beside
+       the analog power in the datasheet.
 
 6. Review of the lock rows and records
 ======================================
@@ -470,12 +467,10 @@ records, with what the design now does and the run that covers each.
        d_cosim, gives settled_error_ppm, lock_flag_held and
        lock_move_right. The model's settling run prints under model\_
        names, and the 32 LSB step run keeps model_agreement, loop_count
-       and loop_correction. The lock run takes 31 to 38 CPU-minutes a
-       corner with its set-up after three recorded attempts at its time
-       (design failures, sections 7.11 to 7.13), so it runs under make loop
-       and the lock rows stand in signoff/pending.
-     - make loop at tt, ss and ff (417.3, 40.5 and 275.4 ppm, flag held at
-       all three); the step run and the model in CI's loop bench.
+       and loop_correction. CI's loop bench runs the lock run beside the
+       step run at every corner (L14).
+     - The lock rows from CI's loop bench at tt, ss and ff (datasheet,
+       section 8.2).
    * - R17
      - A lock run preset at the table's code passes with a dead loop.
      - High
@@ -500,11 +495,11 @@ records, with what the design now does and the run that covers each.
        under CI's load.
      - High
      - Each transistor run prints its own CPU, beside the set-up and the
-       bench's total. The lock run still takes 1,736 to 2,297 CPU-seconds,
-       1,973 to 2,566 with its set-up, so CI runs the step run alone, within
-       its 30 minutes, and R19 stays open for the lock run.
-     - The CPU figures that the loop bench prints, in CI for the step run
-       and under make loop for the lock run (datasheet, section 8.2).
+       bench's total. The CPU figures that kept the lock run out of CI came
+       from a loaded machine (L14), and CI now runs both runs at every
+       corner.
+     - The CPU figures that CI's loop bench prints (datasheet, section
+       8.4).
    * - L11
      - The crossings left out supply and temperature combinations, and at
        two of them the dco bench's split_skew missed the project's row.
@@ -574,8 +569,9 @@ the run that covers each.
        under the flow's own 50 ps hold margin.
      - Medium
      - Hold slack of at least 50 ps at both corners is a project row of the
-       flow bench, and the fast corner's path is mended (design failures,
-       section 8).
+       flow bench. The flow's hold repair works to 0.15 ns, because its
+       estimated parasitics lose up to 77 ps against the routed design
+       (design failures, section 8.21).
      - The flow bench's hold rows in CI.
    * - L17
      - Two runs of make flow on the same RTL and flow settings gave 2.59 and
