@@ -887,7 +887,7 @@ droop_fast stay clear.
 ----------
 
 The following table gives the block figures of the clean-clone CI run of
-``make test`` on this release, except the duty cycle at ss and ff, which
+``make test`` on this release (commit 9f24837), except the duty cycle at ss and ff, which
 comes from make duty below. The fine line's rows come from its extracted
 layout in the fine_line bench, with the other TDC blocks as schematics.
 Every other figure comes from a schematic simulation with estimated wire
@@ -909,7 +909,7 @@ INL after trim (LSB,        at most 0.75            0.008             fine_line
 largest phase step error    at most 0.75   0.30     0.30     0.188    fine_line
 (coarse steps)
 counter capture errors      0              0        0        0        counter
-receiver hysteresis (mV)    at least 60    121      117      108      ref_rx
+receiver hysteresis (mV)    at least 60    137.7    132.2    125.1    ref_rx
 analog power at 0.6 GHz     at most 6      2.47                       power
 (mW)
 splitter skew, worst of     at most 1.5    0.52     1.27     1.25     dco
@@ -947,10 +947,11 @@ The 16 samples took 3,504 CPU-s, 1,998 at ss and 1,506 at ff, and the whole
 run 3,957 CPU-s with the two runs without mismatch. It ran two samples at a
 time on two cores for 35 minutes, with the machine at a load of 17 to 20.
 
-The splitters of tdc_coarse and residue_gen are redesigned in this release
-(design failures, section 6.16), and the table's figures, the splitters'
-rows among them, come from CI on the redesign. Its input stages draw
-0.11 mW more at 0.6 GHz than the release before's 2.36 mW. The DCO's fine
+The splitters of tdc_coarse and residue_gen were redesigned in the release
+before (design failures, section 6.16), and their input stages draw 0.11 mW
+more at 0.6 GHz than the 2.36 mW before them. The receiver's feedback pair
+is wider in this release, for its hysteresis at fast process and 125 C
+(design failures, section 3.5), which added 4.6 to 5.8 ps to its delay. The DCO's fine
 step is 0.26% of frequency at tt and its supply sensitivity 1.90% of period for each 1% of
 supply (dco bench at tt). The INL row shows that the controller's own
 code-density calibration finds the middle of every measured tap interval.
@@ -962,18 +963,12 @@ the dco bench's table, are shown in doc/plots/dco_tuning_tt.png.
 8.2 Loop
 --------
 
-The following table gives the loop figures. The model rows come from the
-model bench of the clean-clone CI run of section 8.4. The loop bench's rows
-come from the loop bench with its lock run at each corner, outside CI, with
-schematic blocks, the extracted fine line and the controller in d_cosim
-(make loop CORNER=C with LOOP_OPTIONS set to --lock --serial on commit
-5c173ad, before the splitter redesign, the three corners side by side),
-except the step run's rows, which come from CI's loop bench on the
-redesign. Its lock run gives the settled error and the lock flag,
-its step run the count, the correction and the transistors' side of the
-agreement, and the model from the step run's start the model's own settled
-error. CI's loop bench runs the step run and the model alone, so in CI the
-lock rows stand in signoff/pending.
+The following table gives the loop figures from the clean-clone CI run of
+section 8.4 (commit 9f24837), with schematic blocks, the extracted fine line
+and the controller in d_cosim. The loop bench's lock run gives the settled
+error, the lock flag and the code's move, its step run the count, the
+correction and the transistors' side of the agreement, and the model from
+the step run's start the model's own settled error.
 
 =========================== ============== ======= ======= ======= ============
 Figure                      Limit          tt      ss      ff      Run
@@ -987,17 +982,17 @@ bandwidth N = 4 (MHz)       0.7 to 1.4     1.03    1.05    0.96    model
 bandwidth N = 5 (MHz)       0.7 to 1.4     1.00    0.99    0.99    model
 bandwidth N = 6 (MHz)       0.7 to 1.4     1.03    0.99    1.03    model
 code dither in lock (LSB)   at most 1      1       1       1       model
-settled error (ppm)         at most 1000   417.3   40.5    275.4   loop, lock
+settled error (ppm)         at most 1000   208.6   126.0   113.4   loop, lock
                                                                    run
 lock flag held              1              1       1       1       loop, lock
                                                                    run
 code move towards the       1              1       1       1       loop, lock
 table's code                                                       run
-settled error from the      none           377     327     209     loop, model
+settled error from the      none           377     327     380     loop, model
 step run's start (ppm)
-settling from the first     none           390     450     420     loop, step
+settling from the first     none           390     450     410     loop, step
 move, transistors (ns)                                             run
-model against transistors   at most 20     0       2.2     4.8     loop, step
+model against transistors   at most 20     0       2.2     2.4     loop, step
 (%)                                                                run
 count errors                0              0       0       0       loop, step
                                                                    run
@@ -1006,54 +1001,51 @@ sign                                                               run
 =========================== ============== ======= ======= ======= ============
 
 The lock run's steps and CPU time at each corner are given in the following
-table. Times are from the ring's enable, about 34 ns into the run. The CPU
-is each run's own ngspice process, with the set-up and the bench's total
-beside it. The bench ran its decks and its two transistor runs one at a
-time, the lock run first. Other runs at a lower priority held the machine's
-load at 18 to 21 on its 8 cores through most of the lock runs, and at 6 to
-14 near their ends and through the step runs.
+table, from the same CI run. Times are from the ring's enable, 33.8 to
+33.9 ns into the run. The CPU is each run's own ngspice process, with the
+set-up and the bench's total beside it. The two runs went side by side, one
+ngspice thread each, beside the rest of CI on 8 cores.
 
 =========================== ======= ======= ======= ==========================
 Lock run                    tt      ss      ff      Run
 =========================== ======= ======= ======= ==========================
-preset from the table's     +4.60   +4.55   +4.54   loop, lock run
+preset from the table's     +4.69   +4.61   +4.63   loop, lock run
 locked code (LSB)
 lock flag rise (ns)         410     580     410     loop, lock run
-code settled (ns)           552     702     592     loop, lock run
-32-cycle window (ns)        560 to  710 to  600 to  loop, lock run
-                            880     1030    920
-stop (ns)                   884     1034    924     loop, lock run
-code move (LSB)             -4.78   -4.47   -4.69   loop, lock run
-CPU, lock run (s)           1678    1694    2114    loop, lock run
-CPU, step run (s)           1162    1058    1453    loop, step run
-CPU, set-up (s)             206     231     188     loop
-CPU, bench (s)              3059    2997    3769    loop
+code settled (ns)           512     672     532     loop, lock run
+32-cycle window (ns)        520 to  680 to  540 to  loop, lock run
+                            840     1000    860
+stop (ns)                   844     1004    864     loop, lock run
+code move (LSB)             -4.81   -4.50   -4.72   loop, lock run
+CPU, lock run (s)           994     988     1110    loop, lock run
+CPU a simulated ns,         1.13    0.95    1.24    loop, lock run
+lock run (s)
+CPU, step run (s)           661     583     786     loop, step run
+CPU, set-up (s)             104     120     98      loop
+CPU, bench (s)              1765    1697    2000    loop
 =========================== ======= ======= ======= ==========================
 
 The specification gives each transistor run 30 CPU-minutes a corner with
-its set-up. The lock run with its set-up took 1884, 1925 and 2302 s at
-tt, ss and ff, over the 1800 s at every corner, at 1.6 to 2.2 CPU-seconds a
-simulated nanosecond. The step run with its set-up stays within it. The lock
-run's length is set by the loop and the stop rule. The code settles in its
-dither 550 to 700 ns after enable, and the window adds 330 ns. The loop
-bench takes 50 to 63 CPU-minutes a corner, so three corners of it with the
-rest of CI cannot finish within CI's 40 minutes, and the lock run stays out
-of CI. Design failures, sections 7.11 to 7.13, give the stop rule's history,
-the three recorded attempts at the lock run's CPU time and why a lock run
-within 1800 s is out of reach at CI's load.
+its set-up. The lock run with its set-up took 1,098, 1,108 and 1,208 s at
+tt, ss and ff, and the step run with its set-up 765, 703 and 884 s. The
+lock run's length is set by the loop and the stop rule. The code settles in
+its dither 510 to 680 ns after enable, and the window adds 330 ns. Earlier
+figures of 1.6 to 2.2 CPU-seconds a simulated nanosecond, which kept the
+lock run out of CI for two releases, came from a machine loaded by other
+runs (design failures, section 7.14).
 
 No closed loop peaks, and the model prints 0 dB at every corner and N. The
 code dither in lock moves the period by up to 3.1 ps rms at tt, worst over
 N, a deterministic jitter apart from any random estimate (model bench at tt),
 which is most of the specification's 4 ps if the two add. Every read of
 the count agreed with the ring at every corner, and the latest capture came
-2.84 to 3.24 ns after the reference rise, before the read at 5 ns (loop bench's
+2.87 to 3.22 ns after the reference rise, before the read at 5 ns (loop bench's
 notes). The tuning table and the ring in the top agree within 0.16% at each
 run's preset at every corner (loop bench's notes). The lock transients at tt
 of the lock run and the step run, each against the model from the same
 start, are shown in doc/plots/lock_transient_tt.png, generated by
-doc/plots/plot_lock.py from the notes of the loop bench's lock run at tt
-(make loop on commit 5c173ad, before the splitter redesign).
+doc/plots/plot_lock.py from the notes of CI's loop bench at tt (commit
+9f24837). Both records start at the ring's enable with the preset.
 
 8.3 Logic
 ---------
@@ -1062,10 +1054,12 @@ The logic bench ran its 20 scenarios with no failure, and the controller
 leaves no output unknown after reset (logic and reset benches of the same CI
 run).
 
-The controller is placed and routed by the kit's stock OpenROAD flow (make
-flow) from rtl/, read by Yosys's own SystemVerilog front end and mapped for
-area. The flow repairs setup and hold at the slow and fast Liberty corners
-together, with a 1 ns setup margin and a 50 ps hold margin, and each corner
+The controller is placed and routed by the kit's stock OpenROAD flow (the
+flow bench in CI, and make flow) from rtl/, read by Yosys's own
+SystemVerilog front end and mapped for area. The flow repairs setup and hold
+at the slow and fast Liberty corners together, with a 1 ns setup margin and
+a 0.15 ns hold margin, because its estimated parasitics lose up to 77 ps of
+hold against the routed design (design failures, section 8.21). Each corner
 is then judged alone on the extracted layout with a 5% derate early and
 late. The constraints are given in the following table.
 
@@ -1087,91 +1081,108 @@ The routed netlist then runs the logic bench's droop scenario in Icarus with
 the kit's cell models and no delays, and its switching over 300 ns from the
 lock flag's rise gives every pin's activity for the power at the typical
 corner with the routed parasitics. The following table gives the flow
-bench's figures from make flow, outside CI, on the controller of this
-release (commit 57a32db) and on the release before (commit a850a46), which
-had the same flow settings and the RTL of the second attempt at the
-flip-flop budget (design failures, section 8.8).
+bench's figures from the clean-clone CI run of section 8.4 (commit 9f24837),
+beside make flow on commit 57a32db of the release before, whose RTL is the
+same and whose hold margin was 50 ps.
 
 ======================================== ============ ========== ==========
-Figure                                   Limit        This       Before
+Figure                                   Limit        CI         Before
 ======================================== ============ ========== ==========
 route violations (DRC, unrouted,         0            0          0
 antenna)
-setup slack, slow (ns)                   at least 0   1.444      1.356
-hold slack, slow (ns)                    at least 0   0.147      0.189
-setup slack, fast (ns)                   at least 0   1.794      1.797
-hold slack, fast (ns)                    at least 0   0.034      0.047
-setup margin, slow (ns, plan)            at least 1   1.444      1.356
-flip-flops (plan)                        at most 500  570        620
+setup slack, slow (ns)                   at least 0   1.339      1.444
+hold slack, slow (ns)                    at least 0   0.260      0.147
+setup slack, fast (ns)                   at least 0   1.792      1.794
+hold slack, fast (ns)                    at least 0   0.065      0.034
+setup margin, slow (ns, plan)            at least 1   1.339      1.444
+hold margin, slow and fast (ns, plan)    at least     0.260,     0.147,
+                                         0.05         0.065      0.034
+flip-flops (plan)                        at most 500  570        570
 free-running flip-flops (plan)           at most 200  184        184
 gate-level failures of the droop run     0            0          0
-power at 100 MHz in lock, typical (mW)   at most 2    2.59       2.62
-cells                                    none         11,910     11,023
-area (um2)                               none         134,044    126,654
-CPU time (minutes, plan)                 at most 15   45         34
+power at 100 MHz in lock, typical (mW)   at most 2    2.364      2.59
+cells                                    none         11,969     11,910
+area (um2)                               none         135,010    134,044
+annotated pins (share of pins, %)        none         100        not
+                                                                 printed
+CPU time (s)                             none         1,495      2,701
+wall time on two threads (minutes)       none         13.7       28
 ======================================== ============ ========== ==========
 
 The plan gives no budget for cells or area, so they stand without a limit.
-Beside the analog blocks' 2.47 mW at 0.6 GHz (power bench at tt in CI, with
-the extracted fine line), the controller's 2.59 mW (make flow) puts the
-whole IP at 5.06 mW, lane driver excluded, within the specification's 6 mW.
-Against the first controller's 20,691 cells, 1,601 flip-flops and 20.3 mW,
-the rebuilt one has under three fifths of the cells and an eighth of the
-power. Of its 2.59 mW, the flip-flops take 1.32 mW, the clock tree 0.67 mW
-and the logic 0.60 mW. The read port's one-hot select took the path to
-bus_rdata off the worst list, and the setup margin stops the flow's hold
-repair for the bus's 0 ns hold from taking setup slack below 1 ns. The slow
-setup path, from n_div through the division's divisor to the serial unit's
-remainder, has 1.444 ns, and the calibration's phase and the LUT's entries
-have 2.391 ns or more (design failures, section 8.20). The path of the release before, from
-bus_addr through five hold-fix delay cells and the write decode to the
-n_written strobe, has 2.082 ns. The flow took 45 CPU-minutes, 28 of them in
-detailed routing, and 28 minutes on two threads, under a machine load of
-about 10 to 20. The release before took 34 CPU-minutes and 19 minutes. The
-flow runs outside CI, and its rows stand open in signoff/pending (design
-failures, sections 8.13 and 8.15).
+The power comes from every pin's switching in the gate-level run over the
+300 ns from 2,070 ns, where the lock flag rises, and all 37,167 annotated
+pins take their activity from that run. Another make flow of the same RTL
+gave 2.349 mW at a hold margin of 50 ps, and the release before's 2.59 mW
+came from a run whose window and share were not printed. Beside the analog
+blocks' 2.47 mW at 0.6 GHz (power bench at tt in the same CI run, with the
+extracted fine line), the controller's 2.364 mW puts the whole IP at
+4.83 mW, lane driver excluded, within the specification's 6 mW. Against the
+first controller's 20,691 cells, 1,601 flip-flops and 20.3 mW, the rebuilt
+one has under three fifths of the cells and about an eighth of the power.
+The flip-flops and the power miss the plan's budgets after three recorded
+attempts each (design failures, sections 8.8, 8.13, 8.15 and 8.20) and stand
+in signoff/pending. The read port's one-hot select took the path to bus_rdata
+off the worst list, and the setup margin stops the flow's hold repair for
+the bus's 0 ns hold from taking setup slack below 1 ns. The worst fast-corner
+hold check is the reset removal at the droop detector's frozen flag, and
+the worst hold path into a gated register has 0.113 ns (flow bench alone,
+signoff sim on commit 824c667). The flow's CPU time of 1,495 s is over the plan's 15 CPU-minutes,
+a figure to work down, and the flow is in CI whatever its time. Its
+detailed routing took 930 CPU-seconds in a run of the bench alone, the last
+17 of its 22 passes on one violation (design failures, section 8.21). The
+release before's CPU and wall times were taken at a machine load of 10 to
+20.
 
 8.4 CPU time
 ------------
 
 The following table gives the CPU time that each bench printed in the
-clean-clone CI run of this release (commit 11062cf), which took 34 minutes
-11 seconds on 8 cores and about 232 CPU-minutes in all, faults included.
-Its figures are those of sections 8.1 to 8.3. Every bench but the loop runs
-at a lower priority, so that the loop bench, the longest, keeps its cores.
-Sign-off starts its runs in the order of the specification's rows, so the
-loop bench started 231 to 268 s into the run, after the dco, dco_driver and
-model benches had taken the first cores, and it ended 1,432 to 1,766 s
-in.
+clean-clone CI run of this release (commit 9f24837), which took 35 minutes
+49 seconds on 8 cores with nothing else on the machine, and 204 CPU-minutes
+in the benches, faults included. Its figures are those of sections 8.1 to
+8.3. Every bench but the loop runs at a lower priority, so that the loop
+bench's two transistor runs a corner keep their cores. Sign-off starts its
+runs in the order of the specification's rows, so the loop bench started
+148 to 169 s into the run, after the dco, dco_driver and model benches, and
+ended 1,222 to 1,352 s in. The flow's rows come last, so the flow bench
+started 1,150 s in, once a worker was free, and ended at 1,973 s. The
+faults then took 176 s.
 
 =========== ============================ ==========
 Bench       CPU a run (s)                Runs
 =========== ============================ ==========
-loop        1379, 1316 and 1615 at tt,   3
+loop        1765, 1697 and 2000 at tt,   3
             ss and ff
-model       239 to 263                   3
-fine_line   285 to 303, samples 110 to   3 and 8
-            171
-dco_driver  192 to 196, samples 182 to   3 and 8
-            224
-dco         289 to 300                   3
-mux         234 to 285                   3
-power       235                          1
-jitter      235                          1
-counter     75 to 81                     3
-ref_rx      4 to 5                       3
-logic       53                           1
+flow        1495                         1
+model       126 to 156                   3
+fine_line   146 to 150, samples 60 to    3 and 8
+            79
+dco_driver  132 to 134, samples 108 to   3 and 8
+            114
+dco         158 to 164                   3
+mux         122 to 143                   3
+power       145                          1
+jitter      147                          1
+counter     41 to 53                     3
+ref_rx      2.5                          3
+logic       33                           1
 reset       0.2                          1
-line        108 to 159                   3
+line        62 to 87                     3
 =========== ============================ ==========
 
-The loop bench's step run with its set-up took 1,305 to 1,605 CPU-s, within
-the specification's 1,800 a corner. The fine_line bench at ss printed
-303 s, 1% over the plan's 5 CPU-minutes a corner, and every other bench
-stayed within it. The planted faults rerun their benches on patched copies,
-the mux and the model bench at every corner and the logic bench, and took
-284 s after the specification's rows had taken 1,755 s. The line bench and
-the layout fault belong to signoff/fine_line.toml.
+The loop bench's lock run with its set-up took 1,098 to 1,208 CPU-s, and
+its step run with its set-up 703 to 884, each within the specification's
+1,800 a corner. The flow took 1,495 CPU-s against the plan's 900, and every
+other bench stayed within the plan's 5 CPU-minutes a corner. The planted
+faults rerun their benches on patched copies, the model bench and the mux at
+every corner (156 to 174 and 144 to 163 CPU-s) and the logic bench (45 CPU-s).
+The line bench and the layout fault belong to signoff/fine_line.toml. The
+run's length, 36 minutes against the plan's aim of 30, is set by the flow
+bench, which sign-off starts only after the runs of every row before the
+flow's. Its 14 minutes of wall time are shorter than the loop bench's 18 to
+20, so the run would shorten if the flow started beside the loop bench. No
+such run was made.
 
 8.5 Jitter
 ----------

@@ -38,8 +38,8 @@ is synthesisable SystemVerilog clocked by the received reference.
 ## 2. Results
 
 The figures below come from the clean-clone CI run of `make test` on this
-release (commit 11062cf; signoff/rumflo.toml and signoff/fine_line.toml),
-except where the run column names `make loop` or `make duty`. The fine line is drawn, and every bench that
+release (commit 9f24837; signoff/rumflo.toml and signoff/fine_line.toml),
+except where the run column names `make duty`. The fine line is drawn, and every bench that
 holds it simulates its extracted layout. Every other analog block is a
 schematic with estimated wire loads. Model figures come from the model
 bench, which runs the controller's RTL around a plant measured from the
@@ -60,41 +60,47 @@ blocks at the same corner.
 | period_jitter (ps rms) | at most 4 (stretch 2.5) | 0.195 | | | jitter, an estimate from the impulse sensitivity function and .noise, schematic |
 | lock_time (us) | at most 3 | 1.88 | 2.05 | 1.88 | model |
 | droop_min_period (%) | at least 98 | 99.67 | 99.71 | 99.82 | model |
-| lock_typical, lock_corners (ppm) | at most 1000 | 417.3 | 40.5 | 275.4 | make loop on commit 5c173ad, before the splitter redesign, lock run on transistors, outside CI |
-| lock_flag | 1 | 1 | 1 | 1 | make loop on commit 5c173ad, before the splitter redesign, lock run on transistors, outside CI |
-| lock_move | 1 | 1 | 1 | 1 | make loop on commit 5c173ad, before the splitter redesign, lock run on transistors, outside CI |
+| lock_typical, lock_corners (ppm) | at most 1000 | 208.6 | 126.0 | 113.4 | loop, lock run on transistors |
+| lock_flag | 1 | 1 | 1 | 1 | loop, lock run on transistors |
+| lock_move | 1 | 1 | 1 | 1 | loop, lock run on transistors |
 | settled error from the step run's start (ppm) | none | 377 | 327 | 209 | loop, model settling run |
-| model_agreement (%) | at most 20 | 0 | 2.2 | 4.8 | loop, 32 LSB step on transistors against the model |
+| model_agreement (%) | at most 20 | 0 | 2.2 | 2.4 | loop, 32 LSB step on transistors against the model |
 | loop_count | 0 | 0 | 0 | 0 | loop, step run on transistors |
 | loop_correction | 1 | 1 | 1 | 1 | loop, step run on transistors |
 | logic_failures, logic_scenarios | 0, at least 10 | 0, 20 | | | logic (Icarus around the model) |
 | logic_reset | 0 unknown outputs | 0 | | | reset (Icarus) |
+| flow_violations | 0 | 0 | | | flow, stock flow |
+| flow_setup_slow, flow_setup_fast (ns) | at least 0 (plan 1 at slow) | 1.339, 1.792 | | | flow, slow and fast Liberty corners |
+| flow_hold_slow, flow_hold_fast (ns) | at least 0 (plan 0.05) | 0.260, 0.065 | | | flow, slow and fast Liberty corners |
+| flip-flops, free-running (plan) | at most 500, 200 | 570, 184 | | | flow, routed netlist |
+| gate-level failures (plan) | 0 | 0 | | | flow, droop scenario on the routed netlist |
+| logic_power (mW, plan) | at most 2 | 2.364 | | | flow, typical Liberty corner |
 
-In CI the loop bench runs the 32 LSB step on transistors until the fine code
-holds two codes of lock, and the model's settling run from the same start.
-Every read of the count agrees with the ring's own edges at every corner,
-and the model's settling time agrees with the transistors' within 4.8%. The lock rows come from the lock run on transistors, which
-starts 4.5 to 4.6 LSB from the tuning table's code and runs until the code
-has settled with the flag up, then 32 more reference cycles. With its
-set-up it takes 31 to 38 CPU-minutes a corner (make loop on commit 5c173ad,
-the third recorded attempt at its time), over the specification's 30 and
-more than CI's 40 minutes can hold at three corners, so it runs under make
-loop, and the lock rows stand in signoff/pending. The drawn fine line passes DRC and LVS,
-8038 um2 with 357.4 fF of wiring. The ring's period jitter at 0.6 GHz is
-estimated at 0.195 ps rms, and the jitter bench prints the model's jitter by
-source from the ring's own coefficients (datasheet, section 8.5). Rows not
-met or not built are listed in signoff/pending.
+The loop bench runs two closed loops on transistors at every corner, side by
+side, with the controller in co-simulation. The lock run starts 4.6 to 4.7
+LSB from the tuning table's code and runs until the code has settled with
+the flag up, then 32 more reference cycles. Its flag rose 410 to 580 ns
+after the ring's enable, and it took 988 to 1,110 CPU-seconds, 1,098 to
+1,208 with the set-up, within the specification's 30 CPU-minutes a corner.
+The 32 LSB step run gives the count check, the correction and the
+transistors' side of the model's agreement. Every read of the count agrees
+with the ring's own edges at every corner, and the model's settling time
+agrees with the transistors' within 2.4%. The drawn fine line passes DRC
+and LVS, 8038 um2 with 357.4 fF of wiring. The ring's period jitter at
+0.6 GHz is estimated at 0.195 ps rms, and the jitter bench prints the
+model's jitter by source from the ring's own coefficients (datasheet,
+section 8.5). Rows not met or not built are listed in signoff/pending.
 
-The controller was rebuilt for its size and power. One run of make flow on
-commit 57a32db, outside CI, routed it with no violation and the plan's 1 ns
-of setup margin at the slow corner (1.444 and 1.794 ns of setup at the slow
-and fast corners, 0.147 and 0.034 ns of hold), and its routed netlist passed
-the logic bench's droop scenario in Icarus. It holds 570 flip-flops, 184 of
-them on the free-running reference clock, in 11,910 cells, and draws 2.59 mW
-in lock at the typical corner from its own switching, so the whole IP with
-the analog blocks' 2.47 mW draws 5.06 mW against the specification's 6 mW.
-The flow's five rows stay open in signoff/pending, because the flow takes
-34 to 45 CPU-minutes against CI's share of 15.
+The controller goes through the kit's stock OpenROAD flow in CI, on two
+threads. It routed with no violation and keeps the plan's 1 ns of setup
+margin at the slow corner and 50 ps of hold at both, and its routed netlist
+passed the logic bench's droop scenario in Icarus. It holds 570 flip-flops,
+184 of them on the free-running reference clock, in 11,969 cells, and draws
+2.364 mW in lock at the typical corner from its own switching, so the whole
+IP with the analog blocks' 2.47 mW draws 4.83 mW against the
+specification's 6 mW. The flip-flops and logic_power miss the plan's 500
+and 2 mW after three recorded attempts each and stand in signoff/pending.
+The flow took 1,495 CPU-seconds and 13.7 minutes.
 
 ## 3. Set-up
 
@@ -126,10 +132,10 @@ target, which the test command runs first.
 make layout
 ```
 
-The controller's stock OpenROAD flow, and the shortest benches at the
-crossings of the specification's ranges, run outside CI by the following
-targets. The flow, with its gate-level run and the controller's power, takes
-34 to 45 CPU-minutes and 19 to 28 minutes on two threads.
+The flow bench alone, and the shortest benches at the crossings of the
+specification's ranges outside CI, run by the following targets. The flow,
+with its gate-level run and the controller's power, takes about 25
+CPU-minutes and 14 minutes on two threads.
 
 ```
 make flow
@@ -154,7 +160,7 @@ the Python packages, which .ci/run installs.
 | ngspice 45 with d_cosim | every bench, and the controller in co-simulation |
 | Icarus Verilog 13 | the logic benches, the model's harness and the controller in d_cosim |
 | Magic | draws the fine line from the kit's device generators (make layout) |
-| OpenROAD flow scripts ($FLOW_HOME, ihp-sg13g2) with Yosys | the controller's stock flow, its corner reports and its power (make flow), outside CI |
+| OpenROAD flow scripts ($FLOW_HOME, ihp-sg13g2) with Yosys | the controller's stock flow, its corner reports and its power (the flow bench, and make flow) |
 | IHP SG13G2 kit under $PDK_ROOT | device models, standard cells, and the cell models that every simulator of the controller takes for its clock gate |
 | Python 3 with NumPy, SciPy, Matplotlib and pytest | bench scripts, measurements, the model and tests |
 | cocotb 2.1 | the model's harness around the controller in Icarus |
