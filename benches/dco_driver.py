@@ -139,6 +139,7 @@ xdco   en band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5
 +      n0 n1 n2 ck_dco vdd 0  dco
 
 {tuning.ring_loads()}
+{tuning.ring_wire(corner.netlist)}
 {output_path("vddl")}
 .control
 set num_threads=1

@@ -101,7 +101,8 @@ def ring(corner, band, fine, enable):
               "ck_dco vdd 0 dco",
               "xmux  ck_dco_bar  ck_dco  vdd  0  sg13g2_inv_1",
               "",
-              tuning.ring_loads()]
+              tuning.ring_loads(),
+              tuning.ring_wire(corner.netlist)]
     return "\n".join(lines)
 
 

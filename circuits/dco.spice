@@ -49,7 +49,9 @@ xp2  gp  gn   vdd  vdd  sg13_lv_pmos  w={1.5*wn}  l=0.13u
 * ----------------------------------------------------------------------------
 * Node load
 * ----------------------------------------------------------------------------
-* Every ring node carries the same banks and the same wire estimate.
+* Every ring node carries the same banks. Its wire is not estimated here,
+* because the drawn cell has no such capacitor and LVS compares the two. The
+* benches and the analog top place circuits/ring_wire.spice on the nodes.
 
 .subckt dco_load node gb0 pb0 gb1 pb1 gb2 pb2 gf0 pf0 gf1 pf1 gf2 pf2
 + gf3 pf3 gf4 pf4 gf5 pf5 vdd vss
@@ -66,11 +68,6 @@ xf5  node  gf5  pf5  vdd  vss  dco_cap  wn=0.2u  wp=0.15u  l=0.85u  mult=32
 xb0  node  gb0  pb0  vdd  vss  dco_cap  wn=8.1u  wp=6.2u   l=1u     mult=1
 xb1  node  gb1  pb1  vdd  vss  dco_cap  wn=8.1u  wp=6.2u   l=1u     mult=2
 xb2  node  gb2  pb2  vdd  vss  dco_cap  wn=8.1u  wp=6.2u   l=1u     mult=4
-
-* estimated wire load
-* The next stages' inputs are not estimated here, because every bench that
-* runs the ring places the counter, coarse TDC and residue generator on it.
-cwir  node  vss  15f  $ ring wiring across the banks and taps to the TDC, wire estimate
 .ends dco_load
 
 * ----------------------------------------------------------------------------

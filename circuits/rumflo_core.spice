@@ -8,7 +8,7 @@
 + ck_byp sel rst_n lane
 + p0 p1 p2 p3 p4 p5 q0 q1 q2 q3
 + t0 t1 t2 t3 t4 t5 t6 t7
-+ ref_ck div16 dco_on vdd vddl vss
++ ref_ck div16 dco_on vdd vddl vss drawn=0
 
 * ----------------------------------------------------------------------------
 * Reference receiver
@@ -68,8 +68,10 @@ xlane_drv    ck_out lane vddl vss                    lane_drv
 * Wire load estimates
 * ----------------------------------------------------------------------------
 * Estimates at 0.2 fF/um of routed metal for the floorplan distances given.
-* The ring nodes get none here, because dco.spice already carries their wire
-* to the TDC, equal on all three nodes.
+* The ring nodes take theirs from ring_wire, as every bench that loads the
+* ring does, and drawn=1 leaves out the share inside the DCO's layout.
+
+xwire        n0 n1 n2 vss                            ring_wire  drawn={drawn}
 
 cw_ref_ck    ref_ck vss 25f     $ wire estimate, 120 um receiver to TDC
 cw_ref_s     ref_s  vss 10f     $ wire estimate, 50 um TDC to counter

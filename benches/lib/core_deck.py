@@ -31,7 +31,9 @@ OUTPUTS = ("p0 p1 p2 p3 p4 p5 q0 q1 q2 q3 "
 
 def includes(corner):
     """Corner models, listed cells, kit cells and the analog top."""
-    return corner.preamble() + f".include {ROOT / 'circuits' / 'rumflo_core.spice'}\n"
+    return (corner.preamble()
+            + f".include {ROOT / 'circuits' / 'ring_wire.spice'}\n"
+            + f".include {ROOT / 'circuits' / 'rumflo_core.spice'}\n")
 
 
 def top(corner, ramp=None):
@@ -40,6 +42,7 @@ def top(corner, ramp=None):
     With RAMP the supplies rise from zero over that time.
     """
     supply = corner.vdd if ramp is None else f"pwl(0 0 {ramp} {corner.vdd})"
+    drawn = int(tuning.dco_drawn(corner.netlist))
     high = REF_PERIOD / 2 - REF_EDGE
     loads = "\n".join(f"cpin_{net:<6} {net:<6} 0 {PIN_C}" for net in OUTPUTS)
     return f"""
@@ -58,7 +61,7 @@ xcore    ref_in en_in band_in0 band_in1 band_in2
 +        ck_byp sel rst_n lane
 +        p0 p1 p2 p3 p4 p5 q0 q1 q2 q3
 +        t0 t1 t2 t3 t4 t5 t6 t7
-+        ref_ck div16 dco_on vdd vddl 0  rumflo_core
++        ref_ck div16 dco_on vdd vddl 0  rumflo_core  drawn={drawn}
 
 * lane load
 clane1   lane     0  {LANE_C}

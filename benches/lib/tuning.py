@@ -2,6 +2,7 @@
 # tuning.py   DCO tuning table at a corner, and its lookups
 # ----------------------------------------------------------------------------
 
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -128,6 +129,36 @@ xnc2   cd2  n2   0    0    sg13_lv_nmos  w=0.5u  l=0.13u  $ copy of counter inpu
 """
 
 
+# ----------------------------------------------------------------------------
+# Ring wire
+# ----------------------------------------------------------------------------
+# Sign-off marks each cell of a bench's netlist with a comment line, "* dco"
+# for the schematic and "* dco, extracted by Magic" for the drawn layout.
+
+DCO_MARK = re.compile(r"^\* dco(,[^\n]*)?$", re.M)
+
+
+def dco_drawn(netlist):
+    """True where NETLIST holds the DCO's extracted layout, False for its schematic."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise TuningError(f"cannot read the bench's netlist: {error}") from None
+    marks = DCO_MARK.findall(text)
+    if len(marks) != 1:
+        raise TuningError(f"{netlist} holds {len(marks)} dco cells, one expected")
+    if marks[0] and "extracted" not in marks[0]:
+        raise TuningError(f"{netlist} marks its dco as '{marks[0][1:].strip()}'")
+    return bool(marks[0])
+
+
+def ring_wire(netlist):
+    """Deck lines that place the ring's wire estimate on n0, n1 and n2."""
+    drawn = int(dco_drawn(netlist))
+    return (f".include {ngspice.ROOT / 'circuits' / 'ring_wire.spice'}\n"
+            f"xwire  n0 n1 n2 0  ring_wire  drawn={drawn}\n")
+
+
 # A run that stops early ends on the n0 rise that this measurement finds. A
 # short run leaves it unfound, which the waveform's own edge count then
 # fails, so ngspice.run() lets that one measurement fail.
@@ -169,6 +200,7 @@ def _deck(corner, codes, name, vdd, attempt, steps=STEPS, splits=False,
               "xmux  ck_dco_bar  ck_dco  vdd  0  sg13g2_inv_1",
               "",
               ring_loads(),
+              ring_wire(corner.netlist),
               "* A high shunt on every node makes this deck run 1.5 times faster,",
               "* with frequencies equal to a part in 1e8.",
               ".option method=trap rshunt=1e12",
