@@ -2,6 +2,7 @@
 # test_dco.py   known answers for the DCO tuning measurements
 # ----------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -319,6 +320,8 @@ def test_ring_load_cells_are_listed_for_the_dco_bench():
 # ----------------------------------------------------------------------------
 
 class DeckCorner(At):
+    netlist = CASES / "cells_dco_schematic.spice"
+
     def preamble(self):
         return "* corner"
 
@@ -598,3 +601,109 @@ def test_fall_lead_picks_the_latest_node(late):
             waves[f"v({outputs[net][0]})"] = true
             waves[f"v({outputs[net][1]})"] = comp
     assert tuning.fall_leads(waves, 0.6)["tdc"] == pytest.approx(-12e-12, abs=0.3e-12)
+
+
+# ----------------------------------------------------------------------------
+# Drawn ring
+# ----------------------------------------------------------------------------
+
+def netlist_with(tmp_path, *marks):
+    text = "* The cells of bench ring\n"
+    for mark in marks:
+        text += f"{mark}\n.subckt dco en n0 n1 n2 vdd vss\n.ends dco\n"
+    path = tmp_path / "cells.spice"
+    path.write_text(text + "* dco_stage\n")
+    return path
+
+
+def test_dco_drawn_reads_the_schematic_and_the_extraction(tmp_path):
+    assert tuning.dco_drawn(netlist_with(tmp_path, "* dco")) is False
+    assert tuning.dco_drawn(netlist_with(tmp_path, "* dco, extracted by Magic")) is True
+
+
+@pytest.mark.parametrize("marks", [(), ("* dco", "* dco, extracted by Magic"),
+                                   ("* dco, copied",)])
+def test_dco_drawn_fails_without_one_clear_mark(tmp_path, marks):
+    with pytest.raises(TuningError):
+        tuning.dco_drawn(netlist_with(tmp_path, *marks))
+
+
+def test_dco_drawn_fails_on_a_missing_netlist(tmp_path):
+    with pytest.raises(TuningError, match="cannot read"):
+        tuning.dco_drawn(tmp_path / "none.spice")
+
+
+def test_ring_wire_leaves_out_the_inner_share_on_the_drawing(tmp_path):
+    schematic = tuning.ring_wire(netlist_with(tmp_path, "* dco"))
+    assert "xwire  n0 n1 n2 0  ring_wire  drawn=0" in schematic
+    drawn = tuning.ring_wire(netlist_with(tmp_path, "* dco, extracted by Magic"))
+    assert "xwire  n0 n1 n2 0  ring_wire  drawn=1" in drawn
+    assert (ROOT / "circuits" / "ring_wire.spice").as_posix() in drawn
+
+
+def test_ring_wire_holds_the_schematic_estimate_of_15_ff_a_node():
+    text = (ROOT / "circuits" / "ring_wire.spice").read_text()
+    values = {name: float(value) for name, value in
+              re.findall(r"^\.param (\w+) = (\d+)f", text, re.M)}
+    assert values["outer"] + values["inner"] == 15
+    caps = re.findall(r"^cw\d\s+(\w+)\s+vss\s+(.*)$", text, re.M)
+    assert sorted(node for node, _ in caps) == ["n0", "n1", "n2"]
+    assert {value.strip() for _, value in caps} == {"{outer + (1 - drawn) * inner}"}
+
+
+def test_edge_steps_keep_the_order_of_unequal_gaps():
+    gaps = np.array([1.12, 0.94, 1.0, 1.06, 0.88, 1.0])
+    time, nodes = ring(2e-9, gaps / 6)
+    assert tuning.edge_steps(time, *nodes, 0.6) == pytest.approx(gaps, abs=3e-3)
+    assert tuning.step_error(time, *nodes, 0.6) == pytest.approx(0.12, abs=3e-3)
+
+
+def test_band_step_ratio_of_even_bands():
+    assert tuning.band_step_ratio(table_from(even_ends(0.2))) == pytest.approx(0.8, abs=1e-9)
+
+
+@pytest.mark.parametrize("pair", [0, 6])
+def test_band_step_ratio_picks_the_widest_step(pair):
+    ends = even_ends(0.3)
+    for band in range(pair + 1, 8):
+        slow, fast = ends[band]
+        ends[band] = (slow + 2e6, fast + 2e6)
+    assert tuning.band_step_ratio(table_from(ends)) == pytest.approx(0.9, abs=1e-9)
+
+
+def test_band_step_ratio_fails_without_band_ends():
+    table = table_from(even_ends(0.2), codes=(0, 32))
+    with pytest.raises(TuningError):
+        tuning.band_step_ratio(table)
+
+
+def test_supply_window_reads_power_and_steps():
+    from benches import ring as ring_bench
+    gaps = np.array([1.06, 0.94, 1.0, 1.0, 1.0, 1.0])
+    time, nodes = ring(2e-9, gaps / 6)
+    current = np.where(np.mod(time, 2e-9) < 1e-9, -3e-3, -1e-3)
+    waves = {"time": time, "v(n0)": nodes[0], "v(n1)": nodes[1], "v(n2)": nodes[2],
+             "i(vring)": current}
+    hz, steps, power = ring_bench.supply_window(waves, 1.2)
+    assert hz == pytest.approx(0.5e9, rel=1e-3)
+    assert steps == pytest.approx(gaps, abs=3e-3)
+    assert power == pytest.approx(1.2 * 2e-3, rel=1e-2)
+
+
+def test_supply_window_fails_on_a_short_record():
+    from benches import ring as ring_bench
+    time, nodes = ring(2e-9, [1 / 6] * 6, cycles=5)
+    waves = {"time": time, "v(n0)": nodes[0], "v(n1)": nodes[1], "v(n2)": nodes[2],
+             "i(vring)": -np.ones_like(time)}
+    with pytest.raises(TuningError):
+        ring_bench.supply_window(waves, 1.2)
+
+
+def test_deck_on_its_own_supply_writes_the_ring_current():
+    corner = DeckCorner("tt", 1.2, 25)
+    plain = tuning._deck(corner, [(4, 32)], "table", 1.2, 0)
+    alone = tuning._deck(corner, [(4, 32)], "table", 1.2, 0, ring_supply=True)
+    assert "ck_dco vdd 0 dco" in plain and "vring" not in plain
+    assert "ck_dco vring 0 dco" in alone and "vring vring   0  1.2" in alone
+    assert "wrdata table_0.dat v(n0) v(n1) v(n2) i(vring)" in alone
+    assert "xwire  n0 n1 n2 0  ring_wire  drawn=0" in alone

@@ -166,19 +166,22 @@ STOP_MEASURE = "ring_stop"
 
 
 def _deck(corner, codes, name, vdd, attempt, steps=STEPS, splits=False,
-          settle=SETTLE_CYCLES, stop_early=False):
+          settle=SETTLE_CYCLES, stop_early=False, ring_supply=False):
     """One ngspice deck that runs CODES in turn, each from its own operating point.
 
     Each code is set by altering the code sources, because a reset between
     codes, which alterparam needs, costs half a CPU-second a code. With
     STOP_EARLY each run ends on the last n0 rise that the measurement reads,
     and its full length, which then costs nothing, is kept as room for a
-    ring slower than its estimate.
+    ring slower than its estimate. With RING_SUPPLY the DCO alone runs from
+    the source vring, whose current is written too.
     """
     nets = ["n0", "n1", "n2"]
     if splits:
         nets += [net for outputs in SPLITS.values() for pair in outputs.values()
                  for net in pair]
+    supply = "vring" if ring_supply else "vdd"
+    written = [f"v({net})" for net in nets] + (["i(vring)"] if ring_supply else [])
     lines = [f"* {name}   DCO tuning table",
              corner.preamble(),
              "* supply and enable",
@@ -195,8 +198,9 @@ def _deck(corner, codes, name, vdd, attempt, steps=STEPS, splits=False,
         lines.append(f"xf{k}   fine{k}  fine{k}_src  vdd  0  sg13g2_buf_1")
     lines += ["",
               "* oscillator loaded by the clock mux input",
+              f"vring vring   0  {vdd}" if ring_supply else "",
               "xdco  en band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 n0 n1 n2 "
-              "ck_dco vdd 0 dco",
+              f"ck_dco {supply} 0 dco",
               "xmux  ck_dco_bar  ck_dco  vdd  0  sg13g2_inv_1",
               "",
               ring_loads(),
@@ -206,7 +210,7 @@ def _deck(corner, codes, name, vdd, attempt, steps=STEPS, splits=False,
               ".option method=trap rshunt=1e12",
               "",
               "* written nets only",
-              ".save " + " ".join(f"v({net})" for net in nets)]
+              ".save " + " ".join(written)]
     if stop_early:
         lines += [".option autostop",
                   f".meas tran {STOP_MEASURE} when v(n0)={vdd / 2} rise={stop_edges(settle)}"]
@@ -223,7 +227,7 @@ def _deck(corner, codes, name, vdd, attempt, steps=STEPS, splits=False,
         step = period / steps
         stop = stop_time(corner, period, attempt)
         lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                  f"wrdata {name}_{index}.dat " + " ".join(f"v({net})" for net in nets)]
+                  f"wrdata {name}_{index}.dat " + " ".join(written)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -249,11 +253,12 @@ def steady_frequency(edges, cycles=CYCLES, settle=SETTLE_CYCLES):
     return cycles / (edges[-1] - edges[-(cycles + 1)])
 
 
-def step_error(time, n0, n1, n2, level, cycles=CYCLES):
-    """Largest deviation of a ring edge spacing from T/6, as a fraction.
+def edge_gaps(time, n0, n1, n2, level, cycles=CYCLES):
+    """The six ring edge spacings of each of the last CYCLES cycles, in T/6.
 
     Edge order within a cycle is e0 n0 rise, e1 n1 fall, e2 n2 rise, e3 n0
-    fall, e4 n1 rise, e5 n2 fall.
+    fall, e4 n1 rise, e5 n2 fall. Returns an array of CYCLES rows, gap k
+    running from edge k to edge k + 1.
     """
     order = [(n0, "rise"), (n1, "fall"), (n2, "rise"),
              (n0, "fall"), (n1, "rise"), (n2, "fall")]
@@ -262,7 +267,7 @@ def step_error(time, n0, n1, n2, level, cycles=CYCLES):
         raise TuningError("too few n0 edges for the edge spacing")
     start = start[-(cycles + 1):]
     streams = [wave.crossings(time, value, level, edge) for value, edge in order]
-    worst = 0.0
+    gaps = []
     for begin, end in zip(start[:-1], start[1:]):
         sixth = (end - begin) / 6
         times = [begin]
@@ -274,8 +279,18 @@ def step_error(time, n0, n1, n2, level, cycles=CYCLES):
         times.append(end)
         if np.any(np.diff(times) <= 0):
             raise TuningError("ring edges are out of order")
-        worst = max(worst, np.max(np.abs(np.diff(times) / sixth - 1)))
-    return float(worst)
+        gaps.append(np.diff(times) / sixth)
+    return np.array(gaps)
+
+
+def step_error(time, n0, n1, n2, level, cycles=CYCLES):
+    """Largest deviation of a ring edge spacing from T/6, as a fraction."""
+    return float(np.max(np.abs(edge_gaps(time, n0, n1, n2, level, cycles) - 1)))
+
+
+def edge_steps(time, n0, n1, n2, level, cycles=CYCLES):
+    """The six ring edge spacings in T/6, each the mean over CYCLES cycles."""
+    return edge_gaps(time, n0, n1, n2, level, cycles).mean(axis=0)
 
 
 def measure_edges(corner, codes, folder, vdd=None, name="tuning", steps=STEPS,
@@ -319,6 +334,31 @@ def measure_edges(corner, codes, folder, vdd=None, name="tuning", steps=STEPS,
             return {code: result[code] for code in codes}
         short = retry
     raise TuningError("codes left unmeasured")
+
+
+def run_on_own_supply(corner, code, folder, name):
+    """One code with the DCO alone on the source vring, as a waveform table.
+
+    The table holds time, v(n0), v(n1), v(n2) and i(vring), and the run ends
+    on the last n0 rise that a measurement reads.
+    """
+    band, fine = (int(value) for value in code)
+    if not (0 <= band < BANDS and 0 <= fine <= FINE_MAX):
+        raise TuningError(f"code ({band}, {fine}) is out of range")
+    for attempt in range(2):
+        deck = f"{name}_{attempt}" if attempt else name
+        text = _deck(corner, [(band, fine)], deck, corner.vdd, attempt,
+                     stop_early=True, ring_supply=True)
+        ngspice.run(text, deck, Path(folder), allowed=(STOP_MEASURE,))
+        path = Path(folder) / f"{deck}_0.dat"
+        try:
+            waves = wave.load(path)
+            edges = wave.crossings(waves["time"], waves["v(n0)"], corner.vdd / 2, "rise")
+        except (OSError, KeyError, wave.WaveError) as error:
+            raise TuningError(f"{path}: {error}") from None
+        if len(edges) >= stop_edges():
+            return waves
+    raise TuningError(f"code ({band}, {fine}) ran short twice")
 
 
 def read_code(path, vdd, settle=SETTLE_CYCLES):
@@ -573,6 +613,20 @@ def overlap_pct(table):
             raise TuningError(f"fine code does not raise band {band} or {band + 1}")
         share = (fast_low - slow_high) / min(spans) * 100
         worst = share if worst is None else min(worst, share)
+    return worst
+
+
+def band_step_ratio(table):
+    """Largest step between adjacent bands' slow ends, over the narrower fine span."""
+    worst = None
+    for band in range(BANDS - 1):
+        slow_low, fast_low = band_ends(table, band)
+        slow_high, fast_high = band_ends(table, band + 1)
+        spans = (fast_low - slow_low, fast_high - slow_high)
+        if min(spans) <= 0:
+            raise TuningError(f"fine code does not raise band {band} or {band + 1}")
+        ratio = (slow_high - slow_low) / min(spans)
+        worst = ratio if worst is None else max(worst, ratio)
     return worst
 
 
