@@ -9,7 +9,7 @@ CORNER  ?= tt
 
 export TMPDIR := /tmp
 
-.PHONY: all test check pytest rtl layout signoff loop model plants flow bench crossings duty lock clean
+.PHONY: all test check pytest rtl layout signoff loop model plants flow bench crossings ring duty lock clean
 
 all: check
 
@@ -150,6 +150,27 @@ CROSSINGS ?=
 
 crossings: layout
 	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/crossings.py $(CROSSINGS)
+
+# The ring bench of the drawn DCO at every corner, on the schematic and on
+# the extracted layout, outside CI, which runs the extracted one alone. Each
+# view's three corners run side by side into build/ring_VIEW_CORNER, and
+# their figures are gathered side by side into build/ring.md.
+RING_CORNERS := tt ss ff
+
+ring: layout
+	@mkdir -p build; status=0; \
+	for view in schematic extracted; do \
+	    flag=""; [ $$view = schematic ] && flag=--schematic; \
+	    pids=""; \
+	    for corner in $(RING_CORNERS); do \
+	        $(SIGNOFF) sim signoff/dco.toml ring --corner $$corner $$flag \
+	            --out build/ring_$${view}_$$corner > build/ring_$${view}_$$corner.txt 2>&1 & \
+	        pids="$$pids $$!"; \
+	    done; \
+	    for pid in $$pids; do wait $$pid || status=1; done; \
+	done; \
+	$(PYTHON) scripts/ring_compare.py || status=1; \
+	exit $$status
 
 # The specification's duty cycle at the lane with mismatch at the slow and
 # fast corners, outside CI. Sign-off runs the row's 8 samples at the typical
