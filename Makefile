@@ -40,20 +40,26 @@ rtl:
 # Layout
 # ----------------------------------------------------------------------------
 
-# Magic draws the fine line in batch from the kit's generators into
-# build/layout. The old GDS is removed first, so that a script that stops
-# early leaves nothing for sign-off to judge. The kit is found through
-# PDK_ROOT alone, and the target fails where it is unset.
+# Magic draws the fine line and the DCO in batch from the kit's generators
+# into build/layout, each script with its own log. Each old GDS is removed
+# first, so that a script that stops early leaves nothing for sign-off to
+# judge. The kit is found through PDK_ROOT alone, and the target fails where
+# it is unset.
 MAGICRC   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT   := build/layout/fine_line.gds
+CELLS    := fine_line dco
 
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set"; exit 1; }
 	@mkdir -p build/layout
-	@rm -f $(LAYOUT)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fine_line.tcl \
-	    < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
-	@test -s $(LAYOUT) || { cat build/layout/magic.log; echo "layout: no $(LAYOUT)"; exit 1; }
+	@for cell in $(CELLS); do \
+	    gds=build/layout/$$cell.gds; log=build/layout/$$cell.log; \
+	    rm -f $$gds; \
+	    echo "magic layout/$$cell.tcl > $$log"; \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl \
+	        < /dev/null > $$log 2>&1 || { cat $$log; echo "layout: magic stopped on $$cell"; exit 1; }; \
+	    ! grep -q "^Error" $$log || { cat $$log; echo "layout: layout/$$cell.tcl stopped"; exit 1; }; \
+	    test -s $$gds || { cat $$log; echo "layout: no $$gds"; exit 1; }; \
+	done
 
 # ----------------------------------------------------------------------------
 # Sign-off
