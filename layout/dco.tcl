@@ -28,13 +28,13 @@ set bar_width        0.26
 set column_pitch     13.2
 set spine_x          0.45     ;# node spine, from each column's left edge
 set device_left      1.0      ;# first diffusion edge in a column
-set bank_row_pitch   1.4
+set pair_pitch       2.4      ;# two fine rows about their shared node bar, poly bars 0.18 apart
+set pair_rows        0.9      ;# row centre to row centre in a pair
 set fine_fingers     8        ;# fine units in a row
 set track_pitch      0.6
 set line_pitch_n     0.8
 set line_pitch_p     0.7
 set input_pitch      0.6
-set finger_limit     4.0      ;# widest finger of a line driver
 
 # code bit into each line driver, the drivers in the schematic's order
 #   driver        xlb0   xlb1   xlb2   xlf0   xlf1   xlf2   xlf3   xlf4   xlf5
@@ -77,28 +77,34 @@ set tracks {en_late en vss n0 vss n1 vss n2 vss}
 
 set gate_reach       0.22     ;# diffusion edge to a generator's gate bar
 set pad_reach        0.44     ;# diffusion edge to the far side of a via pad on that bar
-set fine_pad_top     0.63     ;# fine row centre to its gate pad's top
+set fine_pad_top     0.59     ;# fine row centre to its gate pad's far side
 set band_n_width     8.1
 set band_p_width     6.2
 set stage_n_width    2.0
 set stage_p_width    3.5
 
 set y(vss_low)       0.0
-set fine_n_bottom    [expr {$y(vss_low) + $rail_width + $m1_space + $bar_drop + $bar_width / 2.0}]
-set band_n_bottom    [expr {$fine_n_bottom + 7 * $bank_row_pitch + $fine_pad_top + $m1_space + $bar_drop + $bar_width / 2.0}]
+set fine_n_bottom    [expr {$y(vss_low) + $rail_width + $m1_space + $fine_pad_top}]
+set band_n_bottom    [expr {$fine_n_bottom + 3 * $pair_pitch + $pair_rows + $fine_pad_top + $m1_space + $bar_drop + $bar_width / 2.0}]
 set band_n_top       [expr {$band_n_bottom + $band_n_width}]
 set y(vss_mid)       [expr {$band_n_top + $pad_reach + $m1_space}]
 set stage_n_bottom   [expr {$y(vss_mid) + $rail_width + $tie_clearance}]
 set track_bottom     [expr {$stage_n_bottom + $stage_n_width + $pad_reach + 0.3}]
 set track_top        [expr {$track_bottom + ([llength $tracks] - 1) * $track_pitch}]
 set stage_p_bottom   [expr {$track_top + 0.3 + $gate_reach}]
-set y(vdd_mid)       [expr {$stage_p_bottom + $finger_limit + $tie_clearance}]
+set y(vdd_mid)       [expr {$stage_p_bottom + $stage_p_width + $tie_clearance}]
 set band_p_bottom    [expr {$y(vdd_mid) + $rail_width + $m1_space + $bar_drop + $bar_width / 2.0}]
 set band_p_top       [expr {$band_p_bottom + $band_p_width}]
-set fine_p_bottom    [expr {$band_p_top + $pad_reach + $m1_space + $bar_drop + $bar_width / 2.0}]
-set y(vdd_top)       [expr {$fine_p_bottom + 7 * $bank_row_pitch + $fine_pad_top + $m1_space}]
+set fine_p_bottom    [expr {$band_p_top + $pad_reach + $m1_space + $fine_pad_top}]
+set y(vdd_top)       [expr {$fine_p_bottom + 3 * $pair_pitch + $pair_rows + $fine_pad_top + $m1_space}]
 set block_height     [expr {$y(vdd_top) + $rail_width}]
-set well_bottom      [expr {($stage_n_bottom + $finger_limit + $stage_p_bottom) / 2.0}]
+set well_bottom      [expr {($stage_n_bottom + $stage_n_width + $stage_p_bottom) / 2.0}]
+
+# A line driver's devices stand two to a half, each against a rail, so the
+# narrower half sets their widest finger.
+set lower_gap        [expr {$y(vss_mid) - $y(vss_low) - $rail_width}]
+set upper_gap        [expr {$y(vdd_top) - $y(vdd_mid) - $rail_width}]
+set finger_limit     [expr {floor((min($lower_gap, $upper_gap) - 2 * ($tie_clearance + $pad_reach) - $m1_space) * 5) / 10.0}]
 
 proc track_y {name {k 0}} {
     global tracks track_bottom track_pitch
@@ -343,16 +349,17 @@ proc bank_units {bit} {
     return [expr {1 << [string range $bit 1 end]}]
 }
 
-# one fine row at centre y: its devices from left to right
-proc fine_row {prefix type w units_list cy x0} {
+# one fine row at centre y, its gate on side and its node bar at bar_y:
+# its devices from left to right
+proc fine_row {prefix type w units_list cy side bar_y x0} {
     global device_left fine_fingers jog_x bar_drop
     set x [expr {$x0 + $device_left}]
     set names {}
     foreach bit $units_list {
         set nf [expr {[llength $units_list] > 1 ? (1 << $bit) : $::fine_fingers}]
         set name ${prefix}_f$bit
-        mos $name $type $w 0.85 $nf $x [expr {$cy - $w / 2.0}] top
-        columns_to $name [all_columns $nf] [expr {$cy - $bar_drop}]
+        mos $name $type $w 0.85 $nf $x [expr {$cy - $w / 2.0}] $side
+        columns_to $name [all_columns $nf] $bar_y
         set x [expr {$x + [width_of $w 0.85 $nf] + 0.6}]
         lappend names $name f$bit
     }
@@ -362,7 +369,8 @@ proc fine_row {prefix type w units_list cy x0} {
 # a bank half: fine rows and the band row, each row's node bar to the spine
 proc bank {half c x0} {
     global fine_rows jog_x bar_drop bar_width spine_x device_left strap_width
-    global fine_n_bottom fine_p_bottom band_n_bottom band_p_bottom band_n_width band_p_width bank_row_pitch
+    global fine_n_bottom fine_p_bottom band_n_bottom band_p_bottom band_n_width band_p_width
+    global pair_pitch pair_rows
     if {$half eq "n"} {
         set type sg13_lv_nmos
         set fine_w 0.2
@@ -378,19 +386,25 @@ proc bank {half c x0} {
     set gates {}
     set bars {}
 
-    # fine rows: the n half's rows count down from the band, the p half's up
-    set k 0
-    foreach units $fine_rows {
+    # Fine rows in pairs about a shared node bar, the gates outside. The n
+    # half's pairs count down from the band, the p half's up, and the row
+    # of each pair nearer the band comes first in the table.
+    for {set pair 0} {$pair < 4} {incr pair} {
         if {$half eq "n"} {
-            set cy [expr {$fine_n_bottom + (7 - $k) * $bank_row_pitch}]
+            set low [expr {$fine_n_bottom + (3 - $pair) * $pair_pitch}]
+            set rows [list [expr {2 * $pair}] top [expr {$low + $pair_rows}] [expr {2 * $pair + 1}] bottom $low]
         } else {
-            set cy [expr {$fine_p_bottom + $k * $bank_row_pitch}]
+            set low [expr {$fine_p_bottom + $pair * $pair_pitch}]
+            set rows [list [expr {2 * $pair}] bottom $low [expr {2 * $pair + 1}] top [expr {$low + $pair_rows}]]
         }
-        foreach {name bit} [fine_row x${half}_${c}_$k $type $fine_w $units $cy $x0] {
-            lappend gates $name $bit
+        set bar [expr {$low + $pair_rows / 2.0}]
+        foreach {k side cy} $rows {
+            set units [lindex $fine_rows $k]
+            foreach {name bit} [fine_row x${half}_${c}_$k $type $fine_w $units $cy $side $bar $x0] {
+                lappend gates $name $bit
+            }
         }
-        lappend bars [expr {$cy - $bar_drop}]
-        incr k
+        lappend bars $bar
     }
 
     # band row: b0, b1 and b2 side by side
@@ -406,9 +420,10 @@ proc bank {half c x0} {
     lappend bars [expr {$band_bottom - $bar_drop}]
 
     # node bars to the spine
+    set bar_end [expr {$x0 + $::column_pitch - 0.6}]
     foreach bar $bars {
         rect metal1 [expr {$spine - 0.15}] [expr {$bar - $bar_width / 2.0}] \
-            [expr {$x0 + $::column_pitch - 0.6}] [expr {$bar + $bar_width / 2.0}]
+            $bar_end [expr {$bar + $bar_width / 2.0}]
         square via1 $spine $bar 0.2
     }
 
@@ -420,7 +435,8 @@ proc bank {half c x0} {
         path metal2 $strap_width $x $from $x $to
         via_stack $x $to 2 3
     }
-    return [list [tcl::mathfunc::min {*}$bars] [tcl::mathfunc::max {*}$bars]]
+    set bar_length [expr {[llength $bars] * ($bar_end - $spine + 0.15)}]
+    return [list [tcl::mathfunc::min {*}$bars] [tcl::mathfunc::max {*}$bars] $bar_length]
 }
 
 proc stage_column {c x0 input output enable buffer_out} {
@@ -431,8 +447,8 @@ proc stage_column {c x0 input output enable buffer_out} {
     set vss_top [expr {$y(vss_mid) + $rail_width}]
     set vdd_bottom $y(vdd_mid)
 
-    lassign [bank n $c $x0] n_low n_high
-    lassign [bank p $c $x0] p_low p_high
+    lassign [bank n $c $x0] n_low n_high n_bars
+    lassign [bank p $c $x0] p_low p_high p_bars
 
     # stage NMOS: input pair then the enable switch, mid between them
     set left [expr {$x0 + $device_left}]
@@ -510,6 +526,7 @@ proc stage_column {c x0 input output enable buffer_out} {
 
     # ring wire of this column's node, for the log
     dict set ring_wire $output spine [expr {$p_high - $n_low}]
+    dict set ring_wire $output bars [expr {$n_bars + $p_bars}]
     dict set ring_wire $output buffer [expr {[gate_y xbp1_$c] - [gate_y xbn1_$c] - 0.14}]
     dict set ring_wire $input strap [expr {[gate_y xpi_$c] - [gate_y xni_$c] - 0.14}]
 }
@@ -518,75 +535,95 @@ proc stage_column {c x0 input output enable buffer_out} {
 # Line drivers and enable delay
 # ----------------------------------------------------------------------------
 # Each driver is a slice: the input strap and the gn strap on its left, the
-# gp strap on its right, and four devices stacked between them. Each device
-# reaches its straps in Metal1 from its gate bar and in Metal2 from its
-# drains, so no strap crosses another.
+# gp strap on its right, and its four devices between them, each against a
+# rail. Each device reaches its straps in Metal1 from its gate bar and in
+# Metal2 from its drains, so no strap crosses another.
 
-# fingers of a width, none wider than the finger limit
+# fingers of a width, none wider than the finger limit and each on the
+# 10 nm grid
 proc fingers {w} {
     global finger_limit
-    return [expr {int(ceil($w / $finger_limit - 1e-9))}]
+    set nf [expr {int(ceil($w / $finger_limit - 1e-9))}]
+    while {abs(round(double($w) / $nf * 100) - double($w) / $nf * 100) > 1e-6} {incr nf}
+    return $nf
 }
 
-# One slice from x0: devices {name type w l} for the lower NMOS (input to
-# first output), upper NMOS, lower PMOS and upper PMOS. Returns the slice's
-# right edge and its three straps' x.
-proc slice {x0 n1 n2 p2 p1 first_y second_y} {
-    global strap_width y rail_width stage_n_bottom stage_p_bottom
+# one device of a slice against a rail: at bottom y, or with its top at y
+proc slice_device {device left y from side rail} {
+    global rail_width
+    lassign $device name type w l
+    set nf [fingers $w]
+    set wf [expr {double($w) / $nf}]
+    if {$from eq "top"} {set y [expr {$y - $wf}]}
+    mos $name $type $wf $l $nf $left $y $side
+    columns_to $name [evens $nf] [expr {$rail + $rail_width / 2.0}]
+    return $name
+}
+
+# One slice from x0. The devices are {name type w l}: the NMOS and PMOS of
+# the first inverter (input to first output), those of the second (first
+# output to second output), and an optional NMOS gate load on the first
+# output. Returns the slice's right edge and its three straps' x.
+proc slice {x0 n1 p1 n2 p2 load first_y second_y} {
+    global strap_width y rail_width tie_clearance
     set in_x [expr {$x0 + 0.3}]
     set first_x [expr {$x0 + 0.9}]
-    set left [expr {$x0 + 1.4}]
+    set left [expr {$x0 + 1.3}]
     set widest 0
     foreach device [list $n1 $n2 $p2 $p1] {
         lassign $device name type w l
         set nf [fingers $w]
-        set widest [expr {max($widest, [width_of [expr {$w / $nf}] $l $nf])}]
+        set widest [expr {max($widest, [width_of [expr {double($w) / $nf}] $l $nf])}]
     }
-    set second_x [expr {$left + $widest + 0.5}]
+    if {$load ne ""} {
+        lassign $n2 name type w l
+        set widest [expr {max($widest, [width_of $w $l 1] + 0.5 + [width_of [lindex $load 2] [lindex $load 3] 1])}]
+    }
+    set second_x [expr {$left + $widest + 0.3}]
+    set low_top [expr {$y(vss_low) + $rail_width + $tie_clearance}]
+    set mid_bottom [expr {$y(vss_mid) - $tie_clearance}]
+    set vdd_top [expr {$y(vdd_mid) + $rail_width + $tie_clearance}]
+    set top_bottom [expr {$y(vdd_top) - $tie_clearance}]
 
-    # lower NMOS: sources to the low rail, gate on top
-    lassign $n1 name type w l
-    set nf [fingers $w]
-    mos $name $type [expr {$w / $nf}] $l $nf $left [expr {$y(vss_low) + $rail_width + 0.5}] top
-    columns_to $name [evens $nf] [expr {$y(vss_low) + $rail_width / 2.0}]
+    # first inverter: NMOS on the low rail, PMOS under the top rail
+    set name [slice_device $n1 $left $low_top bottom top $y(vss_low)]
     gate_to $name $in_x
     set in_low [gate_y $name]
     set first_low [drain_y $name]
-    columns_bar $name [odds $nf] $first_low $first_x
-
-    # upper NMOS: sources to the middle rail, gate on top
-    lassign $n2 name type w l
-    set nf [fingers $w]
-    mos $name $type [expr {$w / $nf}] $l $nf $left $stage_n_bottom top
-    columns_to $name [evens $nf] [expr {$y(vss_mid) + $rail_width / 2.0}]
-    gate_to $name $first_x
-    set second_low [drain_y $name]
-    columns_bar $name [odds $nf] $second_low $second_x
-
-    # lower PMOS: sources to the middle rail, gate at the bottom
-    lassign $p2 name type w l
-    set nf [fingers $w]
-    mos $name $type [expr {$w / $nf}] $l $nf $left $stage_p_bottom bottom
-    columns_to $name [evens $nf] [expr {$y(vdd_mid) + $rail_width / 2.0}]
-    gate_to $name $first_x
-    set second_high [drain_y $name]
-    columns_bar $name [odds $nf] $second_high $second_x
-
-    # upper PMOS: sources to the top rail, gate at the bottom
-    lassign $p1 name type w l
-    set nf [fingers $w]
-    set wf [expr {$w / $nf}]
-    mos $name $type $wf $l $nf $left [expr {$y(vdd_top) - 0.5 - $wf}] bottom
-    columns_to $name [evens $nf] [expr {$y(vdd_top) + $rail_width / 2.0}]
+    columns_bar $name [odds [geo $name nf]] $first_low $first_x
+    set name [slice_device $p1 $left $top_bottom top bottom $y(vdd_top)]
     gate_to $name $in_x
     set in_high [gate_y $name]
     set first_high [drain_y $name]
-    columns_bar $name [odds $nf] $first_high $first_x
+    columns_bar $name [odds [geo $name nf]] $first_high $first_x
 
-    path metal2 $strap_width $in_x $in_low $in_x $in_high
+    # second inverter: NMOS under the middle vss rail, PMOS on the middle vdd rail
+    set name [slice_device $n2 $left $mid_bottom top bottom $y(vss_mid)]
+    gate_to $name $first_x
+    set second_low [drain_y $name]
+    columns_bar $name [odds [geo $name nf]] $second_low $second_x
+    set name [slice_device $p2 $left $vdd_top bottom top $y(vdd_mid)]
+    gate_to $name $first_x
+    set second_high [drain_y $name]
+    columns_bar $name [odds [geo $name nf]] $second_high $second_x
+
+    # gate load beside the second NMOS, all its columns on the rail
+    if {$load ne ""} {
+        set x [expr {$left + [geo [lindex $n2 0] width] + 0.5}]
+        lassign $load name type w l
+        mos $name $type $w $l 1 $x [expr {$mid_bottom - $w}] bottom
+        columns_to $name {0 1} [expr {$y(vss_mid) + $rail_width / 2.0}]
+        gate_to $name $first_x
+        foreach layer {metal1 metal2} {
+            path $layer 0.4 $first_x [gate_y $name] $first_x [gate_y [lindex $n2 0]]
+        }
+    }
+
+    # the input strap from the low rail's side, where the input lines enter
+    path metal2 $strap_width $in_x $low_top $in_x $in_high
     path metal2 $strap_width $first_x [expr {min($first_low, $first_y)}] $first_x [expr {max($first_high, $first_y)}]
     path metal2 $strap_width $second_x [expr {min($second_low, $second_y)}] $second_x [expr {max($second_high, $second_y)}]
-    return [list [expr {$second_x + 0.6}] $in_x $first_x $second_x]
+    return [list [expr {$second_x + 0.45}] $in_x $first_x $second_x]
 }
 
 # input port on Metal4 from the left edge to an input strap
@@ -605,7 +642,7 @@ set ports {en band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 n0 n1 n2 ck_
 set input_y [dict create]
 set k 0
 foreach port [lrange $ports 0 9] {
-    dict set input_y $port [expr {$fine_n_bottom + 4.5 + $k * $input_pitch}]
+    dict set input_y $port [expr {$fine_n_bottom + 4.0 + $k * $input_pitch}]
     incr k
 }
 
@@ -617,12 +654,9 @@ set left_edge $x
 
 # enable delay: a slow inverter, its gate load, then an output inverter
 lassign [slice $x \
-    {xden1 sg13_lv_nmos 0.15 1.2} {xden2 sg13_lv_nmos 0.5 0.13} \
-    {xdep2 sg13_lv_pmos 0.75 0.13} {xdep1 sg13_lv_pmos 0.3 1.0} \
-    [track_y en_late] [track_y en_late]] x in_x slow_x out_x
-mos xdec sg13_lv_nmos 1.0 1.0 1 [expr {$out_x - 2.0}] [expr {$y(vss_mid) - 0.5 - 1.0}] bottom
-columns_to xdec {0 1} [expr {$y(vss_mid) + $rail_width / 2.0}]
-gate_to xdec $slow_x
+    {xden1 sg13_lv_nmos 0.15 1.2} {xdep1 sg13_lv_pmos 0.3 1.0} \
+    {xden2 sg13_lv_nmos 0.5 0.13} {xdep2 sg13_lv_pmos 0.75 0.13} \
+    {xdec sg13_lv_nmos 1.0 1.0} [track_y en_late] [track_y en_late]] x in_x slow_x out_x
 input_line en $in_x
 via_stack $in_x [track_y en] 2 3
 via_stack $out_x [track_y en_late] 2 3
@@ -633,9 +667,9 @@ set en_late_start $out_x
 foreach {driver bit wn} $drivers port $code_bits {
     set wp [expr {1.5 * $wn}]
     lassign [slice $x \
-        [list ${driver}_n1 sg13_lv_nmos $wn 0.13] [list ${driver}_n2 sg13_lv_nmos $wn 0.13] \
-        [list ${driver}_p2 sg13_lv_pmos $wp 0.13] [list ${driver}_p1 sg13_lv_pmos $wp 0.13] \
-        [line_y n$bit] [line_y p$bit]] x in_x gn_x gp_x
+        [list ${driver}_n1 sg13_lv_nmos $wn 0.13] [list ${driver}_p1 sg13_lv_pmos $wp 0.13] \
+        [list ${driver}_n2 sg13_lv_nmos $wn 0.13] [list ${driver}_p2 sg13_lv_pmos $wp 0.13] \
+        {} [line_y n$bit] [line_y p$bit]] x in_x gn_x gp_x
     input_line $port $in_x
     set line_start(n$bit) $gn_x
     set line_start(p$bit) $gp_x
@@ -644,7 +678,7 @@ foreach {driver bit wn} $drivers port $code_bits {
 }
 
 # columns
-set columns_left [expr {$x + 0.4}]
+set columns_left $x
 set k 0
 foreach {stage input output enable buffer_out} $columns {
     stage_column c$k [expr {$columns_left + $k * $column_pitch}] $input $output $enable $buffer_out
@@ -710,12 +744,12 @@ port_label vss metal1 [expr {$left_edge + 0.5}] [expr {$rail_width / 2.0}] 16
 # ----------------------------------------------------------------------------
 
 set track_length [expr {$right_edge - 0.15 - $track_left}]
-puts "ring wire per node (um): track $track_length Metal3, crossing [format %.2f [expr {2 * $column_pitch}]] of column pitch"
+puts "ring wire of each node in um: Metal3 track, Metal2 spine and straps, Metal1 bank bars"
 foreach name {n0 n1 n2} {
     set w [dict get $ring_wire $name]
-    puts [format "  %s  Metal3 %.2f  Metal2 spine %.2f  input strap %.2f  buffer strap %.2f  total %.2f" \
-        $name $track_length [dict get $w spine] [dict get $w strap] [dict get $w buffer] \
-        [expr {$track_length + [dict get $w spine] + [dict get $w strap] + [dict get $w buffer]}]]
+    set routed [expr {$track_length + [dict get $w spine] + [dict get $w strap] + [dict get $w buffer]}]
+    puts [format "  %s  track %.2f  spine %.2f  input strap %.2f  buffer strap %.2f  routed %.2f  bars %.2f" \
+        $name $track_length [dict get $w spine] [dict get $w strap] [dict get $w buffer] $routed [dict get $w bars]]
 }
 puts [format "dco: %.2f by %.2f um" [expr {$right_edge - $left_edge}] $block_height]
 
