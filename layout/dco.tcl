@@ -677,8 +677,9 @@ foreach {driver bit wn} $drivers port $code_bits {
     via_stack $gp_x [line_y p$bit] 2 3
 }
 
-# columns
-set columns_left $x
+# Columns. The first stands 1 um clear of the last driver's gp strap, which
+# beside its spine added 1.3 fF to n1.
+set columns_left [expr {$x + 1.0}]
 set k 0
 foreach {stage input output enable buffer_out} $columns {
     stage_column c$k [expr {$columns_left + $k * $column_pitch}] $input $output $enable $buffer_out
