@@ -1663,3 +1663,69 @@ in one run, and the drivers are four times wider (nmos 2 um, pmos 4 um, two
 columns each), so the strobe reaches 1.18 V at that crossing and the line
 bench passes there (taps 28.5 to 946.6 ps).
 
+
+11. Drawn DCO
+=============
+
+11.1 Generator gate bar on the fine units
+-----------------------------------------
+
+On the 0.2 and 0.15 um fine units the generator's gate contacts stood
+0.16 um from its dogbone source and drain contacts (M1.b), and each contact
+pad was under the Metal1 area (M1.d). The units are drawn bare, their
+fingers joined by a poly bar with one contact on the far side of the row.
+
+11.2 Two devices in one generated cell
+--------------------------------------
+
+Magic names a generated cell by a hash of its parameters, and a 3 um,
+2-finger PMOS and a 4 um, 6-finger PMOS of the line drivers got the same
+name, so the second was drawn into the first one's cell. The script's check
+of each device's first contact against its computed place stopped the run.
+The shared device procedure now gives a colliding set again with its width
+written with one more digit, which changes the name and nothing else.
+
+11.3 Vias on narrow contacts
+----------------------------
+
+A via on the 0.3 um delay PMOS's drain contact had no Metal1 end caps (V1.c,
+V1.c1), and a 0.4 um via pad beside a rail or a neighbouring strap broke
+M1.b and M2.b. On devices under 0.5 um the via now sits off the contact on a
+Metal1 pad, away from the gate, and vias on node bars and straps take their
+end caps from the bar and the strap, with no pad.
+
+11.4 Wide Metal1 at the minimum space
+-------------------------------------
+
+The band rows' node bars at 0.18 um from the rails broke M1.e, which asks
+0.22 um where a line wider than 0.15 um runs along another for over 1 um.
+Every height in the script is built with 0.22 um.
+
+11.5 Fine rows paired about one node bar
+----------------------------------------
+
+With a node bar under each of the 16 fine rows of a column, each ring node
+carried 68.8 to 69.2 fF of drawn wire (signoff extract signoff/dco.toml dco
+on commit a985658, the extracted layout's capacitors on each node summed).
+The rows now stand in pairs about one shared bar, gates outside, which gives
+60.1 to 60.6 fF on commit 172b5e3 and a column 4 um lower. At first the
+poly bars of neighbouring pairs stood 0.16 um apart (Gat.b), so pairs stand
+2.4 um apart.
+
+11.6 Driver finger width in integer arithmetic
+----------------------------------------------
+
+Splitting the 16 um driver NMOS into fingers divided two integers in Tcl,
+which gave three fingers of 5 um, and LVS read 15 um against 16 um. Widths
+are divided as reals, and a finger count is raised until each finger falls
+on the 10 nm grid.
+
+11.7 Line drivers against the rails
+-----------------------------------
+
+With all four devices of each line driver placed against the outer and
+middle rails, the input strap began at the first NMOS's gate, above the
+input lines of the wider drivers, and LVS found band1 and band2 open. Where
+the column shrank, the upper PMOS of the widest driver overlapped the lower
+one (Cnt.b, Cnt.f). The input strap now starts at the low rail's side, and
+the drivers' widest finger follows from the height of the narrower half.
