@@ -159,6 +159,8 @@ proc mos {name type w l nf x y side} {
             viasrc 0 viadrn 0 viagate 0
         poly_bar $name
     } else {
+        # The generator centres a device with its gate contacts on the
+        # origin, so contacts on one side move the diffusion by 0.095 um.
         set top [expr {$side eq "top"}]
         set offset [expr {$top ? 0.095 : -0.095}]
         device $name $type $cx [expr {$cy + $offset}] 0 w $w l $l nf $nf guard 0 \
@@ -352,11 +354,11 @@ proc bank_units {bit} {
 # one fine row at centre y, its gate on side and its node bar at bar_y:
 # its devices from left to right
 proc fine_row {prefix type w units_list cy side bar_y x0} {
-    global device_left fine_fingers jog_x bar_drop
+    global device_left fine_fingers
     set x [expr {$x0 + $device_left}]
     set names {}
     foreach bit $units_list {
-        set nf [expr {[llength $units_list] > 1 ? (1 << $bit) : $::fine_fingers}]
+        set nf [expr {[llength $units_list] > 1 ? (1 << $bit) : $fine_fingers}]
         set name ${prefix}_f$bit
         mos $name $type $w 0.85 $nf $x [expr {$cy - $w / 2.0}] $side
         columns_to $name [all_columns $nf] $bar_y
@@ -464,9 +466,9 @@ proc stage_column {c x0 input output enable buffer_out} {
     mos xpe_$c sg13_lv_pmos 1.0 0.13 1 [expr {$x0 + $x_en - [width_of 1.0 0.13 1] / 2.0}] $stage_p_bottom bottom
     columns_to xpi_$c [evens 8] $vdd_bottom
     columns_to xpe_$c {1} $vdd_bottom
-    set p_out [expr {$stage_p_bottom + 0.5}]
-    columns_bar xpi_$c [odds 8] $p_out $spine
-    columns_bar xpe_$c {0} $p_out $spine
+    set p_drains [expr {$stage_p_bottom + 0.5}]
+    columns_bar xpi_$c [odds 8] $p_drains $spine
+    columns_bar xpe_$c {0} $p_drains $spine
 
     # input and enable straps across the tracks
     set x [expr {$x0 + $x_in}]
@@ -506,7 +508,9 @@ proc stage_column {c x0 input output enable buffer_out} {
     gate_to xbn2_$c $x
     gate_to xbp2_$c $x
     path metal2 $strap_width $x [expr {[gate_y xbn2_$c] + 0.07}] $x [expr {[gate_y xbp2_$c] - 0.07}]
-    set jumper [expr {[track_y vss 0] + 0.0}]
+
+    # the first output to the second inverter's gates, on Metal1 under the tracks
+    set jumper [track_y vss 0]
     path metal1 $strap_width $mid_x $jumper $x $jumper
     square via1 $mid_x $jumper 0.2
     square via1 $x $jumper 0.2
