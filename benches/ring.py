@@ -16,8 +16,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from benches.lib import ngspice, tuning, wave  # noqa: E402
 from benches.power import mean_power  # noqa: E402
 
-FINE_CODES = (0, 32, 63)
+FINE_CODES = (0, 63)
 POWER_HZ   = 0.6e9
+
+# Only the band ends are run, because every figure reads them and the
+# extracted DCO, with its fine units drawn one by one, costs about six times
+# the schematic's CPU. The power run's code is interpolated between them,
+# and the bench prints the frequency that the run reached.
 
 # Each run reads the eight periods right after its start-up edge and ends
 # on the last n0 rise that it reads, as the dco bench of the whole IP does.

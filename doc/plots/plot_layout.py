@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# plot_layout.py   fine line layout picture from make layout's GDS
+# plot_layout.py   a drawn block's picture from make layout's GDS
 # ----------------------------------------------------------------------------
-# Writes fine_line_layout.png beside this file from build/layout/fine_line.gds,
-# which make layout draws. It needs the klayout module of the kit's Python
+# Writes CELL_layout.png beside this file from build/layout/CELL.gds, which
+# make layout draws, for the cell named on the command line (fine_line or
+# dco, fine_line by default). It needs the klayout module of the kit's Python
 # ($PYTHON_EXE) and the kit's layer colours.
 
 import os
@@ -28,10 +29,17 @@ SHOWN = {
     (36, 0),   # MIM
     (126, 0),  # TopMetal1
 }
-WIDTH = 1600
+# Layers are filled solid, which keeps the picture small, and the wells in
+# outline, so that the devices inside them stay in view.
+OUTLINED = {(31, 0)}
+SOLID    = 0
+HOLLOW   = 1
+WIDTH    = 1600
 
 
-def main(gds=ROOT / "build/layout/fine_line.gds", image=HERE / "fine_line_layout.png"):
+def main(cell="fine_line"):
+    gds = ROOT / "build" / "layout" / f"{cell}.gds"
+    image = HERE / f"{cell}_layout.png"
     if not gds.is_file():
         sys.exit(f"{gds}: no layout, run make layout first")
     colours = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
@@ -48,6 +56,7 @@ def main(gds=ROOT / "build/layout/fine_line.gds", image=HERE / "fine_line_layout
         node = layers.current()
         visible = (node.source_layer, node.source_datatype) in SHOWN
         node.visible = visible
+        node.dither_pattern = HOLLOW if (node.source_layer, node.source_datatype) in OUTLINED else SOLID
         shown += visible
         view.set_layer_properties(layers, node)
         layers.next()
@@ -62,4 +71,4 @@ def main(gds=ROOT / "build/layout/fine_line.gds", image=HERE / "fine_line_layout
 
 
 if __name__ == "__main__":
-    main()
+    main(*sys.argv[1:2])

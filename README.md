@@ -125,11 +125,15 @@ make model CORNER=tt
 make plants
 ```
 
-The fine line's layout is drawn by Magic into build/layout by the following
-target, which the test command runs first.
+The layouts of the fine line and the DCO are drawn by Magic into
+build/layout by the following target, which the test command runs first.
+The second target runs the DCO's ring bench at every corner on the
+schematic and on the extracted layout, outside CI, and gathers both into
+build/ring.md. It took about 45 CPU-minutes.
 
 ```
 make layout
+make ring
 ```
 
 The flow bench alone, and the shortest benches at the crossings of the
@@ -159,7 +163,7 @@ the Python packages, which .ci/run installs.
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with d_cosim | every bench, and the controller in co-simulation |
 | Icarus Verilog 13 | the logic benches, the model's harness and the controller in d_cosim |
-| Magic | draws the fine line from the kit's device generators (make layout) |
+| Magic | draws the fine line and the DCO from the kit's device generators (make layout) |
 | OpenROAD flow scripts ($FLOW_HOME, ihp-sg13g2) with Yosys | the controller's stock flow, its corner reports and its power (the flow bench, and make flow) |
 | IHP SG13G2 kit under $PDK_ROOT | device models, standard cells, and the cell models that every simulator of the controller takes for its clock gate |
 | Python 3 with NumPy, SciPy, Matplotlib and pytest | bench scripts, measurements, the model and tests |
@@ -177,7 +181,7 @@ The folders are listed in the following table.
 | Folder | Content |
 |---|---|
 | circuits/ | one hand-written subcircuit a block, and the analog top |
-| layout/ | the Magic script that draws the fine line |
+| layout/ | the Magic scripts that draw the fine line and the DCO, and their shared drawing steps |
 | rtl/ | the loop controller |
 | model/ | the phase-domain model, its plant, cocotb harness and closed form |
 | benches/ | the benches that sign-off runs, and their helpers |
