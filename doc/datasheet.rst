@@ -110,7 +110,8 @@ lane_drv        tapered CMOS driver on its own supply
 3.1 Fine line layout
 --------------------
 
-The fine line is the one drawn block. layout/fine_line.tcl draws it in Magic
+The fine line is drawn, and every bench of the whole IP simulates its
+extracted layout. layout/fine_line.tcl draws it in Magic
 from the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, rsil and
 cap_cmim), and make layout writes its GDS into build/layout. It measures
 259 um by 31 um (8038 um2). Sign-off extracts it with capacitance only, and
@@ -166,6 +167,112 @@ taps 0 to 7, are -3.7, 111.2, 228.2, 345.1, 462, 583, 713.2 and 841.4
 at tt, 1.4, 182, 365.6, 551.2, 737.8, 931.6, 1139.2 and 1344.8 at ss, and
 -0.5, 72.5, 145, 221, 295.8, 371.6, 455.7 and 537.8 at ff (line bench of
 the same CI run).
+
+3.2 DCO layout
+--------------
+
+The DCO is drawn by layout/dco.tcl in Magic from the kit's device
+generators, and make layout writes its GDS beside the fine line's. It
+measures 75.2 um by 52.8 um (3970 um2) and passes the kit's DRC and LVS
+(signoff/dco.toml). Its picture is doc/plots/dco_layout.png, drawn by
+doc/plots/plot_layout.py. Sign-off extracts it with capacitance only. The
+whole IP still simulates the DCO's schematic, and the drawn DCO is signed
+off on its own with the ring bench of signoff/dco.toml.
+
+The three stages stand as identical columns, each with its stage devices,
+its output node's band and fine banks and its output or dummy buffer. The
+columns run stage 1, stage 3, stage 2 from the left, so n1 crosses two
+column pitches and n0 and n2 one. Each ring node runs on its own Metal3
+track of 41.05 um between vss shields to the right edge, where n0, n1 and
+n2 face the TDC and counter, and n0 and n2 carry one pitch of matched wire
+so that every node has the same wire. The 18 code lines run across the
+columns from the line drivers at the left end, and the enable delay stands
+beside them.
+
+The extracted wiring on each ring node is given in the following table,
+every capacitor of the extracted netlist on the node summed (signoff
+extract signoff/dco.toml dco on commit 2b5b9aa). The rest of each total is
+mostly coupling to the code lines. Device capacitance sits in the
+transistor models.
+
+====== ========== ========== ========== =====================
+Node   Total (fF) To vss     To vdd     To other ring nodes
+====== ========== ========== ========== =====================
+n0     60.55      18.24      11.48      4.05
+n1     60.42      18.09      11.80      3.34
+n2     60.10      18.51      11.85      3.35
+====== ========== ========== ========== =====================
+
+The ring's wire outside the cell is one subcircuit, circuits/ring_wire.spice,
+which the analog top and every bench that loads the ring place on n0, n1
+and n2. It holds 6 fF a node for 30 um from the cell's edge to the TDC and
+counter. Where a bench simulates the schematic it adds 9 fF a node for the
+wire inside the cell, so the whole IP keeps the 15 fF a node of its earlier
+estimate. The drawn cell carries four times that estimate inside it.
+
+The ring bench runs the DCO alone, driving its output buffer and dummies,
+with the counter's, coarse TDC's and residue generator's input stages on
+each node, at the band ends of every band. Its power run holds the code
+nearest 0.6 GHz with the DCO alone on its own supply. The following table
+gives the schematic and the extracted DCO side by side (make ring on the
+tree of commit 2b5b9aa). The band step is the step between neighbouring
+bands' slow ends over the narrower band's fine span, at its largest.
+
+=========================== ======= ======= ======= ======= ======= =======
+Figure                      tt      tt      ss      ss      ff      ff
+                            sch.    extr.   sch.    extr.   sch.    extr.
+=========================== ======= ======= ======= ======= ======= =======
+range_low (GHz)             0.262   0.249   0.186   0.174   0.342   0.329
+range_high (GHz)            0.943   0.743   0.640   0.488   1.312   1.063
+band overlap (%)            23.3    22.6    20.1    19.4    26.3    25.7
+band step over fine span    0.767   0.774   0.799   0.806   0.737   0.743
+worst edge step off T/6 (%) 1.87    2.19    2.55    2.07    1.38    1.57
+power run frequency (GHz)   0.592   0.594   0.589   0.488   0.594   0.595
+ring power (mW)             1.557   1.575   0.974   0.979   2.385   2.403
+=========================== ======= ======= ======= ======= ======= =======
+
+range_high on the extracted DCO misses the specification's 0.6 GHz at ss
+and stands in signoff/pending. Wire adds the same capacitance at every
+setting, so the fastest band falls to 0.76 to 0.81 of the schematic's and
+the slowest to 0.94 to 0.96. At ss the extracted ring cannot reach 0.6 GHz,
+so its power is given at its fastest code. At the same frequency the drawn
+ring draws within 1.2% of the schematic's power, because it reaches it in a
+faster band with less switched capacitance.
+
+The six coarse steps at the power run's code are given in the following
+table, each as its deviation from T/6 in %. Step k runs from ring edge k
+to edge k + 1, in the order n0 rise, n1 fall, n2 rise, n0 fall, n1 rise,
+n2 fall. The steps alternate between the stages' falling and rising
+outputs, the falling output the faster at tt and ff and the slower at ss,
+and show no pattern by node, because every node carries the same wire.
+
+====== ======= ======= ======= ======= ======= =======
+Step   tt      tt      ss      ss      ff      ff
+       sch.    extr.   sch.    extr.   sch.    extr.
+====== ======= ======= ======= ======= ======= =======
+0      -1.15   -2.00   0.70    0.19    -0.37   -0.86
+1      1.15    2.00    -0.70   -0.18   0.38    0.86
+2      -1.15   -2.08   0.72    0.07    -0.38   -0.94
+3      1.09    2.10    -0.83   -0.04   0.34    0.96
+4      -1.04   -2.09   0.87    0.04    -0.30   -0.93
+5      1.10    2.07    -0.76   -0.08   0.33    0.91
+====== ======= ======= ======= ======= ======= =======
+
+The band edges in GHz are given in the following table, the slow end
+(fine code 0) and the fast end (fine code 63) of each band.
+
+====== ============== ============== ============== ============== ============== ==============
+Band   tt sch.        tt extr.       ss sch.        ss extr.       ff sch.        ff extr.
+====== ============== ============== ============== ============== ============== ==============
+0      0.262 to 0.294 0.249 to 0.277 0.186 to 0.208 0.174 to 0.192 0.342 to 0.387 0.329 to 0.369
+1      0.287 to 0.327 0.270 to 0.304 0.203 to 0.230 0.189 to 0.211 0.375 to 0.431 0.359 to 0.407
+2      0.317 to 0.367 0.296 to 0.337 0.225 to 0.258 0.206 to 0.233 0.416 to 0.485 0.395 to 0.454
+3      0.355 to 0.418 0.328 to 0.379 0.251 to 0.293 0.227 to 0.260 0.466 to 0.555 0.439 to 0.513
+4      0.403 to 0.485 0.367 to 0.432 0.284 to 0.339 0.253 to 0.294 0.531 to 0.649 0.493 to 0.590
+5      0.465 to 0.579 0.416 to 0.502 0.327 to 0.402 0.286 to 0.339 0.616 to 0.781 0.564 to 0.693
+6      0.550 to 0.718 0.481 to 0.599 0.386 to 0.493 0.328 to 0.400 0.734 to 0.980 0.657 to 0.839
+7      0.674 to 0.943 0.570 to 0.743 0.469 to 0.639 0.385 to 0.488 0.907 to 1.312 0.787 to 1.063
+====== ============== ============== ============== ============== ============== ==============
 
 4. Loop
 =======

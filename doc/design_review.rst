@@ -589,3 +589,53 @@ the run that covers each.
        enabled, as the transistors' does, so both begin with the preset.
      - tests/test_model_loop.py on the record's first codes, the loop
        bench's notes at every corner, and the lock transient plot.
+
+8. Review of the drawn DCO
+==========================
+
+A review of the plan for the drawn DCO read the ring's range against its
+expected wire, the tuning measurement behind the loop's presets and the
+drawn floorplan. The following table lists the findings that the drawn
+DCO answers, with what the design now does and the run that covers each.
+The others, on the range margins, the DCO's planted fault and the power
+budgets, belong to the ring's redesign on its drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - Once the drawn DCO drops its wire estimate, wire placed only in the
+       analog top would be missing from the tuning measurement behind the
+       loop's presets, the step run's stop band and the model's plant. A
+       fine LSB is about 2 fF, so 30 um of outer wire moves the lock point
+       about 3 LSB from the table's code.
+     - High
+     - The ring's wire is one subcircuit, circuits/ring_wire.spice, which
+       the analog top and every bench that loads the ring place on n0, n1
+       and n2, from the tuning deck and the jitter and dco_driver benches
+       to rumflo_core. It holds the wire from the cell's edge to the TDC
+       and counter, and where a bench simulates the schematic also the
+       wire inside the cell, so the whole IP keeps its 15 fF a node.
+     - The loop bench's note of the tuning table against the ring in the
+       top at every corner, in CI on the schematic; the dco bench at tt
+       read every figure as before the move (signoff sim on commit
+       5de878e); tests/test_dco.py on the subcircuit and its placement.
+   * - R26
+     - In a row of three stage columns one node crosses two column
+       pitches, which would delay both its edges and spend part of the
+       coarse steps' 5% of T/6.
+     - Low
+     - The columns run stage 1, stage 3, stage 2, and each ring node runs
+       on its own Metal3 track of the same length to the cell's edge, so
+       n0 and n2 carry one pitch of matched wire beside n1's two. The
+       extracted nodes carry 60.10 to 60.55 fF of wiring.
+     - The six coarse steps of the ring bench on the extracted DCO at
+       every corner, in CI (signoff/dco.toml) and by make ring on the tree
+       of commit 2b5b9aa, within 2.1% of T/6 with no pattern by node
+       (datasheet, section 3.2).

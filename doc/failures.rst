@@ -1729,3 +1729,17 @@ input lines of the wider drivers, and LVS found band1 and band2 open. Where
 the column shrank, the upper PMOS of the widest driver overlapped the lower
 one (Cnt.b, Cnt.f). The input strap now starts at the low rail's side, and
 the drivers' widest finger follows from the height of the narrower half.
+
+11.8 Drawn ring short of range_high at ss
+-----------------------------------------
+
+The schematic held 15 fF of wire estimate on each ring node, 9 fF of it
+for the wire inside the cell. The drawn cell carries 60.1 to 60.6 fF of
+wiring on each node, about 123 um of Metal1 bars inside the banks and
+102 um of routed wire, with part of it coupled to the code lines. Wire adds
+the same capacitance at every setting, so it slows the fastest band most,
+to 0.76 to 0.81 of the schematic's, and the slowest band to 0.94 to 0.96.
+The extracted DCO alone reaches 0.488 GHz at ss against 0.6 GHz, and 0.743
+and 1.063 GHz at tt and ff (make ring on the tree of commit 2b5b9aa).
+range_high stands in signoff/pending with its figure. The ring is
+redesigned on its drawing next, the band bank first and then the stage.

@@ -129,7 +129,9 @@ The layouts of the fine line and the DCO are drawn by Magic into
 build/layout by the following target, which the test command runs first.
 The second target runs the DCO's ring bench at every corner on the
 schematic and on the extracted layout, outside CI, and gathers both into
-build/ring.md. It took about 45 CPU-minutes.
+build/ring.md. Its six runs took 873 CPU-seconds in all, 49 to 59 on the
+schematic and 219 to 263 on the extracted layout (run one at a time on the
+tree of commit 2b5b9aa, on a machine that held nothing else).
 
 ```
 make layout
