@@ -86,9 +86,7 @@ def main():
                                   for name, value in sorted(by_name.items()))
                       + "  " + "  ".join(f"{name}_lead {value * 1e12:.1f}"
                                          for name, value in sorted(lead.items())) + "\n")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    print(f"cpu_s = {ngspice.cpu_s():.1f}")
+    ngspice.print_figures(figures)
 
 
 if __name__ == "__main__":

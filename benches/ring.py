@@ -88,9 +88,7 @@ def main():
     print(f"drawn = {int(drawn)}")
     print(f"power_band = {code[0]}")
     print(f"power_fine = {code[1]}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    print(f"cpu_s = {ngspice.cpu_s():.1f}")
+    ngspice.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -191,6 +191,18 @@ proc gate_x {name j} {
 proc top_of {name} {return [expr {[geo $name y] + [geo $name w]}]}
 proc mid_of {name} {return [expr {[geo $name y] + [geo $name w] / 2.0}]}
 
+# an inverter's drains joined over Metal2, returning the strap's x and top
+proc drain_strap {nmos pmos} {
+    global strap_width
+    set x [column_x $nmos 1]
+    set n [mid_of $nmos]
+    set p [mid_of $pmos]
+    square via1 $x $n 0.2
+    square via1 $x $p 0.2
+    path metal2 $strap_width $x $n $x $p
+    return [list $x $p]
+}
+
 # centre of the Metal1 bar on the gate contacts
 proc gate_y {name} {
     global gate_reach
@@ -498,12 +510,7 @@ proc stage_column {c x0 input output enable buffer_out} {
     path metal2 $strap_width $x [expr {[gate_y xbn1_$c] + 0.07}] $x [expr {[gate_y xbp1_$c] - 0.07}]
     via_stack $x [track_y $output] 2 3
 
-    set mid_x [column_x xbn1_$c 1]
-    set n_mid [mid_of xbn1_$c]
-    set p_mid [mid_of xbp1_$c]
-    square via1 $mid_x $n_mid 0.2
-    square via1 $mid_x $p_mid 0.2
-    path metal2 $strap_width $mid_x $n_mid $mid_x $p_mid
+    lassign [drain_strap xbn1_$c xbp1_$c] mid_x
     set x [expr {$x0 + $x_buffer_mid}]
     gate_to xbn2_$c $x
     gate_to xbp2_$c $x
@@ -516,12 +523,7 @@ proc stage_column {c x0 input output enable buffer_out} {
     square via1 $x $jumper 0.2
 
     # output to the top edge on Metal4
-    set out_x [column_x xbn2_$c 1]
-    set n_out [mid_of xbn2_$c]
-    set p_out [mid_of xbp2_$c]
-    square via1 $out_x $n_out 0.2
-    square via1 $out_x $p_out 0.2
-    path metal2 $strap_width $out_x $n_out $out_x $p_out
+    lassign [drain_strap xbn2_$c xbp2_$c] out_x p_out
     via_stack $out_x $p_out 2 4
     path metal4 $strap_width $out_x $p_out $out_x [expr {$block_height - 0.15}]
     if {$buffer_out eq "ck_dco"} {

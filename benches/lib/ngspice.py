@@ -132,3 +132,10 @@ def cpu_s():
     own      = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_figures(figures, digits=4):
+    """Each figure as "name = value", then this bench's CPU seconds."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}f}")
+    print(f"cpu_s = {cpu_s():.1f}")

@@ -598,36 +598,34 @@ def fine_step_hz(table, band):
     return (freqs[-1] - freqs[0]) / (fines[-1] - fines[0])
 
 
+def band_pairs(table):
+    """Each pair of adjacent bands as the lower band's slow and fast ends,
+    the upper band's slow end and the narrower fine span, as a list."""
+    pairs = []
+    for band in range(BANDS - 1):
+        slow_low, fast_low = band_ends(table, band)
+        slow_high, fast_high = band_ends(table, band + 1)
+        span = min(fast_low - slow_low, fast_high - slow_high)
+        if span <= 0:
+            raise TuningError(f"fine code does not raise band {band} or {band + 1}")
+        pairs.append((slow_low, fast_low, slow_high, span))
+    return pairs
+
+
 def overlap_pct(table):
     """Smallest overlap of adjacent bands, in % of the narrower fine span.
 
     The overlap of bands b and b+1 is band b's fast end minus band b+1's slow
     end. It is negative where band b+1 starts above band b's fast end.
     """
-    worst = None
-    for band in range(BANDS - 1):
-        slow_low, fast_low = band_ends(table, band)
-        slow_high, fast_high = band_ends(table, band + 1)
-        spans = (fast_low - slow_low, fast_high - slow_high)
-        if min(spans) <= 0:
-            raise TuningError(f"fine code does not raise band {band} or {band + 1}")
-        share = (fast_low - slow_high) / min(spans) * 100
-        worst = share if worst is None else min(worst, share)
-    return worst
+    return min((fast_low - slow_high) / span * 100
+               for slow_low, fast_low, slow_high, span in band_pairs(table))
 
 
 def band_step_ratio(table):
     """Largest step between adjacent bands' slow ends, over the narrower fine span."""
-    worst = None
-    for band in range(BANDS - 1):
-        slow_low, fast_low = band_ends(table, band)
-        slow_high, fast_high = band_ends(table, band + 1)
-        spans = (fast_low - slow_low, fast_high - slow_high)
-        if min(spans) <= 0:
-            raise TuningError(f"fine code does not raise band {band} or {band + 1}")
-        ratio = (slow_high - slow_low) / min(spans)
-        worst = ratio if worst is None else max(worst, ratio)
-    return worst
+    return max((slow_high - slow_low) / span
+               for slow_low, fast_low, slow_high, span in band_pairs(table))
 
 
 def band_span_min_pct(table):
