@@ -38,10 +38,13 @@ is synthesisable SystemVerilog clocked by the received reference.
 ## 2. Results
 
 The figures below come from the clean-clone CI run of `make test` on this
-release (commit 9f24837; signoff/rumflo.toml and signoff/fine_line.toml),
-except where the run column names `make duty`. The fine line is drawn, and every bench that
-holds it simulates its extracted layout. Every other analog block is a
-schematic with estimated wire loads. Model figures come from the model
+release (commit CIREF; signoff/rumflo.toml, signoff/fine_line.toml and
+signoff/dco.toml), except where the run column names `make duty`. The fine
+line is drawn, and every bench that holds it simulates its extracted layout.
+The DCO is drawn and signed off on its own on its extracted layout by
+signoff/dco.toml, while the benches of the whole IP still simulate its
+schematic (datasheet, section 3.2). Every other analog block is a schematic
+with estimated wire loads. Model figures come from the model
 bench, which runs the controller's RTL around a plant measured from the
 blocks at the same corner.
 
@@ -56,6 +59,7 @@ blocks at the same corner.
 | fine_span (ps) | at least 458 | 845 | 1344 | 538 | fine_line, extracted line |
 | fine_inl (LSB, 8 samples) | at most 0.75 | | 0.008 to 0.012 | | fine_line, extracted line and the controller's calibration |
 | line_span (ps) | at least 458 | 841 | 1345 | 538 | line (signoff/fine_line.toml), extracted line alone |
+| ring_high (GHz) | at least 0.6 | 0.743 | **0.488** | 1.063 | ring (signoff/dco.toml), extracted DCO alone; open at ss |
 | power (mW) | at most 6 | 2.47 | | | power, extracted line |
 | period_jitter (ps rms) | at most 4 (stretch 2.5) | 0.195 | | | jitter, an estimate from the impulse sensitivity function and .noise, schematic |
 | lock_time (us) | at most 3 | 1.88 | 2.05 | 1.88 | model |
