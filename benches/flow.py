@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from benches import logic  # noqa: E402
 from benches.lib.gate_level import GateLevelError, cut_window, simulate  # noqa: E402
 from benches.lib.netlist import NetlistError, clock_census  # noqa: E402
-from benches.lib.ngspice import background, cpu_s  # noqa: E402
+from benches.lib.ngspice import cpu_s  # noqa: E402
 from checks import CheckError, read_verdicts  # noqa: E402
 
 SCRIPT  = ROOT / "flow" / "run.sh"
@@ -301,7 +301,9 @@ def show(found):
 
 
 def main():
-    background()
+    # The flow keeps its normal priority, as the loop bench does, because
+    # sign-off starts it last and CI waits for it. At the lower priority of
+    # the other benches it ran for 17 minutes of CI's 44.
     start = time.monotonic()
     found = {}
 

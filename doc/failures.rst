@@ -1743,3 +1743,16 @@ The extracted DCO alone reaches 0.488 GHz at ss against 0.6 GHz, and 0.743
 and 1.063 GHz at tt and ff (make ring on the tree of commit 2b5b9aa).
 range_high stands in signoff/pending with its figure. The ring is
 redesigned on its drawing next, the band bank first and then the stage.
+
+11.9 CI past 40 minutes with the drawn DCO's bench
+--------------------------------------------------
+
+The first clean-clone CI with signoff/dco.toml took 44 minutes 19 seconds
+on 8 cores (commit 59be6d2). Its ring bench ran at the others' low
+priority beside the whole IP's configuration, for 1199 s, and 4 of its 16
+codes at each corner ran twice, because the extracted ring's fast bands
+outran the schematic's period guesses. Sign-off starts the flow bench
+last, and it started 23.5 minutes in, against about 19 before, then ran
+for 17 minutes at low priority, largely alone. A run that stops on its last
+edge now gets twice the room at no cost, so no code of the extracted ring
+runs twice, and the flow bench keeps its normal priority.

@@ -707,3 +707,14 @@ def test_deck_on_its_own_supply_writes_the_ring_current():
     assert "ck_dco vring 0 dco" in alone and "vring vring   0  1.2" in alone
     assert "wrdata table_0.dat v(n0) v(n1) v(n2) i(vring)" in alone
     assert "xwire  n0 n1 n2 0  ring_wire  drawn=0" in alone
+
+
+def test_a_run_that_stops_early_has_twice_the_room():
+    corner = DeckCorner("tt", 1.2, 25)
+    period = tuning.estimate_period(corner, 1.2, 4, 32)
+    tran = {early: next(line for line in tuning._deck(corner, [(4, 32)], "table", 1.2, 0,
+                                                       stop_early=early).splitlines()
+                        if line.startswith("tran ")).split()[2]
+            for early in (False, True)}
+    assert float(tran[False]) == pytest.approx(tuning.stop_time(corner, period, 0), rel=1e-3)
+    assert float(tran[True]) == pytest.approx(tuning.stop_time(corner, period, 1), rel=1e-3)

@@ -172,8 +172,8 @@ def _deck(corner, codes, name, vdd, attempt, steps=STEPS, splits=False,
     Each code is set by altering the code sources, because a reset between
     codes, which alterparam needs, costs half a CPU-second a code. With
     STOP_EARLY each run ends on the last n0 rise that the measurement reads,
-    and its full length, which then costs nothing, is kept as room for a
-    ring slower than its estimate. With RING_SUPPLY the DCO alone runs from
+    and its length, which then costs nothing, is doubled as room for a ring
+    slower than its estimate, such as the extracted DCO at its fast end. With RING_SUPPLY the DCO alone runs from
     the source vring, whose current is written too.
     """
     nets = ["n0", "n1", "n2"]
@@ -225,7 +225,7 @@ def _deck(corner, codes, name, vdd, attempt, steps=STEPS, splits=False,
             lines.append(f"alter vf{k} dc={vdd * ((fine >> k) & 1)}")
         period = estimate_period(corner, vdd, band, fine)
         step = period / steps
-        stop = stop_time(corner, period, attempt)
+        stop = stop_time(corner, period, attempt + stop_early)
         lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                   f"wrdata {name}_{index}.dat " + " ".join(written)]
     lines += [".endc", ".end", ""]
