@@ -994,7 +994,7 @@ droop_fast stay clear.
 ----------
 
 The following table gives the block figures of the clean-clone CI run of
-``make test`` on this release (commit 9f24837), except the duty cycle at ss and ff, which
+``make test`` on this release (commit c0dd2cc), except the duty cycle at ss and ff, which
 comes from make duty below. The fine line's rows come from its extracted
 layout in the fine_line bench, with the other TDC blocks as schematics.
 Every other figure comes from a schematic simulation with estimated wire
@@ -1019,7 +1019,7 @@ counter capture errors      0              0        0        0        counter
 receiver hysteresis (mV)    at least 60    137.7    132.2    125.1    ref_rx
 analog power at 0.6 GHz     at most 6      2.47                       power
 (mW)
-splitter skew, worst of     at most 1.5    0.52     1.27     1.25     dco
+splitter skew, worst of     at most 1.5    0.52     1.27     1.26     dco
 both (% of T/6)
 complement fall lead (ps)   at least 0     24.3     30.7     18.9     dco
 =========================== ============== ======== ======== ======== ============
@@ -1071,7 +1071,7 @@ the dco bench's table, are shown in doc/plots/dco_tuning_tt.png.
 --------
 
 The following table gives the loop figures from the clean-clone CI run of
-section 8.4 (commit 9f24837), with schematic blocks, the extracted fine line
+section 8.4 (commit c0dd2cc), with schematic blocks, the extracted fine line
 and the controller in d_cosim. The loop bench's lock run gives the settled
 error, the lock flag and the code's move, its step run the count, the
 correction and the transistors' side of the agreement, and the model from
@@ -1089,7 +1089,7 @@ bandwidth N = 4 (MHz)       0.7 to 1.4     1.03    1.05    0.96    model
 bandwidth N = 5 (MHz)       0.7 to 1.4     1.00    0.99    0.99    model
 bandwidth N = 6 (MHz)       0.7 to 1.4     1.03    0.99    1.03    model
 code dither in lock (LSB)   at most 1      1       1       1       model
-settled error (ppm)         at most 1000   208.6   126.0   113.4   loop, lock
+settled error (ppm)         at most 1000   208.8   126.0   112.0   loop, lock
                                                                    run
 lock flag held              1              1       1       1       loop, lock
                                                                    run
@@ -1124,17 +1124,17 @@ code settled (ns)           512     672     532     loop, lock run
                             840     1000    860
 stop (ns)                   844     1004    864     loop, lock run
 code move (LSB)             -4.81   -4.50   -4.72   loop, lock run
-CPU, lock run (s)           994     988     1110    loop, lock run
-CPU a simulated ns,         1.13    0.95    1.24    loop, lock run
+CPU, lock run (s)           856     812     961     loop, lock run
+CPU a simulated ns,         0.98    0.78    1.07    loop, lock run
 lock run (s)
-CPU, step run (s)           661     583     786     loop, step run
-CPU, set-up (s)             104     120     98      loop
-CPU, bench (s)              1765    1697    2000    loop
+CPU, step run (s)           533     492     665     loop, step run
+CPU, set-up (s)             89      103     84      loop
+CPU, bench (s)              1484    1413    1716    loop
 =========================== ======= ======= ======= ==========================
 
 The specification gives each transistor run 30 CPU-minutes a corner with
-its set-up. The lock run with its set-up took 1,098, 1,108 and 1,208 s at
-tt, ss and ff, and the step run with its set-up 765, 703 and 884 s. The
+its set-up. The lock run with its set-up took 945, 915 and 1,045 s at
+tt, ss and ff, and the step run with its set-up 622, 595 and 749 s. The
 lock run's length is set by the loop and the stop rule. The code settles in
 its dither 510 to 680 ns after enable, and the window adds 330 ns. Earlier
 figures of 1.6 to 2.2 CPU-seconds a simulated nanosecond, which kept the
@@ -1188,7 +1188,7 @@ The routed netlist then runs the logic bench's droop scenario in Icarus with
 the kit's cell models and no delays, and its switching over 300 ns from the
 lock flag's rise gives every pin's activity for the power at the typical
 corner with the routed parasitics. The following table gives the flow
-bench's figures from the clean-clone CI run of section 8.4 (commit 9f24837),
+bench's figures from the clean-clone CI run of section 8.4 (commit c0dd2cc),
 beside make flow on commit 57a32db of the release before, whose RTL is the
 same and whose hold margin was 50 ps.
 
@@ -1212,8 +1212,8 @@ cells                                    none         11,969     11,910
 area (um2)                               none         135,010    134,044
 annotated pins (share of pins, %)        none         100        not
                                                                  printed
-CPU time (s)                             none         1,495      2,701
-wall time on two threads (minutes)       none         13.7       28
+CPU time (s)                             none         1,135      2,701
+wall time on two threads (minutes)       none         10.3       28
 ======================================== ============ ========== ==========
 
 The plan gives no budget for cells or area, so they stand without a limit.
@@ -1234,7 +1234,7 @@ off the worst list, and the setup margin stops the flow's hold repair for
 the bus's 0 ns hold from taking setup slack below 1 ns. The worst fast-corner
 hold check is the reset removal at the droop detector's frozen flag, and
 the worst hold path into a gated register has 0.113 ns (flow bench alone,
-signoff sim on commit 824c667). The flow's CPU time of 1,495 s is over the plan's 15 CPU-minutes,
+signoff sim on commit 824c667). The flow's CPU time of 1,135 s is over the plan's 15 CPU-minutes,
 a figure to work down, and the flow is in CI whatever its time. Its
 detailed routing took 930 CPU-seconds in a run of the bench alone, the last
 17 of its 22 passes on one violation (design failures, section 8.21). The
@@ -1245,51 +1245,53 @@ release before's CPU and wall times were taken at a machine load of 10 to
 ------------
 
 The following table gives the CPU time that each bench printed in the
-clean-clone CI run of this release (commit 9f24837), which took 35 minutes
-49 seconds on 8 cores with nothing else on the machine, and 204 CPU-minutes
-in the benches, faults included. Its figures are those of sections 8.1 to
-8.3. Every bench but the loop runs at a lower priority, so that the loop
-bench's two transistor runs a corner keep their cores. Sign-off starts its
-runs in the order of the specification's rows, so the loop bench started
-148 to 169 s into the run, after the dco, dco_driver and model benches, and
-ended 1,222 to 1,352 s in. The flow's rows come last, so the flow bench
-started 1,150 s in, once a worker was free, and ended at 1,973 s. The
-faults then took 176 s.
+clean-clone CI run of this release (commit c0dd2cc), which took 30 minutes
+0 seconds on 8 cores with nothing else on the machine, and 177 CPU-minutes
+in the benches of the three sign-off configurations, faults included. Its
+figures are those of sections 8.1 to 8.3. Every bench but the loop and the
+flow runs at a lower priority, so that the loop bench's two transistor runs
+a corner keep their cores. Sign-off starts its runs in the order of the
+specification's rows, so the loop bench started 121 to 142 s into the run,
+after the dco, dco_driver and model benches, and ended 1,016 to 1,159 s in.
+The flow's rows come last, so the flow bench started 1,037 s in, once a
+worker was free, and ended at 1,658 s. The faults then took 123 s. The DCO's
+and the fine line's configurations ran beside it.
 
 =========== ============================ ==========
 Bench       CPU a run (s)                Runs
 =========== ============================ ==========
-loop        1765, 1697 and 2000 at tt,   3
+loop        1484, 1413 and 1716 at tt,   3
             ss and ff
-flow        1495                         1
-model       126 to 156                   3
-fine_line   146 to 150, samples 60 to    3 and 8
-            79
-dco_driver  132 to 134, samples 108 to   3 and 8
-            114
-dco         158 to 164                   3
-mux         122 to 143                   3
-power       145                          1
-jitter      147                          1
-counter     41 to 53                     3
-ref_rx      2.5                          3
-logic       33                           1
+flow        1135                         1
+model       109 to 114                   3
+fine_line   117 to 126, samples 59 to    3 and 8
+            66
+dco_driver  91 to 95, samples 96 to 107  3 and 8
+dco         132 to 134                   3
+mux         108 to 130                   3
+power       138                          1
+jitter      133                          1
+counter     42 to 48                     3
+ref_rx      2.7 to 2.9                   3
+logic       28                           1
 reset       0.2                          1
-line        62 to 87                     3
+ring        169 to 177                   3
+line        46 to 66                     3
 =========== ============================ ==========
 
-The loop bench's lock run with its set-up took 1,098 to 1,208 CPU-s, and
-its step run with its set-up 703 to 884, each within the specification's
-1,800 a corner. The flow took 1,495 CPU-s against the plan's 900, and every
+The loop bench's lock run with its set-up took 915 to 1,045 CPU-s, and
+its step run with its set-up 595 to 749, each within the specification's
+1,800 a corner. The flow took 1,135 CPU-s against the plan's 900, and every
 other bench stayed within the plan's 5 CPU-minutes a corner. The planted
 faults rerun their benches on patched copies, the model bench and the mux at
-every corner (156 to 174 and 144 to 163 CPU-s) and the logic bench (45 CPU-s).
-The line bench and the layout fault belong to signoff/fine_line.toml. The
-run's length, 36 minutes against the plan's aim of 30, is set by the flow
+every corner (96 to 129 and 105 to 114 CPU-s) and the logic bench (32 CPU-s).
+The ring bench belongs to signoff/dco.toml, and the line bench and the
+layout fault to signoff/fine_line.toml. The run's length is set by the flow
 bench, which sign-off starts only after the runs of every row before the
-flow's. Its 14 minutes of wall time are shorter than the loop bench's 18 to
-20, so the run would shorten if the flow started beside the loop bench. No
-such run was made.
+flow's. The same tree's CI run before this one, on the same machine, took
+35 minutes 34 seconds, with 1,919 to 2,268 CPU-s in the loop bench and
+1,165 in the flow. The machine held nothing else in either run, so CPU
+figures here vary by about a fifth from run to run.
 
 8.5 Jitter
 ----------

@@ -1756,3 +1756,6 @@ last, and it started 23.5 minutes in, against about 19 before, then ran
 for 17 minutes at low priority, largely alone. A run that stops on its last
 edge now gets twice the room at no cost, so no code of the extracted ring
 runs twice, and the flow bench keeps its normal priority.
+The next two clean-clone runs of commit c0dd2cc took 35 minutes 34
+seconds and 30 minutes 0 seconds, with the ring bench at 169 to 226 CPU-s
+a corner and the flow bench starting 17 to 23 minutes in.

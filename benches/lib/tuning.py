@@ -173,8 +173,9 @@ def _deck(corner, codes, name, vdd, attempt, steps=STEPS, splits=False,
     codes, which alterparam needs, costs half a CPU-second a code. With
     STOP_EARLY each run ends on the last n0 rise that the measurement reads,
     and its length, which then costs nothing, is doubled as room for a ring
-    slower than its estimate, such as the extracted DCO at its fast end. With RING_SUPPLY the DCO alone runs from
-    the source vring, whose current is written too.
+    slower than its estimate, such as the extracted DCO at its fast end. With
+    RING_SUPPLY the DCO alone runs from the source vring, whose current is
+    written too.
     """
     nets = ["n0", "n1", "n2"]
     if splits:

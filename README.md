@@ -38,7 +38,7 @@ is synthesisable SystemVerilog clocked by the received reference.
 ## 2. Results
 
 The figures below come from the clean-clone CI run of `make test` on this
-release (commit CIREF; signoff/rumflo.toml, signoff/fine_line.toml and
+release (commit c0dd2cc; signoff/rumflo.toml, signoff/fine_line.toml and
 signoff/dco.toml), except where the run column names `make duty`. The fine
 line is drawn, and every bench that holds it simulates its extracted layout.
 The DCO is drawn and signed off on its own on its extracted layout by
@@ -64,10 +64,10 @@ blocks at the same corner.
 | period_jitter (ps rms) | at most 4 (stretch 2.5) | 0.195 | | | jitter, an estimate from the impulse sensitivity function and .noise, schematic |
 | lock_time (us) | at most 3 | 1.88 | 2.05 | 1.88 | model |
 | droop_min_period (%) | at least 98 | 99.67 | 99.71 | 99.82 | model |
-| lock_typical, lock_corners (ppm) | at most 1000 | 208.6 | 126.0 | 113.4 | loop, lock run on transistors |
+| lock_typical, lock_corners (ppm) | at most 1000 | 208.8 | 126.0 | 112.0 | loop, lock run on transistors |
 | lock_flag | 1 | 1 | 1 | 1 | loop, lock run on transistors |
 | lock_move | 1 | 1 | 1 | 1 | loop, lock run on transistors |
-| settled error from the step run's start (ppm) | none | 377 | 327 | 209 | loop, model settling run |
+| settled error from the step run's start (ppm) | none | 377 | 327 | 380 | loop, model settling run |
 | model_agreement (%) | at most 20 | 0 | 2.2 | 2.4 | loop, 32 LSB step on transistors against the model |
 | loop_count | 0 | 0 | 0 | 0 | loop, step run on transistors |
 | loop_correction | 1 | 1 | 1 | 1 | loop, step run on transistors |
@@ -84,8 +84,8 @@ The loop bench runs two closed loops on transistors at every corner, side by
 side, with the controller in co-simulation. The lock run starts 4.6 to 4.7
 LSB from the tuning table's code and runs until the code has settled with
 the flag up, then 32 more reference cycles. Its flag rose 410 to 580 ns
-after the ring's enable, and it took 988 to 1,110 CPU-seconds, 1,098 to
-1,208 with the set-up, within the specification's 30 CPU-minutes a corner.
+after the ring's enable, and it took 812 to 961 CPU-seconds, 915 to
+1,045 with the set-up, within the specification's 30 CPU-minutes a corner.
 The 32 LSB step run gives the count check, the correction and the
 transistors' side of the model's agreement. Every read of the count agrees
 with the ring's own edges at every corner, and the model's settling time
@@ -104,7 +104,7 @@ passed the logic bench's droop scenario in Icarus. It holds 570 flip-flops,
 IP with the analog blocks' 2.47 mW draws 4.83 mW against the
 specification's 6 mW. The flip-flops and logic_power miss the plan's 500
 and 2 mW after three recorded attempts each and stand in signoff/pending.
-The flow took 1,495 CPU-seconds and 13.7 minutes.
+The flow took 1,135 CPU-seconds and 10.3 minutes.
 
 ## 3. Set-up
 
