@@ -103,7 +103,8 @@ passed the logic bench's droop scenario in Icarus. It holds 570 flip-flops,
 2.364 mW in lock at the typical corner from its own switching, so the whole
 IP with the analog blocks' 2.47 mW draws 4.83 mW against the
 specification's 6 mW. The flip-flops and logic_power miss the plan's 500
-and 2 mW after three recorded attempts each and stand in signoff/pending.
+and 2 mW after three recorded attempts each. The locked limits mark both
+out of reach, so they stay printed as unmet and stand in signoff/pending.
 The flow took 1,135 CPU-seconds and 10.3 minutes.
 
 ## 3. Set-up
