@@ -21,12 +21,12 @@ A per-cycle frequency error beyond the droop threshold freezes the loop
 filter with the code from before the droop, so the ring stretches freely
 during the droop and returns to its locked period afterwards.
 
-Every analog block is a schematic on kit devices with estimated wire loads,
-and nothing is drawn yet. The controller is synthesisable SystemVerilog with
-band search, gain measurement, LUT calibration, band tracking, a reference
-watchdog with holdover, and a register block. A phase-domain model runs the
-controller's own RTL around a plant measured from the blocks. Each figure in
-section 8 names the run that made it.
+The fine line and the DCO are drawn. The other analog blocks are schematics
+on kit devices with estimated wire loads. The controller is synthesisable
+SystemVerilog with band search, gain measurement, LUT calibration, band
+tracking, a reference watchdog with holdover, and a register block. A
+phase-domain model runs the controller's own RTL around a plant measured
+from the blocks. Each figure in section 8 names the run that made it.
 
 2. Ports
 ========
@@ -365,18 +365,20 @@ edge after a window that passed. A freeze keeps the flag.
 ------------
 
 After reset the controller waits for the enable bit of the control register.
-It raises dco_en, waits six cycles for the ring to start, searches the
-band, measures the oscillator gain and acquires from the middle of the fine
-range. When the lock detector first settles after enable, or after a write
-of N, the fine line's LUT is calibrated with the loop open, the loop
-acquires again, and the lock flag rises when the detector settles once more.
-The flag therefore rises once on a calibrated loop, and then falls only for
-a freeze that lasts 64 cycles, a lost reference, a write of N, a write of
-cal_start or a disable. With use_presets set, the
-controller skips band search and gain measurement and acquires from the
-preset band and fine code with the gains in the ki and kp registers, which
-is how the closed transistor loop starts. The states are listed in the
-following table, with the code that the status register reads.
+It raises dco_en, waits six cycles for the ring to start, searches the band,
+measures the oscillator gain and acquires from the middle of the fine range.
+When the lock detector first settles after enable, or after a write of N,
+the fine line's LUT is calibrated with the loop open, the loop acquires
+again, and the lock flag rises when the detector settles once more. The flag
+therefore rises once on a calibrated loop, and then falls only for a freeze
+that lasts 64 cycles, a lost reference, a write of N, a write of cal_start
+or a disable. The flag is registered on ref_ck, so it stays high while the
+reference is missing and falls on the first reference edge after the gap.
+ref_lost flags the gap itself. With use_presets set, the controller skips
+band search and gain measurement and acquires from the preset band and fine
+code with the gains in the ki and kp registers, which is how the closed
+transistor loop starts. The states are listed in the following table, with
+the code that the status register reads.
 
 ===== =========== ============================================================
 Code  State       Action
@@ -522,17 +524,18 @@ is the band of the fine code that it restores.
 A 4-bit Gray count of reference edges is sampled on div16 through two
 flip-flops. Between two samples it moves by 1 to 8 over the ring's whole
 range, so two equal samples in a row flag a loss, and at N = 4 the count
-moves by exactly 4. The loss sets ref_lost asynchronously, so the first
-reference edge after a gap is already in holdover and its sample never
-reaches the filter. The codes are held. Once the reference has toggled for
-16 cycles, the loop resumes at acquisition from the held codes if the loss
-came in acquisition or lock (frozen included), and otherwise restarts band
-search, or starts from the presets when use_presets is set. The div16 side
-is cleared while the ring is disabled, because div16 stops with the ring and
-a sample from before a bypass could equal the first one after it. After the
+moves by exactly 4. The loss sets ref_lost asynchronously, while the lock
+flag, registered on ref_ck, stays high until the first reference edge after
+the gap. That edge is already in holdover, so its sample never reaches the
+filter. The codes are held. Once the reference has toggled for 16 cycles,
+the loop resumes at acquisition from the held codes if the loss came in
+acquisition or lock (frozen included), and otherwise restarts band search,
+or starts from the presets when use_presets is set. The div16 side is
+cleared while the ring is disabled, because div16 stops with the ring and a
+sample from before a bypass could equal the first one after it. After the
 clear it discards its first eight samples, because the counter's dynamic
-stages can pulse div16 falsely while they settle after the ring starts, so
-a loss is flagged from about eleven div16 periods after the ring starts.
+stages can pulse div16 falsely while they settle after the ring starts, so a
+loss is flagged from about eleven div16 periods after the ring starts.
 
 5.7 Output mux and monitor
 --------------------------
@@ -1072,10 +1075,12 @@ the dco bench's table, are shown in doc/plots/dco_tuning_tt.png.
 
 The following table gives the loop figures from the clean-clone CI run of
 section 8.4 (commit c0dd2cc), with schematic blocks, the extracted fine line
-and the controller in d_cosim. The loop bench's lock run gives the settled
-error, the lock flag and the code's move, its step run the count, the
-correction and the transistors' side of the agreement, and the model from
-the step run's start the model's own settled error.
+and the controller in d_cosim. The model's plant holds the schematic DCO. On
+the drawn DCO only N = 4 is in range at ss (ring_high, pending). The loop
+bench's lock run gives the settled error, the lock flag and the code's move,
+its step run the count, the correction and the transistors' side of the
+agreement, and the model from the step run's start the model's own settled
+error.
 
 =========================== ============== ======= ======= ======= ============
 Figure                      Limit          tt      ss      ff      Run

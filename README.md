@@ -62,7 +62,7 @@ blocks at the same corner.
 | ring_high (GHz) | at least 0.6 | 0.743 | **0.488** | 1.063 | ring (signoff/dco.toml), extracted DCO alone; open at ss |
 | power (mW) | at most 6 | 2.47 | | | power, extracted line |
 | period_jitter (ps rms) | at most 4 (stretch 2.5) | 0.195 | | | jitter, an estimate from the impulse sensitivity function and .noise, schematic |
-| lock_time (us) | at most 3 | 1.88 | 2.05 | 1.88 | model |
+| lock_time (us) | at most 3 | 1.88 | 2.05 | 1.88 | model, schematic DCO; on the drawn DCO only N = 4 is in range at ss (ring_high, pending) |
 | droop_min_period (%) | at least 98 | 99.67 | 99.71 | 99.82 | model |
 | lock_typical, lock_corners (ppm) | at most 1000 | 208.8 | 126.0 | 112.0 | loop, lock run on transistors |
 | lock_flag | 1 | 1 | 1 | 1 | loop, lock run on transistors |
