@@ -17,9 +17,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.cosim.build import BuildError, build, gain_code  # noqa: E402
 from benches.lib import core_deck, tuning  # noqa: E402
-from benches.lib import tap_times  # noqa: E402
+from benches.lib import tap_times, tdc_read  # noqa: E402
 from benches.lib.core_deck import PIN_C, REF_DELAY, REF_PERIOD, includes, top  # noqa: E402
 from benches.lib.ngspice import Corner, cpu_s, failed_lines  # noqa: E402
+from benches.lib.tdc_read import capture_delays, coarse_code, ring_phase  # noqa: E402
 from benches.lib.wave import WaveError, crossings, frequency_error_ppm, load  # noqa: E402
 from model.loop import trajectory  # noqa: E402
 from model.plant import EDGES, FINE_BITS, Parameters, PlantError  # noqa: E402
@@ -307,94 +308,33 @@ def lock_reading(waves, level, preset, locked):
     }
 
 
-def coarse_code(p):
-    """Coarse code of six arbiter levels P (edge 0 first), as the decoder reads it.
-
-    The code is the lowest i with p[i] high and p[i + 1] low, circularly. A p
-    with no such end, all high or all low, is garbled.
-    """
-    for i in range(EDGES):
-        if p[i] and not p[(i + 1) % EDGES]:
-            return i
-    raise WaveError(f"arbiter levels {p} hold no run end")
-
-
-def ring_phase(rises, instant):
-    """Ring phase in cycles at INSTANT, counting n0 RISES, between two rises."""
-    after = int(np.searchsorted(rises, instant, side="right"))
-    if after == 0 or after == len(rises):
-        raise WaveError("a reference edge lies outside the ring's rises")
-    first, second = rises[after - 1], rises[after]
-    return after + (instant - first) / (second - first)
-
-
 def count_errors(time, n0, ref, q_bits, p_bits, level, start, stop):
     """Reference cycles whose decoded count disagrees with the ring's own rises.
 
     The controller reads q (Q_BITS) and the arbiter levels p (P_BITS), least
     significant first, at each fall of REF between START and STOP. Each read
     decodes to the coarse phase count + (c + 1) / 6 cycles, with count =
-    q - 1 unless c = 0. Its step from the read before, modulo 16, must equal
-    the ring's phase step between the two reference rises, counted on n0,
-    within half a cycle. The coarse code and the arbiters' offset keep an
-    agreeing read within a sixth of a cycle and a few ps, and a count one
-    edge off misses by a whole cycle. Returns the steps that miss and the
-    number compared.
+    q - 1 unless c = 0 (tdc_read.coarse_phase). Its step from the read
+    before, modulo 16, must equal the ring's phase step between the two
+    reference rises, counted on n0, within half a cycle. The coarse code and
+    the arbiters' offset keep an agreeing read within a sixth of a cycle and
+    a few ps, and a count one edge off misses by a whole cycle. Returns the
+    steps that miss and the number compared.
     """
     time = np.asarray(time, dtype=float)
-
-    def logic(bits):
-        levels = []
-        for bit in bits:
-            bit = np.asarray(bit, dtype=float)
-            if bit.shape != time.shape or not np.all(np.isfinite(bit)):
-                raise WaveError("a count or arbiter bit is garbled or differs in length from time")
-            levels.append(bit > level)
-        return levels
-
-    q_levels, p_levels = logic(q_bits), logic(p_bits)
-    if len(q_levels) != 4 or len(p_levels) != EDGES:
-        raise WaveError("the count needs four q bits and six arbiter levels")
+    q_levels = tdc_read.logic_levels(time, q_bits, level, 4, "the count")
+    p_levels = tdc_read.logic_levels(time, p_bits, level, EDGES, "the arbiter levels")
     rises = crossings(time, n0, level, "rise")
-    ref_rises = crossings(time, ref, level, "rise")
-    reads = crossings(time, ref, level, "fall")
-    reads = reads[(reads >= start) & (reads <= stop)]
     phases, steps = [], []
-    for read in reads:
-        earlier = ref_rises[ref_rises < read]
-        if len(earlier) == 0:
-            continue
-        index = max(int(np.searchsorted(time, read, side="right")) - 1, 0)
-        q = sum(int(bit[index]) << weight for weight, bit in enumerate(q_levels))
-        c = coarse_code([bool(bit[index]) for bit in p_levels])
-        count = (q - (c != 0)) % 16
-        phases.append(count + (c + 1) / EDGES)
-        steps.append(ring_phase(rises, earlier[-1]))
+    for rise, read in tdc_read.read_instants(time, ref, level, start, stop):
+        index = tdc_read.sample_index(time, read)
+        q = tdc_read.word(tdc_read.bits_at(q_levels, index))
+        c = coarse_code(tdc_read.bits_at(p_levels, index))
+        phases.append(tdc_read.coarse_phase(q, c))
+        steps.append(ring_phase(rises, rise))
     if len(phases) < 3:
         raise WaveError("fewer than three reads of the count")
-    errors = 0
-    for before, after, ring_before, ring_after in zip(phases[:-1], phases[1:],
-                                                      steps[:-1], steps[1:]):
-        miss = (after - before) - (ring_after - ring_before)
-        miss = (miss + 8) % 16 - 8
-        errors += int(abs(miss) > 0.5)
-    return errors, len(phases) - 1
-
-
-def capture_delays(captures, ref_rises, reads):
-    """Delay of the last capture after each reference rise, up to its read.
-
-    A read with no capture between its reference rise and itself gives None,
-    a count read before it was captured.
-    """
-    delays = []
-    for read in reads:
-        earlier = ref_rises[ref_rises < read]
-        if len(earlier) == 0:
-            continue
-        inside = captures[(captures > earlier[-1]) & (captures <= read)]
-        delays.append(float(inside[-1] - earlier[-1]) if len(inside) else None)
-    return delays
+    return tdc_read.wrong_steps(phases, steps)
 
 
 def correction_right(ring_edges, ratio, start, stop, preset, last):
@@ -735,14 +675,15 @@ class Progress:
 
     PAUSE = re.compile(r"condition met: stop\s+when time > ([0-9.eE+-]+)")
 
-    def __init__(self, folder):
-        self.path = Path(folder) / "loop_progress.txt"
+    def __init__(self, folder, bench="loop"):
+        self.bench = bench
+        self.path = Path(folder) / f"{bench}_progress.txt"
         self.path.write_text("")
         self.started = clock.monotonic()
         self.lock = threading.Lock()
 
     def say(self, text):
-        line = f"loop: {clock.monotonic() - self.started:7.0f} s  {text}"
+        line = f"{self.bench}: {clock.monotonic() - self.started:7.0f} s  {text}"
         with self.lock:
             print(line, file=sys.stderr, flush=True)
             with open(self.path, "a") as out:

@@ -730,28 +730,6 @@ def tdc_record(ring_hz=5.3 * REF, cycles=12, offset=lambda c: int(c != 0), skip=
     return time, n0, ref, q_bits, p_bits
 
 
-def test_ring_phase_counts_rises_and_interpolates():
-    rises = np.array([1.0, 2.0, 4.0])
-    assert loop.ring_phase(rises, 1.5) == pytest.approx(1.5)
-    assert loop.ring_phase(rises, 3.0) == pytest.approx(2.5)
-    with pytest.raises(WaveError):
-        loop.ring_phase(rises, 0.5)
-    with pytest.raises(WaveError):
-        loop.ring_phase(rises, 4.5)
-
-
-@pytest.mark.parametrize("p, c", [([1, 0, 0, 0, 1, 1], 0), ([1, 1, 1, 0, 0, 0], 2),
-                                  ([0, 0, 0, 1, 1, 1], 5), ([1, 0, 1, 0, 0, 1], 0)])
-def test_coarse_code_is_the_lowest_run_end(p, c):
-    assert loop.coarse_code(p) == c
-
-
-@pytest.mark.parametrize("p", [[0] * 6, [1] * 6])
-def test_coarse_code_refuses_levels_without_a_run_end(p):
-    with pytest.raises(WaveError):
-        loop.coarse_code(p)
-
-
 def test_count_errors_of_a_true_count():
     time, n0, ref, q_bits, p_bits = tdc_record()
     assert loop.count_errors(time, n0, ref, q_bits, p_bits, 0.6, 10e-9, time[-1]) == (0, 11)
@@ -810,18 +788,6 @@ def test_count_errors_refuses_garbled_input():
         bit[:] = 0.0
     with pytest.raises(WaveError):
         loop.count_errors(time, n0, ref, q_bits, p_bits, 0.6, 10e-9, time[-1])
-
-
-def test_capture_delays_in_both_orders():
-    ref_rises = np.array([10e-9, 20e-9, 30e-9])
-    reads = ref_rises + 5e-9
-    captures = np.array([12e-9, 13.5e-9, 21e-9, 36e-9])
-    assert loop.capture_delays(captures, ref_rises, reads) == pytest.approx(
-        [3.5e-9, 1e-9, None], nan_ok=True)
-    captures = np.array([11e-9, 23.5e-9, 31e-9])
-    delays = loop.capture_delays(captures, ref_rises, reads)
-    assert delays == pytest.approx([1e-9, 3.5e-9, 1e-9])
-    assert max(delays) == pytest.approx(3.5e-9)
 
 
 @pytest.mark.parametrize("ppm, preset, last, right", [
