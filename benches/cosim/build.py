@@ -40,13 +40,15 @@ def lut_literal(lut):
     return f"90'h{word:023x}"
 
 
-def build(folder, preset_band, preset_fine, n_div, ki, kp, lut=None):
+def build(folder, preset_band, preset_fine, n_div, ki, kp, lut=None, presets=True):
     """Compile the controller with these settings into FOLDER/ctrl_cosim.vvp.
 
     KI and KP are in fine LSB per cycle of frequency error, LUT is nine
-    entries in 1/256 of a coarse step (None keeps the reset values). Returns
-    the deck lines that include the ctrl_cosim subcircuit. The deck must run
-    in FOLDER.
+    entries in 1/256 of a coarse step (None keeps the reset values). With
+    PRESETS the loop starts from the preset codes and the written gains.
+    Without, it searches the band and measures its gains from enable, and
+    the presets and gains are written but unused. Returns the deck lines
+    that include the ctrl_cosim subcircuit. The deck must run in FOLDER.
     """
     if not 0 <= preset_band <= 7:
         raise BuildError(f"preset band {preset_band} is outside 0 to 7")
@@ -60,6 +62,7 @@ def build(folder, preset_band, preset_fine, n_div, ki, kp, lut=None):
         "N_DIV":       str(int(n_div)),
         "GAIN_KI":     str(gain_code(ki, "ki")),
         "GAIN_KP":     str(gain_code(kp, "kp")),
+        "USE_PRESETS": "1" if presets else "0",
         "LUT":         lut_literal(lut),
     }
 

@@ -12,6 +12,7 @@ module ctrl_cosim #(
     parameter int          N_DIV       = 5,
     parameter int          GAIN_KI     = 159,
     parameter int          GAIN_KP     = 85,
+    parameter bit          USE_PRESETS = 1'b1,
     parameter logic [89:0] LUT         = {10'd680, 10'd600, 10'd520, 10'd440, 10'd360,
                                           10'd280, 10'd200, 10'd120, 10'd40}
 ) (
@@ -38,7 +39,10 @@ module ctrl_cosim #(
     // The controller holds its own reset for two edges after rst_n rises, so
     // the writes are taken from edge 3 on: preset, ki, kp, the nine LUT
     // entries, and control last, which starts the loop from the presets with
-    // the written gains and LUT.
+    // the written gains and LUT. With USE_PRESETS clear, control sets enable,
+    // N and lut_override only, so the controller searches the band and
+    // measures its gains from enable. The preset write then goes unused, and
+    // the measurement overwrites the written gains.
     //
     // Every write but control is taken on cfg_ck, a fast clock that the deck
     // stops low after the writes, because on ref_ck they cost 16 reference
@@ -51,7 +55,8 @@ module ctrl_cosim #(
     localparam int WRITES      = 13;
     localparam int CONTROL_AT  = WRITE_FIRST + WRITES - 1;
 
-    localparam logic [15:0] CONTROL = 16'h00e1 | 16'(N_DIV << 1);
+    localparam logic [15:0] CONTROL = 16'h0081 | 16'(N_DIV << 1)
+                                    | (USE_PRESETS ? 16'h0060 : 16'h0000);
 
     logic [4:0]  edge_count;
     logic [4:0]  step;

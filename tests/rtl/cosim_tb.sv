@@ -98,6 +98,38 @@ module cosim_tb;
     initial #4 rst_fast = 1'b1;
 
     // ------------------------------------------------------------------------
+    // The same wrapper without presets, as the search bench drives it
+    // ------------------------------------------------------------------------
+    // The count and arbiter inputs hold still, so every error reads the ring
+    // slow, and band search keeps each bit: bands 4, 6 and 7, where its third
+    // step ends, and then gain measurement holds fine code 16 in band 7.
+
+    logic [2:0] band_search;
+    logic [5:0] fine_search;
+    logic dco_en_search;
+
+    ctrl_cosim #(
+        .PRESET_BAND (6),
+        .PRESET_FINE (41),
+        .N_DIV       (4),
+        .GAIN_KI     (201),
+        .GAIN_KP     (77),
+        .USE_PRESETS (1'b0),
+        .LUT         (LUT)
+    ) search (
+        .ref_ck (ref_ck), .rst_n (rst_fast),
+        .p0 (1'b1), .p1 (1'b0), .p2 (1'b0), .p3 (1'b0), .p4 (1'b1), .p5 (1'b1),
+        .q0 (1'b0), .q1 (1'b0), .q2 (1'b0), .q3 (1'b0),
+        .t0 (1'b0), .t1 (1'b0), .t2 (1'b0), .t3 (1'b0),
+        .t4 (1'b0), .t5 (1'b0), .t6 (1'b0), .t7 (1'b0),
+        .div16 (1'b0), .dco_on (1'b0), .cfg_ck (cfg_ck),
+        .band0 (band_search[0]), .band1 (band_search[1]), .band2 (band_search[2]),
+        .fine0 (fine_search[0]), .fine1 (fine_search[1]), .fine2 (fine_search[2]),
+        .fine3 (fine_search[3]), .fine4 (fine_search[4]), .fine5 (fine_search[5]),
+        .dco_en (dco_en_search), .lock (), .frozen (), .bypass (), .ref_lost ()
+    );
+
+    // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
 
@@ -109,6 +141,28 @@ module cosim_tb;
     int fast_band_on;
     int fast_fine_on;
     int fast_enabled_off_ref;
+
+    localparam int SEARCH_SAMPLES = 30;
+
+    // band, fine code and state without presets, a cycle from dco_en
+    int  search_band [$];
+    int  search_fine [$];
+    int  search_state [$];
+    bit  search_sampled = 0;
+    int  search_end;
+    int  search_runs [$];
+
+    initial begin
+        @(posedge dco_en_search);
+        repeat (SEARCH_SAMPLES) begin
+            @(posedge ref_ck);
+            #1;
+            search_band.push_back(band_search);
+            search_fine.push_back(fine_search);
+            search_state.push_back(search.rumflo_ctrl.sequencer.state_code);
+        end
+        search_sampled = 1;
+    end
 
     initial begin
         #12 rst_n = 1'b1;
@@ -165,6 +219,43 @@ module cosim_tb;
         check("fast: dco_en on edge 3", fast_on, 3);
         check("fast: on ref_ck after the writes", fast.on_ref, 1);
         check("fast: ref_lost", ref_lost_fast, 0);
+
+        // without presets
+        wait (search_sampled);
+        check("search: enable",        search.rumflo_ctrl.register_block.enable, 1);
+        check("search: N",             search.rumflo_ctrl.register_block.n_div, 4);
+        check("search: use_presets",   search.rumflo_ctrl.register_block.use_presets, 0);
+        check("search: gain_override", search.rumflo_ctrl.register_block.gain_override, 0);
+        check("search: lut_override",  search.rumflo_ctrl.register_block.lut_override, 1);
+        for (int m = 0; m < 9; m++)
+            check($sformatf("search: LUT entry %0d", m), search.rumflo_ctrl.lut[10 * m +: 10],
+                  LUT[10 * m +: 10]);
+        check("search: band at start", search_band[0], 4);
+        check("search: fine at start", search_fine[0], 32);
+        check("search: state at start", search_state[0], 1);
+
+        // samples of each band until the fine code leaves 32
+        search_end = -1;
+        foreach (search_fine[k])
+            if (search_fine[k] != 32 && search_end < 0)
+                search_end = k;
+        for (int k = 0; k < search_end; k++)
+            if (k == 0 || search_band[k] != search_band[k - 1])
+                search_runs.push_back(k);
+        search_runs.push_back(search_end);
+        check("search: ended in the record", search_end > 0, 1);
+        check("search: bands tried", search_runs.size() - 1, 3);
+        check("search: first band", search_band[search_runs[0]], 4);
+        check("search: second band", search_band[search_runs[1]], 6);
+        check("search: third band", search_band[search_runs[2]], 7);
+        check("search: samples at band 4", search_runs[1] - search_runs[0], 9);
+        check("search: samples at band 6", search_runs[2] - search_runs[1], 7);
+        // the last step's decision reaches the codes one edge later
+        check("search: samples at band 7", search_runs[3] - search_runs[2], 8);
+        check("search: in search state", search_state[search_runs[1]], 2);
+        check("search: kept band", search_band[search_end], 7);
+        check("search: gain's first fine code", search_fine[search_end], 16);
+        check("search: gain state", search_state[search_end], 3);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)

@@ -10,6 +10,7 @@ The loop controller (rtl/rumflo_ctrl.sv) runs inside ngspice as an Icarus Verilo
 from cosim.build import build
 
 deck += build(folder, preset_band=3, preset_fine=57, n_div=5, ki=3.73, kp=2.0, lut=None)
+deck += build(folder, preset_band=4, preset_fine=32, n_div=4, ki=3.0, kp=1.5, presets=False)
 ```
 
 The arguments are listed in the following table.
@@ -22,6 +23,9 @@ The arguments are listed in the following table.
 | n_div       | divide ratio N, 4 to 6                                                   |
 | ki, kp      | integral and proportional gains in fine LSB per cycle of frequency error |
 | lut         | nine LUT entries in 1/256 of a coarse step, or None for the reset values |
+| presets     | True (default) starts from the presets, False searches the band first    |
+
+With presets False the control word sets enable, N and lut_override only, so the controller searches the band and measures its gains from enable, as after a reset. The preset write then goes unused and the measurement overwrites the written gains. lut_override stays set, so the given LUT stays in use, and it acts only at the first lock, where it skips the calibration.
 
 The gains are rounded to the controller's 10-bit codes in units of 3/128 LSB per cycle (0 to 23.98). A value outside that range, a preset or N out of range, a LUT entry outside 0 to 1023 or a failed compilation raises `BuildError`.
 
@@ -63,7 +67,7 @@ xctrl ref_ck rst_n p0 p1 p2 p3 p4 p5 q0 q1 q2 q3 t0 t1 t2 t3 t4 t5 t6 t7
 
 ## 3. Sequence
 
-After rst_n rises the controller holds its own reset for two edges, and the wrapper writes the controller's registers on reference edges 3 to 15, one a cycle: preset, ki, kp, the nine LUT entries, and last control with enable, N, use_presets, gain_override and lut_override set. dco_en follows on edge 16, about 155 ns after rst_n, and acquisition starts from the preset codes six edges later. tests/rtl/cosim_tb.sv checks these writes and the edge of dco_en. The controller reads p, q and t on the falling edge of ref_ck, and a measurement reaches the codes on the fourth rising edge after it was taken.
+After rst_n rises the controller holds its own reset for two edges, and the wrapper writes the controller's registers on reference edges 3 to 15, one a cycle: preset, ki, kp, the nine LUT entries, and last control with enable, N, use_presets, gain_override and lut_override set. dco_en follows on edge 16, about 155 ns after rst_n, and acquisition starts from the preset codes six edges later. With presets False, band search starts six edges after dco_en from band 4 at fine code 32, and gain measurement sets fine code 16 once it has ended. tests/rtl/cosim_tb.sv checks these writes, the edge of dco_en, and the start of band search without presets. The controller reads p, q and t on the falling edge of ref_ck, and a measurement reaches the codes on the fourth rising edge after it was taken.
 
 ## 4. Notes
 
