@@ -17,8 +17,8 @@ from benches.lib import tuning  # noqa: E402
 from benches.lib.core_deck import REF_PERIOD  # noqa: E402
 from benches.lib.ngspice import Corner, background, print_figures  # noqa: E402
 from benches.lib.wave import WaveError, load  # noqa: E402
-from benches.loop import (Notes, Progress, edges_and_codes, first_check, loop_deck,  # noqa: E402
-                          run_followed, run_vectors, sample_code)
+from benches.loop import (Notes, Progress, count_errors, edges_and_codes,  # noqa: E402
+                          first_check, loop_deck, run_followed, run_vectors, sample_code)
 
 N_DIV        = 4
 TARGET_HZ    = N_DIV / REF_PERIOD
@@ -52,9 +52,17 @@ STEP_HZ      = 0.6e9
 STEPS        = 50
 ENDED        = re.compile(r"^search_ended\s+(\S+)", re.M)
 
+# The controller reads the TDC at every reference fall from the ring's start.
+# The count check leaves out the reads of the first READ_SKIP reference
+# cycles after the enable, because the counter's dynamic stages leave their
+# start-up state only then, and takes every read up to the search's end.
+READ_SKIP    = 2
+
 RECORD = (["time", "v(ref_ck)", "v(xcore.n0)", "v(en_in)"]
           + [f"v(band_in{bit})" for bit in range(BAND_BITS)]
-          + [f"v(fine_in{bit})" for bit in range(FINE_BITS)])
+          + [f"v(fine_in{bit})" for bit in range(FINE_BITS)]
+          + [f"v(q{bit})" for bit in range(4)]
+          + [f"v(p{bit})" for bit in range(6)])
 
 
 # ----------------------------------------------------------------------------
@@ -166,8 +174,12 @@ def search_reading(waves, level, log, limit=SEARCH_MAX):
     if not abs(seen - ended) < REF_PERIOD / 2:
         raise WaveError(f"the deck saw the search end at {seen * 1e9:.1f} ns, the record "
                         f"at {ended * 1e9:.1f} ns")
+    wrong, compared = count_errors(time, waves["v(xcore.n0)"], waves["v(ref_ck)"],
+                                   [waves[f"v(q{bit})"] for bit in range(4)],
+                                   [waves[f"v(p{bit})"] for bit in range(6)], level,
+                                   enable[0] + READ_SKIP * REF_PERIOD, ended)
     return dict(steps, ended_s=ended - enable[0], enable_s=enable[0], run_s=time[-1],
-                bands=bands, fines=fines)
+                bands=bands, fines=fines, wrong_reads=wrong, compared_reads=compared)
 
 
 def holds_target(slow_hz, fast_hz, target_hz=TARGET_HZ):
@@ -258,7 +270,7 @@ def search_run(corner, supply, progress):
     progress.say(f"{name}: band search from enable at {supply:.2f} V, up to "
                  f"{SEARCH_MAX * 1e9:.0f} ns at {step * 1e12:.1f} ps a step")
     deck = loop_deck(at, controller, step, search_check(supply), SEARCH_MAX, first_check(),
-                     name, run_vectors(False))
+                     name, run_vectors(True))
     log, cpu = run_followed(deck, name, folder, progress, SEARCH_MAX)
     try:
         found = search_reading(load(folder / f"{name}.txt"), supply / 2, log)
@@ -315,7 +327,10 @@ def main():
         print(f"search at {result['supply']:.2f} V: band {result['kept']} spans "
               f"{result['slow_hz'] / 1e9:.4f} to {result['fast_hz'] / 1e9:.4f} GHz and "
               f"{'holds' if result['holds'] else 'misses'} {TARGET_HZ / 1e9:.1f} GHz")
+        print(f"search at {result['supply']:.2f} V: {result['compared_reads']} count steps "
+              f"compared up to the search's end, {result['wrong_reads']} wrong")
         print(f"kept_band_{label} = {result['kept']}")
+        print(f"wrong_reads_{label} = {result['wrong_reads']}")
         print(f"band_slow_ghz_{label} = {result['slow_hz'] / 1e9:.4f}")
         print(f"band_fast_ghz_{label} = {result['fast_hz'] / 1e9:.4f}")
         print(f"band_holds_{label} = {int(result['holds'])}")
@@ -324,7 +339,8 @@ def main():
         print(f"run_cpu_s_{label} = {result['cpu_s']:.1f}")
 
     progress.say("done")
-    print_figures({"band_misses": band_misses([result["holds"] for result in results])},
+    print_figures({"band_misses": band_misses([result["holds"] for result in results]),
+                   "wrong_reads": sum(result["wrong_reads"] for result in results)},
                   digits=0)
 
 

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import search  # noqa: E402
 from benches.loop import sample_code  # noqa: E402
+from benches.lib import tdc_read  # noqa: E402
 from benches.lib.wave import WaveError  # noqa: E402
 
 HIGH      = 1.14
@@ -21,6 +22,8 @@ STEP      = 0.1e-9
 RECEIVER  = 0.7e-9     # ref_ck rise after the source's
 SETTLE    = 0.3e-9     # codes after the ref_ck rise
 ENABLE_AT = 2          # reference cycle of the ring's enable
+RING_HZ   = 0.3e9      # the record's ring on n0
+TDC_DELAY = 3e-9       # p and q after the ref_ck rise
 
 # Four steps: band 4 from the start, 6, 5 and 4, and the neighbour step keeps 5
 FOUR_BANDS = [4] * 10 + [6] * 7 + [5] * 7 + [4] * 8 + [5] * 2
@@ -35,21 +38,46 @@ def ref_rise(cycle):
     return 3e-9 + RECEIVER + cycle * 1e-8
 
 
-def record(bands, fines, band_order=(0, 1, 2), inverted=False):
+def tdc_bits(time, rises, stale=()):
+    """q and p as the TDC sets them TDC_DELAY after each of RISES.
+
+    The ring runs at RING_HZ on n0, rising at whole periods from zero. Each
+    rise's coarse code c is the last of six equal edges passed, and q holds
+    the n0 rises before it plus the decoder's offset for c. The reads whose
+    index is in STALE keep the q before them.
+    """
+    q = np.zeros(len(time), dtype=int)
+    p = np.zeros((6, len(time)), dtype=int)
+    for index, rise in enumerate(rises):
+        x = rise * RING_HZ
+        c = int(np.floor((x - np.floor(x)) * 6)) % 6
+        later = time >= rise + TDC_DELAY
+        if index not in stale:
+            q[later] = (int(np.floor(x)) + tdc_read.count_offset(c)) % 16
+        for edge in range(6):
+            p[edge, later] = int((c - edge) % 6 < 3)
+    waves = {f"v(q{bit})": np.where(q >> bit & 1, HIGH, 0.0) for bit in range(4)}
+    waves.update({f"v(p{edge})": np.where(p[edge], HIGH, 0.0) for edge in range(6)})
+    return waves
+
+
+def record(bands, fines, band_order=(0, 1, 2), inverted=False, stale=()):
     """Waves of a run whose codes hold BANDS and FINES, one a reference cycle
     from the enable, and the deck's log line of the search's end.
 
     BAND_ORDER names the code bit that each band net carries, and INVERTED
-    drives every code bit low for a one.
+    drives every code bit low for a one. The TDC's reads in STALE, counted
+    from the first reference rise, keep the q before them.
     """
     cycles = ENABLE_AT + len(bands) + 1
     time = np.arange(0, ref_rise(cycles), STEP)
     since = time - ref_rise(0)
     ref = np.where((since >= 0) & (np.mod(since, 1e-8) < 5e-9), HIGH, 0.0)
-    n0 = np.where(np.mod(time, 1 / 0.3e9) < 0.5 / 0.3e9, HIGH, 0.0)
+    n0 = np.where(np.mod(time, 1 / RING_HZ) < 0.5 / RING_HZ, HIGH, 0.0)
     enable = ref_rise(ENABLE_AT) + SETTLE
     waves = {"time": time, "v(ref_ck)": ref, "v(xcore.n0)": n0,
              "v(en_in)": np.where(time >= enable, HIGH, 0.0)}
+    waves.update(tdc_bits(time, [ref_rise(cycle) for cycle in range(cycles)], stale))
 
     # codes from the enable's cycle, held at the first before it
     index = np.clip(np.floor((time - ref_rise(ENABLE_AT) - SETTLE) / 1e-8).astype(int),
@@ -231,3 +259,34 @@ def test_search_that_never_ended_fails():
     assert log == ""
     with pytest.raises(WaveError):
         search.search_reading(waves, LEVEL, "search_ended 3.5e-07\n")
+
+
+# ----------------------------------------------------------------------------
+# Count reads through the search
+# ----------------------------------------------------------------------------
+
+def test_true_reads_through_the_search_have_no_error():
+    waves, log = record(FOUR_BANDS, FOUR_FINES)
+    found = search.search_reading(waves, LEVEL, log)
+    assert found["wrong_reads"] == 0
+    # reads from READ_SKIP cycles after the enable to the search's end
+    assert found["compared_reads"] == len(FOUR_BANDS) - 2 - search.READ_SKIP - 1
+
+
+@pytest.mark.parametrize("stale", [ENABLE_AT + 5, ENABLE_AT + 20])
+def test_a_stale_count_is_two_wrong_steps(stale):
+    waves, log = record(FOUR_BANDS, FOUR_FINES, stale=(stale,))
+    assert search.search_reading(waves, LEVEL, log)["wrong_reads"] == 2
+
+
+def test_a_stale_count_after_the_search_is_not_read():
+    waves, log = record(FOUR_BANDS, FOUR_FINES, stale=(ENABLE_AT + len(FOUR_BANDS) - 1,))
+    assert search.search_reading(waves, LEVEL, log)["wrong_reads"] == 0
+
+
+@pytest.mark.parametrize("name", ["v(q3)", "v(p0)"])
+def test_missing_count_bit_fails(name):
+    waves, log = record(FOUR_BANDS, FOUR_FINES)
+    del waves[name]
+    with pytest.raises(WaveError):
+        search.search_reading(waves, LEVEL, log)
