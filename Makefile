@@ -143,15 +143,18 @@ flow:
 bench:
 	$(SIGNOFF) sim signoff/rumflo.toml $(BENCH) --corner $(CORNER)
 
-# Each block's shortest bench (ref_rx, dco, counter, fine_line and mux) at
-# every process of the corners (tt, ss and ff) at both ends of their
-# temperatures (-40 and 125 C) and of their supplies (1.14 and 1.26 V), and
-# the fine line's bench with the passives against the process (ss with bcs,
-# ff with wcs), outside CI. CROSSINGS picks some of them by name, such as
-# ss_cold_high or ff_wcs, and CROSSINGS=--resume runs only the jobs that a
-# stopped run left unfinished. At most three ngspice runs go at a time. Sign-off's
-# own table of each run is gathered into build/crossings/table.md, and every
-# row's value and verdict into build/crossings/values.csv.
+# Each block's shortest bench (ref_rx, dco, counter, fine_line and mux) from
+# signoff/rumflo.toml at every process of the corners (tt, ss and ff) at both
+# ends of their temperatures (-40 and 125 C) and of their supplies (1.14 and
+# 1.26 V), and the fine line's bench with the passives against the process
+# (ss with bcs, ff with wcs), outside CI. The TDC read bench (reads) runs from
+# signoff/startup.toml at the twelve temperature and supply crossings. Each
+# crossing runs on its own copy of each configuration. CROSSINGS picks some
+# of them by name, such as ss_cold_high or ff_wcs, and CROSSINGS=--resume
+# runs only the jobs that a stopped run left unfinished. At most three
+# ngspice runs go at a time. Sign-off's own table of each run is gathered
+# into build/crossings/table.md, and every row's value and verdict into
+# build/crossings/values.csv.
 CROSSINGS ?=
 
 crossings: layout
