@@ -145,48 +145,206 @@ def test_ripple_is_the_longest_delay_to_the_top_bit():
 
 
 # ----------------------------------------------------------------------------
-# Capture window
+# Capture window of each bit
 # ----------------------------------------------------------------------------
 
-def test_capture_window_is_the_least_setup_and_hold():
-    edges = np.array([1.0, 1.2, 2.0, 2.1, 3.0]) * 1e-9
-    captures = np.array([1.5, 2.6]) * 1e-9
-    setup, hold = counter.capture_window_ps(edges, captures)
-    assert setup == pytest.approx(300)
-    assert hold == pytest.approx(400)
-    setup, hold = counter.capture_window_ps(edges[::-1], captures)
-    assert (setup, hold) == pytest.approx((300, 400))
+def ripple(cycles=64, first=0.12e-9, hop=0.13e-9):
+    """Clock rises and the edges of each inverted count bit of an ideal counter.
+
+    The count starts at 0, and at each rise bit k moves FIRST and k HOPs
+    after it when the carry reaches it.
+    """
+    rises = clock(cycles)
+    edges = [[] for _ in range(4)]
+    for count, rise in enumerate(rises):
+        moved = count ^ ((count + 1) % 16)
+        for k in range(4):
+            if moved >> k & 1:
+                edges[k].append(rise + first + k * hop)
+    return rises, [np.array(e) for e in edges]
 
 
-def test_capture_window_needs_edges_on_both_sides():
+def strobes(rises, delay=0.35e-9, hop=0.07e-9, cycles=range(20, 36)):
+    """Capture clock rises of each bit, DELAY after chosen rises and k HOPs on."""
+    return [rises[list(cycles)] + delay + k * hop for k in range(4)]
+
+
+def test_clocks_faster_than_the_ripple_leave_bit_3_the_least_setup():
+    rises, edges = ripple()
+    windows = counter.bit_windows_ps(edges, strobes(rises, hop=0.07e-9))
+    # setup 230 ps less 60 ps a bit, hold the rest of the cycle
+    assert [s for s, _ in windows] == pytest.approx([230, 170, 110, 50], abs=0.01)
+    assert [h for _, h in windows] == pytest.approx([770, 830, 890, 950], abs=0.01)
+    assert counter.capture_window_ps(edges, strobes(rises, hop=0.07e-9)) == \
+        pytest.approx((50, 770), abs=0.01)
+
+
+def test_clocks_slower_than_the_ripple_leave_bit_3_the_least_hold():
+    rises, edges = ripple()
+    windows = counter.bit_windows_ps(edges, strobes(rises, hop=0.17e-9))
+    assert [s for s, _ in windows] == pytest.approx([230, 270, 310, 350], abs=0.01)
+    assert [h for _, h in windows] == pytest.approx([770, 730, 690, 650], abs=0.01)
+    assert counter.capture_window_ps(edges, strobes(rises, hop=0.17e-9)) == \
+        pytest.approx((230, 650), abs=0.01)
+
+
+def test_a_clock_just_before_its_bit_s_edge_reads_as_hold():
+    rises, edges = ripple()
+    # bit 3 moves 0.51 ns after the rise, its clock 0.56 ns after it
+    after = counter.bit_windows_ps(edges, strobes(rises, delay=0.26e-9, hop=0.1e-9))[3]
+    assert after[0] == pytest.approx(50, abs=0.01)
+    # and 0.48 ns after it, so the setup is from the cycle before
+    before = counter.bit_windows_ps(edges, strobes(rises, delay=0.18e-9, hop=0.1e-9))[3]
+    assert before == pytest.approx((970, 30), abs=0.01)
+
+
+def test_a_bit_paired_with_another_bit_s_clock_fails():
+    rises, edges = ripple()
+    clocks = strobes(rises)
     with pytest.raises(WaveError):
-        counter.capture_window_ps(np.array([1e-9]), np.array([2e-9]))
+        counter.bit_windows_ps(edges, [clocks[0], clocks[2], clocks[1], clocks[3]])
     with pytest.raises(WaveError):
-        counter.capture_window_ps(np.array([1e-9, 3e-9]), np.array([]))
+        counter.bit_windows_ps([edges[0], edges[2], edges[1], edges[3]], clocks)
+    with pytest.raises(WaveError):
+        counter.bit_windows_ps(edges[::-1], clocks[::-1])
+
+
+def test_missing_or_garbled_bits_and_clocks_fail():
+    rises, edges = ripple()
+    clocks = strobes(rises)
+    with pytest.raises(WaveError):
+        counter.bit_windows_ps(edges[:3], clocks)
+    with pytest.raises(WaveError):
+        counter.bit_windows_ps(edges, clocks[:3] + [clocks[3][:-1]])
+    with pytest.raises(WaveError):
+        counter.bit_windows_ps(edges, [c[:0] for c in clocks])
+    with pytest.raises(WaveError):
+        counter.bit_windows_ps(edges, [])
+    garbled = [edges[0], edges[1], np.append(edges[2], np.nan), edges[3]]
+    with pytest.raises(WaveError):
+        counter.bit_windows_ps(garbled, clocks)
+    # bit 3 never moves after the last capture
+    cut = [edges[0], edges[1], edges[2], edges[3][edges[3] < rises[36]]]
+    with pytest.raises(WaveError):
+        counter.bit_windows_ps(cut, clocks)
+
+
+def test_capture_clocks_are_the_counter_s_own():
+    assert [counter.capture_clock(k) for k in range(4)] == \
+        ["v(xdut.rsc)", "v(xdut.rsc1)", "v(xdut.rsc2)", "v(xdut.rsc3)"]
+    text = counter.deck(FakeCorner(), 0.5e9, "run")
+    line = next(line for line in text.splitlines() if line.startswith("wrdata "))
+    assert line.split()[2:] == counter.VECTORS
+    for k in range(4):
+        assert counter.capture_clock(k) in counter.VECTORS
+        assert f"v(xdut.qb{k})" in counter.VECTORS
+
+
+def test_delay_after_the_last_edge():
+    delays = counter.delays_after([1e-9, 2e-9, 3e-9], [1.25e-9, 3.5e-9])
+    assert delays == pytest.approx([0.25e-9, 0.5e-9])
+    with pytest.raises(WaveError):
+        counter.delays_after([1e-9, 2e-9], [0.5e-9])
+    with pytest.raises(WaveError):
+        counter.delays_after([2e-9, 1e-9], [3e-9])
 
 
 # ----------------------------------------------------------------------------
-# Capture enable
+# Capture plan and enable windows
 # ----------------------------------------------------------------------------
+
+def test_rise_captures_take_every_count():
+    plan = counter.capture_plan()
+    rises = [cycle for cycle, kind in plan if kind == "rise"]
+    falls = [cycle for cycle, kind in plan if kind == "fall"]
+    assert len(rises) == len(falls) == 16
+    assert sorted(cycle % 16 for cycle in rises) == list(range(16))
+    assert sorted(cycle % 16 for cycle in falls) == list(range(16))
+    assert [kind for _, kind in plan] == ["rise", "fall"] * 16
+    edges = counter.capture_edges()
+    assert np.all(np.diff(edges) > 0)
+    assert edges[:2] == pytest.approx([counter.START + 3, counter.START + 4.5])
+
 
 def enable_windows(text):
-    """Open and close instants of the low-going enable PWL."""
+    """Open and close instants of a high-going enable PWL."""
     values = [float(word) for word in text[4:-1].split()]
     points = list(zip(values[0::2], values[1::2]))
-    opens = [t for (t, v), (_, w) in zip(points, points[1:]) if v > 0.6 and w < 0.6]
-    closes = [t for (t, v), (_, w) in zip(points, points[1:]) if v < 0.6 and w > 0.6]
+    opens = [t for (t, v), (_, w) in zip(points, points[1:]) if v < 0.6 and w > 0.6]
+    closes = [t for (t, v), (_, w) in zip(points, points[1:]) if v > 0.6 and w < 0.6]
     return np.array([t for t, _ in points]), np.array(opens), np.array(closes)
 
 
-def test_each_enable_window_holds_exactly_one_clock_fall():
-    period = 1 / 0.94e9
-    times, opens, closes = enable_windows(counter.enable_source(period, 1.2))
-    assert np.all(np.diff(times) > 0)
-    assert len(opens) == len(closes) == len(counter.GAPS)
-    falls = (np.arange(200) + 0.5) * period
-    for start, end in zip(opens, closes):
-        assert np.count_nonzero((falls > start) & (falls < end)) == 1
-    assert np.all(opens[1:] > closes[:-1])
+def ring_edges(period, lag, cycles=120):
+    """Rises and falls of a clock that rises at whole periods plus LAG."""
+    rises = np.arange(cycles) * period + lag
+    return rises, rises + period / 2
+
+
+# the ring's fastest clock at ff and slowest at ss, and the splitter's lag
+@pytest.mark.parametrize("frequency, lag", [(1.063e9, 0.127e-9), (1.063e9, 0.03e-9),
+                                            (0.174e9, 0.255e-9), (0.174e9, 0.03e-9)])
+def test_each_enable_window_holds_exactly_one_clock_rise(frequency, lag):
+    period = 1 / frequency
+    rises, falls = ring_edges(period, lag)
+    edges = counter.capture_edges()
+    for kind, gate in (("rise", (rises, falls)), ("fall", (falls, rises))):
+        times, opens, closes = enable_windows(counter.enable_source(period, 1.2, kind))
+        assert np.all(np.diff(times) > 0)
+        assert len(opens) == len(closes) == 16
+        assert list(counter.window_rises(opens, closes, rises)) == [1] * 16
+        counter.check_windows(opens, closes, rises)
+        # the gate's own input rises once a window and is low at its opening
+        counter.check_windows(opens, closes, *gate)
+        # and that rise is the capture's edge
+        inside = [gate[0][(gate[0] > a) & (gate[0] < b)][0] for a, b in zip(opens, closes)]
+        mine = [edge for edge, (_, k) in zip(edges, counter.capture_plan()) if k == kind]
+        assert np.array(inside) == pytest.approx(np.array(mine) * period + lag)
+    _, rise_opens, rise_closes = enable_windows(counter.enable_source(period, 1.2, "rise"))
+    _, fall_opens, fall_closes = enable_windows(counter.enable_source(period, 1.2, "fall"))
+    assert np.all(fall_opens > rise_closes + counter.EDGE)
+    assert np.all(rise_opens[1:] > fall_closes[:-1] + counter.EDGE)
+
+
+def test_a_window_with_two_rises_or_none_is_caught():
+    period = 1 / 0.5e9
+    _, opens, closes = enable_windows(counter.enable_source(period, 1.2, "rise"))
+    double, _ = ring_edges(period / 2, 0.05e-9, cycles=400)
+    with pytest.raises(WaveError):
+        counter.check_windows(opens, closes, double)
+    half, _ = ring_edges(period * 2, 0.05e-9)
+    with pytest.raises(WaveError):
+        counter.check_windows(opens, closes, half)
+
+
+def test_window_rises_known_answers():
+    opens, closes = np.array([1.0, 3.0, 5.0]), np.array([2.0, 4.0, 6.0])
+    assert list(counter.window_rises(opens, closes, [1.5, 3.2, 3.8, 7.0])) == [1, 2, 0]
+    with pytest.raises(WaveError):
+        counter.check_windows(opens, closes, [1.5, 3.2, 3.8, 5.5])
+    with pytest.raises(WaveError):
+        counter.check_windows(opens, closes, [1.5, 5.5])
+    counter.check_windows(opens, closes, [1.5, 3.5, 5.5], [1.8, 3.8, 5.8])
+
+
+def test_a_gate_input_high_at_an_opening_is_caught():
+    opens, closes = np.array([1.0, 3.0, 5.0]), np.array([2.0, 4.0, 6.0])
+    # high from 2.9 to 3.1, so the second gate fires at its opening
+    with pytest.raises(WaveError):
+        counter.check_windows(opens, closes, [1.5, 2.9, 3.5, 5.5], [1.8, 3.1, 3.8, 5.8])
+
+
+def test_garbled_windows_fail():
+    with pytest.raises(WaveError):
+        counter.window_rises([1.0, 3.0], [2.0], [1.5])
+    with pytest.raises(WaveError):
+        counter.window_rises([1.0, 3.0], [3.5, 4.0], [1.5, 3.2])
+    with pytest.raises(WaveError):
+        counter.window_rises([3.0, 1.0], [4.0, 2.0], [1.5, 3.5])
+    with pytest.raises(WaveError):
+        counter.window_rises([1.0], [2.0], [np.nan])
+    with pytest.raises(WaveError):
+        counter.window_rises([], [], [1.5])
 
 
 def test_clocks_are_the_ring_s_slowest_and_fastest_codes():
@@ -194,7 +352,7 @@ def test_clocks_are_the_ring_s_slowest_and_fastest_codes():
 
 
 # ----------------------------------------------------------------------------
-# Time step
+# Deck
 # ----------------------------------------------------------------------------
 
 class FakeCorner:
@@ -211,10 +369,28 @@ def tran_steps(text):
     return float(words[1]), float(words[4])
 
 
-@pytest.mark.parametrize("frequency, step", [(1e9, 20e-12), (0.5e9, 40e-12),
-                                             (0.215e9, 60e-12), (0.186e9, 60e-12)])
-def test_time_step_is_a_fiftieth_of_a_cycle_within_one_edge(frequency, step):
+@pytest.mark.parametrize("frequency, step", [(1.063e9, 10e-12), (0.5e9, 10e-12),
+                                             (0.174e9, 10e-12), (4e9, 5e-12)])
+def test_time_step_is_10_ps_or_a_fiftieth_of_a_cycle(frequency, step):
     assert counter.time_step(1 / frequency) == pytest.approx(step, rel=1e-6)
     printed, largest = tran_steps(counter.deck(FakeCorner(), frequency, "run"))
     assert printed == pytest.approx(step, rel=1e-3)
     assert largest == pytest.approx(step, rel=1e-3)
+
+
+def test_strobe_comes_from_the_splitter_through_both_enables():
+    text = counter.deck(FakeCorner(), 0.5e9, "run")
+    lines = {line.split()[0]: line.split() for line in text.splitlines()
+             if line.startswith("X")}
+    assert lines["Xsplit"][1:4] == ["ck", "lvl0", "lvl3"]
+    assert lines["Xsplit"][-1] == "tdc_coarse_split"
+    assert lines["Xsr"][1:4] == ["arm_r", "lvl0", "en_r"]
+    assert lines["Xsf"][1:4] == ["arm_f", "lvl3", "en_f"]
+    assert lines["Xdut"][1:3] == ["ck", "ref_s"]
+
+
+def test_a_record_without_the_capture_clocks_fails():
+    waves = {name: np.zeros(10) for name in counter.VECTORS if name != "v(xdut.rsc2)"}
+    waves["time"] = np.linspace(0, 1e-9, 10)
+    with pytest.raises(WaveError, match="rsc2"):
+        counter.measure(waves, 0.6, 1e9)
