@@ -64,11 +64,11 @@ def enable_source(period, vdd, kind):
     A window opens OPEN of a cycle before its capture's clock edge and
     closes CLOSE after it, so it holds exactly one rise and one fall of the
     clock at any period. The gate sees the splitter's output, which lags
-    the clock by up to 0.14 of a cycle at the fastest clock (127 ps at
-    1.06 GHz at ff, 255 ps at 2.05 GHz at ss). The opening comes 0.35 of a
-    cycle after the clock edge before it, once that output is low again,
-    and at least 0.15 of a cycle and the lag before it rises, when the
-    enable has long passed its two inverters. The close comes before the
+    the clock by up to 0.17 of a cycle at the fastest clock (126 ps at
+    1.31 GHz at ff, 180 ps at 0.94 GHz at tt, 255 ps at 0.64 GHz at ss).
+    The opening comes 0.35 of a cycle after the clock edge before it, once
+    that output is low again, and 0.15 of a cycle and the lag before it
+    rises, when the enable has long passed its two inverters. The close comes before the
     next edge of the window's kind, and 0.65 of a cycle before the next
     window opens.
     """
