@@ -281,9 +281,10 @@ def ring_edges(period, lag, cycles=120):
     return rises, rises + period / 2
 
 
-# the ring's fastest clock at ff and slowest at ss, and the splitter's lag
-@pytest.mark.parametrize("frequency, lag", [(1.063e9, 0.127e-9), (1.063e9, 0.03e-9),
-                                            (0.174e9, 0.255e-9), (0.174e9, 0.03e-9)])
+# the ring's fastest clock at ff and ss and slowest at ss, and the splitter's lag
+@pytest.mark.parametrize("frequency, lag", [(1.312e9, 0.126e-9), (1.312e9, 0.03e-9),
+                                            (0.64e9, 0.255e-9), (0.186e9, 0.255e-9),
+                                            (0.186e9, 0.03e-9)])
 def test_each_enable_window_holds_exactly_one_clock_rise(frequency, lag):
     period = 1 / frequency
     rises, falls = ring_edges(period, lag)
