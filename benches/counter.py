@@ -40,8 +40,7 @@ READ      = 0.2e-9             # count read this long before the next capture
 # all 16 values whatever the counter's start-up state, and each carry, up to
 # the one through all four bits, is captured while it ripples. A fall
 # capture follows the clock fall one cycle after each, where the count is
-# stable, as the capture on an n0 fall of the earlier tdc_coarse was. The
-# fall captures anchor the count, so that rise captures that all read the
+# stable. The fall captures anchor the count, so that rise captures that all read the
 # count before their rise are errors too.
 
 def capture_plan():

@@ -18,9 +18,12 @@ from benches.lib.ngspice import Corner, background, cpu_s, failed_lines  # noqa:
 from benches.lib.wave import WaveError, crossings, load  # noqa: E402
 from model.plant import EDGES, TAPS  # noqa: E402
 
-# Band search's first code, and the code nearest 0.31 GHz at ss on the drawn
-# DCO, about where the count's capture reaches the controller's read.
-CODES     = ((4, 32), (5, 32))
+# Band search's first code and the code nearest 0.31 GHz at ss on the drawn
+# DCO, which start-up visits, and the slowest code of the ring, where the
+# count is captured last.
+START     = ((4, 32), (5, 32))
+SLOWEST   = ((0, 0),)
+CODES     = START + SLOWEST
 
 READS     = 12          # reads a code, each step from the one before compared
 SKIP      = 2           # reference cycles after the ring starts, not read
@@ -30,6 +33,11 @@ ENABLE    = 6e-9        # ring enable, after the supply has risen
 DECKS     = 2           # ngspice runs side by side, at most
 Q_BITS    = 4           # count bits
 CAPTURE   = "v(xcore.xcounter.rsc)"   # counter's capture clock
+
+# A reference just past e1 waits five sixths of a ring cycle for the n0 rise
+# that q then holds, the longest wait of any phase. The bound on q's settling
+# is that wait and the longest chain from an n0 rise to q that the reads saw.
+LATEST_RISE = 5 / 6
 
 VECTORS = (["v(ref_ck)", "v(xcore.n0)", CAPTURE]
            + [f"v(p{bit})" for bit in range(EDGES)]
@@ -48,6 +56,44 @@ def worst_capture(delays):
     if any(delay is None for delay in delays):
         return None
     return max(delays)
+
+
+def settle_time(edges, reads):
+    """Latest of EDGES after a reference rise and up to its read, in seconds.
+
+    READS are (rise, read) pairs. A cycle in which q does not move gives no
+    edge, and a record in which q never moves gives zero.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not reads:
+        raise WaveError("no reads to time q against")
+    latest = 0.0
+    for rise, read in reads:
+        inside = edges[(edges > rise) & (edges <= read)]
+        if len(inside):
+            latest = max(latest, float(inside.max() - rise))
+    return latest
+
+
+def rise_chain(edges, rises, reads):
+    """Latest q edge after the first n0 rise that follows each reference rise.
+
+    READS are the (rise, read) pairs whose count q holds the next n0 rise,
+    so their q moves only after it. Returns seconds from that n0 rise, or
+    None where no such read moved q.
+    """
+    edges = np.asarray(edges, dtype=float)
+    rises = np.asarray(rises, dtype=float)
+    chain = None
+    for rise, read in reads:
+        after = rises[rises > rise]
+        if len(after) == 0:
+            raise WaveError("a read has no n0 rise after its reference rise")
+        inside = edges[(edges > after[0]) & (edges <= read)]
+        if len(inside):
+            latest = float(inside.max() - after[0])
+            chain = latest if chain is None else max(chain, latest)
+    return chain
 
 
 def cycle_captures(captures, reads, end):
@@ -76,8 +122,11 @@ def check_reads(waves, level, enable=0.0, reads=READS, skip=SKIP):
     cycle is wrong. Returns a dict of the ring's frequency over the reads,
     the steps compared, those wrong, the garbled reads, the wrong reads
     (both together), the latest capture after the reference rise (None for
-    a cycle without one), the earliest read after it, and the captures that
-    came after their read or not at all.
+    a cycle without one), the earliest read after it, the captures that
+    came after their read or not at all, the latest change of q after a
+    reference rise up to its read, the longest chain from the n0 rise that q
+    holds to q's last change (None where no read holds one), and the bound
+    on q's settling that it gives at the worst phase.
     """
     missing = [name for name in ["time"] + VECTORS if name not in waves]
     if missing:
@@ -105,14 +154,17 @@ def check_reads(waves, level, enable=0.0, reads=READS, skip=SKIP):
         raise WaveError(f"{len(pairs)} reads after the ring starts, {reads} needed")
 
     # decode
-    phases, ring, garbled = [], [], 0
+    phases, ring, garbled, later_reads = [], [], 0, []
     for rise, read in pairs:
         index = tdc_read.sample_index(time, read)
         p = tdc_read.bits_at(p_levels, index)
         t = tdc_read.bits_at(t_levels, index)
         q = tdc_read.word(tdc_read.bits_at(q_levels, index))
         try:
-            phases.append(tdc_read.coarse_phase(q, tdc_read.coarse_code(p)))
+            coarse = tdc_read.coarse_code(p)
+            phases.append(tdc_read.coarse_phase(q, coarse))
+            if tdc_read.count_offset(coarse):
+                later_reads.append((rise, read))
         except WaveError:
             phases.append(None)
         garbled += int(phases[-1] is None or not tdc_read.thermometer(t))
@@ -127,8 +179,12 @@ def check_reads(waves, level, enable=0.0, reads=READS, skip=SKIP):
     read_delays = [read - rise for rise, read in pairs]
     late = sum(int(delay is None or delay > read_delay)
                for delay, read_delay in zip(delays, read_delays))
+    q_edges = np.concatenate([crossings(time, waves[f"v(q{bit})"], level, edge)
+                              for bit in range(Q_BITS) for edge in ("rise", "fall")])
+    frequency = (ring[-1] - ring[0]) / (pairs[-1][0] - pairs[0][0])
+    chain = rise_chain(q_edges, rises, later_reads)
     return {
-        "ring_hz":  (ring[-1] - ring[0]) / (pairs[-1][0] - pairs[0][0]),
+        "ring_hz":  frequency,
         "compared": compared,
         "missed":   missed,
         "garbled":  garbled,
@@ -136,6 +192,9 @@ def check_reads(waves, level, enable=0.0, reads=READS, skip=SKIP):
         "capture":  worst_capture(delays),
         "read":     min(read_delays),
         "late":     late,
+        "settle":   settle_time(q_edges, pairs),
+        "chain":    chain,
+        "bound":    None if chain is None else LATEST_RISE / frequency + chain,
     }
 
 
@@ -242,8 +301,12 @@ def main():
               f"{result['compared']} steps compared, {result['wrong']} reads wrong "
               f"({result['garbled']} garbled), latest capture {latest} after the "
               f"reference rise against the read at {result['read'] * 1e9:.2f} ns, "
-              f"{result['late']} of {READS} captures after their read, "
-              f"{result['cpu']:.1f} CPU-s")
+              f"{result['late']} of {READS} captures after their read, q settled "
+              f"{result['settle'] * 1e9:.2f} ns after the rise, "
+              + ("no read held the next n0 rise" if result["bound"] is None else
+                 f"{result['chain'] * 1e9:.2f} ns from the n0 rise that it holds, "
+                 f"{result['bound'] * 1e9:.2f} ns at the worst phase")
+              + f", {result['cpu']:.1f} CPU-s")
     for (band, fine), result in found.items():
         suffix = f"b{band}_f{fine}"
         print(f"ring_ghz_{suffix} = {result['ring_hz'] * 1e-9:.4f}")
@@ -253,8 +316,14 @@ def main():
         if result["capture"] is not None:
             print(f"capture_ns_{suffix} = {result['capture'] * 1e9:.3f}")
         print(f"read_ns_{suffix} = {result['read'] * 1e9:.3f}")
+        print(f"q_settle_ns_{suffix} = {result['settle'] * 1e9:.3f}")
+        if result["bound"] is not None:
+            print(f"rise_chain_ns_{suffix} = {result['chain'] * 1e9:.3f}")
+            print(f"q_bound_ns_{suffix} = {result['bound'] * 1e9:.3f}")
         print(f"cpu_s_{suffix} = {result['cpu']:.1f}")
-    print(f"wrong_reads = {sum(result['wrong'] for result in found.values())}")
+    print(f"wrong_reads = {sum(found[code]['wrong'] for code in START)}")
+    print(f"wrong_reads_slowest = {sum(found[code]['wrong'] for code in SLOWEST)}")
+    print(f"q_settle_ns = {max(found[code]['settle'] for code in START) * 1e9:.3f}")
     print(f"cpu_s = {cpu_s():.1f}")
 
 

@@ -20,8 +20,8 @@ XNk2  ckc   ckb   vss  vss  sg13_lv_nmos w=1.0u  l=0.13u  $ sharp edge into firs
 * ----------------------------------------------------------------------------
 * Each stage toggles on the rise of the previous inverted bit, that is on
 * the fall of the previous count bit, so q counts up. Bit 3 settles about
-* 0.7 ns after n0 rises at the typical corner, more than half a cycle at
-* 0.94 GHz, so the capture below comes well after the n0 fall.
+* 0.6 ns after n0 rises at the typical corner and 0.9 ns at the slow corner,
+* more than half a ring cycle at the top of the range.
 
 Xb0   ckc   qb0   vdd  vss  edge_counter_toggle
 Xb1   qb0   qb1   vdd  vss  edge_counter_toggle
@@ -36,19 +36,28 @@ XNd   div16 qb3   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ watchdog clock and w
 * Capture
 * ----------------------------------------------------------------------------
 
-* ref_s rises 0.2 to 0.45 ns after an n0 fall, or later when the arbiters
-* decide late. The count is stable from the ripple's end to the next n0
-* rise, so the two stages to the capture clock are kept as short as their
-* load allows, to leave the most room for a late decision.
+* ref_s rises 0.7 to 0.9 ns after the reference at the slow corner, or 0.6
+* ns after an n0 rise, while the ripple of that rise still runs. Each bit is
+* therefore captured one ripple hop after the bit below it, so every bit
+* reads the same count. rsc samples bit 0 and starts a copy of the hop for
+* each bit above.
 XPs1  rsb   ref_s vdd  vdd  sg13_lv_pmos w=1.5u  l=0.13u  $ fanout 3 into rsc stage
 XNs1  rsb   ref_s vss  vss  sg13_lv_nmos w=0.75u l=0.13u  $ fanout 3 into rsc stage
-XPs2  rsc   rsb   vdd  vdd  sg13_lv_pmos w=4.0u  l=0.13u  $ four capture clocks
-XNs2  rsc   rsb   vss  vss  sg13_lv_nmos w=2.0u  l=0.13u  $ four capture clocks
+XPs2  rsc   rsb   vdd  vdd  sg13_lv_pmos w=2.0u  l=0.13u  $ one capture clock and a hop copy
+XNs2  rsc   rsb   vss  vss  sg13_lv_nmos w=1.0u  l=0.13u  $ one capture clock and a hop copy
+
+Xh1   rsc   rsc1  vdd  vss  edge_counter_hop
+Xh2   rsc1  rsc2  vdd  vss  edge_counter_hop
+Xh3   rsc2  rsc3  vdd  vss  edge_counter_hop
+
+* the last capture clock carries a hop's input like the others
+XPh4  vdd   rsc3  vdd  vdd  sg13_lv_pmos w=1.0u  l=0.13u  $ hop input load
+XNh4  vss   rsc3  vss  vss  sg13_lv_nmos w=2.0u  l=0.13u  $ hop input load
 
 Xc0   rsc   qb0   q0   vdd  vss  edge_counter_capture
-Xc1   rsc   qb1   q1   vdd  vss  edge_counter_capture
-Xc2   rsc   qb2   q2   vdd  vss  edge_counter_capture
-Xc3   rsc   qb3   q3   vdd  vss  edge_counter_capture
+Xc1   rsc1  qb1   q1   vdd  vss  edge_counter_capture
+Xc2   rsc2  qb2   q2   vdd  vss  edge_counter_capture
+Xc3   rsc3  qb3   q3   vdd  vss  edge_counter_capture
 
 .ends edge_counter
 
@@ -93,3 +102,23 @@ XN7  o    ob   vss  vss  sg13_lv_nmos w=0.15u l=0.5u   $ weak keeper
 XP8  q    ob   vdd  vdd  sg13_lv_pmos w=1.0u  l=0.13u  $ drives the output wire
 XN8  q    ob   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ drives the output wire
 .ends edge_counter_capture
+
+* ----------------------------------------------------------------------------
+* edge_counter_hop   copy of one ripple hop
+* ----------------------------------------------------------------------------
+* A toggle stage whose rise of out follows the rise of in as a stage's qb
+* follows its clock, its input node pulled down by out as the rise goes on.
+* The clocked foot of the output stage is held on, so out falls again with
+* in, where a toggle stage would hold its output.
+
+.subckt edge_counter_hop in out vdd vss
+XP1  x    out  vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u  $ as the toggle's input stage
+XP2  a    in   x    vdd  sg13_lv_pmos w=0.5u  l=0.13u  $ as the toggle's input stage
+XN1  a    out  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u  $ slows the evaluation, as there
+XP3  b    in   vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u  $ as the precharge
+XN2  b    a    y    vss  sg13_lv_nmos w=2.0u  l=0.13u  $ as the evaluate stack
+XN3  y    in   vss  vss  sg13_lv_nmos w=2.0u  l=0.13u  $ as the evaluate stack
+XP4  out  b    vdd  vdd  sg13_lv_pmos w=2.0u  l=0.13u  $ as the output stage
+XN4  out  b    z    vss  sg13_lv_nmos w=1.5u  l=0.13u  $ as the output stage
+XN5  z    vdd  vss  vss  sg13_lv_nmos w=1.5u  l=0.13u  $ held on, so out returns low
+.ends edge_counter_hop

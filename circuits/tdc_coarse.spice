@@ -22,11 +22,12 @@ XNc1  cd1  n1   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ copy of counter input
 XPc2  cd2  n2   vdd  vdd  sg13_lv_pmos w=1.0u  l=0.13u  $ copy of counter input
 XNc2  cd2  n2   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ copy of counter input
 
-* capture logic loads lvl0 with 0.75 um and lvl3 with two 0.5 um gates, the
+* capture logic loads lvl0 with 0.75 um and lvl3 with 0.5 um of gate, the
 * other levels get the same gate area
 XNd0  vss  lvl0  vss  vss  sg13_lv_nmos w=0.25u l=0.13u  $ level load balance
 XNd1  vss  lvl1  vss  vss  sg13_lv_nmos w=1.0u  l=0.13u  $ level load balance
 XNd2  vss  lvl2  vss  vss  sg13_lv_nmos w=1.0u  l=0.13u  $ level load balance
+XNd3  vss  lvl3  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ level load balance
 XNd4  vss  lvl4  vss  vss  sg13_lv_nmos w=1.0u  l=0.13u  $ level load balance
 XNd5  vss  lvl5  vss  vss  sg13_lv_nmos w=1.0u  l=0.13u  $ level load balance
 
@@ -100,13 +101,15 @@ Xn5   ga4  gb5  refl  next5  vdd vss  tdc_coarse_and3
 * ----------------------------------------------------------------------------
 * Counter capture
 * ----------------------------------------------------------------------------
-* ref_s rises on an n0 fall (e3) while the count is stable. With next at e1
-* that is this cycle's e3. Otherwise it is the e3 after the next n0 rise,
-* which arm records, and the decoder takes one from q. The e1 arbiter alone
-* picks the edge, so a near-tie at e2 or e3 changes neither the capture nor
-* the count, and a late e1 decision has five sixths of a cycle before the
-* next n0 rise. The capture comes at most 1 1/3 cycles and the chain after
-* the reference, within the controller's read at 0.3 GHz and above.
+* ref_s rises once a reference cycle. With next at e1 the count has not
+* moved since the reference, and ref_s follows the decision itself.
+* Otherwise it follows the next n0 rise, which arm records, and the decoder
+* takes one from q. The e1 arbiter alone picks the branch, so a near-tie at
+* any other edge changes neither the capture nor the count, and a late e1
+* decision has five sixths of a cycle before the next n0 rise. edge_counter
+* captures each bit one ripple hop after the bit below it, so a capture
+* while the ripple runs still reads one count. The capture comes at most
+* five sixths of a ring cycle and the chain after the reference.
 
 * seen, set by n0 low once the reference is high
 XPsn  seen_n refk  vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u  $ reset while reference low
@@ -131,11 +134,10 @@ XNai   arm   arm_n vss   vss  sg13_lv_nmos w=0.3u  l=0.13u  $ one stack gate
 XPak   arm_n arm   vdd   vdd  sg13_lv_pmos w=0.15u l=0.5u   $ weak keeper
 XNak   arm_n arm   vss   vss  sg13_lv_nmos w=0.15u l=0.5u   $ weak keeper
 
-* capture, set by n0 low with next at e1 or arm
+* capture, set by next at e1 or by arm
 XPcap  cap_n refk  vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u  $ reset while reference low
-XNcap  cap_n lvl3  cap_m vss  sg13_lv_nmos w=0.5u  l=0.13u  $ set stack
-XNca1  cap_m next1 vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  $ set stack
-XNcaa  cap_m arm   vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  $ set stack
+XNca1  cap_n next1 vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  $ this cycle
+XNcaa  cap_n arm   vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  $ after the next n0 rise
 XPci   ref_s cap_n vdd   vdd  sg13_lv_pmos w=2.0u  l=0.13u  $ counter clock and wire
 XNci   ref_s cap_n vss   vss  sg13_lv_nmos w=1.0u  l=0.13u  $ counter clock and wire
 XPck   cap_n ref_s vdd   vdd  sg13_lv_pmos w=0.15u l=0.5u   $ weak keeper

@@ -183,6 +183,48 @@ def test_worst_capture_in_any_order(delays, worst):
     assert reads.worst_capture(delays) == worst
 
 
+@pytest.mark.parametrize("first, second", [(3e-9, 4e-9), (4e-9, 3e-9)])
+def test_latest_q_settle_in_both_orders(first, second):
+    # q follows the capture net 0.1 ns later in the record
+    found = check(record(capture=lambda index: first if index % 2 else second))
+    assert found["settle"] == pytest.approx(4.1e-9, abs=20e-12)
+
+
+def test_q_settle_counts_only_edges_up_to_the_read():
+    reads_at = [(10e-9, 15e-9), (20e-9, 25e-9)]
+    assert reads.settle_time([12e-9, 26e-9], reads_at) == pytest.approx(2e-9)
+    assert reads.settle_time([16e-9, 23.5e-9], reads_at) == pytest.approx(3.5e-9)
+    assert reads.settle_time([9e-9, 16e-9], reads_at) == 0.0
+    with pytest.raises(WaveError):
+        reads.settle_time([12e-9], [])
+
+
+def next_rise_after(index, ring_hz=5.3 * REF):
+    """Delay from reference rise INDEX of the record to the next n0 rise."""
+    rise = index * 10e-9
+    x = rise * ring_hz + 0.37
+    return (np.floor(x) + 1 - 0.37) / ring_hz - rise
+
+
+@pytest.mark.parametrize("first, second", [(0.8e-9, 1.2e-9), (1.2e-9, 0.8e-9)])
+def test_chain_from_the_held_rise_in_both_orders(first, second):
+    # q follows the capture 0.1 ns later, so the chain is the later delay
+    # and 0.1 ns, and the bound adds five sixths of the ring's cycle
+    delay = lambda index: next_rise_after(index) + (first if index % 2 else second)
+    found = check(record(capture=delay))
+    assert found["wrong"] == 0
+    assert found["chain"] == pytest.approx(1.3e-9, abs=30e-12)
+    assert found["bound"] == pytest.approx(5 / 6 / (5.3 * REF) + 1.3e-9, abs=30e-12)
+
+
+def test_chain_needs_a_read_that_holds_the_next_rise():
+    assert reads.rise_chain([12e-9], [5e-9, 11e-9], []) is None
+    assert reads.rise_chain([12e-9, 14e-9], [5e-9, 11e-9], [(10e-9, 15e-9)]) == \
+        pytest.approx(3e-9)
+    with pytest.raises(WaveError):
+        reads.rise_chain([12e-9], [5e-9], [(10e-9, 15e-9)])
+
+
 def test_a_cycle_without_a_capture_is_latest():
     waves = record()
     waves[reads.CAPTURE] = np.where(waves["time"] < 60e-9, waves[reads.CAPTURE], 0.0)
