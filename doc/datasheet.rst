@@ -94,7 +94,8 @@ ref_rx          Schmitt-trigger receiver of the reference
 dco             three identical NAND stages with switched MOS capacitor banks,
                 a 3-bit band and a 6-bit fine code, buffered output ck_dco
                 with equal dummy buffers on the other two nodes
-edge_counter    4-bit TSPC counter on n0, captured on ref_s, with a
+edge_counter    4-bit TSPC ripple counter on n0, each bit captured on
+                ref_s one copy of a ripple hop after the bit below, with a
                 free-running divide-by-16 output
 tdc_coarse      six MUTEX arbiters on the six ring edges, the only decision
                 for the coarse code, the stop edge and the count capture
@@ -292,17 +293,47 @@ M = Phi[k] - Phi[k-1] modulo 16, and the error is e = N - M. The controller
 keeps the count modulo 16 and the fraction apart, and subtracts the counts
 modulo 16 and the fractions plainly, so M needs no wrap of its own. That M
 equals the advance modulo 16 cycles for every ring from 1.5 to 14.5 cycles
-a reference cycle, which holds the ring's whole range of 1.9 to 13.1, and a
-stopped ring reads an advance near zero.
+a reference cycle, which holds the ring's whole range of 1.9 to 13.1 where
+q is captured before the read (below), and a stopped ring reads an advance
+near zero.
 
-The counter is captured on an n0 fall, where its count is stable. When the
-first edge after the reference is e1 (c = 0) that is the same cycle's fall.
-Otherwise it is the fall after the next n0 rise, so q holds that rise too.
-Only the e1 arbiter picks the capture edge. A near-tie at any other edge
-changes neither the capture nor the count, and a late e1 decision still has
-five sixths of a cycle before the next n0 rise. The capture comes at most
-1 1/3 ring cycles and the capture chain after the reference, before the
-controller's read 5 ns after it at 0.3 GHz and above.
+The count is captured once a reference cycle. When the first edge after the
+reference is e1 (c = 0), n0 has not risen since the reference, and the
+capture follows the arbiters' decision. Otherwise it follows the next n0
+rise, so q holds that rise too. Only the e1 arbiter picks between the two.
+A near-tie at any other edge changes neither the capture nor the count, and
+a late e1 decision still has five sixths of a cycle before the next n0
+rise. A capture after an n0 rise comes while the counter's ripple still
+runs, so each count bit is captured one ripple hop after the bit below it,
+through a copy of the hop, and the four bits read one count.
+
+q settles at most five sixths of a ring cycle after the reference and the
+chain from the n0 rise that it holds, and the controller reads p, q and t at
+the reference's fall, 5 ns after the rise. At ss, 125 C and 1.14 V the chain
+takes 1.59 to 1.75 ns, so every read is right for rings at 0.25 GHz and
+above, which holds every code that start-up visits. Band search starts at
+band 4, fine code 32, and at ss it moves up from there. The following table
+gives the reads bench at that crossing, one transient a code of the whole
+analog top with the drawn DCO and fine line extracted, 11 steps each
+(signoff sim of signoff/startup.toml on the tree of this release). The
+bound is five sixths of the ring's cycle and the longest chain that the
+code's reads saw, the settling at the worst phase.
+
+=============== ========== ========== ========== ========== =================
+Code            Ring (GHz) Latest q   Bound (ns) Wrong      Case
+                           (ns)
+=============== ========== ========== ========== ========== =================
+band 4, fine 32 0.2727     4.32       4.64       0          search's first
+band 5, fine 32 0.3108     3.72       4.29       0          near 0.31 GHz
+band 0, fine 0  0.1741     4.81       6.53       4          slowest, open
+=============== ========== ========== ========== ========== =================
+
+Below about 0.25 GHz, band 0 and the lowest codes of bands 1 to 3 at this
+crossing, q can settle after the read, and the controller then reads the
+count before. The controller's constraints take q as settled 3.5 ns after
+the rise (section 8.3). With a chain of 1.6 ns q meets that from 0.44 GHz
+at this crossing, 0.18 ns later at 0.4 GHz, and at band search's first code
+it comes up to 1.14 ns later, still 0.37 ns before the read.
 
 4.2 Filter
 ----------
@@ -785,8 +816,10 @@ dco         ring loaded by the TDC, residue and counter input stages, 8   3
             bands at 5 fine codes, a second run at 90% supply, and the
             splitters' skew at the codes nearest 0.4, 0.5 and 0.6 GHz
 counter     counter at the ring's slowest and fastest frequency at the   3
-            corner, from two ring runs, captures, and 40 cycles with
-            ref_s stopped
+            corner, from two ring runs, as two transients side by side,
+            16 captures timed after a clock rise through tdc_coarse's
+            splitter and kit gates, inside the ripple, each followed by
+            one after the fall, and 40 cycles with ref_s stopped
 fine_line   tdc_coarse, residue_gen, fine_line and the counter, 11 reads  3, and 8
             with the reference sliding 7/60 of a ring cycle a read, and   samples
             the line's tap times; a mismatch sample at ss measures its    at ss
@@ -869,6 +902,28 @@ prints its total.
 The fine line's own configuration, signoff/fine_line.toml, holds the line
 alone with its tap buffers and arbiters. Its bench line drives start and
 stop through kit inverters and loads t with the controller's input pins.
+
+The start-up configuration, signoff/startup.toml, holds the whole analog top
+with the DCO and the fine line from their extracted layouts and the other
+blocks as schematics, and its rows run at ss, 125 C and 1.14 V, where the
+ring runs slowest and the count is captured last. Its two benches are
+listed in the following table.
+
+=========== ============================================================ ==========
+Bench       What it runs                                                 Runs
+=========== ============================================================ ==========
+reads       the analog top with its codes held, no controller, at band   1, at ss
+            4 fine code 32, band 5 fine code 32 and band 0 fine code 0,
+            two transients side by side, 12 reads of p, q and t at the
+            reference's fall each, decoded as the controller decodes
+            them, against the ring's own n0 rises (tdc_reads,
+            tdc_reads_slowest)
+search      the analog top with the controller in d_cosim started        1, at ss
+            without presets at N = 4, at 1.14 V and at 1.18 V side by
+            side, from enable to the end of band search, then the kept
+            band at fine codes 0 and 63 (search_band), and every read of
+            the count through the search against the ring (search_reads)
+=========== ============================================================ ==========
 
 7.1 Logic bench
 ---------------

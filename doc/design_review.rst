@@ -639,3 +639,26 @@ budgets, belong to the ring's redesign on its drawing.
        every corner, in CI (signoff/dco.toml) and by make ring on the tree
        of commit 2b5b9aa, within 2.1% of T/6 with no pattern by node
        (datasheet, section 3.2).
+
+9. Count reads at start-up
+==========================
+
+A later run read the coarse TDC at band search's first code on the drawn DCO
+at ss. The following table gives its finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Below 0.31 GHz at ss the count was captured after the controller's
+       read.
+     - High
+     - Capture at the e1 decision or the next n0 rise, bits staggered by a
+       ripple hop.
+     - The read and search rows of signoff/startup.toml.

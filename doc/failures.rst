@@ -587,6 +587,62 @@ step shrank from 76 and 108 ps to 60 ps, and the figure is read to about
 one step. A run of the same ss deck at 15 ps steps reads 904.8 ps. At ff
 the step was already within an edge and every figure is unchanged.
 
+6.18 Count read before its capture below 0.31 GHz at ss
+-------------------------------------------------------
+
+On the drawn DCO at ss, 125 C and 1.14 V, band search starts at 0.273 GHz
+(band 4, fine code 32). tdc_coarse captured the count on the n0 fall after
+the next n0 rise unless the first edge after the reference was e1, up to
+1 1/3 ring cycles after the reference, and q took another 0.96 ns through
+the splitter, the capture stack and the counter's capture. Below about 0.31
+GHz q settled at or after the controller's read at the reference's fall,
+or the capture was reset with the reference before it fired, and the
+controller read the count before. The reads bench read 4 of 22 steps wrong
+at band 4, fine code 32, with captures 4.91 and 5.24 ns after the
+reference rise, and the search bench 7 wrong steps through band search at
+1.14 and 1.18 V. Both searches still kept a band that holds 0.4 GHz,
+because the stale reads missed the two cycles that the first step sums, so
+the kept band alone did not show the fault. No bench had read the real TDC
+below 0.4 GHz, because the loop bench starts from presets and the counter
+bench drives ref_s from an emulation.
+
+The capture no longer waits for an n0 fall. With next at e1 it follows the
+decision, and otherwise it follows the next n0 rise through arm, so it
+comes at most five sixths of a cycle after the reference and 0.55 to 0.7 ns
+after that rise at ss. A capture just after an n0 rise meets the counter's ripple, which
+runs 0.9 ns at ss, so each count bit is now captured on its own clock, one
+copy of a ripple hop after the bit below it. The e1 arbiter still picks
+the branch and keeps its five sixths of a cycle for a late decision. A
+boundary at e2 would have held the reads down to about 0.2 GHz, but in a
+sweep of the reference across e2 at 0.64 GHz at ss, a deck outside the
+benches, a tie within about 0.2 ps delayed the capture past the next n0
+rise. The e1 boundary leaves a
+late decision a sixth of a cycle more, and a sweep across e1 in 0.9 ps steps
+there found no such read, so the boundary stays at e1. The reads bench now reads
+every step right at band 4 and band 5, fine code 32, with q settled 4.32
+and 3.72 ns after the rise and bounded at 4.64 and 4.29 ns at the worst
+phase, and the search bench reads none wrong (signoff sim of
+signoff/startup.toml at ss, with the hop copy of section 6.19). Band 0,
+fine code 0, at 0.174 GHz still reads 4 of 11 steps wrong there, where five
+sixths of a cycle alone is 4.8 ns, and stands in signoff/pending.
+
+6.19 Hop copy faster than the ripple
+------------------------------------
+
+The first copy of a ripple hop behind each capture clock held the gates of
+a toggle stage's evaluation and output on. It took 68 to 72 ps at tt
+against 124 to 141 ps for a real hop, about half at every corner, because
+a real stage's own rising output pulls down the input node that its
+evaluation stack reads, and the copy had no such node. Each bit was then
+captured 55 to 95 ps early against the bit below it, and on the carry from
+15 to 0 the counter bench read 8 at tt, bit 3 captured 12 ps before it
+moved, with 3 and 6 ps to spare at ss and ff. The copy is now a toggle
+stage with its input stage, whose output slows its evaluation as in the
+counter, and whose clocked foot is held on so that it returns low with its
+input. The counter bench reads no count wrong, with 177 to 204 ps of setup
+for every bit at tt, 253 to 289 at ss and 131 to 154 at ff (signoff sim of
+the counter bench at each corner, schematic).
+
 7. Closed loop
 ==============
 

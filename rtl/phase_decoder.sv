@@ -54,9 +54,9 @@ module phase_decoder (
     // ------------------------------------------------------------------------
     // Count
     // ------------------------------------------------------------------------
-    // The counter is captured on the n0 fall after the next n0 rise unless
-    // the first edge after the reference is e1, so q holds one rise too many
-    // for every coarse code but 0.
+    // The counter is captured after the next n0 rise unless the first edge
+    // after the reference is e1, so q holds one rise too many for every
+    // coarse code but 0.
 
     assign count = q - 4'(coarse != 3'd0);
 

@@ -95,6 +95,15 @@ and LVS, 8038 um2 with 357.4 fF of wiring. The ring's period jitter at
 model's jitter by source from the ring's own coefficients (datasheet,
 section 8.5). Rows not met or not built are listed in signoff/pending.
 
+The start-up configuration, signoff/startup.toml, runs the analog top with
+the drawn DCO and fine line at ss, 125 C and 1.14 V, where the ring runs
+slowest. Its reads bench reads the coarse TDC at band search's first code
+and near 0.31 GHz with no wrong read, and its search bench runs band search
+from enable without presets at 1.14 V and 1.18 V, keeps a band that holds
+0.4 GHz at both and reads no count wrong on the way (datasheet, section
+4.1). At the ring's slowest code there the count still settles after the
+controller's read, which stands in signoff/pending.
+
 The controller goes through the kit's stock OpenROAD flow in CI, on two
 threads. It routed with no violation and keeps the plan's 1 ns of setup
 margin at the slow corner and 50 ps of hold at both, and its routed netlist
