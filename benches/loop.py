@@ -2,9 +2,7 @@
 # loop.py   lock run and step run on transistors, and the model
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 import sys
 import threading
 import time as clock
@@ -19,7 +17,7 @@ from benches.cosim.build import BuildError, build, gain_code  # noqa: E402
 from benches.lib import core_deck, tuning  # noqa: E402
 from benches.lib import tap_times, tdc_read  # noqa: E402
 from benches.lib.core_deck import PIN_C, REF_DELAY, REF_PERIOD, includes, top  # noqa: E402
-from benches.lib.ngspice import Corner, cpu_s, failed_lines  # noqa: E402
+from benches.lib.ngspice import Corner, cpu_s, run_counted  # noqa: E402
 from benches.lib.tdc_read import capture_delays, coarse_code, ring_phase  # noqa: E402
 from benches.lib.wave import WaveError, crossings, frequency_error_ppm, load  # noqa: E402
 from model.loop import trajectory  # noqa: E402
@@ -707,26 +705,8 @@ class Progress:
 
 
 def run_timed(deck_text, name, folder):
-    """Run DECK as NAME.sp in FOLDER in ngspice, and return its log and its CPU seconds.
-
-    The CPU is the ngspice child's own, from its exit status, so two runs
-    side by side each get theirs. A failed run stops the bench, as
-    ngspice.run does.
-    """
-    folder = Path(folder)
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-    deck.write_text(deck_text)
-    with open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
-                                   stdout=out, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace")
-    bad = failed_lines(text)
-    if process.returncode != 0 or bad:
-        sys.exit(f"loop: ngspice failed on {deck} (exit {process.returncode}): "
-                 + "; ".join(bad[:3]))
-    return text, usage.ru_utime + usage.ru_stime
+    """Run DECK as NAME.sp in FOLDER, and return its log and its CPU seconds."""
+    return run_counted(deck_text, name, folder, "loop")
 
 
 def run_followed(deck, name, folder, progress, limit):

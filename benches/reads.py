@@ -2,8 +2,6 @@
 # reads.py   TDC reads at the reference fall against the ring
 # ----------------------------------------------------------------------------
 
-import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.lib import tdc_read, tuning  # noqa: E402
 from benches.lib.core_deck import REF_DELAY, REF_PERIOD, includes, top  # noqa: E402
-from benches.lib.ngspice import Corner, background, cpu_s, failed_lines  # noqa: E402
+from benches.lib.ngspice import Corner, background, cpu_s, run_counted  # noqa: E402
 from benches.lib.wave import WaveError, crossings, load  # noqa: E402
 from model.plant import EDGES, TAPS  # noqa: E402
 
@@ -252,30 +250,10 @@ wrdata {name}.txt {vectors}
 # Runs
 # ----------------------------------------------------------------------------
 
-def run_timed(text, name, folder):
-    """Run deck TEXT as NAME.sp in FOLDER, and return its CPU seconds.
-
-    The CPU is the ngspice child's own, from its exit status, so two runs
-    side by side each get theirs. A failed run stops the bench.
-    """
-    folder = Path(folder)
-    path, log = folder / f"{name}.sp", folder / f"{name}.log"
-    path.write_text(text)
-    with open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder,
-                                   stdout=out, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    bad = failed_lines(log.read_text(errors="replace"))
-    if code != 0 or bad:
-        sys.exit(f"reads: ngspice failed on {path} (exit {code}): " + "; ".join(bad[:3]))
-    return usage.ru_utime + usage.ru_stime
-
-
 def measure(corner, code):
     band, fine = code
     name = f"reads_b{band}_f{fine}"
-    cpu = run_timed(deck(corner, band, fine, name), name, corner.folder)
+    _, cpu = run_counted(deck(corner, band, fine, name), name, corner.folder, "reads")
     try:
         found = check_reads(load(corner.folder / f"{name}.txt"), corner.vdd / 2, ENABLE)
     except WaveError as error:

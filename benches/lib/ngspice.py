@@ -89,6 +89,28 @@ def run(deck_text, name, folder, timeout=None, allowed=()):
     return text
 
 
+def run_counted(deck_text, name, folder, bench):
+    """Run DECK as NAME.sp in FOLDER, and return its log and its CPU seconds.
+
+    The CPU is the ngspice child's own, from its exit status, so two runs
+    side by side each get theirs. A failed run stops BENCH, as run does.
+    """
+    folder = Path(folder)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
+                                   stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    bad = failed_lines(text)
+    if process.returncode != 0 or bad:
+        sys.exit(f"{bench}: ngspice failed on {deck} (exit {process.returncode}): "
+                 + "; ".join(bad[:3]))
+    return text, usage.ru_utime + usage.ru_stime
+
+
 def failed_lines(text, allowed=()):
     """Lines of an ngspice log that say a run or a measurement failed.
 
