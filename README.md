@@ -131,6 +131,16 @@ CPU time at the end. At tt it took 1,284 CPU-seconds and 12.5 minutes
 make loop CORNER=tt
 ```
 
+The start-up benches on the drawn DCO run at ss by the following commands,
+after make layout. The reads bench took 458 CPU-seconds and the search
+bench 922 (signoff sim on the tree of commit be74b21, at a machine load of
+about 6).
+
+```
+signoff sim signoff/startup.toml reads --corner ss
+signoff sim signoff/startup.toml search --corner ss
+```
+
 The model bench at one corner, and the plants of the logic bench at tt, ss
 and ff, are made by the following targets.
 
