@@ -67,9 +67,9 @@ def enable_source(period, vdd, kind):
     1.31 GHz at ff, 180 ps at 0.94 GHz at tt, 255 ps at 0.64 GHz at ss).
     The opening comes 0.35 of a cycle after the clock edge before it, once
     that output is low again, and 0.15 of a cycle and the lag before it
-    rises, when the enable has long passed its two inverters. The close comes before the
-    next edge of the window's kind, and 0.65 of a cycle before the next
-    window opens.
+    rises, when the enable has long passed its two inverters. The close
+    comes before the next edge of the window's kind, and 0.65 of a cycle
+    before the next window opens.
     """
     points = [(0.0, 0.0)]
     for (_, which), edge in zip(capture_plan(), capture_edges()):
@@ -85,10 +85,10 @@ def enable_source(period, vdd, kind):
 def time_step(period):
     """The transient's print and largest step, STEP or a fiftieth of a cycle.
 
-    On the carry through all four bits the capture clock of bit 3 comes
-    within 15 ps of that bit's edge at tt. At 20 ps steps the two edges
-    moved by up to 10 ps and the capture read the other side of the race,
-    and at 10 and 5 ps they agreed within 2 ps.
+    The rise captures fall inside the ripple, 130 to 290 ps from each bit's
+    edge over the corners. At 20 ps steps a capture and a bit edge moved by
+    up to 10 ps against each other, and at 10 and 5 ps they agreed within
+    2 ps, so a capture that races its bit is read on the right side.
     """
     return min(period / STEPS, STEP)
 
