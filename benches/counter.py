@@ -40,8 +40,16 @@ READ      = 0.2e-9             # count read this long before the next capture
 # all 16 values whatever the counter's start-up state, and each carry, up to
 # the one through all four bits, is captured while it ripples. A fall
 # capture follows the clock fall one cycle after each, where the count is
-# stable. The fall captures anchor the count, so that rise captures that all read the
-# count before their rise are errors too.
+# stable. The fall captures anchor the count, so that rise captures that all
+# read the count before their rise are errors too.
+#
+# One more rise capture at cycle WARM comes before the plan and is not
+# judged. The copies of the ripple hop behind the capture clocks start from
+# the operating point with their stack nodes charged, and at -40 C the first
+# evaluation took up to twice a hop, so with this deck's strobe of half a
+# fast cycle the first capture of bit 3 never rose (design failures, section
+# 6.20). On chip the strobe lasts to the reference's fall, 0.8 ns or more.
+WARM      = START
 
 def capture_plan():
     """Cycle and kind of every capture in time order, cycles from the first rise."""
@@ -72,9 +80,8 @@ def enable_source(period, vdd, kind):
     before the next window opens.
     """
     points = [(0.0, 0.0)]
-    for (_, which), edge in zip(capture_plan(), capture_edges()):
-        if which != kind:
-            continue
+    edges = [edge for (_, which), edge in zip(capture_plan(), capture_edges()) if which == kind]
+    for edge in ([WARM] if kind == "rise" else []) + edges:
         open_at = (edge - OPEN) * period
         close_at = (edge + CLOSE) * period
         points += [(open_at, 0.0), (open_at + EDGE, vdd),
@@ -410,17 +417,18 @@ def measure(waves, level, frequency):
     plan = capture_plan()
     for kind, enable, gate in (("rise", "v(en_r)", "v(lvl0)"), ("fall", "v(en_f)", "v(lvl3)")):
         opens, closes = rise(enable), fall(enable)
-        if len(opens) != sum(k == kind for _, k in plan):
-            raise WaveError(f"{len(opens)} {kind} windows, expected "
-                            f"{sum(k == kind for _, k in plan)}")
+        expected = sum(k == kind for _, k in plan) + (kind == "rise")
+        if len(opens) != expected:
+            raise WaveError(f"{len(opens)} {kind} windows, expected {expected}")
         check_windows(opens, closes, rise("v(ck)"))
         check_windows(opens, closes, rise(gate), fall(gate))
 
     # captured counts
     clock_rises = rise("v(ck)")
     captures = rise("v(ref_s)")
-    if len(captures) != len(plan):
-        raise WaveError(f"{len(captures)} captures, expected {len(plan)}")
+    if len(captures) != len(plan) + 1:
+        raise WaveError(f"{len(captures)} captures, expected {len(plan)} and the warm-up")
+    captures = captures[1:]
     bits = [waves[f"v(q{k})"] for k in range(BITS)]
     counts = captured_counts(time, bits, captures, level, READ)
     strobe = delays_after(rise("v(xdut.ckc)"),
@@ -435,8 +443,9 @@ def measure(waves, level, frequency):
     divider &= divider_ok(clock_rises, stopped)
 
     # capture against each bit's ripple
+    clocks = [rise(capture_clock(k)) for k in range(BITS)]
     windows = bit_windows_ps([edges(time, waves[f"v(xdut.qb{k})"], level) for k in range(BITS)],
-                             [rise(capture_clock(k)) for k in range(BITS)])
+                             [clock[clock > captures[0]] for clock in clocks])
     return {
         "errors":  count_errors(clock_rises, captures, counts),
         "divider": divider,

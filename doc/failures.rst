@@ -643,6 +643,23 @@ input. The counter bench reads no count wrong, with 177 to 204 ps of setup
 for every bit at tt, 253 to 289 at ss and 131 to 154 at ff (signoff sim of
 the counter bench at each corner, schematic).
 
+6.20 First capture lost at -40 C
+--------------------------------
+
+make crossings stopped the counter bench at typical and slow process at
+-40 C on its faster clock, 0.94 to 0.99 GHz, because bit 3's capture clock
+rose once less than the others. The first capture after the operating point
+took 0.23 and 0.32 ns for the first two copies of the hop against 0.15 and
+0.19 ns at every later one, because each copy's stack node starts charged
+there, and the deck's strobe, which falls with the splitter's output half a
+cycle after the rise, had ended before the third copy rose. On chip the
+strobe lasts to the reference's fall, 0.8 ns or more after any capture,
+and the first capture after the ring's enable falls in the start state,
+whose reads the controller does not use. The bench now takes one rise
+capture before its plan, at cycle 8, and judges the captures after it. At
+typical process, -40 C and 1.14 V the first judged capture's copies then
+took 0.16, 0.20 and 0.21 ns.
+
 7. Closed loop
 ==============
 

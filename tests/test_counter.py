@@ -253,6 +253,11 @@ def test_delay_after_the_last_edge():
 # Capture plan and enable windows
 # ----------------------------------------------------------------------------
 
+def test_warm_up_capture_comes_before_the_plan():
+    assert 0 < counter.WARM < counter.capture_plan()[0][0]
+    assert counter.capture_plan()[0][0] - counter.WARM == counter.SPACING
+
+
 def test_rise_captures_take_every_count():
     plan = counter.capture_plan()
     rises = [cycle for cycle, kind in plan if kind == "rise"]
@@ -291,20 +296,24 @@ def test_each_enable_window_holds_exactly_one_clock_rise(frequency, lag):
     edges = counter.capture_edges()
     for kind, gate in (("rise", (rises, falls)), ("fall", (falls, rises))):
         times, opens, closes = enable_windows(counter.enable_source(period, 1.2, kind))
+        # the rise windows hold the warm-up capture's first
+        windows = 16 + (kind == "rise")
         assert np.all(np.diff(times) > 0)
-        assert len(opens) == len(closes) == 16
-        assert list(counter.window_rises(opens, closes, rises)) == [1] * 16
+        assert len(opens) == len(closes) == windows
+        assert list(counter.window_rises(opens, closes, rises)) == [1] * windows
         counter.check_windows(opens, closes, rises)
         # the gate's own input rises once a window and is low at its opening
         counter.check_windows(opens, closes, *gate)
         # and that rise is the capture's edge
         inside = [gate[0][(gate[0] > a) & (gate[0] < b)][0] for a, b in zip(opens, closes)]
         mine = [edge for edge, (_, k) in zip(edges, counter.capture_plan()) if k == kind]
+        mine = [counter.WARM] * (kind == "rise") + mine
         assert np.array(inside) == pytest.approx(np.array(mine) * period + lag)
     _, rise_opens, rise_closes = enable_windows(counter.enable_source(period, 1.2, "rise"))
     _, fall_opens, fall_closes = enable_windows(counter.enable_source(period, 1.2, "fall"))
-    assert np.all(fall_opens > rise_closes + counter.EDGE)
-    assert np.all(rise_opens[1:] > fall_closes[:-1] + counter.EDGE)
+    assert rise_opens[1] > rise_closes[0] + counter.EDGE
+    assert np.all(fall_opens > rise_closes[1:] + counter.EDGE)
+    assert np.all(rise_opens[2:] > fall_closes[:-1] + counter.EDGE)
 
 
 def test_a_window_with_two_rises_or_none_is_caught():
