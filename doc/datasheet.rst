@@ -1052,8 +1052,8 @@ droop_fast stay clear.
 ----------
 
 The following table gives the block figures of the clean-clone CI run of
-``make test`` on this release (commit c0dd2cc), except the duty cycle at ss and ff, which
-comes from make duty below. The fine line's rows come from its extracted
+``make test`` on this release (commit 552ad47), except the duty cycle at ss
+and ff, which comes from make duty below. The fine line's rows come from its extracted
 layout in the fine_line bench, with the other TDC blocks as schematics.
 Every other figure comes from a schematic simulation with estimated wire
 loads.
@@ -1074,8 +1074,10 @@ INL after trim (LSB,        at most 0.75            0.008             fine_line
 largest phase step error    at most 0.75   0.30     0.30     0.188    fine_line
 (coarse steps)
 counter capture errors      0              0        0        0        counter
+counter setup, worst bit    none           176.8    253.3    130.7    counter
+(ps)
 receiver hysteresis (mV)    at least 60    137.7    132.2    125.1    ref_rx
-analog power at 0.6 GHz     at most 6      2.47                       power
+analog power at 0.6 GHz     at most 6      2.48                       power
 (mW)
 splitter skew, worst of     at most 1.5    0.52     1.27     1.26     dco
 both (% of T/6)
@@ -1129,7 +1131,7 @@ the dco bench's table, are shown in doc/plots/dco_tuning_tt.png.
 --------
 
 The following table gives the loop figures from the clean-clone CI run of
-section 8.4 (commit c0dd2cc), with schematic blocks, the extracted fine line
+section 8.4 (commit 552ad47), with schematic blocks, the extracted fine line
 and the controller in d_cosim. The model's plant holds the schematic DCO. On
 the drawn DCO only N = 4 is in range at ss (ring_high, pending). The loop
 bench's lock run gives the settled error, the lock flag and the code's move,
@@ -1149,17 +1151,17 @@ bandwidth N = 4 (MHz)       0.7 to 1.4     1.03    1.05    0.96    model
 bandwidth N = 5 (MHz)       0.7 to 1.4     1.00    0.99    0.99    model
 bandwidth N = 6 (MHz)       0.7 to 1.4     1.03    0.99    1.03    model
 code dither in lock (LSB)   at most 1      1       1       1       model
-settled error (ppm)         at most 1000   208.8   126.0   112.0   loop, lock
+settled error (ppm)         at most 1000   208.2   126.1   192.0   loop, lock
                                                                    run
 lock flag held              1              1       1       1       loop, lock
                                                                    run
 code move towards the       1              1       1       1       loop, lock
 table's code                                                       run
-settled error from the      none           377     327     380     loop, model
+settled error from the      none           377     327     124     loop, model
 step run's start (ppm)
-settling from the first     none           390     450     410     loop, step
+settling from the first     none           390     460     410     loop, step
 move, transistors (ns)                                             run
-model against transistors   at most 20     0       2.2     2.4     loop, step
+model against transistors   at most 20     0       4.3     2.4     loop, step
 (%)                                                                run
 count errors                0              0       0       0       loop, step
                                                                    run
@@ -1183,18 +1185,18 @@ code settled (ns)           512     672     532     loop, lock run
 32-cycle window (ns)        520 to  680 to  540 to  loop, lock run
                             840     1000    860
 stop (ns)                   844     1004    864     loop, lock run
-code move (LSB)             -4.81   -4.50   -4.72   loop, lock run
-CPU, lock run (s)           856     812     961     loop, lock run
-CPU a simulated ns,         0.98    0.78    1.07    loop, lock run
+code move (LSB)             -4.81   -4.50   -4.75   loop, lock run
+CPU, lock run (s)           947     910     1062    loop, lock run
+CPU a simulated ns,         1.08    0.87    1.18    loop, lock run
 lock run (s)
-CPU, step run (s)           533     492     665     loop, step run
-CPU, set-up (s)             89      103     84      loop
-CPU, bench (s)              1484    1413    1716    loop
+CPU, step run (s)           600     557     742     loop, step run
+CPU, set-up (s)             110     126     102     loop
+CPU, bench (s)              1663    1599    1912    loop
 =========================== ======= ======= ======= ==========================
 
 The specification gives each transistor run 30 CPU-minutes a corner with
-its set-up. The lock run with its set-up took 945, 915 and 1,045 s at
-tt, ss and ff, and the step run with its set-up 622, 595 and 749 s. The
+its set-up. The lock run with its set-up took 1,056, 1,036 and 1,164 s at
+tt, ss and ff, and the step run with its set-up 710, 683 and 844 s. The
 lock run's length is set by the loop and the stop rule. The code settles in
 its dither 510 to 680 ns after enable, and the window adds 330 ns. Earlier
 figures of 1.6 to 2.2 CPU-seconds a simulated nanosecond, which kept the
@@ -1206,8 +1208,8 @@ code dither in lock moves the period by up to 3.1 ps rms at tt, worst over
 N, a deterministic jitter apart from any random estimate (model bench at tt),
 which is most of the specification's 4 ps if the two add. Every read of
 the count agreed with the ring at every corner, and the latest capture came
-2.87 to 3.22 ns after the reference rise, before the read at 5 ns (loop bench's
-notes). The tuning table and the ring in the top agree within 0.16% at each
+1.91 to 2.27 ns after the reference rise, before the read at 5 ns (loop
+bench's notes). The tuning table and the ring in the top agree within 0.16% at each
 run's preset at every corner (loop bench's notes). The lock transients at tt
 of the lock run and the step run, each against the model from the same
 start, are shown in doc/plots/lock_transient_tt.png, generated by
@@ -1305,53 +1307,63 @@ release before's CPU and wall times were taken at a machine load of 10 to
 ------------
 
 The following table gives the CPU time that each bench printed in the
-clean-clone CI run of this release (commit c0dd2cc), which took 30 minutes
-0 seconds on 8 cores with nothing else on the machine, and 177 CPU-minutes
-in the benches of the three sign-off configurations, faults included. Its
-figures are those of sections 8.1 to 8.3. Every bench but the loop and the
-flow runs at a lower priority, so that the loop bench's two transistor runs
-a corner keep their cores. Sign-off starts its runs in the order of the
-specification's rows, so the loop bench started 121 to 142 s into the run,
-after the dco, dco_driver and model benches, and ended 1,016 to 1,159 s in.
-The flow's rows come last, so the flow bench started 1,037 s in, once a
-worker was free, and ended at 1,658 s. The faults then took 123 s. The DCO's
-and the fine line's configurations ran beside it.
+clean-clone CI run of this release (commit 552ad47), which took 36 minutes
+20 seconds on 8 cores with nothing else on the machine, and 219 CPU-minutes
+in the benches of the four sign-off configurations, and 12 more in the
+faults. Its figures are those of sections 8.1 to 8.3. Every bench but the
+loop and the flow runs at a lower priority, so that the loop bench's two
+transistor runs a corner keep their cores. Sign-off starts its runs in the
+order of the specification's rows, so the loop bench ended 1,157 to 1,309 s
+into the run. The flow's rows come last, so the flow bench started about
+1,374 s in, once a worker was free, and ended at 2,054 s. The faults then
+took 126 s. The DCO's, the fine line's and the start-up configurations ran
+beside it, and the start-up benches ended 1,339 and 1,611 s in. In that
+run signoff/rumflo.toml ended SIGNOFF FAIL, because sign-off stops on the
+out_of_reach entries of the locked limits (section 9), while every bench
+ran to its end and printed its figures.
 
 =========== ============================ ==========
 Bench       CPU a run (s)                Runs
 =========== ============================ ==========
-loop        1484, 1413 and 1716 at tt,   3
+loop        1663, 1599 and 1912 at tt,   3
             ss and ff
-flow        1135                         1
-model       109 to 114                   3
-fine_line   117 to 126, samples 59 to    3 and 8
-            66
-dco_driver  91 to 95, samples 96 to 107  3 and 8
-dco         132 to 134                   3
-mux         108 to 130                   3
-power       138                          1
-jitter      133                          1
-counter     42 to 48                     3
-ref_rx      2.7 to 2.9                   3
-logic       28                           1
+flow        1241                         1
+model       122 to 127                   3
+fine_line   145 to 153, samples 69 to    3 and 8
+            80
+dco_driver  101 to 104, samples 101 to   3 and 8
+            112
+dco         150 to 156                   3
+mux         126 to 144                   3
+power       153                          1
+jitter      149                          1
+counter     110 to 179                   3
+ref_rx      3.1 to 3.4                   3
+logic       35                           1
 reset       0.2                          1
-ring        169 to 177                   3
-line        46 to 66                     3
+ring        193 to 196                   3
+line        52 to 75                     3
+reads       587                          1, at ss
+search      1168                         1, at ss
 =========== ============================ ==========
 
-The loop bench's lock run with its set-up took 915 to 1,045 CPU-s, and
-its step run with its set-up 595 to 749, each within the specification's
-1,800 a corner. The flow took 1,135 CPU-s against the plan's 900, and every
-other bench stayed within the plan's 5 CPU-minutes a corner. The planted
-faults rerun their benches on patched copies, the model bench and the mux at
-every corner (96 to 129 and 105 to 114 CPU-s) and the logic bench (32 CPU-s).
-The ring bench belongs to signoff/dco.toml, and the line bench and the
-layout fault to signoff/fine_line.toml. The run's length is set by the flow
-bench, which sign-off starts only after the runs of every row before the
-flow's. The same tree's CI run before this one, on the same machine, took
-35 minutes 34 seconds, with 1,919 to 2,268 CPU-s in the loop bench and
-1,165 in the flow. The machine held nothing else in either run, so CPU
-figures here vary by about a fifth from run to run.
+The loop bench's lock run with its set-up took 1,036 to 1,164 CPU-s, and
+its step run with its set-up 683 to 844, each within the specification's
+1,800 a corner. The flow took 1,241 CPU-s against the plan's 900. The
+counter bench now runs 10 ps steps and its two clock ends side by side,
+110 to 179 CPU-s a corner, and the start-up configuration's reads and search
+benches took 587 and 1,168 CPU-s at ss, all over the plan's 5 CPU-minutes a
+corner, and figures to work down. The planted faults rerun their benches on
+patched copies, the model bench and the mux at every corner (106 to 120 and
+104 to 114 CPU-s) and the logic bench (32 CPU-s). The ring bench belongs to
+signoff/dco.toml, the line bench and the layout fault to
+signoff/fine_line.toml, and the reads and search benches to
+signoff/startup.toml. The run's length is set by the flow bench, which
+sign-off starts only after the runs of every row before the flow's. The CI
+run of the release before took 30 minutes 0 seconds and 177 CPU-minutes in
+the benches, with 1,413 to 1,716 CPU-s in the loop bench and 1,135 in the
+flow, on the same machine with nothing else on it, so CPU figures here
+vary by about a fifth from run to run beside the start-up benches' load.
 
 8.5 Jitter
 ----------
@@ -1579,3 +1591,13 @@ rail at slow process and -40 C, and its drivers are now four times wider
 Every row, bench, cell and fault of the specification that is not built or
 not met stands in signoff/pending with its reason. CI prints that list on
 every run.
+
+In this release signoff/rumflo.toml ends SIGNOFF FAIL rather than OPEN. The
+locked limits give flow_flip_flops and logic_power three out_of_reach
+entries each as sentences, and sign-off reads each entry as the path of an
+attempt's record and stops on the first of them (OSError 36, file name too
+long), so its spec check ends in error and the faults, which need that
+check to run without the fault, end in error too. Both rows stand in
+signoff/pending with reasons that start with 'tool:', and the flow bench's
+own printed figures stand in for them. signoff/startup.toml ends OPEN on
+tdc_reads_slowest, the reads at the ring's slowest code at ss.
