@@ -43,13 +43,16 @@ READ      = 0.2e-9             # count read this long before the next capture
 # stable. The fall captures anchor the count, so that rise captures that all
 # read the count before their rise are errors too.
 #
-# One more rise capture at cycle WARM comes before the plan and is not
-# judged. The copies of the ripple hop behind the capture clocks start from
-# the operating point with their stack nodes charged, and at -40 C the first
-# evaluation took up to twice a hop, so with this deck's strobe of half a
-# fast cycle the first capture of bit 3 never rose (design failures, section
-# 6.20). On chip the strobe lasts to the reference's fall, 0.8 ns or more.
-WARM      = START
+# Two more rise captures, at the cycles of WARM, come before the plan and are
+# not judged. The copies of the ripple hop behind the capture clocks start
+# from the operating point with their stack nodes charged, and at -40 C
+# their first evaluations took up to twice a hop, so with this deck's
+# strobe of half a fast cycle a first capture lost bit 3's clock, or clocked
+# it on a slow edge that read the wrong bit, at slow process and 1.14 V
+# (design failures, section 6.20). On chip the strobe lasts to the
+# reference's fall, 0.8 ns or more, and the first reads after the ring's
+# enable fall in the controller's start state.
+WARM      = (START - SPACING, START)
 
 def capture_plan():
     """Cycle and kind of every capture in time order, cycles from the first rise."""
@@ -81,7 +84,7 @@ def enable_source(period, vdd, kind):
     """
     points = [(0.0, 0.0)]
     edges = [edge for (_, which), edge in zip(capture_plan(), capture_edges()) if which == kind]
-    for edge in ([WARM] if kind == "rise" else []) + edges:
+    for edge in (list(WARM) if kind == "rise" else []) + edges:
         open_at = (edge - OPEN) * period
         close_at = (edge + CLOSE) * period
         points += [(open_at, 0.0), (open_at + EDGE, vdd),
@@ -417,7 +420,7 @@ def measure(waves, level, frequency):
     plan = capture_plan()
     for kind, enable, gate in (("rise", "v(en_r)", "v(lvl0)"), ("fall", "v(en_f)", "v(lvl3)")):
         opens, closes = rise(enable), fall(enable)
-        expected = sum(k == kind for _, k in plan) + (kind == "rise")
+        expected = sum(k == kind for _, k in plan) + len(WARM) * (kind == "rise")
         if len(opens) != expected:
             raise WaveError(f"{len(opens)} {kind} windows, expected {expected}")
         check_windows(opens, closes, rise("v(ck)"))
@@ -426,9 +429,9 @@ def measure(waves, level, frequency):
     # captured counts
     clock_rises = rise("v(ck)")
     captures = rise("v(ref_s)")
-    if len(captures) != len(plan) + 1:
+    if len(captures) != len(plan) + len(WARM):
         raise WaveError(f"{len(captures)} captures, expected {len(plan)} and the warm-up")
-    captures = captures[1:]
+    captures = captures[len(WARM):]
     bits = [waves[f"v(q{k})"] for k in range(BITS)]
     counts = captured_counts(time, bits, captures, level, READ)
     strobe = delays_after(rise("v(xdut.ckc)"),

@@ -109,7 +109,8 @@ XN8  q    ob   vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ drives the output wire
 * A toggle stage whose rise of out follows the rise of in as a stage's qb
 * follows its clock, its input node pulled down by out as the rise goes on.
 * The clocked foot of the output stage is held on, so out falls again with
-* in, where a toggle stage would hold its output.
+* in, where a toggle stage would hold its output. It is narrow, so that a
+* short strobe keeps its width down the chain of copies.
 
 .subckt edge_counter_hop in out vdd vss
 XP1  x    out  vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u  $ as the toggle's input stage
@@ -120,5 +121,5 @@ XN2  b    a    y    vss  sg13_lv_nmos w=2.0u  l=0.13u  $ as the evaluate stack
 XN3  y    in   vss  vss  sg13_lv_nmos w=2.0u  l=0.13u  $ as the evaluate stack
 XP4  out  b    vdd  vdd  sg13_lv_pmos w=2.0u  l=0.13u  $ as the output stage
 XN4  out  b    z    vss  sg13_lv_nmos w=1.5u  l=0.13u  $ as the output stage
-XN5  z    vdd  vss  vss  sg13_lv_nmos w=1.5u  l=0.13u  $ held on, so out returns low
+XN5  z    vdd  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u  $ held on and narrow, so out falls slower than it rises
 .ends edge_counter_hop

@@ -647,18 +647,27 @@ the counter bench at each corner, schematic).
 --------------------------------
 
 make crossings stopped the counter bench at typical and slow process at
--40 C on its faster clock, 0.94 to 0.99 GHz, because bit 3's capture clock
+-40 C on its faster clock, 0.80 to 0.99 GHz, because bit 3's capture clock
 rose once less than the others. The first capture after the operating point
 took 0.23 and 0.32 ns for the first two copies of the hop against 0.15 and
 0.19 ns at every later one, because each copy's stack node starts charged
 there, and the deck's strobe, which falls with the splitter's output half a
-cycle after the rise, had ended before the third copy rose. On chip the
-strobe lasts to the reference's fall, 0.8 ns or more after any capture,
-and the first capture after the ring's enable falls in the start state,
-whose reads the controller does not use. The bench now takes one rise
-capture before its plan, at cycle 8, and judges the captures after it. At
-typical process, -40 C and 1.14 V the first judged capture's copies then
-took 0.16, 0.20 and 0.21 ns.
+cycle after the rise, had ended before the third copy rose. Each copy's
+output also fell as soon as its input did, so the pulse narrowed down the
+chain. On chip the strobe lasts to the reference's fall, 0.8 ns or more
+after any capture, and the first reads after the ring's enable fall in the
+start state, whose reads the controller does not use.
+
+The held-on foot of each copy's output stage is now 0.3 um wide, which slows
+only the fall, so the pulse keeps its width, and the steady hop is as before
+(bit 3's clock 0.82 to 0.83 ns after ref_s at slow process, -40 C and
+1.14 V). With one capture before the plan, the first judged capture there
+still clocked bit 3 on a slow edge 1.05 ns after ref_s and read 3 for 11,
+because the copies after the second had not yet run once. The bench now
+takes two rise captures before its plan, at cycles 5 and 8, and judges the
+captures after them. At that crossing it then read no count wrong, with
+185 to 225 ps of setup for every bit at 0.80 GHz (the bench's deck, outside
+sign-off).
 
 7. Closed loop
 ==============

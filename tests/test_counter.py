@@ -254,8 +254,9 @@ def test_delay_after_the_last_edge():
 # ----------------------------------------------------------------------------
 
 def test_warm_up_capture_comes_before_the_plan():
-    assert 0 < counter.WARM < counter.capture_plan()[0][0]
-    assert counter.capture_plan()[0][0] - counter.WARM == counter.SPACING
+    first = counter.capture_plan()[0][0]
+    assert 0 < counter.WARM[0] < counter.WARM[1] < first
+    assert first - counter.WARM[1] == counter.WARM[1] - counter.WARM[0] == counter.SPACING
 
 
 def test_rise_captures_take_every_count():
@@ -296,8 +297,8 @@ def test_each_enable_window_holds_exactly_one_clock_rise(frequency, lag):
     edges = counter.capture_edges()
     for kind, gate in (("rise", (rises, falls)), ("fall", (falls, rises))):
         times, opens, closes = enable_windows(counter.enable_source(period, 1.2, kind))
-        # the rise windows hold the warm-up capture's first
-        windows = 16 + (kind == "rise")
+        # the rise windows hold the warm-up captures' first
+        windows = 16 + len(counter.WARM) * (kind == "rise")
         assert np.all(np.diff(times) > 0)
         assert len(opens) == len(closes) == windows
         assert list(counter.window_rises(opens, closes, rises)) == [1] * windows
@@ -307,13 +308,14 @@ def test_each_enable_window_holds_exactly_one_clock_rise(frequency, lag):
         # and that rise is the capture's edge
         inside = [gate[0][(gate[0] > a) & (gate[0] < b)][0] for a, b in zip(opens, closes)]
         mine = [edge for edge, (_, k) in zip(edges, counter.capture_plan()) if k == kind]
-        mine = [counter.WARM] * (kind == "rise") + mine
+        mine = list(counter.WARM) * (kind == "rise") + mine
         assert np.array(inside) == pytest.approx(np.array(mine) * period + lag)
     _, rise_opens, rise_closes = enable_windows(counter.enable_source(period, 1.2, "rise"))
     _, fall_opens, fall_closes = enable_windows(counter.enable_source(period, 1.2, "fall"))
-    assert rise_opens[1] > rise_closes[0] + counter.EDGE
-    assert np.all(fall_opens > rise_closes[1:] + counter.EDGE)
-    assert np.all(rise_opens[2:] > fall_closes[:-1] + counter.EDGE)
+    warm = len(counter.WARM)
+    assert np.all(rise_opens[1:warm + 1] > rise_closes[:warm] + counter.EDGE)
+    assert np.all(fall_opens > rise_closes[warm:] + counter.EDGE)
+    assert np.all(rise_opens[warm + 1:] > fall_closes[:-1] + counter.EDGE)
 
 
 def test_a_window_with_two_rises_or_none_is_caught():
