@@ -310,12 +310,12 @@ through a copy of the hop, and the four bits read one count.
 q settles at most five sixths of a ring cycle after the reference and the
 chain from the n0 rise that it holds, and the controller reads p, q and t at
 the reference's fall, 5 ns after the rise. At ss, 125 C and 1.14 V the chain
-takes 1.59 to 1.75 ns, so every read is right for rings at 0.25 GHz and
+takes 1.62 to 1.72 ns, so every read is right for rings at 0.25 GHz and
 above, which holds every code that start-up visits. Band search starts at
 band 4, fine code 32, and at ss it moves up from there. The following table
 gives the reads bench at that crossing, one transient a code of the whole
 analog top with the drawn DCO and fine line extracted, 11 steps each
-(signoff sim of signoff/startup.toml on the tree of this release). The
+(CI's reads bench, commit 7d8c802). The
 bound is five sixths of the ring's cycle and the longest chain that the
 code's reads saw, the settling at the worst phase.
 
@@ -323,17 +323,17 @@ code's reads saw, the settling at the worst phase.
 Code            Ring (GHz) Latest q   Bound (ns) Wrong      Case
                            (ns)
 =============== ========== ========== ========== ========== =================
-band 4, fine 32 0.2727     4.32       4.64       0          search's first
-band 5, fine 32 0.3108     3.72       4.29       0          near 0.31 GHz
-band 0, fine 0  0.1741     4.81       6.53       4          slowest, open
+band 4, fine 32 0.2727     4.34       4.70       0          search's first
+band 5, fine 32 0.3108     3.72       4.30       0          near 0.31 GHz
+band 0, fine 0  0.1741     5.03       6.50       4          slowest, open
 =============== ========== ========== ========== ========== =================
 
 Below about 0.25 GHz, band 0 and the lowest codes of bands 1 to 3 at this
 crossing, q can settle after the read, and the controller then reads the
 count before. The controller's constraints take q as settled 3.5 ns after
-the rise (section 8.3). With a chain of 1.6 ns q meets that from 0.44 GHz
-at this crossing, 0.18 ns later at 0.4 GHz, and at band search's first code
-it comes up to 1.14 ns later, still 0.37 ns before the read.
+the rise (section 8.3). With a chain of 1.64 ns q meets that from 0.45 GHz
+at this crossing, 0.22 ns later at 0.4 GHz, and at band search's first code
+it comes up to 1.20 ns later, still 0.31 ns before the read.
 
 4.2 Filter
 ----------
@@ -1052,7 +1052,7 @@ droop_fast stay clear.
 ----------
 
 The following table gives the block figures of the clean-clone CI run of
-``make test`` on this release (commit 552ad47), except the duty cycle at ss
+``make test`` on this release (commit 7d8c802), except the duty cycle at ss
 and ff, which comes from make duty below. The fine line's rows come from its extracted
 layout in the fine_line bench, with the other TDC blocks as schematics.
 Every other figure comes from a schematic simulation with estimated wire
@@ -1074,7 +1074,7 @@ INL after trim (LSB,        at most 0.75            0.008             fine_line
 largest phase step error    at most 0.75   0.30     0.30     0.188    fine_line
 (coarse steps)
 counter capture errors      0              0        0        0        counter
-counter setup, worst bit    none           176.8    253.3    130.7    counter
+counter setup, worst bit    none           181.2    258.8    133.8    counter
 (ps)
 receiver hysteresis (mV)    at least 60    137.7    132.2    125.1    ref_rx
 analog power at 0.6 GHz     at most 6      2.48                       power
@@ -1131,7 +1131,7 @@ the dco bench's table, are shown in doc/plots/dco_tuning_tt.png.
 --------
 
 The following table gives the loop figures from the clean-clone CI run of
-section 8.4 (commit 552ad47), with schematic blocks, the extracted fine line
+section 8.4 (commit 7d8c802), with schematic blocks, the extracted fine line
 and the controller in d_cosim. The model's plant holds the schematic DCO. On
 the drawn DCO only N = 4 is in range at ss (ring_high, pending). The loop
 bench's lock run gives the settled error, the lock flag and the code's move,
@@ -1151,17 +1151,17 @@ bandwidth N = 4 (MHz)       0.7 to 1.4     1.03    1.05    0.96    model
 bandwidth N = 5 (MHz)       0.7 to 1.4     1.00    0.99    0.99    model
 bandwidth N = 6 (MHz)       0.7 to 1.4     1.03    0.99    1.03    model
 code dither in lock (LSB)   at most 1      1       1       1       model
-settled error (ppm)         at most 1000   208.2   126.1   192.0   loop, lock
+settled error (ppm)         at most 1000   208.9   125.9   108.1   loop, lock
                                                                    run
 lock flag held              1              1       1       1       loop, lock
                                                                    run
 code move towards the       1              1       1       1       loop, lock
 table's code                                                       run
-settled error from the      none           377     327     124     loop, model
+settled error from the      none           377     327     380     loop, model
 step run's start (ppm)
-settling from the first     none           390     460     410     loop, step
+settling from the first     none           390     450     410     loop, step
 move, transistors (ns)                                             run
-model against transistors   at most 20     0       4.3     2.4     loop, step
+model against transistors   at most 20     0       2.2     2.4     loop, step
 (%)                                                                run
 count errors                0              0       0       0       loop, step
                                                                    run
@@ -1185,18 +1185,18 @@ code settled (ns)           512     672     532     loop, lock run
 32-cycle window (ns)        520 to  680 to  540 to  loop, lock run
                             840     1000    860
 stop (ns)                   844     1004    864     loop, lock run
-code move (LSB)             -4.81   -4.50   -4.75   loop, lock run
-CPU, lock run (s)           947     910     1062    loop, lock run
-CPU a simulated ns,         1.08    0.87    1.18    loop, lock run
+code move (LSB)             -4.81   -4.50   -4.72   loop, lock run
+CPU, lock run (s)           1055    1005    1162    loop, lock run
+CPU a simulated ns,         1.20    0.97    1.29    loop, lock run
 lock run (s)
-CPU, step run (s)           600     557     742     loop, step run
-CPU, set-up (s)             110     126     102     loop
-CPU, bench (s)              1663    1599    1912    loop
+CPU, step run (s)           680     622     834     loop, step run
+CPU, set-up (s)             110     124     103     loop
+CPU, bench (s)              1852    1758    2105    loop
 =========================== ======= ======= ======= ==========================
 
 The specification gives each transistor run 30 CPU-minutes a corner with
-its set-up. The lock run with its set-up took 1,056, 1,036 and 1,164 s at
-tt, ss and ff, and the step run with its set-up 710, 683 and 844 s. The
+its set-up. The lock run with its set-up took 1,165, 1,129 and 1,265 s at
+tt, ss and ff, and the step run with its set-up 790, 746 and 937 s. The
 lock run's length is set by the loop and the stop rule. The code settles in
 its dither 510 to 680 ns after enable, and the window adds 330 ns. Earlier
 figures of 1.6 to 2.2 CPU-seconds a simulated nanosecond, which kept the
@@ -1208,7 +1208,7 @@ code dither in lock moves the period by up to 3.1 ps rms at tt, worst over
 N, a deterministic jitter apart from any random estimate (model bench at tt),
 which is most of the specification's 4 ps if the two add. Every read of
 the count agreed with the ring at every corner, and the latest capture came
-1.91 to 2.27 ns after the reference rise, before the read at 5 ns (loop
+1.92 to 2.28 ns after the reference rise, before the read at 5 ns (loop
 bench's notes). The tuning table and the ring in the top agree within 0.16% at each
 run's preset at every corner (loop bench's notes). The lock transients at tt
 of the lock run and the step run, each against the model from the same
@@ -1307,63 +1307,64 @@ release before's CPU and wall times were taken at a machine load of 10 to
 ------------
 
 The following table gives the CPU time that each bench printed in the
-clean-clone CI run of this release (commit 552ad47), which took 36 minutes
-20 seconds on 8 cores with nothing else on the machine, and 219 CPU-minutes
-in the benches of the four sign-off configurations, and 12 more in the
-faults. Its figures are those of sections 8.1 to 8.3. Every bench but the
-loop and the flow runs at a lower priority, so that the loop bench's two
-transistor runs a corner keep their cores. Sign-off starts its runs in the
-order of the specification's rows, so the loop bench ended 1,157 to 1,309 s
-into the run. The flow's rows come last, so the flow bench started about
-1,374 s in, once a worker was free, and ended at 2,054 s. The faults then
-took 126 s. The DCO's, the fine line's and the start-up configurations ran
-beside it, and the start-up benches ended 1,339 and 1,611 s in. In that
-run signoff/rumflo.toml ended SIGNOFF FAIL, because sign-off stops on the
+clean-clone CI run of this release (commit 7d8c802), which took 36 minutes
+41 seconds on 8 cores with nothing else on the machine, 225 CPU-minutes in
+the benches of the four sign-off configurations and 13 more in the faults.
+Its figures are those of sections 8.1 to 8.3. Every bench but the loop and
+the flow runs at a lower priority, so that the loop bench's two transistor
+runs a corner keep their cores. Sign-off starts its runs in the order of the
+specification's rows, so the loop bench ended 1,272 to 1,420 s into the run.
+The flow's rows come last, so the flow bench started about 1,454 s in, once
+a worker was free, and ended at 2,061 s. The faults then took 140 s. The
+DCO's, the fine line's and the start-up configurations ran beside it, and
+the start-up benches ended 1,430 and 1,657 s in. In that run
+signoff/rumflo.toml ended SIGNOFF FAIL, because sign-off stops on the
 out_of_reach entries of the locked limits (section 9), while every bench
 ran to its end and printed its figures.
 
 =========== ============================ ==========
 Bench       CPU a run (s)                Runs
 =========== ============================ ==========
-loop        1663, 1599 and 1912 at tt,   3
+loop        1852, 1758 and 2105 at tt,   3
             ss and ff
-flow        1241                         1
-model       122 to 127                   3
-fine_line   145 to 153, samples 69 to    3 and 8
-            80
-dco_driver  101 to 104, samples 101 to   3 and 8
-            112
-dco         150 to 156                   3
-mux         126 to 144                   3
-power       153                          1
-jitter      149                          1
-counter     110 to 179                   3
-ref_rx      3.1 to 3.4                   3
-logic       35                           1
+flow        1082                         1
+model       129 to 141                   3
+fine_line   136 to 147, samples 61 to    3 and 8
+            74
+dco_driver  108 to 109, samples 106 to   3 and 8
+            122
+dco         157 to 161                   3
+mux         126 to 145                   3
+power       139                          1
+jitter      136                          1
+counter     102 to 170                   3
+ref_rx      2.7 to 3.2                   3
+logic       32                           1
 reset       0.2                          1
-ring        193 to 196                   3
-line        52 to 75                     3
-reads       587                          1, at ss
-search      1168                         1, at ss
+ring        205 to 209                   3
+line        55 to 82                     3
+reads       600                          1, at ss
+search      1100                         1, at ss
 =========== ============================ ==========
 
-The loop bench's lock run with its set-up took 1,036 to 1,164 CPU-s, and
-its step run with its set-up 683 to 844, each within the specification's
-1,800 a corner. The flow took 1,241 CPU-s against the plan's 900. The
-counter bench now runs 10 ps steps and its two clock ends side by side,
-110 to 179 CPU-s a corner, and the start-up configuration's reads and search
-benches took 587 and 1,168 CPU-s at ss, all over the plan's 5 CPU-minutes a
+The loop bench's lock run with its set-up took 1,129 to 1,265 CPU-s, and
+its step run with its set-up 746 to 937, each within the specification's
+1,800 a corner. The flow took 1,082 CPU-s against the plan's 900. The
+counter bench runs 10 ps steps and its two clock ends side by side, 102 to
+170 CPU-s a corner, and the start-up configuration's reads and search
+benches took 600 and 1,100 CPU-s at ss, all over the plan's 5 CPU-minutes a
 corner, and figures to work down. The planted faults rerun their benches on
-patched copies, the model bench and the mux at every corner (106 to 120 and
-104 to 114 CPU-s) and the logic bench (32 CPU-s). The ring bench belongs to
+patched copies, the model bench and the mux at every corner (101 to 142 and
+113 to 134 CPU-s) and the logic bench (31 CPU-s). The ring bench belongs to
 signoff/dco.toml, the line bench and the layout fault to
 signoff/fine_line.toml, and the reads and search benches to
 signoff/startup.toml. The run's length is set by the flow bench, which
 sign-off starts only after the runs of every row before the flow's. The CI
 run of the release before took 30 minutes 0 seconds and 177 CPU-minutes in
 the benches, with 1,413 to 1,716 CPU-s in the loop bench and 1,135 in the
-flow, on the same machine with nothing else on it, so CPU figures here
-vary by about a fifth from run to run beside the start-up benches' load.
+flow, on the same machine with nothing else on it. The start-up benches'
+load beside the loop bench raised its CPU by about a fifth, and the run
+stays within 40 minutes, over the 30 aimed at.
 
 8.5 Jitter
 ----------
@@ -1486,12 +1487,18 @@ supply (1.14 V and 1.26 V), and the fine line's bench with the passives set
 against the process (scripts/crossings.py). The slow and fast processes keep
 their corners' passives, and sign-off moves the temperature and supply. Two
 crossings repeat the corners themselves, ss at 125 C and 1.14 V and ff at
--40 C and 1.26 V. The figures below come from make crossings on commit
-171df70. The fine line is its extracted layout, and the other blocks are
-schematics with estimated wire loads. The 62 runs took 2,071 s of wall time
-and 5,484 CPU-seconds, three ngspice runs at a time, at a machine load of
-3.3 to 6.0. Every row was met at every crossing except split_skew at the
-four crossings of slow and typical process at -40 C.
+-40 C and 1.26 V. The reads bench runs at the twelve temperature and supply
+crossings from a copy of signoff/startup.toml, the other benches from copies
+of signoff/rumflo.toml. The figures below come from make crossings on the
+trees of commits be74b21 to 7d8c802, run in passes with make crossings'
+resume, whose circuits differ only in the fall of the counter's hop copies,
+and the counter bench at the four crossings at -40 C of typical and slow
+process on commit 7d8c802 (design failures, section 6.20). The fine line
+and the DCO in the reads bench are their extracted layouts, and the other
+blocks are schematics with estimated wire loads. The 74 runs took 15,112
+CPU-seconds, three to six ngspice runs at a time. Every row was met at every
+crossing except split_skew at the four crossings of slow and typical
+process at -40 C, and tdc_reads_slowest at three crossings of slow process.
 
 The following table gives the dco bench's rows.
 
@@ -1564,6 +1571,41 @@ ff, 125 C, 1.26 V  843.4       1            0.300
 ss, bcs passives   906.7       1            0.329
 ff, wcs passives   803.9       1            0.300
 ================== =========== ============ ============
+
+The following table gives the reads bench at each crossing, the wrong reads
+at band 4 and band 5, fine code 32 (tdc_reads), with the bound on q's
+settling at band 4, and at band 0, fine code 0 (tdc_reads_slowest), with
+the ring's frequency there and the bound. The controller reads at 5 ns, and
+a bound above that marks a phase at which the read can come before the
+capture, which the random phases of one transient need not hit.
+
+================== ========= ========== ========= ========= ========= =========
+Crossing           tdc_reads Bound,     Slowest   tdc_reads Bound,    Start
+                             band 4     code      _slowest  slowest   code
+                             (ns)       (GHz)               (ns)      (GHz)
+================== ========= ========== ========= ========= ========= =========
+Limit              0                              0
+tt, -40 C, 1.14 V  0         3.48       0.2564    0         4.80      0.4060
+tt, -40 C, 1.26 V  0         2.92       0.3012    0         3.88      0.4822
+tt, 125 C, 1.14 V  0         3.96       0.1936    0         5.63      0.3099
+tt, 125 C, 1.26 V  0         3.37       0.2215    0         4.85      0.3577
+ss, -40 C, 1.14 V  0         4.23       0.2292    2, misses 5.62      0.3549
+ss, -40 C, 1.26 V  0         3.32       0.2733    0         4.44      0.4285
+ss, 125 C, 1.14 V  0         4.64       0.1741    4, misses 6.53      0.2727
+ss, 125 C, 1.26 V  0         3.92       0.2020    2, misses 5.28      0.3196
+ff, -40 C, 1.14 V  0         2.91       0.2849    0         4.08      0.4613
+ff, -40 C, 1.26 V  0         2.39       0.3293    0         3.46      0.5381
+ff, 125 C, 1.14 V  0         3.40       0.2127    0         4.99      0.3478
+ff, 125 C, 1.26 V  0         3.07       0.2401    0         4.35      0.3956
+================== ========= ========== ========= ========= ========= =========
+
+Band search's first code reads right at every crossing, its bound at most
+4.64 ns, at slow process, 125 C and 1.14 V. The ring's slowest code misses
+at three crossings of slow process and is bounded above the read at two
+more, typical and fast process at 125 C and 1.14 V, so the count reads hold
+over the ring's whole range at the other seven, and from about 0.25 GHz at
+the worst of them. The counter reads no count wrong and div16 holds at
+every crossing.
 
 The splitter's skew misses the project's 1.5% at -40 C at slow and typical
 process, by up to 1.56 points at slow process and 1.14 V, and holds the

@@ -619,10 +619,10 @@ benches, a tie within about 0.2 ps delayed the capture past the next n0
 rise. The e1 boundary leaves a
 late decision a sixth of a cycle more, and a sweep across e1 in 0.9 ps steps
 there found no such read, so the boundary stays at e1. The reads bench now reads
-every step right at band 4 and band 5, fine code 32, with q settled 4.32
-and 3.72 ns after the rise and bounded at 4.64 and 4.29 ns at the worst
-phase, and the search bench reads none wrong (signoff sim of
-signoff/startup.toml at ss, with the hop copy of section 6.19). Band 0,
+every step right at band 4 and band 5, fine code 32, with q settled 4.34
+and 3.72 ns after the rise and bounded at 4.70 and 4.30 ns at the worst
+phase, and the search bench reads none wrong (CI's start-up benches at ss,
+commit 7d8c802, with the hop copy of sections 6.19 and 6.20). Band 0,
 fine code 0, at 0.174 GHz still reads 4 of 11 steps wrong there, where five
 sixths of a cycle alone is 4.8 ns, and stands in signoff/pending.
 
@@ -1499,7 +1499,7 @@ the fast corner, 0.034 ns, is met but under the flow's 50 ps hold margin,
 as on d62592a.
 
 8.21 Hold at the fast corner lost after repair
----------------------------------------------
+----------------------------------------------
 
 make flow on commit 17e7272, whose rtl/ and flow/ equal those of 57a32db,
 read 0.034 ns of hold slack at the fast corner against the plan's 50 ps.

@@ -37,8 +37,8 @@ set_load 0.010 [all_outputs]
 # TDC outputs
 # ----------------------------------------------------------------------------
 # The TDC sets p, q and t within tdc_settle of the reference rise and holds
-# them until the next rise. At the slow corner q meets it from 0.44 GHz,
-# settles up to 0.18 ns later at 0.4 GHz and up to 1.14 ns later at band
+# them until the next rise. At the slow corner q meets it from 0.45 GHz,
+# settles up to 0.22 ns later at 0.4 GHz and up to 1.20 ns later at band
 # search's first code, still before the falling edge (Rumflo datasheet,
 # section 4.1). The controller captures them on the falling edge, so they
 # are constrained from that edge: they change half a period plus tdc_settle

@@ -38,7 +38,7 @@ is synthesisable SystemVerilog clocked by the received reference.
 ## 2. Results
 
 The figures below come from the clean-clone CI run of `make test` on this
-release (commit 552ad47; signoff/rumflo.toml, signoff/fine_line.toml,
+release (commit 7d8c802; signoff/rumflo.toml, signoff/fine_line.toml,
 signoff/dco.toml and signoff/startup.toml), except where the run column
 names `make duty`. In that run every bench printed its figures, but
 signoff/rumflo.toml ended SIGNOFF FAIL, because sign-off stops on the
@@ -69,11 +69,11 @@ blocks at the same corner.
 | period_jitter (ps rms) | at most 4 (stretch 2.5) | 0.195 | | | jitter, an estimate from the impulse sensitivity function and .noise, schematic |
 | lock_time (us) | at most 3 | 1.88 | 2.05 | 1.88 | model, schematic DCO; on the drawn DCO only N = 4 is in range at ss (ring_high, pending) |
 | droop_min_period (%) | at least 98 | 99.67 | 99.71 | 99.82 | model |
-| lock_typical, lock_corners (ppm) | at most 1000 | 208.2 | 126.1 | 192.0 | loop, lock run on transistors |
+| lock_typical, lock_corners (ppm) | at most 1000 | 208.9 | 125.9 | 108.1 | loop, lock run on transistors |
 | lock_flag | 1 | 1 | 1 | 1 | loop, lock run on transistors |
 | lock_move | 1 | 1 | 1 | 1 | loop, lock run on transistors |
-| settled error from the step run's start (ppm) | none | 377 | 327 | 124 | loop, model settling run |
-| model_agreement (%) | at most 20 | 0 | 4.3 | 2.4 | loop, 32 LSB step on transistors against the model |
+| settled error from the step run's start (ppm) | none | 377 | 327 | 380 | loop, model settling run |
+| model_agreement (%) | at most 20 | 0 | 2.2 | 2.4 | loop, 32 LSB step on transistors against the model |
 | loop_count | 0 | 0 | 0 | 0 | loop, step run on transistors |
 | loop_correction | 1 | 1 | 1 | 1 | loop, step run on transistors |
 | logic_failures, logic_scenarios | 0, at least 10 | 0, 20 | | | logic (Icarus around the model) |
@@ -89,12 +89,12 @@ The loop bench runs two closed loops on transistors at every corner, side by
 side, with the controller in co-simulation. The lock run starts 4.6 to 4.7
 LSB from the tuning table's code and runs until the code has settled with
 the flag up, then 32 more reference cycles. Its flag rose 410 to 580 ns
-after the ring's enable, and it took 910 to 1,062 CPU-seconds, 1,036 to
-1,164 with the set-up, within the specification's 30 CPU-minutes a corner.
+after the ring's enable, and it took 1,005 to 1,162 CPU-seconds, 1,129 to
+1,265 with the set-up, within the specification's 30 CPU-minutes a corner.
 The 32 LSB step run gives the count check, the correction and the
 transistors' side of the model's agreement. Every read of the count agrees
 with the ring's own edges at every corner, and the model's settling time
-agrees with the transistors' within 4.3%. The drawn fine line passes DRC
+agrees with the transistors' within 2.4%. The drawn fine line passes DRC
 and LVS, 8038 um2 with 357.4 fF of wiring. The ring's period jitter at
 0.6 GHz is estimated at 0.195 ps rms, and the jitter bench prints the
 model's jitter by source from the ring's own coefficients (datasheet,
@@ -119,7 +119,7 @@ IP with the analog blocks' 2.48 mW draws 4.84 mW against the
 specification's 6 mW. The flip-flops and logic_power miss the plan's 500
 and 2 mW after three recorded attempts each. The locked limits mark both
 out of reach, so they stay printed as unmet and stand in signoff/pending.
-The flow took 1,241 CPU-seconds and 11.3 minutes.
+The flow took 1,082 CPU-seconds and 10.1 minutes.
 
 ## 3. Set-up
 
