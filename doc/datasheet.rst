@@ -1601,10 +1601,10 @@ ff, 125 C, 1.26 V  0         3.07       0.2401    0         4.35      0.3956
 
 Band search's first code reads right at every crossing, its bound at most
 4.64 ns, at slow process, 125 C and 1.14 V. The ring's slowest code misses
-at three crossings of slow process and is bounded above the read at two
-more, typical and fast process at 125 C and 1.14 V, so the count reads hold
-over the ring's whole range at the other seven, and from about 0.25 GHz at
-the worst of them. The counter reads no count wrong and div16 holds at
+at three crossings of slow process and is bounded at or beyond the read at
+two more, typical and fast process at 125 C and 1.14 V (5.63 and 4.99 ns),
+so the count reads hold over the ring's whole range at the other seven, and
+from about 0.25 GHz at the worst of them. The counter reads no count wrong and div16 holds at
 every crossing.
 
 The splitter's skew misses the project's 1.5% at -40 C at slow and typical
