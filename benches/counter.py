@@ -83,8 +83,8 @@ def enable_source(period, vdd, kind):
     before the next window opens.
     """
     points = [(0.0, 0.0)]
-    edges = [edge for (_, which), edge in zip(capture_plan(), capture_edges()) if which == kind]
-    for edge in (list(WARM) if kind == "rise" else []) + edges:
+    planned = [edge for (_, which), edge in zip(capture_plan(), capture_edges()) if which == kind]
+    for edge in (list(WARM) if kind == "rise" else []) + planned:
         open_at = (edge - OPEN) * period
         close_at = (edge + CLOSE) * period
         points += [(open_at, 0.0), (open_at + EDGE, vdd),
