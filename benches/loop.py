@@ -704,13 +704,8 @@ class Progress:
                 return
 
 
-def run_timed(deck_text, name, folder):
-    """Run DECK as NAME.sp in FOLDER, and return its log and its CPU seconds."""
-    return run_counted(deck_text, name, folder, "loop")
-
-
 def run_followed(deck, name, folder, progress, limit):
-    """Run DECK as run_timed does, reporting the simulated time as it goes."""
+    """Run DECK as run_counted does, reporting the simulated time as it goes."""
     log = Path(folder) / f"{name}.log"
     if log.exists():
         log.unlink()
@@ -719,7 +714,7 @@ def run_followed(deck, name, folder, progress, limit):
                               daemon=True)
     reader.start()
     try:
-        return run_timed(deck, name, folder)
+        return run_counted(deck, name, folder, "loop")
     finally:
         stop.set()
         reader.join()

@@ -65,7 +65,7 @@ class Corner:
 # Run a deck
 # ----------------------------------------------------------------------------
 
-def run(deck_text, name, folder, timeout=None, allowed=()):
+def run(deck_text, name, folder, allowed=()):
     """Write DECK as NAME.sp in FOLDER, run ngspice in batch mode, return its log.
 
     Any ngspice error, a non-zero exit or a failed measurement stops the bench,
@@ -73,27 +73,14 @@ def run(deck_text, name, folder, timeout=None, allowed=()):
     measurements named in ALLOWED may fail, where the caller checks the
     record that they would have ended.
     """
-    folder = Path(folder)
-    deck = folder / f"{name}.sp"
-    log  = folder / f"{name}.log"
-    deck.write_text(deck_text)
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                                stdout=out, stderr=subprocess.STDOUT,
-                                timeout=timeout)
-    text = log.read_text(errors="replace")
-    bad = failed_lines(text, allowed)
-    if result.returncode != 0 or bad:
-        sys.exit(f"bench: ngspice failed on {deck} (exit {result.returncode}): "
-                 + "; ".join(bad[:3]))
-    return text
+    return run_counted(deck_text, name, folder, "bench", allowed)[0]
 
 
-def run_counted(deck_text, name, folder, bench):
-    """Run DECK as NAME.sp in FOLDER, and return its log and its CPU seconds.
+def run_counted(deck_text, name, folder, bench, allowed=()):
+    """Run DECK as run does, and return its log and its CPU seconds.
 
     The CPU is the ngspice child's own, from its exit status, so two runs
-    side by side each get theirs. A failed run stops BENCH, as run does.
+    side by side each get theirs. A failed run stops BENCH.
     """
     folder = Path(folder)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
@@ -104,7 +91,7 @@ def run_counted(deck_text, name, folder, bench):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
-    bad = failed_lines(text)
+    bad = failed_lines(text, allowed)
     if process.returncode != 0 or bad:
         sys.exit(f"{bench}: ngspice failed on {deck} (exit {process.returncode}): "
                  + "; ".join(bad[:3]))
