@@ -1634,12 +1634,15 @@ Every row, bench, cell and fault of the specification that is not built or
 not met stands in signoff/pending with its reason. CI prints that list on
 every run.
 
-In this release signoff/rumflo.toml ends SIGNOFF FAIL rather than OPEN. The
-locked limits give flow_flip_flops and logic_power three out_of_reach
-entries each as sentences, and sign-off reads each entry as the path of an
-attempt's record and stops on the first of them (OSError 36, file name too
-long), so its spec check ends in error and the faults, which need that
-check to run without the fault, end in error too. Both rows stand in
-signoff/pending with reasons that start with 'tool:', and the flow bench's
-own printed figures stand in for them. signoff/startup.toml ends OPEN on
-tdc_reads_slowest, the reads at the ring's slowest code at ss.
+Sign-off stops in the spec check of signoff/rumflo.toml. The locked limits
+give flow_flip_flops and logic_power three out_of_reach entries each as
+sentences. Sign-off reads each entry as the path of an attempt's record and
+stops on the first of them (OSError 36, file name too long), after it has
+judged every row before flow_flip_flops. The faults need that check to run
+without the fault, so they end in error too, although each planted copy
+failed its row in CI on commit 5e7741f. The stop stands in signoff/pending
+as rumflo:spec:run, and each fault under its own name, with reasons that
+start with 'tool:', so the configuration ends OPEN. Sign-off's own values
+table and the planted copies' runs stand in for what it can't judge.
+signoff/startup.toml ends OPEN on tdc_reads_slowest, the reads at the ring's
+slowest code at ss.

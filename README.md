@@ -203,10 +203,12 @@ the Python packages, which .ci/run installs.
 signoff is the project's sign-off. Its last line gives the verdict, and only
 SIGNOFF PASS is signed off. `signoff run signoff/rumflo.toml` ends with
 SIGNOFF OPEN while items of the specification are still open. In this
-release it ends SIGNOFF FAIL, because sign-off stops on the out_of_reach
-entries of the locked limits, which it reads as paths of attempt records
-(datasheet, section 9). The open items
-are listed, each with its reason, in signoff/pending, which CI prints.
+release sign-off stops in its spec check on the out_of_reach entries of the
+locked limits, which it reads as paths of attempt records, so that check and
+the three faults end in error. Each of those items stands in signoff/pending
+with a reason that starts with 'tool:', so the configuration ends SIGNOFF
+OPEN and not PASS (datasheet, section 9). The open items are listed, each
+with its reason, in signoff/pending, which CI prints.
 
 ## 5. Layout of the repository
 
