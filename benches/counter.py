@@ -430,7 +430,7 @@ def measure(waves, level, frequency):
     clock_rises = rise("v(ck)")
     captures = rise("v(ref_s)")
     if len(captures) != len(plan) + len(WARM):
-        raise WaveError(f"{len(captures)} captures, expected {len(plan)} and the warm-up")
+        raise WaveError(f"{len(captures)} captures, expected {len(plan)} and {len(WARM)} warm-up")
     captures = captures[len(WARM):]
     bits = [waves[f"v(q{k})"] for k in range(BITS)]
     counts = captured_counts(time, bits, captures, level, READ)
