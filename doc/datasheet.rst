@@ -1290,8 +1290,8 @@ extracted fine line), the controller's 2.364 mW puts the whole IP at
 first controller's 20,691 cells, 1,601 flip-flops and 20.3 mW, the rebuilt
 one has under three fifths of the cells and about an eighth of the power.
 The flip-flops and the power miss the plan's budgets after three recorded
-attempts each (design failures, sections 8.8, 8.13, 8.15 and 8.20) and stand
-in signoff/pending. The read port's one-hot select took the path to bus_rdata
+attempts each (design failures, sections 8.8, 8.13, 8.15 and 8.20, and the
+records in signoff/attempts/) and stand in signoff/pending. The read port's one-hot select took the path to bus_rdata
 off the worst list, and the setup margin stops the flow's hold repair for
 the bus's 0 ns hold from taking setup slack below 1 ns. The worst fast-corner
 hold check is the reset removal at the droop detector's frozen flag, and
@@ -1317,10 +1317,8 @@ specification's rows, so the loop bench ended 1,272 to 1,420 s into the run.
 The flow's rows come last, so the flow bench started about 1,454 s in, once
 a worker was free, and ended at 2,061 s. The faults then took 140 s. The
 DCO's, the fine line's and the start-up configurations ran beside it, and
-the start-up benches ended 1,430 and 1,657 s in. In that run
-signoff/rumflo.toml ended SIGNOFF FAIL, because sign-off stops on the
-out_of_reach entries of the locked limits (section 9), while every bench
-ran to its end and printed its figures.
+the start-up benches ended 1,430 and 1,657 s in. Every bench ran to its
+end and printed its figures.
 
 =========== ============================ ==========
 Bench       CPU a run (s)                Runs
@@ -1634,15 +1632,12 @@ Every row, bench, cell and fault of the specification that is not built or
 not met stands in signoff/pending with its reason. CI prints that list on
 every run.
 
-Sign-off stops in the spec check of signoff/rumflo.toml. The locked limits
-give flow_flip_flops and logic_power three out_of_reach entries each as
-sentences. Sign-off reads each entry as the path of an attempt's record and
-stops on the first of them (OSError 36, file name too long), after it has
-judged every row before flow_flip_flops. The faults need that check to run
-without the fault, so they end in error too, although each planted copy
-failed its row in CI on commit 5e7741f. The stop stands in signoff/pending
-as rumflo:spec:run, and each fault under its own name, with reasons that
-start with 'tool:', so the configuration ends OPEN. Sign-off's own values
-table and the planted copies' runs stand in for what it can't judge.
-signoff/startup.toml ends OPEN on tdc_reads_slowest, the reads at the ring's
-slowest code at ss.
+In the clean-clone CI run of this release, signoff/rumflo.toml ends OPEN on
+flow_flip_flops and logic_power alone, and catches its three planted
+faults. The locked limits mark both rows out of reach after three attempts
+each, and signoff/attempts/ holds the record of each attempt, with its
+change, its commits, the run that measured it and the figure read. Both
+rows stay printed as unmet with their best figures, 570 flip-flops and
+2.364 mW (section 8.3). signoff/dco.toml ends OPEN on ring_high, and
+signoff/startup.toml on tdc_reads_slowest, the reads at the ring's slowest
+code at ss.

@@ -1841,3 +1841,22 @@ runs twice, and the flow bench keeps its normal priority.
 The next two clean-clone runs of commit c0dd2cc took 35 minutes 34
 seconds and 30 minutes 0 seconds, with the ring bench at 169 to 226 CPU-s
 a corner and the flow bench starting 17 to 23 minutes in.
+
+12. Sign-off
+============
+
+12.1 Attempts given as sentences in the locked limits
+-----------------------------------------------------
+
+The locked limits first gave the three attempts at flow_flip_flops and
+logic_power as sentences in their out_of_reach entries. Sign-off reads each
+entry as the path of one attempt's record file, so its spec check stopped
+at flow_flip_flops, after it had judged every row before it, with OSError
+36 on the three entries too long for a file name. The three faults then
+ended in error, because each needs the spec check to run without the
+fault, and signoff/rumflo.toml ended SIGNOFF FAIL (clean-clone CI on commit
+7d8c802). The stop and the faults then stood in signoff/pending under
+reasons that began with 'tool:', and the configuration ended OPEN
+(clean-clone CI on commit 3436430). The locked limits now name three record
+files a row, and signoff/attempts/ holds them, each with the change, its
+commits, the run and the figure it read.

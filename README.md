@@ -37,12 +37,13 @@ is synthesisable SystemVerilog clocked by the received reference.
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of `make test` on this
-release (commit 7d8c802; signoff/rumflo.toml, signoff/fine_line.toml,
+The figures below come from the clean-clone CI run of `make test` on
+commit 7d8c802 (signoff/rumflo.toml, signoff/fine_line.toml,
 signoff/dco.toml and signoff/startup.toml), except where the run column
-names `make duty`. In that run every bench printed its figures, but
-signoff/rumflo.toml ended SIGNOFF FAIL, because sign-off stops on the
-out_of_reach entries of the locked limits (signoff/pending). The fine
+names `make duty`. In that run every bench printed its figures. The
+circuits and the logic are the same in this release, whose clean-clone CI
+run ends signoff/rumflo.toml SIGNOFF OPEN on the rows of signoff/pending
+alone, with its three planted faults caught (section 4). The fine
 line is drawn, and every bench that holds it simulates its extracted layout.
 The DCO is drawn and signed off on its own on its extracted layout by
 signoff/dco.toml, while the benches of the whole IP still simulate its
@@ -203,12 +204,11 @@ the Python packages, which .ci/run installs.
 signoff is the project's sign-off. Its last line gives the verdict, and only
 SIGNOFF PASS is signed off. `signoff run signoff/rumflo.toml` ends with
 SIGNOFF OPEN while items of the specification are still open. In this
-release sign-off stops in its spec check on the out_of_reach entries of the
-locked limits, which it reads as paths of attempt records, so that check and
-the three faults end in error. Each of those items stands in signoff/pending
-with a reason that starts with 'tool:', so the configuration ends SIGNOFF
-OPEN and not PASS (datasheet, section 9). The open items are listed, each
-with its reason, in signoff/pending, which CI prints.
+release its open items are flow_flip_flops and logic_power, which the
+locked limits mark out of reach after three attempts each. Sign-off reads
+the record of each attempt from signoff/attempts/ and prints both rows as
+unmet with their best figures (datasheet, section 9). The open items are
+listed, each with its reason, in signoff/pending, which CI prints.
 
 ## 5. Layout of the repository
 
@@ -221,6 +221,6 @@ The folders are listed in the following table.
 | rtl/ | the loop controller |
 | model/ | the phase-domain model, its plant, cocotb harness and closed form |
 | benches/ | the benches that sign-off runs, and their helpers |
-| signoff/ | the sign-off configurations, the locked limits and the open items |
+| signoff/ | the sign-off configurations, the locked limits, the open items and the attempt records |
 | tests/ | tests of the measurements, the model and the logic, with their cases |
 | doc/ | the datasheet, the design review, the design failures and the plots |
